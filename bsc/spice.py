@@ -1,0 +1,108 @@
+"""Running ngspice from the bench scripts."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27, "rescap": "typical"},
+    "ss": {"process": "ss", "vdd": 1.71, "temp": 105, "rescap": "high"},
+    "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "rescap": "low"},
+}
+ERRORS = re.compile(r"(?im)^(?:.*\berror\b.*|.*singular matrix.*|.*timestep too small.*|.*no such vector.*|.*could not find.*)$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Setting:
+    """Header, netlist and run folder: the sign-off tool's, or made here for a hand run."""
+
+    def __init__(self, header, netlist, folder, vdd, corner):
+        self.header, self.netlist, self.folder, self.vdd, self.corner = Path(header), Path(netlist), Path(folder), vdd, corner
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def setting(blocks, description=None, argv=None):
+    """The bench's setting: from SIGNOFF_* when the sign-off tool runs it, else from --corner and --dir."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", choices=sorted(CORNERS), help="hand run at this corner")
+    parser.add_argument("--dir", help="run folder of a hand run")
+    arguments = parser.parse_args(argv)
+    if "SIGNOFF_NETLIST" in os.environ and arguments.corner is None:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        return Setting(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
+                       float(os.environ["SIGNOFF_VDD"]), os.environ.get("SIGNOFF_CORNER", ""))
+    if arguments.corner is None or arguments.dir is None:
+        parser.error("outside the sign-off tool, give --corner and --dir")
+    folder = Path(arguments.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = CORNERS[arguments.corner]
+    (folder / "header.spice").write_text(hand_header(arguments.corner))
+    netlist = "".join(f".include {ROOT / 'spice' / (block + '.spice')}\n" for block in blocks)
+    (folder / "cells.spice").write_text(netlist)
+    return Setting(folder / "header.spice", folder / "cells.spice", folder, corner["vdd"], arguments.corner)
+
+
+def hand_header(corner_name):
+    """The same model set as the sign-off tool's header for that corner."""
+    corner = CORNERS[corner_name]
+    models, rc = KIT / "libs.tech/combined", corner["rescap"]
+    nominal = {"typical": "nom"}.get(rc, rc)
+    files = [f"continuous/parameters_fet_{corner['process']}.spice", f"continuous/parameters_res_{nominal}.spice",
+             f"continuous/parameters_cap_{nominal}.spice",
+             *(f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")),
+             f"corners/{corner['process']}.spice", f"corners/{corner['process']}/specialized_cells.spice",
+             f"rescap/res_{rc}__cap_{rc}.spice", f"rescap/res_{rc}__cap_{rc}__lin.spice"]
+    return (f"* hand run at {corner_name}\n"
+            ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
+            + "".join(f".include {models / name}\n" for name in files)
+            + f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
+            f".temp {corner['temp']}\n"
+            f".param vdd={corner['vdd']}\n")
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in batch mode and return its output; any ngspice error raises."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, env=os.environ | {"OMP_NUM_THREADS": "1"})
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path}: ngspice ran over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited {done.returncode}; see {name}.log")
+    found = [line for line in ERRORS.findall(log) if "warning" not in line.lower()]
+    if found:
+        raise SimulationError(f"{path}: {found[0].strip()}")
+    return log
+
+
+def measures(log, names):
+    """Values of .meas results printed as 'name = value', each one required."""
+    values = {}
+    for name in names:
+        match = re.search(rf"(?im)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise SimulationError(f"the measure {name} is missing or failed")
+        values[name] = float(match[1])
+    return values
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
