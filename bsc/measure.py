@@ -117,3 +117,53 @@ def finite(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a finite number")
     return value
+
+
+def lock_point(volts, hertz, target):
+    """Control voltage at which the line through two (volts, hertz) points reaches target, and its slope in Hz/V."""
+    volts, hertz = np.asarray(volts, float), np.asarray(hertz, float)
+    if volts.shape != (2,) or hertz.shape != (2,):
+        raise MeasureError("need exactly two control voltages and two frequencies")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz)) and math.isfinite(target)):
+        raise MeasureError("a control voltage, frequency or target is not finite")
+    if volts[1] == volts[0]:
+        raise MeasureError("the two control voltages are equal")
+    slope = (hertz[1] - hertz[0]) / (volts[1] - volts[0])
+    if slope <= 0:
+        raise MeasureError(f"frequency falls with control voltage ({slope:.4g} Hz/V)")
+    return float(volts[0] + (target - hertz[0]) / slope), float(slope)
+
+
+def pump_code(gain, unit, ratio, target=1100.0, low=8, high=63):
+    """Pump code whose current meets I_cp * K_vco / N = target (A Hz/V), rounded half up and clamped to low..high."""
+    for name, value in (("gain", gain), ("unit current", unit), ("ratio", ratio)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"{name} must be a positive number, not {value}")
+    return int(min(high, max(low, math.floor(target * ratio / (gain * unit) + 0.5))))
+
+
+def cycle_errors(reference, feedback, cycles):
+    """Feedback edge k minus reference edge k for k = 0 to cycles; the feedback must have exactly cycles + 1 edges."""
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if feedback.size != cycles + 1:
+        raise MeasureError(f"{feedback.size} feedback edges; {cycles + 1} expected")
+    if reference.size < cycles + 1:
+        raise MeasureError(f"{reference.size} reference edges; {cycles + 1} needed")
+    return feedback - reference[:cycles + 1]
+
+
+def worst_error(errors, first, last):
+    """Largest |error| over edges first to last, both included."""
+    errors = np.asarray(errors, float)
+    if not 0 <= first <= last < errors.size:
+        raise MeasureError(f"edges {first} to {last} are not all among the {errors.size} measured")
+    return float(np.max(np.abs(errors[first:last + 1])))
+
+
+def first_late(errors, limit):
+    """Index of the first edge after edge 0 that is late by more than limit."""
+    late = np.nonzero(np.asarray(errors, float)[1:] > limit)[0]
+    if late.size == 0:
+        raise MeasureError(f"no edge is late by more than {limit:.4g}")
+    return int(late[0]) + 1
+

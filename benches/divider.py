@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bsc import measure, spice  # noqa: E402
+
+RING_MHZ = 1200.0
+FMAX_MHZ = (1450.0, 1700.0, 2000.0)
+FMAX_RATIO = 13  # M = 3, S = 1: a reload every third prescaler cycle, with both moduli in each frame
+RESET_RELEASE = 1e-9
+FIRST_EDGE_LATEST = 6.5e-9  # latest first fb edge after reset at any corner: one prescaler cycle and the output delay
+WRITE_25 = 13e-9
+WRITE_23 = 33e-9
+SWING = 0.5
+EDGE = 40e-12
+BITS = ("m0", "m1", "m2", "s0", "s1")
+
+
+def ratio_bits(ratio):
+    if not 12 <= ratio <= 25 or ratio % 4 > ratio // 4:
+        raise ValueError(f"N = {ratio} is not 4*M + S with S <= M")
+    m, s = ratio // 4, ratio % 4
+    return {"m0": m & 1, "m1": m >> 1 & 1, "m2": m >> 2 & 1, "s0": s & 1, "s1": s >> 1 & 1}
+
+
+def bit_waves(ratios, vdd):
+    """PWL points of each ratio bit's source for three ratios in turn, written at WRITE_25 and WRITE_23.
+
+    The sources drive the pins through kit inverters, so they carry the inverted level."""
+    waves = {}
+    for name in BITS:
+        levels = [0.0 if ratio_bits(ratio)[name] else vdd for ratio in ratios]
+        points = [(0.0, levels[0]), (WRITE_25, levels[0]), (WRITE_25 + 1e-10, levels[1]),
+                  (WRITE_23, levels[1]), (WRITE_23 + 1e-10, levels[2]), (1e-6, levels[2])]
+        waves[name] = " ".join(f"{time:.4e} {level:.4g}" for time, level in points)
+    return waves
+
+
+def ring_wave(mhz, vdd, phase):
+    period = 1e-6 / mhz
+    high, low = (vdd, vdd - SWING) if phase == "p" else (vdd - SWING, vdd)
+    return f"{high:.4g} {low:.4g} 0 {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e}"
+
+
+# Each run: name, ring frequency, the three ratios in turn, stop time
+def runs():
+    period = 1e-6 / RING_MHZ
+    yield "n12", RING_MHZ, (12, 12, 12), FIRST_EDGE_LATEST + 2 * 12 * period + 0.5e-9
+    yield "n18", RING_MHZ, (18, 18, 18), FIRST_EDGE_LATEST + 2 * 18 * period + 0.5e-9
+    yield "step", RING_MHZ, (24, 25, 23), FIRST_EDGE_LATEST + (24 + 25 + 23) * period + 0.5e-9
+    for mhz in FMAX_MHZ:
+        ratio = FMAX_RATIO
+        yield f"fmax{mhz:.0f}", mhz, (ratio, ratio, ratio), FIRST_EDGE_LATEST + 2 * ratio * 1e-6 / mhz + 0.5e-9
+
+
+def deck(setting):
+    vdd = setting.vdd
+    first = bit_waves((24, 24, 24), vdd)
+    sources = "\n".join(f"v{name}_src {name}_src 0 pwl({first[name]})\n"
+                         f"x{name}_drv {name}_src 0 0 vlogic vlogic {name} sky130_fd_sc_hd__inv_1" for name in BITS)
+    release = RESET_RELEASE
+    control = []
+    for name, mhz, ratios, stop in runs():
+        control.append(f"* {name.upper()}")
+        control += [f"alter @vring_{phase}[pulse] = [ {ring_wave(mhz, vdd, phase)} ]" for phase in "pn"]
+        control += [f"alter @v{bit}_src[pwl] = [ {wave} ]" for bit, wave in bit_waves(ratios, vdd).items()]
+        control.append(f"tran 1p {stop:.4e} 0 {1e-6 / mhz / 50:.4e}")
+        control.append(f"wrdata {name}.txt v(ckp) v(ckn) v(fb) v(xpresc.q2p) v(xpresc.q2n) i(vdda) i(vccd)")
+        control.append("")
+    control = "\n".join(control)
+    return f"""bsc_presc and bsc_swallow: ratios, ratio step and speed
+{setting.includes()}.options method=trap
+
+* SUPPLIES
+vdda vdda 0 {{vdd}}
+vccd vccd 0 {{vdd}}
+vlogic vlogic 0 {{vdd}}
+
+* RING CLOCK
+* The ring's CML buffer: levels at vdda and 0.5 V below, 40 ps edges, 1 kohm output resistance.
+vring_p ring_p 0 pulse({ring_wave(RING_MHZ, vdd, "p")})
+vring_n ring_n 0 pulse({ring_wave(RING_MHZ, vdd, "n")})
+rring_p ring_p ckp 1k
+rring_n ring_n ckn 1k
+cdiv2_p ckp 0 15f $ bsc_div2 clock input, taken at the interface limit
+cdiv2_n ckn 0 15f
+cw_ckp ckp 0 5f
+cw_ckn ckn 0 5f
+
+* RATIO AND RESET
+{sources}
+vrst_src rst_src 0 pwl(0 0 {release:.4e} 0 {release + 1e-10:.4e} {{vdd}})
+xrst_drv rst_src 0 0 vlogic vlogic rst sky130_fd_sc_hd__inv_1
+
+* DIVIDER
+iib vdda ib 20u
+xpresc vdda 0 vccd 0 ckp ckn mc ib pout bsc_presc
+xswallow vccd 0 pout rst m0 m1 m2 s0 s1 mc fb bsc_swallow
+cfb fb 0 10f $ bsc_pfd clock pin, logic counter and wire
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+{control}
+.endc
+.end
+"""
+
+
+def waves(setting, name):
+    data = setting.folder / f"{name}.txt"
+    wave = measure.read_wrdata(data)
+    names = {key.lower(): key for key in wave}
+
+    def column(vector):
+        if vector not in names:
+            raise measure.MeasureError(f"{data.name}: no column {vector}")
+        return wave[names[vector]]
+
+    time = column("time")
+    return {"time": time,
+            "ring": measure.crossings(time, column("v(ckp)") - column("v(ckn)"), 0.0),
+            "fb": measure.crossings(time, column("v(fb)"), setting.vdd / 2),
+            "q2_fall": measure.crossings(time, column("v(xpresc.q2p)") - column("v(xpresc.q2n)"), 0.0, edge="fall"),
+            "supply": column("i(vdda)") + column("i(vccd)")}
+
+
+def cycle_counts(run, least):
+    """Ring edges in each whole feedback period."""
+    if run["fb"].size < least + 1:
+        raise measure.MeasureError(f"{run['fb'].size} feedback edges; {least + 1} needed")
+    return np.diff(np.searchsorted(run["ring"], run["fb"])).astype(int)
+
+
+def worst(counts, ratio):
+    return int(counts[np.argmax(np.abs(counts - ratio))])
+
+
+def feedback_delays(run):
+    """From the ring edge that makes Q2 fall to the fb rising edge that follows."""
+    delays = []
+    for edge in run["fb"]:
+        cause = run["q2_fall"][run["q2_fall"] < edge]
+        if cause.size == 0:
+            continue
+        ring = run["ring"][run["ring"] < cause[-1]]
+        if ring.size:
+            delays.append(edge - ring[-1])
+    if not delays:
+        raise measure.MeasureError("no feedback edge with a ring edge before it")
+    return np.array(delays)
+
+
+def main():
+    setting = spice.setting(["bsc_presc", "bsc_swallow"], "prescaler and swallow counters: counts, ratio step, speed")
+    spice.run(deck(setting), setting.folder, "divider")
+    figures = {}
+
+    # STATIC RATIOS
+    static_right = True
+    for ratio in (12, 18):
+        counts = cycle_counts(waves(setting, f"n{ratio}"), 2)
+        figures[f"n{ratio}_count"] = worst(counts, ratio)
+        static_right &= bool(np.all(counts == ratio))
+
+    # RATIO STEP
+    # The writes fall on reference falling edges, with the reference rising near the feedback edges
+    # as in lock, so each lands mid-period whatever the first edge's corner-dependent delay.
+    step = waves(setting, "step")
+    counts = cycle_counts(step, 3)[:3]
+    figures["n24_count"] = int(counts[0])
+    figures["n25_count"] = int(counts[1])
+    figures["n23_count"] = int(counts[2])
+    after = np.nonzero(step["fb"] > WRITE_25)[0]
+    changed = np.nonzero(counts == 25)[0]
+    figures["step_cycle"] = int(changed[0] - after[0] + 1) if changed.size and after.size else -1
+    window = (step["time"] >= step["fb"][0]) & (step["time"] <= step["fb"][1])
+    figures["current_ma"] = measure.mean_power(step["time"][window], step["supply"][window], 1.0) * 1e3  # mean power at 1 V is the mean current
+    figures["fb_delay_ps"] = float(np.mean(feedback_delays(step))) * 1e12
+
+    # HIGHEST INPUT FREQUENCY
+    # 1200 MHz counts as right when every ratio above divided right; above it, N = 13 by count.
+    all_right = static_right and np.array_equal(counts, [24, 25, 23])
+    fmax = RING_MHZ if all_right else 0.0
+    for mhz in FMAX_MHZ:
+        run = waves(setting, f"fmax{mhz:.0f}")
+        try:
+            counts = cycle_counts(run, 2)
+        except measure.MeasureError:  # too few feedback edges: the divider stopped
+            counts = np.array([0])
+        figures[f"n{FMAX_RATIO}_count_{mhz:.0f}"] = worst(counts, FMAX_RATIO)
+        all_right = all_right and bool(np.all(counts == FMAX_RATIO))
+        if all_right:
+            fmax = mhz
+    figures["fmax_mhz"] = fmax
+
+    figures["cpu_s"] = spice.cpu_seconds()
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spice.SimulationError, ValueError) as error:
+        print(f"divider bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,34 @@
+# Detector and bias: what failed first
+
+These are the design failures we met on bsc_pfd, its bench benches/pfd.sp and bsc_bias, with the run that showed each one. All runs are schematic.
+
+## Detector reset too short and outputs skewed
+
+- The first detector stretched its reset with two kit inverters. The pfd bench at tt read a 288 ps reset pulse against the 400 ps we want, and upb crossed 13 ps before up on the rising edge and 29 ps after it on the falling edge.
+- The inverters add only about 60 ps, and the upb path (an inverter and a transmission gate) was faster pulling down than pulling up.
+- We put a sky130_fd_sc_hd__dlygate4sd2_1 in the reset path and skewed the upb inverter (n 0.95 um, p 3.4 um). A sweep of those two widths at tt, ss and ff picked the pair that keeps both crossings within 10 ps at all three corners.
+- The pfd bench then read a 397 ps reset and 3.5 ps and 0.04 ps of skew at tt.
+
+## Far flag threshold too low
+
+- With five delay cells before each sampling flop (2.0 ns of chain), the flags switched between 1.0 and 1.2 ns of offset at tt in a sweep of the feedback offset.
+- The chain must cover the flop's clock-to-q and the reset pulse as well as the 1.5 ns threshold.
+- A third dlygate4sd3_1 brought the chain to 2.3 ns and the threshold to between 1.4 and 1.5 ns at tt and ss. At ff it stays between 1.1 and 1.2 ns.
+
+## Bench too slow and measures printed twice
+
+- The first bench ran five detectors side by side in one transient, with staggered edges. It took 742 CPU seconds at a 5 ps step and still 201 CPU seconds with looser step control, because every detector was solved at every other detector's edges.
+- With `run` in its control block and `.meas` cards, ngspice printed each measure twice, and the second pass reported every `param` measure as failed. A measure that fails once is not judged.
+- The bench now runs one detector five times in succession (`alterparam` and `reset`), with `meas` and `print` inside the control block and no `.tran` card. It takes 16 to 27 CPU seconds at tt, ss and ff.
+- A 100 ps maximum step with the default step control measured the reset 27 ps long and the skew 12 ps high compared with a 5 ps step. The aligned case therefore sets `trtol=1`, which agrees with the 5 ps run within 1.5 ps.
+
+## Bias slow to start after power-down
+
+- The first bias had a 0.5 uA amplifier tail and no start-up help. In a transient at tt, ib_cp was still at 11 nA 1.1 us after pd fell, because the tail had to slew about 1.7 pF on gate_p down from vdda.
+- We raised the tail to about 2 uA and added an inverter on res_top that pulls gate_p down until res_top passes about 0.5 V. The loop gain (broken at the sensing gate) keeps 63 degrees or more of phase margin at tt, ss and ff.
+- ib_cp now settles within 1% in 160 to 220 ns after pd falls at tt, ss and ff, inside the sequencer's 16-cycle BIAS state.
+
+## Ladder taps high
+
+- With a 20 um power-down switch under the ladder, the taps read 3 to 6 mV high at tt.
+- We doubled the switch width, and the taps now read 0.553, 0.703, 0.852 and 1.152 V at tt.
