@@ -29,10 +29,12 @@ CYCLES = 40
 SETTLE_WINDOW = (31, 40)
 POWER_CYCLES = (10, 40)
 MAX_STEP = 17e-12
-SETTLE = 8e-9  # ring start-up left out of every frequency measurement
-WINDOW = 10e-9
-ALIGN_STOP = 45e-9
-TRIAL_DELAY = 2e-9
+STARTUP = 30e-9  # the transistor ring needs about 30 ns from its operating point to come within 0.1%
+SETTLE = 5e-9  # after each step of band or control voltage
+WINDOW = 8e-9
+HOLD = 30e-9  # divider reset at the start of the loop run, while the ring starts up
+ALIGN_STOP = HOLD + 15e-9
+TRIAL_DELAY = HOLD
 
 CONTROLS = ["band0", "band1", "band2", "band3", "code0", "code1", "code2", "code3", "code4", "code5", "pump_en",
             "preset_en", "sel0", "sel1", "analog_pd", "div_rst", "out_en", "bypass"]
@@ -43,38 +45,40 @@ HELD = ["xcore.vctrl", "xcore.vtune", "xcore.xlf.nz"]
 RING_KICK = ("xcore.xvco.s1p", "xcore.xvco.s1n")  # held low and high while the operating point is found
 PROBES = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "ckp": "v(xcore.ckp)", "ckn": "v(xcore.ckn)", "vdda": "i(vdda)",
           "vccd": "i(vccd)", "vctrl": "v(xcore.vctrl)", "vtune": "v(xcore.vtune)"}
-DONE = "@@loop-done@@"
 
 
 class Session:
     """One ngspice process that keeps its parsed circuit between analyses."""
 
     def __init__(self, folder, name, deck, minutes=60):
-        self.folder, self.name, self.minutes = Path(folder), name, minutes
+        self.folder, self.name, self.minutes, self.count = Path(folder), name, minutes, 0
         (self.folder / f"{name}.sp").write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+        # ngspice buffers its output into a pipe, so without stdbuf the closing echo can wait there for ever.
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", f"{name}.sp"], cwd=self.folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                         env=os.environ | {"OMP_NUM_THREADS": "1"})
         self.command()
 
     def command(self, *lines):
         """Send lines and return what ngspice printed for them; any ngspice error raises."""
-        self.process.stdin.write("".join(f"{line}\n" for line in (*lines, f"echo {DONE}")).encode())
+        self.count += 1
+        done = f"@@loop-{self.count}@@"
+        self.process.stdin.write("".join(f"{line}\n" for line in (*lines, f"echo {done}")).encode())
         self.process.stdin.flush()
-        output, deadline = b"", time.monotonic() + self.minutes * 60
-        while not output.rstrip().endswith(DONE.encode()):
+        output, deadline = "", time.monotonic() + self.minutes * 60
+        while f"\n{done}\n" not in f"\n{output}":
             if not select.select([self.process.stdout], [], [], max(0.0, deadline - time.monotonic()))[0]:
                 self.close()
                 raise spice.SimulationError(f"{self.name}: ngspice ran over {self.minutes} minutes")
             chunk = os.read(self.process.stdout.fileno(), 65536)
             if not chunk:
-                self.log.write(output.decode(errors="replace"))
+                self.log.write(output)
                 self.close()
                 raise spice.SimulationError(f"{self.name}: ngspice ended; see {self.name}.log")
-            output += chunk
-        text = output.decode(errors="replace").rstrip()[:-len(DONE)]
-        self.log.write(text)
+            output += chunk.decode(errors="replace")
+        text = f"\n{output}".split(f"\n{done}\n")[0]
+        self.log.write(text + "\n")
         self.log.flush()
         found = [line for line in spice.ERRORS.findall(text) if "warning" not in line.lower()]
         if found:
@@ -116,7 +120,7 @@ class Loop:
         else:
             self.includes = f".include {spice.ROOT / 'spice' / 'bsc_core.spice'}\n"
             self.core, self.prefix = "bsc_core", {block: "bsc_" for block in SWAPPABLE}
-        self.session = None
+        self.session, self.paused = None, None
 
     # BENCH AROUND THE CORE
 
@@ -129,7 +133,8 @@ class Loop:
                  "xref2 ref_bar 0 0 bench bench ref_clk sky130_fd_sc_hd__inv_2", "",
                  "* CONTROLS THROUGH 1 KOHM"]
         for pin in CONTROLS:
-            lines += [f"V{pin} {pin}_source 0 0", f"R{pin} {pin}_source {pin} 1k"]
+            source = "pulse(0 0 0 100p 100p 1 2)" if pin == "div_rst" else "0"
+            lines += [f"V{pin} {pin}_source 0 {source}", f"R{pin} {pin}_source {pin} 1k"]
         for bit, pin in enumerate(RATIO_PINS):
             points = " ".join(f"{x:.6e}" for x in ratio_points(steady_ratios(RATIO), bit, vdd))
             lines += [f"V{pin} {pin}_source 0 pwl({points})", f"R{pin} {pin}_source {pin} 1k"]
@@ -149,7 +154,7 @@ class Loop:
             held |= dict(zip(RING_KICK, (0.0, vdd)))
         lines += ["* DETECTOR AND RING START STATE",
                   ".ic " + " ".join(f"v({node})={value:g}" for node, value in held.items()), "",
-                  ".option method=trap", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  ".option method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                   f"save {' '.join(PROBES.values())}", ".endc", ".end", ""]
         self.session = Session(self.folder, "core", "\n".join(lines))
 
@@ -161,18 +166,20 @@ class Loop:
     def cpu_seconds(self):
         return spice.cpu_seconds() + (self.session.cpu_seconds() if self.session else 0.0)
 
-    def transient(self, name, *, stop, band, code, ratios, probes, reference_delay=None, pump_en=1, force=None,
-                  start=None):
-        """One analysis of the core, the waveforms returned by probe name.
+    def stimulus(self, *, band, code, ratios, reference_delay, pump_en, force=None, start=None, hold=0.0):
+        """Commands that set every bench source.
 
-        force holds the filter nodes for the whole analysis (open loop), start only for the operating point."""
+        force holds the filter nodes for the whole analysis (open loop), start only for the operating point.
+        hold keeps the divider in reset for that long at the start."""
         if (force is None) == (start is None):
             raise ValueError("give either force or start")
         vdd = self.vdd
-        levels = {"pump_en": pump_en, "preset_en": 0, "sel0": 0, "sel1": 0, "analog_pd": 0, "div_rst": 0,
-                  "out_en": 1, "bypass": 0}
+        levels = {"pump_en": pump_en, "preset_en": 0, "sel0": 0, "sel1": 0, "analog_pd": 0, "out_en": 1,
+                  "bypass": 0}
         levels |= {f"band{k}": band >> k & 1 for k in range(4)} | {f"code{k}": code >> k & 1 for k in range(6)}
         commands = [f"alter v{pin} dc = {vdd * level:g}" for pin, level in levels.items()]
+        reset = vdd if hold > 0 else 0.0
+        commands.append(f"alter @vdiv_rst[pulse] = [ {reset:g} 0 {hold:.6e} 100p 100p 1 2 ]")
         for bit, pin in enumerate(RATIO_PINS):
             points = " ".join(f"{x:.6e}" for x in ratio_points(ratios, bit, vdd))
             commands.append(f"alter @v{pin}[pwl] = [ {points} ]")
@@ -180,23 +187,45 @@ class Loop:
         commands.append(f"alter @vref[pulse] = [ 0 {high:g} {delay:.6e} 100p 100p 9.9n 20n ]")
         commands += [f"alter vforce dc = {force if start is None else start:.6f}",
                      f"alter @vhold[pulse] = [ 1 {1 if start is None else 0} 1p 1p 1p 1 2 ]"]
+        return commands
+
+    def waves(self, name, probes, stop):
+        """Write the probes of the analysis in hand and read them back."""
         output = f"{name}.txt"
-        commands += [f"tran 10p {stop:.6e} 0 {MAX_STEP:.3e}", f"wrdata {output} {' '.join(probes.values())}"]
-        self.session.command(*commands)
+        self.session.command(f"wrdata {output} {' '.join(probes.values())}")
         table = measure.read_wrdata(self.folder / output)
         columns = list(table.values())
         if len(columns) != len(probes) + 1:
             raise measure.MeasureError(f"{output}: {len(columns)} columns for {len(probes)} probes and time")
-        if columns[0][-1] < stop * (1 - 1e-9):
+        if columns[0][-1] < stop - 1e-12:
             raise measure.MeasureError(f"{output}: the analysis stopped at {columns[0][-1]:.4e} s of {stop:.4e} s")
         return {"time": columns[0]} | dict(zip(probes, columns[1:]))
 
+    def transient(self, name, *, stop, probes, **stimulus):
+        """One analysis of the core, the waveforms returned by probe name."""
+        self.session.command(*self.stimulus(**stimulus), "delete all", f"tran 10p {stop:.6e} 0 {MAX_STEP:.3e}")
+        return self.waves(name, probes, stop)
+
     def ring(self, name, band, vctrl):
-        """Ring frequency at a forced control voltage, with the dividers running as in the loop."""
+        """Frequency of the ring run open loop at a band and control voltage.
+
+        The ring keeps running from one call to the next (the analysis is paused, altered and resumed), so only
+        the first call waits for it to start up."""
         probes = {key: PROBES[key] for key in ("ckp", "ckn")}
-        wave = self.transient(name, stop=SETTLE + WINDOW, band=band, code=UNIT_CODE, ratios=steady_ratios(RATIO),
-                              probes=probes, pump_en=0, force=vctrl)
-        return measure.frequency(wave["time"], wave["ckp"] - wave["ckn"], 0.0, start=SETTLE)
+        if self.paused is None:
+            begin = STARTUP
+            commands = [*self.stimulus(band=band, code=UNIT_CODE, ratios=steady_ratios(RATIO), reference_delay=None,
+                                       pump_en=0, force=vctrl),
+                        "delete all", f"stop when time > {begin + WINDOW:.6e}", f"tran 10p 1u 0 {MAX_STEP:.3e}"]
+        else:
+            begin = self.paused + SETTLE
+            commands = [*(f"alter vband{k} dc = {self.vdd * (band >> k & 1):g}" for k in range(4)),
+                        f"alter vforce dc = {vctrl:.6f}", "delete all", f"stop when time > {begin + WINDOW:.6e}",
+                        "resume"]
+        self.session.command(*commands)
+        wave = self.waves(name, probes, begin + WINDOW)
+        self.paused = wave["time"][-1]
+        return measure.frequency(wave["time"], wave["ckp"] - wave["ckn"], 0.0, start=begin, stop=begin + WINDOW)
 
     # PUMP
 
@@ -311,22 +340,24 @@ def measure_loop(loop, vdd):
 
     # ALIGNMENT PRE-RUN
     probes = {key: PROBES[key] for key in ("ref", "fb", "ckp", "ckn")}
-    wave = loop.transient("align", stop=ALIGN_STOP, band=band, code=code, ratios=steady_ratios(25), probes=probes,
-                          reference_delay=TRIAL_DELAY, pump_en=0, start=vlock)
+    wave = loop.transient("align", stop=ALIGN_STOP, probes=probes, band=band, code=code, ratios=steady_ratios(25),
+                          reference_delay=TRIAL_DELAY, pump_en=0, start=vlock, hold=HOLD)
     reference = measure.crossings(wave["time"], wave["ref"], vdd / 2)
     feedback = measure.crossings(wave["time"], wave["fb"], vdd / 2)
     if reference.size == 0 or feedback.size == 0:
         raise measure.MeasureError("the pre-run has no reference or no feedback edge")
+    if feedback[0] < HOLD:
+        raise measure.MeasureError(f"a feedback edge at {feedback[0] * 1e9:.3f} ns, during the divider reset")
     delay = aligned_delay(TRIAL_DELAY, reference[0], feedback[0])
-    start_hz = measure.frequency(wave["time"], wave["ckp"] - wave["ckn"], 0.0, start=SETTLE)
+    start_hz = measure.frequency(wave["time"], wave["ckp"] - wave["ckn"], 0.0, start=HOLD)
     cpu["align"] = loop.cpu_seconds()
     figure("start_freq_ppm", (start_hz / TARGET_HZ - 1) * 1e6)
 
     # LOOP RUN
     stop = delay + CYCLES / REFERENCE_HZ + 5e-9
     probes = {key: PROBES[key] for key in ("ref", "fb", "vdda", "vccd", "vctrl", "vtune")}
-    wave = loop.transient("run", stop=stop, band=band, code=code, ratios=step_ratios(delay), probes=probes,
-                          reference_delay=delay, pump_en=1, start=vlock)
+    wave = loop.transient("run", stop=stop, probes=probes, band=band, code=code, ratios=step_ratios(delay),
+                          reference_delay=delay, pump_en=1, start=vlock, hold=HOLD)
     cpu["run"] = loop.cpu_seconds()
     loop.close()
     t = wave["time"]

@@ -51,7 +51,17 @@ def reference_edges(stop, burst):
     return points
 
 
-def deck(setting, title, clock_mhz, stop, data, burst, controls):
+def deck(setting, title, clock_mhz, stop, data, burst, controls, analysis=None):
+    start = ""
+    if controls.get("level") is not None:
+        level = controls["level"]
+        start = f"""* START
+* The converters' coupling capacitors take their charge from the operating point, and their bias
+* settles in 25 ns. The four CML lines are therefore held at their common running mean (the
+* balanced level of the latches) for the operating point, where a mismatched latch would sit at
+* its amplified offset. A 1 fC kick then starts the divider.
+.ic v(ip)={level:.4f} v(in)={level:.4f} v(qp)={level:.4f} v(qn)={level:.4f}
+ikick 0 ip pulse(0 20u 0.1n 20p 20p 30p 1)"""
     if clock_mhz:
         period = 1e-6 / clock_mhz
         high = period / 2 - EDGE
@@ -61,6 +71,8 @@ def deck(setting, title, clock_mhz, stop, data, burst, controls):
     else:
         clock = "vclk_p clk_src_p 0 {vdd}\nvclk_n clk_src_n 0 {vdd}"
         step_max = 50e-12
+    analysis = analysis or (f"tran 1p {stop:.4e} 0 {step_max:.4e}\n"
+                            f"wrdata {data} v(ref_clk) v(clk_i) v(clk_ib) v(clk_q) v(clk_qb) i(vdda) i(vccd)")
     return f"""{title}
 {setting.includes()}.options method=trap
 
@@ -104,18 +116,13 @@ cload_ib clk_ib 0 100f
 cload_q clk_q 0 100f
 cload_qb clk_qb 0 100f
 
-* KICK
-* The balanced state of a matched divider is an equilibrium in a noiseless simulation, and it is
-* also the operating point that charges the converters' coupling capacitors to the right level.
-* The divider starts from there on a 1 fC kick.
-ikick 0 ip pulse(0 20u 0.1n 20p 20p 30p 1)
+{start}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop:.4e} 0 {step_max:.4e}
-wrdata {data} v(ref_clk) v(clk_i) v(clk_ib) v(clk_q) v(clk_qb) i(vdda) i(vccd)
+{analysis}
 .endc
 .end
 """
@@ -123,7 +130,8 @@ wrdata {data} v(ref_clk) v(clk_i) v(clk_ib) v(clk_q) v(clk_qb) i(vdda) i(vccd)
 
 def simulate(setting, name, clock_mhz, stop, burst, **changes):
     """One run; controls not given stay at out_en=0, bypass=0, analog_pd=0 with the bias on."""
-    controls = {"out_en": [(0.0, "0")], "bypass": [(0.0, "0")], "pd": [(0.0, "0")], "bias": [(0.0, "20u")]}
+    controls = {"out_en": [(0.0, "0")], "bypass": [(0.0, "0")], "pd": [(0.0, "0")], "bias": [(0.0, "20u")],
+                "level": None}
     controls.update(changes)
     data = setting.folder / f"{name}.txt"
     text = deck(setting, f"bsc_div2 and bsc_outbuf, {name}", clock_mhz, stop, data.name, burst, controls)
@@ -134,6 +142,16 @@ def simulate(setting, name, clock_mhz, stop, burst, **changes):
         if vector not in names:
             raise measure.MeasureError(f"{data.name}: no column {vector}")
     return {vector: wave[key] for vector, key in names.items()}
+
+
+def balanced_level(setting):
+    """Mean of the four CML lines at the operating point, where the latches sit balanced."""
+    controls = {"out_en": [(0.0, "0")], "bypass": [(0.0, "0")], "pd": [(0.0, "0")], "bias": [(0.0, "20u")]}
+    text = deck(setting, "bsc_div2 and bsc_outbuf, balanced level", 600, 1e-9, "", None, controls,
+                analysis="op\nprint v(ip) v(in) v(qp) v(qn)")
+    log = spice.run(text, setting.folder, "level")
+    values = spice.measures(log, ("v(ip)", "v(in)", "v(qp)", "v(qn)"))
+    return float(np.mean(list(values.values())))
 
 
 def edges(wave, output, level, start=0.0, stop=np.inf):
@@ -187,37 +205,38 @@ def mean_current(wave, start, stop):
     return measure.mean_power(wave["time"], supply, 1.0, start, stop)
 
 
-def running(setting, name, clock_mhz, cycles, figures, stop=None, **changes):
+def running(setting, name, clock_mhz, cycles, figures, level, stop=None, **changes):
     """Open the gate, let the outputs settle, then measure phase, duty and current over whole cycles."""
     out_period = 2e-6 / clock_mhz
     window_start = OUT_EN_RISE + 3 * out_period
     window_stop = window_start + cycles * out_period
     changes.setdefault("out_en", step(OUT_EN_RISE, "0", "{vdd}"))
-    wave = simulate(setting, name, clock_mhz, stop or window_stop + 0.2e-9, BURST, **changes)
-    level = setting.vdd / 2
-    rise_i, fall_i = edges(wave, "clk_i", level, window_start, window_stop)
-    rise_q, fall_q = edges(wave, "clk_q", level, window_start, window_stop)
+    wave = simulate(setting, name, clock_mhz, stop or window_stop + 0.2e-9, BURST, level=level, **changes)
+    threshold = setting.vdd / 2
+    rise_i, fall_i = edges(wave, "clk_i", threshold, window_start, window_stop)
+    rise_q, fall_q = edges(wave, "clk_q", threshold, window_start, window_stop)
     figures[f"iq_err_{clock_mhz}_deg"] = quadrature_error(rise_i, fall_i, rise_q, fall_q, out_period)
-    duties = [duty_pct(*edges(wave, output, level, window_start, window_stop)) for output in OUTPUTS]
+    duties = [duty_pct(*edges(wave, output, threshold, window_start, window_stop)) for output in OUTPUTS]
     return wave, duties, mean_current(wave, window_start, window_stop)
 
 
 def main():
     setting = spice.setting(["bsc_div2", "bsc_outbuf"], "quadrature divider and outputs: phase, duty, gate, bypass")
     figures = {}
-    level = setting.vdd / 2
+    threshold = setting.vdd / 2
+    balanced = balanced_level(setting)
 
     # LOCKED, THEN OUT_EN FALLS AND ANALOG_PD RISES
     out_en = step(OUT_EN_RISE, "0", "{vdd}") + [(OUT_EN_FALL, "{vdd}"), (OUT_EN_FALL + 100e-12, "0")]
-    wave, duties_1200, current = running(setting, "seq_pd", 1200, 4, figures, stop=RUN_STOP, out_en=out_en,
+    wave, duties_1200, current = running(setting, "seq_pd", 1200, 4, figures, balanced, stop=RUN_STOP, out_en=out_en,
                                          pd=step(PD_RISE, "0", "{vdd}"), bias=step(PD_RISE, "20u", "0", 500e-12))
     figures["current_ma"] = current * 1e3
-    figures["runts_pd"] = sum(runts(*edges(wave, output, level, COUNT_FROM)) for output in OUTPUTS)
+    figures["runts_pd"] = sum(runts(*edges(wave, output, threshold, COUNT_FROM)) for output in OUTPUTS)
     last = wave["time"] >= RUN_STOP - 1e-9
-    figures["high_after_pd"] = sum(int(np.any(wave[f"v({output})"][last] > level)) for output in OUTPUTS)
+    figures["high_after_pd"] = sum(int(np.any(wave[f"v({output})"][last] > threshold)) for output in OUTPUTS)
 
     # 600 MHZ CLOCK
-    _, duties_600, _ = running(setting, "run_600", 600, 4, figures)
+    _, duties_600, _ = running(setting, "run_600", 600, 4, figures, balanced)
     figures["phase_error_deg"] = max(figures["iq_err_600_deg"], figures["iq_err_1200_deg"])
     figures["duty_min_pct"] = min(duties_600 + duties_1200)
     figures["duty_max_pct"] = max(duties_600 + duties_1200)
@@ -225,11 +244,11 @@ def main():
     # BYPASS WITH THE PLL NEVER STARTED
     wave = simulate(setting, "seq_bypass", 0, BYPASS_STOP, None, bypass=step(BYPASS_RISE, "0", "{vdd}"),
                     pd=[(0.0, "{vdd}")], bias=[(0.0, "0")])
-    rise_ref, _ = edges(wave, "ref_clk", level)
-    rise_i, fall_i = edges(wave, "clk_i", level)
+    rise_ref, _ = edges(wave, "ref_clk", threshold)
+    rise_i, fall_i = edges(wave, "clk_i", threshold)
     following = [edge for edge in rise_i if np.any(np.abs(rise_ref - edge) < 1e-9)]
     figures["bypass_edges"] = len(following)
-    figures["runts_bypass"] = sum(runts(*edges(wave, output, level, COUNT_FROM)) for output in OUTPUTS)
+    figures["runts_bypass"] = sum(runts(*edges(wave, output, threshold, COUNT_FROM)) for output in OUTPUTS)
 
     figures["cpu_s"] = spice.cpu_seconds()
     order = ("iq_err_600_deg", "iq_err_1200_deg", "phase_error_deg", "duty_min_pct", "duty_max_pct", "current_ma",

@@ -26,8 +26,8 @@ def bits(code):
     return [(code >> k) & 1 for k in range(6)]
 
 
-def code_alters(code):
-    return "\n".join(f"alter vcode{k} dc={1.8 if bit else 0}" for k, bit in enumerate(bits(code)))
+def code_alters(code, vdd):
+    return "\n".join(f"alter vcode{k} dc={vdd * bit:g}" for k, bit in enumerate(bits(code)))
 
 
 def common(setting, title):
@@ -60,20 +60,21 @@ xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 en ib_cp ib_amp vct
 
 def static_deck(setting):
     """Up and down currents into a held vctrl, swept over 0.5 to 1.2 V, for each code."""
+    vdd = setting.vdd
     steps = []
     for code in STATIC_CODES:
         for phase, up, dn in (("up", 1, 0), ("dn", 0, 1)):
-            steps.append(f"""{code_alters(code)}
-alter vup_src dc={0 if up else 1.8}
-alter vupb_src dc={1.8 if up else 0}
-alter vdn_src dc={0 if dn else 1.8}
-alter vdnb_src dc={1.8 if dn else 0}
+            steps.append(f"""{code_alters(code, vdd)}
+alter vup_src dc={0 if up else vdd:g}
+alter vupb_src dc={vdd if up else 0:g}
+alter vdn_src dc={0 if dn else vdd:g}
+alter vdnb_src dc={vdd if dn else 0:g}
 dc vctrl {VOLTS[0]} {VOLTS[-1]} {VOLTS[1] - VOLTS[0]}
 wrdata {phase}_c{code}.txt i(vctrl) i(vdda)""")
-    idle = f"""{code_alters(NOMINAL_CODE)}
-alter vup_src dc=1.8
+    idle = f"""{code_alters(NOMINAL_CODE, vdd)}
+alter vup_src dc={vdd:g}
 alter vupb_src dc=0
-alter vdn_src dc=1.8
+alter vdn_src dc={vdd:g}
 alter vdnb_src dc=0
 dc vctrl {VOLTS[0]} {VOLTS[-1]} {VOLTS[1] - VOLTS[0]}
 wrdata idle.txt i(vctrl) i(vdda)
@@ -104,7 +105,7 @@ def pulsed_deck(setting):
     steps = []
     for code in PULSED_CODES:
         for volts in VOLTS:
-            steps.append(f"""{code_alters(code)}
+            steps.append(f"""{code_alters(code, setting.vdd)}
 alter vpreset dc={volts}
 tran 2p {stop:.4g} 0 50p
 wrdata pulsed_c{code}_{volts * 1000:.0f}mv.txt i(vmeter) v(vctrl)""")

@@ -17,14 +17,14 @@ GAIN_POINTS = ((0.6, 0.55, 0.65), (0.85, 0.8, 0.9), (1.1, 1.05, 1.15))
 CHORD = (0.55, 1.15)
 
 # The band plan at tt sets each band's time step and each level's window.
-# A corner more than 20% slower than this plan runs out of cycles and fails the bench.
-PLAN_HZ = 490e6
+# A corner more than 25% slower than this plan runs out of cycles and fails the bench.
+PLAN_HZ = 480e6
 PLAN_STEP = 1.09
 PLAN_SLOPE = 0.38
 STEPS_PER_CYCLE = 50
 SETTLE = 2.5e-9
 CYCLES = 4
-SLOWEST = 0.8
+SLOWEST = 0.75
 RAMP = 50e-12
 LOAD = "30f"
 
@@ -36,7 +36,7 @@ def plan(band):
     levels = sorted(set(LEVELS) | ({CURRENT_LEVEL} if band == CURRENT_BAND else set()))
     windows, start = [], 0.0
     for level in levels:
-        stop = start + SETTLE + (CYCLES + 0.5) / (SLOWEST * hertz * (1 + PLAN_SLOPE * (level - 0.85)))
+        stop = start + SETTLE + (CYCLES + 1) / (SLOWEST * hertz * (1 + PLAN_SLOPE * (level - 0.85)))
         windows.append((level, start, stop))
         start = stop
     return step, windows

@@ -1,8 +1,8 @@
 .subckt bsc_outbuf vdda vssa vccd vssd ip in qp qn ib ref_clk out_en bypass analog_pd clk_i clk_ib clk_q clk_qb
 
 * BIAS
-* The self-biased converters need no bias current. The diode still sinks ib so that the bias
-* block sees the load that the other blocks give it.
+* The converters take no bias current. The diode still sinks ib so that the bias block sees the
+* load that the other blocks give it.
 xmbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_ib ib vssa 2f
 
@@ -11,60 +11,54 @@ cw_ib ib vssa 2f
 * resistor around each inverter would hold its input at the output's mean instead, which moves
 * the duty cycle by the trip point's distance from mid-supply.
 xmrp trip trip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrn trip trip foot_r vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrn trip trip foot_r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrf foot_r pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_trip trip vssa 3f
 
 * CML TO CMOS CONVERTERS
-* Each CML line is AC-coupled into an inverter biased at the replica's trip point. 72 fF and
-* 280 kohm make a 25 ns time constant against the 1.7 ns half period. Low-threshold devices keep
+* Each CML line is AC-coupled into an inverter biased at the replica's trip point. 98 fF and
+* 280 kohm make a 30 ns time constant against the 1.7 ns half period. Low-threshold devices keep
 * the inverter near 50 uA at its trip point, where regular ones sit near threshold and their
 * mismatch moves the edges by several ps. The second stage is a nand with pd_b that holds the
 * converter output high in power-down, where the first stage floats.
-xcc_ip ip ac_ip sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcc_ip ip ac_ip sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrb_ip trip ac_ip vssa sky130_fd_pr__res_high_po w=0.35 l=300
 xmap_ip amp_ip ac_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xman_ip amp_ip ac_ip foot_ip vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xman_ip amp_ip ac_ip foot_ip vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmaf_ip foot_ip pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp_ip conv_ip amp_ip vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsp_ip conv_ip amp_ip vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_ip conv_ip pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn_ip conv_ip amp_ip stack_ip vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_ip stack_ip pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcc_in in ac_in sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcc_in in ac_in sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrb_in trip ac_in vssa sky130_fd_pr__res_high_po w=0.35 l=300
 xmap_in amp_in ac_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xman_in amp_in ac_in foot_in vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xman_in amp_in ac_in foot_in vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmaf_in foot_in pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp_in conv_in amp_in vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsp_in conv_in amp_in vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_in conv_in pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn_in conv_in amp_in stack_in vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_in stack_in pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcc_qp qp ac_qp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcc_qp qp ac_qp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrb_qp trip ac_qp vssa sky130_fd_pr__res_high_po w=0.35 l=300
 xmap_qp amp_qp ac_qp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xman_qp amp_qp ac_qp foot_qp vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xman_qp amp_qp ac_qp foot_qp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmaf_qp foot_qp pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp_qp conv_qp amp_qp vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsp_qp conv_qp amp_qp vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_qp conv_qp pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn_qp conv_qp amp_qp stack_qp vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_qp stack_qp pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcc_qn qn ac_qn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcc_qn qn ac_qn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xrb_qn trip ac_qn vssa sky130_fd_pr__res_high_po w=0.35 l=300
 xmap_qn amp_qn ac_qn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xman_qn amp_qn ac_qn foot_qn vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xman_qn amp_qn ac_qn foot_qn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmaf_qn foot_qn pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsp_qn conv_qn amp_qn vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsp_qn conv_qn amp_qn vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_qn conv_qn pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn_qn conv_qn amp_qn stack_qn vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_qn stack_qn pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* CLOCK SPLIT
-* Each converter output drives one inverter for the data path and one for the flip-flops, so that
-* the four data paths carry the same load whatever the flip-flops hang on their clocks.
-xinvd_i conv_in vssd vssd vccd vccd data_i sky130_fd_sc_hd__clkinv_1
-xinvd_ib conv_ip vssd vssd vccd vccd data_ib sky130_fd_sc_hd__clkinv_1
-xinvd_q conv_qn vssd vssd vccd vccd data_q sky130_fd_sc_hd__clkinv_1
-xinvd_qb conv_qp vssd vssd vccd vccd data_qb sky130_fd_sc_hd__clkinv_1
+* LOGIC CLOCKS
 xinvl_i conv_in vssd vssd vccd vccd logic_i sky130_fd_sc_hd__clkinv_1
 xinvl_ib conv_ip vssd vssd vccd vccd logic_ib sky130_fd_sc_hd__clkinv_1
 xinvl_q conv_qn vssd vssd vccd vccd logic_q sky130_fd_sc_hd__clkinv_1
@@ -75,6 +69,7 @@ xinvpd analog_pd vssd vssd vccd vccd pd_b sky130_fd_sc_hd__inv_1
 xinvref ref_clk vssd vssd vccd vccd ref_b sky130_fd_sc_hd__clkinv_1
 
 * LOCK GATE AND PLL SIDE OF THE MUX
+* Each gate flip-flop changes just after its own clock falls, while that clock is low.
 xnorreq bypass ref_sel_p ref_sel_n vssd vssd vccd vccd req_free sky130_fd_sc_hd__nor3_1
 xandreq out_en req_free vssd vssd vccd vccd pll_req sky130_fd_sc_hd__and2_1
 xsync1 logic_i pll_req pd_b vssd vssd vccd vccd pll_meta sky130_fd_sc_hd__dfrtp_1
@@ -96,26 +91,58 @@ xseln ref_clk ref_sel_p vssd vssd vccd vccd ref_sel_n sky130_fd_sc_hd__dfxtp_1
 xrefp ref_clk ref_sel_p vssd vssd vccd vccd ref_gated_p sky130_fd_sc_hd__nand2_1
 xrefn ref_b ref_sel_n vssd vssd vccd vccd ref_gated_n sky130_fd_sc_hd__nand2_1
 
-* OUTPUT MUX AND DRIVERS
-* The mux is two levels of nand2 rather than one complex gate, because a stacked gate skews the duty
-* cycle by several percent and the two nand levels cancel each other's skew.
-xand_i data_i gate_i vssd vssd vccd vccd pll_gated_i sky130_fd_sc_hd__nand2_1
-xand_q data_q gate_q vssd vssd vccd vccd pll_gated_q sky130_fd_sc_hd__nand2_1
-xand_ib data_ib gate_ib vssd vssd vccd vccd pll_gated_ib sky130_fd_sc_hd__nand2_1
-xand_qb data_qb gate_qb vssd vssd vccd vccd pll_gated_qb sky130_fd_sc_hd__nand2_1
-xmux_i pll_gated_i ref_gated_p vssd vssd vccd vccd mux_i sky130_fd_sc_hd__nand2_1
-xmux_q pll_gated_q ref_gated_p vssd vssd vccd vccd mux_q sky130_fd_sc_hd__nand2_1
-xmux_ib pll_gated_ib ref_gated_n vssd vssd vccd vccd mux_ib sky130_fd_sc_hd__nand2_1
-xmux_qb pll_gated_qb ref_gated_n vssd vssd vccd vccd mux_qb sky130_fd_sc_hd__nand2_1
-xpre_i mux_i vssd vssd vccd vccd pre_i sky130_fd_sc_hd__clkinv_2
-xpre_q mux_q vssd vssd vccd vccd pre_q sky130_fd_sc_hd__clkinv_2
-xpre_ib mux_ib vssd vssd vccd vccd pre_ib sky130_fd_sc_hd__clkinv_2
-xpre_qb mux_qb vssd vssd vccd vccd pre_qb sky130_fd_sc_hd__clkinv_2
-* 100 fF at 600 MHz
-xdrv_i pre_i vssd vssd vccd vccd clk_i sky130_fd_sc_hd__clkinv_8
-xdrv_q pre_q vssd vssd vccd vccd clk_q sky130_fd_sc_hd__clkinv_8
-xdrv_ib pre_ib vssd vssd vccd vccd clk_ib sky130_fd_sc_hd__clkinv_8
-xdrv_qb pre_qb vssd vssd vccd vccd clk_qb sky130_fd_sc_hd__clkinv_8
+* CLOCK PATHS
+* Gate, mux and drivers of the clock path are transistors of 4 um and up rather than kit cells,
+* whose 0.42 um devices would add about 1 degree of I/Q error under mismatch. Each path is
+* nand(clock, gate), nand with the reference side, and two inverters, the last one for 100 fF.
+xmg1p_i gated_i conv_ip vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2p_i gated_i gate_i vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg1n_i gated_i conv_ip gstack_i vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2n_i gstack_i gate_i vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm1p_i mux_i gated_i vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm2p_i mux_i ref_gated_p vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm1n_i mux_i gated_i mstack_i vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm2n_i mstack_i ref_gated_p vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpp_i pre_i mux_i vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpn_i pre_i mux_i vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_i clk_i pre_i vccd vccd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdn_i clk_i pre_i vssd vssd sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmg1p_q gated_q conv_qp vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2p_q gated_q gate_q vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg1n_q gated_q conv_qp gstack_q vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2n_q gstack_q gate_q vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm1p_q mux_q gated_q vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm2p_q mux_q ref_gated_p vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm1n_q mux_q gated_q mstack_q vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm2n_q mstack_q ref_gated_p vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpp_q pre_q mux_q vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpn_q pre_q mux_q vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_q clk_q pre_q vccd vccd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdn_q clk_q pre_q vssd vssd sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmg1p_ib gated_ib conv_in vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2p_ib gated_ib gate_ib vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg1n_ib gated_ib conv_in gstack_ib vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2n_ib gstack_ib gate_ib vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm1p_ib mux_ib gated_ib vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm2p_ib mux_ib ref_gated_n vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm1n_ib mux_ib gated_ib mstack_ib vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm2n_ib mstack_ib ref_gated_n vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpp_ib pre_ib mux_ib vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpn_ib pre_ib mux_ib vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_ib clk_ib pre_ib vccd vccd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdn_ib clk_ib pre_ib vssd vssd sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmg1p_qb gated_qb conv_qn vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2p_qb gated_qb gate_qb vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg1n_qb gated_qb conv_qn gstack_qb vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmg2n_qb gstack_qb gate_qb vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm1p_qb mux_qb gated_qb vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm2p_qb mux_qb ref_gated_n vccd vccd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm1n_qb mux_qb gated_qb mstack_qb vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmm2n_qb mstack_qb ref_gated_n vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpp_qb pre_qb mux_qb vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpn_qb pre_qb mux_qb vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdp_qb clk_qb pre_qb vccd vccd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmdn_qb clk_qb pre_qb vssd vssd sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * WIRES
 cw_conv_ip conv_ip vssd 2f
@@ -132,6 +159,16 @@ cw_logic_ib logic_ib vssd 2f
 cw_logic_qb logic_qb vssd 2f
 cw_ref_clk ref_clk vssd 4f
 cw_ref_b ref_b vssd 3f
+cw_gated_i gated_i vssd 1f
+cw_gated_q gated_q vssd 1f
+cw_gated_ib gated_ib vssd 1f
+cw_gated_qb gated_qb vssd 1f
+cw_pre_i pre_i vssd 2f
+cw_pre_q pre_q vssd 2f
+cw_pre_ib pre_ib vssd 2f
+cw_pre_qb pre_qb vssd 2f
+cw_ref_gated_p ref_gated_p vssd 3f
+cw_ref_gated_n ref_gated_n vssd 3f
 cw_clk_i clk_i vssd 5f
 cw_clk_ib clk_ib vssd 5f
 cw_clk_q clk_q vssd 5f

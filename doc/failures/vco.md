@@ -27,8 +27,8 @@ These are the problems we met while bringing up the oscillator, in the order we 
 - What failed: the first full bench run at tt gave a span of 30 to 35% and local gain over chord from 0.87 to 1.18, against the specification's window of 0.88 to 1.15. The gain is highest at 0.6 V and lowest at 1.1 V.
 - Why: the ring frequency grows more slowly than its current, because the swing above ring_low grows with the current, and the ring sink loses Vds as ring_low falls.
 - What we did: the floor sink went from 40 to 60 uA and the ring mirror from 20 to 16 times, which brought the span to 25 to 29% at tt. That narrowed the bend only a little (0.88 to 1.20). A smaller ring sink (W/L = 6/0.5) made it worse, so the sink is now W/L = 12/0.5.
-- Status: not met. The local gain at 0.6 V still reads 1.15 to 1.2 of the chord at tt and ff. A convex term in the V-to-I is the next step.
-- Shown by: the vco bench at tt and ff.
+- Status: not met. In the last bench runs the ratio spans 0.87 to 1.19 at tt, 0.87 to 1.20 at ff and 0.78 to 1.33 at ss, highest at 0.6 V and lowest at 1.1 V. The ss corner is the worst because ring_low has the least headroom there. A convex term in the V-to-I, or a ring sink with more headroom at ss, is the next step.
+- Shown by: the vco bench at tt, ss and ff.
 
 ## Slow settling biased the local gain
 
@@ -38,7 +38,7 @@ These are the problems we met while bringing up the oscillator, in the order we 
 
 ## Bench windows too short at ss
 
-- What failed: the ss run stopped with 3 whole cycles at band 0, 0.5 V, where 4 are required.
-- Why: the windows were sized from the 0.85 V plan frequency, and at 0.5 V the ring runs about 14% slower at tt and slower still at ss.
-- Fix: each level's window is sized from the plan frequency at that level.
+- What failed: the ss run stopped with 3 whole cycles at band 0, first at 0.5 V and, after a first fix, at 1.05 V, where 4 are required.
+- Why: the windows were sized from the 0.85 V plan frequency, and at 0.5 V the ring runs about 14% slower at tt and slower still at ss. A window of 4.5 periods can also hold only 4 rising crossings, which is 3 whole cycles.
+- Fix: each level's window is sized from the plan frequency at that level and holds 5 periods of a ring 25% slower than the plan.
 - Shown by: the vco bench at ss.

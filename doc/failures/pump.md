@@ -1,0 +1,40 @@
+# Pump: what failed first
+
+These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench benches/pump.py, with the run that showed each one. All runs are schematic hand runs of the bench (`--corner`), except the replica-loop steps, which were a separate transient deck of the pump with vctrl stepped.
+
+## Slow phase switches, PMOS short of charge
+
+- The first pump drove its switches through two inverters a phase (last stage 2/4 um). At tt the internal dn and upb edges took about 300 ps, and in the pulsed run the PMOS units delivered 4.6 fC per 8 units against 6.9 fC from the NMOS units (8 fC ideal). Q_net was -2.2 fC at code 8, an estimated offset of 112 ps.
+- Each PMOS source has to lift its source node to within a few tens of mV of vdda before it carries its full current, through a 0.84 um switch, and the 1.0 V threshold of the plain PMOS switch shortened its on-time on every edge.
+- We moved to three tapered inverters a phase and a 5 um low-threshold PMOS switch (2.5 um dummy). Q_net at code 8 fell to about 0.1 fC at tt.
+
+## Up current 13% high after the switch was widened
+
+- Widening the unit PMOS switch raised the static up current to 22.7 uA at code 8 (down current 20.0 uA) in the tt run.
+- The switch sits in the source of the current source, so its drop is source degeneration. The PMOS reference and replica still had the narrow switch, 12 mV more drop, which is about 12% of current.
+- Every reference, master and replica stack now has exactly the unit's switch and code switch. The mismatch at tt went back to 0.11%, and with the final amplifier it is 0.03%.
+
+## Charge residual growing with code
+
+- With 63 units on, Q_net at tt was +56 fC (355 ps). In the same run vbn_main sagged 30 mV and vbp_main rose 45 mV during each pulse, and the PMOS parking tap rose 0.16 V after it.
+- The sources of all active units pull their channel charge from the gate lines when they turn on, and dump their source-node charge into the parking taps when they turn off. A 1.85 pF line and a 10 kOhm divider could not absorb either.
+- The divider now runs at about 75 uA, each tap and each gate line carries MOS capacitance (about 7 pF on the taps, about 25 pF on the gate lines), and the NMOS line got more than the PMOS line until code 8 and code 63 matched. Q_net at code 63 came to -2.3 fC at tt.
+
+## Amplifier out of range at 0.5 V
+
+- The first bsc_cp_amp had an NMOS input pair only. Stepping vctrl from 0.5 to 0.6 V at tt showed the replica node 152 mV above vctrl at 0.5 V.
+- At 0.5 V input the low-threshold pair leaves less than 0.1 V for its tail, so the tail starved and the loop settled where the pair could still pass the master current.
+- A PMOS pair was added in parallel, sourcing straight into the output. A 5 mV step of vctrl at 0.5, 0.85 and 1.2 V now settles with at most 0.4% overshoot at tt, ss and ff (10 to 90% in 100 to 170 ns).
+- Both pairs source into the master diode, so in mid-range each pair runs off balance and the replica node sits 9 to 73 mV below vctrl. The cascoded outputs make that less than 0.05% of up/down mismatch in the static runs, but it also lowers the loop gain, and the replica follows a small vctrl step by only 72% at 0.5 V. Halving both tails would balance the pairs in mid-range.
+
+## PMOS parking too close to turn-on at 105 C
+
+- At ss the idle leakage into vctrl was 20.8 nA, and Q_net at code 63 was +15 fC (97 ps).
+- hold_p was 1.37 V at ss, so a parked PMOS source saw about 0.7 V gate-source voltage, which at 105 C is not far enough below its threshold. The leakage rose further as the parking tap rose with code.
+- The top divider resistor went from 5.5 to 7 kOhm, which lowers hold_p by about 60 mV and still keeps it above 1.2 V at ss. At ss the leakage fell to 7.4 nA and the worst estimated offset to 32 ps.
+
+## Separate hold gates, tried and dropped
+
+- The hold switches share their gate with the dummies, so a hold turns on slightly before its phase switch turns off and the rail shoots through into the parking tap.
+- We tried driving the holds from a NAND and a NOR of the first and last driver stages, so they break before the phase switches make. At tt the PMOS units then delivered 12 fC per 8 units and Q_net at code 8 was +5 fC, because the source floated for the extra gate delay after each pulse.
+- We went back to the shared gate. The shoot-through stays in the design and is part of what the bench measures.
