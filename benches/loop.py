@@ -8,6 +8,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bsc import measure, spice  # noqa: E402
 
@@ -35,6 +37,7 @@ WINDOW = 8e-9
 HOLD = 30e-9  # divider reset at the start of the loop run, while the ring starts up
 ALIGN_STOP = HOLD + 15e-9
 TRIAL_DELAY = HOLD
+ALIGNMENT = 50e-12  # largest start phase error the run accepts
 
 CONTROLS = ["band0", "band1", "band2", "band3", "code0", "code1", "code2", "code3", "code4", "code5", "pump_en",
             "preset_en", "sel0", "sel1", "analog_pd", "div_rst", "out_en", "bypass"]
@@ -366,10 +369,11 @@ def measure_loop(loop, vdd):
     errors = measure.cycle_errors(reference, feedback, CYCLES)
     window = (reference[POWER_CYCLES[0]], reference[POWER_CYCLES[1]])
     power = sum(measure.mean_power(t, wave[supply], vdd, *window) for supply in ("vdda", "vccd"))
+    vctrl = np.interp(reference, t, wave["vctrl"])
     with open(loop.folder / "phase_error.csv", "w") as table:
-        table.write("cycle,reference_ns,feedback_ns,phase_error_ps\n")
+        table.write("cycle,reference_ns,feedback_ns,phase_error_ps,vctrl_v\n")
         for k, error in enumerate(errors):
-            table.write(f"{k},{reference[k] * 1e9:.6f},{feedback[k] * 1e9:.6f},{error * 1e12:.3f}\n")
+            table.write(f"{k},{reference[k] * 1e9:.6f},{feedback[k] * 1e9:.6f},{error * 1e12:.3f},{vctrl[k]:.6f}\n")
 
     # FIGURES
     figure("phase_error_ps", measure.worst_error(errors, *SETTLE_WINDOW) * 1e12)
@@ -381,6 +385,8 @@ def measure_loop(loop, vdd):
     for previous, step in zip(["start", *steps], steps):
         figure(f"cpu_{step}_s", cpu[step] - cpu[previous])
     figure("cpu_s", spice.cpu_seconds())
+    if abs(errors[0]) > ALIGNMENT:
+        raise measure.MeasureError(f"the first feedback edge is {errors[0] * 1e12:.1f} ps from its reference edge")
 
 
 def main():

@@ -43,3 +43,9 @@ These are the failures we met while bringing up the quadrature divider and the o
 - What failed: with mismatch the duty cycle spread from 47.6% to 55.3% at 600 MHz outputs (mm/tt_4).
 - Why: the coupling capacitors take their charge from the operating point, where a mismatched latch sits at its amplified offset, so each converter input started up to 25 mV from its trip point and settles only in about 25 ns.
 - Fix: the bench finds the balanced level of the CML lines in an operating point run and holds all four lines there for the transient's operating point. The spread fell to 49.8% to 52.9%, and a later PMOS change in the converter's second stage centred it.
+
+## Open: low phase at the slow corner under mismatch
+
+- What fails: with mismatch at ss (five seeds, 1200 MHz clock) the duty cycle reached 52.9% in one sample, a low phase of 0.786 ns against the 0.8 ns pulse limit. The high phase never fell below 0.81 ns in any sample at any corner.
+- Why: the duty cycle sits at 50.4 to 51.1% at ss and 49.3 to 49.8% at ff without mismatch, and the offset of the first converter inverter against its replica spreads it by about 0.5% (one sigma) at 600 MHz outputs.
+- Not fixed yet. Larger first-stage devices need a larger coupling capacitor, which loads the divider, so the next step is a differential first stage that slices ip against in.
