@@ -53,7 +53,7 @@ PROBES = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "ckp": "v(xcore.ckp)", "ckn": 
 class Session:
     """One ngspice process that keeps its parsed circuit between analyses."""
 
-    def __init__(self, folder, name, deck, minutes=60):
+    def __init__(self, folder, name, deck, minutes=120):
         self.folder, self.name, self.minutes, self.count = Path(folder), name, minutes, 0
         (self.folder / f"{name}.sp").write_text(deck)
         self.log = open(self.folder / f"{name}.log", "w")

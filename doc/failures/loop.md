@@ -12,18 +12,24 @@ With several analyses in one ngspice session, the d_osc ring ran in the first an
 
 ## Parsing the transistor core cost 70 s a deck
 
-ngspice expands subcircuits in a time that grows with the square of the device count: one bsc_vco takes 2 s, four take 20 s, and the core with every block but the bias took 70 s of subcircuit expansion and 20 s of parsing for each deck (hyb_all_but_bias, band08.sp with `rusage`). With a deck for each band trial, each control voltage and each run, parsing alone came to about 15 minutes. The bench now parses the core once into one ngspice session (pipe mode) and sets every source between analyses with `alter`. The open-loop measurements share one transient, which is paused, altered and resumed, so the ring starts up only once. The filter's start state is set through switches that let go at 1 ps, because an `.ic` value cannot be altered between analyses.
+ngspice expands subcircuits in a time that grows with the square of the device count. One bsc_vco takes 2 s, four take 20 s, and the core with every block but the bias took 70 s of subcircuit expansion and 20 s of parsing for each deck (hyb_all_but_bias, band08.sp with `rusage`). With a deck for each band trial, each control voltage and each run, parsing alone came to about 15 minutes. The bench now parses the core once into one ngspice session (pipe mode) and sets every source between analyses with `alter`. The open-loop measurements share one transient, which is paused, altered and resumed, so the ring starts up only once. The filter's start state is set through switches that let go at 1 ps, because an `.ic` value cannot be altered between analyses. The whole core now parses once in 68 s (tt).
 
-The session needs ngspice's output line-buffered (stdbuf), otherwise its closing echo can sit in the pipe buffer and the bench waits for ever.
+The session needs ngspice's output line-buffered (stdbuf), otherwise its closing echo can sit in the pipe buffer and the bench waits for ever. The end of each command is found by a numbered echo on a line of its own, because the echoed command line ends with the same text.
 
 ## Transistor ring needs 30 ns to settle after start
 
-From its operating point the bsc_vco ring (band 12, 0.75 V forced) ran at a period of 739 ps after 6 ns, 733 ps after 15 ns and 729.6 ps after 50 ns, with ring_low and tune_mirror drifting by 7 mV and 2 mV over that time (hyb_all_but_bias, settle.sp). A 10 ns window after 8 ns of start-up read the frequency 0.7% low, about 20 mV of control voltage, far outside the 2 mV the start state needs. After a step of control voltage while running, the period settled within about 5 ns (scratch, resume.sp). So the bench starts the ring once, allows 30 ns, then measures every band and control voltage of the search and the lock-voltage refinement 5 ns after its step. For the same reason the loop run holds div_rst for the first 30 ns, so the first feedback edge and the first reference edge come after the ring has settled.
+From its operating point the bsc_vco ring (band 12, 0.75 V forced) ran at a period of 739 ps after 6 ns, 733 ps after 15 ns and 729.6 ps after 50 ns, with ring_low and tune_mirror drifting by 7 mV and 2 mV over that time (hyb_all_but_bias, settle.sp). A 10 ns window after 8 ns of start-up read the frequency 0.7% low, about 20 mV of control voltage, far outside the 2 mV the start state needs. After a step of control voltage while running, the period settled within about 5 ns (scratch, resume.sp). So the bench starts the ring once, allows 30 ns, then measures every band and control voltage of the search and the lock-voltage refinement 5 ns after its step. For the same reason the loop run holds div_rst for its first 30 ns, so the first feedback edge and the first reference edge come after the ring has settled. In the tt run the ring period was 845 ps at 5 ns and 834 ps at 30 ns, and start_freq_ppm over 30 to 45 ns read −378 ppm (tt).
 
-## Static phase offset with the transistor detector and pump
+## Offset with behavioural dividers driving the transistor detector
 
-With the transistor detector, pump and filter in the behavioural loop (hyb_lf_pfd_cp), the feedback edge settled 68 to 74 ps late over cycles 28 to 40 at a control voltage of 0.733 V. The loop's budget allows 20 ps of offset. phase_error_ps was 72.9 ps, under the 100 ps limit, but with little margin for the tail and the start error. This is not fixed here and needs the static phase offset bench of the detector and pump.
+With the transistor detector, pump and filter in the behavioural loop (hyb_lf_pfd_cp), the feedback edge settled 68 to 74 ps late over cycles 28 to 40. In the all-transistor run the residual is 5 to 17 ps over cycles 19 to 40 (tt), so most of the 70 ps comes from the behavioural feedback driver (a 40 ps linear ramp through 200 ohm) against the kit inverters of the reference, not from the detector and pump. A hybrid run with behavioural dividers must not be read for static offset.
+
+## Residual drift in the transistor run
+
+In the tt run, vctrl settled 2 mV below the lock voltage measured open loop (0.8465 V) and was still falling by about 0.1 mV every 100 ns at the end, while the phase error rose from 5 ps at cycle 19 to 17 ps at cycle 40 (tt). That is what a ring still speeding up slowly would do, and it matches the slow tail above, but we have not separated it from a leakage on vctrl. phase_error_ps was 17.1 ps, inside the 100 ps limit.
 
 ## CPU time of the transistor loop run
 
-On the core with every block but the bias, one Newton iteration took 9.5 ms of device evaluation and 4 to 5 ms of matrix work with the default Sparse solver, at 4.3 iterations a time point (hyb_all_but_bias, solver_sparse.sp). KLU cut the matrix work to 1.6 ms an iteration, so the bench uses it. At the 17 ps maximum step the 835 ns run needs at least 49,000 time points, which is about 40 CPU-minutes at tt, against a plan of 25 for the whole bench.
+The tt run took 3215 CPU-seconds (53.6 minutes), against 25 in the plan and the 45 minutes the sign-off tool allows the bench. The 835 ns run itself took 2632 s for 51,700 time points (51 ms a point at 4.3 Newton iterations). The rest was 68 s of parsing, 225 s for the band search, 126 s for the lock voltage, 9 s for the pump and 153 s for the alignment pre-run. With every block but the bias, one iteration took 9.5 ms of device evaluation and 4 to 5 ms of matrix work with the default Sparse solver (hyb_all_but_bias, solver_sparse.sp). KLU cut the matrix work to 1.6 ms an iteration, so the bench uses it. The time points are set by the 17 ps maximum step, so the run cannot shrink much without a coarser step, fewer devices or the specification's split into a behavioural settling run and ten transistor cycles.
+
+On the ring alone, `.option bypass=1` cut the iterations by 9% and the device evaluation by 25%, but moved the frequency by 0.05% (scratch, solv_o.sp). The bench does not use it.
