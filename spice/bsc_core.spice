@@ -18,10 +18,8 @@ xpresc vdda vssa vccd vssd ckp ckn mc ib_presc pout bsc_presc
 xswallow vccd vssd pout div_rst m0 m1 m2 s0 s1 mc fb_clk bsc_swallow
 
 * QUADRATURE OUTPUTS
-* The bypass path gets its own buffer so that the detector's reference input sees no extra delay.
-xrefbuf ref_clk vssd vssd vccd vccd ref_out sky130_fd_sc_hd__buf_2
 xdiv2 vdda vssa ckp ckn ib_div2 ip in qp qn bsc_div2
-xout vdda vssa vccd vssd ip in qp qn ib_buf ref_out out_en bypass analog_pd clk_i clk_ib clk_q clk_qb bsc_outbuf
+xout vdda vssa vccd vssd ip in qp qn ib_buf ref_clk out_en bypass analog_pd clk_i clk_ib clk_q clk_qb bsc_outbuf
 
 * WIRES BETWEEN BLOCKS
 cw_ckp ckp vssa 12f
