@@ -1,12 +1,17 @@
 CONFIG := signoff/bigstrobeclock.toml
 PYTHON ?= python3
 
-.PHONY: setup test pytest signoff pending loop vco pfd cpu clean
+.PHONY: setup test pytest signoff pending loop vco pfd cpu clean tuning
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test: pytest signoff pending cpu
+# the pending list and the CPU table are printed whatever the verdict
+test: pytest
+	signoff run $(CONFIG); status=$$?; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	$(PYTHON) benches/cpu_table.py build/signoff/bigstrobeclock/report.json || status=1; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -34,3 +39,8 @@ pfd:
 
 clean:
 	rm -rf build
+
+# tuning curves of every band at tt
+tuning:
+	signoff sim $(CONFIG) vco --corner tt
+	$(PYTHON) benches/plot_tuning.py build/signoff/bigstrobeclock.sim.vco doc/img/tuning_tt.png

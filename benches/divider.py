@@ -131,29 +131,7 @@ def waves(setting, name):
 
 
 def cycle_counts(run, least):
-    """Ring edges in each whole feedback period."""
-    if run["fb"].size < least + 1:
-        raise measure.MeasureError(f"{run['fb'].size} feedback edges; {least + 1} needed")
-    return np.diff(np.searchsorted(run["ring"], run["fb"])).astype(int)
-
-
-def worst(counts, ratio):
-    return int(counts[np.argmax(np.abs(counts - ratio))])
-
-
-def feedback_delays(run):
-    """From the ring edge that makes Q2 fall to the fb rising edge that follows."""
-    delays = []
-    for edge in run["fb"]:
-        cause = run["q2_fall"][run["q2_fall"] < edge]
-        if cause.size == 0:
-            continue
-        ring = run["ring"][run["ring"] < cause[-1]]
-        if ring.size:
-            delays.append(edge - ring[-1])
-    if not delays:
-        raise measure.MeasureError("no feedback edge with a ring edge before it")
-    return np.array(delays)
+    return measure.cycle_counts(run["ring"], run["fb"], least)
 
 
 def main():
@@ -165,7 +143,7 @@ def main():
     static_right = True
     for ratio in (12, 18):
         counts = cycle_counts(waves(setting, f"n{ratio}"), 2)
-        figures[f"n{ratio}_count"] = worst(counts, ratio)
+        figures[f"n{ratio}_count"] = measure.worst_count(counts, ratio)
         static_right &= bool(np.all(counts == ratio))
 
     # RATIO STEP
@@ -176,28 +154,23 @@ def main():
     figures["n24_count"] = int(counts[0])
     figures["n25_count"] = int(counts[1])
     figures["n23_count"] = int(counts[2])
-    after = np.nonzero(step["fb"] > WRITE_25)[0]
-    changed = np.nonzero(counts == 25)[0]
-    figures["step_cycle"] = int(changed[0] - after[0] + 1) if changed.size and after.size else -1
-    window = (step["time"] >= step["fb"][0]) & (step["time"] <= step["fb"][1])
-    figures["current_ma"] = measure.mean_power(step["time"][window], step["supply"][window], 1.0) * 1e3  # mean power at 1 V is the mean current
-    figures["fb_delay_ps"] = float(np.mean(feedback_delays(step))) * 1e12
+    figures["step_cycle"] = measure.step_cycle(step["fb"], counts, WRITE_25, 25)
+    figures["current_ma"] = measure.mean_current(step["time"], step["supply"], step["fb"][0], step["fb"][1]) * 1e3
+    delays = measure.feedback_delays(step["ring"], step["q2_fall"], step["fb"])
+    figures["fb_delay_ps"] = float(np.mean(delays)) * 1e12
 
     # HIGHEST INPUT FREQUENCY
     # 1200 MHz counts as right when every ratio above divided right; above it, N = 13 by count.
-    all_right = static_right and np.array_equal(counts, [24, 25, 23])
-    fmax = RING_MHZ if all_right else 0.0
+    passes = [static_right and np.array_equal(counts, [24, 25, 23])]
     for mhz in FMAX_MHZ:
         run = waves(setting, f"fmax{mhz:.0f}")
         try:
             counts = cycle_counts(run, 2)
         except measure.MeasureError:  # too few feedback edges: the divider stopped
             counts = np.array([0])
-        figures[f"n{FMAX_RATIO}_count_{mhz:.0f}"] = worst(counts, FMAX_RATIO)
-        all_right = all_right and bool(np.all(counts == FMAX_RATIO))
-        if all_right:
-            fmax = mhz
-    figures["fmax_mhz"] = fmax
+        figures[f"n{FMAX_RATIO}_count_{mhz:.0f}"] = measure.worst_count(counts, FMAX_RATIO)
+        passes.append(bool(np.all(counts == FMAX_RATIO)))
+    figures["fmax_mhz"] = measure.highest_passing((RING_MHZ, *FMAX_MHZ), passes)
 
     figures["cpu_s"] = spice.cpu_seconds()
     for name, value in figures.items():

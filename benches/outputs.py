@@ -155,54 +155,12 @@ def balanced_level(setting):
 
 
 def edges(wave, output, level, start=0.0, stop=np.inf):
-    time, value = wave["time"], wave[f"v({output})"]
-    rise = measure.crossings(time, value, level, "rise")
-    fall = measure.crossings(time, value, level, "fall")
-    keep = lambda times: times[(times >= start) & (times <= stop)]  # noqa: E731
-    return keep(rise), keep(fall)
+    return measure.window_edges(wave["time"], wave[f"v({output})"], level, start, stop)
 
 
-def quadrature_error(rise_i, fall_i, rise_q, fall_q, period):
-    """|phase(I) - phase(Q) - 90 deg| from the mean Q-after-I delay of rising and of falling edges."""
-    delays = []
-    for edges_i, edges_q in ((rise_i, rise_q), (fall_i, fall_q)):
-        if edges_i.size < 3 or edges_q.size < 3:
-            raise measure.MeasureError(f"{edges_i.size} I and {edges_q.size} Q edges; 3 of each are needed")
-        index = np.searchsorted(edges_q, edges_i)
-        paired = index < edges_q.size
-        if paired.sum() < 2:
-            raise measure.MeasureError("fewer than two Q edges follow an I edge")
-        delays.append(np.mean(edges_q[index[paired]] - edges_i[paired]))
-    return abs(360.0 * np.mean(delays) / period - 90.0)
-
-
-def duty_pct(rise, fall):
-    """Mean high time over the mean period, from whole cycles."""
-    if rise.size < 3:
-        raise measure.MeasureError(f"{rise.size} rising edges; 3 are needed for a duty cycle")
-    index = np.searchsorted(fall, rise[:-1])
-    if np.any(index >= fall.size):
-        raise measure.MeasureError("a rising edge has no falling edge after it")
-    period = (rise[-1] - rise[0]) / (rise.size - 1)
-    return 100.0 * np.mean(fall[index] - rise[:-1]) / period
-
-
-def runts(rise, fall):
-    """Pulses shorter than 0.8 ns and periods shorter than 1.667 ns between edges of one output."""
-    times = np.concatenate([rise, fall])
-    kinds = np.concatenate([np.ones(rise.size), np.zeros(fall.size)])
-    order = np.argsort(times)
-    times, kinds = times[order], kinds[order]
-    if np.any(kinds[1:] == kinds[:-1]):
-        raise measure.MeasureError("two edges of one direction in a row")
-    short_pulses = int(np.sum(np.diff(times) < SHORTEST_PULSE))
-    short_periods = int(np.sum(np.diff(rise) < SHORTEST_PERIOD) + np.sum(np.diff(fall) < SHORTEST_PERIOD))
-    return short_pulses + short_periods
-
-
-def mean_current(wave, start, stop):
-    supply = wave["i(vdda)"] + wave["i(vccd)"]
-    return measure.mean_power(wave["time"], supply, 1.0, start, stop)
+def runts(wave, output, level):
+    rise, fall = edges(wave, output, level, COUNT_FROM)
+    return measure.runt_count(rise, fall, SHORTEST_PULSE, SHORTEST_PERIOD)
 
 
 def running(setting, name, clock_mhz, cycles, figures, level, stop=None, **changes):
@@ -215,9 +173,10 @@ def running(setting, name, clock_mhz, cycles, figures, level, stop=None, **chang
     threshold = setting.vdd / 2
     rise_i, fall_i = edges(wave, "clk_i", threshold, window_start, window_stop)
     rise_q, fall_q = edges(wave, "clk_q", threshold, window_start, window_stop)
-    figures[f"iq_err_{clock_mhz}_deg"] = quadrature_error(rise_i, fall_i, rise_q, fall_q, out_period)
-    duties = [duty_pct(*edges(wave, output, threshold, window_start, window_stop)) for output in OUTPUTS]
-    return wave, duties, mean_current(wave, window_start, window_stop)
+    figures[f"iq_err_{clock_mhz}_deg"] = measure.quadrature_error(rise_i, fall_i, rise_q, fall_q, out_period)
+    duties = [measure.duty_pct(*edges(wave, output, threshold, window_start, window_stop)) for output in OUTPUTS]
+    supply = wave["i(vdda)"] + wave["i(vccd)"]
+    return wave, duties, measure.mean_current(wave["time"], supply, window_start, window_stop)
 
 
 def main():
@@ -231,9 +190,9 @@ def main():
     wave, duties_1200, current = running(setting, "seq_pd", 1200, 4, figures, balanced, stop=RUN_STOP, out_en=out_en,
                                          pd=step(PD_RISE, "0", "{vdd}"), bias=step(PD_RISE, "20u", "0", 500e-12))
     figures["current_ma"] = current * 1e3
-    figures["runts_pd"] = sum(runts(*edges(wave, output, threshold, COUNT_FROM)) for output in OUTPUTS)
-    last = wave["time"] >= RUN_STOP - 1e-9
-    figures["high_after_pd"] = sum(int(np.any(wave[f"v({output})"][last] > threshold)) for output in OUTPUTS)
+    figures["runts_pd"] = sum(runts(wave, output, threshold) for output in OUTPUTS)
+    figures["high_after_pd"] = sum(int(measure.exceeds(wave["time"], wave[f"v({output})"], threshold, RUN_STOP - 1e-9))
+                                   for output in OUTPUTS)
 
     # 600 MHZ CLOCK
     _, duties_600, _ = running(setting, "run_600", 600, 4, figures, balanced)
@@ -245,10 +204,9 @@ def main():
     wave = simulate(setting, "seq_bypass", 0, BYPASS_STOP, None, bypass=step(BYPASS_RISE, "0", "{vdd}"),
                     pd=[(0.0, "{vdd}")], bias=[(0.0, "0")])
     rise_ref, _ = edges(wave, "ref_clk", threshold)
-    rise_i, fall_i = edges(wave, "clk_i", threshold)
-    following = [edge for edge in rise_i if np.any(np.abs(rise_ref - edge) < 1e-9)]
-    figures["bypass_edges"] = len(following)
-    figures["runts_bypass"] = sum(runts(*edges(wave, output, threshold, COUNT_FROM)) for output in OUTPUTS)
+    rise_i, _ = edges(wave, "clk_i", threshold)
+    figures["bypass_edges"] = measure.following_edge_count(rise_ref, rise_i, 1e-9)
+    figures["runts_bypass"] = sum(runts(wave, output, threshold) for output in OUTPUTS)
 
     figures["cpu_s"] = spice.cpu_seconds()
     order = ("iq_err_600_deg", "iq_err_1200_deg", "phase_error_deg", "duty_min_pct", "duty_max_pct", "current_ma",

@@ -140,49 +140,21 @@ set wr_vecnames
 """
 
 
-def column(table, prefix):
-    for name, values in table.items():
-        if name.lower().startswith(prefix):
-            return values
-    raise measure.MeasureError(f"no column {prefix} among {sorted(table)}")
-
-
-def at_volts(table, prefix):
-    """Values of a swept column at each of VOLTS."""
-    sweep, values = next(iter(table.values())), column(table, prefix)
-    result = []
-    for volts in VOLTS:
-        index = np.nonzero(np.isclose(sweep, volts, atol=1e-6))[0]
-        if index.size != 1:
-            raise measure.MeasureError(f"the sweep has no single point at {volts} V")
-        result.append(float(values[index[0]]))
-    return result
-
-
 def static_currents(folder):
     """{(phase, code): [current at each of VOLTS]}, positive out of the pump for up and into it for dn."""
     currents = {}
     for code in STATIC_CODES:
         for phase, sign in (("up", 1), ("dn", -1)):
             table = measure.read_wrdata(folder / f"{phase}_c{code}.txt")
-            currents[phase, code] = [sign * value for value in at_volts(table, "i(vctrl)")]
+            currents[phase, code] = [sign * value for value in measure.values_at(table, "i(vctrl)", VOLTS)]
     return currents
 
 
 def cycle_charges(folder, code, volts):
     """Charge into vctrl in each reference cycle, windows starting 1 ns before each pulse."""
     table = measure.read_wrdata(folder / f"pulsed_c{code}_{volts * 1000:.0f}mv.txt")
-    time, current = next(iter(table.values())), column(table, "i(vmeter)")
-    charges = []
-    for cycle in range(CYCLES):
-        start = FIRST_PULSE - 1e-9 + cycle * PERIOD
-        stop = start + PERIOD
-        if stop > time[-1] + 1e-15:
-            raise measure.MeasureError(f"the run stops at {time[-1]:.3g} s, before cycle {cycle} ends")
-        keep = (time >= start) & (time <= stop)
-        grid = np.concatenate(([start], time[keep], [stop]))
-        charges.append(np.trapezoid(np.interp(grid, time, current), grid))
-    return np.array(charges)
+    time, current = next(iter(table.values())), measure.find_column(table, "i(vmeter)")
+    return measure.cycle_charges(time, current, FIRST_PULSE - 1e-9, PERIOD, CYCLES)
 
 
 def main():
@@ -194,15 +166,15 @@ def main():
     middle = VOLTS.index(0.85)
     mismatch = []
     for code in STATIC_CODES:
-        for up, dn in zip(currents["up", code], currents["dn", code]):
-            if up <= 0 or dn <= 0:
-                raise measure.MeasureError(f"code {code}: the pump current has the wrong sign")
-            mismatch.append(abs(up - dn) / ((up + dn) / 2) * 100)
+        try:
+            mismatch += [measure.mismatch_pct(up, dn) for up, dn in zip(currents["up", code], currents["dn", code])]
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"code {code}: {error}") from None
     idle = measure.read_wrdata(folder / "idle.txt")
     off = measure.read_wrdata(folder / "off.txt")
-    supply = -at_volts(idle, "i(vdda)")[middle]
-    idle_leak = max(abs(value) for value in at_volts(idle, "i(vctrl)"))
-    off_leak = max(abs(value) for value in at_volts(off, "i(vctrl)"))
+    supply = -measure.values_at(idle, "i(vdda)", VOLTS)[middle]
+    idle_leak = max(abs(value) for value in measure.values_at(idle, "i(vctrl)", VOLTS))
+    off_leak = max(abs(value) for value in measure.values_at(off, "i(vctrl)", VOLTS))
 
     spice.run(pulsed_deck(setting), folder, "pump_pulsed", minutes=20)
     residuals, offsets = [], []
@@ -210,9 +182,8 @@ def main():
         for index, volts in enumerate(VOLTS):
             charges = cycle_charges(folder, code, volts)
             net = float(np.mean(charges[-AVERAGED:]))
-            current = (currents["up", code][index] + currents["dn", code][index]) / 2
             residuals.append(net)
-            offsets.append(abs(net) / current)
+            offsets.append(measure.static_offset(net, currents["up", code][index], currents["dn", code][index]))
             print(f"qnet_c{code}_{volts * 1000:.0f}mv_fc = {net * 1e15:.4f}")
 
     for code in STATIC_CODES:

@@ -99,18 +99,18 @@ def band_figures(path, band):
         raise measure.MeasureError(f"{path}: columns missing ({', '.join(missing) or 'supply current'})")
     time = table[names["time"]]
     difference = table[names["v(ckp)"]] - table[names["v(ckn)"]]
-    _, windows = plan(band)
-    hertz, amperes = {}, None
-    edges = measure.crossings(time, difference, 0.0)
+    windows = [(level, start + SETTLE, stop) for level, start, stop in plan(band)[1]]
+    try:
+        hertz = measure.window_frequencies(time, difference, 0.0, windows, CYCLES)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"band {band}, {error}") from None
+
+    # The mean is over the whole window, not over the span of its samples as in measure.mean_current.
+    amperes = None
     for level, start, stop in windows:
-        start += SETTLE
-        cycles = np.count_nonzero((edges >= start) & (edges <= stop)) - 1
-        if cycles < CYCLES:
-            raise measure.MeasureError(f"band {band} at {level} V: {max(cycles, 0)} whole cycles, {CYCLES} needed")
-        hertz[level] = measure.frequency(time, difference, 0.0, start, stop)
         if band == CURRENT_BAND and level == CURRENT_LEVEL:
-            amperes = -np.trapezoid(table[current_name][(time >= start) & (time <= stop)],
-                                    time[(time >= start) & (time <= stop)]) / (stop - start)
+            inside = (time >= start) & (time <= stop)
+            amperes = -np.trapezoid(table[current_name][inside], time[inside]) / (stop - start)
     return hertz, amperes
 
 
@@ -130,7 +130,7 @@ def main():
     low = [mhz[band][0.5] for band in BANDS]
     high = [mhz[band][1.2] for band in BANDS]
     overlaps = measure.band_overlap_pct(low, high)
-    spans = [(high[band] / low[band] - 1) * 100 for band in BANDS]
+    spans = measure.span_pct(low, high)
 
     figures = {
         "cover_low_mhz": low[0],
@@ -138,12 +138,12 @@ def main():
         "overlap_min_pct": min(overlaps),
         "span_min_pct": min(spans),
     }
+    pairs = [(lower, upper) for _, lower, upper in GAIN_POINTS]
     for band in BANDS:
-        points = mhz[band]
-        chord = (points[CHORD[1]] - points[CHORD[0]]) / (CHORD[1] - CHORD[0])
-        if chord <= 0:
-            raise measure.MeasureError(f"band {band}: frequency does not rise over the chord")
-        ratios = [(points[upper] - points[lower]) / (upper - lower) / chord for _, lower, upper in GAIN_POINTS]
+        try:
+            ratios = measure.chord_ratios(mhz[band], CHORD, pairs)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"band {band}: {error}") from None
         figures[f"span_pct_b{band}"] = spans[band]
         figures[f"chord_ratio_min_b{band}"] = min(ratios)
         figures[f"chord_ratio_max_b{band}"] = max(ratios)

@@ -167,3 +167,227 @@ def first_late(errors, limit):
         raise MeasureError(f"no edge is late by more than {limit:.4g}")
     return int(late[0]) + 1
 
+
+
+# BLOCK BENCH FIGURES
+
+def window_edges(t, v, level, start=0.0, stop=np.inf):
+    """Rising and falling crossings of level between start and stop, both included."""
+    rise, fall = crossings(t, v, level, "rise"), crossings(t, v, level, "fall")
+    return tuple(times[(times >= start) & (times <= stop)] for times in (rise, fall))
+
+
+def quadrature_error(rise_i, fall_i, rise_q, fall_q, period):
+    """|phase(I) - phase(Q) - 90 deg| from the mean Q-after-I delay of rising and of falling edges."""
+    if not period > 0:
+        raise MeasureError(f"the period must be positive, not {period}")
+    delays = []
+    for edges_i, edges_q in ((rise_i, rise_q), (fall_i, fall_q)):
+        edges_i, edges_q = np.asarray(edges_i, float), np.asarray(edges_q, float)
+        if edges_i.size < 3 or edges_q.size < 3:
+            raise MeasureError(f"{edges_i.size} I and {edges_q.size} Q edges; 3 of each are needed")
+        index = np.searchsorted(edges_q, edges_i)
+        paired = index < edges_q.size
+        if paired.sum() < 2:
+            raise MeasureError("fewer than two Q edges follow an I edge")
+        delays.append(np.mean(edges_q[index[paired]] - edges_i[paired]))
+    return abs(360.0 * np.mean(delays) / period - 90.0)
+
+
+def duty_pct(rise, fall):
+    """Mean high time over the mean period, from whole cycles."""
+    rise, fall = np.asarray(rise, float), np.asarray(fall, float)
+    if rise.size < 3:
+        raise MeasureError(f"{rise.size} rising edges; 3 are needed for a duty cycle")
+    index = np.searchsorted(fall, rise[:-1])
+    if np.any(index >= fall.size):
+        raise MeasureError("a rising edge has no falling edge after it")
+    period = (rise[-1] - rise[0]) / (rise.size - 1)
+    return 100.0 * np.mean(fall[index] - rise[:-1]) / period
+
+
+def runt_count(rise, fall, shortest_pulse, shortest_period):
+    """Pulses shorter than shortest_pulse and periods shorter than shortest_period among one output's edges."""
+    rise, fall = np.asarray(rise, float), np.asarray(fall, float)
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasureError("an edge time is not finite")
+
+    # An output that stays still has no edges and so no runts.
+    times = np.concatenate([rise, fall])
+    kinds = np.concatenate([np.ones(rise.size), np.zeros(fall.size)])
+    order = np.argsort(times)
+    times, kinds = times[order], kinds[order]
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise MeasureError("two edges of one direction in a row")
+
+    short_pulses = int(np.sum(np.diff(times) < shortest_pulse))
+    short_periods = int(np.sum(np.diff(rise) < shortest_period) + np.sum(np.diff(fall) < shortest_period))
+    return short_pulses + short_periods
+
+
+def following_edge_count(reference, edges, within):
+    """Number of edges that lie within `within` of a reference edge."""
+    reference, edges = np.asarray(reference, float), np.asarray(edges, float)
+    if reference.size == 0:
+        raise MeasureError("no reference edges to follow")
+    near = np.abs(reference[np.newaxis, :] - edges[:, np.newaxis]) < within
+    return int(np.count_nonzero(np.any(near, axis=1)))
+
+
+def exceeds(t, v, level, start):
+    """Whether v is above level at any sample from start on."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape:
+        raise MeasureError("time and value must be equal arrays")
+    after = t >= start
+    if not np.any(after):
+        raise MeasureError(f"no sample at or after {start:.4g} s")
+    return bool(np.any(v[after] > level))
+
+
+def mean_current(t, current, start=None, stop=None):
+    """Mean current a supply delivers, from its source current (ngspice sign: negative when it delivers)."""
+    return mean_power(t, current, 1.0, start, stop)
+
+
+def cycle_counts(clock, feedback, least):
+    """Clock edges in each whole feedback period; at least least periods are needed."""
+    clock, feedback = np.asarray(clock, float), np.asarray(feedback, float)
+    if feedback.size < least + 1:
+        raise MeasureError(f"{feedback.size} feedback edges; {least + 1} needed")
+    return np.diff(np.searchsorted(clock, feedback)).astype(int)
+
+
+def worst_count(counts, expected):
+    """The count farthest from expected, the first of equally far ones."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise MeasureError("no counts")
+    return int(counts[np.argmax(np.abs(counts - expected))])
+
+
+def step_cycle(feedback, counts, write, ratio):
+    """Feedback period in which the count first reads ratio, 1 being the period that starts after write; -1 if none."""
+    after = np.nonzero(np.asarray(feedback, float) > write)[0]
+    if after.size == 0:
+        raise MeasureError(f"no feedback edge after the write at {write:.4g} s")
+    changed = np.nonzero(np.asarray(counts) == ratio)[0]
+    return int(changed[0] - after[0] + 1) if changed.size else -1
+
+
+def feedback_delays(clock, trigger, feedback):
+    """For each feedback edge, from the clock edge before the trigger edge before it to the feedback edge."""
+    clock, trigger = np.asarray(clock, float), np.asarray(trigger, float)
+    delays = []
+    for edge in np.asarray(feedback, float):
+        cause = trigger[trigger < edge]
+        if cause.size == 0:
+            continue
+        before = clock[clock < cause[-1]]
+        if before.size:
+            delays.append(edge - before[-1])
+    if not delays:
+        raise MeasureError("no feedback edge with a clock edge before it")
+    return np.array(delays)
+
+
+def highest_passing(frequencies, passes):
+    """Highest frequency of a rising sweep below its first failure; 0 if the first fails."""
+    if len(frequencies) == 0 or len(frequencies) != len(passes):
+        raise MeasureError(f"{len(frequencies)} frequencies and {len(passes)} verdicts")
+    highest = 0.0
+    for frequency, passed in zip(frequencies, passes):
+        if not passed:
+            break
+        highest = frequency
+    return highest
+
+
+def find_column(table, prefix):
+    """The first column whose name starts with prefix, in any case."""
+    for name, values in table.items():
+        if name.lower().startswith(prefix.lower()):
+            return values
+    raise MeasureError(f"no column {prefix} among {sorted(table)}")
+
+
+def values_at(table, prefix, points):
+    """Values of a column at each of points of the table's first column, which holds each of them once."""
+    if not table:
+        raise MeasureError("the table has no columns")
+    sweep, values = next(iter(table.values())), find_column(table, prefix)
+    result = []
+    for point in points:
+        index = np.nonzero(np.isclose(sweep, point, atol=1e-6))[0]
+        if index.size != 1:
+            raise MeasureError(f"the sweep has no single point at {point}")
+        result.append(float(values[index[0]]))
+    return result
+
+
+def cycle_charges(t, current, first, period, cycles):
+    """Integral of current over each of cycles windows of period, the first starting at first."""
+    t, current = np.asarray(t, float), np.asarray(current, float)
+    if t.shape != current.shape or t.size < 2:
+        raise MeasureError("time and current must be equal arrays of two or more samples")
+    if first < t[0]:
+        raise MeasureError(f"the run starts at {t[0]:.3g} s, after the first cycle starts")
+    charges = []
+    for cycle in range(cycles):
+        start = first + cycle * period
+        stop = start + period
+        if stop > t[-1] + 1e-15:
+            raise MeasureError(f"the run stops at {t[-1]:.3g} s, before cycle {cycle} ends")
+        keep = (t >= start) & (t <= stop)
+        grid = np.concatenate(([start], t[keep], [stop]))
+        charges.append(np.trapezoid(np.interp(grid, t, current), grid))
+    return np.array(charges)
+
+
+def mismatch_pct(up, down):
+    """|up - down| over their mean, in percent, of two currents that must both be positive."""
+    if not (up > 0 and down > 0):
+        raise MeasureError(f"the pump current has the wrong sign (up {up:.4g} A, dn {down:.4g} A)")
+    return abs(up - down) / ((up + down) / 2) * 100
+
+
+def static_offset(charge, up, down):
+    """Time the mean of the up and down currents takes to deliver |charge|: the static phase offset it implies."""
+    current = (up + down) / 2
+    if not current > 0:
+        raise MeasureError(f"the mean pump current is not positive ({current:.4g} A)")
+    return abs(charge) / current
+
+
+def window_frequencies(t, v, level, windows, least):
+    """Frequency in each (name, start, stop) window, each of which must hold least whole cycles."""
+    edges = crossings(t, v, level)
+    hertz = {}
+    for name, start, stop in windows:
+        cycles = np.count_nonzero((edges >= start) & (edges <= stop)) - 1
+        if cycles < least:
+            raise MeasureError(f"window {name}: {max(cycles, 0)} whole cycles, {least} needed")
+        hertz[name] = frequency(t, v, level, start, stop)
+    return hertz
+
+
+def span_pct(low, high):
+    """How far each band's high end lies above its low end, in percent of the low end."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.shape != high.shape or low.size == 0:
+        raise MeasureError("need the low and high ends of one or more bands")
+    if np.any(low <= 0):
+        raise MeasureError("a band's low end is not positive")
+    return list((high / low - 1) * 100)
+
+
+def chord_ratios(points, chord, pairs):
+    """Slope between each (lower, upper) pair of points relative to the slope over the chord (lower, upper)."""
+    missing = sorted({level for pair in (chord, *pairs) for level in pair} - set(points))
+    if missing:
+        raise MeasureError(f"no point at {', '.join(str(level) for level in missing)}")
+    first, last = chord
+    slope = (points[last] - points[first]) / (last - first)
+    if not slope > 0:
+        raise MeasureError("frequency does not rise over the chord")
+    return [(points[upper] - points[lower]) / (upper - lower) / slope for lower, upper in pairs]

@@ -87,3 +87,98 @@ Findings of the first review
      - minor
      - Code 22 and cal_fail for a difference of zero or less, rounding, wider span.
      - Not built yet. The logic bench is pending.
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan brought three more cases. We ran the shortest
+simulation that shows each one where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - During calibration the ring can run far above 1200 MHz (GAIN forces 1.15 V,
+       BAND tries bands above the target). A divider that drops counts there reads
+       low, keeps a band that is too fast or sets a wrong code, and the model's
+       ideal divider hides it.
+     - serious
+     - The prescaler and counters are designed for well above 1200 MHz. On the
+       schematic they count right at 1200, 1450, 1700 and 2000 MHz at tt, ss and
+       ff, and a sweep went on counting right to 3200 MHz at ss and ff and to
+       4000 MHz at tt. Band 15 at 1.2 V reaches 2414 MHz at ff. The ring with
+       vctrl at its rail is not measured yet, and the model's divider limit
+       comes with the model.
+     - ``benches/divider.py`` at tt, ss and ff (design bench, by hand). The model
+       part is pending.
+   * - C2
+     - Power-down can stop the clock that the glitch-free gate and bypass mux
+       need to switch, leaving a runt or a high output, and bypass after reset
+       with the PLL never started never reaches the outputs.
+     - serious
+     - The lock gate is placed ahead of the bypass mux, and analog_pd clears the
+       gate and the PLL side of the mux asynchronously. The order in the logic
+       (out_en low, a few ref_clk cycles, then analog_pd) comes with the logic.
+     - ``benches/outputs.py`` runs both sequences on transistors at tt, ss and ff
+       with no runt and ref_clk reaching the outputs. The logic's order is
+       pending.
+   * - C3
+     - Static offset and spur judged at one unstated code, while calibration can
+       choose 8 to 63. A fixed residual charge weighs three times more at code 8
+       than at code 22.
+     - serious
+     - The spo and spur benches run at the lowest and highest codes that
+       calibration can choose and report the worst. The pump's design bench
+       already measures the residual at codes 8 and 63: up to 51 ps of
+       estimated offset at ff, code 63, before mismatch.
+     - ``benches/pump.py`` (design bench, by hand). The spo and spur benches are
+       pending.
+
+Findings while building
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - The preset switch onto vctrl charges C2 only through R2, a 540 ns time
+       constant against PRESET's 16 cycles (320 ns).
+     - serious
+     - A second preset switch drives C2's node directly. With the ladder's 2 kohm
+       the time constant is about 140 ns, so 16 cycles still leave about 10% of a
+       step. The sequencer's settling times come with the logic.
+     - Filter preset transient at tt (by hand). The logic part is pending.
+   * - B2
+     - The oscillator's local gain is 1.14 to 1.33 times the calibration chord at
+       0.6 V and 0.78 to 0.91 at 1.1 V, outside 0.88 to 1.15, because the tuning
+       curve bends down.
+     - serious
+     - Not fixed yet. A convex term in the V-to-I, or more headroom for the ring's
+       sink at ss, is the next step.
+     - ``vco`` bench prints the ratios of each band. Listed as pending.
+   * - B3
+     - The 40-cycle transistor loop run takes about 44 CPU-minutes at tt, above
+       the 25 of the CPU plan, because each of its 51,700 time points costs 51 ms
+       with about 1,500 devices.
+     - serious
+     - Not fixed. The bench's time limit is 75 minutes. The specification's split
+       into a behavioural settling run and ten transistor cycles is the fallback.
+     - ``loop`` bench prints its CPU seconds by step. Listed as pending.
+   * - B4
+     - The preset ladder's 0.85 V tap is 2.22 kohm at ss, over the 2 kohm of the
+       plan, because the resistors run high there.
+     - minor
+     - Not fixed. About 270 uA in the ladder would hold it.
+     - Bias design runs at tt, ss and ff (by hand).
