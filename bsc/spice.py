@@ -28,7 +28,9 @@ class Setting:
         self.header, self.netlist, self.folder, self.vdd, self.corner = Path(header), Path(netlist), Path(folder), vdd, corner
 
     def includes(self):
-        return f".include {self.header}\n.include {self.netlist}\n"
+        # The kit's cell library is included for the bench's own drivers, because the netlist holds
+        # only the cells that the blocks use. Its copies of those cells are the same text.
+        return f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n.include {self.header}\n.include {self.netlist}\n"
 
 
 def setting(blocks, description=None, argv=None):
@@ -65,8 +67,7 @@ def hand_header(corner_name):
     return (f"* hand run at {corner_name}\n"
             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
             + "".join(f".include {models / name}\n" for name in files)
-            + f".include {KIT}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice\n"
-            f".temp {corner['temp']}\n"
+            + f".temp {corner['temp']}\n"
             f".param vdd={corner['vdd']}\n")
 
 
