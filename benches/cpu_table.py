@@ -1,4 +1,4 @@
-"""CPU seconds of each bench run of a sign-off folder, as a Markdown table."""
+"""CPU seconds of each bench of a sign-off folder, summed over its mismatch samples, as a Markdown table."""
 
 import re
 import sys
@@ -12,7 +12,7 @@ def bench_seconds(folder):
     """{(bench, corner): seconds} from the logs under folder/spec."""
     table = {}
     for log in sorted(Path(folder).glob("spec/*/*/*.log")):
-        bench, corner = log.parent.parent.name, log.parent.name
+        bench, corner = log.parent.parent.name, log.parent.name.split("_sample_")[0]
         text = log.read_text(errors="replace")
         found = PRINTED.findall(text) or NGSPICE.findall(text)
         if found:

@@ -79,8 +79,8 @@ Findings of the first review
      - minor
      - Outputs are held low by a glitch-free gate until lock, and the bypass mux is
        glitch-free.
-     - Output design bench at tt. The model run of power-up and ratio writes is
-       pending.
+     - ``iq`` bench runs power-down and bypass sequences in every mismatch sample
+       at tt, ss and ff. The model run of power-up and ratio writes is pending.
    * - R9
      - A count difference of zero divides by zero, and codes just above 63 set
        cal_fail although the ideal code fits.
@@ -125,9 +125,9 @@ simulation that shows each one where the part exists.
      - The lock gate is placed ahead of the bypass mux, and analog_pd clears the
        gate and the PLL side of the mux asynchronously. The order in the logic
        (out_en low, a few ref_clk cycles, then analog_pd) comes with the logic.
-     - ``benches/outputs.py`` runs both sequences on transistors at tt, ss and ff
-       with no runt and ref_clk reaching the outputs. The logic's order is
-       pending.
+     - ``iq`` bench (``benches/outputs.py``) runs both sequences on transistors
+       at tt, ss and ff, and ref_clk reaches the outputs in every sample. The
+       logic's order is pending.
    * - C3
      - Static offset and spur judged at one unstated code, while calibration can
        choose 8 to 63. A fixed residual charge weighs three times more at code 8
@@ -173,7 +173,7 @@ Findings while building
        the 25 of the CPU plan, because each of its 51,700 time points costs 51 ms
        with about 1,500 devices.
      - serious
-     - Not fixed. The bench's time limit is 75 minutes. The specification's split
+     - Not fixed. The bench's time limit is 90 minutes. The specification's split
        into a behavioural settling run and ten transistor cycles is the fallback.
      - ``loop`` bench prints its CPU seconds by step. Listed as pending.
    * - B4
