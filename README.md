@@ -34,11 +34,32 @@ Design notes of what failed on the way, with cause and fix, are in `doc/failures
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). RESULTS_TABLE
+Every figure below is from the schematic, because no block is drawn yet.
+
+The figures come from runs of the project's benches at each corner on 2026-12-20, named in the last column: `signoff sim` runs in a clean clone, or the bench script run by hand with `--corner`. The CI run repeats them all.
+
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| Band 0 at 0.5 V | at most 600 MHz | 422 | 323 | 560 | `vco` bench, by hand |
+| Band 15 at 1.2 V | at least 1200 MHz | 1956 | 1598 | 2414 | `vco` bench, by hand |
+| Least overlap of adjacent bands | at least 10% | 67.1 | 64.8 | 70.2 | `vco` bench, by hand |
+| Loop phase error, cycles 31 to 40 | at most 100 ps | 32.4 | 121 (start one ring period off, pending) | pending | `loop` bench, `signoff sim` |
+| Power of the locked loop, N = 24 | at most 25 mW | 13.4 | | | `loop` bench, `signoff sim` |
+| I/Q phase error, 10 mismatch samples | at most 2 deg | 0.77 | 1.03 | 0.62 | `iq` bench, `signoff sim` |
+| Far flags at feedback ±5 and ±15 ns, and aligned | set or clear as due | all right | all right | all right | `pfd` bench, `signoff sim` |
+| Detector reset pulse | 200 to 800 ps | 397 | 571 | 286 | `pfd` bench, `signoff sim` and by hand |
+
+Bandwidth, phase margin, lock time, jitter, static phase offset, reference spur and the model's agreement need benches that are not built yet, and stand in `signoff/pending` with the other open items.
+
+The loop bench at tt chose band 10 and code 27 from a measured K_vco of 394 MHz/V (K_vco/N = 16.4 MHz/V, I_cp = 67.9 µA) and found the ring's lock voltage at 0.8465 V. It took 63 CPU-minutes on a loaded machine, 54 minutes of them in the 40-cycle transistor run. An earlier hand run of the bench, on the core before its last change, read 17.1 ps. The design benches of the divider, pump and outputs gave, by hand at tt: the divider counts exactly N for 12, 18, 24, 25 and 23 and divides right up to 3200 MHz at every corner; the pump's up and down currents at code 22 are 54.99 and 55.01 µA; the estimated static offset from the pump's residual charge is at most 51 ps (ff, code 63) before mismatch.
 
 The whole loop on transistors at tt, N = 24, with the divide ratio stepped to 25 in feedback cycle 1 and to 23 in cycle 4:
 
 ![lock transient](doc/img/lock_transient_tt.png)
+
+The tuning curves of the 16 bands at tt (`vco` bench by hand, schematic):
+
+![tuning curves](doc/img/tuning_tt.png)
 
 ## Set-up and commands
 
@@ -51,7 +72,7 @@ make setup loop     # the whole-loop lock at tt, and doc/img/lock_transient_tt.p
 make setup test     # pytest, the whole sign-off run, the pending list and the CPU table
 ```
 
-`make vco` and `make pfd` run one bench at tt. The design benches `benches/divider.py`, `benches/pump.py` and `benches/outputs.py` run by hand with `--corner tt --dir FOLDER`.
+`make vco` and `make pfd` run one bench at tt. The two plots are made by `benches/plot_lock.py` (`make loop`) and `benches/plot_tuning.py` (`make tuning`) from a run folder of the bench. The design benches `benches/divider.py`, `benches/pump.py` and `benches/outputs.py` run by hand with `--corner tt --dir FOLDER`.
 
 ## CPU time of the last CI run
 

@@ -33,3 +33,7 @@ In the tt run, vctrl settled 2 mV below the lock voltage measured open loop (0.8
 The tt run took 3215 CPU-seconds (53.6 minutes), against 25 in the plan and the 45 minutes the sign-off tool allows the bench. The 835 ns run itself took 2632 s for 51,700 time points (51 ms a point at 4.3 Newton iterations). The rest was 68 s of parsing, 225 s for the band search, 126 s for the lock voltage, 9 s for the pump and 153 s for the alignment pre-run. With every block but the bias, one iteration took 9.5 ms of device evaluation and 4 to 5 ms of matrix work with the default Sparse solver (hyb_all_but_bias, solver_sparse.sp). KLU cut the matrix work to 1.6 ms an iteration, so the bench uses it. The time points are set by the 17 ps maximum step, so the run cannot shrink much without a coarser step, fewer devices or the specification's split into a behavioural settling run and ten transistor cycles.
 
 On the ring alone, `.option bypass=1` cut the iterations by 9% and the device evaluation by 25%, but moved the frequency by 0.05% (scratch, solv_o.sp). In the whole core it moved the lock voltage from 0.8465 V to 0.8383 V and put the ring 8.7% off at the start of the pre-run (tt_bypass, stopped after the pre-run). The bench does not use it.
+
+## First feedback edge one ring period off at ss
+
+At ss the loop bench found band 13, code 34 and a lock voltage of 0.918 V, but the first feedback edge of the loop run came 834 ps (one ring period) after the reference edge that the alignment pre-run had placed it on, and the bench stopped with an error after the run (start_phase_ps 834, peak 1608 ps, 121 ps over cycles 31 to 40; sign-off simulation of the loop bench at ss in a clean clone). The pre-run and the run release div_rst at the same time, so the divider's first frame after the release differs between them by one prescaler decision, which is what a release close to a prescaler edge would give. We have not yet separated that from a difference in the ring's start-up. The ss and ff loop runs stay pending. Releasing div_rst on a quiet phase of the prescaler output, or aligning on the second feedback edge, are the next steps.
