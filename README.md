@@ -76,4 +76,13 @@ make setup test     # pytest, the whole sign-off run, the pending list and the C
 
 ## CPU time of the last CI run
 
-CPU_TABLE
+`make test` prints this table from the logs of its sign-off run (`benches/cpu_table.py`). The figures below are CPU-minutes of the runs of 2026-12-20: loop and iq from `signoff sim` in a clean clone (iq sums 10 mismatch samples), vco and pfd from hand runs of the same benches, all while other runs shared the machine. The pfd deck prints no CPU time of its own, so the table made by `make test` has no pfd row.
+
+| bench | tt | ss | ff | total |
+|---|---|---|---|---|
+| loop | 63.0 | 58.3 | | |
+| iq | 18.9 | 19.0 | 22.2 | 60.1 |
+| vco | 4.3 | 4.2 | 4.8 | 13.3 |
+| pfd | 0.4 | 0.3 | 0.5 | 1.2 |
+
+The ff loop run had not finished when this table was written. The whole run needs about four CPU-hours, so on two cores it would not fit in CI's two hours, which is why the loop bench's split into a behavioural settling run and ten transistor cycles is listed as pending work.
