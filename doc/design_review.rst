@@ -1,8 +1,8 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before any design work by reviewers who had no part in it.
-They worked concrete cases through it by hand and with small behavioural models,
+The findings below come from the review of the plan that preceded the design work.
+It worked concrete cases through the plan by hand and with small behavioural models,
 and ran no circuit simulation. We keep each finding here with the test or run that
 covers it. Where the covering bench does not exist yet, the table says so and the
 item stands in ``signoff/pending``.
