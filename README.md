@@ -40,9 +40,9 @@ The figures come from runs of the project's benches at each corner on 2026-12-20
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Band 0 at 0.5 V | at most 600 MHz | 422 | 323 | 560 | `vco` bench, by hand |
-| Band 15 at 1.2 V | at least 1200 MHz | 1956 | 1598 | 2414 | `vco` bench, by hand |
-| Least overlap of adjacent bands | at least 10% | 67.1 | 64.8 | 70.2 | `vco` bench, by hand |
+| Band 0 at 0.5 V | at most 600 MHz | 422 | 324 | 558 | `vco` bench, clean-clone CI run |
+| Band 15 at 1.2 V | at least 1200 MHz | 1956 | 1605 | 2411 | `vco` bench, clean-clone CI run |
+| Least overlap of adjacent bands | at least 10% | 67.1 | 64.9 | 70.2 | `vco` bench, clean-clone CI run |
 | Loop phase error, cycles 31 to 40 | at most 100 ps | 32.4 | 121 (start one ring period off, pending) | pending | `loop` bench, `signoff sim` |
 | Power of the locked loop, N = 24 | at most 25 mW | 13.4 | | | `loop` bench, `signoff sim` |
 | I/Q phase error, 10 mismatch samples | at most 2 deg | 0.77 | 1.03 | 0.62 | `iq` bench, `signoff sim` |
@@ -76,13 +76,13 @@ make setup test     # pytest, the whole sign-off run, the pending list and the C
 
 ## CPU time of the last CI run
 
-`make test` prints this table from the logs of its sign-off run (`benches/cpu_table.py`). The figures below are CPU-minutes of the runs of 2026-12-20: loop and iq from `signoff sim` in a clean clone (iq sums 10 mismatch samples), vco and pfd from hand runs of the same benches, all while other runs shared the machine. The pfd deck prints no CPU time of its own, so the table made by `make test` has no pfd row.
+`make test` prints this table from the logs of its sign-off run (`benches/cpu_table.py`). The figures below are CPU-minutes of the runs of 2026-12-20: loop and iq from `signoff sim` in a clean clone (iq sums 10 mismatch samples), vco from the clean-clone CI run, pfd from hand runs, all while other runs shared the machine. The pfd deck prints no CPU time of its own, so the table made by `make test` has no pfd row.
 
 | bench | tt | ss | ff | total |
 |---|---|---|---|---|
 | loop | 63.0 | 58.3 | | |
 | iq | 18.9 | 19.0 | 22.2 | 60.1 |
-| vco | 4.3 | 4.2 | 4.8 | 13.3 |
+| vco | 5.8 | 5.7 | 6.1 | 17.6 |
 | pfd | 0.4 | 0.3 | 0.5 | 1.2 |
 
-The ff loop run had not finished when this table was written. The whole run needs about four CPU-hours, so on two cores it would not fit in CI's two hours, which is why the loop bench's split into a behavioural settling run and ten transistor cycles is listed as pending work.
+The ff loop run of `signoff sim` ran past its time limit of that day (75 minutes) on the loaded machine, so it has no figure here. The whole run needs about four CPU-hours, so on two cores it would not fit in CI's two hours, which is why the loop bench's split into a behavioural settling run and ten transistor cycles is listed as pending work.
