@@ -40,7 +40,7 @@ TRIAL_DELAY = HOLD
 ALIGNMENT = 50e-12  # largest start phase error the run accepts
 
 CONTROLS = ["band0", "band1", "band2", "band3", "code0", "code1", "code2", "code3", "code4", "code5", "pump_en",
-            "preset_en", "sel0", "sel1", "analog_pd", "div_rst", "out_en", "bypass"]
+            "preset_en", "sel0", "sel1", "analog_pd", "vco_settle", "div_rst", "out_en", "bypass"]
 RATIO_PINS = ["m0", "m1", "m2", "s0", "s1"]
 CORE_PORTS = ["vdda", "0", "vccd", "0", "ref_clk", *CONTROLS[:10], *RATIO_PINS, *CONTROLS[10:], "fb_clk", "far_up",
               "far_dn", "clk_i", "clk_ib", "clk_q", "clk_qb"]
@@ -242,7 +242,7 @@ class Loop:
                  *(f"C{pin} {pin} 0 1p" for pin in ("vp055", "vp070", "vp085", "vp115")),
                  f"Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}", f"Ven en 0 {vdd}",
                  *(f"Vcode{k} code{k} 0 {vdd * (code >> k & 1)}" for k in range(6)),
-                 f"xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 en ib_cp ib_amp vctrl {pump}",
+                 f"xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_cp ib_amp vctrl {pump}",
                  f"Vout vctrl 0 {vctrl:.6f}",
                  ".control", "set num_threads=1", "op", "print i(vout)", ".endc", ".end", ""]
         log = spice.run("\n".join(lines), self.folder, name)

@@ -45,6 +45,7 @@ iib_amp vdda ib_amp {IB_AMP}
 * CODE
 {codes}
 ven en 0 {{vdd}}
+vpd pd 0 0
 
 * PHASE DRIVERS
 * Kit inverters stand in for the detector's output stage, so each source is inverted.
@@ -54,7 +55,7 @@ xdrv_dn dn_src 0 0 vlogic vlogic dn sky130_fd_sc_hd__inv_1
 xdrv_dnb dnb_src 0 0 vlogic vlogic dnb sky130_fd_sc_hd__inv_1
 
 * PUMP
-xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 en ib_cp ib_amp vctrl bsc_cp
+xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_cp ib_amp vctrl bsc_cp
 """
 
 

@@ -1,5 +1,5 @@
 .subckt bsc_core vdda vssa vccd vssd ref_clk band0 band1 band2 band3 code0 code1 code2 code3 code4 code5
-+ m0 m1 m2 s0 s1 pump_en preset_en sel0 sel1 analog_pd div_rst out_en bypass fb_clk far_up far_dn
++ m0 m1 m2 s0 s1 pump_en preset_en sel0 sel1 analog_pd vco_settle div_rst out_en bypass fb_clk far_up far_dn
 + clk_i clk_ib clk_q clk_qb
 
 * BIAS
@@ -7,11 +7,11 @@ xbias vdda vssa analog_pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc i
 
 * DETECTOR AND PUMP
 xpfd vccd vssd ref_clk fb_clk up upb dn dnb far_up far_dn bsc_pfd
-xcp vdda vssa up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en ib_cp ib_amp vctrl bsc_cp
+xcp vdda vssa up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vctrl bsc_cp
 xlf vdda vssa vctrl vtune vp055 vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf
 
 * OSCILLATOR
-xvco vdda vssa vtune band0 band1 band2 band3 analog_pd ib_vco ckp ckn bsc_vco
+xvco vdda vssa vtune band0 band1 band2 band3 analog_pd vco_settle ib_vco ckp ckn bsc_vco
 
 * FEEDBACK DIVIDER
 xpresc vdda vssa vccd vssd ckp ckn mc ib_presc pout bsc_presc

@@ -1,4 +1,4 @@
-.subckt bsc_cp vdda vssa up upb dn dnb code0 code1 code2 code3 code4 code5 en ib_cp ib_amp vctrl
+.subckt bsc_cp vdda vssa up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_cp ib_amp vctrl
 
 * PHASE DRIVERS
 * Three inverters a phase, tapered to each load, so the PMOS switch gate comes from up and the NMOS

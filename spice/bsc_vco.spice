@@ -1,4 +1,4 @@
-.subckt bsc_vco vdda vssa vtune b0 b1 b2 b3 pd ib ckp ckn
+.subckt bsc_vco vdda vssa vtune b0 b1 b2 b3 pd settle ib ckp ckn
 
 * POWER DOWN
 xmpdin pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

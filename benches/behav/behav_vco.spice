@@ -1,4 +1,4 @@
-.subckt behav_vco vdda vssa vtune b0 b1 b2 b3 pd ib ckp ckn fbase=500e6 step=1.08 gain=0.4 vmid=0.85 swing=0.4
+.subckt behav_vco vdda vssa vtune b0 b1 b2 b3 pd settle ib ckp ckn fbase=500e6 step=1.08 gain=0.4 vmid=0.85 swing=0.4
 .model phase d_osc(cntl_array=[0 10] freq_array=[1e3 10.000001e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 .model bridge_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=25p t_fall=25p)
 
