@@ -393,7 +393,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true", help="run behav_core instead of bsc_core")
     parser.add_argument("--transistor", default="", help="with --behavioural, comma-separated blocks on transistors")
+    parser.add_argument("--stage", choices=["model"], help="run only this stage: block fits and the logic around the model")
     arguments, rest = parser.parse_known_args()
+    if arguments.stage == "model":
+        from bsc import model
+        model.main(rest)
+        return
     swapped = [block for block in arguments.transistor.split(",") if block]
     unknown = sorted(set(swapped) - set(SWAPPABLE))
     if unknown:

@@ -26,7 +26,7 @@ module bsc_model (
   real    vpole;
 
   bsc_model_pump pump (
-    .ref_clk, .fb_clk, .code, .pump_en, .analog_pd,
+    .ref_clk, .fb_clk, .code, .pump_en, .analog_pd, .vctrl,
     .current, .up, .dn, .far_up, .far_dn
   );
 
@@ -159,6 +159,7 @@ module bsc_model (
     pump.unit_dn = value("cp_unit_dn_a");
     pump.reset_ns = value("pfd_reset_s") * 1e9;
     pump.delay_ns = value("pfd_delay_s") * 1e9;
+    pump.rail_v = vco.volts[vco.points - 1];
     filter.r2 = value("lf_r2_ohm");
     filter.c2 = value("lf_c2_f");
     filter.c1 = value("lf_c1_f");

@@ -6,6 +6,7 @@ module bsc_model_pump (
   input  logic [5:0] code,
   input  logic       pump_en,
   input  logic       analog_pd,
+  input  real        vctrl,
   output real        current,      // into vctrl, A
   output logic       up,
   output logic       dn,
@@ -18,6 +19,7 @@ module bsc_model_pump (
   // PARAMETERS, SET BY BSC_MODEL
   real unit_up, unit_dn;           // A
   real reset_ns, delay_ns;
+  real rail_v;                     // vctrl beyond which the pump can drive no further
   logic started = 1'b0;
 
   task automatic start();
@@ -54,10 +56,15 @@ module bsc_model_pump (
   always @(posedge fb_late) far_dn <= dn;
 
   // PUMP
-  always @(up or dn or code or pump_en or analog_pd or started)
+  // vctrl is read at the pump's own edges only, so a pulse that starts inside the rails may carry it
+  // past them by one pulse's charge.
+  real net;
+  always @(up or dn or code or pump_en or analog_pd or started) begin
+    net = 0.0;
     if (started && pump_en === 1'b1 && analog_pd === 1'b0)
-      current = code * ((up === 1'b1 ? unit_up : 0.0) - (dn === 1'b1 ? unit_dn : 0.0));
-    else
-      current = 0.0;
+      net = code * ((up === 1'b1 ? unit_up : 0.0) - (dn === 1'b1 ? unit_dn : 0.0));
+    if ((net > 0.0 && vctrl >= rail_v) || (net < 0.0 && vctrl <= 0.0)) net = 0.0;
+    current = net;
+  end
 
 endmodule
