@@ -1,0 +1,824 @@
+`timescale 1ns/1fs
+// Self-checking bench of bsc_logic closed around bsc_model, one case a run.
+module bsc_logic_tb;
+
+  localparam real REF_PERIOD         = 20.0;
+  localparam real OUTPUT_PULSE_MIN   = 0.8;
+  localparam int  BAND_WINDOW        = 32;
+  localparam int  GAIN_WINDOW        = 256;
+  localparam int  GAIN_REPEAT_LIMIT  = 4;
+  localparam int  ACQUIRE_TIMEOUT    = 256;
+
+  localparam logic [3:0] ADDR_CTRL     = 4'h0;
+  localparam logic [3:0] ADDR_RATIO    = 4'h1;
+  localparam logic [3:0] ADDR_BAND     = 4'h2;
+  localparam logic [3:0] ADDR_CODE     = 4'h3;
+  localparam logic [3:0] ADDR_CALK     = 4'h4;
+  localparam logic [3:0] ADDR_STATUS   = 4'h5;
+  localparam logic [3:0] ADDR_BAND_RD  = 4'h6;
+  localparam logic [3:0] ADDR_CODE_RD  = 4'h7;
+  localparam logic [3:0] ADDR_COUNT_RD = 4'h8;
+  localparam logic [3:0] ADDR_STATE    = 4'h9;
+
+  localparam logic [7:0] RUN         = 8'h01;
+  localparam logic [7:0] BYPASS      = 8'h02;
+  localparam logic [7:0] PD          = 8'h04;
+  localparam logic [7:0] RELOCK_AUTO = 8'h08;
+
+  localparam logic [3:0] OFF     = 4'd0;
+  localparam logic [3:0] BIAS    = 4'd1;
+  localparam logic [3:0] IDLE    = 4'd2;
+  localparam logic [3:0] PRESET  = 4'd3;
+  localparam logic [3:0] BAND    = 4'd4;
+  localparam logic [3:0] GAIN    = 4'd5;
+  localparam logic [3:0] ACQUIRE = 4'd6;
+  localparam logic [3:0] LOCKED  = 4'd7;
+  localparam logic [3:0] HALT    = 4'd8;
+  localparam logic [3:0] GATE    = 4'd9;
+
+  // CLOCK AND BUS
+  logic       ref_clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic [3:0] reg_addr = '0;
+  logic [7:0] reg_wdata = '0;
+  logic       reg_write = 1'b0;
+  logic [7:0] reg_rdata;
+
+  always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
+
+  // LOGIC TO MODEL
+  logic [3:0] band;
+  logic [5:0] code;
+  logic [2:0] ratio_m;
+  logic [1:0] ratio_s;
+  logic       pump_en, preset_en, analog_pd, vco_settle, div_rst, out_en, bypass, lock;
+  logic [1:0] preset_sel;
+  logic       fb_model, fb_clk, far_up, far_dn;
+  logic       clk_i, clk_ib, clk_q, clk_qb;
+
+  bsc_logic dut (
+    .ref_clk, .rst_n, .reg_addr, .reg_wdata, .reg_write, .reg_rdata,
+    .fb_clk, .far_up, .far_dn, .lock, .band, .code, .ratio_m, .ratio_s,
+    .pump_en, .preset_en, .preset_sel, .analog_pd, .vco_settle, .div_rst, .out_en, .bypass
+  );
+
+  bsc_model model (
+    .ref_clk, .band, .code, .ratio_m, .ratio_s, .pump_en, .preset_en, .preset_sel,
+    .analog_pd, .vco_settle, .div_rst, .out_en, .bypass,
+    .fb_clk(fb_model), .far_up, .far_dn, .clk_i, .clk_ib, .clk_q, .clk_qb
+  );
+
+  // FEEDBACK TAMPERING
+  // The bench can replace the feedback by counts of its own during GAIN, stop it,
+  // insert one extra edge or swallow one edge of the model's feedback.
+  logic fb_synthetic = 1'b0;
+  logic fb_extra = 1'b0;
+  logic fb_mask = 1'b0;
+  bit   synthetic_enable = 0;
+  bit   feedback_stopped = 0;
+  bit   insert_armed = 0;
+  bit   swallow_armed = 0;
+  int   synthetic_low = 200;
+  int   synthetic_high = 300;
+  bit   synthetic_on;
+
+  assign synthetic_on = synthetic_enable && (dut.state == GAIN);
+  assign fb_clk = feedback_stopped ? 1'b0 :
+                  synthetic_on     ? fb_synthetic :
+                  ((fb_model && !fb_mask) || fb_extra);
+
+  initial begin
+    #7.3;
+    forever begin
+      wait (synthetic_on);
+      #(GAIN_WINDOW * REF_PERIOD / (2.0 * ((preset_sel == 2'd3) ? synthetic_high : synthetic_low)));
+      fb_synthetic = ~fb_synthetic;
+    end
+  end
+
+  always @(negedge fb_model) begin
+    if (swallow_armed && !fb_mask) begin
+      fb_mask = 1'b1;
+      swallow_armed = 0;
+    end else if (fb_mask) begin
+      fb_mask = 1'b0;
+    end
+    if (insert_armed) begin
+      insert_armed = 0;
+      #2.0 fb_extra = 1'b1;
+      #1.0 fb_extra = 1'b0;
+    end
+  end
+
+  // FAILURE COUNT
+  string case_name;
+  int    errors = 0;
+  bit    monitors_on = 0;
+
+  task automatic check(input bit condition, input string what);
+    if (!condition) begin
+      errors++;
+      $display("check failed at %0.1f ns: %s", $realtime, what);
+    end
+  endtask
+
+  // REGISTER ACCESS
+  logic [7:0] shadow_ctrl = 8'h04;
+  logic [7:0] shadow_calk = 8'd169;
+  logic [7:0] shadow_band = 8'h00;
+  logic [7:0] shadow_code = 8'h00;
+  realtime    last_write_time;
+
+  task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(negedge ref_clk);
+    reg_write = 1'b0;
+    last_write_time = $realtime - REF_PERIOD / 2.0;
+    case (address)
+      ADDR_CTRL: shadow_ctrl = data;
+      ADDR_CALK: shadow_calk = data;
+      ADDR_BAND: shadow_band = data;
+      ADDR_CODE: shadow_code = data;
+      default: ;
+    endcase
+  endtask
+
+  task automatic read_reg(input logic [3:0] address, output logic [7:0] data);
+    @(negedge ref_clk);
+    reg_addr = address;
+    @(negedge ref_clk);
+    data = reg_rdata;
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(posedge ref_clk);
+  endtask
+
+  task automatic reset_logic;
+    monitors_on = 0;
+    rst_n = 1'b0;
+    shadow_ctrl = 8'h04;
+    shadow_calk = 8'd169;
+    shadow_band = 8'h00;
+    shadow_code = 8'h00;
+    cycles(3);
+    @(negedge ref_clk) rst_n = 1'b1;
+    cycles(3);
+    monitors_on = 1;
+  endtask
+
+  // Waits for a state of the sequencer, at most the given number of reference cycles.
+  task automatic wait_state(input logic [3:0] target, input int limit, output bit reached);
+    reached = 0;
+    for (int i = 0; i < limit && !reached; i++) begin
+      @(posedge ref_clk);
+      #0.1 reached = (dut.state == target);
+    end
+  endtask
+
+  task automatic wait_lock(input real limit_us, output bit locked, output real lock_us);
+    realtime start;
+    start = last_write_time;
+    locked = 0;
+    fork
+      begin
+        wait (lock === 1'b1);
+        locked = 1;
+      end
+      #(limit_us * 1000.0);
+    join_any
+    disable fork;
+    lock_us = ($realtime - start) / 1000.0;
+  endtask
+
+  // MONITORS
+  // Power-down order: out_en low for at least four reference cycles before analog_pd rises.
+  realtime out_en_fall = 0.0;
+  realtime pd_gap_ns = -1.0;
+
+  always @(negedge out_en) out_en_fall = $realtime;
+
+  always @(posedge analog_pd)
+    if (monitors_on) begin
+      pd_gap_ns = (out_en === 1'b1) ? 0.0 : $realtime - out_en_fall;
+      check(out_en === 1'b0 && pd_gap_ns >= 4.0 * REF_PERIOD - 0.001,
+            $sformatf("analog_pd rose %0.1f ns after out_en fell", pd_gap_ns));
+    end
+
+  // Ratio outputs move only on a falling reference edge.
+  realtime ref_fall = 0.0;
+  realtime ratio_change = 0.0;
+
+  always @(negedge ref_clk) ref_fall = $realtime;
+
+  always @(ratio_m or ratio_s)
+    if (monitors_on) begin
+      ratio_change = $realtime;
+      check(ref_clk === 1'b0 && $realtime == ref_fall,
+            $sformatf("ratio changed to %0d away from a falling ref_clk edge", 4 * ratio_m + ratio_s));
+    end
+
+  // Every logic output known once out of reset.
+  logic [35:0] logic_outputs;
+
+  assign logic_outputs = {reg_rdata, lock, band, code, ratio_m, ratio_s, pump_en, preset_en,
+                          preset_sel, analog_pd, vco_settle, div_rst, out_en, bypass};
+
+  always @(posedge ref_clk)
+    if (monitors_on) check((^logic_outputs) !== 1'bx, $sformatf("unknown logic output %b", logic_outputs));
+
+  // Output periods and pulses.
+  real     output_period_min = 1.667;
+  real     shortest_period = 1.0e9;
+  real     shortest_pulse = 1.0e9;
+  realtime output_rise [4];
+  realtime output_fall [4];
+  logic [3:0] outputs;
+
+  assign outputs = {clk_qb, clk_q, clk_ib, clk_i};
+
+  for (genvar k = 0; k < 4; k++) begin : output_watch
+    initial begin
+      output_rise[k] = -1.0;
+      output_fall[k] = -1.0;
+    end
+
+    always @(posedge outputs[k]) begin
+      if (monitors_on && output_rise[k] >= 0.0) begin
+        if ($realtime - output_rise[k] < shortest_period) shortest_period = $realtime - output_rise[k];
+        check($realtime - output_rise[k] >= output_period_min,
+              $sformatf("output %0d period %0.3f ns", k, $realtime - output_rise[k]));
+      end
+      if (monitors_on && output_fall[k] >= 0.0) begin
+        if ($realtime - output_fall[k] < shortest_pulse) shortest_pulse = $realtime - output_fall[k];
+        check($realtime - output_fall[k] >= OUTPUT_PULSE_MIN,
+              $sformatf("output %0d low pulse %0.3f ns", k, $realtime - output_fall[k]));
+      end
+      output_rise[k] = $realtime;
+    end
+
+    always @(negedge outputs[k]) begin
+      if (monitors_on && output_rise[k] >= 0.0) begin
+        if ($realtime - output_rise[k] < shortest_pulse) shortest_pulse = $realtime - output_rise[k];
+        check($realtime - output_rise[k] >= OUTPUT_PULSE_MIN,
+              $sformatf("output %0d high pulse %0.3f ns", k, $realtime - output_rise[k]));
+      end
+      output_fall[k] = $realtime;
+    end
+  end
+
+  // Lock only after 32 near cycles, and never held through a run of far cycles.
+  int near_run = 0;
+  int far_run = 0;
+
+  always @(posedge ref_clk) begin
+    #0.01;
+    if (far_up === 1'b1 || far_dn === 1'b1) begin
+      near_run = 0;
+      far_run++;
+    end else begin
+      near_run++;
+      far_run = 0;
+    end
+    if (monitors_on && lock === 1'b1)
+      check(far_run <= 4 + 3, "lock held through far cycles");
+  end
+
+  int lock_rises = 0;
+  int lock_falls = 0;
+
+  always @(posedge lock)
+    if (monitors_on) begin
+      lock_rises++;
+      check(near_run >= 30, $sformatf("lock after only %0d near cycles", near_run));
+    end
+
+  always @(negedge lock) if (monitors_on) lock_falls++;
+
+  // CALIBRATION SCOREBOARD
+  // The bench counts the feedback edges of every window itself and predicts the
+  // band search, the GAIN repeats and the code from its own counts. The logic reads
+  // a window four cycles after it closes, so a feedback slower than 25 MHz may have
+  // its last one or two edges still in flight; such windows (counts under half the
+  // window) accept a count up to two below the bench's.
+  int         queue_count [$];
+  int         queue_model_count [$];
+  int         queue_length [$];
+  logic [1:0] queue_preset [$];
+  logic [3:0] queue_band [$];
+  int         now_count, now_model_count, now_length;
+  logic [1:0] now_preset;
+  logic [3:0] now_band;
+  bit         window_open = 0;
+  int         sb_band, sb_trial_bit, sb_low, sb_repeats;
+  bit         sb_pending = 0;
+  int         sb_code, sb_difference;
+  bit         sb_cal_fail, sb_band_fail;
+  int         last_low_model, last_high_model, last_low, last_high;
+  int         calibrations = 0;
+
+  always @(posedge fb_clk) if (window_open) now_count++;
+  always @(posedge fb_model) if (window_open) now_model_count++;
+
+  always @(dut.state)
+    if (dut.state == PRESET) begin
+      sb_band      = shadow_band[7] ? int'(shadow_band[3:0]) : 8;
+      sb_trial_bit = 3;
+      sb_repeats   = 0;
+      sb_pending   = 0;
+      queue_count.delete();
+      queue_model_count.delete();
+      queue_length.delete();
+      queue_preset.delete();
+      queue_band.delete();
+    end
+
+  always @(posedge dut.count_enable) begin
+    now_count       = 0;
+    now_model_count = 0;
+    now_preset      = preset_sel;
+    now_band        = band;
+    now_length      = (preset_sel == 2'd1) ? BAND_WINDOW : GAIN_WINDOW;
+    window_open     = 1;
+    if (monitors_on)
+      check(int'(band) == sb_band, $sformatf("window on band %0d, expected band %0d", band, sb_band));
+  end
+
+  always @(negedge dut.count_enable) begin
+    window_open = 0;
+    queue_count.push_back(now_count);
+    queue_model_count.push_back(now_model_count);
+    queue_length.push_back(now_length);
+    queue_preset.push_back(now_preset);
+    queue_band.push_back(now_band);
+  end
+
+  always @(posedge ref_clk)
+    if (dut.sequencer.capture && queue_count.size() > 0) begin
+      int         count, model_count, length, value;
+      logic [1:0] preset;
+      logic [3:0] window_band;
+      count       = queue_count.pop_front();
+      model_count = queue_model_count.pop_front();
+      length      = queue_length.pop_front();
+      preset      = queue_preset.pop_front();
+      window_band = queue_band.pop_front();
+      value       = int'(dut.sequencer.count_value);
+      if (count * 2 >= length)
+        check(value == count, $sformatf("logic read %0d edges, bench counted %0d", value, count));
+      else
+        check(value <= count && value >= count - 2,
+              $sformatf("logic read %0d edges of a slow feedback, bench counted %0d", value, count));
+      scoreboard_step(preset, window_band, model_count, value);
+    end
+
+  task automatic scoreboard_step(input logic [1:0] preset, input logic [3:0] window_band,
+                                 input int model_count, input int value);
+    bit too_fast, too_slow, at_end;
+    case (preset)
+      2'd1: begin
+        if (value > BAND_WINDOW) sb_band = sb_band & ~(1 << sb_trial_bit);
+        if (sb_trial_bit > 0) begin
+          sb_trial_bit--;
+          sb_band = sb_band | (1 << sb_trial_bit);
+        end
+      end
+      2'd0: begin
+        sb_low         = value;
+        last_low       = value;
+        last_low_model = model_count;
+      end
+      2'd3: begin
+        last_high       = value;
+        last_high_model = model_count;
+        too_fast = sb_low > GAIN_WINDOW;
+        too_slow = value < GAIN_WINDOW;
+        at_end   = too_fast ? (window_band == 0) : (window_band == 15);
+        if ((too_fast || too_slow) && !shadow_band[7] && !at_end && sb_repeats != GAIN_REPEAT_LIMIT) begin
+          sb_band = too_fast ? window_band - 1 : window_band + 1;
+          sb_repeats++;
+        end else begin
+          sb_band_fail  = too_fast || too_slow;
+          sb_difference = value - sb_low;
+          if (sb_difference <= 0) begin
+            sb_code     = 22;
+            sb_cal_fail = 1;
+          end else begin
+            sb_code     = int'($floor(8.0 * shadow_calk / sb_difference + 0.5));
+            sb_cal_fail = (sb_code < 8) || (sb_code > 63);
+            sb_code     = (sb_code < 8) ? 8 : (sb_code > 63) ? 63 : sb_code;
+          end
+          sb_pending = 1;
+        end
+      end
+      default: ;
+    endcase
+  endtask
+
+  always @(posedge pump_en)
+    if (sb_pending && dut.state == ACQUIRE) begin
+      int count_read;
+      sb_pending = 0;
+      calibrations++;
+      count_read = (sb_difference < 0) ? 0 : (sb_difference > 255) ? 255 : sb_difference;
+      check(int'(code) == (shadow_code[7] ? int'(shadow_code[5:0]) : sb_code),
+            $sformatf("code %0d, expected %0d", code, shadow_code[7] ? shadow_code[5:0] : sb_code));
+      check(dut.cal_fail == sb_cal_fail, $sformatf("cal_fail %0b, expected %0b", dut.cal_fail, sb_cal_fail));
+      check(dut.band_fail == sb_band_fail, $sformatf("band_fail %0b, expected %0b", dut.band_fail, sb_band_fail));
+      check(int'(dut.count_difference) == count_read,
+            $sformatf("COUNT_RD %0d, expected %0d", dut.count_difference, count_read));
+      check(int'(dut.repeat_count) == sb_repeats,
+            $sformatf("%0d GAIN repeats, expected %0d", dut.repeat_count, sb_repeats));
+      $display("calibration %0d: band %0d, c_lo %0d, c_hi %0d, code %0d, repeats %0d, cal_fail %0b, band_fail %0b",
+               calibrations, band, last_low, last_high, code, sb_repeats, dut.cal_fail, dut.band_fail);
+    end
+
+  // CASE STEPS
+  logic [7:0] data;
+  bit         reached;
+  bit         locked;
+  real        lock_us;
+
+  task automatic start_loop(input int ratio, input logic [7:0] ctrl_extra);
+    reset_logic;
+    write_reg(ADDR_RATIO, 8'(ratio));
+    write_reg(ADDR_CTRL, RUN | ctrl_extra);
+  endtask
+
+  task automatic expect_lock(input string what, input real limit_us);
+    wait_lock(limit_us, locked, lock_us);
+    check(locked, $sformatf("%s: no lock within %0.1f us", what, limit_us));
+  endtask
+
+  task automatic expect_status(input logic [7:0] mask, input logic [7:0] value, input string what);
+    read_reg(ADDR_STATUS, data);
+    check((data & mask) == value, $sformatf("%s: STATUS 0x%02h", what, data));
+  endtask
+
+  // A ratio write drops lock one cycle after the write.
+  task automatic restart_calibration(input int ratio);
+    write_reg(ADDR_RATIO, 8'(ratio));
+    cycles(2);
+  endtask
+
+  task automatic case_lock(input int ratio);
+    start_loop(ratio, 8'h00);
+    expect_lock($sformatf("N = %0d", ratio), 30.0);
+    if (locked) $display("lock_us = %0.3f", lock_us);
+    expect_status(8'h3f, 8'h01, "after lock");
+    check(int'(dut.repeat_count) == 0, "GAIN repeated");
+    check(4 * ratio_m + ratio_s == ratio, "ratio outputs");
+    cycles(200);
+    check(lock === 1'b1 && out_en === 1'b1, "lock held for 200 cycles");
+    read_reg(ADDR_CODE_RD, data);
+    check(data == {2'b00, code}, "CODE_RD");
+    read_reg(ADDR_BAND_RD, data);
+    check(data == {4'h0, band}, "BAND_RD");
+  endtask
+
+  // Calibrates on counts of the bench's own feedback and checks code and cal_fail.
+  task automatic calibrate_on_counts(input int calk, input int low, input int high,
+                                     input int want_code, input bit want_fail);
+    synthetic_low  = low;
+    synthetic_high = high;
+    write_reg(ADDR_CALK, 8'(calk));
+    restart_calibration(18);
+    wait_state(ACQUIRE, 1500, reached);
+    check(reached, "ACQUIRE not reached");
+    wait (pump_en === 1'b1);
+    check(last_high - last_low == high - low,
+          $sformatf("bench feedback gave a difference of %0d, wanted %0d", last_high - last_low, high - low));
+    check(int'(code) == want_code, $sformatf("CALK %0d, difference %0d: code %0d, expected %0d",
+                                             calk, high - low, code, want_code));
+    check(dut.cal_fail == want_fail, $sformatf("difference %0d: cal_fail %0b", high - low, dut.cal_fail));
+    read_reg(ADDR_COUNT_RD, data);
+    check(int'(data) == high - low, $sformatf("COUNT_RD %0d", data));
+  endtask
+
+  task automatic case_code_ends(input bit high_end);
+    start_loop(18, 8'h00);
+    synthetic_enable = 1;
+    if (high_end) begin
+      calibrate_on_counts(189, 244, 268, 63, 0);     // 63.0
+      calibrate_on_counts(189, 245, 268, 63, 1);     // 65.7, clamped
+      calibrate_on_counts(169, 245, 267, 61, 0);     // 61.5
+      calibrate_on_counts(169, 245, 266, 63, 1);     // 64.4, clamped
+    end else begin
+      calibrate_on_counts(169, 172, 341, 8, 0);      // 8.0
+      calibrate_on_counts(169, 170, 346, 8, 0);      // 7.68, rounded up
+      calibrate_on_counts(169, 170, 351, 8, 1);      // 7.47, clamped
+      calibrate_on_counts(255, 128, 383, 8, 0);      // 8.0 at the largest CALK
+    end
+    synthetic_enable = 0;
+  endtask
+
+  // Puts the target at the 0.70 V frequency of band 8 and a little either side.
+  task automatic case_between_bands;
+    real band8_hz;
+    real offsets [3] = '{0.0, 0.015, -0.015};
+    reset_logic;
+    write_reg(ADDR_RATIO, 8'd18);
+    write_reg(ADDR_BAND, 8'h88);
+    write_reg(ADDR_CTRL, 8'h00);
+    cycles(200);
+    band8_hz = model.ring_hz;
+    write_reg(ADDR_BAND, 8'h00);
+    write_reg(ADDR_CTRL, RUN);
+    foreach (offsets[i]) begin
+      model.freq_scale = 900.0e6 * (1.0 + offsets[i]) / band8_hz;
+      restart_calibration(18);
+      expect_lock($sformatf("target %+0.1f%% from band 8", 100.0 * offsets[i]), 30.0);
+      check(band == 4'd7 || band == 4'd8, $sformatf("band %0d for a target at the band 7 to 8 boundary", band));
+      expect_status(8'h3f, 8'h01, "target between bands");
+    end
+  endtask
+
+  task automatic case_unreachable;
+    realtime pump_start;
+    reset_logic;
+    write_reg(ADDR_RATIO, 8'd24);
+    write_reg(ADDR_BAND, 8'h80);
+    write_reg(ADDR_CTRL, RUN);
+    for (int attempt = 0; attempt < 2; attempt++) begin
+      wait_state(ACQUIRE, 2000, reached);
+      check(reached, "ACQUIRE not reached");
+      wait (pump_en === 1'b1);
+      pump_start = $realtime;
+      wait (pump_en === 1'b0);
+      check($realtime - pump_start == ACQUIRE_TIMEOUT * REF_PERIOD,
+            $sformatf("ACQUIRE timed out after %0.1f cycles", ($realtime - pump_start) / REF_PERIOD));
+      #1.0 check(dut.state == PRESET, "no restart from PRESET after the time-out");
+      expect_status(8'h11, 8'h10, "after the time-out");
+    end
+    check(lock_rises == 0, "lock with band 0 at 1200 MHz");
+  endtask
+
+  task automatic case_count_error(input bit insert);
+    int difference_model;
+    int code_step;
+    start_loop(24, 8'h00);
+    wait_state(GAIN, 2000, reached);
+    check(reached, "GAIN not reached");
+    wait (dut.count_enable === 1'b1 && preset_sel == 2'd3);
+    cycles(100);
+    if (insert) insert_armed = 1;
+    else        swallow_armed = 1;
+    expect_lock(insert ? "edge inserted" : "edge swallowed", 30.0);
+    difference_model = last_high_model - last_low_model;
+    check(last_high - last_low == difference_model + (insert ? 1 : -1),
+          $sformatf("logic difference %0d, model difference %0d", last_high - last_low, difference_model));
+    code_step = int'(code) - int'($floor(8.0 * 169 / difference_model + 0.5));
+    check(code_step >= -1 && code_step <= 1,
+          $sformatf("code %0d moved more than one step by a one-count error", code));
+  endtask
+
+  // The ring is held slow, first far below the target and then 2% below at its top.
+  task automatic case_ring_slow;
+    real top_hz;
+    model.freq_scale = 0.5;
+    start_loop(24, 8'h00);
+    wait_state(ACQUIRE, 2000, reached);
+    wait (pump_en === 1'b1);
+    cycles(ACQUIRE_TIMEOUT - 8);
+    top_hz = model.ring_hz / 0.5;
+    wait (pump_en === 1'b0);
+    cycles(2);
+    expect_status(8'h11, 8'h10, "ring at half speed");
+    check(sb_band_fail, "no band_fail with the ring at half speed");
+    model.freq_scale = 0.98 * 1200.0e6 / top_hz;
+    restart_calibration(24);
+    for (int attempt = 0; attempt < 3; attempt++) begin
+      wait_state(ACQUIRE, 2000, reached);
+      wait (pump_en === 1'b1);
+      wait (pump_en === 1'b0);
+    end
+    expect_status(8'h11, 8'h10, "ring 2% slow");
+    check(sb_band_fail, "no band_fail with the ring 2% slow");
+    check(lock_rises == 0, "lock with the ring held slow");
+    $display("slow_ring_top_mhz = %0.1f", top_hz * model.freq_scale / 1.0e6);
+    check(calibrations >= 4, "ring held slow: too few calibrations");
+  endtask
+
+  task automatic case_ratio_step;
+    realtime write_time;
+    start_loop(12, 8'h00);
+    expect_lock("N = 12", 30.0);
+    cycles(100);
+    write_reg(ADDR_RATIO, 8'd24);
+    write_time = last_write_time;
+    cycles(3);
+    check(out_en === 1'b0 && lock === 1'b0, "out_en and lock still high after the ratio write");
+    wait (4 * ratio_m + ratio_s == 24);
+    check(ratio_change - out_en_fall >= 4.0 * REF_PERIOD,
+          $sformatf("ratio changed %0.1f ns after out_en fell", ratio_change - out_en_fall));
+    expect_lock("N = 24 after the write", 30.0);
+    if (locked) $display("relock_us = %0.3f", ($realtime - write_time) / 1000.0);
+    read_reg(ADDR_RATIO, data);
+    check(data == 8'd24, "RATIO after the write");
+  endtask
+
+  task automatic case_ratio_range;
+    int refused [4] = '{25, 11, 0, 31};
+    int falls;
+    start_loop(18, 8'h00);
+    expect_lock("N = 18", 30.0);
+    falls = lock_falls;
+    foreach (refused[i]) begin
+      write_reg(ADDR_RATIO, 8'(refused[i]));
+      cycles(50);
+      expect_status(8'h09, 8'h09, $sformatf("after writing %0d", refused[i]));
+      read_reg(ADDR_RATIO, data);
+      check(data == 8'd18, $sformatf("RATIO %0d after writing %0d", data, refused[i]));
+      check(4 * ratio_m + ratio_s == 18, "ratio outputs moved");
+    end
+    check(lock_falls == falls && lock === 1'b1, "lock dropped by a refused ratio");
+    restart_calibration(24);
+    expect_lock("N = 24", 30.0);
+    expect_status(8'h09, 8'h01, "after a good ratio");
+  endtask
+
+  // Waits for a state, with pd then clear, and bypass, checked in each.
+  task automatic bypass_follows_ref(input string where);
+    int wrong = 0;
+    cycles(3);
+    for (int i = 0; i < 6; i++) begin
+      @(posedge ref_clk) #1.0;
+      if ({clk_i, clk_ib, clk_q, clk_qb} !== 4'b1111) wrong++;
+      @(negedge ref_clk) #1.0;
+      if ({clk_i, clk_ib, clk_q, clk_qb} !== 4'b0000) wrong++;
+    end
+    check(wrong == 0, $sformatf("bypass in %s: outputs did not follow ref_clk", where));
+  endtask
+
+  task automatic outputs_held_low(input string where);
+    int high = 0;
+    repeat (200) begin
+      #1.7;
+      if ({clk_i, clk_ib, clk_q, clk_qb} !== 4'b0000) high++;
+    end
+    check(high == 0, $sformatf("pd in %s: outputs not held low", where));
+  endtask
+
+  task automatic reach_state(input logic [3:0] target);
+    reset_logic;
+    write_reg(ADDR_RATIO, 8'd24);
+    case (target)
+      OFF:  ;
+      IDLE: write_reg(ADDR_CTRL, 8'h00);
+      default: write_reg(ADDR_CTRL, RUN);
+    endcase
+    case (target)
+      OFF:  reached = 1;
+      HALT: begin
+        wait_state(LOCKED, 2000, reached);
+        model.freq_scale = 0.8;
+        wait_state(HALT, 500, reached);
+      end
+      GATE: begin
+        wait_state(LOCKED, 2000, reached);
+        write_reg(ADDR_CTRL, RUN | BYPASS);
+        cycles(3);
+        @(negedge ref_clk);
+        reg_addr  = ADDR_RATIO;
+        reg_wdata = 8'd24;
+        reg_write = 1'b1;
+        @(negedge ref_clk) reg_write = 1'b0;
+        wait_state(GATE, 3, reached);
+      end
+      default: wait_state(target, 2000, reached);
+    endcase
+    check(reached, $sformatf("state %0d not reached", target));
+  endtask
+
+  task automatic case_pd_bypass;
+    logic [3:0] states [10] = '{OFF, BIAS, IDLE, PRESET, BAND, GAIN, ACQUIRE, LOCKED, HALT, GATE};
+    foreach (states[i]) begin
+      string where;
+      where = $sformatf("state %0d", states[i]);
+      model.freq_scale = 1.0;
+      reach_state(states[i]);
+
+      // bypass
+      if (states[i] == GATE) begin
+        check(dut.state == GATE, "GATE left before bypass was checked");
+        for (int k = 0; k < 2; k++) begin
+          @(posedge ref_clk) #1.0 check({clk_i, clk_ib, clk_q, clk_qb} === 4'b1111, "bypass in GATE");
+          @(negedge ref_clk) #1.0 check({clk_i, clk_ib, clk_q, clk_qb} === 4'b0000, "bypass in GATE");
+        end
+      end else if (states[i] != OFF) begin
+        write_reg(ADDR_CTRL, shadow_ctrl | BYPASS);
+        check(dut.state == states[i], $sformatf("%s left before bypass was checked", where));
+        bypass_follows_ref(where);
+      end
+
+      // power-down with bypass still set
+      write_reg(ADDR_CTRL, shadow_ctrl | PD | BYPASS);
+      wait (analog_pd === 1'b1);
+      cycles(2);
+      check(bypass === 1'b0, $sformatf("pd in %s: bypass pin still high", where));
+      outputs_held_low(where);
+      read_reg(ADDR_STATE, data);
+      check(data[3:0] == OFF, $sformatf("pd in %s: STATE %0d", where, data[3:0]));
+
+      // release
+      write_reg(ADDR_CTRL, RUN);
+      wait_state(BIAS, 5, reached);
+      check(reached && analog_pd === 1'b0, $sformatf("no BIAS after pd in %s", where));
+      if (states[i] == LOCKED) expect_lock("after pd", 30.0);
+    end
+  endtask
+
+  task automatic case_lock_loss;
+    realtime disturbed;
+    start_loop(24, RELOCK_AUTO);
+    expect_lock("first lock", 30.0);
+    cycles(100);
+    model.freq_scale = 0.8;
+    disturbed = $realtime;
+    wait_state(GATE, 100, reached);
+    check(reached, "lock not lost with the ring 20% slow");
+    check(lock === 1'b0 && out_en === 1'b0, "lock and out_en after the loss");
+    $display("unlock_ns = %0.1f", $realtime - disturbed);
+    wait_state(PRESET, 10, reached);
+    check(reached, "no restart with relock_auto");
+    wait_lock(30.0, locked, lock_us);
+    check(locked, "no relock with relock_auto");
+    expect_status(8'h07, 8'h01, "after the relock");
+
+    write_reg(ADDR_CTRL, RUN);
+    cycles(100);
+    model.freq_scale = 0.9 * model.freq_scale;
+    wait_state(HALT, 100, reached);
+    check(reached, "no HALT without relock_auto");
+    cycles(500);
+    check(dut.state == HALT && lock === 1'b0 && out_en === 1'b0, "HALT left without relock_auto");
+    write_reg(ADDR_CTRL, RUN | RELOCK_AUTO);
+    wait_lock(30.0, locked, lock_us);
+    check(locked, "no relock once relock_auto is set");
+  endtask
+
+  task automatic case_pd_order;
+    start_loop(24, 8'h00);
+    expect_lock("N = 24", 30.0);
+    cycles(50);
+    pd_gap_ns = -1.0;
+    write_reg(ADDR_CTRL, RUN | PD);
+    wait (analog_pd === 1'b1);
+    $display("pd_gap_ns = %0.1f", pd_gap_ns);
+    check(pd_gap_ns >= 4.0 * REF_PERIOD, "out_en not four cycles ahead of analog_pd");
+    outputs_held_low("LOCKED");
+  endtask
+
+  task automatic case_feedback_stopped;
+    feedback_stopped = 1;
+    start_loop(24, 8'h00);
+    wait_state(ACQUIRE, 2000, reached);
+    check(reached, "ACQUIRE not reached");
+    wait (pump_en === 1'b1);
+    check(code == 6'd22, $sformatf("code %0d with the feedback stopped", code));
+    expect_status(8'h07, 8'h06, "feedback stopped");
+  endtask
+
+  task automatic case_fast_outputs;
+    shortest_period = 1.0e9;
+    shortest_pulse  = 1.0e9;
+    start_loop(12, 8'h00);
+    expect_lock("N = 12 at ff", 30.0);
+    cycles(100);
+    restart_calibration(24);
+    expect_lock("N = 24 at ff", 30.0);
+    cycles(200);
+    $display("shortest_period_ns = %0.4f", shortest_period);
+    $display("shortest_pulse_ns = %0.4f", shortest_pulse);
+  endtask
+
+  // CASE SELECTION
+  initial begin
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "no +case=NAME");
+    if      (case_name == "lock_n12")              case_lock(12);
+    else if (case_name == "lock_n24")              case_lock(24);
+    else if (case_name == "feedback_stopped")      case_feedback_stopped;
+    else if (case_name == "code_low_end")          case_code_ends(0);
+    else if (case_name == "code_high_end")         case_code_ends(1);
+    else if (case_name == "target_between_bands")  case_between_bands;
+    else if (case_name == "unreachable_target")    case_unreachable;
+    else if (case_name == "count_plus_one")        case_count_error(1);
+    else if (case_name == "count_minus_one")       case_count_error(0);
+    else if (case_name == "ring_held_slow")        case_ring_slow;
+    else if (case_name == "ratio_12_to_24")        case_ratio_step;
+    else if (case_name == "ratio_out_of_range")    case_ratio_range;
+    else if (case_name == "pd_bypass_every_state") case_pd_bypass;
+    else if (case_name == "lock_loss_relock")      case_lock_loss;
+    else if (case_name == "pd_order")              case_pd_order;
+    else if (case_name == "ff_output_limits")      case_fast_outputs;
+    else $fatal(1, "unknown case %s", case_name);
+    cycles(10);
+    $display("checks failed = %0d", errors);
+    $display("case %s: %s", case_name, (errors == 0) ? "pass" : "fail");
+    $finish;
+  end
+
+endmodule
