@@ -21,6 +21,7 @@ CASES = [
     ("code_high_end", "tt", {}),
     ("target_between_bands", "tt", {}),
     ("unreachable_target", "tt", {}),
+    ("gain_repeat", "tt", {}),
     ("count_plus_one", "tt", {}),
     ("count_minus_one", "tt", {}),
     ("ring_held_slow", "tt", {}),

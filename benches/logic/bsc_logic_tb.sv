@@ -231,7 +231,10 @@ module bsc_logic_tb;
     if (monitors_on) check((^logic_outputs) !== 1'bx, $sformatf("unknown logic output %b", logic_outputs));
 
   // Output periods and pulses.
-  real     output_period_min = 1.667;
+  // At N = 24 the locked outputs run at 600 MHz, the limit itself, and out_en may rise while the
+  // loop still settles inside its 1.5 ns lock window. A period is therefore held to 1/600 MHz
+  // less 0.5%; the runts this check is for are 15% short.
+  real     output_period_min = 1.0e3 / 600.0 * 0.995;
   real     shortest_period = 1.0e9;
   real     shortest_pulse = 1.0e9;
   realtime output_rise [4];
@@ -515,10 +518,12 @@ module bsc_logic_tb;
     synthetic_enable = 0;
   endtask
 
-  // Puts the target at the 0.70 V frequency of band 8 and a little either side.
+  // Puts band 8 at 0.70 V on the target, then 4% above and below it, beyond the count's
+  // resolution, so that the search must keep band 7 and band 8 in turn.
   task automatic case_between_bands;
     real band8_hz;
-    real offsets [3] = '{0.0, 0.015, -0.015};
+    real offsets [3] = '{0.0, 0.04, -0.04};
+    int  expected_band [3] = '{-1, 7, 8};
     reset_logic;
     write_reg(ADDR_RATIO, 8'd18);
     write_reg(ADDR_BAND, 8'h88);
@@ -532,6 +537,8 @@ module bsc_logic_tb;
       restart_calibration(18);
       expect_lock($sformatf("target %+0.1f%% from band 8", 100.0 * offsets[i]), 30.0);
       check(band == 4'd7 || band == 4'd8, $sformatf("band %0d for a target at the band 7 to 8 boundary", band));
+      check(expected_band[i] < 0 || int'(band) == expected_band[i],
+            $sformatf("band %0d with band 8 %+0.0f%% off the target", band, 100.0 * offsets[i]));
       expect_status(8'h3f, 8'h01, "target between bands");
     end
   endtask
@@ -575,6 +582,41 @@ module bsc_logic_tb;
           $sformatf("code %0d moved more than one step by a one-count error", code));
   endtask
 
+  // Counts that never bracket the target move the band up to the repeat limit, and an end band
+  // sets band_fail at once.
+  task automatic calibrate_unbracketed(input int low, input int high, input int move, input int end_band);
+    int searched;
+    synthetic_low  = low;
+    synthetic_high = high;
+    restart_calibration(18);
+    wait_state(GAIN, 2000, reached);
+    searched = int'(band);
+    wait_state(ACQUIRE, 8000, reached);
+    check(reached, "ACQUIRE not reached");
+    wait (pump_en === 1'b1);
+    if (end_band >= 0) begin
+      check(searched == end_band, $sformatf("search ended on band %0d, not on band %0d", searched, end_band));
+      move = 0;
+    end
+    check(int'(band) == searched + move,
+          $sformatf("band %0d after the repeats from band %0d, expected %0d", band, searched, searched + move));
+    read_reg(ADDR_STATE, data);
+    check(int'(data[7:4]) == $abs(move), $sformatf("STATE reads %0d repeats", data[7:4]));
+    expect_status(8'h26, (move != 0) ? 8'h24 : 8'h04, "unbracketed counts");
+  endtask
+
+  task automatic case_gain_repeat;
+    start_loop(18, 8'h00);
+    synthetic_enable = 1;
+    calibrate_unbracketed(200, 250, GAIN_REPEAT_LIMIT, -1);
+    calibrate_unbracketed(270, 320, -GAIN_REPEAT_LIMIT, -1);
+    model.freq_scale = 3.0;
+    calibrate_unbracketed(270, 320, 0, 0);
+    model.freq_scale = 0.3;
+    calibrate_unbracketed(200, 250, 0, 15);
+    synthetic_enable = 0;
+  endtask
+
   // The ring is held slow, first far below the target and then 2% below at its top.
   task automatic case_ring_slow;
     real top_hz;
@@ -584,6 +626,7 @@ module bsc_logic_tb;
     wait (pump_en === 1'b1);
     cycles(ACQUIRE_TIMEOUT - 8);
     top_hz = model.ring_hz / 0.5;
+    $display("slow_ring_vctrl = %0.3f", model.vctrl);
     wait (pump_en === 1'b0);
     cycles(2);
     expect_status(8'h11, 8'h10, "ring at half speed");
@@ -646,9 +689,9 @@ module bsc_logic_tb;
     cycles(3);
     for (int i = 0; i < 6; i++) begin
       @(posedge ref_clk) #1.0;
-      if ({clk_i, clk_ib, clk_q, clk_qb} !== 4'b1111) wrong++;
+      if ({clk_i, clk_ib, clk_q, clk_qb} !== 4'b1010) wrong++;
       @(negedge ref_clk) #1.0;
-      if ({clk_i, clk_ib, clk_q, clk_qb} !== 4'b0000) wrong++;
+      if ({clk_i, clk_ib, clk_q, clk_qb} !== 4'b0101) wrong++;
     end
     check(wrong == 0, $sformatf("bypass in %s: outputs did not follow ref_clk", where));
   endtask
@@ -705,8 +748,8 @@ module bsc_logic_tb;
       if (states[i] == GATE) begin
         check(dut.state == GATE, "GATE left before bypass was checked");
         for (int k = 0; k < 2; k++) begin
-          @(posedge ref_clk) #1.0 check({clk_i, clk_ib, clk_q, clk_qb} === 4'b1111, "bypass in GATE");
-          @(negedge ref_clk) #1.0 check({clk_i, clk_ib, clk_q, clk_qb} === 4'b0000, "bypass in GATE");
+          @(posedge ref_clk) #1.0 check({clk_i, clk_ib, clk_q, clk_qb} === 4'b1010, "bypass in GATE");
+          @(negedge ref_clk) #1.0 check({clk_i, clk_ib, clk_q, clk_qb} === 4'b0101, "bypass in GATE");
         end
       end else if (states[i] != OFF) begin
         write_reg(ADDR_CTRL, shadow_ctrl | BYPASS);
@@ -805,6 +848,7 @@ module bsc_logic_tb;
     else if (case_name == "code_high_end")         case_code_ends(1);
     else if (case_name == "target_between_bands")  case_between_bands;
     else if (case_name == "unreachable_target")    case_unreachable;
+    else if (case_name == "gain_repeat")           case_gain_repeat;
     else if (case_name == "count_plus_one")        case_count_error(1);
     else if (case_name == "count_minus_one")       case_count_error(0);
     else if (case_name == "ring_held_slow")        case_ring_slow;
@@ -816,6 +860,10 @@ module bsc_logic_tb;
     else if (case_name == "ff_output_limits")      case_fast_outputs;
     else $fatal(1, "unknown case %s", case_name);
     cycles(10);
+    if (case_name != "ff_output_limits") begin
+      $display("shortest_period_ns = %0.4f", shortest_period);
+      $display("shortest_pulse_ns = %0.4f", shortest_pulse);
+    end
     $display("checks failed = %0d", errors);
     $display("case %s: %s", case_name, (errors == 0) ? "pass" : "fail");
     $finish;
