@@ -19,7 +19,7 @@ module bsc_edge_counter (
   assign next_binary = (count_binary == 10'h3ff) ? count_binary : count_binary + 10'd1;
 
   // The count is kept in Gray code because a feedback slower than 25 MHz can still
-  // step it when the reference side reads it; such a read then lands on one of two
+  // step it when the reference side reads it, and such a read must land on one of two
   // neighbouring values. The clear is released only while enable is low, so no flop
   // changes state on its release.
   always_ff @(posedge fb_clk or posedge clear)

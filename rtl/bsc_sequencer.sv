@@ -295,7 +295,7 @@ module bsc_sequencer #(
         ACQUIRE:
           if (phase == SETTLE) begin
             divide_start = (timer == 9'(ACQUIRE_PRESET - 1));
-            if (timer == '0) begin
+            if (timer == '0 && !divide_busy) begin
               if (difference <= 0) begin
                 code_cal_next = START_CODE;
                 cal_fail_next = 1'b1;

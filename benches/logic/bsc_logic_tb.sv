@@ -233,7 +233,7 @@ module bsc_logic_tb;
   // Output periods and pulses.
   // At N = 24 the locked outputs run at 600 MHz, the limit itself, and out_en may rise while the
   // loop still settles inside its 1.5 ns lock window. A period is therefore held to 1/600 MHz
-  // less 0.5%; the runts this check is for are 15% short.
+  // less 0.5%, while the runts this check is for are 15% short.
   real     output_period_min = 1.0e3 / 600.0 * 0.995;
   real     shortest_period = 1.0e9;
   real     shortest_pulse = 1.0e9;
@@ -304,9 +304,9 @@ module bsc_logic_tb;
   // CALIBRATION SCOREBOARD
   // The bench counts the feedback edges of every window itself and predicts the
   // band search, the GAIN repeats and the code from its own counts. The logic reads
-  // a window four cycles after it closes, so a feedback slower than 25 MHz may have
-  // its last one or two edges still in flight; such windows (counts under half the
-  // window) accept a count up to two below the bench's.
+  // a window four cycles after it closes, and a feedback slower than 25 MHz may still
+  // have its last one or two edges in flight then. Windows with counts under half their
+  // length therefore accept a count up to two below the bench's.
   int         queue_count [$];
   int         queue_model_count [$];
   int         queue_length [$];
@@ -683,7 +683,7 @@ module bsc_logic_tb;
     expect_status(8'h09, 8'h01, "after a good ratio");
   endtask
 
-  // Waits for a state, with pd then clear, and bypass, checked in each.
+  // The complementary outputs carry the inverted reference in bypass.
   task automatic bypass_follows_ref(input string where);
     int wrong = 0;
     cycles(3);

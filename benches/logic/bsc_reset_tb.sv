@@ -53,8 +53,8 @@ module bsc_reset_tb;
   endtask
 
   // RESET SEQUENCE
-  // The sequence drives rst_n, ref_clk, reg_write and the address of each read;
-  // write data, fb_clk and the far flags stay unknown.
+  // The sequence drives rst_n, ref_clk, reg_write and the address of each read. Write
+  // data, fb_clk and the far flags stay unknown.
   initial begin
     #5 rst_n = 1'b0;
     #5 check_outputs(0);
