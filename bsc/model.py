@@ -2,6 +2,7 @@
 
 import cmath
 import math
+import os
 import re
 import subprocess
 import sys
@@ -145,6 +146,21 @@ def run_ratio(binary, params, ratio, folder):
 
 # STAGE
 
+# The sign-off tool starts ngspice with these lines for the kit. Without ngbehavior=hsa the kit's
+# high-threshold PMOS fails BSIM4's parameter check at ss and 105 C.
+START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+def hand_start_up(folder):
+    """For a hand run, the start-up file that the sign-off tool gives ngspice."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return
+    place = folder / "start_up"
+    place.mkdir(parents=True, exist_ok=True)
+    (place / ".spiceinit").write_text("\n".join(START_UP) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(place)
+
+
 def figure(name, value):
     print(f"{name} = {measure.finite(name, value):.6g}", flush=True)
 
@@ -211,6 +227,7 @@ def summary(figures):
 def main(argv=None):
     setting = spice.setting(LEAVES, __doc__, argv)
     folder = setting.folder
+    hand_start_up(folder)
     start = spice.cpu_seconds()
     marks = {"start": start}
 

@@ -57,14 +57,12 @@ module bsc_model_pump (
 
   // PUMP
   // vctrl is read at the pump's own edges only, so a pulse that starts inside the rails may carry it
-  // past them by one pulse's charge.
-  real net;
+  // past them by one pulse's charge. Beyond a rail only the half that drives back acts.
+  logic source_on, sink_on;
   always @(up or dn or code or pump_en or analog_pd or started) begin
-    net = 0.0;
-    if (started && pump_en === 1'b1 && analog_pd === 1'b0)
-      net = code * ((up === 1'b1 ? unit_up : 0.0) - (dn === 1'b1 ? unit_dn : 0.0));
-    if ((net > 0.0 && vctrl >= rail_v) || (net < 0.0 && vctrl <= 0.0)) net = 0.0;
-    current = net;
+    source_on = started && pump_en === 1'b1 && analog_pd === 1'b0 && up === 1'b1 && vctrl < rail_v;
+    sink_on = started && pump_en === 1'b1 && analog_pd === 1'b0 && dn === 1'b1 && vctrl > 0.0;
+    current = code * ((source_on ? unit_up : 0.0) - (sink_on ? unit_dn : 0.0));
   end
 
 endmodule

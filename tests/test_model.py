@@ -125,6 +125,17 @@ def test_summary_picks_the_worst_in_either_order():
         model.summary({12: first})
 
 
+def test_hand_runs_get_the_start_up_file(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    model.hand_start_up(tmp_path)
+    folder = Path(model.os.environ["SPICE_USERINIT_DIR"])
+    assert "set ngbehavior=hsa" in (folder / ".spiceinit").read_text().splitlines()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", "/somewhere/else")
+    model.hand_start_up(tmp_path / "second")
+    assert model.os.environ["SPICE_USERINIT_DIR"] == "/somewhere/else"
+    assert not (tmp_path / "second").exists()
+
+
 # MODELS IN ICARUS
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
@@ -215,6 +226,11 @@ def test_detector_overlap_and_far_flags(tmp_path):
     assert figures["far_up_late1"] == 0 and figures["far_dn_late1"] == 0
     assert figures["far_up_early2"] == 0 and figures["far_dn_early2"] == 1
     assert figures["charge_fc"] == pytest.approx(22 * (2.5e-6 - 2.4e-6) * 400e-12 * 1e15, rel=1e-6)
+    # Feedback 2 ns late: 2 ns of up alone, then the overlap.
+    assert figures["late_charge_fc"] == pytest.approx(22 * (2.5e-6 * 2.4e-9 - 2.4e-6 * 0.4e-9) * 1e15, rel=1e-6)
+    # Above the pump's rail only dn acts: the overlap for a late feedback, 2.4 ns of dn for an early one.
+    assert figures["late_charge_above_rail_fc"] == pytest.approx(-22 * 2.4e-6 * 0.4e-9 * 1e15, rel=1e-6)
+    assert figures["early_charge_above_rail_fc"] == pytest.approx(-22 * 2.4e-6 * 2.4e-9 * 1e15, rel=1e-6)
 
 
 @needs_icarus

@@ -52,6 +52,15 @@ module model_cases_tb;
     .current(pump_current), .up, .dn, .far_up(flag_up), .far_dn(flag_dn)
   );
 
+  // PUMP ABOVE ITS RAIL
+  real  high_current;
+  logic high_up, high_dn, high_far_up, high_far_dn;
+
+  bsc_model_pump pump_high (
+    .ref_clk(reference), .fb_clk(feedback), .code(6'd22), .pump_en(1'b1), .analog_pd(1'b0), .vctrl(1.9),
+    .current(high_current), .up(high_up), .dn(high_dn), .far_up(high_far_up), .far_dn(high_far_dn)
+  );
+
   // MEASURES
   real    last_ring = 0.0, last_fb = 0.0, charge = 0.0, charge_t = 0.0, charge_i = 0.0;
   integer ring_edges = 0, between = 0, clk_edges = 0;
@@ -76,6 +85,12 @@ module model_cases_tb;
     charge += charge_i * ($realtime - charge_t) * 1e-9;
     charge_t = $realtime;
     charge_i = pump_current;
+  end
+  real high_charge = 0.0, high_t = 0.0, high_i = 0.0;
+  always @(high_current) begin
+    high_charge += high_i * ($realtime - high_t) * 1e-9;
+    high_t = $realtime;
+    high_i = high_current;
   end
   always @(posedge ring_alone) $display("edge %.9f", $realtime);
 
@@ -165,6 +180,12 @@ module model_cases_tb;
       pump_alone.delay_ns = 0.15;
       pump_alone.rail_v = 1.8;
       pump_alone.start();
+      pump_high.unit_up = 2.5e-6;
+      pump_high.unit_dn = 2.4e-6;
+      pump_high.reset_ns = 0.4;
+      pump_high.delay_ns = 0.15;
+      pump_high.rail_v = 1.8;
+      pump_high.start();
       #10;
       charge = 0.0;
       start = $realtime;
@@ -182,7 +203,12 @@ module model_cases_tb;
       show("delay_ps", (rise_up - start) * 1e3);
       show("charge_fc", charge * 1e15);
       show("overlap_ps", ((fall_up < fall_dn ? fall_up : fall_dn) - (rise_up > rise_dn ? rise_up : rise_dn)) * 1e3);
+      charge = 0.0;
+      high_charge = 0.0;
       pulse_pair(2.0);
+      show("late_charge_fc", charge * 1e15);
+      show("late_charge_above_rail_fc", high_charge * 1e15);
+      high_charge = 0.0;
       pulse_pair(2.0);
       show("far_up_late2", flag_up);
       show("far_dn_late2", flag_dn);
@@ -190,7 +216,9 @@ module model_cases_tb;
       pulse_pair(1.0);
       show("far_up_late1", flag_up);
       show("far_dn_late1", flag_dn);
+      high_charge = 0.0;
       pulse_pair(-2.0);
+      show("early_charge_above_rail_fc", high_charge * 1e15);
       pulse_pair(-2.0);
       show("far_up_early2", flag_up);
       show("far_dn_early2", flag_dn);

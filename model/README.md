@@ -13,7 +13,7 @@
 The model's own rules that a bench may depend on:
 
 - vctrl and vtune in `bsc_model` are brought up to date at each change of the filter's input and at both edges of ref_clk. A value written into them by a bench is taken over by the filter at once. ring_hz is 0 while analog_pd is high.
-- The pump stops driving vctrl above the table's last control voltage and below 0 V. It reads vctrl at its own edges only.
+- Above the table's last control voltage the pump's up half stops, and below 0 V its dn half. It reads vctrl at its own edges only.
 - vco_settle is not modelled: the ring runs at its table frequency as soon as analog_pd falls.
 - The divide-by-two delay is fitted to the CML outputs of bsc_div2. The delay of the output block (converters, gate and mux) is not in the model, so its clocks lead the transistor outputs by a few hundred ps.
 

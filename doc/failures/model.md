@@ -1,0 +1,31 @@
+# Model and fit failures
+
+Short notes on what failed while we brought up the real-number model (model/) and its fits (bsc/fits.py), with the run that showed each one. Run folders are kept outside the repository.
+
+## The whole band table cost too much
+
+The first table simulated all 16 bands at every grid level, with the ring driving the real prescaler and divide-by-two. A time point of bsc_vco on bsc_bias with these loads costs 6 to 12 ms (about 3.8 iterations), so the 16 bands came to about eight CPU-minutes, the whole budget of the model bench (first tt run of the model stage, band groups of four). Capacitors in place of the prescaler and divide-by-two saved only a quarter (scratch runs of band 8 at 0.85 V).
+
+The tt run also showed that every band has the same shape: the frequency over its value at 0.85 V agrees between bands 0 to 7 within 0.2% at every level, and within 0.5% up to band 10. So only bands 0, 5, 10 and 15 now run the whole grid. The other bands run the four preset voltages (0.55, 0.70, 0.85 and 1.15 V), which set the band search, the gain calibration and the release, and their remaining grid points follow the shape of the two whole-grid bands around them. Band 0 runs alone on a slow guess, and every later group is planned from the bands below it, so the windows hold about three periods and no more.
+
+## The divider with the output block cost more than the table
+
+A divider run with the output block on the divide-by-two took 49 ms a time point and 274 s for two short runs (tt, divider run of the model stage). The output block's coupling capacitors need about 25 ns before its gate opens, and its drivers swing 100 fF loads. Its gate also stayed shut because its bypass flops power up in an unknown state, which four quick reference edges clear.
+
+The divider limit now runs in its own short deck without the output block: band 15 with vtune at the supply, the counters at N = 13. The divide-by-two's delay is read at its CML outputs during the pole steps, where it loads the ring anyway, and the output block's own delay is left out of the model. With the counters in the last band group instead, that group took 307 s, because the counter cells run for the whole group.
+
+## First pole fit read the previous band
+
+The first pole fit drew its line before the step through the last 12 ring edges, which reached back into band 10 at the supply. It found the ring 110 MHz faster before the step than after it and stopped ("the ring frequency does not follow the control steps", tt). The line now takes only the edges within 6 ns before each step. The pole at tt is 123 MHz (about 1.3 ns).
+
+## The preset path drives vctrl and C2's node from one weak node
+
+At tt, a step of the preset from 0.70 to 1.15 V settles C2's node with a time constant of 312 ns, not the plan's 140 ns, and vctrl stays only 20 to 28 mV above C2's node all the way, because both hang on the same preset node behind the ladder (filter run of the tt model stage). vctrl is at 1.03 V 320 ns after the step.
+
+The model puts preset_r_ohm between the preset voltage and each of vctrl and C2's node. Fitted to C2's time constant (10 kohm), its vctrl jumped to 0.82 V within 5 ns, far ahead of the transistors. The fit now takes the resistance whose vctrl follows the simulated vctrl best in the least squares over 700 ns, which gives 15.7 kohm and 30 mV rms at tt. The model's vctrl still settles somewhat faster early and slower late than the transistors'.
+
+## Icarus traps met
+
+- A `case` statement on a string selected the first item whatever the string (Icarus 13). The test cases use `if` on strings.
+- `$sscanf` with `%d` reads underscores as part of a number, so `vco_hz_3_11` scanned as 311. The parameter reader matches keys against formatted names instead.
+- Automatic functions and loops over arrays cost about 100 µs an event. The filter keeps the network in use in scalars, and the oscillator plans one wake-up a ring cycle, each carrying its own number so that a replanned one finds an earlier one stale. A 25 µs lock now takes about 2 s.
