@@ -20,9 +20,10 @@ SETTLE_CYCLES = 2
 WINDOW_CYCLES = 3  # three periods hold at least three rising edges, two whole cycles
 SETTLE_LEAST = 2e-9
 PLAN_MARGIN = 0.9  # planned windows assume a ring this much slower than expected
-FIRST_GUESS_HZ = 300e6  # band 0 at 0.55 V, below the slow corner, for the first group's plan
+# Band 0 at 0.55 V and the shape over the grid, below the slow corner, for the first group's plan
+FIRST_GUESS_HZ = 270e6
+FIRST_GUESS_SHAPE = {0.3: 0.74, 0.55: 1.0, 0.70: 1.07, 0.85: 1.13, 1.0: 1.18, 1.15: 1.24, 1.3: 1.28}
 FIRST_GUESS_STEP = 1.09
-FIRST_GUESS_SLOPE = 0.6  # per volt, relative
 
 POLE_BAND, POLE_VOLTS, POLE_STEP = 8, 0.85, 0.05
 POLE_SETTLE, POLE_HOLD, POLE_IGNORE = 8e-9, 16e-9, 6e-9
@@ -155,7 +156,7 @@ def levels(vdd, band=None):
 
 def guess_plan(vdd):
     """Expected frequency of every band and level before anything is measured, slow on purpose."""
-    return {band: {volts: FIRST_GUESS_HZ * FIRST_GUESS_STEP ** band * (1 + FIRST_GUESS_SLOPE * (min(volts, 1.3) - 0.55))
+    return {band: {volts: FIRST_GUESS_HZ * FIRST_GUESS_STEP ** band * FIRST_GUESS_SHAPE.get(volts, FIRST_GUESS_SHAPE[1.3])
                    for volts in levels(vdd)} for band in range(BANDS)}
 
 
