@@ -17,6 +17,7 @@ REFERENCE_LEVEL = 0.85
 STEPS_PER_CYCLE = 50
 START_UP = 20e-9
 SETTLE_CYCLES = 2
+SETTLE_TAUS = 3  # after each step, in time constants of the tuning pole
 WINDOW_CYCLES = 3  # three periods hold at least three rising edges, two whole cycles
 SETTLE_LEAST = 2e-9
 PLAN_MARGIN = 0.9  # planned windows assume a ring this much slower than expected
@@ -24,9 +25,10 @@ PLAN_MARGIN = 0.9  # planned windows assume a ring this much slower than expecte
 FIRST_GUESS_HZ = 270e6
 FIRST_GUESS_SHAPE = {0.3: 0.74, 0.55: 1.0, 0.70: 1.07, 0.85: 1.13, 1.0: 1.18, 1.15: 1.24, 1.3: 1.28}
 FIRST_GUESS_STEP = 1.09
+FIRST_GUESS_MARGIN = 0.5  # the pole's run takes its time step from the guess, which may be this slow
 
 POLE_BAND, POLE_VOLTS, POLE_STEP = 8, 0.85, 0.05
-POLE_SETTLE, POLE_HOLD, POLE_IGNORE = 8e-9, 16e-9, 6e-9
+POLE_SETTLE, POLE_HOLD, POLE_IGNORE = 16e-9, 24e-9, 10e-9
 
 PUMP_VOLTS, PUMP_CODE = 0.85, 22
 REFERENCE_PERIOD = 20e-9
@@ -173,27 +175,27 @@ def scaled_plan(measured, bands):
     return plan
 
 
-def ring_windows(group, plan, vdd, pole):
-    """Segments of one group's run: (band, volts, start, measured from, stop), bands in snake order.
-
-    With pole, the band table is followed by three segments of POLE_BAND: settling, the up step and the
-    down step. They are returned apart from the table's."""
+def ring_windows(group, plan, vdd, tau):
+    """Segments of one group's run: (band, volts, start, measured from, stop), bands in snake order, each
+    settling for SETTLE_CYCLES and SETTLE_TAUS time constants of the tuning pole."""
     segments, time = [], START_UP
     for index, band in enumerate(group):
         order = levels(vdd, band) if index % 2 == 0 else tuple(reversed(levels(vdd, band)))
         for volts in order:
             hertz = plan[band][volts] * PLAN_MARGIN
-            settle = max(SETTLE_LEAST, SETTLE_CYCLES / hertz)
+            settle = max(SETTLE_LEAST, SETTLE_CYCLES / hertz, SETTLE_TAUS * tau)
             stop = time + settle + WINDOW_CYCLES / hertz
             segments.append((band, volts, time, time + settle, stop))
             time = stop
-    steps_of_pole = []
-    if pole:
-        up = time + POLE_SETTLE
-        down = up + POLE_HOLD
-        steps_of_pole = [(POLE_BAND, POLE_VOLTS, time, time, up), (POLE_BAND, POLE_VOLTS + POLE_STEP, up, up, down),
-                         (POLE_BAND, POLE_VOLTS, down, down, down + POLE_HOLD)]
-    return segments, steps_of_pole
+    return segments
+
+
+def pole_windows():
+    """Segments of the pole's run at POLE_BAND: settling, the up step and the down step."""
+    up = START_UP + POLE_SETTLE
+    down = up + POLE_HOLD
+    return [(POLE_BAND, POLE_VOLTS, 0.0, 0.0, up), (POLE_BAND, POLE_VOLTS + POLE_STEP, up, up, down),
+            (POLE_BAND, POLE_VOLTS, down, down, down + POLE_HOLD)]
 
 
 def ring_deck(setting, segments, step, count=False):
@@ -275,36 +277,42 @@ def pole_from_steps(lags):
 
 
 def ring_table(setting, report):
-    """Band table, tuning pole and divide-by-two delay.
-
-    The group with POLE_BAND ends in the pole's steps, during which the divide-by-two's delay is read too."""
+    """Tuning pole and divide-by-two delay from a step at POLE_BAND, then the band table, whose levels
+    settle for a few of the pole's time constants."""
     vdd, folder = setting.vdd, setting.folder
-    measured, plan, found = {}, guess_plan(vdd), {}
+    found = {}
+
+    # TUNING POLE
+    pole = pole_windows()
+    plan = guess_plan(vdd)
+    step = 1 / (STEPS_PER_CYCLE * plan[POLE_BAND][POLE_VOLTS + POLE_STEP] / FIRST_GUESS_MARGIN)
+    spice.run(ring_deck(setting, pole, step), folder / "pole", "ring", minutes=20)
+    wave = columns(folder / "pole" / "ring.txt", ["time", "v(ckp)", "v(ckn)", "v(ip)", "v(in)"])
+    edges = measure.crossings(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0)
+    up, down, stop = pole[1][2], pole[2][2], pole[2][4]
+    lags = [pole_lag(edges, up, up + POLE_IGNORE, down), pole_lag(edges, down, down + POLE_IGNORE, stop)]
+    found["vco_pole_hz"] = pole_from_steps(lags)
+    tau = 1 / (2 * math.pi * found["vco_pole_hz"])
+    # I changes at every rising ring edge, so both directions of its crossing are taken.
+    latch = np.sort(np.concatenate([measure.crossings(wave["time"], wave["v(ip)"] - wave["v(in)"], 0.0, edge)
+                                    for edge in ("rise", "fall")]))
+    found["div2_delay_s"] = latch_delay(edges, latch, START_UP, stop)
+    report("pole")
+
+    # BAND TABLE
+    measured = {}
     for number, group in enumerate(GROUPS):
         if measured:
             plan.update(scaled_plan(measured, group))
-        segments, pole = ring_windows(group, plan, vdd, POLE_BAND in group)
+        segments = ring_windows(group, plan, vdd, tau)
         fastest = max(plan[band][volts] for band in group for volts in levels(vdd, band)) / PLAN_MARGIN
         step = 1 / (STEPS_PER_CYCLE * fastest)
-        spice.run(ring_deck(setting, segments + pole, step), folder / f"ring{number}", "ring", minutes=20)
-        wave = columns(folder / f"ring{number}" / "ring.txt", ["time", "v(ckp)", "v(ckn)", "v(ip)", "v(in)"])
-        difference = wave["v(ckp)"] - wave["v(ckn)"]
-        hertz = segment_frequencies(wave["time"], difference, segments)
+        spice.run(ring_deck(setting, segments, step), folder / f"ring{number}", "ring", minutes=20)
+        wave = columns(folder / f"ring{number}" / "ring.txt", ["time", "v(ckp)", "v(ckn)"])
+        hertz = segment_frequencies(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], segments)
         for (band, volts, *_), value in zip(segments, hertz):
             measured.setdefault(band, {})[volts] = value
-        edges = measure.crossings(wave["time"], difference, 0.0)
-        if pole:
-            up, down, stop = pole[1][2], pole[2][2], pole[2][4]
-            lags = [pole_lag(edges, up, up + POLE_IGNORE, down), pole_lag(edges, down, down + POLE_IGNORE, stop)]
-            found["vco_pole_hz"] = pole_from_steps(lags)
-            # I changes at every rising ring edge, so both directions of its crossing are taken.
-            latch = np.sort(np.concatenate([measure.crossings(wave["time"], wave["v(ip)"] - wave["v(in)"], 0.0, edge)
-                                            for edge in ("rise", "fall")]))
-            found["div2_delay_s"] = latch_delay(edges, latch, pole[0][2] + SETTLE_LEAST, stop)
         report(f"ring_group{number}")
-    for key in ("vco_pole_hz", "div2_delay_s"):
-        if key not in found:
-            raise FitError(f"no group gave {key}")
     return fill_table(measured, vdd), found
 
 

@@ -158,13 +158,20 @@ def test_scaled_plan_follows_the_band_step():
 def test_windows_snake_and_cover_three_periods():
     vdd = 1.8
     plan = separable(vdd)
-    segments, pole = fits.ring_windows((4, 5), plan, vdd, pole=False)
+    segments = fits.ring_windows((4, 5), plan, vdd, tau=0.1e-9)
     assert [s[1] for s in segments] == list(fits.PRESET_LEVELS) + list(reversed(fits.levels(vdd)))
     for band, volts, start, settled, stop in segments:
         assert (stop - settled) * plan[band][volts] * fits.PLAN_MARGIN == pytest.approx(fits.WINDOW_CYCLES)
-    assert pole == []
-    segments, pole = fits.ring_windows((8,), plan, vdd, pole=True)
+        assert settled - start >= fits.SETTLE_CYCLES / (plan[band][volts] * fits.PLAN_MARGIN) - 1e-18
+    slow = fits.ring_windows((4,), plan, vdd, tau=3e-9)
+    assert all(settled - start == pytest.approx(fits.SETTLE_TAUS * 3e-9) for _, _, start, settled, _ in slow)
+
+
+def test_pole_windows_step_up_and_back():
+    pole = fits.pole_windows()
     assert [s[1] for s in pole] == [fits.POLE_VOLTS, fits.POLE_VOLTS + fits.POLE_STEP, fits.POLE_VOLTS]
+    assert pole[1][2] == pytest.approx(fits.START_UP + fits.POLE_SETTLE)
+    assert pole[2][4] - pole[2][2] == pytest.approx(fits.POLE_HOLD)
 
 
 # DETECTOR AND PUMP
