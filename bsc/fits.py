@@ -285,7 +285,7 @@ def ring_table(setting, report):
     # TUNING POLE
     pole = pole_windows()
     plan = guess_plan(vdd)
-    step = 1 / (STEPS_PER_CYCLE * plan[POLE_BAND][POLE_VOLTS + POLE_STEP] / FIRST_GUESS_MARGIN)
+    step = 1 / (STEPS_PER_CYCLE * plan[POLE_BAND][1.0] / FIRST_GUESS_MARGIN)  # the grid level above the step
     spice.run(ring_deck(setting, pole, step), folder / "pole", "ring", minutes=20)
     wave = columns(folder / "pole" / "ring.txt", ["time", "v(ckp)", "v(ckn)", "v(ip)", "v(in)"])
     edges = measure.crossings(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0)
