@@ -23,10 +23,10 @@ Every fit simulates this corner's netlist through `$SIGNOFF_HEADER` and `$SIGNOF
 
 | Parameters | Simulation | Measured |
 |---|---|---|
-| `vco_volts_<i>`, `vco_hz_<band>_<i>` | bsc_vco on bsc_bias, driving bsc_presc and bsc_div2 with the core's wire loads, vtune stepped through the levels, trap at 50 steps a ring cycle, four transients of band groups | Mean frequency over three planned periods after two periods of settling. Bands 0, 5, 10 and 15 run the whole grid (0.3, 0.55, 0.70, 0.85, 1.0, 1.15, 1.3 V and the supply). The other bands run the four preset voltages, and their other grid points follow the shape of the two whole-grid bands around them, scaled to the band's own points |
-| `vco_pole_hz` | Band 8 at 0.85 V, vtune stepped up and back down by 50 mV | Phase lag of the ring behind each step, from lines through the edges before and after it. The difference of the two lags over the two frequency steps cancels a slow drift |
+| `vco_volts_<i>`, `vco_hz_<band>_<i>` | bsc_vco on bsc_bias, driving bsc_presc and bsc_div2 with the core's wire loads, vtune stepped through the levels, trap at 50 steps a ring cycle, four transients of band groups | Mean frequency over three planned periods after two periods and three time constants of the tuning pole. Bands 0, 5, 10 and 15 run the whole grid (0.3, 0.55, 0.70, 0.85, 1.0, 1.15, 1.3 V and the supply). The other bands run the four preset voltages, and their other grid points follow the shape of the two whole-grid bands around them, scaled to the band's own points |
+| `vco_pole_hz` | A run of its own before the table: band 8 at 0.85 V, vtune stepped up and back down by 50 mV | Phase lag of the ring behind each step, from lines through the edges before and after it. The difference of the two lags over the two frequency steps cancels a slow drift |
 | `div_delay_s`, `div_fmax_hz` | bsc_presc and bsc_swallow at N = 13 in the last band group, band 15 with vtune at the supply; lower levels of band 15 only if it miscounts there | Ring edge to fb_clk edge, and the highest ring frequency at which every frame holds 13 cycles |
-| `div2_delay_s` | bsc_div2 as the ring's load during the pole steps | Rising ring edge to the crossing of the I outputs |
+| `div2_delay_s` | bsc_div2 as the ring's load during the pole's run | Rising ring edge to the crossing of the I outputs |
 | `pfd_delay_s`, `pfd_reset_s`, `cp_unit_up_a`, `cp_unit_dn_a` | bsc_pfd from kit inverters driving bsc_cp at code 22 into vctrl held at 0.85 V | Reference to up edge and the up/dn overlap on aligned clocks, and the flat top of the pump current in 8 ns up and dn pulses |
 | `lf_*`, `preset_v_<sel>` | bsc_lf with bsc_cp, its amplifier and bsc_vco on its nodes, AC at 2 MHz, then an operating point at each preset | R2 and R3 from the admittance between the nodes, C1, C2 and C3 as each node's total to ground, and vctrl at each preset |
 | `preset_r_ohm` | bsc_lf with bsc_bias, preset stepped from 0.70 to 1.15 V | Time constant of C2's node, matched by the model network's slowest mode |

@@ -18,6 +18,10 @@ The divider limit now runs in its own short deck without the output block: band 
 
 The first pole fit drew its line before the step through the last 12 ring edges, which reached back into band 10 at the supply. It found the ring 110 MHz faster before the step than after it and stopped ("the ring frequency does not follow the control steps", tt). The line now takes only the edges within 6 ns before each step. The pole at tt is 123 MHz (about 1.3 ns).
 
+## Table levels read before the tuning path settled
+
+At ss the tuning pole is 74 MHz (2.2 ns), and a level read two ring periods after its step still held about 15% of the step, up to 1% of frequency, low on rising staircases and high on falling ones (ss run of the model stage). A fit of each level's cycles to a final value and an exponential tail did not mend it: the tail ends sooner than the pole's lag suggests, because the tuning path is not a single pole, and with four or five cycles the fitted tail overshot by up to 8%. The pole now runs first, on its own, and every level of the table waits three of its time constants as well as two periods.
+
 ## The preset path drives vctrl and C2's node from one weak node
 
 At tt, a step of the preset from 0.70 to 1.15 V settles C2's node with a time constant of 312 ns, not the plan's 140 ns, and vctrl stays only 20 to 28 mV above C2's node all the way, because both hang on the same preset node behind the ladder (filter run of the tt model stage). vctrl is at 1.03 V 320 ns after the step.
