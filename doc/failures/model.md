@@ -16,7 +16,7 @@ The divider limit now runs in its own short deck without the output block: band 
 
 ## First pole fit read the previous band
 
-The first pole fit drew its line before the step through the last 12 ring edges, which reached back into band 10 at the supply. It found the ring 110 MHz faster before the step than after it and stopped ("the ring frequency does not follow the control steps", tt). The line now takes only the edges within 6 ns before each step. The pole at tt is 123 MHz (about 1.3 ns).
+The first pole fit drew its line before the step through the last 12 ring edges, which reached back into band 10 at the supply. It found the ring 110 MHz faster before the step than after it and stopped ("the ring frequency does not follow the control steps", tt). The line now takes only the edges within 10 ns before each step, and the pole has a run of its own. The pole at tt is 123 MHz (about 1.3 ns).
 
 ## Table levels read before the tuning path settled
 
