@@ -113,8 +113,8 @@ xmcp cp_cascode gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=
 xmcp_cascode ib_cp gate_cascode cp_cascode vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmamp amp_cascode gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmamp_cascode ib_amp gate_cascode amp_cascode vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmvco vco_cascode gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
-xmvco_cascode ib_vco gate_cascode vco_cascode vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
+xmvco vco_cascode gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10 $ 100 uA charges the ring filter quickly while settle is high
+xmvco_cascode ib_vco gate_cascode vco_cascode vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10
 xmpresc presc_cascode gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xmpresc_cascode ib_presc gate_cascode presc_cascode vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2
 xmdiv2 div2_cascode gate_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2

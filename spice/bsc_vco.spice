@@ -4,26 +4,40 @@
 xmpdin pdb pd vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmpdip pdb pd vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmpdib ib pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdfg fixed_gate pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpdpb bias_p pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpdvd tune_mirror pdb vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpdsh tune_shift pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmpdng ring_bias pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpdtb tune_bias pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS FROM IB
-xmib ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA diode, wide so that the sink stays saturated near 0.15 V
-xmbn bias_p ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbp bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmib ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 $ 100 uA diode, the fixed foot's geometry
+
+* FIXED RING CURRENT
+* R_f and C_f hold the foot's gate below 10 kHz, so the bias and diode noise never reaches the ring.
+xrf1 ib filter1 vssa sky130_fd_pr__res_high_po w=0.35 l=318 $ eight segments, about 2.5 MOhm
+xrf2 filter1 filter2 vssa sky130_fd_pr__res_high_po w=0.35 l=318
+xrf3 filter2 filter3 vssa sky130_fd_pr__res_high_po w=0.35 l=318
+xrf4 filter3 filter4 vssa sky130_fd_pr__res_high_po w=0.35 l=318
+xrf5 filter4 filter5 vssa sky130_fd_pr__res_high_po w=0.35 l=318
+xrf6 filter5 filter6 vssa sky130_fd_pr__res_high_po w=0.35 l=318
+xrf7 filter6 filter7 vssa sky130_fd_pr__res_high_po w=0.35 l=318
+xrf8 filter7 fixed_gate vssa sky130_fd_pr__res_high_po w=0.35 l=318
+xcf fixed_gate vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5.4 pF, with the foot and tail gates about 14 pF
+xmset ib settle fixed_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, so that opening it moves the gate by tens of uV
+xmfix ring_low fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=28 $ 1.4 mA, L = 3 for flicker
+xmbn bias_p fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2.4 l=6 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 5 uA
+xmbp bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * V-TO-I
-xmfs tune_shift bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA follower bias
-xmf vssa vtune tune_shift tune_shift sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lifts vtune by about 0.4 V so that the degenerated NMOS conducts at 0.5 V; own well for unity gain
-xmvi tune_mirror tune_shift tune_source vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long channel, gm well above 1/R
-xrvi tune_source vssa vssa sky130_fd_pr__res_high_po w=0.69 l=33 $ sets the gain, about 16 kOhm
-xmsink tune_source ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=3 $ 60 uA floor keeps the NMOS conducting at the bottom of the range
-xmvd tune_mirror tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmvo ring_bias tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmng ring_bias ring_bias vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmsk ring_low ring_bias vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=16 $ ring current, 16 times the branch
+xmfs tune_shift bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 3 uA follower bias
+xmf vssa vtune tune_shift tune_shift sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 ad=87 as=87 pd=600.58 ps=600.58 $ weak inversion keeps the lift near 0.35 V at slow-cold, own well
+xmvi tune_mirror tune_shift tune_source vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xrvi tune_source vssa vssa sky130_fd_pr__res_high_po w=1.41 l=5.45 $ about 1.3 kOhm sets the gain
+xmvd tune_mirror tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=9
+xmvo tune_bias tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=9
+xmtb tune_bias tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=69 l=1.5 ad=20.01 as=20.01 pd=138.58 ps=138.58 m=2
+xmtune ring_low tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=69 l=1.5 ad=20.01 as=20.01 pd=138.58 ps=138.58 m=4 $ tuned foot, twice the branch
 xcdl ring_low vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF steadies the ring foot within a cycle
 
 * RING
@@ -51,12 +65,12 @@ xml3pn s3n s3p ring_low vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0
 xml3pp s3n s3p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xml3nn s3p s3n ring_low vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xml3np s3p s3n vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_s1p s1p vssa 2f
-cw_s1n s1n vssa 2f
-cw_s2p s2p vssa 2f
-cw_s2n s2n vssa 2f
-cw_s3p s3p vssa 2f
-cw_s3n s3n vssa 2f
+cw_s1p s1p vssa 18f $ routing to 15 band capacitors, their top plates and the next stage
+cw_s1n s1n vssa 18f
+cw_s2p s2p vssa 18f
+cw_s2n s2n vssa 18f
+cw_s3p s3p vssa 18f
+cw_s3n s3n vssa 18f
 
 * BAND DECODE
 * Static gates of minimum size, en_k is high while the code is below k.
@@ -162,189 +176,280 @@ xme15pa en15 hi_ge3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xme15pb en15 lo_ge3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BAND CAPACITORS
-xc1s1p s1p band1_s1p sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16 $ 37.2 fF
-xms1s1p band1_s1p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 $ on-resistance times C near 10 ps
-xc1s1n s1n band1_s1n sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
-xms1s1n band1_s1n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-xc1s2p s2p band1_s2p sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
-xms1s2p band1_s2p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-xc1s2n s2n band1_s2n sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
-xms1s2n band1_s2n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-xc1s3p s3p band1_s3p sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
-xms1s3p band1_s3p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-xc1s3n s3n band1_s3n sky130_fd_pr__cap_mim_m3_1 w=4.16 l=4.16
-xms1s3n band1_s3n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
-xc2s1p s1p band2_s1p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97 $ 34.0 fF
-xms2s1p band2_s1p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
-xc2s1n s1n band2_s1n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-xms2s1n band2_s1n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
-xc2s2p s2p band2_s2p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-xms2s2p band2_s2p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
-xc2s2n s2n band2_s2n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-xms2s2n band2_s2n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
-xc2s3p s3p band2_s3p sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-xms2s3p band2_s3p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
-xc2s3n s3n band2_s3n sky130_fd_pr__cap_mim_m3_1 w=3.97 l=3.97
-xms2s3n band2_s3n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
-xc3s1p s1p band3_s1p sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79 $ 31.1 fF
-xms3s1p band3_s1p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-xc3s1n s1n band3_s1n sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79
-xms3s1n band3_s1n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-xc3s2p s2p band3_s2p sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79
-xms3s2p band3_s2p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-xc3s2n s2n band3_s2n sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79
-xms3s2n band3_s2n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-xc3s3p s3p band3_s3p sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79
-xms3s3p band3_s3p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-xc3s3n s3n band3_s3n sky130_fd_pr__cap_mim_m3_1 w=3.79 l=3.79
-xms3s3n band3_s3n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44
-xc4s1p s1p band4_s1p sky130_fd_pr__cap_mim_m3_1 w=3.62 l=3.62 $ 28.4 fF
-xms4s1p band4_s1p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-xc4s1n s1n band4_s1n sky130_fd_pr__cap_mim_m3_1 w=3.62 l=3.62
-xms4s1n band4_s1n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-xc4s2p s2p band4_s2p sky130_fd_pr__cap_mim_m3_1 w=3.62 l=3.62
-xms4s2p band4_s2p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-xc4s2n s2n band4_s2n sky130_fd_pr__cap_mim_m3_1 w=3.62 l=3.62
-xms4s2n band4_s2n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-xc4s3p s3p band4_s3p sky130_fd_pr__cap_mim_m3_1 w=3.62 l=3.62
-xms4s3p band4_s3p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-xc4s3n s3n band4_s3n sky130_fd_pr__cap_mim_m3_1 w=3.62 l=3.62
-xms4s3n band4_s3n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.85 l=0.15 ad=0.2465 as=0.2465 pd=2.28 ps=2.28
-xc5s1p s1p band5_s1p sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45 $ 25.9 fF
-xms5s1p band5_s1p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xc5s1n s1n band5_s1n sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xms5s1n band5_s1n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xc5s2p s2p band5_s2p sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xms5s2p band5_s2p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xc5s2n s2n band5_s2n sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xms5s2n band5_s2n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xc5s3p s3p band5_s3p sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xms5s3p band5_s3p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xc5s3n s3n band5_s3n sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.45
-xms5s3n band5_s3n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
-xc6s1p s1p band6_s1p sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29 $ 23.7 fF
-xms6s1p band6_s1p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
-xc6s1n s1n band6_s1n sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
-xms6s1n band6_s1n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
-xc6s2p s2p band6_s2p sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
-xms6s2p band6_s2p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
-xc6s2n s2n band6_s2n sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
-xms6s2n band6_s2n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
-xc6s3p s3p band6_s3p sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
-xms6s3p band6_s3p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
-xc6s3n s3n band6_s3n sky130_fd_pr__cap_mim_m3_1 w=3.29 l=3.29
-xms6s3n band6_s3n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
-xc7s1p s1p band7_s1p sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14 $ 21.6 fF
-xms7s1p band7_s1p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xc7s1n s1n band7_s1n sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14
-xms7s1n band7_s1n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xc7s2p s2p band7_s2p sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14
-xms7s2p band7_s2p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xc7s2n s2n band7_s2n sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14
-xms7s2n band7_s2n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xc7s3p s3p band7_s3p sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14
-xms7s3p band7_s3p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xc7s3n s3n band7_s3n sky130_fd_pr__cap_mim_m3_1 w=3.14 l=3.14
-xms7s3n band7_s3n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xc8s1p s1p band8_s1p sky130_fd_pr__cap_mim_m3_1 w=2.99 l=2.99 $ 19.7 fF
-xms8s1p band8_s1p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xc8s1n s1n band8_s1n sky130_fd_pr__cap_mim_m3_1 w=2.99 l=2.99
-xms8s1n band8_s1n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xc8s2p s2p band8_s2p sky130_fd_pr__cap_mim_m3_1 w=2.99 l=2.99
-xms8s2p band8_s2p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xc8s2n s2n band8_s2n sky130_fd_pr__cap_mim_m3_1 w=2.99 l=2.99
-xms8s2n band8_s2n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xc8s3p s3p band8_s3p sky130_fd_pr__cap_mim_m3_1 w=2.99 l=2.99
-xms8s3p band8_s3p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xc8s3n s3n band8_s3n sky130_fd_pr__cap_mim_m3_1 w=2.99 l=2.99
-xms8s3n band8_s3n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.59 l=0.15 ad=0.1711 as=0.1711 pd=1.76 ps=1.76
-xc9s1p s1p band9_s1p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 18.0 fF
-xms9s1p band9_s1p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc9s1n s1n band9_s1n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xms9s1n band9_s1n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc9s2p s2p band9_s2p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xms9s2p band9_s2p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc9s2n s2n band9_s2n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xms9s2n band9_s2n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc9s3p s3p band9_s3p sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xms9s3p band9_s3p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc9s3n s3n band9_s3n sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85
-xms9s3n band9_s3n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc10s1p s1p band10_s1p sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72 $ 16.5 fF
-xms10s1p band10_s1p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-xc10s1n s1n band10_s1n sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
-xms10s1n band10_s1n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-xc10s2p s2p band10_s2p sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
-xms10s2p band10_s2p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-xc10s2n s2n band10_s2n sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
-xms10s2n band10_s2n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-xc10s3p s3p band10_s3p sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
-xms10s3p band10_s3p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-xc10s3n s3n band10_s3n sky130_fd_pr__cap_mim_m3_1 w=2.72 l=2.72
-xms10s3n band10_s3n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.49 l=0.15 ad=0.1421 as=0.1421 pd=1.56 ps=1.56
-xc11s1p s1p band11_s1p sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59 $ 15.0 fF
-xms11s1p band11_s1p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xc11s1n s1n band11_s1n sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-xms11s1n band11_s1n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xc11s2p s2p band11_s2p sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-xms11s2p band11_s2p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xc11s2n s2n band11_s2n sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-xms11s2n band11_s2n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xc11s3p s3p band11_s3p sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-xms11s3p band11_s3p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xc11s3n s3n band11_s3n sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
-xms11s3n band11_s3n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-xc12s1p s1p band12_s1p sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47 $ 13.7 fF
-xms12s1p band12_s1p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc12s1n s1n band12_s1n sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47
-xms12s1n band12_s1n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc12s2p s2p band12_s2p sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47
-xms12s2p band12_s2p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc12s2n s2n band12_s2n sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47
-xms12s2n band12_s2n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc12s3p s3p band12_s3p sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47
-xms12s3p band12_s3p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc12s3n s3n band12_s3n sky130_fd_pr__cap_mim_m3_1 w=2.47 l=2.47
-xms12s3n band12_s3n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc13s1p s1p band13_s1p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35 $ 12.5 fF
-xms13s1p band13_s1p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc13s1n s1n band13_s1n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xms13s1n band13_s1n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc13s2p s2p band13_s2p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xms13s2p band13_s2p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc13s2n s2n band13_s2n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xms13s2n band13_s2n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc13s3p s3p band13_s3p sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xms13s3p band13_s3p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc13s3n s3n band13_s3n sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
-xms13s3n band13_s3n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc14s1p s1p band14_s1p sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24 $ 11.4 fF
-xms14s1p band14_s1p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc14s1n s1n band14_s1n sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xms14s1n band14_s1n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc14s2p s2p band14_s2p sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xms14s2p band14_s2p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc14s2n s2n band14_s2n sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xms14s2n band14_s2n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc14s3p s3p band14_s3p sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xms14s3p band14_s3p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc14s3n s3n band14_s3n sky130_fd_pr__cap_mim_m3_1 w=2.24 l=2.24
-xms14s3n band14_s3n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc15s1p s1p band15_s1p sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14 $ 10.4 fF
-xms15s1p band15_s1p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc15s1n s1n band15_s1n sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14
-xms15s1n band15_s1n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc15s2p s2p band15_s2p sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14
-xms15s2p band15_s2p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc15s2n s2n band15_s2n sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14
-xms15s2n band15_s2n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc15s3p s3p band15_s3p sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14
-xms15s3p band15_s3p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc15s3n s3n band15_s3n sky130_fd_pr__cap_mim_m3_1 w=2.14 l=2.14
-xms15s3n band15_s3n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xc1s1p s1p band1_s1p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71 $ 46.2 fF
+xms1s1p band1_s1p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ on-resistance times C near 10 ps
+xc1s1n s1n band1_s1n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xms1s1n band1_s1n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xc1s2p s2p band1_s2p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xms1s2p band1_s2p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xc1s2n s2n band1_s2n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xms1s2n band1_s2n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xc1s3p s3p band1_s3p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xms1s3p band1_s3p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xc1s3n s3n band1_s3n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
+xms1s3n band1_s3n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
+xc2s1p s1p band2_s1p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49 $ 42.3 fF
+xms2s1p band2_s1p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+xc2s1n s1n band2_s1n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xms2s1n band2_s1n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+xc2s2p s2p band2_s2p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xms2s2p band2_s2p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+xc2s2n s2n band2_s2n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xms2s2n band2_s2n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+xc2s3p s3p band2_s3p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xms2s3p band2_s3p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+xc2s3n s3n band2_s3n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
+xms2s3n band2_s3n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
+xc3s1p s1p band3_s1p sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29 $ 38.7 fF
+xms3s1p band3_s1p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+xc3s1n s1n band3_s1n sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
+xms3s1n band3_s1n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+xc3s2p s2p band3_s2p sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
+xms3s2p band3_s2p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+xc3s2n s2n band3_s2n sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
+xms3s2n band3_s2n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+xc3s3p s3p band3_s3p sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
+xms3s3p band3_s3p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+xc3s3n s3n band3_s3n sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
+xms3s3n band3_s3n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
+xc4s1p s1p band4_s1p sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10 $ 35.4 fF
+xms4s1p band4_s1p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+xc4s1n s1n band4_s1n sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
+xms4s1n band4_s1n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+xc4s2p s2p band4_s2p sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
+xms4s2p band4_s2p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+xc4s2n s2n band4_s2n sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
+xms4s2n band4_s2n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+xc4s3p s3p band4_s3p sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
+xms4s3p band4_s3p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+xc4s3n s3n band4_s3n sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
+xms4s3n band4_s3n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
+xc5s1p s1p band5_s1p sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90 $ 32.4 fF
+xms5s1p band5_s1p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc5s1n s1n band5_s1n sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
+xms5s1n band5_s1n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc5s2p s2p band5_s2p sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
+xms5s2p band5_s2p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc5s2n s2n band5_s2n sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
+xms5s2n band5_s2n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc5s3p s3p band5_s3p sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
+xms5s3p band5_s3p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc5s3n s3n band5_s3n sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
+xms5s3n band5_s3n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc6s1p s1p band6_s1p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 $ 29.6 fF
+xms6s1p band6_s1p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
+xc6s1n s1n band6_s1n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xms6s1n band6_s1n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
+xc6s2p s2p band6_s2p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xms6s2p band6_s2p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
+xc6s2n s2n band6_s2n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xms6s2n band6_s2n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
+xc6s3p s3p band6_s3p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xms6s3p band6_s3p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
+xc6s3n s3n band6_s3n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
+xms6s3n band6_s3n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
+xc7s1p s1p band7_s1p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27.1 fF
+xms7s1p band7_s1p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
+xc7s1n s1n band7_s1n sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xms7s1n band7_s1n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
+xc7s2p s2p band7_s2p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xms7s2p band7_s2p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
+xc7s2n s2n band7_s2n sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xms7s2n band7_s2n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
+xc7s3p s3p band7_s3p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xms7s3p band7_s3p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
+xc7s3n s3n band7_s3n sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
+xms7s3n band7_s3n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
+xc8s1p s1p band8_s1p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 $ 24.8 fF
+xms8s1p band8_s1p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xc8s1n s1n band8_s1n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+xms8s1n band8_s1n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xc8s2p s2p band8_s2p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+xms8s2p band8_s2p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xc8s2n s2n band8_s2n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+xms8s2n band8_s2n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xc8s3p s3p band8_s3p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+xms8s3p band8_s3p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xc8s3n s3n band8_s3n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
+xms8s3n band8_s3n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
+xc9s1p s1p band9_s1p sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ 22.7 fF
+xms9s1p band9_s1p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xc9s1n s1n band9_s1n sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xms9s1n band9_s1n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xc9s2p s2p band9_s2p sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xms9s2p band9_s2p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xc9s2n s2n band9_s2n sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xms9s2n band9_s2n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xc9s3p s3p band9_s3p sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xms9s3p band9_s3p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xc9s3n s3n band9_s3n sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
+xms9s3n band9_s3n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
+xc10s1p s1p band10_s1p sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08 $ 20.7 fF
+xms10s1p band10_s1p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xc10s1n s1n band10_s1n sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
+xms10s1n band10_s1n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xc10s2p s2p band10_s2p sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
+xms10s2p band10_s2p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xc10s2n s2n band10_s2n sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
+xms10s2n band10_s2n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xc10s3p s3p band10_s3p sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
+xms10s3p band10_s3p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xc10s3n s3n band10_s3n sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
+xms10s3n band10_s3n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+xc11s1p s1p band11_s1p sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 19.0 fF
+xms11s1p band11_s1p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc11s1n s1n band11_s1n sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+xms11s1n band11_s1n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc11s2p s2p band11_s2p sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+xms11s2p band11_s2p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc11s2n s2n band11_s2n sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+xms11s2n band11_s2n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc11s3p s3p band11_s3p sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+xms11s3p band11_s3p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc11s3n s3n band11_s3n sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
+xms11s3n band11_s3n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
+xc12s1p s1p band12_s1p sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79 $ 17.4 fF
+xms12s1p band12_s1p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc12s1n s1n band12_s1n sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
+xms12s1n band12_s1n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc12s2p s2p band12_s2p sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
+xms12s2p band12_s2p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc12s2n s2n band12_s2n sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
+xms12s2n band12_s2n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc12s3p s3p band12_s3p sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
+xms12s3p band12_s3p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc12s3n s3n band12_s3n sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
+xms12s3n band12_s3n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc13s1p s1p band13_s1p sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66 $ 15.9 fF
+xms13s1p band13_s1p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc13s1n s1n band13_s1n sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+xms13s1n band13_s1n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc13s2p s2p band13_s2p sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+xms13s2p band13_s2p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc13s2n s2n band13_s2n sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+xms13s2n band13_s2n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc13s3p s3p band13_s3p sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+xms13s3p band13_s3p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc13s3n s3n band13_s3n sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
+xms13s3n band13_s3n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc14s1p s1p band14_s1p sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 $ 14.5 fF
+xms14s1p band14_s1p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc14s1n s1n band14_s1n sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xms14s1n band14_s1n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc14s2p s2p band14_s2p sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xms14s2p band14_s2p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc14s2n s2n band14_s2n sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xms14s2n band14_s2n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc14s3p s3p band14_s3p sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xms14s3p band14_s3p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc14s3n s3n band14_s3n sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
+xms14s3n band14_s3n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc15s1p s1p band15_s1p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 $ 13.3 fF
+xms15s1p band15_s1p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc15s1n s1n band15_s1n sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
+xms15s1n band15_s1n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc15s2p s2p band15_s2p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
+xms15s2p band15_s2p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc15s2n s2n band15_s2n sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
+xms15s2n band15_s2n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc15s3p s3p band15_s3p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
+xms15s3p band15_s3p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc15s3n s3n band15_s3n sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
+xms15s3n band15_s3n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+* Bottom plate of each capacitor with its switch drain wiring
+cw_band1_s1p band1_s1p vssa 1f
+cw_band1_s1n band1_s1n vssa 1f
+cw_band1_s2p band1_s2p vssa 1f
+cw_band1_s2n band1_s2n vssa 1f
+cw_band1_s3p band1_s3p vssa 1f
+cw_band1_s3n band1_s3n vssa 1f
+cw_band2_s1p band2_s1p vssa 1f
+cw_band2_s1n band2_s1n vssa 1f
+cw_band2_s2p band2_s2p vssa 1f
+cw_band2_s2n band2_s2n vssa 1f
+cw_band2_s3p band2_s3p vssa 1f
+cw_band2_s3n band2_s3n vssa 1f
+cw_band3_s1p band3_s1p vssa 1f
+cw_band3_s1n band3_s1n vssa 1f
+cw_band3_s2p band3_s2p vssa 1f
+cw_band3_s2n band3_s2n vssa 1f
+cw_band3_s3p band3_s3p vssa 1f
+cw_band3_s3n band3_s3n vssa 1f
+cw_band4_s1p band4_s1p vssa 1f
+cw_band4_s1n band4_s1n vssa 1f
+cw_band4_s2p band4_s2p vssa 1f
+cw_band4_s2n band4_s2n vssa 1f
+cw_band4_s3p band4_s3p vssa 1f
+cw_band4_s3n band4_s3n vssa 1f
+cw_band5_s1p band5_s1p vssa 1f
+cw_band5_s1n band5_s1n vssa 1f
+cw_band5_s2p band5_s2p vssa 1f
+cw_band5_s2n band5_s2n vssa 1f
+cw_band5_s3p band5_s3p vssa 1f
+cw_band5_s3n band5_s3n vssa 1f
+cw_band6_s1p band6_s1p vssa 1f
+cw_band6_s1n band6_s1n vssa 1f
+cw_band6_s2p band6_s2p vssa 1f
+cw_band6_s2n band6_s2n vssa 1f
+cw_band6_s3p band6_s3p vssa 1f
+cw_band6_s3n band6_s3n vssa 1f
+cw_band7_s1p band7_s1p vssa 1f
+cw_band7_s1n band7_s1n vssa 1f
+cw_band7_s2p band7_s2p vssa 1f
+cw_band7_s2n band7_s2n vssa 1f
+cw_band7_s3p band7_s3p vssa 1f
+cw_band7_s3n band7_s3n vssa 1f
+cw_band8_s1p band8_s1p vssa 1f
+cw_band8_s1n band8_s1n vssa 1f
+cw_band8_s2p band8_s2p vssa 1f
+cw_band8_s2n band8_s2n vssa 1f
+cw_band8_s3p band8_s3p vssa 1f
+cw_band8_s3n band8_s3n vssa 1f
+cw_band9_s1p band9_s1p vssa 1f
+cw_band9_s1n band9_s1n vssa 1f
+cw_band9_s2p band9_s2p vssa 1f
+cw_band9_s2n band9_s2n vssa 1f
+cw_band9_s3p band9_s3p vssa 1f
+cw_band9_s3n band9_s3n vssa 1f
+cw_band10_s1p band10_s1p vssa 1f
+cw_band10_s1n band10_s1n vssa 1f
+cw_band10_s2p band10_s2p vssa 1f
+cw_band10_s2n band10_s2n vssa 1f
+cw_band10_s3p band10_s3p vssa 1f
+cw_band10_s3n band10_s3n vssa 1f
+cw_band11_s1p band11_s1p vssa 1f
+cw_band11_s1n band11_s1n vssa 1f
+cw_band11_s2p band11_s2p vssa 1f
+cw_band11_s2n band11_s2n vssa 1f
+cw_band11_s3p band11_s3p vssa 1f
+cw_band11_s3n band11_s3n vssa 1f
+cw_band12_s1p band12_s1p vssa 1f
+cw_band12_s1n band12_s1n vssa 1f
+cw_band12_s2p band12_s2p vssa 1f
+cw_band12_s2n band12_s2n vssa 1f
+cw_band12_s3p band12_s3p vssa 1f
+cw_band12_s3n band12_s3n vssa 1f
+cw_band13_s1p band13_s1p vssa 1f
+cw_band13_s1n band13_s1n vssa 1f
+cw_band13_s2p band13_s2p vssa 1f
+cw_band13_s2n band13_s2n vssa 1f
+cw_band13_s3p band13_s3p vssa 1f
+cw_band13_s3n band13_s3n vssa 1f
+cw_band14_s1p band14_s1p vssa 1f
+cw_band14_s1n band14_s1n vssa 1f
+cw_band14_s2p band14_s2p vssa 1f
+cw_band14_s2n band14_s2n vssa 1f
+cw_band14_s3p band14_s3p vssa 1f
+cw_band14_s3n band14_s3n vssa 1f
+cw_band15_s1p band15_s1p vssa 1f
+cw_band15_s1n band15_s1n vssa 1f
+cw_band15_s2p band15_s2p vssa 1f
+cw_band15_s2n band15_s2n vssa 1f
+cw_band15_s3p band15_s3p vssa 1f
+cw_band15_s3n band15_s3n vssa 1f
 
 * CML BUFFER
-xmbt buffer_tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=40 $ 0.8 mA tail for a 0.5 V swing
+xmbt buffer_tail fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=16 $ 0.8 mA tail for a 0.5 V swing, from the filtered gate
 xmba ckn s3p buffer_tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbb ckp s3n buffer_tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrla vdda ckn vssa sky130_fd_pr__res_high_po w=2.85 l=3.1 $ 500 Ohm, 0.5 V swing
