@@ -1,6 +1,7 @@
 """Waveform measurements shared by the benches."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -391,3 +392,109 @@ def chord_ratios(points, chord, pairs):
     if not slope > 0:
         raise MeasureError("frequency does not rise over the chord")
     return [(points[upper] - points[lower]) / (upper - lower) / slope for lower, upper in pairs]
+
+
+# OSCILLATOR BENCH FIGURES
+
+def step_pole(edges, step, before):
+    """Single-pole time constant of a frequency step, fitted to the rising edges after it.
+
+    before is the frequency ahead of the step. The fit uses the edge count, so that the phase
+    integrates the response and no cycle has to be placed at a point in time.
+    """
+    edges = np.asarray(edges, float)
+    if not before > 0:
+        raise MeasureError(f"the frequency before the step must be positive, not {before}")
+    after = edges[edges > step]
+    if after.size < 8:
+        raise MeasureError(f"{after.size} edges after the step; 8 are needed for the fit")
+    elapsed = after - step
+    count = np.arange(after.size, dtype=float)
+
+    def fit(tau):
+        rise = 1.0 - np.exp(-elapsed / tau)
+        basis = np.column_stack([np.ones_like(elapsed), elapsed - tau * rise])
+        target = count - before * tau * rise
+        solution, *_ = np.linalg.lstsq(basis, target, rcond=None)
+        residual = target - basis @ solution
+        return float(residual @ residual), float(solution[1])
+
+    # Coarse logarithmic search, then golden-section refinement around the best point.
+    span = elapsed[-1]
+    grid = np.geomspace(span * 1e-4, span, 200)
+    errors = [fit(tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    low, high = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if fit(left)[0] < fit(right)[0]:
+            high = right
+        else:
+            low = left
+    tau = (low + high) / 2
+    final = fit(tau)[1]
+    if not final > 0:
+        raise MeasureError(f"the fitted final frequency is not positive ({final:.4g} Hz)")
+    return tau, final
+
+
+def phase_noise_dbc(gain, density, offset):
+    """Phase noise in dBc/Hz of an oscillator whose frequency moves gain Hz/A with a current of one-sided density A^2/Hz."""
+    for name, value in (("gain", gain), ("density", density), ("offset", offset)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasureError(f"the {name} must be a positive number, not {value}")
+    return 10 * math.log10(gain ** 2 * density / (2 * offset ** 2))
+
+
+def noise_contributions(log):
+    """Each device's noise density at the output, from ngspice's noise summary (onoise_NAME = value)."""
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*onoise[._](\S+)\s*=\s*(\S+)\s*$", log):
+        if name == "spectrum" or re.search(r"(\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)|_thermal|_1overf)$", name):
+            continue
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"noise of {name} is not a number ({value!r})") from None
+    if not found:
+        raise MeasureError("the log has no noise contribution of any device")
+    return found
+
+
+def summed_noise(contributions, keep, required=()):
+    """Root sum square of the contributions whose names match keep; each of required must be among them."""
+    chosen = {name: value for name, value in contributions.items() if re.search(keep, name)}
+    missing = [pattern for pattern in required if not any(re.search(pattern, name) for name in chosen)]
+    if missing:
+        raise MeasureError(f"no noise contribution matches {', '.join(missing)}")
+    if any(not math.isfinite(value) or value < 0 for value in chosen.values()):
+        raise MeasureError("a noise contribution is negative or not finite")
+    return math.sqrt(sum(value ** 2 for value in chosen.values()))
+
+
+def settle_error_pct(early, final):
+    """How far a frequency lies from the final one, in percent of the final one."""
+    if not (math.isfinite(early) and math.isfinite(final)) or final <= 0:
+        raise MeasureError(f"frequencies {early} and {final} cannot be compared")
+    return abs(early / final - 1) * 100
+
+
+def headroom(t, drain, saturation, start, stop):
+    """Least V_DS - V_DSAT between start and stop."""
+    t, drain, saturation = (np.asarray(x, float) for x in (t, drain, saturation))
+    if not t.shape == drain.shape == saturation.shape:
+        raise MeasureError("time, V_DS and V_DSAT must be equal arrays")
+    inside = (t >= start) & (t <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"no sample between {start:.4g} and {stop:.4g} s")
+    return float(np.min(drain[inside] - saturation[inside]))
+
+
+def nearest(values, target):
+    """Key of the value nearest target, the first of equally near ones."""
+    if not values:
+        raise MeasureError("no values to choose from")
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError("a value is not finite")
+    return min(values, key=lambda key: abs(values[key] - target))

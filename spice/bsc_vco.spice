@@ -24,21 +24,22 @@ xrf6 filter5 filter6 vssa sky130_fd_pr__res_high_po w=0.35 l=318
 xrf7 filter6 filter7 vssa sky130_fd_pr__res_high_po w=0.35 l=318
 xrf8 filter7 fixed_gate vssa sky130_fd_pr__res_high_po w=0.35 l=318
 xcf fixed_gate vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5.4 pF, with the foot and tail gates about 14 pF
-xmset ib settle fixed_gate vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, so that opening it moves the gate by tens of uV
+xmset ib settle fixed_gate vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body effect leaves it only 0.2 V of overdrive, so it is wide; opening it moves the gate by tens of uV
 xmfix ring_low fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=28 $ 1.4 mA, L = 3 for flicker
-xmbn bias_p fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=2.4 l=6 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 5 uA
-xmbp bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbn bias_p fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA
+xmbp bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * V-TO-I
-xmfs tune_shift bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 3 uA follower bias
+xmfs tune_shift bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA puts the follower's pole above 200 MHz
 xmf vssa vtune tune_shift tune_shift sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 ad=87 as=87 pd=600.58 ps=600.58 $ weak inversion keeps the lift near 0.35 V at slow-cold, own well
 xmvi tune_mirror tune_shift tune_source vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 xrvi tune_source vssa vssa sky130_fd_pr__res_high_po w=1.41 l=5.45 $ about 1.3 kOhm sets the gain
-xmvd tune_mirror tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=9
-xmvo tune_bias tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=9
-xmtb tune_bias tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=69 l=1.5 ad=20.01 as=20.01 pd=138.58 ps=138.58 m=2
-xmtune ring_low tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=69 l=1.5 ad=20.01 as=20.01 pd=138.58 ps=138.58 m=4 $ tuned foot, twice the branch
+xmvd tune_mirror tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
+xmvo tune_bias tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
+xmtb tune_bias tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 m=2
+xmtune ring_low tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 m=4 $ tuned foot, twice the branch
 xcdl ring_low vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF steadies the ring foot within a cycle
+cw_tune_shift tune_shift vssa 100f $ the follower's own well and its route
 
 * RING
 xmr1pn s1p s3p ring_low vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L above minimum for flicker, lvt for speed at a 1.2 V swing
