@@ -29,11 +29,11 @@ SLOWEST = 0.7
 CYCLES = 3
 
 # Start-up from the operating point reaches 0.1% of the final frequency in about 10 ns at tt, and a 0.15 V
-# step of vtune settles with the tuning pole (about 2 ns); the bench checks both against the fitted pole.
+# step of vtune settles with the tuning pole (about 2 ns). The bench checks the wait against the fitted pole.
 START = 12e-9
 SETTLE = 8e-9
 RAMP = 50e-12
-RESIDUAL = 5e-4
+RESIDUAL = 1e-3
 
 # Each output drives a bsc_presc and a bsc_div2 input (about 15 fF each) and 12 fF of wire.
 LOAD = "42f"

@@ -36,8 +36,8 @@ xmvi tune_mirror tune_shift tune_source vssa sky130_fd_pr__nfet_01v8_lvt w=100 l
 xrvi tune_source vssa vssa sky130_fd_pr__res_high_po w=1.41 l=5.45 $ about 1.3 kOhm sets the gain
 xmvd tune_mirror tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
 xmvo tune_bias tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
-xmtb tune_bias tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 m=2
-xmtune ring_low tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 m=4 $ tuned foot, twice the branch
+xmtb tune_bias tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=46 l=1.5 ad=13.34 as=13.34 pd=92.58 ps=92.58 m=2
+xmtune ring_low tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=46 l=1.5 ad=13.34 as=13.34 pd=92.58 ps=92.58 m=4 $ tuned foot, twice the branch
 xcdl ring_low vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF steadies the ring foot within a cycle
 cw_tune_shift tune_shift vssa 100f $ the follower's own well and its route
 
