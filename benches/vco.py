@@ -31,7 +31,7 @@ CYCLES = 3
 # Start-up from the operating point reaches 0.1% of the final frequency in about 10 ns at tt, and a 0.15 V
 # step of vtune settles with the tuning pole (about 2 ns). The bench checks the wait against the fitted pole.
 START = 12e-9
-SETTLE = 8e-9
+SETTLE = 10e-9
 RAMP = 50e-12
 RESIDUAL = 1e-3
 

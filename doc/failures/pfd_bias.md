@@ -32,3 +32,14 @@ These are the design failures we met on bsc_pfd, its bench benches/pfd.sp and bs
 
 - With a 20 um power-down switch under the ladder, the taps read 3 to 6 mV high at tt.
 - We doubled the switch width, and the taps now read 0.553, 0.703, 0.852 and 1.152 V at tt.
+
+## Preset tap too soft at ss
+
+- The 0.85 V tap of the 36-unit ladder had a Thevenin resistance of 2.22 kohm at ss, over the 2 kohm that the preset path allows.
+- The units went from 211 to 175 ohm (l = 1.80 um), which adds about 50 uA of ladder current. The switch under the ladder went to 48 um so that the taps keep their 2 to 3 mV lift.
+- An operating point with 10 uA drawn from the tap reads 1.57 kohm at tt and 1.84 kohm at ss, with taps of 0.553, 0.703, 0.852 and 1.152 V at tt.
+
+## Oscillator current too small to settle its filter
+
+- The oscillator's fixed ring current now comes through a filter of about 2.5 Mohm and 20 pF, which settle bypasses during BIAS. With 20 uA from ib_vco the gate took over 600 ns to slew and settle.
+- ib_vco is now ten units (100 uA at tt, 81 uA at ss). The other outputs keep their values.

@@ -27,7 +27,7 @@ These are the problems we met while bringing up the oscillator, in the order we 
 - What failed: the first full bench run at tt gave a span of 30 to 35% and local gain over chord from 0.87 to 1.18, against the specification's window of 0.88 to 1.15. The gain is highest at 0.6 V and lowest at 1.1 V.
 - Why: the ring frequency grows more slowly than its current, because the swing above ring_low grows with the current, and the ring sink loses Vds as ring_low falls.
 - What we did: the floor sink went from 40 to 60 uA and the ring mirror from 20 to 16 times, which brought the span to 25 to 29% at tt. That narrowed the bend only a little (0.88 to 1.20). A smaller ring sink (W/L = 6/0.5) made it worse, so the sink is now W/L = 12/0.5.
-- Status: not met. In the last bench runs the ratio spans 0.87 to 1.19 at tt, 0.87 to 1.20 at ff and 0.78 to 1.33 at ss, highest at 0.6 V and lowest at 1.1 V. The ss corner is the worst because ring_low has the least headroom there. A convex term in the V-to-I, or a ring sink with more headroom at ss, is the next step.
+- Status: superseded. The whole ring current through one mirror also failed the noise budget, and the current path was redesigned (below).
 - Shown by: the vco bench at tt, ss and ff.
 
 ## Slow settling biased the local gain
@@ -42,3 +42,51 @@ These are the problems we met while bringing up the oscillator, in the order we 
 - Why: the windows were sized from the 0.85 V plan frequency, and at 0.5 V the ring runs about 14% slower at tt and slower still at ss. A window of 4.5 periods can also hold only 4 rising crossings, which is 3 whole cycles.
 - Fix: each level's window is sized from the plan frequency at that level and holds 5 periods of a ring 25% slower than the plan.
 - Shown by: the vco bench at ss.
+
+## Ideal bias current hid a failing row
+
+- What failed: the bench fed the ring an ideal 20 uA. A deck of bsc_bias feeding the first oscillator put band 0 at 0.5 V at 619.5 MHz at ff, over the 600 MHz row, and band 15 at 1.2 V fell to about 1525 MHz at ss.
+- Why: bsc_bias makes its units from a poly resistor and a fraction of vdda, so ib_vco is 1.26 times nominal at ff and 0.81 times at ss, and the ring moves with it in the direction that hurts both ends.
+- Fix: the bench takes ib from bsc_bias. The band bank was made larger (below), the tuned part of the ring current was widened so that each band spans about 24% to 27%, and the fixed part was set so that ff band 0 and ss band 15 both keep margin.
+- Shown by: transient ring runs of each corner on bsc_bias (band 0 and 15 at 0.5 and 1.2 V), then the vco bench.
+
+## Ring nodes without the band bank's wiring
+
+- What failed: with 18 fF of routing and top plates on each ring node and 1 fF of bottom plate on each switch node, in place of the old 2 fF, band 15 fell by about 21% at tt and the band-15 to band-0 ratio at one current fell from 3.8 to 3.1.
+- Fix: every band capacitor was scaled by 1.28 in area (switches in width), which brings the ratio back to about 3.6 at tt. The wire loads stay in the netlist as cw_s* and cw_band*.
+- Shown by: ring transients with an ideal foot current at 1 to 2.5 mA, tt, ss, ff and slow-cold.
+
+## Split current path: noise of the tuned mirror
+
+- What failed: the first split design (fixed foot at L = 1, tuned mirror 1:5 at L = 0.5) read 121 pA/rtHz of path current at 1 MHz at tt, about -87 dBc/Hz, against -92.
+- Why: flicker noise of the nfet_01v8 mirrors dominates at 1 MHz, and at a fixed current it falls only with L. The tuned diode's noise is multiplied by the mirror ratio.
+- Fix: fixed foot and its diode at L = 3, tuned mirror 1:2 at L = 1.5, PMOS mirror at L = 0.5 and the follower bias from the filtered gate. The path then reads about 56 pA/rtHz at tt.
+- Shown by: .noise of bias and oscillator at the lock point, tt, with each device's contribution.
+
+## Tuning pole from the follower
+
+- What failed: the frequency settled for about 20 ns after a 20 mV vtune step, a pole near 14 MHz.
+- Why: the level-shift follower ran at 3 uA, and its own well and drain junction (about 0.6 pF) hung on a source of about 12 uS.
+- Fix: the follower runs at 40 uA with W = 300 um, and the PMOS mirror was cut to L = 0.5. The fitted pole is now near 100 MHz, with the two mirrors contributing about 0.5 ns each.
+- Shown by: a 20 mV step at band 13, 0.85 V, tt, fitted from the cycle-by-cycle frequency.
+
+## Settle switch too weak
+
+- What failed: 640 ns after analog_pd fell, the ring read 10% below its frequency after BIAS.
+- Why: the switch across the filter resistor (0.42/0.15) has its source near 0.86 V, so body effect leaves it little overdrive. With about 20 pF on the filtered gate it settled with a time constant over 100 ns.
+- Fix: the switch is 4 um wide. It settles by about 400 ns and its charge injection moves the gate by tens of microvolts.
+- Shown by: the start-up transient of the vco bench at tt (band 0, 0.70 V).
+
+## Windows read high after an operating-point start
+
+- What was found: a run started from the operating point reads about 0.3% above the same point reached through the start-up sequence.
+- Why: the operating point holds the ring at its balance point, where ring_low sits about 0.2 V lower than in oscillation. When the ring starts, the fixed foot's gate-drain capacitance couples that step onto the filtered gate, which then holds it for tens of microseconds.
+- What we did: the start-up check reads the final frequency from the sequence itself, after settle has opened, and the bench prints the difference as op_start_error_pct. The band windows keep the operating-point start, so their frequencies carry this offset.
+- Shown by: band 0 at 0.70 V at tt, started from the operating point and through the start-up sequence.
+
+## Slow-cold top of the tuning range
+
+- What failed: at the slow-cold crossing the local gain at 1.1 V is 0.80 to 0.84 of the chord in every band, under the 0.88 design target, though within the 0.79 that keeps the calibrated bandwidth at 1.5 MHz or more.
+- Why: the follower lifts vtune by about 0.42 V at -40 C, against 0.17 V at tt, so at 1.15 V the V-to-I's NMOS gate reaches 1.58 V while the PMOS mirror holds its drain near 0.97 V, and the NMOS leaves saturation.
+- Tried: a 1:3 tuned mirror with less V-to-I current (noise rose to 80 pA/rtHz at tt) and a PMOS mirror of 600 um (2% more gain at 1.15 V, more noise). Neither was kept.
+- Shown by: the vco bench at ss models, 1.71 V and -40 C, and DC sweeps of the current path there.
