@@ -11,7 +11,7 @@ xmpdsh tune_shift pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xmpdtb tune_bias pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * BIAS FROM IB
-xmib ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=2 $ 100 uA diode, the fixed foot's geometry
+xmib ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ 100 uA diode, the fixed foot's geometry
 
 * FIXED RING CURRENT
 * R_f and C_f hold the foot's gate below 10 kHz, so the bias and diode noise never reaches the ring.
@@ -25,8 +25,8 @@ xrf7 filter6 filter7 vssa sky130_fd_pr__res_high_po w=0.35 l=318
 xrf8 filter7 fixed_gate vssa sky130_fd_pr__res_high_po w=0.35 l=318
 xcf fixed_gate vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5.4 pF, with the foot and tail gates about 14 pF
 xmset ib settle fixed_gate vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body effect leaves it only 0.2 V of overdrive, so it is wide; opening it moves the gate by tens of uV
-xmfix ring_low fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=28 $ 1.4 mA, L = 3 for flicker
-xmbn bias_p fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA
+xmfix ring_low fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=48 $ 1.2 mA, L = 2 for flicker, wide for headroom at ss
+xmbn bias_p fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA
 xmbp bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * V-TO-I
@@ -34,10 +34,10 @@ xmfs tune_shift bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as
 xmf vssa vtune tune_shift tune_shift sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 ad=87 as=87 pd=600.58 ps=600.58 $ weak inversion keeps the lift near 0.35 V at slow-cold, own well
 xmvi tune_mirror tune_shift tune_source vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 xrvi tune_source vssa vssa sky130_fd_pr__res_high_po w=1.41 l=5.45 $ about 1.3 kOhm sets the gain
-xmvd tune_mirror tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
-xmvo tune_bias tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=18
-xmtb tune_bias tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=46 l=1.5 ad=13.34 as=13.34 pd=92.58 ps=92.58 m=2
-xmtune ring_low tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=46 l=1.5 ad=13.34 as=13.34 pd=92.58 ps=92.58 m=4 $ tuned foot, twice the branch
+xmvd tune_mirror tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=18
+xmvo tune_bias tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=18
+xmtb tune_bias tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=69 l=1.5 ad=20.01 as=20.01 pd=138.58 ps=138.58 m=2
+xmtune ring_low tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=69 l=1.5 ad=20.01 as=20.01 pd=138.58 ps=138.58 m=4 $ tuned foot, twice the branch
 xcdl ring_low vssa sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ about 0.3 pF steadies the ring foot within a cycle
 cw_tune_shift tune_shift vssa 100f $ the follower's own well and its route
 
@@ -450,7 +450,7 @@ cw_band15_s3p band15_s3p vssa 1f
 cw_band15_s3n band15_s3n vssa 1f
 
 * CML BUFFER
-xmbt buffer_tail fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=16 $ 0.8 mA tail for a 0.5 V swing, from the filtered gate
+xmbt buffer_tail fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=32 $ 0.8 mA tail for a 0.5 V swing, from the filtered gate
 xmba ckn s3p buffer_tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmbb ckp s3n buffer_tail vssa sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrla vdda ckn vssa sky130_fd_pr__res_high_po w=2.85 l=3.1 $ 500 Ohm, 0.5 V swing
