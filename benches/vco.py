@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Band bank of bsc_vco on its bsc_bias: span, overlap and local gain of every band, the tuning pole, the
-noise of the current path, the start-up and the foot headroom."""
+"""Band bank of bsc_vco on bsc_bias, with the tuning pole, noise and start-up at the lock point."""
 
 import re
 import sys
@@ -29,9 +28,9 @@ SLOWEST = 0.7
 CYCLES = 3
 
 # Start-up from the operating point reaches 0.1% of the final frequency in about 10 ns at tt, and a 0.15 V
-# step of vtune settles with the tuning pole (about 2 ns). The bench checks the wait against the fitted pole.
+# step of vtune settles with the tuning pole (2 to 3 ns). The bench checks the wait against the fitted pole.
 START = 12e-9
-SETTLE = 10e-9
+SETTLE = 14e-9
 RAMP = 50e-12
 RESIDUAL = 1e-3
 

@@ -14,7 +14,8 @@ xmpdtb tune_bias pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xmib ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ 100 uA diode, the fixed foot's geometry
 
 * FIXED RING CURRENT
-* R_f and C_f hold the foot's gate below 10 kHz, so the bias and diode noise never reaches the ring.
+* The resistor string and xcf hold the foot's gate with a pole near 5 kHz, so bias and diode noise does not reach
+* the ring. settle shorts the string from analog_pd falling to the end of BIAS.
 xrf1 ib filter1 vssa sky130_fd_pr__res_high_po w=0.35 l=318 $ eight segments, about 2.5 MOhm
 xrf2 filter1 filter2 vssa sky130_fd_pr__res_high_po w=0.35 l=318
 xrf3 filter2 filter3 vssa sky130_fd_pr__res_high_po w=0.35 l=318
@@ -23,7 +24,7 @@ xrf5 filter4 filter5 vssa sky130_fd_pr__res_high_po w=0.35 l=318
 xrf6 filter5 filter6 vssa sky130_fd_pr__res_high_po w=0.35 l=318
 xrf7 filter6 filter7 vssa sky130_fd_pr__res_high_po w=0.35 l=318
 xrf8 filter7 fixed_gate vssa sky130_fd_pr__res_high_po w=0.35 l=318
-xcf fixed_gate vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5.4 pF, with the foot and tail gates about 14 pF
+xcf fixed_gate vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5.4 pF, with the foot and tail gates about 13 pF
 xmset ib settle fixed_gate vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body effect leaves it only 0.2 V of overdrive, so it is wide; opening it moves the gate by tens of uV
 xmfix ring_low fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=48 $ 1.2 mA, L = 2 for flicker, wide for headroom at ss
 xmbn bias_p fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA
@@ -31,9 +32,9 @@ xmbp bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.6
 
 * V-TO-I
 xmfs tune_shift bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA puts the follower's pole above 200 MHz
-xmf vssa vtune tune_shift tune_shift sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 ad=87 as=87 pd=600.58 ps=600.58 $ weak inversion keeps the lift near 0.35 V at slow-cold, own well
+xmf vssa vtune tune_shift tune_shift sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 ad=87 as=87 pd=600.58 ps=600.58 $ weak inversion keeps the lift under 0.45 V at slow-cold, own well
 xmvi tune_mirror tune_shift tune_source vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
-xrvi tune_source vssa vssa sky130_fd_pr__res_high_po w=1.41 l=5.45 $ about 1.3 kOhm sets the gain
+xrvi tune_source vssa vssa sky130_fd_pr__res_high_po w=1.41 l=5.45 $ about 1.5 kOhm sets the gain
 xmvd tune_mirror tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=18
 xmvo tune_bias tune_mirror vdda vdda sky130_fd_pr__pfet_01v8_lvt w=14 l=0.35 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=18
 xmtb tune_bias tune_bias vssa vssa sky130_fd_pr__nfet_01v8 w=69 l=1.5 ad=20.01 as=20.01 pd=138.58 ps=138.58 m=2
@@ -177,7 +178,7 @@ xme15pa en15 hi_ge3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xme15pb en15 lo_ge3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BAND CAPACITORS
-xc1s1p s1p band1_s1p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71 $ 46.2 fF
+xc1s1p s1p band1_s1p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71 $ 47.7 fF
 xms1s1p band1_s1p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ on-resistance times C near 10 ps
 xc1s1n s1n band1_s1n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
 xms1s1n band1_s1n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
@@ -189,7 +190,7 @@ xc1s3p s3p band1_s3p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
 xms1s3p band1_s3p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
 xc1s3n s3n band1_s3n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
 xms1s3n band1_s3n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
-xc2s1p s1p band2_s1p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49 $ 42.3 fF
+xc2s1p s1p band2_s1p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49 $ 43.3 fF
 xms2s1p band2_s1p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 xc2s1n s1n band2_s1n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
 xms2s1n band2_s1n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
@@ -201,7 +202,7 @@ xc2s3p s3p band2_s3p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
 xms2s3p band2_s3p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
 xc2s3n s3n band2_s3n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
 xms2s3n band2_s3n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-xc3s1p s1p band3_s1p sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29 $ 38.7 fF
+xc3s1p s1p band3_s1p sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29 $ 39.6 fF
 xms3s1p band3_s1p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
 xc3s1n s1n band3_s1n sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
 xms3s1n band3_s1n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
@@ -213,7 +214,7 @@ xc3s3p s3p band3_s3p sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
 xms3s3p band3_s3p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
 xc3s3n s3n band3_s3n sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
 xms3s3n band3_s3n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-xc4s1p s1p band4_s1p sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10 $ 35.4 fF
+xc4s1p s1p band4_s1p sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10 $ 36.1 fF
 xms4s1p band4_s1p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
 xc4s1n s1n band4_s1n sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
 xms4s1n band4_s1n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
@@ -225,7 +226,7 @@ xc4s3p s3p band4_s3p sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
 xms4s3p band4_s3p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
 xc4s3n s3n band4_s3n sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
 xms4s3n band4_s3n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-xc5s1p s1p band5_s1p sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90 $ 32.4 fF
+xc5s1p s1p band5_s1p sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90 $ 32.7 fF
 xms5s1p band5_s1p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc5s1n s1n band5_s1n sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
 xms5s1n band5_s1n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -237,7 +238,7 @@ xc5s3p s3p band5_s3p sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
 xms5s3p band5_s3p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc5s3n s3n band5_s3n sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
 xms5s3n band5_s3n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc6s1p s1p band6_s1p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 $ 29.6 fF
+xc6s1p s1p band6_s1p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 $ 29.8 fF
 xms6s1p band6_s1p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
 xc6s1n s1n band6_s1n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
 xms6s1n band6_s1n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
@@ -261,7 +262,7 @@ xc7s3p s3p band7_s3p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 xms7s3p band7_s3p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
 xc7s3n s3n band7_s3n sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
 xms7s3n band7_s3n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
-xc8s1p s1p band8_s1p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 $ 24.8 fF
+xc8s1p s1p band8_s1p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 $ 24.6 fF
 xms8s1p band8_s1p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
 xc8s1n s1n band8_s1n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
 xms8s1n band8_s1n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
@@ -273,7 +274,7 @@ xc8s3p s3p band8_s3p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
 xms8s3p band8_s3p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
 xc8s3n s3n band8_s3n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
 xms8s3n band8_s3n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xc9s1p s1p band9_s1p sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ 22.7 fF
+xc9s1p s1p band9_s1p sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ 22.3 fF
 xms9s1p band9_s1p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
 xc9s1n s1n band9_s1n sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
 xms9s1n band9_s1n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
@@ -285,7 +286,7 @@ xc9s3p s3p band9_s3p sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
 xms9s3p band9_s3p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
 xc9s3n s3n band9_s3n sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
 xms9s3n band9_s3n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
-xc10s1p s1p band10_s1p sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08 $ 20.7 fF
+xc10s1p s1p band10_s1p sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08 $ 20.4 fF
 xms10s1p band10_s1p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xc10s1n s1n band10_s1n sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
 xms10s1n band10_s1n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
@@ -297,7 +298,7 @@ xc10s3p s3p band10_s3p sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
 xms10s3p band10_s3p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xc10s3n s3n band10_s3n sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
 xms10s3n band10_s3n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xc11s1p s1p band11_s1p sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 19.0 fF
+xc11s1p s1p band11_s1p sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 18.5 fF
 xms11s1p band11_s1p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
 xc11s1n s1n band11_s1n sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
 xms11s1n band11_s1n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
@@ -309,7 +310,7 @@ xc11s3p s3p band11_s3p sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
 xms11s3p band11_s3p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
 xc11s3n s3n band11_s3n sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
 xms11s3n band11_s3n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-xc12s1p s1p band12_s1p sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79 $ 17.4 fF
+xc12s1p s1p band12_s1p sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79 $ 16.7 fF
 xms12s1p band12_s1p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xc12s1n s1n band12_s1n sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
 xms12s1n band12_s1n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
@@ -321,7 +322,7 @@ xc12s3p s3p band12_s3p sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
 xms12s3p band12_s3p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xc12s3n s3n band12_s3n sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
 xms12s3n band12_s3n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc13s1p s1p band13_s1p sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66 $ 15.9 fF
+xc13s1p s1p band13_s1p sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66 $ 15.2 fF
 xms13s1p band13_s1p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xc13s1n s1n band13_s1n sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
 xms13s1n band13_s1n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
@@ -333,7 +334,7 @@ xc13s3p s3p band13_s3p sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
 xms13s3p band13_s3p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xc13s3n s3n band13_s3n sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
 xms13s3n band13_s3n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc14s1p s1p band14_s1p sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 $ 14.5 fF
+xc14s1p s1p band14_s1p sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 $ 13.8 fF
 xms14s1p band14_s1p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xc14s1n s1n band14_s1n sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xms14s1n band14_s1n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
@@ -345,7 +346,7 @@ xc14s3p s3p band14_s3p sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xms14s3p band14_s3p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xc14s3n s3n band14_s3n sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
 xms14s3n band14_s3n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc15s1p s1p band15_s1p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 $ 13.3 fF
+xc15s1p s1p band15_s1p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 $ 12.6 fF
 xms15s1p band15_s1p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
 xc15s1n s1n band15_s1n sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
 xms15s1n band15_s1n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66

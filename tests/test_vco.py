@@ -135,3 +135,59 @@ def test_nearest_refuses_nothing_or_nan():
         measure.nearest({}, 1.2e9)
     with pytest.raises(MeasureError):
         measure.nearest({1: math.nan, 2: 1.2e9}, 1.2e9)
+
+
+# BENCH FILES
+
+BENCH = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCH))
+import vco  # noqa: E402
+
+
+def band_file(path, band, hertz_at):
+    """A wrdata file of ckp and ckn whose frequency at each level of the band's staircase is hertz_at(level)."""
+    step, windows = vco.plan(band)
+    t = np.arange(0, windows[-1][2], step / 4)
+    frequency = np.zeros_like(t)
+    for level, start, stop in windows:
+        frequency[(t >= start) & (t < stop)] = hertz_at(level)
+    phase = np.cumsum(frequency) * (t[1] - t[0])
+    plus = 0.9 + 0.4 * np.sin(2 * np.pi * phase)
+    minus = 1.8 - plus
+    columns = {"time": t, "v(ckp)": plus, "v(ckn)": minus, "i(vsup)": np.full_like(t, -3e-3)}
+    lines = [" ".join(columns)] + [" ".join(f"{value:.12e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_band_figures_read_each_level(tmp_path):
+    def hertz_at(level):
+        return 400e6 * (1 + 0.4 * (level - 0.5))
+    path = band_file(tmp_path / "band0.txt", 0, hertz_at)
+    hertz, amperes = vco.band_figures(path, 0)
+    assert sorted(hertz) == list(vco.LEVELS)
+    for level in vco.LEVELS:
+        assert hertz[level] == pytest.approx(hertz_at(level), rel=2e-4)
+        assert amperes[level] == pytest.approx(3e-3)
+
+
+def test_band_figures_refuse_a_missing_column(tmp_path):
+    path = tmp_path / "band0.txt"
+    path.write_text(" time v(ckp)\n 0 0.9\n 1e-9 1.2\n 2e-9 0.6\n")
+    with pytest.raises(MeasureError):
+        vco.band_figures(path, 0)
+
+
+def test_foot_margin_is_the_worse_device(tmp_path):
+    step, windows = vco.plan(15)
+    stop = windows[-1][2]
+    t = np.linspace(0, stop, 2001)
+    extra = {}
+    for name, vdsat in (("xmfix", 0.20), ("xmtune", 0.25)):
+        device = "@" + vco.DEVICE.format(name)
+        extra[f"{device}[vds]"] = np.full_like(t, 0.35)
+        extra[f"{device}[vdsat]"] = np.full_like(t, vdsat)
+    path = tmp_path / "band15.txt"
+    lines = [" ".join(["time", *extra])] + [" ".join(f"{value:.9e}" for value in row) for row in zip(t, *extra.values())]
+    path.write_text("\n".join(lines) + "\n")
+    assert vco.foot_margin(path) == pytest.approx(0.10)
