@@ -277,7 +277,7 @@ def lock_figures(folder, band):
 def main():
     setting = spice.setting(["bsc_bias", "bsc_vco"], description=__doc__)
     folder = setting.folder
-    spice.run(bands_deck(setting), folder, "vco", minutes=15)
+    spice.run(bands_deck(setting), folder, "vco", minutes=35)
 
     mhz, amperes = {}, {}
     for band in BANDS:
