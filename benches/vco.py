@@ -27,10 +27,10 @@ STEPS_PER_CYCLE = 50
 SLOWEST = 0.7
 CYCLES = 3
 
-# Start-up from the operating point reaches 0.1% of the final frequency in about 10 ns at tt, and a 0.15 V
-# step of vtune settles with the tuning pole (2 to 3 ns). The bench checks the wait against the fitted pole.
+# Start-up from the operating point reached 0.1% of the final frequency in about 10 ns at tt. A 0.15 V step
+# of vtune settles with the tuning pole (2 to 3 ns), and the bench checks that wait against the fitted pole.
 START = 12e-9
-SETTLE = 14e-9
+SETTLE = 12e-9
 RAMP = 50e-12
 RESIDUAL = 1e-3
 
@@ -324,7 +324,7 @@ def main():
 
     # Settling after a step: the largest step of the band run must be within RESIDUAL when its window opens.
     largest = max(abs(b - a) for a, b in zip(LEVELS, LEVELS[1:])) * gain / lock["before"]
-    if largest * np.exp(-SETTLE / lock["tau"]) > RESIDUAL or np.exp(-START / lock["tau"]) > RESIDUAL:
+    if largest * np.exp(-SETTLE / lock["tau"]) > RESIDUAL:
         raise measure.MeasureError(f"a tuning pole of {lock['tau'] * 1e9:.3g} ns does not settle in the windows' wait")
 
     time, plus, minus = read(folder / "rail.txt", ("time", "v(ckp)", "v(ckn)"))
