@@ -47,8 +47,8 @@ These are the problems we met while bringing up the oscillator, in the order we 
 
 - What failed: the bench fed the ring an ideal 20 uA. A deck of bsc_bias feeding the first oscillator put band 0 at 0.5 V at 619.5 MHz at ff, over the 600 MHz row, and band 15 at 1.2 V fell to about 1525 MHz at ss.
 - Why: bsc_bias makes its units from a poly resistor and a fraction of vdda, so ib_vco is 1.26 times nominal at ff and 0.81 times at ss, and the ring moves with it in the direction that hurts both ends.
-- Fix: the bench takes ib from bsc_bias. The band bank was made larger (below), the tuned part of the ring current was widened so that each band spans about 24% to 27%, and the fixed part was set so that ff band 0 and ss band 15 both keep margin.
-- Shown by: transient ring runs of each corner on bsc_bias (band 0 and 15 at 0.5 and 1.2 V), then the vco bench.
+- Fix: the bench takes ib from bsc_bias. The band bank was made larger (below), the tuned part of the ring current was widened so that each band spans 25% or more at ss, and the fixed part was set so that ff band 0 and ss band 15 both keep margin. The vco bench now reads 577 MHz for band 0 at 0.5 V at ff and 1389 MHz for band 15 at 1.2 V at ss. The ff figure is inside the row but 7 MHz above the 570 MHz we keep for layout, which a slightly smaller fixed foot would recover.
+- Shown by: transient ring runs of each corner on bsc_bias (band 0 and 15 at 0.5 and 1.2 V), then the vco bench at tt, ss and ff.
 
 ## Ring nodes without the band bank's wiring
 
@@ -60,15 +60,22 @@ These are the problems we met while bringing up the oscillator, in the order we 
 
 - What failed: the first split design (fixed foot at L = 1, tuned mirror 1:5 at L = 0.5) read 121 pA/rtHz of path current at 1 MHz at tt, about -87 dBc/Hz, against -92.
 - Why: flicker noise of the nfet_01v8 mirrors dominates at 1 MHz, and at a fixed current it falls only with L. The tuned diode's noise is multiplied by the mirror ratio.
-- Fix: fixed foot and its diode at L = 3, tuned mirror 1:2 at L = 1.5, PMOS mirror at L = 0.5 and the follower bias from the filtered gate. The path then reads about 56 pA/rtHz at tt.
+- Fix: fixed foot and its diode at L = 2, tuned mirror 1:2 at L = 1.5, and the follower bias from the filtered gate. The vco bench reads 66, 57 and 81 pA/rtHz, or -94.9, -94.1 and -96.0 dBc/Hz, at tt, ss and ff.
 - Shown by: .noise of bias and oscillator at the lock point, tt, with each device's contribution.
 
 ## Tuning pole from the follower
 
 - What failed: the frequency settled for about 20 ns after a 20 mV vtune step, a pole near 14 MHz.
 - Why: the level-shift follower ran at 3 uA, and its own well and drain junction (about 0.6 pF) hung on a source of about 12 uS.
-- Fix: the follower runs at 40 uA with W = 300 um, and the PMOS mirror was cut to L = 0.5. The fitted pole is now near 100 MHz, with the two mirrors contributing about 0.5 ns each.
-- Shown by: a 20 mV step at band 13, 0.85 V, tt, fitted from the cycle-by-cycle frequency.
+- Fix: the follower runs at 40 uA with W = 300 um, and the PMOS mirror was cut to L = 0.35. The two mirrors now set the pole, about 0.5 ns each at tt. The ss run of the vco bench fits 56 MHz at band 14, which costs about 3 degrees at a 2.9 MHz crossover, so the model must take the fitted pole.
+- Shown by: 20 mV steps at 0.85 V at tt and ss, fitted from the edge times.
+
+## Foot in triode at ss
+
+- What failed: with the fixed foot at L = 3 and W/L = 112, its V_DSAT was 0.31 V at ss, and at band 15 and 1.2 V only 15 mV was left above it. The local gain at 1.1 V fell to 0.85 of the chord.
+- Why: at 105 C the mobility is low, and ring_low falls to about 0.3 V at the top of band 15.
+- Fix: the fixed foot went to L = 2 and W/L = 224 at 1.2 mA (V_DSAT 0.22 V), and the tuned mirror to W = 69 um. The ss run of the vco bench reads 72 mV of margin.
+- Shown by: the vco bench at ss and transient runs of band 15 there.
 
 ## Settle switch too weak
 
@@ -90,3 +97,9 @@ These are the problems we met while bringing up the oscillator, in the order we 
 - Why: the follower lifts vtune by about 0.42 V at -40 C, against 0.17 V at tt, so at 1.15 V the V-to-I's NMOS gate reaches 1.58 V while the PMOS mirror holds its drain near 0.97 V, and the NMOS leaves saturation.
 - Tried: a 1:3 tuned mirror with less V-to-I current (noise rose to 80 pA/rtHz at tt) and a PMOS mirror of 600 um (2% more gain at 1.15 V, more noise). Neither was kept.
 - Shown by: the vco bench at ss models, 1.71 V and -40 C, and DC sweeps of the current path there.
+
+## Bench waits and time
+
+- What failed: the first runs of the new bench stopped at its own check, because a 6 to 10 ns wait after a 0.15 V step left up to 0.14% of the step at ss, where the pole is slowest, and one check compared the start-up wait with the pole as if start-up were a full step. Under a loaded machine the band run also passed its 15-minute limit.
+- Fix: the wait after each step is 12 ns, the check covers the steps only (start-up was measured separately, 0.1% in about 10 ns at tt), and the band run has 35 minutes.
+- Cost: a run of the bench takes 13.6 (ss) to 17 (ff) CPU-minutes, more than twice the 6 of the CPU plan, because of the waits and the 50 steps a cycle at every level.
