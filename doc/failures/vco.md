@@ -93,9 +93,10 @@ These are the problems we met while bringing up the oscillator, in the order we 
 
 ## Slow-cold top of the tuning range
 
-- What failed: at the slow-cold crossing the local gain at 1.1 V is 0.80 to 0.84 of the chord in every band, under the 0.88 design target, though within the 0.79 that keeps the calibrated bandwidth at 1.5 MHz or more.
-- Why: the follower lifts vtune by about 0.42 V at -40 C, against 0.17 V at tt, so at 1.15 V the V-to-I's NMOS gate reaches 1.58 V while the PMOS mirror holds its drain near 0.97 V, and the NMOS leaves saturation.
-- Tried: a 1:3 tuned mirror with less V-to-I current (noise rose to 80 pA/rtHz at tt) and a PMOS mirror of 600 um (2% more gain at 1.15 V, more noise). Neither was kept.
+- What failed: at the slow-cold crossing the local gain at 1.1 V falls to 0.79 to 0.82 of the chord, and in band 14 to 0.788, just under the 0.79 that keeps the calibrated bandwidth at 1.5 MHz or more (project row vco_chord_ratio_slow_cold_min). The 0.88 design target is missed there, and at tt, ss and ff the same point reads 0.84 to 0.85.
+- Why: the follower lifts vtune by about 0.42 V at -40 C, against 0.17 V at tt, so at 1.15 V the V-to-I's NMOS gate reaches about 1.58 V while the PMOS mirror holds its drain near 0.97 V, and the NMOS leaves saturation.
+- Tried: a 1:3 tuned mirror with less V-to-I current (noise rose to 80 pA/rtHz at tt) and a PMOS mirror of 600 um (2% more gain at 1.15 V, more noise). Neither was kept. The first run of the final design at the crossing read 0.80 to 0.84 before the foot was widened for ss.
+- Next: a lift that does not grow at cold (a follower whose current rises as it cools, or a level-shifted PMOS diode that gives the V-to-I's drain more room).
 - Shown by: the vco bench at ss models, 1.71 V and -40 C, and DC sweeps of the current path there.
 
 ## Bench waits and time
