@@ -1,7 +1,8 @@
 CONFIG := signoff/bigstrobeclock.toml
+SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: setup test pytest signoff pending loop vco pfd cpu clean tuning
+.PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,10 +27,18 @@ pending:
 cpu:
 	$(PYTHON) benches/cpu_table.py build/signoff/bigstrobeclock/report.json
 
-# whole-loop lock at tt on transistors, with the plot of its phase error
+# settling run and ten transistor cycles at tt, and the plot of their phase error. signoff sim exits
+# non-zero while a loop row has no figure yet, so its verdict is printed and the plot is made anyway.
 loop:
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py build/signoff/bigstrobeclock.sim.loop doc/img/lock_transient_tt.png
+	@mkdir -p build; signoff sim $(CONFIG) loop --corner tt | tee build/loop_sim.txt; status=$${PIPESTATUS[0]}; \
+	$(PYTHON) benches/plot_lock.py build/signoff/bigstrobeclock.sim.loop doc/img/lock_transient_tt.png || exit 1; \
+	$(PYTHON) benches/loop_rows.py build/loop_sim.txt signoff/pending $$status
+
+# the whole 40-cycle transistor run at one corner, outside sign-off (about an hour of CPU)
+CORNER ?= tt
+loop-full:
+	$(PYTHON) benches/loop.py --stage full --corner $(CORNER) --dir build/loop-full/$(CORNER)
+	$(PYTHON) benches/plot_lock.py build/loop-full/$(CORNER) doc/img/lock_full_$(CORNER).png
 
 vco:
 	signoff sim $(CONFIG) vco --corner tt

@@ -1,6 +1,7 @@
-"""Whole-loop bench: this corner's band, gain and lock voltage, then 40 reference cycles of the loop at N = 24."""
+"""Whole-loop bench: band, gain and lock voltage on the transistor core, the settling run, its model replay and ten transistor cycles."""
 
 import argparse
+import json
 import os
 import select
 import subprocess
@@ -15,10 +16,10 @@ from bsc import measure, spice  # noqa: E402
 
 LEAVES = ["bsc_bias", "bsc_pfd", "bsc_cp", "bsc_cp_amp", "bsc_lf", "bsc_vco", "bsc_presc", "bsc_swallow",
           "bsc_div2", "bsc_outbuf"]
-SWAPPABLE = ["bias", "pfd", "cp", "lf", "vco", "presc", "swallow", "div2", "outbuf"]
-BEHAVIOURAL = spice.ROOT / "benches" / "behav"
+BEHAVIOURAL_RING = spice.ROOT / "benches" / "behav" / "behav_ring.spice"
 
 REFERENCE_HZ = 50e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
 RATIO = 24
 TARGET_HZ = RATIO * REFERENCE_HZ
 RING_PERIOD = 1 / TARGET_HZ
@@ -27,17 +28,27 @@ UNIT_CODE = 22  # code at which the unit current is measured
 SEARCH_VOLTS = 0.70
 CHORD_VOLTS = 0.95
 REFINE_STEP = 0.015
-CYCLES = 40
-SETTLE_WINDOW = (31, 40)
-POWER_CYCLES = (10, 40)
+
+SETTLING_CYCLES = 40
+TEN_CYCLES = 10
+FULL_CYCLES = 40
+LOCK_WINDOW = (31, 40)
+TEN_POWER = (5, 10)
+FULL_POWER = (10, 40)
+CORRECTION_PS = 100.0  # cycle 3 must sit at least this far below cycle 1
+
 MAX_STEP = 17e-12
+LOOSE_STEP = 100e-12  # settling run away from detector edges
 STARTUP = 30e-9  # the transistor ring needs about 30 ns from its operating point to come within 0.1%
 SETTLE = 5e-9  # after each step of band or control voltage
 WINDOW = 8e-9
-HOLD = 30e-9  # divider reset at the start of the loop run, while the ring starts up
-ALIGN_STOP = HOLD + 15e-9
-TRIAL_DELAY = HOLD
-ALIGNMENT = 50e-12  # largest start phase error the run accepts
+HOLD = 30e-9  # divider reset while the ring starts
+PROBE_EDGE = 5e-9  # one reference edge early in the open-loop run, to time the reference drivers
+LEAD = 10.5e-9  # least time from the pause to the first reference edge of a run
+RELEASE = 2e-9  # filter nodes let go this long after the first reference edge
+TRIAL_EDGE = 10e-9  # reference edge of the settling pre-run
+SETTLING_START = 1e-9  # the settling run counts 25 from its start
+ALIGNMENT = 50e-12  # largest start phase error a run accepts
 
 CONTROLS = ["band0", "band1", "band2", "band3", "code0", "code1", "code2", "code3", "code4", "code5", "pump_en",
             "preset_en", "sel0", "sel1", "analog_pd", "vco_settle", "div_rst", "out_en", "bypass"]
@@ -46,8 +57,10 @@ CORE_PORTS = ["vdda", "0", "vccd", "0", "ref_clk", *CONTROLS[:10], *RATIO_PINS, 
               "far_dn", "clk_i", "clk_ib", "clk_q", "clk_qb"]
 HELD = ["xcore.vctrl", "xcore.vtune", "xcore.xlf.nz"]
 RING_KICK = ("xcore.xvco.s1p", "xcore.xvco.s1n")  # held low and high while the operating point is found
-PROBES = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "ckp": "v(xcore.ckp)", "ckn": "v(xcore.ckn)", "vdda": "i(vdda)",
-          "vccd": "i(vccd)", "vctrl": "v(xcore.vctrl)", "vtune": "v(xcore.vtune)"}
+PROBES = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "ckp": "v(xcore.ckp)", "ckn": "v(xcore.ckn)",
+          "pout": "v(xcore.pout)", "vctrl": "v(xcore.vctrl)", "vtune": "v(xcore.vtune)", "vnz": "v(xcore.xlf.nz)",
+          "vdda": "i(vdda)", "vccd": "i(vccd)"}
+OPEN_LOOP = ("ref", "fb", "ckp", "ckn", "pout")
 
 
 class Session:
@@ -88,8 +101,19 @@ class Session:
             raise spice.SimulationError(f"{self.name}: {found[0].strip()}")
         return text
 
+    def waves(self, name, probes, stop):
+        """Write the named probes of the analysis in hand and read them back by name."""
+        output = f"{name}.txt"
+        self.command(f"wrdata {output} {' '.join(probes.values())}")
+        table = measure.read_wrdata(self.folder / output)
+        columns = list(table.values())
+        if len(columns) != len(probes) + 1:
+            raise measure.MeasureError(f"{output}: {len(columns)} columns for {len(probes)} probes and time")
+        if columns[0][-1] < stop - 1e-12:
+            raise measure.MeasureError(f"{output}: the analysis stopped at {columns[0][-1]:.4e} s of {stop:.4e} s")
+        return {"time": columns[0]} | dict(zip(probes, columns[1:]))
+
     def cpu_seconds(self):
-        """CPU time of the running ngspice process."""
         fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
         return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
@@ -103,151 +127,7 @@ class Session:
         self.log.close()
 
 
-class Loop:
-    """The core (transistor or behavioural) and the bench around it, parsed once into one ngspice session."""
-
-    def __init__(self, setting, behavioural, transistor_blocks):
-        self.setting, self.vdd, self.folder = setting, setting.vdd, setting.folder
-        if behavioural:
-            text = (BEHAVIOURAL / "behav_core.spice").read_text()
-            for block in transistor_blocks:
-                text = text.replace(f" behav_{block}\n", f" bsc_{block}\n")
-            core = self.folder / "core.spice"
-            core.write_text(text)
-            files = sorted(BEHAVIOURAL.glob("behav_*.spice"))
-            self.includes = "".join(f".include {path}\n" for path in files if path.name != "behav_core.spice")
-            self.includes += f".include {core}\n"
-            self.core, self.prefix = "behav_core", {block: "behav_" for block in SWAPPABLE}
-            for block in transistor_blocks:
-                self.prefix[block] = "bsc_"
-        else:
-            self.includes = f".include {spice.ROOT / 'spice' / 'bsc_core.spice'}\n"
-            self.core, self.prefix = "bsc_core", {block: "bsc_" for block in SWAPPABLE}
-        self.session, self.paused = None, None
-
-    # BENCH AROUND THE CORE
-
-    def open(self):
-        vdd = self.vdd
-        lines = ["* loop core", self.setting.includes() + self.includes.rstrip(), "",
-                 "* SUPPLIES", f"Vdda vdda 0 {vdd}", f"Vccd vccd 0 {vdd}", f"Vbench bench 0 {vdd}", "",
-                 "* REFERENCE THROUGH KIT INVERTERS", "Vref ref_source 0 pulse(0 0 0 100p 100p 9.9n 20n)",
-                 "xref1 ref_source 0 0 bench bench ref_bar sky130_fd_sc_hd__inv_2",
-                 "xref2 ref_bar 0 0 bench bench ref_clk sky130_fd_sc_hd__inv_2", "",
-                 "* CONTROLS THROUGH 1 KOHM"]
-        for pin in CONTROLS:
-            source = "pulse(0 0 0 100p 100p 1 2)" if pin == "div_rst" else "0"
-            lines += [f"V{pin} {pin}_source 0 {source}", f"R{pin} {pin}_source {pin} 1k"]
-        for bit, pin in enumerate(RATIO_PINS):
-            points = " ".join(f"{x:.6e}" for x in ratio_points(steady_ratios(RATIO), bit, vdd))
-            lines += [f"V{pin} {pin}_source 0 pwl({points})", f"R{pin} {pin}_source {pin} 1k"]
-        lines += ["", "* CORE AND ITS LOADS", f"xcore {' '.join(CORE_PORTS)} {self.core}",
-                  "Cfb fb_clk 0 5f", "Cfar_up far_up 0 5f", "Cfar_dn far_dn 0 5f",
-                  *(f"C{pin} {pin} 0 100f" for pin in ("clk_i", "clk_ib", "clk_q", "clk_qb")), ""]
-
-        # Switches hold the filter nodes for the operating point and let go at 1 ps, as .ic would, but their
-        # voltage can be altered between analyses. Held for the whole analysis, they run the ring open loop.
-        lines += ["* FILTER START STATE", "Vforce force 0 0", "Vhold hold 0 pulse(1 1 0 1p 1p 1 2)",
-                  *(f"Shold{k} {node} force hold 0 holding" for k, node in enumerate(HELD)),
-                  ".model holding sw(vt=0.5 vh=0 ron=1 roff=1e12)", ""]
-
-        # The transistor ring is symmetric and stays at its operating point unless one stage is held apart.
-        held = {"xcore.up": 0, "xcore.dn": 0, "xcore.upb": vdd, "xcore.dnb": vdd}
-        if self.prefix["vco"] == "bsc_":
-            held |= dict(zip(RING_KICK, (0.0, vdd)))
-        lines += ["* DETECTOR AND RING START STATE",
-                  ".ic " + " ".join(f"v({node})={value:g}" for node, value in held.items()), "",
-                  ".option method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-                  f"save {' '.join(PROBES.values())}", ".endc", ".end", ""]
-        self.session = Session(self.folder, "core", "\n".join(lines))
-
-    def close(self):
-        if self.session is not None:
-            self.session.close()
-            self.session = None
-
-    def cpu_seconds(self):
-        return spice.cpu_seconds() + (self.session.cpu_seconds() if self.session else 0.0)
-
-    def stimulus(self, *, band, code, ratios, reference_delay, pump_en, force=None, start=None, hold=0.0):
-        """Commands that set every bench source.
-
-        force holds the filter nodes for the whole analysis (open loop), start only for the operating point.
-        hold keeps the divider in reset for that long at the start."""
-        if (force is None) == (start is None):
-            raise ValueError("give either force or start")
-        vdd = self.vdd
-        levels = {"pump_en": pump_en, "preset_en": 0, "sel0": 0, "sel1": 0, "analog_pd": 0, "out_en": 1,
-                  "bypass": 0}
-        levels |= {f"band{k}": band >> k & 1 for k in range(4)} | {f"code{k}": code >> k & 1 for k in range(6)}
-        commands = [f"alter v{pin} dc = {vdd * level:g}" for pin, level in levels.items()]
-        reset = vdd if hold > 0 else 0.0
-        commands.append(f"alter @vdiv_rst[pulse] = [ {reset:g} 0 {hold:.6e} 100p 100p 1 2 ]")
-        for bit, pin in enumerate(RATIO_PINS):
-            points = " ".join(f"{x:.6e}" for x in ratio_points(ratios, bit, vdd))
-            commands.append(f"alter @v{pin}[pwl] = [ {points} ]")
-        high, delay = (0.0, 0.0) if reference_delay is None else (vdd, reference_delay)
-        commands.append(f"alter @vref[pulse] = [ 0 {high:g} {delay:.6e} 100p 100p 9.9n 20n ]")
-        commands += [f"alter vforce dc = {force if start is None else start:.6f}",
-                     f"alter @vhold[pulse] = [ 1 {1 if start is None else 0} 1p 1p 1p 1 2 ]"]
-        return commands
-
-    def waves(self, name, probes, stop):
-        """Write the probes of the analysis in hand and read them back."""
-        output = f"{name}.txt"
-        self.session.command(f"wrdata {output} {' '.join(probes.values())}")
-        table = measure.read_wrdata(self.folder / output)
-        columns = list(table.values())
-        if len(columns) != len(probes) + 1:
-            raise measure.MeasureError(f"{output}: {len(columns)} columns for {len(probes)} probes and time")
-        if columns[0][-1] < stop - 1e-12:
-            raise measure.MeasureError(f"{output}: the analysis stopped at {columns[0][-1]:.4e} s of {stop:.4e} s")
-        return {"time": columns[0]} | dict(zip(probes, columns[1:]))
-
-    def transient(self, name, *, stop, probes, **stimulus):
-        """One analysis of the core, the waveforms returned by probe name."""
-        self.session.command(*self.stimulus(**stimulus), "delete all", f"tran 10p {stop:.6e} 0 {MAX_STEP:.3e}")
-        return self.waves(name, probes, stop)
-
-    def ring(self, name, band, vctrl):
-        """Frequency of the ring run open loop at a band and control voltage.
-
-        The ring keeps running from one call to the next (the analysis is paused, altered and resumed), so only
-        the first call waits for it to start up."""
-        probes = {key: PROBES[key] for key in ("ckp", "ckn")}
-        if self.paused is None:
-            begin = STARTUP
-            commands = [*self.stimulus(band=band, code=UNIT_CODE, ratios=steady_ratios(RATIO), reference_delay=None,
-                                       pump_en=0, force=vctrl),
-                        "delete all", f"stop when time > {begin + WINDOW:.6e}", f"tran 10p 1u 0 {MAX_STEP:.3e}"]
-        else:
-            begin = self.paused + SETTLE
-            commands = [*(f"alter vband{k} dc = {self.vdd * (band >> k & 1):g}" for k in range(4)),
-                        f"alter vforce dc = {vctrl:.6f}", "delete all", f"stop when time > {begin + WINDOW:.6e}",
-                        "resume"]
-        self.session.command(*commands)
-        wave = self.waves(name, probes, begin + WINDOW)
-        self.paused = wave["time"][-1]
-        return measure.frequency(wave["time"], wave["ckp"] - wave["ckn"], 0.0, start=begin, stop=begin + WINDOW)
-
-    # PUMP
-
-    def pump_current(self, name, code, vctrl):
-        """Static pump output current into vctrl held at vctrl, up asserted."""
-        bias, pump, vdd = self.prefix["bias"] + "bias", self.prefix["cp"] + "cp", self.vdd
-        lines = [f"* loop {name}", self.setting.includes() + self.includes.rstrip(), "",
-                 f"Vdda vdda 0 {vdd}", "Vpd pd 0 0",
-                 f"xbias vdda 0 pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf {bias}",
-                 *(f"R{pin} {pin} 0 20k" for pin in ("ib_vco", "ib_presc", "ib_div2", "ib_buf")),
-                 *(f"C{pin} {pin} 0 1p" for pin in ("vp055", "vp070", "vp085", "vp115")),
-                 f"Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}", f"Ven en 0 {vdd}",
-                 *(f"Vcode{k} code{k} 0 {vdd * (code >> k & 1)}" for k in range(6)),
-                 f"xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_cp ib_amp vctrl {pump}",
-                 f"Vout vctrl 0 {vctrl:.6f}",
-                 ".control", "set num_threads=1", "op", "print i(vout)", ".endc", ".end", ""]
-        log = spice.run("\n".join(lines), self.folder, name)
-        return measure.finite("pump current", spice.measures(log, ["i(vout)"])["i(vout)"])
-
+# STIMULUS
 
 def ratio_points(ratios, bit, vdd):
     """PWL times and values of one ratio pin (m0, m1, m2, s0, s1 by bit) for (time, N) steps with 100 ps edges."""
@@ -258,20 +138,32 @@ def ratio_points(ratios, bit, vdd):
         return vdd * ((m >> bit if bit < 3 else s >> (bit - 3)) & 1)
 
     points = [0.0, level(ratios[0][1])]
-    for time, ratio in ratios[1:]:
-        points += [time, points[-1], time + 100e-12, level(ratio)]
+    for moment, ratio in ratios[1:]:
+        points += [moment, points[-1], moment + 100e-12, level(ratio)]
     return points
 
 
+def step_ratios(first_edge, before=RATIO, first_change=None):
+    """N = 25 for feedback cycle 1 and 23 for cycle 4, each change at a falling reference edge.
+
+    The change to 25 comes at the falling edge before the first reference edge, or at first_change, while
+    the divider still counts before. Every schedule has the same number of steps, so that an altered
+    source keeps its shape."""
+    falling = [first_edge + (k - 0.5) * REFERENCE_PERIOD for k in range(5)]
+    if first_change is not None:
+        falling[0] = first_change
+    return [(0.0, before), (falling[0], 25), (falling[1], RATIO), (falling[3], 23), (falling[4], RATIO)]
+
+
 def steady_ratios(ratio):
-    """One ratio in the four-step shape of a run, so that the ratio sources keep their number of points."""
-    return [(0.0, ratio), (1e-6, ratio), (2e-6, ratio), (3e-6, ratio)]
+    return [(0.0, ratio), (1e-6, ratio), (2e-6, ratio), (3e-6, ratio), (4e-6, ratio)]
 
 
-def step_ratios(delay):
-    """N = 25 for feedback cycle 1 and 23 for cycle 4, each change at a falling reference edge."""
-    falling = [delay + k / REFERENCE_HZ + 0.5 / REFERENCE_HZ for k in range(4)]
-    return [(0.0, 25), (falling[0], RATIO), (falling[2], 23), (falling[3], RATIO)]
+def expected_counts(cycles):
+    """Ring periods in feedback periods 1 to cycles under step_ratios."""
+    counts = [RATIO] * cycles
+    counts[0], counts[3] = 25, 23
+    return counts
 
 
 def band_search(ring_hz, target_hz, bits=4):
@@ -284,135 +176,599 @@ def band_search(ring_hz, target_hz, bits=4):
     return band
 
 
-def aligned_delay(delay, reference_edge, feedback_edge):
-    """Reference source delay that moves the reference edge onto the feedback edge."""
-    moved = delay + feedback_edge - reference_edge
-    if moved < 0:
-        raise measure.MeasureError(f"the first feedback edge at {feedback_edge * 1e9:.3f} ns comes before any "
-                                   "reference edge can")
-    return moved
-
-
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def measure_loop(loop, vdd):
-    cpu = {"start": loop.cpu_seconds()}
-    loop.open()
-    cpu["parse"] = loop.cpu_seconds()
+# MEASUREMENTS
+
+def ring_edges(wave):
+    return measure.crossings(wave["time"], wave["ckp"] - wave["ckn"], 0.0)
+
+
+def edges_after(edges, start, stop=np.inf):
+    edges = np.asarray(edges, float)
+    return edges[(edges >= start) & (edges <= stop)]
+
+
+def tuning_pole(before, after, step_time, settled):
+    """Pole of the tuning path from ring edges around a step of the control voltage.
+
+    before: edges at the old frequency up to step_time; after: edges from step_time on, of which at least four
+    come after settled. The edges after the step are fitted to the phase of a first-order step from the old
+    frequency, least squares in the new frequency for each time constant on a grid. Returns (pole in Hz, f0, f1)."""
+    before, after = np.asarray(before, float), np.asarray(after, float)
+    if before.size < 4 or np.count_nonzero(after >= settled) < 4:
+        raise measure.MeasureError(f"{before.size} edges before the step and {np.count_nonzero(after >= settled)} "
+                                   "after it settled; 4 of each are needed")
+    if np.any(after < step_time) or np.any(before > step_time):
+        raise measure.MeasureError("the edges are not split at the step")
+    f0, phase0 = np.polyfit(before, np.arange(before.size), 1)
+    if after[0] - before[-1] > 1.5 / f0:
+        raise measure.MeasureError("a ring edge is missing at the step")
+    elapsed = after - step_time
+    lag = before.size + np.arange(after.size) - (phase0 + f0 * step_time)
+
+    def fit(tau):
+        shape = tau * (1 - np.exp(-elapsed / tau))
+        ramp = elapsed - shape
+        f1 = np.dot(ramp, lag - f0 * shape) / np.dot(ramp, ramp)
+        return np.sum((lag - f1 * ramp - f0 * shape) ** 2), f1
+
+    grid = np.geomspace(1e-12, 50e-9, 600)
+    residuals = [fit(tau)[0] for tau in grid]
+    best = int(np.argmin(residuals))
+    if best in (0, grid.size - 1):
+        raise measure.MeasureError("the tuning pole lies outside 3 MHz to 160 GHz")
+    low, high = grid[best - 1], grid[best + 1]
+    for _ in range(60):
+        one, two = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if fit(one)[0] < fit(two)[0]:
+            high = two
+        else:
+            low = one
+    tau = (low + high) / 2
+    f1 = fit(tau)[1]
+    if abs(f1 - f0) < 1e-4 * f0:
+        raise measure.MeasureError("the step moved the ring frequency by less than 0.01%")
+    return 1 / (2 * np.pi * tau), float(f0), float(f1)
+
+
+def divider_delays(ring, pout, fb, start):
+    """Ring edge to prescaler output fall, and that fall to the feedback edge, for feedback edges after start."""
+    ring, pout = np.asarray(ring, float), np.asarray(pout, float)
+    stage = []
+    for edge in edges_after(fb, start):
+        falls = pout[pout < edge]
+        if falls.size == 0:
+            continue
+        rises = ring[ring < falls[-1]]
+        if rises.size == 0:
+            continue
+        stage.append((falls[-1] - rises[-1], edge - falls[-1]))
+    if not stage:
+        raise measure.MeasureError(f"no feedback edge after {start * 1e9:.3f} ns with a ring and prescaler edge before it")
+    ring_to_pout, pout_to_fb = np.array(stage).T
+    return float(np.mean(ring_to_pout)), float(np.mean(pout_to_fb)), len(stage)
+
+
+def next_feedback(ring, fb, delay, after, ratio=RATIO):
+    """First feedback edge at or after `after`, from the ring edges and one feedback edge of a steady divider.
+
+    The ring's last measured edges give its period; edges beyond the data are extrapolated at that period."""
+    ring, fb = np.asarray(ring, float), np.asarray(fb, float)
+    if fb.size == 0 or ring.size < 8:
+        raise measure.MeasureError("too few ring or feedback edges to predict the next feedback edge")
+    source = np.searchsorted(ring, fb[-1] - delay + RING_PERIOD / 4) - 1
+    if source < 0 or abs(ring[source] + delay - fb[-1]) > RING_PERIOD / 4:
+        raise measure.MeasureError("the last feedback edge does not follow a ring edge by the divider delay")
+    period = (ring[-1] - ring[-8]) / 7
+    index = source
+    while True:
+        index += ratio
+        edge = ring[index] if index < ring.size else ring[-1] + (index - ring.size + 1) * period
+        if edge + delay >= after:
+            return float(edge + delay)
+
+
+def correction(errors, vctrl):
+    """Phase error drop from cycle 1 to 3 and vctrl rise over the same cycles, from per-cycle samples."""
+    errors, vctrl = np.asarray(errors, float), np.asarray(vctrl, float)
+    if errors.size < 4 or vctrl.size < 4:
+        raise measure.MeasureError("the correction needs cycles 0 to 3")
+    if not (np.all(np.isfinite(errors[:4])) and np.all(np.isfinite(vctrl[:4]))):
+        raise measure.MeasureError("a phase error or vctrl sample of cycles 0 to 3 is not finite")
+    return float(errors[1] - errors[3]), float(vctrl[3] - vctrl[1])
+
+
+def count_errors(counts, expected):
+    """Feedback periods whose ring count differs from the ratio schedule."""
+    counts, expected = np.asarray(counts), np.asarray(expected)
+    if counts.shape != expected.shape or counts.size == 0:
+        raise measure.MeasureError(f"{counts.size} counted periods for {expected.size} expected")
+    return int(np.count_nonzero(counts != expected))
+
+
+def agreement_pct(model, transistor, first=1):
+    """Largest cycle-by-cycle difference of two phase-error series from cycle first on, over the transistors' peak."""
+    model, transistor = np.asarray(model, float), np.asarray(transistor, float)
+    if model.shape != transistor.shape or model.size <= first:
+        raise measure.MeasureError(f"{model.size} model cycles against {transistor.size} transistor cycles")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))):
+        raise measure.MeasureError("a phase error is not finite")
+    peak = np.max(np.abs(transistor[first:]))
+    if not peak > 0:
+        raise measure.MeasureError("the transistors' phase error has no peak")
+    return float(np.max(np.abs(model[first:] - transistor[first:])) / peak * 100)
+
+
+def write_errors(path, reference, feedback, errors, vctrl):
+    with open(path, "w") as table:
+        table.write("cycle,reference_ns,feedback_ns,phase_error_ps,vctrl_v\n")
+        for k, error in enumerate(errors):
+            table.write(f"{k},{reference[k] * 1e9:.6f},{feedback[k] * 1e9:.6f},{error * 1e12:.3f},{vctrl[k]:.6f}\n")
+
+
+def phase_errors(wave, first_edge, cycles, vdd):
+    """Reference and feedback edges of a closed-loop run from first_edge on, their errors and vctrl at each
+    reference edge."""
+    t = wave["time"]
+    reference = edges_after(measure.crossings(t, wave["ref"], vdd / 2), first_edge - RING_PERIOD)
+    feedback = edges_after(measure.crossings(t, wave["fb"], vdd / 2), first_edge - RING_PERIOD)
+    errors = measure.cycle_errors(reference, feedback, cycles)
+    vctrl = np.interp(reference[:cycles + 1], t, wave["vctrl"])
+    return reference, feedback, errors, vctrl
+
+
+def run_figures(prefix, wave, first_edge, cycles, vdd):
+    """Phase errors of a closed-loop run and the figures common to every run, printed under prefix."""
+    reference, feedback, errors, vctrl = phase_errors(wave, first_edge, cycles, vdd)
+    dropped, rise = correction(errors, vctrl)
+    figure(f"{prefix}start_phase_ps", errors[0] * 1e12)
+    figure(f"{prefix}peak_phase_ps", measure.worst_error(errors, 0, cycles) * 1e12)
+    figure(f"{prefix}first_late_edge", measure.first_late(errors, RING_PERIOD / 2))
+    figure(f"{prefix}correction_ps", dropped * 1e12)
+    figure(f"{prefix}vctrl_rise_mv", rise * 1e3)
+    return reference, feedback, errors, vctrl
+
+
+# TRANSISTOR CORE
+
+class Core:
+    """The transistor core in one ngspice session and one transient, paused between the bench's steps."""
+
+    def __init__(self, setting):
+        self.setting, self.vdd, self.folder = setting, setting.vdd, setting.folder
+        self.session, self.paused = None, None
+        self.band, self.code = 8, UNIT_CODE
+
+    def open(self):
+        vdd = self.vdd
+        lines = ["* loop core", self.setting.includes() + f".include {spice.ROOT / 'spice' / 'bsc_core.spice'}", "",
+                 "* SUPPLIES", f"Vdda vdda 0 {vdd}", f"Vccd vccd 0 {vdd}", f"Vbench bench 0 {vdd}", "",
+                 "* REFERENCE THROUGH KIT INVERTERS",
+                 f"Vref ref_source 0 pulse(0 {vdd} {PROBE_EDGE:.6e} 100p 100p 9.9n 1)",
+                 "xref1 ref_source 0 0 bench bench ref_bar sky130_fd_sc_hd__inv_2",
+                 "xref2 ref_bar 0 0 bench bench ref_clk sky130_fd_sc_hd__inv_2", "",
+                 "* CONTROLS THROUGH 1 KOHM"]
+        levels = {"pump_en": 1, "out_en": 1} | {f"code{k}": UNIT_CODE >> k & 1 for k in range(6)}
+        levels |= {f"band{k}": self.band >> k & 1 for k in range(4)}
+        for pin in CONTROLS:
+            source = f"pulse({vdd} 0 {HOLD:.6e} 100p 100p 1 2)" if pin == "div_rst" else f"{vdd * levels.get(pin, 0):g}"
+            lines += [f"V{pin} {pin}_source 0 {source}", f"R{pin} {pin}_source {pin} 1k"]
+        for bit, pin in enumerate(RATIO_PINS):
+            points = " ".join(f"{x:.6e}" for x in ratio_points(steady_ratios(RATIO), bit, vdd))
+            lines += [f"V{pin} {pin}_source 0 pwl({points})", f"R{pin} {pin}_source {pin} 1k"]
+        lines += ["", "* CORE AND ITS LOADS", f"xcore {' '.join(CORE_PORTS)} bsc_core",
+                  "Cfb fb_clk 0 5f", "Cfar_up far_up 0 5f", "Cfar_dn far_dn 0 5f",
+                  *(f"C{pin} {pin} 0 100f" for pin in ("clk_i", "clk_ib", "clk_q", "clk_qb")), ""]
+
+        # Switches hold the filter nodes at vforce until vhold falls, which the bench moves to the start of
+        # a closed-loop run. Until then the ring runs open loop at whatever vforce is altered to.
+        lines += ["* FILTER HELD", f"Vforce force 0 {SEARCH_VOLTS}", "Vhold hold 0 pulse(1 1 0 1p 1p 1 2)",
+                  *(f"Shold{k} {node} force hold 0 holding" for k, node in enumerate(HELD)),
+                  ".model holding sw(vt=0.5 vh=0 ron=1 roff=1e12)", ""]
+
+        # The transistor ring is symmetric and stays at its operating point unless one stage is held apart.
+        held = {"xcore.up": 0, "xcore.dn": 0, "xcore.upb": vdd, "xcore.dnb": vdd} | dict(zip(RING_KICK, (0.0, vdd)))
+        lines += ["* DETECTOR AND RING START STATE",
+                  ".ic " + " ".join(f"v({node})={value:g}" for node, value in held.items()), "",
+                  ".option method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                  f"save {' '.join(PROBES.values())}", ".endc", ".end", ""]
+        self.session = Session(self.folder, "core", "\n".join(lines))
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session = None
+
+    def cpu_seconds(self):
+        return self.session.cpu_seconds() if self.session else 0.0
+
+    def advance(self, name, stop, commands=(), probes=OPEN_LOOP):
+        """Alter sources, run the transient on to stop (starting it the first time) and read the probes."""
+        run = f"tran 10p 2u 0 {MAX_STEP:.3e}" if self.paused is None else "resume"
+        self.session.command(*commands, "delete all", f"stop when time > {stop:.6e}", run)
+        wave = self.session.waves(name, {key: PROBES[key] for key in probes}, stop)
+        self.paused = float(wave["time"][-1])
+        return wave
+
+    def set_band(self, band):
+        self.band = band
+        return [f"alter vband{k} dc = {self.vdd * (band >> k & 1):g}" for k in range(4)]
+
+    def set_code(self, code):
+        self.code = code
+        return [f"alter vcode{k} dc = {self.vdd * (code >> k & 1):g}" for k in range(6)]
+
+    def ring(self, name, band, vctrl):
+        """Ring frequency open loop at a band and control voltage, SETTLE after the step, and the wave."""
+        begin = STARTUP if self.paused is None else self.paused + SETTLE
+        wave = self.advance(name, begin + WINDOW, [*self.set_band(band), f"alter vforce dc = {vctrl:.6f}"])
+        return measure.frequency(wave["time"], wave["ckp"] - wave["ckn"], 0.0, start=begin, stop=begin + WINDOW)
+
+    def close_loop(self, name, first_edge, reference_delay, cycles):
+        """Continue the paused transient as a closed-loop run whose first reference edge is first_edge."""
+        vdd, release = self.vdd, first_edge + RELEASE
+        commands = [f"alter @vref[pulse] = [ 0 {vdd:g} {first_edge - reference_delay:.6e} 100p 100p 9.9n 20n ]",
+                    f"alter @vhold[pulse] = [ 1 0 {release:.6e} 1p 1p 1 2 ]"]
+        for bit, pin in enumerate(RATIO_PINS):
+            points = " ".join(f"{x:.6e}" for x in ratio_points(step_ratios(first_edge), bit, vdd))
+            commands.append(f"alter @v{pin}[pwl] = [ {points} ]")
+        stop = first_edge + cycles * REFERENCE_PERIOD + 5e-9
+        return self.advance(name, stop, commands, probes=tuple(PROBES))
+
+    def pump_current(self, name, code, vctrl):
+        """Static pump output current into vctrl held at vctrl, up asserted, in a deck of its own."""
+        vdd = self.vdd
+        lines = [f"* loop {name}", self.setting.includes().rstrip(), "",
+                 f"Vdda vdda 0 {vdd}", "Vpd pd 0 0",
+                 "xbias vdda 0 pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias",
+                 *(f"R{pin} {pin} 0 20k" for pin in ("ib_vco", "ib_presc", "ib_div2", "ib_buf")),
+                 *(f"C{pin} {pin} 0 1p" for pin in ("vp055", "vp070", "vp085", "vp115")),
+                 f"Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}", f"Ven en 0 {vdd}",
+                 *(f"Vcode{k} code{k} 0 {vdd * (code >> k & 1)}" for k in range(6)),
+                 "xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_cp ib_amp vctrl bsc_cp",
+                 f"Vout vctrl 0 {vctrl:.6f}",
+                 ".control", "set num_threads=1", "op", "print i(vout)", ".endc", ".end", ""]
+        log = spice.run("\n".join(lines), self.folder, name)
+        return measure.finite("pump current", spice.measures(log, ["i(vout)"])["i(vout)"])
+
+    def vtune_load(self, band, vtune):
+        """Capacitance that the transistor oscillator puts on vtune, from a 1 MHz AC current, in a deck of its own."""
+        vdd = self.vdd
+        lines = ["* loop vtune load", self.setting.includes().rstrip(), "",
+                 f"Vdda vdda 0 {vdd}", "Vpd pd 0 0", "Vsettle settle 0 0",
+                 "xbias vdda 0 pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias",
+                 *(f"R{pin} {pin} 0 20k" for pin in ("ib_cp", "ib_amp", "ib_presc", "ib_div2", "ib_buf")),
+                 *(f"Vb{k} b{k} 0 {vdd * (band >> k & 1)}" for k in range(4)),
+                 f"Vtune vtune 0 dc {vtune:.6f} ac 1",
+                 "xvco vdda 0 vtune b0 b1 b2 b3 pd settle ib_vco ckp ckn bsc_vco",
+                 "Cckp ckp 0 20f", "Cckn ckn 0 20f",
+                 ".control", "set num_threads=1", "ac lin 1 1meg 1meg",
+                 "let load = -imag(i(vtune)) / (2 * pi * 1e6)", "print load", ".endc", ".end", ""]
+        log = spice.run("\n".join(lines), self.folder, "vtune_load")
+        return measure.finite("vtune load", spice.measures(log, ["load"])["load"])
+
+
+def cpu_now(core):
+    return spice.cpu_seconds() + core.cpu_seconds()
+
+
+def open_loop(core, vdd, cpu):
+    """Band, lock voltage, pump code and the open-loop fits on the paused transistor transient."""
+    core.open()
+    cpu["parse"] = cpu_now(core)
 
     # BAND SEARCH
     search = {}
 
     def search_hz(band):
-        search[band] = loop.ring(f"band{band:02d}", band, SEARCH_VOLTS)
+        search[band] = core.ring(f"band{band:02d}", band, SEARCH_VOLTS)
         return search[band]
 
     band = band_search(search_hz, TARGET_HZ)
-    cpu["band"] = loop.cpu_seconds()
+    cpu["band"] = cpu_now(core)
     figure("band", band)
 
-    # LOCK VOLTAGE AND GAIN
-    low_hz = search[band] if band in search else loop.ring("chord_low", band, SEARCH_VOLTS)
-    high_hz = loop.ring("chord_high", band, CHORD_VOLTS)
-    vlock, gain = measure.lock_point([SEARCH_VOLTS, CHORD_VOLTS], [low_hz, high_hz], TARGET_HZ)
+    # LOCK VOLTAGE
+    band_set = core.paused
+    table = {SEARCH_VOLTS: search[band]} if band in search else {}
+    if not table:
+        table[SEARCH_VOLTS] = core.ring("chord_low", band, SEARCH_VOLTS)
+    table[CHORD_VOLTS] = core.ring("chord_high", band, CHORD_VOLTS)
+    vlock, gain = measure.lock_point([SEARCH_VOLTS, CHORD_VOLTS], [table[SEARCH_VOLTS], table[CHORD_VOLTS]], TARGET_HZ)
 
     # A lock point inside a 30 mV pair is interpolated to well within 2 mV, so one pair is enough when it
     # brackets the lock point and a second is centred on the new estimate when it does not.
     for attempt in range(2):
         volts = [vlock - REFINE_STEP, vlock + REFINE_STEP]
-        hertz = [loop.ring(f"lock{attempt}_{side}", band, v) for side, v in zip(("low", "high"), volts)]
-        vlock, gain = measure.lock_point(volts, hertz, TARGET_HZ)
+        table[volts[0]] = core.ring(f"lock{attempt}_low", band, volts[0])
+        step_time = core.paused
+        table[volts[1]] = core.ring(f"lock{attempt}_high", band, volts[1])
+        vlock, gain = measure.lock_point(volts, [table[v] for v in volts], TARGET_HZ)
         if volts[0] <= vlock <= volts[1]:
             break
     else:
         raise measure.MeasureError(f"the lock voltage {vlock:.4f} V lies outside its refining pair twice")
-    cpu["gain"] = loop.cpu_seconds()
+    cpu["gain"] = cpu_now(core)
     figure("vlock_v", vlock)
     figure("kvco_mhz_per_v", gain / 1e6)
     figure("kvco_over_n_mhz_per_v", gain / RATIO / 1e6)
 
     # PUMP CODE
-    unit = loop.pump_current("pump_unit", UNIT_CODE, vlock) / UNIT_CODE
+    unit = core.pump_current("pump_unit", UNIT_CODE, vlock) / UNIT_CODE
     code = measure.pump_code(gain, unit, RATIO, GAIN_TARGET)
-    current = loop.pump_current("pump_code", code, vlock)
-    cpu["pump"] = loop.cpu_seconds()
+    current = core.pump_current("pump_code", code, vlock)
     figure("code", code)
     figure("icp_ua", current * 1e6)
+    figure("unit_ua", unit * 1e6)
 
-    # ALIGNMENT PRE-RUN
-    probes = {key: PROBES[key] for key in ("ref", "fb", "ckp", "ckn")}
-    wave = loop.transient("align", stop=ALIGN_STOP, probes=probes, band=band, code=code, ratios=steady_ratios(25),
-                          reference_delay=TRIAL_DELAY, pump_en=0, start=vlock, hold=HOLD)
-    reference = measure.crossings(wave["time"], wave["ref"], vdd / 2)
-    feedback = measure.crossings(wave["time"], wave["fb"], vdd / 2)
-    if reference.size == 0 or feedback.size == 0:
-        raise measure.MeasureError("the pre-run has no reference or no feedback edge")
-    if feedback[0] < HOLD:
-        raise measure.MeasureError(f"a feedback edge at {feedback[0] * 1e9:.3f} ns, during the divider reset")
-    delay = aligned_delay(TRIAL_DELAY, reference[0], feedback[0])
-    start_hz = measure.frequency(wave["time"], wave["ckp"] - wave["ckn"], 0.0, start=HOLD)
-    cpu["align"] = loop.cpu_seconds()
-    figure("start_freq_ppm", (start_hz / TARGET_HZ - 1) * 1e6)
-
-    # LOOP RUN
-    stop = delay + CYCLES / REFERENCE_HZ + 5e-9
-    probes = {key: PROBES[key] for key in ("ref", "fb", "vdda", "vccd", "vctrl", "vtune")}
-    wave = loop.transient("run", stop=stop, probes=probes, band=band, code=code, ratios=step_ratios(delay),
-                          reference_delay=delay, pump_en=1, start=vlock, hold=HOLD)
-    cpu["run"] = loop.cpu_seconds()
-    loop.close()
+    # LOCK POINT, CODE SET
+    begin = core.paused + SETTLE
+    wave = core.advance("lock_point", begin + WINDOW, [*core.set_code(code), f"alter vforce dc = {vlock:.6f}"])
     t = wave["time"]
-    reference = measure.crossings(t, wave["ref"], vdd / 2)
-    feedback = measure.crossings(t, wave["fb"], vdd / 2)
-    errors = measure.cycle_errors(reference, feedback, CYCLES)
-    window = (reference[POWER_CYCLES[0]], reference[POWER_CYCLES[1]])
-    power = sum(measure.mean_power(t, wave[supply], vdd, *window) for supply in ("vdda", "vccd"))
-    vctrl = np.interp(reference, t, wave["vctrl"])
-    with open(loop.folder / "phase_error.csv", "w") as table:
-        table.write("cycle,reference_ns,feedback_ns,phase_error_ps,vctrl_v\n")
-        for k, error in enumerate(errors):
-            table.write(f"{k},{reference[k] * 1e9:.6f},{feedback[k] * 1e9:.6f},{error * 1e12:.3f},{vctrl[k]:.6f}\n")
+    table[vlock] = measure.frequency(t, wave["ckp"] - wave["ckn"], 0.0, start=begin, stop=begin + WINDOW)
+    cpu["pump"] = cpu_now(core)
+    figure("lock_error_ppm", (table[vlock] / TARGET_HZ - 1) * 1e6)
 
-    # FIGURES
-    figure("phase_error_ps", measure.worst_error(errors, *SETTLE_WINDOW) * 1e12)
+    # DIVIDER AND REFERENCE TIMING
+    ring = ring_edges(wave)
+    pout = measure.crossings(t, wave["pout"], vdd / 2, "fall")
+    fb = measure.crossings(t, wave["fb"], vdd / 2)
+    ring_to_pout, pout_to_fb, used = divider_delays(ring, pout, fb, band_set + SETTLE)
+    probe = measure.crossings(t, wave["ref"], vdd / 2)
+    if probe.size != 1:
+        raise measure.MeasureError(f"{probe.size} reference edges in the open-loop run; 1 expected")
+    figure("div_delay_ps", (ring_to_pout + pout_to_fb) * 1e12)
+    figure("div_stage_ps", pout_to_fb * 1e12)
+    figure("div_edges", used)
+    fall = pout_fall_time(t, wave["pout"], vdd, pout)
+    return {"band": band, "code": code, "vlock": vlock, "gain": gain, "unit": unit, "table": table,
+            "ring": ring, "fb": fb, "ring_to_pout": ring_to_pout, "pout_to_fb": pout_to_fb,
+            "reference_delay": float(probe[0]) - PROBE_EDGE, "pout_fall": fall, "step_time": step_time,
+            "wave": wave}
+
+
+def pout_fall_time(t, pout, vdd, falls):
+    """20-80% fall time of the prescaler output at its last fall."""
+    if falls.size == 0:
+        raise measure.MeasureError("the prescaler output never falls")
+    edge = falls[-1]
+    near = (t > edge - 200e-12) & (t < edge + 200e-12)
+    high = measure.crossings(t[near], pout[near], 0.8 * vdd, "fall")
+    low = measure.crossings(t[near], pout[near], 0.2 * vdd, "fall")
+    if high.size != 1 or low.size != 1:
+        raise measure.MeasureError("the prescaler output's last fall has no clean 20-80% edge")
+    return float(low[0] - high[0])
+
+
+def closed_loop(core, fit, cycles, name):
+    """Align the first reference edge on the running feedback and run cycles reference cycles closed loop."""
+    delay = fit["ring_to_pout"] + fit["pout_to_fb"]
+    first_edge = next_feedback(fit["ring"], fit["fb"], delay, core.paused + LEAD)
+    wave = core.close_loop(name, first_edge, fit["reference_delay"], cycles)
+    return first_edge, wave
+
+
+# SETTLING RUN
+
+def settling_deck(setting, fit, pole_hz, vtune_load, trial_edge):
+    """The transistor detector, pump, filter and bias around the behavioural ring and dividers."""
+    vdd, table = setting.vdd, fit["behavioural"]
+    volts = " ".join(f"{v:.6f}" for v in table["volts"])
+    hertz = " ".join(f"{f:.6e}" for f in table["hertz"])
+    stage_fall = fit["pout_fall"] / 0.6
+    # The dac_bridge edge crosses half swing half its ramp after the event, and three 1 ps gates lie before it.
+    delay = fit["ring_to_pout"] - stage_fall / 2 - 3e-12
+    if delay <= 0:
+        raise measure.MeasureError(f"the ring-to-prescaler delay {fit['ring_to_pout'] * 1e12:.1f} ps is shorter "
+                                   "than the behavioural edge")
+    lines = ["* loop settling run", setting.includes() + f".include {BEHAVIOURAL_RING}", "",
+             "* SUPPLIES", f"Vdda vdda 0 {vdd}", f"Vccd vccd 0 {vdd}", f"Vbench bench 0 {vdd}", "",
+             "* REFERENCE THROUGH KIT INVERTERS", f"Vref ref_source 0 pulse(0 {vdd} {trial_edge:.6e} 100p 100p 9.9n 20n)",
+             "xref1 ref_source 0 0 bench bench ref_bar sky130_fd_sc_hd__inv_2",
+             "xref2 ref_bar 0 0 bench bench ref_clk sky130_fd_sc_hd__inv_2", "",
+             "* CONTROLS THROUGH 1 KOHM"]
+    levels = {"pump_en": 1} | {f"code{k}": fit["code"] >> k & 1 for k in range(6)}
+    for pin in ("code0", "code1", "code2", "code3", "code4", "code5", "pump_en", "preset_en", "sel0", "sel1",
+                "analog_pd"):
+        lines += [f"V{pin} {pin}_source 0 {vdd * levels.get(pin, 0):g}", f"R{pin} {pin}_source {pin} 1k"]
+    for bit, pin in enumerate(RATIO_PINS):
+        points = " ".join(f"{x:.6e}" for x in ratio_points(step_ratios(trial_edge, 25, SETTLING_START), bit, vdd))
+        lines += [f"V{pin} {pin}_source 0 pwl({points})", f"R{pin} {pin}_source {pin} 1k"]
+    lines += ["", "* TRANSISTOR BLOCKS",
+              "xbias vdda 0 analog_pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias",
+              *(f"R{pin} {pin} 0 20k" for pin in ("ib_vco", "ib_presc", "ib_div2", "ib_buf")),
+              "xpfd vccd 0 ref_clk fb_clk up upb dn dnb far_up far_dn bsc_pfd",
+              "xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vctrl bsc_cp",
+              "xlf vdda 0 vctrl vtune vp055 vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf", "",
+              "* BEHAVIOURAL RING AND DIVIDERS",
+              f".model ring_table d_osc(cntl_array=[{volts}] freq_array=[{hertz}] duty_cycle=0.5 init_phase=0 "
+              "rise_delay=1p fall_delay=1p)",
+              f".model ring_delay d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})",
+              f".model ratio_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
+              f".model stage_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={stage_fall:.4e} "
+              f"t_fall={stage_fall:.4e})",
+              f"xring vtune 0 m0 m1 m2 s0 s1 ring_clk ring_rst_b behav_ring tau={1 / (2 * np.pi * pole_hz):.6e} "
+              f"cin={vtune_load:.6e}", "",
+              "* FEEDBACK REGISTER AND BUFFER OF THE COUNTERS",
+              "xclkbuf ring_clk 0 0 vccd vccd clk_int sky130_fd_sc_hd__clkbuf_4",
+              "xfbreg clk_int vccd ring_rst_b 0 0 vccd vccd fb_q sky130_fd_sc_hd__dfrtn_1",
+              "xfbbuf fb_q 0 0 vccd vccd fb_clk sky130_fd_sc_hd__buf_4",
+              "cw_pout ring_clk 0 4f", "cw_clk_int clk_int 0 5f", "cw_fb_q fb_q 0 1f",
+              "Cclk_pins clk_int 0 13f $ clock pins of the seven other counter flops", "",
+              "* CORE WIRES AND LOADS",
+              "cw_fb fb_clk 0 6f", "Cfb fb_clk 0 5f", "cw_up up 0 3f", "cw_upb upb 0 3f", "cw_dn dn 0 3f",
+              "cw_dnb dnb 0 3f", "cw_ib_cp ib_cp 0 3f", "Cfar_up far_up 0 5f", "Cfar_dn far_dn 0 5f", "",
+              "* FILTER START STATE",
+              f"Vforce force 0 {table['lock']:.6f}", "Vhold hold 0 pulse(1 0 1p 1p 1p 1 2)",
+              "Shold0 vctrl force hold 0 holding", "Shold1 vtune force hold 0 holding", "Shold2 xlf.nz force hold 0 holding",
+              ".model holding sw(vt=0.5 vh=0 ron=1 roff=1e12)", "",
+              ".ic v(up)=0 v(dn)=0 " + f"v(upb)={vdd:g} v(dnb)={vdd:g}",
+              ".option method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "save v(ref_clk) v(fb_clk) v(ring_clk) v(vctrl) v(vtune) v(xlf.nz)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def behavioural_table(table, target=TARGET_HZ, reach=0.4):
+    """The measured (volts, Hz) points of the chosen band, extended linearly by reach volts at each end, and
+    the control voltage at which the table meets target."""
+    volts = np.array(sorted(table))
+    hertz = np.array([table[v] for v in volts])
+    if volts.size < 2 or np.any(np.diff(hertz) <= 0):
+        raise measure.MeasureError("the ring table needs two or more points rising with control voltage")
+    low = hertz[0] - (hertz[1] - hertz[0]) / (volts[1] - volts[0]) * reach
+    high = hertz[-1] + (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2]) * reach
+    volts = np.concatenate([[volts[0] - reach], volts, [volts[-1] + reach]])
+    hertz = np.concatenate([[low], hertz, [high]])
+    if hertz[0] <= 0:
+        raise measure.MeasureError("the ring table runs below zero frequency")
+    if not hertz[0] < target < hertz[-1]:
+        raise measure.MeasureError(f"the ring table does not reach {target / 1e6:.1f} MHz")
+    lock = float(np.interp(target, hertz, volts))
+    return {"volts": volts, "hertz": hertz, "lock": lock}
+
+
+def settling_run(setting, fit, pole_hz, vtune_load):
+    """The settling run: a pre-run times the first feedback edge, the run places the reference on it."""
+    folder = setting.folder
+    session = Session(folder, "settling", settling_deck(setting, fit, pole_hz, vtune_load, TRIAL_EDGE))
+    try:
+        probes = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "ring_clk": "v(ring_clk)"}
+        session.command(f"tran 10p {TRIAL_EDGE + 2e-9:.6e} 0 {LOOSE_STEP:.3e}")
+        wave = session.waves("settling_pre", probes, TRIAL_EDGE + 2e-9)
+        t, vdd = wave["time"], setting.vdd
+        reference = measure.crossings(t, wave["ref"], vdd / 2)
+        feedback = measure.crossings(t, wave["fb"], vdd / 2)
+        clock = measure.crossings(t, wave["ring_clk"], vdd / 2, "fall")
+        if reference.size != 1 or feedback.size != 1 or clock.size != 1:
+            raise measure.MeasureError(f"the settling pre-run has {reference.size} reference, {feedback.size} "
+                                       f"feedback and {clock.size} divider clock edges; one of each expected")
+        first_edge = float(feedback[0])
+        figure("settling_stage_ps", (feedback[0] - clock[0]) * 1e12)
+        source = first_edge - (reference[0] - TRIAL_EDGE)
+        stop = first_edge + SETTLING_CYCLES * REFERENCE_PERIOD + 5e-9
+        commands = [f"alter @vref[pulse] = [ 0 {vdd:g} {source:.6e} 100p 100p 9.9n 20n ]"]
+        for bit, pin in enumerate(RATIO_PINS):
+            points = " ".join(f"{x:.6e}" for x in ratio_points(step_ratios(first_edge, 25, SETTLING_START), bit, vdd))
+            commands.append(f"alter @v{pin}[pwl] = [ {points} ]")
+        session.command(*commands, f"tran 10p {stop:.6e} 0 {LOOSE_STEP:.3e}")
+        probes = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "vctrl": "v(vctrl)", "vtune": "v(vtune)", "vnz": "v(xlf.nz)"}
+        wave = session.waves("settling_run", probes, stop)
+        points = session.command("print length(time)")
+    finally:
+        session.close()
+    return first_edge, wave, points
+
+
+def record_fits(path, fit, pole_hz, vtune_load):
+    """The fitted values of this run, for reading by hand; the bench never reads them back."""
+    plain = {key: value for key, value in fit.items() if key not in ("ring", "fb", "table", "behavioural")}
+    plain["table"] = {f"{volts:.6f}": hertz for volts, hertz in sorted(fit["table"].items())}
+    plain["behavioural"] = {key: np.asarray(value).tolist() for key, value in fit["behavioural"].items()}
+    plain |= {"pole_hz": pole_hz, "vtune_load_f": vtune_load}
+    path.write_text(json.dumps(plain, indent=1) + "\n")
+
+
+# BENCH STAGES
+
+def stage_loop(setting):
+    vdd, folder = setting.vdd, setting.folder
+    cpu = {"start": spice.cpu_seconds()}
+    core = Core(setting)
+    try:
+        fit = open_loop(core, vdd, cpu)
+
+        # FITS FOR THE SETTLING RUN
+        edges = ring_edges(fit.pop("wave"))
+        before = edges_after(edges, fit["step_time"] - WINDOW, fit["step_time"])
+        after = edges_after(edges, fit["step_time"], fit["step_time"] + SETTLE + WINDOW)
+        pole_hz, _, _ = tuning_pole(before, after, fit["step_time"], fit["step_time"] + SETTLE)
+        vtune_load = core.vtune_load(fit["band"], fit["vlock"])
+        fit["behavioural"] = behavioural_table(fit["table"])
+        figure("pole_mhz", pole_hz / 1e6)
+        figure("vtune_load_ff", vtune_load * 1e15)
+        figure("table_points", len(fit["table"]))
+        figure("table_lock_v", fit["behavioural"]["lock"])
+        record_fits(folder / "fits.json", fit, pole_hz, vtune_load)
+        cpu["fits"] = cpu_now(core)
+
+        # SETTLING RUN
+        first_edge, wave, _ = settling_run(setting, fit, pole_hz, vtune_load)
+        reference, feedback, errors, vctrl = run_figures("", wave, first_edge, SETTLING_CYCLES, vdd)
+        write_errors(folder / "phase_error.csv", reference, feedback, errors, vctrl)
+        figure("phase_error_ps", measure.worst_error(errors, *LOCK_WINDOW) * 1e12)
+        cpu["settling"] = cpu_now(core)
+
+        # TEN TRANSISTOR CYCLES
+        first_edge, wave = closed_loop(core, fit, TEN_CYCLES, "ten")
+        cpu["ten"] = cpu_now(core)
+        ten_figures(wave, first_edge, vdd, folder)
+    finally:
+        core.close()
+    report_cpu(cpu, ["fits", "settling", "ten"])
+
+
+def ten_figures(wave, first_edge, vdd, folder):
+    t = wave["time"]
+    reference, feedback, errors, vctrl = run_figures("ten_", wave, first_edge, TEN_CYCLES, vdd)
+    write_errors(folder / "ten_phase_error.csv", reference, feedback, errors, vctrl)
+    counts = measure.cycle_counts(ring_edges(wave), feedback, TEN_CYCLES)
+    figure("ten_count_errors", count_errors(counts, expected_counts(TEN_CYCLES)))
+    window = (reference[TEN_POWER[0]], reference[TEN_POWER[1]])
+    power = sum(measure.mean_power(t, wave[supply], vdd, *window) for supply in ("vdda", "vccd"))
     figure("power_mw", power * 1e3)
-    figure("start_phase_ps", errors[0] * 1e12)
-    figure("first_late_edge", measure.first_late(errors, RING_PERIOD / 2))
-    figure("peak_phase_ps", measure.worst_error(errors, 0, CYCLES) * 1e12)
-    steps = ["parse", "band", "gain", "pump", "align", "run"]
-    for previous, step in zip(["start", *steps], steps):
-        figure(f"cpu_{step}_s", cpu[step] - cpu[previous])
-    figure("cpu_s", spice.cpu_seconds())
     if abs(errors[0]) > ALIGNMENT:
         raise measure.MeasureError(f"the first feedback edge is {errors[0] * 1e12:.1f} ps from its reference edge")
 
 
+def stage_full(setting):
+    vdd, folder = setting.vdd, setting.folder
+    cpu = {"start": spice.cpu_seconds()}
+    core = Core(setting)
+    try:
+        fit = open_loop(core, vdd, cpu)
+        first_edge, wave = closed_loop(core, fit, FULL_CYCLES, "run")
+        cpu["run"] = cpu_now(core)
+    finally:
+        core.close()
+    t = wave["time"]
+    reference, feedback, errors, vctrl = run_figures("", wave, first_edge, FULL_CYCLES, vdd)
+    write_errors(folder / "full_phase_error.csv", reference, feedback, errors, vctrl)
+    figure("phase_error_ps", measure.worst_error(errors, *LOCK_WINDOW) * 1e12)
+    counts = measure.cycle_counts(ring_edges(wave), feedback, FULL_CYCLES)
+    figure("count_errors", count_errors(counts, expected_counts(FULL_CYCLES)))
+    window = (reference[FULL_POWER[0]], reference[FULL_POWER[1]])
+    power = sum(measure.mean_power(t, wave[supply], vdd, *window) for supply in ("vdda", "vccd"))
+    figure("power_mw", power * 1e3)
+    report_cpu(cpu, ["run"])
+    if abs(errors[0]) > ALIGNMENT:
+        raise measure.MeasureError(f"the first feedback edge is {errors[0] * 1e12:.1f} ps from its reference edge")
+
+
+def report_cpu(cpu, later):
+    steps = ["parse", "band", "gain", "pump", *later]
+    for previous, step in zip(["start", *steps], steps):
+        figure(f"cpu_{step}_s", cpu[step] - cpu[previous])
+    figure("cpu_s", cpu[steps[-1]] - cpu["start"])
+
+
+STAGES = {"loop": stage_loop, "full": stage_full}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", action="store_true", help="run behav_core instead of bsc_core")
-    parser.add_argument("--transistor", default="", help="with --behavioural, comma-separated blocks on transistors")
+    parser.add_argument("--stage", choices=sorted(STAGES), default="loop",
+                        help="loop: the loop bench; full: the whole 40-cycle transistor run")
     arguments, rest = parser.parse_known_args()
-    swapped = [block for block in arguments.transistor.split(",") if block]
-    unknown = sorted(set(swapped) - set(SWAPPABLE))
-    if unknown:
-        parser.error(f"unknown blocks {unknown}")
-    if arguments.behavioural:
-        blocks = [f"bsc_{block}" for block in swapped] + (["bsc_cp_amp"] if "cp" in swapped else [])
-    else:
-        blocks = LEAVES
-    setting = spice.setting(blocks, __doc__, rest)
-    loop = Loop(setting, arguments.behavioural, swapped)
-    try:
-        measure_loop(loop, setting.vdd)
-    finally:
-        loop.close()
+    setting = spice.setting(LEAVES, __doc__, rest)
+    STAGES[arguments.stage](setting)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spice.SimulationError, OSError) as error:
+    except (measure.MeasureError, spice.SimulationError, OSError, ValueError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,6 @@
 import importlib.util
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,15 @@ from bsc.measure import MeasureError  # noqa: E402
 specification = importlib.util.spec_from_file_location("loop", ROOT / "benches" / "loop.py")
 loop = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(loop)
+
+PERIOD = 1 / 1.2e9
+
+
+def project_row(name):
+    rows = tomllib.loads((ROOT / "signoff" / "bigstrobeclock.toml").read_text())["spec"]
+    found = [row for row in rows if row["name"] == name]
+    assert len(found) == 1, f"no single row {name}"
+    return found[0]
 
 
 # LOCK VOLTAGE AND GAIN
@@ -94,12 +104,219 @@ def test_cycle_errors_refuse_a_wrong_count():
 
 
 def test_first_late_edge():
-    period = 1 / 1.2e9
-    assert measure.first_late([0, 830e-12, 700e-12, -450e-12], period / 2) == 1
-    assert measure.first_late([0, 300e-12, 600e-12, -450e-12], period / 2) == 2
-    assert measure.first_late([500e-12, -10e-12, 450e-12], period / 2) == 2  # edge 0 never counts
+    assert measure.first_late([0, 830e-12, 700e-12, -450e-12], PERIOD / 2) == 1
+    assert measure.first_late([0, 300e-12, 600e-12, -450e-12], PERIOD / 2) == 2
+    assert measure.first_late([500e-12, -10e-12, 450e-12], PERIOD / 2) == 2  # edge 0 never counts
     with pytest.raises(MeasureError):
-        measure.first_late([0, -830e-12, -700e-12], period / 2)  # early, not late
+        measure.first_late([0, -830e-12, -700e-12], PERIOD / 2)  # early, not late
+
+
+# CORRECTION
+
+def square(edges, stop, vdd=1.8, step=10e-12):
+    """A clock that rises at each edge and falls 5 ns later, sampled every step with 100 ps ramps."""
+    t = np.arange(0.0, stop, step)
+    v = np.zeros_like(t)
+    for edge in edges:
+        v = np.maximum(v, vdd * np.clip(np.minimum((t - edge + 50e-12) / 100e-12,
+                                                   (edge + 5e-9 + 50e-12 - t) / 100e-12), 0, 1))
+    return t, v
+
+
+def synthetic_run(errors, vctrl_at_cycles, first_edge=40e-9):
+    reference = first_edge + np.arange(len(errors)) * 20e-9
+    stop = reference[-1] + 10e-9
+    t, ref = square(reference, stop)
+    _, fb = square(reference + np.asarray(errors), stop)
+    vctrl = np.interp(t, reference, vctrl_at_cycles)
+    return {"time": t, "ref": ref, "fb": fb, "vctrl": vctrl}
+
+
+def open_loop_errors(cycles):
+    """Feedback edges of a ring held exactly at 24 times the reference under the ratio steps: no correction."""
+    frames = np.array(loop.expected_counts(cycles))
+    return np.concatenate([[0.0], np.cumsum(frames - 24) * PERIOD])
+
+
+def test_open_loop_edges_fail_the_correction_rows():
+    cycles = 10
+    errors = open_loop_errors(cycles)
+    assert errors[1] == pytest.approx(PERIOD) and errors[4] == pytest.approx(0.0, abs=1e-15)
+    wave = synthetic_run(errors, np.full(cycles + 1, 0.85))
+    _, _, found, vctrl = loop.phase_errors(wave, 40e-9, cycles, 1.8)
+    dropped, rise = loop.correction(found, vctrl)
+    assert dropped * 1e12 == pytest.approx(0.0, abs=0.5)
+    assert rise == pytest.approx(0.0, abs=1e-9)
+    assert dropped * 1e12 < project_row("loop_correction")["min"]
+    assert rise * 1e3 < project_row("loop_vctrl_rise")["min"]
+    assert dropped * 1e12 < project_row("ten_correction")["min"]
+    assert rise * 1e3 < project_row("ten_vctrl_rise")["min"]
+
+
+def test_corrected_edges_pass_the_correction_rows():
+    errors = np.array([5, 833, 610, 400, -250, -180, -90, -40, -10, 0, 2]) * 1e-12
+    vctrl = 0.85 + np.array([0, 0, 1.2, 2.3, 2.0, 1.5, 1.2, 1.0, 0.9, 0.9, 0.9]) * 1e-3
+    wave = synthetic_run(errors, vctrl)
+    _, _, found, sampled = loop.phase_errors(wave, 40e-9, 10, 1.8)
+    dropped, rise = loop.correction(found, sampled)
+    assert dropped * 1e12 == pytest.approx(433, abs=1)
+    assert rise * 1e3 == pytest.approx(2.3, abs=0.01)
+    assert dropped * 1e12 >= project_row("loop_correction")["min"]
+    assert rise * 1e3 >= project_row("loop_vctrl_rise")["min"]
+
+
+def test_correction_sign():
+    # a loop that pushes the wrong way grows the error and lowers vctrl
+    dropped, rise = loop.correction([0, 833e-12, 1000e-12, 1200e-12], [0.85, 0.85, 0.849, 0.848])
+    assert dropped < 0 and rise < 0
+
+
+def test_correction_refuses_short_or_garbled_input():
+    with pytest.raises(MeasureError):
+        loop.correction([0, 1e-10, 0], [0.8, 0.8, 0.8])
+    with pytest.raises(MeasureError):
+        loop.correction([0, 1e-10, float("nan"), 0], [0.8] * 4)
+
+
+# RING COUNTS
+
+def test_expected_counts_follow_the_ratio_steps():
+    assert loop.expected_counts(10) == [25, 24, 24, 23, 24, 24, 24, 24, 24, 24]
+
+
+def test_count_errors_from_ring_edges():
+    counts = loop.expected_counts(10)
+    ring = np.arange(260) * PERIOD + 0.3e-9
+    feedback = ring[np.concatenate([[2], 2 + np.cumsum(counts)])] + 0.6e-9
+    found = measure.cycle_counts(ring, feedback, 10)
+    assert loop.count_errors(found, counts) == 0
+    slipped = np.array(counts)
+    slipped[5] += 1
+    slipped[7] -= 1
+    feedback = ring[np.concatenate([[2], 2 + np.cumsum(slipped)])] + 0.6e-9
+    assert loop.count_errors(measure.cycle_counts(ring, feedback, 10), counts) == 2
+
+
+def test_count_errors_refuse_a_wrong_length():
+    with pytest.raises(MeasureError):
+        loop.count_errors([24, 24], [25, 24, 24])
+    with pytest.raises(MeasureError):
+        loop.count_errors([], [])
+
+
+# MODEL AGREEMENT
+
+def test_agreement_is_the_worst_difference_over_the_peak():
+    transistor = np.array([0, 800, 600, 400, -200, 0]) * 1e-12
+    model = np.array([0, 780, 650, 380, -240, 10]) * 1e-12
+    assert loop.agreement_pct(model, transistor) == pytest.approx(50 / 800 * 100)
+    assert loop.agreement_pct(transistor, model) == pytest.approx(50 / 780 * 100)
+    model_early = transistor.copy()
+    model_early[2] -= 120e-12
+    assert loop.agreement_pct(model_early, transistor) == pytest.approx(15.0)
+
+
+def test_agreement_skips_cycle_zero():
+    transistor = np.array([40, 800, 600]) * 1e-12
+    model = np.array([0, 800, 600]) * 1e-12
+    assert loop.agreement_pct(model, transistor) == pytest.approx(0.0)
+
+
+def test_agreement_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        loop.agreement_pct([0, 1, 2], [0, 1])
+    with pytest.raises(MeasureError):
+        loop.agreement_pct([0, 1, float("nan")], [0, 1, 2])
+    with pytest.raises(MeasureError):
+        loop.agreement_pct([0, 1, 2], [0, 0, 0])
+
+
+# TUNING POLE
+
+def stepped_ring(f0, f1, tau, step_time, stop, delay=0.0):
+    """Rising edges of a ring whose frequency moves from f0 to f1 through a pole at tau after step_time."""
+    t = np.arange(0.0, stop, 0.1e-12)
+    rise = np.where(t > step_time + delay, 1 - np.exp(-(t - step_time - delay) / tau), 0.0)
+    phase = np.concatenate([[0.0], np.cumsum((f0 + (f1 - f0) * rise)[:-1] * 0.1e-12)]) + 0.3
+    index = np.nonzero(np.floor(phase[1:]) > np.floor(phase[:-1]))[0] + 1
+    return t[index] - (phase[index] - np.floor(phase[index])) / (f0 + (f1 - f0) * rise[index])
+
+
+@pytest.mark.parametrize("f0, f1", [(1.19e9, 1.21e9), (1.21e9, 1.19e9)])
+def test_tuning_pole_known_answer(f0, f1):
+    tau = 1 / (2 * np.pi * 80e6)
+    edges = stepped_ring(f0, f1, tau, 10e-9, 24e-9)
+    before, after = edges[edges < 10e-9], edges[edges >= 10e-9]
+    pole, low, high = loop.tuning_pole(before[before > 2e-9], after, 10e-9, 16e-9)
+    assert pole == pytest.approx(80e6, rel=0.02)
+    assert low == pytest.approx(f0, rel=1e-5) and high == pytest.approx(f1, rel=1e-4)
+
+
+def test_tuning_pole_refuses_missing_edges():
+    tau = 1 / (2 * np.pi * 80e6)
+    edges = stepped_ring(1.19e9, 1.21e9, tau, 10e-9, 24e-9)
+    before, after = edges[edges < 10e-9], edges[edges >= 10e-9]
+    with pytest.raises(MeasureError):
+        loop.tuning_pole(before, np.delete(after, 0), 10e-9, 16e-9)
+    with pytest.raises(MeasureError):
+        loop.tuning_pole(before[-2:], after, 10e-9, 16e-9)
+    with pytest.raises(MeasureError):
+        loop.tuning_pole(before, after, 10e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        loop.tuning_pole(edges, after, 10e-9, 16e-9)
+
+
+# DIVIDER TIMING
+
+def test_divider_delays_known_answer():
+    ring = 0.2e-9 + np.arange(100) * PERIOD
+    pout = ring[3::4] + 0.35e-9
+    fb = pout[[5, 11]] + 0.42e-9
+    to_pout, to_fb, used = loop.divider_delays(ring, pout, fb, 0.0)
+    assert to_pout == pytest.approx(0.35e-9)
+    assert to_fb == pytest.approx(0.42e-9)
+    assert used == 2
+    with pytest.raises(MeasureError):
+        loop.divider_delays(ring, pout, fb, 80e-9)
+
+
+def test_next_feedback_counts_ring_edges():
+    delay = 0.77e-9
+    ring = 0.2e-9 + np.arange(60) * PERIOD
+    fb = ring[[7, 31, 55]] + delay
+    assert loop.next_feedback(ring, fb, delay, fb[-1] + 1e-9) == pytest.approx(0.2e-9 + 79 * PERIOD + delay)
+    assert loop.next_feedback(ring, fb, delay, fb[-1] + 21e-9) == pytest.approx(0.2e-9 + 103 * PERIOD + delay)
+    with pytest.raises(MeasureError):
+        loop.next_feedback(ring, fb + 0.4e-9, delay, fb[-1] + 1e-9)
+    with pytest.raises(MeasureError):
+        loop.next_feedback(ring, [], delay, 0.0)
+
+
+def test_pout_fall_time():
+    t = np.arange(0, 2e-9, 1e-12)
+    v = 1.8 * np.clip((1.2e-9 - t) / 100e-12, 0, 1)
+    falls = measure.crossings(t, v, 0.9, "fall")
+    assert loop.pout_fall_time(t, v, 1.8, falls) == pytest.approx(60e-12, rel=0.02)
+    with pytest.raises(MeasureError):
+        loop.pout_fall_time(t, v, 1.8, np.array([]))
+
+
+# BEHAVIOURAL RING TABLE
+
+def test_behavioural_table_extends_and_finds_the_lock_voltage():
+    table = loop.behavioural_table({0.70: 1.14e9, 0.835: 1.194e9, 0.865: 1.206e9, 0.95: 1.24e9})
+    assert table["lock"] == pytest.approx(0.85)
+    assert table["volts"][0] == pytest.approx(0.30) and table["volts"][-1] == pytest.approx(1.35)
+    assert table["hertz"][0] == pytest.approx(1.14e9 - 0.4 * 0.4e9)
+
+
+def test_behavioural_table_refuses_a_falling_or_short_table():
+    with pytest.raises(MeasureError):
+        loop.behavioural_table({0.70: 1.24e9, 0.95: 1.14e9})
+    with pytest.raises(MeasureError):
+        loop.behavioural_table({0.70: 1.14e9})
+    with pytest.raises(MeasureError):
+        loop.behavioural_table({0.70: 0.5e9, 0.95: 0.6e9})
 
 
 # BAND SEARCH
@@ -126,17 +343,12 @@ def test_band_search_keeps_a_band_at_the_target():
 
 # STIMULUS
 
-def test_aligned_delay():
-    assert loop.aligned_delay(2e-9, 2.06e-9, 7.5e-9) == pytest.approx(7.44e-9)
-    assert loop.aligned_delay(2e-9, 2.06e-9, 1.0e-9) == pytest.approx(0.94e-9)
-    with pytest.raises(MeasureError):
-        loop.aligned_delay(0.1e-9, 2.06e-9, 1.0e-9)
-
-
 def test_step_ratios_change_at_falling_edges():
-    steps = loop.step_ratios(4e-9)
-    assert [ratio for _, ratio in steps] == [25, 24, 23, 24]
-    assert [time for time, _ in steps] == pytest.approx([0.0, 14e-9, 54e-9, 74e-9])
+    steps = loop.step_ratios(44e-9)
+    assert [ratio for _, ratio in steps] == [24, 25, 24, 23, 24]
+    assert [time for time, _ in steps] == pytest.approx([0.0, 34e-9, 54e-9, 94e-9, 114e-9])
+    settling = loop.step_ratios(2.5e-9, 25, 1e-9)
+    assert [time for time, _ in settling] == pytest.approx([0.0, 1e-9, 12.5e-9, 52.5e-9, 72.5e-9])
 
 
 def test_ratio_points_bits():
@@ -154,10 +366,11 @@ def test_ratio_points_bits():
 
 
 def test_steady_ratios_keep_the_shape_of_a_run():
-    steady, run = loop.steady_ratios(24), loop.step_ratios(3e-9)
+    steady, run = loop.steady_ratios(24), loop.step_ratios(40e-9)
     assert len(steady) == len(run)
     assert {ratio for _, ratio in steady} == {24}
     assert all(t1 < t2 for (t1, _), (t2, _) in zip(steady, steady[1:]))
+    assert all(t1 < t2 for (t1, _), (t2, _) in zip(run, run[1:]))
 
 
 def test_ratio_points_refuse_unreachable_ratios():
