@@ -17,6 +17,8 @@ from bsc import measure, spice  # noqa: E402
 LEAVES = ["bsc_bias", "bsc_pfd", "bsc_cp", "bsc_cp_amp", "bsc_lf", "bsc_vco", "bsc_presc", "bsc_swallow",
           "bsc_div2", "bsc_outbuf"]
 BEHAVIOURAL_RING = spice.ROOT / "benches" / "behav" / "behav_ring.spice"
+MODEL = spice.ROOT / "model"
+REPLAY = spice.ROOT / "benches" / "loop_replay.sv"
 
 REFERENCE_HZ = 50e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -59,8 +61,8 @@ HELD = ["xcore.vctrl", "xcore.vtune", "xcore.xlf.nz"]
 RING_KICK = ("xcore.xvco.s1p", "xcore.xvco.s1n")  # held low and high while the operating point is found
 PROBES = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "ckp": "v(xcore.ckp)", "ckn": "v(xcore.ckn)",
           "pout": "v(xcore.pout)", "vctrl": "v(xcore.vctrl)", "vtune": "v(xcore.vtune)", "vnz": "v(xcore.xlf.nz)",
-          "vdda": "i(vdda)", "vccd": "i(vccd)"}
-OPEN_LOOP = ("ref", "fb", "ckp", "ckn", "pout")
+          "clk_i": "v(clk_i)", "vdda": "i(vdda)", "vccd": "i(vccd)"}
+OPEN_LOOP = ("ref", "fb", "ckp", "ckn", "pout", "clk_i")
 
 
 class Session:
@@ -252,6 +254,47 @@ def divider_delays(ring, pout, fb, start):
     return float(np.mean(ring_to_pout)), float(np.mean(pout_to_fb)), len(stage)
 
 
+def following_delay(cause, effect):
+    """Mean delay from the last cause edge before each effect edge to it."""
+    cause = np.asarray(cause, float)
+    delays = [edge - cause[cause < edge][-1] for edge in np.asarray(effect, float) if np.any(cause < edge)]
+    if not delays:
+        raise measure.MeasureError("no effect edge has a cause edge before it")
+    return float(np.mean(delays))
+
+
+def frame_rates(ring, fb, ratio=RATIO):
+    """Mean ring frequency of each feedback period that holds exactly ratio ring periods, and the count of
+    those that do not."""
+    counts = measure.cycle_counts(ring, fb, 1)
+    lengths = np.diff(np.asarray(fb, float))
+    right = counts == ratio
+    return ratio / lengths[right], int(np.count_nonzero(~right))
+
+
+def detector_timing(t, reference, up, dn, vdd, start):
+    """Reference edge to up edge, and the overlap of up and dn, averaged over the reference edges after start."""
+    half = vdd / 2
+    ref_rise = measure.crossings(t, reference, half)
+    up_rise, up_fall = measure.crossings(t, up, half), measure.crossings(t, up, half, "fall")
+    dn_rise, dn_fall = measure.crossings(t, dn, half), measure.crossings(t, dn, half, "fall")
+    delays, overlaps = [], []
+    for edge in ref_rise[ref_rise >= start]:
+        rising_up, rising_dn = up_rise[up_rise > edge], dn_rise[dn_rise > edge - RING_PERIOD]
+        if rising_up.size == 0 or rising_dn.size == 0:
+            continue
+        falling_up, falling_dn = up_fall[up_fall > rising_up[0]], dn_fall[dn_fall > rising_dn[0]]
+        if falling_up.size == 0 or falling_dn.size == 0 or rising_up[0] - edge > 2e-9:
+            continue
+        delays.append(rising_up[0] - edge)
+        overlaps.append(min(falling_up[0], falling_dn[0]) - max(rising_up[0], rising_dn[0]))
+    if len(delays) < 3:
+        raise measure.MeasureError(f"{len(delays)} reference edges with an up and dn pulse after them; 3 needed")
+    if min(overlaps) <= 0:
+        raise measure.MeasureError("up and dn do not overlap at lock")
+    return float(np.mean(delays)), float(np.mean(overlaps))
+
+
 def next_feedback(ring, fb, delay, after, ratio=RATIO):
     """First feedback edge at or after `after`, from the ring edges and one feedback edge of a steady divider.
 
@@ -418,15 +461,17 @@ class Core:
         stop = first_edge + cycles * REFERENCE_PERIOD + 5e-9
         return self.advance(name, stop, commands, probes=tuple(PROBES))
 
-    def pump_current(self, name, code, vctrl):
-        """Static pump output current into vctrl held at vctrl, up asserted, in a deck of its own."""
+    def pump_current(self, name, code, vctrl, side="up"):
+        """Static pump output current into vctrl held at vctrl, up or dn asserted, in a deck of its own."""
         vdd = self.vdd
+        up = side == "up"
         lines = [f"* loop {name}", self.setting.includes().rstrip(), "",
                  f"Vdda vdda 0 {vdd}", "Vpd pd 0 0",
                  "xbias vdda 0 pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias",
                  *(f"R{pin} {pin} 0 20k" for pin in ("ib_vco", "ib_presc", "ib_div2", "ib_buf")),
                  *(f"C{pin} {pin} 0 1p" for pin in ("vp055", "vp070", "vp085", "vp115")),
-                 f"Vup up 0 {vdd}", "Vupb upb 0 0", "Vdn dn 0 0", f"Vdnb dnb 0 {vdd}", f"Ven en 0 {vdd}",
+                 f"Vup up 0 {vdd * up}", f"Vupb upb 0 {vdd * (not up)}", f"Vdn dn 0 {vdd * (not up)}",
+                 f"Vdnb dnb 0 {vdd * up}", f"Ven en 0 {vdd}",
                  *(f"Vcode{k} code{k} 0 {vdd * (code >> k & 1)}" for k in range(6)),
                  "xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_cp ib_amp vctrl bsc_cp",
                  f"Vout vctrl 0 {vctrl:.6f}",
@@ -500,9 +545,10 @@ def open_loop(core, vdd, cpu):
     unit = core.pump_current("pump_unit", UNIT_CODE, vlock) / UNIT_CODE
     code = measure.pump_code(gain, unit, RATIO, GAIN_TARGET)
     current = core.pump_current("pump_code", code, vlock)
+    sink = -core.pump_current("pump_code_dn", code, vlock, "dn")
     figure("code", code)
     figure("icp_ua", current * 1e6)
-    figure("unit_ua", unit * 1e6)
+    figure("icp_dn_ua", sink * 1e6)
 
     # LOCK POINT, CODE SET
     begin = core.paused + SETTLE
@@ -524,10 +570,17 @@ def open_loop(core, vdd, cpu):
     figure("div_stage_ps", pout_to_fb * 1e12)
     figure("div_edges", used)
     fall = pout_fall_time(t, wave["pout"], vdd, pout)
-    return {"band": band, "code": code, "vlock": vlock, "gain": gain, "unit": unit, "table": table,
-            "ring": ring, "fb": fb, "ring_to_pout": ring_to_pout, "pout_to_fb": pout_to_fb,
-            "reference_delay": float(probe[0]) - PROBE_EDGE, "pout_fall": fall, "step_time": step_time,
-            "wave": wave}
+    outputs = measure.crossings(t, wave["clk_i"], vdd / 2)
+    div2_delay = following_delay(ring, edges_after(outputs, band_set + SETTLE))
+    rates, miscounts = frame_rates(ring, edges_after(fb, HOLD + RING_PERIOD))
+    if miscounts or rates.size == 0:
+        raise measure.MeasureError(f"{miscounts} of the open-loop feedback periods do not hold {RATIO} ring periods")
+    figure("open_frames", rates.size)
+    figure("div_fmax_seen_mhz", rates.max() / 1e6)
+    return {"band": band, "code": code, "vlock": vlock, "gain": gain, "unit_up": current / code,
+            "unit_dn": sink / code, "table": table, "ring": ring, "fb": fb, "ring_to_pout": ring_to_pout,
+            "pout_to_fb": pout_to_fb, "reference_delay": float(probe[0]) - PROBE_EDGE, "pout_fall": fall,
+            "step_time": step_time, "div2_delay_s": div2_delay, "div_fmax_hz": float(rates.max()), "wave": wave}
 
 
 def pout_fall_time(t, pout, vdd, falls):
@@ -553,7 +606,7 @@ def closed_loop(core, fit, cycles, name):
 
 # SETTLING RUN
 
-def settling_deck(setting, fit, pole_hz, vtune_load, trial_edge):
+def settling_deck(setting, fit, trial_edge):
     """The transistor detector, pump, filter and bias around the behavioural ring and dividers."""
     vdd, table = setting.vdd, fit["behavioural"]
     volts = " ".join(f"{v:.6f}" for v in table["volts"])
@@ -590,8 +643,8 @@ def settling_deck(setting, fit, pole_hz, vtune_load, trial_edge):
               f".model ratio_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1p fall_delay=1p)",
               f".model stage_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise={stage_fall:.4e} "
               f"t_fall={stage_fall:.4e})",
-              f"xring vtune 0 m0 m1 m2 s0 s1 ring_clk ring_rst_b behav_ring tau={1 / (2 * np.pi * pole_hz):.6e} "
-              f"cin={vtune_load:.6e}", "",
+              f"xring vtune 0 m0 m1 m2 s0 s1 ring_clk ring_rst_b behav_ring tau={1 / (2 * np.pi * fit['pole_hz']):.6e} "
+              f"cin={fit['vtune_load']:.6e}", "",
               "* FEEDBACK REGISTER AND BUFFER OF THE COUNTERS",
               "xclkbuf ring_clk 0 0 vccd vccd clk_int sky130_fd_sc_hd__clkbuf_4",
               "xfbreg clk_int vccd ring_rst_b 0 0 vccd vccd fb_q sky130_fd_sc_hd__dfrtn_1",
@@ -607,7 +660,7 @@ def settling_deck(setting, fit, pole_hz, vtune_load, trial_edge):
               ".model holding sw(vt=0.5 vh=0 ron=1 roff=1e12)", "",
               ".ic v(up)=0 v(dn)=0 " + f"v(upb)={vdd:g} v(dnb)={vdd:g}",
               ".option method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "save v(ref_clk) v(fb_clk) v(ring_clk) v(vctrl) v(vtune) v(xlf.nz)", ".endc", ".end", ""]
+              "save v(ref_clk) v(fb_clk) v(ring_clk) v(vctrl) v(vtune) v(xlf.nz) v(up) v(dn)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -630,10 +683,10 @@ def behavioural_table(table, target=TARGET_HZ, reach=0.4):
     return {"volts": volts, "hertz": hertz, "lock": lock}
 
 
-def settling_run(setting, fit, pole_hz, vtune_load):
+def settling_run(setting, fit):
     """The settling run: a pre-run times the first feedback edge, the run places the reference on it."""
     folder = setting.folder
-    session = Session(folder, "settling", settling_deck(setting, fit, pole_hz, vtune_load, TRIAL_EDGE))
+    session = Session(folder, "settling", settling_deck(setting, fit, TRIAL_EDGE))
     try:
         probes = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "ring_clk": "v(ring_clk)"}
         session.command(f"tran 10p {TRIAL_EDGE + 2e-9:.6e} 0 {LOOSE_STEP:.3e}")
@@ -645,8 +698,8 @@ def settling_run(setting, fit, pole_hz, vtune_load):
         if reference.size != 1 or feedback.size != 1 or clock.size != 1:
             raise measure.MeasureError(f"the settling pre-run has {reference.size} reference, {feedback.size} "
                                        f"feedback and {clock.size} divider clock edges; one of each expected")
-        first_edge = float(feedback[0])
-        figure("settling_stage_ps", (feedback[0] - clock[0]) * 1e12)
+        first_edge, stage = float(feedback[0]), float(feedback[0] - clock[0])
+        figure("settling_stage_ps", stage * 1e12)
         source = first_edge - (reference[0] - TRIAL_EDGE)
         stop = first_edge + SETTLING_CYCLES * REFERENCE_PERIOD + 5e-9
         commands = [f"alter @vref[pulse] = [ 0 {vdd:g} {source:.6e} 100p 100p 9.9n 20n ]"]
@@ -654,21 +707,113 @@ def settling_run(setting, fit, pole_hz, vtune_load):
             points = " ".join(f"{x:.6e}" for x in ratio_points(step_ratios(first_edge, 25, SETTLING_START), bit, vdd))
             commands.append(f"alter @v{pin}[pwl] = [ {points} ]")
         session.command(*commands, f"tran 10p {stop:.6e} 0 {LOOSE_STEP:.3e}")
-        probes = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "vctrl": "v(vctrl)", "vtune": "v(vtune)", "vnz": "v(xlf.nz)"}
+        probes = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "vctrl": "v(vctrl)", "vtune": "v(vtune)", "vnz": "v(xlf.nz)",
+                  "up": "v(up)", "dn": "v(dn)"}
         wave = session.waves("settling_run", probes, stop)
-        points = session.command("print length(time)")
     finally:
         session.close()
-    return first_edge, wave, points
+    return first_edge, wave, stage
 
 
-def record_fits(path, fit, pole_hz, vtune_load):
+def record_fits(path, fit):
     """The fitted values of this run, for reading by hand; the bench never reads them back."""
     plain = {key: value for key, value in fit.items() if key not in ("ring", "fb", "table", "behavioural")}
     plain["table"] = {f"{volts:.6f}": hertz for volts, hertz in sorted(fit["table"].items())}
     plain["behavioural"] = {key: np.asarray(value).tolist() for key, value in fit["behavioural"].items()}
-    plain |= {"pole_hz": pole_hz, "vtune_load_f": vtune_load}
     path.write_text(json.dumps(plain, indent=1) + "\n")
+
+
+# MODEL REPLAY
+
+def model_params(fit, timing, div_delay):
+    """The model's parameters for a replay that holds the chosen band.
+
+    Every band gets the chosen band's table, because the parameter file needs them all and the replay never
+    leaves that band."""
+    table = fit["behavioural"]
+    params = {"ref_hz": REFERENCE_HZ}
+    params |= {f"vco_volts_{i}": volts for i, volts in enumerate(table["volts"])}
+    params |= {f"vco_hz_{band}_{i}": hertz for band in range(16) for i, hertz in enumerate(table["hertz"])}
+    params |= {"vco_pole_hz": fit["pole_hz"], "cp_unit_up_a": fit["unit_up"], "cp_unit_dn_a": fit["unit_dn"],
+               "pfd_reset_s": timing["pfd_reset_s"], "pfd_delay_s": timing["pfd_delay_s"]}
+    params |= fit["filter"]
+    params |= {"div_delay_s": div_delay, "div_fmax_hz": fit["div_fmax_hz"], "div2_delay_s": fit["div2_delay_s"]}
+    return params
+
+
+def write_pairs(path, pairs, comment):
+    lines = [f"# {comment}"]
+    for key, value in pairs.items():
+        if not np.isfinite(value):
+            raise measure.MeasureError(f"{key} is not a finite number")
+        lines.append(f"{key} {value:.12g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def compile_replay(folder):
+    sources = sorted(MODEL.glob("*.sv"))
+    if not sources:
+        raise measure.MeasureError(f"no model under {MODEL.relative_to(spice.ROOT)}")
+    target = folder / "replay.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(target), *map(str, sources), str(REPLAY)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"iverilog: {(done.stdout + done.stderr).strip()[:400]}")
+    return target
+
+
+def replay(program, name, params, state, band, code, first_edge, cycles, stop=None):
+    """One replay in Icarus; returns the reference edges, vctrl at each and the feedback edges, in seconds."""
+    folder = Path(program).parent
+    write_pairs(folder / f"{name}.params", params, f"model parameters of the {name} replay")
+    write_pairs(folder / f"{name}.state", state, f"state at the start of the {name} replay")
+    arguments = [f"+params={name}.params", f"+state={name}.state", f"+band={band}", f"+code={code}",
+                 f"+first={first_edge * 1e9:.6f}", f"+cycles={cycles}"]
+    if stop is not None:
+        arguments.append(f"+stop={stop * 1e9:.6f}")
+    done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True,
+                          timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise spice.SimulationError(f"the {name} replay failed; see {name}.log")
+    reference, vctrl, feedback = [], [], []
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if words[:1] == ["ref"] and len(words) == 3:
+            reference.append(float(words[1]) * 1e-9)
+            vctrl.append(float(words[2]))
+        elif words[:1] == ["fb"] and len(words) == 2:
+            feedback.append(float(words[1]) * 1e-9)
+    return np.array(reference), np.array(vctrl), np.array(feedback)
+
+
+def model_errors(program, name, params, state, band, code, start_error, cycles):
+    """The model's phase errors under the run's stimulus, its first reference edge placed start_error ahead
+    of its own first feedback edge, as in the run it replays."""
+    _, _, early = replay(program, f"{name}_pre", params, state, band, code, 1e-6, 0, stop=30e-9)
+    if early.size == 0:
+        raise measure.MeasureError(f"the {name} replay gives no feedback edge in 30 ns")
+    first_edge = early[0] - start_error
+    reference, vctrl, feedback = replay(program, name, params, state, band, code, first_edge, cycles)
+    feedback = edges_after(feedback, first_edge - RING_PERIOD)
+    errors = measure.cycle_errors(reference, feedback, cycles)
+    if abs(feedback[0] - early[0]) > 1e-12:
+        raise measure.MeasureError(f"the {name} replay's first feedback edge moved from its pre-run")
+    return errors, vctrl
+
+
+def agreement_figures(suffix, model, transistor):
+    figure(f"model_error{suffix}_pct", agreement_pct(model, transistor))
+    model_late = measure.first_late(model, RING_PERIOD / 2)
+    figure(f"model{suffix}_first_late_edge", model_late)
+    return model_late, measure.first_late(transistor, RING_PERIOD / 2)
+
+
+def write_comparison(path, transistor, model):
+    with open(path, "w") as table:
+        table.write("cycle,run_ps,model_ps\n")
+        for k, (one, other) in enumerate(zip(transistor, model)):
+            table.write(f"{k},{one * 1e12:.3f},{other * 1e12:.3f}\n")
 
 
 # BENCH STAGES
@@ -676,7 +821,7 @@ def record_fits(path, fit, pole_hz, vtune_load):
 def stage_loop(setting):
     vdd, folder = setting.vdd, setting.folder
     cpu = {"start": spice.cpu_seconds()}
-    core = Core(setting)
+    core, failed = Core(setting), []
     try:
         fit = open_loop(core, vdd, cpu)
 
@@ -684,30 +829,88 @@ def stage_loop(setting):
         edges = ring_edges(fit.pop("wave"))
         before = edges_after(edges, fit["step_time"] - WINDOW, fit["step_time"])
         after = edges_after(edges, fit["step_time"], fit["step_time"] + SETTLE + WINDOW)
-        pole_hz, _, _ = tuning_pole(before, after, fit["step_time"], fit["step_time"] + SETTLE)
-        vtune_load = core.vtune_load(fit["band"], fit["vlock"])
+        fit["pole_hz"], _, _ = tuning_pole(before, after, fit["step_time"], fit["step_time"] + SETTLE)
+        fit["vtune_load"] = core.vtune_load(fit["band"], fit["vlock"])
         fit["behavioural"] = behavioural_table(fit["table"])
-        figure("pole_mhz", pole_hz / 1e6)
-        figure("vtune_load_ff", vtune_load * 1e15)
+        figure("pole_mhz", fit["pole_hz"] / 1e6)
+        figure("vtune_load_ff", fit["vtune_load"] * 1e15)
         figure("table_points", len(fit["table"]))
         figure("table_lock_v", fit["behavioural"]["lock"])
-        record_fits(folder / "fits.json", fit, pole_hz, vtune_load)
+        model = model_fits(setting, fit)
+        record_fits(folder / "fits.json", fit)
         cpu["fits"] = cpu_now(core)
 
         # SETTLING RUN
-        first_edge, wave, _ = settling_run(setting, fit, pole_hz, vtune_load)
+        first_edge, wave, stage = settling_run(setting, fit)
         reference, feedback, errors, vctrl = run_figures("", wave, first_edge, SETTLING_CYCLES, vdd)
         write_errors(folder / "phase_error.csv", reference, feedback, errors, vctrl)
         figure("phase_error_ps", measure.worst_error(errors, *LOCK_WINDOW) * 1e12)
+        delay, overlap = detector_timing(wave["time"], wave["ref"], wave["up"], wave["dn"], vdd,
+                                         reference[LOCK_WINDOW[0]] - 1e-9)
+        figure("pfd_delay_ps", delay * 1e12)
+        figure("pfd_overlap_ps", overlap * 1e12)
         cpu["settling"] = cpu_now(core)
+
+        # MODEL REPLAY OF THE SETTLING RUN
+        if model:
+            timing = {"pfd_delay_s": delay, "pfd_reset_s": overlap}
+            start = {key: float(np.interp(first_edge, wave["time"], wave[key])) for key in ("vctrl", "vnz", "vtune")}
+            start |= {"vpole": fit["behavioural"]["lock"], "ring_phase": 0.0}
+            params = model_params(fit, timing, fit["ring_to_pout"] + stage)
+            replayed = replay_case("settling", model, params, start, fit, errors, SETTLING_CYCLES, "", failed)
+            if replayed is not None:
+                model_late, transistor_late = replayed
+                figure("first_late_mismatch", abs(model_late - transistor_late))
+        cpu["replay"] = cpu_now(core)
 
         # TEN TRANSISTOR CYCLES
         first_edge, wave = closed_loop(core, fit, TEN_CYCLES, "ten")
         cpu["ten"] = cpu_now(core)
-        ten_figures(wave, first_edge, vdd, folder)
+        errors = ten_figures(wave, first_edge, vdd, folder)
+
+        # MODEL REPLAY OF THE TEN CYCLES
+        if model:
+            start = {key: float(np.interp(first_edge, wave["time"], wave[key])) for key in ("vctrl", "vnz", "vtune")}
+            start |= {"vpole": fit["vlock"], "ring_phase": 0.0}
+            params = model_params(fit, timing, fit["ring_to_pout"] + fit["pout_to_fb"])
+            replay_case("ten", model, params, start, fit, errors, TEN_CYCLES, "_ten", failed)
+        cpu["ten_replay"] = cpu_now(core)
     finally:
         core.close()
-    report_cpu(cpu, ["fits", "settling", "ten"])
+    report_cpu(cpu, ["fits", "settling", "replay", "ten", "ten_replay"])
+    if failed:
+        raise measure.MeasureError("; ".join(failed))
+
+
+def model_fits(setting, fit):
+    """The filter fit of the model's own fits and the compiled replay, or None where the model is not built."""
+    try:
+        from bsc import fits as block_fits
+    except ImportError:
+        block_fits = None
+    if block_fits is None or not list(MODEL.glob("*.sv")):
+        print("loop: the model replays are not run, because model/ and bsc/fits.py are not both on this "
+              "branch; model_error_pct, model_error_ten_pct and first_late_mismatch have no figure", flush=True)
+        return None
+    values, _ = block_fits.loop_filter(setting)
+    fit["filter"] = values
+    for key in ("lf_r2_ohm", "lf_r3_ohm"):
+        figure(f"{key[3:5]}_kohm", values[key] / 1e3)
+    for key in ("lf_c1_f", "lf_c2_f", "lf_c3_f"):
+        figure(f"{key[3:5]}_pf", values[key] * 1e12)
+    return compile_replay(setting.folder)
+
+
+def replay_case(name, program, params, start, fit, errors, cycles, suffix, failed):
+    """One model replay, its figures printed; a failure is noted in failed and the bench goes on."""
+    try:
+        model, _ = model_errors(program, name, params, start, fit["band"], fit["code"], errors[0], cycles)
+        write_comparison(Path(program).parent / f"{name}_model.csv", errors, model)
+        return agreement_figures(suffix, model, errors)
+    except (measure.MeasureError, spice.SimulationError, subprocess.TimeoutExpired) as error:
+        failed.append(f"{name} replay: {error}")
+        print(f"loop: {name} replay: {error}", file=sys.stderr, flush=True)
+        return None
 
 
 def ten_figures(wave, first_edge, vdd, folder):
@@ -721,6 +924,7 @@ def ten_figures(wave, first_edge, vdd, folder):
     figure("power_mw", power * 1e3)
     if abs(errors[0]) > ALIGNMENT:
         raise measure.MeasureError(f"the first feedback edge is {errors[0] * 1e12:.1f} ps from its reference edge")
+    return errors
 
 
 def stage_full(setting):
@@ -763,7 +967,19 @@ def main():
                         help="loop: the loop bench; full: the whole 40-cycle transistor run")
     arguments, rest = parser.parse_known_args()
     setting = spice.setting(LEAVES, __doc__, rest)
+    if any(argument.startswith("--corner") for argument in rest):
+        hand_run_init(setting.folder)
     STAGES[arguments.stage](setting)
+
+
+def hand_run_init(folder):
+    """The sign-off tool's ngspice start-up settings, for a run by hand.
+
+    Without ng_nomodcheck the kit's high-Vt PMOS in the detector's delay cells stops ngspice at 105 C with a
+    parameter check, and without ngbehavior=hsa the kit's models read differently from the signed-off runs."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
 if __name__ == "__main__":
