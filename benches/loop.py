@@ -37,7 +37,6 @@ FULL_CYCLES = 40
 LOCK_WINDOW = (31, 40)
 TEN_POWER = (5, 10)
 FULL_POWER = (10, 40)
-CORRECTION_PS = 100.0  # cycle 3 must sit at least this far below cycle 1
 
 MAX_STEP = 17e-12
 LOOSE_STEP = 100e-12  # settling run away from detector edges
@@ -61,8 +60,8 @@ HELD = ["xcore.vctrl", "xcore.vtune", "xcore.xlf.nz"]
 RING_KICK = ("xcore.xvco.s1p", "xcore.xvco.s1n")  # held low and high while the operating point is found
 PROBES = {"ref": "v(ref_clk)", "fb": "v(fb_clk)", "ckp": "v(xcore.ckp)", "ckn": "v(xcore.ckn)",
           "pout": "v(xcore.pout)", "vctrl": "v(xcore.vctrl)", "vtune": "v(xcore.vtune)", "vnz": "v(xcore.xlf.nz)",
-          "clk_i": "v(clk_i)", "vdda": "i(vdda)", "vccd": "i(vccd)"}
-OPEN_LOOP = ("ref", "fb", "ckp", "ckn", "pout", "clk_i")
+          "ip": "v(xcore.ip)", "in": "v(xcore.in)", "vdda": "i(vdda)", "vccd": "i(vccd)"}
+OPEN_LOOP = ("ref", "fb", "ckp", "ckn", "pout", "ip", "in")
 
 
 class Session:
@@ -570,17 +569,26 @@ def open_loop(core, vdd, cpu):
     figure("div_stage_ps", pout_to_fb * 1e12)
     figure("div_edges", used)
     fall = pout_fall_time(t, wave["pout"], vdd, pout)
-    outputs = measure.crossings(t, wave["clk_i"], vdd / 2)
-    div2_delay = following_delay(ring, edges_after(outputs, band_set + SETTLE))
-    rates, miscounts = frame_rates(ring, edges_after(fb, HOLD + RING_PERIOD))
-    if miscounts or rates.size == 0:
-        raise measure.MeasureError(f"{miscounts} of the open-loop feedback periods do not hold {RATIO} ring periods")
-    figure("open_frames", rates.size)
-    figure("div_fmax_seen_mhz", rates.max() / 1e6)
     return {"band": band, "code": code, "vlock": vlock, "gain": gain, "unit_up": current / code,
             "unit_dn": sink / code, "table": table, "ring": ring, "fb": fb, "ring_to_pout": ring_to_pout,
             "pout_to_fb": pout_to_fb, "reference_delay": float(probe[0]) - PROBE_EDGE, "pout_fall": fall,
-            "step_time": step_time, "div2_delay_s": div2_delay, "div_fmax_hz": float(rates.max()), "wave": wave}
+            "step_time": step_time, "band_set": band_set, "wave": wave}
+
+
+def divider_figures(fit, wave):
+    """The divide-by-two's delay and the fastest open-loop frame that counted right, for the model's file.
+
+    The output gate stays shut without a reference, so the divide-by-two is timed at its CML output."""
+    t, ring = wave["time"], fit["ring"]
+    quadrature = measure.crossings(t, wave["ip"] - wave["in"], 0.0)
+    fit["div2_delay_s"] = following_delay(ring, edges_after(quadrature, fit["band_set"] + SETTLE))
+    rates, miscounts = frame_rates(ring, edges_after(fit["fb"], HOLD + RING_PERIOD))
+    if miscounts or rates.size == 0:
+        raise measure.MeasureError(f"{miscounts} of the open-loop feedback periods do not hold {RATIO} ring periods")
+    fit["div_fmax_hz"] = float(rates.max())
+    figure("div2_delay_ps", fit["div2_delay_s"] * 1e12)
+    figure("open_frames", rates.size)
+    figure("div_fmax_seen_mhz", rates.max() / 1e6)
 
 
 def pout_fall_time(t, pout, vdd, falls):
@@ -826,7 +834,9 @@ def stage_loop(setting):
         fit = open_loop(core, vdd, cpu)
 
         # FITS FOR THE SETTLING RUN
-        edges = ring_edges(fit.pop("wave"))
+        wave = fit.pop("wave")
+        divider_figures(fit, wave)
+        edges = ring_edges(wave)
         before = edges_after(edges, fit["step_time"] - WINDOW, fit["step_time"])
         after = edges_after(edges, fit["step_time"], fit["step_time"] + SETTLE + WINDOW)
         fit["pole_hz"], _, _ = tuning_pole(before, after, fit["step_time"], fit["step_time"] + SETTLE)
