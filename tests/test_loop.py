@@ -301,6 +301,62 @@ def test_pout_fall_time():
         loop.pout_fall_time(t, v, 1.8, np.array([]))
 
 
+def test_following_delay_takes_the_last_cause():
+    ring = 0.1e-9 + np.arange(40) * PERIOD
+    outputs = ring[5::2] + 0.3e-9
+    assert loop.following_delay(ring, outputs) == pytest.approx(0.3e-9)
+    assert loop.following_delay(ring, ring[5:35:2] + 0.9e-9) == pytest.approx(0.9e-9 - PERIOD)
+    with pytest.raises(MeasureError):
+        loop.following_delay(ring, [0.05e-9])
+
+
+def test_frame_rates_keep_the_right_frames():
+    ring = np.concatenate([np.arange(60) * PERIOD, 60 * PERIOD + np.arange(40) * PERIOD / 1.1])
+    fb = ring[[5, 29, 53, 77]] + 0.7e-9
+    rates, wrong = loop.frame_rates(ring, fb)
+    assert wrong == 0
+    assert rates[0] == pytest.approx(1.2e9)
+    assert rates.max() == pytest.approx(1.2e9 * 1.1, rel=0.05) and rates.max() > 1.25e9
+    rates, wrong = loop.frame_rates(ring, ring[[5, 29, 54, 78]] + 0.7e-9)
+    assert wrong == 1 and rates.size == 2
+    with pytest.raises(MeasureError):
+        loop.frame_rates(ring, fb[:1])
+
+
+def pulses(starts, widths, stop, vdd=1.8, step=2e-12):
+    t = np.arange(0.0, stop, step)
+    v = np.zeros_like(t)
+    for start, width in zip(starts, widths):
+        v = np.maximum(v, vdd * np.clip(np.minimum((t - start) / 20e-12 + 0.5, (start + width - t) / 20e-12 + 0.5), 0, 1))
+    return t, v
+
+
+@pytest.mark.parametrize("lead", [60e-12, -60e-12])
+def test_detector_timing_known_answer(lead):
+    reference = 5e-9 + np.arange(5) * 20e-9
+    delay, reset = 150e-12, 400e-12
+    up_start = reference + delay
+    dn_start = up_start + lead  # feedback late for a positive lead
+    later = np.maximum(up_start, dn_start)
+    t, ref = pulses(reference, [10e-9] * 5, 105e-9)
+    _, up = pulses(up_start, later + reset - up_start, 105e-9)
+    _, dn = pulses(dn_start, later + reset - dn_start, 105e-9)
+    found_delay, overlap = loop.detector_timing(t, ref, up, dn, 1.8, 0.0)
+    assert found_delay == pytest.approx(delay, abs=2e-12)
+    assert overlap == pytest.approx(reset, abs=2e-12)
+
+
+def test_detector_timing_refuses_missing_pulses():
+    reference = 5e-9 + np.arange(5) * 20e-9
+    t, ref = pulses(reference, [10e-9] * 5, 105e-9)
+    _, up = pulses(reference + 150e-12, [400e-12] * 5, 105e-9)
+    with pytest.raises(MeasureError):
+        loop.detector_timing(t, ref, up, np.zeros_like(t), 1.8, 0.0)
+    _, dn = pulses(reference + 700e-12, [100e-12] * 5, 105e-9)
+    with pytest.raises(MeasureError):
+        loop.detector_timing(t, ref, up, dn, 1.8, 0.0)
+
+
 # BEHAVIOURAL RING TABLE
 
 def test_behavioural_table_extends_and_finds_the_lock_voltage():
