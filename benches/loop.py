@@ -973,9 +973,14 @@ STAGES = {"loop": stage_loop, "full": stage_full}
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stage", choices=sorted(STAGES), default="loop",
-                        help="loop: the loop bench; full: the whole 40-cycle transistor run")
+    parser.add_argument("--stage", choices=["loop", "model", "full"], default="loop",
+                        help="loop: the loop bench; model: block fits and the logic around the model; "
+                             "full: the whole 40-cycle transistor run")
     arguments, rest = parser.parse_known_args()
+    if arguments.stage == "model":
+        from bsc import model
+        model.main(rest)
+        return
     setting = spice.setting(LEAVES, __doc__, rest)
     if any(argument.startswith("--corner") for argument in rest):
         hand_run_init(setting.folder)
