@@ -1,10 +1,10 @@
 # Loop bench failures
 
-Short notes on what failed while we brought up the whole-loop bench (benches/loop.py) and its behavioural blocks, with the run folder that showed each one. Run folders are under /work/runs/loop/ and are not part of the repository.
+Short notes on what failed while we brought up the whole-loop bench (benches/loop.py) and its behavioural stand-ins, with the run that showed each one. Runs are named by what they ran and at which corner. Their folders are not part of the repository.
 
 ## Behavioural oscillator stopped the first run
 
-The first behavioural run ended before any transient. The XSPICE d_osc model in behav_vco printed "Error: frequency 0 is not positive" while the operating point was still being found, because its control node starts at 0 V, and the bench treats every ngspice error line as a failed run. We now offset the oscillator's table by 1 kHz and subtract the same 1 kHz in the control expression, so the model never sees zero and the frequency is unchanged. Shown by the first run in behav_tt.
+This and the next note concern the first behavioural stand-ins, one for each block, which were replaced later by the event-driven ring and dividers of the settling run (benches/behav/behav_ring.spice). The first behavioural run ended before any transient. The XSPICE d_osc model in behav_vco printed "Error: frequency 0 is not positive" while the operating point was still being found, because its control node starts at 0 V, and the bench treats every ngspice error line as a failed run. We now offset the oscillator's table by 1 kHz and subtract the same 1 kHz in the control expression, so the model never sees zero and the frequency is unchanged. Shown by the first run in behav_tt.
 
 ## Behavioural oscillator silent after destroy
 
@@ -36,4 +36,14 @@ On the ring alone, `.option bypass=1` cut the iterations by 9% and the device ev
 
 ## First feedback edge one ring period off at ss
 
-At ss the loop bench found band 13, code 34 and a lock voltage of 0.918 V, but the first feedback edge of the loop run came 834 ps (one ring period) after the reference edge that the alignment pre-run had placed it on, and the bench stopped with an error after the run (start_phase_ps 834, peak 1608 ps, 121 ps over cycles 31 to 40; sign-off simulation of the loop bench at ss in a clean clone). The pre-run and the run release div_rst at the same time, so the divider's first frame after the release differs between them by one prescaler decision, which is what a release close to a prescaler edge would give. We have not yet separated that from a difference in the ring's start-up. The ss and ff loop runs stay pending. Releasing div_rst on a quiet phase of the prescaler output, or aligning on the second feedback edge, are the next steps.
+At ss the loop bench found band 13, code 34 and a lock voltage of 0.918 V, but the first feedback edge of the loop run came 834 ps (one ring period) after the reference edge that the alignment pre-run had placed it on, and the bench stopped with an error after the run (start_phase_ps 834, peak 1608 ps, 121 ps over cycles 31 to 40; sign-off simulation of the loop bench at ss in a clean clone). The pre-run and the run release div_rst at the same time, so the divider's first frame after the release differs between them by one prescaler decision, which is what a release close to a prescaler edge would give. We have not yet separated that from a difference in the ring's start-up. The pre-run and the run each started from an operating point of their own, the pre-run with pump_en low and the run with it high, each solved from where the previous analysis had left the circuit. The CML prescaler has no reset, so its state after the operating point is whatever the solver lands on, and another state moves every feedback edge by whole ring periods. We did not find out whether that or the release of div_rst gave the 834 ps.
+
+Rather than making two starts agree, the runs now have one start. The closed-loop runs (the whole 40-cycle run and the ten transistor cycles) continue the open-loop transient of the band search and the lock voltage, in which the ring, the prescaler and the counters have run since div_rst fell at 30 ns. The reference is placed on a feedback edge predicted from the running divider: the last feedback edge, 24 ring edges to a frame, the ring's period at the lock voltage and the measured ring-to-feedback delay. Its source delay comes from one reference edge at 5 ns in the same transient. No second operating point and no second release of div_rst take place. The pump stays enabled throughout, with the filter nodes held, so pump_en never rises in the run. The first reference edge resets a detector whose dn has been high since the last feedback edge, and the held nodes are let go 2 ns after it.
+
+## Hand runs stopped by a model check at ss
+
+The first hand run of the new bench at ss stopped in the open-loop transient with "Fatal error: detected during BSIM4v5.5.0 parameter checking" for the kit's high-Vt PMOS in the detector's dlygate4sd3 delay cells (Dsub −0.14, Pclm −0.19 at 105 °C; hand run of the whole 40-cycle stage at ss). Under the sign-off tool the same deck runs, because its ngspice start-up file sets ng_nomodcheck and ngbehavior=hsa. A hand run (`--corner`) now writes the same start-up settings into its run folder, so that hand runs and sign-off runs read the kit alike. The tt development run of the loop stage was made before this change.
+
+## Divide-by-two silent in the open-loop run
+
+The next hand runs of the whole 40-cycle stage at ss and ff stopped after 20 CPU-minutes, at the end of the open-loop part, because the bench timed the divide-by-two at clk_i, and the output block's lock gate stays shut while no reference runs. The model's divide-by-two delay is now read at the divide-by-two's CML output (ip against in), and only in the loop stage, which writes the model's parameters. The whole 40-cycle stage no longer measures anything that its own figures do not use.
