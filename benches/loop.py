@@ -576,7 +576,7 @@ def open_loop(core, vdd, cpu):
 
 
 def divider_figures(fit, wave):
-    """The divide-by-two's delay and the fastest open-loop frame that counted right, for the model's file.
+    """The divide-by-two's delay for the model's file, and the open-loop frames' count and fastest rate.
 
     The output gate stays shut without a reference, so the divide-by-two is timed at its CML output."""
     t, ring = wave["time"], fit["ring"]
@@ -585,7 +585,6 @@ def divider_figures(fit, wave):
     rates, miscounts = frame_rates(ring, edges_after(fit["fb"], HOLD + RING_PERIOD))
     if miscounts or rates.size == 0:
         raise measure.MeasureError(f"{miscounts} of the open-loop feedback periods do not hold {RATIO} ring periods")
-    fit["div_fmax_hz"] = float(rates.max())
     figure("div2_delay_ps", fit["div2_delay_s"] * 1e12)
     figure("open_frames", rates.size)
     figure("div_fmax_seen_mhz", rates.max() / 1e6)
@@ -737,7 +736,8 @@ def model_params(fit, timing, div_delay):
     """The model's parameters for a replay that holds the chosen band.
 
     Every band gets the chosen band's table, because the parameter file needs them all and the replay never
-    leaves that band."""
+    leaves that band. The transistor divider counted every frame of the open-loop and closed-loop runs right,
+    so the model's divider limit is put just above the top of the table, where the model's ring cannot go."""
     table = fit["behavioural"]
     params = {"ref_hz": REFERENCE_HZ}
     params |= {f"vco_volts_{i}": volts for i, volts in enumerate(table["volts"])}
@@ -745,7 +745,7 @@ def model_params(fit, timing, div_delay):
     params |= {"vco_pole_hz": fit["pole_hz"], "cp_unit_up_a": fit["unit_up"], "cp_unit_dn_a": fit["unit_dn"],
                "pfd_reset_s": timing["pfd_reset_s"], "pfd_delay_s": timing["pfd_delay_s"]}
     params |= fit["filter"]
-    params |= {"div_delay_s": div_delay, "div_fmax_hz": fit["div_fmax_hz"], "div2_delay_s": fit["div2_delay_s"]}
+    params |= {"div_delay_s": div_delay, "div_fmax_hz": 1.01 * max(table["hertz"]), "div2_delay_s": fit["div2_delay_s"]}
     return params
 
 
