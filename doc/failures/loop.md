@@ -47,3 +47,20 @@ The first hand run of the new bench at ss stopped in the open-loop transient wit
 ## Divide-by-two silent in the open-loop run
 
 The next hand runs of the whole 40-cycle stage at ss and ff stopped after 20 CPU-minutes, at the end of the open-loop part, because the bench timed the divide-by-two at clk_i, and the output block's lock gate stays shut while no reference runs. The model's divide-by-two delay is now read at the divide-by-two's CML output (ip against in), and only in the loop stage, which writes the model's parameters. The whole 40-cycle stage no longer measures anything that its own figures do not use.
+
+## Whole 40-cycle transistor runs after the fix
+
+We ran the whole 40-cycle stage (`make loop-full CORNER=...`, the same as `python3 benches/loop.py --stage full --corner ... --dir ...`) once at each corner by hand, ss and ff side by side and tt after them, on the current oscillator and pump. Each run continued its open-loop transient as described above. Every figure is from the schematic.
+
+| Corner | Band | Code | vlock (V) | Start (ps) | Peak (ps) | Cycles 31 to 40 (ps) | Correction (ps) | vctrl rise (mV) | Count errors | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 27 | 0.8467 | −1.7 | 839 | 33.1 | 230 | 18.9 | 0 | 13.38 | 3476 |
+| ss | 13 | 34 | 0.9176 | −4.1 | 856 | 86.6 | 186 | 28.1 | 0 | 10.61 | 3170 |
+| ff | 6 | 23 | 0.8827 | −0.2 | 833 | 92.9 | 236 | 14.1 | 0 | 17.38 | 3994 |
+
+The start came within 5 ps of the reference at every corner, so the ss start is mended. All three meet the 100 ps limit, but ss and ff leave little margin, for two different reasons:
+
+- At ss the error was still on its way back at cycle 40 (−87 ps at cycle 31, −75 ps at cycle 40), with vctrl 3 mV below the open-loop lock voltage and still falling by about 0.06 mV a cycle. This is the slow drift of the ring that the tt run already showed, larger at ss.
+- At ff the error rose to 80 ps late by cycle 20 and then sat at 84 to 95 ps, a static offset of the detector and pump at code 23 rather than a tail. The spo bench covers it.
+
+The power at ss and ff is printed for the record; the specification's power row is at tt only.
