@@ -64,3 +64,29 @@ The start came within 5 ps of the reference at every corner, so the ss start is 
 - At ff the error rose to 80 ps late by cycle 20 and then sat at 84 to 95 ps, a static offset of the detector and pump at code 23 rather than a tail. The spo bench covers it.
 
 The power at ss and ff is printed for the record; the specification's power row is at tt only.
+
+## Settling run blind to the ring's slow drift
+
+At ss the settling run read 11.7 ps over cycles 31 to 40, where the whole 40-cycle transistor run read 86.6 ps (`signoff sim` of the loop bench at ss in a clean clone, and the whole run above). The first ten cycles agree closely between the two, and the difference grows only after cycle 15. The behavioural ring is fitted in 8 ns windows 5 ns after each step of the control voltage and a tuning pole of 91 MHz (ss), so it has no mode slower than a few nanoseconds, and the transistor ring's slow drift cannot appear in the settling run. The ten transistor cycles are too short to show it. The lock rows therefore pass with more margin in the settling run than the transistors have, and the whole 40-cycle run stays the check of the tail. A slow mode in the behavioural ring, fitted from a longer open-loop window, would close the gap, at about 1.5 CPU-minutes for each extra 30 ns of open-loop transistor run.
+
+## Behavioural feedback stage a little slow
+
+The kit register and buffer after the behavioural divider took 480 ps from its clock edge to fb_clk at tt and 662 ps at ss, against 467 ps and 642 ps from the prescaler output to fb_clk in the transistor core (loop bench at tt and ss). The behavioural clock edge has the measured fall time of the prescaler output, but the kit register sees a lumped 13 fF for the other counter flops' clock pins and no other load. The extra 13 to 20 ps is a fixed delay inside the loop, so it moves the ring's phase against the feedback edge and not the phase error. The settling replay takes the behavioural stage's delay, the ten-cycle replay the transistor one.
+
+## Loop bench over its CPU plan at ff
+
+The loop bench took 1573 CPU-seconds at ss and 2054 at ff (`signoff sim` of the loop bench in a clean clone, on a machine shared with other runs), against about 1500 in the plan. By step:
+
+| Step | ss (s) | ff (s) |
+|---|---|---|
+| Parse of the core | 4.7 | 6.2 |
+| Band search | 224 | 318 |
+| Lock voltage | 113 | 147 |
+| Pump code and lock point | 47 | 56 |
+| Fits (pole, vtune load, filter) | 30 | 31 |
+| Settling run | 370 | 461 |
+| Replay of the settling run | 0.4 | 0.4 |
+| Ten transistor cycles | 784 | 1035 |
+| Replay of the ten cycles | 0.3 | 0.4 |
+
+The ten cycles and the open-loop part run the whole core at the 17 ps step, and ff needs more Newton iterations a point than ss. The settling run takes about 18,000 time points with its 100 ps step limit, most of them at the detector's and far-flag delay cells' edges. The parse is short because the sign-off tool's start-up settings (ngbehavior=hsa) are in force, against 68 s in the first loop's runs. The row plan_loop_cpu stays in signoff/pending.
