@@ -89,4 +89,4 @@ The loop bench took 1573 CPU-seconds at ss and 2054 at ff (`signoff sim` of the 
 | Ten transistor cycles | 784 | 1035 |
 | Replay of the ten cycles | 0.3 | 0.4 |
 
-The ten cycles and the open-loop part run the whole core at the 17 ps step, and ff needs more Newton iterations a point than ss. The settling run takes about 18,000 time points with its 100 ps step limit, most of them at the detector's and far-flag delay cells' edges. The parse is short because the sign-off tool's start-up settings (ngbehavior=hsa) are in force, against 68 s in the first loop's runs. The row plan_loop_cpu stays in signoff/pending.
+The ten cycles and the open-loop part run the whole core at the 17 ps step, and ff needs more Newton iterations a point than ss. The settling run took 18,396 time points at tt, about 8,000 of them set by its 100 ps step limit and the rest at clock edges. The parse is short because the sign-off tool's start-up settings (ngbehavior=hsa) are in force, against 68 s in the first loop's runs. The row plan_loop_cpu stays in signoff/pending.
