@@ -36,7 +36,7 @@ On the ring alone, `.option bypass=1` cut the iterations by 9% and the device ev
 
 ## First feedback edge one ring period off at ss
 
-At ss the loop bench found band 13, code 34 and a lock voltage of 0.918 V, but the first feedback edge of the loop run came 834 ps (one ring period) after the reference edge that the alignment pre-run had placed it on, and the bench stopped with an error after the run (start_phase_ps 834, peak 1608 ps, 121 ps over cycles 31 to 40; sign-off simulation of the loop bench at ss in a clean clone). The pre-run and the run release div_rst at the same time, so the divider's first frame after the release differs between them by one prescaler decision, which is what a release close to a prescaler edge would give. We have not yet separated that from a difference in the ring's start-up. The pre-run and the run each started from an operating point of their own, the pre-run with pump_en low and the run with it high, each solved from where the previous analysis had left the circuit. The CML prescaler has no reset, so its state after the operating point is whatever the solver lands on, and another state moves every feedback edge by whole ring periods. We did not find out whether that or the release of div_rst gave the 834 ps.
+At ss the loop bench found band 13, code 34 and a lock voltage of 0.918 V, but the first feedback edge of the loop run came 834 ps (one ring period) after the reference edge that the alignment pre-run had placed it on, and the bench stopped with an error after the run (start_phase_ps 834, peak 1608 ps, 121 ps over cycles 31 to 40; sign-off simulation of the loop bench at ss in a clean clone). The pre-run and the run released div_rst at the same time, and a release close to a prescaler edge can shift the first frame by one prescaler decision. They also each started from an operating point of their own, the pre-run with pump_en low and the run with it high, each solved from where the previous analysis had left the circuit. The CML prescaler has no reset, so its state after the operating point is whatever the solver lands on, and another state moves every feedback edge by whole ring periods. We did not find out whether that or the release of div_rst gave the 834 ps.
 
 Rather than making two starts agree, the runs now have one start. The closed-loop runs (the whole 40-cycle run and the ten transistor cycles) continue the open-loop transient of the band search and the lock voltage, in which the ring, the prescaler and the counters have run since div_rst fell at 30 ns. The reference is placed on a feedback edge predicted from the running divider: the last feedback edge, 24 ring edges to a frame, the ring's period at the lock voltage and the measured ring-to-feedback delay. Its source delay comes from one reference edge at 5 ns in the same transient. No second operating point and no second release of div_rst take place. The pump stays enabled throughout, with the filter nodes held, so pump_en never rises in the run. The first reference edge resets a detector whose dn has been high since the last feedback edge, and the held nodes are let go 2 ns after it.
 
@@ -89,4 +89,4 @@ The loop bench took 1573 CPU-seconds at ss and 2054 at ff (`signoff sim` of the 
 | Ten transistor cycles | 784 | 1035 |
 | Replay of the ten cycles | 0.3 | 0.4 |
 
-The ten cycles and the open-loop part run the whole core at the 17 ps step, and ff needs more Newton iterations a point than ss. The settling run took 18,396 time points at tt, about 8,000 of them set by its 100 ps step limit and the rest at clock edges. The parse is short because the sign-off tool's start-up settings (ngbehavior=hsa) are in force, against 68 s in the first loop's runs. The row plan_loop_cpu stays in signoff/pending.
+The ten cycles and the open-loop part run the whole core at the 17 ps step, and every one of these steps took 30 to 40% longer at ff than at ss. The settling run took 18,396 time points at tt, about 8,000 of them set by its 100 ps step limit and the rest at clock edges. The parse took 4 to 6 s with the sign-off tool's start-up settings (ng_nomodcheck and ngbehavior=hsa), against 64 s in the tt development run without them. The row plan_loop_cpu stays in signoff/pending.
