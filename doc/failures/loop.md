@@ -75,18 +75,18 @@ The kit register and buffer after the behavioural divider took 480 ps from its c
 
 ## Loop bench over its CPU plan at ff
 
-The loop bench took 1573 CPU-seconds at ss and 2054 at ff (`signoff sim` of the loop bench in a clean clone, on a machine shared with other runs), against about 1500 in the plan. By step:
+The loop bench took 1817 CPU-seconds at tt, 1573 at ss and 2054 at ff (`signoff sim` of the loop bench in a clean clone, on a machine shared with other runs), against about 1500 in the plan. By step:
 
-| Step | ss (s) | ff (s) |
-|---|---|---|
-| Parse of the core | 4.7 | 6.2 |
-| Band search | 224 | 318 |
-| Lock voltage | 113 | 147 |
-| Pump code and lock point | 47 | 56 |
-| Fits (pole, vtune load, filter) | 30 | 31 |
-| Settling run | 370 | 461 |
-| Replay of the settling run | 0.4 | 0.4 |
-| Ten transistor cycles | 784 | 1035 |
-| Replay of the ten cycles | 0.3 | 0.4 |
+| Step | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| Parse of the core | 5.9 | 4.7 | 6.2 |
+| Band search | 277 | 224 | 318 |
+| Lock voltage | 134 | 113 | 147 |
+| Pump code and lock point | 52 | 47 | 56 |
+| Fits (pole, vtune load, filter) | 26 | 30 | 31 |
+| Settling run | 455 | 370 | 461 |
+| Replay of the settling run | 0.5 | 0.4 | 0.4 |
+| Ten transistor cycles | 866 | 784 | 1035 |
+| Replay of the ten cycles | 0.3 | 0.3 | 0.4 |
 
-The ten cycles and the open-loop part run the whole core at the 17 ps step, and every one of these steps took 30 to 40% longer at ff than at ss. The settling run took 18,396 time points at tt, about 8,000 of them set by its 100 ps step limit and the rest at clock edges. The parse took 4 to 6 s with the sign-off tool's start-up settings (ng_nomodcheck and ngbehavior=hsa), against 64 s in the tt development run without them. The row plan_loop_cpu stays in signoff/pending.
+The ten cycles and the open-loop part run the whole core at the 17 ps step, and every one of these steps took 30 to 40% longer at ff than at ss. The tt development run, alone on a quieter machine, took 1424 s. The settling run took 18,396 time points at tt, about 8,000 of them set by its 100 ps step limit and the rest at clock edges. The parse took 4 to 6 s with the sign-off tool's start-up settings (ng_nomodcheck and ngbehavior=hsa), against 64 s in the tt development run without them. The row plan_loop_cpu stays in signoff/pending.
