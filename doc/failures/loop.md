@@ -89,4 +89,4 @@ The loop bench took 1817 CPU-seconds at tt, 1573 at ss and 2054 at ff (`signoff 
 | Ten transistor cycles | 866 | 784 | 1035 |
 | Replay of the ten cycles | 0.3 | 0.3 | 0.4 |
 
-The ten cycles and the open-loop part run the whole core at the 17 ps step, and every one of these steps took 30 to 40% longer at ff than at ss. The tt development run, alone on a quieter machine, took 1424 s. The settling run took 18,396 time points at tt, about 8,000 of them set by its 100 ps step limit and the rest at clock edges. The parse took 4 to 6 s with the sign-off tool's start-up settings (ng_nomodcheck and ngbehavior=hsa), against 64 s in the tt development run without them. The row plan_loop_cpu stays in signoff/pending.
+The ten cycles and the open-loop part run the whole core at the 17 ps step, and every one of these steps took 30 to 40% longer at ff than at ss. The tt development run, made before the filter fit, the replays and the sign-off start-up settings were added, took 1424 s. The settling run took 18,396 time points at tt, about 8,000 of them set by its 100 ps step limit and the rest at clock edges. The parse took 4 to 6 s with the sign-off tool's start-up settings (ng_nomodcheck and ngbehavior=hsa), against 64 s in the tt development run without them. The row plan_loop_cpu stays in signoff/pending.
