@@ -1,10 +1,10 @@
 # Loop bench failures
 
-Short notes on what failed while we brought up the whole-loop bench (benches/loop.py) and its behavioural blocks, with the run folder that showed each one. Run folders are under /work/runs/loop/ and are not part of the repository.
+Short notes on what failed while we brought up the whole-loop bench (benches/loop.py) and its behavioural stand-ins, with the run that showed each one. Runs are named by what they ran and at which corner. Their folders are not part of the repository.
 
 ## Behavioural oscillator stopped the first run
 
-The first behavioural run ended before any transient. The XSPICE d_osc model in behav_vco printed "Error: frequency 0 is not positive" while the operating point was still being found, because its control node starts at 0 V, and the bench treats every ngspice error line as a failed run. We now offset the oscillator's table by 1 kHz and subtract the same 1 kHz in the control expression, so the model never sees zero and the frequency is unchanged. Shown by the first run in behav_tt.
+This and the next note concern the first behavioural stand-ins, one for each block, which were replaced later by the event-driven ring and dividers of the settling run (benches/behav/behav_ring.spice). The first behavioural run ended before any transient. The XSPICE d_osc model in behav_vco printed "Error: frequency 0 is not positive" while the operating point was still being found, because its control node starts at 0 V, and the bench treats every ngspice error line as a failed run. We now offset the oscillator's table by 1 kHz and subtract the same 1 kHz in the control expression, so the model never sees zero and the frequency is unchanged. Shown by the first run in behav_tt.
 
 ## Behavioural oscillator silent after destroy
 
@@ -36,4 +36,57 @@ On the ring alone, `.option bypass=1` cut the iterations by 9% and the device ev
 
 ## First feedback edge one ring period off at ss
 
-At ss the loop bench found band 13, code 34 and a lock voltage of 0.918 V, but the first feedback edge of the loop run came 834 ps (one ring period) after the reference edge that the alignment pre-run had placed it on, and the bench stopped with an error after the run (start_phase_ps 834, peak 1608 ps, 121 ps over cycles 31 to 40; sign-off simulation of the loop bench at ss in a clean clone). The pre-run and the run release div_rst at the same time, so the divider's first frame after the release differs between them by one prescaler decision, which is what a release close to a prescaler edge would give. We have not yet separated that from a difference in the ring's start-up. The ss and ff loop runs stay pending. Releasing div_rst on a quiet phase of the prescaler output, or aligning on the second feedback edge, are the next steps.
+At ss the loop bench found band 13, code 34 and a lock voltage of 0.918 V, but the first feedback edge of the loop run came 834 ps (one ring period) after the reference edge that the alignment pre-run had placed it on, and the bench stopped with an error after the run (start_phase_ps 834, peak 1608 ps, 121 ps over cycles 31 to 40; sign-off simulation of the loop bench at ss in a clean clone). The pre-run and the run released div_rst at the same time, and a release close to a prescaler edge can shift the first frame by one prescaler decision. They also each started from an operating point of their own, the pre-run with pump_en low and the run with it high, each solved from where the previous analysis had left the circuit. The CML prescaler has no reset, so its state after the operating point is whatever the solver lands on, and another state moves every feedback edge by whole ring periods. We did not find out whether that or the release of div_rst gave the 834 ps.
+
+Rather than making two starts agree, the runs now have one start. The closed-loop runs (the whole 40-cycle run and the ten transistor cycles) continue the open-loop transient of the band search and the lock voltage, in which the ring, the prescaler and the counters have run since div_rst fell at 30 ns. The reference is placed on a feedback edge predicted from the running divider: the last feedback edge, 24 ring edges to a frame, the ring's period at the lock voltage and the measured ring-to-feedback delay. Its source delay comes from one reference edge at 5 ns in the same transient. No second operating point and no second release of div_rst take place. The pump stays enabled throughout, with the filter nodes held, so pump_en never rises in the run. The first reference edge resets a detector whose dn has been high since the last feedback edge, and the held nodes are let go 2 ns after it.
+
+## Hand runs stopped by a model check at ss
+
+The first hand run of the new bench at ss stopped in the open-loop transient with "Fatal error: detected during BSIM4v5.5.0 parameter checking" for the kit's high-Vt PMOS in the detector's dlygate4sd3 delay cells (Dsub −0.14, Pclm −0.19 at 105 °C; hand run of the whole 40-cycle stage at ss). Under the sign-off tool the same deck runs, because its ngspice start-up file sets ng_nomodcheck and ngbehavior=hsa. A hand run (`--corner`) now writes the same start-up settings into its run folder, so that hand runs and sign-off runs read the kit alike. The tt development run of the loop stage was made before this change.
+
+## Divide-by-two silent in the open-loop run
+
+The next hand runs of the whole 40-cycle stage at ss and ff stopped after 20 CPU-minutes, at the end of the open-loop part, because the bench timed the divide-by-two at clk_i, and the output block's lock gate stays shut while no reference runs. The model's divide-by-two delay is now read at the divide-by-two's CML output (ip against in), and only in the loop stage, which writes the model's parameters. The whole 40-cycle stage no longer measures anything that its own figures do not use.
+
+## Whole 40-cycle transistor runs after the fix
+
+We ran the whole 40-cycle stage (`make loop-full CORNER=...`, the same as `python3 benches/loop.py --stage full --corner ... --dir ...`) once at each corner by hand, ss and ff side by side and tt after them, on the current oscillator and pump. Each run continued its open-loop transient as described above. Every figure is from the schematic.
+
+| Corner | Band | Code | vlock (V) | Start (ps) | Peak (ps) | Cycles 31 to 40 (ps) | Correction (ps) | vctrl rise (mV) | Count errors | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 27 | 0.8467 | −1.7 | 839 | 33.1 | 230 | 18.9 | 0 | 13.38 | 3476 |
+| ss | 13 | 34 | 0.9176 | −4.1 | 856 | 86.6 | 186 | 28.1 | 0 | 10.61 | 3170 |
+| ff | 6 | 23 | 0.8827 | −0.2 | 833 | 92.9 | 236 | 14.1 | 0 | 17.38 | 3994 |
+
+The start came within 5 ps of the reference at every corner, so the ss start is mended. All three meet the 100 ps limit, but ss and ff leave little margin, for two different reasons:
+
+- At ss the error was still on its way back at cycle 40 (−87 ps at cycle 31, −75 ps at cycle 40), with vctrl 3 mV below the open-loop lock voltage and still falling by about 0.06 mV a cycle. This is the slow drift of the ring that the tt run already showed, larger at ss.
+- At ff the error rose to 80 ps late by cycle 20 and then sat at 84 to 95 ps, a static offset of the detector and pump at code 23 rather than a tail. The spo bench covers it.
+
+The power at ss and ff is printed for the record; the specification's power row is at tt only.
+
+## Settling run blind to the ring's slow drift
+
+At ss the settling run read 11.7 ps over cycles 31 to 40, where the whole 40-cycle transistor run read 86.6 ps (`signoff sim` of the loop bench at ss in a clean clone, and the whole run above). The first ten cycles agree closely between the two, and the difference grows only after cycle 15. The behavioural ring is fitted in 8 ns windows 5 ns after each step of the control voltage and a tuning pole of 91 MHz (ss), so it has no mode slower than a few nanoseconds, and the transistor ring's slow drift cannot appear in the settling run. The ten transistor cycles are too short to show it. The lock rows therefore pass with more margin in the settling run than the transistors have, and the whole 40-cycle run stays the check of the tail. A slow mode in the behavioural ring, fitted from a longer open-loop window, would close the gap, at about 1.5 CPU-minutes for each extra 30 ns of open-loop transistor run.
+
+## Behavioural feedback stage a little slow
+
+The kit register and buffer after the behavioural divider took 480 ps from its clock edge to fb_clk at tt and 662 ps at ss, against 467 ps and 642 ps from the prescaler output to fb_clk in the transistor core (loop bench at tt and ss). The behavioural clock edge has the measured fall time of the prescaler output, but the kit register sees a lumped 13 fF for the other counter flops' clock pins and no other load. The extra 13 to 20 ps is a fixed delay inside the loop, so it moves the ring's phase against the feedback edge and not the phase error. The settling replay takes the behavioural stage's delay, the ten-cycle replay the transistor one.
+
+## Loop bench over its CPU plan at ff
+
+The loop bench took 1817 CPU-seconds at tt, 1573 at ss and 2054 at ff (`signoff sim` of the loop bench in a clean clone, on a machine shared with other runs), against about 1500 in the plan. By step:
+
+| Step | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| Parse of the core | 5.9 | 4.7 | 6.2 |
+| Band search | 277 | 224 | 318 |
+| Lock voltage | 134 | 113 | 147 |
+| Pump code and lock point | 52 | 47 | 56 |
+| Fits (pole, vtune load, filter) | 26 | 30 | 31 |
+| Settling run | 455 | 370 | 461 |
+| Replay of the settling run | 0.5 | 0.4 | 0.4 |
+| Ten transistor cycles | 866 | 784 | 1035 |
+| Replay of the ten cycles | 0.3 | 0.3 | 0.4 |
+
+The ten cycles and the open-loop part run the whole core at the 17 ps step, and every one of these steps took 30 to 40% longer at ff than at ss. The tt development run, made before the filter fit, the replays and the sign-off start-up settings were added, took 1424 s. The settling run took 18,396 time points at tt, about 8,000 of them set by its 100 ps step limit and the rest at clock edges. The parse took 4 to 6 s with the sign-off tool's start-up settings (ng_nomodcheck and ngbehavior=hsa), against 64 s in the tt development run without them. The row plan_loop_cpu stays in signoff/pending.
