@@ -262,11 +262,20 @@ def following_delay(cause, effect):
     return float(np.mean(delays))
 
 
-def frame_rates(ring, fb, ratio=RATIO):
+def frame_rates(ring, fb, delay, ratio=RATIO):
     """Mean ring frequency of each feedback period that holds exactly ratio ring periods, and the count of
-    those that do not."""
-    counts = measure.cycle_counts(ring, fb, 1)
-    lengths = np.diff(np.asarray(fb, float))
+    those that do not.
+
+    Each feedback edge is moved back to a quarter ring period after the ring edge that caused it, so that a
+    step of the ring's frequency inside the divider's delay does not add or drop an edge in the count."""
+    ring, fb = np.asarray(ring, float), np.asarray(fb, float)
+    if fb.size < 2:
+        raise measure.MeasureError(f"{fb.size} feedback edges; 2 needed")
+    cause = fb - delay
+    index = np.clip(np.searchsorted(ring, cause), 1, ring.size - 1)
+    boundaries = cause + 0.25 * (ring[index] - ring[index - 1])
+    counts = measure.cycle_counts(ring, boundaries, 1)
+    lengths = np.diff(fb)
     right = counts == ratio
     return ratio / lengths[right], int(np.count_nonzero(~right))
 
@@ -582,7 +591,8 @@ def divider_figures(fit, wave):
     t, ring = wave["time"], fit["ring"]
     quadrature = measure.crossings(t, wave["ip"] - wave["in"], 0.0)
     fit["div2_delay_s"] = following_delay(ring, edges_after(quadrature, fit["band_set"] + SETTLE))
-    rates, miscounts = frame_rates(ring, edges_after(fit["fb"], HOLD + RING_PERIOD))
+    delay = fit["ring_to_pout"] + fit["pout_to_fb"]
+    rates, miscounts = frame_rates(ring, edges_after(fit["fb"], HOLD + RING_PERIOD), delay)
     if miscounts or rates.size == 0:
         raise measure.MeasureError(f"{miscounts} of the open-loop feedback periods do not hold {RATIO} ring periods")
     figure("div2_delay_ps", fit["div2_delay_s"] * 1e12)

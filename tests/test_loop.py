@@ -313,14 +313,27 @@ def test_following_delay_takes_the_last_cause():
 def test_frame_rates_keep_the_right_frames():
     ring = np.concatenate([np.arange(60) * PERIOD, 60 * PERIOD + np.arange(40) * PERIOD / 1.1])
     fb = ring[[5, 29, 53, 77]] + 0.7e-9
-    rates, wrong = loop.frame_rates(ring, fb)
+    rates, wrong = loop.frame_rates(ring, fb, 0.7e-9)
     assert wrong == 0
     assert rates[0] == pytest.approx(1.2e9)
     assert rates.max() == pytest.approx(1.2e9 * 1.1, rel=0.05) and rates.max() > 1.25e9
-    rates, wrong = loop.frame_rates(ring, ring[[5, 29, 54, 78]] + 0.7e-9)
+    rates, wrong = loop.frame_rates(ring, ring[[5, 29, 54, 78]] + 0.7e-9, 0.7e-9)
     assert wrong == 1 and rates.size == 2
     with pytest.raises(MeasureError):
-        loop.frame_rates(ring, fb[:1])
+        loop.frame_rates(ring, fb[:1], 0.7e-9)
+
+
+def test_frame_rates_ride_through_a_step_inside_the_delay():
+    # The ring speeds up by a third just before a feedback edge: a count from the delayed feedback edges
+    # would read 25, the divider counted 24.
+    slow = np.arange(52) * PERIOD
+    fast = slow[-1] + np.arange(1, 60) * PERIOD * 0.75
+    ring = np.concatenate([slow, fast])
+    delay = 1.6 * PERIOD
+    fb = ring[[3, 27, 51, 75]] + delay
+    rates, wrong = loop.frame_rates(ring, fb, delay)
+    assert wrong == 0 and rates.size == 3
+    assert loop.frame_rates(ring, fb, 0.0)[1] >= 1
 
 
 def pulses(starts, widths, stop, vdd=1.8, step=2e-12):
