@@ -33,60 +33,66 @@ Findings of the first review
      - serious
      - Search at a 0.70 V preset, lock point checked between the GAIN counts,
        band_fail judged from the GAIN counts, 256-cycle ACQUIRE time-out.
-     - Not built yet. The logic and the model bench (lock voltage, GAIN repeats)
-       are pending.
+     - Logic bench cases with a target between two bands and an unreachable
+       target that must time out with acq_fail. The model bench prints the lock
+       voltage at every N, and row ``gain_repeats`` holds the GAIN repeats to 0.
    * - R3
      - Count quantisation, code truncation and the chord-to-local gain gap push
        the phase margin under 45 degrees at ss.
      - serious
      - Filter as in the plan, rounded code, wider band span, local gain within
        0.88 to 1.15 of the chord over 0.6 to 1.1 V.
-     - ``vco`` bench prints the chord ratios of each band. BW and PM need the
-       model bench, which is pending.
+     - ``vco`` bench prints the chord ratios of each band. The ``model`` bench
+       judges BW and PM at every N (rows ``bandwidth_low_all_n``,
+       ``bandwidth_high_all_n``, ``phase_margin_all_n``).
    * - R4
      - One period step, a 10 mV lock-voltage error and 1 ns of start error leave
        107 ps over cycles 31 to 40.
      - serious
      - Ratio steps to 25 and back through 23, lock voltage from an open-loop
        pre-run within 2 mV, first feedback edge aligned within 50 ps.
-     - ``loop`` bench prints start phase, start frequency error and the residual.
-       The model replay is pending.
+     - ``loop`` bench prints start phase, start frequency error and the residual,
+       and the model's replay of the same stimulus (row ``model_agreement``).
    * - R5
      - A pulse-width near flag is never seen by the 50 MHz reference, so lock is
        declared with the feedback 5 ns late.
      - serious
      - Kit flip-flops sample UP at the reference edge plus 1.5 ns and DN at the
        feedback edge plus 1.5 ns, and hold the result for a cycle.
-     - ``pfd`` bench with the feedback at plus and minus 5 ns and 15 ns. The logic
-       case with the ring held slow is pending.
+     - ``pfd`` bench with the feedback at plus and minus 5 ns and 15 ns, and the
+       logic bench's case with the ring held slow, in which lock stays low.
    * - R6
      - A ratio change launched from the reference edge races the divider's reload,
        so model and transistors count 25 in different cycles.
      - serious
      - ratio_m and ratio_s change on the falling edge of ref_clk, and the model's
        divider reloads with its fitted delay.
-     - ``loop`` bench prints the index of the first late feedback edge. The
-       comparison with the model is pending.
+     - ``loop`` bench prints the index of the first late feedback edge of the run
+       and of the model's replay (row ``model_first_late``), and the logic bench
+       writes the ratio from 12 to 24 while locked.
    * - R7
      - CI did not fit on 2 cores and the loop bench ran over the 30-minute cap.
      - serious
-     - The loop bench fits only what its run needs and sets minutes = 45, and the
-       CPU table is kept from CI's logs.
-     - ``loop`` bench prints its own CPU seconds, and the README keeps the table.
+     - The loop bench fits only what its run needs, and the CPU table is kept
+       from CI's logs. See D7 and D17 below.
+     - Every command bench prints its own CPU seconds, and the README keeps the
+       table.
    * - R8
      - Outputs ran at 708 MHz during calibration, and bypass or power-down could
        cut runt pulses.
      - minor
      - Outputs are held low by a glitch-free gate until lock, and the bypass mux is
        glitch-free.
-     - ``iq`` bench runs power-down and bypass sequences in every mismatch sample
-       at tt, ss and ff. The model run of power-up and ratio writes is pending.
+     - The ``sequences`` bench runs power-down and bypass once a corner on
+       transistors. The logic bench checks every output period and pulse during
+       calibration at ff around the model.
    * - R9
      - A count difference of zero divides by zero, and codes just above 63 set
        cal_fail although the ideal code fits.
      - minor
      - Code 22 and cal_fail for a difference of zero or less, rounding, wider span.
-     - Not built yet. The logic bench is pending.
+     - Logic bench cases with the feedback stopped (cal_fail, code 22) and count
+       differences at both ends of the code range.
 
 Cases from a second review
 --------------------------
@@ -182,3 +188,168 @@ Findings while building
      - minor
      - Not fixed. About 270 uA in the ladder would hold it.
      - Bias design runs at tt, ss and ff (by hand).
+
+Review of the first loop
+------------------------
+
+The first loop on transistors, and the changes to the plan that followed it, were
+reviewed once more. The findings below are kept under the review's own numbers.
+Where a row of ``signoff/pending`` still carries a finding, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The block benches biased every block with an ideal 20 uA, while bsc_bias
+       gives 25.3 uA at ff and 16.2 uA at ss, so band 0 at 0.5 V read 619.5 MHz
+       at ff on the real bias. The pump bench used a fixed 400 ps pulse.
+     - serious
+     - Every block bench lists bsc_bias in its cells and takes its currents from
+       it. The oscillator's band plan was moved down at ff. The pump is driven
+       by the detector's own pulses.
+     - ``vco``, ``iq``, ``spo``, ``spur``, ``cpen`` and ``sequences`` benches at
+       tt, ss and ff, each with bsc_bias in its cells.
+   * - D2
+     - The lock row passed with the loop open, because the ratio steps to 25 and
+       23 cancel by themselves.
+     - serious
+     - The loop bench judges the correction: the phase error at cycle 3 at least
+       100 ps below cycle 1, and vctrl rising over cycles 1 to 3, in the settling
+       run and in the ten transistor cycles.
+     - Rows ``loop_correction``, ``loop_vctrl_rise``, ``ten_correction`` and
+       ``ten_vctrl_rise``. ``tests/test_loop.py`` feeds the check open-loop edges,
+       which fail it.
+   * - D3
+     - Raising pump_en connected the cascode bias to a node held at 0 V, which
+       cut the cascodes for about 1 us at every ACQUIRE.
+     - serious
+     - pump_en gates only the code switches, and the cascode bias has legs of
+       its own.
+     - Row ``pump_enable_settling`` of the ``cpen`` bench (pump current within 2%
+       by the second reference cycle) at tt, ss and ff.
+   * - D4
+     - The static phase offset failed at ff, code 63, once mismatch was added
+       (up-to-down mismatch 7.7% worst in 10 samples).
+     - serious
+     - Larger replica branches and pump units, and the gate lines and parking
+       taps re-tuned for the residual charge.
+     - Row ``static_phase_offset`` of the ``spo`` bench at codes 8 and 63, 10
+       samples at tt, ss and ff.
+   * - D5
+     - At the slow-cold crossing the tuning curve flattened above 1.0 V and the
+       calibrated bandwidth fell to about 1 MHz at N = 14, 19 and 21.
+     - serious
+     - The V-to-I keeps its current rising to 1.2 V there, and the model bench
+       judges every N from 12 to 24.
+     - Rows ``vco_chord_ratio_slow_cold_min`` and ``_max`` of the ``vco`` bench at
+       ss, -40 C, and ``bandwidth_low_all_n``, ``bandwidth_high_all_n`` and
+       ``phase_margin_all_n`` of the ``model`` bench.
+   * - D6
+     - The V-to-I's noise alone gave -76 dBc/Hz at 1 MHz from 1200 MHz, too much
+       for the jitter row.
+     - serious
+     - The ring's fixed current comes from a heavily filtered source, and the
+       V-to-I supplies only the tuned part.
+     - Row ``vco_vtoi_noise`` (at most -92 dBc/Hz, an estimate from .noise at the
+       lock point) at every corner. The whole jitter budget is pending.
+   * - D7
+     - CI no longer fitted its time, and the whole transistor loop ran in CI.
+     - serious
+     - The loop bench became a settling run with a behavioural ring plus ten
+       transistor cycles. The 40-cycle transistor run is ``make loop-full``, run
+       outside CI. Sequences that mismatch does not move left the sampled benches.
+     - The README's CPU table from the last CI run. Rows ``plan_*_cpu`` in
+       ``signoff/pending`` name the benches above their line of the plan.
+   * - D8
+     - The I/Q error averaged rising and falling edges, and the divide-by-two was
+       driven by an ideal clock.
+     - serious
+     - iq.phase_error_deg is the worse of the rising-edge and falling-edge
+       errors, and the divide-by-two is driven by the oscillator's own buffer.
+     - Unit tests with unequal rising and falling delays in ``tests/``. Row
+       ``iq_phase_error`` of the ``iq`` bench, 10 samples at tt, ss and ff.
+   * - D9
+     - .ci/run could not install its Python packages into the system Python of a
+       fresh machine.
+     - serious
+     - .ci/run makes a virtual environment and puts it first on PATH.
+     - .ci/run in a clean clone with an empty HOME and the system PATH.
+   * - D10
+     - bsc_cp had no power-down, and its parking divider drew about 73 uA.
+     - minor
+     - The pump's pd input turns off every bias leg, the parking divider
+       included.
+     - Row ``pump_power_down`` of the ``cpen`` bench at tt, ss and ff.
+   * - D11
+     - The divider bench stopped at 2000 MHz while band 15 reaches about 2.4 GHz
+       at ff, and the README quoted limits from no committed bench.
+     - minor
+     - ``benches/divider.py`` runs to the ring's top with vctrl at its rail, and
+       the model's divider miscounts above the measured limit (div_fmax_hz).
+     - ``benches/divider.py`` at tt, ss and ff (design bench, results in
+       ``doc/failures/divider.md``). The model's divider limit in
+       ``tests/test_model.py``.
+   * - D12
+     - The vco bench measured before the ring had settled, with bypass=1, and
+       with ideal band bits. Ring nodes carried 2 fF of wire.
+     - minor
+     - The window starts after the ring has settled, bypass is off, band bits
+       come through a source resistance, and ring nodes carry wire loads
+       estimated from the band bank's fan-out.
+     - ``vco`` bench at tt, ss, ff and slow-cold.
+   * - D13
+     - The README quoted an older netlist's figure, the loop notes named a
+       machine path, and one CPU time was given four ways.
+     - minor
+     - The README's results and CPU tables are made from one CI run, and no
+       committed file names a machine path.
+     - ``benches/results_table.py`` and ``benches/cpu_table.py`` on the CI run's
+       report.
+   * - D14
+     - The filtered fixed ring current had no start-up path, so BAND searched on
+       a ring still 4 to 21% settled.
+     - serious
+     - A switch across the filter's resistor, closed by vco_settle from analog_pd
+       falling to the end of BIAS, which lasts 32 cycles.
+     - Row ``vco_settle`` of the ``vco`` bench (ring within 0.1% at the end of
+       BIAS) at every corner, and the logic bench's sequence.
+   * - D15
+     - A large mirror in the tuning path adds a pole that no row saw.
+     - serious
+     - Large gate areas only in the fixed path. The vco bench fits the tuning
+       pole, and the model and the behavioural ring use it. The ten transistor
+       cycles are replayed by the model.
+     - ``vco.pole_mhz`` and ``model.pole_mhz``, row ``model_agreement_ten`` of the
+       ``loop`` bench.
+   * - D16
+     - A low-gm/I_D ring foot would sit in triode at the slow-cold crossing.
+     - serious
+     - Both foot devices keep V_DS - V_DSAT of at least 50 mV at the slow-cold
+       crossing, band 15, 1.2 V.
+     - Row ``vco_foot_margin_slow_cold`` of the ``vco`` bench.
+   * - D17
+     - The CPU table of the plan could not be met with a fresh ring start for the
+       ten cycles.
+     - serious
+     - The ten cycles continue the paused open-loop transient, the behavioural
+       ring is event-driven, and the model fits only what it needs.
+     - The README's CPU table from the last CI run.
+   * - D18
+     - The static offset budget was split wrongly.
+     - moderate
+     - Residual charge 20 ps, leakage 5 ps, detector skew 5 ps and mismatch 30 ps,
+       each printed by the spo bench.
+     - ``spo`` bench figures ``residual_ps``, ``leakage_ps``, ``skew_ps`` and
+       ``mismatch_ps`` at codes 8 and 63.
+   * - D19
+     - ``make setup loop`` stopped with an error in a fresh clone before its plot.
+     - minor
+     - ``make loop`` makes the plot whatever rows are still unbuilt and prints
+       them (``benches/loop_rows.py``), exiting 0.
+     - ``make setup loop`` in a clean clone.
