@@ -28,10 +28,10 @@ xcf fixed_gate vssa sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=4 $ 5.4 pF, with the 
 xmset ib settle fixed_gate vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ body effect leaves it only 0.2 V of overdrive, so it is wide; opening it moves the gate by tens of uV
 xmfix ring_low fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=48 $ 1.2 mA, L = 2 for flicker, wide for headroom at ss
 xmbn bias_p fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 uA
-xmbp bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmbp bias_p bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8
 
 * V-TO-I
-xmfs tune_shift bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA puts the follower's pole above 200 MHz
+xmfs tune_shift bias_p vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=8 $ 40 uA puts the follower's pole above 200 MHz, eight fingers keep it saturated 0.11 V below vdda at slow-cold
 xmf vssa vtune tune_shift tune_shift sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 ad=87 as=87 pd=600.58 ps=600.58 $ weak inversion keeps the lift under 0.45 V at slow-cold, own well
 xmvi tune_mirror tune_shift tune_source vssa sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 xrvi tune_source vssa vssa sky130_fd_pr__res_high_po w=1.41 l=5.45 $ about 1.5 kOhm sets the gain
@@ -178,186 +178,186 @@ xme15pa en15 hi_ge3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 xme15pb en15 lo_ge3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * BAND CAPACITORS
-xc1s1p s1p band1_s1p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71 $ 47.7 fF
-xms1s1p band1_s1p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44 $ on-resistance times C near 10 ps
-xc1s1n s1n band1_s1n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xms1s1n band1_s1n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
-xc1s2p s2p band1_s2p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xms1s2p band1_s2p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
-xc1s2n s2n band1_s2n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xms1s2n band1_s2n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
-xc1s3p s3p band1_s3p sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xms1s3p band1_s3p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
-xc1s3n s3n band1_s3n sky130_fd_pr__cap_mim_m3_1 w=4.71 l=4.71
-xms1s3n band1_s3n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.43 l=0.15 ad=0.4147 as=0.4147 pd=3.44 ps=3.44
-xc2s1p s1p band2_s1p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49 $ 43.3 fF
-xms2s1p band2_s1p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-xc2s1n s1n band2_s1n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
-xms2s1n band2_s1n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-xc2s2p s2p band2_s2p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
-xms2s2p band2_s2p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-xc2s2n s2n band2_s2n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
-xms2s2n band2_s2n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-xc2s3p s3p band2_s3p sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
-xms2s3p band2_s3p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-xc2s3n s3n band2_s3n sky130_fd_pr__cap_mim_m3_1 w=4.49 l=4.49
-xms2s3n band2_s3n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.31 l=0.15 ad=0.3799 as=0.3799 pd=3.2 ps=3.2
-xc3s1p s1p band3_s1p sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29 $ 39.6 fF
-xms3s1p band3_s1p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-xc3s1n s1n band3_s1n sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
-xms3s1n band3_s1n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-xc3s2p s2p band3_s2p sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
-xms3s2p band3_s2p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-xc3s2n s2n band3_s2n sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
-xms3s2n band3_s2n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-xc3s3p s3p band3_s3p sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
-xms3s3p band3_s3p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-xc3s3n s3n band3_s3n sky130_fd_pr__cap_mim_m3_1 w=4.29 l=4.29
-xms3s3n band3_s3n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.19 l=0.15 ad=0.3451 as=0.3451 pd=2.96 ps=2.96
-xc4s1p s1p band4_s1p sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10 $ 36.1 fF
-xms4s1p band4_s1p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-xc4s1n s1n band4_s1n sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
-xms4s1n band4_s1n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-xc4s2p s2p band4_s2p sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
-xms4s2p band4_s2p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-xc4s2n s2n band4_s2n sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
-xms4s2n band4_s2n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-xc4s3p s3p band4_s3p sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
-xms4s3p band4_s3p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-xc4s3n s3n band4_s3n sky130_fd_pr__cap_mim_m3_1 w=4.10 l=4.10
-xms4s3n band4_s3n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.09 l=0.15 ad=0.3161 as=0.3161 pd=2.76 ps=2.76
-xc5s1p s1p band5_s1p sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90 $ 32.7 fF
-xms5s1p band5_s1p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5s1n s1n band5_s1n sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
-xms5s1n band5_s1n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5s2p s2p band5_s2p sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
-xms5s2p band5_s2p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5s2n s2n band5_s2n sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
-xms5s2n band5_s2n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5s3p s3p band5_s3p sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
-xms5s3p band5_s3p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc5s3n s3n band5_s3n sky130_fd_pr__cap_mim_m3_1 w=3.90 l=3.90
-xms5s3n band5_s3n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc6s1p s1p band6_s1p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72 $ 29.8 fF
-xms6s1p band6_s1p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xc6s1n s1n band6_s1n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xms6s1n band6_s1n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xc6s2p s2p band6_s2p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xms6s2p band6_s2p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xc6s2n s2n band6_s2n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xms6s2n band6_s2n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xc6s3p s3p band6_s3p sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xms6s3p band6_s3p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xc6s3n s3n band6_s3n sky130_fd_pr__cap_mim_m3_1 w=3.72 l=3.72
-xms6s3n band6_s3n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.91 l=0.15 ad=0.2639 as=0.2639 pd=2.4 ps=2.4
-xc7s1p s1p band7_s1p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55 $ 27.1 fF
-xms7s1p band7_s1p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
-xc7s1n s1n band7_s1n sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
-xms7s1n band7_s1n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
-xc7s2p s2p band7_s2p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
-xms7s2p band7_s2p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
-xc7s2n s2n band7_s2n sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
-xms7s2n band7_s2n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
-xc7s3p s3p band7_s3p sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
-xms7s3p band7_s3p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
-xc7s3n s3n band7_s3n sky130_fd_pr__cap_mim_m3_1 w=3.55 l=3.55
-xms7s3n band7_s3n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.83 l=0.15 ad=0.2407 as=0.2407 pd=2.24 ps=2.24
-xc8s1p s1p band8_s1p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38 $ 24.6 fF
-xms8s1p band8_s1p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xc8s1n s1n band8_s1n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
-xms8s1n band8_s1n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xc8s2p s2p band8_s2p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
-xms8s2p band8_s2p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xc8s2n s2n band8_s2n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
-xms8s2n band8_s2n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xc8s3p s3p band8_s3p sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
-xms8s3p band8_s3p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xc8s3n s3n band8_s3n sky130_fd_pr__cap_mim_m3_1 w=3.38 l=3.38
-xms8s3n band8_s3n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.76 l=0.15 ad=0.2204 as=0.2204 pd=2.1 ps=2.1
-xc9s1p s1p band9_s1p sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22 $ 22.3 fF
-xms9s1p band9_s1p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
-xc9s1n s1n band9_s1n sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
-xms9s1n band9_s1n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
-xc9s2p s2p band9_s2p sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
-xms9s2p band9_s2p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
-xc9s2n s2n band9_s2n sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
-xms9s2n band9_s2n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
-xc9s3p s3p band9_s3p sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
-xms9s3p band9_s3p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
-xc9s3n s3n band9_s3n sky130_fd_pr__cap_mim_m3_1 w=3.22 l=3.22
-xms9s3n band9_s3n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.69 l=0.15 ad=0.2001 as=0.2001 pd=1.96 ps=1.96
-xc10s1p s1p band10_s1p sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08 $ 20.4 fF
-xms10s1p band10_s1p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xc10s1n s1n band10_s1n sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
-xms10s1n band10_s1n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xc10s2p s2p band10_s2p sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
-xms10s2p band10_s2p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xc10s2n s2n band10_s2n sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
-xms10s2n band10_s2n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xc10s3p s3p band10_s3p sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
-xms10s3p band10_s3p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xc10s3n s3n band10_s3n sky130_fd_pr__cap_mim_m3_1 w=3.08 l=3.08
-xms10s3n band10_s3n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xc11s1p s1p band11_s1p sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93 $ 18.5 fF
-xms11s1p band11_s1p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-xc11s1n s1n band11_s1n sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
-xms11s1n band11_s1n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-xc11s2p s2p band11_s2p sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
-xms11s2p band11_s2p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-xc11s2n s2n band11_s2n sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
-xms11s2n band11_s2n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-xc11s3p s3p band11_s3p sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
-xms11s3p band11_s3p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-xc11s3n s3n band11_s3n sky130_fd_pr__cap_mim_m3_1 w=2.93 l=2.93
-xms11s3n band11_s3n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.58 l=0.15 ad=0.1682 as=0.1682 pd=1.74 ps=1.74
-xc12s1p s1p band12_s1p sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79 $ 16.7 fF
-xms12s1p band12_s1p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc12s1n s1n band12_s1n sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-xms12s1n band12_s1n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc12s2p s2p band12_s2p sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-xms12s2p band12_s2p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc12s2n s2n band12_s2n sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-xms12s2n band12_s2n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc12s3p s3p band12_s3p sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-xms12s3p band12_s3p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc12s3n s3n band12_s3n sky130_fd_pr__cap_mim_m3_1 w=2.79 l=2.79
-xms12s3n band12_s3n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc13s1p s1p band13_s1p sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66 $ 15.2 fF
-xms13s1p band13_s1p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc13s1n s1n band13_s1n sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-xms13s1n band13_s1n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc13s2p s2p band13_s2p sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-xms13s2p band13_s2p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc13s2n s2n band13_s2n sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-xms13s2n band13_s2n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc13s3p s3p band13_s3p sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-xms13s3p band13_s3p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc13s3n s3n band13_s3n sky130_fd_pr__cap_mim_m3_1 w=2.66 l=2.66
-xms13s3n band13_s3n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc14s1p s1p band14_s1p sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53 $ 13.8 fF
-xms14s1p band14_s1p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc14s1n s1n band14_s1n sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-xms14s1n band14_s1n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc14s2p s2p band14_s2p sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-xms14s2p band14_s2p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc14s2n s2n band14_s2n sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-xms14s2n band14_s2n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc14s3p s3p band14_s3p sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-xms14s3p band14_s3p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc14s3n s3n band14_s3n sky130_fd_pr__cap_mim_m3_1 w=2.53 l=2.53
-xms14s3n band14_s3n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc15s1p s1p band15_s1p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42 $ 12.6 fF
-xms15s1p band15_s1p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc15s1n s1n band15_s1n sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
-xms15s1n band15_s1n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc15s2p s2p band15_s2p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
-xms15s2p band15_s2p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc15s2n s2n band15_s2n sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
-xms15s2n band15_s2n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc15s3p s3p band15_s3p sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
-xms15s3p band15_s3p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
-xc15s3n s3n band15_s3n sky130_fd_pr__cap_mim_m3_1 w=2.42 l=2.42
-xms15s3n band15_s3n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 ad=0.1566 as=0.1566 pd=1.66 ps=1.66
+xc1s1p s1p band1_s1p sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01 $ 54.0 fF
+xms1s1p band1_s1p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.62 l=0.15 ad=0.4698 as=0.4698 pd=3.82 ps=3.82 $ on-resistance times C near 10 ps
+xc1s1n s1n band1_s1n sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+xms1s1n band1_s1n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.62 l=0.15 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
+xc1s2p s2p band1_s2p sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+xms1s2p band1_s2p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.62 l=0.15 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
+xc1s2n s2n band1_s2n sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+xms1s2n band1_s2n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.62 l=0.15 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
+xc1s3p s3p band1_s3p sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+xms1s3p band1_s3p en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.62 l=0.15 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
+xc1s3n s3n band1_s3n sky130_fd_pr__cap_mim_m3_1 w=5.01 l=5.01
+xms1s3n band1_s3n en1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.62 l=0.15 ad=0.4698 as=0.4698 pd=3.82 ps=3.82
+xc2s1p s1p band2_s1p sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77 $ 48.9 fF
+xms2s1p band2_s1p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
+xc2s1n s1n band2_s1n sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77
+xms2s1n band2_s1n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
+xc2s2p s2p band2_s2p sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77
+xms2s2p band2_s2p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
+xc2s2n s2n band2_s2n sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77
+xms2s2n band2_s2n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
+xc2s3p s3p band2_s3p sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77
+xms2s3p band2_s3p en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
+xc2s3n s3n band2_s3n sky130_fd_pr__cap_mim_m3_1 w=4.77 l=4.77
+xms2s3n band2_s3n en2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.48 l=0.15 ad=0.4292 as=0.4292 pd=3.54 ps=3.54
+xc3s1p s1p band3_s1p sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56 $ 44.7 fF
+xms3s1p band3_s1p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xc3s1n s1n band3_s1n sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xms3s1n band3_s1n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xc3s2p s2p band3_s2p sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xms3s2p band3_s2p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xc3s2n s2n band3_s2n sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xms3s2n band3_s2n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xc3s3p s3p band3_s3p sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xms3s3p band3_s3p en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xc3s3n s3n band3_s3n sky130_fd_pr__cap_mim_m3_1 w=4.56 l=4.56
+xms3s3n band3_s3n en3 vssa vssa sky130_fd_pr__nfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26
+xc4s1p s1p band4_s1p sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36 $ 40.9 fF
+xms4s1p band4_s1p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 ad=0.3567 as=0.3567 pd=3.04 ps=3.04
+xc4s1n s1n band4_s1n sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+xms4s1n band4_s1n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 ad=0.3567 as=0.3567 pd=3.04 ps=3.04
+xc4s2p s2p band4_s2p sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+xms4s2p band4_s2p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 ad=0.3567 as=0.3567 pd=3.04 ps=3.04
+xc4s2n s2n band4_s2n sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+xms4s2n band4_s2n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 ad=0.3567 as=0.3567 pd=3.04 ps=3.04
+xc4s3p s3p band4_s3p sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+xms4s3p band4_s3p hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 ad=0.3567 as=0.3567 pd=3.04 ps=3.04
+xc4s3n s3n band4_s3n sky130_fd_pr__cap_mim_m3_1 w=4.36 l=4.36
+xms4s3n band4_s3n hi_lt1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.23 l=0.15 ad=0.3567 as=0.3567 pd=3.04 ps=3.04
+xc5s1p s1p band5_s1p sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15 $ 37.0 fF
+xms5s1p band5_s1p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84
+xc5s1n s1n band5_s1n sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xms5s1n band5_s1n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84
+xc5s2p s2p band5_s2p sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xms5s2p band5_s2p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84
+xc5s2n s2n band5_s2n sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xms5s2n band5_s2n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84
+xc5s3p s3p band5_s3p sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xms5s3p band5_s3p en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84
+xc5s3n s3n band5_s3n sky130_fd_pr__cap_mim_m3_1 w=4.15 l=4.15
+xms5s3n band5_s3n en5 vssa vssa sky130_fd_pr__nfet_01v8 w=1.13 l=0.15 ad=0.3277 as=0.3277 pd=2.84 ps=2.84
+xc6s1p s1p band6_s1p sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95 $ 33.5 fF
+xms6s1p band6_s1p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xc6s1n s1n band6_s1n sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+xms6s1n band6_s1n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xc6s2p s2p band6_s2p sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+xms6s2p band6_s2p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xc6s2n s2n band6_s2n sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+xms6s2n band6_s2n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xc6s3p s3p band6_s3p sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+xms6s3p band6_s3p en6 vssa vssa sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xc6s3n s3n band6_s3n sky130_fd_pr__cap_mim_m3_1 w=3.95 l=3.95
+xms6s3n band6_s3n en6 vssa vssa sky130_fd_pr__nfet_01v8 w=1.03 l=0.15 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+xc7s1p s1p band7_s1p sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77 $ 30.6 fF
+xms7s1p band7_s1p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xc7s1n s1n band7_s1n sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+xms7s1n band7_s1n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xc7s2p s2p band7_s2p sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+xms7s2p band7_s2p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xc7s2n s2n band7_s2n sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+xms7s2n band7_s2n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xc7s3p s3p band7_s3p sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+xms7s3p band7_s3p en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xc7s3n s3n band7_s3n sky130_fd_pr__cap_mim_m3_1 w=3.77 l=3.77
+xms7s3n band7_s3n en7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.94 l=0.15 ad=0.2726 as=0.2726 pd=2.46 ps=2.46
+xc8s1p s1p band8_s1p sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59 $ 27.7 fF
+xms8s1p band8_s1p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
+xc8s1n s1n band8_s1n sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
+xms8s1n band8_s1n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
+xc8s2p s2p band8_s2p sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
+xms8s2p band8_s2p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
+xc8s2n s2n band8_s2n sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
+xms8s2n band8_s2n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
+xc8s3p s3p band8_s3p sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
+xms8s3p band8_s3p b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
+xc8s3n s3n band8_s3n sky130_fd_pr__cap_mim_m3_1 w=3.59 l=3.59
+xms8s3n band8_s3n b3n vssa vssa sky130_fd_pr__nfet_01v8 w=0.86 l=0.15 ad=0.2494 as=0.2494 pd=2.3 ps=2.3
+xc9s1p s1p band9_s1p sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42 $ 25.1 fF
+xms9s1p band9_s1p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xc9s1n s1n band9_s1n sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42
+xms9s1n band9_s1n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xc9s2p s2p band9_s2p sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42
+xms9s2p band9_s2p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xc9s2n s2n band9_s2n sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42
+xms9s2n band9_s2n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xc9s3p s3p band9_s3p sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42
+xms9s3p band9_s3p en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xc9s3n s3n band9_s3n sky130_fd_pr__cap_mim_m3_1 w=3.42 l=3.42
+xms9s3n band9_s3n en9 vssa vssa sky130_fd_pr__nfet_01v8 w=0.78 l=0.15 ad=0.2262 as=0.2262 pd=2.14 ps=2.14
+xc10s1p s1p band10_s1p sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27 $ 23.0 fF
+xms10s1p band10_s1p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
+xc10s1n s1n band10_s1n sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xms10s1n band10_s1n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
+xc10s2p s2p band10_s2p sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xms10s2p band10_s2p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
+xc10s2n s2n band10_s2n sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xms10s2n band10_s2n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
+xc10s3p s3p band10_s3p sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xms10s3p band10_s3p en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
+xc10s3n s3n band10_s3n sky130_fd_pr__cap_mim_m3_1 w=3.27 l=3.27
+xms10s3n band10_s3n en10 vssa vssa sky130_fd_pr__nfet_01v8 w=0.71 l=0.15 ad=0.2059 as=0.2059 pd=2 ps=2
+xc11s1p s1p band11_s1p sky130_fd_pr__cap_mim_m3_1 w=3.11 l=3.11 $ 20.8 fF
+xms11s1p band11_s1p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xc11s1n s1n band11_s1n sky130_fd_pr__cap_mim_m3_1 w=3.11 l=3.11
+xms11s1n band11_s1n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xc11s2p s2p band11_s2p sky130_fd_pr__cap_mim_m3_1 w=3.11 l=3.11
+xms11s2p band11_s2p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xc11s2n s2n band11_s2n sky130_fd_pr__cap_mim_m3_1 w=3.11 l=3.11
+xms11s2n band11_s2n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xc11s3p s3p band11_s3p sky130_fd_pr__cap_mim_m3_1 w=3.11 l=3.11
+xms11s3p band11_s3p en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xc11s3n s3n band11_s3n sky130_fd_pr__cap_mim_m3_1 w=3.11 l=3.11
+xms11s3n band11_s3n en11 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.9 ps=1.9
+xc12s1p s1p band12_s1p sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97 $ 19.0 fF
+xms12s1p band12_s1p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc12s1n s1n band12_s1n sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97
+xms12s1n band12_s1n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc12s2p s2p band12_s2p sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97
+xms12s2p band12_s2p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc12s2n s2n band12_s2n sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97
+xms12s2n band12_s2n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc12s3p s3p band12_s3p sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97
+xms12s3p band12_s3p hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc12s3n s3n band12_s3n sky130_fd_pr__cap_mim_m3_1 w=2.97 l=2.97
+xms12s3n band12_s3n hi_lt3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc13s1p s1p band13_s1p sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83 $ 17.2 fF
+xms13s1p band13_s1p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc13s1n s1n band13_s1n sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+xms13s1n band13_s1n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc13s2p s2p band13_s2p sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+xms13s2p band13_s2p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc13s2n s2n band13_s2n sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+xms13s2n band13_s2n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc13s3p s3p band13_s3p sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+xms13s3p band13_s3p en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc13s3n s3n band13_s3n sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
+xms13s3n band13_s3n en13 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc14s1p s1p band14_s1p sky130_fd_pr__cap_mim_m3_1 w=2.69 l=2.69 $ 15.6 fF
+xms14s1p band14_s1p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc14s1n s1n band14_s1n sky130_fd_pr__cap_mim_m3_1 w=2.69 l=2.69
+xms14s1n band14_s1n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc14s2p s2p band14_s2p sky130_fd_pr__cap_mim_m3_1 w=2.69 l=2.69
+xms14s2p band14_s2p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc14s2n s2n band14_s2n sky130_fd_pr__cap_mim_m3_1 w=2.69 l=2.69
+xms14s2n band14_s2n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc14s3p s3p band14_s3p sky130_fd_pr__cap_mim_m3_1 w=2.69 l=2.69
+xms14s3p band14_s3p en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc14s3n s3n band14_s3n sky130_fd_pr__cap_mim_m3_1 w=2.69 l=2.69
+xms14s3n band14_s3n en14 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc15s1p s1p band15_s1p sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57 $ 14.2 fF
+xms15s1p band15_s1p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc15s1n s1n band15_s1n sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
+xms15s1n band15_s1n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc15s2p s2p band15_s2p sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
+xms15s2p band15_s2p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc15s2n s2n band15_s2n sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
+xms15s2n band15_s2n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc15s3p s3p band15_s3p sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
+xms15s3p band15_s3p en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
+xc15s3n s3n band15_s3n sky130_fd_pr__cap_mim_m3_1 w=2.57 l=2.57
+xms15s3n band15_s3n en15 vssa vssa sky130_fd_pr__nfet_01v8 w=0.61 l=0.15 ad=0.1769 as=0.1769 pd=1.8 ps=1.8
 * Bottom plate of each capacitor with its switch drain wiring
 cw_band1_s1p band1_s1p vssa 1f
 cw_band1_s1n band1_s1n vssa 1f
