@@ -24,8 +24,8 @@ OFFSET = 1e6
 # Every band is read at the two ends of the range, four neighbouring bands to a transient.
 COVER_GROUPS = ((0, 1, 2, 3), (4, 5, 6, 7), (8, 9, 10, 11), (12, 13, 14, 15))
 
-# Bands 0 to 9 share one tuning shape within the bench's resolution, and the shape flattens at the top
-# only from band 10 up, so the local gain is read on two of the low bands and on every band above 9.
+# The low bands share one tuning shape within the bench's resolution, and the least local gain at the
+# slow-cold crossing falls in the top three bands, so the local gain is read on band 0 and on those three.
 GAIN_GROUPS = ((0,), (13, 14, 15))
 
 # The band plan at tt plans the probe runs of bands 0 and 15 at 0.70 V, and their frequencies plan the rest.
@@ -33,6 +33,8 @@ PLAN_HZ = 380e6
 PLAN_STEP = 1.095
 PLAN_SLOPE = 0.34
 STEPS_PER_CYCLE = 50
+# The start-up run and its op-start reference compare windows taken at one step, so they take half as many.
+START_STEPS_PER_CYCLE = 25
 SLOWEST = 0.85
 CYCLES = 3
 GAIN_CYCLES = 6
@@ -239,7 +241,8 @@ def probe_deck(setting):
     lines += control_lines()
     for band, stop in probe_windows():
         segments = [Segment(band, PROBE_LEVEL, 0.0, START, stop)]
-        lines += transient_lines(setting, f"probe_{band}", segments, 1 / (STEPS_PER_CYCLE * plan_hertz(band, PROBE_LEVEL)))
+        steps = START_STEPS_PER_CYCLE if band == SETTLE_BAND else STEPS_PER_CYCLE
+        lines += transient_lines(setting, f"probe_{band}", segments, 1 / (steps * plan_hertz(band, PROBE_LEVEL)))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -274,7 +277,7 @@ def lock_deck(setting, band, hertz, rail_hertz, settle_hertz):
     lines.append("wrdata rail.txt v(ckp) v(ckn)")
 
     # Start-up: analog_pd falls with settle rising, and settle falls at the end of BIAS.
-    settle_step = 1 / (STEPS_PER_CYCLE * settle_hertz)
+    settle_step = 1 / (START_STEPS_PER_CYCLE * settle_hertz)
     lines.append("")
     lines += bits(SETTLE_BAND)
     lines.append(f"alter @vtune[pwl] = [ 0 {SETTLE_LEVEL} {settle_stop:.6g} {SETTLE_LEVEL} ]")
@@ -454,6 +457,7 @@ def main():
             ratios[gain_band] = measure.chord_ratios(points, CHORD, pairs)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"band {gain_band}: {error}") from None
+    figures["f065_b0_mhz"] = levels[(BANDS[0], 0.65)] / 1e6
     figures["chord_ratio_min"] = min(min(values) for values in ratios.values())
     figures["chord_ratio_max"] = max(max(values) for values in ratios.values())
     for number in BANDS:
@@ -491,6 +495,7 @@ def main():
     figures["ring_current_gain_mhz_per_ma"] = current_gain / 1e9
     figures["vtoi_noise_pa"] = density * 1e12
     figures["vtoi_pn_dbc"] = measure.phase_noise_dbc(current_gain, density ** 2, OFFSET)
+    figures["f070_b0_mhz"] = final / 1e6
     figures["settle_error_pct"] = measure.settle_error_pct(early, final)
     figures["op_start_error_pct"] = (op_start / final - 1) * 100
     figures["f_rail_b15_mhz"] = rail / 1e6
