@@ -33,8 +33,6 @@ PLAN_HZ = 380e6
 PLAN_STEP = 1.095
 PLAN_SLOPE = 0.34
 STEPS_PER_CYCLE = 50
-# The start-up run and its op-start reference compare windows taken at one step, so they take half as many.
-START_STEPS_PER_CYCLE = 25
 SLOWEST = 0.85
 CYCLES = 3
 GAIN_CYCLES = 6
@@ -241,8 +239,7 @@ def probe_deck(setting):
     lines += control_lines()
     for band, stop in probe_windows():
         segments = [Segment(band, PROBE_LEVEL, 0.0, START, stop)]
-        steps = START_STEPS_PER_CYCLE if band == SETTLE_BAND else STEPS_PER_CYCLE
-        lines += transient_lines(setting, f"probe_{band}", segments, 1 / (steps * plan_hertz(band, PROBE_LEVEL)))
+        lines += transient_lines(setting, f"probe_{band}", segments, 1 / (STEPS_PER_CYCLE * plan_hertz(band, PROBE_LEVEL)))
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -277,7 +274,7 @@ def lock_deck(setting, band, hertz, rail_hertz, settle_hertz):
     lines.append("wrdata rail.txt v(ckp) v(ckn)")
 
     # Start-up: analog_pd falls with settle rising, and settle falls at the end of BIAS.
-    settle_step = 1 / (START_STEPS_PER_CYCLE * settle_hertz)
+    settle_step = 1 / (STEPS_PER_CYCLE * settle_hertz)
     lines.append("")
     lines += bits(SETTLE_BAND)
     lines.append(f"alter @vtune[pwl] = [ 0 {SETTLE_LEVEL} {settle_stop:.6g} {SETTLE_LEVEL} ]")

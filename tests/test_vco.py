@@ -311,25 +311,3 @@ def test_foot_margin_is_the_worse_device(tmp_path):
     path.write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
     with pytest.raises(MeasureError):
         vco.foot_margin(path, 10 * NS, 20 * NS)
-
-
-class FakeSetting:
-    vdd = 1.8
-
-    @staticmethod
-    def includes():
-        return "* models"
-
-
-def tran_steps(deck):
-    return [float(line.split()[1]) for line in deck.splitlines() if line.startswith("tran ")]
-
-
-def test_start_up_and_its_reference_take_the_coarser_step():
-    lock = tran_steps(vco.lock_deck(FakeSetting, 11, 1.2e9, 1.9e9, 0.4e9))
-    assert lock == pytest.approx([1 / (vco.STEPS_PER_CYCLE * 1.2e9), 1 / (vco.STEPS_PER_CYCLE * 1.9e9),
-                                  1 / (vco.START_STEPS_PER_CYCLE * 0.4e9)], rel=1e-3)
-    probe = tran_steps(vco.probe_deck(FakeSetting))
-    plans = [vco.plan_hertz(band, vco.PROBE_LEVEL) for band, _ in vco.probe_windows()]
-    assert probe == pytest.approx([1 / (vco.START_STEPS_PER_CYCLE * plans[0]), 1 / (vco.STEPS_PER_CYCLE * plans[1])], rel=1e-3)
-    assert vco.START_STEPS_PER_CYCLE < vco.STEPS_PER_CYCLE
