@@ -47,7 +47,7 @@ These are the problems we met while bringing up the oscillator, in the order we 
 
 - What failed: the bench fed the ring an ideal 20 uA. A deck of bsc_bias feeding the first oscillator put band 0 at 0.5 V at 619.5 MHz at ff, over the 600 MHz row, and band 15 at 1.2 V fell to about 1525 MHz at ss.
 - Why: bsc_bias makes its units from a poly resistor and a fraction of vdda, so ib_vco is 1.26 times nominal at ff and 0.81 times at ss, and the ring moves with it in the direction that hurts both ends.
-- Fix: the bench takes ib from bsc_bias. The band bank was made larger (below), the tuned part of the ring current was widened so that each band spans 25% or more at ss, and the fixed part was set so that ff band 0 and ss band 15 both keep margin. The vco bench now reads 577 MHz for band 0 at 0.5 V at ff and 1389 MHz for band 15 at 1.2 V at ss. The ff figure is inside the row but 7 MHz above the 570 MHz we keep for layout, which a slightly smaller fixed foot would recover.
+- Fix: the bench takes ib from bsc_bias. The band bank was made larger (below), the tuned part of the ring current was widened so that each band spans 25% or more at ss, and the fixed part was set so that ff band 0 and ss band 15 both keep margin. The vco bench now reads 577 MHz for band 0 at 0.5 V at ff and 1389 MHz for band 15 at 1.2 V at ss. The ff figure was inside the row but 7 MHz above the 570 MHz we keep for layout, and the band plan moved again later (band 0 too fast at ff, below).
 - Shown by: transient ring runs of each corner on bsc_bias (band 0 and 15 at 0.5 and 1.2 V), then the vco bench at tt, ss and ff.
 
 ## Ring nodes without the band bank's wiring
@@ -93,14 +93,32 @@ These are the problems we met while bringing up the oscillator, in the order we 
 
 ## Slow-cold top of the tuning range
 
-- What failed: at the slow-cold crossing the local gain at 1.1 V falls to 0.79 to 0.82 of the chord, and in band 14 to 0.788, just under the 0.79 that keeps the calibrated bandwidth at 1.5 MHz or more (project row vco_chord_ratio_slow_cold_min). The 0.88 design target is missed there, and at tt, ss and ff the same point reads 0.84 to 0.85.
-- Why: the follower lifts vtune by about 0.42 V at -40 C, against 0.17 V at tt, so at 1.15 V the V-to-I's NMOS gate reaches about 1.58 V while the PMOS mirror holds its drain near 0.97 V, and the NMOS leaves saturation.
-- Tried: a 1:3 tuned mirror with less V-to-I current (noise rose to 80 pA/rtHz at tt) and a PMOS mirror of 600 um (2% more gain at 1.15 V, more noise). Neither was kept. The first run of the final design at the crossing read 0.80 to 0.84 before the foot was widened for ss.
-- Next: a lift that does not grow at cold (a follower whose current rises as it cools, or a level-shifted PMOS diode that gives the V-to-I's drain more room).
-- Shown by: the vco bench at ss models, 1.71 V and -40 C, and DC sweeps of the current path there.
+- What failed: at the slow-cold crossing the local gain at 1.1 V fell to 0.79 to 0.82 of the chord, and in band 14 to 0.788, just under the 0.79 that keeps the calibrated bandwidth at 1.5 MHz or more (project row vco_chord_ratio_slow_cold_min). At tt, ss and ff the same point read 0.84 to 0.85.
+- Why: the follower lifts vtune by about 0.42 V at -40 C, against 0.17 V at tt, so at 1.15 V the follower's source sits about 0.11 V below vdda. Its 40 uA current source (one finger of W/L = 16/2) needs more than that to stay saturated, so the follower's current, and with it the slope of the lift, fell at the top of the range. The V-to-I's NMOS loses saturation there too.
+- Tried first: a 1:3 tuned mirror with less V-to-I current (noise rose to 80 pA/rtHz at tt) and a PMOS mirror of 600 um (2% more gain at 1.15 V, more noise). Neither was kept.
+- Fix (third attempt): the follower's current source and its diode have eight fingers each, at the same 40 uA, so V_DSAT is about 0.1 V and the source holds its current up to about 1.1 V at slow-cold. The slow-cold run of the vco bench reads a least ratio of 0.833 (band 15) and a largest of 1.147, and the row is met with 0.043 of margin. The 0.88 design target is still missed at every corner.
+- Cost: the wider source adds its drain to the follower's node, so the tuning pole at ss fell from 56 to 52 MHz.
+- Shown by: the vco bench at ss models, 1.71 V and -40 C, and a DC sweep of the current path there.
+
+## Band 0 too fast at ff
+
+- What failed: the model bench at ff found band 0 at 0.70 V above 600 MHz, so at N = 12 the band search ended in band 0 and the loop locked at 0.445 V, where the local gain is highest, and the bandwidth reached 3.002 MHz against 3.0. Band 0 at 0.5 V read 577 MHz in the ff run of the vco bench.
+- Why: the bank was set against the 600 MHz row at 0.5 V, but the band search compares its counts at 0.70 V, where band 0 runs about 10% faster.
+- Fix: every band capacitor is 13% larger in area and its switch wider in proportion. Band 15 has every capacitor switched out, so it moves only with the switches' off capacitance, while band 0 falls by about 9%. A smaller fixed foot current would have lowered band 15 at ss by the same fraction as band 0, and band 15 had only 7% above the 1300 MHz we keep there.
+- Result: at ff band 0 reads 566.2 MHz at 0.65 V and 576.7 MHz at 0.70 V (design aim at most 590 and 600), band 15 at 1.2 V reads 1386 MHz at ss (aim 1300 or more), and the least overlap of adjacent bands is 55.7% at slow-cold and 66.4 to 67.7% at tt, ss and ff. At tt the bank now covers 366 to 1784 MHz.
+- Shown by: the tt, ss, ff and slow-cold runs of the vco bench.
+
+## Start-up at the slow-cold crossing
+
+- What was found: at ss models, 1.71 V and -40 C the ring ends BIAS 0.102% from its frequency after settle opens, just over the 0.1% of the settle row, which is judged at tt, ss and ff (0.04 to 0.07% there). Read in 30 ns windows, the ring is still 0.86% off at 500 ns after analog_pd falls and 0.31% at 560 ns, where the other corners are within about 0.1% by 400 ns.
+- Status: open, the cause not yet isolated. A wider settle switch would speed the filtered gate but inject more charge when it opens. Nothing was tried yet.
+- Shown by: the start-up transient of the slow-cold run of the vco bench (band 0, 0.70 V).
 
 ## Bench waits and time
 
-- What failed: the first runs of the new bench stopped at its own check, because a 6 to 10 ns wait after a 0.15 V step left up to 0.14% of the step at ss, where the pole is slowest, and one check compared the start-up wait with the pole as if start-up were a full step. Under a loaded machine the band run also passed its 15-minute limit.
-- Fix: the wait after each step is 12 ns, the check covers the steps only (start-up was measured separately, 0.1% in about 10 ns at tt), and the band run has 35 minutes.
-- Cost: a run of the bench takes 13.6 (ss) to 17 (ff) CPU-minutes, more than twice the 6 of the CPU plan, because of the waits and the 50 steps a cycle at every level.
+- What failed: the first runs of the stepped bench stopped at its own check, because a 6 to 10 ns wait after a 0.15 V step left up to 0.14% of the step at ss, where the pole is slowest. Under a loaded machine the band run also passed its 15-minute limit. With 12 ns waits and 50 steps a cycle at every level of every band, a run took 13.6 (ss) to 17 (ff) CPU-minutes, more than twice the 6 of the CPU plan.
+- Fix: every band is read only at 0.5 and 1.2 V, four bands to a transient, which is all that cover, overlap and span need. The local gain is read at its six levels on band 0 and bands 13 to 15 only, and each level waits for the tuning pole fitted in the same run to leave 0.02% of the step.
+- How the band choice was checked: a slow-cold run of the previous bench, which read every band at every level on the present circuit, gave a least ratio of 0.854 to 0.882 in bands 0 to 12 and 0.850, 0.837 and 0.833 in bands 13, 14 and 15, so the least ratio sits in the top three bands. The present bench finds it there at every corner (band 15 at tt, ss and slow-cold, band 14 at ff), 0.01 to 0.03 below band 0.
+- Tried and dropped: the start-up run at 25 steps a cycle saved 50 to 70 CPU-seconds, but the settle figure moved by up to 0.035% (0.072 to 0.050% at tt, 0.035 to 0.070% at ss, 0.065 to 0.077% at ff) against its 0.1% limit, so that run stays at 50 steps a cycle.
+- Cost: a run takes 7.8 (ss), 8.7 (tt and slow-cold) and 10.0 (ff) CPU-minutes, against 13.6 to 17 before and the 6 of the CPU plan. At ff about a third of it is the band ends, a quarter the 685 ns start-up run and a quarter the local gain.
+- Shown by: the tt, ss, ff and slow-cold runs of the vco bench.
