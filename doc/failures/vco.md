@@ -111,8 +111,8 @@ These are the problems we met while bringing up the oscillator, in the order we 
 ## Start-up at the slow-cold crossing
 
 - What was found: at ss models, 1.71 V and -40 C the ring ends BIAS 0.102% from its frequency after settle opens, just over the 0.1% of the settle row, which is judged at tt, ss and ff (0.04 to 0.07% there). Read in 30 ns windows, the ring is still 0.86% off at 500 ns after analog_pd falls and 0.31% at 560 ns, where the other corners are within about 0.1% by 400 ns.
-- Why: a start-up run of the same deck that also saved the bias nodes shows the slow part in bsc_bias, not in the oscillator. At slow-cold the ib_vco node starts to rise only about 100 ns after analog_pd falls, overshoots to 0.875 V by 150 ns and is still falling at 500 ns (0.818 V at 300 ns, 0.796 V from 500 ns on). The filtered gate follows it through the closed settle switch.
-- Status: open. The oscillator alone cannot mend it. The row is met at its corners, and the start-up of bsc_bias at slow-cold is the place to look.
+- Why: a start-up run of the same deck that also saved the bias current and nodes shows two slow parts. At slow-cold bsc_bias starts about 100 ns after analog_pd falls and its ib_vco current overshoots to 204 uA at 150 ns, against 87 uA final, and is settled only from about 400 ns. The filtered gate then follows ib_vco through the closed settle switch with a time constant of 50 to 70 ns, so it is still 2.7 mV off at 500 ns and 0.4 mV off at 610 ns.
+- Status: open. A wider settle switch would shorten the second part but inject more charge when it opens, and the first part is in bsc_bias. Neither was tried yet.
 - Shown by: the start-up transient of the slow-cold run of the vco bench (band 0, 0.70 V).
 
 ## Bench waits and time
