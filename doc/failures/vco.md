@@ -113,7 +113,7 @@ These are the problems we met while bringing up the oscillator, in the order we 
 - What was found: at ss models, 1.71 V and -40 C the ring ends BIAS 0.102% from its frequency after settle opens, just over the 0.1% of the settle row, which is judged at tt, ss and ff (0.04 to 0.07% there). Read in 30 ns windows, the ring is still 0.86% off at 500 ns after analog_pd falls and 0.31% at 560 ns, where the other corners are within about 0.1% by 400 ns.
 - Why: a start-up run of the same deck that also saved the bias current and nodes shows two slow parts. At slow-cold bsc_bias starts about 100 ns after analog_pd falls and its ib_vco current overshoots to 204 uA at 150 ns, against 87 uA final, and is settled only from about 400 ns. The filtered gate then follows ib_vco through the closed settle switch with a time constant of 50 to 70 ns, so it is still 2.7 mV off at 500 ns and 0.4 mV off at 610 ns.
 - Status: open. A wider settle switch would shorten the second part but inject more charge when it opens, and the first part is in bsc_bias. Neither was tried yet.
-- Shown by: the start-up transient of the slow-cold run of the vco bench (band 0, 0.70 V).
+- Shown by: the start-up transient of the slow-cold run of the vco bench (band 0, 0.70 V), and the same deck rerun with the bias current and the gate nodes saved.
 
 ## Bench waits and time
 
@@ -121,5 +121,5 @@ These are the problems we met while bringing up the oscillator, in the order we 
 - Fix: every band is read only at 0.5 and 1.2 V, four bands to a transient, which is all that cover, overlap and span need. The local gain is read at its six levels on band 0 and bands 13 to 15 only, and each level waits for the tuning pole fitted in the same run to leave 0.02% of the step.
 - How the band choice was checked: a slow-cold run of the previous bench, which read every band at every level on the present circuit, gave a least ratio of 0.854 to 0.882 in bands 0 to 12 and 0.850, 0.837 and 0.833 in bands 13, 14 and 15, so the least ratio sits in the top three bands. The present bench finds it there at every corner (band 15 at tt, ss and slow-cold, band 14 at ff), 0.01 to 0.03 below band 0.
 - Tried and dropped: the start-up run at 25 steps a cycle saved 50 to 70 CPU-seconds, but the settle figure moved by up to 0.035% (0.072 to 0.050% at tt, 0.035 to 0.070% at ss, 0.065 to 0.077% at ff) against its 0.1% limit, so that run stays at 50 steps a cycle.
-- Cost: a run takes 7.8 (ss), 8.7 (tt and slow-cold) and 10.0 (ff) CPU-minutes, against 13.6 to 17 before and the 6 of the CPU plan. At ff about a third of it is the band ends, a quarter the 685 ns start-up run and a quarter the local gain.
+- Cost: a run takes 7.8 (ss), 6.5 to 8.7 (tt, two runs on a more and a less loaded machine), 8.7 (slow-cold) and 10.0 (ff) CPU-minutes, against 13.6 to 17 before and the 6 of the CPU plan. At ff about a third of it is the band ends, a quarter the 685 ns start-up run and a quarter the local gain.
 - Shown by: the tt, ss, ff and slow-cold runs of the vco bench.
