@@ -992,19 +992,7 @@ def main():
         model.main(rest)
         return
     setting = spice.setting(LEAVES, __doc__, rest)
-    if any(argument.startswith("--corner") for argument in rest):
-        hand_run_init(setting.folder)
     STAGES[arguments.stage](setting)
-
-
-def hand_run_init(folder):
-    """The sign-off tool's ngspice start-up settings, for a run by hand.
-
-    Without ng_nomodcheck the kit's high-Vt PMOS in the detector's delay cells stops ngspice at 105 C with a
-    parameter check, and without ngbehavior=hsa the kit's models read differently from the signed-off runs."""
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,9 @@ CORNERS = {
     "ss": {"process": "ss", "vdd": 1.71, "temp": 105, "rescap": "high"},
     "ff": {"process": "ff", "vdd": 1.89, "temp": -40, "rescap": "low"},
 }
+# The sign-off tool starts ngspice with these lines for the kit. Without ng_nomodcheck and ngbehavior=hsa
+# the kit's high-threshold PMOS fails BSIM4's parameter check at ss and 105 C.
+START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 ERRORS = re.compile(r"(?im)^(?:.*\berror\b.*|.*singular matrix.*|.*timestep too small.*|.*no such vector.*|.*could not find.*)$")
 
 
@@ -51,7 +54,18 @@ def setting(blocks, description=None, argv=None):
     (folder / "header.spice").write_text(hand_header(arguments.corner))
     netlist = "".join(f".include {ROOT / 'spice' / (block + '.spice')}\n" for block in blocks)
     (folder / "cells.spice").write_text(netlist)
+    hand_start_up(folder)
     return Setting(folder / "header.spice", folder / "cells.spice", folder, corner["vdd"], arguments.corner)
+
+
+def hand_start_up(folder):
+    """For a hand run, the start-up file that the sign-off tool gives ngspice."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return
+    place = Path(folder) / "start_up"
+    place.mkdir(parents=True, exist_ok=True)
+    (place / ".spiceinit").write_text("\n".join(START_UP) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(place)
 
 
 def hand_header(corner_name):
