@@ -391,3 +391,123 @@ def chord_ratios(points, chord, pairs):
     if not slope > 0:
         raise MeasureError("frequency does not rise over the chord")
     return [(points[upper] - points[lower]) / (upper - lower) / slope for lower, upper in pairs]
+
+
+# PUMP BENCH FIGURES
+
+def zero_charge_phase(phases, charges):
+    """Feedback phase at which the net charge per cycle is zero, linear between the two points that bracket it."""
+    phases, charges = np.asarray(phases, float), np.asarray(charges, float)
+    if phases.shape != charges.shape or phases.size < 3:
+        raise MeasureError("need three or more phase points, each with its charge")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(charges))):
+        raise MeasureError("a phase or a charge is not finite")
+    order = np.argsort(phases)
+    phases, charges = phases[order], charges[order]
+    if np.any(np.diff(phases) <= 0):
+        raise MeasureError("two phase points are equal")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("the net charge does not rise with the feedback phase")
+    try:
+        return interpolate_zero(phases, charges)
+    except MeasureError:
+        raise MeasureError(f"the phase points {phases[0]:.3g} to {phases[-1]:.3g} s do not bracket zero charge") from None
+
+
+def side_currents(phases, charges):
+    """Slopes of net charge against feedback phase just below and just above zero phase: the dn and up currents."""
+    phases, charges = np.asarray(phases, float), np.asarray(charges, float)
+    if phases.shape != charges.shape:
+        raise MeasureError("phases and charges differ in length")
+    zero = np.nonzero(phases == 0)[0]
+    below, above = np.nonzero(phases < 0)[0], np.nonzero(phases > 0)[0]
+    if zero.size != 1 or below.size == 0 or above.size == 0:
+        raise MeasureError("need one point at zero phase and one on each side")
+    low, high = below[np.argmax(phases[below])], above[np.argmin(phases[above])]
+    down = (charges[zero[0]] - charges[low]) / (0 - phases[low])
+    up = (charges[high] - charges[zero[0]]) / phases[high]
+    if not (down > 0 and up > 0):
+        raise MeasureError(f"a pump current has the wrong sign (dn {down:.4g} A, up {up:.4g} A)")
+    return float(down), float(up)
+
+
+def pulse_width(t, v, level, start, stop):
+    """From the first rise through level after start to the fall that follows, which must come before stop."""
+    rise, fall = window_edges(t, v, level, start, stop)
+    if rise.size == 0:
+        raise MeasureError(f"no rising edge between {start:.4g} and {stop:.4g} s")
+    fall = fall[fall > rise[0]]
+    if fall.size == 0:
+        raise MeasureError(f"the pulse that rises at {rise[0]:.4g} s does not fall before {stop:.4g} s")
+    return float(fall[0] - rise[0])
+
+
+def offset_terms(offset, leakage, period, down, up, up_width, down_width):
+    """Shares of a zero-charge phase, in s: leakage, detector skew, up-to-down mismatch and the rest (residual)."""
+    for name, value in (("offset", offset), ("leakage", leakage), ("period", period), ("dn current", down),
+                        ("up current", up), ("up width", up_width), ("dn width", down_width)):
+        finite(name, value)
+    if not (down > 0 and up > 0 and period > 0 and up_width > 0 and down_width > 0):
+        raise MeasureError("currents, period and widths must be positive")
+    mean = (up + down) / 2
+    terms = {"leakage": -leakage * period / mean,
+             "skew": -(up_width - down_width),
+             "mismatch": -(up - down) / mean * (up_width + down_width) / 2}
+    terms["residual"] = offset - sum(terms.values())
+    return terms
+
+
+def fundamental(t, v, period, start, cycles):
+    """Peak amplitude of the component of v at 1/period over whole cycles from start.
+
+    The straight line through the window's end values is taken off first, so that a slow drift does not count."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal arrays of two or more samples")
+    if not (period > 0 and cycles >= 1):
+        raise MeasureError("need a positive period and one or more cycles")
+    stop = start + cycles * period
+    if start < t[0] or stop > t[-1] + 1e-15:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is not all inside the run")
+    keep = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[keep], [stop]))
+    values = np.interp(grid, t, v)
+    values = values - (values[0] + (values[-1] - values[0]) * (grid - start) / (stop - start))
+    phasor = np.trapezoid(values * np.exp(-2j * np.pi * grid / period), grid)
+    return float(2 * abs(phasor) / (stop - start))
+
+
+def spur_dbc(gain, amplitude, reference):
+    """Sideband at the reference offset, in dBc, of a ring of gain Hz/V whose control carries amplitude V at reference Hz."""
+    for name, value in (("gain", gain), ("amplitude", amplitude), ("reference", reference)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be a positive number, not {value}")
+    return 20 * math.log10(gain * amplitude / (2 * reference))
+
+
+def worst_gain(volts, hertz):
+    """Largest slope in Hz/V between neighbouring points of a tuning curve, which must rise throughout."""
+    volts, hertz = np.asarray(volts, float), np.asarray(hertz, float)
+    if volts.shape != hertz.shape or volts.size < 2:
+        raise MeasureError("need two or more control voltages, each with its frequency")
+    order = np.argsort(volts)
+    volts, hertz = volts[order], hertz[order]
+    if np.any(np.diff(volts) <= 0):
+        raise MeasureError("two control voltages are equal")
+    slopes = np.diff(hertz) / np.diff(volts)
+    if np.any(slopes <= 0):
+        raise MeasureError("the frequency does not rise with the control voltage")
+    return float(np.max(slopes))
+
+
+def settling_errors_pct(values, settled=2):
+    """Error of each value against the mean of the last settled ones, in percent of that mean."""
+    values = np.asarray(values, float)
+    if values.size <= settled or settled < 1:
+        raise MeasureError(f"{values.size} values; more than {settled} are needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    final = float(np.mean(values[-settled:]))
+    if not final > 0:
+        raise MeasureError(f"the settled value is not positive ({final:.4g})")
+    return list((values - final) / final * 100)

@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bsc import measure, spice  # noqa: E402
+
+BLOCKS = ["bsc_bias", "bsc_cp", "bsc_cp_amp", "bsc_lf"]
+CODE = 63
+VOLTS = 0.85
+PERIOD = 20e-9
+FIRST_EDGE = 4e-9
+EDGE = 100e-12
+OVERLAP = 400e-12  # both phases on together, as the detector's reset leaves them
+LEAD = 6e-9  # the leading phase starts this much earlier
+PLATEAU = 2e-9  # the current is read over the last part of the lead, after the unit drain nodes have charged
+CYCLES_BEFORE = 3
+CYCLES_AFTER = 6
+ENABLE_AFTER = 10e-9  # pump_en rises this long after the last reference edge with the pump off
+WINDOW_LEAD = 4e-9
+MAX_STEP = 1e-9
+
+
+def bits(code):
+    return [(code >> k) & 1 for k in range(6)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e9:.5f}n {level}" for time, level in points) + ")"
+
+
+def pulses(starts, width, stop):
+    points = [(0.0, "0")]
+    for start in starts:
+        points += [(start - EDGE / 2, "0"), (start + EDGE / 2, "{vdd}"), (start + width - EDGE / 2, "{vdd}"),
+                   (start + width + EDGE / 2, "0")]
+    return pwl(points + [(stop, "0")])
+
+
+def inverted(starts, width, stop):
+    points = [(0.0, "{vdd}")]
+    for start in starts:
+        points += [(start - EDGE / 2, "{vdd}"), (start + EDGE / 2, "0"), (start + width - EDGE / 2, "0"),
+                   (start + width + EDGE / 2, "{vdd}")]
+    return pwl(points + [(stop, "{vdd}")])
+
+
+def edges():
+    return FIRST_EDGE + PERIOD * np.arange(CYCLES_BEFORE + CYCLES_AFTER)
+
+
+def deck(setting, leading):
+    """The pump on the filter held at VOLTS by its preset, with one phase leading; pump_en rises mid-run."""
+    reference = edges()
+    stop = reference[-1] + PERIOD - WINDOW_LEAD
+    enable = reference[CYCLES_BEFORE - 1] + ENABLE_AFTER
+    long_starts, short_starts = reference, reference + LEAD
+    phases = {"up": long_starts, "dn": short_starts} if leading == "up" else {"up": short_starts, "dn": long_starts}
+    widths = {"up": LEAD + OVERLAP if leading == "up" else OVERLAP, "dn": LEAD + OVERLAP if leading == "dn" else OVERLAP}
+    codes = "\n".join(f"vcode{k} code_src{k} 0 {{vdd*{bit}}}\nxcode{k} code_src{k} 0 0 vlogic vlogic code{k} sky130_fd_sc_hd__buf_1"
+                      for k, bit in enumerate(bits(CODE)))
+    # Each phase comes from its own kit inverter, so the sources carry the inverted levels.
+    drives = "\n".join(f"v{name}_src {name}_src 0 {inverted(phases[phase], widths[phase], stop)}\n"
+                       f"v{name}b_src {name}b_src 0 {pulses(phases[phase], widths[phase], stop)}\n"
+                       f"x{name} {name}_src 0 0 vlogic vlogic {name} sky130_fd_sc_hd__inv_2\n"
+                       f"x{name}b {name}b_src 0 0 vlogic vlogic {name}b sky130_fd_sc_hd__inv_2"
+                       for name, phase in (("up", "up"), ("dn", "dn")))
+    return f"""bsc_cp with pump_en rising, {leading} leading
+{setting.includes()}.options method=trap reltol=1e-4
+
+* SUPPLIES
+vdda vdda 0 {{vdd}}
+vdda_lf vdda_lf 0 {{vdd}}
+vlogic vlogic 0 {{vdd}}
+
+* CONTROLS
+{codes}
+ven en_src 0 {pwl([(0.0, "0"), (enable - EDGE / 2, "0"), (enable + EDGE / 2, "{vdd}"), (stop, "{vdd}")])}
+xen en_src 0 0 vlogic vlogic pump_en sky130_fd_sc_hd__buf_1
+vpd pd_src 0 0
+xpd pd_src 0 0 vlogic vlogic analog_pd sky130_fd_sc_hd__buf_1
+vsel sel_src 0 0
+xsel0 sel_src 0 0 vlogic vlogic sel0 sky130_fd_sc_hd__buf_1
+xsel1 sel_src 0 0 vlogic vlogic sel1 sky130_fd_sc_hd__buf_1
+vpreset_en preset_en_src 0 {{vdd}}
+xpreset_en preset_en_src 0 0 vlogic vlogic preset_en sky130_fd_sc_hd__buf_1
+
+* PHASES
+{drives}
+
+* BIAS
+xbias vdda 0 analog_pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias
+* The other outputs feed NMOS diodes like the input legs of their blocks.
+xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_presc ib_presc ib_presc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PUMP AND FILTER
+* The preset holds vctrl from a stiff bench source, so every cycle sees the same voltage.
+vpreset preset_src 0 {VOLTS}
+rpreset preset_src vp_case 200
+xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vpump bsc_cp
+vmeter vpump vctrl 0
+xlf vdda_lf 0 vctrl vtune vp_case vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 2p {stop:.6g} 0 {MAX_STEP:.4g}
+wrdata enable_{leading}.txt i(vmeter) v(pump_en)
+.endc
+.end
+"""
+
+
+def power_down_deck(setting):
+    """Operating point with analog_pd asserted: supply current of bias and pump alone."""
+    text = deck(setting, "up")
+    text = text.replace("vpd pd_src 0 0", "vpd pd_src 0 {vdd}").split(".control")[0]
+    return text.replace("bsc_cp with pump_en rising, up leading", "bsc_bias and bsc_cp in power-down") + """.control
+set num_threads=1
+op
+print -i(vdda)
+.endc
+.end
+"""
+
+
+def cycle_currents(setting, leading):
+    """Mean output current of each cycle after pump_en rises, over the end of the lead, signed by the leading phase."""
+    table = measure.read_wrdata(setting.folder / f"enable_{leading}.txt")
+    names = {name.lower(): name for name in table}
+    for vector in ("time", "i(vmeter)", "v(pump_en)"):
+        if vector not in names:
+            raise measure.MeasureError(f"enable_{leading}.txt: no column {vector}")
+    time, current = table[names["time"]], table[names["i(vmeter)"]]
+    rise = measure.crossings(time, table[names["v(pump_en)"]], setting.vdd / 2, "rise")
+    if rise.size != 1:
+        raise measure.MeasureError(f"pump_en rises {rise.size} times; once is expected")
+    starts = edges()[CYCLES_BEFORE:]
+    if not rise[0] < starts[0]:
+        raise measure.MeasureError("pump_en rises after the first measured cycle starts")
+    sign = 1 if leading == "up" else -1
+    return [sign * measure.cycle_charges(time, current, start + LEAD - PLATEAU, PLATEAU, 1)[0] / PLATEAU
+            for start in starts]
+
+
+def main():
+    setting = spice.setting(BLOCKS, description="pump enable and power-down")
+    worst = 0.0
+    for leading in ("up", "dn"):
+        spice.run(deck(setting, leading), setting.folder, f"enable_{leading}", minutes=15)
+        currents = cycle_currents(setting, leading)
+        errors = measure.settling_errors_pct(currents)
+        for cycle, (amperes, error) in enumerate(zip(currents, errors), start=1):
+            print(f"i{leading}_cycle{cycle}_ua = {amperes * 1e6:.3f}")
+            print(f"error_{leading}_cycle{cycle}_pct = {error:.3f}")
+        worst = max(worst, abs(errors[1]))
+    print(f"error_cycle2_pct = {worst:.3f}")
+
+    log = spice.run(power_down_deck(setting), setting.folder, "power_down", minutes=5)
+    supply = spice.measures(log, ["-i(vdda)"])["-i(vdda)"]
+    print(f"pd_current_ua = {supply * 1e6:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"cpen: {error}")

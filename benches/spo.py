@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bsc import measure, spice  # noqa: E402
+
+BLOCKS = ["bsc_bias", "bsc_pfd", "bsc_cp", "bsc_cp_amp", "bsc_lf"]
+CODES = (8, 63)
+VOLTS = (0.5, 0.85, 1.2)
+PERIOD = 20e-9
+FIRST_EDGE = 4e-9
+SOURCE_EDGE = 100e-12
+SETTLE_CYCLES = 6
+STEP = 100e-12
+PHASES = (0.0, STEP, -STEP)  # one measured cycle each, in this order, after the settling cycles
+QUIET = (6e-9, 14e-9)  # window after the reference edge in which the pump only leaks
+LEAD = 4e-9  # each charge window opens this long before its reference edge
+RELEASE = 10e-9  # preset switch opens this long after the last settling edge
+PRESET_OHM = 2e3  # source resistance of the ladder taps
+MAX_STEP = 1e-9
+RELTOL = 3e-4
+
+# STATIC CURRENTS
+# A lone reference edge leaves up on until the feedback edge, and a lone feedback edge leaves dn on.
+STATIC_REFERENCE = (2e-9, 32e-9)
+STATIC_FEEDBACK = (14e-9, 20e-9)
+STATIC_HIGH = 3e-9
+STATIC_UP = (10e-9, 13e-9)
+STATIC_DN = (28e-9, 31e-9)
+STATIC_STOP = 36e-9
+STATIC_STEP = 0.5e-9
+
+
+def bits(code):
+    return [(code >> k) & 1 for k in range(6)]
+
+
+def edge_times(settle, phases):
+    """Reference and feedback rising edges: settling cycles at zero phase, then one cycle a phase."""
+    offsets = [0.0] * settle + list(phases)
+    reference = FIRST_EDGE + PERIOD * np.arange(len(offsets))
+    return reference, reference + np.array(offsets)
+
+
+def pwl_points(rising, high, stop, level):
+    points = [(0.0, 0.0)]
+    for edge in rising:
+        points += [(edge - SOURCE_EDGE / 2, 0.0), (edge + SOURCE_EDGE / 2, level),
+                   (edge + high - SOURCE_EDGE / 2, level), (edge + high + SOURCE_EDGE / 2, 0.0)]
+    return points + [(stop, 0.0)]
+
+
+def clock_pwl(rising, high, stop):
+    points = pwl_points(rising, high, stop, 1.0)
+    return "pwl(" + " ".join(f"{time * 1e9:.5f}n {'{vdd}' if level else '0'}" for time, level in points) + ")"
+
+
+def step_pwl(time, before, after, stop):
+    return (f"pwl(0 {before} {time * 1e9:.4f}n {before} {(time + SOURCE_EDGE) * 1e9:.4f}n {after} "
+            f"{stop * 1e9:.4f}n {after})")
+
+
+def deck(setting, title, settle, phases, cases, probes=("v(up)", "v(dn)", "v(vctrl)", "v(vtune)"),
+         max_step=MAX_STEP, case_phases=None):
+    """Detector, pump, filter and bias, one transient per (code, volts) case, each written to its own file.
+
+    case_phases gives a case its own feedback phases, one for each cycle after the settling ones."""
+    vdd = setting.vdd
+    reference, _ = edge_times(settle, phases)
+    stop = reference[-1] + PERIOD - LEAD
+    runs = []
+    for code, volts in cases:
+        if case_phases:
+            _, own = edge_times(settle, case_phases[code, volts])
+            runs.append(alter_pwl("vfb", pwl_points(own, PERIOD / 2, stop, vdd)))
+        runs += [f"alter vcode{k} dc={vdd * bit:g}" for k, bit in enumerate(bits(code))]
+        runs += [f"alter vpreset dc={volts:g}", f"alter vhold dc={volts:g}",
+                 f"tran 2p {stop:.6g} 0 {max_step:.4g}",
+                 f"wrdata {case_name(code, volts)}.txt i(vmeter) {' '.join(probes)}"]
+    return netlist(setting, title, settle, phases) + control(runs)
+
+
+def static_deck(setting, title, settle, phases, code, volts):
+    """The same circuit, so the same mismatch sample, with the preset held and up, then dn, left on alone."""
+    vdd = setting.vdd
+    runs = [f"alter vcode{k} dc={vdd * bit:g}" for k, bit in enumerate(bits(code))]
+    runs += [f"alter vpreset dc={volts:g}", f"alter vhold dc={volts:g}", "alter rhold 1",
+             alter_pwl("vpreset_en", [(0.0, vdd), (STATIC_STOP, vdd)]),
+             alter_pwl("vref", pwl_points(STATIC_REFERENCE, STATIC_HIGH, STATIC_STOP, vdd)),
+             alter_pwl("vfb", pwl_points(STATIC_FEEDBACK, STATIC_HIGH, STATIC_STOP, vdd)),
+             f"tran 2p {STATIC_STOP:.6g} 0 {STATIC_STEP:.4g}", "wrdata static.txt i(vmeter) v(up) v(dn)"]
+    return netlist(setting, title, settle, phases) + control(runs)
+
+
+def alter_pwl(source, points):
+    return f"alter @{source}[pwl] = [ {' '.join(f'{time:.6e} {level:g}' for time, level in points)} ]"
+
+
+def control(runs):
+    return f""".control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def netlist(setting, title, settle, phases):
+    reference, feedback = edge_times(settle, phases)
+    stop = reference[-1] + PERIOD - LEAD
+    release = reference[settle - 1] + RELEASE
+    codes = "\n".join(f"vcode{k} code_src{k} 0 dc 0\nxcode{k} code_src{k} 0 0 vlogic vlogic code{k} sky130_fd_sc_hd__buf_1"
+                      for k in range(6))
+    return f"""{title}
+{setting.includes()}.options method=trap reltol={RELTOL:g}
+
+* SUPPLIES
+vdda vdda 0 {{vdd}}
+vccd vccd 0 {{vdd}}
+vlogic vlogic 0 {{vdd}}
+
+* CONTROLS
+{codes}
+ven en_src 0 {{vdd}}
+xen en_src 0 0 vlogic vlogic pump_en sky130_fd_sc_hd__buf_1
+vpd pd_src 0 0
+xpd pd_src 0 0 vlogic vlogic analog_pd sky130_fd_sc_hd__buf_1
+vsel sel_src 0 0
+xsel0 sel_src 0 0 vlogic vlogic sel0 sky130_fd_sc_hd__buf_1
+xsel1 sel_src 0 0 vlogic vlogic sel1 sky130_fd_sc_hd__buf_1
+vpreset_en preset_en_src 0 {step_pwl(release, "{vdd}", "0", stop)}
+xpreset_en preset_en_src 0 0 vlogic vlogic preset_en sky130_fd_sc_hd__buf_1
+
+* CLOCKS
+vref ref_src 0 {clock_pwl(reference, PERIOD / 2, stop)}
+vfb fb_src 0 {clock_pwl(feedback, PERIOD / 2, stop)}
+xref ref_src 0 0 vlogic vlogic ref_clk sky130_fd_sc_hd__buf_2
+xfb fb_src 0 0 vlogic vlogic fb_clk sky130_fd_sc_hd__buf_2
+
+* BIAS
+xbias vdda 0 analog_pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias
+* The other outputs feed NMOS diodes like the input legs of their blocks.
+xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_presc ib_presc ib_presc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PRESET SOURCE
+* The case's control voltage replaces the 0.55 V tap, through the ladder's source resistance.
+vpreset preset_src 0 0.85
+rpreset preset_src vp_case {PRESET_OHM:g}
+
+* HOLD
+* Holds vctrl for the static currents only; the offset runs leave it at 1 Tohm.
+vhold hold_src 0 0.85
+rhold hold_src vctrl 1e12
+
+* DETECTOR, PUMP AND FILTER
+xpfd vccd 0 ref_clk fb_clk up upb dn dnb far_up far_dn bsc_pfd
+xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vpump bsc_cp
+vmeter vpump vctrl 0
+xlf vdda 0 vctrl vtune vp_case vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+cfar_up far_up 0 5f
+cfar_dn far_dn 0 5f
+
+* V-TO-I INPUT
+* The oscillator's follower input: a 40/0.5 low-threshold PMOS in its own well, about 10 uA.
+xvi_in 0 vtune vi_shift vi_shift sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xvi_bias vi_shift vdda 0 sky130_fd_pr__res_high_po w=0.35 l=50
+
+"""
+
+
+def case_name(code, volts):
+    return f"c{code}_{volts * 1000:.0f}mv"
+
+
+def case_figures(setting, code, volts, settle=SETTLE_CYCLES, phases=PHASES):
+    """Zero-charge phase of one case, the leakage at the idle operating point and the up and dn widths."""
+    table = measure.read_wrdata(setting.folder / f"{case_name(code, volts)}.txt")
+    names = {name.lower(): name for name in table}
+    for vector in ("time", "i(vmeter)", "v(up)", "v(dn)"):
+        if vector not in names:
+            raise measure.MeasureError(f"{case_name(code, volts)}: no column {vector}")
+    time, current = table[names["time"]], table[names["i(vmeter)"]]
+    up, down = table[names["v(up)"]], table[names["v(dn)"]]
+    half = setting.vdd / 2
+
+    # The operating point has the detector idle, so the pump's output current there is its leakage.
+    if up[0] > half or down[0] > half:
+        raise measure.MeasureError(f"{case_name(code, volts)}: the detector is not idle at the operating point")
+    leakage = float(current[0])
+
+    reference, _ = edge_times(settle, phases)
+    charges = measure.cycle_charges(time, current, reference[settle] - LEAD, PERIOD, len(phases))
+    offset = measure.zero_charge_phase(phases, charges)
+    zero = reference[settle + list(phases).index(0.0)]
+    widths = [measure.pulse_width(time, wave, half, zero - LEAD, zero + PERIOD / 2) for wave in (up, down)]
+    return offset, leakage, widths
+
+
+def static_currents(setting, leakage):
+    """Up and dn currents of the static run; its operating point must repeat the case's, or the sample differs."""
+    table = measure.read_wrdata(setting.folder / "static.txt")
+    names = {name.lower(): name for name in table}
+    for vector in ("time", "i(vmeter)"):
+        if vector not in names:
+            raise measure.MeasureError(f"static.txt: no column {vector}")
+    time, current = table[names["time"]], table[names["i(vmeter)"]]
+    if abs(current[0] - leakage) > 1e-3 * abs(leakage) + 1e-13:
+        raise measure.MeasureError(f"the static run starts at {current[0]:.4g} A, the case at {leakage:.4g} A")
+    up = measure.cycle_charges(time, current, STATIC_UP[0], STATIC_UP[1] - STATIC_UP[0], 1)[0]
+    down = -measure.cycle_charges(time, current, STATIC_DN[0], STATIC_DN[1] - STATIC_DN[0], 1)[0]
+    return up / (STATIC_UP[1] - STATIC_UP[0]), down / (STATIC_DN[1] - STATIC_DN[0])
+
+
+def main():
+    setting = spice.setting(BLOCKS, description="static phase offset of detector, pump and filter")
+    cases = [(code, volts) for code in CODES for volts in VOLTS]
+    title = "bsc_pfd, bsc_cp and bsc_lf: zero-charge phase"
+    spice.run(deck(setting, title, SETTLE_CYCLES, PHASES, cases), setting.folder, "spo", minutes=40)
+
+    results = {case: case_figures(setting, *case) for case in cases}
+    for (code, volts), (offset, *_) in results.items():
+        print(f"offset_{case_name(code, volts)}_ps = {offset * 1e12:.3f}")
+    worst = max(results, key=lambda case: abs(results[case][0]))
+    offset, leakage, (up_width, down_width) = results[worst]
+    print(f"offset_ps = {abs(offset) * 1e12:.3f}")
+
+    # SHARES OF THE WORST CASE
+    # leakage: output current at the idle operating point over one period. skew: up width less dn width
+    # at zero phase. mismatch: static up and dn currents of the same sample, each left on alone into the
+    # held control voltage, over the mean overlap. residual: the rest, the switching charge of the units.
+    spice.run(static_deck(setting, title, SETTLE_CYCLES, PHASES, *worst), setting.folder, "static", minutes=10)
+    up, down = static_currents(setting, leakage)
+    terms = measure.offset_terms(offset, leakage, PERIOD, down, up, up_width, down_width)
+    print(f"worst_code = {worst[0]}")
+    print(f"worst_mv = {worst[1] * 1000:.0f}")
+    for name in ("residual", "leakage", "skew", "mismatch"):
+        print(f"{name}_ps = {terms[name] * 1e12:.3f}")
+    print(f"iup_ua = {up * 1e6:.3f}")
+    print(f"idn_ua = {down * 1e6:.3f}")
+    print(f"mismatch_pct = {(up - down) / ((up + down) / 2) * 100:.3f}")
+    print(f"overlap_ps = {(up_width + down_width) / 2 * 1e12:.2f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"spo: {error}")

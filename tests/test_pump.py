@@ -1,0 +1,159 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bsc import measure  # noqa: E402
+from bsc.measure import MeasureError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+
+
+def charges_of(offset, up=150e-6, down=100e-6, phases=(0.0, 100 * PS, -100 * PS)):
+    """Net charge per cycle of a pump whose zero-charge phase is offset; up sets the slope above zero phase, dn below."""
+    start = -offset * (up if offset > 0 else down)
+    return [start + phase * (up if phase > 0 else down) for phase in phases]
+
+
+# ZERO-CHARGE PHASE
+
+@pytest.mark.parametrize("offset", [23 * PS, -41 * PS, 0.0])
+def test_zero_charge_phase_finds_the_offset_on_either_side(offset):
+    phases = (0.0, 100 * PS, -100 * PS)
+    charges = charges_of(offset, phases=phases)
+    assert measure.zero_charge_phase(phases, charges) == pytest.approx(offset, abs=1e-15)
+
+
+def test_zero_charge_phase_takes_points_in_any_order():
+    phases = [100 * PS, -100 * PS, 0.0]
+    assert measure.zero_charge_phase(phases, charges_of(-30 * PS, phases=phases)) == pytest.approx(-30 * PS)
+
+
+def test_zero_charge_phase_refuses_points_that_do_not_bracket():
+    phases = (0.0, 100 * PS, -100 * PS)
+    with pytest.raises(MeasureError, match="bracket"):
+        measure.zero_charge_phase(phases, charges_of(150 * PS, phases=phases))
+
+
+def test_zero_charge_phase_refuses_a_falling_charge_or_bad_input():
+    with pytest.raises(MeasureError, match="rise"):
+        measure.zero_charge_phase([0.0, 1e-10, -1e-10], [0.0, -1e-15, 1e-15])
+    with pytest.raises(MeasureError):
+        measure.zero_charge_phase([0.0, 1e-10], [0.0, 1e-15])
+    with pytest.raises(MeasureError):
+        measure.zero_charge_phase([0.0, 1e-10, -1e-10], [0.0, float("nan"), -1e-15])
+
+
+# SIDE CURRENTS AND TERMS
+
+def test_side_currents_tell_dn_from_up():
+    phases = (0.0, 100 * PS, -100 * PS)
+    down, up = measure.side_currents(phases, charges_of(-20 * PS, up=150e-6, down=100e-6, phases=phases))
+    assert (down, up) == pytest.approx((100e-6, 150e-6))
+    down, up = measure.side_currents(phases, [0.0, 15e-15, -10e-15])
+    assert down == pytest.approx(100e-6) and up == pytest.approx(150e-6)
+
+
+def test_side_currents_refuse_a_missing_side_or_wrong_sign():
+    with pytest.raises(MeasureError):
+        measure.side_currents([0.0, 1e-10, 2e-10], [0.0, 1e-15, 2e-15])
+    with pytest.raises(MeasureError, match="sign"):
+        measure.side_currents([0.0, 1e-10, -1e-10], [0.0, -1e-15, -2e-15])
+
+
+def test_offset_terms_add_up_and_carry_their_signs():
+    terms = measure.offset_terms(offset=30 * PS, leakage=1e-9, period=20 * NS, down=100e-6, up=102e-6,
+                                 up_width=410 * PS, down_width=400 * PS)
+    assert terms["leakage"] == pytest.approx(-1e-9 * 20e-9 / 101e-6)
+    assert terms["skew"] == pytest.approx(-10 * PS)
+    assert terms["mismatch"] == pytest.approx(-2 / 101 * 405 * PS)
+    assert sum(terms.values()) == pytest.approx(30 * PS)
+
+
+def test_offset_terms_refuse_bad_input():
+    with pytest.raises(MeasureError):
+        measure.offset_terms(offset=0.0, leakage=0.0, period=20 * NS, down=-1e-6, up=1e-6, up_width=1e-10,
+                             down_width=1e-10)
+    with pytest.raises(MeasureError):
+        measure.offset_terms(offset=float("nan"), leakage=0.0, period=20 * NS, down=1e-6, up=1e-6, up_width=1e-10,
+                             down_width=1e-10)
+
+
+def test_pulse_width_of_a_known_pulse_and_a_missing_fall():
+    t = np.linspace(0, 10 * NS, 10001)
+    v = np.where((t > 2 * NS) & (t < 2.4 * NS), 1.8, 0.0)
+    assert measure.pulse_width(t, v, 0.9, 1 * NS, 5 * NS) == pytest.approx(0.4 * NS, abs=2e-12)
+    with pytest.raises(MeasureError):
+        measure.pulse_width(t, v, 0.9, 1 * NS, 2.2 * NS)
+    with pytest.raises(MeasureError):
+        measure.pulse_width(t, v, 0.9, 3 * NS, 5 * NS)
+
+
+# RIPPLE AND SPUR
+
+def test_fundamental_of_a_sine_and_of_its_harmonic():
+    period = 20 * NS
+    t = np.sort(np.concatenate([np.linspace(0, 60 * NS, 3001), [7.3 * NS, 33.1 * NS]]))
+    ripple = 0.85 + 2e-3 * np.sin(2 * np.pi * t / period + 0.4) + 1e-3 * np.cos(4 * np.pi * t / period)
+    assert measure.fundamental(t, ripple, period, 10 * NS, 2) == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_fundamental_ignores_a_slow_drift():
+    period = 20 * NS
+    t = np.linspace(0, 40 * NS, 4001)
+    ripple = 0.85 + 5e-4 * np.sin(2 * np.pi * t / period) + 1e3 * t
+    assert measure.fundamental(t, ripple, period, 20 * NS, 1) == pytest.approx(5e-4, rel=1e-3)
+
+
+def test_fundamental_refuses_a_window_outside_the_run():
+    t = np.linspace(0, 40 * NS, 401)
+    with pytest.raises(MeasureError):
+        measure.fundamental(t, np.zeros_like(t), 20 * NS, 30 * NS, 1)
+    with pytest.raises(MeasureError):
+        measure.fundamental(t, np.zeros(5), 20 * NS, 0.0, 1)
+
+
+def test_spur_of_a_known_case():
+    # 400 MHz/V and 1 mV at 50 MHz give a 4 MHz deviation: 20*log10(0.004) = -47.96 dBc
+    assert measure.spur_dbc(400e6, 1e-3, 50e6) == pytest.approx(20 * math.log10(0.004))
+    assert measure.spur_dbc(800e6, 1e-3, 50e6) == pytest.approx(measure.spur_dbc(400e6, 1e-3, 50e6) + 6.0206, abs=1e-3)
+
+
+def test_spur_refuses_zero_or_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(400e6, 0.0, 50e6)
+    with pytest.raises(MeasureError):
+        measure.spur_dbc(float("nan"), 1e-3, 50e6)
+
+
+@pytest.mark.parametrize("hertz", [[1000e6, 1040e6, 1100e6], [1000e6, 1060e6, 1100e6]])
+def test_worst_gain_picks_the_steeper_half_in_either_order(hertz):
+    assert measure.worst_gain([1.0, 1.1, 1.2], hertz) == pytest.approx(600e6)
+    assert measure.worst_gain([1.2, 1.0, 1.1], [hertz[2], hertz[0], hertz[1]]) == pytest.approx(600e6)
+
+
+def test_worst_gain_refuses_a_falling_curve_or_one_point():
+    with pytest.raises(MeasureError):
+        measure.worst_gain([1.0, 1.1], [1000e6, 990e6])
+    with pytest.raises(MeasureError):
+        measure.worst_gain([1.0], [1000e6])
+
+
+# PUMP ENABLE
+
+def test_settling_errors_against_the_last_cycles():
+    errors = measure.settling_errors_pct([90.0, 99.0, 100.5, 99.5])
+    assert errors == pytest.approx([-10.0, -1.0, 0.5, -0.5])
+
+
+def test_settling_errors_refuse_too_few_or_bad_values():
+    with pytest.raises(MeasureError):
+        measure.settling_errors_pct([1.0, 1.0])
+    with pytest.raises(MeasureError):
+        measure.settling_errors_pct([1.0, -1.0, -1.0])
+    with pytest.raises(MeasureError):
+        measure.settling_errors_pct([1.0, float("inf"), 1.0, 1.0])
