@@ -111,11 +111,7 @@ def main():
     spice.run(spo.deck(setting, "bsc_pfd, bsc_cp and bsc_lf: charge at three phases", spo.SETTLE_CYCLES, spo.PHASES,
                        cases), folder, "pump_pulsed", minutes=40)
     for code, volts in cases:
-        offset, _, (up_width, down_width) = spo.case_figures(setting, code, volts)
-        table = measure.read_wrdata(folder / f"{spo.case_name(code, volts)}.txt")
-        reference, _ = spo.edge_times(spo.SETTLE_CYCLES, spo.PHASES)
-        charges = measure.cycle_charges(next(iter(table.values())), measure.find_column(table, "i(vmeter)"),
-                                        reference[spo.SETTLE_CYCLES] - spo.LEAD, spo.PERIOD, len(spo.PHASES))
+        offset, charges, _, (up_width, down_width) = spo.case_figures(setting, code, volts)
         down, up = measure.side_currents(spo.PHASES, charges)
         name = spo.case_name(code, volts)
         print(f"offset_{name}_ps = {offset * 1e12:.3f}")

@@ -13,25 +13,18 @@ VOLTS = (0.5, 0.85, 1.2)
 PERIOD = 20e-9
 FIRST_EDGE = 4e-9
 SOURCE_EDGE = 100e-12
-SETTLE_CYCLES = 6
+# The pump's parking and cascode nodes reach their periodic state about four cycles after the operating
+# point: at tt two settling cycles left the offset 32 ps high, and four, six and ten agree within 1 ps.
+SETTLE_CYCLES = 4
 STEP = 100e-12
 PHASES = (0.0, STEP, -STEP)  # one measured cycle each, in this order, after the settling cycles
-QUIET = (6e-9, 14e-9)  # window after the reference edge in which the pump only leaks
+QUIET = (11e-9, 15.5e-9)  # after the reference edge, past the clocks' falling edges: the pump only leaks
 LEAD = 4e-9  # each charge window opens this long before its reference edge
 RELEASE = 10e-9  # preset switch opens this long after the last settling edge
 PRESET_OHM = 2e3  # source resistance of the ladder taps
+# Against reltol 1e-4 and a 0.5 ns step, reltol 1e-3 moved the tt offset by 11 ps and a 2 ns step by 2 ps.
 MAX_STEP = 1e-9
 RELTOL = 3e-4
-
-# STATIC CURRENTS
-# A lone reference edge leaves up on until the feedback edge, and a lone feedback edge leaves dn on.
-STATIC_REFERENCE = (2e-9, 32e-9)
-STATIC_FEEDBACK = (14e-9, 20e-9)
-STATIC_HIGH = 3e-9
-STATIC_UP = (10e-9, 13e-9)
-STATIC_DN = (28e-9, 31e-9)
-STATIC_STOP = 36e-9
-STATIC_STEP = 0.5e-9
 
 
 def bits(code):
@@ -63,40 +56,16 @@ def step_pwl(time, before, after, stop):
             f"{stop * 1e9:.4f}n {after})")
 
 
-def deck(setting, title, settle, phases, cases, probes=("v(up)", "v(dn)", "v(vctrl)", "v(vtune)"),
-         max_step=MAX_STEP, case_phases=None):
-    """Detector, pump, filter and bias, one transient per (code, volts) case, each written to its own file.
-
-    case_phases gives a case its own feedback phases, one for each cycle after the settling ones."""
-    vdd = setting.vdd
+def deck(setting, title, settle, phases, cases, probes=("v(up)", "v(dn)", "v(vtune)"), max_step=MAX_STEP):
+    """Detector, pump, filter and bias, one transient per (code, volts) case, each written to its own file."""
     reference, _ = edge_times(settle, phases)
     stop = reference[-1] + PERIOD - LEAD
     runs = []
     for code, volts in cases:
-        if case_phases:
-            _, own = edge_times(settle, case_phases[code, volts])
-            runs.append(alter_pwl("vfb", pwl_points(own, PERIOD / 2, stop, vdd)))
-        runs += [f"alter vcode{k} dc={vdd * bit:g}" for k, bit in enumerate(bits(code))]
-        runs += [f"alter vpreset dc={volts:g}", f"alter vhold dc={volts:g}",
-                 f"tran 2p {stop:.6g} 0 {max_step:.4g}",
+        runs += [f"alter vcode{k} dc={setting.vdd * bit:g}" for k, bit in enumerate(bits(code))]
+        runs += [f"alter vpreset dc={volts:g}", f"tran 2p {stop:.6g} 0 {max_step:.4g}",
                  f"wrdata {case_name(code, volts)}.txt i(vmeter) {' '.join(probes)}"]
     return netlist(setting, title, settle, phases) + control(runs)
-
-
-def static_deck(setting, title, settle, phases, code, volts):
-    """The same circuit, so the same mismatch sample, with the preset held and up, then dn, left on alone."""
-    vdd = setting.vdd
-    runs = [f"alter vcode{k} dc={vdd * bit:g}" for k, bit in enumerate(bits(code))]
-    runs += [f"alter vpreset dc={volts:g}", f"alter vhold dc={volts:g}", "alter rhold 1",
-             alter_pwl("vpreset_en", [(0.0, vdd), (STATIC_STOP, vdd)]),
-             alter_pwl("vref", pwl_points(STATIC_REFERENCE, STATIC_HIGH, STATIC_STOP, vdd)),
-             alter_pwl("vfb", pwl_points(STATIC_FEEDBACK, STATIC_HIGH, STATIC_STOP, vdd)),
-             f"tran 2p {STATIC_STOP:.6g} 0 {STATIC_STEP:.4g}", "wrdata static.txt i(vmeter) v(up) v(dn)"]
-    return netlist(setting, title, settle, phases) + control(runs)
-
-
-def alter_pwl(source, points):
-    return f"alter @{source}[pwl] = [ {' '.join(f'{time:.6e} {level:g}' for time, level in points)} ]"
 
 
 def control(runs):
@@ -155,11 +124,6 @@ xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 vpreset preset_src 0 0.85
 rpreset preset_src vp_case {PRESET_OHM:g}
 
-* HOLD
-* Holds vctrl for the static currents only; the offset runs leave it at 1 Tohm.
-vhold hold_src 0 0.85
-rhold hold_src vctrl 1e12
-
 * DETECTOR, PUMP AND FILTER
 xpfd vccd 0 ref_clk fb_clk up upb dn dnb far_up far_dn bsc_pfd
 xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vpump bsc_cp
@@ -173,9 +137,13 @@ cfar_up far_up 0 5f
 cfar_dn far_dn 0 5f
 
 * V-TO-I INPUT
-* The oscillator's follower input: a 40/0.5 low-threshold PMOS in its own well, about 10 uA.
-xvi_in 0 vtune vi_shift vi_shift sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xvi_bias vi_shift vdda 0 sky130_fd_pr__res_high_po w=0.35 l=50
+* A copy of the oscillator's input: the 300/0.35 follower in its own well at about 40 uA, which a resistor
+* sets here, and the gate and degeneration of the converter behind it.
+xvi_in 0 vtune vi_shift vi_shift sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 ad=87 as=87 pd=600.58 ps=600.58
+xvi_bias vi_shift vdda 0 sky130_fd_pr__res_high_po w=0.35 l=16
+xvi_gate vdda vi_shift vi_source 0 sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xvi_degen vi_source 0 0 sky130_fd_pr__res_high_po w=1.41 l=5.45
+cw_vi_shift vi_shift 0 100f
 
 """
 
@@ -185,68 +153,58 @@ def case_name(code, volts):
 
 
 def case_figures(setting, code, volts, settle=SETTLE_CYCLES, phases=PHASES):
-    """Zero-charge phase of one case, the leakage at the idle operating point and the up and dn widths."""
-    table = measure.read_wrdata(setting.folder / f"{case_name(code, volts)}.txt")
-    names = {name.lower(): name for name in table}
-    for vector in ("time", "i(vmeter)", "v(up)", "v(dn)"):
-        if vector not in names:
-            raise measure.MeasureError(f"{case_name(code, volts)}: no column {vector}")
-    time, current = table[names["time"]], table[names["i(vmeter)"]]
-    up, down = table[names["v(up)"]], table[names["v(dn)"]]
+    """Zero-charge phase of one case with its cycle charges, the quiet current at zero phase and the up and dn widths."""
+    table = read_case(setting, code, volts, ("i(vmeter)", "v(up)", "v(dn)"))
+    time, current, up, down = table["time"], table["i(vmeter)"], table["v(up)"], table["v(dn)"]
     half = setting.vdd / 2
-
-    # The operating point has the detector idle, so the pump's output current there is its leakage.
     if up[0] > half or down[0] > half:
         raise measure.MeasureError(f"{case_name(code, volts)}: the detector is not idle at the operating point")
-    leakage = float(current[0])
 
     reference, _ = edge_times(settle, phases)
     charges = measure.cycle_charges(time, current, reference[settle] - LEAD, PERIOD, len(phases))
     offset = measure.zero_charge_phase(phases, charges)
     zero = reference[settle + list(phases).index(0.0)]
+    quiet = measure.cycle_charges(time, current, zero + QUIET[0], QUIET[1] - QUIET[0], 1)[0] / (QUIET[1] - QUIET[0])
     widths = [measure.pulse_width(time, wave, half, zero - LEAD, zero + PERIOD / 2) for wave in (up, down)]
-    return offset, leakage, widths
+    return offset, charges, quiet, widths
 
 
-def static_currents(setting, leakage):
-    """Up and dn currents of the static run; its operating point must repeat the case's, or the sample differs."""
-    table = measure.read_wrdata(setting.folder / "static.txt")
-    names = {name.lower(): name for name in table}
-    for vector in ("time", "i(vmeter)"):
-        if vector not in names:
-            raise measure.MeasureError(f"static.txt: no column {vector}")
-    time, current = table[names["time"]], table[names["i(vmeter)"]]
-    if abs(current[0] - leakage) > 1e-3 * abs(leakage) + 1e-13:
-        raise measure.MeasureError(f"the static run starts at {current[0]:.4g} A, the case at {leakage:.4g} A")
-    up = measure.cycle_charges(time, current, STATIC_UP[0], STATIC_UP[1] - STATIC_UP[0], 1)[0]
-    down = -measure.cycle_charges(time, current, STATIC_DN[0], STATIC_DN[1] - STATIC_DN[0], 1)[0]
-    return up / (STATIC_UP[1] - STATIC_UP[0]), down / (STATIC_DN[1] - STATIC_DN[0])
+def read_case(setting, code, volts, vectors):
+    """The case's table with the given columns and time, under lower-case names."""
+    path = setting.folder / f"{case_name(code, volts)}.txt"
+    table = {name.lower(): values for name, values in measure.read_wrdata(path).items()}
+    for vector in ("time", *vectors):
+        if vector not in table:
+            raise measure.MeasureError(f"{path.name}: no column {vector}")
+    return table
 
 
 def main():
     setting = spice.setting(BLOCKS, description="static phase offset of detector, pump and filter")
     cases = [(code, volts) for code in CODES for volts in VOLTS]
     title = "bsc_pfd, bsc_cp and bsc_lf: zero-charge phase"
-    spice.run(deck(setting, title, SETTLE_CYCLES, PHASES, cases), setting.folder, "spo", minutes=40)
+    spice.run(deck(setting, title, SETTLE_CYCLES, PHASES, cases, probes=("v(up)", "v(dn)")), setting.folder, "spo",
+              minutes=40)
 
     results = {case: case_figures(setting, *case) for case in cases}
     for (code, volts), (offset, *_) in results.items():
         print(f"offset_{case_name(code, volts)}_ps = {offset * 1e12:.3f}")
     worst = max(results, key=lambda case: abs(results[case][0]))
-    offset, leakage, (up_width, down_width) = results[worst]
+    offset, charges, quiet, (up_width, down_width) = results[worst]
     print(f"offset_ps = {abs(offset) * 1e12:.3f}")
 
     # SHARES OF THE WORST CASE
-    # leakage: output current at the idle operating point over one period. skew: up width less dn width
-    # at zero phase. mismatch: static up and dn currents of the same sample, each left on alone into the
-    # held control voltage, over the mean overlap. residual: the rest, the switching charge of the units.
-    spice.run(static_deck(setting, title, SETTLE_CYCLES, PHASES, *worst), setting.folder, "static", minutes=10)
-    up, down = static_currents(setting, leakage)
-    terms = measure.offset_terms(offset, leakage, PERIOD, down, up, up_width, down_width)
+    # leakage: mean output current in the quiet part of the zero-phase cycle, over the whole period.
+    # skew: up width less dn width at zero phase. mismatch: up and dn currents from the charge added by
+    # the up and the dn pulse standing out 100 ps alone, over the mean overlap. residual: the rest, the
+    # switching charge of the units.
+    down, up = measure.side_currents(PHASES, charges)
+    terms = measure.offset_terms(offset, quiet, PERIOD, down, up, up_width, down_width)
     print(f"worst_code = {worst[0]}")
     print(f"worst_mv = {worst[1] * 1000:.0f}")
     for name in ("residual", "leakage", "skew", "mismatch"):
         print(f"{name}_ps = {terms[name] * 1e12:.3f}")
+    print(f"quiet_ua = {quiet * 1e6:.4f}")
     print(f"iup_ua = {up * 1e6:.3f}")
     print(f"idn_ua = {down * 1e6:.3f}")
     print(f"mismatch_pct = {(up - down) / ((up + down) / 2) * 100:.3f}")

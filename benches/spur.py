@@ -2,8 +2,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bsc import measure, spice  # noqa: E402
@@ -13,43 +11,35 @@ BLOCKS = spo.BLOCKS + ["bsc_vco"]
 CODES = (8, 63)
 VOLTS = (0.85,)
 REFERENCE_HZ = 1 / spo.PERIOD
-PRESET_CYCLES = 2
-RIPPLE_CYCLES = 5  # at the zero-charge phase after the preset opens; the last one is measured
 
 # RING
-# Band 15 at the bottom of the control range runs at or above 1200 MHz at every corner, the top of the
-# calibrated range, and the ring's gain grows with its frequency, so no calibrated point has a higher gain.
+# The ring's gain grows with its frequency. Band 15 from 0.5 to 0.85 V runs from about 1070 to 1230 MHz at
+# ss and above that at tt and ff, so its steeper step there bounds the gain at any lock up to 1200 MHz.
+# At tt the step from 0.5 to 0.6 V was the steepest, 643 MHz/V against 600 and 555 above it.
 BAND = 15
-RING_LEVELS = (0.5, 0.6)
+RING_LEVELS = (0.5, 0.6, 0.85)
 RING_STEPS_PER_CYCLE = 50
-RING_SLOWEST_HZ = 900e6  # sets each window's length; a slower ring fails the bench
-RING_START = 6e-9
-RING_SETTLE = 2.5e-9
+RING_SLOWEST_HZ = 900e6  # sets the window's length; a slower ring fails the bench
 RING_CYCLES = 4
-RING_LOAD = "30f"  # one prescaler and one divide-by-two input on each output
+RING_LOAD = "42f"  # one prescaler and one divide-by-two input on each output, and their wire
+
+# Each level starts from its own operating point, because a vtune step would wait on the tuning pole
+# (2 to 3 ns) and a short wait would understate the gain. The start-up error is common to both levels.
+RING_START = 10e-9
 
 
-def ring_windows():
-    windows, start = [], RING_START
-    for level in RING_LEVELS:
-        stop = start + RING_SETTLE + (RING_CYCLES + 1) / RING_SLOWEST_HZ
-        windows.append((level, start + RING_SETTLE, stop))
-        start = stop
-    return windows
+def ring_window():
+    return RING_START, RING_START + (RING_CYCLES + 1) / RING_SLOWEST_HZ
 
 
 def ring_deck(setting):
-    """The oscillator on its own bias at band BAND, vtune stepped through RING_LEVELS."""
-    windows = ring_windows()
-    points = [(0.0, RING_LEVELS[0])]
-    for index, (level, start, stop) in enumerate(windows):
-        if index:
-            points.append((start - RING_SETTLE + 50e-12, level))
-        points.append((stop, level))
-    staircase = " ".join(f"{time * 1e9:.4f}n {volts:g}" for time, volts in points)
+    """The oscillator on its own bias at band BAND, one run from the operating point at each of RING_LEVELS."""
     step = 1 / (RING_STEPS_PER_CYCLE * 2.5e9)
+    stop = ring_window()[1]
     bands = "\n".join(f"vband{bit} band_src{bit} 0 {{vdd*{(BAND >> bit) & 1}}}\n"
                       f"xband{bit} band_src{bit} 0 0 vlogic vlogic b{bit} sky130_fd_sc_hd__buf_1" for bit in range(4))
+    runs = "\n".join(f"alter vtune dc={level:g}\ntran {step:.4g} {stop:.6g} 0 {step:.4g}\n"
+                     f"wrdata {ring_name(level)}.txt v(ckp) v(ckn)" for level in RING_LEVELS)
     return f"""bsc_vco gain at band {BAND}
 {setting.includes()}.options method=trap
 
@@ -74,8 +64,8 @@ xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 p
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * OSCILLATOR
-* vtune comes through the filter's R3 from the staircase source.
-vtune tune_src 0 pwl({staircase})
+* vtune comes through the filter's R3.
+vtune tune_src 0 {RING_LEVELS[0]:g}
 rtune tune_src vtune 6k
 xvco vdda 0 vtune b0 b1 b2 b3 analog_pd vco_settle ib_vco ckp ckn bsc_vco
 cload_ckp ckp 0 {RING_LOAD}
@@ -86,52 +76,54 @@ cload_ckn ckn 0 {RING_LOAD}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {step:.4g} {windows[-1][2]:.6g} 0 {step:.4g}
-wrdata ring.txt v(ckp) v(ckn)
+{runs}
 .endc
 .end
 """
 
 
+def ring_name(level):
+    return f"ring_{level * 1000:.0f}mv"
+
+
 def ring_gain(setting):
-    """Worst local gain of the ring over RING_LEVELS, in Hz/V."""
-    table = measure.read_wrdata(setting.folder / "ring.txt")
-    names = {name.lower(): name for name in table}
-    for vector in ("time", "v(ckp)", "v(ckn)"):
-        if vector not in names:
-            raise measure.MeasureError(f"ring.txt: no column {vector}")
-    difference = table[names["v(ckp)"]] - table[names["v(ckn)"]]
-    hertz = measure.window_frequencies(table[names["time"]], difference, 0.0, ring_windows(), RING_CYCLES)
+    """Worst local gain of the ring over RING_LEVELS, in Hz/V, with the frequency at each level."""
+    start, stop = ring_window()
+    hertz = {}
+    for level in RING_LEVELS:
+        path = setting.folder / f"{ring_name(level)}.txt"
+        table = {name.lower(): values for name, values in measure.read_wrdata(path).items()}
+        for vector in ("time", "v(ckp)", "v(ckn)"):
+            if vector not in table:
+                raise measure.MeasureError(f"{path.name}: no column {vector}")
+        difference = table["v(ckp)"] - table["v(ckn)"]
+        hertz[level] = measure.window_frequencies(table["time"], difference, 0.0, [(level, start, stop)],
+                                                  RING_CYCLES)[level]
     return measure.worst_gain(list(hertz), list(hertz.values())), hertz
 
 
-def ripple(setting, code, volts):
-    """Amplitude of the reference component on vtune over the last cycle of the ripple run."""
-    table = measure.read_wrdata(setting.folder / f"{spo.case_name(code, volts)}.txt")
-    names = {name.lower(): name for name in table}
-    for vector in ("time", "v(vtune)"):
-        if vector not in names:
-            raise measure.MeasureError(f"{spo.case_name(code, volts)}: no column {vector}")
-    reference, _ = spo.edge_times(PRESET_CYCLES, [0.0] * RIPPLE_CYCLES)
-    return measure.fundamental(table[names["time"]], table[names["v(vtune)"]], spo.PERIOD,
-                               reference[-1] - spo.LEAD, 1)
+def ripple(setting, code, volts, offset):
+    """Amplitude of the reference component on vtune at the zero-charge phase.
+
+    Each phase cycle gives the phasor of its own ripple, and the phasor at the zero-charge phase lies between
+    those of the two phases that bracket it. At tt this agreed with a separate run at that phase within 1%."""
+    table = spo.read_case(setting, code, volts, ("v(vtune)",))
+    reference, _ = spo.edge_times(spo.SETTLE_CYCLES, spo.PHASES)
+    phasors = [measure.fundamental_phasor(table["time"], table["v(vtune)"], spo.PERIOD,
+                                          reference[spo.SETTLE_CYCLES + index] - spo.LEAD, 1)
+               for index in range(len(spo.PHASES))]
+    return abs(measure.phasor_at(spo.PHASES, phasors, offset))
 
 
 def main():
     setting = spice.setting(BLOCKS, description="reference spur from the control ripple and the ring's gain")
     cases = [(code, volts) for code in CODES for volts in VOLTS]
 
-    # ZERO-CHARGE PHASE
-    spice.run(spo.deck(setting, "bsc_pfd, bsc_cp and bsc_lf: zero-charge phase", spo.SETTLE_CYCLES, spo.PHASES,
-                       cases), setting.folder, "phase", minutes=30)
+    # ZERO-CHARGE PHASE AND RIPPLE
+    spice.run(spo.deck(setting, "bsc_pfd, bsc_cp and bsc_lf: ripple at the zero-charge phase", spo.SETTLE_CYCLES,
+                       spo.PHASES, cases, probes=("v(up)", "v(dn)", "v(vtune)")), setting.folder, "phase", minutes=30)
     offsets = {case: spo.case_figures(setting, *case)[0] for case in cases}
-
-    # RIPPLE AT THAT PHASE
-    spice.run(spo.deck(setting, "bsc_pfd, bsc_cp and bsc_lf: ripple at the zero-charge phase", PRESET_CYCLES,
-                       [0.0] * RIPPLE_CYCLES, cases, probes=("v(vtune)", "v(vctrl)"),
-                       case_phases={case: [offsets[case]] * RIPPLE_CYCLES for case in cases}),
-              setting.folder, "ripple", minutes=30)
-    amplitudes = {case: ripple(setting, *case) for case in cases}
+    amplitudes = {case: ripple(setting, *case, offsets[case]) for case in cases}
 
     # RING GAIN
     spice.run(ring_deck(setting), setting.folder, "ring", minutes=15)

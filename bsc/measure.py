@@ -458,8 +458,8 @@ def offset_terms(offset, leakage, period, down, up, up_width, down_width):
     return terms
 
 
-def fundamental(t, v, period, start, cycles):
-    """Peak amplitude of the component of v at 1/period over whole cycles from start.
+def fundamental_phasor(t, v, period, start, cycles):
+    """Complex peak amplitude of the component of v at 1/period over whole cycles from start, phase from time zero.
 
     The straight line through the window's end values is taken off first, so that a slow drift does not count."""
     t, v = np.asarray(t, float), np.asarray(v, float)
@@ -474,8 +474,31 @@ def fundamental(t, v, period, start, cycles):
     grid = np.concatenate(([start], t[keep], [stop]))
     values = np.interp(grid, t, v)
     values = values - (values[0] + (values[-1] - values[0]) * (grid - start) / (stop - start))
-    phasor = np.trapezoid(values * np.exp(-2j * np.pi * grid / period), grid)
-    return float(2 * abs(phasor) / (stop - start))
+    return complex(2 * np.trapezoid(values * np.exp(-2j * np.pi * grid / period), grid) / (stop - start))
+
+
+def fundamental(t, v, period, start, cycles):
+    """Peak amplitude of the component of v at 1/period over whole cycles from start, drift taken off."""
+    return abs(fundamental_phasor(t, v, period, start, cycles))
+
+
+def phasor_at(phases, phasors, phase):
+    """Phasor at phase, linear between the two neighbouring points that bracket it."""
+    phases, phasors = np.asarray(phases, float), np.asarray(phasors, complex)
+    if phases.shape != phasors.shape or phases.size < 2:
+        raise MeasureError("need two or more phase points, each with its phasor")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(phasors)) and math.isfinite(phase)):
+        raise MeasureError("a phase or a phasor is not finite")
+    order = np.argsort(phases)
+    phases, phasors = phases[order], phasors[order]
+    if np.any(np.diff(phases) <= 0):
+        raise MeasureError("two phase points are equal")
+    if not phases[0] <= phase <= phases[-1]:
+        raise MeasureError(f"the phase {phase:.4g} s lies outside the points {phases[0]:.4g} to {phases[-1]:.4g} s")
+    upper = min(int(np.searchsorted(phases, phase, side="right")), phases.size - 1)
+    lower = upper - 1
+    share = (phase - phases[lower]) / (phases[upper] - phases[lower])
+    return complex(phasors[lower] + share * (phasors[upper] - phasors[lower]))
 
 
 def spur_dbc(gain, amplitude, reference):

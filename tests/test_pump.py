@@ -117,6 +117,37 @@ def test_fundamental_refuses_a_window_outside_the_run():
         measure.fundamental(t, np.zeros(5), 20 * NS, 0.0, 1)
 
 
+def test_fundamental_phasor_keeps_the_phase_of_a_sine():
+    period = 20 * NS
+    t = np.linspace(0, 40 * NS, 8001)
+    ripple = 0.85 + 2e-3 * np.cos(2 * np.pi * t / period - 0.7)
+    phasor = measure.fundamental_phasor(t, ripple, period, 20 * NS, 1)
+    assert abs(phasor) == pytest.approx(2e-3, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(-0.7, abs=1e-3)
+    shifted = measure.fundamental_phasor(t, 0.85 + 2e-3 * np.sin(2 * np.pi * t / period - 0.7), period, 20 * NS, 1)
+    assert np.angle(shifted) == pytest.approx(-0.7 - np.pi / 2, abs=1e-3)
+
+
+def test_phasor_at_interpolates_between_the_bracketing_points():
+    phases = [0.0, 100 * PS, -100 * PS]
+    phasors = [1e-3 + 0j, 3e-3 + 1e-3j, -1e-3 - 1e-3j]
+    assert measure.phasor_at(phases, phasors, 25 * PS) == pytest.approx(1.5e-3 + 0.25e-3j)
+    assert measure.phasor_at(phases, phasors, -50 * PS) == pytest.approx(0.0 - 0.5e-3j)
+    assert measure.phasor_at(phases[::-1], phasors[::-1], -50 * PS) == pytest.approx(0.0 - 0.5e-3j)
+    assert measure.phasor_at(phases, phasors, 100 * PS) == pytest.approx(3e-3 + 1e-3j)
+
+
+def test_phasor_at_refuses_a_phase_outside_or_garbled_input():
+    with pytest.raises(MeasureError, match="outside"):
+        measure.phasor_at([0.0, 100 * PS, -100 * PS], [1, 2, 3], 150 * PS)
+    with pytest.raises(MeasureError):
+        measure.phasor_at([0.0, 0.0], [1, 2], 0.0)
+    with pytest.raises(MeasureError):
+        measure.phasor_at([0.0, 100 * PS], [1, complex("nan")], 50 * PS)
+    with pytest.raises(MeasureError):
+        measure.phasor_at([0.0, 100 * PS], [1], 50 * PS)
+
+
 def test_spur_of_a_known_case():
     # 400 MHz/V and 1 mV at 50 MHz give a 4 MHz deviation: 20*log10(0.004) = -47.96 dBc
     assert measure.spur_dbc(400e6, 1e-3, 50e6) == pytest.approx(20 * math.log10(0.004))
