@@ -38,3 +38,23 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 - The hold switches share their gate with the dummies, so a hold turns on slightly before its phase switch turns off and the rail shoots through into the parking tap.
 - We tried driving the holds from a NAND and a NOR of the first and last driver stages, so they break before the phase switches make. At tt the PMOS units then delivered 12 fC per 8 units and Q_net at code 8 was +5 fC, because the source floated for the extra gate delay after each pulse.
 - We went back to the shared gate. The shoot-through stays in the design and is part of what the bench measures.
+
+## Offset bench read too early or too coarse
+
+- With two settling cycles from the operating point the spo deck read 49 ps at tt, code 63 and 0.85 V, against 17 ps after four, six or ten cycles. With reltol 1e-3 it read 28 ps.
+- The parking taps, the source-to-cascode nodes and the cascode gates only reach their periodic state after three or four pulses, and the net charge is a small difference of large charges.
+- The bench runs four settling cycles at reltol 3e-4 and a 1 ns step limit. Against reltol 1e-4 and a 0.5 ns limit this stays within 1 ps at code 8 and 0.5 V.
+
+## Quiet-time tail of the PMOS units sets the ripple at code 63
+
+- The spur bench read -38.7 dBc at tt, code 63, from 1.69 mV of ripple on vtune at 50 MHz, only 3.7 dB inside the limit.
+- After each pulse the node between each PMOS source and its cascode is left near 1.44 V, against 1.18 V at the operating point, and drains through the cascode in weak inversion for the rest of the period. In the quiet part of the cycle the pump puts out 0.45 µA at code 63 and 0.05 µA at code 8 at tt, while the idle operating point gives 0.6 nA. At the zero-charge phase each pulse takes back that charge (about 9 fC at code 63), so vctrl carries a sawtooth.
+- The same tail is worth -52 ps in the offset at code 8, which the switching residual (+134 ps) and the up/down difference of the pulse edges (-56 ps) balance to 26 ps. The terms are far outside the 20/5/5/30 ps split of the budget even where the sum meets its limit, so the offset rests on that balance.
+- Not mended yet. Parking the source-to-cascode node as well as the source would end the tail, but it moves the switching charge, and the gate-line split and parking taps have to be tuned again with it. Found in the tt run of the spur bench and a tt run of the spo deck that printed the pump's internal nodes.
+
+## Offset over 60 ps in mismatch samples
+
+- Six mismatch samples of the spo bench at tt read 28.4, 12.7, 76.9, 7.0, 24.3 and 61.5 ps, so two of them miss the 60 ps limit. Without mismatch the bench reads 25.8 ps (code 8, 0.5 V).
+- In the two misses the skew term, the width of up less the width of dn at the detector's outputs, was +38.1 and +21.3 ps, and over the six samples it ran from -27.3 to +38.1 ps against 0.3 ps without mismatch. The term counts everything ahead of the pump's inputs: the bench's two kit clock buffers and the detector, whose two flops and up and dn drivers are single minimum-size kit cells and devices with unmatched delays. The budget gives the detector 5 ps.
+- The pump's own share (offset less skew) was 17 to 56 ps in the same samples, centred near the 26 ps of the sample-free run, because the switching residual, the quiet-time tail and the up/down difference of the pulse edges do not cancel at code 8.
+- Not mended in this round. Moving the pump's share to zero at code 8 through the gate-line split would still leave the detector's 38 ps and the pump's own spread of about 20 ps, so the detector needs matched, larger flops and drivers as well. The failing samples are samples 3 and 6 of the sign-off tool's tt run of the spo bench.
