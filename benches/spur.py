@@ -13,18 +13,21 @@ VOLTS = (0.85,)
 REFERENCE_HZ = 1 / spo.PERIOD
 
 # RING
-# The ring's gain grows with its frequency. Band 15 from 0.5 to 0.85 V runs from about 1070 to 1230 MHz at
-# ss and above that at tt and ff, so its steeper step there bounds the gain at any lock up to 1200 MHz.
-# At tt the step from 0.5 to 0.6 V was the steepest, 643 MHz/V against 600 and 555 above it.
-BAND = 15
-RING_LEVELS = (0.5, 0.6, 0.85)
+# The band search keeps the highest band whose ring runs at or below N times the reference at 0.70 V, and
+# the ring's gain grows with its frequency, so the worst lock is at 1200 MHz in the band that search picks,
+# between 0.70 V and one band step above. Bands 15 and 11 at 0.70 V give the bank's step and so the band;
+# the runs at that band check that the next band is over 1200 MHz and give the gain over 0.6 to 0.85 V.
+TARGET_HZ = 1200e6
+SEARCH_LEVEL = 0.70
+SEARCH_BANDS = (15, 11)
+RING_LEVELS = (0.6, 0.70, 0.85)
 RING_STEPS_PER_CYCLE = 50
-RING_SLOWEST_HZ = 900e6  # sets the window's length; a slower ring fails the bench
+RING_SLOWEST_HZ = 700e6  # sets the window's length; a slower ring fails the bench
 RING_CYCLES = 4
 RING_LOAD = "42f"  # one prescaler and one divide-by-two input on each output, and their wire
 
-# Each level starts from its own operating point, because a vtune step would wait on the tuning pole
-# (2 to 3 ns) and a short wait would understate the gain. The start-up error is common to both levels.
+# Each run starts from its own operating point, because a vtune step would wait on the tuning pole
+# (2 to 3 ns) and a short wait would understate the gain. The start-up error is common to all levels.
 RING_START = 10e-9
 
 
@@ -32,15 +35,19 @@ def ring_window():
     return RING_START, RING_START + (RING_CYCLES + 1) / RING_SLOWEST_HZ
 
 
-def ring_deck(setting):
-    """The oscillator on its own bias at band BAND, one run from the operating point at each of RING_LEVELS."""
+def ring_deck(setting, points):
+    """The oscillator on its own bias, one run from the operating point at each (band, vtune) point."""
     step = 1 / (RING_STEPS_PER_CYCLE * 2.5e9)
     stop = ring_window()[1]
-    bands = "\n".join(f"vband{bit} band_src{bit} 0 {{vdd*{(BAND >> bit) & 1}}}\n"
+    runs = []
+    for band, level in points:
+        runs += [f"alter vband{bit} dc={setting.vdd * ((band >> bit) & 1):g}" for bit in range(4)]
+        runs += [f"alter vtune dc={level:g}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                 f"wrdata {ring_name(band, level)}.txt v(ckp) v(ckn)"]
+    bands = "\n".join(f"vband{bit} band_src{bit} 0 0\n"
                       f"xband{bit} band_src{bit} 0 0 vlogic vlogic b{bit} sky130_fd_sc_hd__buf_1" for bit in range(4))
-    runs = "\n".join(f"alter vtune dc={level:g}\ntran {step:.4g} {stop:.6g} 0 {step:.4g}\n"
-                     f"wrdata {ring_name(level)}.txt v(ckp) v(ckn)" for level in RING_LEVELS)
-    return f"""bsc_vco gain at band {BAND}
+    newline = "\n"
+    return f"""bsc_vco gain
 {setting.includes()}.options method=trap
 
 * SUPPLIES
@@ -65,7 +72,7 @@ xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=1
 
 * OSCILLATOR
 * vtune comes through the filter's R3.
-vtune tune_src 0 {RING_LEVELS[0]:g}
+vtune tune_src 0 {SEARCH_LEVEL:g}
 rtune tune_src vtune 6k
 xvco vdda 0 vtune b0 b1 b2 b3 analog_pd vco_settle ib_vco ckp ckn bsc_vco
 cload_ckp ckp 0 {RING_LOAD}
@@ -76,30 +83,41 @@ cload_ckn ckn 0 {RING_LOAD}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-{runs}
+{newline.join(runs)}
 .endc
 .end
 """
 
 
-def ring_name(level):
-    return f"ring_{level * 1000:.0f}mv"
+def ring_name(band, level):
+    return f"ring_b{band}_{level * 1000:.0f}mv"
+
+
+def ring_hertz(setting, band, level):
+    """Ring frequency of one run over its window."""
+    start, stop = ring_window()
+    path = setting.folder / f"{ring_name(band, level)}.txt"
+    table = {name.lower(): values for name, values in measure.read_wrdata(path).items()}
+    for vector in ("time", "v(ckp)", "v(ckn)"):
+        if vector not in table:
+            raise measure.MeasureError(f"{path.name}: no column {vector}")
+    difference = table["v(ckp)"] - table["v(ckn)"]
+    return measure.window_frequencies(table["time"], difference, 0.0, [(level, start, stop)], RING_CYCLES)[level]
 
 
 def ring_gain(setting):
-    """Worst local gain of the ring over RING_LEVELS, in Hz/V, with the frequency at each level."""
-    start, stop = ring_window()
-    hertz = {}
-    for level in RING_LEVELS:
-        path = setting.folder / f"{ring_name(level)}.txt"
-        table = {name.lower(): values for name, values in measure.read_wrdata(path).items()}
-        for vector in ("time", "v(ckp)", "v(ckn)"):
-            if vector not in table:
-                raise measure.MeasureError(f"{path.name}: no column {vector}")
-        difference = table["v(ckp)"] - table["v(ckn)"]
-        hertz[level] = measure.window_frequencies(table["time"], difference, 0.0, [(level, start, stop)],
-                                                  RING_CYCLES)[level]
-    return measure.worst_gain(list(hertz), list(hertz.values())), hertz
+    """Band that the search picks for 1200 MHz, and the ring's worst local gain there in Hz/V."""
+    high, low = SEARCH_BANDS
+    spice.run(ring_deck(setting, [(band, SEARCH_LEVEL) for band in SEARCH_BANDS]), setting.folder, "bands", minutes=10)
+    band = measure.search_band(ring_hertz(setting, high, SEARCH_LEVEL), ring_hertz(setting, low, SEARCH_LEVEL),
+                               high, low, TARGET_HZ)
+    points = [(band, level) for level in RING_LEVELS] + ([(band + 1, SEARCH_LEVEL)] if band < high else [])
+    spice.run(ring_deck(setting, points), setting.folder, "ring", minutes=10)
+    hertz = {level: ring_hertz(setting, band, level) for level in RING_LEVELS}
+    if band < high and not ring_hertz(setting, band + 1, SEARCH_LEVEL) > TARGET_HZ:
+        raise measure.MeasureError(f"band {band + 1} also runs at or below {TARGET_HZ / 1e6:.0f} MHz at "
+                                   f"{SEARCH_LEVEL} V, so the search would pick it")
+    return band, measure.worst_gain(list(hertz), list(hertz.values())), hertz
 
 
 def ripple(setting, code, volts, offset):
@@ -126,8 +144,8 @@ def main():
     amplitudes = {case: ripple(setting, *case, offsets[case]) for case in cases}
 
     # RING GAIN
-    spice.run(ring_deck(setting), setting.folder, "ring", minutes=15)
-    gain, hertz = ring_gain(setting)
+    band, gain, hertz = ring_gain(setting)
+    print(f"band = {band}")
     for level, value in hertz.items():
         print(f"ring_{level * 1000:.0f}mv_mhz = {value / 1e6:.2f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.2f}")

@@ -501,6 +501,19 @@ def phasor_at(phases, phasors, phase):
     return complex(phasors[lower] + share * (phasors[upper] - phasors[lower]))
 
 
+def search_band(high_hz, low_hz, high_band, low_band, target_hz):
+    """Highest band whose frequency stays at or below target_hz, from two bands of a bank of equal frequency ratios."""
+    for name, value in (("high", high_hz), ("low", low_hz), ("target", target_hz)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"the {name} frequency must be a positive number, not {value}")
+    if not (high_band > low_band and high_hz > low_hz):
+        raise MeasureError("the higher band must run faster than the lower one")
+    if high_hz <= target_hz:
+        return high_band
+    ratio = (high_hz / low_hz) ** (1 / (high_band - low_band))
+    return max(0, high_band - math.ceil(math.log(high_hz / target_hz) / math.log(ratio) - 1e-9))
+
+
 def spur_dbc(gain, amplitude, reference):
     """Sideband at the reference offset, in dBc, of a ring of gain Hz/V whose control carries amplitude V at reference Hz."""
     for name, value in (("gain", gain), ("amplitude", amplitude), ("reference", reference)):

@@ -148,6 +148,25 @@ def test_phasor_at_refuses_a_phase_outside_or_garbled_input():
         measure.phasor_at([0.0, 100 * PS], [1], 50 * PS)
 
 
+def test_search_band_finds_the_highest_band_under_the_target():
+    # bands of exactly 10% steps, band 11 at 1000 MHz
+    high, low = 1000e6 * 1.1 ** 4, 1000e6
+    assert measure.search_band(high, low, 15, 11, 1200e6) == 12
+    assert measure.search_band(high, low, 15, 11, 1000e6) == 11
+    assert measure.search_band(high, low, 15, 11, 1099e6) == 11
+    assert measure.search_band(high, low, 15, 11, 1500e6) == 15
+    assert measure.search_band(high, low, 15, 11, 100e6) == 0
+
+
+def test_search_band_refuses_swapped_or_garbled_bands():
+    with pytest.raises(MeasureError):
+        measure.search_band(1000e6, 1400e6, 15, 11, 1200e6)
+    with pytest.raises(MeasureError):
+        measure.search_band(1400e6, 1000e6, 11, 15, 1200e6)
+    with pytest.raises(MeasureError):
+        measure.search_band(float("nan"), 1000e6, 15, 11, 1200e6)
+
+
 def test_spur_of_a_known_case():
     # 400 MHz/V and 1 mV at 50 MHz give a 4 MHz deviation: 20*log10(0.004) = -47.96 dBc
     assert measure.spur_dbc(400e6, 1e-3, 50e6) == pytest.approx(20 * math.log10(0.004))
