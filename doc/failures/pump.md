@@ -58,3 +58,19 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 - In the two misses the skew term, the width of up less the width of dn at the detector's outputs, was +38.1 and +21.3 ps, and over the six samples it ran from -27.3 to +38.1 ps against 0.3 ps without mismatch. The term counts everything ahead of the pump's inputs: the bench's two kit clock buffers and the detector, whose two flops and up and dn drivers are single minimum-size kit cells and devices with unmatched delays. The budget gives the detector 5 ps.
 - The pump's own share (offset less skew) was 17 to 56 ps in the same samples, centred near the 26 ps of the sample-free run, because the switching residual, the quiet-time tail and the up/down difference of the pulse edges do not cancel at code 8.
 - Not mended in this round. Moving the pump's share to zero at code 8 through the gate-line split would still leave the detector's 38 ps and the pump's own spread of about 20 ps, so the detector needs matched, larger flops and drivers as well. The failing samples are samples 3 and 6 of the sign-off tool's tt run of the spo bench.
+
+## Offset at ff, code 63
+
+- Mismatch samples 1 to 3 of the spo bench at ff read 52.1, 47.4 and 66.6 ps, each worst at code 63 and 0.5 V. In the third the skew term was -1.0 ps, so the miss is the pump's own.
+- At ff the switching residual at code 63 is 95 to 128 ps, against a leakage term of -15 to -27 ps and an up/down term of -40 to -52 ps. The up side leads by 13 to 18% in the charge it adds when its pulse stands out alone, and the overlap is only 290 to 310 ps, so the terms do not cancel as they do at tt.
+- Not mended in this round. The next step is to move charge from the NMOS to the PMOS gate line at code 63 and check tt, where code 8 is the worst case, in the same runs.
+
+## spo and spur cannot run at ss
+
+- Every spo and spur run at ss stops before the transient: BSIM4 parameter checking finds Dsub and Pclm negative in the high-threshold PMOS (0.42/0.5 um, bin 46) inside sky130_fd_sc_hd__dlygate4sd3_1. The detector uses that cell six times in its far-flag delays. A deck with that cell alone fails the same way at ss, at 27 C as well as at 105 C, with and without mismatch.
+- The cell and the detector are not the pump's, so nothing was changed here. The loop bench's ss logs show no such message, which we have not explained.
+
+## Spur bench took the gain of band 15
+
+- The first spur bench took K_vco from band 15 between 0.5 and 0.6 V. With the new oscillator band 15 runs at 1.42 GHz there at tt and 1.89 GHz at ff, far above any lock, and a sample at ff read -35.9 dBc with 882 MHz/V.
+- The band search keeps the highest band at or below the target at 0.70 V, and the ring's gain grows with its frequency, so the worst lock is at 1200 MHz in that band. The bench now finds that band from bands 15 and 11 at 0.70 V, checks that the next band runs above 1200 MHz, and takes the gain over 0.6 to 0.85 V. At tt this gave band 11 and 485 MHz/V, and the spur at code 63 went from -39.5 to -41.9 dBc.
