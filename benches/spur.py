@@ -15,11 +15,12 @@ REFERENCE_HZ = 1 / spo.PERIOD
 # RING
 # The band search keeps the highest band whose ring runs at or below N times the reference at 0.70 V, and
 # the ring's gain grows with its frequency, so the worst lock is at 1200 MHz in the band that search picks,
-# between 0.70 V and one band step above. Bands 15 and 11 at 0.70 V give the bank's step and so the band;
-# the runs at that band check that the next band is over 1200 MHz and give the gain over 0.6 to 0.85 V.
+# between 0.70 V and one band step above. Bands 15 and 11 at 0.70 V give a first guess of that band, the
+# runs at the guess and the band above it settle the band, and the gain is taken over 0.6 to 0.85 V.
 TARGET_HZ = 1200e6
 SEARCH_LEVEL = 0.70
 SEARCH_BANDS = (15, 11)
+SEARCH_ROUNDS = 3
 RING_LEVELS = (0.6, 0.70, 0.85)
 RING_STEPS_PER_CYCLE = 50
 RING_SLOWEST_HZ = 700e6  # sets the window's length; a slower ring fails the bench
@@ -106,18 +107,26 @@ def ring_hertz(setting, band, level):
 
 
 def ring_gain(setting):
-    """Band that the search picks for 1200 MHz, and the ring's worst local gain there in Hz/V."""
+    """Band that the search picks for 1200 MHz, and the ring's worst local gain there in Hz/V.
+
+    The bank's steps are not quite equal, so the band from bands 15 and 11 is only a first guess: each
+    round runs the guess and the band above it at 0.70 V and moves one band until the pair brackets 1200 MHz."""
     high, low = SEARCH_BANDS
     spice.run(ring_deck(setting, [(band, SEARCH_LEVEL) for band in SEARCH_BANDS]), setting.folder, "bands", minutes=10)
     band = measure.search_band(ring_hertz(setting, high, SEARCH_LEVEL), ring_hertz(setting, low, SEARCH_LEVEL),
                                high, low, TARGET_HZ)
-    points = [(band, level) for level in RING_LEVELS] + ([(band + 1, SEARCH_LEVEL)] if band < high else [])
-    spice.run(ring_deck(setting, points), setting.folder, "ring", minutes=10)
-    hertz = {level: ring_hertz(setting, band, level) for level in RING_LEVELS}
-    if band < high and not ring_hertz(setting, band + 1, SEARCH_LEVEL) > TARGET_HZ:
-        raise measure.MeasureError(f"band {band + 1} also runs at or below {TARGET_HZ / 1e6:.0f} MHz at "
-                                   f"{SEARCH_LEVEL} V, so the search would pick it")
-    return band, measure.worst_gain(list(hertz), list(hertz.values())), hertz
+    for round_ in range(SEARCH_ROUNDS):
+        points = [(band, level) for level in RING_LEVELS] + ([(band + 1, SEARCH_LEVEL)] if band < high else [])
+        spice.run(ring_deck(setting, points), setting.folder, f"ring{round_}", minutes=10)
+        if band < high and not ring_hertz(setting, band + 1, SEARCH_LEVEL) > TARGET_HZ:
+            band += 1
+        elif band > 0 and ring_hertz(setting, band, SEARCH_LEVEL) > TARGET_HZ:
+            band -= 1
+        else:
+            hertz = {level: ring_hertz(setting, band, level) for level in RING_LEVELS}
+            return band, measure.worst_gain(list(hertz), list(hertz.values())), hertz
+    raise measure.MeasureError(f"no band bracketed {TARGET_HZ / 1e6:.0f} MHz at {SEARCH_LEVEL} V "
+                               f"in {SEARCH_ROUNDS} rounds")
 
 
 def ripple(setting, code, volts, offset):
