@@ -65,10 +65,10 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 - At ff the switching residual at code 63 is 95 to 128 ps, against a leakage term of -15 to -27 ps and an up/down term of -40 to -52 ps. The up side leads by 13 to 18% in the charge it adds when its pulse stands out alone, and the overlap is only 290 to 310 ps, so the terms do not cancel as they do at tt.
 - Not mended in this round. The next step is to move charge from the NMOS to the PMOS gate line at code 63 and check tt, where code 8 is the worst case, in the same runs.
 
-## spo and spur cannot run at ss
+## A kit cell of the detector outside its model's range at ss
 
-- Every spo and spur run at ss stops before the transient: BSIM4 parameter checking finds Dsub and Pclm negative in the high-threshold PMOS (0.42/0.5 um, bin 46) inside sky130_fd_sc_hd__dlygate4sd3_1. The detector uses that cell six times in its far-flag delays. A deck with that cell alone fails the same way at ss, at 27 C as well as at 105 C, with and without mismatch.
-- The cell and the detector are not the pump's, so nothing was changed here. The loop bench's ss logs show no such message, which we have not explained.
+- Hand runs of the spo and spur benches at ss stopped before the transient: BSIM4 parameter checking finds Dsub and Pclm negative in the high-threshold PMOS (0.42/0.5 um, bin 46) inside sky130_fd_sc_hd__dlygate4sd3_1, which the detector uses six times in its far-flag delays. A deck with that cell alone fails the same way at ss, at 27 C as well as at 105 C.
+- The sign-off tool's start-up file sets ng_nomodcheck, so its runs go on, and the mismatch samples at ss were run the same way. The far-flag delays at ss then come from a model outside its checked range. The cell and the detector are not the pump's, so nothing was changed here.
 
 ## Spur bench took the gain of band 15
 
