@@ -65,6 +65,12 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 - At ff the switching residual at code 63 is 95 to 128 ps, against a leakage term of -15 to -27 ps and an up/down term of -40 to -52 ps. The up side leads by 13 to 18% in the charge it adds when its pulse stands out alone, and the overlap is only 290 to 310 ps, so the terms do not cancel as they do at tt.
 - Not mended in this round. The next step is to move charge from the NMOS to the PMOS gate line at code 63 and check tt, where code 8 is the worst case, in the same runs.
 
+## Offset at ss
+
+- Without mismatch the spo bench reads 25.8 ps at ss (code 8, 0.5 V), with -22.2 ps at code 63 and 1.2 V. Mismatch sample 2 read -72.4 ps (code 63, 1.2 V), and samples 1 and 3 stopped with the zero-charge phase outside the +-100 ps points. In sample 1 the charges at code 63 and 0.85 V put it near -102 ps, with the up pulse 46 ps wider than dn.
+- At ss the pump's share falls with code and control voltage, so code 63 at 1.2 V sits near -22 ps before mismatch, and the detector's skew comes on top.
+- The bench's phase points should move to +-200 ps, so that a sample far outside the limit still prints its figure. Not mended in this round.
+
 ## A kit cell of the detector outside its model's range at ss
 
 - Hand runs of the spo and spur benches at ss stopped before the transient: BSIM4 parameter checking finds Dsub and Pclm negative in the high-threshold PMOS (0.42/0.5 um, bin 46) inside sky130_fd_sc_hd__dlygate4sd3_1, which the detector uses six times in its far-flag delays. A deck with that cell alone fails the same way at ss, at 27 C as well as at 105 C.
