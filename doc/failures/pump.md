@@ -56,6 +56,7 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 
 - Six mismatch samples of the spo bench at tt read 28.4, 12.7, 76.9, 7.0, 24.3 and 61.5 ps, so two of them miss the 60 ps limit. Without mismatch the bench reads 25.8 ps (code 8, 0.5 V).
 - In the two misses the skew term, the width of up less the width of dn at the detector's outputs, was +38.1 and +21.3 ps, and over the six samples it ran from -27.3 to +38.1 ps against 0.3 ps without mismatch. The term counts everything ahead of the pump's inputs: the bench's two kit clock buffers and the detector, whose two flops and up and dn drivers are single minimum-size kit cells and devices with unmatched delays. The budget gives the detector 5 ps.
+- A rerun of sample 3 that printed the detector's nodes reproduced its 76.9 ps and split the 38.1 ps of skew: the two flops' clock-to-output delays differ by 18.4 ps and their reset-to-output delays by 10.5 ps, the up and dn drivers add 7.0 ps and the bench's clock buffers 2.2 ps.
 - The pump's own share (offset less skew) was 17 to 56 ps in the same samples, centred near the 26 ps of the sample-free run, because the switching residual, the quiet-time tail and the up/down difference of the pulse edges do not cancel at code 8.
 - Not mended in this round. Moving the pump's share to zero at code 8 through the gate-line split would still leave the detector's 38 ps and the pump's own spread of about 20 ps, so the detector needs matched, larger flops and drivers as well. The failing samples are samples 3 and 6 of the sign-off tool's tt run of the spo bench.
 
