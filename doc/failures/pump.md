@@ -62,7 +62,7 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 
 ## Offset at ff, code 63
 
-- Mismatch samples 1 to 3 of the spo bench at ff read 52.1, 47.4 and 66.6 ps, each worst at code 63 and 0.5 V. In the third the skew term was -1.0 ps, so the miss is the pump's own.
+- Five mismatch samples of the spo bench at ff read 52.1, 47.4, 66.6, 31.4 and 25.0 ps, each worst at code 63 and 0.5 V. In the third the skew term was -1.0 ps, so the miss is the pump's own.
 - At ff the switching residual at code 63 is 95 to 128 ps, against a leakage term of -15 to -27 ps and an up/down term of -40 to -52 ps. The up side leads by 13 to 18% in the charge it adds when its pulse stands out alone, and the overlap is only 290 to 310 ps, so the terms do not cancel as they do at tt.
 - Not mended in this round. The next step is to move charge from the NMOS to the PMOS gate line at code 63 and check tt, where code 8 is the worst case, in the same runs.
 
