@@ -7,27 +7,29 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bsc import measure, spice  # noqa: E402
 
-SWING = 0.5
-EDGE = 40e-12
-REF_PERIOD = 20e-9
-SHORTEST_PULSE = 0.8e-9
-# 600 MHz, less 8 ps of numerical allowance on an exact 1.6667 ns period
-SHORTEST_PERIOD = 1.667e-9 * 0.995
 OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
+PAIRS = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
+REF_PERIOD = 20e-9
+
+# RING SETTINGS
+# Band and vtune that put the ring on bsc_bias near each frequency, from short runs of bsc_bias and
+# bsc_vco at each corner. At ff, band 0 reaches 600 MHz only below 0.5 V.
+RING_POINTS = {
+    "tt": {1200: (10, 0.87), 600: (3, 0.68)},
+    "ss": {1200: (13, 0.97), 600: (6, 0.84)},
+    "ff": {1200: (6, 0.88), 600: (0, 0.45)},
+}
+RING_TOLERANCE = 0.1
 
 # SEQUENCE TIMES
 # Four quick reference edges clear the reference-side selects, whose power-up state is arbitrary.
 # After them the reference is a plain 50 MHz clock, and the logic moves its controls just after
 # a rising reference edge.
-BURST = (0.3e-9, 1.3e-9, 2.3e-9, 3.3e-9)
-OUT_EN_RISE = 2.5e-9
-OUT_EN_FALL = 13.5e-9
-PD_RISE = OUT_EN_FALL + 2 * REF_PERIOD
-RUN_STOP = PD_RISE + 4.5e-9
-COUNT_FROM = 4e-9
-BYPASS_RISE = 1e-9
-BYPASS_FIRST_EDGE = 2e-9
-BYPASS_STOP = 45e-9
+BURST = (0.2e-9, 0.7e-9, 1.2e-9, 1.7e-9)
+OUT_EN_RISE = 1e-9
+GATE_CYCLES = 4  # output cycles from out_en rising to the first measured edge: two sync flops, the gate, margin
+WINDOW_CYCLES = 3
+SWITCH_SETTLE = 2.5e-9  # from the change of band and vtune to the second window
 
 
 def pwl(points):
@@ -38,9 +40,9 @@ def step(time, before, after, rise=100e-12):
     return [(0.0, before), (time, before), (time + rise, after)]
 
 
-def reference_edges(stop, burst):
+def reference_edges(stop, burst, first=2e-9):
     """Edge times of the reference: the clearing burst if asked, then 50 MHz from the last rise."""
-    edges = list(burst) if burst else [BYPASS_FIRST_EDGE]
+    edges = list(burst) if burst else [first]
     while edges[-1] + REF_PERIOD / 2 < stop:
         edges.append(edges[-1] + REF_PERIOD / 2)
     points, level = [(0.0, "0")], "0"
@@ -51,51 +53,34 @@ def reference_edges(stop, burst):
     return points
 
 
-def deck(setting, title, clock_mhz, stop, data, burst, controls, analysis=None):
-    start = ""
-    if controls.get("level") is not None:
-        level = controls["level"]
-        start = f"""* START
-* The converters' coupling capacitors take their charge from the operating point, and their bias
-* settles in 25 ns. The four CML lines are therefore held at their common running mean (the
-* balanced level of the latches) for the operating point, where a mismatched latch would sit at
-* its amplified offset. A 1 fC kick then starts the divider.
-.ic v(ip)={level:.4f} v(in)={level:.4f} v(qp)={level:.4f} v(qn)={level:.4f}
-ikick 0 ip pulse(0 20u 0.1n 20p 20p 30p 1)"""
-    if clock_mhz:
-        period = 1e-6 / clock_mhz
-        high = period / 2 - EDGE
-        clock = (f"vclk_p clk_src_p 0 pulse({{vdd}} {{vdd-{SWING}}} 0 {EDGE} {EDGE} {high:.5e} {period:.5e})\n"
-                 f"vclk_n clk_src_n 0 pulse({{vdd-{SWING}}} {{vdd}} 0 {EDGE} {EDGE} {high:.5e} {period:.5e})")
-        step_max = period / 50
-    else:
-        clock = "vclk_p clk_src_p 0 {vdd}\nvclk_n clk_src_n 0 {vdd}"
-        step_max = 50e-12
-    analysis = analysis or (f"tran 1p {stop:.4e} 0 {step_max:.4e}\n"
-                            f"wrdata {data} v(ref_clk) v(clk_i) v(clk_ib) v(clk_q) v(clk_qb) i(vdda) i(vccd)")
+def ring_controls(settings, vdd, switch=None):
+    """PWL points of the four band bits and of vtune: the first setting, then the second from switch on."""
+    first = settings[0]
+    bits = [[(0.0, f"{vdd * (first[0] >> bit & 1):g}")] for bit in range(4)]
+    tune = [(0.0, f"{first[1]:g}")]
+    if switch is not None:
+        second = settings[1]
+        for bit in range(4):
+            bits[bit] += [(switch, bits[bit][0][1]), (switch + 100e-12, f"{vdd * (second[0] >> bit & 1):g}")]
+        tune += [(switch, tune[0][1]), (switch + 100e-12, f"{second[1]:g}")]
+    return bits, tune
+
+
+def deck(setting, title, controls, analysis, options="method=trap"):
+    """Bias, ring, divider and outputs with their drivers and loads; controls are PWL point lists."""
+    bits = "\n".join(f"vb{bit}_src b{bit}_src 0 {pwl(points)}\n"
+                     f"xb{bit}_drv b{bit}_src 0 0 vlogic vlogic b{bit} sky130_fd_sc_hd__buf_1"
+                     for bit, points in enumerate(controls["bits"]))
     return f"""{title}
-{setting.includes()}.options method=trap
+{setting.includes()}.options {options}
 
 * SUPPLIES
 vdda vdda 0 {{vdd}}
 vccd vccd 0 {{vdd}}
 vlogic vlogic 0 {{vdd}}
 
-* RING CLOCK
-* The ring's CML buffer: levels at vdda and 0.5 V below, 40 ps edges, 1 kohm output resistance.
-{clock}
-rclk_p clk_src_p ckp 1k
-rclk_n clk_src_n ckn 1k
-cw_ckp ckp 0 5f
-cw_ckn ckn 0 5f
-
-* BIAS
-* Both bias currents stop with analog_pd, as bsc_bias does.
-iib_div2 vdda ib_div2 {pwl(controls["bias"])}
-iib_buf vdda ib_buf {pwl(controls["bias"])}
-
 * REFERENCE AND CONTROLS
-vref_src ref_src 0 {pwl(reference_edges(stop, burst))}
+vref_src ref_src 0 {pwl(controls["ref"])}
 xref_drv ref_src 0 0 vlogic vlogic ref_clk sky130_fd_sc_hd__buf_2
 vout_en_src out_en_src 0 {pwl(controls["out_en"])}
 xout_en_drv out_en_src 0 0 vlogic vlogic out_en sky130_fd_sc_hd__buf_1
@@ -103,6 +88,26 @@ vbypass_src bypass_src 0 {pwl(controls["bypass"])}
 xbypass_drv bypass_src 0 0 vlogic vlogic bypass sky130_fd_sc_hd__buf_1
 vpd_src pd_src 0 {pwl(controls["pd"])}
 xpd_drv pd_src 0 0 vlogic vlogic analog_pd sky130_fd_sc_hd__buf_1
+vsettle_src settle_src 0 0
+xsettle_drv settle_src 0 0 vlogic vlogic vco_settle sky130_fd_sc_hd__buf_1
+{bits}
+
+* BIAS
+xbias vdda 0 analog_pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias
+xmload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diodes of the blocks left out
+xmload_amp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmload_presc ib_presc ib_presc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OSCILLATOR
+* vtune comes through the filter's 6 kohm R3. C3 is left out so that vtune steps between the two
+* ring settings in about a nanosecond rather than 4 ns.
+vtune_src tune_src 0 {pwl(controls["vtune"])}
+xrtune tune_src vtune 0 sky130_fd_pr__res_high_po w=1.41 l=25.45
+xvco vdda 0 vtune b0 b1 b2 b3 analog_pd vco_settle ib_vco ckp ckn bsc_vco
+cw_ckp ckp 0 12f
+cw_ckn ckn 0 12f
+cpresc_p ckp 0 3.3f $ bsc_presc clock input
+cpresc_n ckn 0 3.3f
 
 * DIVIDER AND OUTPUTS
 xdiv2 vdda 0 ckp ckn ib_div2 ip in qp qn bsc_div2
@@ -116,7 +121,12 @@ cload_ib clk_ib 0 100f
 cload_q clk_q 0 100f
 cload_qb clk_qb 0 100f
 
-{start}
+* START
+* Ring and divider start from their balanced operating point, where the CML lines sit at their
+* running mean, so the converters' coupling capacitors (25 ns to settle) start with the right charge.
+* A kick into each then starts it.
+ikick_ring 0 xvco.s1p pulse(0 50u 50p 20p 20p 50p 1)
+ikick_div2 0 ip pulse(0 20u 0.1n 20p 20p 30p 1)
 
 .control
 set num_threads=1
@@ -128,97 +138,94 @@ set wr_vecnames
 """
 
 
-def simulate(setting, name, clock_mhz, stop, burst, **changes):
-    """One run; controls not given stay at out_en=0, bypass=0, analog_pd=0 with the bias on."""
-    controls = {"out_en": [(0.0, "0")], "bypass": [(0.0, "0")], "pd": [(0.0, "0")], "bias": [(0.0, "20u")],
-                "level": None}
-    controls.update(changes)
-    data = setting.folder / f"{name}.txt"
-    text = deck(setting, f"bsc_div2 and bsc_outbuf, {name}", clock_mhz, stop, data.name, burst, controls)
-    spice.run(text, setting.folder, name)
-    wave = measure.read_wrdata(data)
+def read(path, vectors):
+    wave = measure.read_wrdata(path)
     names = {key.lower(): key for key in wave}
-    for vector in ("time", "v(ref_clk)", "i(vdda)", "i(vccd)", *(f"v({output})" for output in OUTPUTS)):
+    for vector in ("time", *vectors):
         if vector not in names:
-            raise measure.MeasureError(f"{data.name}: no column {vector}")
+            raise measure.MeasureError(f"{Path(path).name}: no column {vector}")
     return {vector: wave[key] for vector, key in names.items()}
-
-
-def balanced_level(setting):
-    """Mean of the four CML lines at the operating point, where the latches sit balanced."""
-    controls = {"out_en": [(0.0, "0")], "bypass": [(0.0, "0")], "pd": [(0.0, "0")], "bias": [(0.0, "20u")]}
-    text = deck(setting, "bsc_div2 and bsc_outbuf, balanced level", 600, 1e-9, "", None, controls,
-                analysis="op\nprint v(ip) v(in) v(qp) v(qn)")
-    log = spice.run(text, setting.folder, "level")
-    values = spice.measures(log, ("v(ip)", "v(in)", "v(qp)", "v(qn)"))
-    return float(np.mean(list(values.values())))
 
 
 def edges(wave, output, level, start=0.0, stop=np.inf):
     return measure.window_edges(wave["time"], wave[f"v({output})"], level, start, stop)
 
 
-def runts(wave, output, level):
-    rise, fall = edges(wave, output, level, COUNT_FROM)
-    return measure.runt_count(rise, fall, SHORTEST_PULSE, SHORTEST_PERIOD)
+def windows(frequencies):
+    """Start and stop of the measured output cycles at each ring frequency in turn, the switch time and the stop time."""
+    first, second = (2e-6 / mhz for mhz in frequencies)
+    start = OUT_EN_RISE + GATE_CYCLES * first
+    spans = [(start, start + WINDOW_CYCLES * first)]
+    switch = spans[0][1] + 0.2e-9
+    start = switch + SWITCH_SETTLE
+    spans.append((start, start + WINDOW_CYCLES * second))
+    return spans, switch, spans[1][1] + 0.3e-9
 
 
-def running(setting, name, clock_mhz, cycles, figures, level, stop=None, **changes):
-    """Open the gate, let the outputs settle, then measure phase, duty and current over whole cycles."""
-    out_period = 2e-6 / clock_mhz
-    window_start = OUT_EN_RISE + 3 * out_period
-    window_stop = window_start + cycles * out_period
-    changes.setdefault("out_en", step(OUT_EN_RISE, "0", "{vdd}"))
-    wave = simulate(setting, name, clock_mhz, stop or window_stop + 0.2e-9, BURST, level=level, **changes)
-    threshold = setting.vdd / 2
-    rise_i, fall_i = edges(wave, "clk_i", threshold, window_start, window_stop)
-    rise_q, fall_q = edges(wave, "clk_q", threshold, window_start, window_stop)
-    figures[f"iq_err_{clock_mhz}_deg"] = measure.quadrature_error(rise_i, fall_i, rise_q, fall_q, out_period)
-    duties = [measure.duty_pct(*edges(wave, output, threshold, window_start, window_stop)) for output in OUTPUTS]
+def corner_points(setting):
+    if setting.corner not in RING_POINTS:
+        raise ValueError(f"no ring settings for corner {setting.corner!r}")
+    return RING_POINTS[setting.corner]
+
+
+def figures_of(setting, mhz, wave, start, stop, figures):
+    """Ring frequency, I/Q errors, duty and shortest phase over one window."""
+    hertz = measure.frequency(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0, start, stop)
+    if abs(hertz / (mhz * 1e6) - 1) > RING_TOLERANCE:
+        raise measure.MeasureError(f"the ring runs at {hertz / 1e6:.1f} MHz, not near {mhz} MHz")
+    figures[f"ring_{mhz}_mhz"] = hertz / 1e6
+
+    found = {output: edges(wave, output, setting.vdd / 2, start, stop) for output in OUTPUTS}
+    worst = []
+    for first, second in PAIRS:
+        errors = measure.quadrature_errors(*found[first], *found[second])
+        if first == "clk_i":
+            figures[f"iq_rise_{mhz}_deg"], figures[f"iq_fall_{mhz}_deg"] = errors
+        worst += [abs(error) for error in errors]
+    figures[f"iq_err_{mhz}_deg"] = max(worst)
+
+    duties = [measure.duty_pct(*found[output]) for output in OUTPUTS]
+    figures[f"duty_min_{mhz}_pct"] = min(duties)
+    figures[f"duty_max_{mhz}_pct"] = max(duties)
+
+    # The shortest phase is scaled to the exact ring frequency, which the bench reaches only nearly.
+    scale = (2e-6 / mhz) / measure.mean_period(found["clk_i"][0])
+    figures[f"pulse_min_{mhz}_ns"] = min(measure.shortest_phase(*found[output]) for output in OUTPUTS) * scale * 1e9
     supply = wave["i(vdda)"] + wave["i(vccd)"]
-    return wave, duties, measure.mean_current(wave["time"], supply, window_start, window_stop)
+    figures[f"current_{mhz}_ma"] = measure.mean_current(wave["time"], supply, start, stop) * 1e3
 
 
 def main():
-    setting = spice.setting(["bsc_div2", "bsc_outbuf"], "quadrature divider and outputs: phase, duty, gate, bypass")
+    setting = spice.setting(["bsc_bias", "bsc_vco", "bsc_div2", "bsc_outbuf"],
+                            "I/Q phase, duty and pulses of the divide-by-two and outputs, driven by the ring")
+    points = corner_points(setting)
+    frequencies = list(points)
+    spans, switch, stop = windows(frequencies)
+    bits, tune = ring_controls([points[mhz] for mhz in frequencies], setting.vdd, switch)
+    controls = {"ref": reference_edges(stop, BURST), "out_en": step(OUT_EN_RISE, "0", "{vdd}"),
+                "bypass": [(0.0, "0")], "pd": [(0.0, "0")], "bits": bits, "vtune": tune}
+    step_max = 1e-6 / max(frequencies) / 50
+    vectors = "v(ckp) v(ckn) " + " ".join(f"v({output})" for output in OUTPUTS) + " i(vdda) i(vccd)"
+    analysis = f"tran 1p {stop:.4e} 0 {step_max:.4e}\nwrdata iq.txt {vectors}"
+    spice.run(deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: I/Q phase", controls, analysis),
+              setting.folder, "iq")
+    wave = read(setting.folder / "iq.txt", vectors.split())
+
     figures = {}
-    threshold = setting.vdd / 2
-    balanced = balanced_level(setting)
-
-    # LOCKED, THEN OUT_EN FALLS AND ANALOG_PD RISES
-    out_en = step(OUT_EN_RISE, "0", "{vdd}") + [(OUT_EN_FALL, "{vdd}"), (OUT_EN_FALL + 100e-12, "0")]
-    wave, duties_1200, current = running(setting, "seq_pd", 1200, 4, figures, balanced, stop=RUN_STOP, out_en=out_en,
-                                         pd=step(PD_RISE, "0", "{vdd}"), bias=step(PD_RISE, "20u", "0", 500e-12))
-    figures["current_ma"] = current * 1e3
-    figures["runts_pd"] = sum(runts(wave, output, threshold) for output in OUTPUTS)
-    figures["high_after_pd"] = sum(int(measure.exceeds(wave["time"], wave[f"v({output})"], threshold, RUN_STOP - 1e-9))
-                                   for output in OUTPUTS)
-
-    # 600 MHZ CLOCK
-    _, duties_600, _ = running(setting, "run_600", 600, 4, figures, balanced)
-    figures["phase_error_deg"] = max(figures["iq_err_600_deg"], figures["iq_err_1200_deg"])
-    figures["duty_min_pct"] = min(duties_600 + duties_1200)
-    figures["duty_max_pct"] = max(duties_600 + duties_1200)
-
-    # BYPASS WITH THE PLL NEVER STARTED
-    wave = simulate(setting, "seq_bypass", 0, BYPASS_STOP, None, bypass=step(BYPASS_RISE, "0", "{vdd}"),
-                    pd=[(0.0, "{vdd}")], bias=[(0.0, "0")])
-    rise_ref, _ = edges(wave, "ref_clk", threshold)
-    rise_i, _ = edges(wave, "clk_i", threshold)
-    figures["bypass_edges"] = measure.following_edge_count(rise_ref, rise_i, 1e-9)
-    figures["runts_bypass"] = sum(runts(wave, output, threshold) for output in OUTPUTS)
-
+    for mhz, (start, stop) in zip(frequencies, spans):
+        figures_of(setting, mhz, wave, start, stop, figures)
+    figures["phase_error_deg"] = max(figures[f"iq_err_{mhz}_deg"] for mhz in frequencies)
+    figures["duty_min_pct"] = min(figures[f"duty_min_{mhz}_pct"] for mhz in frequencies)
+    figures["duty_max_pct"] = max(figures[f"duty_max_{mhz}_pct"] for mhz in frequencies)
+    figures["pulse_min_ns"] = figures[f"pulse_min_{max(frequencies)}_ns"]
     figures["cpu_s"] = spice.cpu_seconds()
-    order = ("iq_err_600_deg", "iq_err_1200_deg", "phase_error_deg", "duty_min_pct", "duty_max_pct", "current_ma",
-             "runts_pd", "high_after_pd", "bypass_edges", "runts_bypass", "cpu_s")
-    for name in order:
-        value = measure.finite(name, float(figures[name]))
-        print(f"{name} = {value:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {measure.finite(name, float(value)):.6g}")
 
 
 if __name__ == "__main__":
     try:
         main()
     except (measure.MeasureError, spice.SimulationError, ValueError) as error:
-        print(f"outputs bench: {error}", file=sys.stderr)
+        print(f"iq bench: {error}", file=sys.stderr)
         sys.exit(1)

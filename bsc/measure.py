@@ -177,21 +177,45 @@ def window_edges(t, v, level, start=0.0, stop=np.inf):
     return tuple(times[(times >= start) & (times <= stop)] for times in (rise, fall))
 
 
-def quadrature_error(rise_i, fall_i, rise_q, fall_q, period):
-    """|phase(I) - phase(Q) - 90 deg| from the mean Q-after-I delay of rising and of falling edges."""
-    if not period > 0:
+def mean_period(rise):
+    """Mean period of a clock from its rising edges."""
+    rise = np.asarray(rise, float)
+    if rise.size < 3:
+        raise MeasureError(f"{rise.size} rising edges; 3 are needed for a period")
+    if not np.all(np.isfinite(rise)) or np.any(np.diff(rise) <= 0):
+        raise MeasureError("the rising edges are not finite and increasing")
+    return float((rise[-1] - rise[0]) / (rise.size - 1))
+
+
+def quadrature_errors(rise_i, fall_i, rise_q, fall_q, period=None):
+    """Signed error from 90 deg of the mean Q-after-I delay, of the rising edges and of the falling edges.
+
+    Without a period each delay is taken against the I period that it starts, so that a slow drift
+    of the clock frequency does not read as a phase error."""
+    if period is not None and not period > 0:
         raise MeasureError(f"the period must be positive, not {period}")
-    delays = []
+    errors = []
     for edges_i, edges_q in ((rise_i, rise_q), (fall_i, fall_q)):
         edges_i, edges_q = np.asarray(edges_i, float), np.asarray(edges_q, float)
         if edges_i.size < 3 or edges_q.size < 3:
             raise MeasureError(f"{edges_i.size} I and {edges_q.size} Q edges; 3 of each are needed")
-        index = np.searchsorted(edges_q, edges_i)
+        for edges in (edges_i, edges_q):
+            if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+                raise MeasureError("the edge times are not finite and increasing")
+        periods = np.diff(edges_i) if period is None else np.full(edges_i.size - 1, period)
+        starts = edges_i[:-1]
+        index = np.searchsorted(edges_q, starts)
         paired = index < edges_q.size
         if paired.sum() < 2:
             raise MeasureError("fewer than two Q edges follow an I edge")
-        delays.append(np.mean(edges_q[index[paired]] - edges_i[paired]))
-    return abs(360.0 * np.mean(delays) / period - 90.0)
+        delays = edges_q[index[paired]] - starts[paired]
+        errors.append(float(np.mean(360.0 * delays / periods[paired]) - 90.0))
+    return tuple(errors)
+
+
+def quadrature_error(rise_i, fall_i, rise_q, fall_q, period=None):
+    """|phase(Q) - phase(I) - 90 deg|, the worse of the rising-edge and falling-edge figures."""
+    return max(abs(error) for error in quadrature_errors(rise_i, fall_i, rise_q, fall_q, period))
 
 
 def duty_pct(rise, fall):
@@ -225,6 +249,21 @@ def runt_count(rise, fall, shortest_pulse, shortest_period):
     return short_pulses + short_periods
 
 
+def shortest_phase(rise, fall):
+    """Shortest time between neighbouring edges of one output, whichever level it holds."""
+    rise, fall = np.asarray(rise, float), np.asarray(fall, float)
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise MeasureError("an edge time is not finite")
+    times = np.concatenate([rise, fall])
+    if times.size < 2:
+        raise MeasureError(f"{times.size} edges; 2 are needed for a phase")
+    kinds = np.concatenate([np.ones(rise.size), np.zeros(fall.size)])
+    order = np.argsort(times)
+    if np.any(kinds[order][1:] == kinds[order][:-1]):
+        raise MeasureError("two edges of one direction in a row")
+    return float(np.min(np.diff(times[order])))
+
+
 def following_edge_count(reference, edges, within):
     """Number of edges that lie within `within` of a reference edge."""
     reference, edges = np.asarray(reference, float), np.asarray(edges, float)
@@ -232,6 +271,21 @@ def following_edge_count(reference, edges, within):
         raise MeasureError("no reference edges to follow")
     near = np.abs(reference[np.newaxis, :] - edges[:, np.newaxis]) < within
     return int(np.count_nonzero(np.any(near, axis=1)))
+
+
+def missed_edges(reference, edges, start, stop, within):
+    """Reference edges from start to stop that no edge follows within the given time."""
+    reference, edges = np.asarray(reference, float), np.sort(np.asarray(edges, float))
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(edges))):
+        raise MeasureError("an edge time is not finite")
+    due = reference[(reference >= start) & (reference <= stop)]
+    if due.size == 0:
+        raise MeasureError(f"no reference edge between {start:.4g} and {stop:.4g} s")
+    index = np.searchsorted(edges, due)
+    following = np.full(due.size, np.inf)
+    inside = index < edges.size
+    following[inside] = edges[index[inside]] - due[inside]
+    return int(np.count_nonzero(following >= within))
 
 
 def exceeds(t, v, level, start):

@@ -10,48 +10,50 @@ cw_ib ib vssa 2f
 * A shorted copy of the first converter inverter biases all four converter inputs. A feedback
 * resistor around each inverter would hold its input at the output's mean instead, which moves
 * the duty cycle by the trip point's distance from mid-supply.
-xmrp trip trip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrn trip trip foot_r vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrp trip trip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmrn trip trip foot_r vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmrf foot_r pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cw_trip trip vssa 3f
 
 * CML TO CMOS CONVERTERS
-* Each CML line is AC-coupled into an inverter biased at the replica's trip point. 98 fF and
-* 280 kohm make a 30 ns time constant against the 1.7 ns half period. Low-threshold devices keep
-* the inverter near 50 uA at its trip point, where regular ones sit near threshold and their
-* mismatch moves the edges by several ps. The second stage is a nand with pd_b that holds the
-* converter output high in power-down, where the first stage floats.
-xcc_ip ip ac_ip sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrb_ip trip ac_ip vssa sky130_fd_pr__res_high_po w=0.35 l=300
-xmap_ip amp_ip ac_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xman_ip amp_ip ac_ip foot_ip vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each CML line is AC-coupled into an inverter biased at the replica's trip point. 390 fF and
+* 75 kohm make a 30 ns time constant against the 1.7 ns half period. The inverter's trip offset
+* against its neighbours sets each output's duty cycle, about 0.07% a mV at ss, so the inverters
+* are four times the first cut's (about 200 uA at the trip point) and the capacitor grows with
+* their gates. Low-threshold devices keep them fast on the small input swing, where regular ones
+* sit near threshold and their edges spread more under mismatch. The second stage is a nand with
+* pd_b that holds the converter output high in power-down, where the first stage floats.
+xcc_ip ip ac_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrb_ip trip ac_ip vssa sky130_fd_pr__res_high_po w=0.35 l=80
+xmap_ip amp_ip ac_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xman_ip amp_ip ac_ip foot_ip vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaf_ip foot_ip pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp_ip conv_ip amp_ip vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_ip conv_ip pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn_ip conv_ip amp_ip stack_ip vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_ip stack_ip pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcc_in in ac_in sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrb_in trip ac_in vssa sky130_fd_pr__res_high_po w=0.35 l=300
-xmap_in amp_in ac_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xman_in amp_in ac_in foot_in vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc_in in ac_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrb_in trip ac_in vssa sky130_fd_pr__res_high_po w=0.35 l=80
+xmap_in amp_in ac_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xman_in amp_in ac_in foot_in vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaf_in foot_in pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp_in conv_in amp_in vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_in conv_in pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn_in conv_in amp_in stack_in vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_in stack_in pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcc_qp qp ac_qp sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrb_qp trip ac_qp vssa sky130_fd_pr__res_high_po w=0.35 l=300
-xmap_qp amp_qp ac_qp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xman_qp amp_qp ac_qp foot_qp vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc_qp qp ac_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrb_qp trip ac_qp vssa sky130_fd_pr__res_high_po w=0.35 l=80
+xmap_qp amp_qp ac_qp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xman_qp amp_qp ac_qp foot_qp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaf_qp foot_qp pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp_qp conv_qp amp_qp vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_qp conv_qp pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn_qp conv_qp amp_qp stack_qp vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_qp stack_qp pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcc_qn qn ac_qn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xrb_qn trip ac_qn vssa sky130_fd_pr__res_high_po w=0.35 l=300
-xmap_qn amp_qn ac_qn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xman_qn amp_qn ac_qn foot_qn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcc_qn qn ac_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrb_qn trip ac_qn vssa sky130_fd_pr__res_high_po w=0.35 l=80
+xmap_qn amp_qn ac_qn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xman_qn amp_qn ac_qn foot_qn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaf_qn foot_qn pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp_qn conv_qn amp_qn vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_qn conv_qn pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -61,6 +61,65 @@ def test_quadrature_error_refuses_too_few_edges_or_no_period():
         measure.quadrature_error(rise, fall, rise + NS / 4, fall + NS / 4, 0.0)
 
 
+
+def skewed_q(period, rise_degrees, fall_degrees, count=8):
+    """I at 50% duty, and Q whose rising and falling edges lag I's by their own phases."""
+    rise_i, fall_i = clock_edges(period, period / 2, count)
+    return rise_i, fall_i, rise_i + period * rise_degrees / 360, fall_i + period * fall_degrees / 360
+
+
+def test_quadrature_error_sees_unequal_rising_and_falling_phases():
+    # Q rising at 95 deg and falling at 85 deg is a 47.2% duty: the old average of the two read 0
+    period = 1.6667 * NS
+    edges = skewed_q(period, 95.0, 85.0)
+    assert measure.quadrature_errors(*edges, period) == pytest.approx((5.0, -5.0))
+    assert measure.quadrature_error(*edges, period) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("rise_degrees, fall_degrees, worst", [(93.0, 88.5, 3.0), (88.5, 93.0, 3.0),
+                                                                (91.0, 86.0, 4.0), (86.0, 91.0, 4.0)])
+def test_quadrature_error_takes_the_worse_edge_in_either_order(rise_degrees, fall_degrees, worst):
+    period = 3.3333 * NS
+    edges = skewed_q(period, rise_degrees, fall_degrees)
+    rise, fall = measure.quadrature_errors(*edges, period)
+    assert rise == pytest.approx(rise_degrees - 90.0)
+    assert fall == pytest.approx(fall_degrees - 90.0)
+    assert measure.quadrature_error(*edges, period) == pytest.approx(worst)
+
+
+def test_quadrature_error_refuses_garbled_edges():
+    period = 1.6667 * NS
+    rise_i, fall_i, rise_q, fall_q = skewed_q(period, 90.0, 90.0)
+    with pytest.raises(MeasureError):
+        measure.quadrature_error(rise_i, fall_i, rise_q[::-1], fall_q, period)
+    with pytest.raises(MeasureError):
+        measure.quadrature_error(rise_i, np.where(np.arange(fall_i.size) == 3, np.nan, fall_i), rise_q, fall_q, period)
+    with pytest.raises(MeasureError):
+        measure.quadrature_error(rise_i, fall_i, rise_q, fall_q, -period)
+
+
+def test_quadrature_error_follows_a_drifting_clock():
+    # I's period shrinks by 2% over the run and Q lags each I edge by a share of that I period
+    periods = 1.6667 * NS * np.linspace(1.0, 0.98, 10)
+    rise_i = np.concatenate([[0.0], np.cumsum(periods)])
+    fall_i = rise_i + 0.8 * NS
+    rise_q = rise_i[:-1] + np.diff(rise_i) * 93.0 / 360
+    fall_q = fall_i[:-1] + np.diff(fall_i) * 88.0 / 360
+    rise, fall = measure.quadrature_errors(rise_i, fall_i, rise_q, fall_q)
+    assert rise == pytest.approx(3.0)
+    assert fall == pytest.approx(-2.0)
+    assert measure.quadrature_error(rise_i, fall_i, rise_q, fall_q) == pytest.approx(3.0)
+
+
+def test_mean_period_of_a_clock():
+    rise, _ = clock_edges(0.8333 * NS, 0.4 * NS, 9, 0.1 * NS)
+    assert measure.mean_period(rise) == pytest.approx(0.8333 * NS)
+    with pytest.raises(MeasureError):
+        measure.mean_period(rise[:2])
+    with pytest.raises(MeasureError):
+        measure.mean_period(rise[::-1])
+
+
 # DUTY CYCLE AND RUNTS
 
 def test_duty_of_a_40_60_square_wave():
@@ -110,6 +169,19 @@ def test_runts_refuse_garbled_edges():
 
 # BYPASS AND POWER-DOWN
 
+def test_shortest_phase_of_high_and_low_times():
+    rise, fall = clock_edges(1.6667 * NS, 0.87 * NS, 5)
+    assert measure.shortest_phase(rise, fall) == pytest.approx(0.7967 * NS)
+    rise, fall = clock_edges(1.6667 * NS, 0.79 * NS, 5)
+    assert measure.shortest_phase(rise, fall) == pytest.approx(0.79 * NS)
+    with pytest.raises(MeasureError):
+        measure.shortest_phase(rise, np.append(fall, fall[-1] + 0.1 * NS))
+    with pytest.raises(MeasureError):
+        measure.shortest_phase([1 * NS], [])
+    with pytest.raises(MeasureError):
+        measure.shortest_phase(rise, np.append(fall[:-1], np.nan))
+
+
 def test_following_edges_within_a_nanosecond():
     reference = np.arange(5) * 20 * NS
     edges = np.array([0.3, 20.3, 45.0, 60.9]) * NS
@@ -117,6 +189,20 @@ def test_following_edges_within_a_nanosecond():
     assert measure.following_edge_count(reference, [], NS) == 0
     with pytest.raises(MeasureError):
         measure.following_edge_count([], edges, NS)
+
+
+def test_missed_edges_counts_only_late_or_absent_followers():
+    reference = np.array([2.0, 22.0, 42.0, 62.0]) * NS
+    edges = np.array([22.4, 43.9, 70.0]) * NS  # 22 followed, 42 followed late but within, 62 too late
+    assert measure.missed_edges(reference, edges, 20 * NS, 65 * NS, 2 * NS) == 1
+    assert measure.missed_edges(reference, edges, 20 * NS, 65 * NS, 1.5 * NS) == 2
+    # an edge just before its reference edge does not follow it
+    assert measure.missed_edges(reference, [21.9 * NS], 20 * NS, 23 * NS, 2 * NS) == 1
+    assert measure.missed_edges(reference, [], 0.0, 70 * NS, 2 * NS) == 4
+    with pytest.raises(MeasureError):
+        measure.missed_edges(reference, edges, 70 * NS, 80 * NS, 2 * NS)
+    with pytest.raises(MeasureError):
+        measure.missed_edges(reference, [np.nan], 0.0, 70 * NS, 2 * NS)
 
 
 def test_exceeds_from_start_on():
