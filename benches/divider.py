@@ -10,14 +10,14 @@ from bsc import measure, spice  # noqa: E402
 RING_MHZ = 1200.0
 FMAX_RATIO = 13  # M = 3, S = 1: a reload every third prescaler cycle, with both moduli in each frame
 SWEEP_STEP = 1.08  # ratio between the frequencies of the speed sweep
-SWEEP_BEYOND = 1.35  # the sweep runs to this multiple of the ring's highest frequency
+SWEEP_BEYOND = 2.0  # the sweep runs to this multiple of the ring's highest frequency
 RESET_RELEASE = 1e-9
 FIRST_EDGE_LATEST = 6.5e-9  # latest first fb edge after reset at any corner: one prescaler cycle and the output delay
 WRITE_25 = 13e-9
 WRITE_23 = 33e-9
 EDGE = 40e-12
 TOP_BAND = 15
-TOP_STOP = 26e-9  # three feedback edges at N = 13 from a ring as slow as 1500 MHz
+TOP_STOP = 34e-9  # four feedback edges at N = 13 from a ring as slow as 1500 MHz
 TOP_WINDOW = 4e-9  # the ring's frequency and swing are read over its last 4 ns
 BITS = ("m0", "m1", "m2", "s0", "s1")
 
@@ -65,7 +65,7 @@ def runs(frequencies):
     yield "step", RING_MHZ, (24, 25, 23), FIRST_EDGE_LATEST + (24 + 25 + 23) * period + 0.5e-9
     for mhz in frequencies:
         ratio = FMAX_RATIO
-        yield f"fmax{mhz:.0f}", mhz, (ratio, ratio, ratio), FIRST_EDGE_LATEST + 2 * ratio * 1e-6 / mhz + 0.5e-9
+        yield f"fmax{mhz:.0f}", mhz, (ratio, ratio, ratio), FIRST_EDGE_LATEST + 3 * ratio * 1e-6 / mhz + 0.5e-9
 
 
 def common(setting, ratios):
@@ -188,6 +188,15 @@ def cycle_counts(run, least):
     return measure.cycle_counts(run["ring"], run["fb"], least)
 
 
+def steady_counts(run):
+    """Counts of the whole frames after the first, which the reset release cuts at a phase that
+    depends on the clock frequency."""
+    try:
+        return cycle_counts(run, 3)[1:]
+    except measure.MeasureError:  # too few feedback edges: the divider stopped
+        return np.array([0])
+
+
 def top_figures(setting, figures):
     """Highest ring frequency and its swing, and whether the divider counts right behind it."""
     top = waves(setting, "top", supply=False)
@@ -197,10 +206,7 @@ def top_figures(setting, figures):
     swing = float(np.max(top["ckp"][late] - top["ckn"][late]))
     figures["ring_top_mhz"] = hertz / 1e6
     figures["ring_swing_v"] = swing
-    try:
-        counts = cycle_counts(top, 2)
-    except measure.MeasureError:  # too few feedback edges: the divider stopped
-        counts = np.array([0])
+    counts = steady_counts(top)
     figures[f"n{FMAX_RATIO}_count_top"] = measure.worst_count(counts, FMAX_RATIO)
     return hertz / 1e6, swing, bool(np.all(counts == FMAX_RATIO))
 
@@ -238,17 +244,15 @@ def main():
     figures["fb_delay_ps"] = float(np.mean(delays)) * 1e12
 
     # HIGHEST INPUT FREQUENCY
-    # 1200 MHz counts as right when every ratio above divided right; above it, N = 13 by count.
+    # 1200 MHz counts as right when every ratio above divided right; above it, N = 13 in every
+    # whole frame after the first.
     passes = [static_right and np.array_equal(counts, [24, 25, 23])]
     for mhz in frequencies:
-        run = waves(setting, f"fmax{mhz:.0f}")
-        try:
-            counts = cycle_counts(run, 2)
-        except measure.MeasureError:  # too few feedback edges: the divider stopped
-            counts = np.array([0])
+        counts = steady_counts(waves(setting, f"fmax{mhz:.0f}"))
         figures[f"n{FMAX_RATIO}_count_{mhz:.0f}"] = measure.worst_count(counts, FMAX_RATIO)
         passes.append(bool(np.all(counts == FMAX_RATIO)))
     figures["fmax_mhz"] = measure.highest_passing((RING_MHZ, *frequencies), passes)
+    figures["limit_found"] = int(not all(passes))  # 0: the divider still counted right at the end of the sweep
     figures["top_counts_right"] = int(top_right)
     figures["fmax_over_top"] = figures["fmax_mhz"] / top_mhz
 

@@ -16,9 +16,6 @@ SHORTEST_PULSE = 0.8e-9
 SHORTEST_PERIOD = 1.667e-9
 MATCH = 2e-9  # an output edge follows its reference edge within this time in bypass
 COUNT_FROM = 2.5e-9  # the start-up burst has cleared the reference-side selects
-# Device bypass speeds the runs by about a quarter. It moves edges by a few ps, which no figure
-# of this bench resolves.
-OPTIONS = "method=trap bypass=1"
 
 # POWER-DOWN SEQUENCE
 # The logic drops out_en just after a rising reference edge (11.7 ns) and raises analog_pd later.
@@ -91,8 +88,8 @@ def power_down(setting, ring, figures):
     controls["bits"], controls["vtune"] = outputs.ring_controls([ring], setting.vdd)
     vectors = "v(ckp) v(ckn) " + " ".join(f"v({output})" for output in OUTPUTS)
     analysis = f"tran 1p {PD_STOP:.4e} 0 25p\nwrdata power_down.txt {vectors}"
-    spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: power-down", controls, analysis,
-                           OPTIONS), setting.folder, "power_down")
+    spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: power-down", controls, analysis),
+              setting.folder, "power_down")
     wave = outputs.read(setting.folder / "power_down.txt", vectors.split())
 
     # The ring settles from its operating point over the run, so the runt limits follow its fastest cycle.
@@ -118,7 +115,7 @@ def bypass(setting, ring, figures):
     controls["bits"], controls["vtune"] = outputs.ring_controls([ring], setting.vdd)
     vectors = "v(ref_clk) " + " ".join(f"v({output})" for output in OUTPUTS)
     analysis = f"tran 1p {BYPASS_STOP:.4e} 0 100p\nwrdata bypass.txt {vectors}"
-    spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: bypass", controls, analysis, OPTIONS),
+    spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: bypass", controls, analysis),
               setting.folder, "bypass")
     wave = outputs.read(setting.folder / "bypass.txt", vectors.split())
 

@@ -19,10 +19,10 @@ cw_trip trip vssa 3f
 * Each CML line is AC-coupled into an inverter biased at the replica's trip point. 390 fF and
 * 75 kohm make a 30 ns time constant against the 1.7 ns half period. The inverter's trip offset
 * against its neighbours sets each output's duty cycle, about 0.07% a mV at ss, so the inverters
-* are four times the first cut's (about 200 uA at the trip point) and the capacitor grows with
-* their gates. Low-threshold devices keep them fast on the small input swing, where regular ones
-* sit near threshold and their edges spread more under mismatch. The second stage is a nand with
-* pd_b that holds the converter output high in power-down, where the first stage floats.
+* are wide for matching and the capacitor is large against their gates. Low-threshold devices
+* keep them fast on the small input swing, where regular ones sit near threshold and their edges
+* spread more under mismatch. The second stage is a nand with pd_b that holds the converter output
+* high in power-down, where the first stage floats.
 xcc_ip ip ac_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrb_ip trip ac_ip vssa sky130_fd_pr__res_high_po w=0.35 l=80
 xmap_ip amp_ip ac_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58

@@ -1,6 +1,6 @@
 # Design failures: bsc_div2 and bsc_outbuf
 
-These are the failures we met while bringing up the quadrature divider and the output block, in the order we met them. Run folders are under /work/runs/outputs/ and are not part of the repository.
+These are the failures we met while bringing up the quadrature divider and the output block, in the order we met them. Run folders are kept outside the repository.
 
 ## Divider sat at its balance point
 
@@ -44,8 +44,41 @@ These are the failures we met while bringing up the quadrature divider and the o
 - Why: the coupling capacitors take their charge from the operating point, where a mismatched latch sits at its amplified offset, so each converter input started up to 25 mV from its trip point and settles only in about 25 ns.
 - Fix: the bench finds the balanced level of the CML lines in an operating point run and holds all four lines there for the transient's operating point. The spread fell to 49.8% to 52.9%, and a later PMOS change in the converter's second stage centred it.
 
-## Open: low phase at the slow corner under mismatch
+## Low phase at the slow corner under mismatch
 
-- What fails: with mismatch at ss (five seeds, 1200 MHz clock) the duty cycle reached 52.9% in one sample, a low phase of 0.786 ns against the 0.8 ns pulse limit. The high phase never fell below 0.81 ns in any sample at any corner.
-- Why: the duty cycle sits at 50.4 to 51.1% at ss and 49.3 to 49.8% at ff without mismatch, and the offset of the first converter inverter against its replica spreads it by about 0.5% (one sigma) at 600 MHz outputs.
-- Not fixed yet. Larger first-stage devices need a larger coupling capacitor, which loads the divider, so the next step is a differential first stage that slices ip against in.
+- What failed: with mismatch at ss (five seeds, 1200 MHz clock) the duty cycle reached 52.9% in one sample, a low phase of 0.786 ns against the 0.8 ns pulse limit. Driven by the ring's own buffer, the first cut gave 0.752 ns in the worst of two samples (the ss run of the iq bench, 2 samples).
+- Why: each converter inverter slices its CML line at the replica's trip point, and the inverter's offset against its neighbours moves both edges of its output in opposite directions. At ss a 5 mV offset on one converter input moves that output's duty cycle by about 0.3% (the scratch bench below, with ideal CML lines in place of bsc_div2 and 5 mV in series with one bias resistor). The CML lines also rise through their load resistors and fall with the tail current, so a line sliced at its own mean reads 50.5 to 50.8% at ss.
+- Fix: the converter inverters and the replica are four times wider (pfet 12/0.35, nfet 8/0.3, four times the current at the trip point), and the coupling capacitors grow to 390 fF with 75 kohm bias resistors, which keeps the 30 ns time constant. On a scratch bench of bsc_bias, bsc_div2 and bsc_outbuf, clocked at 1200 MHz through 500 ohm, the duty spread at ss fell from 0.76% to 0.45% (one sigma over the 32 outputs of 8 mismatch seeds).
+- Result: the shortest phase, scaled to a 1200 MHz ring, is 0.802 ns at ss, 0.814 ns at tt and 0.808 ns at ff over 10 mismatch samples each (the tt, ss and ff runs of the iq bench). The case stays as the row output_pulse_width. The margin at ss is 2 ps.
+
+## I/Q error read as zero from a skewed Q
+
+- What failed: the first iq figure averaged the Q-after-I delay of rising and falling edges. Q rising at 95 deg and falling at 85 deg (a 47.2% duty) read 0.000 deg, while the strobe uses both edges.
+- Fix: iq.phase_error_deg is the worse of the rising-edge and falling-edge errors, over the pair clk_i, clk_q and the pair clk_ib, clk_qb, at both ring frequencies. Each delay is taken against the I period that it starts, because the ring drifts while it settles. A unit test covers unequal rising and falling delays in both orders.
+
+## I/Q error under mismatch, driven by the ring
+
+- What fails: with the ring's buffer driving the divider and both edges judged, the worst sample reads 2.71 deg at tt, 4.18 deg at ss and 2.09 deg at ff, against 2 deg (10 samples a corner, the tt, ss and ff runs of the iq bench, with the wider converters above). Without mismatch the error is 0.35 deg at tt and 0.28 deg at ff (hand runs of the iq bench). The first-cut converters gave 4.96 deg in the worst of two ss samples.
+- Why: we split the worst ss sample stage by stage on the scratch bench. The divider's own I/Q error, taken at the differential crossings of its lines, is 0.2 to 0.7 deg. The rest comes after it, from two sources of about equal size.
+  - Duty cycle. Each output's duty cycle moves with its converter's offset, so I and Q differ by up to 1.2% in duty cycle, which is about 2 deg between the rising-edge and the falling-edge errors.
+  - Path delay. The CMOS path from the line to the pin (converter, gate, mux and two drivers) takes about 400 ps at ss. A mismatch of 1.2% between the I and Q paths is 5 ps, or 1 deg on both edges.
+- What we tried on the scratch bench at ss (8 mismatch seeds, worst I/Q error and duty spread):
+
+| Converter | Worst error | Duty spread |
+|---|---|---|
+| First cut | 5.5 deg | 0.76% |
+| Inverters twice as wide | 3.9 deg | 0.47% |
+| Inverters four times as wide (now in bsc_outbuf) | 3.1 to 3.4 deg | 0.41 to 0.45% |
+| Regular-threshold inverters (pfet 12/0.2 or 16/0.3) | 4.1 to 4.8 deg | 0.75% |
+| Cross-coupled latch across each converter pair | 3.8 to 12 deg | 0.4 to 1.9% |
+| Mirror-load differential pair in place of the inverters | 4.0 to 4.3 deg | 0.6 to 0.75%, centred at 46.7 to 47.9% |
+| CML buffer with 0.6 V swing ahead of the wide inverters | 2.8 deg | 0.33% |
+| AC-coupled CML buffer with 0.9 V swing ahead of the wide inverters | 3.0 deg | 0.42%, centred at 47.7% |
+
+  With ideal CML lines of twice the swing, the wide inverters reach 0.12% duty spread, so the converter needs a larger or differential input rather than more area. A latch or a mirror-load pair adds more offset and skew than it removes.
+- Status: open, listed in signoff/pending. The next step is a differential slicer ahead of the gate with its own low-offset pair, and larger devices in the gate, mux and pre-driver so that the I and Q paths match to 2 ps.
+
+## Bench start-up
+
+- The ring takes about 30 ns to settle from its operating point. Its frequency moved from 1295 to 1220 MHz over the first 13 ns of the tt run, which read as 1 to 2 deg of error against a mean period. The figure now takes each Q delay against the I period that it starts.
+- Holding the four CML lines at a level from a first operating point needs `reset` between the two analyses, which cost 8 s a sample. The ring and the divider now start from their own balanced operating point, where each line already sits at its running mean, and a current kick starts each of them. The ring near 1200 MHz and then near 600 MHz run in one transient with a change of band and vtune between, so the outputs open only once.
