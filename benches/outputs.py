@@ -27,9 +27,11 @@ RING_TOLERANCE = 0.1
 # a rising reference edge.
 BURST = (0.2e-9, 0.7e-9, 1.2e-9, 1.7e-9)
 OUT_EN_RISE = 1e-9
-GATE_CYCLES = 4  # output cycles from out_en rising to the first measured edge: two sync flops, the gate, margin
+# The converters' bias feedback settles within about 20 ns of the operating point and again
+# after the change of ring frequency, where each output's duty cycle moves a little.
+FIRST_WINDOW = 20e-9
 WINDOW_CYCLES = 3
-SWITCH_SETTLE = 2.5e-9  # from the change of band and vtune to the second window
+SWITCH_SETTLE = 15e-9  # from the change of band and vtune to the second window
 
 
 def pwl(points):
@@ -154,8 +156,7 @@ def edges(wave, output, level, start=0.0, stop=np.inf):
 def windows(frequencies):
     """Start and stop of the measured output cycles at each ring frequency in turn, the switch time and the stop time."""
     first, second = (2e-6 / mhz for mhz in frequencies)
-    start = OUT_EN_RISE + GATE_CYCLES * first
-    spans = [(start, start + WINDOW_CYCLES * first)]
+    spans = [(FIRST_WINDOW, FIRST_WINDOW + WINDOW_CYCLES * first)]
     switch = spans[0][1] + 0.2e-9
     start = switch + SWITCH_SETTLE
     spans.append((start, start + WINDOW_CYCLES * second))

@@ -6,25 +6,18 @@
 xmbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_ib ib vssa 2f
 
-* TRIP POINT REPLICA
-* A shorted copy of the first converter inverter biases all four converter inputs. A feedback
-* resistor around each inverter would hold its input at the output's mean instead, which moves
-* the duty cycle by the trip point's distance from mid-supply.
-xmrp trip trip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmrn trip trip foot_r vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmrf foot_r pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_trip trip vssa 3f
-
 * CML TO CMOS CONVERTERS
-* Each CML line is AC-coupled into an inverter biased at the replica's trip point. 390 fF and
-* 75 kohm make a 30 ns time constant against the 1.7 ns half period. The inverter's trip offset
-* against its neighbours sets each output's duty cycle, about 0.07% a mV at ss, so the inverters
-* are wide for matching and the capacitor is large against their gates. Low-threshold devices
-* keep them fast on the small input swing, where regular ones sit near threshold and their edges
-* spread more under mismatch. The second stage is a nand with pd_b that holds the converter output
-* high in power-down, where the first stage floats.
+* Each CML line is AC-coupled into an inverter biased from its own output through 12 kohm, 0.5 pF
+* and 12 kohm. The input settles where the output's mean equals it, so the inverter's own offset
+* and its line's uneven edges cancel. The feedback pulls all four duty cycles alike toward the trip
+* point, to about 49.3%, which cancels between I and Q. The 0.5 pF keeps the output's full swing
+* off the CML line: a plain 12 kohm fed back 70 uA, which moved the line by 60 mV and upset the
+* divider at a 600 MHz ring. The loop settles in about 20 ns. The second stage is a nand with
+* pd_b that holds the converter output high in power-down, where the first stage floats.
 xcc_ip ip ac_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrb_ip trip ac_ip vssa sky130_fd_pr__res_high_po w=0.35 l=80
+xrf_ip amp_ip fb_ip vssa sky130_fd_pr__res_high_po w=0.35 l=13
+xcf_ip fb_ip vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrb_ip fb_ip ac_ip vssa sky130_fd_pr__res_high_po w=0.35 l=13
 xmap_ip amp_ip ac_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xman_ip amp_ip ac_ip foot_ip vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaf_ip foot_ip pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,7 +26,9 @@ xmsh_ip conv_ip pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xmsn_ip conv_ip amp_ip stack_ip vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_ip stack_ip pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcc_in in ac_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrb_in trip ac_in vssa sky130_fd_pr__res_high_po w=0.35 l=80
+xrf_in amp_in fb_in vssa sky130_fd_pr__res_high_po w=0.35 l=13
+xcf_in fb_in vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrb_in fb_in ac_in vssa sky130_fd_pr__res_high_po w=0.35 l=13
 xmap_in amp_in ac_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xman_in amp_in ac_in foot_in vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaf_in foot_in pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,7 +37,9 @@ xmsh_in conv_in pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xmsn_in conv_in amp_in stack_in vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_in stack_in pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcc_qp qp ac_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrb_qp trip ac_qp vssa sky130_fd_pr__res_high_po w=0.35 l=80
+xrf_qp amp_qp fb_qp vssa sky130_fd_pr__res_high_po w=0.35 l=13
+xcf_qp fb_qp vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrb_qp fb_qp ac_qp vssa sky130_fd_pr__res_high_po w=0.35 l=13
 xmap_qp amp_qp ac_qp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xman_qp amp_qp ac_qp foot_qp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaf_qp foot_qp pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,7 +48,9 @@ xmsh_qp conv_qp pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xmsn_qp conv_qp amp_qp stack_qp vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmss_qp stack_qp pd_b vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcc_qn qn ac_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xrb_qn trip ac_qn vssa sky130_fd_pr__res_high_po w=0.35 l=80
+xrf_qn amp_qn fb_qn vssa sky130_fd_pr__res_high_po w=0.35 l=13
+xcf_qn fb_qn vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xrb_qn fb_qn ac_qn vssa sky130_fd_pr__res_high_po w=0.35 l=13
 xmap_qn amp_qn ac_qn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xman_qn amp_qn ac_qn foot_qn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmaf_qn foot_qn pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -152,6 +151,10 @@ cw_conv_in conv_in vssd 2f
 cw_conv_qp conv_qp vssd 2f
 cw_conv_qn conv_qn vssd 2f
 cw_amp_ip amp_ip vssa 1f
+cw_fb_ip fb_ip vssa 1f
+cw_fb_in fb_in vssa 1f
+cw_fb_qp fb_qp vssa 1f
+cw_fb_qn fb_qn vssa 1f
 cw_amp_in amp_in vssa 1f
 cw_amp_qp amp_qp vssa 1f
 cw_amp_qn amp_qn vssa 1f
