@@ -13,11 +13,11 @@ REF_PERIOD = 20e-9
 
 # RING SETTINGS
 # Band and vtune that put the ring on bsc_bias near each frequency, from short runs of bsc_bias and
-# bsc_vco at each corner. At ff, band 0 reaches 600 MHz only below 0.5 V.
+# bsc_vco at each corner, then trimmed to the frequencies that this bench reaches.
 RING_POINTS = {
-    "tt": {1200: (10, 0.87), 600: (3, 0.68)},
-    "ss": {1200: (13, 0.97), 600: (6, 0.84)},
-    "ff": {1200: (6, 0.88), 600: (0, 0.45)},
+    "tt": {1200: (11, 0.76), 600: (3, 0.735)},
+    "ss": {1200: (14, 0.84), 600: (6, 0.82)},
+    "ff": {1200: (7, 0.75), 600: (0, 0.5)},
 }
 RING_TOLERANCE = 0.1
 
@@ -27,11 +27,12 @@ RING_TOLERANCE = 0.1
 # a rising reference edge.
 BURST = (0.2e-9, 0.7e-9, 1.2e-9, 1.7e-9)
 OUT_EN_RISE = 1e-9
-# The converters' bias feedback settles within about 20 ns of the operating point and again
-# after the change of ring frequency, where each output's duty cycle moves a little.
-FIRST_WINDOW = 20e-9
+# The converters' bias feedback settles with a time constant of about 5 ns. Each ring frequency
+# therefore runs a transient of its own from its own operating point, SETTLE long before its
+# window, which settles closer than a change of band in one run does in the same time.
+SETTLE = 20e-9
 WINDOW_CYCLES = 3
-SWITCH_SETTLE = 15e-9  # from the change of band and vtune to the second window
+STEPS_PER_CYCLE = 50  # of the ring, which sets each transient's largest step
 
 
 def pwl(points):
@@ -55,22 +56,26 @@ def reference_edges(stop, burst, first=2e-9):
     return points
 
 
-def ring_controls(settings, vdd, switch=None):
-    """PWL points of the four band bits and of vtune: the first setting, then the second from switch on."""
-    first = settings[0]
-    bits = [[(0.0, f"{vdd * (first[0] >> bit & 1):g}")] for bit in range(4)]
-    tune = [(0.0, f"{first[1]:g}")]
-    if switch is not None:
-        second = settings[1]
-        for bit in range(4):
-            bits[bit] += [(switch, bits[bit][0][1]), (switch + 100e-12, f"{vdd * (second[0] >> bit & 1):g}")]
-        tune += [(switch, tune[0][1]), (switch + 100e-12, f"{second[1]:g}")]
-    return bits, tune
+def ring_controls(band, tune, vdd):
+    """Levels of the four band bits and of vtune."""
+    return [[(0.0, f"{vdd * (band >> bit & 1):g}")] for bit in range(4)], [(0.0, f"{tune:g}")]
+
+
+def ring_alters(band, tune, vdd):
+    """Control lines that move the constant band bits and vtune to another setting between transients."""
+    bits, levels = ring_controls(band, tune, vdd)
+    lines = [f"alter vb{bit}_src dc = {points[0][1]}" for bit, points in enumerate(bits)]
+    return lines + [f"alter vtune_src dc = {levels[0][1]}"]
+
+
+def source(points):
+    """A constant level as a DC value, so that alter can move it, or else a PWL."""
+    return f"dc {points[0][1]}" if len(points) == 1 else pwl(points)
 
 
 def deck(setting, title, controls, analysis, options="method=trap"):
     """Bias, ring, divider and outputs with their drivers and loads; controls are PWL point lists."""
-    bits = "\n".join(f"vb{bit}_src b{bit}_src 0 {pwl(points)}\n"
+    bits = "\n".join(f"vb{bit}_src b{bit}_src 0 {source(points)}\n"
                      f"xb{bit}_drv b{bit}_src 0 0 vlogic vlogic b{bit} sky130_fd_sc_hd__buf_1"
                      for bit, points in enumerate(controls["bits"]))
     return f"""{title}
@@ -103,7 +108,7 @@ xmload_presc ib_presc ib_presc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=
 * OSCILLATOR
 * vtune comes through the filter's 6 kohm R3. C3 is left out so that vtune steps between the two
 * ring settings in about a nanosecond rather than 4 ns.
-vtune_src tune_src 0 {pwl(controls["vtune"])}
+vtune_src tune_src 0 {source(controls["vtune"])}
 xrtune tune_src vtune 0 sky130_fd_pr__res_high_po w=1.41 l=25.45
 xvco vdda 0 vtune b0 b1 b2 b3 analog_pd vco_settle ib_vco ckp ckn bsc_vco
 cw_ckp ckp 0 12f
@@ -153,14 +158,11 @@ def edges(wave, output, level, start=0.0, stop=np.inf):
     return measure.window_edges(wave["time"], wave[f"v({output})"], level, start, stop)
 
 
-def windows(frequencies):
-    """Start and stop of the measured output cycles at each ring frequency in turn, the switch time and the stop time."""
-    first, second = (2e-6 / mhz for mhz in frequencies)
-    spans = [(FIRST_WINDOW, FIRST_WINDOW + WINDOW_CYCLES * first)]
-    switch = spans[0][1] + 0.2e-9
-    start = switch + SWITCH_SETTLE
-    spans.append((start, start + WINDOW_CYCLES * second))
-    return spans, switch, spans[1][1] + 0.3e-9
+def window(mhz):
+    """Start and stop of the measured output cycles and the stop time of the transient at one ring frequency."""
+    # The window holds WINDOW_CYCLES whole output cycles even with the ring at the slow end of its tolerance.
+    length = WINDOW_CYCLES * 2e-6 / mhz / (1 - RING_TOLERANCE)
+    return SETTLE, SETTLE + length, SETTLE + length + 0.3e-9
 
 
 def corner_points(setting):
@@ -201,20 +203,27 @@ def main():
                             "I/Q phase, duty and pulses of the divide-by-two and outputs, driven by the ring")
     points = corner_points(setting)
     frequencies = list(points)
-    spans, switch, stop = windows(frequencies)
-    bits, tune = ring_controls([points[mhz] for mhz in frequencies], setting.vdd, switch)
+    stop = max(window(mhz)[2] for mhz in frequencies)
+    bits, tune = ring_controls(*points[frequencies[0]], setting.vdd)
     controls = {"ref": reference_edges(stop, BURST), "out_en": step(OUT_EN_RISE, "0", "{vdd}"),
                 "bypass": [(0.0, "0")], "pd": [(0.0, "0")], "bits": bits, "vtune": tune}
-    step_max = 1e-6 / max(frequencies) / 50
     vectors = "v(ckp) v(ckn) " + " ".join(f"v({output})" for output in OUTPUTS) + " i(vdda) i(vccd)"
-    analysis = f"tran 1p {stop:.4e} 0 {step_max:.4e}\nwrdata iq.txt {vectors}"
-    spice.run(deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: I/Q phase", controls, analysis),
+
+    # One transient a ring frequency, in one session so that the netlist is parsed once
+    analysis = []
+    for index, mhz in enumerate(frequencies):
+        if index:
+            analysis += ring_alters(*points[mhz], setting.vdd)
+        step_max = 1e-6 / mhz / STEPS_PER_CYCLE
+        analysis += [f"tran 1p {window(mhz)[2]:.4e} 0 {step_max:.4e}", f"wrdata iq_{mhz}.txt {vectors}"]
+    spice.run(deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: I/Q phase", controls, "\n".join(analysis)),
               setting.folder, "iq")
-    wave = read(setting.folder / "iq.txt", vectors.split())
 
     figures = {}
-    for mhz, (start, stop) in zip(frequencies, spans):
-        figures_of(setting, mhz, wave, start, stop, figures)
+    for mhz in frequencies:
+        wave = read(setting.folder / f"iq_{mhz}.txt", vectors.split())
+        start, end, _ = window(mhz)
+        figures_of(setting, mhz, wave, start, end, figures)
     figures["phase_error_deg"] = max(figures[f"iq_err_{mhz}_deg"] for mhz in frequencies)
     figures["duty_min_pct"] = min(figures[f"duty_min_{mhz}_pct"] for mhz in frequencies)
     figures["duty_max_pct"] = max(figures[f"duty_max_{mhz}_pct"] for mhz in frequencies)

@@ -85,7 +85,7 @@ def power_down(setting, ring, figures):
                 "out_en": outputs.step(outputs.OUT_EN_RISE, "0", "{vdd}") + [(OUT_EN_FALL, "{vdd}"),
                                                                                (OUT_EN_FALL + 100e-12, "0")],
                 "bypass": [(0.0, "0")], "pd": outputs.step(PD_RISE, "0", "{vdd}")}
-    controls["bits"], controls["vtune"] = outputs.ring_controls([ring], setting.vdd)
+    controls["bits"], controls["vtune"] = outputs.ring_controls(*ring, setting.vdd)
     vectors = "v(ckp) v(ckn) " + " ".join(f"v({output})" for output in OUTPUTS)
     analysis = f"tran 1p {PD_STOP:.4e} 0 25p\nwrdata power_down.txt {vectors}"
     spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: power-down", controls, analysis),
@@ -112,7 +112,7 @@ def bypass(setting, ring, figures):
     controls = {"ref": outputs.reference_edges(BYPASS_STOP, None),
                 "out_en": [(0.0, "0")], "pd": [(0.0, "{vdd}")],
                 "bypass": outputs.step(BYPASS_RISE, "0", "{vdd}") + [(BYPASS_FALL, "{vdd}"), (BYPASS_FALL + 100e-12, "0")]}
-    controls["bits"], controls["vtune"] = outputs.ring_controls([ring], setting.vdd)
+    controls["bits"], controls["vtune"] = outputs.ring_controls(*ring, setting.vdd)
     vectors = "v(ref_clk) " + " ".join(f"v({output})" for output in OUTPUTS)
     analysis = f"tran 1p {BYPASS_STOP:.4e} 0 100p\nwrdata bypass.txt {vectors}"
     spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: bypass", controls, analysis),

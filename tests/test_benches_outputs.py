@@ -44,19 +44,22 @@ def test_runt_limits_follow_the_running_ring():
 
 # RING SETTINGS
 
-def test_ring_controls_switch_band_and_vtune_once():
-    bits, tune = outputs.ring_controls([(10, 0.87), (3, 0.68)], 1.8, 14e-9)
-    assert [points[0][1] for points in bits] == ["0", "1.8", "0", "1.8"]  # band 10
-    assert [points[-1][1] for points in bits] == ["1.8", "1.8", "0", "0"]  # band 3
-    assert tune[0][1] == "0.87" and tune[-1][1] == "0.68"
-    assert tune[-2][0] == pytest.approx(14e-9)
-    bits, tune = outputs.ring_controls([(15, 1.2)], 1.71)
-    assert all(points == [(0.0, "1.71")] for points in bits) and tune == [(0.0, "1.2")]
+def test_ring_controls_give_band_bits_and_vtune():
+    bits, tune = outputs.ring_controls(10, 0.87, 1.8)
+    assert bits == [[(0.0, "0")], [(0.0, "1.8")], [(0.0, "0")], [(0.0, "1.8")]]  # band 10
+    assert tune == [(0.0, "0.87")]
+    assert outputs.source(bits[1]) == "dc 1.8"
+    assert outputs.source([(0.0, "0"), (1e-9, "0"), (1.1e-9, "1.8")]).startswith("pwl(")
+    assert outputs.ring_alters(3, 0.68, 1.71) == ["alter vb0_src dc = 1.71", "alter vb1_src dc = 1.71",
+                                                  "alter vb2_src dc = 0", "alter vb3_src dc = 0",
+                                                  "alter vtune_src dc = 0.68"]
 
 
-def test_windows_follow_each_other():
-    spans, switch, stop = outputs.windows([1200, 600])
-    (first_start, first_stop), (second_start, second_stop) = spans
-    assert first_stop - first_start == pytest.approx(outputs.WINDOW_CYCLES * 2 / 1200e6)
-    assert second_stop - second_start == pytest.approx(outputs.WINDOW_CYCLES * 2 / 600e6)
-    assert first_stop < switch < second_start < second_stop < stop
+def test_window_holds_whole_cycles_of_a_slow_ring():
+    for mhz in (1200, 600):
+        start, stop, end = outputs.window(mhz)
+        assert start == outputs.SETTLE and start < stop < end
+        slowest = 2 / (mhz * 1e6 * (1 - outputs.RING_TOLERANCE))
+        assert stop - start == pytest.approx(outputs.WINDOW_CYCLES * slowest)
+    assert outputs.window(600)[1] - outputs.window(600)[0] == pytest.approx(
+        2 * (outputs.window(1200)[1] - outputs.window(1200)[0]))
