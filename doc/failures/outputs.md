@@ -49,7 +49,7 @@ These are the failures we met while bringing up the quadrature divider and the o
 - What failed: with mismatch at ss (five seeds, 1200 MHz clock) the duty cycle reached 52.9% in one sample, a low phase of 0.786 ns against the 0.8 ns pulse limit. Driven by the ring's own buffer, the first cut gave 0.752 ns in the worst of two samples (the ss run of the iq bench, 2 samples).
 - Why: each converter inverter slices its CML line at the replica's trip point, and the inverter's offset against its neighbours moves both edges of its output in opposite directions. At ss a 5 mV offset on one converter input moves that output's duty cycle by about 0.3% (the scratch bench below, with ideal CML lines in place of bsc_div2 and 5 mV in series with one bias resistor). The CML lines also rise through their load resistors and fall with the tail current, so a line sliced at its own mean reads 50.5 to 50.8% at ss.
 - Fix: the converter inverters and the replica are four times wider (pfet 12/0.35, nfet 8/0.3, four times the current at the trip point), and the coupling capacitors grow to 390 fF with 75 kohm bias resistors, which keeps the 30 ns time constant. On a scratch bench of bsc_bias, bsc_div2 and bsc_outbuf, clocked at 1200 MHz through 500 ohm, the duty spread at ss fell from 0.76% to 0.45% (one sigma over the 32 outputs of 8 mismatch seeds).
-- Result: the shortest phase, scaled to a 1200 MHz ring, is 0.802 ns at ss, 0.814 ns at tt and 0.808 ns at ff over 10 mismatch samples each (the tt, ss and ff runs of the iq bench). The case stays as the row output_pulse_width. The margin at ss is 2 ps.
+- Result: the shortest phase, scaled to a 1200 MHz ring, is 0.813 ns at tt, 0.807 ns at ss and 0.814 ns at ff over 10 mismatch samples each (the tt, ss and ff runs of the iq bench, with the converters biased from their own outputs and the 8 um clock switches). The case stays as the row output_pulse_width. The margin at ss is 7 ps.
 
 ## I/Q error read as zero from a skewed Q
 
@@ -58,7 +58,7 @@ These are the failures we met while bringing up the quadrature divider and the o
 
 ## I/Q error under mismatch, driven by the ring
 
-- What fails: with the ring's buffer driving the divider and both edges judged, the worst sample reads 2.71 deg at tt, 4.18 deg at ss and 2.09 deg at ff, against 2 deg (10 samples a corner, the tt, ss and ff runs of the iq bench, with the wider converters above). Without mismatch the error is 0.35 deg at tt and 0.28 deg at ff (hand runs of the iq bench). The first-cut converters gave 4.96 deg in the worst of two ss samples.
+- What failed: with the ring's buffer driving the divider and both edges judged, the worst sample reads 2.71 deg at tt, 4.18 deg at ss and 2.09 deg at ff, against 2 deg (10 samples a corner, the tt, ss and ff runs of the iq bench, with the wider converters above). Without mismatch the error is 0.35 deg at tt and 0.28 deg at ff (hand runs of the iq bench). The first-cut converters gave 4.96 deg in the worst of two ss samples.
 - Why: we split the worst ss sample stage by stage on the scratch bench. The divider's own I/Q error, taken at the differential crossings of its lines, is 0.2 to 0.7 deg. The rest comes after it, from two sources of about equal size.
   - Duty cycle. Each output's duty cycle moves with its converter's offset, so I and Q differ by up to 1.2% in duty cycle, which is about 2 deg between the rising-edge and the falling-edge errors.
   - Path delay. The CMOS path from the line to the pin (converter, gate, mux and two drivers) takes about 400 ps at ss. A mismatch of 1.2% between the I and Q paths is 5 ps, or 1 deg on both edges.
@@ -76,9 +76,28 @@ These are the failures we met while bringing up the quadrature divider and the o
 | AC-coupled CML buffer with 0.9 V swing ahead of the wide inverters | 3.0 deg | 0.42%, centred at 47.7% |
 
   With ideal CML lines of twice the swing, the wide inverters reach 0.12% duty spread, so the converter needs a larger or differential input rather than more area. A latch or a mirror-load pair adds more offset and skew than it removes.
-- Status: open, listed in signoff/pending. The next step is a differential slicer ahead of the gate with its own low-offset pair, and larger devices in the gate, mux and pre-driver so that the I and Q paths match to 2 ps.
+- Fix, first step: each converter inverter is biased from its own output through 12 kohm, 0.5 pF and 12 kohm in place of the replica, so its input settles where the output's mean equals it. The inverter's own offset and its line's uneven edges then cancel, and the four duty cycles sit within 0.6% of each other. With the repaired oscillator the worst of 10 ss samples read 1.99 deg (sample 7 of the ss run of the iq bench), met but with no margin.
+- Why that sample was still near the limit: split stage by stage (a rerun of its deck that kept every node of the clock path), the divider's own lines already carried -2.15 deg on the rising edges and -1.49 deg on the falling edges. The CMOS path added about 0.3 deg. The ring buffer's differential duty cycle was 49.83%, which is -0.3 deg, so the latches gave the rest. Over the 10 samples the clock's duty cycle explained only a part of each error.
+- Fix, second step: the divider's four clock switches went from 4 to 8 um, since their threshold mismatch sets the instant at which each latch takes over. On the same mismatch draws the worst sample fell from 1.99 to 1.24 deg at 1200 MHz and the next one from 1.63 to 1.43 deg. The ring's frequency did not move with the larger clock load (1165.57 and 1165.60 MHz in that sample).
+- Result: the row is met at every corner over 10 mismatch samples (schematic, the tt, ss and ff runs of the iq bench with 10 samples).
+
+| Corner | Worst I/Q error | Rising edges, 1200 / 600 MHz | Falling edges, 1200 / 600 MHz | Duty cycle | Shortest phase |
+|---|---|---|---|---|---|
+| tt | 1.31 deg | -0.57 to 0.98 / -0.64 to 0.52 deg | -0.97 to 1.09 / -1.31 to 0.88 deg | 48.81 to 49.86% | 0.813 ns |
+| ss | 1.43 deg | -0.70 to 1.18 / -1.16 to 0.78 deg | -1.13 to 1.43 / -0.78 to 1.02 deg | 48.49 to 49.80% | 0.807 ns |
+| ff | 1.34 deg | -0.47 to 0.74 / -1.34 to 0.96 deg | -0.90 to 0.90 / -0.59 to 1.34 deg | 48.86 to 49.98% | 0.814 ns |
+
+  The rising and falling columns are the pair clk_i, clk_q; the worst error also covers clk_ib, clk_qb.
 
 ## Bench start-up
 
 - The ring takes about 30 ns to settle from its operating point. Its frequency moved from 1295 to 1220 MHz over the first 13 ns of the tt run, which read as 1 to 2 deg of error against a mean period. The figure now takes each Q delay against the I period that it starts.
-- Holding the four CML lines at a level from a first operating point needs `reset` between the two analyses, which cost 8 s a sample. The ring and the divider now start from their own balanced operating point, where each line already sits at its running mean, and a current kick starts each of them. The ring near 1200 MHz and then near 600 MHz run in one transient with a change of band and vtune between, so the outputs open only once.
+- Holding the four CML lines at a level from a first operating point needs `reset` between the two analyses, which cost 8 s a sample. The ring and the divider now start from their own balanced operating point, where each line already sits at its running mean, and a current kick starts each of them.
+- The converters' bias feedback settles with a time constant of about 5 ns. With the ring near 1200 MHz and then near 600 MHz in one transient, the change of band left 0.3 to 0.45 deg of unsettled error 15 ns later at ss without mismatch (a hand run of the iq bench with long windows). Each ring frequency now runs a transient of its own from its own operating point, in one ngspice session, with 20 ns of running before its window. Without mismatch the 1200 MHz figures then move by under 0.05 deg from one window to the next, and in a mismatch sample at ss the 600 MHz figures still moved by up to 0.13 deg over the last 3 ns before the window (a 2-sample ss run of the iq bench).
+- A larger step does not buy much. At twice the step (25 in place of 50 steps a ring cycle at 1200 MHz) the transient took 2120 time points in place of 3255 but still two thirds of the CPU time, since the edges need small steps anyway, and the errors moved by up to 0.2 deg. The step stays at 50 a ring cycle.
+
+## A mismatch sample with too few edges
+
+- What failed: sample 5 of a 10-sample ss run of the iq bench stopped with "3 I and 2 Q edges; 3 of each are needed".
+- Why: the window was exactly three output cycles at the nominal ring frequency, and that sample's ring ran slower than nominal, so the window held only two Q edges after the first I edge.
+- Fix: each window now holds three whole output cycles with the ring at the slow end of its 10% tolerance, and the bench stops with an error if the ring is outside that tolerance.
