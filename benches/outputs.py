@@ -106,8 +106,7 @@ xmload_amp ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 p
 xmload_presc ib_presc ib_presc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OSCILLATOR
-* vtune comes through the filter's 6 kohm R3. C3 is left out so that vtune steps between the two
-* ring settings in about a nanosecond rather than 4 ns.
+* vtune comes through the filter's 6 kohm R3 and holds still in each transient, so C3 is left out.
 vtune_src tune_src 0 {source(controls["vtune"])}
 xrtune tune_src vtune 0 sky130_fd_pr__res_high_po w=1.41 l=25.45
 xvco vdda 0 vtune b0 b1 b2 b3 analog_pd vco_settle ib_vco ckp ckn bsc_vco
