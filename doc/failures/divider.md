@@ -15,11 +15,11 @@
 
 | Corner | Ring top | Ring swing | Counts behind the ring | Counts right up to | Limit found |
 |---|---|---|---|---|---|
-| tt | 2049 MHz | 0.57 V | 13 in every frame | 3944 MHz | no, end of sweep |
+| tt | 1967 MHz | 0.61 V | 13 in every frame | 3651 MHz | no, end of sweep |
 | ss | 1497 MHz | 0.59 V | 13 in every frame | 2899 MHz | no, end of sweep |
 | ff | 2554 MHz | 0.62 V | 13 in every frame | 4968 MHz | no, end of sweep |
 
-  The ratios 12 and 18 and the step 24, 25, 23 count right at 1200 MHz at every corner, and the step lands in the first frame after the write. No corner found a limit below twice the ring's top, so the divider does not bound the loop's range, and the model's divider limit can be taken as the end of each sweep. The ss and ff rows come from runs with the repaired oscillator, which took 11 and 17 CPU-minutes. The tt row predates it (21 CPU-minutes).
+  The ratios 12 and 18 and the step 24, 25, 23 count right at 1200 MHz at every corner, and the step lands in the first frame after the write. No corner found a limit below twice the ring's top, so the divider does not bound the loop's range, and the model's divider limit can be taken as the end of each sweep. The runs, with the repaired oscillator, took 15, 11 and 17 CPU-minutes at tt, ss and ff.
 
 ## First frame after the reset release
 
