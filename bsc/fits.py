@@ -38,6 +38,7 @@ CONTROL_EDGE = 100e-12
 AC_HZ = 2e6
 PRESET_STEP_AT = 5e-9
 PRESET_STOP = 700e-9
+PRESET_FROM, PRESET_TO = 0, 3  # GAIN's step from 0.55 to 1.15 V, the largest it makes
 
 RATIO_COUNT = 13  # M = 3, S = 1: both moduli in every frame
 DIVIDER_FRAMES = 2
@@ -465,7 +466,7 @@ FILTER_NODES = ("vctrl", "xlf.nz", "vtune")
 
 
 def filter_deck(setting):
-    """Admittance of the filter's three nodes with their loads, then the preset voltages at vctrl."""
+    """Admittance of the filter's three nodes with their loads."""
     vdd = setting.vdd
     lines = header("bsc_lf with its loads", setting)
     lines += bias_lines(loads=("ib_cp", "ib_amp", "ib_vco"))
@@ -488,7 +489,18 @@ def filter_deck(setting):
         for j, node in enumerate(FILTER_NODES):
             steps_of_control += [f"let z{j}{k}_re = real(v({node}))", f"let z{j}{k}_im = imag(v({node}))",
                                  f"print z{j}{k}_re z{j}{k}_im"]
-    steps_of_control += ["alter vlevel dc = 0", "alter rhold = 1e12", f"alter vpreset dc = {vdd:g}"]
+    lines += control(steps_of_control)
+    return "\n".join(lines)
+
+
+def preset_levels_deck(setting):
+    """vctrl at each preset. The loads draw no current, so bsc_lf on bsc_bias alone gives the same levels."""
+    vdd = setting.vdd
+    lines = header("bsc_lf preset levels", setting)
+    lines += bias_lines()
+    lines += ["vsel0 sel0 0 0", "vsel1 sel1 0 0", "vpreset preset_en 0 {vdd}",
+              "xlf vdda 0 vctrl vtune vp055 vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf"]
+    steps_of_control = []
     for sel in range(4):
         steps_of_control += [f"alter vsel0 dc = {vdd * (sel & 1):g}", f"alter vsel1 dc = {vdd * (sel >> 1):g}", "op",
                              f"let preset{sel} = v(vctrl)", f"print preset{sel}"]
@@ -509,16 +521,28 @@ def filter_values(impedance, omega):
     return values
 
 
+def preset_loads(vdd):
+    """The pump with pump_en low on vctrl and the oscillator's tuning input on vtune, for a deck with bsc_bias.
+
+    The ring is held in power-down, because a running ring would need a step of a few ps for microseconds.
+    Its tuning input then loads vtune with the follower's whole gate, more than while it runs."""
+    return ["vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}", "ven en 0 0",
+            *(f"vcode{k} code{k} 0 {vdd * (PUMP_CODE >> k & 1):g}" for k in range(6)),
+            "xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_cp ib_amp vctrl bsc_cp",
+            *(f"vb{bit} b{bit} 0 {vdd * (POLE_BAND >> bit & 1):g}" for bit in range(4)),
+            "xvco vdda 0 vtune b0 b1 b2 b3 vdda 0 ib_vco ckp ckn bsc_vco", "cckp ckp 0 30f", "cckn ckn 0 30f"]
+
+
 def preset_deck(setting):
-    """C2's node through the preset path, from the 0.70 V preset to the 1.15 V one."""
+    """C2's node through the preset path, from the 0.55 V preset to the 1.15 V one as GAIN steps it."""
     vdd = setting.vdd
     lines = header("bsc_lf preset step", setting)
-    lines += bias_lines()
-    lines += control_lines("sel0", [(0.0, 1)], vdd)
-    lines += control_lines("sel1", steps([(0.0, 0), (PRESET_STEP_AT, 1)]), vdd)
-    lines += ["vpreset preset_en 0 {vdd}", "cload vtune 0 0.1p",
-              "xlf vdda 0 vctrl vtune vp055 vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf",
-              ".option method=trap klu"]
+    lines += bias_lines(loads=("ib_cp", "ib_amp", "ib_vco"))
+    for bit in range(2):
+        lines += control_lines(f"sel{bit}", steps([(0.0, PRESET_FROM >> bit & 1), (PRESET_STEP_AT, PRESET_TO >> bit & 1)]),
+                               vdd)
+    lines += ["vpreset preset_en 0 {vdd}", "xlf vdda 0 vctrl vtune vp055 vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf",
+              *preset_loads(vdd), ".option method=trap klu"]
     lines += control([f"tran 100p {PRESET_STOP:.4e} 0 1n", "wrdata preset.txt v(vctrl)"])
     return "\n".join(lines)
 
@@ -526,7 +550,7 @@ def preset_deck(setting):
 def preset_response(values, preset_ohms, start_volts, preset_volts, times):
     """vctrl of the model's filter after the preset source steps from start_volts to preset_volts at time 0."""
     g2, g3, gp = 1 / values["lf_r2_ohm"], 1 / values["lf_r3_ohm"], 1 / preset_ohms
-    conductance = np.array([[g2 + g3 + gp, -g2, -g3], [-g2, g2 + gp, 0.0], [-g3, 0.0, g3]])
+    conductance = np.array([[g2 + g3, -g2, -g3], [-g2, g2 + gp, 0.0], [-g3, 0.0, g3]])
     capacitance = np.array([values["lf_c1_f"], values["lf_c2_f"], values["lf_c3_f"]])
     rates, vectors = np.linalg.eig(-conductance / capacitance[:, None])
     start = np.linalg.solve(vectors, np.full(3, start_volts - preset_volts))
@@ -536,8 +560,8 @@ def preset_response(values, preset_ohms, start_volts, preset_volts, times):
 
 def preset_resistance(values, time, vctrl, step_at, start_volts, preset_volts):
     """The model's preset source resistance whose vctrl follows a simulated preset step best, in the least
-    squares over the run, and the rms error left. The model drives vctrl and C2's node apart, where the
-    transistor path drives both from one node, so the fit weighs vctrl, which sets the ring frequency."""
+    squares over the run, and the rms error left. Model and transistors both drive C2's node alone, and
+    vctrl follows it through R2."""
     time, vctrl = np.asarray(time, float), np.asarray(vctrl, float)
     after = time > step_at
     if after.sum() < 20:
@@ -563,20 +587,60 @@ def preset_resistance(values, time, vctrl, step_at, start_volts, preset_volts):
     return 10 ** best, error(best)
 
 
+def settling_tau(time, volts, final, start, upper=0.3, lower=0.01):
+    """Time constant of the slowest part of a step response from start towards final: a line through
+    log|v - final| over the samples after the residual first falls below upper times the step, down to lower."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    after = time >= start
+    if after.sum() < 2:
+        raise FitError("no samples after the step")
+    residual = np.abs(volts[after] - final)
+    step = residual[0]
+    if not step > 0:
+        raise FitError("the response starts at its final value")
+    below = np.nonzero(residual < upper * step)[0]
+    if below.size == 0:
+        raise FitError(f"the response never comes within {upper:.0%} of its step")
+    tail = np.arange(residual.size) >= below[0]
+    keep = tail & (residual > lower * step)
+    if keep.sum() < 10:
+        raise FitError(f"{keep.sum()} samples between {upper:.0%} and {lower:.0%} of the step; 10 needed")
+    slope = np.polyfit(time[after][keep], np.log(residual[keep]), 1)[0]
+    if not slope < 0:
+        raise FitError("the residual does not decay")
+    return -1 / slope
+
+
+def residual_counts(time, volts, final, settle_from, gain, tau):
+    """Feedback counts that the residual of a step adds to a count opened at settle_from and long enough for the
+    residual to die: gain (Hz/V) times the integral of v - final, the part beyond the record taken as its last
+    residual times tau."""
+    time, volts = np.asarray(time, float), np.asarray(volts, float)
+    keep = time >= settle_from
+    if keep.sum() < 2:
+        raise FitError("the record ends before the count would open")
+    residual = volts[keep] - final
+    return gain * (np.trapezoid(residual, time[keep]) + residual[-1] * tau)
+
+
 def loop_filter(setting):
     folder = setting.folder / "filter"
     log = spice.run(filter_deck(setting), folder, "filter", minutes=10)
     names = [f"z{j}{k}_{part}" for j in range(3) for k in range(3) for part in ("re", "im")]
-    found = spice.measures(log, names + [f"preset{sel}" for sel in range(4)])
+    found = spice.measures(log, names)
     impedance = [[found[f"z{j}{k}_re"] + 1j * found[f"z{j}{k}_im"] for k in range(3)] for j in range(3)]
     values = filter_values(impedance, 2 * math.pi * AC_HZ)
+    log = spice.run(preset_levels_deck(setting), folder, "levels", minutes=10)
+    found = spice.measures(log, [f"preset{sel}" for sel in range(4)])
     presets = {f"preset_v_{sel}": found[f"preset{sel}"] for sel in range(4)}
 
     spice.run(preset_deck(setting), folder, "preset", minutes=10)
     wave = columns(folder / "preset.txt", ["time", "v(vctrl)"])
-    ohms, rms = preset_resistance(values, wave["time"], wave["v(vctrl)"], PRESET_STEP_AT + CONTROL_EDGE / 2,
-                                  presets["preset_v_1"], presets["preset_v_3"])
-    return values | presets | {"preset_r_ohm": ohms}, rms
+    start, final = presets[f"preset_v_{PRESET_FROM}"], presets[f"preset_v_{PRESET_TO}"]
+    step_at = PRESET_STEP_AT + CONTROL_EDGE / 2
+    ohms, rms = preset_resistance(values, wave["time"], wave["v(vctrl)"], step_at, start, final)
+    tau = settling_tau(wave["time"], wave["v(vctrl)"], final, step_at)
+    return values | presets | {"preset_r_ohm": ohms}, {"preset_rms_v": rms, "preset_tau_s": tau}
 
 
 # DIVIDER LIMIT

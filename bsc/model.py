@@ -171,14 +171,15 @@ def fit_blocks(setting, report):
     report("divider")
     detector = fits.detector(setting)
     report("detector")
-    filtering, preset_rms = fits.loop_filter(setting)
+    filtering, preset = fits.loop_filter(setting)
     report("filter")
     params = {"ref_hz": REFERENCE_HZ}
     params |= {f"vco_volts_{i}": float(v) for i, v in enumerate(volts)}
     params |= {f"vco_hz_{band}_{i}": float(hertz[band, i]) for band in range(fits.BANDS) for i in range(len(volts))}
     params |= {"vco_pole_hz": found["vco_pole_hz"]} | detector | filtering | limit
     params |= {"div2_delay_s": found["div2_delay_s"]}
-    notes = {"preset_rms_mv": preset_rms * 1e3, "limit_levels_tried": len(tried)}
+    notes = {"preset_rms_mv": preset["preset_rms_v"] * 1e3, "preset_tau_ns": preset["preset_tau_s"] * 1e9,
+             "limit_levels_tried": len(tried)}
     return params, notes
 
 
@@ -274,6 +275,7 @@ def main(argv=None):
         figure(f"fit_preset_v_{sel}", params[f"preset_v_{sel}"])
     figure("fit_preset_r_kohm", params["preset_r_ohm"] / 1e3)
     figure("fit_preset_rms_mv", notes["preset_rms_mv"])
+    figure("fit_preset_tau_ns", notes["preset_tau_ns"])
     figure("fit_div_levels_tried", notes["limit_levels_tried"])
     figure("fit_div_delay_ps", params["div_delay_s"] * 1e12)
     figure("fit_div_fmax_mhz", params["div_fmax_hz"] / 1e6)

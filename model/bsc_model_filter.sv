@@ -18,7 +18,7 @@ module bsc_model_filter (
   logic started = 1'b0;
 
   // MODES OF BOTH NETWORKS
-  // Index 0 is the network alone, index 1 with the preset source on vctrl and C2's node.
+  // Index 0 is the network alone, index 1 with the preset source on C2's node.
   real lambda [0:1][0:2];
   real to_mode [0:1][0:8];    // z = to_mode * x
   real from_mode [0:1][0:8];  // x = from_mode * z
@@ -84,7 +84,7 @@ module bsc_model_filter (
     root[0] = $sqrt(c1);
     root[1] = $sqrt(c2);
     root[2] = $sqrt(c3);
-    g[0] = g2 + g3 + preset_g; g[1] = -g2;           g[2] = -g3;
+    g[0] = g2 + g3;            g[1] = -g2;           g[2] = -g3;
     g[3] = -g2;                g[4] = g2 + preset_g; g[5] = 0.0;
     g[6] = -g3;                g[7] = 0.0;           g[8] = g3;
     for (i = 0; i < 3; i++)
@@ -168,10 +168,7 @@ module bsc_model_filter (
     if ((preset_en === 1'b1 ? 1 : 0) != mode) select(preset_en === 1'b1 ? 1 : 0);
     d0 = current;
     d1 = 0.0;
-    if (mode == 1) begin
-      d0 += preset_v[preset_sel] / preset_r;
-      d1 = preset_v[preset_sel] / preset_r;
-    end
+    if (mode == 1) d1 = preset_v[preset_sel] / preset_r;
     z0_0 = t00 * x[0] + t01 * x[1] + t02 * x[2];
     z0_1 = t10 * x[0] + t11 * x[1] + t12 * x[2];
     z0_2 = t20 * x[0] + t21 * x[1] + t22 * x[2];

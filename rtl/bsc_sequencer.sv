@@ -4,10 +4,8 @@ module bsc_sequencer #(
   parameter int PRESET_CYCLES     = 16,
   parameter int BAND_SETTLE       = 8,
   parameter int BAND_WINDOW       = 32,
-  // GAIN settling of 32 cycles is 4.6 time constants of the preset through C2
-  // (140 ns), so after the 0.60 V step the remaining error moves a 256-cycle count
-  // by 0.05 even at 55 MHz/V, the top of the code range.
-  parameter int GAIN_SETTLE       = 32,
+  // 55 MHz/V x 0.6 V x 91 ns (slowest preset, ss) x exp(-480 ns / 91 ns) = 0.016 count
+  parameter int GAIN_SETTLE       = 24,
   parameter int GAIN_WINDOW       = 256,
   parameter int READ_DELAY        = 4,
   parameter int GAIN_REPEAT_LIMIT = 4,

@@ -4,45 +4,47 @@
 xpd_inv pd vssa vssa vdda vdda pd_b sky130_fd_sc_hd__inv_1
 
 * PRESET LADDER
-* 36 equal units of 175 ohm from vssa to vdda, tapped at 11, 14, 17 and 23 units. Equal units keep the
-* tap ratios exact over corners and temperature. The 6.3 kohm total holds the 0.85 V tap at 1.6 kohm Thevenin (1.9 kohm at ss).
-xrladder01 ladder01 ladder_bottom vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder02 ladder02 ladder01 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder03 ladder03 ladder02 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder04 ladder04 ladder03 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder05 ladder05 ladder04 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder06 ladder06 ladder05 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder07 ladder07 ladder06 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder08 ladder08 ladder07 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder09 ladder09 ladder08 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder10 ladder10 ladder09 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder11 vp055 ladder10 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder12 ladder12 vp055 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder13 ladder13 ladder12 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder14 vp070 ladder13 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder15 ladder15 vp070 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder16 ladder16 ladder15 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder17 vp085 ladder16 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder18 ladder18 vp085 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder19 ladder19 ladder18 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder20 ladder20 ladder19 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder21 ladder21 ladder20 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder22 ladder22 ladder21 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder23 vp115 ladder22 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder24 ladder24 vp115 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder25 ladder25 ladder24 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder26 ladder26 ladder25 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder27 ladder27 ladder26 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder28 ladder28 ladder27 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder29 ladder29 ladder28 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder30 ladder30 ladder29 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder31 ladder31 ladder30 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder32 ladder32 ladder31 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder33 ladder33 ladder32 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder34 ladder34 ladder33 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder35 ladder35 ladder34 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xrladder36 vdda ladder35 vssa sky130_fd_pr__res_high_po w=5.73 l=1.80
-xmladder_off ladder_bottom pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58  $ about 12 ohm, lifts the taps by 2 to 3 mV
+* 36 equal units of 120 ohm from vssa to vdda, tapped at 11, 14, 17 and 23 units. Equal units keep the
+* tap ratios exact over corners and temperature. Each unit is two 240 ohm strips in parallel.
+* The taps charge C2 directly, so their Thevenin resistance sets the preset time constant: the 4.3 kohm
+* total holds the 0.85 V tap at 1.08 kohm (1.27 kohm at ss) for 0.42 mA at tt.
+xrladder01 ladder01 ladder_bottom vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder02 ladder02 ladder01 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder03 ladder03 ladder02 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder04 ladder04 ladder03 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder05 ladder05 ladder04 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder06 ladder06 ladder05 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder07 ladder07 ladder06 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder08 ladder08 ladder07 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder09 ladder09 ladder08 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder10 ladder10 ladder09 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder11 vp055 ladder10 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder12 ladder12 vp055 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder13 ladder13 ladder12 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder14 vp070 ladder13 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder15 ladder15 vp070 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder16 ladder16 ladder15 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder17 vp085 ladder16 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder18 ladder18 vp085 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder19 ladder19 ladder18 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder20 ladder20 ladder19 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder21 ladder21 ladder20 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder22 ladder22 ladder21 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder23 vp115 ladder22 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder24 ladder24 vp115 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder25 ladder25 ladder24 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder26 ladder26 ladder25 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder27 ladder27 ladder26 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder28 ladder28 ladder27 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder29 ladder29 ladder28 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder30 ladder30 ladder29 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder31 ladder31 ladder30 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder32 ladder32 ladder31 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder33 ladder33 ladder32 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder34 ladder34 ladder33 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder35 ladder35 ladder34 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xrladder36 vdda ladder35 vssa sky130_fd_pr__res_high_po w=5.73 l=2.95 mult=2 m=2
+xmladder_off ladder_bottom pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=72 l=0.15 ad=20.88 as=20.88 pd=144.58 ps=144.58  $ about 8 ohm, lifts the taps by 2 to 3 mV
 
 * REFERENCE DIVIDER
 * vref is 8/15 of vdda from the same 12 kohm unit as the filter's R2.

@@ -226,8 +226,8 @@ FILTER = {"lf_r2_ohm": 12e3, "lf_c2_f": 45e-12, "lf_c1_f": 1e-12, "lf_r3_ohm": 6
 
 
 def test_preset_response_settles_with_the_slow_mode():
-    # Late on, C2 charges through the preset resistance in parallel with R2 and the preset resistance again.
-    tau = 45e-12 / (1 / 3.3e3 + 1 / 15.3e3)
+    # Late on, the three capacitors charge together through the preset resistance on C2's node.
+    tau = 3.3e3 * (45e-12 + 1e-12 + 0.6e-12)
     times = np.array([0.0, 2 * tau, 4 * tau, 1e-3])
     response = fits.preset_response(FILTER, 3.3e3, 0.70, 1.15, times)
     assert response[0] == pytest.approx(0.70)
@@ -250,6 +250,42 @@ def test_preset_resistance_refuses_a_step_that_is_not_followed():
     time = np.linspace(0.0, 700e-9, 1500)
     with pytest.raises(FitError):
         fits.preset_resistance(FILTER, time, np.full_like(time, 0.70), 5e-9, 0.70, 1.15)
+
+
+def test_settling_tau_reads_the_slow_mode_in_both_directions():
+    time = np.linspace(0.0, 1e-6, 4001)
+    for start, final in ((0.55, 1.15), (1.15, 0.85)):
+        # a fast mode holding a fifth of the step, and the 80 ns mode that the fit must read
+        volts = final + (start - final) * (0.2 * np.exp(-time / 5e-9) + 0.8 * np.exp(-time / 80e-9))
+        assert fits.settling_tau(time, volts, final, 0.0) == pytest.approx(80e-9, rel=0.01)
+
+
+def test_settling_tau_refuses_a_flat_or_growing_response():
+    time = np.linspace(0.0, 1e-6, 1001)
+    with pytest.raises(FitError):
+        fits.settling_tau(time, np.full_like(time, 0.7), 0.7, 0.0)
+    with pytest.raises(FitError):
+        fits.settling_tau(time, 0.7 + 0.1 * time / 1e-6, 0.6, 0.0)
+    with pytest.raises(FitError):
+        fits.settling_tau(time, np.full_like(time, 0.7), 0.6, 2e-6)
+
+
+def test_residual_counts_of_an_exponential():
+    tau, gain = 90e-9, 55e6
+    time = np.linspace(0.0, 3e-6, 30001)
+    volts = 1.15 - 0.6 * np.exp(-time / tau)
+    expected = -gain * 0.6 * tau * math.exp(-480e-9 / tau)
+    assert fits.residual_counts(time, volts, 1.15, 480e-9, gain, tau) == pytest.approx(expected, rel=1e-3)
+    # a record cut short is completed by its last residual times tau
+    short = time <= 700e-9
+    assert fits.residual_counts(time[short], volts[short], 1.15, 480e-9, gain, tau) == pytest.approx(expected, rel=1e-3)
+    assert fits.residual_counts(time, 2 * 1.15 - volts, 1.15, 480e-9, gain, tau) == pytest.approx(-expected, rel=1e-3)
+
+
+def test_residual_counts_needs_the_count_inside_the_record():
+    time = np.linspace(0.0, 400e-9, 401)
+    with pytest.raises(FitError):
+        fits.residual_counts(time, np.full_like(time, 1.0), 1.15, 480e-9, 55e6, 90e-9)
 
 
 # DIVIDERS

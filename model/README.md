@@ -5,7 +5,7 @@
 | Module | Block | Model |
 |---|---|---|
 | `bsc_model_pump` | Detector and pump | Tri-state detector: up and dn rise `pfd_delay_s` after their clock edges and both clear `pfd_reset_s` after the later one has risen. The pump current is code times the up unit while up is high, less code times the dn unit while dn is high, gated by pump_en and analog_pd. Far flags sample up and dn 1.5 ns plus the detector's delay and overlap after each clock edge, so a flag is set when the other edge is more than 1.5 ns late, and hold until the next sample |
-| `bsc_model_filter` | Loop filter | C1 on vctrl, R2 and C2 from vctrl to ground, R3 to vtune, C3 on vtune, and with preset_en a source of `preset_v_<sel>` behind `preset_r_ohm` on vctrl and on C2's node. Between changes of the pump current or preset the state is the exact solution of the linear network, from its modes |
+| `bsc_model_filter` | Loop filter | C1 on vctrl, R2 and C2 from vctrl to ground, R3 to vtune, C3 on vtune, and with preset_en a source of `preset_v_<sel>` behind `preset_r_ohm` on C2's node, which vctrl follows through R2, as in the transistor filter. Between changes of the pump current or preset the state is the exact solution of the linear network, from its modes |
 | `bsc_model_vco` | Oscillator | vtune passes the tuning pole (`vco_pole_hz`), solved exactly over each filter segment. The ring frequency is the band's table, linear in control voltage and held flat beyond its grid, times freq_scale. Phase is integrated a cycle at a time with the trapezoidal rule, and each rising edge lands on a whole cycle of phase |
 | `bsc_model_divider` | Prescaler and counters | fb_clk rises `div_delay_s` after every (4M + S)th rising ring edge and falls after two prescaler cycles. M and S are taken when fb_clk rises, and the first frame after div_rst ends at the fourth ring edge. Above `div_fmax_hz` every other ring edge is lost, so the count reads low |
 | `bsc_model_outputs` | Divide-by-two and outputs | I on rising and Q on falling ring edges, `div2_delay_s` late, then the output block's two-flop lock gate, its bypass flops and mux at zero delay. analog_pd clears the gate and holds the converters high, and bypass still passes ref_clk with the PLL stopped, as in the transistor block |
@@ -28,8 +28,8 @@ Every fit simulates this corner's netlist through `$SIGNOFF_HEADER` and `$SIGNOF
 | `div_delay_s`, `div_fmax_hz` | bsc_presc and bsc_swallow at N = 13 in the last band group, band 15 with vtune at the supply; lower levels of band 15 only if it miscounts there | Ring edge to fb_clk edge, and the highest ring frequency at which every frame holds 13 cycles |
 | `div2_delay_s` | bsc_div2 as the ring's load during the pole's run | Rising ring edge to the crossing of the I outputs |
 | `pfd_delay_s`, `pfd_reset_s`, `cp_unit_up_a`, `cp_unit_dn_a` | bsc_pfd from kit inverters driving bsc_cp at code 22 into vctrl held at 0.85 V | Reference to up edge and the up/dn overlap on aligned clocks, and the flat top of the pump current in 8 ns up and dn pulses |
-| `lf_*`, `preset_v_<sel>` | bsc_lf with bsc_cp, its amplifier and bsc_vco on its nodes, AC at 2 MHz, then an operating point at each preset | R2 and R3 from the admittance between the nodes, C1, C2 and C3 as each node's total to ground, and vctrl at each preset |
-| `preset_r_ohm` | bsc_lf with bsc_bias, preset stepped from 0.70 to 1.15 V | Time constant of C2's node, matched by the model network's slowest mode |
+| `lf_*`, `preset_v_<sel>` | bsc_lf with bsc_cp, its amplifier and bsc_vco on its nodes, AC at 2 MHz, then bsc_lf on bsc_bias at each preset | R2 and R3 from the admittance between the nodes, C1, C2 and C3 as each node's total to ground, and vctrl at each preset from an operating point |
+| `preset_r_ohm` | bsc_lf on bsc_bias with the pump (pump_en low) on vctrl and the oscillator's tuning input on vtune, the ring held in power-down, preset stepped from 0.55 to 1.15 V as GAIN steps it | The resistance whose vctrl follows the simulated vctrl best in the least squares over 700 ns. The stage prints the rms error left (`fit_preset_rms_mv`) and the transistors' time constant from 30% to 1% of the step (`fit_preset_tau_ns`) |
 
 ## Loop figures
 
