@@ -14,7 +14,8 @@ GRID = (0.3, 0.55, 0.70, 0.85, 1.0, 1.15, 1.3)  # the supply is the last point
 SHAPE_BANDS = (0, 5, 10, 15)  # the whole grid
 PRESET_LEVELS = (0.55, 0.70, 0.85, 1.15)  # every other band, at the voltages the sequencer presets
 REFERENCE_LEVEL = 0.85
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 40  # within 0.12 % of 50 at tt, under the 0.3 % that three of the pole's time constants leave
+POLE_STEPS_PER_CYCLE = 50
 START_UP = 20e-9
 SETTLE_CYCLES = 2
 SETTLE_TAUS = 3  # after each step, in time constants of the tuning pole
@@ -286,7 +287,7 @@ def ring_table(setting, report):
     # TUNING POLE
     pole = pole_windows()
     plan = guess_plan(vdd)
-    step = 1 / (STEPS_PER_CYCLE * plan[POLE_BAND][1.0] / FIRST_GUESS_MARGIN)  # the grid level above the step
+    step = 1 / (POLE_STEPS_PER_CYCLE * plan[POLE_BAND][1.0] / FIRST_GUESS_MARGIN)  # the grid level above the step
     spice.run(ring_deck(setting, pole, step), folder / "pole", "ring", minutes=20)
     wave = columns(folder / "pole" / "ring.txt", ["time", "v(ckp)", "v(ckn)", "v(ip)", "v(in)"])
     edges = measure.crossings(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0)

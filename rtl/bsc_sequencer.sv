@@ -4,7 +4,7 @@ module bsc_sequencer #(
   parameter int PRESET_CYCLES     = 16,
   parameter int BAND_SETTLE       = 8,
   parameter int BAND_WINDOW       = 32,
-  // 55 MHz/V x 0.6 V x 91 ns (slowest preset, ss) x exp(-480 ns / 91 ns) = 0.016 count
+  // 55 MHz/V x 0.6 V x 91 ns (slowest preset, ss) x exp(-480 ns / 91 ns) = 0.015 count
   parameter int GAIN_SETTLE       = 24,
   parameter int GAIN_WINDOW       = 256,
   parameter int READ_DELAY        = 4,
