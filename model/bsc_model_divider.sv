@@ -32,7 +32,23 @@ module bsc_model_divider (
 
   initial fb_clk = 1'b0;
 
+  // OUTPUT EDGES
+  // fb_clk follows the counters by delay_ns. An edge still on its way when div_rst rises is dropped,
+  // so the first frame after reset starts from fb_clk low and reloads the ratio on its rising edge.
+  integer epoch = 0;
+
+  task automatic drive(input logic level);
+    fork
+      begin
+        automatic integer issued = epoch;
+        #(delay_ns);
+        if (issued == epoch) fb_clk = level;
+      end
+    join_none
+  endtask
+
   always @(posedge div_rst) begin
+    epoch++;
     count = 0;
     frame = 4;
     skip = 1'b0;
@@ -48,9 +64,9 @@ module bsc_model_divider (
         if (count == frame) begin
           count = 0;
           frame = 1 << 30;
-          fb_clk <= #(delay_ns) 1'b1;
+          drive(1'b1);
         end
-        if (count == high_cycles) fb_clk <= #(delay_ns) 1'b0;
+        if (count == high_cycles) drive(1'b0);
       end
     end
 

@@ -217,6 +217,15 @@ def test_divider_counts_and_fails_above_its_limit(tmp_path):
 
 
 @needs_icarus
+def test_divider_drops_an_edge_in_flight_at_reset(tmp_path):
+    code, text, figures = simulate(tmp_path, "divider_reset")
+    assert code == 0, text
+    assert figures["fb_in_reset"] == 0
+    assert figures["fb_edges_after_reset"] > 50
+    assert figures["count_after_reset"] == 13
+
+
+@needs_icarus
 def test_detector_overlap_and_far_flags(tmp_path):
     code, text, figures = simulate(tmp_path, "detector")
     assert code == 0, text

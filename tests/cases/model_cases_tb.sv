@@ -71,9 +71,11 @@ module model_cases_tb;
     ring_edges++;
     between++;
   end
+  integer fb_edges = 0;
   always @(posedge fb_clk) begin
     between_last = between;
     between = 0;
+    fb_edges++;
   end
   always @(posedge clk_i) begin
     clk_edges++;
@@ -173,6 +175,21 @@ module model_cases_tb;
       count_frame(24, "count_n24");
       dut.freq_scale = 3.0;
       count_frame(13, "count_fast");
+    end else if (which == "divider_reset") begin
+      #3000;
+
+      // div_rst rises while the rising fb_clk edge that ends a frame is on its way
+      @(posedge fb_clk);
+      wait (dut.divider.count == 0 && dut.divider.frame == (1 << 30));
+      #0.5;
+      div_rst = 1'b1;
+      #20;
+      show("fb_in_reset", fb_clk);
+      div_rst = 1'b0;
+      fb_edges = 0;
+      #2000;
+      show("fb_edges_after_reset", fb_edges);
+      show("count_after_reset", between_last);
     end else if (which == "detector") begin
       pump_alone.unit_up = 2.5e-6;
       pump_alone.unit_dn = 2.4e-6;

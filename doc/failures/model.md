@@ -33,3 +33,7 @@ The model puts preset_r_ohm between the preset voltage and each of vctrl and C2'
 - A `case` statement on a string selected the first item whatever the string (Icarus 13). The test cases use `if` on strings.
 - `$sscanf` with `%d` reads underscores as part of a number, so `vco_hz_3_11` scanned as 311. The parameter reader matches keys against formatted names instead.
 - Automatic functions and loops over arrays cost about 100 µs an event. The filter keeps the network in use in scalars, and the oscillator plans one wake-up a ring cycle, each carrying its own number so that a replanned one finds an earlier one stale. A 25 µs lock now takes about 2 s.
+
+## A feedback edge landed inside the divider's reset
+
+With the parameters fitted at tt, the logic bench's power-down case stopped locking after the power-down in LOCKED: the band search read no feedback edge at all, ended in band 15 and set cal_fail (logic bench on the tt file of the model stage). The divider model put each fb_clk edge on a delayed non-blocking assignment. A rising edge scheduled less than div_delay_s before div_rst rose landed inside the reset, so fb_clk was still high at the release, the first frame's rising edge was lost and the ratio was never reloaded. The hand-written file's 1 ns delay had missed this timing by chance. Each edge now goes out through a task that drops it when div_rst has risen since it was scheduled, and the model's divider case checks a reset placed half a delay after a frame's last ring edge.
