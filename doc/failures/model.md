@@ -37,3 +37,13 @@ The model puts preset_r_ohm between the preset voltage and each of vctrl and C2'
 ## A feedback edge landed inside the divider's reset
 
 With the parameters fitted at tt, the logic bench's power-down case stopped locking after the power-down in LOCKED: the band search read no feedback edge at all, ended in band 15 and set cal_fail (logic bench on the tt file of the model stage). The divider model put each fb_clk edge on a delayed non-blocking assignment. A rising edge scheduled less than div_delay_s before div_rst rose landed inside the reset, so fb_clk was still high at the release, the first frame's rising edge was lost and the ratio was never reloaded. The hand-written file's 1 ns delay had missed this timing by chance. Each edge now goes out through a task that drops it when div_rst has risen since it was scheduled, and the model's divider case checks a reset placed half a delay after a frame's last ring edge.
+
+## Model bench CPU above the plan
+
+The model bench took 11.3 to 12.7 CPU-minutes a corner on a loaded machine against the plan's 8 (tt, ss and ff runs of the model stage), and 9 to 10 of them were the tuning pole and the band table. Every level of the table was tied to the step limit of its group's fastest level, 50 points a ring cycle. We tried three cuts on the tt run's saved decks:
+
+- 30 points a cycle read the table 0.03 to 0.2% slow against 50 and cut the time points by 40%. The error grows with frequency inside a group, so it tilts the local gain by up to 1%.
+- Reading each level after two of the pole's time constants instead of three, with the single-pole tail of the previous level subtracted, disagreed with the three-constant reading by 0.1 to 0.3%, and by up to 0.9% after the step up from 0.3 V. The tuning path is not a single pole there.
+- 40 points a cycle read the table within 0.12% of 50 (median 0.03% slow) and cut the time points of the table and the divider by 20%. We kept this one.
+
+The CPU a run still follows the machine's load more than the bench: the same tt fits took 8.1 CPU-minutes on a quieter machine and 11.7 on a loaded one.
