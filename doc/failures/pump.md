@@ -38,3 +38,46 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 - The hold switches share their gate with the dummies, so a hold turns on slightly before its phase switch turns off and the rail shoots through into the parking tap.
 - We tried driving the holds from a NAND and a NOR of the first and last driver stages, so they break before the phase switches make. At tt the PMOS units then delivered 12 fC per 8 units and Q_net at code 8 was +5 fC, because the source floated for the extra gate delay after each pulse.
 - We went back to the shared gate. The shoot-through stays in the design and is part of what the bench measures.
+
+## Offset bench read too early or too coarse
+
+- With two settling cycles from the operating point the spo deck read 49 ps at tt, code 63 and 0.85 V, against 17 ps after four, six or ten cycles. With reltol 1e-3 it read 28 ps.
+- The parking taps, the source-to-cascode nodes and the cascode gates only reach their periodic state after three or four pulses, and the net charge is a small difference of large charges.
+- The bench runs four settling cycles at reltol 3e-4 and a 1 ns step limit. Against reltol 1e-4 and a 0.5 ns limit this stays within 1 ps at code 8 and 0.5 V.
+
+## Quiet-time tail of the PMOS units sets the ripple at code 63
+
+- The spur bench read -38.7 dBc at tt, code 63, from 1.69 mV of ripple on vtune at 50 MHz, only 3.7 dB inside the limit.
+- After each pulse the node between each PMOS source and its cascode is left near 1.44 V, against 1.18 V at the operating point, and drains through the cascode in weak inversion for the rest of the period. In the quiet part of the cycle the pump puts out 0.45 µA at code 63 and 0.05 µA at code 8 at tt, while the idle operating point gives 0.6 nA. At the zero-charge phase each pulse takes back that charge (about 9 fC at code 63), so vctrl carries a sawtooth.
+- The same tail is worth -52 ps in the offset at code 8, which the switching residual (+134 ps) and the up/down difference of the pulse edges (-56 ps) balance to 26 ps. The terms are far outside the 20/5/5/30 ps split of the budget even where the sum meets its limit, so the offset rests on that balance.
+- Not mended yet. Parking the source-to-cascode node as well as the source would end the tail, but it moves the switching charge, and the gate-line split and parking taps have to be tuned again with it. Found in the tt run of the spur bench and a tt run of the spo deck that printed the pump's internal nodes.
+
+## Offset over 60 ps in mismatch samples
+
+- Six mismatch samples of the spo bench at tt read 28.4, 12.7, 76.9, 7.0, 24.3 and 61.5 ps, so two of them miss the 60 ps limit. Without mismatch the bench reads 25.8 ps (code 8, 0.5 V).
+- In the two misses the skew term, the width of up less the width of dn at the detector's outputs, was +38.1 and +21.3 ps, and over the six samples it ran from -27.3 to +38.1 ps against 0.3 ps without mismatch. The term counts everything ahead of the pump's inputs: the bench's two kit clock buffers and the detector, whose two flops and up and dn drivers are single minimum-size kit cells and devices with unmatched delays. The budget gives the detector 5 ps.
+- A rerun of sample 3 that printed the detector's nodes reproduced its 76.9 ps and split the 38.1 ps of skew: the two flops' clock-to-output delays differ by 18.4 ps and their reset-to-output delays by 10.5 ps, the up and dn drivers add 7.0 ps and the bench's clock buffers 2.2 ps.
+- The pump's own share (offset less skew) was 17 to 56 ps in the same samples, centred near the 26 ps of the sample-free run, because the switching residual, the quiet-time tail and the up/down difference of the pulse edges do not cancel at code 8.
+- Not mended in this round. Moving the pump's share to zero at code 8 through the gate-line split would still leave the detector's 38 ps and the pump's own spread of about 20 ps, so the detector needs matched, larger flops and drivers as well. The failing samples are samples 3 and 6 of the sign-off tool's tt run of the spo bench.
+
+## Offset at ff, code 63
+
+- Five mismatch samples of the spo bench at ff read 52.1, 47.4, 66.6, 31.4 and 25.0 ps, each worst at code 63 and 0.5 V. In the third the skew term was -1.0 ps, so the miss is the pump's own.
+- At ff the switching residual at code 63 is 95 to 128 ps, against a leakage term of -15 to -27 ps and an up/down term of -40 to -52 ps. The up side leads by 13 to 18% in the charge it adds when its pulse stands out alone, and the overlap is only 290 to 310 ps, so the terms do not cancel as they do at tt.
+- Not mended in this round. The next step is to move charge from the NMOS to the PMOS gate line at code 63 and check tt, where code 8 is the worst case, in the same runs.
+
+## Offset at ss
+
+- Without mismatch the spo bench reads 25.8 ps at ss (code 8, 0.5 V), with -22.2 ps at code 63 and 1.2 V. Mismatch sample 2 read -72.4 ps (code 63, 1.2 V), and samples 1 and 3 stopped with the zero-charge phase outside the +-100 ps points. In sample 1 the charges at code 63 and 0.85 V put it near -102 ps, with the up pulse 46 ps wider than dn.
+- At ss the pump's share falls with code and control voltage, so code 63 at 1.2 V sits near -22 ps before mismatch, and the detector's skew comes on top.
+- The bench's phase points should move to +-200 ps, so that a sample far outside the limit still prints its figure. Not mended in this round.
+
+## A kit cell of the detector outside its model's range at ss
+
+- Hand runs of the spo and spur benches at ss stopped before the transient: BSIM4 parameter checking finds Dsub and Pclm negative in the high-threshold PMOS (0.42/0.5 um, bin 46) inside sky130_fd_sc_hd__dlygate4sd3_1, which the detector uses six times in its far-flag delays. A deck with that cell alone fails the same way at ss, at 27 C as well as at 105 C.
+- The sign-off tool's start-up file sets ng_nomodcheck, so its runs go on, and the mismatch samples at ss were run the same way. The far-flag delays at ss then come from a model outside its checked range. The cell and the detector are not the pump's, so nothing was changed here.
+
+## Spur bench took the gain of band 15
+
+- The first spur bench took K_vco from band 15 between 0.5 and 0.6 V. With the new oscillator band 15 runs at 1.42 GHz there at tt and 1.89 GHz at ff, far above any lock, and a sample at ff read -35.9 dBc with 882 MHz/V.
+- The band search keeps the highest band at or below the target at 0.70 V, and the ring's gain grows with its frequency, so the worst lock is at 1200 MHz in that band. The bench now finds that band from bands 15 and 11 at 0.70 V, checks that the next band runs above 1200 MHz, and takes the gain over 0.6 to 0.85 V. At tt this gave band 11 and 485 MHz/V, and the spur at code 63 went from -39.5 to -41.9 dBc.
