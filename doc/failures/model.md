@@ -40,7 +40,7 @@ With the parameters fitted at tt, the logic bench's power-down case stopped lock
 
 ## Model bench CPU above the plan
 
-The model bench took 11.3 to 15.3 CPU-minutes a corner on a loaded machine against the plan's 8 (tt, ss and ff runs of the model stage), and 9 to 10 of them were the tuning pole and the band table. Every level of the table was tied to the step limit of its group's fastest level, 50 points a ring cycle. We tried three cuts on the tt run's saved decks:
+The model bench took 11.3 to 15.3 CPU-minutes a corner on a loaded machine against the plan's 8 (tt, ss and ff runs of the model stage), and 9 to 12 of them were the tuning pole and the band table. Every level of the table was tied to the step limit of its group's fastest level, 50 points a ring cycle. We tried three cuts on the tt run's saved decks:
 
 - 30 points a cycle read the table 0.03 to 0.2% slow against 50 and cut the time points by 40%. The error grows with frequency inside a group, so it tilts the local gain by up to 1%.
 - Reading each level after two of the pole's time constants instead of three, with the single-pole tail of the previous level subtracted, disagreed with the three-constant reading by 0.1 to 0.3%, and by up to 0.9% after the step up from 0.3 V. The tuning path is not a single pole there.
