@@ -2,7 +2,6 @@
 
 import cmath
 import math
-import os
 import re
 import subprocess
 import sys
@@ -146,21 +145,6 @@ def run_ratio(binary, params, ratio, folder):
 
 # STAGE
 
-# The sign-off tool starts ngspice with these lines for the kit. Without ngbehavior=hsa the kit's
-# high-threshold PMOS fails BSIM4's parameter check at ss and 105 C.
-START_UP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
-
-
-def hand_start_up(folder):
-    """For a hand run, the start-up file that the sign-off tool gives ngspice."""
-    if "SPICE_USERINIT_DIR" in os.environ:
-        return
-    place = folder / "start_up"
-    place.mkdir(parents=True, exist_ok=True)
-    (place / ".spiceinit").write_text("\n".join(START_UP) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(place)
-
-
 def figure(name, value):
     print(f"{name} = {measure.finite(name, value):.6g}", flush=True)
 
@@ -171,14 +155,15 @@ def fit_blocks(setting, report):
     report("divider")
     detector = fits.detector(setting)
     report("detector")
-    filtering, preset_rms = fits.loop_filter(setting)
+    filtering, preset = fits.loop_filter(setting)
     report("filter")
     params = {"ref_hz": REFERENCE_HZ}
     params |= {f"vco_volts_{i}": float(v) for i, v in enumerate(volts)}
     params |= {f"vco_hz_{band}_{i}": float(hertz[band, i]) for band in range(fits.BANDS) for i in range(len(volts))}
     params |= {"vco_pole_hz": found["vco_pole_hz"]} | detector | filtering | limit
     params |= {"div2_delay_s": found["div2_delay_s"]}
-    notes = {"preset_rms_mv": preset_rms * 1e3, "limit_levels_tried": len(tried)}
+    notes = {"preset_rms_mv": preset["preset_rms_v"] * 1e3, "preset_tau_ns": preset["preset_tau_s"] * 1e9,
+             "limit_levels_tried": len(tried)}
     return params, notes
 
 
@@ -227,7 +212,7 @@ def summary(figures):
 def main(argv=None):
     setting = spice.setting(LEAVES, __doc__, argv)
     folder = setting.folder
-    hand_start_up(folder)
+    spice.hand_start_up(folder)
     start = spice.cpu_seconds()
     marks = {"start": start}
 
@@ -274,6 +259,7 @@ def main(argv=None):
         figure(f"fit_preset_v_{sel}", params[f"preset_v_{sel}"])
     figure("fit_preset_r_kohm", params["preset_r_ohm"] / 1e3)
     figure("fit_preset_rms_mv", notes["preset_rms_mv"])
+    figure("fit_preset_tau_ns", notes["preset_tau_ns"])
     figure("fit_div_levels_tried", notes["limit_levels_tried"])
     figure("fit_div_delay_ps", params["div_delay_s"] * 1e12)
     figure("fit_div_fmax_mhz", params["div_fmax_hz"] / 1e6)

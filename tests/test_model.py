@@ -1,5 +1,5 @@
 import math
-import shutil
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from bsc import fits, model  # noqa: E402
+from bsc import fits, model, spice  # noqa: E402
 from bsc.model import ModelError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -127,19 +127,16 @@ def test_summary_picks_the_worst_in_either_order():
 
 def test_hand_runs_get_the_start_up_file(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
-    model.hand_start_up(tmp_path)
-    folder = Path(model.os.environ["SPICE_USERINIT_DIR"])
+    spice.hand_start_up(tmp_path)
+    folder = Path(os.environ["SPICE_USERINIT_DIR"])
     assert "set ngbehavior=hsa" in (folder / ".spiceinit").read_text().splitlines()
     monkeypatch.setenv("SPICE_USERINIT_DIR", "/somewhere/else")
-    model.hand_start_up(tmp_path / "second")
-    assert model.os.environ["SPICE_USERINIT_DIR"] == "/somewhere/else"
+    spice.hand_start_up(tmp_path / "second")
+    assert os.environ["SPICE_USERINIT_DIR"] == "/somewhere/else"
     assert not (tmp_path / "second").exists()
 
 
 # MODELS IN ICARUS
-
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog is not installed")
-
 
 def simulate(tmp_path, case, params=CASES / "model_case.params", extra=()):
     binary = tmp_path / "case.vvp"
@@ -180,7 +177,6 @@ def filter_state(charge_time, current, settle):
     return propagate(x, np.zeros(3), settle)
 
 
-@needs_icarus
 def test_filter_is_exact_between_events(tmp_path):
     code, text, figures = simulate(tmp_path, "filter")
     assert code == 0, text
@@ -192,7 +188,6 @@ def test_filter_is_exact_between_events(tmp_path):
     assert figures["vctrl_late"] == pytest.approx(0.5 + 100e-6 * 2e-9 / 43e-12, abs=1e-9)
 
 
-@needs_icarus
 def test_ring_follows_the_table_and_its_pole(tmp_path):
     code, text, figures = simulate(tmp_path, "ring")
     assert code == 0, text
@@ -207,7 +202,6 @@ def test_ring_follows_the_table_and_its_pole(tmp_path):
     assert lag == pytest.approx(figures["step_hz"] / (2 * math.pi * 50e6), rel=0.01)
 
 
-@needs_icarus
 def test_divider_counts_and_fails_above_its_limit(tmp_path):
     code, text, figures = simulate(tmp_path, "divider")
     assert code == 0, text
@@ -216,7 +210,14 @@ def test_divider_counts_and_fails_above_its_limit(tmp_path):
     assert figures["count_fast"] != 13  # the ring scaled above div_fmax_hz
 
 
-@needs_icarus
+def test_divider_drops_an_edge_in_flight_at_reset(tmp_path):
+    code, text, figures = simulate(tmp_path, "divider_reset")
+    assert code == 0, text
+    assert figures["fb_in_reset"] == 0
+    assert figures["fb_edges_after_reset"] > 50
+    assert figures["count_after_reset"] == 13
+
+
 def test_detector_overlap_and_far_flags(tmp_path):
     code, text, figures = simulate(tmp_path, "detector")
     assert code == 0, text
@@ -233,7 +234,6 @@ def test_detector_overlap_and_far_flags(tmp_path):
     assert figures["early_charge_above_rail_fc"] == pytest.approx(-22 * 2.4e-6 * 2.4e-9 * 1e15, rel=1e-6)
 
 
-@needs_icarus
 def test_outputs_quadrature_gate_and_bypass(tmp_path):
     code, text, figures = simulate(tmp_path, "outputs")
     assert code == 0, text
@@ -244,7 +244,6 @@ def test_outputs_quadrature_gate_and_bypass(tmp_path):
     assert figures["edges_pd"] == 0
 
 
-@needs_icarus
 @pytest.mark.parametrize("change", [
     ("lf_r3_ohm 5e3\n", ""),  # a key missing
     ("lf_r3_ohm 5e3\n", "lf_r3_ohm 5e3\nlf_r4_ohm 1e3\n"),  # an unknown key
@@ -260,7 +259,6 @@ def test_parameter_file_errors_stop_the_model(tmp_path, change):
     assert code != 0 and "FATAL" in output
 
 
-@needs_icarus
 def test_missing_parameter_file_stops_the_model(tmp_path):
     code, output, _ = simulate(tmp_path, "filter", params=tmp_path / "none.params")
     assert code != 0 and "FATAL" in output
