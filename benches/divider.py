@@ -262,8 +262,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError, ValueError) as error:
-        print(f"divider bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "divider bench")

@@ -228,13 +228,8 @@ def main():
     figures["duty_max_pct"] = max(figures[f"duty_max_{mhz}_pct"] for mhz in frequencies)
     figures["pulse_min_ns"] = figures[f"pulse_min_{max(frequencies)}_ns"]
     figures["cpu_s"] = spice.cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {measure.finite(name, float(value)):.6g}")
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError, ValueError) as error:
-        print(f"iq bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "iq bench")

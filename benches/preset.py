@@ -149,8 +149,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError, OSError) as error:
-        print(f"preset: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "preset")

@@ -131,7 +131,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        sys.exit(f"pump: {error}")
+    spice.bench_main(main, "pump")

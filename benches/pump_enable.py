@@ -173,7 +173,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        sys.exit(f"cpen: {error}")
+    spice.bench_main(main, "cpen")

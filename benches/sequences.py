@@ -148,13 +148,8 @@ def main():
     figures["pd_current_ua"] = -(currents["i(vdda)"] + currents["i(vccd)"]) * 1e6
 
     figures["cpu_s"] = spice.cpu_seconds()
-    for name, value in figures.items():
-        print(f"{name} = {measure.finite(name, float(value)):.6g}")
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spice.SimulationError, ValueError) as error:
-        print(f"sequences bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_main(main, "sequences bench")

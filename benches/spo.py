@@ -213,7 +213,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        sys.exit(f"spo: {error}")
+    spice.bench_main(main, "spo")

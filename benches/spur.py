@@ -170,7 +170,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, measure.MeasureError) as error:
-        sys.exit(f"spur: {error}")
+    spice.bench_main(main, "spur")

@@ -707,3 +707,9 @@ def nearest(values, target):
     if not all(math.isfinite(value) for value in values.values()):
         raise MeasureError("a value is not finite")
     return min(values, key=lambda key: abs(values[key] - target))
+
+
+def print_figures(figures):
+    """Each figure as a name = value line; a figure that is not a finite number is an error."""
+    for name, value in figures.items():
+        print(f"{name} = {finite(name, float(value)):.6g}")

@@ -5,7 +5,10 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
+
+from bsc.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
@@ -121,3 +124,11 @@ def cpu_seconds():
     """CPU time of this process and its finished children."""
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def bench_main(main, name):
+    """Run a bench; a failed simulation or measurement ends it with one line on stderr and exit status 1."""
+    try:
+        main()
+    except (SimulationError, MeasureError, OSError, ValueError) as error:
+        sys.exit(f"{name}: {error}")
