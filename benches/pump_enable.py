@@ -52,7 +52,7 @@ def edges():
 
 
 def deck(setting, leading):
-    """The pump on the filter held at VOLTS by its preset, with one phase leading; pump_en rises mid-run."""
+    """The pump into the filter with vctrl held at VOLTS, with one phase leading; pump_en rises mid-run."""
     reference = edges()
     stop = reference[-1] + PERIOD - WINDOW_LEAD
     enable = reference[CYCLES_BEFORE - 1] + ENABLE_AFTER
@@ -99,11 +99,13 @@ xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 p
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PUMP AND FILTER
-* The preset holds vctrl from a stiff bench source, so every cycle sees the same voltage.
+* The preset drives only C2's node, so each pulse would move vctrl through R2. A bench source holds
+* vctrl, so that every cycle sees the same voltage.
 vpreset preset_src 0 {VOLTS}
 rpreset preset_src vp_case 200
 xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vpump bsc_cp
 vmeter vpump vctrl 0
+vhold vctrl 0 {VOLTS}
 xlf vdda_lf 0 vctrl vtune vp_case vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf
 cw_up up 0 3f
 cw_upb upb 0 3f

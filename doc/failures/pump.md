@@ -81,3 +81,9 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 
 - The first spur bench took K_vco from band 15 between 0.5 and 0.6 V. With the new oscillator band 15 runs at 1.42 GHz there at tt and 1.89 GHz at ff, far above any lock, and a sample at ff read -35.9 dBc with 882 MHz/V.
 - The band search keeps the highest band at or below the target at 0.70 V, and the ring's gain grows with its frequency, so the worst lock is at 1200 MHz in that band. The bench now finds that band from bands 15 and 11 at 0.70 V, checks that the next band runs above 1200 MHz, and takes the gain over 0.6 to 0.85 V. At tt this gave band 11 and 485 MHz/V, and the spur at code 63 went from -39.5 to -41.9 dBc.
+
+## Pump-enable bench read the filter's preset as a hold
+
+- After the preset was moved onto C2's node alone, the cpen bench at tt read 4.2% in the second cycle after pump_en rose, against 0.9% before (`signoff sim` of the cpen bench at tt).
+- The bench had relied on the preset to hold vctrl. With the preset on C2's node, each pulse moved vctrl through R2, and the pump current followed vctrl rather than its bias.
+- A bench source now holds vctrl at 0.85 V, and the same run reads 0.45%.
