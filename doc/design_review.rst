@@ -115,36 +115,35 @@ simulation that shows each one where the part exists.
        low, keeps a band that is too fast or sets a wrong code, and the model's
        ideal divider hides it.
      - serious
-     - The prescaler and counters are designed for well above 1200 MHz. On the
-       schematic they count right at 1200, 1450, 1700 and 2000 MHz at tt, ss and
-       ff, and a sweep went on counting right to 3200 MHz at ss and ff and to
-       4000 MHz at tt. Band 15 at 1.2 V reaches 2414 MHz at ff. The ring with
-       vctrl at its rail is not measured yet, and the model's divider limit
-       comes with the model.
-     - ``benches/divider.py`` at tt, ss and ff (design bench, by hand). The model
-       part is pending.
+     - The prescaler and counters are designed for well above 1200 MHz. Behind
+       the ring at its top (band 15, vtune at the supply: 1967, 1497 and
+       2554 MHz at tt, ss and ff) they count 13 in every frame, and a sweep
+       counts right to 3651, 2899 and 4968 MHz, the end of each sweep. The
+       model's divider miscounts above its fitted div_fmax_hz.
+     - ``benches/divider.py`` at tt, ss and ff (design bench, by hand, results in
+       ``doc/failures/divider.md``), the model bench's divider fit, and
+       ``tests/test_model.py``.
    * - C2
      - Power-down can stop the clock that the glitch-free gate and bypass mux
        need to switch, leaving a runt or a high output, and bypass after reset
        with the PLL never started never reaches the outputs.
      - serious
      - The lock gate is placed ahead of the bypass mux, and analog_pd clears the
-       gate and the PLL side of the mux asynchronously. The order in the logic
-       (out_en low, a few ref_clk cycles, then analog_pd) comes with the logic.
-     - ``iq`` bench (``benches/outputs.py``) runs both sequences on transistors
-       at tt, ss and ff, and ref_clk reaches the outputs in every sample. The
-       logic's order is pending.
+       gate and the PLL side of the mux asynchronously. The logic drops out_en,
+       waits four ref_clk cycles, then asserts analog_pd.
+     - The ``sequences`` bench runs both sequences on transistors at tt, ss and
+       ff (rows ``pd_sequence_runts``, ``pd_sequence_outputs_low``,
+       ``bypass_edges``, ``bypass_runts``, ``bypass_outputs_low``). The logic
+       bench checks the order in every state.
    * - C3
      - Static offset and spur judged at one unstated code, while calibration can
        choose 8 to 63. A fixed residual charge weighs three times more at code 8
        than at code 22.
      - serious
-     - The spo and spur benches run at the lowest and highest codes that
-       calibration can choose and report the worst. The pump's design bench
-       already measures the residual at codes 8 and 63: up to 51 ps of
-       estimated offset at ff, code 63, before mismatch.
-     - ``benches/pump.py`` (design bench, by hand). The spo and spur benches are
-       pending.
+     - The spo and spur benches run at codes 8 and 63, the lowest and highest
+       that calibration can choose, and report the worst.
+     - ``spo`` and ``spur`` benches, 10 samples at tt, ss and ff. The offset row
+       is still unmet under mismatch and stands in ``signoff/pending``.
 
 Findings while building
 -----------------------
@@ -162,32 +161,38 @@ Findings while building
      - The preset switch onto vctrl charges C2 only through R2, a 540 ns time
        constant against PRESET's 16 cycles (320 ns).
      - serious
-     - A second preset switch drives C2's node directly. With the ladder's 2 kohm
-       the time constant is about 140 ns, so 16 cycles still leave about 10% of a
-       step. The sequencer's settling times come with the logic.
-     - Filter preset transient at tt (by hand). The logic part is pending.
+     - Each ladder tap has its own switch onto C2's node, and the ladder's units
+       went to 120 ohm. C2's node settles with 66, 91 and 46 ns at tt, ss and ff,
+       and GAIN waits 24 cycles, which leaves under 0.02 of a count.
+     - ``benches/preset.py`` at tt, ss and ff (design bench, by hand, results in
+       ``doc/failures/filter.md``), and the model bench's lock time and GAIN
+       repeats.
    * - B2
      - The oscillator's local gain is 1.14 to 1.33 times the calibration chord at
        0.6 V and 0.78 to 0.91 at 1.1 V, outside 0.88 to 1.15, because the tuning
        curve bends down.
      - serious
-     - Not fixed yet. A convex term in the V-to-I, or more headroom for the ring's
-       sink at ss, is the next step.
-     - ``vco`` bench prints the ratios of each band. Listed as pending.
+     - Partly fixed. The V-to-I keeps rising to 1.2 V at slow-cold, and the local
+       gain is 0.83 to 1.17 of the chord over every corner, still outside 0.88 to
+       1.15. The bandwidth rows of the model bench hold at every N.
+     - ``vco`` bench prints the ratios (row pair ``vco_chord_ratio_slow_cold_*``),
+       and ``plan_chord_ratio`` stands in ``signoff/pending``.
    * - B3
      - The 40-cycle transistor loop run takes about 44 CPU-minutes at tt, above
        the 25 of the CPU plan, because each of its 51,700 time points costs 51 ms
        with about 1,500 devices.
      - serious
-     - Not fixed. The bench's time limit is 90 minutes. The specification's split
-       into a behavioural settling run and ten transistor cycles is the fallback.
-     - ``loop`` bench prints its CPU seconds by step. Listed as pending.
+     - The loop bench is now the settling run and ten transistor cycles. The
+       whole 40-cycle run is ``make loop-full``, run outside CI.
+     - ``loop`` bench prints its CPU seconds by step. ``plan_loop_cpu`` stands in
+       ``signoff/pending`` while the bench is above the plan's 25 minutes.
    * - B4
      - The preset ladder's 0.85 V tap is 2.22 kohm at ss, over the 2 kohm of the
        plan, because the resistors run high there.
      - minor
-     - Not fixed. About 270 uA in the ladder would hold it.
-     - Bias design runs at tt, ss and ff (by hand).
+     - The ladder's units went to 120 ohm, and the 0.85 V tap is 1.08 kohm at tt
+       and 1.27 kohm at ss.
+     - ``benches/preset.py`` at tt, ss and ff (by hand).
 
 Review of the first loop
 ------------------------
