@@ -90,3 +90,7 @@ The loop bench took 1817 CPU-seconds at tt, 1573 at ss and 2054 at ff (`signoff 
 | Replay of the ten cycles | 0.3 | 0.3 | 0.4 |
 
 The ten cycles and the open-loop part run the whole core at the 17 ps step, and every one of these steps took 30 to 40% longer at ff than at ss. The tt development run, made before the filter fit, the replays and the sign-off start-up settings were added, took 1424 s. The settling run took 18,396 time points at tt, about 8,000 of them set by its 100 ps step limit and the rest at clock edges. The parse took 4 to 6 s with the sign-off tool's start-up settings (ng_nomodcheck and ngbehavior=hsa), against 64 s in the tt development run without them. The row plan_loop_cpu stays in signoff/pending.
+
+## Open-loop frame read as a miscount at ss
+
+The first CI run with the repaired oscillator stopped the loop bench at ss with "1 of the open-loop feedback periods do not hold 24 ring periods". In that run's open-loop transient the frame from 33.5 to 59.4 ns held 25 ring edges between its feedback edges. The band search stepped from band 8 to band 12 inside it, and the ring to feedback delay is about 1010 ps at ss, longer than a ring period of band 8. The count between two delayed feedback edges then takes in one ring edge more at the faster end, although the divider counted 24. The frames are now counted between the ring edges that caused the feedback edges, a quarter ring period after each, and the same transient reads 24 in every frame. A unit test steps the ring inside the delay.
