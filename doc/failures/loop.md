@@ -94,3 +94,16 @@ The ten cycles and the open-loop part run the whole core at the 17 ps step, and 
 ## Open-loop frame read as a miscount at ss
 
 The first CI run with the repaired oscillator stopped the loop bench at ss with "1 of the open-loop feedback periods do not hold 24 ring periods". In that run's open-loop transient the frame from 33.5 to 59.4 ns held 25 ring edges between its feedback edges. The band search stepped from band 8 to band 12 inside it, and the ring to feedback delay is about 1010 ps at ss, longer than a ring period of band 8. The count between two delayed feedback edges then takes in one ring edge more at the faster end, although the divider counted 24. The frames are now counted between the ring edges that caused the feedback edges, a quarter ring period after each, and the same transient reads 24 in every frame. A unit test steps the ring inside the delay.
+
+## Whole 40-cycle transistor runs on the repaired blocks
+
+We ran `make loop-full` again at ss and ff by hand, on the repaired oscillator, pump, divide-by-two and outputs, before the preset path moved onto C2's node alone (the tt run was stopped to leave the cores to a CI run). Every figure is from the schematic.
+
+| Corner | Band | Code | vlock (V) | Start (ps) | Peak (ps) | Cycles 31 to 40 (ps) | Correction (ps) | vctrl rise (mV) | Count errors | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 15 | 32 | 0.7147 | −2.7 | 999 | 42.0 | 29.5 | 40.2 | 0 | 14.37 | 3326 |
+| ff | 8 | 19 | 0.7628 | −3.3 | 857 | 27.3 | 242 | 18.0 | 0 | 23.47 | 4353 |
+
+Both runs meet the 100 ps limit with more margin than on the earlier blocks (86.6 ps at ss and 92.9 ps at ff). The ff offset of 84 to 95 ps is gone with the repaired pump, and the run settles at 27 ps. At ss the feedback settles 42 ps early, close to the pump's own offset at ss with its larger down current (1.61 against 1.84 uA a unit at code 22 in the model bench's fit).
+
+At ss the correction over cycles 1 to 3 was only 29.5 ps, under the 100 ps of the correction rows, although vctrl rose by 40 mV. vctrl fell by 21 mV between the reference edges of cycles 0 and 1, where the phase error was still −2.7 ps, so the error kept growing to 999 ps in cycle 2 before the loop pulled it back. At ff the same step was 3.6 mV. We have not yet found the source of that charge. The hold switches of the filter let go 2 ns after the first reference edge, which resets a dn that has been high since the last open-loop feedback edge, and the pump's quiet-time tail after a long dn pulse is the first suspect.
