@@ -15,9 +15,9 @@ REF_PERIOD = 20e-9
 # Band and vtune that put the ring on bsc_bias near each frequency, from short runs of bsc_bias and
 # bsc_vco at each corner, then trimmed to the frequencies that this bench reaches.
 RING_POINTS = {
-    "tt": {1200: (11, 0.76), 600: (3, 0.735)},
-    "ss": {1200: (14, 0.84), 600: (6, 0.82)},
-    "ff": {1200: (7, 0.75), 600: (0, 0.5)},
+    "tt": {1200: (11, 0.86), 600: (4, 0.735)},
+    "ss": {1200: (14, 0.875), 600: (7, 0.82)},
+    "ff": {1200: (7, 0.9), 600: (1, 0.5)},
 }
 RING_TOLERANCE = 0.1
 
