@@ -63,7 +63,7 @@ def table(config, values_csv):
         for corner in columns:
             values = corners.get(corner)
             cells.append(f"{worst(values, low, high):.4g}" if values else "")
-        source = ", ".join(sorted(netlists.get(name, {"not run"})))
+        source = ", ".join(sorted(netlists.get(name, {"no figure"})))
         lines.append(f"| {name} | {limit_text(low, high, unit)} | " + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
 

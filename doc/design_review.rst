@@ -357,4 +357,5 @@ Where a row of ``signoff/pending`` still carries a finding, the last column says
      - minor
      - ``make loop`` makes the plot whatever rows are still unbuilt and prints
        them (``benches/loop_rows.py``), exiting 0.
-     - ``make setup loop`` in a clean clone.
+     - ``make setup loop`` in a clean clone. It was not run again on the final
+       blocks; the loop bench at tt in the CI run made the plot.
