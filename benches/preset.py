@@ -121,7 +121,6 @@ def main(argv=None):
     arguments, rest = parser.parse_known_args(argv)
     setting = spice.setting(LEAVES, parser.description, rest)
     folder = setting.folder
-    spice.hand_start_up(folder)
     settle_cycles = arguments.settle or gain_settle()
     start = spice.cpu_seconds()
 

@@ -31,20 +31,13 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time * 1e9:.5f}n {level}" for time, level in points) + ")"
 
 
-def pulses(starts, width, stop):
-    points = [(0.0, "0")]
+def pulses(starts, width, stop, idle="0", active="{vdd}"):
+    """Pulses of width from each start, as a PWL between the idle and active levels."""
+    points = [(0.0, idle)]
     for start in starts:
-        points += [(start - EDGE / 2, "0"), (start + EDGE / 2, "{vdd}"), (start + width - EDGE / 2, "{vdd}"),
-                   (start + width + EDGE / 2, "0")]
-    return pwl(points + [(stop, "0")])
-
-
-def inverted(starts, width, stop):
-    points = [(0.0, "{vdd}")]
-    for start in starts:
-        points += [(start - EDGE / 2, "{vdd}"), (start + EDGE / 2, "0"), (start + width - EDGE / 2, "0"),
-                   (start + width + EDGE / 2, "{vdd}")]
-    return pwl(points + [(stop, "{vdd}")])
+        points += [(start - EDGE / 2, idle), (start + EDGE / 2, active), (start + width - EDGE / 2, active),
+                   (start + width + EDGE / 2, idle)]
+    return pwl(points + [(stop, idle)])
 
 
 def edges():
@@ -62,7 +55,7 @@ def deck(setting, leading):
     codes = "\n".join(f"vcode{k} code_src{k} 0 {{vdd*{bit}}}\nxcode{k} code_src{k} 0 0 vlogic vlogic code{k} sky130_fd_sc_hd__buf_1"
                       for k, bit in enumerate(bits(CODE)))
     # Each phase comes from its own kit inverter, so the sources carry the inverted levels.
-    drives = "\n".join(f"v{name}_src {name}_src 0 {inverted(phases[phase], widths[phase], stop)}\n"
+    drives = "\n".join(f"v{name}_src {name}_src 0 {pulses(phases[phase], widths[phase], stop, '{vdd}', '0')}\n"
                        f"v{name}b_src {name}b_src 0 {pulses(phases[phase], widths[phase], stop)}\n"
                        f"x{name} {name}_src 0 0 vlogic vlogic {name} sky130_fd_sc_hd__inv_2\n"
                        f"x{name}b {name}b_src 0 0 vlogic vlogic {name}b sky130_fd_sc_hd__inv_2"

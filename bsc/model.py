@@ -212,7 +212,6 @@ def summary(figures):
 def main(argv=None):
     setting = spice.setting(LEAVES, __doc__, argv)
     folder = setting.folder
-    spice.hand_start_up(folder)
     start = spice.cpu_seconds()
     marks = {"start": start}
 
