@@ -107,3 +107,7 @@ We ran `make loop-full` again at ss and ff by hand, on the repaired oscillator, 
 Both runs meet the 100 ps limit with more margin than on the earlier blocks (86.6 ps at ss and 92.9 ps at ff). The ff offset of 84 to 95 ps is gone with the repaired pump, and the run settles at 27 ps. At ss the feedback settles 42 ps early, close to the pump's own offset at ss with its larger down current (1.61 against 1.84 uA a unit at code 22 in the model bench's fit).
 
 At ss the correction over cycles 1 to 3 was only 29.5 ps, under the 100 ps of the correction rows, although vctrl rose by 40 mV. vctrl fell by 21 mV between the reference edges of cycles 0 and 1, where the phase error was still −2.7 ps, so the error kept growing to 999 ps in cycle 2 before the loop pulled it back. At ff the same step was 3.6 mV. We have not yet found the source of that charge. The hold switches of the filter let go 2 ns after the first reference edge, which resets a dn that has been high since the last open-loop feedback edge, and the pump's quiet-time tail after a long dn pulse is the first suspect.
+
+## Ten transistor cycles at ss miss the correction
+
+In the CI run the ten transistor cycles at ss read a correction of 77.4 ps, against 100, and a model error of 27.0%, against 20 (loop bench at ss). vctrl fell from 0.7149 V to 0.6991 V between the reference edges of cycles 0 and 1, while the phase error was −0.9 ps. The error therefore grew to 944 ps in cycle 2 before the loop pulled it back. The model, replaying from the measured start state, has no such fall and leads from cycle 1. The settling run at ss, with the same transistor detector, pump and filter, read a correction of 175 ps, and tt and ff read 183 and 235 ps. The 40-cycle run above shows the same fall at ss. Both rows stand in signoff/pending until the source of that charge is found.

@@ -101,3 +101,10 @@ These are the failures we met while bringing up the quadrature divider and the o
 - What failed: sample 5 of a 10-sample ss run of the iq bench stopped with "3 I and 2 Q edges; 3 of each are needed".
 - Why: the window was exactly three output cycles at the nominal ring frequency, and that sample's ring ran slower than nominal, so the window held only two Q edges after the first I edge.
 - Fix: each window now holds three whole output cycles with the ring at the slow end of its 10% tolerance, and the bench stops with an error if the ring is outside that tolerance.
+
+## Ring settings older than the band plan
+
+- The CI run after the oscillator's band capacitors grew by 13% stopped 10 of the 30 iq samples with "the ring runs at 533 MHz, not near 600 MHz" (tt and ff), so iq_phase_error and output_pulse_width had no figure.
+- The bench sets band and vtune from a table per corner, and the larger capacitors lowered every band by 6 to 9%.
+- The table now holds band 4 at 0.735 V and band 11 at 0.86 V at tt, band 7 at 0.82 V and band 14 at 0.875 V at ss, and band 1 at 0.5 V and band 7 at 0.9 V at ff. Without mismatch the ring runs at 604 and 1194 MHz (tt), 608 and 1189 MHz (ss), and 588 and 1173 MHz (ff). With 10 samples a corner (`signoff sim` of the iq bench) the worst I/Q error is 1.37, 1.44 and 1.22 deg and the shortest phase 0.813, 0.808 and 0.815 ns.
+- A table per corner breaks whenever the band plan moves. A short band search inside the bench would not.
