@@ -402,10 +402,13 @@ class Core:
                  "xref1 ref_source 0 0 bench bench ref_bar sky130_fd_sc_hd__inv_2",
                  "xref2 ref_bar 0 0 bench bench ref_clk sky130_fd_sc_hd__inv_2", "",
                  "* CONTROLS THROUGH 1 KOHM"]
-        levels = {"pump_en": 1, "out_en": 1} | {f"code{k}": UNIT_CODE >> k & 1 for k in range(6)}
+        levels = {"out_en": 1} | {f"code{k}": UNIT_CODE >> k & 1 for k in range(6)}
         levels |= {f"band{k}": self.band >> k & 1 for k in range(4)}
+        # pump_en stays low in the open-loop run, where dn stands high for microseconds, and rises with the
+        # filter's release, as the sequencer raises it on the edge that ends the preset.
+        pulses = {"div_rst": f"pulse({vdd} 0 {HOLD:.6e} 100p 100p 1 2)", "pump_en": f"pulse(0 {vdd} 1 100p 100p 1 2)"}
         for pin in CONTROLS:
-            source = f"pulse({vdd} 0 {HOLD:.6e} 100p 100p 1 2)" if pin == "div_rst" else f"{vdd * levels.get(pin, 0):g}"
+            source = pulses.get(pin, f"{vdd * levels.get(pin, 0):g}")
             lines += [f"V{pin} {pin}_source 0 {source}", f"R{pin} {pin}_source {pin} 1k"]
         for bit, pin in enumerate(RATIO_PINS):
             points = " ".join(f"{x:.6e}" for x in ratio_points(steady_ratios(RATIO), bit, vdd))
@@ -462,7 +465,8 @@ class Core:
         """Continue the paused transient as a closed-loop run whose first reference edge is first_edge."""
         vdd, release = self.vdd, first_edge + RELEASE
         commands = [f"alter @vref[pulse] = [ 0 {vdd:g} {first_edge - reference_delay:.6e} 100p 100p 9.9n 20n ]",
-                    f"alter @vhold[pulse] = [ 1 0 {release:.6e} 1p 1p 1 2 ]"]
+                    f"alter @vhold[pulse] = [ 1 0 {release:.6e} 1p 1p 1 2 ]",
+                    f"alter @vpump_en[pulse] = [ 0 {vdd:g} {release:.6e} 100p 100p 1 2 ]"]
         for bit, pin in enumerate(RATIO_PINS):
             points = " ".join(f"{x:.6e}" for x in ratio_points(step_ratios(first_edge), bit, vdd))
             commands.append(f"alter @v{pin}[pwl] = [ {points} ]")

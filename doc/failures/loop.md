@@ -110,4 +110,9 @@ At ss the correction over cycles 1 to 3 was only 29.5 ps, under the 100 ps of th
 
 ## Ten transistor cycles at ss miss the correction
 
-In the CI run the ten transistor cycles at ss read a correction of 77.4 ps, against 100, and a model error of 27.0%, against 20 (loop bench at ss). vctrl fell from 0.7149 V to 0.6991 V between the reference edges of cycles 0 and 1, while the phase error was −0.9 ps. The error therefore grew to 944 ps in cycle 2 before the loop pulled it back. The model, replaying from the measured start state, has no such fall and leads from cycle 1. The settling run at ss, with the same transistor detector, pump and filter, read a correction of 175 ps, and tt and ff read 183 and 235 ps. The 40-cycle run above shows the same fall at ss. Both rows stand in signoff/pending until the source of that charge is found.
+In the CI run the ten transistor cycles at ss read a correction of 77.4 ps, against 100, and a model error of 27.0%, against 20 (loop bench at ss). vctrl fell from 0.7149 V to 0.6991 V between the reference edges of cycles 0 and 1, while the phase error was −0.9 ps. The error therefore grew to 944 ps in cycle 2 before the loop pulled it back. The model, replaying from the measured start state, has no such fall and leads from cycle 1. The 40-cycle run above shows the same fall at ss.
+
+- In the CI run's transient the fall began exactly when the hold switches let go of the filter, 2 ns after the first reference edge, and lasted about 3 ns. It took about 35 fC out of C1 and C3, although the detector's pulses had ended more than a nanosecond before.
+- The bench ran its open-loop search with pump_en high. With the reference stopped and the feedback running, dn stood high for microseconds, and the NMOS units carried their full current into the hold switches. With the pump disabled during that pulse the fall is gone (below), so the charge comes from the pump after the long pulse. We did not probe the pump's inner nodes in these runs, so the node that carries it (the NMOS source or cascode nodes returning to their parked state are the likely ones) is not shown.
+- The sequencer keeps pump_en low while the preset holds the filter and raises it on the edge that ends the preset. The bench now does the same: pump_en stays low through the open-loop run and rises with the release of the filter.
+- With that change the loop bench at ss, run by hand, reads a ten-cycle correction of 198 ps and a model error of 15.1% over the ten cycles, and vctrl moves by less than 0.1 mV between cycles 0 and 1. At tt the same runs read 222 ps and 11.1%, and at ff 232 ps and 5.4%, against model errors of 13.3% and 7.5% in the CI run. In the chip a dn pulse with the pump enabled lasts at most one reference period, so the after-current adds to the first cycle slips of an acquisition and does not act at lock.
