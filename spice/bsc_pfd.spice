@@ -1,34 +1,53 @@
 .subckt bsc_pfd vccd vssd ref fb up upb dn dnb far_up far_dn
 
-* DETECTOR FLOPS
-xflop_up ref vccd reset_b vssd vssd vccd vccd q_up sky130_fd_sc_hd__dfrtp_1
-xflop_dn fb vccd reset_b vssd vssd vccd vccd q_dn sky130_fd_sc_hd__dfrtp_1
+* UP DETECTOR
+* A dynamic edge-triggered stage stands in for a flop. prime_up charges while ref is low, ref rising
+* then pulls set_up low, and reset discharges prime_up, which releases set_up until the next rising edge.
+* Every device that times an edge of up is at least 0.69 um2, because threshold mismatch of minimum
+* devices gave tens of ps of skew between up and dn.
+xmup_pre1 prime_mid_up ref vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges 10 ns before the edge, so small
+xmup_pre2 prime_up reset prime_mid_up vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmup_clear prime_up reset vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup_release set_up prime_up vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wins quickly over set2 while prime_up falls
+xmup_set1 set_up ref set_mid_up vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup_set2 set_mid_up prime_up vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup_qn q_up set_up vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmup_qp q_up set_up vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* DOWN DETECTOR
+xmdn_pre1 prime_mid_dn fb vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdn_pre2 prime_dn reset prime_mid_dn vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdn_clear prime_dn reset vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_release set_dn prime_dn vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmdn_set1 set_dn fb set_mid_dn vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_set2 set_mid_dn prime_dn vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_qn q_dn set_dn vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn_qp q_dn set_dn vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * RESET PATH
-* The delay cell stretches the reset to about 400 ps, so that both pump switches turn fully on at lock
-* and the detector has no dead zone.
-xreset_nand q_up q_dn vssd vssd vccd vccd reset_early sky130_fd_sc_hd__nand2_1
-xreset_delay reset_early vssd vssd vccd vccd reset_b sky130_fd_sc_hd__dlygate4sd2_1
+* Both sides clear from the one reset node, so its timing adds nothing to the skew. The overlap is set by
+* the loop through the and gate and the clear and release devices.
+xreset_and q_up q_dn vssd vssd vccd vccd reset sky130_fd_sc_hd__and2_2
 
 * UP DRIVERS
 * up leaves through two inverters and upb through one inverter and an always-on transmission gate.
-* The upb inverter is skewed (weak n, strong p) so that both crossings of up and upb meet within 10 ps at all corners.
-xmup_n1 up_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmup_p1 up_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmup_n2 up up_mid vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 20 fF switch load in 120 ps
-xmup_p2 up up_mid vccd vccd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmupb_n1 upb_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-xmupb_p1 upb_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* The upb inverter is skewed (weak n, strong p) so that the crossings of up and upb meet at tt.
+xmup_n1 up_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmup_p1 up_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmup_n2 up up_mid vssd vssd sky130_fd_pr__nfet_01v8 w=2.3 l=0.3 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ 20 fF switch load in 120 ps at tt
+xmup_p2 up up_mid vccd vccd sky130_fd_pr__pfet_01v8 w=4.6 l=0.3 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmupb_n1 upb_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmupb_p1 upb_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xmupb_n2 upb_mid vccd upb vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmupb_p2 upb_mid vssd upb vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DOWN DRIVERS
-xmdn_n1 dn_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmdn_p1 dn_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdn_n2 dn dn_mid vssd vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdn_p2 dn dn_mid vccd vccd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdnb_n1 dnb_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-xmdnb_p1 dnb_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+xmdn_n1 dn_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn_p1 dn_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdn_n2 dn dn_mid vssd vssd sky130_fd_pr__nfet_01v8 w=2.3 l=0.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xmdn_p2 dn dn_mid vccd vccd sky130_fd_pr__pfet_01v8 w=4.6 l=0.3 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmdnb_n1 dnb_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmdnb_p1 dnb_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xmdnb_n2 dnb_mid vccd dnb vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdnb_p2 dnb_mid vssd dnb vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -55,7 +74,11 @@ xfar_dn fb_late q_dn vssd vssd vccd vccd far_dn sky130_fd_sc_hd__dfxtp_1
 * WIRE LOADS
 cw_q_up q_up vssd 2f
 cw_q_dn q_dn vssd 2f
-cw_reset_b reset_b vssd 2f
+cw_set_up set_up vssd 1f
+cw_set_dn set_dn vssd 1f
+cw_prime_up prime_up vssd 1f
+cw_prime_dn prime_dn vssd 1f
+cw_reset reset vssd 3f
 cw_up up vssd 2f
 cw_upb upb vssd 2f
 cw_dn dn vssd 2f
