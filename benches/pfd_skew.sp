@@ -45,6 +45,7 @@ meas tran upb_fall when v(upb)=$&half fall=1 td=21n
 meas tran upb_rise when v(upb)=$&half rise=1 td=21n
 meas tran dnb_fall when v(dnb)=$&half fall=1 td=21n
 meas tran dnb_rise when v(dnb)=$&half rise=1 td=21n
+* Edge times between fixed levels (0.18 and 1.44 V) at every corner, for comparing detectors.
 meas tran up_edge trig v(up) val=0.18 rise=1 td=21n targ v(up) val=1.44 rise=1 td=21n
 meas tran upb_edge trig v(upb) val=1.44 fall=1 td=21n targ v(upb) val=0.18 fall=1 td=21n
 meas tran idd avg i(vccd_pfd) from=12n to=22n
