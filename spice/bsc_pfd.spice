@@ -3,8 +3,9 @@
 * UP DETECTOR
 * A dynamic edge-triggered stage stands in for a flop. prime_up charges while ref is low, ref rising
 * then pulls set_up low, and reset discharges prime_up, which releases set_up until the next rising edge.
-* Every device that times an edge of up is at least 0.69 um2, because threshold mismatch of minimum
-* devices gave tens of ps of skew between up and dn.
+* The devices that time the edges of up are long and wide, because threshold mismatch of minimum
+* devices gave tens of ps of skew between up and dn. The first driver inverter keeps the minimum length,
+* which let up and upb cross closer together over corners than a 0.3 um inverter did.
 xmup_pre1 prime_mid_up ref vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges 10 ns before the edge, so small
 xmup_pre2 prime_up reset prime_mid_up vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmup_clear prime_up reset vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,23 +32,23 @@ xreset_and q_up q_dn vssd vssd vccd vccd reset sky130_fd_sc_hd__and2_2
 
 * UP DRIVERS
 * up leaves through two inverters and upb through one inverter and an always-on transmission gate.
-* The upb inverter is skewed (weak n, strong p) so that the crossings of up and upb meet at tt.
-xmup_n1 up_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmup_p1 up_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The upb inverter is skewed (weak n, strong p) to bring the crossings of up and upb together.
+xmup_n1 up_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmup_p1 up_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmup_n2 up up_mid vssd vssd sky130_fd_pr__nfet_01v8 w=2.3 l=0.3 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ 20 fF switch load in 120 ps at tt
 xmup_p2 up up_mid vccd vccd sky130_fd_pr__pfet_01v8 w=4.6 l=0.3 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xmupb_n1 upb_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmupb_p1 upb_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmupb_n1 upb_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xmupb_p1 upb_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xmupb_n2 upb_mid vccd upb vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmupb_p2 upb_mid vssd upb vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DOWN DRIVERS
-xmdn_n1 dn_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn_p1 dn_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmdn_n1 dn_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmdn_p1 dn_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmdn_n2 dn dn_mid vssd vssd sky130_fd_pr__nfet_01v8 w=2.3 l=0.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
 xmdn_p2 dn dn_mid vccd vccd sky130_fd_pr__pfet_01v8 w=4.6 l=0.3 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xmdnb_n1 dnb_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmdnb_p1 dnb_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmdnb_n1 dnb_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xmdnb_p1 dnb_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xmdnb_n2 dnb_mid vccd dnb vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmdnb_p2 dnb_mid vssd dnb vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
