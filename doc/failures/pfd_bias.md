@@ -43,3 +43,30 @@ These are the design failures we met on bsc_pfd, its bench benches/pfd.sp and bs
 
 - The oscillator's fixed ring current now comes through a filter of about 2.5 Mohm and 20 pF, which settle bypasses during BIAS. With 20 uA from ib_vco the gate took over 600 ns to slew and settle.
 - ib_vco is now ten units (100 uA at tt, 81 uA at ss). The other outputs keep their values.
+
+## Skew between up and dn in mismatch samples
+
+- Mismatch samples of the spo bench put the width of up less the width of dn between -27 and +38 ps at tt, against 0.3 ps without mismatch. In the worst sample the two dfrtp_1 flops differed by 18.4 ps in clock-to-output and 10.5 ps in reset-to-output delay, and the minimum-size up and dn drivers added 7.0 ps.
+- The kit's threshold mismatch grows as 1/sqrt(W*L), and for nfet_01v8 it is scaled up further below about 0.5 um2, so the 0.42/0.15 devices inside the flops have tens of mV of sigma. Each flop also puts several gates between the clock edge and its output.
+- The flops gave way to a dynamic edge-triggered stage on each side (a primed node, a two-high pull-down and a release device), with a shared reset from an and2_2 of both outputs. The devices that time the edges are 0.9 to 2.4 um2 (0.3 um long). The final up and dn drivers went to 0.3 um length at the old strength, and the inverters ahead of them stay at 0.15 um but twice as wide or more. The overlap is now set by the loop through the reset gate, so the dlygate4sd2_1 is gone.
+- The design deck benches/pfd_skew.sp drives the detector at zero phase from two buf_2 cells, as the spo bench does, with 20 fF and 3 fF on each output. It prints the widths, the skew, the difference of the two input edges (set by the clock buffers) and the detector's own skew, which adds that difference back. We ran it by hand with the kit's mismatch section and the seeds 1 to 10 that the sign-off tool gives its ten samples, two runs at a time, at tt, ss and ff for the old and the new detector.
+
+| corner | detector skew before: mean, sigma, worst (ps) | detector skew after: mean, sigma, worst (ps) | skew with buffers after: sigma, worst (ps) |
+|---|---|---|---|
+| tt | 1.6, 11.7, 21.6 | 0.2, 3.0, -6.1 | 6.7, 9.0 |
+| ss | 1.3, 16.7, 28.7 | 0.4, 3.5, -6.8 | 9.5, 12.5 |
+| ff | 1.3, 9.3, 18.4 | 0.2, 2.5, -5.0 | 5.3, 7.0 |
+
+- The two buf_2 clock buffers now set most of the skew that the pump sees in this deck. Their own input-edge difference has a sigma of 5.3, 7.9 and 4.1 ps at tt, ss and ff.
+- Without mismatch the same deck reads the figures below.
+
+| corner | overlap before / after (ps) | ref to up before / after (ps) | up rise, upb fall crossing before / after (ps) | up fall, upb rise crossing before / after (ps) | up 10-90% edge before / after (ps) | upb 90-10% edge before / after (ps) |
+|---|---|---|---|---|---|---|
+| tt | 391 / 390 | 427 / 308 | 1.5 / 14.0 | -5.3 / -0.2 | 125 / 121 | 166 / 158 |
+| ss | 567 / 525 | 578 / 379 | -13.0 / -11.3 | -1.3 / -0.1 | 161 / 153 | 252 / 242 |
+| ff | 281 / 306 | 340 / 248 | 8.2 / 23.4 | -2.1 / 2.5 | 103 / 95 | 114 / 106 |
+
+- The pfd bench meets all its rows at tt, ss and ff, with a reset of 394, 530 and 310 ps, With the fault far_flag_undelayed applied, far_up stays clear at 5 and 15 ns of lag at tt, so the fault is still caught.
+- The up rise and upb fall still drift apart at ff, by 23 ps in this deck and 23 ps in the pfd bench, against 8 ps before. A weaker n device in the upb inverter moved the crossing down but spread it further over corners (48 ps from ss to ff against 24 ps in one pair of nominal runs), so we left it 14 ps positive at tt.
+- The detector now draws 52 uA at tt in the pfd bench against 35 uA before, from the larger gates. The delay from ref to up is 90 to 200 ps shorter, so the model's pfd_delay_s needs a new fit.
+- set_up floats low when ref falls before the feedback edge arrives, and prime_up floats low between reset and the fall of ref. Both hold for the 10 ns of a half period at ss and 105 C in the pfd bench's 15 ns cases.
