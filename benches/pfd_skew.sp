@@ -7,6 +7,7 @@ vssd vssd 0 0
 
 * CLOCKS
 * Both inputs come through the kit's buf_2, as in the spo bench, with their edges at the same time.
+* A 10 ns period keeps the run short. The old detector's widths at 10 and 20 ns agreed within 0.1 ps.
 vref ref_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 vfb fb_source 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 xref_drive ref_source vssd vssd vccd vccd ref sky130_fd_sc_hd__buf_2
