@@ -6,12 +6,16 @@
 * The devices that time the edges of up are long and wide, because threshold mismatch of minimum
 * devices gave tens of ps of skew between up and dn. The first driver inverter keeps the minimum length,
 * which let up and upb cross closer together over corners than a 0.3 um inverter did.
+* A weak pull-up gives set_up a single operating point, idle, with ref low. Without it set_up floated
+* there and the operating point came up with up or dn high in some runs.
 xmup_pre1 prime_mid_up ref vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges 10 ns before the edge, so small
 xmup_pre2 prime_up reset prime_mid_up vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmup_clear prime_up reset vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmup_release set_up prime_up vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wins quickly over set2 while prime_up falls
 xmup_set1 set_up ref set_mid_up vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmup_set2 set_mid_up prime_up vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmup_hold1 hold_mid_up vssd vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.2 to 0.4 uA with hold2
+xmup_hold2 set_up vssd hold_mid_up vccd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmup_qn q_up set_up vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmup_qp q_up set_up vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -22,6 +26,8 @@ xmdn_clear prime_dn reset vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as
 xmdn_release set_dn prime_dn vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmdn_set1 set_dn fb set_mid_dn vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdn_set2 set_mid_dn prime_dn vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdn_hold1 hold_mid_dn vssd vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdn_hold2 set_dn vssd hold_mid_dn vccd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmdn_qn q_dn set_dn vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmdn_qp q_dn set_dn vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
