@@ -53,20 +53,29 @@ These are the design failures we met on bsc_pfd, its bench benches/pfd.sp and bs
 
 | corner | detector skew before: mean, sigma, worst (ps) | detector skew after: mean, sigma, worst (ps) | skew with buffers after: sigma, worst (ps) |
 |---|---|---|---|
-| tt | 1.6, 11.7, 21.6 | 0.2, 3.0, -6.1 | 6.7, 9.0 |
-| ss | 1.3, 16.7, 28.7 | 0.4, 3.5, -6.8 | 9.5, 12.5 |
-| ff | 1.3, 9.3, 18.4 | 0.2, 2.5, -5.0 | 5.3, 7.0 |
+| tt | 1.6, 11.7, 21.6 | 0.1, 3.3, 7.6 | 5.4, -7.8 |
+| ss | 1.3, 16.7, 28.7 | 0.1, 4.5, 10.3 | 8.2, -12.0 |
+| ff | 1.3, 9.3, 18.4 | 0.1, 2.5, 5.7 | 4.2, -5.8 |
 
-- The two buf_2 clock buffers now set most of the skew that the pump sees in this deck. Their own input-edge difference has a sigma of 5.3, 7.9 and 4.1 ps at tt, ss and ff.
+- The two buf_2 clock buffers now set most of the skew that the pump sees in this deck. Their own input-edge difference has a sigma of 5.2, 7.8 and 4.0 ps at tt, ss and ff.
+- Ten samples leave a sigma uncertain by about a quarter. The same seeds read 3.0, 3.5 and 2.5 ps of detector sigma before the pull-ups of the next section went in, which changed the draw of every device after them.
 - Without mismatch the same deck reads the figures below.
 
 | corner | overlap before / after (ps) | ref to up before / after (ps) | up rise, upb fall crossing before / after (ps) | up fall, upb rise crossing before / after (ps) | up 10-90% edge before / after (ps) | upb 90-10% edge before / after (ps) |
 |---|---|---|---|---|---|---|
-| tt | 391 / 390 | 427 / 308 | 1.5 / 14.0 | -5.3 / -0.2 | 125 / 121 | 166 / 158 |
-| ss | 567 / 525 | 578 / 379 | -13.0 / -11.3 | -1.3 / -0.1 | 161 / 153 | 252 / 242 |
-| ff | 281 / 306 | 340 / 248 | 8.2 / 23.4 | -2.1 / 2.5 | 103 / 95 | 114 / 106 |
+| tt | 391 / 394 | 427 / 326 | 1.5 / 13.9 | -5.3 / 0.0 | 125 / 121 | 166 / 158 |
+| ss | 567 / 531 | 578 / 404 | -13.0 / -11.3 | -1.3 / 0.2 | 161 / 153 | 252 / 242 |
+| ff | 281 / 309 | 340 / 260 | 8.2 / 23.4 | -2.1 / 2.6 | 103 / 95 | 114 / 106 |
 
-- The pfd bench meets all its rows at tt, ss and ff, with a reset of 394, 530 and 310 ps, With the fault far_flag_undelayed applied, far_up stays clear at 5 and 15 ns of lag at tt, so the fault is still caught.
-- The up rise and upb fall still drift apart at ff, by 23 ps in this deck and 23 ps in the pfd bench, against 8 ps before. A weaker n device in the upb inverter moved the crossing down but spread it further over corners (48 ps from ss to ff against 24 ps in one pair of nominal runs), so we left it 14 ps positive at tt.
-- The detector now draws 52 uA at tt in the pfd bench against 35 uA before, from the larger gates. The delay from ref to up is 90 to 200 ps shorter, so the model's pfd_delay_s needs a new fit.
-- set_up floats low when ref falls before the feedback edge arrives, and prime_up floats low between reset and the fall of ref. Both hold for the 10 ns of a half period at ss and 105 C in the pfd bench's 15 ns cases.
+- The pfd bench meets all its rows at tt, ss and ff, with a reset of 399, 537 and 313 ps. With the fault far_flag_undelayed applied, far_up stays clear at 5 and 15 ns of lag at tt, so the fault is still caught.
+- Two mismatch samples of the spo bench at tt (samples 1 and 2 of the sign-off tool) read 45.0 and 35.1 ps of offset, with a skew term of -6.1 and -1.2 ps and an overlap of 417 and 414 ps. The rest of each offset is the pump's. These samples are not the earlier samples 1 and 2 device for device, because the detector's new devices shift the draw.
+- The up rise and upb fall still drift apart at ff, by 23 ps in this deck and in the pfd bench, against 8 ps before. A weaker n device in the upb inverter moved the crossing down but spread it further over corners (48 ps from ss to ff against 24 ps in one pair of nominal runs), so we left it 14 ps positive at tt.
+- The detector now draws 53 uA at tt in the pfd bench against 35 uA before, from the larger gates. The delay from ref to up is 80 to 170 ps shorter, so the model's pfd_delay_s needs a new fit.
+- A sweep of the feedback offset in steps of 0.1 ns puts the far-flag threshold between 1.6 and 1.7 ns at tt, 1.5 and 1.6 ns at ss, and 1.0 and 1.2 ns at ff, against 1.5 to 1.6 ns at tt for the old detector in the same sweep. A clkdlybuf4s25_1 as the last delay cell brought tt to 1.4 to 1.5 ns but put ff below 1.0 ns, so the delay chain is unchanged.
+
+## Detector not idle at the operating point
+
+- The first dynamic detector stopped both tt samples of the spo bench with "the detector is not idle at the operating point", at different cases in the two samples.
+- With ref low, set_up is held only by off devices, so the operating point could leave it low, which holds up high. The same state is a real one in operation, when the feedback edge comes more than half a period late.
+- Each set node now has a pull-up of two 0.42/20 um PMOS in series with their gates on vssd, 0.2 to 0.4 uA over corners, which leaves idle as the only operating point. In a hand run of the 15 ns lag case set_up stayed below 0 V over the 5 ns it floats low, at ss and at ff, and prime_up stayed below 0 V over the 9.5 ns between reset and the fall of ref at zero phase.
+- The two spo samples then ran through, with the figures above.
