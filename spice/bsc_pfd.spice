@@ -14,7 +14,7 @@ xmup_clear prime_up reset vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as
 xmup_release set_up prime_up vccd vccd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wins quickly over set2 while prime_up falls
 xmup_set1 set_up ref set_mid_up vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmup_set2 set_mid_up prime_up vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmup_hold1 hold_mid_up vssd vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.2 to 0.4 uA with hold2
+xmup_hold1 hold_mid_up vssd vccd vccd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 0.2 to 0.4 uA with hold2
 xmup_hold2 set_up vssd hold_mid_up vccd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmup_qn q_up set_up vssd vssd sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmup_qp q_up set_up vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
