@@ -16,7 +16,9 @@ SOURCE_EDGE = 100e-12
 # The pump's parking and cascode nodes reach their periodic state about four cycles after the operating
 # point: at tt two settling cycles left the offset 32 ps high, and four, six and ten agree within 1 ps.
 SETTLE_CYCLES = 4
-STEP = 100e-12
+# A mismatch sample at ss put its zero-charge phase near -102 ps, so the points stand at 200 ps, where the
+# net charge is still linear in the phase on either side.
+STEP = 200e-12
 PHASES = (0.0, STEP, -STEP)  # one measured cycle each, in this order, after the settling cycles
 QUIET = (11e-9, 15.5e-9)  # after the reference edge, past the clocks' falling edges: the pump only leaks
 LEAD = 4e-9  # each charge window opens this long before its reference edge
@@ -196,7 +198,7 @@ def main():
     # SHARES OF THE WORST CASE
     # leakage: mean output current in the quiet part of the zero-phase cycle, over the whole period.
     # skew: up width less dn width at zero phase. mismatch: up and dn currents from the charge added by
-    # the up and the dn pulse standing out 100 ps alone, over the mean overlap. residual: the rest, the
+    # the up and the dn pulse standing out 200 ps alone, over the mean overlap. residual: the rest, the
     # switching charge of the units.
     down, up = measure.side_currents(PHASES, charges)
     terms = measure.offset_terms(offset, quiet, PERIOD, down, up, up_width, down_width)

@@ -9,6 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bsc import measure  # noqa: E402
 from bsc.measure import MeasureError  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import spo  # noqa: E402
+
 PS = 1e-12
 NS = 1e-9
 
@@ -37,6 +40,14 @@ def test_zero_charge_phase_refuses_points_that_do_not_bracket():
     phases = (0.0, 100 * PS, -100 * PS)
     with pytest.raises(MeasureError, match="bracket"):
         measure.zero_charge_phase(phases, charges_of(150 * PS, phases=phases))
+
+
+@pytest.mark.parametrize("offset", [-150 * PS, 170 * PS, -102 * PS])
+def test_bench_phase_points_reach_an_offset_beyond_100_ps(offset):
+    charges = charges_of(offset, phases=spo.PHASES)
+    assert measure.zero_charge_phase(spo.PHASES, charges) == pytest.approx(offset, abs=1e-15)
+    down, up = measure.side_currents(spo.PHASES, charges)
+    assert (down, up) == pytest.approx((100e-6, 150e-6))
 
 
 def test_zero_charge_phase_refuses_a_falling_charge_or_bad_input():
