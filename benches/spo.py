@@ -24,6 +24,7 @@ QUIET = (11e-9, 15.5e-9)  # after the reference edge, past the clocks' falling e
 LEAD = 4e-9  # each charge window opens this long before its reference edge
 RELEASE = 10e-9  # preset switch opens this long after the last settling edge
 PRESET_OHM = 2e3  # source resistance of the ladder taps
+LOGIC_OHM = 1e3
 # Against reltol 1e-4 and a 0.5 ns step, reltol 1e-3 moved the tt offset by 11 ps and a 2 ns step by 2 ps.
 MAX_STEP = 1e-9
 RELTOL = 3e-4
@@ -85,8 +86,7 @@ def netlist(setting, title, settle, phases):
     reference, feedback = edge_times(settle, phases)
     stop = reference[-1] + PERIOD - LEAD
     release = reference[settle - 1] + RELEASE
-    codes = "\n".join(f"vcode{k} code_src{k} 0 dc 0\nxcode{k} code_src{k} 0 0 vlogic vlogic code{k} sky130_fd_sc_hd__buf_1"
-                      for k in range(6))
+    codes = "\n".join(f"vcode{k} code_src{k} 0 dc 0\nrcode{k} code_src{k} code{k} {LOGIC_OHM:g}" for k in range(6))
     return f"""{title}
 {setting.includes()}.options method=trap reltol={RELTOL:g}
 
@@ -96,16 +96,18 @@ vccd vccd 0 {{vdd}}
 vlogic vlogic 0 {{vdd}}
 
 * CONTROLS
+* The static controls and the preset's release come through a resistor each, the source impedance of a
+* small kit buffer, since eleven kit buffers cost 9% of the bench's CPU.
 {codes}
 ven en_src 0 {{vdd}}
-xen en_src 0 0 vlogic vlogic pump_en sky130_fd_sc_hd__buf_1
+ren en_src pump_en {LOGIC_OHM:g}
 vpd pd_src 0 0
-xpd pd_src 0 0 vlogic vlogic analog_pd sky130_fd_sc_hd__buf_1
+rpd pd_src analog_pd {LOGIC_OHM:g}
 vsel sel_src 0 0
-xsel0 sel_src 0 0 vlogic vlogic sel0 sky130_fd_sc_hd__buf_1
-xsel1 sel_src 0 0 vlogic vlogic sel1 sky130_fd_sc_hd__buf_1
+rsel0 sel_src sel0 {LOGIC_OHM:g}
+rsel1 sel_src sel1 {LOGIC_OHM:g}
 vpreset_en preset_en_src 0 {step_pwl(release, "{vdd}", "0", stop)}
-xpreset_en preset_en_src 0 0 vlogic vlogic preset_en sky130_fd_sc_hd__buf_1
+rpreset_en preset_en_src preset_en {LOGIC_OHM:g}
 
 * CLOCKS
 vref ref_src 0 {clock_pwl(reference, PERIOD / 2, stop)}
