@@ -71,6 +71,7 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 - Without mismatch the spo bench reads 25.8 ps at ss (code 8, 0.5 V), with -22.2 ps at code 63 and 1.2 V. Mismatch sample 2 read -72.4 ps (code 63, 1.2 V), and samples 1 and 3 stopped with the zero-charge phase outside the +-100 ps points. In sample 1 the charges at code 63 and 0.85 V put it near -102 ps, with the up pulse 46 ps wider than dn.
 - At ss the pump's share falls with code and control voltage, so code 63 at 1.2 V sits near -22 ps before mismatch, and the detector's skew comes on top.
 - The bench's phase points should move to +-200 ps, so that a sample far outside the limit still prints its figure. Not mended in this round.
+- The third attempt (below) moved the points to ±200 ps.
 
 ## A kit cell of the detector outside its model's range at ss
 
@@ -87,3 +88,32 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 - After the preset was moved onto C2's node alone, the cpen bench at tt read 4.2% in the second cycle after pump_en rose, against 0.9% before (`signoff sim` of the cpen bench at tt).
 - The bench had relied on the preset to hold vctrl. With the preset on C2's node, each pulse moved vctrl through R2, and the pump current followed vctrl rather than its bias.
 - A bench source now holds vctrl at 0.85 V, and the same run reads 0.45%.
+
+## Offset, third attempt
+
+In this attempt we widened the benches' phase points, took some CPU out of the offset deck and ran the spo and spur benches again under mismatch. The pump's schematic is unchanged, and so is the detector, since its redesign had not arrived when the runs started.
+
+- The spo and spur benches now take their phase cycles at 0 and ±200 ps, where the net charge is still linear in the phase on each side. Every ss sample of the spo bench now prints a figure, and four of the ten lie beyond −100 ps. In hand runs at tt without mismatch the wider points moved the offset from 26.7 to 28.2 ps at code 8 and 0.5 V, and from 21.5 to 21.9 ps at code 63.
+- The deck's eleven static controls now come through a 1 kOhm resistor each instead of a kit buffer. In the same hand runs this cut the CPU of the two cases from 107.1 to 97.9 s and moved the offset by −0.9 ps at code 8 and −0.05 ps at code 63.
+- We tried running the settling cycles at reltol 1e-3 by stopping the transient before the first charge window and resuming it at 3e-4. ngspice reported a convergence failure at the stop, and the run read 47.5 ps against 26.7 ps at code 8, so this was dropped.
+- Fewer settling cycles were not tried. At tt, code 8 and 0.5 V the zero-phase charge still moved by 0.1 fC (about 5 ps) between the last settling cycle and the first measured one.
+- Each transient point needs about 4.5 Newton iterations and a quarter of the points are rejected (tt, code 8). The edges of the reference and feedback clocks, with the detector's delay chains behind them, hold about 90% of the points, so a looser step limit in the quiet part of the cycle gains little.
+
+### What the runs show
+
+The spo bench was run through `signoff sim` with 10 samples at each corner. The table gives each corner's worst sample with the four terms of its worst case. The pump's share is the offset less the skew term.
+
+| corner | worst offset | case | skew | residual | leakage | mismatch | pump's share |
+|---|---|---|---|---|---|---|---|
+| ss | −159.5 ps (sample 6) | code 8, 1.2 V | −46.4 ps | 277.2 ps | −189.3 ps | −201.0 ps | −113.2 ps |
+
+- In eight of the ten ss samples the worst case is at 1.2 V (five at code 8, three at code 63), with a pump's share of −30 to −120 ps. The quiet-time current of those cases is 0.08 to 0.11 µA at code 8 and 0.72 to 0.80 µA at code 63, against 0.05 and 0.44 µA at tt and 0.5 V without mismatch, so at 105 C the tail of the PMOS units sets the offset at high control voltage. The detector's skew term spreads from −46 to +57 ps over the worst cases.
+- The side currents that the bench takes from the ±200 ps cycles are well below the static current at ss (10 to 15 µA against 20 µA at code 8), because a lone pulse edge of 200 ps is still in its rise at that corner. The split into terms is therefore a rough guide at ss, while the offset itself comes from the charges alone.
+
+### Why the pump was not changed
+
+A probe run at tt, code 8 and 0.5 V (the spo deck with the pump's inner nodes written out) shows the node between a PMOS source and its cascode at 1.42 V before a pulse, 0.73 V while both phases are on, 1.50 V just after the pulse and back near 1.42 V at the next edge. The NMOS node mirrors it (0.31, 0.74, 0.21 V). The 80 mV that the PMOS node drains during the quiet time is the tail.
+
+- The charge that drains in the tail is charge that the source delivered during the pulse. Parking the node below the cascode's turn-on would send it, and the rest of the node's rise above the parking level, into the parking tap every cycle, so the tail would become a larger loss of up charge at every code.
+- Parking the node at its level before the pulse leaves the cascode in weak inversion with no pulse, and at 105 C that leaks into vctrl all the time.
+- A fix has to keep this node still between pulses without taking its charge, for example by turning the cascode off between pulses. That changes the unit's switching, and it could not be designed and checked at three corners in this attempt. The gate-line split and the parking taps were left as they are, because the spread between corners (−113 ps at ss, 1.2 V against the +66 ps at ff, code 63 of the last CI run) is larger than any shift that they give at one code.
