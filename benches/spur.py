@@ -133,7 +133,8 @@ def ripple(setting, code, volts, offset):
     """Amplitude of the reference component on vtune at the zero-charge phase.
 
     Each phase cycle gives the phasor of its own ripple, and the phasor at the zero-charge phase lies between
-    those of the two phases that bracket it. At tt this agreed with a separate run at that phase within 1%."""
+    those of the two phases that bracket it. At tt, with the points at ±100 ps, this agreed with a separate run at
+    that phase within 1%."""
     table = spo.read_case(setting, code, volts, ("v(vtune)",))
     reference, _ = spo.edge_times(spo.SETTLE_CYCLES, spo.PHASES)
     phasors = [measure.fundamental_phasor(table["time"], table["v(vtune)"], spo.PERIOD,
