@@ -110,6 +110,8 @@ The spo bench was run through `signoff sim` with 10 samples at each corner. The 
 - In eight of the ten ss samples the worst case is at 1.2 V (five at code 8, three at code 63), with a pump's share of −30 to −120 ps. The quiet-time current of those cases is 0.08 to 0.11 µA at code 8 and 0.72 to 0.80 µA at code 63, against 0.05 and 0.44 µA at tt and 0.5 V without mismatch, so at 105 C the tail of the PMOS units sets the offset at high control voltage. The detector's skew term spreads from −46 to +57 ps over the worst cases.
 - The side currents that the bench takes from the ±200 ps cycles are well below the static current at ss (10 to 15 µA against 20 µA at code 8), because a lone pulse edge of 200 ps is still in its rise at that corner. The split into terms is therefore a rough guide at ss, while the offset itself comes from the charges alone.
 
+- The spur bench at ss (10 samples) meets its limit in every sample, worst −40.8 dBc (sample 9, code 63), with band 14 or 15 and 445 to 492 MHz/V. It was not run again at tt and ff, where the last CI run read −41.5 and −41.2 dBc. The ripple at the zero-charge phase is interpolated between the ±200 ps cycles, and its check against a separate run at that phase was made with the older ±100 ps points only.
+
 ### Why the pump was not changed
 
 A probe run at tt, code 8 and 0.5 V (the spo deck with the pump's inner nodes written out) shows the node between a PMOS source and its cascode at 1.42 V before a pulse, 0.73 V while both phases are on, 1.50 V just after the pulse and back near 1.42 V at the next edge. The NMOS node mirrors it (0.31, 0.74, 0.21 V). The 80 mV that the PMOS node drains during the quiet time is the tail.
