@@ -106,8 +106,10 @@ The spo bench was run through `signoff sim` with 10 samples at each corner. The 
 | corner | worst offset | case | skew | residual | leakage | mismatch | pump's share |
 |---|---|---|---|---|---|---|---|
 | ss | −159.5 ps (sample 6) | code 8, 1.2 V | −46.4 ps | 277.2 ps | −189.3 ps | −201.0 ps | −113.2 ps |
+| ff | +79.3 ps (sample 5) | code 63, 0.5 V | +28.3 ps | 102.7 ps | −14.6 ps | −37.2 ps | +50.9 ps |
 
 - In eight of the ten ss samples the worst case is at 1.2 V (five at code 8, three at code 63), with a pump's share of −30 to −120 ps. The quiet-time current of those cases is 0.08 to 0.11 µA at code 8 and 0.72 to 0.80 µA at code 63, against 0.05 and 0.44 µA at tt and 0.5 V without mismatch, so at 105 C the tail of the PMOS units sets the offset at high control voltage. The detector's skew term spreads from −46 to +57 ps over the worst cases.
+- At ff every sample is worst at code 63 and 0.5 V, and the pump's share lies between +27.8 and +50.9 ps, with a skew term of −21 to +28 ps. Two samples miss the limit. Without the pump's share, the ff samples would lie within their skew terms, at most 28 ps.
 - The side currents that the bench takes from the ±200 ps cycles are well below the static current at ss (10 to 15 µA against 20 µA at code 8), because a lone pulse edge of 200 ps is still in its rise at that corner. The split into terms is therefore a rough guide at ss, while the offset itself comes from the charges alone.
 
 - The spur bench at ss (10 samples) meets its limit in every sample, worst −40.8 dBc (sample 9, code 63), with band 14 or 15 and 445 to 492 MHz/V. It was not run again at tt and ff, where the last CI run read −41.5 and −41.2 dBc. The ripple at the zero-charge phase is interpolated between the ±200 ps cycles, and its check against a separate run at that phase was made with the older ±100 ps points only.
