@@ -43,3 +43,39 @@ These are the design failures we met on bsc_pfd, its bench benches/pfd.sp and bs
 
 - The oscillator's fixed ring current now comes through a filter of about 2.5 Mohm and 20 pF, which settle bypasses during BIAS. With 20 uA from ib_vco the gate took over 600 ns to slew and settle.
 - ib_vco is now ten units (100 uA at tt, 81 uA at ss). The other outputs keep their values.
+
+## Skew between up and dn in mismatch samples
+
+- Mismatch samples of the spo bench put the width of up less the width of dn between -27 and +38 ps at tt, against 0.3 ps without mismatch. In the worst sample the two dfrtp_1 flops differed by 18.4 ps in clock-to-output and 10.5 ps in reset-to-output delay, and the minimum-size up and dn drivers added 7.0 ps.
+- The kit's threshold mismatch grows as 1/sqrt(W*L), and for nfet_01v8 it is scaled up further below about 0.5 um2, so the 0.42/0.15 devices inside the flops have tens of mV of sigma. Each flop also puts several gates between the clock edge and its output.
+- The flops gave way to a dynamic edge-triggered stage on each side (a primed node, a two-high pull-down and a release device), with a shared reset from an and2_2 of both outputs. The devices that time the edges are 0.9 to 2.4 um2 (0.3 um long). The final up and dn drivers went to 0.3 um length at the old strength, and the inverters ahead of them stay at 0.15 um but twice as wide or more. The overlap is now set by the loop through the reset gate, so the dlygate4sd2_1 is gone.
+- The design deck benches/pfd_skew.sp drives the detector at zero phase from two buf_2 cells, as the spo bench does, with 20 fF and 3 fF on each output. It prints the widths, the skew, the difference of the two input edges (set by the clock buffers) and the detector's own skew, which adds that difference back. We ran it by hand with the kit's mismatch section and the seeds 1 to 10 that the sign-off tool gives its ten samples, two runs at a time, at tt, ss and ff for the old and the new detector.
+
+| corner | detector skew before: mean, sigma, worst (ps) | detector skew after: mean, sigma, worst (ps) | skew with buffers after: sigma, worst (ps) |
+|---|---|---|---|
+| tt | 1.6, 11.7, 21.6 | 0.1, 3.3, 7.6 | 5.4, -7.8 |
+| ss | 1.3, 16.7, 28.7 | 0.1, 4.5, 10.3 | 8.2, -12.0 |
+| ff | 1.3, 9.3, 18.4 | 0.1, 2.5, 5.7 | 4.2, -5.8 |
+
+- The two buf_2 clock buffers now set most of the skew that the pump sees in this deck. Their own input-edge difference has a sigma of 5.2, 7.8 and 4.0 ps at tt, ss and ff.
+- Ten samples leave a sigma uncertain by about a quarter. The same seeds read 3.0, 3.5 and 2.5 ps of detector sigma before the pull-ups of the next section went in, which changed the draw of every device after them.
+- Without mismatch the same deck reads the figures below.
+
+| corner | overlap before / after (ps) | ref to up before / after (ps) | up rise, upb fall crossing before / after (ps) | up fall, upb rise crossing before / after (ps) | up 10-90% edge before / after (ps) | upb 90-10% edge before / after (ps) |
+|---|---|---|---|---|---|---|
+| tt | 391 / 394 | 427 / 326 | 1.5 / 13.9 | -5.3 / 0.0 | 125 / 121 | 166 / 158 |
+| ss | 567 / 531 | 578 / 404 | -13.0 / -11.3 | -1.3 / 0.2 | 161 / 153 | 252 / 242 |
+| ff | 281 / 309 | 340 / 260 | 8.2 / 23.4 | -2.1 / 2.6 | 103 / 95 | 114 / 106 |
+
+- The pfd bench meets all its rows at tt, ss and ff, with a reset of 399, 537 and 313 ps. With the fault far_flag_undelayed applied, far_up stays clear at 5 and 15 ns of lag at tt, so the fault is still caught.
+- Two mismatch samples of the spo bench at tt (samples 1 and 2 of the sign-off tool) read 45.0 and 35.1 ps of offset, with a skew term of -6.1 and -1.2 ps and an overlap of 417 and 414 ps. The rest of each offset is the pump's. These samples are not the earlier samples 1 and 2 device for device, because the detector's new devices shift the draw.
+- The up rise and upb fall still drift apart at ff, by 23 ps in this deck and in the pfd bench, against 8 ps before. A weaker n device in the upb inverter moved the crossing down but spread it further over corners (48 ps from ss to ff against 24 ps in one pair of nominal runs), so we left it 14 ps positive at tt.
+- The detector now draws 53 uA at tt in the pfd bench against 35 uA before, from the larger gates. The delay from ref to up is 80 to 175 ps shorter, so the model's pfd_delay_s needs a new fit.
+- A sweep of the feedback offset in steps of 0.1 ns puts the far-flag threshold between 1.6 and 1.7 ns at tt, 1.5 and 1.6 ns at ss, and 1.0 and 1.2 ns at ff, against 1.5 to 1.6 ns at tt for the old detector in the same sweep. A clkdlybuf4s25_1 as the last delay cell brought tt to 1.4 to 1.5 ns but put ff below 1.0 ns, so the delay chain is unchanged.
+
+## Detector not idle at the operating point
+
+- The first dynamic detector stopped both tt samples of the spo bench with "the detector is not idle at the operating point", at different cases in the two samples.
+- With ref low, set_up is held only by off devices, so the operating point could leave it low, which holds up high. The same state is a real one in operation, when the feedback edge comes more than half a period late.
+- Each set node now has a pull-up of two 0.42/20 um PMOS in series with their gates on vssd, about 0.2 to 0.4 uA over corners, which leaves idle as the only operating point. In a hand run of the 15 ns lag case set_up stayed below 0 V over the 5 ns it floats low, at ss and at ff, and prime_up stayed below 0 V over the 8.5 ns before ref falls at zero phase.
+- The two spo samples then ran through, with the figures above.
