@@ -101,13 +101,15 @@ In this attempt we widened the benches' phase points, took some CPU out of the o
 
 ### What the runs show
 
-The spo bench was run through `signoff sim` with 10 samples at each corner. The table gives each corner's worst sample with the four terms of its worst case. The pump's share is the offset less the skew term.
+The spo bench was run through `signoff sim` with 10 samples at ss and ff and, for lack of time, 6 samples at tt, all on the detector from before its redesign. The table gives each corner's worst sample with the four terms of its worst case. The pump's share is the offset less the skew term.
 
 | corner | worst offset | case | skew | residual | leakage | mismatch | pump's share |
 |---|---|---|---|---|---|---|---|
+| tt | +76.0 ps (sample 5) | code 8, 0.5 V | +39.3 ps | 149.1 ps | −32.8 ps | −79.7 ps | +36.7 ps |
 | ss | −159.5 ps (sample 6) | code 8, 1.2 V | −46.4 ps | 277.2 ps | −189.3 ps | −201.0 ps | −113.2 ps |
 | ff | +79.3 ps (sample 5) | code 63, 0.5 V | +28.3 ps | 102.7 ps | −14.6 ps | −37.2 ps | +50.9 ps |
 
+- At tt the pump's share of the worst case lies between +2.9 and +36.7 ps over the six samples. The one miss (sample 5) has a skew term of +39.3 ps.
 - In eight of the ten ss samples the worst case is at 1.2 V (five at code 8, three at code 63), with a pump's share of −30 to −120 ps. The quiet-time current of those cases is 0.08 to 0.11 µA at code 8 and 0.72 to 0.80 µA at code 63, against 0.05 and 0.44 µA at tt and 0.5 V without mismatch, so at 105 C the tail of the PMOS units sets the offset at high control voltage. The detector's skew term spreads from −46 to +57 ps over the worst cases.
 - At ff every sample is worst at code 63 and 0.5 V, and the pump's share lies between +27.8 and +50.9 ps, with a skew term of −21 to +28 ps. Two samples miss the limit. Without the pump's share, the ff samples would lie within their skew terms, at most 28 ps.
 - The side currents that the bench takes from the ±200 ps cycles are well below the static current at ss (10 to 15 µA against 20 µA at code 8), because a lone pulse edge of 200 ps is still in its rise at that corner. The split into terms is therefore a rough guide at ss, while the offset itself comes from the charges alone.
