@@ -91,7 +91,7 @@ These are the design failures we met on bsc_cp, bsc_cp_amp and the pump bench be
 
 ## Offset, third attempt
 
-In this attempt we widened the benches' phase points, took some CPU out of the offset deck and ran the spo and spur benches again under mismatch. The pump's schematic is unchanged, and so is the detector, since its redesign had not arrived when the runs started.
+In this attempt we widened the benches' phase points, took some CPU out of the offset deck and ran the spo and spur benches again under mismatch. The pump's schematic is unchanged. The detector's redesign arrived during the tt run and was merged afterwards, so the runs in the table use the detector from before it.
 
 - The spo and spur benches now take their phase cycles at 0 and ±200 ps, where the net charge is still linear in the phase on each side. Every ss sample of the spo bench now prints a figure, and four of the ten lie beyond −100 ps. In hand runs at tt without mismatch the wider points moved the offset from 26.7 to 28.2 ps at code 8 and 0.5 V, and from 21.5 to 21.9 ps at code 63.
 - The deck's eleven static controls now come through a 1 kOhm resistor each instead of a kit buffer. In the same hand runs this cut the CPU of the two cases from 107.1 to 97.9 s and moved the offset by −0.9 ps at code 8 and −0.05 ps at code 63.
@@ -112,6 +112,7 @@ The spo bench was run through `signoff sim` with 10 samples at ss and ff and, fo
 - At tt the pump's share of the worst case lies between +2.9 and +36.7 ps over the six samples. The one miss (sample 5) has a skew term of +39.3 ps.
 - In eight of the ten ss samples the worst case is at 1.2 V (five at code 8, three at code 63), with a pump's share of −30 to −120 ps. The quiet-time current of those cases is 0.08 to 0.11 µA at code 8 and 0.72 to 0.80 µA at code 63, against 0.05 and 0.44 µA at tt and 0.5 V without mismatch, so at 105 C the tail of the PMOS units sets the offset at high control voltage. The detector's skew term spreads from −46 to +57 ps over the worst cases.
 - At ff every sample is worst at code 63 and 0.5 V, and the pump's share lies between +27.8 and +50.9 ps, with a skew term of −21 to +28 ps. Two samples miss the limit. Without the pump's share, the ff samples would lie within their skew terms, at most 28 ps.
+- On the merged detector, tt samples 1 and 2 read +6.9 and +37.4 ps, both worst at code 8 and 0.5 V, with skew terms of −6.5 and −5.7 ps and a pump's share of +13.3 and +43.1 ps. The other samples and corners were not run on it in this attempt.
 - The side currents that the bench takes from the ±200 ps cycles are well below the static current at ss (10 to 15 µA against 20 µA at code 8), because a lone pulse edge of 200 ps is still in its rise at that corner. The split into terms is therefore a rough guide at ss, while the offset itself comes from the charges alone.
 
 - The spur bench at ss (10 samples) meets its limit in every sample, worst −40.8 dBc (sample 9, code 63), with band 14 or 15 and 445 to 492 MHz/V. It was not run again at tt and ff, where the last CI run read −41.5 and −41.2 dBc. The ripple at the zero-charge phase is interpolated between the ±200 ps cycles, and its check against a separate run at that phase was made with the older ±100 ps points only.
