@@ -114,7 +114,6 @@ The spo bench was run through `signoff sim` with 10 samples at ss and ff and, fo
 - At ff every sample is worst at code 63 and 0.5 V, and the pump's share lies between +27.8 and +50.9 ps, with a skew term of −21 to +28 ps. Two samples miss the limit. Without the pump's share, the ff samples would lie within their skew terms, at most 28 ps.
 - On the merged detector, tt samples 1 and 2 read +6.9 and +37.4 ps, both worst at code 8 and 0.5 V, with skew terms of −6.5 and −5.7 ps and a pump's share of +13.3 and +43.1 ps. The other samples and corners were not run on it in this attempt.
 - The side currents that the bench takes from the ±200 ps cycles are well below the static current at ss (10 to 15 µA against 20 µA at code 8), because a lone pulse edge of 200 ps is still in its rise at that corner. The split into terms is therefore a rough guide at ss, while the offset itself comes from the charges alone.
-
 - The spur bench at ss (10 samples) meets its limit in every sample, worst −40.8 dBc (sample 9, code 63), with band 14 or 15 and 445 to 492 MHz/V. It was not run again at tt and ff, where the last CI run read −41.5 and −41.2 dBc. The ripple at the zero-charge phase is interpolated between the ±200 ps cycles, and its check against a separate run at that phase was made with the older ±100 ps points only.
 
 ### Why the pump was not changed
