@@ -16,12 +16,15 @@ SOURCE_EDGE = 100e-12
 # The pump's parking and cascode nodes reach their periodic state about four cycles after the operating
 # point: at tt two settling cycles left the offset 32 ps high, and four, six and ten agree within 1 ps.
 SETTLE_CYCLES = 4
-STEP = 100e-12
+# A mismatch sample at ss put its zero-charge phase near -102 ps, so the points stand at 200 ps, where the
+# net charge is still linear in the phase on either side.
+STEP = 200e-12
 PHASES = (0.0, STEP, -STEP)  # one measured cycle each, in this order, after the settling cycles
 QUIET = (11e-9, 15.5e-9)  # after the reference edge, past the clocks' falling edges: the pump only leaks
 LEAD = 4e-9  # each charge window opens this long before its reference edge
 RELEASE = 10e-9  # preset switch opens this long after the last settling edge
 PRESET_OHM = 2e3  # source resistance of the ladder taps
+LOGIC_OHM = 1e3
 # Against reltol 1e-4 and a 0.5 ns step, reltol 1e-3 moved the tt offset by 11 ps and a 2 ns step by 2 ps.
 MAX_STEP = 1e-9
 RELTOL = 3e-4
@@ -83,8 +86,7 @@ def netlist(setting, title, settle, phases):
     reference, feedback = edge_times(settle, phases)
     stop = reference[-1] + PERIOD - LEAD
     release = reference[settle - 1] + RELEASE
-    codes = "\n".join(f"vcode{k} code_src{k} 0 dc 0\nxcode{k} code_src{k} 0 0 vlogic vlogic code{k} sky130_fd_sc_hd__buf_1"
-                      for k in range(6))
+    codes = "\n".join(f"vcode{k} code_src{k} 0 dc 0\nrcode{k} code_src{k} code{k} {LOGIC_OHM:g}" for k in range(6))
     return f"""{title}
 {setting.includes()}.options method=trap reltol={RELTOL:g}
 
@@ -94,16 +96,18 @@ vccd vccd 0 {{vdd}}
 vlogic vlogic 0 {{vdd}}
 
 * CONTROLS
+* The static controls and the preset's release come through a resistor each, the source impedance of a
+* small kit buffer, since eleven kit buffers cost 9% of the bench's CPU.
 {codes}
 ven en_src 0 {{vdd}}
-xen en_src 0 0 vlogic vlogic pump_en sky130_fd_sc_hd__buf_1
+ren en_src pump_en {LOGIC_OHM:g}
 vpd pd_src 0 0
-xpd pd_src 0 0 vlogic vlogic analog_pd sky130_fd_sc_hd__buf_1
+rpd pd_src analog_pd {LOGIC_OHM:g}
 vsel sel_src 0 0
-xsel0 sel_src 0 0 vlogic vlogic sel0 sky130_fd_sc_hd__buf_1
-xsel1 sel_src 0 0 vlogic vlogic sel1 sky130_fd_sc_hd__buf_1
+rsel0 sel_src sel0 {LOGIC_OHM:g}
+rsel1 sel_src sel1 {LOGIC_OHM:g}
 vpreset_en preset_en_src 0 {step_pwl(release, "{vdd}", "0", stop)}
-xpreset_en preset_en_src 0 0 vlogic vlogic preset_en sky130_fd_sc_hd__buf_1
+rpreset_en preset_en_src preset_en {LOGIC_OHM:g}
 
 * CLOCKS
 vref ref_src 0 {clock_pwl(reference, PERIOD / 2, stop)}
@@ -196,7 +200,7 @@ def main():
     # SHARES OF THE WORST CASE
     # leakage: mean output current in the quiet part of the zero-phase cycle, over the whole period.
     # skew: up width less dn width at zero phase. mismatch: up and dn currents from the charge added by
-    # the up and the dn pulse standing out 100 ps alone, over the mean overlap. residual: the rest, the
+    # the up and the dn pulse standing out 200 ps alone, over the mean overlap. residual: the rest, the
     # switching charge of the units.
     down, up = measure.side_currents(PHASES, charges)
     terms = measure.offset_terms(offset, quiet, PERIOD, down, up, up_width, down_width)
