@@ -243,9 +243,13 @@ Where a row of ``signoff/pending`` still carries a finding, the last column says
        (up-to-down mismatch 7.7% worst in 10 samples).
      - serious
      - Larger replica branches and pump units, and the gate lines and parking
-       taps re-tuned for the residual charge.
+       taps re-tuned for the residual charge. The detector's kit flops were
+       replaced by matched transistor stages, which cut its mismatch skew from
+       11.7 to 3.3 ps rms at tt (design deck ``benches/pfd_skew.sp``, 10 samples).
+       The row is still unmet: the PMOS units' quiet-time tail moves the pump's
+       own share to -120 ps at ss and 1.2 V (``doc/failures/pump.md``).
      - Row ``static_phase_offset`` of the ``spo`` bench at codes 8 and 63, 10
-       samples at tt, ss and ff.
+       samples at tt, ss and ff, with phase points at +-200 ps.
    * - D5
      - At the slow-cold crossing the tuning curve flattened above 1.0 V and the
        calibrated bandwidth fell to about 1 MHz at N = 14, 19 and 21.

@@ -106,7 +106,7 @@ We ran `make loop-full` again at ss and ff by hand, on the repaired oscillator, 
 
 Both runs meet the 100 ps limit with more margin than on the earlier blocks (86.6 ps at ss and 92.9 ps at ff). The ff offset of 84 to 95 ps is gone with the repaired pump, and the run settles at 27 ps. At ss the feedback settles 42 ps early, close to the pump's own offset at ss with its larger down current (1.61 against 1.84 uA a unit at code 22 in the model bench's fit).
 
-At ss the correction over cycles 1 to 3 was only 29.5 ps, under the 100 ps of the correction rows, although vctrl rose by 40 mV. vctrl fell by 21 mV between the reference edges of cycles 0 and 1, where the phase error was still −2.7 ps, so the error kept growing to 999 ps in cycle 2 before the loop pulled it back. At ff the same step was 3.6 mV. We have not yet found the source of that charge. The hold switches of the filter let go 2 ns after the first reference edge, which resets a dn that has been high since the last open-loop feedback edge, and the pump's quiet-time tail after a long dn pulse is the first suspect.
+At ss the correction over cycles 1 to 3 was only 29.5 ps, under the 100 ps of the correction rows, although vctrl rose by 40 mV. vctrl fell by 21 mV between the reference edges of cycles 0 and 1, where the phase error was still −2.7 ps, so the error kept growing to 999 ps in cycle 2 before the loop pulled it back. At ff the same step was 3.6 mV. The next section gives the cause and the fix.
 
 ## Ten transistor cycles at ss miss the correction
 
@@ -116,3 +116,10 @@ In the CI run the ten transistor cycles at ss read a correction of 77.4 ps, agai
 - The bench ran its open-loop search with pump_en high. With the reference stopped and the feedback running, dn stood high for microseconds, and the NMOS units carried their full current into the hold switches. With the pump disabled during that pulse the fall is gone (below), so the charge comes from the pump after the long pulse. We did not probe the pump's inner nodes in these runs, so the node that carries it (the NMOS source or cascode nodes returning to their parked state are the likely ones) is not shown.
 - The sequencer keeps pump_en low while the preset holds the filter and raises it on the edge that ends the preset. The bench now does the same: pump_en stays low through the open-loop run and rises with the release of the filter.
 - With that change the loop bench at ss, run by hand, reads a ten-cycle correction of 198 ps and a model error of 15.1% over the ten cycles, and vctrl moves by less than 0.1 mV between cycles 0 and 1. At tt the same runs read 222 ps and 11.1%, and at ff 232 ps and 5.4%, against model errors of 13.3% and 7.5% in the CI run. In the chip a dn pulse with the pump enabled lasts at most one reference period, so the after-current adds to the first cycle slips of an acquisition and does not act at lock.
+
+After the fix we ran the whole 40-cycle stage again by hand (`python3 benches/loop.py --stage full`), at ss on the detector before its redesign, and at tt and ff on the redesigned detector. The pump, filter and oscillator were the same in all three. Every figure is from the schematic.
+
+| Corner | Band | Code | vlock (V) | Start (ps) | Peak (ps) | Cycles 31 to 40 (ps) | Correction (ps) | vctrl rise (mV) | Count errors | Power (mW) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss | 15 | 31 | 0.7150 | −1.0 | 824 | 46.0 | 198 | 22.0 | 0 | 14.54 | 3350 |
+
