@@ -125,5 +125,5 @@ After the fix we ran the whole 40-cycle stage again by hand (`python3 benches/lo
 | tt | 11 | 27 | 0.9274 | −0.8 | 817 | 4.4 | 218 | 20.5 | 0 | 19.24 | 3689 |
 | ff | 8 | 19 | 0.7629 | +1.0 | 827 | 58.5 | 220 | 13.7 | 0 | 23.86 | 4536 |
 
-The three runs meet the 100 ps limit and the correction of 100 ps. At ff the feedback settles about 55 ps late and stays there over cycles 20 to 40, which is a static offset, not a slow tail. The earlier ff run on the old detector settled at 27.3 ps, so the redesigned detector's edges move the pump's own share at ff by about 30 ps. The spo bench at ff shows the same sign (its worst cases are at code 63 and 0.5 V).
+The three runs meet the 100 ps limit and the correction of 100 ps. At ff the feedback settles about 55 ps late and stays there over cycles 24 to 40, which is a static offset, not a slow tail. The earlier ff run on the old detector settled at 27.3 ps, so the redesigned detector's edges move the pump's own share at ff by about 30 ps. The spo bench at ff shows the same sign (its worst cases are at code 63 and 0.5 V).
 
