@@ -123,3 +123,36 @@ A probe run at tt, code 8 and 0.5 V (the spo deck with the pump's inner nodes wr
 - The charge that drains in the tail is charge that the source delivered during the pulse. Parking the node below the cascode's turn-on would send it, and the rest of the node's rise above the parking level, into the parking tap every cycle, so the tail would become a larger loss of up charge at every code.
 - Parking the node at its level before the pulse leaves the cascode in weak inversion with no pulse, and at 105 C that leaks into vctrl all the time.
 - A fix has to keep this node still between pulses without taking its charge, for example by turning the cascode off between pulses. That changes the unit's switching, and it could not be designed and checked at three corners in this attempt. The gate-line split and the parking taps were left as they are, because the spread between corners (−113 ps at ss, 1.2 V against the +66 ps at ff, code 63 of the last CI run) is larger than any shift that they give at one code.
+
+## Offset, fourth attempt
+
+In this attempt we looked for the cause of the quiet-time tail before changing the units, tried one fix (current steering) and dropped it. The pump's schematic is unchanged.
+
+### How a unit delivers its charge
+
+- With up held high in a DC operating point at tt, the node between a PMOS source and its cascode sits at 1.66 V and the NMOS node at 0.105 V. The source and the sink run with only 0.14 and 0.10 V across them, and the cascodes set most of the unit's voltage drop.
+- A scratch transient of the pump alone at tt, with vctrl held at 1.2 V by a source, code 63 and 450 ps pulses on up and dn through the pump's own drivers, shows the 32 sources of segment 5 carrying 80 µA during the pulse while their cascodes carry about 1 nA. As the sources turn on, their drain node falls from 1.21 to 0.43 V, well below vctrl, and the NMOS node rises from 0.58 to 1.15 V.
+- The fall comes from the source itself. A 5.6/1.4 µm source forms a channel of several fC when it turns on, and part of that charge is drawn from its drain node, which holds only a few fF. The cascode is then cut off for the whole pulse. When the pulse ends, the channel charge and the source's current lift the node to about 1.5 V, and it drains into vctrl through the cascode in weak inversion over the rest of the period. The quiet-time tail is therefore the way the unit delivers its charge, not a leak beside it. Part of the same charge flows back through the source into hold_p while the node sits above the parked source.
+- The spo deck shows the same cycle at both ends of the range. At tt and code 63 the PMOS node goes from 1.42 V before the pulse to 0.79 V in the overlap and 1.50 V after it, at 0.5 V and at 1.2 V alike, and the NMOS node goes 0.31, 0.73 and 0.21 V.
+
+The offset is thus a balance of fixed charges a unit, set by the channel charge of the sources and sinks, the node capacitances and how much of the released charge reaches vctrl before the next edge. A fixed charge counts as more picoseconds where the unit current is low (2.0 µA at ss against 3.1 µA at ff), and its release in weak inversion depends on temperature.
+
+### Figures without mismatch
+
+Hand runs of the spo bench (`benches/spo.py --corner X`), schematic, on the redesigned detector, no mismatch. The skew term is at most 0.23 ps in these runs, so the offset is the pump's own share.
+
+| corner | code 8, 0.5 V | code 8, 0.85 V | code 8, 1.2 V | code 63, 0.5 V | code 63, 0.85 V | code 63, 1.2 V | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | +42.0 ps | +39.6 ps | +36.9 ps | +37.8 ps | +34.4 ps | +31.3 ps | 319 s |
+| ss | +33.9 ps | +28.0 ps | −17.3 ps | −11.8 ps | −14.1 ps | −18.0 ps | 313 s |
+| ff | +44.7 ps | +43.0 ps | +41.2 ps | +64.0 ps | +63.2 ps | +61.2 ps | 430 s |
+
+- At ff, code 63 misses the 60 ps limit before any mismatch sample is drawn.
+- On the detector from before its redesign the tt hand run read 26.7 ps at code 8 and 0.5 V. The redesign moved the pump's share by about +15 ps at tt through its driver edges, although its own skew term stays near zero.
+- Code 63 lies 4 ps below code 8 at tt (0.5 V), 46 ps below at ss and 19 ps above at ff. The gate-line split moves code 63 against code 8 by about the same amount at every corner, so it cannot close this spread, and a shift of the parking taps moves every corner the same way. A pump's share within ±20 ps at every corner is out of reach by re-tuning the present unit.
+
+### Current steering, tried and dropped
+
+- We kept every enabled source and cascode on and steered each cascode's drain with a pair of low-threshold switches (1/0.35 µm) into vctrl while its phase was high and into the replica node rep otherwise, where the replica loop balances the dumped up and dn currents. The phase switches were held on, so every leg kept the reference's stack, and the parking and dummy switches and the NMOS gate loads were taken out.
+- In a spo deck at tt the cascode nodes then stood still (1.665 V and 0.105 V at code 63), but the net charge at zero phase was −17.7 fC a cycle at code 8 and 0.5 V, about −880 ps, and the ±200 ps points did not bracket zero charge. vctrl stepped by 75 mV at each pump edge, because the 126 steering gates of all six segments switch at every code and their gate charge does not cancel at vctrl. At 1.2 V rep sat 34 mV below vctrl, and each unit's steering node carries that difference into vctrl once a cycle.
+- Steering needs its dump node held at vctrl within a few mV by its own buffer, matched dummies at vctrl and steering gates that switch only in enabled segments. That could not be designed and checked at three corners in this attempt.
