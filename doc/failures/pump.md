@@ -126,16 +126,17 @@ A probe run at tt, code 8 and 0.5 V (the spo deck with the pump's inner nodes wr
 
 ## Offset, fourth attempt
 
-In this attempt we looked for the cause of the quiet-time tail before changing the units, tried one fix (current steering) and dropped it. The pump's schematic is unchanged.
+In this attempt we looked for the cause of the quiet-time tail before changing the units, tried two changes to the units and dropped both. The pump's schematic is unchanged.
 
 ### How a unit delivers its charge
 
-- With up held high in a DC operating point at tt, the node between a PMOS source and its cascode sits at 1.66 V and the NMOS node at 0.105 V. The source and the sink run with only 0.14 and 0.10 V across them, and the cascodes set most of the unit's voltage drop.
-- A scratch transient of the pump alone at tt, with vctrl held at 1.2 V by a source, code 63 and 450 ps pulses on up and dn through the pump's own drivers, shows the 32 sources of segment 5 carrying 80 µA during the pulse while their cascodes carry about 1 nA. As the sources turn on, their drain node falls from 1.21 to 0.43 V, well below vctrl, and the NMOS node rises from 0.58 to 1.15 V.
-- The fall comes from the source itself. A 5.6/1.4 µm source forms a channel of several fC when it turns on, and part of that charge is drawn from its drain node, which holds only a few fF. The cascode is then cut off for the whole pulse. When the pulse ends, the channel charge and the source's current lift the node to about 1.5 V, and it drains into vctrl through the cascode in weak inversion over the rest of the period. The quiet-time tail is therefore the way the unit delivers its charge, not a leak beside it. Part of the same charge flows back through the source into hold_p while the node sits above the parked source.
+- With up held high in a DC operating point at tt, the node between a PMOS source and its cascode sits at 1.66 V and the NMOS node at 0.105 V. The source and the sink run with only 0.14 and 0.10 V across them, and the cascodes take most of the unit's voltage drop.
+- Between pulses the PMOS node drains through its cascode in weak inversion until it stands near 1.42 V, 0.24 V below its level with current, and the NMOS node stands near 0.31 V. With an estimated 5 fF on the node, lifting it by 0.24 V takes about 1.2 fC, more than the 1 fC that a unit delivers in a 400 ps pulse, so the cascode carries almost nothing while the pulse lasts.
+- The source's own channel deepens the dip. A scratch transient of the pump alone at tt, with vctrl held at 1.2 V by a source, code 63 and 450 ps pulses on up and dn through the pump's own drivers, shows the 32 sources of segment 5 carrying 80 µA during the pulse while their cascodes carry about 1 nA. As the sources turn on, their drain node falls from 1.21 to 0.43 V, below vctrl, because part of the channel charge of a 5.6/1.4 µm source is drawn from a node of a few fF. The NMOS node rises from 0.58 to 1.15 V in the same way.
+- After the pulse the channel charge and the source's current lift the PMOS node to about 1.5 V, and it drains into vctrl over the rest of the period. The quiet-time tail is therefore the way the unit delivers its charge, not a leak beside it. Part of the same charge flows back through the source into hold_p while the node sits above the parked source.
 - The spo deck shows the same cycle at both ends of the range. At tt and code 63 the PMOS node goes from 1.42 V before the pulse to 0.79 V in the overlap and 1.50 V after it, at 0.5 V and at 1.2 V alike, and the NMOS node goes 0.31, 0.73 and 0.21 V.
 
-The offset is thus a balance of fixed charges a unit, set by the channel charge of the sources and sinks, the node capacitances and how much of the released charge reaches vctrl before the next edge. A fixed charge counts as more picoseconds where the unit current is low (2.0 µA at ss against 3.1 µA at ff), and its release in weak inversion depends on temperature.
+The offset is thus a balance of fixed charges a unit, set by the node swings, the channel charge of the sources and sinks and how much of the released charge reaches vctrl rather than the parking taps. A fixed charge counts as more picoseconds where the unit current is low (2.0 µA at ss against 3.1 µA at ff), and its release in weak inversion depends on temperature.
 
 ### Figures without mismatch
 
@@ -148,11 +149,21 @@ Hand runs of the spo bench (`benches/spo.py --corner X`), schematic, on the rede
 | ff | +44.7 ps | +43.0 ps | +41.2 ps | +64.0 ps | +63.2 ps | +61.2 ps | 430 s |
 
 - At ff, code 63 misses the 60 ps limit before any mismatch sample is drawn.
-- On the detector from before its redesign the tt hand run read 26.7 ps at code 8 and 0.5 V. The redesign moved the pump's share by about +15 ps at tt through its driver edges, although its own skew term stays near zero.
+- On the detector from before its redesign the tt hand run read 26.7 ps at code 8 and 0.5 V. The redesign moved the offset by about +15 ps at tt, although its own skew term stays near zero. We did not find which of its edges the pump responds to.
 - Code 63 lies 4 ps below code 8 at tt (0.5 V), 46 ps below at ss and 19 ps above at ff. The gate-line split moves code 63 against code 8 by about the same amount at every corner, so it cannot close this spread, and a shift of the parking taps moves every corner the same way. A pump's share within ±20 ps at every corner is out of reach by re-tuning the present unit.
+- The spur bench without mismatch reads −42.5 dBc at tt (band 11, 465 MHz/V, 1.61 mV of ripple at code 63) and −40.0 dBc at ff (band 8, 486 MHz/V, 2.05 mV), in 312 and 364 CPU-s (hand runs).
 
 ### Current steering, tried and dropped
 
 - We kept every enabled source and cascode on and steered each cascode's drain with a pair of low-threshold switches (1/0.35 µm) into vctrl while its phase was high and into the replica node rep otherwise, where the replica loop balances the dumped up and dn currents. The phase switches were held on, so every leg kept the reference's stack, and the parking and dummy switches and the NMOS gate loads were taken out.
-- In a spo deck at tt the cascode nodes then stood still (1.665 V and 0.105 V at code 63), but the net charge at zero phase was −17.7 fC a cycle at code 8 and 0.5 V, about −880 ps, and the ±200 ps points did not bracket zero charge. vctrl stepped by 75 mV at each pump edge, because the 126 steering gates of all six segments switch at every code and their gate charge does not cancel at vctrl. At 1.2 V rep sat 34 mV below vctrl, and each unit's steering node carries that difference into vctrl once a cycle.
-- Steering needs its dump node held at vctrl within a few mV by its own buffer, matched dummies at vctrl and steering gates that switch only in enabled segments. That could not be designed and checked at three corners in this attempt.
+- In the spo deck at tt the cascode nodes then stood still (1.665 and 0.105 V at code 63), but the net charge at zero phase was −17.7 fC a cycle at code 8 and 0.5 V, about −880 ps, and the ±200 ps points did not bracket zero charge. vctrl stepped by 75 mV at each pump edge, because the 126 steering gates of all six segments switch at every code and their gate charge does not cancel at vctrl. At 1.2 V rep sat 34 mV below vctrl, and each unit's steering node carries that difference into vctrl once a cycle.
+- Steering needs its dump node held at vctrl within a few mV by its own buffer, matched dummies at vctrl, and steering gates that switch only in enabled segments. That could not be designed and checked at three corners in this attempt.
+
+### Shorter sources, tried and dropped
+
+- To test the channel-charge share we cut every source, sink and reference leg to a quarter of its area (2.8/0.7 µm PMOS, 1.4/0.7 µm NMOS), keeping the ratios. The dip of the PMOS node in the pulse fell from 0.63 to 0.22 V at tt, code 63 and 1.2 V, but the node still stayed below its level with current, and the tail grew (0.61 µA against 0.48 µA of quiet current).
+- Without mismatch (spo deck at codes 8 and 63, 0.5 and 1.2 V) the offset read +22.8 to +37.0 ps at tt, −66.0 to +33.3 ps at ss and +26.7 to +37.7 ps at ff. The worst case moved from ff to ss, code 8 at 1.2 V, and the spread between corners grew, at four times the mismatch variance of the units.
+
+### Next step
+
+The unit's cascode node has to stand at its level with current whenever the unit is enabled, so that a pulse moves charge and not a node. That means steering, with the dump node buffered to vctrl and the steering charge cancelled at vctrl, or a cascode whose gate is switched off between pulses from a bias stiff enough to take 63 gate charges a cycle. Either one changes the unit, the parking taps and the replica together, and every corner has to be run again.
