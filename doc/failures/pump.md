@@ -151,7 +151,7 @@ Hand runs of the spo bench (`benches/spo.py --corner X`), schematic, on the rede
 - At ff, code 63 misses the 60 ps limit before any mismatch sample is drawn.
 - On the detector from before its redesign the tt hand run read 26.7 ps at code 8 and 0.5 V. The redesign moved the offset by about +15 ps at tt, although its own skew term stays near zero. We did not find which of its edges the pump responds to.
 - Code 63 lies 4 ps below code 8 at tt (0.5 V), 46 ps below at ss and 19 ps above at ff. The gate-line split moves code 63 against code 8 by about the same amount at every corner, so it cannot close this spread, and a shift of the parking taps moves every corner the same way. A pump's share within ±20 ps at every corner is out of reach by re-tuning the present unit.
-- The spur bench without mismatch reads −42.5 dBc at tt (band 11, 465 MHz/V, 1.61 mV of ripple at code 63) and −40.0 dBc at ff (band 8, 486 MHz/V, 2.05 mV), in 312 and 364 CPU-s (hand runs).
+- The spur bench without mismatch reads −42.5 dBc at tt (band 11, 465 MHz/V, 1.61 mV of ripple at code 63), −44.4 dBc at ss (band 15, 472 MHz/V, 1.28 mV) and −40.0 dBc at ff (band 8, 486 MHz/V, 2.05 mV), in 312, 189 and 364 CPU-s (hand runs).
 
 ### Current steering, tried and dropped
 
