@@ -164,6 +164,22 @@ Hand runs of the spo bench (`benches/spo.py --corner X`), schematic, on the rede
 - To test the channel-charge share we cut every source, sink and reference leg to a quarter of its area (2.8/0.7 µm PMOS, 1.4/0.7 µm NMOS), keeping the ratios. The dip of the PMOS node in the pulse fell from 0.63 to 0.22 V at tt, code 63 and 1.2 V, but the node still stayed below its level with current, and the tail grew (0.61 µA against 0.48 µA of quiet current).
 - Without mismatch (spo deck at codes 8 and 63, 0.5 and 1.2 V) the offset read +22.8 to +37.0 ps at tt, −66.0 to +33.3 ps at ss and +26.7 to +37.7 ps at ff. The worst case moved from ff to ss, code 8 at 1.2 V, and the spread between corners grew, at four times the mismatch variance of the units.
 
+### Mismatch samples at ss
+
+The spo bench at ss under mismatch on the redesigned detector (`signoff sim signoff/bigstrobeclock.toml spo --corner ss --samples 10`, schematic). Seven of the ten samples finished before the run was stopped for lack of time.
+
+| sample | worst offset | case | skew | pump's share | CPU |
+|---|---|---|---|---|---|
+| 1 | −82.1 ps | code 63, 1.2 V | −8.4 ps | −73.7 ps | 255 s |
+| 2 | −75.9 ps | code 8, 1.2 V | −6.6 ps | −69.3 ps | 256 s |
+| 3 | −46.9 ps | code 63, 1.2 V | +0.9 ps | −47.8 ps | 299 s |
+| 4 | −53.5 ps | code 8, 1.2 V | −11.9 ps | −41.5 ps | 272 s |
+| 5 | +50.9 ps | code 8, 0.5 V | +18.4 ps | +32.4 ps | 306 s |
+| 6 | +40.6 ps | code 8, 0.5 V | +9.0 ps | +31.6 ps | 327 s |
+| 7 | −28.0 ps | code 8, 1.2 V | +3.9 ps | −31.9 ps | 337 s |
+
+- Two of the seven miss the 60 ps limit, both at 1.2 V with a pump's share of about −70 ps. The skew terms lie between −12 and +18 ps, against −46 to +57 ps on the detector from before its redesign, so the pump's share (−74 to +32 ps) now decides the row at ss.
+
 ### Next step
 
 The unit's cascode node has to stand at its level with current whenever the unit is enabled, so that a pulse moves charge and not a node. That means steering, with the dump node buffered to vctrl and the steering charge cancelled at vctrl, or a cascode whose gate is switched off between pulses from a bias stiff enough to take 63 gate charges a cycle. Either one changes the unit, the parking taps and the replica together, and every corner has to be run again.
