@@ -166,7 +166,7 @@ Hand runs of the spo bench (`benches/spo.py --corner X`), schematic, on the rede
 
 ### Mismatch samples at ss
 
-The spo bench at ss under mismatch on the redesigned detector (`signoff sim signoff/bigstrobeclock.toml spo --corner ss --samples 10`, schematic). Eight of the ten samples finished before the run was stopped for lack of time.
+The spo bench at ss under mismatch on the redesigned detector (`signoff sim signoff/bigstrobeclock.toml spo --corner ss --samples 10`, schematic). Nine of the ten samples finished. Sample 10 was stopped for lack of time, and the tool reported it as a failed run.
 
 | sample | worst offset | case | skew | pump's share | CPU |
 |---|---|---|---|---|---|
@@ -178,8 +178,9 @@ The spo bench at ss under mismatch on the redesigned detector (`signoff sim sign
 | 6 | +40.6 ps | code 8, 0.5 V | +9.0 ps | +31.6 ps | 327 s |
 | 7 | −28.0 ps | code 8, 1.2 V | +3.9 ps | −31.9 ps | 337 s |
 | 8 | +45.1 ps | code 8, 0.5 V | −3.9 ps | +49.0 ps | 348 s |
+| 9 | −49.5 ps | code 63, 1.2 V | −4.3 ps | −45.2 ps | 347 s |
 
-- Two of the eight miss the 60 ps limit, both at 1.2 V with a pump's share of about −70 ps. The skew terms lie between −12 and +18 ps, against −46 to +57 ps on the detector from before its redesign, so the pump's share (−74 to +49 ps) now decides the row at ss.
+- Two of the nine miss the 60 ps limit, both at 1.2 V with a pump's share of about −70 ps. The skew terms lie between −12 and +18 ps, against −46 to +57 ps on the detector from before its redesign, so the pump's share (−74 to +49 ps) now decides the row at ss.
 
 ### Next step
 
