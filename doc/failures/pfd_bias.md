@@ -70,7 +70,7 @@ These are the design failures we met on bsc_pfd, its bench benches/pfd.sp and bs
 - The pfd bench meets all its rows at tt, ss and ff, with a reset of 399, 537 and 313 ps. With the fault far_flag_undelayed applied, far_up stays clear at 5 and 15 ns of lag at tt, so the fault is still caught.
 - Two mismatch samples of the spo bench at tt (samples 1 and 2 of the sign-off tool) read 45.0 and 35.1 ps of offset, with a skew term of -6.1 and -1.2 ps and an overlap of 417 and 414 ps. The rest of each offset is the pump's. These samples are not the earlier samples 1 and 2 device for device, because the detector's new devices shift the draw.
 - The up rise and upb fall still drift apart at ff, by 23 ps in this deck and in the pfd bench, against 8 ps before. A weaker n device in the upb inverter moved the crossing down but spread it further over corners (48 ps from ss to ff against 24 ps in one pair of nominal runs), so we left it 14 ps positive at tt.
-- The detector now draws 53 uA at tt in the pfd bench against 35 uA before, from the larger gates. The delay from ref to up is 80 to 175 ps shorter, so the model's pfd_delay_s needs a new fit.
+- The detector now draws 53 uA at tt in the pfd bench against 35 uA before, from the larger gates. The delay from ref to up is 80 to 175 ps shorter. The model bench fits pfd_delay_s from the detector at every run, so its model takes the new delay up without a change.
 - A sweep of the feedback offset in steps of 0.1 ns puts the far-flag threshold between 1.6 and 1.7 ns at tt, 1.5 and 1.6 ns at ss, and 1.0 and 1.2 ns at ff, against 1.5 to 1.6 ns at tt for the old detector in the same sweep. A clkdlybuf4s25_1 as the last delay cell brought tt to 1.4 to 1.5 ns but put ff below 1.0 ns, so the delay chain is unchanged.
 
 ## Detector not idle at the operating point
