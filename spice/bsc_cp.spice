@@ -230,7 +230,6 @@ xmoff_vbpc vbpc pd_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xmoff_vbn vbn_rep pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoff_vbnc vbnc pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmoff_ibcp ib_cp pd vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff_hold hold_bottom pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PARKING VOLTAGES
 * hold_n sits below the lowest vctrl and hold_p above the highest, so a parked unit cannot leak into vctrl.
