@@ -1,17 +1,20 @@
 CONFIG := signoff/bigstrobeclock.toml
+PUMP_CONFIG := signoff/bsc_cp.toml
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning
+.PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning layout layout-plot cp
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the pending list and the CPU table are printed whatever the verdict
-test: pytest
-	signoff run $(CONFIG); status=$$?; \
+test: pytest layout
+	status=0; signoff run $(PUMP_CONFIG) || status=1; \
+	signoff run $(CONFIG) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	$(PYTHON) benches/cpu_table.py build/signoff/bigstrobeclock/report.json || status=1; \
+	$(PYTHON) benches/cpu_table.py build/signoff/bigstrobeclock/report.json build/signoff/bsc_cp/report.json || status=1; \
 	exit $$status
 
 pytest:
@@ -53,3 +56,19 @@ clean:
 tuning:
 	signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) benches/plot_tuning.py build/signoff/bigstrobeclock.sim.vco doc/img/tuning_tt.png
+
+# the pump's layout from its Magic script; the script stops Magic with an error status on any failure
+layout: build/gds/bsc_cp.gds
+
+build/gds/bsc_cp.gds: layout/bsc_cp.tcl
+	@rm -rf build/layout; mkdir -p build/layout build/gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bsc_cp.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s build/layout/bsc_cp.gds || { echo "layout: Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
+	cp build/layout/bsc_cp.gds $@
+
+layout-plot: build/gds/bsc_cp.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/bsc_cp.gds doc/img/bsc_cp_layout.png
+
+# the pump alone at tt, on its extracted layout
+cp: build/gds/bsc_cp.gds
+	signoff sim $(PUMP_CONFIG) cp --corner tt

@@ -38,4 +38,5 @@ def main(report):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/bigstrobeclock/report.json")
+    for report in sys.argv[1:] or ["build/signoff/bigstrobeclock/report.json"]:
+        main(report)

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bsc import measure, spice  # noqa: E402
+
+CODES = (8, 63)
+VOLTS = (0.5, 0.85, 1.2)
+PERIOD = 20e-9
+FIRST_EDGE = 4e-9
+EDGE = 100e-12
+# Both phases stand on together for the detector's reset overlap at the corner (pfd bench, schematic).
+WIDTHS = {"tt": 400e-12, "ss": 540e-12, "ff": 310e-12}
+# The replica loop takes the pulses' kicks on its gate line over about 150 ns, so the net charge needs
+# some 25 cycles to reach its periodic state: at tt and code 8 it reads 0.1 fC after 4 cycles and 2.0 fC
+# after 30, and cycles 25 to 30 agree within 0.1 fC.
+SETTLE_CYCLES = 30
+# After the settling cycles: equal pulses, up leading, equal pulses, dn leading. The leading cycles give
+# the pump current at the pulse edges, the first equal cycle the net charge.
+LEADS = (0.0, 1e-9, 0.0, -1e-9)
+WINDOW_LEAD = 2e-9  # each charge window opens this long before its reference edge
+MAX_STEP = 1e-9
+BIAS = spice.ROOT / "spice" / "bsc_bias.spice"
+
+
+def bits(code):
+    return [(code >> k) & 1 for k in range(6)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time * 1e9:.5f}n {level}" for time, level in points) + ")"
+
+
+def reference_edges():
+    return FIRST_EDGE + PERIOD * np.arange(SETTLE_CYCLES + len(LEADS))
+
+
+def phase_pulses(phase, width, stop, idle, active):
+    """One pulse a cycle, ending width after the reference edge; the leading phase starts earlier."""
+    leads = [0.0] * SETTLE_CYCLES + list(LEADS)
+    points = [(0.0, idle)]
+    for edge, lead in zip(reference_edges(), leads):
+        early = lead if phase == "up" else -lead
+        start = edge - max(early, 0.0)
+        points += [(start - EDGE / 2, idle), (start + EDGE / 2, active), (edge + width - EDGE / 2, active),
+                   (edge + width + EDGE / 2, idle)]
+    return pwl(points + [(stop, idle)])
+
+
+def case_name(code, volts):
+    return f"code{code}_{volts:.2f}v"
+
+
+def deck(setting):
+    """The pump alone with vctrl held, one transient for each code and control voltage in one session."""
+    if setting.corner not in WIDTHS:
+        raise ValueError(f"no pulse width for the corner {setting.corner!r}")
+    width = WIDTHS[setting.corner]
+    edges = reference_edges()
+    stop = edges[-1] + PERIOD - WINDOW_LEAD
+    first_code, first_volts = CODES[0], VOLTS[0]
+    codes = "\n".join(f"vcode{k} code_src{k} 0 {{vdd*{bit}}}\nxcode{k} code_src{k} 0 0 vlogic vlogic code{k} sky130_fd_sc_hd__buf_1"
+                      for k, bit in enumerate(bits(first_code)))
+    # Each phase comes from its own kit inverter, so the sources carry the inverted levels.
+    drives = "\n".join(f"v{phase}_src {phase}_src 0 {phase_pulses(phase, width, stop, '{vdd}', '0')}\n"
+                       f"v{phase}b_src {phase}b_src 0 {phase_pulses(phase, width, stop, '0', '{vdd}')}\n"
+                       f"x{phase} {phase}_src 0 0 vlogic vlogic {phase} sky130_fd_sc_hd__inv_2\n"
+                       f"x{phase}b {phase}b_src 0 0 vlogic vlogic {phase}b sky130_fd_sc_hd__inv_2"
+                       for phase in ("up", "dn"))
+    runs = []
+    for code in CODES:
+        for volts in VOLTS:
+            runs += [f"alter vcode{k} dc = {setting.vdd * bit}" for k, bit in enumerate(bits(code))]
+            runs += [f"alter vhold dc = {volts}",
+                     f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
+                     f"wrdata {case_name(code, volts)}.txt i(vmeter)"]
+    control = "\n".join(runs)
+    return f"""bsc_cp alone with equal up and dn pulses
+{setting.includes()}.include {BIAS}
+.options method=trap reltol=1e-4
+
+* SUPPLIES
+vdda vdda 0 {{vdd}}
+vlogic vlogic 0 {{vdd}}
+
+* CONTROLS
+{codes}
+ven en_src 0 {{vdd}}
+xen en_src 0 0 vlogic vlogic pump_en sky130_fd_sc_hd__buf_1
+vpd pd_src 0 0
+xpd pd_src 0 0 vlogic vlogic analog_pd sky130_fd_sc_hd__buf_1
+
+* PHASES
+{drives}
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+
+* BIAS
+xbias vdda 0 analog_pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias
+* The other outputs feed NMOS diodes like the input legs of their blocks.
+xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_presc ib_presc ib_presc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The ladder taps see the filter's preset switches.
+cload_vp055 vp055 0 50f
+cload_vp070 vp070 0 50f
+cload_vp085 vp085 0 50f
+cload_vp115 vp115 0 50f
+
+* PUMP
+* A bench source holds vctrl, so every cycle sees the same voltage.
+xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vpump bsc_cp
+vmeter vpump vctrl 0
+vhold vctrl 0 {first_volts}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+
+def case_offset(path):
+    """Net charge of the equal cycle over the current that the leading cycles give, in seconds."""
+    table = measure.read_wrdata(path)
+    names = {name.lower(): name for name in table}
+    for vector in ("time", "i(vmeter)"):
+        if vector not in names:
+            raise measure.MeasureError(f"{path.name}: no column {vector}")
+    charges = measure.cycle_charges(table[names["time"]], table[names["i(vmeter)"]],
+                                    reference_edges()[SETTLE_CYCLES] - WINDOW_LEAD, PERIOD, len(LEADS))
+    # i(vmeter) flows from the pump into vctrl, so up charge is positive.
+    equal, up_lead, _, dn_lead = charges
+    up, down = (up_lead - equal) / LEADS[1], (equal - dn_lead) / -LEADS[3]
+    return measure.static_offset(equal, up, down) * np.sign(equal), up, down, equal
+
+
+def main():
+    setting = spice.setting(["bsc_cp", "bsc_cp_amp"], description="pump offset with equal pulses")
+    spice.run(deck(setting), setting.folder, "cp", minutes=30)
+    worst = 0.0
+    for code in CODES:
+        for volts in VOLTS:
+            name = case_name(code, volts)
+            offset, up, down, equal = case_offset(setting.folder / f"{name}.txt")
+            print(f"offset_{name}_ps = {offset * 1e12:.3f}")
+            print(f"charge_{name}_fc = {equal * 1e15:.4f}")
+            print(f"iup_{name}_ua = {up * 1e6:.3f}")
+            print(f"idn_{name}_ua = {down * 1e6:.3f}")
+            worst = max(worst, abs(offset))
+    print(f"offset_ps = {worst * 1e12:.3f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    spice.bench_main(main, "cp")
