@@ -8,9 +8,10 @@ namespace eval bsc_arr {
     variable rail_h 5.0
     variable fan_pitch 0.9
     variable geometry
-    variable rows
     variable tracks
     variable ymap
+    variable pins {}
+    variable ports {}
 
     # DEVICES
     # name kind w l gate-side
@@ -519,7 +520,8 @@ proc bsc_arr::top {} {
 
     set columns [column_list]
     set count [llength $columns]
-    set fan_nets {vdda vssa}
+    # The vssa line sits between the switching and the bias lines as a shield
+    set fan_nets {vdda}
     foreach {net h} $pin_order {
         if {[lsearch -exact $fan_nets $net] < 0} {lappend fan_nets $net}
     }
@@ -714,6 +716,8 @@ proc bsc_arr::pin_label {net x1 y1 x2 y2} {
     set yb [expr {max($y1, $y2) + $shift}]
     variable ports
     box values [u $x1] [u $ya] [u $x2] [u $yb]
+    variable pins
+    lappend pins [list $net $ya $yb]
     label $net center metal2
     if {![info exists ports] || [lsearch -exact $ports $net] < 0} {
         port make
@@ -722,6 +726,8 @@ proc bsc_arr::pin_label {net x1 y1 x2 y2} {
 }
 
 proc bsc_cp_array {} {
+    set bsc_arr::pins {}
+    set bsc_arr::ports {}
     drc off
     snap internal
     bsc_arr::make_devices
