@@ -90,8 +90,9 @@ namespace eval bsc_arr {
 }
 
 # HELPERS
+# Coordinates carry their unit, so the caller's snap and units settings do not matter
 proc bsc_arr::u {v} {
-    return [expr {int(round($v * 200.0))}]
+    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
 }
 
 proc bsc_arr::rect {layer x1 y1 x2 y2} {
@@ -99,13 +100,13 @@ proc bsc_arr::rect {layer x1 y1 x2 y2} {
     set xb [expr {max($x1, $x2)}]
     set ya [expr {min($y1, $y2)}]
     set yb [expr {max($y1, $y2)}]
-    box values [u $xa] [u $ya] [u $xb] [u $yb]
+    box [u $xa] [u $ya] [u $xb] [u $yb]
     paint $layer
 }
 
 proc bsc_arr::place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [u $x] [u $y]
+    box 0um 0um 0um 0um
+    getcell $cell child 0um 0um parent [u $x] [u $y]
 }
 
 proc bsc_arr::via1 {x y} {
@@ -158,7 +159,7 @@ proc bsc_arr::make_devices {} {
             [list w $w l $l nf 1 guard 0 topc $top botc $bottom \
                  viasrc 0 viadrn 0 viagate 0]]
         set before [cellname list children arr_scratch]
-        box values 0 0 0 0
+        box 0um 0um 0um 0um
         magic::gencell sky130::sky130_fd_pr__$kind gen_$name {*}$params
         set made {}
         foreach cell [cellname list children arr_scratch] {
@@ -715,7 +716,7 @@ proc bsc_arr::pin_label {net x1 y1 x2 y2} {
     set ya [expr {min($y1, $y2) + $shift}]
     set yb [expr {max($y1, $y2) + $shift}]
     variable ports
-    box values [u $x1] [u $ya] [u $x2] [u $yb]
+    box [u $x1] [u $ya] [u $x2] [u $yb]
     variable pins
     lappend pins [list $net $ya $yb]
     label $net center metal2
@@ -729,7 +730,6 @@ proc bsc_cp_array {} {
     set bsc_arr::pins {}
     set bsc_arr::ports {}
     drc off
-    snap internal
     bsc_arr::make_devices
     bsc_arr::plan
     bsc_arr::column_cell arr_col_unit unit unit
