@@ -601,11 +601,11 @@ proc bsc_cp_periph {} {
         }
         foreach rs $per::risers {
             lassign $rs net rx ry rw
-            set ty [dict get $tracks $net]
+            set yt [dict get $tracks $net]
             set tw [expr {$net eq "vssa" || $net eq "vdda" ? 4.0 : max([per::wire_width $net], 0.6)}]
             set vh [expr {max($tw / 2.0 - 0.25, 0.16)}]
-            per::r metal3 [expr {$rx - $rw / 2.0}] $ry [expr {$rx + $rw / 2.0}] [expr {$ty + $vh + 0.05}]
-            per::via 3 [expr {$rx - $rw / 2.0 + 0.05}] [expr {$ty - $vh}] [expr {$rx + $rw / 2.0 - 0.05}] [expr {$ty + $vh}]
+            per::r metal3 [expr {$rx - $rw / 2.0}] $ry [expr {$rx + $rw / 2.0}] [expr {$yt + $vh + 0.05}]
+            per::via 3 [expr {$rx - $rw / 2.0 + 0.05}] [expr {$yt - $vh}] [expr {$rx + $rw / 2.0 - 0.05}] [expr {$yt + $vh}]
         }
         dict set band_nets $rowno $tracks
         set span [dict create]
