@@ -268,17 +268,4 @@ xcgate_p vdda vbp_main sky130_fd_pr__cap_mim_m3_1 w=40 l=40   $ 3.2 pF
 xmcgate_n vssa vbn_main vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=64 m=64   $ low threshold, inverted at the line voltage, about 54 pF
 xmcgate_p vdda vbp_main vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=96 m=96   $ inverted at the line voltage, about 80 pF
 
-* WIRES
-cw_vctrl vctrl vssa 5f
-cw_up_i up_i vssa 10f
-cw_upb_i upb_i vssa 10f
-cw_dn_i dn_i vssa 10f
-cw_dnb_i dnb_i vssa 10f
-cw_vbn_main vbn_main vssa 5f
-cw_vbp_main vbp_main vssa 5f
-cw_rep rep vssa 2f
-cw_vbnc vbnc vssa 3f
-cw_vbpc vbpc vssa 3f
-cw_hold_n hold_n vssa 5f
-cw_hold_p hold_p vssa 5f
 .ends

@@ -20,11 +20,4 @@ xmout out left vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 xmp1 vssa inp tail_p vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp2 out inn tail_p vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ sources more as inp rises above inn
 
-
-* WIRES
-cw_left left vssa 2f
-cw_right right vssa 2f
-cw_tail_n tail_n vssa 2f
-cw_tail_p tail_p vssa 2f
-cw_out out vssa 3f
 .ends
