@@ -1,4 +1,1461 @@
 # Run from the output folder: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc bsc_cp.tcl
+
+# ARRAY
+namespace eval bsc_arr {
+    variable pitch 3.6
+    variable lane_x 1.4
+    variable lane_w 0.3
+    variable track_pitch 0.7
+    variable track_w 0.3
+    variable margin 0.8
+    variable rail_h 5.0
+    variable fan_pitch 0.9
+    variable geometry
+    variable tracks
+    variable ymap
+    variable pins {}
+    variable ports {}
+
+    # DEVICES
+    # name kind w l gate-side
+    variable device_list {
+        pcode2  pfet_01v8     25   0.15 both
+        pcode   pfet_01v8     25   0.15 top
+        psw     pfet_01v8_lvt 20   0.35 bottom
+        pdummy  pfet_01v8_lvt 10   0.35 bottom
+        phold   pfet_01v8_lvt 3    0.35 top
+        psource pfet_01v8     5.6  1.4  top
+        pcasc   pfet_01v8     2    0.5  top
+        ncasc   nfet_01v8     1    0.5  bottom
+        nsink   nfet_01v8     2.8  1.4  bottom
+        nhold   nfet_01v8     0.42 0.15 bottom
+        ndummy  nfet_01v8     0.42 0.15 top
+        nsw     nfet_01v8     0.84 0.15 top
+        ncode   nfet_01v8     2    0.15 bottom
+        pclamp  pfet_01v8     0.42 0.15 top
+        nclamp  nfet_01v8     0.42 0.15 top
+    }
+
+    # Rows drawn with another row's device
+    variable row_device {pcode_a pcode2 pcode_b pcode2 pcode_c pcode}
+
+    # VERTICAL STACK
+    # The unit's own nets are segment buses, one metal2 track a segment and net in the channel where
+    # that net's lane passes.
+    variable stack {
+        rail vdda {}
+        chan ch0  {code_pb0 code_pb1 code_pb2 code_pb3 code_pb4 code_pb5 vssa}
+        row  pcode_a {}
+        tap  tpa {}
+        row  pcode_b {}
+        tap  tpb {}
+        row  pcode_c {}
+        chan ch1  {up_r0 up_r1 up_r2 up_r3 up_r4 up_r5 prep_r pref_r}
+        row  psw {}
+        chan ch2  {upb_i vssa}
+        row  pdummy {}
+        chan ch3  {up_i hold_p up_s0 up_s1 up_s2 up_s3 up_s4 up_s5 prep_s pref_s}
+        row  phold {}
+        chan ch4  {vbp_main vbp}
+        row  psource {}
+        chan ch5  {vbpc up_d0 up_d1 up_d2 up_d3 up_d4 up_d5 prep_d pref_d}
+        row  pcasc {}
+        mid  mid  {vdda vctrl rep vbp vbn_rep ib_cp vssa}
+        row  ncasc {}
+        chan nch5 {vbnc dn_d0 dn_d1 dn_d2 dn_d3 dn_d4 dn_d5 rep_d ppull_d ref_d master_d}
+        row  nsink {}
+        chan nch4 {vbn_main vbn_rep ib_cp}
+        row  nhold {}
+        chan nch3 {dnb_i hold_n dn_s0 dn_s1 dn_s2 dn_s3 dn_s4 dn_s5 rep_s ppull_s ref_s master_s}
+        row  ndummy {}
+        chan nch2 {dn_i vdda}
+        row  nsw {}
+        chan nch1 {dn_r0 dn_r1 dn_r2 dn_r3 dn_r4 dn_r5 rep_r ppull_r ref_r master_r}
+        row  ncode {}
+        chan nch0 {code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 vdda}
+        rail vssa {}
+    }
+
+    # COLUMN ORDER
+    # Units in one-dimensional common centroid: pair slot p (0 nearest the centre) holds segment
+    # 5 - (trailing zeros of p); slot 0 holds segment 0 and the spare.
+    variable side_order {dummy dummy nref nref pref pref master rep rep rep rep rep rep rep rep}
+
+    # Pins on the left edge, top to bottom, with their heights
+    variable pin_order {
+        code_pb0 0.6 code_pb1 0.6 code_pb2 0.6 code_pb3 0.6 code_pb4 0.6 code_pb5 0.6
+        code_n0 0.6 code_n1 0.6 code_n2 0.6 code_n3 0.6 code_n4 0.6 code_n5 0.6
+        upb_i 0.6 up_i 0.6 dn_i 0.6 dnb_i 0.6
+        vssa 5.0
+        hold_p 2.0 hold_n 2.0 vbpc 0.6 vbnc 0.6 vbp_main 0.6 vbn_main 0.6
+        vbp 0.6 vbn_rep 0.6 ib_cp 0.6 rep 0.6 vctrl 2.0
+    }
+}
+
+# HELPERS
+# Coordinates carry their unit, so the caller's snap and units settings do not matter
+proc bsc_arr::u {v} {
+    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc bsc_arr::rect {layer x1 y1 x2 y2} {
+    set xa [expr {min($x1, $x2)}]
+    set xb [expr {max($x1, $x2)}]
+    set ya [expr {min($y1, $y2)}]
+    set yb [expr {max($y1, $y2)}]
+    box [u $xa] [u $ya] [u $xb] [u $yb]
+    paint $layer
+}
+
+proc bsc_arr::place {cell x y} {
+    box 0um 0um 0um 0um
+    getcell $cell child 0um 0um parent [u $x] [u $y]
+}
+
+proc bsc_arr::via1 {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.16}] [expr {$x + 0.15}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.15}] [expr {$x + 0.16}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc bsc_arr::via2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Reads the channel and gate-contact extents back from the saved device cell, because the generator
+# shifts the device to centre its bounding box.
+proc bsc_arr::measure {cell} {
+    set handle [open $cell.mag]
+    set text [read $handle]
+    close $handle
+    set scale 0.01
+    if {[regexp {magscale 1 2} $text]} {set scale 0.005}
+    set layer ""
+    set gate {}
+    set poly_contact {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
+        if {$layer in {nmos pmos pmoslvt nmoslvt}} {
+            set gate [list [expr {$y1 * $scale}] [expr {$y2 * $scale}]]
+        }
+        if {$layer eq "polycont"} {
+            lappend poly_contact [expr {($y1 + $y2) * $scale / 2.0}]
+        }
+    }
+    if {$gate eq {} || $poly_contact eq {}} {
+        error "device cell $cell has no channel or no gate contact"
+    }
+    return [list [lindex $gate 0] [lindex $gate 1] [lsort -real $poly_contact]]
+}
+
+proc bsc_arr::make_devices {} {
+    variable device_list
+    variable geometry
+    load arr_scratch
+    foreach {name kind w l side} $device_list {
+        set top [expr {$side in {top both} ? 1 : 0}]
+        set bottom [expr {$side in {bottom both} ? 1 : 0}]
+        set params [dict merge [sky130::sky130_fd_pr__${kind}_defaults] \
+            [list w $w l $l nf 1 guard 0 topc $top botc $bottom \
+                 viasrc 0 viadrn 0 viagate 0]]
+        set before [cellname list children arr_scratch]
+        box 0um 0um 0um 0um
+        magic::gencell sky130::sky130_fd_pr__$kind gen_$name {*}$params
+        set made {}
+        foreach cell [cellname list children arr_scratch] {
+            if {[lsearch -exact $before $cell] < 0} {set made $cell}
+        }
+        if {$made eq ""} {error "generator made no cell for $name"}
+        cellname rename $made arr_dev_$name
+        load arr_dev_$name
+        save arr_dev_$name
+        lassign [measure arr_dev_$name] y0 y1 gy
+        dict set geometry $name [dict create cell arr_dev_$name w $w l $l side $side \
+            y0 $y0 y1 $y1 gy $gy]
+        load arr_scratch
+    }
+}
+
+# VERTICAL PLAN
+# Every y is measured down from the top edge (0) and shifted when painted.
+proc bsc_arr::plan {} {
+    variable stack
+    variable geometry
+    variable ymap
+    variable tracks
+    variable rail_h
+    variable margin
+    variable track_pitch
+    set ymap [dict create]
+    set tracks [dict create]
+    set y 0.0
+    foreach {kind name content} [concat $stack [list end end end]] {
+        if {$kind eq "end"} break
+        switch $kind {
+            rail {
+                dict set ymap rail_$name.t $y
+                dict set ymap rail_$name.b [expr {$y - $rail_h}]
+                set y [expr {$y - $rail_h}]
+            }
+            chan - mid {
+                dict set ymap $name.t $y
+                set start [expr {$y - $margin}]
+                if {$kind eq "mid"} {
+                    # well taps of both rings, then the bus
+                    dict set ymap ntap.t [expr {$y - 0.8}]
+                    dict set ymap ntap.b [expr {$y - 1.4}]
+                    dict set ymap nwell.b [expr {$y - 1.6}]
+                    dict set ymap ptap.t [expr {$y - 2.0}]
+                    dict set ymap ptap.b [expr {$y - 2.6}]
+                    set start [expr {$y - 3.2}]
+                }
+                set index 0
+                foreach net $content {
+                    set ty [expr {$start - $track_pitch / 2.0 - $index * $track_pitch}]
+                    dict lappend tracks $name [list $net $ty]
+                    incr index
+                }
+                set y [expr {$start - $index * $track_pitch - $margin}]
+                dict set ymap $name.b $y
+                dict set ymap $name.center [expr {$start - $index * $track_pitch / 2.0}]
+                dict set ymap $name.first [expr {$start - 0.1}]
+                dict set ymap $name.last [expr {$start - $index * $track_pitch + 0.1}]
+            }
+            tap {
+                dict set ymap $name.t $y
+                dict set ymap $name.tap [expr {$y - 1.2}]
+                set y [expr {$y - 2.4}]
+                dict set ymap $name.b $y
+            }
+            row {
+                set w [dict get $geometry [row_device $name] w]
+                dict set ymap $name.t $y
+                dict set ymap $name.b [expr {$y - $w}]
+                set y [expr {$y - $w}]
+            }
+        }
+    }
+    dict set ymap bottom $y
+}
+
+proc bsc_arr::row_device {row} {
+    variable row_device
+    if {[dict exists $row_device $row]} {return [dict get $row_device $row]}
+    return $row
+}
+
+proc bsc_arr::y {key} {
+    variable ymap
+    return [dict get $ymap $key]
+}
+
+proc bsc_arr::track_y {chan net} {
+    variable tracks
+    foreach entry [dict get $tracks $chan] {
+        if {[lindex $entry 0] eq $net} {return [lindex $entry 1]}
+    }
+    error "no track $net in $chan"
+}
+
+# COLUMN CELLS
+# Rows of a column: device, the channel its gate line reaches, and where each strip goes (L or R lane,
+# or "bridge" to the other strip).
+proc bsc_arr::gate_channel {row} {
+    set map {pcode_a ch0 psw ch2 pdummy ch3 phold ch3 psource ch4 pcasc ch5
+             ncasc nch5 nsink nch4 nhold nch3 ndummy nch3 nsw nch2 ncode nch0}
+    return [dict get $map $row]
+}
+
+proc bsc_arr::device {row x yt {bridge 0}} {
+    variable geometry
+    variable lane_x
+    variable lane_w
+    set g [dict get $geometry [row_device $row]]
+    set l [dict get $g l]
+    set w [dict get $g w]
+    set y0 [dict get $g y0]
+    set y1 [dict get $g y1]
+    set oy [expr {$yt - $y1}]
+    place [dict get $g cell] $x $oy
+    set yb [expr {$yt - $w}]
+
+    # strips onto metal1
+    set sx [expr {$l / 2.0 + 0.145}]
+    foreach side {-1 1} {
+        set cx [expr {$x + $side * $sx}]
+        rect mcon [expr {$cx - 0.085}] [expr {$yb + 0.12}] [expr {$cx + 0.085}] [expr {$yt - 0.12}]
+        rect metal1 [expr {$cx - 0.115}] [expr {$yb + 0.06}] [expr {$cx + 0.115}] [expr {$yt - 0.06}]
+    }
+
+    # jogs to the lanes
+    set jy [expr {($yt + $yb) / 2.0}]
+    set jh [expr {min(0.15, ($w - 0.12) / 2.0)}]
+    if {$bridge} {
+        rect metal1 [expr {$x - $sx}] [expr {$jy - $jh}] [expr {$x + $sx}] [expr {$jy + $jh}]
+        rect metal1 [expr {$x - $lane_x}] [expr {$jy - $jh}] [expr {$x - $sx}] [expr {$jy + $jh}]
+    } else {
+        rect metal1 [expr {$x - $lane_x}] [expr {$jy - $jh}] [expr {$x - $sx}] [expr {$jy + $jh}]
+        rect metal1 [expr {$x + $sx}] [expr {$jy - $jh}] [expr {$x + $lane_x}] [expr {$jy + $jh}]
+    }
+
+    # gate contact pads
+    set pads {}
+    foreach relative [dict get $g gy] {
+        set gy [expr {$oy + $relative}]
+        rect mcon [expr {$x - 0.085}] [expr {$gy - 0.085}] [expr {$x + 0.085}] [expr {$gy + 0.085}]
+        rect metal1 [expr {$x - 0.115}] [expr {$gy - 0.145}] [expr {$x + 0.115}] [expr {$gy + 0.145}]
+        lappend pads $gy
+    }
+    return $pads
+}
+
+proc bsc_arr::gate_stub {x gy chan} {
+    if {$gy > ([y $chan.t] + [y $chan.b]) / 2.0} {
+        # gate below its channel
+        set far [y $chan.last]
+    } else {
+        set far [y $chan.first]
+    }
+    rect metal1 [expr {$x - 0.15}] $gy [expr {$x + 0.15}] $far
+}
+
+proc bsc_arr::lane {side x ytop ybot} {
+    variable lane_x
+    variable lane_w
+    set cx [expr {$x + $side * $lane_x}]
+    rect metal1 [expr {$cx - $lane_w / 2.0}] $ybot [expr {$cx + $lane_w / 2.0}] $ytop
+}
+
+proc bsc_arr::dummy_poly {rows x} {
+    variable geometry
+    foreach row $rows {
+        set l [dict get $geometry [row_device $row] l]
+        rect poly [expr {$x - $l / 2.0}] [y $row.b] [expr {$x + $l / 2.0}] [y $row.t]
+    }
+}
+
+proc bsc_arr::column_cell {name pmos nmos} {
+    load $name
+    set pmos_rows {pcode_a pcode_b pcode_c psw pdummy phold psource pcasc}
+    set nmos_rows {ncasc nsink nhold ndummy nsw ncode}
+
+    # PMOS half
+    if {$pmos eq "none"} {
+        dummy_poly $pmos_rows 0
+    } else {
+        # The code switch is three devices in parallel, so that well taps reach every part of it
+        set pending {}
+        foreach row $pmos_rows {
+            if {$pmos eq "ref" && $row in {pdummy phold}} continue
+            set pads [device $row 0 [y $row.t] [expr {$row eq "pdummy"}]]
+            if {$row in {pcode_a pcode_b pcode_c}} {
+                set upper [lindex $pads end]
+                if {$pending ne ""} {
+                    rect metal1 -0.15 $pending 0.15 $upper
+                } else {
+                    gate_stub 0 $upper ch0
+                }
+                set pending [expr {[llength $pads] > 1 ? [lindex $pads 0] : ""}]
+                continue
+            }
+            gate_stub 0 [lindex $pads 0] [gate_channel $row]
+        }
+        lane -1 0 [y rail_vdda.t] [y pcode_c.b]
+        lane -1 0 [y psw.t] [y psource.b]
+        lane 1 0 [y pcode_a.t] [y psw.b]
+        if {$pmos eq "unit"} {lane 1 0 [expr {[y ch3.t] - 0.3}] [y phold.b]}
+        lane 1 0 [y psource.t] [y pcasc.b]
+        lane -1 0 [y pcasc.t] [y mid.b]
+    }
+
+    # NMOS half
+    if {$nmos eq "none"} {
+        dummy_poly $nmos_rows 0
+    } else {
+        foreach row $nmos_rows {
+            if {$nmos eq "ref" && $row in {nhold ndummy}} continue
+            set pads [device $row 0 [y $row.t] [expr {$row eq "ndummy"}]]
+            gate_stub 0 [lindex $pads 0] [gate_channel $row]
+        }
+        if {$pmos eq "none"} {
+            lane -1 0 [expr {[y mid.t] - 0.3}] [y ncasc.b]
+        } else {
+            lane -1 0 [y mid.t] [y ncasc.b]
+        }
+        lane 1 0 [y ncasc.t] [y nsink.b]
+        lane -1 0 [y nsink.t] [y nsw.b]
+        if {$nmos eq "unit"} {lane 1 0 [y nhold.t] [expr {[y nch3.b] + 0.3}]}
+        lane 1 0 [y nsw.t] [y ncode.b]
+        lane -1 0 [y ncode.t] [y rail_vssa.b]
+    }
+    save $name
+}
+
+# The clamps of segment k hang off the segment buses at the right end; their gates come from the far
+# half over metal3.
+proc bsc_arr::clamp_cell {} {
+    variable geometry
+    load arr_col_clamp
+    set pt [expr {[y pcode_c.b] + 4.0}]
+    set gy [device pclamp 0 $pt]
+    set pb [expr {$pt - 0.42}]
+    lane 1 0 $pt [expr {[y ch1.b] + 0.3}]
+    lane -1 0 $pt [expr {[y ch3.b] + 0.3}]
+    rect metal1 -0.15 $gy 0.15 [expr {$gy + 0.5}]
+    via1 0 [expr {$gy + 0.35}]
+    rect metal2 -0.8 [expr {$gy + 0.2}] 0.16 [expr {$gy + 0.5}]
+    variable pclamp_via [expr {$gy + 0.35}]
+
+    set nt [expr {([y nch2.t] + [y nch2.b]) / 2.0 - 0.1}]
+    set gy [device nclamp 0 $nt]
+    lane -1 0 [expr {[y nch3.t] - 0.3}] [expr {$nt - 0.42}]
+    lane 1 0 $nt [expr {[y nch1.b] + 0.3}]
+    rect metal1 -0.15 $gy 0.15 [expr {$gy + 0.5}]
+    via1 0 [expr {$gy + 0.35}]
+    rect metal2 -0.16 [expr {$gy + 0.2}] 0.8 [expr {$gy + 0.5}]
+    variable nclamp_via [expr {$gy + 0.35}]
+    save arr_col_clamp
+}
+
+# UNIT ORDER
+proc bsc_arr::unit_order {} {
+    set pairs {}
+    for {set p 0} {$p < 32} {incr p} {
+        if {$p == 0} {
+            lappend pairs 0
+            continue
+        }
+        set zeros 0
+        set v $p
+        while {($v & 1) == 0} {
+            incr zeros
+            set v [expr {$v >> 1}]
+        }
+        lappend pairs [expr {5 - $zeros}]
+    }
+    set left {}
+    set right {}
+    for {set p 31} {$p >= 0} {incr p -1} {
+        lappend left [lindex $pairs $p]
+    }
+    for {set p 0} {$p < 32} {incr p} {
+        if {$p == 0} {
+            lappend right spare
+        } else {
+            lappend right [lindex $pairs $p]
+        }
+    }
+    return [concat $left $right]
+}
+
+proc bsc_arr::column_list {} {
+    variable side_order
+    set columns {}
+    foreach kind $side_order {lappend columns $kind}
+    foreach segment [unit_order] {
+        if {$segment eq "spare"} {
+            lappend columns dummy
+        } else {
+            lappend columns unit$segment
+        }
+    }
+    foreach kind [lreverse $side_order] {lappend columns $kind}
+    return $columns
+}
+
+# Net of each track via, by column kind: channel lane net
+proc bsc_arr::column_vias {kind} {
+    if {[regexp {^unit(\d)$} $kind -> k]} {
+        return [list ch0 G code_pb$k  ch1 R up_r$k  ch2 G upb_i  ch3 G up_i  ch3 R hold_p \
+            ch3 L up_s$k  ch4 G vbp_main  ch5 G vbpc  ch5 R up_d$k  mid L vctrl \
+            nch5 G vbnc  nch5 R dn_d$k  nch4 G vbn_main  nch3 G dnb_i  nch3 R hold_n \
+            nch3 L dn_s$k  nch2 G dn_i  nch1 R dn_r$k  nch0 G code_n$k]
+    }
+    set pmos {}
+    set nmos {}
+    switch $kind {
+        rep    {set pmos prep;  set nmos rep;    set middle rep;     set sink vbn_rep; set source vbp}
+        pref   {set pmos pref;  set nmos ppull;  set middle vbp;     set sink ib_cp;   set source vbp}
+        nref   {set nmos ref;   set middle ib_cp;   set sink ib_cp}
+        master {set nmos master; set middle vbn_rep; set sink vbn_rep}
+        default {return {}}
+    }
+    set vias {}
+    if {$pmos ne ""} {
+        lappend vias ch0 G vssa  ch1 R ${pmos}_r  ch2 G vssa  ch3 L ${pmos}_s  ch4 G $source \
+            ch5 G vbpc  ch5 R ${pmos}_d
+    }
+    lappend vias mid L $middle  nch5 G vbnc  nch5 R ${nmos}_d  nch4 G $sink  nch3 L ${nmos}_s \
+        nch2 G vdda  nch1 R ${nmos}_r  nch0 G vdda
+    return $vias
+}
+
+# TOP CELL
+proc bsc_arr::paint_tap {kind x1 y1 x2 y2 {metal 1}} {
+    # kind nsub or psub; strip with contacts along its length
+    set vertical [expr {abs($y2 - $y1) > abs($x2 - $x1)}]
+    rect ${kind}diff $x1 $y1 $x2 $y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    if {$vertical} {
+        set c [list [expr {$cx - 0.085}] [expr {min($y1, $y2) + 0.2}] [expr {$cx + 0.085}] [expr {max($y1, $y2) - 0.2}]]
+    } else {
+        set c [list [expr {min($x1, $x2) + 0.2}] [expr {$cy - 0.085}] [expr {max($x1, $x2) - 0.2}] [expr {$cy + 0.085}]]
+    }
+    rect locali $x1 $y1 $x2 $y2
+    rect ${kind}diffcont {*}$c
+    if {$metal} {
+        rect metal1 $x1 $y1 $x2 $y2
+        rect mcon {*}$c
+    }
+}
+
+proc bsc_arr::top {} {
+    variable pitch
+    variable tracks
+    variable lane_x
+    variable fan_pitch
+    variable pin_order
+    variable rail_h
+    variable track_w
+
+    set columns [column_list]
+    set count [llength $columns]
+    # The vssa line sits between the switching and the bias lines as a shield
+    set fan_nets {vdda}
+    foreach {net h} $pin_order {
+        if {[lsearch -exact $fan_nets $net] < 0} {lappend fan_nets $net}
+    }
+    set fan_x [dict create]
+    set index 0
+    foreach net $fan_nets {
+        dict set fan_x $net [expr {1.6 + $index * $fan_pitch}]
+        incr index
+    }
+    set ring_l [expr {1.6 + $index * $fan_pitch + 0.6}]
+    set x0 [expr {$ring_l + 0.6 + 2.2}]
+    set last [expr {$x0 + ($count - 1) * $pitch}]
+    set clamp0 [expr {$last + $pitch}]
+    set clamp_last [expr {$clamp0 + 5 * $pitch}]
+    set ring_r [expr {$clamp_last + 2.2}]
+    set right [expr {$ring_r + 0.6 + 0.6}]
+    set height [expr {-[y bottom]}]
+
+    load bsc_cp_array
+
+    # columns, all in the cell's own frame shifted up by the height
+    set columnx {}
+    for {set j 0} {$j < $count} {incr j} {
+        set kind [lindex $columns $j]
+        set x [expr {$x0 + $j * $pitch}]
+        lappend columnx $x
+        switch -glob $kind {
+            unit* {set cell arr_col_unit}
+            rep - pref {set cell arr_col_ref}
+            nref - master {set cell arr_col_nmos}
+            dummy {set cell arr_col_dummy}
+        }
+        place $cell $x $height
+    }
+    for {set k 0} {$k < 6} {incr k} {
+        place arr_col_clamp [expr {$clamp0 + $k * $pitch}] $height
+    }
+    # The rest is painted in the top frame, so shift every y by the height
+    variable shift $height
+
+    # rails
+    shifted_rect metal1 0 [y rail_vdda.t] $right [y rail_vdda.b]
+    shifted_rect metal2 0 [y rail_vdda.t] $right [y rail_vdda.b]
+    shifted_rect via1 0.2 [expr {[y rail_vdda.t] - 0.2}] [expr {$right - 0.2}] [expr {[y rail_vdda.b] + 0.2}]
+    shifted_rect metal1 0 [y rail_vssa.t] $right [y rail_vssa.b]
+    shifted_rect metal2 0 [y rail_vssa.t] $right [y rail_vssa.b]
+    shifted_rect via1 0.2 [expr {[y rail_vssa.t] - 0.2}] [expr {$right - 0.2}] [expr {[y rail_vssa.b] + 0.2}]
+
+    # guard rings and well
+    set top_tap [expr {[y rail_vdda.t] - $rail_h / 2.0}]
+    set bottom_tap [expr {[y rail_vssa.t] - $rail_h / 2.0}]
+    shifted_rect nwell [expr {$ring_l - 0.3}] [expr {$top_tap + 0.6}] [expr {$ring_r + 0.9}] [y nwell.b]
+    shifted_tap nsub $ring_l [expr {$top_tap + 0.3}] [expr {$ring_r + 0.6}] [expr {$top_tap - 0.3}]
+    shifted_tap nsub $ring_l [y ntap.t] [expr {$ring_r + 0.6}] [y ntap.b] 0
+    shifted_tap nsub $ring_l [expr {$top_tap + 0.3}] [expr {$ring_l + 0.6}] [y ntap.b]
+    shifted_tap nsub $ring_r [expr {$top_tap + 0.3}] [expr {$ring_r + 0.6}] [y ntap.b]
+    shifted_tap psub $ring_l [expr {$bottom_tap + 0.3}] [expr {$ring_r + 0.6}] [expr {$bottom_tap - 0.3}]
+    shifted_tap psub $ring_l [y ptap.t] [expr {$ring_r + 0.6}] [y ptap.b] 0
+    shifted_tap psub $ring_l [y ptap.t] [expr {$ring_l + 0.6}] [expr {$bottom_tap - 0.3}]
+    shifted_tap psub $ring_r [y ptap.t] [expr {$ring_r + 0.6}] [expr {$bottom_tap - 0.3}]
+
+    # Well taps within the latch-up distance of every device: li strips under the tracks of each channel,
+    # and in the breaks of the code switch strips strapped on metal2 through islands between the lanes.
+    foreach chan {ch0 ch1 ch2 ch3 ch4 ch5} {
+        set cy [y $chan.center]
+        shifted_tap nsub $ring_l [expr {$cy + 0.3}] [expr {$ring_r + 0.6}] [expr {$cy - 0.3}] 0
+    }
+    foreach chan {nch5 nch4 nch3 nch2 nch1 nch0} {
+        set cy [y $chan.center]
+        set xb [expr {$chan eq "nch2" ? $last + 1.8 : $ring_r + 0.6}]
+        shifted_tap psub $ring_l [expr {$cy + 0.3}] $xb [expr {$cy - 0.3}] 0
+    }
+    foreach chan {tpa tpb} {
+        set cy [y $chan.tap]
+        shifted_tap nsub $ring_l [expr {$cy + 0.3}] [expr {$ring_r + 0.6}] [expr {$cy - 0.3}] 0
+        shifted_rect metal2 $ring_l [expr {$cy + 0.3}] [expr {$ring_r + 0.6}] [expr {$cy - 0.3}]
+        shifted_via1 [expr {$ring_l + 0.3}] $cy
+        shifted_via1 [expr {$ring_r + 0.3}] $cy
+        set islands [concat $columnx]
+        for {set k 0} {$k < 6} {incr k} {lappend islands [expr {$clamp0 + $k * $pitch}]}
+        foreach x $islands {
+            foreach side {-1 1} {
+                set ix [expr {$x + $side * 0.725}]
+                shifted_rect metal1 [expr {$ix - 0.275}] [expr {$cy - 0.3}] [expr {$ix + 0.275}] [expr {$cy + 0.3}]
+                shifted_rect mcon [expr {$ix - 0.085}] [expr {$cy - 0.085}] [expr {$ix + 0.085}] [expr {$cy + 0.085}]
+                shifted_via1 $ix $cy
+            }
+        }
+    }
+
+    # tracks: internal buses span the columns, crossing nets reach their fan-out line
+    set clamp_nets {code_pb0 code_pb1 code_pb2 code_pb3 code_pb4 code_pb5
+                    code_n0 code_n1 code_n2 code_n3 code_n4 code_n5
+                    up_r0 up_r1 up_r2 up_r3 up_r4 up_r5 dn_r0 dn_r1 dn_r2 dn_r3 dn_r4 dn_r5
+                    hold_p hold_n}
+    set fan_points [dict create]
+    dict for {chan entries} $tracks {
+        foreach entry $entries {
+            lassign $entry net ty
+            set xa [expr {$x0 - 1.8}]
+            set xb [expr {$last + 1.8}]
+            if {[lsearch -exact $clamp_nets $net] >= 0} {set xb [expr {$clamp_last + 1.8}]}
+            if {[dict exists $fan_x $net]} {
+                set xa [expr {[dict get $fan_x $net] - 0.2}]
+                dict lappend fan_points $net $ty
+                shifted_via2 [dict get $fan_x $net] $ty
+            }
+            shifted_rect metal2 $xa [expr {$ty - $track_w / 2.0}] $xb [expr {$ty + $track_w / 2.0}]
+        }
+    }
+
+    # vias from the columns to their tracks
+    set lanes {L -1 G 0 R 1}
+    for {set j 0} {$j < $count} {incr j} {
+        set x [lindex $columnx $j]
+        foreach {chan lane net} [column_vias [lindex $columns $j]] {
+            set lx [expr {$x + [dict get $lanes $lane] * $lane_x}]
+            shifted_via1 $lx [track_y $chan $net]
+        }
+    }
+    for {set k 0} {$k < 6} {incr k} {
+        set x [expr {$clamp0 + $k * $pitch}]
+        shifted_via1 [expr {$x + $lane_x}] [track_y ch1 up_r$k]
+        shifted_via1 [expr {$x - $lane_x}] [track_y ch3 hold_p]
+        shifted_via1 [expr {$x + $lane_x}] [track_y nch1 dn_r$k]
+        shifted_via1 [expr {$x - $lane_x}] [track_y nch3 hold_n]
+        variable pclamp_via
+        variable nclamp_via
+        set pg $pclamp_via
+        set ng $nclamp_via
+        set cn [track_y nch0 code_n$k]
+        set cp [track_y ch0 code_pb$k]
+        shifted_via2 [expr {$x - 0.6}] $cn
+        shifted_via2 [expr {$x + 0.6}] $cp
+        shifted_via2 [expr {$x - 0.6}] $pg
+        shifted_via2 [expr {$x + 0.6}] $ng
+        shifted_rect metal3 [expr {$x - 0.8}] [expr {$cn - 0.2}] [expr {$x - 0.4}] [expr {$pg + 0.2}]
+        shifted_rect metal3 [expr {$x + 0.4}] [expr {$ng - 0.2}] [expr {$x + 0.8}] [expr {$cp + 0.2}]
+    }
+
+    # pins and fan-out
+    set py [expr {[y pcode_a.t] - 1.0}]
+    foreach {net h} $pin_order {
+        set fx [dict get $fan_x $net]
+        set yt $py
+        set yb [expr {$py - $h}]
+        shifted_rect metal2 0 $yt [expr {$fx + 0.2}] $yb
+        shifted_via2 $fx [expr {$yt - 0.3}]
+        dict lappend fan_points $net [expr {$yt - 0.3}]
+        pin_label $net 0 $yt [expr {$fx + 0.2}] $yb
+        set py [expr {$yb - 1.2}]
+    }
+    pin_label vdda 0 [y rail_vdda.t] 1.0 [y rail_vdda.b]
+    pin_label vssa 0 [y rail_vssa.t] 1.0 [y rail_vssa.b]
+    dict lappend fan_points vdda [expr {[y rail_vdda.b] + 0.5}]
+    shifted_via2 [dict get $fan_x vdda] [expr {[y rail_vdda.b] + 0.5}]
+    dict lappend fan_points vssa [expr {[y rail_vssa.t] - 0.5}]
+    shifted_via2 [dict get $fan_x vssa] [expr {[y rail_vssa.t] - 0.5}]
+    dict for {net points} $fan_points {
+        set fx [dict get $fan_x $net]
+        set ya [expr {[tcl::mathfunc::min {*}$points] - 0.2}]
+        set yb [expr {[tcl::mathfunc::max {*}$points] + 0.2}]
+        shifted_rect metal3 [expr {$fx - 0.2}] $ya [expr {$fx + 0.2}] $yb
+    }
+    save bsc_cp_array
+    return [list $right $height]
+}
+
+proc bsc_arr::shifted_rect {layer x1 y1 x2 y2} {
+    variable shift
+    rect $layer $x1 [expr {$y1 + $shift}] $x2 [expr {$y2 + $shift}]
+}
+
+proc bsc_arr::shifted_tap {kind x1 y1 x2 y2 {metal 1}} {
+    variable shift
+    paint_tap $kind $x1 [expr {$y1 + $shift}] $x2 [expr {$y2 + $shift}] $metal
+}
+
+proc bsc_arr::shifted_via1 {x y} {
+    variable shift
+    via1 $x [expr {$y + $shift}]
+}
+
+proc bsc_arr::shifted_via2 {x y} {
+    variable shift
+    via2 $x [expr {$y + $shift}]
+}
+
+proc bsc_arr::pin_label {net x1 y1 x2 y2} {
+    variable shift
+    set ya [expr {min($y1, $y2) + $shift}]
+    set yb [expr {max($y1, $y2) + $shift}]
+    variable ports
+    box [u $x1] [u $ya] [u $x2] [u $yb]
+    variable pins
+    lappend pins [list $net $ya $yb]
+    label $net center metal2
+    if {![info exists ports] || [lsearch -exact $ports $net] < 0} {
+        port make
+        lappend ports $net
+    }
+}
+
+proc bsc_cp_array {} {
+    set bsc_arr::pins {}
+    set bsc_arr::ports {}
+    drc off
+    bsc_arr::make_devices
+    bsc_arr::plan
+    bsc_arr::column_cell arr_col_unit unit unit
+    bsc_arr::column_cell arr_col_ref ref ref
+    bsc_arr::column_cell arr_col_nmos none ref
+    bsc_arr::column_cell arr_col_dummy none none
+    bsc_arr::clamp_cell
+    set size [bsc_arr::top]
+    cellname delete arr_scratch
+    load bsc_cp_array
+    drc on
+    return $size
+}
+
+# PERIPHERY
+namespace eval per {
+    variable grid 200.0
+    variable devices {}
+    variable dev
+    variable rows {}
+    variable risers {}
+    variable pins {}
+    variable track_y
+}
+
+# GEOMETRY HELPERS
+proc per::u {x} {
+    variable grid
+    return [expr {int(round($x * $grid))}]
+}
+
+proc per::r {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# Cut areas carry their own minimum border; the pads add the wider end enclosure.
+proc per::via {kind x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    switch $kind {
+        1 {set lo metal1; set hi metal2; set e 0.03;  set m 0.26}
+        2 {set lo metal2; set hi metal3; set e 0.045; set m 0.28}
+        3 {set lo metal3; set hi metal4; set e 0.03;  set m 0.32}
+    }
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    if {$x2 - $x1 < $m} {set x1 [expr {$cx - $m / 2.0}]; set x2 [expr {$cx + $m / 2.0}]}
+    if {$y2 - $y1 < $m} {set y1 [expr {$cy - $m / 2.0}]; set y2 [expr {$cy + $m / 2.0}]}
+    r $lo [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+    r $hi [expr {$x1 - $e}] [expr {$y1 - $e}] [expr {$x2 + $e}] [expr {$y2 + $e}]
+    r via$kind $x1 $y1 $x2 $y2
+}
+
+# Rectangles of a saved cell, by layer, in microns
+proc per::read_mag {file} {
+    variable grid
+    set layers [dict create]
+    set fixed {}
+    set layer ""
+    set fh [open $file r]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            if {$layer ne "checkpaint"} {
+                dict lappend layers $layer [list [expr {$a / $grid}] [expr {$b / $grid}] \
+                    [expr {$c / $grid}] [expr {$d / $grid}]]
+            }
+        }
+        if {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set fixed [list [expr {$a / $grid}] [expr {$b / $grid}] [expr {$c / $grid}] [expr {$d / $grid}]]
+        }
+    }
+    close $fh
+    dict set layers FIXED $fixed
+    return $layers
+}
+
+proc per::bbox {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach rc $rects {
+        lassign $rc a b c d
+        if {$a < $x1} {set x1 $a}
+        if {$b < $y1} {set y1 $b}
+        if {$c > $x2} {set x2 $c}
+        if {$d > $y2} {set y2 $d}
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# DEVICE TABLE
+# kind nmos|pmos|res|mim, generator, parameters, nets (d g s b | end_a end_b body | top bottom)
+proc per::add {name kind gen params nets} {
+    variable devices
+    variable dev
+    lappend devices $name
+    dict set dev $name [dict create kind $kind gen $gen params $params nets $nets]
+}
+
+proc per::table {} {
+    set n sky130_fd_pr__nfet_01v8
+    set nl sky130_fd_pr__nfet_01v8_lvt
+    set p sky130_fd_pr__pfet_01v8
+    set pl sky130_fd_pr__pfet_01v8_lvt
+    set rh sky130_fd_pr__res_high_po_0p35
+    set cm sky130_fd_pr__cap_mim_m3_1
+
+    # PHASE DRIVERS
+    foreach {ph in a b out w2n w2p nf3n nf3p} {
+        up   up   up_a   up_b   upb_i 10 20 6 12
+        upb  upb  upb_a  upb_b  up_i  9  18 4 8
+        dn   dn   dn_a   dn_b   dnb_i 10 20 6 12
+        dnb  dnb  dnb_a  dnb_b  dn_i  10 20 6 12
+    } {
+        add m${ph}1n nmos $n {w 1 l 0.15 nf 1} [list $a $in vssa vssa]
+        add m${ph}1p pmos $p {w 2 l 0.15 nf 1} [list $a $in vdda vdda]
+        add m${ph}2n nmos $n [list w $w2n l 0.15 nf 1] [list $b $a vssa vssa]
+        add m${ph}2p pmos $p [list w [expr {$w2p / 2.0}] l 0.15 nf 2] [list $b $a vdda vdda]
+        add m${ph}3n nmos $n [list w 20 l 0.15 nf $nf3n] [list $out $b vssa vssa]
+        add m${ph}3p pmos $p [list w 20 l 0.15 nf $nf3p] [list $out $b vdda vdda]
+    }
+
+    # NMOS GATE LOADS
+    add mload_dn nmos $n {w 21 l 3.5 nf 6} {vssa dn_i vssa vssa}
+    add mload_dnb nmos $n {w 21 l 3.5 nf 6} {vssa dnb_i vssa vssa}
+
+    # CODE GATES
+    foreach {i wn wp} {0 1.25 1.4 1 2.5 2.8 2 5 5.6 3 10 11.2 4 20 22.4 5 40 44.8} {
+        set nf [expr {$wn > 25 ? 2 : 1}]
+        set wnf [expr {$wn / $nf}]
+        set wpf [expr {$wp / $nf}]
+        add mgn${i}a nmos $n [list w $wnf l 0.15 nf $nf] [list code_pb$i code$i gate_x$i vssa]
+        add mgn${i}b nmos $n [list w $wnf l 0.15 nf $nf] [list gate_x$i en vssa vssa]
+        add mgp${i}a pmos $p [list w $wpf l 0.15 nf $nf] [list code_pb$i code$i vdda vdda]
+        add mgp${i}b pmos $p [list w $wpf l 0.15 nf $nf] [list code_pb$i en vdda vdda]
+        add mgi${i}n nmos $n {w 0.42 l 0.15 nf 1} [list code_n$i code_pb$i vssa vssa]
+        add mgi${i}p pmos $p {w 0.84 l 0.15 nf 1} [list code_n$i code_pb$i vdda vdda]
+    }
+
+    # CASCODE BIAS
+    add mbpc_pull nmos $n {w 2.8 l 1.4 nf 1} {vbpc ib_cp bpc_s vssa}
+    add mbpc_sw nmos $n {w 0.84 l 0.15 nf 1} {bpc_s vdda vssa vssa}
+    add mbpc_diode pmos $p {w 1.5 l 1.2 nf 1} {vbpc vbpc vdda vdda}
+    add mbnc_push pmos $p {w 0.42 l 1.2 nf 1} {vbnc vbpc vdda vdda}
+    add mbnc_diode nmos $n {w 0.42 l 3 nf 1} {vbnc vbnc vssa vssa}
+    add mcbnc nmos $n {w 20 l 10 nf 2} {vssa vbnc vssa vssa}
+    add mcbpc pmos $p {w 20 l 10 nf 2} {vdda vbpc vdda vdda}
+
+    # POWER-DOWN
+    add mpdb_n nmos $n {w 0.42 l 0.15 nf 1} {pd_b pd vssa vssa}
+    add mpdb_p pmos $p {w 0.84 l 0.15 nf 1} {pd_b pd vdda vdda}
+    add moff_vbp pmos $p {w 1 l 0.15 nf 1} {vbp pd_b vdda vdda}
+    add moff_vbpc pmos $p {w 1 l 0.15 nf 1} {vbpc pd_b vdda vdda}
+    add moff_vbn nmos $n {w 1 l 0.15 nf 1} {vbn_rep pd vssa vssa}
+    add moff_vbnc nmos $n {w 1 l 0.15 nf 1} {vbnc pd vssa vssa}
+    add moff_ibcp nmos $n {w 1 l 0.15 nf 1} {ib_cp pd vssa vssa}
+
+    # PARKING VOLTAGES
+    add rtap1 res $rh {l 16} {vdda tap_p vssa}
+    add rtap2 res $rh {l 47} {tap_p tap_n vssa}
+    add rtap3 res $rh {l 19} {tap_n tap_bottom vssa}
+    add mtap_off nmos $n {w 2 l 0.15 nf 1} {tap_bottom pd_b vssa vssa}
+    add mrep_p pmos $pl {w 8 l 0.35 nf 1} {gate_p gate_p tap_p tap_p}
+    add mrep_p_sink nmos $n {w 2.8 l 1.4 nf 1} {gate_p ib_cp vssa vssa}
+    add mfollow_p pmos $pl {w 20 l 0.35 nf 8} {vssa gate_p hold_p hold_p}
+    add rpull_p res $rh {l 7.8} {pull_p hold_p vssa}
+    add mpull_p_off pmos $p {w 2 l 0.15 nf 1} {pull_p pd vdda vdda}
+    add mgate_p_off pmos $p {w 1 l 0.15 nf 1} {gate_p pd_b vdda vdda}
+    add mrep_n nmos $n {w 2 l 0.5 nf 1} {gate_n gate_n tap_n vssa}
+    add mrep_n_source pmos $p {w 5.6 l 1.4 nf 1} {gate_n vbp vdda vdda}
+    add mfollow_n nmos $n {w 20 l 0.5 nf 1} {vdda gate_n hold_n vssa}
+    add rpull_n res $rh {l 16.4} {hold_n pull_n vssa}
+    add mpull_n_off nmos $n {w 2 l 0.15 nf 1} {pull_n pd_b vssa vssa}
+    add mgate_n_off nmos $n {w 1 l 0.15 nf 1} {gate_n pd vssa vssa}
+    # MOS capacitors are split so that no diffusion lies 15 um or more from its tap ring
+    foreach k {1 2} {
+        add mchold_n_$k pmos $p {w 20 l 10 nf 9} {vdda hold_n vdda vdda}
+        add mchold_p_$k nmos $n {w 20 l 10 nf 9} {vssa hold_p vssa vssa}
+    }
+
+    # GATE LINES
+    add rgate_n res $rh {l 22.5} {vbn_rep vbn_main vssa}
+    add rgate_p res $rh {l 22.5} {vbp vbp_main vssa}
+    foreach k {1 2 3 4} {
+        add mcgate_n_$k nmos $nl {w 20 l 10 nf 8} {vssa vbn_main vssa vssa}
+        add mcgate_p_$k pmos $p {w 24 l 10 nf 10} {vdda vbp_main vdda vdda}
+    }
+
+    # AMPLIFIER
+    add amp_bias nmos $n {w 2 l 2 nf 1} {ib_amp ib_amp vssa vssa}
+    add amp_tail_n nmos $n {w 2 l 2 nf 1} {amp_tail_n ib_amp vssa vssa}
+    add amp_pull nmos $n {w 2 l 2 nf 1} {amp_pbias ib_amp vssa vssa}
+    add amp_n1 nmos $nl {w 4 l 1 nf 1} {amp_left rep amp_tail_n vssa}
+    add amp_n2 nmos $nl {w 4 l 1 nf 1} {amp_right vctrl amp_tail_n vssa}
+    add amp_pdiode pmos $p {w 4 l 2 nf 1} {amp_pbias amp_pbias vdda vdda}
+    add amp_tail_p pmos $p {w 4 l 2 nf 1} {amp_tail_p amp_pbias vdda vdda}
+    add amp_load1 pmos $pl {w 2 l 1 nf 1} {amp_left amp_left vdda vdda}
+    add amp_load2 pmos $pl {w 2 l 1 nf 1} {amp_right amp_right vdda vdda}
+    add amp_out pmos $pl {w 2 l 1 nf 1} {vbn_rep amp_left vdda vdda}
+    add amp_p1 pmos $pl {w 4 l 1 nf 1} {vssa rep amp_tail_p vdda}
+    add amp_p2 pmos $pl {w 4 l 1 nf 1} {vbn_rep vctrl amp_tail_p vdda}
+
+    # CAPACITORS
+    add ccomp mim $cm {w 80 l 80} {rep vssa}
+    add cgate_n mim $cm {w 40 l 40} {vbn_main vssa}
+    add cgate_p mim $cm {w 40 l 40} {vdda vbp_main}
+    add cbnc mim $cm {w 20 l 20} {vbnc vssa}
+    add cbpc mim $cm {w 20 l 20} {vdda vbpc}
+    add cgate_p_tap mim $cm {w 15 l 15} {gate_p vssa}
+    add cgate_n_tap mim $cm {w 15 l 15} {gate_n vssa}
+}
+
+# Signal widths on metal3 and metal4
+proc per::wire_width {net} {
+    switch -- $net {
+        vdda - vssa {return 2.0}
+        up_i - upb_i - dn_i - dnb_i {return 1.5}
+        vctrl - hold_p - hold_n {return 1.0}
+        default {return 0.4}
+    }
+}
+
+# DEVICE PLACEMENT
+# Places the device with its generator origin at (ox, oy); returns its geometry in part coordinates.
+proc per::place {name ox oy} {
+    variable dev
+    set d [dict get $dev $name]
+    set gen [dict get $d gen]
+    set params [dict get $d params]
+    set defaults [sky130::${gen}_defaults]
+    switch [dict get $d kind] {
+        nmos - pmos {
+            set extra {topc 1 botc 0 min_allc 0 min_effl 0.3}
+        }
+        mim {
+            set extra [list wmax [dict get $params w] lmax [dict get $params l]]
+        }
+        default {set extra {}}
+    }
+    set p [dict merge $defaults $params $extra]
+    box values 0 0 0 0
+    magic::gencell sky130::$gen $name {*}$p
+    set cell per_$name
+    cellname rename [instance list celldef $name] $cell
+    writeall force $cell
+    set geo [read_mag $cell.mag]
+    lassign [dict get $geo FIXED] fx fy
+    select cell $name
+    box values 0 0 0 0
+    move to [u [expr {$ox + $fx}]] [u [expr {$oy + $fy}]]
+    select clear
+    dict set dev $name origin [list $ox $oy]
+    dict set dev $name geo $geo
+    return $geo
+}
+
+proc per::shift {rects dx dy} {
+    set out {}
+    foreach rc $rects {
+        lassign $rc a b c d
+        lappend out [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+    }
+    return $out
+}
+
+# Paint extent of a device relative to its origin
+proc per::extent {geo} {
+    set all {}
+    dict for {layer rects} $geo {
+        if {$layer eq "FIXED"} continue
+        lappend all {*}$rects
+    }
+    return [bbox $all]
+}
+
+# A riser is a metal3 line from (x, y) up to the band track of net
+proc per::riser {net x y {width {}}} {
+    variable risers
+    if {$width eq {}} {set width [wire_width $net]}
+    lappend risers [list $net $x $y $width]
+}
+
+# TERMINAL WIRING OF ONE TRANSISTOR OR RESISTOR
+# Even contact columns (and a resistor's lower end) drop to a metal2 bar below the ring; odd
+# columns (and the upper end) join a metal2 bar inside the device. Both bars and the gate run to
+# the right of the ring, where their risers start. The body rises from the ring's left side.
+proc per::wire_device {name} {
+    variable dev
+    set d [dict get $dev $name]
+    set kind [dict get $d kind]
+    set geo [dict get $d geo]
+    lassign [dict get $d origin] ox oy
+    lassign [extent $geo] ex1 ey1 ex2 ey2
+    set ex1 [expr {$ex1 + $ox}]; set ex2 [expr {$ex2 + $ox}]
+    set ey1 [expr {$ey1 + $oy}]; set ey2 [expr {$ey2 + $oy}]
+    set nets [dict get $d nets]
+
+    if {$kind eq "res"} {
+        lassign $nets net_a net_b net_body
+        set ends [lsort -real -index 1 [shift [dict get $geo xpolycontact] $ox $oy]]
+        lassign [lindex $ends 0] ax1 ay1 ax2 ay2
+        lassign [lindex $ends 1] bx1 by1 bx2 by2
+        set cols [list [list $ax1 $ay1 $ax2 $ay2] [list $bx1 $by1 $bx2 $by2]]
+        set ring [shift [dict get $geo psubdiffcont] $ox $oy]
+        set gate_net {}
+    } else {
+        lassign $nets net_d gate_net net_s net_body
+        set net_a $net_d
+        set net_b $net_s
+        set ctype [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
+        set rtype [expr {$kind eq "nmos" ? "psubdiffcont" : "nsubdiffcont"}]
+        set cols [lsort -real -index 0 [shift [dict get $geo $ctype] $ox $oy]]
+        set ring [shift [dict get $geo $rtype] $ox $oy]
+        set gates [shift [dict get $geo polycont] $ox $oy]
+    }
+
+    # ring sides
+    set left [lindex [lsort -real -index 0 $ring] 0]
+    lassign $left lx1 ly1 lx2 ly2
+    set rb [bbox $ring]
+    lassign $rb rx1 ry1 rx2 ry2
+
+    set wa [wire_width $net_a]
+    set ha [expr {max($wa, 0.45)}]
+    set y_low [expr {$ey1 - 0.6 - $ha / 2.0}]
+    set xr [expr {max($ex2, $rx2) + 0.9}]
+    set wa [wire_width $net_a]
+    set wb [wire_width $net_b]
+    set x_b [expr {$xr + $wb / 2.0}]
+    set x_a [expr {$x_b + $wb / 2.0 + 0.7 + $wa / 2.0}]
+    set wg [expr {$gate_net eq {} ? 0.4 : [wire_width $gate_net]}]
+    set x_g [expr {$x_a + $wa / 2.0 + 0.8 + $wg / 2.0}]
+
+    # contact columns
+    set ncol [llength $cols]
+    set i 0
+    set b_lo 1e9; set b_hi -1e9
+    foreach c $cols {
+        lassign $c cx1 cy1 cx2 cy2
+        set cx [expr {($cx1 + $cx2) / 2.0}]
+        set h [expr {$cy2 - $cy1}]
+        if {$kind eq "res"} {
+            set v1 [expr {$cy1 + 0.1}]; set v2 [expr {$cy2 - 0.1}]
+        } elseif {$ncol == 2} {
+            set v1 [expr {$cy1 + 0.05}]; set v2 [expr {$cy2 - 0.05}]
+            if {$v2 - $v1 < 0.26} {
+                set cc [expr {($cy1 + $cy2) / 2.0}]
+                set v1 [expr {$cc - 0.13}]; set v2 [expr {$cc + 0.13}]
+            }
+        } else {
+            set part [expr {($h - 0.5) / 2.0}]
+            if {$i % 2 == 0} {
+                set v1 [expr {$cy1 + 0.05}]; set v2 [expr {$cy1 + 0.05 + $part}]
+            } else {
+                set v1 [expr {$cy2 - 0.05 - $part}]; set v2 [expr {$cy2 - 0.05}]
+            }
+        }
+        # narrow pads keep minimum-pitch columns apart, the long sides carry the end enclosure
+        r metal1 [expr {$cx - 0.13}] [expr {$v1 - 0.03}] [expr {$cx + 0.13}] [expr {$v2 + 0.03}]
+        r metal2 [expr {$cx - 0.13}] [expr {$v1 - 0.03}] [expr {$cx + 0.13}] [expr {$v2 + 0.03}]
+        r via1 [expr {$cx - 0.13}] $v1 [expr {$cx + 0.13}] $v2
+        if {$i % 2 == 0} {
+            r metal2 [expr {$cx - 0.13}] $y_low [expr {$cx + 0.13}] [expr {$v2 + 0.03}]
+        } else {
+            if {$v1 - 0.03 < $b_lo} {set b_lo [expr {$v1 - 0.03}]}
+            if {$v2 + 0.03 > $b_hi} {set b_hi [expr {$v2 + 0.03}]}
+            if {![info exists b_x1]} {set b_x1 [expr {$cx - 0.13}]}
+        }
+        incr i
+    }
+
+    # bar A below the ring
+    set first [lindex $cols 0]
+    set ax [expr {([lindex $first 0] + [lindex $first 2]) / 2.0 - 0.13}]
+    r metal2 $ax [expr {$y_low - $ha / 2.0}] [expr {$x_a + $wa / 2.0 + 0.1}] [expr {$y_low + $ha / 2.0}]
+    via 2 [expr {$x_a - $wa / 2.0 + 0.05}] [expr {$y_low - $ha / 2.0 + 0.05}] \
+        [expr {$x_a + $wa / 2.0 - 0.05}] [expr {$y_low + $ha / 2.0 - 0.05}]
+    riser $net_a $x_a $y_low
+
+    # bar B inside the device
+    if {$b_hi - $b_lo > 3.0} {
+        set b_lo [expr {$b_hi - 3.0}]
+    }
+    r metal2 $b_x1 $b_lo [expr {$x_b + $wb / 2.0 + 0.1}] $b_hi
+    set yb [expr {($b_lo + $b_hi) / 2.0}]
+    via 2 [expr {$x_b - $wb / 2.0 + 0.05}] [expr {$b_lo + 0.05}] \
+        [expr {$x_b + $wb / 2.0 - 0.05}] [expr {$b_hi - 0.05}]
+    riser $net_b $x_b $yb
+
+    # gate line over the top contacts
+    if {$gate_net ne {}} {
+        set gb [bbox $gates]
+        lassign $gb gx1 gy1 gx2 gy2
+        r metal1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]
+        set vx [expr {$gx2 - 0.085}]
+        via 1 [expr {$vx - 0.13}] $gy1 [expr {$vx + 0.13}] [expr {$gy1 + 0.26}]
+        set yg [expr {$gy1 + 0.13}]
+        r metal2 [expr {$vx - 0.16}] [expr {$yg - 0.15}] [expr {$x_g + $wg / 2.0}] [expr {$yg + 0.15}]
+        via 2 [expr {$x_g - $wg / 2.0 + 0.05}] [expr {$yg - 0.14}] [expr {$x_g + $wg / 2.0 - 0.05}] [expr {$yg + 0.14}]
+        riser $gate_net $x_g $yg
+    }
+
+    # body from the ring's left side
+    set sy1 [expr {$ly1 + ($ly2 - $ly1) * 0.3}]
+    set sy2 [expr {$ly2 - 0.2}]
+    r mcon $lx1 $sy1 $lx2 $sy2
+    set lc [expr {($lx1 + $lx2) / 2.0}]
+    r metal1 [expr {$lc - 0.145}] [expr {$sy1 - 0.06}] [expr {$lc + 0.145}] [expr {$sy2 + 0.06}]
+    via 1 [expr {$lc - 0.13}] [expr {$sy1 + 0.1}] [expr {$lc + 0.13}] [expr {$sy2 - 0.1}]
+    set top [expr {$ey2 + 0.6}]
+    r metal2 [expr {$lc - 0.16}] [expr {$sy1 + 0.07}] [expr {$lc + 0.16}] [expr {$top + 0.2}]
+    via 2 [expr {$lc - 0.14}] [expr {$top - 0.14}] [expr {$lc + 0.14}] [expr {$top + 0.14}]
+    r metal2 [expr {$lc - 0.2}] [expr {$top - 0.2}] [expr {$lc + 0.2}] [expr {$top + 0.2}]
+    riser $net_body $lc $top 0.4
+
+    return [list $ex1 [expr {$y_low - $ha / 2.0 - 0.3}] [expr {$x_g + $wg / 2.0 + 0.4}] [expr {$top + 0.3}]]
+}
+
+# TERMINAL WIRING OF ONE MIM CAPACITOR
+# The top plate leaves on metal4 to the left and rises on metal3 beside the bottom plate; the
+# bottom plate leaves on metal3 to the right.
+proc per::wire_mim {name} {
+    variable dev
+    set d [dict get $dev $name]
+    set geo [dict get $d geo]
+    lassign [dict get $d origin] ox oy
+    lassign [dict get $d nets] net_top net_bottom
+    lassign [bbox [shift [dict get $geo metal3] $ox $oy]] bx1 by1 bx2 by2
+    lassign [bbox [shift [dict get $geo mimcapcontact] $ox $oy]] tx1 ty1 tx2 ty2
+    set wt [wire_width $net_top]
+    set wb [wire_width $net_bottom]
+
+    # the stub meets the plate's own metal4 rim, never the plate contact
+    set x_t [expr {$bx1 - 2.0 - $wt / 2.0}]
+    set yt [expr {$ty2 - 1.5}]
+    r metal4 [expr {$x_t - $wt / 2.0}] [expr {$yt - 0.6}] [expr {$tx1 - 0.005}] [expr {$yt + 0.6}]
+    via 3 [expr {$x_t - $wt / 2.0 + 0.05}] [expr {$yt - 0.5}] [expr {$x_t + $wt / 2.0 - 0.05}] [expr {$yt + 0.5}]
+    riser $net_top $x_t $yt
+
+    set x_b [expr {$bx2 + 2.0 + $wb / 2.0}]
+    set yb [expr {$by1 + 1.5}]
+    r metal3 [expr {$bx2 - 1.0}] [expr {$yb - 0.6}] [expr {$x_b + $wb / 2.0}] [expr {$yb + 0.6}]
+    riser $net_bottom $x_b $yb
+    return [list [expr {$x_t - $wt / 2.0 - 0.5}] $by1 [expr {$x_b + $wb / 2.0 + 0.5}] $by2]
+}
+
+# ROWS
+proc per::row_list {} {
+    set drivers {}
+    foreach ph {up upb dn dnb} {
+        foreach s {1n 1p 2n 2p 3n 3p} {lappend drivers m$ph$s}
+    }
+    lappend drivers mload_dn mload_dnb
+    set gates {}
+    foreach i {0 1 2 3 4 5} {
+        foreach s {n${i}a n${i}b p${i}a p${i}b i${i}n i${i}p} {lappend gates mg[subst $s]}
+    }
+    set bias {mpdb_n mpdb_p moff_vbp moff_vbpc moff_vbn moff_vbnc moff_ibcp
+        mbpc_pull mbpc_sw mbpc_diode mbnc_push mbnc_diode mcbnc mcbpc
+        rtap1 rtap2 rtap3 mtap_off mrep_p mrep_p_sink mfollow_p rpull_p mpull_p_off mgate_p_off
+        mrep_n mrep_n_source mfollow_n rpull_n mpull_n_off mgate_n_off rgate_n rgate_p}
+    set amp {amp_bias amp_tail_n amp_pull amp_n1 amp_n2 amp_pdiode amp_tail_p
+        amp_load1 amp_load2 amp_out amp_p1 amp_p2}
+    set caps_p {mcgate_p_1 mcgate_p_2 mcgate_p_3 mcgate_p_4}
+    set caps_n {mcgate_n_1 mcgate_n_2 mcgate_n_3 mcgate_n_4}
+    set caps_hold {mchold_n_1 mchold_n_2 mchold_p_1 mchold_p_2}
+    set mims {ccomp cgate_n cgate_p cbnc cbpc cgate_p_tap cgate_n_tap}
+    return [list $drivers $gates $bias $amp $caps_p $caps_n $caps_hold $mims]
+}
+
+# AMPLIFIER GUARD RING
+# A substrate ring around the amplifier's devices, tied to vssa on metal1.
+proc per::guard {x1 y1 x2 y2} {
+    set t 0.5
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $t}] $x1 [expr {$y2 - $t}] $x2 $y2 \
+                          $x1 $y1 [expr {$x1 + $t}] $y2 [expr {$x2 - $t}] $y1 $x2 $y2] {
+        r psubdiff $a $b $c $d
+        r locali $a $b $c $d
+    }
+    r psubdiffcont [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y1 + 0.335}]
+    r psubdiffcont [expr {$x1 + 0.165}] [expr {$y2 - 0.335}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+    r psubdiffcont [expr {$x1 + 0.165}] [expr {$y1 + 0.6}] [expr {$x1 + 0.335}] [expr {$y2 - 0.6}]
+    r psubdiffcont [expr {$x2 - 0.335}] [expr {$y1 + 0.6}] [expr {$x2 - 0.165}] [expr {$y2 - 0.6}]
+}
+
+# MAIN
+proc bsc_cp_periph {} {
+    set per::devices {}
+    set per::dev [dict create]
+    set per::risers {}
+    set per::pins {}
+    per::table
+
+    load bsc_cp_periph
+    units internal
+    snap internal
+    drc off
+
+    set left_nets {up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_amp}
+    set right_nets {vdda vssa vctrl up_i upb_i dn_i dnb_i code_pb0 code_pb1 code_pb2 code_pb3
+        code_pb4 code_pb5 code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 hold_p hold_n
+        vbp_main vbn_main vbpc vbnc ib_cp vbp vbn_rep rep}
+
+    # left trunk zone
+    set pitch_t 1.6
+    set x_left_zone 2.0
+    set trunk_x [dict create]
+    set x $x_left_zone
+    foreach net $left_nets {
+        dict set trunk_x $net [expr {$x + 0.3}]
+        set x [expr {$x + $pitch_t}]
+    }
+    set x0 [expr {$x + 3.0}]
+
+    # ROWS AND BANDS
+    set y 2.0
+    set band_nets {}
+    set band_y {}
+    set xmax $x0
+    set rowno 0
+    set rows [per::row_list]
+    foreach row $rows {
+        set per::risers {}
+        set x $x0
+        set tops {}
+        set placed {}
+        set amp_box {}
+        foreach name $row {
+            set kind [dict get $per::dev $name kind]
+            if {$name eq "amp_bias"} {set x [expr {$x + 1.5}]}
+            if {$kind eq "mim"} {
+                set margin 4.0
+            } else {
+                set margin 2.0
+            }
+            # place once at the origin to learn the extent, then move into the row
+            set geo [per::place $name 0 0]
+            lassign [per::extent $geo] ex1 ey1 ex2 ey2
+            set ox [expr {$x + $margin - $ex1}]
+            set oy [expr {$y + 4.5 - $ey1}]
+            select cell $name
+            box values 0 0 0 0
+            move to [per::u $ox] [per::u $oy]
+            select clear
+            dict set per::dev $name origin [list $ox $oy]
+            if {$kind eq "mim"} {
+                set b [per::wire_mim $name]
+            } else {
+                set b [per::wire_device $name]
+            }
+            lappend tops [lindex $b 3]
+            if {[string match amp_* $name]} {
+                if {$amp_box eq {}} {set amp_box $b}
+                lassign $amp_box a1 a2 a3 a4
+                lassign $b b1 b2 b3 b4
+                set amp_box [list [expr {min($a1, $b1)}] [expr {min($a2, $b2)}] \
+                    [expr {max($a3, $b3)}] [expr {max($a4, $b4)}]]
+            }
+            set x [expr {[lindex $b 2] + 0.8}]
+            if {[string match amp_* $name] && $name eq "amp_p2"} {set x [expr {$x + 1.5}]}
+        }
+        if {$amp_box ne {}} {
+            lassign $amp_box a1 a2 a3 a4
+            per::guard [expr {$a1 - 1.2}] [expr {$a2 - 0.2}] [expr {$a3 + 0.2}] [expr {$a4 + 0.4}]
+            per::riser vssa [expr {$a1 - 0.95}] [expr {$a4 + 0.1}] 0.4
+            per::r mcon [expr {$a1 - 1.035}] [expr {$a4 - 2.0}] [expr {$a1 - 0.865}] [expr {$a4 - 0.2}]
+            per::r metal1 [expr {$a1 - 1.1}] [expr {$a4 - 2.1}] [expr {$a1 - 0.8}] [expr {$a4 + 0.4}]
+            per::via 1 [expr {$a1 - 1.08}] [expr {$a4 - 1.2}] [expr {$a1 - 0.82}] [expr {$a4 - 0.2}]
+            per::r metal2 [expr {$a1 - 1.11}] [expr {$a4 - 1.26}] [expr {$a1 - 0.79}] [expr {$a4 + 0.3}]
+            per::via 2 [expr {$a1 - 1.09}] [expr {$a4 - 0.04}] [expr {$a1 - 0.81}] [expr {$a4 + 0.24}]
+            set tops [lappend tops [expr {$a4 + 0.6}]]
+        }
+        if {$x > $xmax} {set xmax $x}
+        set ytop [expr {max([tcl::mathfunc::max {*}$tops], $y) + 1.5}]
+
+        # band: one metal4 track a net, supplies at both edges of the band
+        set nets {}
+        foreach rs $per::risers {
+            set net [lindex $rs 0]
+            if {[lsearch $nets $net] < 0} {lappend nets $net}
+        }
+        set order {}
+        if {[lsearch $nets vssa] >= 0} {lappend order vssa}
+        foreach net $nets {
+            if {$net ne "vssa" && $net ne "vdda"} {lappend order $net}
+        }
+        if {[lsearch $nets vdda] >= 0} {lappend order vdda}
+        set ty $ytop
+        set tracks [dict create]
+        foreach net $order {
+            set w [expr {$net eq "vssa" || $net eq "vdda" ? 4.0 : max([per::wire_width $net], 0.6)}]
+            set ty [expr {$ty + $w / 2.0}]
+            dict set tracks $net $ty
+            set ty [expr {$ty + $w / 2.0 + 0.7}]
+        }
+        foreach r1 $per::risers {
+            foreach r2 $per::risers {
+                if {$r1 eq $r2} continue
+                set gap [expr {abs([lindex $r1 1] - [lindex $r2 1]) - ([lindex $r1 3] + [lindex $r2 3]) / 2.0}]
+                if {$gap < 0.45} { error "risers $r1 and $r2 overlap" }
+            }
+        }
+        foreach rs $per::risers {
+            lassign $rs net rx ry rw
+            set yt [dict get $tracks $net]
+            set tw [expr {$net eq "vssa" || $net eq "vdda" ? 4.0 : max([per::wire_width $net], 0.6)}]
+            set vh [expr {max($tw / 2.0 - 0.25, 0.16)}]
+            per::r metal3 [expr {$rx - $rw / 2.0}] $ry [expr {$rx + $rw / 2.0}] [expr {$yt + $vh + 0.05}]
+            per::via 3 [expr {$rx - $rw / 2.0 + 0.05}] [expr {$yt - $vh}] [expr {$rx + $rw / 2.0 - 0.05}] [expr {$yt + $vh}]
+        }
+        dict set band_nets $rowno $tracks
+        set span [dict create]
+        foreach rs $per::risers {
+            lassign $rs net rx ry rw
+            if {[dict exists $span $net]} {
+                lassign [dict get $span $net] s1 s2
+                dict set span $net [list [expr {min($s1, $rx - $rw / 2.0)}] [expr {max($s2, $rx + $rw / 2.0)}]]
+            } else {
+                dict set span $net [list [expr {$rx - $rw / 2.0}] [expr {$rx + $rw / 2.0}]]
+            }
+        }
+        dict set band_y $rowno $span
+        set y [expr {$ty + 3.0}]
+        incr rowno
+    }
+    set ymax $y
+
+    # right trunk zone
+    set counts [dict create]
+    dict for {rowno tracks} $band_nets {
+        dict for {net ty} $tracks {dict incr counts $net}
+    }
+    set x [expr {$xmax + 3.0}]
+    set trunk_nets {}
+    foreach net [concat {vssa vdda} $right_nets [dict keys $counts]] {
+        if {[lsearch $left_nets $net] >= 0 || [lsearch $trunk_nets $net] >= 0} continue
+        if {[lsearch $right_nets $net] < 0 && [dict get $counts $net] < 2} continue
+        lappend trunk_nets $net
+        set w [expr {$net eq "vssa" || $net eq "vdda" ? 6.0 : max([per::wire_width $net], 0.6)}]
+        dict set trunk_x $net [expr {$x + $w / 2.0}]
+        set x [expr {$x + $w + 1.0}]
+    }
+    set width [expr {$x + 1.5}]
+
+    # pins: right edge for crossing nets, left edge for top-level ports
+    set pin_y [dict create]
+    set py 3.0
+    foreach net $right_nets {
+        switch -- $net {
+            vdda - vssa {set h 6.0}
+            vctrl - hold_p - hold_n {set h 2.5}
+            default {set h 0.8}
+        }
+        dict set pin_y $net [list $py [expr {$py + $h}]]
+        set py [expr {$py + $h + 1.6}]
+    }
+    set py 3.0
+    foreach net $left_nets {
+        dict set pin_y $net [list $py [expr {$py + 0.8}]]
+        set py [expr {$py + 2.4}]
+    }
+
+    # trunks, their track ends and pins
+    foreach net [concat $left_nets $trunk_nets] {
+        set tx [dict get $trunk_x $net]
+        set w [expr {$net eq "vssa" || $net eq "vdda" ? 6.0 : max([per::wire_width $net], 0.6)}]
+        set ys {}
+        dict for {rowno tracks} $band_nets {
+            if {[dict exists $tracks $net]} {
+                set ty [dict get $tracks $net]
+                lappend ys $ty
+                lassign [dict get $band_y $rowno $net] s1 s2
+                set tw [expr {$net eq "vssa" || $net eq "vdda" ? 4.0 : max([per::wire_width $net], 0.6)}]
+                set a [expr {min($s1, $tx - $w / 2.0)}]
+                set b [expr {max($s2, $tx + $w / 2.0)}]
+                per::r metal4 $a [expr {$ty - $tw / 2.0}] $b [expr {$ty + $tw / 2.0}]
+                per::via 3 [expr {$tx - $w / 2.0 + 0.1}] [expr {$ty - $tw / 2.0 + 0.1}] \
+                    [expr {$tx + $w / 2.0 - 0.1}] [expr {$ty + $tw / 2.0 - 0.1}]
+                dict set band_y $rowno $net [list $a $b]
+            }
+        }
+        if {![dict exists $pin_y $net]} {
+            per::r metal3 [expr {$tx - $w / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 2.0}] \
+                [expr {$tx + $w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
+            continue
+        }
+        lassign [dict get $pin_y $net] p1 p2
+        lappend ys $p1 $p2
+        set t1 [expr {[tcl::mathfunc::min {*}$ys] - 2.5}]
+        set t2 [expr {[tcl::mathfunc::max {*}$ys] + 2.5}]
+        per::r metal3 [expr {$tx - $w / 2.0}] $t1 [expr {$tx + $w / 2.0}] $t2
+        if {[lsearch $left_nets $net] >= 0} {
+            per::r metal2 0 $p1 [expr {$tx + $w / 2.0 + 0.1}] $p2
+        } else {
+            per::r metal2 [expr {$tx - $w / 2.0 - 0.1}] $p1 $width $p2
+        }
+        per::via 2 [expr {$tx - $w / 2.0 + 0.05}] [expr {$p1 + 0.1}] [expr {$tx + $w / 2.0 - 0.05}] [expr {$p2 - 0.1}]
+        if {[lsearch $left_nets $net] >= 0} {
+            box values [per::u 0.1] [per::u [expr {$p1 + 0.1}]] [per::u 0.5] [per::u [expr {$p2 - 0.1}]]
+        } else {
+            box values [per::u [expr {$width - 0.5}]] [per::u [expr {$p1 + 0.1}]] [per::u [expr {$width - 0.1}]] [per::u [expr {$p2 - 0.1}]]
+        }
+        label $net center metal2
+    }
+
+    # tracks of nets without trunks
+    dict for {rowno tracks} $band_nets {
+        dict for {net ty} $tracks {
+            if {[dict exists $trunk_x $net]} continue
+            lassign [dict get $band_y $rowno $net] s1 s2
+            set tw [expr {max([per::wire_width $net], 0.6)}]
+            per::r metal4 [expr {$s1 - 0.3}] [expr {$ty - $tw / 2.0}] [expr {$s2 + 0.3}] [expr {$ty + $tw / 2.0}]
+        }
+    }
+
+    set per::extent [list 0 0 $width $ymax]
+    select top cell
+    save bsc_cp_periph
+}
+
+# TOP CELL
 snap internal
 
 # UNITS
@@ -14,8 +1471,6 @@ proc port_label {name layer x1 y1 x2 y2} {
     box [um $x1] [um $y1] [um $x2] [um $y2]
     label $name FreeSans 0 0 0 0 c $layer
 }
-
-set here [file dirname [file normalize [info script]]]
 
 # PINS
 # Metal2 labels of a part, as name -> {x1 y1 x2 y2} in microns, and the part's bounding box.
@@ -64,12 +1519,9 @@ proc via {x y size lower contact upper} {
 }
 
 proc bsc_cp {} {
-    global here
     # PARTS
-    foreach part {bsc_cp_array bsc_cp_periph} {
-        if {[info commands $part] eq ""} { uplevel #0 [list source [file join $here $part.tcl]] }
-        $part
-    }
+    bsc_cp_array
+    bsc_cp_periph
 
     # PINS
     lassign [part_pins bsc_cp_array] array_bounds array_pins
