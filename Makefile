@@ -4,13 +4,13 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning layout layout-plot cp
+.PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning layout layout-plot cp extracted
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
 # the pending list and the CPU table are printed whatever the verdict
-test: pytest layout
+test: pytest extracted
 	status=0; signoff run $(PUMP_CONFIG) || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
@@ -66,9 +66,16 @@ build/gds/bsc_cp.gds: layout/bsc_cp.tcl
 	@test -s build/layout/bsc_cp.gds || { echo "layout: Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 	cp build/layout/bsc_cp.gds $@
 
+# Magic's extraction of the pump through the sign-off tool, with its parallel devices merged
+extracted: build/extracted/bsc_cp_merged.spice
+
+build/extracted/bsc_cp_merged.spice: build/gds/bsc_cp.gds bsc/netlist.py
+	signoff extract $(PUMP_CONFIG) bsc_cp -D pump_netlist=
+	$(PYTHON) bsc/netlist.py build/extracted/bsc_cp.spice $@
+
 layout-plot: build/gds/bsc_cp.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/bsc_cp.gds doc/img/bsc_cp_layout.png
 
 # the pump alone at tt, on its extracted layout
-cp: build/gds/bsc_cp.gds
+cp: build/extracted/bsc_cp_merged.spice
 	signoff sim $(PUMP_CONFIG) cp --corner tt

@@ -1,0 +1,65 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bsc.netlist import NetlistError, merge_parallel  # noqa: E402
+
+CASE = """* extracted
+.subckt cell a b c vss
+X0 a b c vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=3 ps=8 w=2 l=0.5
+X1 c b a vss sky130_fd_pr__nfet_01v8 ad=5 pd=10 as=1 ps=2
++ w=2 l=0.5
+X2 a b c vss sky130_fd_pr__nfet_01v8 ad=0 pd=0 as=2 ps=6 w=4 l=0.5
+X3 a b c vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=0.5
+X4 a vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+Cw0 a b 1.5f
+Cw1 b a 0.5f
+Cw2 a c 0
+.ends
+"""
+
+
+def devices(text):
+    return {line.split()[0]: line for line in text.splitlines() if line.startswith("X")}
+
+
+def test_parallel_devices_become_one_with_their_count_and_mean_junctions():
+    merged = devices(merge_parallel(CASE))
+    assert set(merged) == {"X0", "X2", "X3", "X4"}
+    words = merged["X0"].split()
+    assert words[1:5] == ["a", "b", "c", "vss"]
+    assert "mult=2" in words and "m=2" in words
+    # X1 runs from c to a, so its as belongs with X0's ad
+    assert "ad=1" in words and "as=4" in words and "pd=3" in words and "ps=9" in words
+    assert "mult" not in merged["X2"] and "mult" not in merged["X3"]
+    assert merged["X4"] == "X4 a vss sky130_fd_pr__cap_mim_m3_1 l=10 w=10"
+
+
+def test_capacitors_between_the_same_nets_add_and_zero_ones_go():
+    lines = [line for line in merge_parallel(CASE).splitlines() if line.startswith("C")]
+    assert len(lines) == 1
+    name, first, second, value = lines[0].split()
+    assert {first, second} == {"a", "b"} and float(value) == pytest.approx(2e-15)
+
+
+@pytest.mark.parametrize("change", [
+    ("w=4 l=0.5\n", "w=4 l=0.5 m=2\n"),
+    ("X3 a b c vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=0.5", "X3 a b c vss sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 w=2 l=0.5"),
+    (".ends\n", ".ends\n.ends\n"),
+    ("Cw0 a b 1.5f", "Cw0 a b 1.5q"),
+    ("X0 a", "+ X0 a"),
+])
+def test_garbled_netlists_are_refused(change):
+    old, new = change
+    text = ("+ w=1\n" + CASE) if old == "X0 a" else CASE.replace(old, new)
+    with pytest.raises(NetlistError):
+        merge_parallel(text)
+
+
+def test_small_coupling_goes_to_ground_from_both_nets():
+    lines = [line.split() for line in merge_parallel(CASE, ground_below=1e-15, ground="vss").splitlines() if line.startswith("C")]
+    values = {tuple(sorted(words[1:3])): float(words[3]) for words in lines}
+    assert values == pytest.approx({("a", "b"): 1.5e-15, ("a", "vss"): 0.5e-15, ("b", "vss"): 0.5e-15})
+    assert len({words[0] for words in lines}) == len(lines)

@@ -6,3 +6,15 @@
 - The same first build had 1116 metal1 spacing errors where a gate contact below its device met a via to the channel below. The gate line was sent towards the channel by comparing the contact with the channel's top edge, and a bottom contact lies inside the channel, so the line went the wrong way. It is now sent by the channel's middle.
 - The clamps' gates came out as 12 floating nets in LVS (95 nets against 83), because the metal3 lines from the far code tracks had no via2 at the gate end. Adding it made the netlists match.
 - A dummy transistor with every terminal on vdda is not dropped by netgen here (checked with two one-device netlists), so it would fail LVS. The dummy columns at the ends, the spare unit column and the empty PMOS half of the reference and master columns are poly stripes without diffusion.
+
+## Periphery
+
+- A Tcl variable reused between rows stacked each row of devices onto the metal4 band of the row below, which shorted nearly every net to a supply. Magic's DRC did not flag it, since the overlapping shapes were of one net each time; LVS of the part found it. The band's top is now kept apart from the last riser's track, and the script stops with an error when two risers of a row come closer than 0.45 um.
+- MOS capacitors drawn with 80 um fingers broke the 15 um tap distance of Magic's full rules (LU.2, LU.3). They are now several instances with fingers of 20 to 24 um, at the same total width.
+- Metal4 painted over the top-plate contact of a MIM capacitor was flagged by DRC. The strap now meets the plate's metal4 rim only, and metal3 keeps 1.34 um from capm.
+- Generator devices of l = 0.15 um with several fingers put their gate contacts alternately above and below the device, which left half the fingers unconnected to a row's gate line. The generator's options min_allc 0, min_effl 0.3, topc 1 and botc 0 put them all on top.
+
+## Top cell
+
+- A via painted as a Magic contact of the same size as the metal squares around it fails Magic's full rules (via2.4a, met3.4, via3.5, met4.3): a contact area carries no metal beyond its own edge. Every via in the channel has 0.1 um of metal around it on both layers.
+- A Tcl error in a script given to Magic on its command line leaves Magic at exit status 0. The top script runs inside a catch and exits with status 1 on any error, so make stops instead of copying an old GDS.
