@@ -19,8 +19,10 @@ WIDTHS = {"tt": 400e-12, "ss": 540e-12, "ff": 310e-12}
 # after 30, and cycles 25 to 30 agree within 0.1 fC.
 SETTLE_CYCLES = 30
 # After the settling cycles: equal pulses, up leading, equal pulses, dn leading. The leading cycles give
-# the pump current at the pulse edges, the first equal cycle the net charge.
+# the pump current at the pulse edges. The net charge is the mean of the last AVERAGE equal cycles, since
+# one cycle's charge scatters by about 1 fC between neighbours in the transient's numerics.
 LEADS = (0.0, 1e-9, 0.0, -1e-9)
+AVERAGE = 6
 WINDOW_LEAD = 2e-9  # each charge window opens this long before its reference edge
 MAX_STEP = 1e-9
 BIAS = spice.ROOT / "spice" / "bsc_bias.spice"
@@ -136,10 +138,12 @@ def case_offset(path):
     for vector in ("time", "i(vmeter)"):
         if vector not in names:
             raise measure.MeasureError(f"{path.name}: no column {vector}")
+    first = SETTLE_CYCLES + 1 - AVERAGE
     charges = measure.cycle_charges(table[names["time"]], table[names["i(vmeter)"]],
-                                    reference_edges()[SETTLE_CYCLES] - WINDOW_LEAD, PERIOD, len(LEADS))
+                                    reference_edges()[first] - WINDOW_LEAD, PERIOD, AVERAGE + len(LEADS) - 1)
     # i(vmeter) flows from the pump into vctrl, so up charge is positive.
-    equal, up_lead, _, dn_lead = charges
+    equal = float(np.mean(charges[:AVERAGE]))
+    up_lead, dn_lead = charges[AVERAGE], charges[AVERAGE + 2]
     up, down = (up_lead - equal) / LEADS[1], (equal - dn_lead) / -LEADS[3]
     return measure.static_offset(equal, up, down) * np.sign(equal), up, down, equal
 
