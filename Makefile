@@ -1,5 +1,6 @@
 CONFIG := signoff/bigstrobeclock.toml
 PUMP_CONFIG := signoff/bsc_cp.toml
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 PYTHON ?= python3
