@@ -4,6 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 .PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning layout layout-plot cp extracted
 

@@ -1533,8 +1533,12 @@ proc bsc_cp {} {
 
     # CHANNEL
     # Each crossing net gets one metal3 track: metal2 from the periphery's pin, metal4 to the array's pin.
+    # The tracks run vdda, the switching nets, vssa, then the bias nets, so a supply separates the groups.
     set wide {vdda 4.0 vssa 4.0 vctrl 1.0 hold_p 1.0 hold_n 1.0}
-    set nets [lsort [lmap name [dict keys $array_left] {expr {[dict exists $periph_right $name] ? $name : [continue]}}]]
+    set order {vdda code_pb0 code_pb1 code_pb2 code_pb3 code_pb4 code_pb5 code_n0 code_n1 code_n2 code_n3
+        code_n4 code_n5 upb_i up_i dn_i dnb_i vssa hold_p hold_n vbpc vbnc vbp_main vbn_main vbp vbn_rep ib_cp
+        rep vctrl}
+    set nets [lmap name $order {expr {[dict exists $array_left $name] && [dict exists $periph_right $name] ? $name : [continue]}}]
     foreach name [dict keys $array_left] {
         if {$name ni $nets} { error "array pin $name has no pin on the periphery's right edge" }
     }
@@ -1556,8 +1560,16 @@ proc bsc_cp {} {
     load bsc_cp -silent
     box 0 0 0 0
     getcell bsc_cp_periph
+    # The array sits at the height where the mean of its pins meets the mean of the periphery's.
+    set periph_mean 0.0
+    set array_mean 0.0
+    foreach name $nets {
+        set periph_mean [expr {$periph_mean + [lindex [dict get $periph_right $name] 0 0] / [llength $nets]}]
+        set array_mean [expr {$array_mean + [lindex [dict get $array_left $name] 0 0] / [llength $nets]}]
+    }
+    set array_rise [expr {round(($periph_mean - $array_mean) * 2.0) / 2.0}]
     set array_shift [expr {[lindex $periph_bounds 2] + $channel - [lindex $array_bounds 0]}]
-    box [um $array_shift] 0 [um $array_shift] 0
+    box [um $array_shift] [um $array_rise] [um $array_shift] [um $array_rise]
     getcell bsc_cp_array
     set xp [lindex $periph_bounds 2]
     set xa [expr {[lindex $array_bounds 0] + $array_shift}]
@@ -1575,6 +1587,7 @@ proc bsc_cp {} {
         }
         foreach pin [dict get $array_left $name] {
             lassign $pin y outer
+            set y [expr {$y + $array_rise}]
             set outer [expr {$outer + $array_shift}]
             set drop [expr {$xa - $landing}]
             rect metal4 [expr {$x - $half}] [expr {$y - $strap}] [expr {$drop + 0.6}] [expr {$y + $strap}]
