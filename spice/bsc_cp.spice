@@ -15,7 +15,7 @@ xmup3n upb_i up_b vssa vssa sky130_fd_pr__nfet_01v8 w=120 l=0.15 ad=34.8 as=34.8
 xmup3p upb_i up_b vdda vdda sky130_fd_pr__pfet_01v8 w=240 l=0.15 ad=69.6 as=69.6 pd=480.58 ps=480.58   $ drives the 63 up switch gates, about 3.7 pF
 xmupb1n upb_a upb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ input stage, light load on the detector
 xmupb1p upb_a upb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ input stage, light load on the detector
-xmupb2n upb_b upb_a vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ weak, so up_i rises after upb_i falls and an idle unit's source is never left floating
+xmupb2n upb_b upb_a vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ weak, so up_i rises after upb_i falls and an idle unit's source is not left floating
 xmupb2p upb_b upb_a vdda vdda sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58   $ taper
 xmupb3n up_i upb_b vssa vssa sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
 xmupb3p up_i upb_b vdda vdda sky130_fd_pr__pfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=320.58 ps=320.58   $ drives the dummy and hold gates, about 2.4 pF

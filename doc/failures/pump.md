@@ -185,3 +185,66 @@ The spo bench at ss under mismatch on the redesigned detector (`signoff sim sign
 ### Next step
 
 The unit's cascode node has to stand at its level with current whenever the unit is enabled, so that a pulse moves charge and not a node. That means steering, with the dump node buffered to vctrl and the steering charge cancelled at vctrl, or a cascode whose gate is switched off between pulses from a bias stiff enough to take 63 gate charges a cycle. Either one changes the unit, the parking taps and the replica together, and every corner has to be run again.
+
+## Offset, fifth attempt
+
+The cp bench (benches/cp.py, the pump alone with vctrl held by a bench source) waits 30 cycles before it measures, and on the schematic without mismatch it read +100 to +107 ps at tt and +226 to +231 ps at ss, code 8. After 4 cycles the same net charge at tt was near zero. In this attempt we found where the drifting charge comes from and changed one driver device. The array is unchanged.
+
+### Where the drifting charge came from
+
+A probe run of the cp deck at tt, code 8 and 0.5 V used a copy of the pump with a 0 V meter in the drain of each segment's PMOS and NMOS cascodes, its hold switches, the two followers, the gate lines and the amplifier output. It wrote the charge of each meter and the mean of each bias node per cycle.
+
+| cycle | idle PMOS segments into vctrl | segment 3 up | segment 3 dn | net | source-to-cascode node, segment 5 |
+|---|---|---|---|---|---|
+| 0 (operating point) | 0.00 fC | | | | 1.174 V |
+| 9 | 0.42 fC | 6.68 fC | 6.80 fC | 0.29 fC | 1.260 V |
+| 18 | 1.65 fC | 6.68 fC | 6.80 fC | 1.52 fC | 1.310 V |
+| 30 | 2.16 fC | 6.68 fC | 6.82 fC | 2.01 fC | 1.325 V |
+
+- The enabled segment reaches its periodic state within three cycles. The drift is all in the five idle PMOS segments, in proportion to their units (1.26 fC from segment 5, 0.63 fC from segment 4 at cycle 30). The idle NMOS segments give less than 0.01 fC a cycle. The gate lines, the replica node, vbnc and vbpc move by less than 0.5 mV over the 30 cycles, so the replica loop and the cascode bias are not the cause.
+- At the leading edge of up, up_i (gate of the holds and dummies) crossed mid-supply about 45 ps before upb_i (gate of the up switches). For that time an idle unit's source node was held by neither switch. The dummies, turning off, released their channel charge into it and lifted it from the parking level, 1.335 V, to 1.74 V, so the parked sources turned on for about 60 ps.
+- Their charge lands on the node between the idle source and its cascode. That node dipped to 0.73 V as the channels formed and ended each up edge about 9 mV higher than before it. Between pulses it drains into vctrl through the cascode in weak inversion, so the node climbs over some 25 cycles (from 1.17 to 1.33 V) until the drain balances what each edge brings. That drain is the drift, about +2.1 fC a cycle at code 8 and nothing at code 63, which has no idle units.
+- The NMOS side does not do this, because dn_i rises about 45 ps before dnb_i falls, and dnb_i rises about 55 ps before dn_i falls. The NMOS switches close before the holds open, and the idle NMOS source nodes stay within 50 mV of hold_n.
+- We did not probe the unchanged pump at ss. The ss figures below drop from +228 to +5 ps at code 8 with the one change, so the ss excess was the same charge, larger at 105 C.
+
+
+### The fix
+
+- xmupb2n, the NMOS of the second stage from upb to up_i, went from 9 to 3 µm (junction areas with it). up_i now rises after upb_i has fallen, so an up switch closes before its hold and dummy release, and the dummies' charge goes into the code-switch node instead of lifting the parked source. The trailing edge of up_i, which its PMOS sets, does not move.
+- In the probe run with the change, the idle PMOS segments give less than 0.02 fC a cycle, the idle source-to-cascode node stays at its operating-point level (1.17 V), and the net charge is within 0.01 fC from cycle 12 to cycle 30.
+- At tt the slow rise leaves up_i short of the rail through most of a 400 ps pulse, so the holds of the enabled units only just turn off. The up charge a unit delivers depends on this timing, and the change moved code 63 at tt from +7.5 to −34.6 ps.
+
+### Tried and dropped
+
+Probe runs at tt and 0.5 V, one case each, with other widths of xmupb2n:
+
+| xmupb2n | code 8 | code 63 | idle node over 30 cycles |
+|---|---|---|---|
+| 9 µm (before) | +104.7 ps | | 1.17 to 1.33 V |
+| 6.5 µm | −37.2 ps | −37.2 ps | 1.17 to 1.23 V, still rising |
+| 5 µm | −50.6 ps | −56.4 ps | 1.17 to 1.18 V |
+| 3 µm (kept) | +6.8 ps | | flat |
+| 1.5 µm | −92.8 ps | | flat |
+
+- The up charge of an enabled unit is not monotonic in this width, because both the overlap of switch and hold and the time of the dummies' release move with it.
+- A NOR in place of the last inverter of the up_i chain, with inputs upb_b and upb_i, releases the holds only once upb_i has fallen, whatever the corner. With the second stage's PMOS widened to 40 µm, so that the holds close before the up switches open at the trailing edge, the idle segments stayed quiet at tt and ss. But the enabled sources then kept conducting after each pulse while the 3 µm holds pulled their source nodes down, and the cp bench read +36 to +127 ps at code 8 and −9 to +75 ps at code 63 over the three corners (+115 to +127 ps at ss, code 8). Without the wider PMOS the holds closed late and code 8 read +234 ps at tt.
+
+### Figures
+
+Hand runs of the cp bench (`benches/cp.py --corner X`), schematic, no mismatch, pulses of 400, 540 and 310 ps at tt, ss and ff:
+
+| corner | code 8: 0.5 / 0.85 / 1.2 V | code 63: 0.5 / 0.85 / 1.2 V | before the change, worst |
+|---|---|---|---|
+| tt | +7.3 / +9.5 / +12.6 ps | −34.6 / −32.0 / −24.9 ps | +107.1 ps (code 8) |
+| ss | +5.2 / +9.5 / +18.5 ps | −3.8 / −0.1 / +5.3 ps | +230.8 ps (code 8) |
+| ff | −19.3 / −17.6 / −15.1 ps | −59.5 / −58.5 / −55.9 ps | −44.9 ps (code 63) |
+
+- Code 8 is now within 20 ps at every corner. Code 63 lies 30 to 40 ps below code 8 at tt and ff and about 10 ps below at ss, and at ff it meets the 60 ps limit by 0.5 ps before any mismatch.
+- The mismatch samples were not run in this attempt.
+- With the change, a hand run of the spo bench at tt without mismatch reads +7.3, +3.8 and +5.2 ps at code 8 and −6.9, −8.2 and −12.6 ps at code 63 (0.5, 0.85 and 1.2 V), against +42.0 ps at code 8 and 0.5 V before. The spo bench reads code 63 some 20 ps higher than the cp bench, whose pulses come from kit inverters rather than the detector.
+- The cpen bench at tt (`signoff sim` of the bigstrobeclock configuration) reads 1.25% in the second cycle after pump_en rises, against 0.45% before, from an up current that settles over about five cycles (−1.25% in cycle 2, +0.10% in cycle 6). It still meets its 2% row.
+
+### Still open
+
+- Code 63 at ff and tt. The shared nodes load with the code (in the NOR variant at tt, hold_p stood about 70 mV higher at code 63 than at code 8), and the charge a unit delivers depends on the edge timing, so one driver width does not hold both codes at every corner. We did not find which shared node sets the difference.
+- The holds of the up side now release on a slow edge. A mismatch of the drivers moves every unit's charge together.
