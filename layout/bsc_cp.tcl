@@ -845,7 +845,7 @@ proc per::table {} {
     # PHASE DRIVERS
     foreach {ph in a b out w2n w2p nf3n nf3p} {
         up   up   up_a   up_b   upb_i 10 20 6 12
-        upb  upb  upb_a  upb_b  up_i  9  18 4 8
+        upb  upb  upb_a  upb_b  up_i  3  18 4 8
         dn   dn   dn_a   dn_b   dnb_i 10 20 6 12
         dnb  dnb  dnb_a  dnb_b  dn_i  10 20 6 12
     } {
