@@ -14,10 +14,10 @@ FIRST_EDGE = 4e-9
 EDGE = 100e-12
 # Both phases stand on together for the detector's reset overlap at the corner (pfd bench, schematic).
 WIDTHS = {"tt": 400e-12, "ss": 540e-12, "ff": 310e-12}
-# The replica loop takes the pulses' kicks on its gate line over about 150 ns, so the net charge needs
-# some 25 cycles to reach its periodic state: at tt and code 8 it reads 0.1 fC after 4 cycles and 2.0 fC
-# after 30, and cycles 25 to 30 agree within 0.1 fC.
-SETTLE_CYCLES = 30
+# The net charge reaches its periodic state about ten cycles after the operating point: cycles 10 and
+# 30 agree within 0.1 fC at tt and ff and within 1 fC at ss (code 63, 1.2 V). The bench prints the drift
+# over the averaged cycles, so a pump that has not settled shows.
+SETTLE_CYCLES = 14
 # After the settling cycles: equal pulses, up leading, equal pulses, dn leading. The leading cycles give
 # the pump current at the pulse edges. The net charge is the mean of the last AVERAGE equal cycles, since
 # one cycle's charge scatters by about 1 fC between neighbours in the transient's numerics.
@@ -143,9 +143,10 @@ def case_offset(path):
                                     reference_edges()[first] - WINDOW_LEAD, PERIOD, AVERAGE + len(LEADS) - 1)
     # i(vmeter) flows from the pump into vctrl, so up charge is positive.
     equal = float(np.mean(charges[:AVERAGE]))
+    drift = float(charges[AVERAGE - 1] - charges[0])
     up_lead, dn_lead = charges[AVERAGE], charges[AVERAGE + 2]
     up, down = (up_lead - equal) / LEADS[1], (equal - dn_lead) / -LEADS[3]
-    return measure.static_offset(equal, up, down) * np.sign(equal), up, down, equal
+    return measure.static_offset(equal, up, down) * np.sign(equal), up, down, equal, drift
 
 
 def main():
@@ -155,9 +156,10 @@ def main():
     for code in CODES:
         for volts in VOLTS:
             name = case_name(code, volts)
-            offset, up, down, equal = case_offset(setting.folder / f"{name}.txt")
+            offset, up, down, equal, drift = case_offset(setting.folder / f"{name}.txt")
             print(f"offset_{name}_ps = {offset * 1e12:.3f}")
             print(f"charge_{name}_fc = {equal * 1e15:.4f}")
+            print(f"drift_{name}_fc = {drift * 1e15:.4f}")
             print(f"iup_{name}_ua = {up * 1e6:.3f}")
             print(f"idn_{name}_ua = {down * 1e6:.3f}")
             worst = max(worst, abs(offset))

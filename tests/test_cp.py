@@ -32,10 +32,11 @@ def write_run(path, net, up, down, column="i(vmeter)"):
 @pytest.mark.parametrize("net", [0.8e-15, -2.4e-15])
 def test_case_offset_of_a_known_charge(tmp_path, net):
     up, down = 20e-6, 25e-6
-    offset, measured_up, measured_down, equal = cp.case_offset(write_run(tmp_path / "case.txt", net, up, down))
+    offset, measured_up, measured_down, equal, drift = cp.case_offset(write_run(tmp_path / "case.txt", net, up, down))
     assert measured_up == pytest.approx(up, rel=3e-2)
     assert measured_down == pytest.approx(down, rel=3e-2)
     assert equal == pytest.approx(net, rel=3e-2)
+    assert abs(drift) < 1e-3 * abs(net)
     assert offset == pytest.approx(net / ((up + down) / 2), rel=5e-2)
 
 
