@@ -242,6 +242,7 @@ Hand runs of the cp bench (`benches/cp.py --corner X`), schematic, no mismatch, 
 - Code 8 is now within 20 ps at every corner. Code 63 lies 30 to 40 ps below code 8 at tt and ff and about 10 ps below at ss, and at ff it meets the 60 ps limit by 0.5 ps before any mismatch.
 - The mismatch samples were not run in this attempt.
 - With the change, a hand run of the spo bench at tt without mismatch reads +7.3, +3.8 and +5.2 ps at code 8 and −6.9, −8.2 and −12.6 ps at code 63 (0.5, 0.85 and 1.2 V), against +42.0 ps at code 8 and 0.5 V before. The spo bench reads code 63 some 20 ps higher than the cp bench, whose pulses come from kit inverters rather than the detector.
+- Hand runs of the spo bench at ss and ff, schematic without mismatch and without the pump's wire loads, read −47.5, −48.7 and −40.5 ps at code 8 and −105.9, −113.3 and −121.6 ps at code 63 at ss (0.5, 0.85 and 1.2 V), and +41.9, +41.2 and +39.4 ps at code 8 and +37.2, +35.9 and +33.8 ps at code 63 at ff. Before the change the same bench read +33.9 ps at ss (code 8, 0.5 V) and +64.0 ps at ff (code 63, 0.5 V), with the wire loads. The detector's overlap at ss is 537 ps and its up and upb edges are slower than the kit inverters' of the cp bench, so the late rise of up_i costs up charge at ss in the loop that the cp bench does not show. The static offset row is therefore further from its limit at ss than before, and nearer at tt and ff.
 - The cpen bench at tt (`signoff sim` of the bigstrobeclock configuration) reads 1.25% in the second cycle after pump_en rises, against 0.45% before, from an up current that settles over about five cycles (−1.25% in cycle 2, +0.10% in cycle 6). It still meets its 2% row.
 
 ### Still open
