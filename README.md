@@ -185,19 +185,23 @@ The tuning curves of the 16 bands at tt (`make tuning`, schematic):
 
 ## Set-up and commands
 
-The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, the SKY130 kit under `$PDK_ROOT`, make and Python 3 with the packages of `requirements.txt`. It is judged by `signoff run signoff/bigstrobeclock.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
+The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, make and Python 3 with the packages of `requirements.txt`. It is judged by `signoff run signoff/bsc_cp.toml` (the drawn pump) and `signoff run signoff/bigstrobeclock.toml` (the whole IP), whose last lines are the verdicts. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
 
 On a fresh machine (`.ci/run` does the same in a virtual environment):
 
 ```
 make setup loop     # the loop bench at tt, and doc/img/lock_transient_tt.png; lists the loop rows still open
-make setup test     # pytest, the whole sign-off run, the pending list and the CPU table
+make setup test     # pytest, the pump's layout and extraction, both sign-off runs, the pending list and the CPU tables
 ```
 
 | Command | What it runs |
 |---|---|
 | `make vco`, `make pfd` | one bench at tt |
 | `make tuning` | the vco bench at tt and `doc/img/tuning_tt.png` |
+| `make layout` | the pump's layout from `layout/bsc_cp.tcl` into `build/gds/bsc_cp.gds` (Magic, about 10 s) |
+| `make extracted` | the sign-off tool's extraction of the pump, with its parallel devices merged by `bsc/netlist.py`, which the benches simulate |
+| `make cp` | the pump alone (cp bench) at tt on its extraction |
+| `make layout-plot` | `doc/img/bsc_cp_layout.png` from the GDS (`layout/plot_layout.py`, KLayout's Python module of `$PYTHON_EXE`) |
 | `make loop-full CORNER=ss` | the whole 40-cycle transistor loop at one corner, outside sign-off, and its plot |
 | `python3 benches/loop.py --stage model --corner tt --dir FOLDER` | the model bench by hand: block fits, then the logic around the model at every N |
 | `python3 benches/logic.py` | the logic bench in Icarus around the model |
