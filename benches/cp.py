@@ -26,6 +26,10 @@ AVERAGE = 6
 WINDOW_LEAD = 2e-9  # each charge window opens this long before its reference edge
 MAX_STEP = 1e-9
 BIAS = spice.ROOT / "spice" / "bsc_bias.spice"
+UNIT = 2.5e-6
+# A pump whose pulses do not reach its switches delivers almost no charge, equal or not, so every case
+# must show its switch gates pulsing for half the pulse width and half its nominal current.
+LEAST_SHARE = 0.5
 
 
 def bits(code):
@@ -78,7 +82,7 @@ def deck(setting):
             runs += [f"alter vcode{k} dc = {setting.vdd * bit}" for k, bit in enumerate(bits(code))]
             runs += [f"alter vhold dc = {volts}",
                      f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
-                     f"wrdata {case_name(code, volts)}.txt i(vmeter)"]
+                     f"wrdata {case_name(code, volts)}.txt i(vmeter) v(xcp.upb_i) v(xcp.dn_i)"]
     control = "\n".join(runs)
     return f"""bsc_cp alone with equal up and dn pulses
 {setting.includes()}.include {BIAS}
@@ -131,13 +135,29 @@ set wr_vecnames
 """
 
 
-def case_offset(path):
-    """Net charge of the equal cycle over the current that the leading cycles give, in seconds."""
+def switch_pulses(table, names, vdd):
+    """Widths of the up switch gate's low pulse and the dn switch gate's high pulse in the first averaged cycle."""
+    edge = reference_edges()[SETTLE_CYCLES + 1 - AVERAGE]
+    start, stop = edge - WINDOW_LEAD, edge + PERIOD / 2
+    time = table[names["time"]]
+    up = measure.pulse_width(time, vdd - table[names["v(xcp.upb_i)"]], vdd / 2, start, stop)
+    down = measure.pulse_width(time, table[names["v(xcp.dn_i)"]], vdd / 2, start, stop)
+    return up, down
+
+
+def case_offset(path, code=None, width=None, vdd=None):
+    """Net charge of the equal cycles over the current that the leading cycles give, in seconds. With code,
+    width and vdd, the switch gates must pulse and the currents reach LEAST_SHARE of nominal."""
     table = measure.read_wrdata(path)
     names = {name.lower(): name for name in table}
-    for vector in ("time", "i(vmeter)"):
+    for vector in ("time", "i(vmeter)") + (("v(xcp.upb_i)", "v(xcp.dn_i)") if code else ()):
         if vector not in names:
             raise measure.MeasureError(f"{path.name}: no column {vector}")
+    if code:
+        pulses = switch_pulses(table, names, vdd)
+        if min(pulses) < LEAST_SHARE * width:
+            raise measure.MeasureError(f"{path.name}: the switch gates pulse for {pulses[0] * 1e12:.0f} ps (up) and "
+                                       f"{pulses[1] * 1e12:.0f} ps (dn) of {width * 1e12:.0f} ps")
     first = SETTLE_CYCLES + 1 - AVERAGE
     charges = measure.cycle_charges(table[names["time"]], table[names["i(vmeter)"]],
                                     reference_edges()[first] - WINDOW_LEAD, PERIOD, AVERAGE + len(LEADS) - 1)
@@ -146,23 +166,33 @@ def case_offset(path):
     drift = float(charges[AVERAGE - 1] - charges[0])
     up_lead, dn_lead = charges[AVERAGE], charges[AVERAGE + 2]
     up, down = (up_lead - equal) / LEADS[1], (equal - dn_lead) / -LEADS[3]
+    if code and min(up, down) < LEAST_SHARE * code * UNIT:
+        raise measure.MeasureError(f"{path.name}: the pump delivers {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA dn, "
+                                   f"under half of {code * UNIT * 1e6:.1f} uA")
     return measure.static_offset(equal, up, down) * np.sign(equal), up, down, equal, drift
 
 
 def main():
     setting = spice.setting(["bsc_cp", "bsc_cp_amp"], description="pump offset with equal pulses")
     spice.run(deck(setting), setting.folder, "cp", minutes=30)
-    worst = 0.0
+    worst, problems = 0.0, []
     for code in CODES:
         for volts in VOLTS:
             name = case_name(code, volts)
-            offset, up, down, equal, drift = case_offset(setting.folder / f"{name}.txt")
+            path = setting.folder / f"{name}.txt"
+            try:
+                offset, up, down, equal, drift = case_offset(path, code, WIDTHS[setting.corner], setting.vdd)
+            except measure.MeasureError as error:
+                problems.append(str(error))
+                offset, up, down, equal, drift = case_offset(path)
             print(f"offset_{name}_ps = {offset * 1e12:.3f}")
             print(f"charge_{name}_fc = {equal * 1e15:.4f}")
             print(f"drift_{name}_fc = {drift * 1e15:.4f}")
             print(f"iup_{name}_ua = {up * 1e6:.3f}")
             print(f"idn_{name}_ua = {down * 1e6:.3f}")
             worst = max(worst, abs(offset))
+    if problems:
+        raise measure.MeasureError("; ".join(problems))
     print(f"offset_ps = {worst * 1e12:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 

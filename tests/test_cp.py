@@ -67,3 +67,30 @@ def test_deck_refuses_an_unknown_corner():
 
     with pytest.raises(ValueError):
         cp.deck(Setting())
+
+
+def write_checked_run(path, net, up, down, gate_width):
+    """As write_run, with the switch gates pulsing for gate_width in every cycle."""
+    write_run(path, net, up, down)
+    lines = path.read_text().splitlines()
+    edges = cp.reference_edges()
+    rows = [lines[0] + " v(xcp.upb_i) v(xcp.dn_i)"]
+    for line in lines[1:]:
+        time = float(line.split()[0])
+        on = any(edge <= time < edge + gate_width for edge in edges)
+        rows.append(f"{line} {0.0 if on else 1.8:.3f} {1.8 if on else 0.0:.3f}")
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_a_pump_at_its_current_with_its_switches_pulsing_passes(tmp_path):
+    path = write_checked_run(tmp_path / "case.txt", 0.5e-15, 20e-6, 20e-6, 400 * PS)
+    offset, *_ = cp.case_offset(path, 8, 400 * PS, 1.8)
+    assert offset == pytest.approx(25 * PS, rel=5e-2)
+
+
+@pytest.mark.parametrize("current, gate_width", [(5e-6, 400 * PS), (20e-6, 100 * PS)])
+def test_a_pump_that_does_not_pump_fails(tmp_path, current, gate_width):
+    path = write_checked_run(tmp_path / "case.txt", 0.5e-15, current, current, gate_width)
+    with pytest.raises(MeasureError):
+        cp.case_offset(path, 8, 400 * PS, 1.8)
