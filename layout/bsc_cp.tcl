@@ -752,10 +752,37 @@ namespace eval per {
     variable grid 200.0
     variable devices {}
     variable dev
-    variable rows {}
     variable risers {}
-    variable pins {}
-    variable track_y
+    variable tracks {}
+    variable taps {}
+    variable external {}
+    variable left_pins {}
+    variable extent
+
+    # Right-edge pins, each facing the array's left-edge pin of the same net: net y1 y2
+    variable right_pins [dict create \
+        vdda     {219.08 224.08} \
+        code_pb0 {210.98 211.58}  code_pb1 {209.18 209.78}  code_pb2 {207.38 207.98} \
+        code_pb3 {205.58 206.18}  code_pb4 {203.78 204.38}  code_pb5 {201.98 202.58} \
+        code_n0  {200.18 200.78}  code_n1  {198.38 198.98}  code_n2  {196.58 197.18} \
+        code_n3  {194.78 195.38}  code_n4  {192.98 193.58}  code_n5  {191.18 191.78} \
+        upb_i    {189.38 189.98}  up_i     {187.58 188.18}  dn_i     {185.78 186.38} \
+        dnb_i    {183.98 184.58} \
+        vssa     {177.78 182.78} \
+        hold_p   {174.58 176.58}  hold_n   {171.38 173.38} \
+        vbpc     {169.58 170.18}  vbnc     {167.78 168.38} \
+        vbp_main {165.98 166.58}  vbn_main {164.18 164.78} \
+        vbp      {162.38 162.98}  vbn_rep  {160.58 161.18} \
+        ib_cp    {158.78 159.38}  rep      {156.98 157.58} \
+        vctrl    {153.78 155.78}]
+    variable left_nets {up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_amp}
+
+    # Nets that switch while the pump runs; no other signal net may run beside them
+    variable switching {up upb dn dnb up_a up_b upb_a upb_b dn_a dn_b dnb_a dnb_b
+        up_i upb_i dn_i dnb_i en code0 code1 code2 code3 code4 code5
+        code_pb0 code_pb1 code_pb2 code_pb3 code_pb4 code_pb5
+        code_n0 code_n1 code_n2 code_n3 code_n4 code_n5
+        gate_x0 gate_x1 gate_x2 gate_x3 gate_x4 gate_x5}
 }
 
 # GEOMETRY HELPERS
@@ -825,6 +852,34 @@ proc per::bbox {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
+proc per::shift {rects dx dy} {
+    set out {}
+    foreach rc $rects {
+        lassign $rc a b c d
+        lappend out [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+    }
+    return $out
+}
+
+# Paint extent of a device relative to its origin
+proc per::extent {geo} {
+    set all {}
+    dict for {layer rects} $geo {
+        if {$layer eq "FIXED"} continue
+        lappend all {*}$rects
+    }
+    return [bbox $all]
+}
+
+# Rectangles of a device in part coordinates, by layer
+proc per::rects {name layer} {
+    variable dev
+    set geo [dict get $dev $name geo]
+    if {![dict exists $geo $layer]} {return {}}
+    lassign [dict get $dev $name origin] ox oy
+    return [shift [dict get $geo $layer] $ox $oy]
+}
+
 # DEVICE TABLE
 # kind nmos|pmos|res|mim, generator, parameters, nets (d g s b | end_a end_b body | top bottom)
 proc per::add {name kind gen params nets} {
@@ -862,8 +917,9 @@ proc per::table {} {
     add mload_dnb nmos $n {w 21 l 3.5 nf 6} {vssa dnb_i vssa vssa}
 
     # CODE GATES
+    # Fingers of at most 11.2 um keep the row as low as its smallest gates.
     foreach {i wn wp} {0 1.25 1.4 1 2.5 2.8 2 5 5.6 3 10 11.2 4 20 22.4 5 40 44.8} {
-        set nf [expr {$wn > 25 ? 2 : 1}]
+        set nf [expr {$wn > 10 ? int($wn / 10) : 1}]
         set wnf [expr {$wn / $nf}]
         set wpf [expr {$wp / $nf}]
         add mgn${i}a nmos $n [list w $wnf l 0.15 nf $nf] [list code_pb$i code$i gate_x$i vssa]
@@ -880,8 +936,6 @@ proc per::table {} {
     add mbpc_diode pmos $p {w 1.5 l 1.2 nf 1} {vbpc vbpc vdda vdda}
     add mbnc_push pmos $p {w 0.42 l 1.2 nf 1} {vbnc vbpc vdda vdda}
     add mbnc_diode nmos $n {w 0.42 l 3 nf 1} {vbnc vbnc vssa vssa}
-    add mcbnc nmos $n {w 20 l 10 nf 2} {vssa vbnc vssa vssa}
-    add mcbpc pmos $p {w 20 l 10 nf 2} {vdda vbpc vdda vdda}
 
     # POWER-DOWN
     add mpdb_n nmos $n {w 0.42 l 0.15 nf 1} {pd_b pd vssa vssa}
@@ -899,29 +953,20 @@ proc per::table {} {
     add mtap_off nmos $n {w 2 l 0.15 nf 1} {tap_bottom pd_b vssa vssa}
     add mrep_p pmos $pl {w 8 l 0.35 nf 1} {gate_p gate_p tap_p tap_p}
     add mrep_p_sink nmos $n {w 2.8 l 1.4 nf 1} {gate_p ib_cp vssa vssa}
-    add mfollow_p pmos $pl {w 20 l 0.35 nf 8} {vssa gate_p hold_p hold_p}
+    add mfollow_p pmos $pl {w 10 l 0.35 nf 16} {vssa gate_p hold_p hold_p}
     add rpull_p res $rh {l 7.8} {pull_p hold_p vssa}
     add mpull_p_off pmos $p {w 2 l 0.15 nf 1} {pull_p pd vdda vdda}
     add mgate_p_off pmos $p {w 1 l 0.15 nf 1} {gate_p pd_b vdda vdda}
     add mrep_n nmos $n {w 2 l 0.5 nf 1} {gate_n gate_n tap_n vssa}
     add mrep_n_source pmos $p {w 5.6 l 1.4 nf 1} {gate_n vbp vdda vdda}
-    add mfollow_n nmos $n {w 20 l 0.5 nf 1} {vdda gate_n hold_n vssa}
+    add mfollow_n nmos $n {w 10 l 0.5 nf 2} {vdda gate_n hold_n vssa}
     add rpull_n res $rh {l 16.4} {hold_n pull_n vssa}
     add mpull_n_off nmos $n {w 2 l 0.15 nf 1} {pull_n pd_b vssa vssa}
     add mgate_n_off nmos $n {w 1 l 0.15 nf 1} {gate_n pd vssa vssa}
-    # MOS capacitors are split so that no diffusion lies 15 um or more from its tap ring
-    foreach k {1 2} {
-        add mchold_n_$k pmos $p {w 20 l 10 nf 9} {vdda hold_n vdda vdda}
-        add mchold_p_$k nmos $n {w 20 l 10 nf 9} {vssa hold_p vssa vssa}
-    }
 
     # GATE LINES
     add rgate_n res $rh {l 22.5} {vbn_rep vbn_main vssa}
     add rgate_p res $rh {l 22.5} {vbp vbp_main vssa}
-    foreach k {1 2 3 4} {
-        add mcgate_n_$k nmos $nl {w 20 l 10 nf 8} {vssa vbn_main vssa vssa}
-        add mcgate_p_$k pmos $p {w 24 l 10 nf 10} {vdda vbp_main vdda vdda}
-    }
 
     # AMPLIFIER
     add amp_bias nmos $n {w 2 l 2 nf 1} {ib_amp ib_amp vssa vssa}
@@ -937,7 +982,20 @@ proc per::table {} {
     add amp_p1 pmos $pl {w 4 l 1 nf 1} {vssa rep amp_tail_p vdda}
     add amp_p2 pmos $pl {w 4 l 1 nf 1} {vbn_rep vctrl amp_tail_p vdda}
 
-    # CAPACITORS
+    # MOS CAPACITORS
+    # Fingers of 20 um keep every diffusion within the tap distance of its ring; the totals are the
+    # schematic's (gate_n 640, gate_p 960, hold 360 each, cascode 40 each).
+    add mcgate_n_1 ncap $nl {w 20 l 10 nf 24} {vssa vbn_main vssa vssa}
+    add mcgate_n_2 ncap $nl {w 20 l 10 nf 8} {vssa vbn_main vssa vssa}
+    add mchold_p_1 ncap $n {w 20 l 10 nf 16} {vssa hold_p vssa vssa}
+    add mchold_p_2 ncap $n {w 20 l 10 nf 2} {vssa hold_p vssa vssa}
+    add mcbnc ncap $n {w 20 l 10 nf 2} {vssa vbnc vssa vssa}
+    add mchold_n pcap $p {w 20 l 10 nf 18} {vdda hold_n vdda vdda}
+    add mcbpc pcap $p {w 20 l 10 nf 2} {vdda vbpc vdda vdda}
+    add mcgate_p_1 pcap $p {w 20 l 10 nf 24} {vdda vbp_main vdda vdda}
+    add mcgate_p_2 pcap $p {w 20 l 10 nf 24} {vdda vbp_main vdda vdda}
+
+    # MIM CAPACITORS
     add ccomp mim $cm {w 80 l 80} {rep vssa}
     add cgate_n mim $cm {w 40 l 40} {vbn_main vssa}
     add cgate_p mim $cm {w 40 l 40} {vdda vbp_main}
@@ -947,70 +1005,72 @@ proc per::table {} {
     add cgate_n_tap mim $cm {w 15 l 15} {gate_n vssa}
 }
 
-# Signal widths on metal3 and metal4
+proc per::class {net} {
+    variable switching
+    if {$net in {vdda vssa}} {return supply}
+    if {$net in $switching} {return switching}
+    return bias
+}
+
+# Metal3 and metal4 widths of signal wiring
 proc per::wire_width {net} {
     switch -- $net {
-        vdda - vssa {return 2.0}
-        up_i - upb_i - dn_i - dnb_i {return 1.5}
+        vdda - vssa {return 0.6}
+        up_i - upb_i - dn_i - dnb_i {return 1.0}
         vctrl - hold_p - hold_n {return 1.0}
         default {return 0.4}
     }
 }
 
-# DEVICE PLACEMENT
-# Places the device with its generator origin at (ox, oy); returns its geometry in part coordinates.
-proc per::place {name ox oy} {
+# DEVICE CELLS
+# Generates the device's cell in a scratch cell and reads its geometry back; resistors lie on their
+# side (rotated clockwise), so their geometry is turned the same way.
+proc per::make {name} {
     variable dev
     set d [dict get $dev $name]
     set gen [dict get $d gen]
     set params [dict get $d params]
-    set defaults [sky130::${gen}_defaults]
     switch [dict get $d kind] {
-        nmos - pmos {
-            set extra {topc 1 botc 0 min_allc 0 min_effl 0.3}
-        }
-        mim {
-            set extra [list wmax [dict get $params w] lmax [dict get $params l]]
-        }
+        nmos - pmos - ncap - pcap {set extra {topc 1 botc 0 min_allc 0 min_effl 0.3}}
+        mim {set extra [list wmax [dict get $params w] lmax [dict get $params l]]}
         default {set extra {}}
     }
-    set p [dict merge $defaults $params $extra]
+    set p [dict merge [sky130::${gen}_defaults] $params $extra]
+    load per_scratch
     box values 0 0 0 0
     magic::gencell sky130::$gen $name {*}$p
-    set cell per_$name
-    cellname rename [instance list celldef $name] $cell
-    writeall force $cell
-    set geo [read_mag $cell.mag]
-    lassign [dict get $geo FIXED] fx fy
-    select cell $name
-    box values 0 0 0 0
-    move to [u [expr {$ox + $fx}]] [u [expr {$oy + $fy}]]
-    select clear
-    dict set dev $name origin [list $ox $oy]
+    cellname rename [instance list celldef $name] per_$name
+    writeall force per_$name
+    set geo [read_mag per_$name.mag]
+    if {[dict get $d kind] eq "res"} {
+        set turned [dict create]
+        dict for {layer rects} $geo {
+            if {$layer eq "FIXED"} continue
+            set out {}
+            foreach rc $rects {
+                lassign $rc a b c e
+                lappend out [list $b [expr {-$c}] $e [expr {-$a}]]
+            }
+            dict set turned $layer $out
+        }
+        dict set turned FIXED {}
+        set geo $turned
+    }
     dict set dev $name geo $geo
+    load bsc_cp_periph
     return $geo
 }
 
-proc per::shift {rects dx dy} {
-    set out {}
-    foreach rc $rects {
-        lassign $rc a b c d
-        lappend out [list [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
-    }
-    return $out
+# Places the generated cell with its origin at (ox, oy)
+proc per::put {name ox oy} {
+    variable dev
+    set orient [expr {[dict get $dev $name kind] eq "res" ? "90" : "0"}]
+    box values 0 0 0 0
+    getcell per_$name $orient child 0 0 parent [u $ox] [u $oy]
+    dict set dev $name origin [list $ox $oy]
 }
 
-# Paint extent of a device relative to its origin
-proc per::extent {geo} {
-    set all {}
-    dict for {layer rects} $geo {
-        if {$layer eq "FIXED"} continue
-        lappend all {*}$rects
-    }
-    return [bbox $all]
-}
-
-# A riser is a metal3 line from (x, y) up to the band track of net
+# A riser is a metal3 line from (x, y) to the band track of net
 proc per::riser {net x y {width {}}} {
     variable risers
     if {$width eq {}} {set width [wire_width $net]}
@@ -1018,27 +1078,23 @@ proc per::riser {net x y {width {}}} {
 }
 
 # TERMINAL WIRING OF ONE TRANSISTOR OR RESISTOR
-# Even contact columns (and a resistor's lower end) drop to a metal2 bar below the ring; odd
-# columns (and the upper end) join a metal2 bar inside the device. Both bars and the gate run to
+# Even contact columns (and a resistor's left end) drop to a metal2 bar below the ring; odd
+# columns (and the right end) join a metal2 bar inside the device. Both bars and the gate run to
 # the right of the ring, where their risers start. The body rises from the ring's left side.
 proc per::wire_device {name} {
     variable dev
     set d [dict get $dev $name]
     set kind [dict get $d kind]
-    set geo [dict get $d geo]
+    lassign [extent [dict get $d geo]] ex1 ey1 ex2 ey2
     lassign [dict get $d origin] ox oy
-    lassign [extent $geo] ex1 ey1 ex2 ey2
     set ex1 [expr {$ex1 + $ox}]; set ex2 [expr {$ex2 + $ox}]
     set ey1 [expr {$ey1 + $oy}]; set ey2 [expr {$ey2 + $oy}]
     set nets [dict get $d nets]
 
     if {$kind eq "res"} {
         lassign $nets net_a net_b net_body
-        set ends [lsort -real -index 1 [shift [dict get $geo xpolycontact] $ox $oy]]
-        lassign [lindex $ends 0] ax1 ay1 ax2 ay2
-        lassign [lindex $ends 1] bx1 by1 bx2 by2
-        set cols [list [list $ax1 $ay1 $ax2 $ay2] [list $bx1 $by1 $bx2 $by2]]
-        set ring [shift [dict get $geo psubdiffcont] $ox $oy]
+        set cols [lsort -real -index 0 [rects $name xpolycontact]]
+        set ring [rects $name psubdiffcont]
         set gate_net {}
     } else {
         lassign $nets net_d gate_net net_s net_body
@@ -1046,27 +1102,26 @@ proc per::wire_device {name} {
         set net_b $net_s
         set ctype [expr {$kind eq "nmos" ? "ndiffc" : "pdiffc"}]
         set rtype [expr {$kind eq "nmos" ? "psubdiffcont" : "nsubdiffcont"}]
-        set cols [lsort -real -index 0 [shift [dict get $geo $ctype] $ox $oy]]
-        set ring [shift [dict get $geo $rtype] $ox $oy]
-        set gates [shift [dict get $geo polycont] $ox $oy]
+        set cols [lsort -real -index 0 [rects $name $ctype]]
+        set ring [rects $name $rtype]
+        set gates [rects $name polycont]
     }
 
     # ring sides
     set left [lindex [lsort -real -index 0 $ring] 0]
     lassign $left lx1 ly1 lx2 ly2
-    set rb [bbox $ring]
-    lassign $rb rx1 ry1 rx2 ry2
+    lassign [bbox $ring] rx1 ry1 rx2 ry2
 
     set wa [wire_width $net_a]
+    set wb [wire_width $net_b]
     set ha [expr {max($wa, 0.45)}]
     set y_low [expr {$ey1 - 0.6 - $ha / 2.0}]
-    set xr [expr {max($ex2, $rx2) + 0.9}]
-    set wa [wire_width $net_a]
-    set wb [wire_width $net_b]
+    set xr [expr {max($ex2, $rx2) + 0.5}]
     set x_b [expr {$xr + $wb / 2.0}]
-    set x_a [expr {$x_b + $wb / 2.0 + 0.7 + $wa / 2.0}]
+    set x_a [expr {$x_b + $wb / 2.0 + 0.46 + $wa / 2.0}]
     set wg [expr {$gate_net eq {} ? 0.4 : [wire_width $gate_net]}]
-    set x_g [expr {$x_a + $wa / 2.0 + 0.8 + $wg / 2.0}]
+    set x_g [expr {$x_a + $wa / 2.0 + 0.46 + $wg / 2.0}]
+    if {$gate_net eq {}} {set x_g $x_a}
 
     # contact columns
     set ncol [llength $cols]
@@ -1075,14 +1130,17 @@ proc per::wire_device {name} {
     foreach c $cols {
         lassign $c cx1 cy1 cx2 cy2
         set cx [expr {($cx1 + $cx2) / 2.0}]
+        set cy [expr {($cy1 + $cy2) / 2.0}]
         set h [expr {$cy2 - $cy1}]
         if {$kind eq "res"} {
-            set v1 [expr {$cy1 + 0.1}]; set v2 [expr {$cy2 - 0.1}]
+            # the end contact lies along x; its via sits at the centre
+            set v1 [expr {$cy - 0.13}]; set v2 [expr {$cy + 0.13}]
+            set cx1 [expr {$cx - 0.8}]; set cx2 [expr {$cx + 0.8}]
+            r metal1 $cx1 [expr {$cy - 0.16}] $cx2 [expr {$cy + 0.16}]
         } elseif {$ncol == 2} {
             set v1 [expr {$cy1 + 0.05}]; set v2 [expr {$cy2 - 0.05}]
             if {$v2 - $v1 < 0.26} {
-                set cc [expr {($cy1 + $cy2) / 2.0}]
-                set v1 [expr {$cc - 0.13}]; set v2 [expr {$cc + 0.13}]
+                set v1 [expr {$cy - 0.13}]; set v2 [expr {$cy + 0.13}]
             }
         } else {
             set part [expr {($h - 0.5) / 2.0}]
@@ -1118,6 +1176,10 @@ proc per::wire_device {name} {
     if {$b_hi - $b_lo > 3.0} {
         set b_lo [expr {$b_hi - 3.0}]
     }
+    if {$b_hi - $b_lo < 0.45} {
+        set bc [expr {($b_lo + $b_hi) / 2.0}]
+        set b_lo [expr {$bc - 0.225}]; set b_hi [expr {$bc + 0.225}]
+    }
     r metal2 $b_x1 $b_lo [expr {$x_b + $wb / 2.0 + 0.1}] $b_hi
     set yb [expr {($b_lo + $b_hi) / 2.0}]
     via 2 [expr {$x_b - $wb / 2.0 + 0.05}] [expr {$b_lo + 0.05}] \
@@ -1126,8 +1188,7 @@ proc per::wire_device {name} {
 
     # gate line over the top contacts
     if {$gate_net ne {}} {
-        set gb [bbox $gates]
-        lassign $gb gx1 gy1 gx2 gy2
+        lassign [bbox $gates] gx1 gy1 gx2 gy2
         r metal1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]
         set vx [expr {$gx2 - 0.085}]
         via 1 [expr {$vx - 0.13}] $gy1 [expr {$vx + 0.13}] [expr {$gy1 + 0.26}]
@@ -1140,6 +1201,10 @@ proc per::wire_device {name} {
     # body from the ring's left side
     set sy1 [expr {$ly1 + ($ly2 - $ly1) * 0.3}]
     set sy2 [expr {$ly2 - 0.2}]
+    if {$sy2 - $sy1 < 0.6} {
+        set sc [expr {($ly1 + $ly2) / 2.0}]
+        set sy1 [expr {$sc - 0.3}]; set sy2 [expr {$sc + 0.3}]
+    }
     r mcon $lx1 $sy1 $lx2 $sy2
     set lc [expr {($lx1 + $lx2) / 2.0}]
     r metal1 [expr {$lc - 0.145}] [expr {$sy1 - 0.06}] [expr {$lc + 0.145}] [expr {$sy2 + 0.06}]
@@ -1150,59 +1215,7 @@ proc per::wire_device {name} {
     r metal2 [expr {$lc - 0.2}] [expr {$top - 0.2}] [expr {$lc + 0.2}] [expr {$top + 0.2}]
     riser $net_body $lc $top 0.4
 
-    return [list $ex1 [expr {$y_low - $ha / 2.0 - 0.3}] [expr {$x_g + $wg / 2.0 + 0.4}] [expr {$top + 0.3}]]
-}
-
-# TERMINAL WIRING OF ONE MIM CAPACITOR
-# The top plate leaves on metal4 to the left and rises on metal3 beside the bottom plate; the
-# bottom plate leaves on metal3 to the right.
-proc per::wire_mim {name} {
-    variable dev
-    set d [dict get $dev $name]
-    set geo [dict get $d geo]
-    lassign [dict get $d origin] ox oy
-    lassign [dict get $d nets] net_top net_bottom
-    lassign [bbox [shift [dict get $geo metal3] $ox $oy]] bx1 by1 bx2 by2
-    lassign [bbox [shift [dict get $geo mimcapcontact] $ox $oy]] tx1 ty1 tx2 ty2
-    set wt [wire_width $net_top]
-    set wb [wire_width $net_bottom]
-
-    # the stub meets the plate's own metal4 rim, never the plate contact
-    set x_t [expr {$bx1 - 2.0 - $wt / 2.0}]
-    set yt [expr {$ty2 - 1.5}]
-    r metal4 [expr {$x_t - $wt / 2.0}] [expr {$yt - 0.6}] [expr {$tx1 - 0.005}] [expr {$yt + 0.6}]
-    via 3 [expr {$x_t - $wt / 2.0 + 0.05}] [expr {$yt - 0.5}] [expr {$x_t + $wt / 2.0 - 0.05}] [expr {$yt + 0.5}]
-    riser $net_top $x_t $yt
-
-    set x_b [expr {$bx2 + 2.0 + $wb / 2.0}]
-    set yb [expr {$by1 + 1.5}]
-    r metal3 [expr {$bx2 - 1.0}] [expr {$yb - 0.6}] [expr {$x_b + $wb / 2.0}] [expr {$yb + 0.6}]
-    riser $net_bottom $x_b $yb
-    return [list [expr {$x_t - $wt / 2.0 - 0.5}] $by1 [expr {$x_b + $wb / 2.0 + 0.5}] $by2]
-}
-
-# ROWS
-proc per::row_list {} {
-    set drivers {}
-    foreach ph {up upb dn dnb} {
-        foreach s {1n 1p 2n 2p 3n 3p} {lappend drivers m$ph$s}
-    }
-    lappend drivers mload_dn mload_dnb
-    set gates {}
-    foreach i {0 1 2 3 4 5} {
-        foreach s {n${i}a n${i}b p${i}a p${i}b i${i}n i${i}p} {lappend gates mg[subst $s]}
-    }
-    set bias {mpdb_n mpdb_p moff_vbp moff_vbpc moff_vbn moff_vbnc moff_ibcp
-        mbpc_pull mbpc_sw mbpc_diode mbnc_push mbnc_diode mcbnc mcbpc
-        rtap1 rtap2 rtap3 mtap_off mrep_p mrep_p_sink mfollow_p rpull_p mpull_p_off mgate_p_off
-        mrep_n mrep_n_source mfollow_n rpull_n mpull_n_off mgate_n_off rgate_n rgate_p}
-    set amp {amp_bias amp_tail_n amp_pull amp_n1 amp_n2 amp_pdiode amp_tail_p
-        amp_load1 amp_load2 amp_out amp_p1 amp_p2}
-    set caps_p {mcgate_p_1 mcgate_p_2 mcgate_p_3 mcgate_p_4}
-    set caps_n {mcgate_n_1 mcgate_n_2 mcgate_n_3 mcgate_n_4}
-    set caps_hold {mchold_n_1 mchold_n_2 mchold_p_1 mchold_p_2}
-    set mims {ccomp cgate_n cgate_p cbnc cbpc cgate_p_tap cgate_n_tap}
-    return [list $drivers $gates $bias $amp $caps_p $caps_n $caps_hold $mims]
+    return [list $ex1 [expr {$y_low - $ha / 2.0 - 0.3}] [expr {$x_g + $wg / 2.0 + 0.2}] [expr {$top + 0.3}]]
 }
 
 # AMPLIFIER GUARD RING
@@ -1220,12 +1233,594 @@ proc per::guard {x1 y1 x2 y2} {
     r psubdiffcont [expr {$x2 - 0.335}] [expr {$y1 + 0.6}] [expr {$x2 - 0.165}] [expr {$y2 - 0.6}]
 }
 
+# ROW OF DEVICES WITH ITS BAND
+# Devices stand left to right; beside them a metal4 band: vssa nearest the devices' feet, vdda on
+# the far side and the signal nets in lanes between, several nets a lane where their spans leave
+# room. A net that leaves the row (in the external list or a left port) runs on to the row's end.
+# The band lies above the devices, or below them with -below HEIGHT, in which case -fixed gives
+# nets a lane at a height of their own (a pin's) and -vssa the height and width of the vssa rail.
+proc per::row {devs x0 y0 args} {
+    variable dev
+    variable risers
+    variable tracks
+    variable external
+    variable left_nets
+    variable left_pins
+    array set opt {-rail 2.0 -gap 0.2 -guard {} -left_vdda 0 -below 0 -fixed {} -vssa {}}
+    array set opt $args
+    set risers {}
+
+    # devices
+    set x $x0
+    set y_dev [expr {$y0 + $opt(-below)}]
+    set boxes [dict create]
+    foreach name $devs {
+        set geo [make $name]
+        lassign [extent $geo] ex1 ey1 ex2 ey2
+        if {[lsearch $opt(-guard) $name] == 0} {set x [expr {$x + 1.6}]}
+        put $name [expr {$x - $ex1}] [expr {$y_dev + 2.0 - $ey1}]
+        set b [wire_device $name]
+        dict set boxes $name $b
+        set x [expr {[lindex $b 2] + $opt(-gap)}]
+        if {[lsearch $opt(-guard) $name] == [llength $opt(-guard)] - 1} {set x [expr {$x + 1.6}]}
+    }
+    set x_end $x
+
+    # guard ring around a group, tied to vssa from its top left corner
+    if {$opt(-guard) ne {}} {
+        set gb {}
+        foreach name $opt(-guard) {lappend gb [dict get $boxes $name]}
+        lassign [bbox $gb] a1 a2 a3 a4
+        guard [expr {$a1 - 1.2}] [expr {$a2 - 0.2}] [expr {$a3 + 0.2}] [expr {$a4 + 0.4}]
+        riser vssa [expr {$a1 - 0.95}] [expr {$a4 + 0.1}] 0.4
+        r mcon [expr {$a1 - 1.035}] [expr {$a4 - 2.0}] [expr {$a1 - 0.865}] [expr {$a4 - 0.2}]
+        r metal1 [expr {$a1 - 1.1}] [expr {$a4 - 2.1}] [expr {$a1 - 0.8}] [expr {$a4 + 0.4}]
+        via 1 [expr {$a1 - 1.08}] [expr {$a4 - 1.2}] [expr {$a1 - 0.82}] [expr {$a4 - 0.2}]
+        r metal2 [expr {$a1 - 1.11}] [expr {$a4 - 1.26}] [expr {$a1 - 0.79}] [expr {$a4 + 0.3}]
+        via 2 [expr {$a1 - 1.09}] [expr {$a4 - 0.04}] [expr {$a1 - 0.81}] [expr {$a4 + 0.24}]
+        dict set boxes guard [list $a1 $a2 $a3 [expr {$a4 + 0.6}]]
+    }
+    set top -1e9
+    dict for {name b} $boxes {set top [expr {max($top, [lindex $b 3])}]}
+
+    # switching and bias nets never share a row
+    set classes {}
+    foreach rs $risers {
+        set c [class [lindex $rs 0]]
+        if {$c ne "supply" && $c ni $classes} {lappend classes $c}
+    }
+    if {[llength $classes] > 1} {error "row [lindex $devs 0] mixes switching and bias nets"}
+
+    # risers must keep their spacing
+    foreach r1 $risers {
+        foreach r2 $risers {
+            if {$r1 eq $r2} continue
+            set gap [expr {abs([lindex $r1 1] - [lindex $r2 1]) - ([lindex $r1 3] + [lindex $r2 3]) / 2.0}]
+            if {$gap < 0.45} {error "risers $r1 and $r2 overlap"}
+        }
+    }
+
+    # spans of the signal nets
+    set span [dict create]
+    foreach rs $risers {
+        lassign $rs net rx ry rw
+        if {$net in {vdda vssa}} continue
+        set a [expr {$rx - $rw / 2.0}]
+        set b [expr {$rx + $rw / 2.0}]
+        set w [expr {max($rw, 0.4)}]
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] s1 s2 sw
+            dict set span $net [list [expr {min($s1, $a)}] [expr {max($s2, $b)}] [expr {max($sw, $w)}]]
+        } else {
+            dict set span $net [list $a $b $w]
+        }
+    }
+
+    # lanes: fixed nets, then left ports a lane each, then the rest by their left end
+    set ports {}
+    set others {}
+    set fixed [dict create {*}$opt(-fixed)]
+    dict for {net s} $span {
+        if {[dict exists $fixed $net]} continue
+        if {$net in $left_nets && ![dict exists $left_pins $net]} {
+            lappend ports [list $net 2.0 1e9 [lindex $s 2]]
+            dict set left_pins $net {}
+        } else {
+            set a [lindex $s 0]
+            set b [expr {$net in $external ? 1e9 : [lindex $s 1]}]
+            lappend others [list $net $a $b [lindex $s 2]]
+        }
+    }
+    set lanes {}
+    set lane_of [dict create]
+    foreach item $ports {
+        lassign $item net a b w
+        dict set lane_of $net [llength $lanes]
+        lappend lanes [list $b $w 1]
+    }
+    foreach item [lsort -real -index 1 $others] {
+        lassign $item net a b w
+        set found -1
+        set k 0
+        foreach lane $lanes {
+            if {[lindex $lane 0] + 0.6 < $a} {set found $k; break}
+            incr k
+        }
+        if {$found < 0} {
+            set found [llength $lanes]
+            lappend lanes [list $b $w 0]
+        } else {
+            lassign [lindex $lanes $found] e lw lp
+            lset lanes $found [list $b [expr {max($lw, $w)}] $lp]
+        }
+        dict set lane_of $net $found
+    }
+
+    # lane heights; left-port lanes keep 1.5 um between their pins
+    if {$opt(-below)} {
+        lassign $opt(-vssa) y_vssa w_vssa
+        set y [expr {$y_vssa + $w_vssa / 2.0}]
+        dict for {net yf} $fixed {set y [expr {max($y, $yf + [lindex [dict get $span $net] 2] / 2.0)}]}
+    } else {
+        set w_vssa $opt(-rail)
+        set y_vssa [expr {$top + 0.3 + $w_vssa / 2.0}]
+        set y [expr {$y_vssa + $w_vssa / 2.0}]
+    }
+    set lane_y {}
+    set last_port -1e9
+    foreach lane $lanes {
+        lassign $lane e w is_port
+        set yc [expr {$y + 0.35 + $w / 2.0}]
+        if {$is_port && $yc < $last_port + 1.6} {set yc [expr {$last_port + 1.6}]}
+        if {$is_port} {set last_port $yc}
+        lappend lane_y $yc
+        set y [expr {$yc + $w / 2.0}]
+    }
+    set y_vdda [expr {$y + 0.35 + $opt(-rail) / 2.0}]
+    set band_top [expr {$y_vdda + $opt(-rail) / 2.0}]
+    if {$opt(-below)} {
+        if {$band_top > $y_dev + 0.2} {error "band of row [lindex $devs 0] needs [expr {$band_top - $y0}] um"}
+        set band_top $top
+    }
+
+    # risers up or down to their tracks
+    foreach rs $risers {
+        lassign $rs net rx ry rw
+        switch -- $net {
+            vssa {set yt $y_vssa; set tw $w_vssa}
+            vdda {set yt $y_vdda; set tw $opt(-rail)}
+            default {
+                if {[dict exists $fixed $net]} {
+                    set yt [dict get $fixed $net]
+                } else {
+                    set yt [lindex $lane_y [dict get $lane_of $net]]
+                }
+                set tw [lindex [dict get $span $net] 2]
+            }
+        }
+        set vh [expr {max($tw / 2.0 - 0.15, 0.16)}]
+        set vw [expr {max($rw / 2.0 - 0.05, 0.16)}]
+        set end [expr {$yt < $ry ? $yt - $vh - 0.03 : $yt + $vh + 0.03}]
+        r metal3 [expr {$rx - $rw / 2.0}] $ry [expr {$rx + $rw / 2.0}] $end
+        via 3 [expr {$rx - $vw}] [expr {$yt - $vh}] [expr {$rx + $vw}] [expr {$yt + $vh}]
+    }
+
+    # tracks, painted once the trunks are placed: net y x1 x2 width how (0 own span, 1 trunk, 2 pin)
+    set x_left [expr {$opt(-left_vdda) ? 3.2 : $x0}]
+    if {$opt(-left_vdda)} {
+        variable left_rail
+        lappend left_rail [list $y_vdda $opt(-rail)]
+    }
+    lappend tracks [list vssa $y_vssa $x0 $x_end $w_vssa 1]
+    lappend tracks [list vdda $y_vdda $x_left $x_end $opt(-rail) 1]
+    dict for {net s} $span {
+        lassign $s a b w
+        if {[dict exists $fixed $net]} {
+            lappend tracks [list $net [dict get $fixed $net] $a $b $w 2]
+            continue
+        }
+        set y [lindex $lane_y [dict get $lane_of $net]]
+        if {[dict exists $left_pins $net] && [dict get $left_pins $net] eq {}} {
+            dict set left_pins $net [list $y $w]
+            set a 1.9
+        }
+        lappend tracks [list $net $y $a $b $w [expr {$net in $external}]]
+    }
+    return [list $band_top $x_end]
+}
+
+# CAPACITOR FIELD
+# Rows of MOS capacitors under the MIM capacitors. Each MOS capacitor's diffusion and ring are
+# covered by a metal2 plate of its supply, which also shields its gate from the MIM plates above.
+# The gates leave on metal2 tracks in the channel above their row; the MIM plates land on the
+# plates and tracks below them.
+proc per::cap_field {x0 y0} {
+    variable dev
+    variable cap_rows
+    variable cap_plates
+    variable cap_chan
+    variable cap_lanes
+    set pitch 23.9
+    set cap_plates {}
+    set cap_chan {}
+    set cap_lanes [dict create]
+    set x_end $x0
+    set k 0
+    foreach row $cap_rows {
+        set yr [expr {$y0 + $k * $pitch}]
+        set x $x0
+        set prev {}
+        foreach name $row {
+            set kind [dict get $dev $name kind]
+            set geo [make $name]
+            set rtype [expr {$kind eq "ncap" ? "psubdiffcont" : "nsubdiffcont"}]
+            lassign [bbox [dict get $geo $rtype]] rx1 ry1 rx2 ry2
+            # rings abut within a kind; nmos and pmos keep the well apart
+            if {$prev ne {} && $prev ne $kind} {set x [expr {$x + 1.6}]}
+            set ox [expr {$x - $rx1}]
+            put $name $ox [expr {$yr - $ry1}]
+            if {$kind eq "pcap" && $prev eq "pcap"} {
+                r nwell [expr {$x - 0.8}] [expr {$yr - 0.18}] [expr {$x + 0.2}] [expr {$yr + $ry2 - $ry1 + 0.18}]
+            }
+            set x [expr {$rx2 + $ox + 0.6}]
+            lappend cap_plates [wire_cap $name]
+            set prev $kind
+        }
+        set x_end [expr {max($x_end, $x)}]
+        lappend cap_chan [expr {$yr + 21.43 + 0.45}]
+        incr k
+    }
+    return [list $x_end [expr {$y0 + [llength $cap_rows] * $pitch}]]
+}
+
+# Plate, body tie and gate exit of one MOS capacitor; returns the plate as net x1 y1 x2 y2
+proc per::wire_cap {name} {
+    variable dev
+    set kind [dict get $dev $name kind]
+    set supply [lindex [dict get $dev $name nets] 0]
+    set ctype [expr {$kind eq "ncap" ? "ndiffc" : "pdiffc"}]
+    set rtype [expr {$kind eq "ncap" ? "psubdiffcont" : "nsubdiffcont"}]
+    set cols [lsort -real -index 0 [rects $name $ctype]]
+    set ring [rects $name $rtype]
+    lassign [bbox $ring] rx1 ry1 rx2 ry2
+    set left [lindex [lsort -real -index 0 $ring] 0]
+    lassign $left lx1 ly1 lx2 ly2
+
+    # diffusion columns up to the plate
+    set py1 1e9; set py2 -1e9
+    foreach c $cols {
+        lassign $c cx1 cy1 cx2 cy2
+        set cx [expr {($cx1 + $cx2) / 2.0}]
+        r metal1 [expr {$cx - 0.13}] $cy1 [expr {$cx + 0.13}] $cy2
+        r via1 [expr {$cx - 0.13}] [expr {$cy1 + 0.05}] [expr {$cx + 0.13}] [expr {$cy2 - 0.05}]
+        set py1 [expr {min($py1, $cy1 - 0.03)}]
+        set py2 [expr {max($py2, $cy2 + 0.03)}]
+    }
+
+    # ring's left side tied to the plate
+    set lc [expr {($lx1 + $lx2) / 2.0}]
+    r mcon $lx1 [expr {$py1 + 0.2}] $lx2 [expr {$py2 - 0.2}]
+    r metal1 [expr {$lc - 0.145}] [expr {$py1 + 0.14}] [expr {$lc + 0.145}] [expr {$py2 - 0.14}]
+    r via1 [expr {$lc - 0.13}] [expr {$py1 + 0.3}] [expr {$lc + 0.13}] [expr {$py2 - 0.3}]
+    r metal1 [expr {$lc - 0.145}] [expr {$py1 + 0.14}] [expr {$lc + 0.145}] [expr {$py2 - 0.14}]
+    set x2 [expr {[lindex [lindex $cols end] 2] + 0.1}]
+    r metal2 [expr {$lc - 0.16}] $py1 $x2 $py2
+
+    # gate line over the top contacts, out to the channel at the right end
+    lassign [bbox [rects $name polycont]] gx1 gy1 gx2 gy2
+    r metal1 [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]
+    dict set dev $name gate_x [expr {$gx2 - 0.4}]
+    dict set dev $name gate_y [expr {$gy1 - 0.03}]
+    return [list $supply [expr {$lc - 0.16}] $py1 $x2 $py2]
+}
+
+# MIM CAPACITOR ON THE FIELD
+# The capacitor's lower left corner of capm goes to (x, y). Its top plate leaves on metal4 to the
+# left, to a metal3 island 1.44 um clear of capm that drops onto a channel track or a plate; its
+# bottom plate drops through the rim on its right. A target is {plate} or {lane NET ROW}.
+proc per::put_mim {name x y top_target bottom_target stub_y} {
+    variable dev
+    variable cap_plates
+    variable cap_lanes
+    variable cap_chan
+    set geo [make $name]
+    lassign [bbox [dict get $geo mimcap]] c1 c2 c3 c4
+    put $name [expr {$x - $c1}] [expr {$y - $c2}]
+    lassign [bbox [rects $name mimcap]] cx1 cy1 cx2 cy2
+    lassign [bbox [rects $name mimcapcontact]] tx1 ty1 tx2 ty2
+    lassign [bbox [rects $name metal3]] bx1 by1 bx2 by2
+    lassign [bbox [rects $name via3]] vx1 vy1 vx2 vy2
+    lassign [dict get $dev $name nets] net_top net_bottom
+
+    # top plate
+    set ix2 [expr {$cx1 - 1.44}]
+    set ix1 [expr {$ix2 - 0.8}]
+    set ic [expr {($ix1 + $ix2) / 2.0}]
+    r metal4 $ix1 [expr {$stub_y - 0.6}] [expr {$tx1 - 0.005}] [expr {$stub_y + 0.6}]
+    via 3 [expr {$ic - 0.2}] [expr {$stub_y - 0.2}] [expr {$ic + 0.2}] [expr {$stub_y + 0.2}]
+    set yt [land $net_top $top_target $ic [expr {$stub_y - 1.0}]]
+    r metal3 $ix1 [expr {min($yt, $stub_y) - 0.4}] $ix2 [expr {max($yt, $stub_y) + 0.4}]
+
+    # bottom plate through its right rim
+    set rx1 [expr {$cx2 + 0.13}]
+    set rx2 [expr {$vx1 - 0.13}]
+    if {[lindex $bottom_target 0] eq "plate"} {
+        set n 0
+        foreach plate $cap_plates {
+            lassign $plate net px1 py1 px2 py2
+            if {$net ne $net_bottom || $px1 > $rx1 || $px2 < $rx2} continue
+            set y1 [expr {max($py1 + 0.2, $by1 + 0.3)}]
+            set y2 [expr {min($py2 - 0.2, $by2 - 0.3)}]
+            if {$y2 - $y1 < 1.0} continue
+            r via2 $rx1 $y1 $rx2 $y2
+            incr n
+        }
+        if {$n == 0} {error "no $net_bottom plate under the rim of $name"}
+    } else {
+        set yl [land $net_bottom $bottom_target [expr {($rx1 + $rx2) / 2.0}] {}]
+        if {$yl < $by1 + 0.5 || $yl > $by2 - 0.5} {error "track of $net_bottom misses the rim of $name"}
+        via 2 $rx1 [expr {$yl - 0.14}] $rx2 [expr {$yl + 0.14}]
+    }
+}
+
+# Lands net at x on its target: a via2 onto a plate at y, or onto a channel track (returned y)
+proc per::land {net target x y} {
+    variable cap_plates
+    variable cap_lanes
+    if {[lindex $target 0] eq "plate"} {
+        foreach plate $cap_plates {
+            lassign $plate pnet px1 py1 px2 py2
+            if {$pnet eq $net && $px1 < $x - 0.5 && $px2 > $x + 0.5 && $py1 < $y - 0.5 && $py2 > $y + 0.5} {
+                via 2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                return $y
+            }
+        }
+        error "no $net plate at $x $y"
+    }
+    lassign $target - lnet row
+    if {$lnet ne $net} {error "landing of $net on a track of $lnet"}
+    set yl [lane_y $row $net $x]
+    via 2 [expr {$x - 0.2}] [expr {$yl - 0.14}] [expr {$x + 0.2}] [expr {$yl + 0.14}]
+    return $yl
+}
+
+# Channel track of net above a capacitor row; each use widens its span to x
+proc per::lane_y {row net x} {
+    variable cap_lanes
+    variable cap_chan
+    set key "$row $net"
+    if {![dict exists $cap_lanes $key]} {
+        set used 0
+        dict for {k v} $cap_lanes {if {[lindex $k 0] == $row} {incr used}}
+        if {$used >= 4} {error "channel above capacitor row $row is full"}
+        dict set cap_lanes $key [list [expr {[lindex $cap_chan $row] + 0.6 * $used}] $x $x]
+    }
+    lassign [dict get $cap_lanes $key] y a b
+    dict set cap_lanes $key [list $y [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    return $y
+}
+
+# Gate exits of the MOS capacitors: metal1 up from the gate line to the channel track
+proc per::cap_exits {} {
+    variable dev
+    variable cap_rows
+    set k 0
+    foreach row $cap_rows {
+        foreach name $row {
+            set net [lindex [dict get $dev $name nets] 1]
+            set gx [dict get $dev $name gate_x]
+            set gy [dict get $dev $name gate_y]
+            set yl [lane_y $k $net $gx]
+            r metal1 [expr {$gx - 0.15}] $gy [expr {$gx + 0.15}] [expr {$yl + 0.16}]
+            via 1 [expr {$gx - 0.13}] [expr {$yl - 0.13}] [expr {$gx + 0.13}] [expr {$yl + 0.13}]
+        }
+        incr k
+    }
+}
+
+# Nets that leave their group: crossing nets and nets of more than one group
+proc per::externals {groups} {
+    variable dev
+    variable external
+    variable right_pins
+    set seen [dict create]
+    dict for {group names} $groups {
+        foreach name $names {
+            set nets [dict get $dev $name nets]
+            if {[dict get $dev $name kind] in {nmos pmos ncap pcap}} {set nets [lrange $nets 0 2]}
+            foreach net $nets {
+                if {$net in {vdda vssa}} continue
+                dict lappend seen $net $group
+            }
+        }
+    }
+    set external {}
+    dict for {net list} $seen {
+        if {[llength [lsort -unique $list]] > 1 || [dict exists $right_pins $net]} {lappend external $net}
+    }
+}
+
+# CAPACITOR PLATES TO THE SUPPLIES
+# Plates of one net side by side are bridged; vdda plates reach the rail on the left, vssa plates
+# the trunk on the right.
+proc per::plate_supplies {x_rail x_vssa} {
+    variable cap_plates
+    variable cap_rail_y1
+    set cap_rail_y1 1e9
+    set rows [dict create]
+    foreach plate $cap_plates {
+        dict lappend rows [format %.1f [lindex $plate 2]] $plate
+    }
+    dict for {key list} $rows {
+        set list [lsort -real -index 1 $list]
+        set nets [lmap p $list {lindex $p 0}]
+        set first [lsearch $nets vssa]
+        if {$first >= 0 && [lsearch -not [lrange $nets $first end] vssa] >= 0} {
+            error "capacitor plates of a row are not vdda then vssa: $nets"
+        }
+        for {set i 0} {$i < [llength $list] - 1} {incr i} {
+            lassign [lindex $list $i] n1 a1 b1 c1 d1
+            lassign [lindex $list [expr {$i + 1}]] n2 a2 b2 c2 d2
+            if {$n1 eq $n2} {r metal2 $c1 [expr {max($b1, $b2)}] $a2 [expr {min($d1, $d2)}]}
+        }
+        lassign [lindex $list 0] n a b c d
+        if {$n eq "vdda"} {
+            set cap_rail_y1 [expr {min($cap_rail_y1, $b)}]
+            r metal2 $x_rail [expr {$b + 0.5}] $a [expr {$d - 0.5}]
+            r via2 [expr {$x_rail + 0.1}] [expr {$b + 0.6}] [expr {$x_rail + 1.9}] [expr {$d - 0.6}]
+        }
+        lassign [lindex $list end] n a b c d
+        if {$n eq "vssa"} {
+            r metal2 $c [expr {$b + 0.5}] [expr {$x_vssa + 1.1}] [expr {$d - 0.5}]
+            r via2 [expr {$x_vssa - 1.1}] [expr {$b + 0.6}] [expr {$x_vssa + 1.1}] [expr {$d - 0.6}]
+        }
+    }
+}
+
+# TRUNKS AND PINS
+# One metal3 trunk a net on the right joins its tracks and its right-edge pin. Supplies take the
+# first two columns; a column holds several nets where their heights leave room, and a switching
+# trunk never stands beside a bias trunk over the same height.
+proc per::finish {x_start y_shield} {
+    variable tracks
+    variable cap_lanes
+    variable right_pins
+    variable left_pins
+    variable external
+    variable extent
+
+    # taps of every net: y, layer, width
+    set taps [dict create]
+    set direct {}
+    foreach t $tracks {
+        lassign $t net y a b w how
+        if {$how == 1} {dict lappend taps $net [list $y metal4 $w]}
+        if {$how == 2} {lappend direct $net}
+    }
+    dict for {key lane} $cap_lanes {
+        lassign $key row net
+        dict lappend taps $net [list [lindex $lane 0] metal2 0.3]
+    }
+
+    # columns
+    set x_vssa [expr {$x_start + 1.2}]
+    set x_vdda [expr {$x_vssa + 3.0}]
+    set nets [lsort [dict keys $taps]]
+    dict for {net pin} $right_pins {
+        if {$net ni $nets && $net ni {vdda vssa} && $net ni $direct} {error "crossing net $net reaches no trunk"}
+    }
+    set items {}
+    foreach net $nets {
+        if {$net in {vdda vssa}} continue
+        set ys [lmap t [dict get $taps $net] {lindex $t 0}]
+        if {[dict exists $right_pins $net]} {lappend ys {*}[dict get $right_pins $net]}
+        set c [class $net]
+        lappend items [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $c]
+    }
+    set columns {}
+    foreach item [lsort -index 3 [lsort -real -index 1 $items]] {
+        lassign $item net y1 y2 c
+        set k 0
+        while 1 {
+            set ok 1
+            foreach j [list [expr {$k - 1}] $k [expr {$k + 1}]] {
+                if {$j < 0 || $j >= [llength $columns]} continue
+                foreach other [lindex $columns $j] {
+                    lassign $other onet o1 o2 oc
+                    set overlap [expr {$y1 < $o2 + 2.0 && $o1 < $y2 + 2.0}]
+                    if {$j == $k && $overlap} {set ok 0}
+                    if {$j != $k && $overlap && $oc ne $c} {set ok 0}
+                }
+            }
+            if {$ok} break
+            incr k
+        }
+        while {[llength $columns] <= $k} {lappend columns {}}
+        lset columns $k [concat [lindex $columns $k] [list $item]]
+    }
+    set trunk [dict create vssa [list $x_vssa 2.4] vdda [list $x_vdda 2.4]]
+    set x [expr {$x_vdda + 1.2 + 0.5}]
+    foreach column $columns {
+        set w 0.5
+        foreach item $column {
+            if {[wire_width [lindex $item 0]] > 0.5} {set w 1.0}
+        }
+        foreach item $column {dict set trunk [lindex $item 0] [list [expr {$x + $w / 2.0}] $w]}
+        set x [expr {$x + $w + 0.5}]
+    }
+    set width [expr {$x + ([llength $direct] ? 2.2 : 0.6)}]
+
+    # tracks: metal4 on to their trunk, or to the right edge where the pin lies on the track
+    foreach t $tracks {
+        lassign $t net y a b w how
+        if {$how == 2} {
+            set b [expr {$width - 1.2}]
+            via 3 [expr {$b - 0.6}] [expr {$y - 0.2}] [expr {$b - 0.2}] [expr {$y + 0.2}]
+            r metal3 [expr {$b - 1.5}] [expr {$y - 0.25}] [expr {$b - 0.1}] [expr {$y + 0.25}]
+            via 2 [expr {$b - 1.4}] [expr {$y - 0.15}] [expr {$b - 1.0}] [expr {$y + 0.15}]
+            lassign [dict get $right_pins $net] p1 p2
+            r metal2 [expr {$b - 1.5}] $p1 $width $p2
+            box values [u [expr {$width - 0.5}]] [u [expr {$p1 + 0.1}]] [u [expr {$width - 0.1}]] [u [expr {$p2 - 0.1}]]
+            label $net center metal2
+        }
+        if {$how == 1} {
+            lassign [dict get $trunk $net] tx tw
+            set b [expr {$tx + $tw / 2.0}]
+            via 3 [expr {$tx - $tw / 2.0 + 0.05}] [expr {$y - $w / 2.0 + 0.05}] \
+                [expr {$tx + $tw / 2.0 - 0.05}] [expr {$y + $w / 2.0 - 0.05}]
+        }
+        r metal4 $a [expr {$y - $w / 2.0}] $b [expr {$y + $w / 2.0}]
+    }
+
+    # channel tracks of the capacitor field: metal2 on to their trunk
+    dict for {key lane} $cap_lanes {
+        lassign $key row net
+        lassign $lane y a b
+        lassign [dict get $trunk $net] tx tw
+        r metal2 [expr {$a - 0.3}] [expr {$y - 0.15}] [expr {$tx + $tw / 2.0}] [expr {$y + 0.15}]
+        via 2 [expr {$tx - $tw / 2.0 + 0.05}] [expr {$y - 0.14}] [expr {$tx + $tw / 2.0 - 0.05}] [expr {$y + 0.14}]
+    }
+
+    # trunks and right-edge pins
+    dict for {net tk} $trunk {
+        lassign $tk tx tw
+        set ys {}
+        if {[dict exists $taps $net]} {set ys [lmap t [dict get $taps $net] {lindex $t 0}]}
+        if {$net eq "vssa"} {lappend ys 1.1 $y_shield}
+        if {[dict exists $right_pins $net]} {
+            lassign [dict get $right_pins $net] p1 p2
+            lappend ys $p1 $p2
+            r metal2 [expr {$tx - $tw / 2.0 - 0.05}] $p1 $width $p2
+            via 2 [expr {$tx - $tw / 2.0 + 0.05}] [expr {$p1 + 0.1}] [expr {$tx + $tw / 2.0 - 0.05}] [expr {$p2 - 0.1}]
+            box values [u [expr {$width - 0.5}]] [u [expr {$p1 + 0.1}]] [u [expr {$width - 0.1}]] [u [expr {$p2 - 0.1}]]
+            label $net center metal2
+        }
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.6}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.6}]
+        r metal3 [expr {$tx - $tw / 2.0}] $y1 [expr {$tx + $tw / 2.0}] $y2
+    }
+
+    # left-edge pins at their tracks
+    dict for {net pin} $left_pins {
+        if {$pin eq {}} {error "left port $net has no track"}
+        lassign $pin y w
+        via 3 2.05 [expr {$y - 0.16}] 2.55 [expr {$y + 0.16}]
+        r metal3 1.15 [expr {$y - 0.2}] 2.6 [expr {$y + 0.2}]
+        via 2 1.2 [expr {$y - 0.14}] 1.6 [expr {$y + 0.14}]
+        r metal2 0 [expr {$y - 0.25}] 1.7 [expr {$y + 0.25}]
+        box values [u 0.1] [u [expr {$y - 0.15}]] [u 0.5] [u [expr {$y + 0.15}]]
+        label $net center metal2
+    }
+    return [list $width $x_vssa]
+}
+
 # MAIN
 proc bsc_cp_periph {} {
     set per::devices {}
     set per::dev [dict create]
-    set per::risers {}
-    set per::pins {}
+    set per::tracks {}
+    set per::left_pins [dict create]
+    set per::left_rail {}
     per::table
 
     load bsc_cp_periph
@@ -1233,224 +1828,80 @@ proc bsc_cp_periph {} {
     snap internal
     drc off
 
-    set left_nets {up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_amp}
-    set right_nets {vdda vssa vctrl up_i upb_i dn_i dnb_i code_pb0 code_pb1 code_pb2 code_pb3
-        code_pb4 code_pb5 code_n0 code_n1 code_n2 code_n3 code_n4 code_n5 hold_p hold_n
-        vbp_main vbn_main vbpc vbnc ib_cp vbp vbn_rep rep}
-
-    # left trunk zone
-    set pitch_t 1.6
-    set x_left_zone 2.0
-    set trunk_x [dict create]
-    set x $x_left_zone
-    foreach net $left_nets {
-        dict set trunk_x $net [expr {$x + 0.3}]
-        set x [expr {$x + $pitch_t}]
+    # GROUPS
+    set drivers {}
+    foreach stage {1 2 3} {
+        foreach ph {up upb dn dnb} {lappend drivers m${ph}${stage}n m${ph}${stage}p}
     }
-    set x0 [expr {$x + 3.0}]
-
-    # ROWS AND BANDS
-    set y 2.0
-    set band_nets {}
-    set band_y {}
-    set xmax $x0
-    set rowno 0
-    set rows [per::row_list]
-    foreach row $rows {
-        set per::risers {}
-        set x $x0
-        set tops {}
-        set placed {}
-        set amp_box {}
-        foreach name $row {
-            set kind [dict get $per::dev $name kind]
-            if {$name eq "amp_bias"} {set x [expr {$x + 1.5}]}
-            if {$kind eq "mim"} {
-                set margin 4.0
-            } else {
-                set margin 2.0
-            }
-            # place once at the origin to learn the extent, then move into the row
-            set geo [per::place $name 0 0]
-            lassign [per::extent $geo] ex1 ey1 ex2 ey2
-            set ox [expr {$x + $margin - $ex1}]
-            set oy [expr {$y + 4.5 - $ey1}]
-            select cell $name
-            box values 0 0 0 0
-            move to [per::u $ox] [per::u $oy]
-            select clear
-            dict set per::dev $name origin [list $ox $oy]
-            if {$kind eq "mim"} {
-                set b [per::wire_mim $name]
-            } else {
-                set b [per::wire_device $name]
-            }
-            lappend tops [lindex $b 3]
-            if {[string match amp_* $name]} {
-                if {$amp_box eq {}} {set amp_box $b}
-                lassign $amp_box a1 a2 a3 a4
-                lassign $b b1 b2 b3 b4
-                set amp_box [list [expr {min($a1, $b1)}] [expr {min($a2, $b2)}] \
-                    [expr {max($a3, $b3)}] [expr {max($a4, $b4)}]]
-            }
-            set x [expr {[lindex $b 2] + 0.8}]
-            if {[string match amp_* $name] && $name eq "amp_p2"} {set x [expr {$x + 1.5}]}
-        }
-        if {$amp_box ne {}} {
-            lassign $amp_box a1 a2 a3 a4
-            per::guard [expr {$a1 - 1.2}] [expr {$a2 - 0.2}] [expr {$a3 + 0.2}] [expr {$a4 + 0.4}]
-            per::riser vssa [expr {$a1 - 0.95}] [expr {$a4 + 0.1}] 0.4
-            per::r mcon [expr {$a1 - 1.035}] [expr {$a4 - 2.0}] [expr {$a1 - 0.865}] [expr {$a4 - 0.2}]
-            per::r metal1 [expr {$a1 - 1.1}] [expr {$a4 - 2.1}] [expr {$a1 - 0.8}] [expr {$a4 + 0.4}]
-            per::via 1 [expr {$a1 - 1.08}] [expr {$a4 - 1.2}] [expr {$a1 - 0.82}] [expr {$a4 - 0.2}]
-            per::r metal2 [expr {$a1 - 1.11}] [expr {$a4 - 1.26}] [expr {$a1 - 0.79}] [expr {$a4 + 0.3}]
-            per::via 2 [expr {$a1 - 1.09}] [expr {$a4 - 0.04}] [expr {$a1 - 0.81}] [expr {$a4 + 0.24}]
-            set tops [lappend tops [expr {$a4 + 0.6}]]
-        }
-        if {$x > $xmax} {set xmax $x}
-        set ytop [expr {max([tcl::mathfunc::max {*}$tops], $y) + 1.5}]
-
-        # band: one metal4 track a net, supplies at both edges of the band
-        set nets {}
-        foreach rs $per::risers {
-            set net [lindex $rs 0]
-            if {[lsearch $nets $net] < 0} {lappend nets $net}
-        }
-        set order {}
-        if {[lsearch $nets vssa] >= 0} {lappend order vssa}
-        foreach net $nets {
-            if {$net ne "vssa" && $net ne "vdda"} {lappend order $net}
-        }
-        if {[lsearch $nets vdda] >= 0} {lappend order vdda}
-        set ty $ytop
-        set tracks [dict create]
-        foreach net $order {
-            set w [expr {$net eq "vssa" || $net eq "vdda" ? 4.0 : max([per::wire_width $net], 0.6)}]
-            set ty [expr {$ty + $w / 2.0}]
-            dict set tracks $net $ty
-            set ty [expr {$ty + $w / 2.0 + 0.7}]
-        }
-        foreach r1 $per::risers {
-            foreach r2 $per::risers {
-                if {$r1 eq $r2} continue
-                set gap [expr {abs([lindex $r1 1] - [lindex $r2 1]) - ([lindex $r1 3] + [lindex $r2 3]) / 2.0}]
-                if {$gap < 0.45} { error "risers $r1 and $r2 overlap" }
-            }
-        }
-        foreach rs $per::risers {
-            lassign $rs net rx ry rw
-            set yt [dict get $tracks $net]
-            set tw [expr {$net eq "vssa" || $net eq "vdda" ? 4.0 : max([per::wire_width $net], 0.6)}]
-            set vh [expr {max($tw / 2.0 - 0.25, 0.16)}]
-            per::r metal3 [expr {$rx - $rw / 2.0}] $ry [expr {$rx + $rw / 2.0}] [expr {$yt + $vh + 0.05}]
-            per::via 3 [expr {$rx - $rw / 2.0 + 0.05}] [expr {$yt - $vh}] [expr {$rx + $rw / 2.0 - 0.05}] [expr {$yt + $vh}]
-        }
-        dict set band_nets $rowno $tracks
-        set span [dict create]
-        foreach rs $per::risers {
-            lassign $rs net rx ry rw
-            if {[dict exists $span $net]} {
-                lassign [dict get $span $net] s1 s2
-                dict set span $net [list [expr {min($s1, $rx - $rw / 2.0)}] [expr {max($s2, $rx + $rw / 2.0)}]]
-            } else {
-                dict set span $net [list [expr {$rx - $rw / 2.0}] [expr {$rx + $rw / 2.0}]]
-            }
-        }
-        dict set band_y $rowno $span
-        set y [expr {$ty + 3.0}]
-        incr rowno
+    lappend drivers mload_dnb mload_dn
+    set codes {}
+    foreach i {0 1 2 3 4 5} {
+        lappend codes mgn${i}a mgn${i}b mgp${i}a mgp${i}b mgi${i}n mgi${i}p
     }
-    set ymax $y
+    set amp {amp_bias amp_tail_n amp_pull amp_n1 amp_n2 amp_pdiode amp_tail_p
+        amp_load1 amp_load2 amp_out amp_p1 amp_p2}
+    set parking {rtap1 rtap2 rtap3 mtap_off mrep_p mrep_p_sink mfollow_p rpull_p mpull_p_off mgate_p_off
+        mrep_n mrep_n_source mfollow_n rpull_n mpull_n_off mgate_n_off}
+    set bias [concat {mbpc_pull mbpc_sw mbpc_diode mbnc_push mbnc_diode
+        mpdb_n mpdb_p moff_vbp moff_vbpc moff_vbn moff_vbnc moff_ibcp rgate_n rgate_p} $amp]
+    set per::cap_rows {
+        {mcgate_n_1}
+        {mcgate_n_2 mchold_p_1}
+        {mchold_n mcbpc mcbnc mchold_p_2}
+        {mcgate_p_1}
+        {mcgate_p_2}
+    }
+    set mims {ccomp cgate_n cgate_p cbnc cbpc cgate_p_tap cgate_n_tap}
+    per::externals [dict create drivers $drivers codes $codes parking $parking bias $bias \
+        caps [concat {*}$per::cap_rows $mims]]
 
-    # right trunk zone
-    set counts [dict create]
-    dict for {rowno tracks} $band_nets {
-        dict for {net ty} $tracks {dict incr counts $net}
-    }
-    set x [expr {$xmax + 3.0}]
-    set trunk_nets {}
-    foreach net [concat {vssa vdda} $right_nets [dict keys $counts]] {
-        if {[lsearch $left_nets $net] >= 0 || [lsearch $trunk_nets $net] >= 0} continue
-        if {[lsearch $right_nets $net] < 0 && [dict get $counts $net] < 2} continue
-        lappend trunk_nets $net
-        set w [expr {$net eq "vssa" || $net eq "vdda" ? 6.0 : max([per::wire_width $net], 0.6)}]
-        dict set trunk_x $net [expr {$x + $w / 2.0}]
-        set x [expr {$x + $w + 1.0}]
-    }
-    set width [expr {$x + 1.5}]
+    # CAPACITOR FIELD
+    set x0 8.0
+    lassign [per::cap_field $x0 0.18] cap_end cap_top
+    per::cap_exits
+    set ch [lmap y $per::cap_chan {expr {$y + 2.0}}]
+    per::put_mim cgate_n [expr {$x0 + 4.5}] 2.5 {lane vbn_main 0} {plate} [lindex $ch 0]
+    per::put_mim ccomp [expr {$x0 + 50.0}] 2.5 {lane rep 1} {plate} [lindex $ch 1]
+    per::put_mim cgate_p [expr {$x0 + 4.5}] 76.0 {plate} {lane vbp_main 3} 90.0
+    per::put_mim cbpc [expr {$x0 + 190.0}] 58.0 {plate} {lane vbpc 2} 66.0
+    per::put_mim cbnc [expr {$x0 + 218.0}] 50.0 {lane vbnc 2} {plate} 68.5
+    per::put_mim cgate_p_tap [expr {$x0 + 140.0}] 8.0 {lane gate_p 0} {plate} 21.0
+    per::put_mim cgate_n_tap [expr {$x0 + 165.0}] 8.0 {lane gate_n 0} {plate} 21.0
 
-    # pins: right edge for crossing nets, left edge for top-level ports
-    set pin_y [dict create]
-    set py 3.0
-    foreach net $right_nets {
-        switch -- $net {
-            vdda - vssa {set h 6.0}
-            vctrl - hold_p - hold_n {set h 2.5}
-            default {set h 0.8}
-        }
-        dict set pin_y $net [list $py [expr {$py + $h}]]
-        set py [expr {$py + $h + 1.6}]
-    }
-    set py 3.0
-    foreach net $left_nets {
-        dict set pin_y $net [list $py [expr {$py + 0.8}]]
-        set py [expr {$py + 2.4}]
-    }
+    # BIAS ROWS
+    lassign [per::row $parking $x0 [expr {$cap_top + 0.3}] -rail 1.5 -left_vdda 1] top_res end_res
+    lassign [per::row $bias $x0 [expr {$top_res + 0.3}] -rail 1.5 -left_vdda 1 -guard $amp] top_bias end_bias
+    set y_shield 180.28
+    if {$top_bias > $y_shield - 2.8} {error "bias rows reach [format %.2f $top_bias], above the vssa shield"}
 
-    # trunks, their track ends and pins
-    foreach net [concat $left_nets $trunk_nets] {
-        set tx [dict get $trunk_x $net]
-        set w [expr {$net eq "vssa" || $net eq "vdda" ? 6.0 : max([per::wire_width $net], 0.6)}]
-        set ys {}
-        dict for {rowno tracks} $band_nets {
-            if {[dict exists $tracks $net]} {
-                set ty [dict get $tracks $net]
-                lappend ys $ty
-                lassign [dict get $band_y $rowno $net] s1 s2
-                set tw [expr {$net eq "vssa" || $net eq "vdda" ? 4.0 : max([per::wire_width $net], 0.6)}]
-                set a [expr {min($s1, $tx - $w / 2.0)}]
-                set b [expr {max($s2, $tx + $w / 2.0)}]
-                per::r metal4 $a [expr {$ty - $tw / 2.0}] $b [expr {$ty + $tw / 2.0}]
-                per::via 3 [expr {$tx - $w / 2.0 + 0.1}] [expr {$ty - $tw / 2.0 + 0.1}] \
-                    [expr {$tx + $w / 2.0 - 0.1}] [expr {$ty + $tw / 2.0 - 0.1}]
-                dict set band_y $rowno $net [list $a $b]
-            }
-        }
-        if {![dict exists $pin_y $net]} {
-            per::r metal3 [expr {$tx - $w / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 2.0}] \
-                [expr {$tx + $w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 2.0}]
-            continue
-        }
-        lassign [dict get $pin_y $net] p1 p2
-        lappend ys $p1 $p2
-        set t1 [expr {[tcl::mathfunc::min {*}$ys] - 2.5}]
-        set t2 [expr {[tcl::mathfunc::max {*}$ys] + 2.5}]
-        per::r metal3 [expr {$tx - $w / 2.0}] $t1 [expr {$tx + $w / 2.0}] $t2
-        if {[lsearch $left_nets $net] >= 0} {
-            per::r metal2 0 $p1 [expr {$tx + $w / 2.0 + 0.1}] $p2
-        } else {
-            per::r metal2 [expr {$tx - $w / 2.0 - 0.1}] $p1 $width $p2
-        }
-        per::via 2 [expr {$tx - $w / 2.0 + 0.05}] [expr {$p1 + 0.1}] [expr {$tx + $w / 2.0 - 0.05}] [expr {$p2 - 0.1}]
-        if {[lsearch $left_nets $net] >= 0} {
-            box values [per::u 0.1] [per::u [expr {$p1 + 0.1}]] [per::u 0.5] [per::u [expr {$p2 - 0.1}]]
-        } else {
-            box values [per::u [expr {$width - 0.5}]] [per::u [expr {$p1 + 0.1}]] [per::u [expr {$width - 0.1}]] [per::u [expr {$p2 - 0.1}]]
-        }
-        label $net center metal2
+    # SWITCHING ROWS
+    # The drivers' band lies below them on the vssa shield, with their outputs at their pins' heights.
+    set outputs {}
+    foreach net {dnb_i dn_i up_i upb_i} {
+        lassign [dict get $per::right_pins $net] p1 p2
+        lappend outputs $net [expr {($p1 + $p2) / 2.0}]
     }
+    lassign [per::row $drivers 3.2 [expr {$y_shield + 2.5}] -rail 2.0 -below 19.3 \
+        -vssa [list $y_shield 5.0] -fixed $outputs] top_drv end_drv
+    lassign [per::row $codes 3.2 [expr {$top_drv + 0.3}] -rail 2.0] top_codes end_codes
 
-    # tracks of nets without trunks
-    dict for {rowno tracks} $band_nets {
-        dict for {net ty} $tracks {
-            if {[dict exists $trunk_x $net]} continue
-            lassign [dict get $band_y $rowno $net] s1 s2
-            set tw [expr {max([per::wire_width $net], 0.6)}]
-            per::r metal4 [expr {$s1 - 0.3}] [expr {$ty - $tw / 2.0}] [expr {$s2 + 0.3}] [expr {$ty + $tw / 2.0}]
-        }
+    # TRUNKS AND PINS
+    set x_start [expr {max($cap_end, $end_res, $end_bias, $end_drv, $end_codes) + 0.5}]
+    per::plate_supplies 3.2 [expr {$x_start + 1.2}]
+    lassign [per::finish $x_start $y_shield] width x_vssa
+
+    # vdda rail on the left for the pmos plates and the bias rows
+    set rail_ys {}
+    foreach t $per::left_rail {
+        lassign $t y w
+        lappend rail_ys $y
+        per::via 3 3.3 [expr {$y - $w / 2.0 + 0.05}] 5.1 [expr {$y + $w / 2.0 - 0.05}]
     }
+    per::r metal3 3.2 [expr {$per::cap_rail_y1}] 5.2 [expr {[tcl::mathfunc::max {*}$rail_ys] + 0.8}]
 
-    set per::extent [list 0 0 $width $ymax]
+    set per::extent [list 0 0 $width $top_codes]
+    cellname delete per_scratch
+    load bsc_cp_periph
     select top cell
     save bsc_cp_periph
 }
