@@ -1840,10 +1840,12 @@ proc bsc_cp_periph {} {
     }
     set amp {amp_bias amp_tail_n amp_pull amp_n1 amp_n2 amp_pdiode amp_tail_p
         amp_load1 amp_load2 amp_out amp_p1 amp_p2}
-    set parking {rtap1 rtap2 rtap3 mtap_off mrep_p mrep_p_sink mfollow_p rpull_p mpull_p_off mgate_p_off
-        mrep_n mrep_n_source mfollow_n rpull_n mpull_n_off mgate_n_off}
-    set bias [concat {mbpc_pull mbpc_sw mbpc_diode mbnc_push mbnc_diode
-        mpdb_n mpdb_p moff_vbp moff_vbpc moff_vbn moff_vbnc moff_ibcp rgate_n rgate_p} $amp]
+    set parking {rtap1 rtap2 rtap3 mrep_p mrep_p_sink mfollow_p rpull_p mrep_n mrep_n_source mfollow_n rpull_n}
+    # Every device that pd or pd_b drives stands at the left end of one row, next to the pd pin, so
+    # the two logic lines stay short.
+    set bias [concat {mpdb_n mpdb_p moff_vbp moff_vbpc moff_vbn moff_vbnc moff_ibcp
+        mtap_off mpull_p_off mgate_p_off mpull_n_off mgate_n_off
+        mbpc_pull mbpc_sw mbpc_diode mbnc_push mbnc_diode rgate_n rgate_p} $amp]
     set per::cap_rows {
         {mcgate_n_1}
         {mcgate_n_2 mchold_p_1}
