@@ -754,10 +754,8 @@ namespace eval per {
     variable dev
     variable risers {}
     variable tracks {}
-    variable taps {}
     variable external {}
     variable left_pins {}
-    variable extent
 
     # Right-edge pins, each facing the array's left-edge pin of the same net: net y1 y2
     variable right_pins [dict create \
@@ -777,7 +775,7 @@ namespace eval per {
         vctrl    {153.78 155.78}]
     variable left_nets {up upb dn dnb code0 code1 code2 code3 code4 code5 en pd ib_amp}
 
-    # Nets that switch while the pump runs; no other signal net may run beside them
+    # Nets that switch while the pump runs
     variable switching {up upb dn dnb up_a up_b upb_a upb_b dn_a dn_b dnb_a dnb_b
         up_i upb_i dn_i dnb_i en code0 code1 code2 code3 code4 code5
         code_pb0 code_pb1 code_pb2 code_pb3 code_pb4 code_pb5
@@ -983,8 +981,8 @@ proc per::table {} {
     add amp_p2 pmos $pl {w 4 l 1 nf 1} {vbn_rep vctrl amp_tail_p vdda}
 
     # MOS CAPACITORS
-    # Fingers of 20 um keep every diffusion within the tap distance of its ring; the totals are the
-    # schematic's (gate_n 640, gate_p 960, hold 360 each, cascode 40 each).
+    # Fingers of 20 um keep every diffusion within the tap distance of its ring. The total widths are
+    # the schematic's (gate_n 640, gate_p 960, hold 360 each, cascode 40 each).
     add mcgate_n_1 ncap $nl {w 20 l 10 nf 24} {vssa vbn_main vssa vssa}
     add mcgate_n_2 ncap $nl {w 20 l 10 nf 8} {vssa vbn_main vssa vssa}
     add mchold_p_1 ncap $n {w 20 l 10 nf 16} {vssa hold_p vssa vssa}
@@ -1234,13 +1232,11 @@ proc per::guard {x1 y1 x2 y2} {
 }
 
 # ROW OF DEVICES WITH ITS BAND
-# Devices stand left to right; beside them a metal4 band: vssa nearest the devices' feet, vdda on
-# the far side and the signal nets in lanes between, several nets a lane where their spans leave
-# room. A net that leaves the row (in the external list or a left port) runs on to the row's end.
-# The band lies above the devices, or below them with -below HEIGHT, in which case -fixed gives
-# nets a lane at a height of their own (a pin's) and -vssa the height and width of the vssa rail.
+# Devices stand left to right beside a metal4 band with vssa on the devices' side, vdda on the far
+# side and the signal nets in lanes between, several nets a lane where their spans leave room. Nets
+# that leave the row run on to its end. With -below HEIGHT the band lies under the devices, -fixed
+# puts nets on lanes of a given height (their pins') and -vssa gives the vssa rail's height and width.
 proc per::row {devs x0 y0 args} {
-    variable dev
     variable risers
     variable tracks
     variable external
@@ -1641,8 +1637,8 @@ proc per::externals {groups} {
 }
 
 # CAPACITOR PLATES TO THE SUPPLIES
-# Plates of one net side by side are bridged; vdda plates reach the rail on the left, vssa plates
-# the trunk on the right.
+# Plates of one net side by side are bridged. The vdda plates reach the rail on the left and the
+# vssa plates the trunk on the right.
 proc per::plate_supplies {x_rail x_vssa} {
     variable cap_plates
     variable cap_rail_y1
@@ -1678,16 +1674,14 @@ proc per::plate_supplies {x_rail x_vssa} {
 }
 
 # TRUNKS AND PINS
-# One metal3 trunk a net on the right joins its tracks and its right-edge pin. Supplies take the
-# first two columns; a column holds several nets where their heights leave room, and a switching
-# trunk never stands beside a bias trunk over the same height.
+# One metal3 trunk a net on the right joins its tracks and its right-edge pin. The supplies take the
+# first two columns. A column holds several nets where their heights leave room, and no switching
+# trunk stands beside a bias trunk over the same height.
 proc per::finish {x_start y_shield} {
     variable tracks
     variable cap_lanes
     variable right_pins
     variable left_pins
-    variable external
-    variable extent
 
     # taps of every net: y, layer, width
     set taps [dict create]
@@ -1811,7 +1805,7 @@ proc per::finish {x_start y_shield} {
         box values [u 0.1] [u [expr {$y - 0.15}]] [u 0.5] [u [expr {$y + 0.15}]]
         label $net center metal2
     }
-    return [list $width $x_vssa]
+    return $width
 }
 
 # MAIN
@@ -1871,8 +1865,8 @@ proc bsc_cp_periph {} {
     per::put_mim cgate_n_tap [expr {$x0 + 165.0}] 8.0 {lane gate_n 0} {plate} 21.0
 
     # BIAS ROWS
-    lassign [per::row $parking $x0 [expr {$cap_top + 0.3}] -rail 1.5 -left_vdda 1] top_res end_res
-    lassign [per::row $bias $x0 [expr {$top_res + 0.3}] -rail 1.5 -left_vdda 1 -guard $amp] top_bias end_bias
+    lassign [per::row $parking $x0 [expr {$cap_top + 0.3}] -rail 1.5 -left_vdda 1] top_parking end_parking
+    lassign [per::row $bias $x0 [expr {$top_parking + 0.3}] -rail 1.5 -left_vdda 1 -guard $amp] top_bias end_bias
     set y_shield 180.28
     if {$top_bias > $y_shield - 2.8} {error "bias rows reach [format %.2f $top_bias], above the vssa shield"}
 
@@ -1888,9 +1882,9 @@ proc bsc_cp_periph {} {
     lassign [per::row $codes 3.2 [expr {$top_drv + 0.3}] -rail 2.0] top_codes end_codes
 
     # TRUNKS AND PINS
-    set x_start [expr {max($cap_end, $end_res, $end_bias, $end_drv, $end_codes) + 0.5}]
+    set x_start [expr {max($cap_end, $end_parking, $end_bias, $end_drv, $end_codes) + 0.5}]
     per::plate_supplies 3.2 [expr {$x_start + 1.2}]
-    lassign [per::finish $x_start $y_shield] width x_vssa
+    per::finish $x_start $y_shield
 
     # vdda rail on the left for the pmos plates and the bias rows
     set rail_ys {}
@@ -1901,7 +1895,6 @@ proc bsc_cp_periph {} {
     }
     per::r metal3 3.2 [expr {$per::cap_rail_y1}] 5.2 [expr {[tcl::mathfunc::max {*}$rail_ys] + 0.8}]
 
-    set per::extent [list 0 0 $width $top_codes]
     cellname delete per_scratch
     load bsc_cp_periph
     select top cell
