@@ -911,8 +911,8 @@ proc per::table {} {
     }
 
     # NMOS GATE LOADS
-    add mload_dn nmos $n {w 21 l 3.5 nf 6} {vssa dn_i vssa vssa}
-    add mload_dnb nmos $n {w 21 l 3.5 nf 6} {vssa dnb_i vssa vssa}
+    add mload_dn nmos $n {w 25.2 l 3.5 nf 5} {vssa dn_i vssa vssa}
+    add mload_dnb nmos $n {w 25.2 l 3.5 nf 5} {vssa dnb_i vssa vssa}
 
     # CODE GATES
     # Fingers of at most 11.2 um keep the row as low as its smallest gates.
@@ -1112,6 +1112,14 @@ proc per::wire_device {name} {
 
     set wa [wire_width $net_a]
     set wb [wire_width $net_b]
+    # the last driver stages switch some 70 mA at an edge, so their supply risers are wider
+    if {$kind ne "res"} {
+        set params [dict get $d params]
+        if {[dict get $params w] * [dict get $params nf] >= 60} {
+            if {$net_a in {vdda vssa}} {set wa 1.2}
+            if {$net_b in {vdda vssa}} {set wb 1.2}
+        }
+    }
     set ha [expr {max($wa, 0.45)}]
     set y_low [expr {$ey1 - 0.6 - $ha / 2.0}]
     set xr [expr {max($ex2, $rx2) + 0.5}]
@@ -1168,7 +1176,7 @@ proc per::wire_device {name} {
     r metal2 $ax [expr {$y_low - $ha / 2.0}] [expr {$x_a + $wa / 2.0 + 0.1}] [expr {$y_low + $ha / 2.0}]
     via 2 [expr {$x_a - $wa / 2.0 + 0.05}] [expr {$y_low - $ha / 2.0 + 0.05}] \
         [expr {$x_a + $wa / 2.0 - 0.05}] [expr {$y_low + $ha / 2.0 - 0.05}]
-    riser $net_a $x_a $y_low
+    riser $net_a $x_a $y_low $wa
 
     # bar B inside the device
     if {$b_hi - $b_lo > 3.0} {
@@ -1182,7 +1190,7 @@ proc per::wire_device {name} {
     set yb [expr {($b_lo + $b_hi) / 2.0}]
     via 2 [expr {$x_b - $wb / 2.0 + 0.05}] [expr {$b_lo + 0.05}] \
         [expr {$x_b + $wb / 2.0 - 0.05}] [expr {$b_hi - 0.05}]
-    riser $net_b $x_b $yb
+    riser $net_b $x_b $yb $wb
 
     # gate line over the top contacts
     if {$gate_net ne {}} {
