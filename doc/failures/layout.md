@@ -13,6 +13,10 @@
 - MOS capacitors drawn with 80 um fingers broke the 15 um tap distance of Magic's full rules (LU.2, LU.3). They are now several instances with fingers of 20 to 24 um, at the same total width.
 - Metal4 painted over the top-plate contact of a MIM capacitor was flagged by DRC. The strap now meets the plate's metal4 rim only, and metal3 keeps 1.34 um from capm.
 - Generator devices of l = 0.15 um with several fingers put their gate contacts alternately above and below the device, which left half the fingers unconnected to a row's gate line. The generator's options min_allc 0, min_effl 0.3, topc 1 and botc 0 put them all on top.
+- In the first build of the second floorplan the two bias rows ended at 204 um, above the vssa shield that separates them from the switching rows at 177.8 um (the height of the vssa pin). The resistors, placed on their side, were wired from geometry turned the wrong way, and the bias row took 22 lanes because every net leaving it ran to the row's end. With the geometry turned like the cells and the rows regrouped by function (parking taps and followers, then cascode bias, power-down, gate lines and amplifier), the bias rows end at 172 um.
+- The same build had 1032 via.5a errors on the MOS capacitors, where via1 was painted on the generator's 0.23 um metal1 columns, and nwell.2a errors where two PMOS capacitors abut and the well between them stopped short of the ring ends. Each column now gets its own metal1 first, and the well bridge spans the whole well height. A via2 painted as a bare cut on the 0.3 um channel track under a MIM capacitor's rim broke via2.4a. It now carries its metal2 and metal3 pads.
+- LVS of the part found vdda and vssa merged (69 nets against 70) with Magic's DRC clean. The vdda rail on the left, which feeds the PMOS capacitor plates and the bias rows, took its height from every vdda track starting at x = 3.2 um, and the switching rows start there too, so the rail ran up through the drivers' risers. The rows that use the rail now register themselves.
+- The first extraction of the pump with the new part had 120 fF between pd or pd_b and the bias nets (ib_cp, vbp, gate_p, hold_p), because both logic lines ran the length of the two bias rows to a trunk on the right. Every device that pd or pd_b drives now stands at the left end of the bias row, next to the pd pin, which leaves 12 fF.
 
 ## Top cell
 
