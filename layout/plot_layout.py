@@ -19,7 +19,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=1600):
+def main(gds, png, width=1200):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.clear_layers()
