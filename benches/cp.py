@@ -154,7 +154,10 @@ def case_offset(path, code=None, width=None, vdd=None):
         if vector not in names:
             raise measure.MeasureError(f"{path.name}: no column {vector}")
     if code:
-        pulses = switch_pulses(table, names, vdd)
+        try:
+            pulses = switch_pulses(table, names, vdd)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{path.name}: a switch gate does not pulse ({error})") from None
         if min(pulses) < LEAST_SHARE * width:
             raise measure.MeasureError(f"{path.name}: the switch gates pulse for {pulses[0] * 1e12:.0f} ps (up) and "
                                        f"{pulses[1] * 1e12:.0f} ps (dn) of {width * 1e12:.0f} ps")

@@ -22,3 +22,11 @@
 
 - A via painted as a Magic contact of the same size as the metal squares around it fails Magic's full rules (via2.4a, met3.4, via3.5, met4.3): a contact area carries no metal beyond its own edge. Every via in the channel has 0.1 um of metal around it on both layers.
 - A Tcl error in a script given to Magic on its command line leaves Magic at exit status 0. The top script runs inside a catch and exits with status 1 on any error, so make stops instead of copying an old GDS.
+
+## The extracted pump in simulation
+
+The cp bench on the extraction (`signoff sim signoff/bsc_cp.toml cp --corner tt --samples 0`, kit inv_2 drivers, 400 ps pulses) stops with "the switch gates pulse for 111 ps (up) and 379 ps (dn) of 400 ps" at code 8, and with no pulse at all on one switch gate at code 63. Its currents from the 1 ns leading cycles were 3.3 to 4.8 µA up and 0.3 to 5.3 µA dn at code 8, against about 20 µA on the schematic. Two faults of the drawn pump add up here, and neither is mended yet.
+
+- The segments' inner nets are buses. The schematic draws each segment as parallel devices that share their source and cascode nodes (up_s, up_d, dn_d, dn_s of each segment), so the array joins every unit of a segment with a metal2 bus across the array. The extraction puts 91 to 171 fF on these nets in segment 3 and 145 to 485 fF in segment 5, where the schematic has a few fF a unit. A unit's source-to-cascode node swings by some 0.6 V in each pulse (doc/failures/pump.md, fourth attempt), so the bus takes the pulse's charge. With the capacitance on these four nets cut to a tenth in a copy of the extracted netlist, the same deck read 17.9 to 18.7 µA up and 17.4 to 19.8 µA dn at code 8, and 122 and 152 µA at code 63. The fix is a unit with its own inner nodes, in the schematic (one subcircuit a unit) and in the array (no bus on those nets); only the code-switch nodes up_r and dn_r, which stand still, may stay shared.
+- The phase drivers lose the pulse. Each phase is three inverters that taper by about 10 and 12 a stage, and the layout adds 26 fF on each first-stage output and 43 to 58 fF on each second-stage output. In a probe run of the first periphery the second stages peaked at 0.5 to 1.0 V. With the second floorplan the dn switches pulse for 379 of 400 ps, but the up switches, behind the weakened upb taper of the fifth attempt, pulse for 111 ps. The drivers need a taper of 3 to 4 a stage and an edge order set by logic rather than by a weak device.
+- In the first periphery the input ports carried 22 to 50 fF of wire, which slowed the kit inverters of the bench to 300 ps edges. The second floorplan puts each phase's first stage beside its pin, which leaves 8 to 15 fF.
