@@ -194,10 +194,10 @@ def main():
             print(f"iup_{name}_ua = {up * 1e6:.3f}")
             print(f"idn_{name}_ua = {down * 1e6:.3f}")
             worst = max(worst, abs(offset))
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if problems:
         raise measure.MeasureError("; ".join(problems))
     print(f"offset_ps = {worst * 1e12:.3f}")
-    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
