@@ -21,7 +21,7 @@ A ring's gain spreads several times over process, supply and temperature, and N 
 |---|---|---|
 | Bias | `spice/bsc_bias.spice` | 8/15 of vdda forced across res_high_po units of the filter's type, so that I_cp·R2 holds over resistor corners. Cascoded PMOS outputs for the pump, amplifier, oscillator, prescaler, divide-by-two and outputs. Preset ladder of equal units for 0.55, 0.70, 0.85 and 1.15 V |
 | Detector | `spice/bsc_pfd.spice` | Two dynamic edge-triggered stages of long, wide devices cleared from one reset node, so that mismatch moves the up and dn widths by only a few ps. The reset loop sets an overlap of 399, 537 and 313 ps at tt, ss and ff (pfd bench in the CI run, schematic). Matched up/upb and dn/dnb drivers, far flags sampled by kit flip-flops 2.3 ns after each edge (a 1.5 ns threshold) |
-| Pump | `spice/bsc_cp.spice`, `spice/bsc_cp_amp.spice` | Six binary segments of 2.5 µA source-switched units with cascodes, half-size dummies on the inverted phases, hold switches that park each source node. The replica branch of 16 units is held to vctrl by a two-input-pair amplifier. pump_en gates only the code switches, so the bias stays up, and pd turns off every bias leg |
+| Pump | `spice/bsc_cp.spice`, `spice/bsc_cp_amp.spice`, `layout/bsc_cp.tcl` | Six binary segments of 2.5 µA source-switched units with cascodes, half-size dummies on the inverted phases, hold switches that park each source node. The replica branch of 16 units is held to vctrl by a two-input-pair amplifier. pump_en gates only the code switches, so the bias stays up, and pd turns off every bias leg. Drawn with its amplifier by one Magic script (below) |
 | Filter | `spice/bsc_lf.spice` | R2 12 kΩ and C2 45 pF, C1 1.0 pF, R3 6 kΩ and C3 0.6 pF (totals) of res_high_po and cap_mim_m3_1. The preset drives vctrl and C2's node from the selected ladder tap |
 | Oscillator | `spice/bsc_vco.spice` | Three pseudo-differential starved stages with 15 thermometer band capacitors a node at equal frequency ratios and a CML buffer. The fixed part of the ring current comes through a filter of about 5 kHz, which the settle switch shorts from analog_pd falling to the end of BIAS. A follower and a degenerated V-to-I supply the tuned part |
 | Prescaler | `spice/bsc_presc.spice` | Synchronous CML 4/5 with CML-to-CMOS output |
@@ -32,7 +32,7 @@ A ring's gain spreads several times over process, supply and temperature, and N 
 | Logic | `rtl/*.sv` | Sequencer, band search, gain calibration, lock detector and registers on ref_clk, with the feedback counter in the fb_clk domain (`bsc_logic`) |
 | Model | `model/*.sv` | Real-number models of every analog block, fitted at each corner by the model bench (`model/README.md`) |
 
-Every block is a schematic. None is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+The pump is drawn and signs off on DRC and LVS as a block of its own (`signoff/bsc_cp.toml`). Its extraction does not yet pass its phase pulses (see the pump layout below), so the benches of the whole IP still simulate the pump's schematic, which has no wire loads since it is the reference of LVS. Every other block is a schematic with estimated wire loads.
 
 Design notes of what failed on the way, with cause and fix, are in `doc/failures/`. The findings of the design reviews, with the test or run that covers each one, are in `doc/design_review.rst`.
 
@@ -155,6 +155,25 @@ The spo and spur benches (CI run, 10 mismatch samples a corner) put detector, pu
 | ff | 56.3 | 81.0 | −55.4 | −38.4 |
 
 Each figure is the worst over the ten samples, and the offset is the largest |offset| at 0.5, 0.85 and 1.2 V. The spur meets −35 dBc at every corner. The offset misses the 60 ps limit at every corner, by 0.1 ps at tt. The detector was redesigned with matched transistor stages, and its skew term now stays within −12 to +18 ps over the 30 samples (−46 to +57 ps before). The pump's own share decides the row. Without mismatch the bench reads 42.0, 33.9 and 64.0 ps at tt, ss and ff (hand runs on the redesigned detector). Each unit delivers part of its charge after the pulse, through the node between its source and cascode, and that charge does not scale with the unit current across corners. Four attempts are recorded in `doc/failures/pump.md`, the last two with the changes tried and dropped. A new unit (current steering into a node buffered at vctrl, or cascodes switched off between pulses) is the next step.
+
+### Pump layout
+
+`layout/bsc_cp.tcl` draws the pump from the kit's device generators in Magic (`make layout`, about 10 s) in three parts. The array holds 64 unit columns in a one-dimensional common-centroid order of the six segments (a spare dummy at the centre, segment 0 half a pitch off centre, the others centred), with the replica, master and reference legs split to both sides and dummy columns at the ends. Each column stacks the PMOS code switch, phase switch, dummy, hold, source and cascode above vctrl and the NMOS ones below, with the segments' nets on metal2 buses in the channels between the rows. The periphery holds the phase drivers and code gates behind a vssa shield, two bias rows (parking taps, cascode bias, power-down, gate lines and the amplifier in its own ring) and a field of MOS capacitors under the MIM capacitors of the same nets. A channel of metal3 tracks joins the parts, with vssa between the switching and the bias tracks.
+
+![pump layout](doc/img/bsc_cp_layout.png)
+
+The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of `make layout`.
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 730.8 × 272.2 µm, 198,930 µm² (bsc_cp.area_um2) | `signoff run signoff/bsc_cp.toml --only drc,lvs,pex,faults` at commit 2d83a71 |
+| DRC | no error in the kit's KLayout deck or in Magic's full rules | same run |
+| LVS | Netgen match, 225 devices after merging parallel devices | same run |
+| Layout fault | replica_gate_crossed caught by LVS | same run |
+
+The extraction has 1,424 devices and 2,445 coupling capacitors. For simulation, `bsc/netlist.py` merges parallel devices of equal size into one instance of that multiplicity (225 instances) and ties coupling capacitors under 1 fF to vssa from both nets (1% of the wiring capacitance). In a hand run of 10 cycles of the cp deck at tt this took 95 CPU-seconds with every coupling capacitor, 33 with the small ones tied to vssa, and 20 on the schematic.
+
+The cp bench (`benches/cp.py`) drives the pump alone from kit inverters with equal up and dn pulses of the detector's overlap at the corner (400, 540 and 310 ps), vctrl held at 0.5, 0.85 and 1.2 V, codes 8 and 63, and reads the net charge per cycle over the pump current after 14 cycles. It stops if a switch gate pulses for less than half the pulse or the current is under half its nominal value. On the schematic without mismatch it reads 32.7, 19.2 and 59.6 ps at tt, ss and ff (hand runs). On the extraction it stops at tt: the up switch gates pulse for 111 ps of 400 ps, and the 1 ns leading cycles give 0.3 to 5 µA at code 8 against about 20 µA. The segments' source and cascode nodes are buses of 91 to 485 fF across the array, and the phase drivers taper by about 10 and 12 a stage, which the schematic passes only without wire (`doc/failures/layout.md`). The units need their own inner nodes and the drivers a taper of 3 to 4, so pump_offset stands in `signoff/pending` and the benches of the whole IP keep the pump's schematic.
 
 ### CPU time of the last CI run
 
