@@ -363,3 +363,81 @@ Where a row of ``signoff/pending`` still carries a finding, the last column says
        them (``benches/loop_rows.py``), exiting 0.
      - ``make setup loop`` in a clean clone. It was not run again on the final
        blocks; the loop bench at tt in the CI run made the plot.
+
+Cases of the pump layout
+------------------------
+
+The layout's own cases, found while drawing and extracting the pump, with the run
+that covers each one. Where a case still stands in ``signoff/pending``, the last
+column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The segments' current sources must match in their ratios, and a gradient
+       across the array would move the larger segments against the smaller.
+     - serious
+     - One-dimensional common centroid of the six segments over 64 columns, the
+       replica, master and reference legs split to both sides, dummy columns at the
+       ends, every source and sink one finger of its schematic size in one
+       orientation.
+     - LVS in ``signoff/bsc_cp.toml``. Mismatch samples of the cp bench cover the
+       devices' random mismatch only; a gradient is not simulated.
+   * - L2
+     - Switching lines beside the gate lines and the parking nets kick the bias
+       that every unit shares.
+     - serious
+     - The periphery keeps switching and bias rows apart behind a vssa rail, the
+       channel puts vssa between the two groups of tracks, and the script stops on a
+       switching trunk beside a bias trunk. The extraction leaves 140 fF from
+       switching nets into bias nets, all of it inside the array (hold_p to up_i
+       54 fF, hold_n to dnb_i 54 fF).
+     - The cp bench on the extraction, once the pump pumps there
+       (``bsc_cp:spec:pump_offset`` in ``signoff/pending``).
+   * - L3
+     - The gate lines, cascode bias and parking taps need their capacitors at the
+       schematic's values, and the MOS capacitors break the tap distance rule when
+       drawn as long fingers.
+     - moderate
+     - MOS capacitors as parallel devices of 20 to 24 um fingers at the exact total
+       width, MIM capacitors above the MOS capacitors of the same net.
+     - LVS (sizes within 1% after merging parallel devices), DRC in Magic's full
+       rules.
+   * - L4
+     - The segments' source and cascode nodes are shared by the schematic, so the
+       array joins them with buses of 91 to 485 fF, and a unit cannot swing its node
+       within a pulse.
+     - critical
+     - A unit with its own inner nodes in schematic and array. Not done yet.
+     - cp bench on the extraction (stops on its current check);
+       ``bsc_cp:spec:pump_offset`` and ``layout_in_loop`` in ``signoff/pending``.
+   * - L5
+     - The phase drivers taper by about 10 and 12 a stage, and the layout's 26 to
+       58 fF on their inner nets shortens the up switch pulse to 111 ps of 400 ps.
+     - critical
+     - Drivers of a taper of 3 to 4 with the switch and hold edges ordered by logic.
+       Not done yet.
+     - cp bench on the extraction (its switch-pulse check);
+       ``bsc_cp:spec:pump_offset`` in ``signoff/pending``.
+   * - L6
+     - A pump that does not pump still reads a small offset, since its net charge
+       is small too.
+     - serious
+     - The cp bench stops unless both switch gates pulse for half the pulse and
+       both currents reach half their nominal value.
+     - ``tests/test_cp.py``; the cp bench's stop on the extraction at tt.
+   * - L7
+     - The extraction of 1,424 devices and 2,445 coupling capacitors took five times
+       the schematic's CPU in the cp deck.
+     - moderate
+     - Parallel devices merged and coupling under 1 fF tied to vssa
+       (``bsc/netlist.py``), 1.6 times the schematic's CPU.
+     - ``tests/test_netlist.py``; the pex check of ``signoff/bsc_cp.toml``, which
+       holds the merged netlist to the schematic and to Magic's capacitance.
