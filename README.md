@@ -46,40 +46,40 @@ with CALK in its register (reset value 169), so that I_cp·K_vco/N stays near 11
 
 ## Results
 
-Every figure below comes from the schematic, since no block is drawn yet. The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit 9a6fd31 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic: the pump is drawn, but the benches of the whole IP still simulate its schematic (see the pump layout below). The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit dd3d3a9 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | ss temp=-40 | Netlist |
 |---|---|---|---|---|---|---|
 | band_cover_low | at most 600 MHz | 366 | 257.7 | 528.1 |  | schematic |
 | band_cover_high | at least 1200 MHz | 1784 | 1386 | 2305 |  | schematic |
 | band_overlap | at least 10 % | 67.27 | 66.4 | 67.71 |  | schematic |
-| bandwidth_n12 | 1.5 to 3 MHz | 1.963 | 1.653 | 2.004 |  | schematic |
-| bandwidth_n24 | 1.5 to 3 MHz | 2.079 | 1.731 | 2.042 |  | schematic |
-| phase_margin_n12 | at least 45 deg | 57.76 | 57.9 | 58.85 |  | schematic |
-| phase_margin_n24 | at least 45 deg | 56.86 | 57.12 | 58.68 |  | schematic |
-| lock_time | at most 20 us | 17.2 | 17.3 | 17.16 |  | schematic |
-| lock_time_stretch | at most 10 us | 17.2 | 17.3 | 17.16 |  | schematic |
-| static_phase_offset | at most 60 ps | 60.07 | 82.09 | 80.94 |  | schematic |
-| reference_spur | at most -35 dBc | -40.82 | -42.28 | -38.38 |  | schematic |
+| bandwidth_n12 | 1.5 to 3 MHz | 1.966 | 1.668 | 2.004 |  | schematic |
+| bandwidth_n24 | 1.5 to 3 MHz | 2.083 | 1.747 | 2.042 |  | schematic |
+| phase_margin_n12 | at least 45 deg | 57.77 | 57.79 | 58.88 |  | schematic |
+| phase_margin_n24 | at least 45 deg | 56.87 | 57 | 58.71 |  | schematic |
+| lock_time | at most 20 us | 17.2 | 17.28 | 17.16 |  | schematic |
+| lock_time_stretch | at most 10 us | 17.2 | 17.28 | 17.16 |  | schematic |
+| static_phase_offset | at most 60 ps | 40.96 | 172.8 | 63.3 |  | schematic |
+| reference_spur | at most -35 dBc | -37.95 | -37.63 | -37.61 |  | schematic |
 | jitter | at most 12 ps |  |  |  |  | no figure |
 | jitter_stretch | at most 9 ps |  |  |  |  | no figure |
 | iq_phase_error | at most 2 deg | 1.366 | 1.444 | 1.217 |  | schematic |
 | power | at most 25 mW | 19.2 |  |  |  | schematic |
-| lock_transistors_tt | at most 100 ps | 23.62 |  |  |  | schematic |
-| lock_transistors | at most 100 ps | 23.62 | 11.42 | 46.61 |  | schematic |
-| model_agreement | at most 20 % | 8.035 | 10.26 | 9.359 |  | schematic |
+| lock_transistors_tt | at most 100 ps | 3.377 |  |  |  | schematic |
+| lock_transistors | at most 100 ps | 3.377 | 49.31 | 21.54 |  | schematic |
+| model_agreement | at most 20 % | 6.133 | 8.431 | 10.47 |  | schematic |
 | logic_bench | at most 0 | 0 |  |  |  | configured |
 | logic_reset | at most 0 | 0 |  |  |  | configured |
 | flow_setup_slack | at least 0 ns |  |  |  |  | no figure |
 | flow_hold_slack | at least 0 ns |  |  |  |  | no figure |
 | flow_route_violations | at most 0 |  |  |  |  | no figure |
-| loop_correction | at least 100 ps | 185.3 | 166.2 | 214.2 |  | schematic |
-| loop_vctrl_rise | at least 0.5 mV | 19.79 | 21.3 | 14.85 |  | schematic |
-| ten_correction | at least 100 ps | 218.4 | 191.8 | 220.2 |  | schematic |
-| ten_vctrl_rise | at least 0.5 mV | 20.48 | 21.54 | 13.72 |  | schematic |
+| loop_correction | at least 100 ps | 202.8 | 186.7 | 228.5 |  | schematic |
+| loop_vctrl_rise | at least 0.5 mV | 21.02 | 22.55 | 15.69 |  | schematic |
+| ten_correction | at least 100 ps | 233.8 | 203 | 235.5 |  | schematic |
+| ten_vctrl_rise | at least 0.5 mV | 21.66 | 22.67 | 14.54 |  | schematic |
 | ten_count | at most 0 | 0 | 0 | 0 |  | schematic |
 | model_first_late | at most 0 | 0 | 0 | 0 |  | schematic |
-| model_agreement_ten | at most 20 % | 8.319 | 12.65 | 7.017 |  | schematic |
+| model_agreement_ten | at most 20 % | 11.65 | 18.62 | 7.596 |  | schematic |
 | far_up_lag5 | at least 1 | 1 | 1 | 1 |  | schematic |
 | far_dn_lag5 | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_up_lead5 | at most 0 | 0 | 0 | 0 |  | schematic |
@@ -91,12 +91,12 @@ Every figure below comes from the schematic, since no block is drawn yet. The ta
 | far_up_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_dn_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | pfd_reset_width | 200 to 800 ps | 398.5 | 536.5 | 312.6 |  | schematic |
-| bandwidth_low_all_n | at least 1.5 MHz | 1.771 | 1.653 | 1.879 |  | schematic |
-| bandwidth_high_all_n | at most 3 MHz | 2.099 | 1.896 | 2.255 |  | schematic |
-| phase_margin_all_n | at least 45 deg | 56.7 | 55.41 | 57.61 |  | schematic |
+| bandwidth_low_all_n | at least 1.5 MHz | 1.774 | 1.668 | 1.88 |  | schematic |
+| bandwidth_high_all_n | at most 3 MHz | 2.103 | 1.914 | 2.256 |  | schematic |
+| phase_margin_all_n | at least 45 deg | 56.71 | 55.27 | 57.64 |  | schematic |
 | gain_repeats | at most 0 | 0 | 0 | 0 |  | schematic |
-| pump_enable_settling | at most 2 % | 0.454 | 1.913 | 0.798 |  | schematic |
-| pump_power_down | at most 1 uA | 0.0495 | 0.446 | 0.0119 |  | schematic |
+| pump_enable_settling | at most 2 % | 1.103 | 0.397 | 0.924 |  | schematic |
+| pump_power_down | at most 1 uA | 0.0495 | 0.4459 | 0.0119 |  | schematic |
 | output_pulse_width | at least 0.8 ns | 0.8129 | 0.8079 | 0.8147 |  | schematic |
 | pd_sequence_runts | at most 0 | 0 | 0 | 0 |  | schematic |
 | pd_sequence_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
@@ -116,19 +116,19 @@ The model bench fits every block at the corner, then runs the logic around the m
 
 | N | tt: band, code, vlock (V), BW (MHz), PM (deg) | ss: band, code, vlock (V), BW (MHz), PM (deg) | ff: band, code, vlock (V), BW (MHz), PM (deg) |
 |---|---|---|---|
-| 12 | 4, 24, 0.770, 1.96, 57.8 | 7, 25, 0.863, 1.65, 57.9 | 0, 23, 0.810, 2.00, 58.8 |
-| 13 | 5, 23, 0.743, 1.93, 58.0 | 8, 24, 0.818, 1.76, 56.9 | 1, 23, 0.774, 2.03, 58.7 |
-| 14 | 6, 23, 0.693, 2.09, 56.8 | 9, 24, 0.751, 1.77, 56.8 | 2, 23, 0.727, 2.05, 58.6 |
-| 15 | 6, 25, 0.874, 1.83, 58.7 | 10, 23, 0.688, 1.90, 55.4 | 2, 25, 0.919, 1.90, 59.3 |
-| 16 | 7, 24, 0.790, 1.94, 57.9 | 11, 23, 0.618, 1.89, 55.5 | 3, 24, 0.850, 1.88, 59.3 |
-| 17 | 8, 23, 0.716, 1.92, 58.1 | 11, 24, 0.762, 1.75, 56.9 | 4, 24, 0.768, 2.09, 58.5 |
-| 18 | 8, 25, 0.867, 1.82, 58.8 | 12, 24, 0.663, 1.88, 55.5 | 5, 23, 0.696, 2.26, 57.6 |
-| 19 | 9, 25, 0.763, 2.01, 57.4 | 12, 26, 0.801, 1.80, 56.4 | 5, 24, 0.838, 2.05, 58.6 |
-| 20 | 9, 25, 0.907, 1.77, 59.1 | 13, 26, 0.700, 1.81, 56.3 | 6, 23, 0.741, 2.02, 58.8 |
-| 21 | 10, 25, 0.799, 1.98, 57.6 | 13, 27, 0.833, 1.79, 56.5 | 6, 25, 0.875, 1.91, 59.2 |
-| 22 | 11, 24, 0.693, 2.10, 56.7 | 14, 27, 0.711, 1.80, 56.5 | 7, 24, 0.758, 2.06, 58.6 |
-| 23 | 11, 25, 0.810, 1.96, 57.8 | 14, 28, 0.837, 1.78, 56.6 | 7, 26, 0.884, 1.94, 59.1 |
-| 24 | 12, 24, 0.688, 2.08, 56.9 | 15, 27, 0.721, 1.73, 57.1 | 8, 24, 0.771, 2.04, 58.7 |
+| 12 | 4, 24, 0.770, 1.97, 57.8 | 7, 25, 0.863, 1.67, 57.8 | 0, 23, 0.810, 2.00, 58.9 |
+| 13 | 5, 23, 0.743, 1.94, 58.0 | 8, 24, 0.818, 1.77, 56.7 | 1, 23, 0.774, 2.03, 58.8 |
+| 14 | 6, 23, 0.693, 2.09, 56.8 | 9, 24, 0.751, 1.78, 56.6 | 2, 23, 0.727, 2.05, 58.7 |
+| 15 | 6, 25, 0.874, 1.83, 58.8 | 10, 23, 0.688, 1.91, 55.3 | 2, 25, 0.919, 1.90, 59.3 |
+| 16 | 7, 24, 0.790, 1.94, 58.0 | 11, 23, 0.618, 1.90, 55.4 | 3, 24, 0.850, 1.88, 59.4 |
+| 17 | 8, 23, 0.716, 1.92, 58.1 | 11, 24, 0.762, 1.77, 56.8 | 4, 24, 0.768, 2.09, 58.5 |
+| 18 | 8, 25, 0.867, 1.83, 58.8 | 12, 24, 0.663, 1.90, 55.4 | 5, 23, 0.696, 2.26, 57.6 |
+| 19 | 9, 25, 0.763, 2.02, 57.4 | 12, 26, 0.801, 1.82, 56.3 | 5, 24, 0.838, 2.05, 58.7 |
+| 20 | 9, 25, 0.907, 1.77, 59.1 | 13, 26, 0.700, 1.83, 56.2 | 6, 23, 0.741, 2.02, 58.8 |
+| 21 | 10, 25, 0.799, 1.99, 57.6 | 13, 27, 0.833, 1.81, 56.3 | 6, 25, 0.875, 1.91, 59.2 |
+| 22 | 11, 24, 0.693, 2.10, 56.7 | 14, 27, 0.711, 1.81, 56.3 | 7, 24, 0.758, 2.06, 58.6 |
+| 23 | 11, 25, 0.810, 1.96, 57.8 | 14, 28, 0.837, 1.80, 56.5 | 7, 26, 0.884, 1.94, 59.1 |
+| 24 | 12, 24, 0.688, 2.08, 56.9 | 15, 27, 0.721, 1.75, 57.0 | 8, 24, 0.771, 2.04, 58.7 |
 
 ### Loop on transistors
 
@@ -136,11 +136,11 @@ The loop bench (CI run) fits the blocks at the corner, runs the settling run at 
 
 | Corner | Band | Code | vlock (V) | K_vco (MHz/V) | Cycles 31 to 40 (ps) | Correction, settling / ten cycles (ps) | Model error, settling / ten cycles (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 27 | 0.927 | 392 | 23.6 | 185 / 218 | 8.0 / 8.3 | 19.20 |
-| ss | 15 | 31 | 0.715 | 418 | 11.4 | 166 / 192 | 10.3 / 12.6 | 14.54 |
-| ff | 8 | 19 | 0.763 | 440 | 46.6 | 214 / 220 | 9.4 / 7.0 | 23.83 |
+| tt | 11 | 27 | 0.927 | 392 | 3.4 | 203 / 234 | 6.1 / 11.7 | 19.20 |
+| ss | 15 | 31 | 0.715 | 418 | 49.3 | 187 / 203 | 8.4 / 18.6 | 14.58 |
+| ff | 8 | 19 | 0.763 | 440 | 21.5 | 229 / 236 | 10.5 / 7.6 | 23.79 |
 
-Every feedback period of the ten cycles held the ratio in force at every corner. The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does. Before that change the ten cycles at ss missed their correction, because the pump, enabled through microseconds of dn in the open-loop run, pulled vctrl down by 16 mV at the release (`doc/failures/loop.md`). The settling run's phase error at tt and ff is mostly the pump's own static offset with the redesigned detector (see below).
+Every feedback period of the ten cycles held the ratio in force at every corner. The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does. Before that change the ten cycles at ss missed their correction, because the pump, enabled through microseconds of dn in the open-loop run, pulled vctrl down by 16 mV at the release (`doc/failures/loop.md`). The settling run's phase error is mostly the pump's own static offset (see below): after the fifth attempt on the pump's offset it fell from 23.6 to 3.4 ps at tt and from 46.6 to 21.5 ps at ff, and rose from 11.4 to 49.3 ps at ss.
 
 The whole 40-cycle transistor run (`python3 benches/loop.py --stage full`, the command behind `make loop-full`, by hand, outside CI) read 4.4, 46.0 and 58.5 ps at tt, ss and ff over cycles 31 to 40, with corrections of 218, 198 and 220 ps and no count error. The ss run was made before the detector's redesign, the tt and ff runs after it. At ff the feedback settles about 55 ps late, a static offset. `doc/failures/loop.md` has this table and the runs on earlier blocks.
 
@@ -150,11 +150,11 @@ The spo and spur benches (CI run, 10 mismatch samples a corner) put detector, pu
 
 | Corner | Offset, code 8 (ps) | Offset, code 63 (ps) | Spur, code 8 (dBc) | Spur, code 63 (dBc) |
 |---|---|---|---|---|
-| tt | 60.1 | 58.9 | −59.1 | −40.8 |
-| ss | 75.9 | 82.1 | −63.2 | −42.3 |
-| ff | 56.3 | 81.0 | −55.4 | −38.4 |
+| tt | 37.1 | 41.0 | −57.3 | −38.0 |
+| ss | 79.6 | 172.8 | −61.0 | −37.6 |
+| ff | 57.3 | 63.3 | −55.7 | −37.6 |
 
-Each figure is the worst over the ten samples, and the offset is the largest |offset| at 0.5, 0.85 and 1.2 V. The spur meets −35 dBc at every corner. The offset misses the 60 ps limit at every corner, by 0.1 ps at tt. The detector was redesigned with matched transistor stages, and its skew term now stays within −12 to +18 ps over the 30 samples (−46 to +57 ps before). The pump's own share decides the row. Without mismatch the bench reads 42.0, 33.9 and 64.0 ps at tt, ss and ff (hand runs on the redesigned detector). Each unit delivers part of its charge after the pulse, through the node between its source and cascode, and that charge does not scale with the unit current across corners. Four attempts are recorded in `doc/failures/pump.md`, the last two with the changes tried and dropped. A new unit (current steering into a node buffered at vctrl, or cascodes switched off between pulses) is the next step.
+Each figure is the worst over the ten samples, and the offset is the largest |offset| at 0.5, 0.85 and 1.2 V. The spur meets −35 dBc at every corner. The offset meets the 60 ps limit at tt in every sample and misses it at ss and ff. The detector's skew term lies between −11.4 and +18.1 ps over the 30 samples, so the pump's own share decides the row. The fifth attempt on the pump (`doc/failures/pump.md`) found that an idle unit's source floated for about 45 ps at each up edge and that its parked sources then conducted. It made the up switches close before the holds release (xmupb2n from 9 to 3 µm). That took the pump alone (cp bench, schematic, no mismatch) from 107, 231 and 45 ps to 33, 19 and 60 ps at tt, ss and ff, and the spo bench at tt from 60.1 to 41.0 ps, but at ss the detector's slower edges and 537 ps overlap leave the late release of up_i costing up charge, and code 63 reads up to 172.8 ps there. A redesign of the phase drivers with the edge order set by logic is started (see the pump layout below).
 
 ### Pump layout
 
@@ -177,22 +177,26 @@ The cp bench (`benches/cp.py`) drives the pump alone from kit inverters with equ
 
 ### CPU time of the last CI run
 
-`make test` prints this table from the logs of its sign-off run (`benches/cpu_table.py`). The figures are CPU-minutes of the CI run of 2026-12-21 at commit 9a6fd31 (`.ci/run` in a clean clone with an empty HOME), summed over mismatch samples, on a machine that ran other simulations at the same time.
+`make test` prints these tables from the logs of its two sign-off runs (`benches/cpu_table.py`). The figures are CPU-minutes of the CI run of 2026-12-21 at commit dd3d3a9 (`.ci/run` in a clean clone with an empty HOME), summed over mismatch samples, on a machine that ran two other simulations for part of the time.
 
 | bench | ff | ss | ss_temp_-40 | tt | total |
 |---|---|---|---|---|---|
-| cpen | 1.4 | 1.1 |  | 1.3 | 3.8 |
-| iq | 27.2 | 18.0 |  | 18.7 | 63.9 |
-| loop | 38.2 | 28.9 |  | 32.9 | 100.1 |
-| model | 15.2 | 12.6 |  | 13.4 | 41.2 |
-| sequences | 3.4 | 1.6 |  | 1.7 | 6.8 |
-| spo | 77.8 | 55.3 |  | 60.7 | 193.8 |
-| spur | 50.1 | 35.5 |  | 45.4 | 131.0 |
-| vco | 12.4 | 9.4 | 7.9 | 10.7 | 40.4 |
+| cpen | 1.6 | 1.3 |  | 1.4 | 4.3 |
+| iq | 30.7 | 18.1 |  | 15.5 | 64.2 |
+| loop | 33.6 | 27.0 |  | 29.4 | 90.0 |
+| model | 12.6 | 10.9 |  | 11.2 | 34.7 |
+| sequences | 3.9 | 1.9 |  | 2.0 | 7.9 |
+| spo | 64.0 | 41.2 |  | 46.2 | 151.4 |
+| spur | 40.8 | 28.9 |  | 35.9 | 105.7 |
+| vco | 9.8 | 7.9 | 8.3 | 8.7 | 34.7 |
 
-The table leaves out the pfd deck and the logic bench, which print no CPU time of their own, and the three fault runs, which took 27 minutes of wall time. The benches took about 580 CPU-minutes, and the whole run 152 minutes of wall time, on 8 cores that other simulations loaded to about 11 processes, so every figure is higher than on a quiet machine (the run before read about 490 CPU-minutes). The plan allows 230 CPU-minutes and a 35-minute critical path, so CI does not meet its plan yet. The spo and spur benches use more than half of it, and every bench above its line of the plan has a `plan_*_cpu` row in `signoff/pending`.
+| bench (signoff/bsc_cp.toml) | tt | total |
+|---|---|---|
+| cp | 28.5 | 28.5 |
 
-That CI run ended SIGNOFF OPEN: every row it failed is listed in `signoff/pending` (static_phase_offset, jitter and the three flow rows), and the three faults were caught.
+The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs, which took 20 minutes of wall time for the whole IP and 1 minute for the pump. The cp bench ran its 10 samples at tt only, on the extraction, where every sample stops on its switch-pulse check (146 to 180 CPU-s a sample). The pump's configuration took about 17 minutes of wall time with its DRC, LVS and extraction, and the whole run 130 minutes. The benches of the whole IP took about 490 CPU-minutes. The plan allows 230 CPU-minutes and a 35-minute critical path, so CI does not meet its plan yet. The spo and spur benches use more than half of it, and every bench above its line of the plan has a `plan_*_cpu` row in `signoff/pending`.
+
+That CI run ended SIGNOFF OPEN for both configurations: every row it failed is listed in `signoff/pending` (static_phase_offset, jitter and the three flow rows of the whole IP, pump_offset of the pump), the three faults of the whole IP and the pump's layout fault were caught, and `.ci/run` exited 0.
 
 The whole loop on transistors at tt, N = 24, with the divide ratio stepped to 25 in feedback cycle 1 and to 23 in cycle 4 (`make loop`, schematic):
 
