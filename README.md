@@ -166,14 +166,15 @@ The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 730.8 × 272.2 µm, 198,930 µm² (bsc_cp.area_um2) | `signoff run signoff/bsc_cp.toml --only drc,lvs,pex,faults` at commit 2d83a71 |
+| Size | 730.8 × 272.2 µm, 198,926 µm² (bsc_cp.area_um2) | sign-off of `signoff/bsc_cp.toml` in the CI run at commit dd3d3a9 |
+| Wiring capacitance | 24,218 fF (bsc_cp.wiring_fF) | same run |
 | DRC | no error in the kit's KLayout deck or in Magic's full rules | same run |
 | LVS | Netgen match, 225 devices after merging parallel devices | same run |
 | Layout fault | replica_gate_crossed caught by LVS | same run |
 
 The extraction has 1,424 devices and 2,445 coupling capacitors. For simulation, `bsc/netlist.py` merges parallel devices of equal size into one instance of that multiplicity (225 instances) and ties coupling capacitors under 1 fF to vssa from both nets (1% of the wiring capacitance). In a hand run of 10 cycles of the cp deck at tt this took 95 CPU-seconds with every coupling capacitor, 33 with the small ones tied to vssa, and 20 on the schematic.
 
-The cp bench (`benches/cp.py`) drives the pump alone from kit inverters with equal up and dn pulses of the detector's overlap at the corner (400, 540 and 310 ps), vctrl held at 0.5, 0.85 and 1.2 V, codes 8 and 63, and reads the net charge per cycle over the pump current after 14 cycles. It stops if a switch gate pulses for less than half the pulse or the current is under half its nominal value. On the schematic without mismatch it reads 32.7, 19.2 and 59.6 ps at tt, ss and ff (hand runs). On the extraction it stops at tt: the up switch gates pulse for 111 ps of 400 ps, and the 1 ns leading cycles give 0.3 to 5 µA at code 8 against about 20 µA. The segments' source and cascode nodes are buses of 91 to 485 fF across the array, and the phase drivers taper by about 10 and 12 a stage, which the schematic passes only without wire (`doc/failures/layout.md`). The units need their own inner nodes and the drivers a taper of 3 to 4, so pump_offset stands in `signoff/pending` and the benches of the whole IP keep the pump's schematic.
+The cp bench (`benches/cp.py`) drives the pump alone from kit inverters with equal up and dn pulses of the detector's overlap at the corner (400, 540 and 310 ps), vctrl held at 0.5, 0.85 and 1.2 V, codes 8 and 63, and reads the net charge per cycle over the pump current after 14 cycles. It stops if a switch gate pulses for less than half the pulse or the current is under half its nominal value. On the schematic without mismatch it reads 32.7, 19.2 and 59.6 ps at tt, ss and ff (hand runs). On the extraction it stops at tt: the up switch gates pulse for 111 ps of 400 ps (157 ps in the CI run's mismatch samples), and the 1 ns leading cycles give 0.3 to 5 µA at code 8 against about 20 µA (`signoff sim` at tt). The segments' source and cascode nodes are buses of 91 to 485 fF across the array, and the phase drivers taper by about 10 and 12 a stage, which the schematic passes only without wire (`doc/failures/layout.md`). The units need their own inner nodes and the drivers a taper of 3 to 4, so pump_offset stands in `signoff/pending` and the benches of the whole IP keep the pump's schematic.
 
 ### CPU time of the last CI run
 
