@@ -107,12 +107,7 @@ cw_dn dn 0 3f
 cw_dnb dnb 0 3f
 
 * BIAS
-xbias vdda 0 analog_pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias
-* The other outputs feed NMOS diodes like the input legs of their blocks.
-xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_presc ib_presc ib_presc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+{spice.BIAS}
 * The ladder taps see the filter's preset switches.
 cload_vp055 vp055 0 50f
 cload_vp070 vp070 0 50f
@@ -145,22 +140,23 @@ def switch_pulses(table, names, vdd):
     return up, down
 
 
-def case_offset(path, code=None, width=None, vdd=None):
-    """Net charge of the equal cycles over the current that the leading cycles give, in seconds. With code,
-    width and vdd, the switch gates must pulse and the currents reach LEAST_SHARE of nominal."""
+def case_offset(path, code, width, vdd):
+    """Offset (net charge of the equal cycles over the current of the leading cycles, in s), up and dn
+    currents, net charge, drift, and the reasons the case cannot stand: switch gates that pulse for less
+    than LEAST_SHARE of the width, or currents under LEAST_SHARE of nominal."""
     table = measure.read_wrdata(path)
     names = {name.lower(): name for name in table}
-    for vector in ("time", "i(vmeter)") + (("v(xcp.upb_i)", "v(xcp.dn_i)") if code else ()):
+    for vector in ("time", "i(vmeter)", "v(xcp.upb_i)", "v(xcp.dn_i)"):
         if vector not in names:
             raise measure.MeasureError(f"{path.name}: no column {vector}")
-    if code:
-        try:
-            pulses = switch_pulses(table, names, vdd)
-        except measure.MeasureError as error:
-            raise measure.MeasureError(f"{path.name}: a switch gate does not pulse ({error})") from None
+    problems = []
+    try:
+        pulses = switch_pulses(table, names, vdd)
         if min(pulses) < LEAST_SHARE * width:
-            raise measure.MeasureError(f"{path.name}: the switch gates pulse for {pulses[0] * 1e12:.0f} ps (up) and "
-                                       f"{pulses[1] * 1e12:.0f} ps (dn) of {width * 1e12:.0f} ps")
+            problems.append(f"{path.name}: the switch gates pulse for {pulses[0] * 1e12:.0f} ps (up) and "
+                            f"{pulses[1] * 1e12:.0f} ps (dn) of {width * 1e12:.0f} ps")
+    except measure.MeasureError as error:
+        problems.append(f"{path.name}: a switch gate does not pulse ({error})")
     first = SETTLE_CYCLES + 1 - AVERAGE
     charges = measure.cycle_charges(table[names["time"]], table[names["i(vmeter)"]],
                                     reference_edges()[first] - WINDOW_LEAD, PERIOD, AVERAGE + len(LEADS) - 1)
@@ -169,10 +165,13 @@ def case_offset(path, code=None, width=None, vdd=None):
     drift = float(charges[AVERAGE - 1] - charges[0])
     up_lead, dn_lead = charges[AVERAGE], charges[AVERAGE + 2]
     up, down = (up_lead - equal) / LEADS[1], (equal - dn_lead) / -LEADS[3]
-    if code and min(up, down) < LEAST_SHARE * code * UNIT:
-        raise measure.MeasureError(f"{path.name}: the pump delivers {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA dn, "
-                                   f"under half of {code * UNIT * 1e6:.1f} uA")
-    return measure.static_offset(equal, up, down) * np.sign(equal), up, down, equal, drift
+    if min(up, down) < LEAST_SHARE * code * UNIT:
+        problems.append(f"{path.name}: the pump delivers {up * 1e6:.1f} uA up and {down * 1e6:.1f} uA dn, "
+                        f"under half of {code * UNIT * 1e6:.1f} uA")
+        offset = float("nan")
+    else:
+        offset = measure.static_offset(equal, up, down) * np.sign(equal)
+    return offset, up, down, equal, drift, problems
 
 
 def main():
@@ -182,18 +181,16 @@ def main():
     for code in CODES:
         for volts in VOLTS:
             name = case_name(code, volts)
-            path = setting.folder / f"{name}.txt"
-            try:
-                offset, up, down, equal, drift = case_offset(path, code, WIDTHS[setting.corner], setting.vdd)
-            except measure.MeasureError as error:
-                problems.append(str(error))
-                offset, up, down, equal, drift = case_offset(path)
-            print(f"offset_{name}_ps = {offset * 1e12:.3f}")
+            offset, up, down, equal, drift, found = case_offset(setting.folder / f"{name}.txt", code,
+                                                                WIDTHS[setting.corner], setting.vdd)
+            problems += found
+            if np.isfinite(offset):
+                print(f"offset_{name}_ps = {offset * 1e12:.3f}")
+                worst = max(worst, abs(offset))
             print(f"charge_{name}_fc = {equal * 1e15:.4f}")
             print(f"drift_{name}_fc = {drift * 1e15:.4f}")
             print(f"iup_{name}_ua = {up * 1e6:.3f}")
             print(f"idn_{name}_ua = {down * 1e6:.3f}")
-            worst = max(worst, abs(offset))
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if problems:
         raise measure.MeasureError("; ".join(problems))

@@ -32,7 +32,9 @@ def write_run(path, net, up, down, column="i(vmeter)"):
 @pytest.mark.parametrize("net", [0.8e-15, -2.4e-15])
 def test_case_offset_of_a_known_charge(tmp_path, net):
     up, down = 20e-6, 25e-6
-    offset, measured_up, measured_down, equal, drift = cp.case_offset(write_run(tmp_path / "case.txt", net, up, down))
+    path = write_checked_run(tmp_path / "case.txt", net, up, down, 400 * PS)
+    offset, measured_up, measured_down, equal, drift, problems = cp.case_offset(path, 8, 400 * PS, 1.8)
+    assert problems == []
     assert measured_up == pytest.approx(up, rel=3e-2)
     assert measured_down == pytest.approx(down, rel=3e-2)
     assert equal == pytest.approx(net, rel=3e-2)
@@ -42,9 +44,11 @@ def test_case_offset_of_a_known_charge(tmp_path, net):
 
 def test_case_offset_refuses_a_missing_column_or_file(tmp_path):
     with pytest.raises(MeasureError):
-        cp.case_offset(write_run(tmp_path / "case.txt", 1e-15, 20e-6, 20e-6, column="v(vctrl)"))
+        cp.case_offset(write_run(tmp_path / "case.txt", 1e-15, 20e-6, 20e-6, column="v(vctrl)"), 8, 400 * PS, 1.8)
     with pytest.raises(MeasureError):
-        cp.case_offset(tmp_path / "missing.txt")
+        cp.case_offset(write_run(tmp_path / "bare.txt", 1e-15, 20e-6, 20e-6), 8, 400 * PS, 1.8)
+    with pytest.raises(MeasureError):
+        cp.case_offset(tmp_path / "missing.txt", 8, 400 * PS, 1.8)
 
 
 def test_phases_lead_in_turn_and_end_together():
@@ -85,12 +89,13 @@ def write_checked_run(path, net, up, down, gate_width):
 
 def test_a_pump_at_its_current_with_its_switches_pulsing_passes(tmp_path):
     path = write_checked_run(tmp_path / "case.txt", 0.5e-15, 20e-6, 20e-6, 400 * PS)
-    offset, *_ = cp.case_offset(path, 8, 400 * PS, 1.8)
+    offset, *_, problems = cp.case_offset(path, 8, 400 * PS, 1.8)
     assert offset == pytest.approx(25 * PS, rel=5e-2)
+    assert problems == []
 
 
-@pytest.mark.parametrize("current, gate_width", [(5e-6, 400 * PS), (20e-6, 100 * PS)])
+@pytest.mark.parametrize("current, gate_width", [(5e-6, 400 * PS), (20e-6, 100 * PS), (20e-6, 0.0)])
 def test_a_pump_that_does_not_pump_fails(tmp_path, current, gate_width):
     path = write_checked_run(tmp_path / "case.txt", 0.5e-15, current, current, gate_width)
-    with pytest.raises(MeasureError):
-        cp.case_offset(path, 8, 400 * PS, 1.8)
+    *_, problems = cp.case_offset(path, 8, 400 * PS, 1.8)
+    assert len(problems) == 1
