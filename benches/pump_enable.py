@@ -84,12 +84,7 @@ xpreset_en preset_en_src 0 0 vlogic vlogic preset_en sky130_fd_sc_hd__buf_1
 {drives}
 
 * BIAS
-xbias vdda 0 analog_pd vp055 vp070 vp085 vp115 ib_cp ib_amp ib_vco ib_presc ib_div2 ib_buf bsc_bias
-* The other outputs feed NMOS diodes like the input legs of their blocks.
-xload_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_presc ib_presc ib_presc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+{spice.BIAS}
 
 * PUMP AND FILTER
 * The preset drives only C2's node, so each pulse would move vctrl through R2. A bench source holds
