@@ -11,12 +11,25 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-# the pending list and the CPU table are printed whatever the verdict
+# Both configurations run at the same time, each in its own report folder outside build/ (a fault
+# copies build/) and with its own share of the cores. Verdicts, the pending list and the CPU tables are
+# printed whatever the verdicts are.
+CORES := $(shell nproc)
+PUMP_CORES := $(shell n=$$(nproc); echo $$(( n / 4 > 0 ? n / 4 : 1 )))
+REPORTS := reports
 test: pytest extracted
-	status=0; signoff run $(PUMP_CONFIG) || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	@rm -rf $(REPORTS); mkdir -p $(REPORTS)
+	@status=0; jobs=""; \
+	for name in bsc_cp bigstrobeclock; do \
+	  if [ $$name = bsc_cp ]; then cores=$(PUMP_CORES); else cores=$(CORES); fi; \
+	  ( set -o pipefail; start=$$(date +%s); \
+	    signoff run signoff/$$name.toml --out $(REPORTS)/$$name -j $$cores 2>&1 | tee $(REPORTS)/$$name.log | sed -u "s/^/[$$name] /"; \
+	    code=$$?; echo "[$$name] wall time $$(( ($$(date +%s) - start) / 60 )) minutes, exit status $$code"; exit $$code ) & jobs="$$jobs $$!"; \
+	done; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for name in bsc_cp bigstrobeclock; do echo "--- verdict of signoff/$$name.toml: $$(tail -n 1 $(REPORTS)/$$name.log)"; done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	$(PYTHON) benches/cpu_table.py build/signoff/bigstrobeclock/report.json build/signoff/bsc_cp/report.json || status=1; \
+	$(PYTHON) benches/cpu_table.py $(REPORTS)/bigstrobeclock/report.json $(REPORTS)/bsc_cp/report.json || status=1; \
 	exit $$status
 
 pytest:
@@ -30,7 +43,7 @@ pending:
 	@cat signoff/pending
 
 cpu:
-	$(PYTHON) benches/cpu_table.py build/signoff/bigstrobeclock/report.json
+	$(PYTHON) benches/cpu_table.py $(REPORTS)/bigstrobeclock/report.json $(REPORTS)/bsc_cp/report.json
 
 # settling run and ten transistor cycles at tt, and the plot of their phase error. signoff sim exits
 # non-zero while a loop row has no figure yet, so its verdict is printed and the plot is made anyway.
@@ -52,7 +65,7 @@ pfd:
 	signoff sim $(CONFIG) pfd --corner tt
 
 clean:
-	rm -rf build
+	rm -rf build $(REPORTS)
 
 # tuning curves of every band at tt
 tuning:
