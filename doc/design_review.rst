@@ -441,3 +441,53 @@ column says so.
        (``bsc/netlist.py``), 1.6 times the schematic's CPU.
      - ``tests/test_netlist.py``; the pex check of ``signoff/bsc_cp.toml``, which
        holds the merged netlist to the schematic and to Magic's capacitance.
+
+Review of the corners, the model and the pump layout
+----------------------------------------------------
+
+A review of the project at three corners, with one-corner hand runs of the pump's
+circuit and layout, the loop, model and logic, and the CI run, brought thirteen more
+findings, kept under the review's own numbers. Several are carried by later work on
+the pump and the specification's last parts, and the last column says which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D20
+     - The pump unit turns its sources off every cycle and rebuilds its inner
+       nodes, so its charge arrives as a tail whose size moves with the corner
+       (static_phase_offset 41.0, 172.8 and 63.3 ps at tt, ss and ff).
+     - serious
+     - A steering unit whose sources stay on, with a dump node held at vctrl.
+       Not built yet: it is the next work on the pump.
+     - ``spo`` bench at three corners; ``static_phase_offset`` in
+       ``signoff/pending``.
+   * - D21
+     - The edge order of the pump's phases rests on one weak device, and its
+       drivers taper by 10 to 12.
+     - serious
+     - A phase generator a segment, make-before-break by logic. Not built yet,
+       with D20.
+     - ``cp`` bench on-times; ``bsc_cp:spec:pump_offset`` in ``signoff/pending``.
+   * - D22
+     - The pump's drawing is 0.2 mm², with 24.2 pF of wiring and segment buses of
+       91 to 485 fF.
+     - serious
+     - Two-dimensional common-centroid arrays with local inner nodes. Not drawn
+       yet: it follows the steering unit.
+     - ``bsc_cp.area_um2`` and ``bsc_cp.wiring_fF``; ``layout_in_loop`` in
+       ``signoff/pending``.
+   * - D23
+     - The pump benches integrate charge across trapezoidal steps and settle for
+       four cycles.
+     - serious
+     - Breakpoints at every window edge and at least 12 settling cycles. Not done
+       yet: it comes with the steering unit's benches.
+     - ``static_phase_offset`` and ``bsc_cp:spec:pump_offset`` in
+       ``signoff/pending``.
