@@ -30,6 +30,11 @@ CASES = [
     ("pd_bypass_every_state", "tt", {}),
     ("lock_loss_relock", "tt", {}),
     ("pd_order", "tt", {"pd_gap_ns": "pd_gap_ns"}),
+    ("bypass", "tt", {}),
+    ("idle", "tt", {}),
+    ("reset", "tt", {"reset_pd_gap_ns": "reset_pd_gap_ns"}),
+    ("ref_stuck_high", "tt", {"ref_lost_edges": "ref_lost_edges_high"}),
+    ("ref_stuck_low", "tt", {"ref_lost_edges": "ref_lost_edges_low"}),
     ("ff_output_limits", "ff", {"shortest_period_ns": "ff_shortest_period_ns",
                                 "shortest_pulse_ns": "ff_shortest_pulse_ns"}),
 ]

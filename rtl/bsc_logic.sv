@@ -1,4 +1,4 @@
-// Control logic of bigstrobeclock: registers, sequencer and feedback counter.
+// Control logic of bigstrobeclock: registers, sequencer, feedback counter and reference watchdog.
 module bsc_logic (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -68,6 +68,8 @@ module bsc_logic (
   logic [5:0] code_override;
   logic [7:0] calk;
   logic       ratio_good;
+  logic       ref_lost;
+  logic       reference_lost;
 
   assign ratio_good = (reg_wdata[4:0] >= RATIO_MIN) && (reg_wdata[4:0] <= RATIO_MAX);
 
@@ -85,8 +87,13 @@ module bsc_logic (
       code_override_en <= 1'b0;
       code_override    <= '0;
       calk             <= CALK_RESET;
+      ref_lost         <= 1'b0;
     end else begin
       restart <= 1'b0;
+      if (reference_lost)
+        ref_lost <= 1'b1;
+      else if (reg_write && reg_addr == ADDR_STATUS && reg_wdata[6])
+        ref_lost <= 1'b0;
       if (reg_write)
         case (reg_addr)
           ADDR_CTRL: begin
@@ -137,6 +144,12 @@ module bsc_logic (
   );
 
   // SEQUENCER
+  // Bypass runs with the analog blocks off, so the sequencer powers down for it and starts again
+  // only after the bypass pin has fallen.
+  logic       out_en_request;
+  logic       lock_request;
+  logic       pd_request;
+  logic       ref_stalled;
   logic [3:0] state;
   logic       ratio_load;
   logic       cal_fail;
@@ -150,9 +163,10 @@ module bsc_logic (
     .clk             (ref_clk),
     .reset_n         (reset_n),
     .run             (ctrl_run),
-    .power_down      (ctrl_pd),
+    .power_down      (ctrl_pd || ctrl_bypass || bypass),
     .relock_auto     (ctrl_relock_auto),
     .restart         (restart),
+    .reference_lost  (reference_lost),
     .band_override_en(band_override_en),
     .band_override   (band_override),
     .code_override_en(code_override_en),
@@ -167,11 +181,11 @@ module bsc_logic (
     .pump_en         (pump_en),
     .preset_en       (preset_en),
     .preset_sel      (preset_sel),
-    .analog_pd       (analog_pd),
+    .analog_pd       (pd_request),
     .vco_settle      (vco_settle),
     .div_rst         (div_rst),
-    .out_en          (out_en),
-    .lock            (lock),
+    .out_en          (out_en_request),
+    .lock            (lock_request),
     .ratio_load      (ratio_load),
     .count_enable    (count_enable),
     .count_clear     (count_clear),
@@ -182,6 +196,37 @@ module bsc_logic (
     .repeat_count    (repeat_count),
     .count_difference(count_difference)
   );
+
+  // REFERENCE WATCHDOG
+  // Armed while the pump runs, where the feedback is near the reference. In the band search an
+  // overridden band can run the feedback more than three times faster than the reference, and
+  // four feedback edges would then fit between two toggles.
+  bsc_ref_watchdog watchdog (
+    .ref_clk   (ref_clk),
+    .reset_n   (reset_n),
+    .fb_clk    (fb_clk),
+    .fb_reset  (div_rst),
+    .arm       (pump_en),
+    .outputs_on(out_en_request || lock_request),
+    .stalled   (ref_stalled),
+    .lost      (reference_lost)
+  );
+
+  // OUTPUT ENABLE AND LOCK
+  // The watchdog clears both without a reference edge, through the output block's own gate.
+  assign out_en = out_en_request && !ref_stalled;
+  assign lock   = lock_request && !ref_stalled;
+
+  // POWER-DOWN ORDER
+  // analog_pd rises only after out_en has been low for four whole reference cycles, so that the
+  // output gate closes on a running ring. Five flops are needed because rst_n clears out_en at any
+  // phase of the reference. They have no reset, because a reset would hold them.
+  logic [4:0] out_en_low;
+
+  always_ff @(posedge ref_clk)
+    out_en_low <= {out_en_low[3:0], !out_en};
+
+  assign analog_pd = pd_request && out_en_low[4];
 
   // DIVIDE RATIO
   // M and S change on the falling edge of ref_clk, half a cycle away from the
@@ -196,9 +241,11 @@ module bsc_logic (
     end
 
   // BYPASS
+  // The reference is passed only once the analog blocks are down. pd holds the outputs low even
+  // with bypass set.
   always_ff @(posedge ref_clk or negedge reset_n)
     if (!reset_n) bypass <= 1'b0;
-    else          bypass <= ctrl_bypass && !ctrl_pd;
+    else          bypass <= ctrl_bypass && !ctrl_pd && analog_pd;
 
   // READ PORT
   logic [7:0] read_value;
@@ -210,7 +257,7 @@ module bsc_logic (
       ADDR_BAND:     read_value = {band_override_en, 3'b000, band_override};
       ADDR_CODE:     read_value = {code_override_en, 1'b0, code_override};
       ADDR_CALK:     read_value = calk;
-      ADDR_STATUS:   read_value = {2'b00, gain_repeat, acq_fail, ratio_err, band_fail, cal_fail, lock};
+      ADDR_STATUS:   read_value = {1'b0, ref_lost, gain_repeat, acq_fail, ratio_err, band_fail, cal_fail, lock};
       ADDR_BAND_RD:  read_value = {4'b0000, band};
       ADDR_CODE_RD:  read_value = {2'b00, code};
       ADDR_COUNT_RD: read_value = count_difference;

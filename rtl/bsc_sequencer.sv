@@ -21,6 +21,7 @@ module bsc_sequencer #(
   input  logic       power_down,
   input  logic       relock_auto,
   input  logic       restart,            // accepted ratio write
+  input  logic       reference_lost,     // one cycle, once the reference runs again
   input  logic       band_override_en,
   input  logic [3:0] band_override,
   input  logic       code_override_en,
@@ -166,7 +167,9 @@ module bsc_sequencer #(
     enter_preset          = 1'b0;
     divide_start          = 1'b0;
 
-    if (power_down && state != OFF && !(state == GATE && gate_target == OFF)) begin
+    if (power_down && state == IDLE) begin
+      state_next = OFF;
+    end else if (power_down && state != OFF && !(state == GATE && gate_target == OFF)) begin
       state_next       = GATE;
       gate_target_next = OFF;
       timer_next       = 9'(GATE_CYCLES - 1);
@@ -182,8 +185,12 @@ module bsc_sequencer #(
       case (state)
         OFF:
           if (!power_down) begin
-            state_next = BIAS;
-            timer_next = 9'(BIAS_CYCLES - 1);
+            if (run) begin
+              state_next = BIAS;
+              timer_next = 9'(BIAS_CYCLES - 1);
+            end else begin
+              state_next = IDLE;
+            end
           end
 
         BIAS:
@@ -193,7 +200,10 @@ module bsc_sequencer #(
           end
 
         IDLE:
-          if (run) enter_preset = 1'b1;
+          if (run) begin
+            state_next = BIAS;
+            timer_next = 9'(BIAS_CYCLES - 1);
+          end
 
         PRESET:
           if (timer == '0) begin
@@ -312,7 +322,9 @@ module bsc_sequencer #(
             end
           end else begin
             streak_next = near ? streak + 6'd1 : '0;
-            if (near && streak == 6'(LOCK_CYCLES - 1)) begin
+            if (reference_lost) begin
+              enter_preset = 1'b1;
+            end else if (near && streak == 6'(LOCK_CYCLES - 1)) begin
               state_next  = LOCKED;
               streak_next = '0;
             end else if (timer == '0) begin
@@ -323,7 +335,7 @@ module bsc_sequencer #(
 
         LOCKED: begin
           streak_next = near ? '0 : streak + 6'd1;
-          if (!near && streak == 6'(UNLOCK_CYCLES - 1)) begin
+          if (reference_lost || (!near && streak == 6'(UNLOCK_CYCLES - 1))) begin
             streak_next = '0;
             if (relock_auto) begin
               state_next       = GATE;
@@ -389,7 +401,7 @@ module bsc_sequencer #(
     count_enable_next = 1'b0;
 
     case (state_next)
-      OFF: begin
+      OFF, IDLE: begin
         analog_pd_next  = 1'b1;
         div_rst_next    = 1'b1;
         pump_en_next    = 1'b0;
@@ -397,7 +409,7 @@ module bsc_sequencer #(
         preset_sel_next = PRESET_070;
         ratio_load_next = 1'b1;
       end
-      BIAS, IDLE, PRESET: begin
+      BIAS, PRESET: begin
         vco_settle_next = (state_next == BIAS);
         pump_en_next    = 1'b0;
         preset_en_next  = 1'b1;

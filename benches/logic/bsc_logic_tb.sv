@@ -44,7 +44,10 @@ module bsc_logic_tb;
   logic       reg_write = 1'b0;
   logic [7:0] reg_rdata;
 
-  always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
+  // The reference can be held at either level and resumes on its own grid of edges.
+  bit ref_held = 0;
+
+  always #(REF_PERIOD / 2.0) if (!ref_held) ref_clk = ~ref_clk;
 
   // LOGIC TO MODEL
   logic [3:0] band;
@@ -214,8 +217,9 @@ module bsc_logic_tb;
 
   always @(negedge ref_clk) ref_fall = $realtime;
 
+  // rst_n may move them at once, because it also holds the divider.
   always @(ratio_m or ratio_s)
-    if (monitors_on) begin
+    if (monitors_on && rst_n === 1'b1) begin
       ratio_change = $realtime;
       check(ref_clk === 1'b0 && $realtime == ref_fall,
             $sformatf("ratio changed to %0d away from a falling ref_clk edge", 4 * ratio_m + ratio_s));
@@ -242,6 +246,12 @@ module bsc_logic_tb;
   logic [3:0] outputs;
 
   assign outputs = {clk_qb, clk_q, clk_ib, clk_i};
+
+  realtime last_output_edge = 0.0;
+  int      output_rises = 0;
+
+  always @(outputs) last_output_edge = $realtime;
+  always @(posedge outputs[0] or posedge outputs[1] or posedge outputs[2] or posedge outputs[3]) output_rises++;
 
   for (genvar k = 0; k < 4; k++) begin : output_watch
     initial begin
@@ -529,7 +539,8 @@ module bsc_logic_tb;
     write_reg(ADDR_BAND, 8'h88);
     write_reg(ADDR_CTRL, 8'h00);
     cycles(200);
-    band8_hz = model.ring_hz;
+    // The ring is down in IDLE, so band 8 is read from the model's table at the settled preset.
+    band8_hz = model.freq_scale * model.vco.table_hz(8, model.vtune);
     write_reg(ADDR_BAND, 8'h00);
     write_reg(ADDR_CTRL, RUN);
     foreach (offsets[i]) begin
@@ -722,8 +733,6 @@ module bsc_logic_tb;
       end
       GATE: begin
         wait_state(LOCKED, 2000, reached);
-        write_reg(ADDR_CTRL, RUN | BYPASS);
-        cycles(3);
         @(negedge ref_clk);
         reg_addr  = ADDR_RATIO;
         reg_wdata = 8'd24;
@@ -736,6 +745,8 @@ module bsc_logic_tb;
     check(reached, $sformatf("state %0d not reached", target));
   endtask
 
+  // Bypass is taken from every state, with the analog blocks down before the reference is passed,
+  // and pd with bypass still set holds the outputs low.
   task automatic case_pd_bypass;
     logic [3:0] states [10] = '{OFF, BIAS, IDLE, PRESET, BAND, GAIN, ACQUIRE, LOCKED, HALT, GATE};
     foreach (states[i]) begin
@@ -746,22 +757,23 @@ module bsc_logic_tb;
 
       // bypass
       if (states[i] == GATE) begin
-        check(dut.state == GATE, "GATE left before bypass was checked");
-        for (int k = 0; k < 2; k++) begin
-          @(posedge ref_clk) #1.0 check({clk_i, clk_ib, clk_q, clk_qb} === 4'b1010, "bypass in GATE");
-          @(negedge ref_clk) #1.0 check({clk_i, clk_ib, clk_q, clk_qb} === 4'b0101, "bypass in GATE");
-        end
-      end else if (states[i] != OFF) begin
-        write_reg(ADDR_CTRL, shadow_ctrl | BYPASS);
-        check(dut.state == states[i], $sformatf("%s left before bypass was checked", where));
-        bypass_follows_ref(where);
+        @(negedge ref_clk);
+        reg_addr  = ADDR_CTRL;
+        reg_wdata = RUN | BYPASS;
+        reg_write = 1'b1;
+        @(negedge ref_clk) reg_write = 1'b0;
+        shadow_ctrl = RUN | BYPASS;
+        check(dut.state == GATE, "GATE left before bypass was taken");
+      end else begin
+        write_reg(ADDR_CTRL, (shadow_ctrl & ~PD) | BYPASS);
       end
+      bypass_engaged(where);
+      bypass_follows_ref(where);
 
       // power-down with bypass still set
       write_reg(ADDR_CTRL, shadow_ctrl | PD | BYPASS);
-      wait (analog_pd === 1'b1);
-      cycles(2);
-      check(bypass === 1'b0, $sformatf("pd in %s: bypass pin still high", where));
+      cycles(4);
+      check(bypass === 1'b0 && analog_pd === 1'b1, $sformatf("pd in %s: bypass pin still high", where));
       outputs_held_low(where);
       read_reg(ADDR_STATE, data);
       check(data[3:0] == OFF, $sformatf("pd in %s: STATE %0d", where, data[3:0]));
@@ -772,6 +784,168 @@ module bsc_logic_tb;
       check(reached && analog_pd === 1'b0, $sformatf("no BIAS after pd in %s", where));
       if (states[i] == LOCKED) expect_lock("after pd", 30.0);
     end
+  endtask
+
+  // The bypass pin rises only once the analog blocks are down and the ring has stopped.
+  task automatic bypass_engaged(input string where);
+    wait_bypass(1'b1, 16, reached);
+    check(reached, $sformatf("bypass in %s: no bypass pin", where));
+    check(analog_pd === 1'b1 && out_en === 1'b0 && dut.state == OFF,
+          $sformatf("bypass in %s: analog_pd %b, out_en %b, state %0d", where, analog_pd, out_en, dut.state));
+    check(model.ring_hz == 0.0, $sformatf("bypass in %s: ring at %0.1f MHz", where, model.ring_hz / 1.0e6));
+  endtask
+
+  task automatic wait_bypass(input logic level, input int limit, output bit seen);
+    seen = 0;
+    for (int i = 0; i < limit && !seen; i++) begin
+      @(posedge ref_clk);
+      #0.1 seen = (bypass === level);
+    end
+  endtask
+
+  // Locked, then bypass and back: the analog blocks go down before the reference is passed, come
+  // up again only after the bypass pin has fallen, and the loop locks again.
+  realtime bypass_rise_time = -1.0;
+  realtime bypass_fall_time = -1.0;
+  realtime pd_rise_time = -1.0;
+  realtime pd_fall_time = -1.0;
+
+  always @(posedge bypass) bypass_rise_time = $realtime;
+  always @(negedge bypass) bypass_fall_time = $realtime;
+  always @(posedge analog_pd) pd_rise_time = $realtime;
+  always @(negedge analog_pd) pd_fall_time = $realtime;
+
+  task automatic case_bypass;
+    start_loop(24, 8'h00);
+    expect_lock("N = 24", 30.0);
+    cycles(50);
+    write_reg(ADDR_CTRL, RUN | BYPASS);
+    cycles(1);
+    #1.0 check(out_en === 1'b0 && lock === 1'b0, "out_en and lock after the bypass write");
+    bypass_engaged("LOCKED");
+    check(bypass_rise_time > pd_rise_time, "bypass pin before analog_pd");
+    bypass_follows_ref("LOCKED");
+    read_reg(ADDR_STATE, data);
+    check(data[3:0] == OFF, $sformatf("bypass: STATE %0d", data[3:0]));
+    cycles(100);
+    check(model.ring_hz == 0.0 && analog_pd === 1'b1, "ring running in bypass");
+    $display("bypass_pd_to_pin_ns = %0.1f", bypass_rise_time - pd_rise_time);
+
+    write_reg(ADDR_CTRL, RUN);
+    wait_bypass(1'b0, 3, reached);
+    check(reached, "bypass pin still high after the exit");
+    check(analog_pd === 1'b1, "analog_pd fell with the bypass pin");
+    wait_state(BIAS, 4, reached);
+    check(reached && analog_pd === 1'b0, "no BIAS after bypass");
+    check(pd_fall_time > bypass_fall_time, "analog_pd fell before the bypass pin");
+    cycles(2);
+    outputs_held_low("BIAS after bypass");
+    expect_lock("after bypass", 30.0);
+    expect_status(8'h7f, 8'h01, "after bypass");
+  endtask
+
+  // run = 0 takes a locked loop to IDLE with the ring down, and run = 1 starts again from BIAS.
+  task automatic case_idle;
+    start_loop(24, 8'h00);
+    expect_lock("N = 24", 30.0);
+    cycles(50);
+    pd_gap_ns = -1.0;
+    write_reg(ADDR_CTRL, 8'h00);
+    wait_state(IDLE, 10, reached);
+    check(reached, "IDLE not reached with run = 0");
+    cycles(2);
+    check(analog_pd === 1'b1 && div_rst === 1'b1 && model.ring_hz == 0.0, "ring not down in IDLE");
+    check(pd_gap_ns >= 4.0 * REF_PERIOD, "out_en not four cycles ahead of analog_pd");
+    outputs_held_low("IDLE");
+    read_reg(ADDR_STATE, data);
+    check(data[3:0] == IDLE, $sformatf("STATE %0d with run = 0", data[3:0]));
+    cycles(200);
+    check(dut.state == IDLE && analog_pd === 1'b1, "IDLE left with run = 0");
+
+    write_reg(ADDR_CTRL, RUN);
+    wait_state(BIAS, 3, reached);
+    check(reached && analog_pd === 1'b0, "no BIAS after IDLE");
+    expect_lock("after IDLE", 30.0);
+
+    // From power-down with run = 0 the logic goes to IDLE without powering up.
+    reset_logic;
+    write_reg(ADDR_CTRL, 8'h00);
+    wait_state(IDLE, 4, reached);
+    check(reached, "no IDLE from OFF with run = 0");
+    cycles(20);
+    check(analog_pd === 1'b1 && model.ring_hz == 0.0, "ring up in IDLE from OFF");
+  endtask
+
+  // A warm reset while locked at an odd phase of the reference: out_en and lock fall at once and
+  // analog_pd rises four whole reference cycles later, through the same monitor as pd.
+  task automatic case_reset;
+    realtime reset_time;
+    start_loop(24, 8'h00);
+    expect_lock("N = 24", 30.0);
+    cycles(50);
+    pd_gap_ns = -1.0;
+    @(posedge ref_clk) #3.7;
+    rst_n = 1'b0;
+    reset_time = $realtime;
+    #0.001 check(out_en === 1'b0 && lock === 1'b0, "out_en and lock not cleared at once by rst_n");
+    check(analog_pd === 1'b0, "analog_pd rose with rst_n");
+    wait (analog_pd === 1'b1);
+    $display("reset_pd_gap_ns = %0.1f", $realtime - reset_time);
+    check($realtime - reset_time >= 4.0 * REF_PERIOD && $realtime - reset_time <= 5.0 * REF_PERIOD,
+          $sformatf("analog_pd rose %0.1f ns after rst_n fell", $realtime - reset_time));
+    check(pd_gap_ns >= 4.0 * REF_PERIOD, "reset: out_en not four cycles ahead of analog_pd");
+    outputs_held_low("reset");
+    @(negedge ref_clk) rst_n = 1'b1;
+    cycles(3);
+    check(dut.state == OFF && analog_pd === 1'b1 && out_en === 1'b0, "state after the reset");
+    write_reg(ADDR_RATIO, 8'd24);
+    write_reg(ADDR_CTRL, RUN);
+    expect_lock("after the warm reset", 30.0);
+  endtask
+
+  // The reference stops at one level after lock. The watchdog must clear out_en and lock and set
+  // ref_lost within 10 feedback edges, and the loop must lock again once the reference returns.
+  task automatic case_ref_stuck(input logic level);
+    int      edges;
+    int      found;
+    int      rises;
+    realtime stop_time;
+    start_loop(24, RELOCK_AUTO);
+    expect_lock("first lock", 30.0);
+    cycles(100);
+    expect_status(8'h40, 8'h00, "before the stop");
+
+    if (level) @(posedge ref_clk);
+    else       @(negedge ref_clk);
+    ref_held = 1;
+    stop_time = $realtime;
+    found = -1;
+    for (edges = 1; edges <= 20 && found < 0; edges++) begin
+      @(posedge fb_clk) #0.5;
+      if (dut.watchdog.stalled === 1'b1 && out_en === 1'b0 && lock === 1'b0 &&
+          {clk_i, clk_ib, clk_q, clk_qb} === 4'b0000 && $realtime - last_output_edge > 0.5)
+        found = edges;
+    end
+    check(found > 0 && found <= 10, $sformatf("reference stuck %0b: outputs low and ref_lost after %0d feedback edges",
+                                              level, found));
+    $display("ref_lost_edges = %0d", found);
+
+    // outputs stay low while the reference is away
+    rises = output_rises;
+    repeat (200) @(posedge fb_clk);
+    check(output_rises == rises, "outputs moved while the reference was stuck");
+    check(dut.watchdog.stalled === 1'b1 && out_en === 1'b0 && lock === 1'b0, "ref_lost not held");
+    $display("stuck_ns = %0.1f", $realtime - stop_time);
+
+    ref_held = 0;
+    wait_state(PRESET, 20, reached);
+    check(reached, "no restart once the reference returned");
+    expect_lock("after the reference returned", 30.0);
+    expect_status(8'h7f, 8'h41, "after the relock");
+    write_reg(ADDR_STATUS, 8'h40);
+    expect_status(8'h7f, 8'h01, "after ref_lost was cleared");
+    cycles(200);
+    check(lock === 1'b1 && out_en === 1'b1, "lock held after the relock");
   endtask
 
   task automatic case_lock_loss;
@@ -857,6 +1031,11 @@ module bsc_logic_tb;
     else if (case_name == "pd_bypass_every_state") case_pd_bypass;
     else if (case_name == "lock_loss_relock")      case_lock_loss;
     else if (case_name == "pd_order")              case_pd_order;
+    else if (case_name == "bypass")                case_bypass;
+    else if (case_name == "idle")                  case_idle;
+    else if (case_name == "reset")                 case_reset;
+    else if (case_name == "ref_stuck_high")        case_ref_stuck(1'b1);
+    else if (case_name == "ref_stuck_low")         case_ref_stuck(1'b0);
     else if (case_name == "ff_output_limits")      case_fast_outputs;
     else $fatal(1, "unknown case %s", case_name);
     cycles(10);

@@ -34,13 +34,17 @@ module bsc_reset_tb;
   bit    unknown [OUTPUTS];
   int    checks = 0;
 
+  // PD_WAIT is the index of analog_pd in the list.
+  localparam int PD_WAIT = 9;
+  bit    pd_known_due = 0;
+
   task automatic check_outputs(input bit with_read_data);
     logic [7:0] values [OUTPUTS];
     values = '{reg_rdata, 8'(lock), 8'(band), 8'(code), 8'(ratio_m), 8'(ratio_s), 8'(pump_en),
                8'(preset_en), 8'(preset_sel), 8'(analog_pd), 8'(vco_settle), 8'(div_rst),
                8'(out_en), 8'(bypass)};
     for (int i = (with_read_data ? 0 : 1); i < OUTPUTS; i++)
-      if ((^values[i]) === 1'bx) unknown[i] = 1;
+      if ((^values[i]) === 1'bx && (i != PD_WAIT || pd_known_due)) unknown[i] = 1;
     checks++;
   endtask
 
@@ -54,13 +58,17 @@ module bsc_reset_tb;
 
   // RESET SEQUENCE
   // The sequence drives rst_n, ref_clk, reg_write and the address of each read. Write
-  // data, fb_clk and the far flags stay unknown.
+  // data, fb_clk and the far flags stay unknown. analog_pd waits for out_en to have been low
+  // for four whole cycles, and the flops of that wait have no reset, so at power-up it is known
+  // from the fifth reference edge on.
   initial begin
     #5 rst_n = 1'b0;
     #5 check_outputs(0);
     reg_write = 1'b0;
     ref_clk   = 1'b0;
-    clock(4);
+    clock(5);
+    pd_known_due = 1;
+    clock(3);
     #3 rst_n = 1'b1;
     clock(60);
     for (int address = 0; address < 16; address++) begin
@@ -70,7 +78,7 @@ module bsc_reset_tb;
     reg_addr = 4'bxxxx;
     #5 rst_n = 1'b0;
     #1 check_outputs(1);
-    clock(2);
+    clock(6);
 
     begin
       int count;
