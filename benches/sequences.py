@@ -16,6 +16,7 @@ SHORTEST_PULSE = 0.8e-9
 SHORTEST_PERIOD = 1.667e-9
 MATCH = 2e-9  # an output edge follows its reference edge within this time in bypass
 COUNT_FROM = 2.5e-9  # the start-up burst has cleared the reference-side selects
+TRANSIENT_OPTIONS = "method=trap klu"
 
 # POWER-DOWN SEQUENCE
 # The logic drops out_en just after a rising reference edge (11.7 ns) and raises analog_pd later.
@@ -26,14 +27,28 @@ PD_STOP = 27e-9
 LOW_FROM = PD_RISE + 2e-9
 
 # BYPASS WITH THE PLL STOPPED
-# The reference rises every 20 ns from 2 ns. The selects take the bypass request at the rise at
-# 2 ns and pass the reference from 12 ns. After the exit just past the rise at 42 ns, I and Q end
-# their last pulse at the fall at 72 ns, and IB and QB at the rise at 82 ns.
+# The logic raises the bypass pin only once analog_pd is high, and lowers analog_pd one reference
+# cycle after the pin falls. The reference rises every 20 ns from 2 ns. The selects take the bypass
+# request at the rise at 2 ns and pass the reference from 12 ns. After the exit just past the rise at
+# 42 ns, analog_pd falls just past the rise at 62 ns, I and Q end their last pulse at the fall at
+# 72 ns, and IB and QB at the rise at 82 ns.
 BYPASS_RISE = 1e-9
 BYPASS_FALL = 42.3e-9
+BYPASS_PD_FALL = 62.3e-9
 BYPASS_ENGAGED = 20e-9
 BYPASS_STOP = 88e-9
 BYPASS_LOW_FROM = 85e-9
+
+# WARM RESET WHILE RUNNING
+# rst_n clears out_en and sets the band register to band 8 at once, and analog_pd follows at the
+# fifth rising reference edge. The bench resets just ahead of the rise at 11.7 ns, which gives the
+# shortest gap the logic allows, 80 ns. vtune is held, because the preset moves it with a time
+# constant of about 90 ns while the gate closes within a few ns.
+RESET_FALL = 11.6e-9
+RESET_BAND = 8
+RESET_PD_RISE = 91.9e-9
+RESET_STOP = 97e-9
+RESET_LOW_FROM = RESET_PD_RISE + 2e-9
 
 
 def scaled_runts(rise, fall, out_period):
@@ -88,8 +103,8 @@ def power_down(setting, ring, figures):
     controls["bits"], controls["vtune"] = outputs.ring_controls(*ring, setting.vdd)
     vectors = "v(ckp) v(ckn) " + " ".join(f"v({output})" for output in OUTPUTS)
     analysis = f"tran 1p {PD_STOP:.4e} 0 25p\nwrdata power_down.txt {vectors}"
-    spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: power-down", controls, analysis),
-              setting.folder, "power_down")
+    spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: power-down", controls, analysis,
+                           TRANSIENT_OPTIONS), setting.folder, "power_down")
     wave = outputs.read(setting.folder / "power_down.txt", vectors.split())
 
     # The ring settles from its operating point over the run, so the runt limits follow its fastest cycle.
@@ -110,13 +125,14 @@ def power_down(setting, ring, figures):
 
 def bypass(setting, ring, figures):
     controls = {"ref": outputs.reference_edges(BYPASS_STOP, None),
-                "out_en": [(0.0, "0")], "pd": [(0.0, "{vdd}")],
-                "bypass": outputs.step(BYPASS_RISE, "0", "{vdd}") + [(BYPASS_FALL, "{vdd}"), (BYPASS_FALL + 100e-12, "0")]}
+                "out_en": [(0.0, "0")],
+                "bypass": outputs.step(BYPASS_RISE, "0", "{vdd}") + [(BYPASS_FALL, "{vdd}"), (BYPASS_FALL + 100e-12, "0")],
+                "pd": outputs.step(BYPASS_PD_FALL, "{vdd}", "0")}
     controls["bits"], controls["vtune"] = outputs.ring_controls(*ring, setting.vdd)
     vectors = "v(ref_clk) " + " ".join(f"v({output})" for output in OUTPUTS)
     analysis = f"tran 1p {BYPASS_STOP:.4e} 0 100p\nwrdata bypass.txt {vectors}"
-    spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: bypass", controls, analysis),
-              setting.folder, "bypass")
+    spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: bypass", controls, analysis,
+                           TRANSIENT_OPTIONS), setting.folder, "bypass")
     wave = outputs.read(setting.folder / "bypass.txt", vectors.split())
 
     level = setting.vdd / 2
@@ -136,12 +152,45 @@ def bypass(setting, ring, figures):
     figures["high_after_bypass"] = high
 
 
+def warm_reset(setting, ring, figures):
+    band, tune = ring
+    controls = {"ref": outputs.reference_edges(RESET_STOP, outputs.BURST),
+                "out_en": outputs.step(outputs.OUT_EN_RISE, "0", "{vdd}") + [(RESET_FALL, "{vdd}"),
+                                                                               (RESET_FALL + 100e-12, "0")],
+                "bypass": [(0.0, "0")], "pd": outputs.step(RESET_PD_RISE, "0", "{vdd}")}
+    controls["bits"], controls["vtune"] = outputs.ring_controls(band, tune, setting.vdd)
+    for bit, points in enumerate(controls["bits"]):
+        after = f"{setting.vdd * (RESET_BAND >> bit & 1):g}"
+        if after != points[0][1]:
+            controls["bits"][bit] = outputs.step(RESET_FALL, points[0][1], after)
+    vectors = "v(ckp) v(ckn) " + " ".join(f"v({output})" for output in OUTPUTS)
+    analysis = f"tran 1p {RESET_STOP:.4e} 0 25p\nwrdata warm_reset.txt {vectors}"
+    spice.run(outputs.deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: warm reset", controls, analysis,
+                           TRANSIENT_OPTIONS), setting.folder, "warm_reset")
+    wave = outputs.read(setting.folder / "warm_reset.txt", vectors.split())
+
+    # Runt limits follow the ring's fastest cycle before the reset, as in the power-down run.
+    cycles = measure.crossings(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0)
+    cycles = np.diff(cycles[(cycles >= COUNT_FROM) & (cycles <= RESET_FALL)])
+    if cycles.size < 4:
+        raise measure.MeasureError(f"the ring ran {cycles.size} cycles before the reset")
+    fastest = float(np.min(cycles))
+    runts, high = 0, 0
+    for output in OUTPUTS:
+        rise, fall = outputs.edges(wave, output, setting.vdd / 2, COUNT_FROM)
+        runts += scaled_runts(rise, fall, 2 * fastest)
+        high += int(measure.exceeds(wave["time"], wave[f"v({output})"], setting.vdd / 2, RESET_LOW_FROM))
+    figures["runts_reset"] = runts
+    figures["high_after_reset"] = high
+
+
 def main():
     setting = spice.setting(BLOCKS, "power-down and bypass sequences of the outputs, and the power-down current")
     ring = outputs.corner_points(setting)[1200]
     figures = {}
     power_down(setting, ring, figures)
     bypass(setting, ring, figures)
+    warm_reset(setting, ring, figures)
 
     log = spice.run(core_deck(setting), setting.folder, "core_pd")
     currents = spice.measures(log, ("i(vdda)", "i(vccd)"))
