@@ -40,12 +40,12 @@ BYPASS_STOP = 88e-9
 BYPASS_LOW_FROM = 85e-9
 
 # WARM RESET WHILE RUNNING
-# rst_n clears out_en and sets the band register to band 8 at once, and analog_pd follows at the
+# rst_n clears out_en and sets the band register to band 0 at once, and analog_pd follows at the
 # fifth rising reference edge. The bench resets just ahead of the rise at 11.7 ns, which gives the
 # shortest gap the logic allows, 80 ns. vtune is held, because the preset moves it with a time
 # constant of about 90 ns while the gate closes within a few ns.
 RESET_FALL = 11.6e-9
-RESET_BAND = 8
+RESET_BAND = 0
 RESET_PD_RISE = 91.9e-9
 RESET_STOP = 97e-9
 RESET_LOW_FROM = RESET_PD_RISE + 2e-9

@@ -90,6 +90,8 @@ module bsc_logic (
       ref_lost         <= 1'b0;
     end else begin
       restart <= 1'b0;
+
+      // A write of STATUS with bit 6 set clears ref_lost, unless a loss comes in the same cycle.
       if (reference_lost)
         ref_lost <= 1'b1;
       else if (reg_write && reg_addr == ADDR_STATUS && reg_wdata[6])

@@ -77,6 +77,9 @@ module bsc_sequencer #(
   localparam logic [1:0] PRESET_115 = 2'd3;
 
   localparam logic [3:0] START_BAND = 4'd8;
+  // A reset leaves the ring running for four more cycles while the output gate closes, so the
+  // band drops to the slowest, from which the ring can only slow down.
+  localparam logic [3:0] RESET_BAND = 4'd0;
   localparam logic [5:0] START_CODE = 6'd22;
   localparam logic [5:0] CODE_MIN   = 6'd8;
   localparam logic [5:0] CODE_MAX   = 6'd63;
@@ -466,7 +469,7 @@ module bsc_sequencer #(
       gain_repeat      <= 1'b0;
       repeat_count     <= '0;
       count_difference <= '0;
-      band             <= START_BAND;
+      band             <= RESET_BAND;
       code             <= START_CODE;
       pump_en          <= 1'b0;
       preset_en        <= 1'b1;

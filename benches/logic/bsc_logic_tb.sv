@@ -300,6 +300,10 @@ module bsc_logic_tb;
       check(far_run <= 4 + 3, "lock held through far cycles");
   end
 
+  // The watchdog never fires while the reference runs.
+  always @(posedge dut.watchdog.stalled)
+    if (monitors_on) check(ref_held, "reference watchdog fired with the reference running");
+
   int lock_rises = 0;
   int lock_falls = 0;
 
@@ -889,6 +893,7 @@ module bsc_logic_tb;
     reset_time = $realtime;
     #0.001 check(out_en === 1'b0 && lock === 1'b0, "out_en and lock not cleared at once by rst_n");
     check(analog_pd === 1'b0, "analog_pd rose with rst_n");
+    check(band === 4'd0, $sformatf("band %0d, not the slowest, at the reset", band));
     wait (analog_pd === 1'b1);
     $display("reset_pd_gap_ns = %0.1f", $realtime - reset_time);
     check($realtime - reset_time >= 4.0 * REF_PERIOD && $realtime - reset_time <= 5.0 * REF_PERIOD,
