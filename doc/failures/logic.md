@@ -13,6 +13,11 @@ Short notes on what failed in the control logic (rtl/) and its benches, with the
 - What failed: bypass was forced off in power-down, run = 0 left the ring free-running near 900 MHz, and rst_n raised analog_pd in the same instant as it cleared out_en, against the four-cycle order of the pd_order case.
 - Fix: the sequencer powers the analog blocks down for bypass and raises the bypass pin only once analog_pd is high. It powers up again one cycle after the pin falls. IDLE holds analog_pd and div_rst high, like OFF, and run = 1 goes through BIAS. analog_pd now rises only after out_en has been low for four whole reference cycles, which covers GATE, reset and the watchdog alike.
 
+## A warm reset sped the ring up at ff
+
+- What failed: the sequences bench's warm reset at ff (signoff sim, schematic) gave 35 runts. The reset set the band register to band 8 at once, which at ff is faster than the locked band 7, so the ring went from 1171 to 1272 MHz while the output gate took three more output cycles to close. The outputs ran at a 1.57 ns period with 0.77 ns pulses.
+- Fix: the band register resets to band 0, the slowest, so a reset can only slow the ring. The sequencer still starts the search from band 8 after the reset. At ss the ring then falls to 314 MHz, the divide-by-two keeps dividing and the gate closes 13 ns after rst_n, well ahead of analog_pd.
+
 ## IDLE to bypass powered the ring up
 
 - What failed: in the first cut, bypass set in IDLE went through GATE, whose outputs leave analog_pd low, so the ring started while the bypass pin was already high (logic bench, pd_bypass_every_state, state IDLE: analog_pd 0 and the ring at 846 MHz).
