@@ -951,6 +951,24 @@ module bsc_logic_tb;
     expect_status(8'h7f, 8'h01, "after ref_lost was cleared");
     cycles(200);
     check(lock === 1'b1 && out_en === 1'b1, "lock held after the relock");
+
+    // Without relock_auto the sequencer waits in HALT with ref_lost set.
+    if (!level) begin
+      write_reg(ADDR_CTRL, RUN);
+      cycles(50);
+      @(negedge ref_clk) ref_held = 1;
+      repeat (100) @(posedge fb_clk);
+      check(out_en === 1'b0 && lock === 1'b0, "second stop: out_en and lock");
+      ref_held = 0;
+      wait_state(HALT, 20, reached);
+      check(reached, "no HALT after the reference returned without relock_auto");
+      cycles(300);
+      check(dut.state == HALT && out_en === 1'b0 && lock === 1'b0, "HALT left without relock_auto");
+      expect_status(8'h41, 8'h40, "in HALT after the second stop");
+      write_reg(ADDR_CTRL, RUN | RELOCK_AUTO);
+      expect_lock("relock_auto set in HALT", 30.0);
+      expect_status(8'h41, 8'h41, "ref_lost kept through the relock");
+    end
   endtask
 
   task automatic case_lock_loss;
