@@ -209,7 +209,7 @@ module bsc_logic (
     .fb_clk    (fb_clk),
     .fb_reset  (div_rst),
     .arm       (pump_en),
-    .outputs_on(out_en_request || lock_request),
+    .outputs_on(out_en_request),
     .stalled   (ref_stalled),
     .lost      (reference_lost)
   );

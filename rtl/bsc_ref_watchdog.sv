@@ -7,7 +7,7 @@ module bsc_ref_watchdog #(
   input  logic fb_clk,
   input  logic fb_reset,      // asynchronous, high while the divider is held
   input  logic arm,           // reference domain
-  input  logic outputs_on,    // reference domain, out_en or lock of the sequencer
+  input  logic outputs_on,    // reference domain, the sequencer's out_en, which its lock follows
   output logic stalled,       // feedback domain
   output logic lost           // reference domain, one cycle a loss
 );
