@@ -21,6 +21,7 @@ module bsc_sequencer #(
   input  logic       power_down,
   input  logic       relock_auto,
   input  logic       restart,            // accepted ratio write
+  input  logic       reference_lost,     // one cycle, once the reference runs again
   input  logic       band_override_en,
   input  logic [3:0] band_override,
   input  logic       code_override_en,
@@ -76,6 +77,9 @@ module bsc_sequencer #(
   localparam logic [1:0] PRESET_115 = 2'd3;
 
   localparam logic [3:0] START_BAND = 4'd8;
+  // A reset leaves the ring running for four more cycles while the output gate closes, so the
+  // band drops to the slowest, from which the ring can only slow down.
+  localparam logic [3:0] RESET_BAND = 4'd0;
   localparam logic [5:0] START_CODE = 6'd22;
   localparam logic [5:0] CODE_MIN   = 6'd8;
   localparam logic [5:0] CODE_MAX   = 6'd63;
@@ -166,7 +170,9 @@ module bsc_sequencer #(
     enter_preset          = 1'b0;
     divide_start          = 1'b0;
 
-    if (power_down && state != OFF && !(state == GATE && gate_target == OFF)) begin
+    if (power_down && state == IDLE) begin
+      state_next = OFF;
+    end else if (power_down && state != OFF && !(state == GATE && gate_target == OFF)) begin
       state_next       = GATE;
       gate_target_next = OFF;
       timer_next       = 9'(GATE_CYCLES - 1);
@@ -182,8 +188,12 @@ module bsc_sequencer #(
       case (state)
         OFF:
           if (!power_down) begin
-            state_next = BIAS;
-            timer_next = 9'(BIAS_CYCLES - 1);
+            if (run) begin
+              state_next = BIAS;
+              timer_next = 9'(BIAS_CYCLES - 1);
+            end else begin
+              state_next = IDLE;
+            end
           end
 
         BIAS:
@@ -193,7 +203,10 @@ module bsc_sequencer #(
           end
 
         IDLE:
-          if (run) enter_preset = 1'b1;
+          if (run) begin
+            state_next = BIAS;
+            timer_next = 9'(BIAS_CYCLES - 1);
+          end
 
         PRESET:
           if (timer == '0) begin
@@ -312,7 +325,9 @@ module bsc_sequencer #(
             end
           end else begin
             streak_next = near ? streak + 6'd1 : '0;
-            if (near && streak == 6'(LOCK_CYCLES - 1)) begin
+            if (reference_lost) begin
+              enter_preset = 1'b1;
+            end else if (near && streak == 6'(LOCK_CYCLES - 1)) begin
               state_next  = LOCKED;
               streak_next = '0;
             end else if (timer == '0) begin
@@ -323,7 +338,7 @@ module bsc_sequencer #(
 
         LOCKED: begin
           streak_next = near ? '0 : streak + 6'd1;
-          if (!near && streak == 6'(UNLOCK_CYCLES - 1)) begin
+          if (reference_lost || (!near && streak == 6'(UNLOCK_CYCLES - 1))) begin
             streak_next = '0;
             if (relock_auto) begin
               state_next       = GATE;
@@ -389,7 +404,7 @@ module bsc_sequencer #(
     count_enable_next = 1'b0;
 
     case (state_next)
-      OFF: begin
+      OFF, IDLE: begin
         analog_pd_next  = 1'b1;
         div_rst_next    = 1'b1;
         pump_en_next    = 1'b0;
@@ -397,7 +412,7 @@ module bsc_sequencer #(
         preset_sel_next = PRESET_070;
         ratio_load_next = 1'b1;
       end
-      BIAS, IDLE, PRESET: begin
+      BIAS, PRESET: begin
         vco_settle_next = (state_next == BIAS);
         pump_en_next    = 1'b0;
         preset_en_next  = 1'b1;
@@ -454,7 +469,7 @@ module bsc_sequencer #(
       gain_repeat      <= 1'b0;
       repeat_count     <= '0;
       count_difference <= '0;
-      band             <= START_BAND;
+      band             <= RESET_BAND;
       code             <= START_CODE;
       pump_en          <= 1'b0;
       preset_en        <= 1'b1;
