@@ -197,12 +197,12 @@ def loop_figures(params, results):
 
 
 def summary(figures):
-    """Worst figures over every N, and lock time as the worse of the two rows' ratios."""
-    missing = [ratio for ratio in ROWS if ratio not in figures]
+    """Worst figures over every N from 12 to 24."""
+    missing = [ratio for ratio in RATIOS if ratio not in figures]
     if missing:
         raise ModelError(f"no figures at N = {missing}")
-    each = list(figures.values())
-    return {"lock_us": max(figures[ratio]["lock_us"] for ratio in ROWS),
+    each = [figures[ratio] for ratio in RATIOS]
+    return {"lock_us": max(item["lock_us"] for item in each),
             "bw_min_mhz": min(item["bw_mhz"] for item in each),
             "bw_max_mhz": max(item["bw_mhz"] for item in each),
             "pm_min_deg": min(item["pm_deg"] for item in each),

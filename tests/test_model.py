@@ -111,18 +111,29 @@ def test_parse_result_refuses_bad_output(text):
         model.parse_result(text)
 
 
-def test_summary_picks_the_worst_in_either_order():
-    first = {"bw_mhz": 1.6, "pm_deg": 60.0, "lock_us": 17.0, "gain_repeats": 0}
-    second = {"bw_mhz": 2.9, "pm_deg": 50.0, "lock_us": 18.5, "gain_repeats": 1}
-    for figures in ({12: first, 24: second}, {12: second, 24: first}):
-        summary = model.summary(figures)
-        assert summary["bw_min_mhz"] == 1.6
-        assert summary["bw_max_mhz"] == 2.9
-        assert summary["pm_min_deg"] == 50.0
-        assert summary["lock_us"] == 18.5
-        assert summary["gain_repeats_max"] == 1
+def test_summary_takes_the_worst_of_every_ratio():
+    plain = {"bw_mhz": 2.0, "pm_deg": 56.0, "lock_us": 9.0, "gain_repeats": 0}
+    figures = {ratio: dict(plain) for ratio in range(12, 25)}
+    figures[12] |= {"bw_mhz": 1.6, "lock_us": 8.5}
+    figures[17] |= {"pm_deg": 50.0, "gain_repeats": 1}
+    figures[20] |= {"lock_us": 17.5}
+    figures[24] |= {"bw_mhz": 2.9, "lock_us": 9.5}
+    summary = model.summary(figures)
+    assert summary["bw_min_mhz"] == 1.6
+    assert summary["bw_max_mhz"] == 2.9
+    assert summary["pm_min_deg"] == 50.0
+    assert summary["lock_us"] == 17.5  # N = 20, neither end
+    assert summary["gain_repeats_max"] == 1
+    reordered = dict(sorted(figures.items(), reverse=True))
+    assert model.summary(reordered) == summary
+
+
+@pytest.mark.parametrize("ratio", [12, 18, 24])
+def test_summary_refuses_a_missing_ratio(ratio):
+    plain = {"bw_mhz": 2.0, "pm_deg": 56.0, "lock_us": 9.0, "gain_repeats": 0}
+    figures = {each: dict(plain) for each in range(12, 25) if each != ratio}
     with pytest.raises(ModelError):
-        model.summary({12: first})
+        model.summary(figures)
 
 
 def test_hand_runs_get_the_start_up_file(tmp_path, monkeypatch):
