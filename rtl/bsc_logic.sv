@@ -39,7 +39,7 @@ module bsc_logic (
   localparam logic [4:0] RATIO_MIN   = 5'd12;
   localparam logic [4:0] RATIO_MAX   = 5'd24;
   localparam logic [4:0] RATIO_RESET = 5'd12;
-  localparam logic [7:0] CALK_RESET  = 8'd169;
+  localparam logic [7:0] CALK_RESET  = 8'd186;
 
   // RESET SYNCHRONISER
   logic reset_meta;

@@ -3,10 +3,11 @@ module bsc_sequencer #(
   parameter int BIAS_CYCLES       = 32,
   parameter int PRESET_CYCLES     = 16,
   parameter int BAND_SETTLE       = 8,
-  parameter int BAND_WINDOW       = 32,
+  // A band up to 1/24 fast may be kept; every band rises at least 6.1% from 0.55 to 0.70 V (ss)
+  parameter int BAND_WINDOW       = 24,
   // 55 MHz/V x 0.6 V x 91 ns (slowest preset, ss) x exp(-480 ns / 91 ns) = 0.015 count
   parameter int GAIN_SETTLE       = 24,
-  parameter int GAIN_WINDOW       = 256,
+  parameter int GAIN_WINDOW       = 64,   // a multiple of 16
   parameter int READ_DELAY        = 4,
   parameter int GAIN_REPEAT_LIMIT = 4,
   parameter int ACQUIRE_PRESET    = 16,
@@ -122,11 +123,13 @@ module bsc_sequencer #(
       count_value[i] = ^(count_sample >> i);
 
   // CODE DIVISION
+  // code = round(CALK x GAIN_WINDOW / 32 / difference), which is CALK x 8 over the difference
+  // that a 256-cycle window would count.
   bsc_code_divider divider (
     .clk        (clk),
     .reset_n    (reset_n),
     .start      (divide_start),
-    .numerator  ({1'b0, calk, 4'b0000} + {3'b000, difference[9:0]}),
+    .numerator  (13'(GAIN_WINDOW / 16) * {5'b00000, calk} + {3'b000, difference[9:0]}),
     .denominator({difference[9:0], 1'b0}),
     .busy       (divide_busy),
     .quotient   (quotient)
