@@ -3,8 +3,8 @@ module bsc_sequencer #(
   parameter int BIAS_CYCLES       = 32,
   parameter int PRESET_CYCLES     = 16,
   parameter int BAND_SETTLE       = 8,
-  // A band up to 1/24 fast may be kept; every band rises at least 6.1% from 0.55 to 0.70 V (ss)
-  parameter int BAND_WINDOW       = 24,
+  // A band up to 1/28 fast may be kept; every band rises at least 6.1% from 0.55 to 0.70 V (ss)
+  parameter int BAND_WINDOW       = 28,
   // 55 MHz/V x 0.6 V x 91 ns (slowest preset, ss) x exp(-480 ns / 91 ns) = 0.015 count
   parameter int GAIN_SETTLE       = 24,
   parameter int GAIN_WINDOW       = 64,   // a multiple of 16

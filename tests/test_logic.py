@@ -7,8 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bsc import logic  # noqa: E402
 from bsc.measure import MeasureError  # noqa: E402
 
-LOG = """calibration 1: band 11, c_lo 241, c_hi 294, code 26, repeats 0, cal_fail 0, band_fail 0
-lock_us = 17.840
+LOG = """calibration 1: band 12, c_lo 60, c_hi 74, code 27, repeats 0, cal_fail 0, band_fail 0
+lock_us = 8.880
 case lock_n24: pass
 case lock_n12: fail
 """
@@ -40,7 +40,7 @@ def test_case_result_matches_the_whole_name():
 # FIGURES
 
 def test_figure_reads_its_own_line():
-    assert logic.figure(LOG, "lock_us") == pytest.approx(17.84)
+    assert logic.figure(LOG, "lock_us") == pytest.approx(8.88)
     assert logic.figure("a = 1\nab = 2\n", "ab") == 2.0
 
 

@@ -4,8 +4,9 @@ module bsc_logic_tb;
 
   localparam real REF_PERIOD         = 20.0;
   localparam real OUTPUT_PULSE_MIN   = 0.8;
-  localparam int  BAND_WINDOW        = 32;
-  localparam int  GAIN_WINDOW        = 256;
+  localparam int  BAND_WINDOW        = 28;
+  localparam int  GAIN_WINDOW        = 64;
+  localparam int  CALK_RESET         = 186;
   localparam int  GAIN_REPEAT_LIMIT  = 4;
   localparam int  ACQUIRE_TIMEOUT    = 256;
 
@@ -78,8 +79,8 @@ module bsc_logic_tb;
   bit   feedback_stopped = 0;
   bit   insert_armed = 0;
   bit   swallow_armed = 0;
-  int   synthetic_low = 200;
-  int   synthetic_high = 300;
+  int   synthetic_low = 48;
+  int   synthetic_high = 80;
   bit   synthetic_on;
 
   assign synthetic_on = synthetic_enable && (dut.state == GAIN);
@@ -124,7 +125,7 @@ module bsc_logic_tb;
 
   // REGISTER ACCESS
   logic [7:0] shadow_ctrl = 8'h04;
-  logic [7:0] shadow_calk = 8'd169;
+  logic [7:0] shadow_calk = 8'(CALK_RESET);
   logic [7:0] shadow_band = 8'h00;
   logic [7:0] shadow_code = 8'h00;
   realtime    last_write_time;
@@ -161,7 +162,7 @@ module bsc_logic_tb;
     monitors_on = 0;
     rst_n = 1'b0;
     shadow_ctrl = 8'h04;
-    shadow_calk = 8'd169;
+    shadow_calk = 8'(CALK_RESET);
     shadow_band = 8'h00;
     shadow_code = 8'h00;
     cycles(3);
@@ -378,6 +379,10 @@ module bsc_logic_tb;
       scoreboard_step(preset, window_band, model_count, value);
     end
 
+  function automatic int expected_code(input int calk, input int difference);
+    return int'($floor(GAIN_WINDOW * calk / (32.0 * difference) + 0.5));
+  endfunction
+
   task automatic scoreboard_step(input logic [1:0] preset, input logic [3:0] window_band,
                                  input int model_count, input int value);
     bit too_fast, too_slow, at_end;
@@ -410,7 +415,7 @@ module bsc_logic_tb;
             sb_code     = 22;
             sb_cal_fail = 1;
           end else begin
-            sb_code     = int'($floor(8.0 * shadow_calk / sb_difference + 0.5));
+            sb_code     = expected_code(int'(shadow_calk), sb_difference);
             sb_cal_fail = (sb_code < 8) || (sb_code > 63);
             sb_code     = (sb_code < 8) ? 8 : (sb_code > 63) ? 63 : sb_code;
           end
@@ -505,24 +510,25 @@ module bsc_logic_tb;
     start_loop(18, 8'h00);
     synthetic_enable = 1;
     if (high_end) begin
-      calibrate_on_counts(189, 244, 268, 63, 0);     // 63.0
-      calibrate_on_counts(189, 245, 268, 63, 1);     // 65.7, clamped
-      calibrate_on_counts(169, 245, 267, 61, 0);     // 61.5
-      calibrate_on_counts(169, 245, 266, 63, 1);     // 64.4, clamped
+      calibrate_on_counts(189, 61, 67, 63, 0);       // 63.0
+      calibrate_on_counts(197, 61, 67, 63, 1);       // 65.7, clamped
+      calibrate_on_counts(188, 61, 67, 63, 0);       // 62.7, rounded up
+      calibrate_on_counts(186, 62, 67, 63, 1);       // 74.4, clamped
     end else begin
-      calibrate_on_counts(169, 172, 341, 8, 0);      // 8.0
-      calibrate_on_counts(169, 170, 346, 8, 0);      // 7.68, rounded up
-      calibrate_on_counts(169, 170, 351, 8, 1);      // 7.47, clamped
-      calibrate_on_counts(255, 128, 383, 8, 0);      // 8.0 at the largest CALK
+      calibrate_on_counts(184, 40, 86, 8, 0);        // 8.0
+      calibrate_on_counts(186, 40, 88, 8, 0);        // 7.75, rounded up
+      calibrate_on_counts(186, 40, 90, 8, 1);        // 7.44, clamped
+      calibrate_on_counts(255, 34, 98, 8, 0);        // 7.97 at the largest CALK, rounded up
     end
     synthetic_enable = 0;
   endtask
 
-  // Puts band 8 at 0.70 V on the target, then 4% above and below it, beyond the count's
-  // resolution, so that the search must keep band 7 and band 8 in turn.
+  // Puts band 8 at 0.70 V on the target, then 5% above and 3% below it, so that the search
+  // must keep band 7 and band 8 in turn. A band up to 1/28 fast may be kept, and band 9 runs
+  // about 9.7% above band 8, so with band 8 3% slow band 9 is still 6% fast.
   task automatic case_between_bands;
     real band8_hz;
-    real offsets [3] = '{0.0, 0.04, -0.04};
+    real offsets [3] = '{0.0, 0.05, -0.03};
     int  expected_band [3] = '{-1, 7, 8};
     reset_logic;
     write_reg(ADDR_RATIO, 8'd18);
@@ -570,16 +576,18 @@ module bsc_logic_tb;
     wait_state(GAIN, 2000, reached);
     check(reached, "GAIN not reached");
     wait (dut.count_enable === 1'b1 && preset_sel == 2'd3);
-    cycles(100);
+    cycles(GAIN_WINDOW / 2);
     if (insert) insert_armed = 1;
     else        swallow_armed = 1;
     expect_lock(insert ? "edge inserted" : "edge swallowed", 30.0);
     difference_model = last_high_model - last_low_model;
     check(last_high - last_low == difference_model + (insert ? 1 : -1),
           $sformatf("logic difference %0d, model difference %0d", last_high - last_low, difference_model));
-    code_step = int'(code) - int'($floor(8.0 * 169 / difference_model + 0.5));
-    check(code_step >= -1 && code_step <= 1,
-          $sformatf("code %0d moved more than one step by a one-count error", code));
+    code_step = int'(code) - expected_code(CALK_RESET, difference_model);
+    $display("count_error_code_step = %0d", code_step);
+    check(int'(code) == expected_code(CALK_RESET, difference_model + (insert ? 1 : -1)),
+          $sformatf("code %0d is not the code of the model's difference %0d %s one count", code,
+                    difference_model, insert ? "plus" : "less"));
   endtask
 
   // Counts that never bracket the target move the band up to the repeat limit, and an end band
@@ -608,12 +616,12 @@ module bsc_logic_tb;
   task automatic case_gain_repeat;
     start_loop(18, 8'h00);
     synthetic_enable = 1;
-    calibrate_unbracketed(200, 250, GAIN_REPEAT_LIMIT, -1);
-    calibrate_unbracketed(270, 320, -GAIN_REPEAT_LIMIT, -1);
+    calibrate_unbracketed(50, 60, GAIN_REPEAT_LIMIT, -1);
+    calibrate_unbracketed(68, 80, -GAIN_REPEAT_LIMIT, -1);
     model.freq_scale = 3.0;
-    calibrate_unbracketed(270, 320, 0, 0);
+    calibrate_unbracketed(68, 80, 0, 0);
     model.freq_scale = 0.3;
-    calibrate_unbracketed(200, 250, 0, 15);
+    calibrate_unbracketed(50, 60, 0, 15);
     synthetic_enable = 0;
   endtask
 

@@ -38,3 +38,5 @@ The model stage reports bandwidth and phase margin at every N from the open-loop
 L(s) = I_cp · Z(s) · K_vco / (N · s · (1 + s/ω_p)) · exp(−s·T_ref/2),
 
 where I_cp is the calibrated code times the mean of the two unit currents, Z(s) is the filter's transimpedance from the pump into vtune, K_vco is the slope of the band's table at the lock voltage and ω_p is the tuning pole. The bandwidth is the frequency where |L| = 1 and the margin is 180° plus the phase of L there.
+
+The rows take the worst over every N: the lowest and highest bandwidth, the lowest margin, the most GAIN repeats and the longest time from enable to lock (`lock_us`).
