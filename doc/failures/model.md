@@ -47,3 +47,11 @@ The model bench took 11.3 to 15.3 CPU-minutes a corner on a loaded machine again
 - 40 points a cycle read the table within 0.12% of 50 (median 0.03% slow) and cut the time points of the table and the divider by 20%. We kept this one.
 
 The CPU a run still follows the machine's load more than the bench: the same tt fits took 8.1 CPU-minutes on a quieter machine and 11.7 on a loaded one.
+
+## A 16-cycle band window keeps bands that GAIN can barely bracket
+
+To shorten the lock time we tried a band search that counts the feedback for 16 reference cycles and keeps a band while its count is at most 16. A count may be one edge off, so a band up to 1/16 (6.25%) fast at 0.70 V can be kept. Every band rises only 6.1 to 7.0% from 0.55 to 0.70 V in the tables fitted at tt, ss and ff, so such a band runs within a fraction of a percent of the target at GAIN's 0.55 V preset, where a little more would make c_lo exceed the window and force a GAIN repeat. Over every count that the windows allow, the closest case came to 0.9% at tt (N = 16, band 8, lock at 0.57 V) and 0.4% at ss. Keeping a band only while its count is at most 15 moves the doubt to the other side, where a band's 1.15 V frequency is only 5.2 to 7.1% above the next band's 0.70 V frequency, and that fails too. No threshold on a 16-cycle count leaves room on both sides.
+
+A 24-cycle search left 2.2% at ss, but it kept band 15 for N = 24 in the logic bench's lock_loss_relock case, with the ring scaled to 0.8 and band 15 2.4% fast at 0.70 V. The loop then locked at 0.64 V with code 29, and the case's 10% ring step while locked drove the outputs to a 1.656 ns period before the lock gate closed, under the bench's 1.658 ns. The 28-cycle search kept band 14 there (1.664 ns) and leaves 2.9% (ss) to 3.4% (tt, ff) between the lower count and a repeat, so we use 28 cycles. Note that band 15 at 2.4% fast lies inside the one-count doubt of any window under 42 cycles, the old 32-cycle one included, so that case passes on the count it happens to read.
+
+The GAIN window went from 256 to 64 cycles. A difference of 12 to 15 counts then moves the code by about 7% a count, and with every count outcome the reset CALK of 169 let the lowest bandwidth at ss fall to 1.48 MHz. CALK 186 keeps every outcome within 1.67 to 2.62 MHz and at least 50.8° at tt, ss and ff. These results come from a sweep of the sequencer's windows with the logic around the model in Icarus, on the parameters that the model bench fitted at tt, ss and ff, and from the counts enumerated over the fitted tables.
