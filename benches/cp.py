@@ -86,7 +86,7 @@ def deck(setting):
     control = "\n".join(runs)
     return f"""bsc_cp alone with equal up and dn pulses
 {setting.includes()}.include {BIAS}
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 klu
 
 * SUPPLIES
 vdda vdda 0 {{vdd}}

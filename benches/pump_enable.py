@@ -61,7 +61,7 @@ def deck(setting, leading):
                        f"x{name}b {name}b_src 0 0 vlogic vlogic {name}b sky130_fd_sc_hd__inv_2"
                        for name, phase in (("up", "up"), ("dn", "dn")))
     return f"""bsc_cp with pump_en rising, {leading} leading
-{setting.includes()}.options method=trap reltol=1e-4
+{setting.includes()}.options method=trap reltol=1e-4 klu
 
 * SUPPLIES
 vdda vdda 0 {{vdd}}

@@ -141,7 +141,7 @@ def gain_runs(ends, wait):
 
 # DECKS
 
-def circuit(setting, control, band=None):
+def circuit(setting, control, band=None, solver="klu"):
     """The bias, the oscillator and its loads, with logic inputs from kit inverters.
 
     The band inputs are constant for one band, or piecewise linear to be set by alter.
@@ -153,7 +153,7 @@ def circuit(setting, control, band=None):
         bits = [f"vb{bit}in b{bit}_in 0 {vdd * (1 - ((band >> bit) & 1)):g}" for bit in range(4)]
     return [
         setting.includes().rstrip(),
-        ".options method=trap",
+        f".options method=trap {solver}",
         "",
         "* SUPPLIES",
         "vsup vdda 0 {vdd}",
@@ -294,9 +294,9 @@ def noise_deck(setting, band, ring_low):
     into a voltage by a noiseless CCVS of 1 ohm, so the output density reads in A/rtHz.
     """
     lines = ["bsc_vco current path noise"] + circuit(setting, {"pd": f"{setting.vdd:g}", "settle": f"{setting.vdd:g}",
-                                                               "vtune": f"dc {LOCK_LEVEL} ac 1"}, band=band)
+                                                               "vtune": f"dc {LOCK_LEVEL} ac 1"}, band=band, solver="sparse")
     lines = [line for line in lines if not line.startswith(".ic")]
-    lines += [".options sparse", f"vhold hold 0 {ring_low:.6g}", "vsense xvco.ring_low hold 0", "hsense sense 0 vsense 1"]
+    lines += [f"vhold hold 0 {ring_low:.6g}", "vsense xvco.ring_low hold 0", "hsense sense 0 vsense 1"]
     lines += control_lines()
     lines.append(f"noise v(sense) vtune dec 1 {OFFSET:g} {OFFSET:g} 1")
     lines.append("print all")
