@@ -20,7 +20,9 @@ SETTLE_CYCLES = 4
 # net charge is still linear in the phase on either side.
 STEP = 200e-12
 PHASES = (0.0, STEP, -STEP)  # one measured cycle each, in this order, after the settling cycles
-QUIET = (11e-9, 15.5e-9)  # after the reference edge, past the clocks' falling edges: the pump only leaks
+# After the reference edge and past the clocks' falling edges, the pump still delivers the tail of its
+# pulse charge as its inner nodes drain into vctrl, so this window reads that tail, not leakage.
+QUIET = (11e-9, 15.5e-9)
 LEAD = 4e-9  # each charge window opens this long before its reference edge
 RELEASE = 10e-9  # preset switch opens this long after the last settling edge
 PRESET_OHM = 2e3  # source resistance of the ladder taps
@@ -88,7 +90,7 @@ def netlist(setting, title, settle, phases):
     release = reference[settle - 1] + RELEASE
     codes = "\n".join(f"vcode{k} code_src{k} 0 dc 0\nrcode{k} code_src{k} code{k} {LOGIC_OHM:g}" for k in range(6))
     return f"""{title}
-{setting.includes()}.options method=trap reltol={RELTOL:g}
+{setting.includes()}.options method=trap reltol={RELTOL:g} klu
 
 * SUPPLIES
 vdda vdda 0 {{vdd}}
@@ -152,7 +154,7 @@ def case_name(code, volts):
 
 
 def case_figures(setting, code, volts, settle=SETTLE_CYCLES, phases=PHASES):
-    """Zero-charge phase of one case with its cycle charges, the quiet current at zero phase and the up and dn widths."""
+    """Zero-charge phase of one case with its cycle charges, the tail current at zero phase and the up and dn widths."""
     table = read_case(setting, code, volts, ("i(vmeter)", "v(up)", "v(dn)"))
     time, current, up, down = table["time"], table["i(vmeter)"], table["v(up)"], table["v(dn)"]
     half = setting.vdd / 2
@@ -163,9 +165,9 @@ def case_figures(setting, code, volts, settle=SETTLE_CYCLES, phases=PHASES):
     charges = measure.cycle_charges(time, current, reference[settle] - LEAD, PERIOD, len(phases))
     offset = measure.zero_charge_phase(phases, charges)
     zero = reference[settle + list(phases).index(0.0)]
-    quiet = measure.cycle_charges(time, current, zero + QUIET[0], QUIET[1] - QUIET[0], 1)[0] / (QUIET[1] - QUIET[0])
+    tail = measure.cycle_charges(time, current, zero + QUIET[0], QUIET[1] - QUIET[0], 1)[0] / (QUIET[1] - QUIET[0])
     widths = [measure.pulse_width(time, wave, half, zero - LEAD, zero + PERIOD / 2) for wave in (up, down)]
-    return offset, charges, quiet, widths
+    return offset, charges, tail, widths
 
 
 def read_case(setting, code, volts, vectors):
@@ -189,21 +191,21 @@ def main():
     for (code, volts), (offset, *_) in results.items():
         print(f"offset_{case_name(code, volts)}_ps = {offset * 1e12:.3f}")
     worst = max(results, key=lambda case: abs(results[case][0]))
-    offset, charges, quiet, (up_width, down_width) = results[worst]
+    offset, charges, tail, (up_width, down_width) = results[worst]
     print(f"offset_ps = {abs(offset) * 1e12:.3f}")
 
     # SHARES OF THE WORST CASE
-    # leakage: mean output current in the quiet part of the zero-phase cycle, over the whole period.
+    # tail: mean output current in the quiet part of the zero-phase cycle, over the whole period.
     # skew: up width less dn width at zero phase. mismatch: up and dn currents from the charge added by
     # the up and the dn pulse standing out 200 ps alone, over the mean overlap. residual: the rest, the
     # switching charge of the units.
     down, up = measure.side_currents(PHASES, charges)
-    terms = measure.offset_terms(offset, quiet, PERIOD, down, up, up_width, down_width)
+    terms = measure.offset_terms(offset, tail, PERIOD, down, up, up_width, down_width)
     print(f"worst_code = {worst[0]}")
     print(f"worst_mv = {worst[1] * 1000:.0f}")
-    for name in ("residual", "leakage", "skew", "mismatch"):
+    for name in ("residual", "tail", "skew", "mismatch"):
         print(f"{name}_ps = {terms[name] * 1e12:.3f}")
-    print(f"quiet_ua = {quiet * 1e6:.4f}")
+    print(f"tail_ua = {tail * 1e6:.4f}")
     print(f"iup_ua = {up * 1e6:.3f}")
     print(f"idn_ua = {down * 1e6:.3f}")
     print(f"mismatch_pct = {(up - down) / ((up + down) / 2) * 100:.3f}")

@@ -497,15 +497,16 @@ def pulse_width(t, v, level, start, stop):
     return float(fall[0] - rise[0])
 
 
-def offset_terms(offset, leakage, period, down, up, up_width, down_width):
-    """Shares of a zero-charge phase, in s: leakage, detector skew, up-to-down mismatch and the rest (residual)."""
-    for name, value in (("offset", offset), ("leakage", leakage), ("period", period), ("dn current", down),
+def offset_terms(offset, tail, period, down, up, up_width, down_width):
+    """Shares of a zero-charge phase, in s: the pump's tail current between pulses, detector skew, up-to-down
+    mismatch and the rest (residual)."""
+    for name, value in (("offset", offset), ("tail", tail), ("period", period), ("dn current", down),
                         ("up current", up), ("up width", up_width), ("dn width", down_width)):
         finite(name, value)
     if not (down > 0 and up > 0 and period > 0 and up_width > 0 and down_width > 0):
         raise MeasureError("currents, period and widths must be positive")
     mean = (up + down) / 2
-    terms = {"leakage": -leakage * period / mean,
+    terms = {"tail": -tail * period / mean,
              "skew": -(up_width - down_width),
              "mismatch": -(up - down) / mean * (up_width + down_width) / 2}
     terms["residual"] = offset - sum(terms.values())
