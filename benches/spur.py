@@ -15,13 +15,16 @@ REFERENCE_HZ = 1 / spo.PERIOD
 # RING
 # The band search keeps the highest band whose ring runs at or below N times the reference at 0.70 V, and
 # the ring's gain grows with its frequency, so the worst lock is at 1200 MHz in the band that search picks,
-# between 0.70 V and one band step above. Bands 15 and 11 at 0.70 V give a first guess of that band, the
-# runs at the guess and the band above it settle the band, and the gain is taken over 0.6 to 0.85 V.
+# between 0.70 V and one band step above. Bands 15 and 11 at 0.70 V give a first guess of that band, runs
+# at 0.70 V of the guess and the band above it settle the band, each band run once, and the gain is taken
+# over 0.6 to 0.85 V with the two other levels run at the final band only.
 TARGET_HZ = 1200e6
 SEARCH_LEVEL = 0.70
 SEARCH_BANDS = (15, 11)
 SEARCH_ROUNDS = 3
 RING_LEVELS = (0.6, 0.70, 0.85)
+# Every ring run takes the same step, 50 a cycle of the 1200 MHz target, so that the levels of the gain
+# share their numerical error. The 1.5 GHz band-15 probe then gets about 40 steps a cycle.
 RING_STEPS_PER_CYCLE = 50
 RING_SLOWEST_HZ = 700e6  # sets the window's length; a slower ring fails the bench
 RING_CYCLES = 4
@@ -38,7 +41,7 @@ def ring_window():
 
 def ring_deck(setting, points):
     """The oscillator on its own bias, one run from the operating point at each (band, vtune) point."""
-    step = 1 / (RING_STEPS_PER_CYCLE * 2.5e9)
+    step = 1 / (RING_STEPS_PER_CYCLE * TARGET_HZ)
     stop = ring_window()[1]
     runs = []
     for band, level in points:
@@ -49,7 +52,7 @@ def ring_deck(setting, points):
                       f"xband{bit} band_src{bit} 0 0 vlogic vlogic b{bit} sky130_fd_sc_hd__buf_1" for bit in range(4))
     newline = "\n"
     return f"""bsc_vco gain
-{setting.includes()}.options method=trap
+{setting.includes()}.options method=trap klu
 
 * SUPPLIES
 vdda vdda 0 {{vdd}}
@@ -110,23 +113,34 @@ def ring_gain(setting):
     """Band that the search picks for 1200 MHz, and the ring's worst local gain there in Hz/V.
 
     The bank's steps are not quite equal, so the band from bands 15 and 11 is only a first guess: each
-    round runs the guess and the band above it at 0.70 V and moves one band until the pair brackets 1200 MHz."""
+    round needs the guess and the band above it at 0.70 V and moves one band until the pair brackets 1200 MHz."""
     high, low = SEARCH_BANDS
-    spice.run(ring_deck(setting, [(band, SEARCH_LEVEL) for band in SEARCH_BANDS]), setting.folder, "bands", minutes=10)
-    band = measure.search_band(ring_hertz(setting, high, SEARCH_LEVEL), ring_hertz(setting, low, SEARCH_LEVEL),
-                               high, low, TARGET_HZ)
+    probed = {}
+
+    def probe(name, bands):
+        spice.run(ring_deck(setting, [(band, SEARCH_LEVEL) for band in bands]), setting.folder, name, minutes=10)
+        probed.update({band: ring_hertz(setting, band, SEARCH_LEVEL) for band in bands})
+
+    probe("bands", SEARCH_BANDS)
+    band = measure.search_band(probed[high], probed[low], high, low, TARGET_HZ)
     for round_ in range(SEARCH_ROUNDS):
-        points = [(band, level) for level in RING_LEVELS] + ([(band + 1, SEARCH_LEVEL)] if band < high else [])
-        spice.run(ring_deck(setting, points), setting.folder, f"ring{round_}", minutes=10)
-        if band < high and not ring_hertz(setting, band + 1, SEARCH_LEVEL) > TARGET_HZ:
+        missing = [number for number in (band, band + 1) if number <= high and number not in probed]
+        if missing:
+            probe(f"ring{round_}", missing)
+        if band < high and not probed[band + 1] > TARGET_HZ:
             band += 1
-        elif band > 0 and ring_hertz(setting, band, SEARCH_LEVEL) > TARGET_HZ:
+        elif band > 0 and probed[band] > TARGET_HZ:
             band -= 1
         else:
-            hertz = {level: ring_hertz(setting, band, level) for level in RING_LEVELS}
-            return band, measure.worst_gain(list(hertz), list(hertz.values())), hertz
-    raise measure.MeasureError(f"no band bracketed {TARGET_HZ / 1e6:.0f} MHz at {SEARCH_LEVEL} V "
-                               f"in {SEARCH_ROUNDS} rounds")
+            break
+    else:
+        raise measure.MeasureError(f"no band bracketed {TARGET_HZ / 1e6:.0f} MHz at {SEARCH_LEVEL} V "
+                                   f"in {SEARCH_ROUNDS} rounds")
+
+    others = [level for level in RING_LEVELS if level != SEARCH_LEVEL]
+    spice.run(ring_deck(setting, [(band, level) for level in others]), setting.folder, "levels", minutes=10)
+    hertz = {level: probed[band] if level == SEARCH_LEVEL else ring_hertz(setting, band, level) for level in RING_LEVELS}
+    return band, measure.worst_gain(list(hertz), list(hertz.values())), hertz
 
 
 def ripple(setting, code, volts, offset):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bsc import measure  # noqa: E402
+from bsc import measure, spice  # noqa: E402
 from bsc.measure import MeasureError  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -77,9 +77,9 @@ def test_side_currents_refuse_a_missing_side_or_wrong_sign():
 
 
 def test_offset_terms_add_up_and_carry_their_signs():
-    terms = measure.offset_terms(offset=30 * PS, leakage=1e-9, period=20 * NS, down=100e-6, up=102e-6,
+    terms = measure.offset_terms(offset=30 * PS, tail=1e-9, period=20 * NS, down=100e-6, up=102e-6,
                                  up_width=410 * PS, down_width=400 * PS)
-    assert terms["leakage"] == pytest.approx(-1e-9 * 20e-9 / 101e-6)
+    assert terms["tail"] == pytest.approx(-1e-9 * 20e-9 / 101e-6)
     assert terms["skew"] == pytest.approx(-10 * PS)
     assert terms["mismatch"] == pytest.approx(-2 / 101 * 405 * PS)
     assert sum(terms.values()) == pytest.approx(30 * PS)
@@ -87,10 +87,10 @@ def test_offset_terms_add_up_and_carry_their_signs():
 
 def test_offset_terms_refuse_bad_input():
     with pytest.raises(MeasureError):
-        measure.offset_terms(offset=0.0, leakage=0.0, period=20 * NS, down=-1e-6, up=1e-6, up_width=1e-10,
+        measure.offset_terms(offset=0.0, tail=0.0, period=20 * NS, down=-1e-6, up=1e-6, up_width=1e-10,
                              down_width=1e-10)
     with pytest.raises(MeasureError):
-        measure.offset_terms(offset=float("nan"), leakage=0.0, period=20 * NS, down=1e-6, up=1e-6, up_width=1e-10,
+        measure.offset_terms(offset=float("nan"), tail=0.0, period=20 * NS, down=1e-6, up=1e-6, up_width=1e-10,
                              down_width=1e-10)
 
 
@@ -218,3 +218,57 @@ def test_settling_errors_refuse_too_few_or_bad_values():
         measure.settling_errors_pct([1.0, -1.0, -1.0])
     with pytest.raises(MeasureError):
         measure.settling_errors_pct([1.0, float("inf"), 1.0, 1.0])
+
+
+# SPUR BENCH BAND SEARCH
+
+def fake_ring(monkeypatch, band_hz, gain=500e6):
+    """spur.ring_gain on a ring of the given 0.70 V band frequencies and a straight tuning line; the decks run."""
+    import spur
+    runs = []
+
+    def run(deck, folder, name, minutes):
+        runs.append((name, sorted(line.split()[1] for line in deck.splitlines() if line.startswith("wrdata"))))
+        return ""
+
+    def hertz(setting, band, level):
+        files = [file for _, written in runs for file in written]
+        assert files.count(f"{spur.ring_name(band, level)}.txt") == 1
+        return band_hz[band] + gain * (level - spur.SEARCH_LEVEL)
+
+    monkeypatch.setattr(spur.spice, "run", run)
+    monkeypatch.setattr(spur, "ring_hertz", hertz)
+    setting = spice.Setting("header.spice", "cells.spice", "/nowhere", 1.8, "tt")
+    return spur.ring_gain(setting), runs
+
+
+def test_band_search_runs_each_band_once_and_the_levels_at_the_final_band(monkeypatch):
+    band_hz = {band: 1.2e9 * 1.095 ** (band - 12.6) for band in range(16)}
+    (band, gain, hertz), runs = fake_ring(monkeypatch, band_hz)
+    assert band == 12
+    assert gain == pytest.approx(500e6)
+    assert list(hertz) == [0.6, 0.70, 0.85]
+    assert hertz[0.70] == pytest.approx(band_hz[12])
+    files = [file for _, written in runs for file in written]
+    assert len(files) == len(set(files))
+    assert runs[-1] == ("levels", ["ring_b12_600mv.txt", "ring_b12_850mv.txt"])
+
+
+def test_band_search_moves_down_when_the_guess_runs_fast(monkeypatch):
+    # Unequal steps: bands 15 and 11 guess band 13, which already runs above 1200 MHz.
+    band_hz = {band: 1.0e9 * 1.085 ** (band - 11) for band in range(16)}
+    band_hz.update({12: 1.18e9, 13: 1.25e9, 14: 1.32e9, 15: 1.4e9})
+    (band, _, _), runs = fake_ring(monkeypatch, band_hz)
+    assert band == 12
+    assert [name for name, _ in runs] == ["bands", "ring0", "ring1", "levels"]
+    files = [file for _, written in runs for file in written]
+    assert len(files) == len(set(files)) == 7
+
+
+def test_band_search_gives_up_after_its_rounds(monkeypatch):
+    import spur
+    monkeypatch.setattr(spur, "SEARCH_ROUNDS", 1)
+    band_hz = {band: 0.9e9 for band in range(12)}
+    band_hz.update({12: 1.25e9, 13: 1.3e9, 14: 1.4e9, 15: 1.5e9})
+    with pytest.raises(MeasureError, match="rounds"):
+        fake_ring(monkeypatch, band_hz)
