@@ -354,8 +354,9 @@ Where a row of ``signoff/pending`` still carries a finding, the last column says
      - moderate
      - Residual charge 20 ps, leakage 5 ps, detector skew 5 ps and mismatch 30 ps,
        each printed by the spo bench.
-     - ``spo`` bench figures ``residual_ps``, ``leakage_ps``, ``skew_ps`` and
-       ``mismatch_ps`` at codes 8 and 63.
+     - ``spo`` bench figures ``residual_ps``, ``tail_ps``, ``skew_ps`` and
+       ``mismatch_ps`` at codes 8 and 63. The quiet part of the cycle holds
+       the pump's tail rather than leakage, so the term is printed as its tail.
    * - D19
      - ``make setup loop`` stopped with an error in a fresh clone before its plot.
      - minor
