@@ -76,7 +76,7 @@ def deck(setting):
                        f"x{phase} {phase}_src 0 0 vlogic vlogic {phase} sky130_fd_sc_hd__inv_2\n"
                        f"x{phase}b {phase}b_src 0 0 vlogic vlogic {phase}b sky130_fd_sc_hd__inv_2"
                        for phase in ("up", "dn"))
-    runs = []
+    runs = ["save i(vmeter) v(xcp.upb_i) v(xcp.dn_i)"]
     for code in CODES:
         for volts in VOLTS:
             runs += [f"alter vcode{k} dc = {setting.vdd * bit}" for k, bit in enumerate(bits(code))]

@@ -104,6 +104,7 @@ cw_dnb dnb 0 3f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save i(vmeter) v(pump_en)
 tran 2p {stop:.6g} 0 {MAX_STEP:.4g}
 wrdata enable_{leading}.txt i(vmeter) v(pump_en)
 .endc

@@ -65,7 +65,7 @@ def deck(setting, title, settle, phases, cases, probes=("v(up)", "v(dn)", "v(vtu
     """Detector, pump, filter and bias, one transient per (code, volts) case, each written to its own file."""
     reference, _ = edge_times(settle, phases)
     stop = reference[-1] + PERIOD - LEAD
-    runs = []
+    runs = [f"save i(vmeter) {' '.join(probes)}"]
     for code, volts in cases:
         runs += [f"alter vcode{k} dc={setting.vdd * bit:g}" for k, bit in enumerate(bits(code))]
         runs += [f"alter vpreset dc={volts:g}", f"tran 2p {stop:.6g} 0 {max_step:.4g}",

@@ -43,7 +43,7 @@ def ring_deck(setting, points):
     """The oscillator on its own bias, one run from the operating point at each (band, vtune) point."""
     step = 1 / (RING_STEPS_PER_CYCLE * TARGET_HZ)
     stop = ring_window()[1]
-    runs = []
+    runs = ["save v(ckp) v(ckn)"]
     for band, level in points:
         runs += [f"alter vband{bit} dc={setting.vdd * ((band >> bit) & 1):g}" for bit in range(4)]
         runs += [f"alter vtune dc={level:g}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",

@@ -237,6 +237,7 @@ def probe_deck(setting):
     lines = ["bsc_vco probe"] + circuit(setting, {"pd": f"{setting.vdd:g}", "settle": f"{setting.vdd:g}",
                                                    "vtune": f"pwl(0 {PROBE_LEVEL} 1n {PROBE_LEVEL})"})
     lines += control_lines()
+    lines.append("save v(ckp) v(ckn)")
     for band, stop in probe_windows():
         segments = [Segment(band, PROBE_LEVEL, 0.0, START, stop)]
         lines += transient_lines(setting, f"probe_{band}", segments, 1 / (STEPS_PER_CYCLE * plan_hertz(band, PROBE_LEVEL)))
