@@ -249,3 +249,31 @@ Hand runs of the cp bench (`benches/cp.py --corner X`), schematic, no mismatch, 
 
 - Code 63 at ff and tt. The shared nodes load with the code (in the NOR variant at tt, hold_p stood about 70 mV higher at code 63 than at code 8), and the charge a unit delivers depends on the edge timing, so one driver width does not hold both codes at every corner. We did not find which shared node sets the difference.
 - The holds of the up side now release on a slow edge. A mismatch of the drivers moves every unit's charge together.
+
+## Pump benches over their CPU plan
+
+The spo and spur benches took 46.2 and 35.9 CPU-minutes for 10 samples at tt in the CI run at commit dd3d3a9, against 6 in the plan, and with the loop and model benches they held CI at its time limit. ngspice's own accounting (`rusage all`) of one spo run at tt without mismatch shows where the time goes. The six transients take 8,574 accepted and 2,689 rejected time points (about 204 accepted a cycle, 4.4 Newton iterations a point), the device evaluation is three quarters of the transient, and each operating point needs about 2,000 iterations of dynamic gmin stepping, about a sixth of the run.
+
+- Every transient of the spo, spur, vco, cpen and cp benches now runs on KLU (`.options klu`). The vco bench's noise deck keeps the sparse solver, because KLU gives wrong .noise results.
+- The spur bench runs its ring at 50 steps a cycle of 1200 MHz (16.7 ps, against 8 ps before), probes each band once and runs 0.6 and 0.85 V at the final band only.
+- The benches save only the vectors that they write. This moved no figure and gave no CPU difference that we could tell from the machine's load.
+
+Hand runs at tt without mismatch, schematic, each pair started at the same time on the shared machine (`benches/NAME.py --corner tt`):
+
+| bench | CPU before | CPU after | figures |
+|---|---|---|---|
+| spo | 146.7 s | 116.0 s | equal to the last printed digit |
+| spur | 138.0 s | 72.3 s | offsets and ripple equal; ring 0.06 to 0.08% slower from the step, gain 464.64 to 463.00 MHz/V, spur −40.14 to −40.18 dBc |
+| vco | 257.2 s | 224.2 s | equal but settle_error_pct (0.0648551 to 0.0648545) and op_start_error_pct (0.250249 to 0.250248) |
+| cpen | 41.8 s | 31.4 s | equal but the first up cycle (141.355 to 141.354 µA) |
+| cp | 96.4 s | 78.5 s | worst offset equal (32.697 ps); code 8 at 1.2 V moved from 21.996 to 22.135 ps |
+
+The cp and cpen benches hold vctrl with a bench source, and trap alternates the sign of the current into such a node from step to step, so KLU's different rounding turns into small changes of charge (0.003 fC at code 8 and 1.2 V, where that case still drifts by 1.7 fC over its six averaged cycles). The spo bench, whose vctrl is the filter, reads the same figures to the last digit.
+
+With KLU, 10 mismatch samples at tt took 19.1 CPU-minutes in the spo bench (89 to 164 s a sample) and 8.8 in the spur bench (46 to 67 s a sample), where the worst sample read 40.96 ps and −37.98 dBc (`signoff sim` at tt, schematic). Both stay above the plan's 6.
+
+Tried on the spo bench at tt and dropped:
+
+- Source stepping in place of gmin stepping (`gminsteps=0`) cut the run from about 116 to 82 CPU-s, but moved the offsets by up to 0.11 ps, because four settling cycles do not wash out a slightly different operating point.
+- `noopiter` read the same figures with no gain that we could measure.
+- `bypass=1` cut the run to 92 CPU-s, and the net charge no longer rose with the feedback phase, so the bench stopped without a figure.
