@@ -24,7 +24,7 @@ SEARCH_BANDS = (15, 11)
 SEARCH_ROUNDS = 3
 RING_LEVELS = (0.6, 0.70, 0.85)
 # Every ring run takes the same step, 50 a cycle of the 1200 MHz target, so that the levels of the gain
-# share their numerical error. The 1.5 GHz band-15 probe then gets about 40 steps a cycle.
+# share their numerical error. The band-15 probe, near 1.5 GHz at tt, then gets about 40 steps a cycle.
 RING_STEPS_PER_CYCLE = 50
 RING_SLOWEST_HZ = 700e6  # sets the window's length; a slower ring fails the bench
 RING_CYCLES = 4
