@@ -270,7 +270,12 @@ Hand runs at tt without mismatch, schematic, each pair started at the same time 
 
 The cp and cpen benches hold vctrl with a bench source, and trap alternates the sign of the current into such a node from step to step, so KLU's different rounding turns into small changes of charge (0.003 fC at code 8 and 1.2 V, where that case still drifts by 1.7 fC over its six averaged cycles). The spo bench, whose vctrl is the filter, reads the same figures to the last digit.
 
-With KLU, 10 mismatch samples at tt took 19.1 CPU-minutes in the spo bench (89 to 164 s a sample) and 8.8 in the spur bench (46 to 67 s a sample), where the worst sample read 40.96 ps and −37.98 dBc (`signoff sim` at tt, schematic). Both stay above the plan's 6.
+With KLU, 10 mismatch samples took these CPU-minutes (`signoff sim` at each corner, schematic, three samples at a time on the shared machine), against 46.2, 41.2 and 64.0 (spo) and 35.9, 28.9 and 40.8 (spur) in the CI run. The worst samples read the same offsets as that run, and the spur still meets −35 dBc. Both benches stay above the plan's 6.
+
+| bench | tt | ss | ff | worst sample at tt, ss, ff |
+|---|---|---|---|---|
+| spo | 19.1 | 13.0 | 18.7 | 40.96, 172.82, 63.30 ps |
+| spur | 8.8 | 7.9 | 11.6 | −37.98, −37.66, −37.60 dBc |
 
 Tried on the spo bench at tt and dropped:
 
