@@ -270,7 +270,7 @@ Hand runs at tt without mismatch, schematic, each pair started at the same time 
 
 The cp and cpen benches hold vctrl with a bench source, and trap alternates the sign of the current into such a node from step to step, so KLU's different rounding turns into small changes of charge (0.003 fC at code 8 and 1.2 V, where that case still drifts by 1.7 fC over its six averaged cycles). The spo bench, whose vctrl is the filter, reads the same figures to the last digit.
 
-With KLU, 10 mismatch samples took these CPU-minutes (`signoff sim` at each corner, schematic, three samples at a time on the shared machine), against 46.2, 41.2 and 64.0 (spo) and 35.9, 28.9 and 40.8 (spur) in the CI run. The worst samples read the same offsets as that run, and the spur still meets −35 dBc. Both benches stay above the plan's 6.
+With KLU, 10 mismatch samples took these CPU-minutes (`signoff sim` at each corner, schematic, two samples at a time at tt and three at ss and ff, on the shared machine), against 46.2, 41.2 and 64.0 (spo) and 35.9, 28.9 and 40.8 (spur) in the CI run. The worst samples read the same offsets as that run, and the spur still meets −35 dBc. Both benches stay above the plan's 6.
 
 | bench | tt | ss | ff | worst sample at tt, ss, ff |
 |---|---|---|---|---|
