@@ -61,7 +61,7 @@ def deck(setting, leading):
                        f"x{name}b {name}b_src 0 0 vlogic vlogic {name}b sky130_fd_sc_hd__inv_2"
                        for name, phase in (("up", "up"), ("dn", "dn")))
     return f"""bsc_cp with pump_en rising, {leading} leading
-{setting.includes()}.options method=trap reltol=1e-4
+{setting.includes()}.options method=trap reltol=1e-4 klu
 
 * SUPPLIES
 vdda vdda 0 {{vdd}}
@@ -104,6 +104,7 @@ cw_dnb dnb 0 3f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save i(vmeter) v(pump_en)
 tran 2p {stop:.6g} 0 {MAX_STEP:.4g}
 wrdata enable_{leading}.txt i(vmeter) v(pump_en)
 .endc
