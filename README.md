@@ -46,6 +46,34 @@ with CALK in its register (reset value 186), so that I_cp·K_vco/N stays near 12
 
 Every count may be one edge off. The band search keeps a band while its count is at most 28, so it may keep a band up to 1/28 fast, and every band rises at least 6.1% from 0.55 to 0.70 V, so the lock point still lies above GAIN's lower preset. With a difference of 12 to 15 counts, one count moves the code by about 7%. CALK is set so that the bandwidth and phase margin rows hold at tt, ss and ff for every count that the windows allow, not only for the counts that the model bench happens to read.
 
+## Registers and modes
+
+The registers are written and read on ref_clk. Every field not listed reads zero.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x0 | CTRL | run [0], bypass [1], pd [2], relock_auto [3]. Reset value: pd set |
+| 0x1 | RATIO | N [4:0]. A value outside 12 to 24 is refused, the last good N is kept and ratio_err is set |
+| 0x2 | BAND | override band [3:0], override enable [7] |
+| 0x3 | CODE | override code [5:0], override enable [7] |
+| 0x4 | CALK | calibration constant [7:0], reset value 186 |
+| 0x5 | STATUS | lock [0], cal_fail [1], band_fail [2], ratio_err [3], acq_fail [4], gain_repeat [5], ref_lost [6]. Read only, except that a write with bit 6 set clears ref_lost; a loss in the same cycle keeps it set |
+| 0x6, 0x7, 0x8 | BAND_RD, CODE_RD, COUNT_RD | chosen band, chosen code, last count difference (read only) |
+| 0x9 | STATE | sequencer state [3:0], GAIN repeats [7:4] (read only) |
+
+| Mode | Entered by | Analog blocks | Outputs | Left by |
+|---|---|---|---|---|
+| Run | run = 1, pd = 0, bypass = 0 | On from BIAS | Low until LOCKED, then the PLL's clocks through the glitch-free gate | Any other mode |
+| Idle | run = 0, pd = 0, bypass = 0 | Down (analog_pd and div_rst high), from the fifth reference edge after out_en falls | Low | run = 1, which starts again from BIAS |
+| Bypass | bypass = 1, pd = 0 | Down. The bypass select rises only once analog_pd is high | clk_i and clk_q carry ref_clk, clk_ib and clk_qb its inverse | bypass = 0: the select falls first and analog_pd one reference cycle later; with run set the loop starts from BIAS |
+| Power-down | pd = 1 (the reset value) | Down, from the fifth reference edge after out_en falls | Low, even with bypass set | pd = 0: BIAS with run set, Idle otherwise |
+| Reset | rst_n low | The band drops to 0 at once, so the ring can only slow down while the gate closes. analog_pd rises at the fifth rising reference edge (80 to 100 ns) | out_en and lock fall at once | rst_n high: registers at their reset values, sequencer in OFF |
+| Reference loss | No reference edge for 4 feedback edges while the pump runs (ACQUIRE, LOCKED, HALT) | Stay on | out_en and lock fall without a reference edge (within 7 and 8 feedback edges in the logic bench), so the outputs go low through the glitch-free gate | When the reference returns the sequencer restarts from PRESET with relock_auto set, and waits in HALT without it. ref_lost stays set until cleared |
+
+The watchdog runs in the fb_clk domain. It sees a toggle flop of ref_clk (on the falling edge, half a period away from a locked feedback edge) through a two-flop synchroniser, and it is armed only while the pump runs, because in the band search an overridden band can run the feedback more than three times faster than the reference. A reference lost during BIAS to GAIN therefore stalls the calibration without setting ref_lost, and the outputs are still low there.
+
+analog_pd waits for out_en to have been low for four whole reference cycles, so that the output gate always closes on a running ring. The five flops of that wait have no reset, because a reset would hold them for as long as rst_n is low. At power-up analog_pd is therefore known only from the fifth reference edge with rst_n low, and the reset test (`benches/logic/bsc_reset_tb.sv`) checks it from there on; every other output is checked before the first edge.
+
 ## Results
 
 Every figure below comes from the schematic: the pump is drawn, but the benches of the whole IP still simulate its schematic (see the pump layout below). The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit dd3d3a9 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
