@@ -60,14 +60,14 @@ def case_name(code, volts):
     return f"code{code}_{volts:.2f}v"
 
 
-def deck(setting):
-    """The pump alone with vctrl held, one transient for each code and control voltage in one session."""
+def deck(setting, cases):
+    """The pump alone with vctrl held, one transient for each (code, volts) case in one session."""
     if setting.corner not in WIDTHS:
         raise ValueError(f"no pulse width for the corner {setting.corner!r}")
     width = WIDTHS[setting.corner]
     edges = reference_edges()
     stop = edges[-1] + PERIOD - WINDOW_LEAD
-    first_code, first_volts = CODES[0], VOLTS[0]
+    first_code, first_volts = cases[0]
     codes = "\n".join(f"vcode{k} code_src{k} 0 {{vdd*{bit}}}\nxcode{k} code_src{k} 0 0 vlogic vlogic code{k} sky130_fd_sc_hd__buf_1"
                       for k, bit in enumerate(bits(first_code)))
     # Each phase comes from its own kit inverter, so the sources carry the inverted levels.
@@ -77,12 +77,11 @@ def deck(setting):
                        f"x{phase}b {phase}b_src 0 0 vlogic vlogic {phase}b sky130_fd_sc_hd__inv_2"
                        for phase in ("up", "dn"))
     runs = ["save i(vmeter) v(xcp.upb_i) v(xcp.dn_i)"]
-    for code in CODES:
-        for volts in VOLTS:
-            runs += [f"alter vcode{k} dc = {setting.vdd * bit}" for k, bit in enumerate(bits(code))]
-            runs += [f"alter vhold dc = {volts}",
-                     f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
-                     f"wrdata {case_name(code, volts)}.txt i(vmeter) v(xcp.upb_i) v(xcp.dn_i)"]
+    for code, volts in cases:
+        runs += [f"alter vcode{k} dc = {setting.vdd * bit}" for k, bit in enumerate(bits(code))]
+        runs += [f"alter vhold dc = {volts}",
+                 f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
+                 f"wrdata {case_name(code, volts)}.txt i(vmeter) v(xcp.upb_i) v(xcp.dn_i)"]
     control = "\n".join(runs)
     return f"""bsc_cp alone with equal up and dn pulses
 {setting.includes()}.include {BIAS}
@@ -174,23 +173,38 @@ def case_offset(path, code, width, vdd):
     return offset, up, down, equal, drift, problems
 
 
+def report_case(setting, code, volts):
+    """Prints one case's figures; returns its |offset| (nan where it has none) and the reasons it cannot stand."""
+    name = case_name(code, volts)
+    offset, up, down, equal, drift, found = case_offset(setting.folder / f"{name}.txt", code,
+                                                        WIDTHS[setting.corner], setting.vdd)
+    if np.isfinite(offset):
+        print(f"offset_{name}_ps = {offset * 1e12:.3f}")
+    print(f"charge_{name}_fc = {equal * 1e15:.4f}")
+    print(f"drift_{name}_fc = {drift * 1e15:.4f}")
+    print(f"iup_{name}_ua = {up * 1e6:.3f}")
+    print(f"idn_{name}_ua = {down * 1e6:.3f}")
+    return abs(offset), found
+
+
 def main():
     setting = spice.setting(["bsc_cp", "bsc_cp_amp"], description="pump offset with equal pulses")
-    spice.run(deck(setting), setting.folder, "cp", minutes=30)
-    worst, problems = 0.0, []
-    for code in CODES:
-        for volts in VOLTS:
-            name = case_name(code, volts)
-            offset, up, down, equal, drift, found = case_offset(setting.folder / f"{name}.txt", code,
-                                                                WIDTHS[setting.corner], setting.vdd)
-            problems += found
-            if np.isfinite(offset):
-                print(f"offset_{name}_ps = {offset * 1e12:.3f}")
-                worst = max(worst, abs(offset))
-            print(f"charge_{name}_fc = {equal * 1e15:.4f}")
-            print(f"drift_{name}_fc = {drift * 1e15:.4f}")
-            print(f"iup_{name}_ua = {up * 1e6:.3f}")
-            print(f"idn_{name}_ua = {down * 1e6:.3f}")
+    cases = [(code, volts) for code in CODES for volts in VOLTS]
+
+    # The first case runs alone, so a pump whose pulses do not reach its switches stops the bench
+    # before the other five transients are spent on it.
+    spice.run(deck(setting, cases[:1]), setting.folder, "cp_first", minutes=30)
+    worst, problems = report_case(setting, *cases[0])
+    if problems:
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
+        raise measure.MeasureError("; ".join(problems) + f"; the other {len(cases) - 1} cases were not run")
+
+    spice.run(deck(setting, cases[1:]), setting.folder, "cp", minutes=30)
+    for case in cases[1:]:
+        offset, found = report_case(setting, *case)
+        problems += found
+        if np.isfinite(offset):
+            worst = max(worst, offset)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if problems:
         raise measure.MeasureError("; ".join(problems))

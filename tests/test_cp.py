@@ -70,7 +70,7 @@ def test_deck_refuses_an_unknown_corner():
             return ""
 
     with pytest.raises(ValueError):
-        cp.deck(Setting())
+        cp.deck(Setting(), [(8, 0.5)])
 
 
 def write_checked_run(path, net, up, down, gate_width):
