@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bsc import measure, spice  # noqa: E402
 
 OUTPUTS = ("clk_i", "clk_ib", "clk_q", "clk_qb")
-PAIRS = (("clk_i", "clk_q"), ("clk_ib", "clk_qb"))
+PAIRS = {"": ("clk_i", "clk_q"), "b": ("clk_ib", "clk_qb")}
+SUPPLIES = {"ring_bias": "vdda", "div2": "vdda_div2", "conv": "vdda_out", "logic": "vccd"}
 REF_PERIOD = 20e-9
 
 # RING SETTINGS
@@ -29,10 +30,14 @@ BURST = (0.2e-9, 0.7e-9, 1.2e-9, 1.7e-9)
 OUT_EN_RISE = 1e-9
 # The converters' bias feedback settles with a time constant of about 5 ns. Each ring frequency
 # therefore runs a transient of its own from its own operating point, SETTLE long before its
-# window, which settles closer than a change of band in one run does in the same time.
+# window, which settles closer than a change of band in one run does in the same time. Under
+# mismatch the I and Q converters start up to 2.6 deg apart at either frequency, and 20 ns leaves
+# about 0.1 deg of it; 10 ns left 0.7 deg.
 SETTLE = 20e-9
 WINDOW_CYCLES = 3
-STEPS_PER_CYCLE = 50  # of the ring, which sets each transient's largest step
+# Both rings take the largest step of 50 a cycle at 1200 MHz. At 50 a cycle of the 600 MHz ring
+# (33 ps) its I/Q errors were off by up to 0.6 deg against a run at 4 ps.
+STEP_MAX = 1e-6 / 1200 / 50
 
 
 def pwl(points):
@@ -82,7 +87,10 @@ def deck(setting, title, controls, analysis, options="method=trap"):
 {setting.includes()}.options {options}
 
 * SUPPLIES
+* The divider and the converters' first stages have supplies of their own for their currents.
 vdda vdda 0 {{vdd}}
+vdda_div2 vdda_div2 0 {{vdd}}
+vdda_out vdda_out 0 {{vdd}}
 vccd vccd 0 {{vdd}}
 vlogic vlogic 0 {{vdd}}
 
@@ -116,8 +124,8 @@ cpresc_p ckp 0 3.3f $ bsc_presc clock input
 cpresc_n ckn 0 3.3f
 
 * DIVIDER AND OUTPUTS
-xdiv2 vdda 0 ckp ckn ib_div2 ip in qp qn bsc_div2
-xout vdda 0 vccd 0 ip in qp qn ib_buf ref_clk out_en bypass analog_pd clk_i clk_ib clk_q clk_qb bsc_outbuf
+xdiv2 vdda_div2 0 ckp ckn ib_div2 ip in qp qn bsc_div2
+xout vdda_out 0 vccd 0 ip in qp qn ib_buf ref_clk out_en bypass analog_pd clk_i clk_ib clk_q clk_qb bsc_outbuf
 cw_ip ip 0 5f
 cw_in in 0 5f
 cw_qp qp 0 5f
@@ -170,6 +178,13 @@ def corner_points(setting):
     return RING_POINTS[setting.corner]
 
 
+def signed_worst(errors):
+    """The error of largest magnitude, with its sign."""
+    if not errors:
+        raise measure.MeasureError("no I/Q errors")
+    return max(errors, key=abs)
+
+
 def figures_of(setting, mhz, wave, start, stop, figures):
     """Ring frequency, I/Q errors, duty and shortest phase over one window."""
     hertz = measure.frequency(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0, start, stop)
@@ -178,13 +193,13 @@ def figures_of(setting, mhz, wave, start, stop, figures):
     figures[f"ring_{mhz}_mhz"] = hertz / 1e6
 
     found = {output: edges(wave, output, setting.vdd / 2, start, stop) for output in OUTPUTS}
-    worst = []
-    for first, second in PAIRS:
-        errors = measure.quadrature_errors(*found[first], *found[second])
-        if first == "clk_i":
-            figures[f"iq_rise_{mhz}_deg"], figures[f"iq_fall_{mhz}_deg"] = errors
-        worst += [abs(error) for error in errors]
-    figures[f"iq_err_{mhz}_deg"] = max(worst)
+    errors = []
+    for pair, (first, second) in PAIRS.items():
+        rise, fall = measure.quadrature_errors(*found[first], *found[second])
+        figures[f"iq_rise{pair}_{mhz}_deg"], figures[f"iq_fall{pair}_{mhz}_deg"] = rise, fall
+        errors += [rise, fall]
+    figures[f"iq_signed_{mhz}_deg"] = signed_worst(errors)
+    figures[f"iq_err_{mhz}_deg"] = abs(figures[f"iq_signed_{mhz}_deg"])
 
     duties = [measure.duty_pct(*found[output]) for output in OUTPUTS]
     figures[f"duty_min_{mhz}_pct"] = min(duties)
@@ -193,8 +208,9 @@ def figures_of(setting, mhz, wave, start, stop, figures):
     # The shortest phase is scaled to the exact ring frequency, which the bench reaches only nearly.
     scale = (2e-6 / mhz) / measure.mean_period(found["clk_i"][0])
     figures[f"pulse_min_{mhz}_ns"] = min(measure.shortest_phase(*found[output]) for output in OUTPUTS) * scale * 1e9
-    supply = wave["i(vdda)"] + wave["i(vccd)"]
-    figures[f"current_{mhz}_ma"] = measure.mean_current(wave["time"], supply, start, stop) * 1e3
+    for block, supply in SUPPLIES.items():
+        figures[f"current_{block}_{mhz}_ma"] = measure.mean_current(wave["time"], wave[f"i({supply})"], start, stop) * 1e3
+    figures[f"current_{mhz}_ma"] = sum(figures[f"current_{block}_{mhz}_ma"] for block in SUPPLIES)
 
 
 def main():
@@ -206,24 +222,24 @@ def main():
     bits, tune = ring_controls(*points[frequencies[0]], setting.vdd)
     controls = {"ref": reference_edges(stop, BURST), "out_en": step(OUT_EN_RISE, "0", "{vdd}"),
                 "bypass": [(0.0, "0")], "pd": [(0.0, "0")], "bits": bits, "vtune": tune}
-    vectors = "v(ckp) v(ckn) " + " ".join(f"v({output})" for output in OUTPUTS) + " i(vdda) i(vccd)"
+    vectors = "v(ckp) v(ckn) " + " ".join(f"v({output})" for output in OUTPUTS) + "".join(f" i({supply})" for supply in SUPPLIES.values())
 
     # One transient a ring frequency, in one session so that the netlist is parsed once
     analysis = []
     for index, mhz in enumerate(frequencies):
         if index:
             analysis += ring_alters(*points[mhz], setting.vdd)
-        step_max = 1e-6 / mhz / STEPS_PER_CYCLE
-        analysis += [f"tran 1p {window(mhz)[2]:.4e} 0 {step_max:.4e}", f"wrdata iq_{mhz}.txt {vectors}"]
-    spice.run(deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: I/Q phase", controls, "\n".join(analysis)),
-              setting.folder, "iq")
+        analysis += [f"tran 1p {window(mhz)[2]:.4e} 0 {STEP_MAX:.4e}", f"wrdata iq_{mhz}.txt {vectors}"]
+    spice.run(deck(setting, "bsc_vco, bsc_div2 and bsc_outbuf on bsc_bias: I/Q phase", controls, "\n".join(analysis),
+                   "method=trap klu"), setting.folder, "iq")
 
     figures = {}
     for mhz in frequencies:
         wave = read(setting.folder / f"iq_{mhz}.txt", vectors.split())
         start, end, _ = window(mhz)
         figures_of(setting, mhz, wave, start, end, figures)
-    figures["phase_error_deg"] = max(figures[f"iq_err_{mhz}_deg"] for mhz in frequencies)
+    figures["phase_error_signed_deg"] = signed_worst([figures[f"iq_signed_{mhz}_deg"] for mhz in frequencies])
+    figures["phase_error_deg"] = abs(figures["phase_error_signed_deg"])
     figures["duty_min_pct"] = min(figures[f"duty_min_{mhz}_pct"] for mhz in frequencies)
     figures["duty_max_pct"] = max(figures[f"duty_max_{mhz}_pct"] for mhz in frequencies)
     figures["pulse_min_ns"] = figures[f"pulse_min_{max(frequencies)}_ns"]

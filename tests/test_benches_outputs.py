@@ -63,3 +63,55 @@ def test_window_holds_whole_cycles_of_a_slow_ring():
         assert stop - start == pytest.approx(outputs.WINDOW_CYCLES * slowest)
     assert outputs.window(600)[1] - outputs.window(600)[0] == pytest.approx(
         2 * (outputs.window(1200)[1] - outputs.window(1200)[0]))
+
+
+# SIGNED I/Q ERRORS AND SUPPLY CURRENTS
+
+def square(time, rises, falls, vdd, edge=20e-12):
+    """A clock with straight edges of edge length centred on the given times."""
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        level += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1)
+    return vdd * level
+
+
+def quadrature_wave(rise_deg, fall_deg, vdd=1.8, mhz=1200):
+    period = 2e-6 / mhz
+    time = np.arange(0, 30e-9, 1e-12)
+    starts = 1e-9 + np.arange(16) * period
+    late_rise, late_fall = (period / 4 + error / 360 * period for error in (rise_deg, fall_deg))
+    wave = {"time": time, "v(ckp)": np.sin(2 * np.pi * mhz * 1e6 * time), "v(ckn)": np.zeros_like(time),
+            "v(clk_i)": square(time, starts, starts + period / 2, vdd),
+            "v(clk_q)": square(time, starts + late_rise, starts + period / 2 + late_fall, vdd)}
+    wave["v(clk_ib)"], wave["v(clk_qb)"] = vdd - wave["v(clk_i)"], vdd - wave["v(clk_q)"]
+    for index, supply in enumerate(outputs.SUPPLIES.values()):
+        wave[f"i({supply})"] = np.full_like(time, -1e-3 * (index + 1))
+    return wave
+
+
+def test_signed_errors_keep_their_sign():
+    setting = type("Setting", (), {"vdd": 1.8, "corner": "tt"})()
+    figures = {}
+    outputs.figures_of(setting, 1200, quadrature_wave(1.0, -1.5), 5e-9, 25e-9, figures)
+    assert figures["iq_rise_1200_deg"] == pytest.approx(1.0, abs=0.02)
+    assert figures["iq_fall_1200_deg"] == pytest.approx(-1.5, abs=0.02)
+    # The complements pair the other edges.
+    assert figures["iq_riseb_1200_deg"] == pytest.approx(-1.5, abs=0.02)
+    assert figures["iq_fallb_1200_deg"] == pytest.approx(1.0, abs=0.02)
+    assert figures["iq_signed_1200_deg"] == pytest.approx(-1.5, abs=0.02)
+    assert figures["iq_err_1200_deg"] == pytest.approx(1.5, abs=0.02)
+    assert figures["current_ring_bias_1200_ma"] == pytest.approx(1.0)
+    assert figures["current_logic_1200_ma"] == pytest.approx(4.0)
+    assert figures["current_1200_ma"] == pytest.approx(10.0)
+
+
+def test_signed_worst_and_missing_input(tmp_path):
+    assert outputs.signed_worst([0.3, -0.7, 0.5]) == -0.7
+    assert outputs.signed_worst([0.3, 0.9, -0.5]) == 0.9
+    with pytest.raises(MeasureError):
+        outputs.signed_worst([])
+    # A wave file without the divider's supply column is refused.
+    path = tmp_path / "iq_1200.txt"
+    path.write_text("time v(ckp) i(vdda)\n0 0 0\n1e-12 0.1 0\n2e-12 0.2 0\n")
+    with pytest.raises(MeasureError):
+        outputs.read(path, ["v(ckp)", "i(vdda)", "i(vdda_div2)"])
