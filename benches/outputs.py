@@ -178,13 +178,6 @@ def corner_points(setting):
     return RING_POINTS[setting.corner]
 
 
-def signed_worst(errors):
-    """The error of largest magnitude, with its sign."""
-    if not errors:
-        raise measure.MeasureError("no I/Q errors")
-    return max(errors, key=abs)
-
-
 def figures_of(setting, mhz, wave, start, stop, figures):
     """Ring frequency, I/Q errors, duty and shortest phase over one window."""
     hertz = measure.frequency(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0, start, stop)
@@ -198,8 +191,7 @@ def figures_of(setting, mhz, wave, start, stop, figures):
         rise, fall = measure.quadrature_errors(*found[first], *found[second])
         figures[f"iq_rise{pair}_{mhz}_deg"], figures[f"iq_fall{pair}_{mhz}_deg"] = rise, fall
         errors += [rise, fall]
-    figures[f"iq_signed_{mhz}_deg"] = signed_worst(errors)
-    figures[f"iq_err_{mhz}_deg"] = abs(figures[f"iq_signed_{mhz}_deg"])
+    figures[f"iq_err_{mhz}_deg"] = max(abs(error) for error in errors)
 
     duties = [measure.duty_pct(*found[output]) for output in OUTPUTS]
     figures[f"duty_min_{mhz}_pct"] = min(duties)
@@ -238,8 +230,7 @@ def main():
         wave = read(setting.folder / f"iq_{mhz}.txt", vectors.split())
         start, end, _ = window(mhz)
         figures_of(setting, mhz, wave, start, end, figures)
-    figures["phase_error_signed_deg"] = signed_worst([figures[f"iq_signed_{mhz}_deg"] for mhz in frequencies])
-    figures["phase_error_deg"] = abs(figures["phase_error_signed_deg"])
+    figures["phase_error_deg"] = max(figures[f"iq_err_{mhz}_deg"] for mhz in frequencies)
     figures["duty_min_pct"] = min(figures[f"duty_min_{mhz}_pct"] for mhz in frequencies)
     figures["duty_max_pct"] = max(figures[f"duty_max_{mhz}_pct"] for mhz in frequencies)
     figures["pulse_min_ns"] = figures[f"pulse_min_{max(frequencies)}_ns"]

@@ -98,18 +98,13 @@ def test_signed_errors_keep_their_sign():
     # The complements pair the other edges.
     assert figures["iq_riseb_1200_deg"] == pytest.approx(-1.5, abs=0.02)
     assert figures["iq_fallb_1200_deg"] == pytest.approx(1.0, abs=0.02)
-    assert figures["iq_signed_1200_deg"] == pytest.approx(-1.5, abs=0.02)
     assert figures["iq_err_1200_deg"] == pytest.approx(1.5, abs=0.02)
     assert figures["current_ring_bias_1200_ma"] == pytest.approx(1.0)
     assert figures["current_logic_1200_ma"] == pytest.approx(4.0)
     assert figures["current_1200_ma"] == pytest.approx(10.0)
 
 
-def test_signed_worst_and_missing_input(tmp_path):
-    assert outputs.signed_worst([0.3, -0.7, 0.5]) == -0.7
-    assert outputs.signed_worst([0.3, 0.9, -0.5]) == 0.9
-    with pytest.raises(MeasureError):
-        outputs.signed_worst([])
+def test_missing_supply_column(tmp_path):
     # A wave file without the divider's supply column is refused.
     path = tmp_path / "iq_1200.txt"
     path.write_text("time v(ckp) i(vdda)\n0 0 0\n1e-12 0.1 0\n2e-12 0.2 0\n")
