@@ -14,12 +14,16 @@ cw_ib ib vssa 2f
 * off the CML line: a plain 12 kohm fed back 70 uA, which moved the line by 60 mV and upset the
 * divider at a 600 MHz ring. The loop settles in about 20 ns. The second stage is a nand with
 * pd_b that holds the converter output high in power-down, where the first stage floats.
+* The inverter's trip point sets the duty cycle, so its threshold mismatch does. The pfet is 8.5 um^2
+* (3.7 mV at A_VT 10.89 mV um) and the nfet 4.6 um^2 (2.5 mV at 5.46 mV um), 2.1 mV at the trip
+* point against 3.0 mV at 12/0.35 and 8/0.3. The trip point sits 44 mV lower at tt, which centres
+* the outputs' duty cycle at 50.0 to 50.7% in place of 48.8 to 49.8%.
 xcc_ip ip ac_ip sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrf_ip amp_ip fb_ip vssa sky130_fd_pr__res_high_po w=0.35 l=13
 xcf_ip fb_ip vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrb_ip fb_ip ac_ip vssa sky130_fd_pr__res_high_po w=0.35 l=13
-xmap_ip amp_ip ac_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xman_ip amp_ip ac_ip foot_ip vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmap_ip amp_ip ac_ip vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xman_ip amp_ip ac_ip foot_ip vssa sky130_fd_pr__nfet_01v8_lvt w=11 l=0.42 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xmaf_ip foot_ip pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp_ip conv_ip amp_ip vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_ip conv_ip pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -29,8 +33,8 @@ xcc_in in ac_in sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrf_in amp_in fb_in vssa sky130_fd_pr__res_high_po w=0.35 l=13
 xcf_in fb_in vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrb_in fb_in ac_in vssa sky130_fd_pr__res_high_po w=0.35 l=13
-xmap_in amp_in ac_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xman_in amp_in ac_in foot_in vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmap_in amp_in ac_in vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xman_in amp_in ac_in foot_in vssa sky130_fd_pr__nfet_01v8_lvt w=11 l=0.42 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xmaf_in foot_in pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp_in conv_in amp_in vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_in conv_in pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -40,8 +44,8 @@ xcc_qp qp ac_qp sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrf_qp amp_qp fb_qp vssa sky130_fd_pr__res_high_po w=0.35 l=13
 xcf_qp fb_qp vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrb_qp fb_qp ac_qp vssa sky130_fd_pr__res_high_po w=0.35 l=13
-xmap_qp amp_qp ac_qp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xman_qp amp_qp ac_qp foot_qp vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmap_qp amp_qp ac_qp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xman_qp amp_qp ac_qp foot_qp vssa sky130_fd_pr__nfet_01v8_lvt w=11 l=0.42 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xmaf_qp foot_qp pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp_qp conv_qp amp_qp vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_qp conv_qp pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -51,8 +55,8 @@ xcc_qn qn ac_qn sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrf_qn amp_qn fb_qn vssa sky130_fd_pr__res_high_po w=0.35 l=13
 xcf_qn fb_qn vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 xrb_qn fb_qn ac_qn vssa sky130_fd_pr__res_high_po w=0.35 l=13
-xmap_qn amp_qn ac_qn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xman_qn amp_qn ac_qn foot_qn vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmap_qn amp_qn ac_qn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xman_qn amp_qn ac_qn foot_qn vssa sky130_fd_pr__nfet_01v8_lvt w=11 l=0.42 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xmaf_qn foot_qn pd_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsp_qn conv_qn amp_qn vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmsh_qn conv_qn pd_b vccd vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
