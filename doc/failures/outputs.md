@@ -108,3 +108,36 @@ These are the failures we met while bringing up the quadrature divider and the o
 - The bench sets band and vtune from a table per corner, and the larger capacitors lowered every band by 6 to 9%.
 - The table now holds band 4 at 0.735 V and band 11 at 0.86 V at tt, band 7 at 0.82 V and band 14 at 0.875 V at ss, and band 1 at 0.5 V and band 7 at 0.9 V at ff. Without mismatch the ring runs at 604 and 1194 MHz (tt), 608 and 1189 MHz (ss), and 588 and 1173 MHz (ff). With 10 samples a corner (`signoff sim` of the iq bench) the worst I/Q error is 1.37, 1.44 and 1.22 deg and the shortest phase 0.813, 0.808 and 0.815 ns.
 - A table per corner breaks whenever the band plan moves. A short band search inside the bench would not.
+
+## I/Q spread on a second draw of samples
+
+- What failed: a second draw of 10 mismatch samples a corner, kept out of design, read 2.54 deg at tt and 3.26 deg at ss (2 of 30 samples over 2 deg), where the signed-off samples read at most 1.44 deg. The spread at ss was 0.74 deg.
+- Why, in the bench: the 600 MHz transient ran at 50 steps of its own ring cycle (33 ps). Against a 4 ps step its errors were off by up to 0.6 deg (sample 4 at tt read -1.366 deg where the fine run reads -0.760 deg). At the 1200 MHz step (16.7 ps) the two agree within 0.05 deg, so both transients now take that step. A 10 ns settle in place of 20 ns left up to 0.7 deg of the converters' uneven start at 1200 MHz, so the settle stays. KLU left every 1200 MHz figure of the 10 tt samples equal to five digits.
+- Why, in the circuit: we ran the tt samples 1 to 6 at 1200 MHz with mismatch left on in one block at a time (a local mismatch_factor of 0 in the other subcircuits) and read the spread of each signed error (rising and falling edges of clk_i/clk_q and clk_ib/clk_qb).
+
+| Mismatch on | Spread of the four signed errors |
+|---|---|
+| every block | 0.64, 0.52, 0.48, 0.91 deg |
+| ring and bias | 0.29, 0.37, 0.29, 0.39 deg |
+| divide-by-two | 0.27, 0.36, 0.20, 0.39 deg |
+| converters | 0.13, 0.25, 0.27, 0.33 deg |
+| gate, mux and drivers | 0.19, 0.16, 0.16, 0.13 deg |
+
+- Single offsets without mismatch (tt, 1200 MHz, 10 mV on one gate) moved the errors by about 0.5 deg for a divider clock switch, 0.3 deg for the ring buffer's input device, 0.4 deg on one edge for a converter inverter device, 0.2 to 0.3 deg on one edge for a converter's second stage, 0.1 to 0.2 deg for a divider input or cross device, and 0.6 deg for 5 mV on one divider tail. A load 2% high moved them by 0.1 deg.
+- Note that the kit multiplies the threshold mismatch of nfet_01v8 by its length and width factors (about 2.1 at l = 0.15), so a minimum-length regular NMOS matches half as well as A_VT = 3.36 mV um suggests. The clock path's 4 um NMOS and the converters' second stages are of this kind.
+- What we tried, on the same samples (tt, 1200 MHz, rms of the four errors over samples 1 to 6 with mismatch in that block alone):
+
+| Change | Divider alone | Converters alone |
+|---|---|---|
+| as signed off | 0.33 deg | 0.25 deg |
+| clock switches 16 um | 0.27 deg | |
+| cross pairs 16 um | 0.36 deg | |
+| clock switches 16 um, loads 4/8.4 | 0.26 deg | |
+| and tails 88/1 | 0.26 deg | |
+| and input pairs 27 um | 0.23 deg | |
+| inverters 17/0.5 and 11/0.42 (lvt) | | 0.30 deg |
+| inverters 20/0.6 (lvt) and 14/0.3 (regular) | | 0.25 deg, 49.3% duty |
+
+  Regular-threshold inverters (16/0.35 and 10/0.3) put the trip point at 0.71 V and the duty cycle at 56%. A second stage of twice the area (12/0.3 and 8/0.3) left the spread as it was and took the duty cycle down to 46.3% and the shortest phase to 0.770 ns (tt, 10 samples).
+- Fix, so far: the divider takes the last row (16 um clock switches, 88/1 tails, 27 um input pairs, 4/8.4 loads) and the converters the 17/0.5 and 11/0.42 inverters, whose trip point sits 44 mV lower and centres the duty cycle. Over 10 samples the spread of the signed errors is 0.52 to 0.82 deg at tt, 0.64 to 0.91 deg at ss and 0.43 to 0.69 deg at ff at 1200 MHz, and 0.39 to 0.65 deg at 600 MHz (the tt, ss and ff runs of the iq bench, schematic). The shortest phase rose from 0.813, 0.808 and 0.815 ns to 0.822, 0.823 and 0.826 ns. The divider and converters draw 3.04 mA at tt near 1200 MHz in place of 3.14 mA (without mismatch).
+- Still failing: on the second draw (seed 2) the spread at 1200 MHz is 0.64 to 0.97 deg at tt, 0.82 to 1.19 deg at ss and 0.51 to 0.69 deg at ff, and two ss samples read 2.22 and 2.32 deg against the 2 deg row. Five of the eight spread rows are missed at ss on the first draw. The ring and the clock path after the converters carry about half of the variance and are outside these two blocks, and the sums of the single-block spreads fall short of the whole, so the blocks do not add alone.
