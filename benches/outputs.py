@@ -31,8 +31,8 @@ OUT_EN_RISE = 1e-9
 # The converters' bias feedback settles with a time constant of about 5 ns. Each ring frequency
 # therefore runs a transient of its own from its own operating point, SETTLE long before its
 # window, which settles closer than a change of band in one run does in the same time. Under
-# mismatch the I and Q converters start up to 2.6 deg apart at either frequency, and 20 ns leaves
-# about 0.1 deg of it; 10 ns left 0.7 deg.
+# mismatch the I and Q converters start up to 2.6 deg apart, and 20 ns leaves about 0.1 deg of it;
+# 10 ns left 0.7 deg at 1200 MHz.
 SETTLE = 20e-9
 WINDOW_CYCLES = 3
 # Both rings take the largest step of 50 a cycle at 1200 MHz. At 50 a cycle of the 600 MHz ring
