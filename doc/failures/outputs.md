@@ -140,4 +140,4 @@ These are the failures we met while bringing up the quadrature divider and the o
 
   Regular-threshold inverters (16/0.35 and 10/0.3) put the trip point near 0.72 V and the duty cycle at 56%. A second stage of twice the area (12/0.3 and 8/0.3) left the spread as it was and took the duty cycle down to 46.3% and the shortest phase to 0.770 ns (tt, 10 samples). Its NMOS alone at 8/0.3 (3.3 mV in place of 9.1 mV) read 0.57 to 0.72 deg at tt against 0.52 to 0.82 deg, and the shortest phase fell to 0.810 ns (tt, 10 samples).
 - Fix, so far: the divider takes the fifth row (16 um clock switches, 88/1 tails, 27 um input pairs, 4/8.4 loads) and the converters the 17/0.5 and 11/0.42 inverters, whose trip point sits 44 mV lower and centres the duty cycle. Over 10 samples the spread of the signed errors is 0.52 to 0.82 deg at tt, 0.64 to 0.91 deg at ss and 0.43 to 0.69 deg at ff at 1200 MHz, and 0.41 to 0.65 deg at 600 MHz (the tt, ss and ff runs of the iq bench, schematic). The shortest phase rose from 0.813, 0.808 and 0.815 ns to 0.822, 0.823 and 0.826 ns. At tt near 1200 MHz without mismatch the divider draws 0.95 mA in place of 1.04 mA, and the converters' first stages 0.91 mA as before.
-- Still failing: on the second draw (seed 2) the spread at 1200 MHz is 0.64 to 0.97 deg at tt, 0.82 to 1.19 deg at ss and 0.51 to 0.69 deg at ff, and two ss samples read 2.23 and 2.32 deg against the 2 deg row. Four of the eight spread rows are missed at ss on the first draw. With these sizes and mismatch on in the ring, bias, gate, mux and drivers alone, the spread at tt is still 0.31 to 0.48 deg (samples 1 to 6, 1200 MHz), against 0.24 to 0.53 deg from the divider and converters alone. The rest of the clock path is outside these two blocks, and the single-block spreads add up to less than the whole, so the blocks' shares do not simply add.
+- Still failing: on the second draw (seed 2) the spread at 1200 MHz is 0.64 to 0.97 deg at tt, 0.82 to 1.19 deg at ss and 0.51 to 0.69 deg at ff, and two ss samples read 2.23 and 2.32 deg against the 2 deg row. The previous sizes on the same draw and bench read 2.06 deg at tt and 2.54 deg at ss, with spreads of 0.71 to 1.06 and 0.89 to 1.36 deg. Four of the eight spread rows are missed at ss on the first draw. With these sizes and mismatch on in the ring, bias, gate, mux and drivers alone, the spread at tt is still 0.31 to 0.48 deg (samples 1 to 6, 1200 MHz), against 0.24 to 0.53 deg from the divider and converters alone. The rest of the clock path is outside these two blocks, and the single-block spreads add up to less than the whole, so the blocks' shares do not simply add.
