@@ -46,8 +46,8 @@ RAMP = 50e-12
 RESIDUAL = 2e-4
 WAIT_LEAST = 3e-9
 
-# Each output drives a bsc_presc and a bsc_div2 input (about 15 fF each) and 12 fF of wire.
-LOAD = "42f"
+# Each output drives a bsc_presc input (about 15 fF), a bsc_div2 clock input (about 44 fF) and 12 fF of wire.
+LOAD = "71f"
 
 # Start-up sequence: analog_pd falls, settle is high for the 32 reference cycles of BIAS.
 PD_FALL = 5e-9
