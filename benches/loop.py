@@ -3,10 +3,12 @@
 import argparse
 import json
 import os
+import resource
 import select
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -720,7 +722,6 @@ def settling_run(setting, fit):
             raise measure.MeasureError(f"the settling pre-run has {reference.size} reference, {feedback.size} "
                                        f"feedback and {clock.size} divider clock edges; one of each expected")
         first_edge, stage = float(feedback[0]), float(feedback[0] - clock[0])
-        figure("settling_stage_ps", stage * 1e12)
         source = first_edge - (reference[0] - TRIAL_EDGE)
         stop = first_edge + SETTLING_CYCLES * REFERENCE_PERIOD + 5e-9
         commands = [f"alter @vref[pulse] = [ 0 {vdd:g} {source:.6e} 100p 100p 9.9n 20n ]"]
@@ -854,18 +855,33 @@ def stage_loop(setting):
         before = edges_after(edges, fit["step_time"] - WINDOW, fit["step_time"])
         after = edges_after(edges, fit["step_time"], fit["step_time"] + SETTLE + WINDOW)
         fit["pole_hz"], _, _ = tuning_pole(before, after, fit["step_time"], fit["step_time"] + SETTLE)
-        fit["vtune_load"] = core.vtune_load(fit["band"], fit["vlock"])
         fit["behavioural"] = behavioural_table(fit["table"])
         figure("pole_mhz", fit["pole_hz"] / 1e6)
+
+        # SETTLING RUN BESIDE THE TEN TRANSISTOR CYCLES
+        # The settling run has a deck and an ngspice process of its own, so a thread drives it while this
+        # one continues the core's paused transient. Only the side's processes finish inside this window,
+        # so the children's CPU time of the window is the side's and the core's own is the ten cycles'.
+        fork = cpu_now(core)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            side = pool.submit(settling_side, core, setting, fit)
+            ten_start = core.cpu_seconds()
+            try:
+                ten_edge, ten_wave = closed_loop(core, fit, TEN_CYCLES, "ten")
+            finally:
+                ten_cpu = core.cpu_seconds() - ten_start
+            fit, side_fits_cpu, (first_edge, wave, stage), model = side.result()
+        cpu["fits"] = fork + side_fits_cpu
+        cpu["ten"] = cpu_now(core)
+        cpu["settling"] = cpu["ten"] - ten_cpu
         figure("vtune_load_ff", fit["vtune_load"] * 1e15)
         figure("table_points", len(fit["table"]))
         figure("table_lock_v", fit["behavioural"]["lock"])
-        model = model_fits(setting, fit)
+        filter_figures(fit)
         record_fits(folder / "fits.json", fit)
-        cpu["fits"] = cpu_now(core)
 
         # SETTLING RUN
-        first_edge, wave, stage = settling_run(setting, fit)
+        figure("settling_stage_ps", stage * 1e12)
         reference, feedback, errors, vctrl = run_figures("", wave, first_edge, SETTLING_CYCLES, vdd)
         write_errors(folder / "phase_error.csv", reference, feedback, errors, vctrl)
         figure("phase_error_ps", measure.worst_error(errors, *LOCK_WINDOW) * 1e12)
@@ -873,7 +889,6 @@ def stage_loop(setting):
                                          reference[LOCK_WINDOW[0]] - 1e-9)
         figure("pfd_delay_ps", delay * 1e12)
         figure("pfd_overlap_ps", overlap * 1e12)
-        cpu["settling"] = cpu_now(core)
 
         # MODEL REPLAY OF THE SETTLING RUN
         if model:
@@ -888,22 +903,36 @@ def stage_loop(setting):
         cpu["replay"] = cpu_now(core)
 
         # TEN TRANSISTOR CYCLES
-        first_edge, wave = closed_loop(core, fit, TEN_CYCLES, "ten")
-        cpu["ten"] = cpu_now(core)
-        errors = ten_figures(wave, first_edge, vdd, folder)
+        errors = ten_figures(ten_wave, ten_edge, vdd, folder)
 
         # MODEL REPLAY OF THE TEN CYCLES
         if model:
-            start = {key: float(np.interp(first_edge, wave["time"], wave[key])) for key in ("vctrl", "vnz", "vtune")}
+            start = {key: float(np.interp(ten_edge, ten_wave["time"], ten_wave[key]))
+                     for key in ("vctrl", "vnz", "vtune")}
             start |= {"vpole": fit["vlock"], "ring_phase": 0.0}
             params = model_params(fit, timing, fit["ring_to_pout"] + fit["pout_to_fb"])
             replay_case("ten", model, params, start, fit, errors, TEN_CYCLES, "_ten", failed)
         cpu["ten_replay"] = cpu_now(core)
     finally:
         core.close()
-    report_cpu(cpu, ["fits", "settling", "replay", "ten", "ten_replay"])
+    report_cpu(cpu, ["fits", "settling", "ten", "replay", "ten_replay"])
     if failed:
         raise measure.MeasureError("; ".join(failed))
+
+
+def children_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def settling_side(core, setting, fit):
+    """The settling run's fits and the run itself, on a copy of fit; prints nothing, because the ten cycles
+    run beside it. Returns the copy, the CPU time of the fits' processes, the run and the replay program."""
+    fit, begin = dict(fit), children_seconds()
+    fit["vtune_load"] = core.vtune_load(fit["band"], fit["vlock"])
+    model = model_fits(setting, fit)
+    fits_cpu = children_seconds() - begin
+    return fit, fits_cpu, settling_run(setting, fit), model
 
 
 def model_fits(setting, fit):
@@ -913,16 +942,22 @@ def model_fits(setting, fit):
     except ImportError:
         block_fits = None
     if block_fits is None or not list(MODEL.glob("*.sv")):
-        print("loop: the model replays are not run, because model/ and bsc/fits.py are not both on this "
-              "branch; model_error_pct, model_error_ten_pct and first_late_mismatch have no figure", flush=True)
         return None
     values, _ = block_fits.loop_filter(setting)
     fit["filter"] = values
+    return compile_replay(setting.folder)
+
+
+def filter_figures(fit):
+    if "filter" not in fit:
+        print("loop: the model replays are not run, because model/ and bsc/fits.py are not both on this "
+              "branch; model_error_pct, model_error_ten_pct and first_late_mismatch have no figure", flush=True)
+        return
+    values = fit["filter"]
     for key in ("lf_r2_ohm", "lf_r3_ohm"):
         figure(f"{key[3:5]}_kohm", values[key] / 1e3)
     for key in ("lf_c1_f", "lf_c2_f", "lf_c3_f"):
         figure(f"{key[3:5]}_pf", values[key] * 1e12)
-    return compile_replay(setting.folder)
 
 
 def replay_case(name, program, params, start, fit, errors, cycles, suffix, failed):

@@ -2,9 +2,12 @@
 
 import cmath
 import math
+import multiprocessing
+import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -19,6 +22,7 @@ LIMIT_NS = 60000.0
 MODEL_FILES = sorted((spice.ROOT / "model").glob("*.sv"))
 BENCH = spice.ROOT / "benches" / "model" / "bsc_model_tb.sv"
 RESULT = re.compile(r"^result (.*)$", re.M)
+WORKERS = min(4, os.cpu_count() or 1)  # processes of one thread each
 
 
 class ModelError(measure.MeasureError):
@@ -149,14 +153,36 @@ def figure(name, value):
     print(f"{name} = {measure.finite(name, value):.6g}", flush=True)
 
 
-def fit_blocks(setting, report):
+def timed(function, *arguments):
+    """function(*arguments) in a worker, and the CPU time of the worker and its children while it ran."""
+    begin = spice.cpu_seconds()
+    return function(*arguments), spice.cpu_seconds() - begin
+
+
+def ring_chain(setting):
+    """Tuning pole, band table and divider limit in one worker, because each plans its runs from the last,
+    and the CPU time of each step."""
+    marks = {"start": spice.cpu_seconds()}
+
+    def report(step):
+        marks[step] = spice.cpu_seconds()
+
     (volts, hertz), found = fits.ring_table(setting, report)
     limit, tried = fits.divider_limit(setting, volts, hertz)
     report("divider")
-    detector = fits.detector(setting)
-    report("detector")
-    filtering, preset = fits.loop_filter(setting)
-    report("filter")
+    steps = list(marks)
+    return (volts, hertz), found, limit, tried, {step: marks[step] - marks[previous]
+                                                 for previous, step in zip(steps, steps[1:])}
+
+
+def fit_blocks(setting, pool):
+    """Every block's fits at once: the ring chain, the detector and the filter share no result."""
+    chain = pool.submit(ring_chain, setting)
+    detector = pool.submit(timed, fits.detector, setting)
+    filtering = pool.submit(timed, fits.loop_filter, setting)
+    (volts, hertz), found, limit, tried, cpu = chain.result()
+    detector, cpu["detector"] = detector.result()
+    (filtering, preset), cpu["filter"] = filtering.result()
     params = {"ref_hz": REFERENCE_HZ}
     params |= {f"vco_volts_{i}": float(v) for i, v in enumerate(volts)}
     params |= {f"vco_hz_{band}_{i}": float(hertz[band, i]) for band in range(fits.BANDS) for i in range(len(volts))}
@@ -164,7 +190,7 @@ def fit_blocks(setting, report):
     params |= {"div2_delay_s": found["div2_delay_s"]}
     notes = {"preset_rms_mv": preset["preset_rms_v"] * 1e3, "preset_tau_ns": preset["preset_tau_s"] * 1e9,
              "limit_levels_tried": len(tried)}
-    return params, notes
+    return params, notes, cpu
 
 
 def loop_figures(params, results):
@@ -213,19 +239,25 @@ def main(argv=None):
     setting = spice.setting(LEAVES, __doc__, argv)
     folder = setting.folder
     start = spice.cpu_seconds()
-    marks = {"start": start}
 
-    def report(step):
-        marks[step] = spice.cpu_seconds()
-
-    params, notes = fit_blocks(setting, report)
-    corner = setting.corner or "this corner"
-    path = folder / "model.params"
-    fits.write_params(path, params, f"written by python3 benches/loop.py --stage model at {corner}")
-
-    binary = compile_bench(folder)
-    results = {ratio: run_ratio(binary, path, ratio, folder) for ratio in RATIOS}
-    report("logic")
+    # FITS AND LOGIC IN WORKERS
+    # Each worker runs one ngspice or vvp process at a time. The workers are joined before cpu_s is read,
+    # so it counts them and their children. A failure drops the runs not yet started.
+    pool = ProcessPoolExecutor(WORKERS, mp_context=multiprocessing.get_context("fork"))
+    try:
+        compiled = pool.submit(timed, compile_bench, folder)
+        params, notes, cpu = fit_blocks(setting, pool)
+        corner = setting.corner or "this corner"
+        path = folder / "model.params"
+        fits.write_params(path, params, f"written by python3 benches/loop.py --stage model at {corner}")
+        binary, cpu["logic"] = compiled.result()
+        runs = {ratio: pool.submit(timed, run_ratio, binary, path, ratio, folder) for ratio in RATIOS}
+        results = {}
+        for ratio, run in runs.items():
+            results[ratio], seconds = run.result()
+            cpu["logic"] += seconds
+    finally:
+        pool.shutdown(cancel_futures=True)
     figures, problems = loop_figures(params, results)
 
     # FIGURES
@@ -263,9 +295,8 @@ def main(argv=None):
     figure("fit_div_delay_ps", params["div_delay_s"] * 1e12)
     figure("fit_div_fmax_mhz", params["div_fmax_hz"] / 1e6)
     figure("fit_div2_delay_ps", params["div2_delay_s"] * 1e12)
-    steps = [step for step in marks if step != "start"]
-    for previous, step in zip(["start", *steps], steps):
-        figure(f"cpu_{step}_s", marks[step] - marks[previous])
+    for step, seconds in cpu.items():
+        figure(f"cpu_{step}_s", seconds)
     figure("cpu_s", spice.cpu_seconds() - start)
     if problems:
         raise ModelError("; ".join(problems))
