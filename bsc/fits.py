@@ -278,44 +278,42 @@ def pole_from_steps(lags):
     return 1 / (2 * math.pi * tau)
 
 
-def ring_table(setting, report):
-    """Tuning pole and divide-by-two delay from a step at POLE_BAND, then the band table, whose levels
-    settle for a few of the pole's time constants."""
-    vdd, folder = setting.vdd, setting.folder
-    found = {}
-
-    # TUNING POLE
-    pole = pole_windows()
-    plan = guess_plan(vdd)
+def tuning_pole(setting):
+    """Tuning pole and divide-by-two delay from a step of the control voltage at POLE_BAND."""
+    folder = setting.folder / "pole"
+    pole, plan = pole_windows(), guess_plan(setting.vdd)
     step = 1 / (POLE_STEPS_PER_CYCLE * plan[POLE_BAND][1.0] / FIRST_GUESS_MARGIN)  # the grid level above the step
-    spice.run(ring_deck(setting, pole, step), folder / "pole", "ring", minutes=20)
-    wave = columns(folder / "pole" / "ring.txt", ["time", "v(ckp)", "v(ckn)", "v(ip)", "v(in)"])
+    spice.run(ring_deck(setting, pole, step), folder, "ring", minutes=20)
+    wave = columns(folder / "ring.txt", ["time", "v(ckp)", "v(ckn)", "v(ip)", "v(in)"])
     edges = measure.crossings(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0)
     up, down, stop = pole[1][2], pole[2][2], pole[2][4]
     lags = [pole_lag(edges, up, up + POLE_IGNORE, down), pole_lag(edges, down, down + POLE_IGNORE, stop)]
-    found["vco_pole_hz"] = pole_from_steps(lags)
-    tau = 1 / (2 * math.pi * found["vco_pole_hz"])
     # I changes at every rising ring edge, so both directions of its crossing are taken.
     latch = np.sort(np.concatenate([measure.crossings(wave["time"], wave["v(ip)"] - wave["v(in)"], 0.0, edge)
                                     for edge in ("rise", "fall")]))
-    found["div2_delay_s"] = latch_delay(edges, latch, START_UP, stop)
-    report("pole")
+    return {"vco_pole_hz": pole_from_steps(lags), "div2_delay_s": latch_delay(edges, latch, START_UP, stop)}
 
-    # BAND TABLE
+
+def group_deck(setting, number, measured, tau):
+    """Deck and segments of one group of the band table. The group is planned from the bands measured below
+    it, and its levels settle for a few of the pole's time constants."""
+    vdd, group = setting.vdd, GROUPS[number]
+    plan = scaled_plan(measured, group) if measured else guess_plan(vdd)
+    segments = ring_windows(group, plan, vdd, tau)
+    fastest = max(plan[band][volts] for band in group for volts in levels(vdd, band)) / PLAN_MARGIN
+    return ring_deck(setting, segments, 1 / (STEPS_PER_CYCLE * fastest)), segments
+
+
+def group_run(setting, number, deck, segments):
+    """Ring frequency of each band and level of one group, {band: {volts: Hz}}."""
+    folder = setting.folder / f"ring{number}"
+    spice.run(deck, folder, "ring", minutes=20)
+    wave = columns(folder / "ring.txt", ["time", "v(ckp)", "v(ckn)"])
+    hertz = segment_frequencies(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], segments)
     measured = {}
-    for number, group in enumerate(GROUPS):
-        if measured:
-            plan.update(scaled_plan(measured, group))
-        segments = ring_windows(group, plan, vdd, tau)
-        fastest = max(plan[band][volts] for band in group for volts in levels(vdd, band)) / PLAN_MARGIN
-        step = 1 / (STEPS_PER_CYCLE * fastest)
-        spice.run(ring_deck(setting, segments, step), folder / f"ring{number}", "ring", minutes=20)
-        wave = columns(folder / f"ring{number}" / "ring.txt", ["time", "v(ckp)", "v(ckn)"])
-        hertz = segment_frequencies(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], segments)
-        for (band, volts, *_), value in zip(segments, hertz):
-            measured.setdefault(band, {})[volts] = value
-        report(f"ring_group{number}")
-    return fill_table(measured, vdd), found
+    for (band, volts, *_), value in zip(segments, hertz):
+        measured.setdefault(band, {})[volts] = value
+    return measured
 
 
 def latch_delay(ring, latch, start, stop):

@@ -22,7 +22,7 @@ LIMIT_NS = 60000.0
 MODEL_FILES = sorted((spice.ROOT / "model").glob("*.sv"))
 BENCH = spice.ROOT / "benches" / "model" / "bsc_model_tb.sv"
 RESULT = re.compile(r"^result (.*)$", re.M)
-WORKERS = min(4, os.cpu_count() or 1)  # processes of one thread each
+WORKERS = min(3, os.cpu_count() or 1)  # processes of one thread each
 
 
 class ModelError(measure.MeasureError):
@@ -159,28 +159,37 @@ def timed(function, *arguments):
     return function(*arguments), spice.cpu_seconds() - begin
 
 
-def ring_chain(setting):
-    """Tuning pole, band table and divider limit in one worker, because each plans its runs from the last,
-    and the CPU time of each step."""
-    marks = {"start": spice.cpu_seconds()}
-
-    def report(step):
-        marks[step] = spice.cpu_seconds()
-
-    (volts, hertz), found = fits.ring_table(setting, report)
-    limit, tried = fits.divider_limit(setting, volts, hertz)
-    report("divider")
-    steps = list(marks)
-    return (volts, hertz), found, limit, tried, {step: marks[step] - marks[previous]
-                                                 for previous, step in zip(steps, steps[1:])}
-
-
 def fit_blocks(setting, pool):
-    """Every block's fits at once: the ring chain, the detector and the filter share no result."""
-    chain = pool.submit(ring_chain, setting)
+    """Every block's fits, each in a worker as soon as what it needs is known, and the CPU time of each.
+
+    The band table's groups are planned from the bands below them and settle for a few time constants of
+    the tuning pole, so they run one after another. Group 0 starts beside the pole's run, planned as if the
+    pole set none of its settling times, and runs again only where the pole changes its deck."""
+    vdd, cpu = setting.vdd, {}
+    pole = pool.submit(timed, fits.tuning_pole, setting)
+    guess = fits.group_deck(setting, 0, {}, 0.0)
+    early = pool.submit(timed, fits.group_run, setting, 0, *guess)
     detector = pool.submit(timed, fits.detector, setting)
     filtering = pool.submit(timed, fits.loop_filter, setting)
-    (volts, hertz), found, limit, tried, cpu = chain.result()
+
+    # BAND TABLE
+    found, cpu["pole"] = pole.result()
+    tau = 1 / (2 * math.pi * found["vco_pole_hz"])
+    measured = {}
+    for number in range(len(fits.GROUPS)):
+        deck = fits.group_deck(setting, number, measured, tau)
+        if number == 0 and deck[0] == guess[0]:
+            group, spent = early.result()
+        else:
+            # A guess that the pole overruled is waited for, because the run again uses its folder.
+            spent = early.result()[1] if number == 0 and early.exception() is None else 0.0
+            group, seconds = pool.submit(timed, fits.group_run, setting, number, *deck).result()
+            spent += seconds
+        measured |= group
+        cpu[f"ring_group{number}"] = spent
+    volts, hertz = fits.fill_table(measured, vdd)
+    (limit, tried), cpu["divider"] = pool.submit(timed, fits.divider_limit, setting, volts, hertz).result()
+
     detector, cpu["detector"] = detector.result()
     (filtering, preset), cpu["filter"] = filtering.result()
     params = {"ref_hz": REFERENCE_HZ}
