@@ -861,15 +861,15 @@ def stage_loop(setting):
         # SETTLING RUN BESIDE THE TEN TRANSISTOR CYCLES
         # The settling run has a deck and an ngspice process of its own, so a thread drives it while this
         # one continues the core's paused transient. Only the side's processes finish inside this window,
-        # so the children's CPU time of the window is the side's and the core's own is the ten cycles'.
+        # so the ten cycles' CPU time is the core's own and this thread's.
         fork = cpu_now(core)
         with ThreadPoolExecutor(max_workers=1) as pool:
             side = pool.submit(settling_side, core, setting, fit)
-            ten_start = core.cpu_seconds()
+            ten_start = core.cpu_seconds() + time.thread_time()
             try:
                 ten_edge, ten_wave = closed_loop(core, fit, TEN_CYCLES, "ten")
             finally:
-                ten_cpu = core.cpu_seconds() - ten_start
+                ten_cpu = core.cpu_seconds() + time.thread_time() - ten_start
             fit, side_fits_cpu, (first_edge, wave, stage), model = side.result()
         cpu["fits"] = fork + side_fits_cpu
         cpu["ten"] = cpu_now(core)
@@ -927,11 +927,12 @@ def children_seconds():
 
 def settling_side(core, setting, fit):
     """The settling run's fits and the run itself, on a copy of fit; prints nothing, because the ten cycles
-    run beside it. Returns the copy, the CPU time of the fits' processes, the run and the replay program."""
-    fit, begin = dict(fit), children_seconds()
+    run beside it. Returns the copy, the CPU time of the fits in this thread and their processes, the run
+    and the replay program."""
+    fit, begin = dict(fit), children_seconds() + time.thread_time()
     fit["vtune_load"] = core.vtune_load(fit["band"], fit["vlock"])
     model = model_fits(setting, fit)
-    fits_cpu = children_seconds() - begin
+    fits_cpu = children_seconds() + time.thread_time() - begin
     return fit, fits_cpu, settling_run(setting, fit), model
 
 
