@@ -492,3 +492,81 @@ the pump and the specification's last parts, and the last column says which.
        yet: it comes with the steering unit's benches.
      - ``static_phase_offset`` and ``bsc_cp:spec:pump_offset`` in
        ``signoff/pending``.
+   * - D24
+     - CI took 106 to 119 minutes against its 120-minute limit, with the two
+       configurations one after the other and the loop bench queued behind the
+       sampled benches.
+     - serious
+     - Both configurations at once with their own report folders and shares of
+       the cores (``make test``), the locked rows reordered so that loop and model
+       start first, KLU in every transient, the spur bench's ring at 50 steps a
+       cycle with each band probed once, the loop bench's settling run beside its
+       ten transistor cycles, the model bench's fits and Icarus runs in a pool of
+       workers, and the cp bench stopped after its first failed case.
+     - The CI run's wall time and CPU table in the README; ``plan_*_cpu`` rows in
+       ``signoff/pending`` where a bench is still over its line.
+   * - D25
+     - A stopped reference left lock and the outputs up, because the lock
+       detector runs on ref_clk.
+     - serious
+     - A watchdog in the fb_clk domain (``rtl/bsc_ref_watchdog.sv``) clears out_en
+       and lock without a reference edge and sets the sticky ref_lost. It is armed
+       while the pump runs.
+     - Logic bench cases ``ref_stuck_high`` and ``ref_stuck_low``: outputs low and
+       ref_lost set within 7 and 8 feedback edges, and a clean relock.
+   * - D26
+     - Bypass needed the analog blocks on, IDLE left the ring running, and reset
+       raised analog_pd in the same instant as it dropped out_en.
+     - serious
+     - Bypass and IDLE power the analog blocks down, and analog_pd rises only
+       after out_en has been low for four whole reference cycles. A reset drops
+       the band to 0, so the ring can only slow while the gate closes.
+     - Logic bench cases ``bypass``, ``idle``, ``reset`` and ``pd_order``; the
+       sequences bench's bypass with analog_pd high and its warm reset
+       (``reset_sequence_runts``, ``reset_outputs_low``) at tt, ss and ff.
+   * - D27
+     - Band 12 at a fixed control voltage runs 19% slower at 105 °C than at
+       −40 °C, more than the control range tracks from a cold lock.
+     - serious
+     - Beyond the specification's table. The datasheet will state the drift that
+       the loop tracks; a temperature-compensated fixed ring current follows the
+       specification's last parts.
+     - Not covered yet.
+   * - D28
+     - Lock time rested on a 256-cycle GAIN, and only N = 12 and 24 were counted.
+     - moderate
+     - lock_us is the worst over N = 12 to 24. BAND windows of 28 cycles and GAIN
+       windows of 64, with CALK 186, chosen so that the bandwidth and margin rows
+       hold for every count the windows allow. The review's trial of 16 and 112
+       read 10.0 to 11.0 us and left a band search 0.4% from a GAIN repeat.
+     - Model bench lock_us over every N at tt, ss and ff (``lock_time``,
+       ``lock_time_stretch``); logic bench ``lock_loss_relock``.
+   * - D29
+     - The jitter budget's largest term is known at one offset only.
+     - moderate
+     - Part of the jitter budget, not built yet.
+     - ``jitter`` in ``signoff/pending``.
+   * - D30
+     - Some pending reasons and printed names were not true.
+     - minor
+     - The reasons of ``plan_iq_cpu`` and ``layout_in_loop`` rewritten, and the
+       spo bench's quiet-window term printed as the pump's tail (``tail_ps``,
+       ``tail_ua``).
+     - ``tests/test_pump.py``; ``signoff/pending``.
+   * - D31
+     - The I/Q row was met on its own samples only: a second draw read 2.54 and
+       3.26 deg at tt and ss.
+     - serious
+     - The divide-by-two and the converters resized for mismatch, and eight
+       3-sigma rows on the signed errors. The spread is still 0.43 to 0.91 deg at
+       1200 MHz, because the ring's buffer and the clock path after the
+       converters carry about half of it (``doc/failures/outputs.md``).
+     - iq bench rows ``iq_spread_*`` at tt, ss and ff; missed rows in
+       ``signoff/pending``.
+   * - D32
+     - The pump's mismatch spread (σ 24 ps at code 63 at tt on a second draw)
+       leaves no margin.
+     - serious
+     - The steering unit's sources and the replica amplifier sized from the
+       offset budget, with D20. Not built yet.
+     - ``static_phase_offset`` in ``signoff/pending``.

@@ -26,10 +26,10 @@ A ring's gain spreads several times over process, supply and temperature, and N 
 | Oscillator | `spice/bsc_vco.spice` | Three pseudo-differential starved stages with 15 thermometer band capacitors a node at equal frequency ratios and a CML buffer. The fixed part of the ring current comes through a filter of about 5 kHz, which the settle switch shorts from analog_pd falling to the end of BIAS. A follower and a degenerated V-to-I supply the tuned part |
 | Prescaler | `spice/bsc_presc.spice` | Synchronous CML 4/5 with CML-to-CMOS output |
 | Counters | `spice/bsc_swallow.spice` | M and S swallow counters of kit flip-flops on the falling edge, N = 4·M + S |
-| Divide-by-two | `spice/bsc_div2.spice` | CML master-slave latches giving I and Q, driven by the oscillator's buffer |
-| Outputs | `spice/bsc_outbuf.spice` | CML-to-CMOS converters biased from their own outputs, glitch-free lock gate ahead of a glitch-free bypass mux, cleared asynchronously by analog_pd |
+| Divide-by-two | `spice/bsc_div2.spice` | CML master-slave latches giving I and Q, driven by the oscillator's buffer. Clock switches of 16 µm, tails of 88/1, input pairs of 27 µm and loads of 4/8.4 are sized for the I/Q error's mismatch |
+| Outputs | `spice/bsc_outbuf.spice` | CML-to-CMOS converters biased from their own outputs, with inverters of 17/0.5 and 11/0.42 sized for mismatch and a centred duty cycle, glitch-free lock gate ahead of a glitch-free bypass mux, cleared asynchronously by analog_pd |
 | Analog top | `spice/bsc_core.spice` | Connects the blocks, with estimated wire loads `cw_*` |
-| Logic | `rtl/*.sv` | Sequencer, band search, gain calibration, lock detector and registers on ref_clk, with the feedback counter in the fb_clk domain (`bsc_logic`) |
+| Logic | `rtl/*.sv` | Sequencer, band search, gain calibration, lock detector and registers on ref_clk, with the feedback counter and the reference watchdog in the fb_clk domain (`bsc_logic`, below) |
 | Model | `model/*.sv` | Real-number models of every analog block, fitted at each corner by the model bench (`model/README.md`) |
 
 The pump is drawn and signs off on DRC and LVS as a block of its own (`signoff/bsc_cp.toml`). Its extraction does not yet pass its phase pulses (see the pump layout below), so the benches of the whole IP still simulate the pump's schematic, which has no wire loads since it is the reference of LVS. Every other block is a schematic with estimated wire loads.
