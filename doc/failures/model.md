@@ -54,4 +54,4 @@ To shorten the lock time we tried a band search that counts the feedback for 16 
 
 A 24-cycle search left 2.2% at ss, but it kept band 15 for N = 24 in the logic bench's lock_loss_relock case, with the ring scaled to 0.8 and band 15 2.4% fast at 0.70 V. The loop then locked at 0.64 V with code 29, and the case's 10% ring step while locked drove the outputs to a 1.656 ns period before the lock gate closed, under the bench's 1.658 ns. The 28-cycle search kept band 14 there (1.664 ns) and leaves 2.9% (ss) to 3.4% (tt, ff) between the lower count and a repeat, so we use 28 cycles. Note that band 15 at 2.4% fast lies inside the one-count doubt of any window under 42 cycles, the old 32-cycle one included, so that case passes on the count it happens to read.
 
-The GAIN window went from 256 to 64 cycles. A difference of 12 to 15 counts then moves the code by about 7% a count, and with every count outcome the reset CALK of 169 let the lowest bandwidth at ss fall to 1.48 MHz. CALK 186 keeps every outcome within 1.67 to 2.62 MHz and at least 50.8° at tt, ss and ff. These results come from a sweep of the sequencer's windows with the logic around the model in Icarus, on the parameters that the model bench fitted at tt, ss and ff, and from the counts enumerated over the fitted tables.
+The GAIN window went from 256 to 64 cycles. A difference of 12 to 15 counts then moves the code by about 7% a count, and with every count outcome the reset CALK of 169 let the lowest bandwidth at ss fall to 1.48 MHz. CALK 186 keeps every outcome within 1.67 to 2.62 MHz and at least 50.8° at tt, ss and ff. These results come from a sweep of the sequencer's windows with the logic around the model in Icarus, on the parameters that the model bench fitted at tt, ss and ff, and from the counts enumerated over the fitted tables. The sweep and the enumeration were hand runs of a design script that is not part of the project. The model bench's own runs at tt, ss and ff then read the chosen setting (9.54, 9.84 and 9.32 µs worst over N).
