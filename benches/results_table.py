@@ -21,8 +21,8 @@ def spec_rows(config):
 
 
 def corner_of(where):
-    """'ss sample 3' -> 'ss'; 'ss temp=-40.0' stays a corner of its own."""
-    return where.split(" sample ")[0]
+    """'ss sample 3' and 'ss, 3sigma of 10 samples' -> 'ss'; 'ss temp=-40.0' stays a corner of its own."""
+    return where.split(",")[0].split(" sample ")[0]
 
 
 def worst(values, low, high):

@@ -18,6 +18,7 @@ def test_worst_follows_the_bound():
 def test_samples_fold_into_their_corner():
     assert results_table.corner_of("ss sample 3") == "ss"
     assert results_table.corner_of("ss temp=-40.0") == "ss temp=-40.0"
+    assert results_table.corner_of("ff, 3sigma of 10 samples") == "ff"
 
 
 def test_table_takes_the_worst_sample(tmp_path):
