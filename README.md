@@ -76,40 +76,40 @@ analog_pd waits for out_en to have been low for four whole reference cycles, so 
 
 ## Results
 
-Every figure below comes from the schematic: the pump is drawn, but the benches of the whole IP still simulate its schematic (see the pump layout below). The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit dd3d3a9 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic: the pump is drawn, but the benches of the whole IP still simulate its schematic (see the pump layout below). The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit 238f4a2 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). For the `iq_spread_*` rows it gives the bound of mean ± 3σ over the samples that lies further from zero. Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | ss temp=-40 | Netlist |
 |---|---|---|---|---|---|---|
-| band_cover_low | at most 600 MHz | 366 | 257.7 | 528.1 |  | schematic |
-| band_cover_high | at least 1200 MHz | 1784 | 1386 | 2305 |  | schematic |
-| band_overlap | at least 10 % | 67.27 | 66.4 | 67.71 |  | schematic |
-| bandwidth_n12 | 1.5 to 3 MHz | 1.966 | 1.668 | 2.004 |  | schematic |
-| bandwidth_n24 | 1.5 to 3 MHz | 2.083 | 1.747 | 2.042 |  | schematic |
-| phase_margin_n12 | at least 45 deg | 57.77 | 57.79 | 58.88 |  | schematic |
-| phase_margin_n24 | at least 45 deg | 56.87 | 57 | 58.71 |  | schematic |
-| lock_time | at most 20 us | 17.2 | 17.28 | 17.16 |  | schematic |
-| lock_time_stretch | at most 10 us | 17.2 | 17.28 | 17.16 |  | schematic |
-| static_phase_offset | at most 60 ps | 40.96 | 172.8 | 63.3 |  | schematic |
-| reference_spur | at most -35 dBc | -37.95 | -37.63 | -37.61 |  | schematic |
+| power | at most 25 mW | 19.03 |  |  |  | schematic |
+| lock_transistors_tt | at most 100 ps | 4.015 |  |  |  | schematic |
+| lock_transistors | at most 100 ps | 4.015 | 50.36 | 20.27 |  | schematic |
+| model_agreement | at most 20 % | 5.811 | 8.455 | 10.77 |  | schematic |
+| bandwidth_n12 | 1.5 to 3 MHz | 2.355 | 2.078 | 2.35 |  | schematic |
+| bandwidth_n24 | 1.5 to 3 MHz | 2.322 | 1.986 | 2.285 |  | schematic |
+| phase_margin_n12 | at least 45 deg | 54.61 | 53.46 | 57.1 |  | schematic |
+| phase_margin_n24 | at least 45 deg | 54.89 | 54.47 | 57.47 |  | schematic |
+| lock_time | at most 20 us | 9.52 | 9.84 | 9.34 |  | schematic |
+| lock_time_stretch | at most 10 us | 9.52 | 9.84 | 9.34 |  | schematic |
 | jitter | at most 12 ps |  |  |  |  | no figure |
 | jitter_stretch | at most 9 ps |  |  |  |  | no figure |
-| iq_phase_error | at most 2 deg | 1.366 | 1.444 | 1.217 |  | schematic |
-| power | at most 25 mW | 19.2 |  |  |  | schematic |
-| lock_transistors_tt | at most 100 ps | 3.377 |  |  |  | schematic |
-| lock_transistors | at most 100 ps | 3.377 | 49.31 | 21.54 |  | schematic |
-| model_agreement | at most 20 % | 6.133 | 8.431 | 10.47 |  | schematic |
 | logic_bench | at most 0 | 0 |  |  |  | configured |
 | logic_reset | at most 0 | 0 |  |  |  | configured |
 | flow_setup_slack | at least 0 ns |  |  |  |  | no figure |
 | flow_hold_slack | at least 0 ns |  |  |  |  | no figure |
 | flow_route_violations | at most 0 |  |  |  |  | no figure |
-| loop_correction | at least 100 ps | 202.8 | 186.7 | 228.5 |  | schematic |
-| loop_vctrl_rise | at least 0.5 mV | 21.02 | 22.55 | 15.69 |  | schematic |
-| ten_correction | at least 100 ps | 233.8 | 203 | 235.5 |  | schematic |
-| ten_vctrl_rise | at least 0.5 mV | 21.66 | 22.67 | 14.54 |  | schematic |
+| band_cover_low | at most 600 MHz | 365.9 | 257.7 | 528.1 |  | schematic |
+| band_cover_high | at least 1200 MHz | 1784 | 1386 | 2305 |  | schematic |
+| band_overlap | at least 10 % | 67.29 | 66.41 | 67.69 |  | schematic |
+| static_phase_offset | at most 60 ps | 40.96 | 172.8 | 63.3 |  | schematic |
+| reference_spur | at most -35 dBc | -37.98 | -37.66 | -37.6 |  | schematic |
+| iq_phase_error | at most 2 deg | 1.297 | 1.566 | 1.03 |  | schematic |
+| loop_correction | at least 100 ps | 198.5 | 187.8 | 227.4 |  | schematic |
+| loop_vctrl_rise | at least 0.5 mV | 21.01 | 22.54 | 15.66 |  | schematic |
+| ten_correction | at least 100 ps | 231.9 | 199 | 234.2 |  | schematic |
+| ten_vctrl_rise | at least 0.5 mV | 21.74 | 22.7 | 14.67 |  | schematic |
 | ten_count | at most 0 | 0 | 0 | 0 |  | schematic |
 | model_first_late | at most 0 | 0 | 0 | 0 |  | schematic |
-| model_agreement_ten | at most 20 % | 11.65 | 18.62 | 7.596 |  | schematic |
+| model_agreement_ten | at most 20 % | 10.71 | 17.78 | 8.539 |  | schematic |
 | far_up_lag5 | at least 1 | 1 | 1 | 1 |  | schematic |
 | far_dn_lag5 | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_up_lead5 | at most 0 | 0 | 0 | 0 |  | schematic |
@@ -121,58 +121,70 @@ Every figure below comes from the schematic: the pump is drawn, but the benches 
 | far_up_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_dn_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | pfd_reset_width | 200 to 800 ps | 398.5 | 536.5 | 312.6 |  | schematic |
-| bandwidth_low_all_n | at least 1.5 MHz | 1.774 | 1.668 | 1.88 |  | schematic |
-| bandwidth_high_all_n | at most 3 MHz | 2.103 | 1.914 | 2.256 |  | schematic |
-| phase_margin_all_n | at least 45 deg | 56.71 | 55.27 | 57.64 |  | schematic |
+| bandwidth_low_all_n | at least 1.5 MHz | 1.895 | 1.859 | 2.01 |  | schematic |
+| bandwidth_high_all_n | at most 3 MHz | 2.355 | 2.119 | 2.438 |  | schematic |
+| phase_margin_all_n | at least 45 deg | 54.61 | 53.01 | 56.59 |  | schematic |
 | gain_repeats | at most 0 | 0 | 0 | 0 |  | schematic |
 | pump_enable_settling | at most 2 % | 1.103 | 0.397 | 0.924 |  | schematic |
 | pump_power_down | at most 1 uA | 0.0495 | 0.4459 | 0.0119 |  | schematic |
-| output_pulse_width | at least 0.8 ns | 0.8129 | 0.8079 | 0.8147 |  | schematic |
+| iq_spread_rise_1200 | -2 to 2 deg | 1.589 | 1.943 | 1.329 |  | schematic |
+| iq_spread_fall_1200 | -2 to 2 deg | 1.952 | 2.138 | 1.838 |  | schematic |
+| iq_spread_riseb_1200 | -2 to 2 deg | -2.119 | -2.379 | -1.423 |  | schematic |
+| iq_spread_fallb_1200 | -2 to 2 deg | -2.831 | -3.223 | -2.392 |  | schematic |
+| iq_spread_rise_600 | -2 to 2 deg | -1.267 | -1.362 | -1.323 |  | schematic |
+| iq_spread_fall_600 | -2 to 2 deg | 1.294 | 1.61 | 1.257 |  | schematic |
+| iq_spread_riseb_600 | -2 to 2 deg | -1.286 | -1.257 | -1.226 |  | schematic |
+| iq_spread_fallb_600 | -2 to 2 deg | -1.963 | -2.244 | -1.812 |  | schematic |
+| output_pulse_width | at least 0.8 ns | 0.8222 | 0.8232 | 0.8258 |  | schematic |
 | pd_sequence_runts | at most 0 | 0 | 0 | 0 |  | schematic |
 | pd_sequence_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
 | bypass_edges | at most 0 | 0 | 0 | 0 |  | schematic |
 | bypass_runts | at most 0 | 0 | 0 | 0 |  | schematic |
 | bypass_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
-| pd_current | at most 10 uA | 0.3345 | 6.989 | 0.05262 |  | schematic |
-| vco_chord_ratio_slow_cold_min | at least 0.79 |  |  |  | 0.8333 | schematic |
-| vco_chord_ratio_slow_cold_max | at most 1.42 |  |  |  | 1.147 | schematic |
-| vco_foot_margin_slow_cold | at least 50 mV |  |  |  | 146.9 | schematic |
-| vco_vtoi_noise | at most -92 dBc/Hz | -95.12 | -93.59 | -95.61 |  | schematic |
-| vco_settle | at most 0.1 % | 0.06486 | 0.0418 | 0.07367 |  | schematic |
+| reset_sequence_runts | at most 0 | 0 | 0 | 0 |  | schematic |
+| reset_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
+| pd_current | at most 10 uA | 0.3345 | 6.989 | 0.05261 |  | schematic |
+| vco_chord_ratio_slow_cold_min | at least 0.79 |  |  |  | 0.8431 | schematic |
+| vco_chord_ratio_slow_cold_max | at most 1.42 |  |  |  | 1.141 | schematic |
+| vco_foot_margin_slow_cold | at least 50 mV |  |  |  | 147 | schematic |
+| vco_vtoi_noise | at most -92 dBc/Hz | -95.1 | -93.51 | -95.69 |  | schematic |
+| vco_settle | at most 0.1 % | 0.0626 | 0.0355 | 0.07775 |  | schematic |
 
 ### Loop at every N (model)
 
-The model bench fits every block at the corner, then runs the logic around the model from enable to lock at each N. Band, code and lock voltage follow from the calibration, and bandwidth and phase margin from the calibrated loop gain with the fitted tuning pole and the detector's half-period delay. The table is made by `benches/model_table.py` from the same sign-off run.
+The model bench fits every block at the corner, then runs the logic around the model from enable to lock at each N. Band, code and lock voltage follow from the calibration, and bandwidth and phase margin from the calibrated loop gain with the fitted tuning pole and the detector's half-period sampling delay. The table is made by `benches/model_table.py` from the same sign-off run.
 
 | N | tt: band, code, vlock (V), BW (MHz), PM (deg) | ss: band, code, vlock (V), BW (MHz), PM (deg) | ff: band, code, vlock (V), BW (MHz), PM (deg) |
 |---|---|---|---|
-| 12 | 4, 24, 0.770, 1.97, 57.8 | 7, 25, 0.863, 1.67, 57.8 | 0, 23, 0.810, 2.00, 58.9 |
-| 13 | 5, 23, 0.743, 1.94, 58.0 | 8, 24, 0.818, 1.77, 56.7 | 1, 23, 0.774, 2.03, 58.8 |
-| 14 | 6, 23, 0.693, 2.09, 56.8 | 9, 24, 0.751, 1.78, 56.6 | 2, 23, 0.727, 2.05, 58.7 |
-| 15 | 6, 25, 0.874, 1.83, 58.8 | 10, 23, 0.688, 1.91, 55.3 | 2, 25, 0.919, 1.90, 59.3 |
-| 16 | 7, 24, 0.790, 1.94, 58.0 | 11, 23, 0.618, 1.90, 55.4 | 3, 24, 0.850, 1.88, 59.4 |
-| 17 | 8, 23, 0.716, 1.92, 58.1 | 11, 24, 0.762, 1.77, 56.8 | 4, 24, 0.768, 2.09, 58.5 |
-| 18 | 8, 25, 0.867, 1.83, 58.8 | 12, 24, 0.663, 1.90, 55.4 | 5, 23, 0.696, 2.26, 57.6 |
-| 19 | 9, 25, 0.763, 2.02, 57.4 | 12, 26, 0.801, 1.82, 56.3 | 5, 24, 0.838, 2.05, 58.7 |
-| 20 | 9, 25, 0.907, 1.77, 59.1 | 13, 26, 0.700, 1.83, 56.2 | 6, 23, 0.741, 2.02, 58.8 |
-| 21 | 10, 25, 0.799, 1.99, 57.6 | 13, 27, 0.833, 1.81, 56.3 | 6, 25, 0.875, 1.91, 59.2 |
-| 22 | 11, 24, 0.693, 2.10, 56.7 | 14, 27, 0.711, 1.81, 56.3 | 7, 24, 0.758, 2.06, 58.6 |
-| 23 | 11, 25, 0.810, 1.96, 57.8 | 14, 28, 0.837, 1.80, 56.5 | 7, 26, 0.884, 1.94, 59.1 |
-| 24 | 12, 24, 0.688, 2.08, 56.9 | 15, 27, 0.721, 1.75, 57.0 | 8, 24, 0.771, 2.04, 58.7 |
+| 12 | 4, 29, 0.770, 2.36, 54.6 | 8, 25, 0.627, 2.08, 53.5 | 0, 27, 0.809, 2.35, 57.1 |
+| 13 | 5, 25, 0.742, 2.08, 56.9 | 8, 27, 0.818, 1.96, 54.7 | 1, 27, 0.774, 2.35, 57.1 |
+| 14 | 6, 25, 0.693, 2.26, 55.4 | 9, 27, 0.751, 2.00, 54.4 | 2, 25, 0.727, 2.21, 57.9 |
+| 15 | 6, 29, 0.874, 2.10, 56.7 | 10, 25, 0.689, 2.07, 53.6 | 2, 29, 0.919, 2.18, 58.0 |
+| 16 | 7, 27, 0.791, 2.16, 56.2 | 11, 25, 0.618, 2.05, 53.8 | 3, 29, 0.851, 2.24, 57.7 |
+| 17 | 8, 27, 0.715, 2.22, 55.7 | 11, 27, 0.762, 1.96, 54.7 | 4, 27, 0.768, 2.34, 57.2 |
+| 18 | 8, 27, 0.866, 1.96, 57.8 | 12, 27, 0.663, 2.12, 53.0 | 4, 27, 0.932, 2.01, 58.8 |
+| 19 | 9, 25, 0.763, 2.01, 57.4 | 12, 29, 0.801, 2.00, 54.3 | 5, 29, 0.838, 2.44, 56.6 |
+| 20 | 10, 25, 0.674, 2.27, 55.4 | 13, 27, 0.701, 1.90, 55.4 | 6, 23, 0.740, 2.02, 58.8 |
+| 21 | 10, 25, 0.799, 1.99, 57.6 | 13, 31, 0.833, 2.05, 53.7 | 6, 29, 0.875, 2.21, 57.9 |
+| 22 | 10, 27, 0.932, 1.89, 58.3 | 14, 29, 0.711, 1.94, 55.0 | 7, 25, 0.758, 2.15, 58.2 |
+| 23 | 11, 29, 0.810, 2.26, 55.5 | 14, 29, 0.837, 1.86, 55.8 | 7, 29, 0.883, 2.16, 58.1 |
+| 24 | 12, 27, 0.687, 2.32, 54.9 | 15, 31, 0.720, 1.99, 54.5 | 8, 27, 0.771, 2.28, 57.5 |
+
+Lock from enable took 8.84 to 9.52 µs at tt, 9.02 to 9.84 µs at ss and 8.98 to 9.34 µs at ff over N = 12 to 24 (same run), with the BAND window of 28 cycles and the GAIN window of 64 cycles. Before the shorter windows the worst over every N was 17.54, 18.00 and 17.46 µs (hand runs of the logic around the parameters fitted at each corner). With the old windows the CI run at commit dd3d3a9 read 1.774 to 2.103 MHz and at least 56.7° at tt, 1.668 to 1.914 MHz and 55.3° at ss, and 1.880 to 2.256 MHz and 57.6° at ff; the shorter GAIN window moves the code by about 7% a count, and CALK was raised from 169 to 186 so that every count the windows allow keeps the bandwidth within 1.67 to 2.62 MHz and the margin above 50.8° (`doc/failures/model.md`).
 
 ### Loop on transistors
 
-The loop bench (CI run) fits the blocks at the corner, runs the settling run at N = 24 with transistor detector, pump, filter and bias and a fitted behavioural ring and dividers, then ten reference cycles with every block on transistors, and the model's replays of both.
+The loop bench (CI run) fits the blocks at the corner, runs the settling run at N = 24 with transistor detector, pump, filter and bias and a fitted behavioural ring and dividers, and beside it in a second ngspice process ten reference cycles with every block on transistors, then the model's replays of both.
 
 | Corner | Band | Code | vlock (V) | K_vco (MHz/V) | Cycles 31 to 40 (ps) | Correction, settling / ten cycles (ps) | Model error, settling / ten cycles (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 27 | 0.927 | 392 | 3.4 | 203 / 234 | 6.1 / 11.7 | 19.20 |
-| ss | 15 | 31 | 0.715 | 418 | 49.3 | 187 / 203 | 8.4 / 18.6 | 14.58 |
-| ff | 8 | 19 | 0.763 | 440 | 21.5 | 229 / 236 | 10.5 / 7.6 | 23.79 |
+| tt | 11 | 27 | 0.927 | 388 | 4.0 | 199 / 232 | 5.8 / 10.7 | 19.03 |
+| ss | 15 | 31 | 0.715 | 417 | 50.4 | 188 / 199 | 8.5 / 17.8 | 14.49 |
+| ff | 8 | 19 | 0.763 | 439 | 20.3 | 227 / 234 | 10.8 / 8.5 | 23.54 |
 
-Every feedback period of the ten cycles held the ratio in force at every corner. The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does. Before that change the ten cycles at ss missed their correction, because the pump, enabled through microseconds of dn in the open-loop run, pulled vctrl down by 16 mV at the release (`doc/failures/loop.md`). The settling run's phase error is mostly the pump's own static offset (see below): after the fifth attempt on the pump's offset it fell from 23.6 to 3.4 ps at tt and from 46.6 to 21.5 ps at ff, and rose from 11.4 to 49.3 ps at ss.
+Every feedback period of the ten cycles held the ratio in force at every corner. Against the CI run at commit dd3d3a9 the figures moved with the resized divide-by-two and converters (3.4, 49.3 and 21.5 ps, 19.20, 14.58 and 23.79 mW before); running the two parts in two processes left every figure equal to the last digit at tt and to the table's digits at ss and ff (`signoff sim` of the loop bench before the resize). The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does (`doc/failures/loop.md`). The settling run's phase error is mostly the pump's own static offset (see below).
 
-The whole 40-cycle transistor run (`python3 benches/loop.py --stage full`, the command behind `make loop-full`, by hand, outside CI) read 4.4, 46.0 and 58.5 ps at tt, ss and ff over cycles 31 to 40, with corrections of 218, 198 and 220 ps and no count error. The ss run was made before the detector's redesign, the tt and ff runs after it. At ff the feedback settles about 55 ps late, a static offset. `doc/failures/loop.md` has this table and the runs on earlier blocks.
+The whole 40-cycle transistor run (`python3 benches/loop.py --stage full`, the command behind `make loop-full`, by hand, outside CI) read 4.4, 46.0 and 58.5 ps at tt, ss and ff over cycles 31 to 40, with corrections of 218, 198 and 220 ps and no count error. These runs were made before the detector's redesign (ss) and before the divide-by-two's resize (all three), and were not repeated. `doc/failures/loop.md` has this table and the runs on earlier blocks.
 
 ### Static offset and spur
 
@@ -181,10 +193,14 @@ The spo and spur benches (CI run, 10 mismatch samples a corner) put detector, pu
 | Corner | Offset, code 8 (ps) | Offset, code 63 (ps) | Spur, code 8 (dBc) | Spur, code 63 (dBc) |
 |---|---|---|---|---|
 | tt | 37.1 | 41.0 | −57.3 | −38.0 |
-| ss | 79.6 | 172.8 | −61.0 | −37.6 |
+| ss | 79.6 | 172.8 | −61.0 | −37.7 |
 | ff | 57.3 | 63.3 | −55.7 | −37.6 |
 
-Each figure is the worst over the ten samples, and the offset is the largest |offset| at 0.5, 0.85 and 1.2 V. The spur meets −35 dBc at every corner. The offset meets the 60 ps limit at tt in every sample and misses it at ss and ff. The detector's skew term lies between −11.4 and +18.1 ps over the 30 samples, so the pump's own share decides the row. The fifth attempt on the pump (`doc/failures/pump.md`) found that an idle unit's source floated for about 45 ps at each up edge and that its parked sources then conducted. It made the up switches close before the holds release (xmupb2n from 9 to 3 µm). That took the pump alone (cp bench, schematic, no mismatch) from 107, 231 and 45 ps to 33, 19 and 60 ps at tt, ss and ff, and the spo bench at tt from 60.1 to 41.0 ps, but at ss the detector's slower edges and 537 ps overlap leave the late release of up_i costing up charge, and code 63 reads up to 172.8 ps there. A redesign of the phase drivers with the edge order set by logic is started (see the pump layout below).
+Each figure is the worst over the ten samples, and the offset is the largest |offset| at 0.5, 0.85 and 1.2 V. The spur meets −35 dBc at every corner. The offset meets the 60 ps limit at tt in every sample and misses it at ss and ff, with the same figures as before KLU. The detector's skew term lies between −11.4 and +18.1 ps over the 30 samples, so the pump's own share decides the row. The spo bench prints the charge of its quiet window as the pump's tail (`tail_ps`, `tail_ua`), since the window catches the end of the pump's own charge and not leakage. The first pump unit turns its sources off every cycle and rebuilds its inner nodes, so its charge arrives as a tail whose size moves with the corner; five attempts on it are recorded in `doc/failures/pump.md`, and a steering unit whose sources stay on replaces it next.
+
+### I/Q error
+
+The iq bench (CI run, 10 mismatch samples a corner) prints the signed I/Q error of each output pair's rising and falling edges at 600 and 1200 MHz, and eight project rows hold mean ± 3σ of each within ±2°. The divide-by-two and the converters were resized for mismatch. The spread at 1200 MHz is 0.52 to 0.82° at tt, 0.63 to 0.91° at ss and 0.43 to 0.69° at ff, and at 600 MHz 0.40 to 0.65°, so four of the eight rows still miss at ss (the falling edge of clk_ib and clk_qb is the worst) and they stand in `signoff/pending`. The worst |error| of a sample is 1.30, 1.57 and 1.03° against 1.37, 1.44 and 1.22° before, and the shortest output phase rose from 0.813, 0.808 and 0.815 ns to 0.822, 0.823 and 0.826 ns. On a second draw of samples (`--seed 2`), kept out of the design, the resized blocks read 1.85, 2.32 and 1.30° worst at tt, ss and ff, where the previous sizes read 2.06 and 2.54° at tt and ss (`signoff sim` of the iq bench with `--seed 2`, schematic). With mismatch in the ring, bias and clock path alone the spread is still 0.31 to 0.48° at tt, so the ring's buffer and the gate, mux and drivers are the next to size (`doc/failures/outputs.md`). Near 1200 MHz at tt the divide-by-two draws 0.93 mA and the converters' first stages 0.92 mA (CI run, sample 1); without mismatch the divide-by-two drew 0.95 mA against 1.04 mA before (hand runs).
 
 ### Pump layout
 
@@ -196,7 +212,7 @@ The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 730.8 × 272.2 µm, 198,926 µm² (bsc_cp.area_um2) | sign-off of `signoff/bsc_cp.toml` in the CI run at commit dd3d3a9 |
+| Size | 730.8 × 272.2 µm, 198,926 µm² (bsc_cp.area_um2) | sign-off of `signoff/bsc_cp.toml` in the CI run at commit 238f4a2 |
 | Wiring capacitance | 24,218 fF (bsc_cp.wiring_fF) | same run |
 | DRC | no error in the kit's KLayout deck or in Magic's full rules | same run |
 | LVS | Netgen match, 225 devices after merging parallel devices | same run |
@@ -204,32 +220,32 @@ The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of
 
 The extraction has 1,424 devices and 2,445 coupling capacitors. For simulation, `bsc/netlist.py` merges parallel devices of equal size into one instance of that multiplicity (225 instances) and ties coupling capacitors under 1 fF to vssa from both nets (1% of the wiring capacitance). In a hand run of 10 cycles of the cp deck at tt this took 95 CPU-seconds with every coupling capacitor, 33 with the small ones tied to vssa, and 20 on the schematic.
 
-The cp bench (`benches/cp.py`) drives the pump alone from kit inverters with equal up and dn pulses of the detector's overlap at the corner (400, 540 and 310 ps), vctrl held at 0.5, 0.85 and 1.2 V, codes 8 and 63, and reads the net charge per cycle over the pump current after 14 cycles. It stops if a switch gate pulses for less than half the pulse or the current is under half its nominal value. On the schematic without mismatch it reads 32.7, 19.2 and 59.6 ps at tt, ss and ff (hand runs). On the extraction it stops at tt: the up switch gates pulse for 111 ps of 400 ps (157 ps in the CI run's mismatch samples), and the 1 ns leading cycles give 0.3 to 5 µA at code 8 against about 20 µA (`signoff sim` at tt). The segments' source and cascode nodes are buses of 91 to 485 fF across the array, and the phase drivers taper by about 10 and 12 a stage, which the schematic passes only without wire (`doc/failures/layout.md`). The units need their own inner nodes and the drivers a taper of 3 to 4, so pump_offset stands in `signoff/pending` and the benches of the whole IP keep the pump's schematic.
+The cp bench (`benches/cp.py`) drives the pump alone from kit inverters with equal up and dn pulses of the detector's overlap at the corner (400, 540 and 310 ps), vctrl held at 0.5, 0.85 and 1.2 V, codes 8 and 63, and reads the net charge per cycle over the pump current after 14 cycles. It stops if a switch gate pulses for less than half the pulse or the current is under half its nominal value, and its first case (code 8, 0.5 V) runs alone, so a pump that fails there costs one transient. On the schematic without mismatch it reads 32.7, 19.2 and 59.6 ps at tt, ss and ff (hand runs). On the extraction it stops at tt in every sample of the CI run: the up switch gates pulse for 157 ps of 400 ps, and the 1 ns leading cycles give 5.0 µA up and 4.1 µA dn at code 8 against about 20 µA. The segments' source and cascode nodes are buses of 91 to 485 fF across the array, and the phase drivers taper by about 10 and 12 a stage, which the schematic passes only without wire (`doc/failures/layout.md`). The units need their own inner nodes and the drivers a taper of 3 to 4, so pump_offset stands in `signoff/pending` and the benches of the whole IP keep the pump's schematic.
 
 ### CPU time of the last CI run
 
-`make test` prints these tables from the logs of its two sign-off runs (`benches/cpu_table.py`). The figures are CPU-minutes of the CI run of 2026-12-21 at commit dd3d3a9 (`.ci/run` in a clean clone with an empty HOME), summed over mismatch samples, on a machine that ran two other simulations for part of the time.
+`make test` prints these tables from the logs of its two sign-off runs (`benches/cpu_table.py`). The figures are CPU-minutes of the CI run of 2026-12-21 at commit 238f4a2 (`.ci/run` in a clean clone with an empty HOME, 8 cores), summed over mismatch samples.
 
 | bench | ff | ss | ss_temp_-40 | tt | total |
 |---|---|---|---|---|---|
-| cpen | 1.6 | 1.3 |  | 1.4 | 4.3 |
-| iq | 30.7 | 18.1 |  | 15.5 | 64.2 |
-| loop | 33.6 | 27.0 |  | 29.4 | 90.0 |
-| model | 12.6 | 10.9 |  | 11.2 | 34.7 |
-| sequences | 3.9 | 1.9 |  | 2.0 | 7.9 |
-| spo | 64.0 | 41.2 |  | 46.2 | 151.4 |
-| spur | 40.8 | 28.9 |  | 35.9 | 105.7 |
-| vco | 9.8 | 7.9 | 8.3 | 8.7 | 34.7 |
+| cpen | 0.4 | 0.3 |  | 0.4 | 1.1 |
+| iq | 6.9 | 8.0 |  | 10.3 | 25.1 |
+| loop | 20.3 | 16.6 |  | 18.1 | 54.9 |
+| model | 7.2 | 6.2 |  | 6.4 | 19.8 |
+| sequences | 2.0 | 1.1 |  | 1.3 | 4.5 |
+| spo | 21.2 | 14.3 |  | 17.0 | 52.5 |
+| spur | 13.3 | 7.2 |  | 11.5 | 32.1 |
+| vco | 4.0 | 3.2 | 2.6 | 4.0 | 13.8 |
 
 | bench (signoff/bsc_cp.toml) | tt | total |
 |---|---|---|
-| cp | 28.5 | 28.5 |
+| cp | 2.3 | 2.3 |
 
-The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs, which took 20 minutes of wall time for the whole IP and 1 minute for the pump. The cp bench ran its 10 samples at tt only, on the extraction, where every sample stops on its switch-pulse check (146 to 180 CPU-s a sample). The pump's configuration took about 17 minutes of wall time with its DRC, LVS and extraction, and the whole run 130 minutes. The benches of the whole IP took about 490 CPU-minutes. The plan allows 230 CPU-minutes and a 35-minute critical path, so CI does not meet its plan yet. The spo and spur benches use more than half of it, and every bench above its line of the plan has a `plan_*_cpu` row in `signoff/pending`.
+The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 2. The whole `.ci/run` took 37 minutes of wall time: set-up, pytest, the pump's layout and extraction about a minute, the pump's configuration 6 minutes with its DRC, LVS, extraction and fault, and the whole IP's 36 minutes, 29 of them in its rows and 7 in its three fault runs. The loop bench took 17 to 21 minutes of wall time a corner and the model bench 7.5 to 8 minutes on the loaded machine; the model bench's fault run took 3.3 minutes a corner. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs: the model fault took 4.0 to 4.3 CPU-minutes a corner. The benches of the whole IP took about 204 CPU-minutes, against 490 in the CI run at commit dd3d3a9 (spo 151 to 53, spur 106 to 32, iq 64 to 25, loop 90 to 55, model 35 to 20, vco 35 to 14), within the plan's 400 CPU-minutes and 60 minutes. Benches still above their own line of the plan have a `plan_*_cpu` row in `signoff/pending`.
 
-That CI run ended SIGNOFF OPEN for both configurations: every row it failed is listed in `signoff/pending` (static_phase_offset, jitter and the three flow rows of the whole IP, pump_offset of the pump), the three faults of the whole IP and the pump's layout fault were caught, and `.ci/run` exited 0.
+That CI run ended SIGNOFF OPEN for both configurations: every row it failed is listed in `signoff/pending` (static_phase_offset, four `iq_spread_*` rows, jitter and the three flow rows of the whole IP, pump_offset of the pump), the three faults of the whole IP and the pump's layout fault were caught, and `.ci/run` exited 0.
 
-The whole loop on transistors at tt, N = 24, with the divide ratio stepped to 25 in feedback cycle 1 and to 23 in cycle 4 (`make loop`, schematic):
+The whole loop on transistors at tt, N = 24, with the divide ratio stepped to 25 in feedback cycle 1 and to 23 in cycle 4 (the loop bench of the CI run at commit 238f4a2, drawn by `benches/plot_lock.py`, which `make loop` runs; schematic):
 
 ![lock transient](doc/img/lock_transient_tt.png)
 
@@ -260,4 +276,4 @@ make setup test     # pytest, the pump's layout and extraction, both sign-off ru
 | `python3 benches/loop.py --stage model --corner tt --dir FOLDER` | the model bench by hand: block fits, then the logic around the model at every N |
 | `python3 benches/logic.py` | the logic bench in Icarus around the model |
 | `python3 benches/divider.py`, `benches/pump.py` `--corner tt --dir FOLDER` | design benches by hand |
-| `python3 benches/results_table.py signoff/bigstrobeclock.toml build/signoff/bigstrobeclock/spec/values.csv` | the results table above, from a sign-off run |
+| `python3 benches/results_table.py signoff/bigstrobeclock.toml reports/bigstrobeclock/spec/values.csv` | the results table above, from a sign-off run |
