@@ -107,20 +107,25 @@ def power_down(setting, ring, figures):
                            TRANSIENT_OPTIONS), setting.folder, "power_down")
     wave = outputs.read(setting.folder / "power_down.txt", vectors.split())
 
-    # The ring settles from its operating point over the run, so the runt limits follow its fastest cycle.
-    cycles = measure.crossings(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0)
-    cycles = np.diff(cycles[(cycles >= COUNT_FROM) & (cycles <= PD_RISE)])
-    if cycles.size < 4:
-        raise measure.MeasureError(f"the ring ran {cycles.size} cycles before analog_pd")
-    fastest = float(np.min(cycles))
+    fastest, figures["runts_pd"], figures["high_after_pd"] = shutdown_figures(wave, setting.vdd, PD_RISE, LOW_FROM,
+                                                                              "analog_pd")
     figures["ring_max_mhz"] = 1e-6 / fastest
+
+
+def shutdown_figures(wave, vdd, event, low_from, name):
+    """The ring's fastest cycle before event, the outputs' runts and the outputs still high from low_from on.
+    The ring settles from its operating point over the run, so the runt limits follow its fastest cycle."""
+    cycles = measure.crossings(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0)
+    cycles = np.diff(cycles[(cycles >= COUNT_FROM) & (cycles <= event)])
+    if cycles.size < 4:
+        raise measure.MeasureError(f"the ring ran {cycles.size} cycles before {name}")
+    fastest = float(np.min(cycles))
     runts, high = 0, 0
     for output in OUTPUTS:
-        rise, fall = outputs.edges(wave, output, setting.vdd / 2, COUNT_FROM)
+        rise, fall = outputs.edges(wave, output, vdd / 2, COUNT_FROM)
         runts += scaled_runts(rise, fall, 2 * fastest)
-        high += int(measure.exceeds(wave["time"], wave[f"v({output})"], setting.vdd / 2, LOW_FROM))
-    figures["runts_pd"] = runts
-    figures["high_after_pd"] = high
+        high += int(measure.exceeds(wave["time"], wave[f"v({output})"], vdd / 2, low_from))
+    return fastest, runts, high
 
 
 def bypass(setting, ring, figures):
@@ -169,19 +174,8 @@ def warm_reset(setting, ring, figures):
                            TRANSIENT_OPTIONS), setting.folder, "warm_reset")
     wave = outputs.read(setting.folder / "warm_reset.txt", vectors.split())
 
-    # Runt limits follow the ring's fastest cycle before the reset, as in the power-down run.
-    cycles = measure.crossings(wave["time"], wave["v(ckp)"] - wave["v(ckn)"], 0.0)
-    cycles = np.diff(cycles[(cycles >= COUNT_FROM) & (cycles <= RESET_FALL)])
-    if cycles.size < 4:
-        raise measure.MeasureError(f"the ring ran {cycles.size} cycles before the reset")
-    fastest = float(np.min(cycles))
-    runts, high = 0, 0
-    for output in OUTPUTS:
-        rise, fall = outputs.edges(wave, output, setting.vdd / 2, COUNT_FROM)
-        runts += scaled_runts(rise, fall, 2 * fastest)
-        high += int(measure.exceeds(wave["time"], wave[f"v({output})"], setting.vdd / 2, RESET_LOW_FROM))
-    figures["runts_reset"] = runts
-    figures["high_after_reset"] = high
+    _, figures["runts_reset"], figures["high_after_reset"] = shutdown_figures(wave, setting.vdd, RESET_FALL,
+                                                                             RESET_LOW_FROM, "the reset")
 
 
 def main():
