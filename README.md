@@ -261,11 +261,12 @@ On a fresh machine (`.ci/run` does the same in a virtual environment):
 
 ```
 make setup loop     # the loop bench at tt, and doc/img/lock_transient_tt.png; lists the loop rows still open
-make setup test     # pytest, the pump's layout and extraction, both sign-off runs, the pending list and the CPU tables
+make setup test     # pytest, the pump's layout and extraction, both sign-off runs at once, the pending list and the CPU tables
 ```
 
 | Command | What it runs |
 |---|---|
+| `make test` | both sign-off configurations at the same time, each with its own share of the cores and its report folder under `reports/`; exits non-zero if either run fails |
 | `make vco`, `make pfd` | one bench at tt |
 | `make tuning` | the vco bench at tt and `doc/img/tuning_tt.png` |
 | `make layout` | the pump's layout from `layout/bsc_cp.tcl` into `build/gds/bsc_cp.gds` (Magic, about 10 s) |
