@@ -454,7 +454,7 @@ cw_band15_s3n band15_s3n vssa 1f
 xmbt buffer_tail fixed_gate vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=32 $ 0.8 mA tail for a 0.5 V swing, from the filtered gate
 * The pair's offset moves the crossing of ckp and ckn, so the divider's I/Q error follows it, about
 * 0.3 deg for 10 mV. At 12/0.3 it is 2.9 mV a device (A_VT 5.46 mV um) against 5.7 mV at 6/0.15, for
-* about 22 fF more on the ring's last stage.
+* about 22 fF more on the ring's last stage, which slows the ring by 2%.
 xmba ckn s3p buffer_tail vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmbb ckp s3n buffer_tail vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrla vdda ckn vssa sky130_fd_pr__res_high_po w=2.85 l=3.1 $ 500 Ohm, 0.5 V swing
