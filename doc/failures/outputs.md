@@ -141,3 +141,38 @@ These are the failures we met while bringing up the quadrature divider and the o
   Regular-threshold inverters (16/0.35 and 10/0.3) put the trip point near 0.72 V and the duty cycle at 56%. A second stage of twice the area (12/0.3 and 8/0.3) left the spread as it was and took the duty cycle down to 46.3% and the shortest phase to 0.770 ns (tt, 10 samples). Its NMOS alone at 8/0.3 (3.3 mV in place of 9.1 mV) read 0.57 to 0.72 deg at tt against 0.52 to 0.82 deg, and the shortest phase fell to 0.810 ns (tt, 10 samples).
 - Fix, so far: the divider takes the fifth row (16 um clock switches, 88/1 tails, 27 um input pairs, 4/8.4 loads) and the converters the 17/0.5 and 11/0.42 inverters, whose trip point sits 44 mV lower and centres the duty cycle. Over 10 samples the spread of the signed errors is 0.52 to 0.82 deg at tt, 0.64 to 0.91 deg at ss and 0.43 to 0.69 deg at ff at 1200 MHz, and 0.41 to 0.65 deg at 600 MHz (the tt, ss and ff runs of the iq bench, schematic). The shortest phase rose from 0.813, 0.808 and 0.815 ns to 0.822, 0.823 and 0.826 ns. At tt near 1200 MHz without mismatch the divider draws 0.95 mA in place of 1.04 mA, and the converters' first stages 0.91 mA as before.
 - Still failing: on the second draw (seed 2) the spread at 1200 MHz is 0.64 to 0.97 deg at tt, 0.82 to 1.19 deg at ss and 0.51 to 0.69 deg at ff, and two ss samples read 2.23 and 2.32 deg against the 2 deg row. The previous sizes on the same draw and bench read 2.06 deg at tt and 2.54 deg at ss, with spreads of 0.71 to 1.06 and 0.89 to 1.36 deg. Four of the eight spread rows are missed at ss on the first draw. With these sizes and mismatch on in the ring, bias, gate, mux and drivers alone, the spread at tt is still 0.31 to 0.48 deg (samples 1 to 6, 1200 MHz), against 0.24 to 0.53 deg from the divider and converters alone. The rest of the clock path is outside these two blocks, and the single-block spreads add up to less than the whole, so the blocks' shares do not simply add.
+
+## Second attempt: the ring's buffer and the clock path
+
+- What we split: the ring's CML buffer and the clock path after the first converter stages, at tt and at ss on samples 1 to 6 at 1200 MHz. Each hand run leaves mismatch on only in the named devices, which are moved into a wrapper with a local mismatch_factor of 1, and sets it to 0 in every other subcircuit. The columns are the spreads of the rise, fall, riseb and fallb errors.
+
+| Mismatch on | tt | ss |
+|---|---|---|
+| buffer (pair 6/0.15, tail, loads) | 0.22, 0.27, 0.23, 0.26 deg | |
+| second stages, gate, mux and drivers, buffer at 6/0.15 | 0.25, 0.35, 0.23, 0.15 deg | |
+| buffer (pair 12/0.3) | 0.14, 0.13, 0.15, 0.16 deg | 0.14, 0.18, 0.15, 0.17 deg |
+| ring without its buffer | 0.13, 0.18, 0.16, 0.15 deg | 0.17, 0.17, 0.16, 0.16 deg |
+| bias | 0.07, 0.02, 0.05, 0.03 deg | |
+| divide-by-two | 0.20, 0.31, 0.22, 0.23 deg | 0.25, 0.38, 0.20, 0.17 deg |
+| converters' first stages | 0.18, 0.28, 0.19, 0.16 deg | 0.23, 0.31, 0.27, 0.21 deg |
+| second stages, gate, mux and drivers | | 0.34, 0.47, 0.34, 0.24 deg |
+| second stages alone | | 0.37, 0.36, 0.34, 0.28 deg |
+| gate, mux and drivers alone | | 0.25, 0.20, 0.26, 0.16 deg |
+| every block, buffer at 12/0.3 | 0.55, 0.37, 0.26, 0.75 deg | 0.74, 0.48, 0.26, 0.89 deg |
+
+  Note that for fallb the single-group spreads add in quadrature to about 0.4 deg at tt, against 0.75 deg with every block on, so a part of that error comes from the blocks acting together and no single group shows it.
+- What we tried, with every block's mismatch on:
+  - Buffer pair 12/0.3 in place of 6/0.15 (2.9 mV a device against 5.7 mV at A_VT 5.46 mV um): the rms of the four spreads went from 0.585 to 0.517 deg at tt on samples 1 to 6, the riseb spread from 0.44 to 0.26 deg. The ring at the same band and vtune runs 2% slower (1193.6 to 1170.2 MHz at tt with the ring's and the bias's mismatch off).
+  - Gate, mux and the drivers' first inverter at twice the width: 0.602 deg rms at tt on samples 1 to 6, no better, and 0.28 mA more.
+  - Second-stage NMOS at 8/0.3 with the new buffer: over 10 tt samples (hand runs at 1200 MHz) the spreads read 0.54, 0.60, 0.63 and 0.63 deg against 0.49, 0.50, 0.56 and 0.69 deg, and the shortest phase fell to 0.813 ns. The first attempt saw the same trade.
+  - Second-stage NMOS at 6/0.2 with the new buffer (4.2 mV against 6.9 mV at 4/0.15, with the kit's size factors): over 10 samples at 1200 MHz the spreads read 0.50, 0.51, 0.64 and 0.66 deg at tt and 0.61, 0.63, 0.79 and 0.76 deg at ss, against 0.49, 0.50, 0.56 and 0.69 deg and 0.61, 0.61, 0.74 and 0.86 deg. The fallb spread moves into riseb and the shortest phase at ss falls from 0.823 to 0.815 ns, so we kept 4/0.15.
+- Kept: the buffer pair at 12/0.3. Over 10 samples (schematic, the tt, ss and ff runs of the iq bench) the spreads of the signed errors are:
+
+| Corner | Rise, fall, riseb, fallb at 1200 MHz | The same at 600 MHz | Worst error | Shortest phase |
+|---|---|---|---|---|
+| tt | 0.49, 0.50, 0.56, 0.69 deg | 0.31, 0.38, 0.39, 0.50 deg | 1.13 deg | 0.822 ns |
+| ss | 0.61, 0.61, 0.74, 0.86 deg | 0.43, 0.46, 0.39, 0.61 deg | 1.43 deg | 0.823 ns |
+| ff | 0.37, 0.46, 0.49, 0.57 deg | 0.27, 0.34, 0.36, 0.39 deg | 1.06 deg | 0.826 ns |
+
+  Before the change they read 0.52 to 0.82 deg at tt, 0.64 to 0.91 deg at ss and 0.43 to 0.69 deg at ff at 1200 MHz. The slow-corner band cover falls from 1386 to 1351 MHz (vco bench at ss), against at least 1200 MHz. Near 1200 MHz at tt the bench's supply current is 7.577 mA in place of 7.598 mA (mean of 10 samples at the same band and vtune, the ring 2% slower), and the buffer's tail is unchanged at 0.8 mA.
+- Still failing: fallb_1200 at tt (-2.42 deg) and at ss (-3.05 deg), riseb_1200 at ss (-2.26 deg), fall_1200 at ss (2.06 deg) and fallb_600 at ss (-2.08 deg). Every row at ff is met. On the second draw at ss the spread at 1200 MHz is 0.76 to 1.10 deg, and two samples read 2.04 and 2.22 deg against the 2 deg row (2.23 and 2.32 deg before). At ss the converters' second stages are now the largest single group, and their size trades the spread against the shortest phase.
