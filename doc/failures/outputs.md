@@ -162,7 +162,7 @@ These are the failures we met while bringing up the quadrature divider and the o
 
   Note that for fallb the single-group spreads add in quadrature to about 0.4 deg at tt, against 0.75 deg with every block on, so a part of that error comes from the blocks acting together and no single group shows it.
 - What we tried, with every block's mismatch on:
-  - Buffer pair 12/0.3 in place of 6/0.15 (2.9 mV a device against 5.7 mV at A_VT 5.46 mV um): the rms of the four spreads went from 0.585 to 0.517 deg at tt on samples 1 to 6, the riseb spread from 0.44 to 0.26 deg. The ring at the same band and vtune runs 2% slower (1193.6 to 1170.2 MHz at tt with the ring's and the bias's mismatch off).
+  - Buffer pair 12/0.3 in place of 6/0.15 (2.9 mV a device against 5.7 mV at A_VT 5.46 mV um): the rms of the four spreads went from 0.585 to 0.517 deg at tt on samples 1 to 6, the riseb spread from 0.44 to 0.26 deg. The ring at the same band and vtune runs 2% slower (1193.6 to 1170.1 MHz at tt without mismatch), and the ring and bias draw 4.552 mA in place of 4.549 mA.
   - Gate, mux and the drivers' first inverter at twice the width: 0.602 deg rms at tt on samples 1 to 6, no better, and 0.28 mA more.
   - Second-stage NMOS at 8/0.3 with the new buffer: over 10 tt samples (hand runs at 1200 MHz) the spreads read 0.54, 0.60, 0.63 and 0.63 deg against 0.49, 0.50, 0.56 and 0.69 deg, and the shortest phase fell to 0.813 ns. The first attempt saw the same trade.
   - Second-stage NMOS at 6/0.2 with the new buffer (4.2 mV against 6.9 mV at 4/0.15, with the kit's size factors): over 10 samples at 1200 MHz the spreads read 0.50, 0.51, 0.64 and 0.66 deg at tt and 0.61, 0.63, 0.79 and 0.76 deg at ss, against 0.49, 0.50, 0.56 and 0.69 deg and 0.61, 0.61, 0.74 and 0.86 deg. The fallb spread moves into riseb and the shortest phase at ss falls from 0.823 to 0.815 ns, so we kept 4/0.15.
