@@ -560,10 +560,11 @@ the pump and the specification's last parts, and the last column says which.
      - The I/Q row was met on its own samples only: a second draw read 2.54 and
        3.26 deg at tt and ss.
      - serious
-     - The divide-by-two and the converters resized for mismatch, and eight
-       3-sigma rows on the signed errors. The spread is still 0.43 to 0.91 deg at
-       1200 MHz, because the ring's buffer and the clock path after the
-       converters carry about half of it (``doc/failures/outputs.md``).
+     - The divide-by-two, the converters and the ring buffer's input pair
+       resized for mismatch, and eight 3-sigma rows on the signed errors. The
+       spread is still 0.37 to 0.86 deg at 1200 MHz. At ss the converters' second
+       stages are the largest single group, and their size trades the spread
+       against the shortest phase (``doc/failures/outputs.md``, two attempts).
      - iq bench rows ``iq_spread_*`` at tt, ss and ff; missed rows in
        ``signoff/pending``.
    * - D32
