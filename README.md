@@ -76,20 +76,20 @@ analog_pd waits for out_en to have been low for four whole reference cycles, so 
 
 ## Results
 
-Every figure below comes from the schematic: the pump is drawn, but the benches of the whole IP still simulate its schematic (see the pump layout below). The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit 238f4a2 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). For the `iq_spread_*` rows it gives the bound of mean ± 3σ over the samples that lies further from zero. Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic: the pump is drawn, but the benches of the whole IP still simulate its schematic (see the pump layout below). The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit 7020cd9 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). For the `iq_spread_*` rows it gives the bound of mean ± 3σ over the samples that lies further from zero. Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | ss temp=-40 | Netlist |
 |---|---|---|---|---|---|---|
-| power | at most 25 mW | 19.03 |  |  |  | schematic |
-| lock_transistors_tt | at most 100 ps | 4.015 |  |  |  | schematic |
-| lock_transistors | at most 100 ps | 4.015 | 50.36 | 20.27 |  | schematic |
-| model_agreement | at most 20 % | 5.811 | 8.455 | 10.77 |  | schematic |
-| bandwidth_n12 | 1.5 to 3 MHz | 2.355 | 2.078 | 2.35 |  | schematic |
-| bandwidth_n24 | 1.5 to 3 MHz | 2.322 | 1.986 | 2.285 |  | schematic |
-| phase_margin_n12 | at least 45 deg | 54.61 | 53.46 | 57.1 |  | schematic |
-| phase_margin_n24 | at least 45 deg | 54.89 | 54.47 | 57.47 |  | schematic |
-| lock_time | at most 20 us | 9.52 | 9.84 | 9.34 |  | schematic |
-| lock_time_stretch | at most 10 us | 9.52 | 9.84 | 9.34 |  | schematic |
+| power | at most 25 mW | 18.28 |  |  |  | schematic |
+| lock_transistors_tt | at most 100 ps | 5.725 |  |  |  | schematic |
+| lock_transistors | at most 100 ps | 5.725 | 47.71 | 20.18 |  | schematic |
+| model_agreement | at most 20 % | 6.327 | 8.353 | 10.28 |  | schematic |
+| bandwidth_n12 | 1.5 to 3 MHz | 2.027 | 2.047 | 2.164 |  | schematic |
+| bandwidth_n24 | 1.5 to 3 MHz | 2.095 | 2.124 | 2.403 |  | schematic |
+| phase_margin_n12 | at least 45 deg | 57.3 | 53.8 | 58.1 |  | schematic |
+| phase_margin_n24 | at least 45 deg | 56.76 | 52.95 | 56.79 |  | schematic |
+| lock_time | at most 20 us | 9.52 | 9.76 | 9.34 |  | schematic |
+| lock_time_stretch | at most 10 us | 9.52 | 9.76 | 9.34 |  | schematic |
 | jitter | at most 12 ps |  |  |  |  | no figure |
 | jitter_stretch | at most 9 ps |  |  |  |  | no figure |
 | logic_bench | at most 0 | 0 |  |  |  | configured |
@@ -97,19 +97,19 @@ Every figure below comes from the schematic: the pump is drawn, but the benches 
 | flow_setup_slack | at least 0 ns |  |  |  |  | no figure |
 | flow_hold_slack | at least 0 ns |  |  |  |  | no figure |
 | flow_route_violations | at most 0 |  |  |  |  | no figure |
-| band_cover_low | at most 600 MHz | 365.9 | 257.7 | 528.1 |  | schematic |
-| band_cover_high | at least 1200 MHz | 1784 | 1386 | 2305 |  | schematic |
-| band_overlap | at least 10 % | 67.29 | 66.41 | 67.69 |  | schematic |
+| band_cover_low | at most 600 MHz | 363.3 | 256 | 523.8 |  | schematic |
+| band_cover_high | at least 1200 MHz | 1738 | 1351 | 2245 |  | schematic |
+| band_overlap | at least 10 % | 67.73 | 67.27 | 68.13 |  | schematic |
 | static_phase_offset | at most 60 ps | 40.96 | 172.8 | 63.3 |  | schematic |
-| reference_spur | at most -35 dBc | -37.98 | -37.66 | -37.6 |  | schematic |
-| iq_phase_error | at most 2 deg | 1.297 | 1.566 | 1.03 |  | schematic |
-| loop_correction | at least 100 ps | 198.5 | 187.8 | 227.4 |  | schematic |
-| loop_vctrl_rise | at least 0.5 mV | 21.01 | 22.54 | 15.66 |  | schematic |
-| ten_correction | at least 100 ps | 231.9 | 199 | 234.2 |  | schematic |
-| ten_vctrl_rise | at least 0.5 mV | 21.74 | 22.7 | 14.67 |  | schematic |
+| reference_spur | at most -35 dBc | -38.13 | -37.85 | -37.78 |  | schematic |
+| iq_phase_error | at most 2 deg | 1.132 | 1.433 | 1.062 |  | schematic |
+| loop_correction | at least 100 ps | 223.3 | 190.3 | 231.6 |  | schematic |
+| loop_vctrl_rise | at least 0.5 mV | 18.74 | 23.97 | 16.46 |  | schematic |
+| ten_correction | at least 100 ps | 229.7 | 205.1 | 240.7 |  | schematic |
+| ten_vctrl_rise | at least 0.5 mV | 19.44 | 23.94 | 15.42 |  | schematic |
 | ten_count | at most 0 | 0 | 0 | 0 |  | schematic |
 | model_first_late | at most 0 | 0 | 0 | 0 |  | schematic |
-| model_agreement_ten | at most 20 % | 10.71 | 17.78 | 8.539 |  | schematic |
+| model_agreement_ten | at most 20 % | 5.814 | 17.37 | 6.507 |  | schematic |
 | far_up_lag5 | at least 1 | 1 | 1 | 1 |  | schematic |
 | far_dn_lag5 | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_up_lead5 | at most 0 | 0 | 0 | 0 |  | schematic |
@@ -121,21 +121,21 @@ Every figure below comes from the schematic: the pump is drawn, but the benches 
 | far_up_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_dn_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | pfd_reset_width | 200 to 800 ps | 398.5 | 536.5 | 312.6 |  | schematic |
-| bandwidth_low_all_n | at least 1.5 MHz | 1.895 | 1.859 | 2.01 |  | schematic |
-| bandwidth_high_all_n | at most 3 MHz | 2.355 | 2.119 | 2.438 |  | schematic |
-| phase_margin_all_n | at least 45 deg | 54.61 | 53.01 | 56.59 |  | schematic |
+| bandwidth_low_all_n | at least 1.5 MHz | 2.027 | 1.789 | 2.043 |  | schematic |
+| bandwidth_high_all_n | at most 3 MHz | 2.457 | 2.279 | 2.403 |  | schematic |
+| phase_margin_all_n | at least 45 deg | 53.7 | 51.2 | 56.79 |  | schematic |
 | gain_repeats | at most 0 | 0 | 0 | 0 |  | schematic |
 | pump_enable_settling | at most 2 % | 1.103 | 0.397 | 0.924 |  | schematic |
 | pump_power_down | at most 1 uA | 0.0495 | 0.4459 | 0.0119 |  | schematic |
-| iq_spread_rise_1200 | -2 to 2 deg | 1.589 | 1.943 | 1.329 |  | schematic |
-| iq_spread_fall_1200 | -2 to 2 deg | 1.952 | 2.138 | 1.838 |  | schematic |
-| iq_spread_riseb_1200 | -2 to 2 deg | -2.119 | -2.379 | -1.423 |  | schematic |
-| iq_spread_fallb_1200 | -2 to 2 deg | -2.831 | -3.223 | -2.392 |  | schematic |
-| iq_spread_rise_600 | -2 to 2 deg | -1.267 | -1.362 | -1.323 |  | schematic |
-| iq_spread_fall_600 | -2 to 2 deg | 1.294 | 1.61 | 1.257 |  | schematic |
-| iq_spread_riseb_600 | -2 to 2 deg | -1.286 | -1.257 | -1.226 |  | schematic |
-| iq_spread_fallb_600 | -2 to 2 deg | -1.963 | -2.244 | -1.812 |  | schematic |
-| output_pulse_width | at least 0.8 ns | 0.8222 | 0.8232 | 0.8258 |  | schematic |
+| iq_spread_rise_1200 | -2 to 2 deg | 1.547 | 1.877 | -1.124 |  | schematic |
+| iq_spread_fall_1200 | -2 to 2 deg | 1.626 | 2.058 | 1.508 |  | schematic |
+| iq_spread_riseb_1200 | -2 to 2 deg | -1.751 | -2.26 | -1.465 |  | schematic |
+| iq_spread_fallb_1200 | -2 to 2 deg | -2.422 | -3.052 | -1.916 |  | schematic |
+| iq_spread_rise_600 | -2 to 2 deg | -0.949 | -1.293 | -0.8192 |  | schematic |
+| iq_spread_fall_600 | -2 to 2 deg | 1.179 | 1.478 | -1.042 |  | schematic |
+| iq_spread_riseb_600 | -2 to 2 deg | -1.181 | -1.201 | -1.124 |  | schematic |
+| iq_spread_fallb_600 | -2 to 2 deg | -1.725 | -2.084 | -1.324 |  | schematic |
+| output_pulse_width | at least 0.8 ns | 0.8224 | 0.8234 | 0.8262 |  | schematic |
 | pd_sequence_runts | at most 0 | 0 | 0 | 0 |  | schematic |
 | pd_sequence_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
 | bypass_edges | at most 0 | 0 | 0 | 0 |  | schematic |
@@ -143,12 +143,12 @@ Every figure below comes from the schematic: the pump is drawn, but the benches 
 | bypass_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
 | reset_sequence_runts | at most 0 | 0 | 0 | 0 |  | schematic |
 | reset_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
-| pd_current | at most 10 uA | 0.3345 | 6.989 | 0.05261 |  | schematic |
-| vco_chord_ratio_slow_cold_min | at least 0.79 |  |  |  | 0.8431 | schematic |
-| vco_chord_ratio_slow_cold_max | at most 1.42 |  |  |  | 1.141 | schematic |
-| vco_foot_margin_slow_cold | at least 50 mV |  |  |  | 147 | schematic |
-| vco_vtoi_noise | at most -92 dBc/Hz | -95.1 | -93.51 | -95.69 |  | schematic |
-| vco_settle | at most 0.1 % | 0.0626 | 0.0355 | 0.07775 |  | schematic |
+| pd_current | at most 10 uA | 0.3345 | 6.989 | 0.0526 |  | schematic |
+| vco_chord_ratio_slow_cold_min | at least 0.79 |  |  |  | 0.8439 | schematic |
+| vco_chord_ratio_slow_cold_max | at most 1.42 |  |  |  | 1.138 | schematic |
+| vco_foot_margin_slow_cold | at least 50 mV |  |  |  | 145.6 | schematic |
+| vco_vtoi_noise | at most -92 dBc/Hz | -94.63 | -93.68 | -95.8 |  | schematic |
+| vco_settle | at most 0.1 % | 0.05802 | 0.03582 | 0.05902 |  | schematic |
 
 ### Loop at every N (model)
 
@@ -156,21 +156,21 @@ The model bench fits every block at the corner, then runs the logic around the m
 
 | N | tt: band, code, vlock (V), BW (MHz), PM (deg) | ss: band, code, vlock (V), BW (MHz), PM (deg) | ff: band, code, vlock (V), BW (MHz), PM (deg) |
 |---|---|---|---|
-| 12 | 4, 29, 0.770, 2.36, 54.6 | 8, 25, 0.627, 2.08, 53.5 | 0, 27, 0.809, 2.35, 57.1 |
-| 13 | 5, 25, 0.742, 2.08, 56.9 | 8, 27, 0.818, 1.96, 54.7 | 1, 27, 0.774, 2.35, 57.1 |
-| 14 | 6, 25, 0.693, 2.26, 55.4 | 9, 27, 0.751, 2.00, 54.4 | 2, 25, 0.727, 2.21, 57.9 |
-| 15 | 6, 29, 0.874, 2.10, 56.7 | 10, 25, 0.689, 2.07, 53.6 | 2, 29, 0.919, 2.18, 58.0 |
-| 16 | 7, 27, 0.791, 2.16, 56.2 | 11, 25, 0.618, 2.05, 53.8 | 3, 29, 0.851, 2.24, 57.7 |
-| 17 | 8, 27, 0.715, 2.22, 55.7 | 11, 27, 0.762, 1.96, 54.7 | 4, 27, 0.768, 2.34, 57.2 |
-| 18 | 8, 27, 0.866, 1.96, 57.8 | 12, 27, 0.663, 2.12, 53.0 | 4, 27, 0.932, 2.01, 58.8 |
-| 19 | 9, 25, 0.763, 2.01, 57.4 | 12, 29, 0.801, 2.00, 54.3 | 5, 29, 0.838, 2.44, 56.6 |
-| 20 | 10, 25, 0.674, 2.27, 55.4 | 13, 27, 0.701, 1.90, 55.4 | 6, 23, 0.740, 2.02, 58.8 |
-| 21 | 10, 25, 0.799, 1.99, 57.6 | 13, 31, 0.833, 2.05, 53.7 | 6, 29, 0.875, 2.21, 57.9 |
-| 22 | 10, 27, 0.932, 1.89, 58.3 | 14, 29, 0.711, 1.94, 55.0 | 7, 25, 0.758, 2.15, 58.2 |
-| 23 | 11, 29, 0.810, 2.26, 55.5 | 14, 29, 0.837, 1.86, 55.8 | 7, 29, 0.883, 2.16, 58.1 |
-| 24 | 12, 27, 0.687, 2.32, 54.9 | 15, 31, 0.720, 1.99, 54.5 | 8, 27, 0.771, 2.28, 57.5 |
+| 12 | 4, 25, 0.797, 2.03, 57.3 | 8, 25, 0.661, 2.05, 53.8 | 0, 25, 0.831, 2.16, 58.1 |
+| 13 | 5, 29, 0.773, 2.36, 54.5 | 8, 27, 0.859, 1.80, 56.4 | 1, 27, 0.797, 2.34, 57.1 |
+| 14 | 6, 25, 0.726, 2.09, 56.8 | 9, 25, 0.794, 1.83, 56.1 | 2, 25, 0.753, 2.20, 57.9 |
+| 15 | 7, 27, 0.665, 2.46, 53.7 | 10, 27, 0.733, 2.00, 54.3 | 3, 25, 0.708, 2.24, 57.7 |
+| 16 | 7, 27, 0.828, 2.14, 56.4 | 11, 25, 0.665, 2.01, 54.2 | 3, 27, 0.882, 2.09, 58.5 |
+| 17 | 8, 25, 0.756, 2.03, 57.2 | 11, 29, 0.814, 2.06, 53.6 | 4, 27, 0.799, 2.31, 57.3 |
+| 18 | 9, 27, 0.671, 2.42, 54.0 | 12, 27, 0.717, 1.93, 55.0 | 5, 25, 0.728, 2.21, 57.9 |
+| 19 | 9, 29, 0.809, 2.28, 55.2 | 12, 29, 0.862, 1.79, 56.6 | 5, 27, 0.874, 2.09, 58.4 |
+| 20 | 10, 29, 0.720, 2.34, 54.7 | 13, 29, 0.765, 1.99, 54.5 | 6, 27, 0.778, 2.33, 57.2 |
+| 21 | 10, 29, 0.850, 2.24, 55.6 | 14, 29, 0.658, 2.15, 52.6 | 6, 27, 0.916, 2.04, 58.7 |
+| 22 | 11, 27, 0.747, 2.16, 56.2 | 14, 31, 0.783, 2.02, 54.1 | 7, 27, 0.800, 2.28, 57.5 |
+| 23 | 11, 29, 0.868, 2.05, 57.1 | 15, 31, 0.680, 2.28, 51.2 | 8, 27, 0.702, 2.34, 57.2 |
+| 24 | 12, 27, 0.747, 2.09, 56.8 | 15, 34, 0.799, 2.12, 52.9 | 8, 29, 0.817, 2.40, 56.8 |
 
-Lock from enable took 8.84 to 9.52 µs at tt, 9.02 to 9.84 µs at ss and 8.98 to 9.34 µs at ff over N = 12 to 24 (same run), with the BAND window of 28 cycles and the GAIN window of 64 cycles. Before the shorter windows the worst over every N was 17.54, 18.00 and 17.46 µs (hand runs of the logic around the parameters fitted at each corner). With the old windows the CI run at commit dd3d3a9 read 1.774 to 2.103 MHz and at least 56.7° at tt, 1.668 to 1.914 MHz and 55.3° at ss, and 1.880 to 2.256 MHz and 57.6° at ff; the shorter GAIN window moves the code by about 7% a count, and CALK was raised from 169 to 186 so that every count the windows allow keeps the bandwidth within 1.67 to 2.62 MHz and the margin above 50.8° (`doc/failures/model.md`).
+Lock from enable took 8.84 to 9.52 µs at tt, 9.00 to 9.76 µs at ss and 8.84 to 9.34 µs at ff over N = 12 to 24 (same run), with the BAND window of 28 cycles and the GAIN window of 64 cycles. Before the shorter windows the worst over every N was 17.54, 18.00 and 17.46 µs (hand runs of the logic around the parameters fitted at each corner). With the old windows the CI run at commit dd3d3a9 read 1.774 to 2.103 MHz and at least 56.7° at tt, 1.668 to 1.914 MHz and 55.3° at ss, and 1.880 to 2.256 MHz and 57.6° at ff; the shorter GAIN window moves the code by about 7% a count, and CALK was raised from 169 to 186 so that every count the windows allow keeps the bandwidth within 1.67 to 2.62 MHz and the margin above 50.8° (`doc/failures/model.md`).
 
 ### Loop on transistors
 
@@ -178,11 +178,11 @@ The loop bench (CI run) fits the blocks at the corner, runs the settling run at 
 
 | Corner | Band | Code | vlock (V) | K_vco (MHz/V) | Cycles 31 to 40 (ps) | Correction, settling / ten cycles (ps) | Model error, settling / ten cycles (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11 | 27 | 0.927 | 388 | 4.0 | 199 / 232 | 5.8 / 10.7 | 19.03 |
-| ss | 15 | 31 | 0.715 | 417 | 50.4 | 188 / 199 | 8.5 / 17.8 | 14.49 |
-| ff | 8 | 19 | 0.763 | 439 | 20.3 | 227 / 234 | 10.8 / 8.5 | 23.54 |
+| tt | 12 | 24 | 0.747 | 442 | 5.7 | 223 / 230 | 6.3 / 5.8 | 18.28 |
+| ss | 15 | 33 | 0.794 | 393 | 47.7 | 190 / 205 | 8.4 / 17.4 | 14.75 |
+| ff | 8 | 20 | 0.810 | 428 | 20.2 | 232 / 241 | 10.3 / 6.5 | 23.80 |
 
-Every feedback period of the ten cycles held the ratio in force at every corner. Against the CI run at commit dd3d3a9 the figures moved with the resized divide-by-two and converters (3.4, 49.3 and 21.5 ps, 19.20, 14.58 and 23.79 mW before); running the two parts in two processes left every figure equal to the last digit at tt and to the table's digits at ss and ff (`signoff sim` of the loop bench before the resize). The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does (`doc/failures/loop.md`). The settling run's phase error is mostly the pump's own static offset (see below).
+Every feedback period of the ten cycles held the ratio in force at every corner. Against the CI run at commit dd3d3a9 the figures moved with the resized divide-by-two, converters and ring buffer, which slowed the ring by 2% and moved the lock point at tt to band 12 (3.4, 49.3 and 21.5 ps, 19.20, 14.58 and 23.79 mW before); running the two parts in two processes left every figure equal to the last digit at tt and to the table's digits at ss and ff (`signoff sim` of the loop bench before the resize). The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does (`doc/failures/loop.md`). The settling run's phase error is mostly the pump's own static offset (see below).
 
 The whole 40-cycle transistor run (`python3 benches/loop.py --stage full`, the command behind `make loop-full`, by hand, outside CI) read 4.4, 46.0 and 58.5 ps at tt, ss and ff over cycles 31 to 40, with corrections of 218, 198 and 220 ps and no count error. These runs were made before the detector's redesign (ss) and before the divide-by-two's resize (all three), and were not repeated. `doc/failures/loop.md` has this table and the runs on earlier blocks.
 
@@ -192,15 +192,15 @@ The spo and spur benches (CI run, 10 mismatch samples a corner) put detector, pu
 
 | Corner | Offset, code 8 (ps) | Offset, code 63 (ps) | Spur, code 8 (dBc) | Spur, code 63 (dBc) |
 |---|---|---|---|---|
-| tt | 37.1 | 41.0 | −57.3 | −38.0 |
-| ss | 79.6 | 172.8 | −61.0 | −37.7 |
-| ff | 57.3 | 63.3 | −55.7 | −37.6 |
+| tt | 37.1 | 41.0 | −57.5 | −38.1 |
+| ss | 79.6 | 172.8 | −61.2 | −37.9 |
+| ff | 57.3 | 63.3 | −55.9 | −37.8 |
 
 Each figure is the worst over the ten samples, and the offset is the largest |offset| at 0.5, 0.85 and 1.2 V. The spur meets −35 dBc at every corner. The offset meets the 60 ps limit at tt in every sample and misses it at ss and ff, with the same figures as before KLU. The detector's skew term lies between −11.4 and +18.1 ps over the 30 samples, so the pump's own share decides the row. The spo bench prints the charge of its quiet window as the pump's tail (`tail_ps`, `tail_ua`), since the window catches the end of the pump's own charge and not leakage. The first pump unit turns its sources off every cycle and rebuilds its inner nodes, so its charge arrives as a tail whose size moves with the corner; five attempts on it are recorded in `doc/failures/pump.md`, and a steering unit whose sources stay on replaces it next.
 
 ### I/Q error
 
-The iq bench (CI run, 10 mismatch samples a corner) prints the signed I/Q error of each output pair's rising and falling edges at 600 and 1200 MHz, and eight project rows hold mean ± 3σ of each within ±2°. The divide-by-two and the converters were resized for mismatch. The spread at 1200 MHz is 0.52 to 0.82° at tt, 0.63 to 0.91° at ss and 0.43 to 0.69° at ff, and at 600 MHz 0.40 to 0.65°, so four of the eight rows still miss at ss (the falling edge of clk_ib and clk_qb is the worst) and they stand in `signoff/pending`. The worst |error| of a sample is 1.30, 1.57 and 1.03° against 1.37, 1.44 and 1.22° before, and the shortest output phase rose from 0.813, 0.808 and 0.815 ns to 0.822, 0.823 and 0.826 ns. On a second draw of samples (`--seed 2`), kept out of the design, the resized blocks read 1.85, 2.32 and 1.30° worst at tt, ss and ff, where the previous sizes read 2.06 and 2.54° at tt and ss (`signoff sim` of the iq bench with `--seed 2`, schematic). With mismatch in the ring, bias and clock path alone the spread is still 0.31 to 0.48° at tt, so the ring's buffer and the gate, mux and drivers are the next to size (`doc/failures/outputs.md`). Near 1200 MHz at tt the divide-by-two draws 0.93 mA and the converters' first stages 0.92 mA (CI run, sample 1); without mismatch the divide-by-two drew 0.95 mA against 1.04 mA before (hand runs).
+The iq bench (CI run, 10 mismatch samples a corner) prints the signed I/Q error of each output pair's rising and falling edges at 600 and 1200 MHz, and eight project rows hold mean ± 3σ of each within ±2°. Two attempts resized the divide-by-two and the converters' first stages, then the ring buffer's input pair (12/0.3 in place of 6/0.15, which slows the ring by 2%). The spread at 1200 MHz is 0.49 to 0.69° at tt, 0.60 to 0.86° at ss and 0.37 to 0.57° at ff, and at 600 MHz 0.27 to 0.61°, so five of the 24 rows and corners still miss (the falling edge of clk_ib and clk_qb at tt and ss, three more at ss) and they stand in `signoff/pending`. Every row at ff is met. The worst |error| of a sample is 1.13, 1.43 and 1.06° against 1.37, 1.44 and 1.22° in the CI run at commit dd3d3a9, and the shortest output phase rose from 0.813, 0.808 and 0.815 ns to 0.822, 0.823 and 0.826 ns. On a second draw of samples (`--seed 2`), kept out of the design, the worst sample at ss reads 2.22° after both attempts, against 2.32° after the first and 2.54° before (`signoff sim` of the iq bench, schematic). At ss the converters' second stages are now the largest single group of the spread, and their size trades it against the shortest phase (`doc/failures/outputs.md`). Near 1200 MHz at tt the divide-by-two draws 0.93 mA and the converters' first stages 0.92 mA (CI run, sample 1); without mismatch the divide-by-two drew 0.95 mA against 1.04 mA before (hand runs).
 
 ### Pump layout
 
@@ -212,7 +212,7 @@ The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of
 
 | Figure | Value | Run |
 |---|---|---|
-| Size | 730.8 × 272.2 µm, 198,926 µm² (bsc_cp.area_um2) | sign-off of `signoff/bsc_cp.toml` in the CI run at commit 238f4a2 |
+| Size | 730.8 × 272.2 µm, 198,926 µm² (bsc_cp.area_um2) | sign-off of `signoff/bsc_cp.toml` in the CI run at commit 7020cd9 |
 | Wiring capacitance | 24,218 fF (bsc_cp.wiring_fF) | same run |
 | DRC | no error in the kit's KLayout deck or in Magic's full rules | same run |
 | LVS | Netgen match, 225 devices after merging parallel devices | same run |
@@ -224,28 +224,28 @@ The cp bench (`benches/cp.py`) drives the pump alone from kit inverters with equ
 
 ### CPU time of the last CI run
 
-`make test` prints these tables from the logs of its two sign-off runs (`benches/cpu_table.py`). The figures are CPU-minutes of the CI run of 2026-12-21 at commit 238f4a2 (`.ci/run` in a clean clone with an empty HOME, 8 cores), summed over mismatch samples.
+`make test` prints these tables from the logs of its two sign-off runs (`benches/cpu_table.py`). The figures are CPU-minutes of the CI run of 2026-12-21 at commit 7020cd9 (`.ci/run` in a clean clone with an empty HOME, 8 cores), summed over mismatch samples.
 
 | bench | ff | ss | ss_temp_-40 | tt | total |
 |---|---|---|---|---|---|
-| cpen | 0.4 | 0.3 |  | 0.4 | 1.1 |
-| iq | 6.9 | 8.0 |  | 10.3 | 25.1 |
-| loop | 20.3 | 16.6 |  | 18.1 | 54.9 |
-| model | 7.2 | 6.2 |  | 6.4 | 19.8 |
-| sequences | 2.0 | 1.1 |  | 1.3 | 4.5 |
-| spo | 21.2 | 14.3 |  | 17.0 | 52.5 |
-| spur | 13.3 | 7.2 |  | 11.5 | 32.1 |
-| vco | 4.0 | 3.2 | 2.6 | 4.0 | 13.8 |
+| cpen | 0.6 | 0.4 |  | 0.5 | 1.5 |
+| iq | 14.1 | 10.9 |  | 10.5 | 35.5 |
+| loop | 23.9 | 17.4 |  | 20.0 | 61.3 |
+| model | 6.0 | 5.1 |  | 5.2 | 16.3 |
+| sequences | 2.9 | 1.8 |  | 1.9 | 6.6 |
+| spo | 39.6 | 16.5 |  | 18.8 | 75.0 |
+| spur | 12.5 | 10.3 |  | 16.4 | 39.2 |
+| vco | 4.0 | 3.0 | 3.3 | 3.3 | 13.5 |
 
 | bench (signoff/bsc_cp.toml) | tt | total |
 |---|---|---|
-| cp | 2.3 | 2.3 |
+| cp | 2.0 | 2.0 |
 
-The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 2. The whole `.ci/run` took 37 minutes of wall time: set-up, pytest, the pump's layout and extraction about a minute, the pump's configuration 6 minutes with its DRC, LVS, extraction and fault, and the whole IP's 36 minutes, 29 of them in its rows and 7 in its three fault runs. The loop bench took 17 to 21 minutes of wall time a corner and the model bench 7.5 to 8 minutes on the loaded machine; the model bench's fault run took 3.3 minutes a corner. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs: the model fault took 4.0 to 4.3 CPU-minutes a corner. The benches of the whole IP took about 204 CPU-minutes, against 490 in the CI run at commit dd3d3a9 (spo 151 to 53, spur 106 to 32, iq 64 to 25, loop 90 to 55, model 35 to 20, vco 35 to 14), within the plan's 400 CPU-minutes and 60 minutes. Benches still above their own line of the plan have a `plan_*_cpu` row in `signoff/pending`.
+The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 2. The whole `.ci/run` took 47 minutes of wall time: set-up, pytest, the pump's layout and extraction about a minute, the pump's configuration 4 minutes with its DRC, LVS, extraction and fault, and the whole IP's 46 minutes, 34 of them in its rows and 12 in its three fault runs. The loop bench took 16.5 to 22.5 minutes of wall time a corner and the model bench 5.3 to 6.0 minutes on the loaded machine; the model bench's fault run took about 6 minutes and 7 CPU-minutes a corner. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs. The benches of the whole IP took about 249 CPU-minutes, against 490 in the CI run at commit dd3d3a9 (spo 151 to 75, spur 106 to 39, iq 64 to 36, loop 90 to 61, model 35 to 16, vco 35 to 14), within the plan's 400 CPU-minutes and 60 minutes. The same benches took 204 CPU-minutes in the CI run at commit 238f4a2 a little earlier, before the ring buffer's resize; the spo bench at ff alone read 21.2 there and 39.6 here for the same circuit, so the CPU time of a bench moves with the machine's load by up to a factor of two. Benches still above their own line of the plan have a `plan_*_cpu` row in `signoff/pending`.
 
-That CI run ended SIGNOFF OPEN for both configurations: every row it failed is listed in `signoff/pending` (static_phase_offset, four `iq_spread_*` rows, jitter and the three flow rows of the whole IP, pump_offset of the pump), the three faults of the whole IP and the pump's layout fault were caught, and `.ci/run` exited 0.
+That CI run ended SIGNOFF OPEN for both configurations: every row it failed is listed in `signoff/pending` (static_phase_offset, four `iq_spread_*` rows at ss and one at tt, jitter and the three flow rows of the whole IP, pump_offset of the pump), the three faults of the whole IP and the pump's layout fault were caught, and `.ci/run` exited 0.
 
-The whole loop on transistors at tt, N = 24, with the divide ratio stepped to 25 in feedback cycle 1 and to 23 in cycle 4 (the loop bench of the CI run at commit 238f4a2, drawn by `benches/plot_lock.py`, which `make loop` runs; schematic):
+The whole loop on transistors at tt, N = 24, with the divide ratio stepped to 25 in feedback cycle 1 and to 23 in cycle 4 (the loop bench of the CI run at commit 7020cd9, drawn by `benches/plot_lock.py`, which `make loop` runs; schematic):
 
 ![lock transient](doc/img/lock_transient_tt.png)
 
