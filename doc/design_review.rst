@@ -503,7 +503,7 @@ the pump and the specification's last parts, and the last column says which.
        cycle with each band probed once, the loop bench's settling run beside its
        ten transistor cycles, the model bench's fits and Icarus runs in a pool of
        workers, and the cp bench stopped after its first failed case.
-     - The CI run at commit 238f4a2: 37 minutes of wall time and about 204
+     - The CI run at commit 7020cd9: 47 minutes of wall time and about 249
        CPU-minutes in the whole IP's benches (CPU table in the README);
        ``plan_*_cpu`` rows in ``signoff/pending`` where a bench is still over its
        own line.
@@ -542,8 +542,8 @@ the pump and the specification's last parts, and the last column says which.
        hold for every count the windows allow. The review's trial of 16 and 112
        read 10.0 to 11.0 us and left a band search 0.4% from a GAIN repeat.
      - Model bench lock_us over every N at tt, ss and ff (``lock_time``,
-       ``lock_time_stretch``: 9.52, 9.84 and 9.34 us worst in the CI run at
-       commit 238f4a2); logic bench ``lock_loss_relock``.
+       ``lock_time_stretch``: 9.52, 9.76 and 9.34 us worst in the CI run at
+       commit 7020cd9); logic bench ``lock_loss_relock``.
    * - D29
      - The jitter budget's largest term is known at one offset only.
      - moderate
