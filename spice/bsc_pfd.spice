@@ -36,27 +36,9 @@ xmdn_qp q_dn set_dn vccd vccd sky130_fd_pr__pfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 
 * the loop through the and gate and the clear and release devices.
 xreset_and q_up q_dn vssd vssd vccd vccd reset sky130_fd_sc_hd__and2_2
 
-* UP DRIVERS
-* up leaves through two inverters and upb through one inverter and an always-on transmission gate.
-* The upb inverter is skewed (weak n, strong p) to bring the crossings of up and upb together.
-xmup_n1 up_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmup_p1 up_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmup_n2 up up_mid vssd vssd sky130_fd_pr__nfet_01v8 w=2.3 l=0.3 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ 20 fF switch load in 120 ps at tt
-xmup_p2 up up_mid vccd vccd sky130_fd_pr__pfet_01v8 w=4.6 l=0.3 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xmupb_n1 upb_mid q_up vssd vssd sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-xmupb_p1 upb_mid q_up vccd vccd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xmupb_n2 upb_mid vccd upb vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmupb_p2 upb_mid vssd upb vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* DOWN DRIVERS
-xmdn_n1 dn_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xmdn_p1 dn_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn_n2 dn dn_mid vssd vssd sky130_fd_pr__nfet_01v8 w=2.3 l=0.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-xmdn_p2 dn dn_mid vccd vccd sky130_fd_pr__pfet_01v8 w=4.6 l=0.3 ad=1.334 as=1.334 pd=9.78 ps=9.78
-xmdnb_n1 dnb_mid q_dn vssd vssd sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
-xmdnb_p1 dnb_mid q_dn vccd vccd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xmdnb_n2 dnb_mid vccd dnb vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmdnb_p2 dnb_mid vssd dnb vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OUTPUT DRIVERS
+xdrive_up vccd vssd q_up up upb bsc_pfd_drive
+xdrive_dn vccd vssd q_dn dn dnb bsc_pfd_drive
 
 * FAR FLAG DELAYS
 * About 2.4 ns, which is the 1.5 ns threshold plus clock-to-q and the reset pulse, so that a flag
@@ -94,3 +76,20 @@ cw_ref_late ref_late vssd 1f
 cw_fb_late fb_late vssd 1f
 
 .ends bsc_pfd
+
+* The output stage of each phase has a subcircuit of its own, so that the pump's testbench can drive the
+* pump from the same devices.
+.subckt bsc_pfd_drive vccd vssd q out outb
+
+* out leaves through two inverters and outb through one inverter and an always-on transmission gate.
+* The outb inverter is skewed (weak n, strong p) to bring the crossings of out and outb together.
+xmout_n1 out_mid q vssd vssd sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xmout_p1 out_mid q vccd vccd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmout_n2 out out_mid vssd vssd sky130_fd_pr__nfet_01v8 w=2.3 l=0.3 ad=0.667 as=0.667 pd=5.18 ps=5.18  $ 20 fF switch load in 120 ps at tt
+xmout_p2 out out_mid vccd vccd sky130_fd_pr__pfet_01v8 w=4.6 l=0.3 ad=1.334 as=1.334 pd=9.78 ps=9.78
+xmoutb_n1 outb_mid q vssd vssd sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48
+xmoutb_p1 outb_mid q vccd vccd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xmoutb_n2 outb_mid vccd outb vssd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoutb_p2 outb_mid vssd outb vccd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends bsc_pfd_drive
