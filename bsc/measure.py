@@ -380,22 +380,37 @@ def values_at(table, prefix, points):
     return result
 
 
+EDGE_TOLERANCE = 0.05e-12  # how far a charge window's edge may lie from the time point that stands for it
+
+
+def time_point(t, edge):
+    """Index of the time point at edge; an edge that falls between time points raises."""
+    index = int(np.clip(np.searchsorted(t, edge), 1, t.size - 1))
+    index = index - 1 if edge - t[index - 1] < t[index] - edge else index
+    if abs(t[index] - edge) > EDGE_TOLERANCE:
+        raise MeasureError(f"no time point at {edge:.6g} s (nearest {t[index]:.6g} s); "
+                           "a charge window's edges must be breakpoints of the run")
+    return index
+
+
 def cycle_charges(t, current, first, period, cycles):
-    """Integral of current over each of cycles windows of period, the first starting at first."""
+    """Integral of current over each of cycles windows of period, the first starting at first.
+
+    Trap alternates the sign of a held node's current from one step to the next, and only a sum over whole
+    steps cancels it, so every window edge must be a time point and nothing is interpolated."""
     t, current = np.asarray(t, float), np.asarray(current, float)
     if t.shape != current.shape or t.size < 2:
         raise MeasureError("time and current must be equal arrays of two or more samples")
-    if first < t[0]:
+    if first < t[0] - EDGE_TOLERANCE:
         raise MeasureError(f"the run starts at {t[0]:.3g} s, after the first cycle starts")
     charges = []
     for cycle in range(cycles):
         start = first + cycle * period
         stop = start + period
-        if stop > t[-1] + 1e-15:
+        if stop > t[-1] + EDGE_TOLERANCE:
             raise MeasureError(f"the run stops at {t[-1]:.3g} s, before cycle {cycle} ends")
-        keep = (t >= start) & (t <= stop)
-        grid = np.concatenate(([start], t[keep], [stop]))
-        charges.append(np.trapezoid(np.interp(grid, t, current), grid))
+        low, high = time_point(t, start), time_point(t, stop)
+        charges.append(np.trapezoid(current[low:high + 1], t[low:high + 1]))
     return np.array(charges)
 
 

@@ -32,6 +32,15 @@ xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 p
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"""
 
 
+def marker(name, times, stop):
+    """A source on a node of its own with a PWL corner at each of times, so that each is a breakpoint."""
+    corners = sorted({round(time, 15) for time in times if 0 < time < stop})
+    points = [(0.0, 0)] + [(time, (number + 1) % 2) for number, time in enumerate(corners)]
+    if points[-1][0] < stop:
+        points.append((stop, points[-1][1]))
+    return f"v{name} {name} 0 pwl(" + " ".join(f"{time * 1e9:.5f}n {level}" for time, level in points) + ")"
+
+
 class SimulationError(RuntimeError):
     pass
 

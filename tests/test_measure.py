@@ -123,3 +123,47 @@ def test_finite():
     for value in (None, math.nan, math.inf):
         with pytest.raises(MeasureError):
             measure.finite("x", value)
+
+
+# CHARGE WINDOWS
+
+def trapezoidal_run(edges):
+    """Uneven time points through every window edge, and the current that trap gives a known charge,
+    started 98 uA off so that its sign alternates between steps."""
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(2e-12, 60e-12, 4000)
+    t = np.unique(np.concatenate([np.cumsum(steps), edges]))
+
+    def charge(time):
+        return 3e-15 * time / 20e-9 + 2e-15 * np.sin(2 * np.pi * time / 7e-9) ** 2
+
+    q = charge(t)
+    current = np.empty_like(t)
+    current[0] = 98e-6
+    for n in range(t.size - 1):
+        current[n + 1] = 2 * (q[n + 1] - q[n]) / (t[n + 1] - t[n]) - current[n]
+    return t, current, charge
+
+
+def test_cycle_charges_of_an_alternating_trapezoidal_current():
+    first, period = 13.37e-9, 20e-9
+    edges = first + period * np.arange(5)
+    t, current, charge = trapezoidal_run(edges)
+    assert np.max(np.abs(current)) > 90e-6
+    expected = charge(edges[1:]) - charge(edges[:-1])
+    assert measure.cycle_charges(t, current, first, period, 4) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert measure.cycle_charges(t, -current, first, period, 4) == pytest.approx(-expected, rel=1e-6, abs=0)
+
+
+def test_cycle_charges_refuse_an_edge_between_time_points():
+    first, period = 13.37e-9, 20e-9
+    edges = first + period * np.arange(5)
+    t, current, _ = trapezoidal_run(edges)
+    inside = np.argmin(np.abs(t - edges[2]))
+    off = (t[inside] + t[inside + 1]) / 2
+    with pytest.raises(MeasureError):
+        measure.cycle_charges(t, current, off - 2 * period, period, 4)
+    kept = np.ones(t.size, bool)
+    kept[inside] = False
+    with pytest.raises(MeasureError):
+        measure.cycle_charges(t[kept], current[kept], first, period, 4)
