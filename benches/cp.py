@@ -14,19 +14,22 @@ FIRST_EDGE = 4e-9
 EDGE = 100e-12
 # Both phases stand on together for the detector's reset overlap at the corner (pfd bench, schematic).
 WIDTHS = {"tt": 400e-12, "ss": 540e-12, "ff": 310e-12}
-# The net charge reaches its periodic state about ten cycles after the operating point: cycles 10 and
-# 30 agree within 0.1 fC at tt and ff and within 1 fC at ss (code 63, 1.2 V). The bench prints the drift
-# over the averaged cycles, so a pump that has not settled shows.
-SETTLE_CYCLES = 14
-# After the settling cycles: equal pulses, up leading, equal pulses, dn leading. The leading cycles give
-# the pump current at the pulse edges. The net charge is the mean of the last AVERAGE equal cycles, since
-# one cycle's charge scatters by about 1 fC between neighbours in the transient's numerics.
-LEADS = (0.0, 1e-9, 0.0, -1e-9)
+# Equal pulses from the operating point on, SETTLE_CYCLES of them before the first measured window. The
+# bench prints the drift over the averaged cycles, so a pump that has not settled shows.
+SETTLE_CYCLES = 12
+# After the settling cycles: AVERAGE equal cycles, whose mean is the net charge, then up leading, equal
+# pulses, dn leading. The leading cycles give the pump current at the pulse edges.
 AVERAGE = 6
-WINDOW_LEAD = 2e-9  # each charge window opens this long before its reference edge
+LEADS = (0.0, 1e-9, 0.0, -1e-9)
+WINDOW_LEAD = 2e-9  # each charge window opens this long before its reference edge, on a breakpoint
 MAX_STEP = 1e-9
 BIAS = spice.ROOT / "spice" / "bsc_bias.spice"
+DETECTOR = spice.ROOT / "spice" / "bsc_pfd.spice"
 UNIT = 2.5e-6
+# SWITCH GATES
+# One entry a segment: the gate that is low while up steers to vctrl, and the gate that is high while dn
+# steers. Today's pump drives every unit from one pair.
+GATES = {"all": ("xcp.upb_i", "xcp.dn_i")}
 # A pump whose pulses do not reach its switches delivers almost no charge, equal or not, so every case
 # must show its switch gates pulsing for half the pulse width and half its nominal current.
 LEAST_SHARE = 0.5
@@ -40,15 +43,28 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time * 1e9:.5f}n {level}" for time, level in points) + ")"
 
 
+def cycle_leads():
+    """How far up leads dn in each cycle of the run."""
+    return [0.0] * (SETTLE_CYCLES + AVERAGE - 1) + list(LEADS)
+
+
 def reference_edges():
-    return FIRST_EDGE + PERIOD * np.arange(SETTLE_CYCLES + len(LEADS))
+    return FIRST_EDGE + PERIOD * np.arange(len(cycle_leads()))
+
+
+def window_starts():
+    """Start of each measured charge window, the averaged cycles first; the last window ends the run."""
+    return reference_edges()[SETTLE_CYCLES:] - WINDOW_LEAD
+
+
+def gate_probes():
+    return [f"v({net})" for pair in GATES.values() for net in pair]
 
 
 def phase_pulses(phase, width, stop, idle, active):
     """One pulse a cycle, ending width after the reference edge; the leading phase starts earlier."""
-    leads = [0.0] * SETTLE_CYCLES + list(LEADS)
     points = [(0.0, idle)]
-    for edge, lead in zip(reference_edges(), leads):
+    for edge, lead in zip(reference_edges(), cycle_leads()):
         early = lead if phase == "up" else -lead
         start = edge - max(early, 0.0)
         points += [(start - EDGE / 2, idle), (start + EDGE / 2, active), (edge + width - EDGE / 2, active),
@@ -61,7 +77,8 @@ def case_name(code, volts):
 
 
 def deck(setting, cases):
-    """The pump alone with vctrl held, one transient for each (code, volts) case in one session."""
+    """The pump alone with vctrl held and driven by the detector's output stage, one transient for each
+    (code, volts) case in one session."""
     if setting.corner not in WIDTHS:
         raise ValueError(f"no pulse width for the corner {setting.corner!r}")
     width = WIDTHS[setting.corner]
@@ -70,21 +87,23 @@ def deck(setting, cases):
     first_code, first_volts = cases[0]
     codes = "\n".join(f"vcode{k} code_src{k} 0 {{vdd*{bit}}}\nxcode{k} code_src{k} 0 0 vlogic vlogic code{k} sky130_fd_sc_hd__buf_1"
                       for k, bit in enumerate(bits(first_code)))
-    # Each phase comes from its own kit inverter, so the sources carry the inverted levels.
-    drives = "\n".join(f"v{phase}_src {phase}_src 0 {phase_pulses(phase, width, stop, '{vdd}', '0')}\n"
-                       f"v{phase}b_src {phase}b_src 0 {phase_pulses(phase, width, stop, '0', '{vdd}')}\n"
-                       f"x{phase} {phase}_src 0 0 vlogic vlogic {phase} sky130_fd_sc_hd__inv_2\n"
-                       f"x{phase}b {phase}b_src 0 0 vlogic vlogic {phase}b sky130_fd_sc_hd__inv_2"
+    # A kit buffer stands in for the detector's q inverter and feeds a copy of its output stage.
+    drives = "\n".join(f"v{phase}_src {phase}_src 0 {phase_pulses(phase, width, stop, '0', '{vdd}')}\n"
+                       f"xq_{phase} {phase}_src 0 0 vlogic vlogic q_{phase} sky130_fd_sc_hd__buf_2\n"
+                       f"cw_q_{phase} q_{phase} 0 5f\n"
+                       f"xdrive_{phase} vlogic 0 q_{phase} {phase} {phase}b bsc_pfd_drive"
                        for phase in ("up", "dn"))
-    runs = ["save i(vmeter) v(xcp.upb_i) v(xcp.dn_i)"]
+    probes = " ".join(gate_probes())
+    runs = [f"save i(vmeter) {probes}"]
     for code, volts in cases:
         runs += [f"alter vcode{k} dc = {setting.vdd * bit}" for k, bit in enumerate(bits(code))]
         runs += [f"alter vhold dc = {volts}",
                  f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
-                 f"wrdata {case_name(code, volts)}.txt i(vmeter) v(xcp.upb_i) v(xcp.dn_i)"]
+                 f"wrdata {case_name(code, volts)}.txt i(vmeter) {probes}"]
     control = "\n".join(runs)
     return f"""bsc_cp alone with equal up and dn pulses
 {setting.includes()}.include {BIAS}
+.include {DETECTOR}
 .options method=trap reltol=1e-4 klu
 
 * SUPPLIES
@@ -99,11 +118,17 @@ vpd pd_src 0 0
 xpd pd_src 0 0 vlogic vlogic analog_pd sky130_fd_sc_hd__buf_1
 
 * PHASES
+* q carries the reset gate's and the far flag sampler's inputs, and each phase the detector's own 2 fF
+* of wire with 3 fF of route to the pump.
 {drives}
-cw_up up 0 3f
-cw_upb upb 0 3f
-cw_dn dn 0 3f
-cw_dnb dnb 0 3f
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
+
+* WINDOW EDGES
+* Every charge window opens and closes on a breakpoint of this source.
+{spice.marker("mark", window_starts(), stop)}
 
 * BIAS
 {spice.BIAS}
@@ -129,36 +154,39 @@ set wr_vecnames
 """
 
 
-def switch_pulses(table, names, vdd):
+def switch_pulses(table, names, vdd, up_gate, down_gate):
     """Widths of the up switch gate's low pulse and the dn switch gate's high pulse in the first averaged cycle."""
-    edge = reference_edges()[SETTLE_CYCLES + 1 - AVERAGE]
-    start, stop = edge - WINDOW_LEAD, edge + PERIOD / 2
+    start = window_starts()[0]
+    stop = start + WINDOW_LEAD + PERIOD / 2
     time = table[names["time"]]
-    up = measure.pulse_width(time, vdd - table[names["v(xcp.upb_i)"]], vdd / 2, start, stop)
-    down = measure.pulse_width(time, table[names["v(xcp.dn_i)"]], vdd / 2, start, stop)
+    up = measure.pulse_width(time, vdd - table[names[f"v({up_gate})"]], vdd / 2, start, stop)
+    down = measure.pulse_width(time, table[names[f"v({down_gate})"]], vdd / 2, start, stop)
     return up, down
 
 
 def case_offset(path, code, width, vdd):
     """Offset (net charge of the equal cycles over the current of the leading cycles, in s), up and dn
-    currents, net charge, drift, and the reasons the case cannot stand: switch gates that pulse for less
-    than LEAST_SHARE of the width, or currents under LEAST_SHARE of nominal."""
+    currents, net charge, drift, the up and dn switch-gate on-times of each segment, and the reasons the
+    case cannot stand: switch gates that pulse for less than LEAST_SHARE of the width, or currents under
+    LEAST_SHARE of nominal."""
     table = measure.read_wrdata(path)
     names = {name.lower(): name for name in table}
-    for vector in ("time", "i(vmeter)", "v(xcp.upb_i)", "v(xcp.dn_i)"):
+    for vector in ("time", "i(vmeter)", *gate_probes()):
         if vector not in names:
             raise measure.MeasureError(f"{path.name}: no column {vector}")
-    problems = []
-    try:
-        pulses = switch_pulses(table, names, vdd)
-        if min(pulses) < LEAST_SHARE * width:
-            problems.append(f"{path.name}: the switch gates pulse for {pulses[0] * 1e12:.0f} ps (up) and "
-                            f"{pulses[1] * 1e12:.0f} ps (dn) of {width * 1e12:.0f} ps")
-    except measure.MeasureError as error:
-        problems.append(f"{path.name}: a switch gate does not pulse ({error})")
-    first = SETTLE_CYCLES + 1 - AVERAGE
-    charges = measure.cycle_charges(table[names["time"]], table[names["i(vmeter)"]],
-                                    reference_edges()[first] - WINDOW_LEAD, PERIOD, AVERAGE + len(LEADS) - 1)
+    problems, ontimes = [], {}
+    for segment, gates in GATES.items():
+        try:
+            ontimes[segment] = switch_pulses(table, names, vdd, *gates)
+        except measure.MeasureError as error:
+            problems.append(f"{path.name}: a switch gate of segment {segment} does not pulse ({error})")
+            continue
+        if min(ontimes[segment]) < LEAST_SHARE * width:
+            problems.append(f"{path.name}: the switch gates of segment {segment} pulse for "
+                            f"{ontimes[segment][0] * 1e12:.0f} ps (up) and {ontimes[segment][1] * 1e12:.0f} ps (dn) "
+                            f"of {width * 1e12:.0f} ps")
+    charges = measure.cycle_charges(table[names["time"]], table[names["i(vmeter)"]], window_starts()[0], PERIOD,
+                                    AVERAGE + len(LEADS) - 1)
     # i(vmeter) flows from the pump into vctrl, so up charge is positive.
     equal = float(np.mean(charges[:AVERAGE]))
     drift = float(charges[AVERAGE - 1] - charges[0])
@@ -170,21 +198,35 @@ def case_offset(path, code, width, vdd):
         offset = float("nan")
     else:
         offset = measure.static_offset(equal, up, down) * np.sign(equal)
-    return offset, up, down, equal, drift, problems
+    return offset, up, down, equal, drift, ontimes, problems
 
 
 def report_case(setting, code, volts):
-    """Prints one case's figures; returns its |offset| (nan where it has none) and the reasons it cannot stand."""
+    """Prints one case's figures; returns its |offset| (nan where it has none), its switch-gate on-times and
+    the reasons it cannot stand."""
     name = case_name(code, volts)
-    offset, up, down, equal, drift, found = case_offset(setting.folder / f"{name}.txt", code,
-                                                        WIDTHS[setting.corner], setting.vdd)
+    offset, up, down, equal, drift, ontimes, found = case_offset(setting.folder / f"{name}.txt", code,
+                                                                 WIDTHS[setting.corner], setting.vdd)
     if np.isfinite(offset):
         print(f"offset_{name}_ps = {offset * 1e12:.3f}")
     print(f"charge_{name}_fc = {equal * 1e15:.4f}")
     print(f"drift_{name}_fc = {drift * 1e15:.4f}")
     print(f"iup_{name}_ua = {up * 1e6:.3f}")
     print(f"idn_{name}_ua = {down * 1e6:.3f}")
-    return abs(offset), found
+    return abs(offset), ontimes, found
+
+
+def report_ontimes(ontimes):
+    """Each segment's on-times from the case where up and dn differ most, and the largest difference."""
+    if set(ontimes) != set(GATES) or not all(ontimes.values()):
+        raise measure.MeasureError("a segment has no switch-gate on-time")
+    worst = 0.0
+    for segment, cases in ontimes.items():
+        up, down = max(cases, key=lambda pair: abs(pair[0] - pair[1]))
+        print(f"ontime_up_{segment}_ps = {up * 1e12:.2f}")
+        print(f"ontime_dn_{segment}_ps = {down * 1e12:.2f}")
+        worst = max(worst, abs(up - down))
+    print(f"ontime_diff_ps = {worst * 1e12:.2f}")
 
 
 def main():
@@ -194,17 +236,22 @@ def main():
     # The first case runs alone, so a pump whose pulses do not reach its switches stops the bench
     # before the other five transients are spent on it.
     spice.run(deck(setting, cases[:1]), setting.folder, "cp_first", minutes=30)
-    worst, problems = report_case(setting, *cases[0])
+    worst, found, problems = report_case(setting, *cases[0])
+    ontimes = {segment: [found[segment]] if segment in found else [] for segment in GATES}
     if problems:
         print(f"cpu_s = {spice.cpu_seconds():.1f}")
         raise measure.MeasureError("; ".join(problems) + f"; the other {len(cases) - 1} cases were not run")
 
     spice.run(deck(setting, cases[1:]), setting.folder, "cp", minutes=30)
     for case in cases[1:]:
-        offset, found = report_case(setting, *case)
-        problems += found
+        offset, found, failed = report_case(setting, *case)
+        problems += failed
+        for segment, pair in found.items():
+            ontimes[segment].append(pair)
         if np.isfinite(offset):
             worst = max(worst, offset)
+    if not problems:
+        report_ontimes(ontimes)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     if problems:
         raise measure.MeasureError("; ".join(problems))

@@ -19,7 +19,7 @@ def write_run(path, net, up, down, column="i(vmeter)"):
     edges = cp.reference_edges()
     time = np.arange(0.0, edges[-1] + cp.PERIOD, 10 * PS)
     current = np.zeros_like(time)
-    leads = [0.0] * cp.SETTLE_CYCLES + list(cp.LEADS)
+    leads = cp.cycle_leads()
     for edge, lead in zip(edges, leads):
         charge = net + (up * lead if lead > 0 else down * lead)
         window = (time >= edge + 2 * NS) & (time < edge + 3 * NS)
@@ -33,12 +33,13 @@ def write_run(path, net, up, down, column="i(vmeter)"):
 def test_case_offset_of_a_known_charge(tmp_path, net):
     up, down = 20e-6, 25e-6
     path = write_checked_run(tmp_path / "case.txt", net, up, down, 400 * PS)
-    offset, measured_up, measured_down, equal, drift, problems = cp.case_offset(path, 8, 400 * PS, 1.8)
+    offset, measured_up, measured_down, equal, drift, ontimes, problems = cp.case_offset(path, 8, 400 * PS, 1.8)
     assert problems == []
     assert measured_up == pytest.approx(up, rel=3e-2)
     assert measured_down == pytest.approx(down, rel=3e-2)
     assert equal == pytest.approx(net, rel=3e-2)
     assert abs(drift) < 1e-3 * abs(net)
+    assert ontimes["all"] == pytest.approx((400 * PS, 400 * PS), abs=15 * PS)
     assert offset == pytest.approx(net / ((up + down) / 2), rel=5e-2)
 
 
@@ -58,7 +59,7 @@ def test_phases_lead_in_turn_and_end_together():
     edges = cp.reference_edges()
     assert len(rises) == len(edges)
     starts = np.array(rises) - cp.EDGE / 2
-    expected = edges - np.array([0.0] * cp.SETTLE_CYCLES + [max(lead, 0.0) for lead in cp.LEADS])
+    expected = edges - np.array([max(lead, 0.0) for lead in cp.cycle_leads()])
     assert starts == pytest.approx(expected, abs=1e-15)
 
 
@@ -99,3 +100,15 @@ def test_a_pump_that_does_not_pump_fails(tmp_path, current, gate_width):
     path = write_checked_run(tmp_path / "case.txt", 0.5e-15, current, current, gate_width)
     *_, problems = cp.case_offset(path, 8, 400 * PS, 1.8)
     assert len(problems) == 1
+
+
+def test_ontimes_report_the_largest_difference(capsys):
+    cp.report_ontimes({"all": [(400 * PS, 390 * PS), (380 * PS, 410 * PS), (400 * PS, 400 * PS)]})
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["ontime_up_all_ps"]) == pytest.approx(380)
+    assert float(printed["ontime_dn_all_ps"]) == pytest.approx(410)
+    assert float(printed["ontime_diff_ps"]) == pytest.approx(30)
+    with pytest.raises(MeasureError):
+        cp.report_ontimes({"all": []})
+    with pytest.raises(MeasureError):
+        cp.report_ontimes({"other": [(400 * PS, 400 * PS)]})
