@@ -16,10 +16,11 @@ EDGE = 100e-12
 OVERLAP = 400e-12  # both phases on together, as the detector's reset leaves them
 LEAD = 6e-9  # the leading phase starts this much earlier
 PLATEAU = 2e-9  # the current is read over the last part of the lead, after the unit drain nodes have charged
-CYCLES_BEFORE = 3
+CYCLES_BEFORE = 12  # the bias and the filter settle this many cycles with the pump off
 CYCLES_AFTER = 6
 ENABLE_AFTER = 10e-9  # pump_en rises this long after the last reference edge with the pump off
 WINDOW_LEAD = 4e-9
+DETECTOR = spice.ROOT / "spice" / "bsc_pfd.spice"
 MAX_STEP = 1e-9
 
 
@@ -44,6 +45,11 @@ def edges():
     return FIRST_EDGE + PERIOD * np.arange(CYCLES_BEFORE + CYCLES_AFTER)
 
 
+def windows():
+    """Start of each cycle's charge window, over the end of the lead."""
+    return edges()[CYCLES_BEFORE:] + LEAD - PLATEAU
+
+
 def deck(setting, leading):
     """The pump into the filter with vctrl held at VOLTS, with one phase leading; pump_en rises mid-run."""
     reference = edges()
@@ -54,14 +60,16 @@ def deck(setting, leading):
     widths = {"up": LEAD + OVERLAP if leading == "up" else OVERLAP, "dn": LEAD + OVERLAP if leading == "dn" else OVERLAP}
     codes = "\n".join(f"vcode{k} code_src{k} 0 {{vdd*{bit}}}\nxcode{k} code_src{k} 0 0 vlogic vlogic code{k} sky130_fd_sc_hd__buf_1"
                       for k, bit in enumerate(bits(CODE)))
-    # Each phase comes from its own kit inverter, so the sources carry the inverted levels.
-    drives = "\n".join(f"v{name}_src {name}_src 0 {pulses(phases[phase], widths[phase], stop, '{vdd}', '0')}\n"
-                       f"v{name}b_src {name}b_src 0 {pulses(phases[phase], widths[phase], stop)}\n"
-                       f"x{name} {name}_src 0 0 vlogic vlogic {name} sky130_fd_sc_hd__inv_2\n"
-                       f"x{name}b {name}b_src 0 0 vlogic vlogic {name}b sky130_fd_sc_hd__inv_2"
-                       for name, phase in (("up", "up"), ("dn", "dn")))
+    # A kit buffer stands in for the detector's q inverter and feeds a copy of its output stage.
+    drives = "\n".join(f"v{phase}_src {phase}_src 0 {pulses(phases[phase], widths[phase], stop)}\n"
+                       f"xq_{phase} {phase}_src 0 0 vlogic vlogic q_{phase} sky130_fd_sc_hd__buf_2\n"
+                       f"cw_q_{phase} q_{phase} 0 5f\n"
+                       f"xdrive_{phase} vlogic 0 q_{phase} {phase} {phase}b bsc_pfd_drive"
+                       for phase in ("up", "dn"))
+    marks = [start + offset for start in windows() for offset in (0.0, PLATEAU)]
     return f"""bsc_cp with pump_en rising, {leading} leading
-{setting.includes()}.options method=trap reltol=1e-4 klu
+{setting.includes()}.include {DETECTOR}
+.options method=trap reltol=1e-4 klu
 
 * SUPPLIES
 vdda vdda 0 {{vdd}}
@@ -81,7 +89,12 @@ vpreset_en preset_en_src 0 {{vdd}}
 xpreset_en preset_en_src 0 0 vlogic vlogic preset_en sky130_fd_sc_hd__buf_1
 
 * PHASES
+* q carries the reset gate's and the far flag sampler's inputs.
 {drives}
+
+* WINDOW EDGES
+* Every charge window opens and closes on a breakpoint of this source.
+{spice.marker("mark", marks, stop)}
 
 * BIAS
 {spice.BIAS}
@@ -95,10 +108,11 @@ xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd i
 vmeter vpump vctrl 0
 vhold vctrl 0 {VOLTS}
 xlf vdda_lf 0 vctrl vtune vp_case vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf
-cw_up up 0 3f
-cw_upb upb 0 3f
-cw_dn dn 0 3f
-cw_dnb dnb 0 3f
+* The detector's own 2 fF of wire on each phase and 3 fF of route to the pump
+cw_up up 0 5f
+cw_upb upb 0 5f
+cw_dn dn 0 5f
+cw_dnb dnb 0 5f
 
 .control
 set num_threads=1
@@ -136,12 +150,10 @@ def cycle_currents(setting, leading):
     rise = measure.crossings(time, table[names["v(pump_en)"]], setting.vdd / 2, "rise")
     if rise.size != 1:
         raise measure.MeasureError(f"pump_en rises {rise.size} times; once is expected")
-    starts = edges()[CYCLES_BEFORE:]
-    if not rise[0] < starts[0]:
+    if not rise[0] < edges()[CYCLES_BEFORE]:
         raise measure.MeasureError("pump_en rises after the first measured cycle starts")
     sign = 1 if leading == "up" else -1
-    return [sign * measure.cycle_charges(time, current, start + LEAD - PLATEAU, PLATEAU, 1)[0] / PLATEAU
-            for start in starts]
+    return [sign * measure.cycle_charges(time, current, start, PLATEAU, 1)[0] / PLATEAU for start in windows()]
 
 
 def main():

@@ -13,9 +13,9 @@ VOLTS = (0.5, 0.85, 1.2)
 PERIOD = 20e-9
 FIRST_EDGE = 4e-9
 SOURCE_EDGE = 100e-12
-# The pump's parking and cascode nodes reach their periodic state about four cycles after the operating
-# point: at tt two settling cycles left the offset 32 ps high, and four, six and ten agree within 1 ps.
-SETTLE_CYCLES = 4
+# The pump's net charge is a small difference of large charges and its inner nodes take about ten cycles
+# to reach their periodic state, so twelve cycles at zero phase come before the first measured one.
+SETTLE_CYCLES = 12
 # A mismatch sample at ss put its zero-charge phase near -102 ps, so the points stand at 200 ps, where the
 # net charge is still linear in the phase on either side.
 STEP = 200e-12
@@ -23,7 +23,7 @@ PHASES = (0.0, STEP, -STEP)  # one measured cycle each, in this order, after the
 # After the reference edge and past the clocks' falling edges, the pump still delivers the tail of its
 # pulse charge as its inner nodes drain into vctrl, so this window reads that tail, not leakage.
 QUIET = (11e-9, 15.5e-9)
-LEAD = 4e-9  # each charge window opens this long before its reference edge
+LEAD = 4e-9  # each charge window opens this long before its reference edge, on a breakpoint
 RELEASE = 10e-9  # preset switch opens this long after the last settling edge
 PRESET_OHM = 2e3  # source resistance of the ladder taps
 LOGIC_OHM = 1e3
@@ -41,6 +41,14 @@ def edge_times(settle, phases):
     offsets = [0.0] * settle + list(phases)
     reference = FIRST_EDGE + PERIOD * np.arange(len(offsets))
     return reference, reference + np.array(offsets)
+
+
+def window_edges(settle, phases):
+    """Every edge of the charge windows: one period a phase from LEAD before its reference edge, and the quiet
+    window of the zero-phase cycle."""
+    reference, _ = edge_times(settle, phases)
+    zero = reference[settle + list(phases).index(0.0)]
+    return [*(reference[settle:] - LEAD), zero + QUIET[0], zero + QUIET[1]]
 
 
 def pwl_points(rising, high, stop, level):
@@ -124,6 +132,10 @@ xfb fb_src 0 0 vlogic vlogic fb_clk sky130_fd_sc_hd__buf_2
 * The case's control voltage replaces the 0.55 V tap, through the ladder's source resistance.
 vpreset preset_src 0 0.85
 rpreset preset_src vp_case {PRESET_OHM:g}
+
+* WINDOW EDGES
+* Every charge window opens and closes on a breakpoint of this source.
+{spice.marker("mark", window_edges(settle, phases), stop)}
 
 * DETECTOR, PUMP AND FILTER
 xpfd vccd 0 ref_clk fb_clk up upb dn dnb far_up far_dn bsc_pfd

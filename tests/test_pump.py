@@ -272,3 +272,21 @@ def test_band_search_gives_up_after_its_rounds(monkeypatch):
     band_hz.update({12: 1.25e9, 13: 1.3e9, 14: 1.4e9, 15: 1.5e9})
     with pytest.raises(MeasureError, match="rounds"):
         fake_ring(monkeypatch, band_hz)
+
+
+def marker_corners(text):
+    points = text.split("pwl(")[1].rstrip(")").split()
+    return np.array([float(time.rstrip("n")) * 1e-9 for time in points[::2]]), [int(level) for level in points[1::2]]
+
+
+def test_marker_puts_a_corner_at_every_window_edge():
+    edges = spo.window_edges(spo.SETTLE_CYCLES, spo.PHASES)
+    reference, _ = spo.edge_times(spo.SETTLE_CYCLES, spo.PHASES)
+    stop = reference[-1] + spo.PERIOD - spo.LEAD
+    times, levels = marker_corners(spice.marker("mark", edges, stop))
+    assert times[0] == 0 and times[-1] == pytest.approx(stop, abs=1e-17)
+    assert np.all(np.diff(times) > 0)
+    for edge in edges:
+        assert np.min(np.abs(times - edge)) < 1e-17
+    assert all(level in (0, 1) for level in levels) and np.any(np.diff(levels) != 0)
+    assert len(edges) == len(spo.PHASES) + 2
