@@ -94,12 +94,12 @@ def deck(setting, cases):
                        f"xdrive_{phase} vlogic 0 q_{phase} {phase} {phase}b bsc_pfd_drive"
                        for phase in ("up", "dn"))
     probes = " ".join(gate_probes())
-    runs = [f"save i(vmeter) {probes}"]
+    runs = [f"save v(qmeter) {probes}"]
     for code, volts in cases:
         runs += [f"alter vcode{k} dc = {setting.vdd * bit}" for k, bit in enumerate(bits(code))]
         runs += [f"alter vhold dc = {volts}",
                  f"tran 2p {stop:.6g} 0 {MAX_STEP:.4g}",
-                 f"wrdata {case_name(code, volts)}.txt i(vmeter) {probes}"]
+                 f"wrdata {case_name(code, volts)}.txt v(qmeter) {probes}"]
     control = "\n".join(runs)
     return f"""bsc_cp alone with equal up and dn pulses
 {setting.includes()}.include {BIAS}
@@ -143,6 +143,7 @@ cload_vp115 vp115 0 50f
 xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vpump bsc_cp
 vmeter vpump vctrl 0
 vhold vctrl 0 {first_volts}
+{spice.charge_meter("vmeter")}
 
 .control
 set num_threads=1
@@ -171,7 +172,7 @@ def case_offset(path, code, width, vdd):
     LEAST_SHARE of nominal."""
     table = measure.read_wrdata(path)
     names = {name.lower(): name for name in table}
-    for vector in ("time", "i(vmeter)", *gate_probes()):
+    for vector in ("time", "v(qmeter)", *gate_probes()):
         if vector not in names:
             raise measure.MeasureError(f"{path.name}: no column {vector}")
     problems, ontimes = [], {}
@@ -185,9 +186,9 @@ def case_offset(path, code, width, vdd):
             problems.append(f"{path.name}: the switch gates of segment {segment} pulse for "
                             f"{ontimes[segment][0] * 1e12:.0f} ps (up) and {ontimes[segment][1] * 1e12:.0f} ps (dn) "
                             f"of {width * 1e12:.0f} ps")
-    charges = measure.cycle_charges(table[names["time"]], table[names["i(vmeter)"]], window_starts()[0], PERIOD,
-                                    AVERAGE + len(LEADS) - 1)
-    # i(vmeter) flows from the pump into vctrl, so up charge is positive.
+    # vmeter passes the pump's current into vctrl, so up charge is positive.
+    charge = table[names["v(qmeter)"]] * spice.METER_COULOMBS_PER_VOLT
+    charges = measure.window_charges(table[names["time"]], charge, window_starts()[0], PERIOD, AVERAGE + len(LEADS) - 1)
     equal = float(np.mean(charges[:AVERAGE]))
     drift = float(charges[AVERAGE - 1] - charges[0])
     up_lead, dn_lead = charges[AVERAGE], charges[AVERAGE + 2]

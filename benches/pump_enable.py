@@ -107,6 +107,7 @@ rpreset preset_src vp_case 200
 xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vpump bsc_cp
 vmeter vpump vctrl 0
 vhold vctrl 0 {VOLTS}
+{spice.charge_meter("vmeter")}
 xlf vdda_lf 0 vctrl vtune vp_case vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf
 * The detector's own 2 fF of wire on each phase and 3 fF of route to the pump
 cw_up up 0 5f
@@ -118,9 +119,9 @@ cw_dnb dnb 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vmeter) v(pump_en)
+save v(qmeter) v(pump_en)
 tran 2p {stop:.6g} 0 {MAX_STEP:.4g}
-wrdata enable_{leading}.txt i(vmeter) v(pump_en)
+wrdata enable_{leading}.txt v(qmeter) v(pump_en)
 .endc
 .end
 """
@@ -143,17 +144,17 @@ def cycle_currents(setting, leading):
     """Mean output current of each cycle after pump_en rises, over the end of the lead, signed by the leading phase."""
     table = measure.read_wrdata(setting.folder / f"enable_{leading}.txt")
     names = {name.lower(): name for name in table}
-    for vector in ("time", "i(vmeter)", "v(pump_en)"):
+    for vector in ("time", "v(qmeter)", "v(pump_en)"):
         if vector not in names:
             raise measure.MeasureError(f"enable_{leading}.txt: no column {vector}")
-    time, current = table[names["time"]], table[names["i(vmeter)"]]
+    time, charge = table[names["time"]], table[names["v(qmeter)"]] * spice.METER_COULOMBS_PER_VOLT
     rise = measure.crossings(time, table[names["v(pump_en)"]], setting.vdd / 2, "rise")
     if rise.size != 1:
         raise measure.MeasureError(f"pump_en rises {rise.size} times; once is expected")
     if not rise[0] < edges()[CYCLES_BEFORE]:
         raise measure.MeasureError("pump_en rises after the first measured cycle starts")
     sign = 1 if leading == "up" else -1
-    return [sign * measure.cycle_charges(time, current, start, PLATEAU, 1)[0] / PLATEAU for start in windows()]
+    return [sign * measure.window_charges(time, charge, start, PLATEAU, 1)[0] / PLATEAU for start in windows()]
 
 
 def main():

@@ -73,11 +73,11 @@ def deck(setting, title, settle, phases, cases, probes=("v(up)", "v(dn)", "v(vtu
     """Detector, pump, filter and bias, one transient per (code, volts) case, each written to its own file."""
     reference, _ = edge_times(settle, phases)
     stop = reference[-1] + PERIOD - LEAD
-    runs = [f"save i(vmeter) {' '.join(probes)}"]
+    runs = [f"save v(qmeter) {' '.join(probes)}"]
     for code, volts in cases:
         runs += [f"alter vcode{k} dc={setting.vdd * bit:g}" for k, bit in enumerate(bits(code))]
         runs += [f"alter vpreset dc={volts:g}", f"tran 2p {stop:.6g} 0 {max_step:.4g}",
-                 f"wrdata {case_name(code, volts)}.txt i(vmeter) {' '.join(probes)}"]
+                 f"wrdata {case_name(code, volts)}.txt v(qmeter) {' '.join(probes)}"]
     return netlist(setting, title, settle, phases) + control(runs)
 
 
@@ -141,6 +141,7 @@ rpreset preset_src vp_case {PRESET_OHM:g}
 xpfd vccd 0 ref_clk fb_clk up upb dn dnb far_up far_dn bsc_pfd
 xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vpump bsc_cp
 vmeter vpump vctrl 0
+{spice.charge_meter("vmeter")}
 xlf vdda 0 vctrl vtune vp_case vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf
 cw_up up 0 3f
 cw_upb upb 0 3f
@@ -167,17 +168,18 @@ def case_name(code, volts):
 
 def case_figures(setting, code, volts, settle=SETTLE_CYCLES, phases=PHASES):
     """Zero-charge phase of one case with its cycle charges, the tail current at zero phase and the up and dn widths."""
-    table = read_case(setting, code, volts, ("i(vmeter)", "v(up)", "v(dn)"))
-    time, current, up, down = table["time"], table["i(vmeter)"], table["v(up)"], table["v(dn)"]
+    table = read_case(setting, code, volts, ("v(qmeter)", "v(up)", "v(dn)"))
+    time, up, down = table["time"], table["v(up)"], table["v(dn)"]
+    charge = table["v(qmeter)"] * spice.METER_COULOMBS_PER_VOLT
     half = setting.vdd / 2
     if up[0] > half or down[0] > half:
         raise measure.MeasureError(f"{case_name(code, volts)}: the detector is not idle at the operating point")
 
     reference, _ = edge_times(settle, phases)
-    charges = measure.cycle_charges(time, current, reference[settle] - LEAD, PERIOD, len(phases))
+    charges = measure.window_charges(time, charge, reference[settle] - LEAD, PERIOD, len(phases))
     offset = measure.zero_charge_phase(phases, charges)
     zero = reference[settle + list(phases).index(0.0)]
-    tail = measure.cycle_charges(time, current, zero + QUIET[0], QUIET[1] - QUIET[0], 1)[0] / (QUIET[1] - QUIET[0])
+    tail = measure.window_charges(time, charge, zero + QUIET[0], QUIET[1] - QUIET[0], 1)[0] / (QUIET[1] - QUIET[0])
     widths = [measure.pulse_width(time, wave, half, zero - LEAD, zero + PERIOD / 2) for wave in (up, down)]
     return offset, charges, tail, widths
 

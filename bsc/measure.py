@@ -393,14 +393,13 @@ def time_point(t, edge):
     return index
 
 
-def cycle_charges(t, current, first, period, cycles):
-    """Integral of current over each of cycles windows of period, the first starting at first.
+def window_charges(t, charge, first, period, cycles):
+    """Charge of each of cycles windows of period, the first starting at first, from a running total.
 
-    Trap alternates the sign of a held node's current from one step to the next, and only a sum over whole
-    steps cancels it, so every window edge must be a time point and nothing is interpolated."""
-    t, current = np.asarray(t, float), np.asarray(current, float)
-    if t.shape != current.shape or t.size < 2:
-        raise MeasureError("time and current must be equal arrays of two or more samples")
+    Every window edge must be a time point, so that no charge is interpolated inside a step."""
+    t, charge = np.asarray(t, float), np.asarray(charge, float)
+    if t.shape != charge.shape or t.size < 2:
+        raise MeasureError("time and charge must be equal arrays of two or more samples")
     if first < t[0] - EDGE_TOLERANCE:
         raise MeasureError(f"the run starts at {t[0]:.3g} s, after the first cycle starts")
     charges = []
@@ -409,8 +408,7 @@ def cycle_charges(t, current, first, period, cycles):
         stop = start + period
         if stop > t[-1] + EDGE_TOLERANCE:
             raise MeasureError(f"the run stops at {t[-1]:.3g} s, before cycle {cycle} ends")
-        low, high = time_point(t, start), time_point(t, stop)
-        charges.append(np.trapezoid(current[low:high + 1], t[low:high + 1]))
+        charges.append(charge[time_point(t, stop)] - charge[time_point(t, start)])
     return np.array(charges)
 
 

@@ -32,6 +32,21 @@ xload_div2 ib_div2 ib_div2 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 p
 xload_buf ib_buf ib_buf 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"""
 
 
+METER_COULOMBS_PER_VOLT = 1e-12  # v(qmeter) of charge_meter, 1 mV a fC
+
+
+def charge_meter(source):
+    """Lines of a meter whose node qmeter carries the charge that has passed through source, from zero at
+    the operating point."""
+    # The meter's capacitor integrates with the circuit's own steps, trapezoidal or first order after a
+    # breakpoint, so trap's alternating current into a held node cancels as it does in the circuit. A
+    # trapezoid over the sampled current is off by half a step's alternating current at every breakpoint.
+    # The copy is a millionth and the capacitor 1 aF, so the meter's charge never limits the step.
+    return f"""fmeter 0 qmeter {source} 1e-6
+cmeter qmeter 0 1e-18
+.ic v(qmeter)=0"""
+
+
 def marker(name, times, stop):
     """A source on a node of its own with a PWL corner at each of times, so that each is a breakpoint."""
     corners = sorted({round(time, 15) for time in times if 0 < time < stop})

@@ -9,13 +9,15 @@ from bsc.measure import MeasureError  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import cp  # noqa: E402
+from bsc.spice import METER_COULOMBS_PER_VOLT as METER  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9
 
 
-def write_run(path, net, up, down, column="i(vmeter)"):
-    """A pump current of one rectangular pulse a cycle: net charge in the equal cycles, up or dn alone for the leads."""
+def write_run(path, net, up, down, column="v(qmeter)"):
+    """The meter's running charge for a pump current of one rectangular pulse a cycle: net charge in the equal
+    cycles, up or dn alone for the leads."""
     edges = cp.reference_edges()
     time = np.arange(0.0, edges[-1] + cp.PERIOD, 10 * PS)
     current = np.zeros_like(time)
@@ -24,7 +26,8 @@ def write_run(path, net, up, down, column="i(vmeter)"):
         charge = net + (up * lead if lead > 0 else down * lead)
         window = (time >= edge + 2 * NS) & (time < edge + 3 * NS)
         current[window] = charge / NS
-    lines = [f"time {column}"] + [f"{t:.6e} {i:.6e}" for t, i in zip(time, current)]
+    meter = np.concatenate([[0.0], np.cumsum(current[1:] * np.diff(time))]) / METER
+    lines = [f"time {column}"] + [f"{t:.6e} {q:.10e}" for t, q in zip(time, meter)]
     path.write_text("\n".join(lines) + "\n")
     return path
 

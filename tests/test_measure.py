@@ -127,43 +127,59 @@ def test_finite():
 
 # CHARGE WINDOWS
 
-def trapezoidal_run(edges):
-    """Uneven time points through every window edge, and the current that trap gives a known charge,
-    started 98 uA off so that its sign alternates between steps."""
+FIRST, PERIOD = 13.37e-9, 20e-9
+
+
+def meter_run(cycles=4):
+    """A known charge q(t) with a 20 fC pulse a cycle, the current that trap gives it on uneven steps, and the
+    meter's running total. Trapezoidal steps start 98 uA off and ring at every kink of q, so the current
+    alternates in sign, and the step after each window edge is first order, as after a breakpoint."""
+    edges = FIRST + PERIOD * np.arange(cycles + 1)
+    pulses = edges[:-1] + 5e-9
     rng = np.random.default_rng(7)
-    steps = rng.uniform(2e-12, 60e-12, 4000)
-    t = np.unique(np.concatenate([np.cumsum(steps), edges]))
+    t = np.unique(np.concatenate([np.cumsum(rng.uniform(2e-12, 60e-12, 4000)), edges, pulses, pulses + 400e-12]))
 
     def charge(time):
-        return 3e-15 * time / 20e-9 + 2e-15 * np.sin(2 * np.pi * time / 7e-9) ** 2
+        ramps = sum(np.clip((time - start) / 400e-12, 0, 1) for start in pulses)
+        return 3e-15 * time / PERIOD + 0.5e-15 * np.sin(2 * np.pi * time / 7e-9) ** 2 + 20e-15 * ramps
 
     q = charge(t)
-    current = np.empty_like(t)
+    first_order = set(np.searchsorted(t, edges))
+    current, meter = np.empty_like(t), np.zeros_like(t)
     current[0] = 98e-6
     for n in range(t.size - 1):
-        current[n + 1] = 2 * (q[n + 1] - q[n]) / (t[n + 1] - t[n]) - current[n]
-    return t, current, charge
+        step = t[n + 1] - t[n]
+        if n in first_order:
+            current[n + 1] = (q[n + 1] - q[n]) / step
+            meter[n + 1] = meter[n] + step * current[n + 1]
+        else:
+            current[n + 1] = 2 * (q[n + 1] - q[n]) / step - current[n]
+            meter[n + 1] = meter[n] + step / 2 * (current[n] + current[n + 1])
+    return t, current, meter, charge(edges[1:]) - charge(edges[:-1])
 
 
-def test_cycle_charges_of_an_alternating_trapezoidal_current():
-    first, period = 13.37e-9, 20e-9
-    edges = first + period * np.arange(5)
-    t, current, charge = trapezoidal_run(edges)
-    assert np.max(np.abs(current)) > 90e-6
-    expected = charge(edges[1:]) - charge(edges[:-1])
-    assert measure.cycle_charges(t, current, first, period, 4) == pytest.approx(expected, rel=1e-6, abs=0)
-    assert measure.cycle_charges(t, -current, first, period, 4) == pytest.approx(-expected, rel=1e-6, abs=0)
+def test_window_charges_of_a_meter_on_an_alternating_current():
+    t, current, meter, expected = meter_run()
+    assert np.max(np.abs(np.diff(np.sign(current[t > FIRST])))) == 2
+    assert measure.window_charges(t, meter, FIRST, PERIOD, 4) == pytest.approx(expected, rel=1e-6, abs=0)
+    assert measure.window_charges(t, -meter, FIRST, PERIOD, 4) == pytest.approx(-expected, rel=1e-6, abs=0)
+
+    # a trapezoid over the sampled current misses the first-order steps
+    index = np.searchsorted(t, FIRST + PERIOD * np.arange(5))
+    trapezoids = [np.trapezoid(current[low:high + 1], t[low:high + 1]) for low, high in zip(index[:-1], index[1:])]
+    assert np.max(np.abs(np.array(trapezoids) - expected)) > 1e-3 * np.max(np.abs(expected))
 
 
-def test_cycle_charges_refuse_an_edge_between_time_points():
-    first, period = 13.37e-9, 20e-9
-    edges = first + period * np.arange(5)
-    t, current, _ = trapezoidal_run(edges)
-    inside = np.argmin(np.abs(t - edges[2]))
-    off = (t[inside] + t[inside + 1]) / 2
+def test_window_charges_refuse_an_edge_between_time_points():
+    t, _, meter, _ = meter_run()
+    inside = np.searchsorted(t, FIRST + 2 * PERIOD)
     with pytest.raises(MeasureError):
-        measure.cycle_charges(t, current, off - 2 * period, period, 4)
+        measure.window_charges(t, meter, (t[inside] + t[inside + 1]) / 2 - 2 * PERIOD, PERIOD, 4)
     kept = np.ones(t.size, bool)
     kept[inside] = False
     with pytest.raises(MeasureError):
-        measure.cycle_charges(t[kept], current[kept], first, period, 4)
+        measure.window_charges(t[kept], meter[kept], FIRST, PERIOD, 4)
+    with pytest.raises(MeasureError):
+        measure.window_charges(t, meter, FIRST, PERIOD, 40)
+    with pytest.raises(MeasureError):
+        measure.window_charges(t, meter[:-1], FIRST, PERIOD, 4)

@@ -297,7 +297,7 @@ def test_values_at_sweep_points():
         measure.values_at({}, "i(vctrl)", (0.5,))
 
 
-def test_cycle_charges_of_known_pulses():
+def test_window_charges_of_known_pulses():
     period, first = 20 * NS, 2 * NS
     sample = np.arange(50001)
     t = sample * 2e-12
@@ -305,20 +305,21 @@ def test_cycle_charges_of_known_pulses():
     # 0.4 ns pulses of 10 uA from 3 ns on, and one of the other sign before the first window
     current = np.where((sample - 1500) % 10000 < 200, 10e-6, 0.0)
     current[:1500] = np.where(sample[:1500] < 200, -10e-6, 0.0)
+    charge = np.concatenate([[0.0], np.cumsum(current[1:] * 2e-12)])
 
-    charges = measure.cycle_charges(t, current, first, period, 4)
+    charges = measure.window_charges(t, charge, first, period, 4)
     assert charges == pytest.approx([4e-15] * 4, rel=1e-6, abs=0)
-    assert measure.cycle_charges(t, -current, first, period, 4) == pytest.approx([-4e-15] * 4, rel=1e-6, abs=0)
+    assert measure.window_charges(t, -charge, first, period, 4) == pytest.approx([-4e-15] * 4, rel=1e-6, abs=0)
 
 
-def test_cycle_charges_refuse_a_short_run():
+def test_window_charges_refuse_a_short_run():
     t = np.linspace(0, 50 * NS, 501)
     with pytest.raises(MeasureError):
-        measure.cycle_charges(t, np.zeros(t.size), 2 * NS, 20 * NS, 3)
+        measure.window_charges(t, np.zeros(t.size), 2 * NS, 20 * NS, 3)
     with pytest.raises(MeasureError):
-        measure.cycle_charges(t + NS, np.zeros(t.size), 0.0, 20 * NS, 1)
+        measure.window_charges(t + NS, np.zeros(t.size), 0.0, 20 * NS, 1)
     with pytest.raises(MeasureError):
-        measure.cycle_charges([], [], 0.0, 20 * NS, 1)
+        measure.window_charges([], [], 0.0, 20 * NS, 1)
 
 
 def test_mismatch_in_either_order():
