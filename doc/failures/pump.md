@@ -282,3 +282,51 @@ Tried on the spo bench at tt and dropped:
 - Source stepping in place of gmin stepping (`gminsteps=0`) cut the run from about 116 to 82 CPU-s, but moved the offsets by up to 0.11 ps, because four settling cycles do not wash out a slightly different operating point.
 - `noopiter` read the same figures with no gain that we could measure.
 - `bypass=1` cut the run to 92 CPU-s, and the net charge no longer rose with the feedback phase, so the bench stopped without a figure.
+
+## Charge windows between time points, and settling
+
+The cp, cpen, spo and spur benches integrated i(vmeter) with a trapezoid and interpolated it at window edges that were not time points. Trap alternates the sign of the current into a node that a source holds, so each window picked up about 1 fC of scatter (50 ps at code 8).
+
+We first put a breakpoint at every window edge, from a marker source whose PWL corners are the edges, and summed the trapezoid between time points only. That was not enough. ngspice takes a first-order step after every breakpoint, and the current of that step carries no alternating part, so the trapezoid over it is off by half the step times the alternating current just before it. In a hand run of the cp deck at tt with the marker (code 63, 0.5 V, schematic), the current alternated by ±33 µA at the window edges and the first step was 100 ps, about 1.6 fC a window with a sign that follows the parity of the step count. The six averaged cycles read −0.08, −0.10, −0.11, −0.15, +2.73 and +2.73 fC. At code 8 and 0.5 V the alternating part was ±2.4 µA and the trapezoid read −0.823 fC a cycle where the meter below reads −0.946 fC, 6 ps apart.
+
+- Every pump bench now has a charge meter (`spice.charge_meter`). A current-controlled source copies a millionth of i(vmeter) into a 1 aF capacitor that `.ic` holds at 0 V for the operating point, so v(qmeter) is the running charge at 1 mV a fC. The capacitor integrates with the circuit's own steps, trapezoidal or first order, so the alternating current cancels in the meter as it does in the circuit.
+- The meter is read at the window edges, which are PWL corners of a marker source (`spice.marker`). `measure.window_charges` replaces `cycle_charges` and raises if an edge lies more than 0.05 ps from a time point.
+- In the same hand run the meter read 1.572, 1.555, 1.546, 1.509, 1.520 and 1.516 fC for the six cycles, with the same number of time points as without it (3,227).
+
+Every bench now settles 12 reference cycles before its first measured window: spo from 4, cp from 9 (its first averaged cycle followed 9 of its 14 settling cycles), cpen from 3 before pump_en rises. The check against 30 cycles (`benches/settle_check.py spo|cp 30 --corner ss`, against the 12-cycle cases of the benches' own runs, schematic, no mismatch):
+
+| bench and case | 12 cycles | 30 cycles | difference |
+|---|---|---|---|
+| spo, code 63, 1.2 V | −117.68 ps (12.314 fC) | −116.55 ps (12.327 fC) | 1.13 ps |
+| spo, code 8, 0.5 V | −47.92 ps (0.733 fC) | −49.90 ps (0.764 fC) | 1.99 ps |
+| cp, code 63, 1.2 V | 124.21 ps (14.102 fC) | 124.30 ps (14.177 fC) | 0.09 ps |
+| cp, code 8, 0.5 V | 22.78 ps (0.375 fC) | 24.81 ps (0.408 fC) | 2.03 ps |
+
+The spo charge is the net charge at zero phase. About 0.03 fC still moves at code 8 after 12 cycles, while the drift over cp's six averaged cycles is only 0.008 fC, so a slow node settles over tens of cycles. The 2 ps stays in the figures.
+
+## Pump bench driven by kit inverters
+
+The cp and cpen benches drove the pump from kit inverters, whose edges differ from the detector's. At ss and code 63 cp read −4 to +5 ps where spo read −106 to −122 ps. The detector's output stage is now a subcircuit of its own (`bsc_pfd_drive` in spice/bsc_pfd.spice, instantiated twice with the same devices and sizes), and both benches drive the pump from it through a kit buffer that stands in for the detector's q inverter. The pfd bench printed the same figures before and after the move (`signoff sim signoff/bigstrobeclock.toml pfd --corner tt`).
+
+cp prints the offset with the sign of the net charge (up charge positive) and spo prints the zero-charge phase, which is negative for excess up charge, so agreeing benches print opposite signs. At code 63 they now agree within 11 ps at every corner (ss: cp 112.5 to 124.2 ps, spo −101.7 to −117.7 ps). At code 8 they differ by 25 to 47 ps (tt: cp −44.7 to −40.5 ps, spo +0.1 to +3.8 ps). We have not found the cause. The benches differ in how vctrl is held, by a bench source in cp and by the filter with its replica amplifier in spo.
+
+## First unit's figures with the mended benches
+
+Hand runs without mismatch, schematic (`python3 benches/spo.py --corner C --dir /tmp/benches/spo_C`, the same for cp.py):
+
+| spo offset | c8 0.5 V | c8 0.85 V | c8 1.2 V | c63 0.5 V | c63 0.85 V | c63 1.2 V | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 3.777 ps | 2.289 ps | 0.050 ps | −6.064 ps | −8.436 ps | −11.195 ps | 103.2 s |
+| ss | −47.918 ps | −49.685 ps | −64.919 ps | −101.663 ps | −107.932 ps | −117.678 ps | 103.5 s |
+| ff | 42.535 ps | 41.219 ps | 39.583 ps | 37.949 ps | 36.127 ps | 33.996 ps | 130.0 s |
+
+| cp offset | c8 0.5 V | c8 0.85 V | c8 1.2 V | c63 0.5 V | c63 0.85 V | c63 1.2 V | CPU |
+|---|---|---|---|---|---|---|---|
+| tt | −44.736 ps | −42.824 ps | −40.495 ps | 10.261 ps | 12.191 ps | 15.177 ps | 62.2 s |
+| ss | 22.782 ps | 25.297 ps | 38.145 ps | 112.459 ps | 116.532 ps | 124.209 ps | 58.6 s |
+| ff | −77.680 ps | −76.158 ps | −74.269 ps | −35.833 ps | −34.441 ps | −31.883 ps | 59.6 s |
+
+- The 1 ns leading cycles of cp give 21.65 µA up and 20.66 µA dn at tt and 16.29 and 16.60 µA at ss (code 8, 0.5 V).
+- The switch gates of cp's first averaged cycle (segment "all", xcp.upb_i low and xcp.dn_i high, the case with the largest difference) are on for 416.9 and 376.3 ps at tt, 548.6 and 527.9 ps at ss and 323.3 and 270.0 ps at ff, so ontime_diff_ps reads 40.6, 20.7 and 53.3.
+- The cpen bench at tt reads 0.741% in the second cycle after pump_en rises (32.6 CPU-s), and the spur bench at tt −39.73 dBc with the same offsets as spo (52.1 CPU-s).
+- The spo bench's CPU time doubles with 15 cycles a transient instead of 7. The bench at commit 2b2167c (4 settling cycles, trapezoid) and the mended bench, started together at tt, took 54.5 and 102.2 CPU-s and read 13.093 and 11.195 ps (worst case, code 63, 1.2 V). The cp bench, at 21 cycles a transient instead of 18, took 58.6 to 62.2 CPU-s.
