@@ -26,10 +26,12 @@ MAX_STEP = 1e-9
 BIAS = spice.ROOT / "spice" / "bsc_bias.spice"
 DETECTOR = spice.ROOT / "spice" / "bsc_pfd.spice"
 UNIT = 2.5e-6
+
 # SWITCH GATES
 # One entry a segment: the gate that is low while up steers to vctrl, and the gate that is high while dn
 # steers. Today's pump drives every unit from one pair.
 GATES = {"all": ("xcp.upb_i", "xcp.dn_i")}
+
 # A pump whose pulses do not reach its switches delivers almost no charge, equal or not, so every case
 # must show its switch gates pulsing for half the pulse width and half its nominal current.
 LEAST_SHARE = 0.5
