@@ -129,7 +129,8 @@ wrdata enable_{leading}.txt v(qmeter) v(pump_en)
 
 def power_down_deck(setting):
     """Operating point with analog_pd asserted: supply current of bias and pump alone."""
-    text = deck(setting, "up")
+    # The charge meter has no DC path outside a transient, so it is left out.
+    text = deck(setting, "up").replace(spice.charge_meter("vmeter"), "")
     text = text.replace("vpd pd_src 0 0", "vpd pd_src 0 {vdd}").split(".control")[0]
     return text.replace("bsc_cp with pump_en rising, up leading", "bsc_bias and bsc_cp in power-down") + """.control
 set num_threads=1

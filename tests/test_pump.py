@@ -290,3 +290,16 @@ def test_marker_puts_a_corner_at_every_window_edge():
         assert np.min(np.abs(times - edge)) < 1e-17
     assert all(level in (0, 1) for level in levels) and np.any(np.diff(levels) != 0)
     assert len(edges) == len(spo.PHASES) + 2
+
+
+def test_enable_deck_meters_the_charge_and_the_power_down_deck_does_not():
+    import pump_enable
+
+    class Setting:
+        corner, vdd = "tt", 1.8
+
+        def includes(self):
+            return ""
+
+    assert "fmeter" in pump_enable.deck(Setting(), "up")
+    assert "qmeter" not in pump_enable.power_down_deck(Setting())
