@@ -13,9 +13,9 @@ VOLTS = (0.5, 0.85, 1.2)
 PERIOD = 20e-9
 FIRST_EDGE = 4e-9
 SOURCE_EDGE = 100e-12
-# The pump's parking and cascode nodes reach their periodic state about four cycles after the operating
-# point: at tt two settling cycles left the offset 32 ps high, and four, six and ten agree within 1 ps.
-SETTLE_CYCLES = 4
+# The pump's net charge is a small difference of large charges and its inner nodes take about ten cycles
+# to reach their periodic state, so twelve cycles at zero phase come before the first measured one.
+SETTLE_CYCLES = 12
 # A mismatch sample at ss put its zero-charge phase near -102 ps, so the points stand at 200 ps, where the
 # net charge is still linear in the phase on either side.
 STEP = 200e-12
@@ -23,7 +23,7 @@ PHASES = (0.0, STEP, -STEP)  # one measured cycle each, in this order, after the
 # After the reference edge and past the clocks' falling edges, the pump still delivers the tail of its
 # pulse charge as its inner nodes drain into vctrl, so this window reads that tail, not leakage.
 QUIET = (11e-9, 15.5e-9)
-LEAD = 4e-9  # each charge window opens this long before its reference edge
+LEAD = 4e-9  # each charge window opens this long before its reference edge, on a breakpoint
 RELEASE = 10e-9  # preset switch opens this long after the last settling edge
 PRESET_OHM = 2e3  # source resistance of the ladder taps
 LOGIC_OHM = 1e3
@@ -41,6 +41,14 @@ def edge_times(settle, phases):
     offsets = [0.0] * settle + list(phases)
     reference = FIRST_EDGE + PERIOD * np.arange(len(offsets))
     return reference, reference + np.array(offsets)
+
+
+def window_edges(settle, phases):
+    """Every edge of the charge windows: one period a phase from LEAD before its reference edge, and the quiet
+    window of the zero-phase cycle."""
+    reference, _ = edge_times(settle, phases)
+    zero = reference[settle + list(phases).index(0.0)]
+    return [*(reference[settle:] - LEAD), zero + QUIET[0], zero + QUIET[1]]
 
 
 def pwl_points(rising, high, stop, level):
@@ -65,11 +73,11 @@ def deck(setting, title, settle, phases, cases, probes=("v(up)", "v(dn)", "v(vtu
     """Detector, pump, filter and bias, one transient per (code, volts) case, each written to its own file."""
     reference, _ = edge_times(settle, phases)
     stop = reference[-1] + PERIOD - LEAD
-    runs = [f"save i(vmeter) {' '.join(probes)}"]
+    runs = [f"save v(qmeter) {' '.join(probes)}"]
     for code, volts in cases:
         runs += [f"alter vcode{k} dc={setting.vdd * bit:g}" for k, bit in enumerate(bits(code))]
         runs += [f"alter vpreset dc={volts:g}", f"tran 2p {stop:.6g} 0 {max_step:.4g}",
-                 f"wrdata {case_name(code, volts)}.txt i(vmeter) {' '.join(probes)}"]
+                 f"wrdata {case_name(code, volts)}.txt v(qmeter) {' '.join(probes)}"]
     return netlist(setting, title, settle, phases) + control(runs)
 
 
@@ -125,10 +133,15 @@ xfb fb_src 0 0 vlogic vlogic fb_clk sky130_fd_sc_hd__buf_2
 vpreset preset_src 0 0.85
 rpreset preset_src vp_case {PRESET_OHM:g}
 
+* WINDOW EDGES
+* Every charge window opens and closes on a breakpoint of this source.
+{spice.marker("mark", window_edges(settle, phases), stop)}
+
 * DETECTOR, PUMP AND FILTER
 xpfd vccd 0 ref_clk fb_clk up upb dn dnb far_up far_dn bsc_pfd
 xcp vdda 0 up upb dn dnb code0 code1 code2 code3 code4 code5 pump_en analog_pd ib_cp ib_amp vpump bsc_cp
 vmeter vpump vctrl 0
+{spice.charge_meter("vmeter")}
 xlf vdda 0 vctrl vtune vp_case vp070 vp085 vp115 sel0 sel1 preset_en bsc_lf
 cw_up up 0 3f
 cw_upb upb 0 3f
@@ -155,17 +168,18 @@ def case_name(code, volts):
 
 def case_figures(setting, code, volts, settle=SETTLE_CYCLES, phases=PHASES):
     """Zero-charge phase of one case with its cycle charges, the tail current at zero phase and the up and dn widths."""
-    table = read_case(setting, code, volts, ("i(vmeter)", "v(up)", "v(dn)"))
-    time, current, up, down = table["time"], table["i(vmeter)"], table["v(up)"], table["v(dn)"]
+    table = read_case(setting, code, volts, ("v(qmeter)", "v(up)", "v(dn)"))
+    time, up, down = table["time"], table["v(up)"], table["v(dn)"]
+    charge = table["v(qmeter)"] * spice.METER_COULOMBS_PER_VOLT
     half = setting.vdd / 2
     if up[0] > half or down[0] > half:
         raise measure.MeasureError(f"{case_name(code, volts)}: the detector is not idle at the operating point")
 
     reference, _ = edge_times(settle, phases)
-    charges = measure.cycle_charges(time, current, reference[settle] - LEAD, PERIOD, len(phases))
+    charges = measure.window_charges(time, charge, reference[settle] - LEAD, PERIOD, len(phases))
     offset = measure.zero_charge_phase(phases, charges)
     zero = reference[settle + list(phases).index(0.0)]
-    tail = measure.cycle_charges(time, current, zero + QUIET[0], QUIET[1] - QUIET[0], 1)[0] / (QUIET[1] - QUIET[0])
+    tail = measure.window_charges(time, charge, zero + QUIET[0], QUIET[1] - QUIET[0], 1)[0] / (QUIET[1] - QUIET[0])
     widths = [measure.pulse_width(time, wave, half, zero - LEAD, zero + PERIOD / 2) for wave in (up, down)]
     return offset, charges, tail, widths
 
