@@ -34,7 +34,7 @@ The two-pair amplifier above gave about 10 uA at balance, which is the cause of 
 - Standard-threshold mirrors left the NMOS pair without headroom. With 2/4 um standard PMOS inputs, left and right sat at 0.38 V at tt (run tt1), below the NMOS pair's tail at high common mode, so gm fell below 15 uS above 0.9 V and the output did not cross zero within 4 mV. Low-threshold devices now hold left and right near 1.05 V.
 - Plain long mirrors made the offset follow the output voltage. With 8 um long mirrors and no cascodes (runs tt3, ss3, ff3) the offset moved by about 3.7 mV per volt of out, from -0.88 to +0.59 mV at tt and up to 0.92 mV at ff, because the source and sink see a drain voltage that the mirror inputs do not. The mirrors that reach out are now low-voltage cascodes.
 - The first cascodes hardly helped (run tt4, 2.5 mV per volt). The long NMOS sink devices had only 0.14 V across them and ran in triode, where a few millivolts of cascode shift move the current by percent. Wider long devices (lower overdrive), 0.3 V across the NMOS ones and 0.45 V across the PMOS ones, and 2 um cascodes took the systematic offset below 0.03 mV at every corner (runs tt5, ss5, ff5).
-- The random offset was 4.3 mV sigma in four mismatch samples at tt (run tt5mc4, worst at 0.5 V common mode, one sample at -5.5 mV). The kit's threshold mismatch is 10.9 mV um for the low-threshold PMOS and 5.5 mV um for the low-threshold NMOS, and the 16 um2 pairs and the 2/4 um cross mirrors of the PMOS pair, biased at a high gm, carried most of it. The pairs went to 64 um2 (NMOS) and 120 um2 (PMOS) and the cross mirrors to 2/16 um, where a low gm keeps their mismatch current small.
+- The random offset was 4.3 mV sigma in four mismatch samples at tt (run tt5mc4, worst at 0.5 V common mode, one sample at -5.5 mV). The kit's threshold mismatch is 10.9 mV um for the low-threshold PMOS and 5.5 mV um for the low-threshold NMOS, and the 16 um2 pairs and the 2/4 um cross mirrors of the PMOS pair, biased at a high gm, carried most of it. The pairs went to 64 um2 (NMOS) and 120 um2 (PMOS) and the cross mirrors to 2/16 um, where a low gm keeps their mismatch current small. Ten samples at tt then gave 1.31 mV sigma at worst (0.5 V common mode, out at 0.45 V) and 2.50 mV as the largest single offset (run tt7mc).
 
 ## PMOS parking too close to turn-on at 105 C
 
