@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning layout layout-plot cp extracted
+.PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning layout layout-plot cp
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -17,7 +17,7 @@ setup:
 CORES := $(shell nproc)
 PUMP_CORES := $(shell n=$$(nproc); echo $$(( n / 4 > 0 ? n / 4 : 1 )))
 REPORTS := reports
-test: pytest extracted
+test: pytest
 	@rm -rf $(REPORTS); mkdir -p $(REPORTS)
 	@status=0; jobs=""; \
 	for name in bsc_cp bigstrobeclock; do \
@@ -72,7 +72,8 @@ tuning:
 	signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) benches/plot_tuning.py build/signoff/bigstrobeclock.sim.vco doc/img/tuning_tt.png
 
-# the pump's layout from its Magic script; the script stops Magic with an error status on any failure
+# the first pump unit's layout from its Magic script (the steering unit is not drawn yet); the script
+# stops Magic with an error status on any failure
 layout: build/gds/bsc_cp.gds
 
 build/gds/bsc_cp.gds: layout/bsc_cp.tcl
@@ -81,16 +82,9 @@ build/gds/bsc_cp.gds: layout/bsc_cp.tcl
 	@test -s build/layout/bsc_cp.gds || { echo "layout: Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 	cp build/layout/bsc_cp.gds $@
 
-# Magic's extraction of the pump through the sign-off tool, with its parallel devices merged
-extracted: build/extracted/bsc_cp_merged.spice
-
-build/extracted/bsc_cp_merged.spice: build/gds/bsc_cp.gds bsc/netlist.py
-	signoff extract $(PUMP_CONFIG) bsc_cp -D pump_netlist=
-	$(PYTHON) bsc/netlist.py build/extracted/bsc_cp.spice $@
-
 layout-plot: build/gds/bsc_cp.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/bsc_cp.gds doc/img/bsc_cp_layout.png
 
-# the pump alone at tt, on its extracted layout
-cp: build/extracted/bsc_cp_merged.spice
+# the pump alone at tt, on its schematic
+cp:
 	signoff sim $(PUMP_CONFIG) cp --corner tt

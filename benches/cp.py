@@ -29,8 +29,8 @@ UNIT = 2.5e-6
 
 # SWITCH GATES
 # One entry a segment: the gate that is low while up steers to vctrl, and the gate that is high while dn
-# steers. Today's pump drives every unit from one pair.
-GATES = {"all": ("xcp.upb_i", "xcp.dn_i")}
+# steers. Only the segments that the code turns on pulse.
+GATES = {str(k): (f"xcp.pg_out{k}", f"xcp.ng_out{k}") for k in range(6)}
 
 # A pump whose pulses do not reach its switches delivers almost no charge, equal or not, so every case
 # must show its switch gates pulsing for half the pulse width and half its nominal current.
@@ -78,7 +78,31 @@ def case_name(code, volts):
     return f"code{code}_{volts:.2f}v"
 
 
-def deck(setting, cases):
+def static_runs(setting):
+    """With both phases idle, the replica and the dump node against a held vctrl swept over VOLTS, at each code."""
+    runs = []
+    for code in CODES:
+        runs += [f"alter vcode{k} dc = {setting.vdd * bit}" for k, bit in enumerate(bits(code))]
+        runs += [f"dc vhold {VOLTS[0]} {VOLTS[-1]} 0.05", f"wrdata static_code{code}.txt v(vctrl) v(xcp.rep) v(xcp.dump)"]
+    return runs
+
+
+def static_errors(folder):
+    """Largest |rep - vctrl| and |dump - vctrl| over the codes and the sweep, in V."""
+    replica = dump = 0.0
+    for code in CODES:
+        table = {name.lower(): values for name, values in measure.read_wrdata(folder / f"static_code{code}.txt").items()}
+        for vector in ("v(vctrl)", "v(xcp.rep)", "v(xcp.dump)"):
+            if vector not in table:
+                raise measure.MeasureError(f"static_code{code}.txt: no column {vector}")
+        if len(table["v(vctrl)"]) < 2 or table["v(vctrl)"].min() > VOLTS[0] + 1e-6 or table["v(vctrl)"].max() < VOLTS[-1] - 1e-6:
+            raise measure.MeasureError(f"static_code{code}.txt: the sweep does not cover {VOLTS[0]} to {VOLTS[-1]} V")
+        replica = max(replica, float(np.max(np.abs(table["v(xcp.rep)"] - table["v(vctrl)"]))))
+        dump = max(dump, float(np.max(np.abs(table["v(xcp.dump)"] - table["v(vctrl)"]))))
+    return replica, dump
+
+
+def deck(setting, cases, static=False):
     """The pump alone with vctrl held and driven by the detector's output stage, one transient for each
     (code, volts) case in one session."""
     if setting.corner not in WIDTHS:
@@ -96,7 +120,8 @@ def deck(setting, cases):
                        f"xdrive_{phase} vlogic 0 q_{phase} {phase} {phase}b bsc_pfd_drive"
                        for phase in ("up", "dn"))
     probes = " ".join(gate_probes())
-    runs = [f"save v(qmeter) {probes}"]
+    runs = static_runs(setting) if static else []
+    runs += [f"save v(qmeter) {probes}"]
     for code, volts in cases:
         runs += [f"alter vcode{k} dc = {setting.vdd * bit}" for k, bit in enumerate(bits(code))]
         runs += [f"alter vhold dc = {volts}",
@@ -179,6 +204,8 @@ def case_offset(path, code, width, vdd):
             raise measure.MeasureError(f"{path.name}: no column {vector}")
     problems, ontimes = [], {}
     for segment, gates in GATES.items():
+        if not code >> int(segment) & 1:
+            continue
         try:
             ontimes[segment] = switch_pulses(table, names, vdd, *gates)
         except measure.MeasureError as error:
@@ -238,7 +265,10 @@ def main():
 
     # The first case runs alone, so a pump whose pulses do not reach its switches stops the bench
     # before the other five transients are spent on it.
-    spice.run(deck(setting, cases[:1]), setting.folder, "cp_first", minutes=30)
+    spice.run(deck(setting, cases[:1], static=True), setting.folder, "cp_first", minutes=30)
+    replica, dump = static_errors(setting.folder)
+    print(f"replica_error_mv = {replica * 1e3:.3f}")
+    print(f"dump_error_mv = {dump * 1e3:.3f}")
     worst, found, problems = report_case(setting, *cases[0])
     ontimes = {segment: [found[segment]] if segment in found else [] for segment in GATES}
     if problems:

@@ -204,6 +204,9 @@ def main():
     results = {case: case_figures(setting, *case) for case in cases}
     for (code, volts), (offset, *_) in results.items():
         print(f"offset_{case_name(code, volts)}_ps = {offset * 1e12:.3f}")
+    for code in CODES:
+        signed = max((results[code, volts][0] for volts in VOLTS), key=abs)
+        print(f"offset_c{code}_ps = {signed * 1e12:.3f}")
     worst = max(results, key=lambda case: abs(results[case][0]))
     offset, charges, tail, (up_width, down_width) = results[worst]
     print(f"offset_ps = {abs(offset) * 1e12:.3f}")

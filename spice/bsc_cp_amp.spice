@@ -16,12 +16,12 @@ xmcasn_diode casn casn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as
 * NMOS PAIR
 * Low-threshold pairs of both kinds: the NMOS pair carries the top of the 0.5 to 1.2 V range and the
 * PMOS pair the bottom, where the NMOS tail runs out of headroom.
-xmn1 left inp tail_n vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58   $ 64 um2 for about 1 mV of random offset, wide for weak inversion
-xmn2 right inn tail_n vssa sky130_fd_pr__nfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmn1 left inp tail_n vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 8 um2, about 45 fF on vctrl, wide for weak inversion
+xmn2 right inn tail_n vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PMOS PAIR
-xmp1 ndiode_p inp tail_p vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ 120 um2, because the low-threshold PMOS matches half as well as the NMOS
-xmp2 ndiode_n inn tail_p vdda sky130_fd_pr__pfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmp1 ndiode_p inp tail_p vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ 15 um2, about 85 fF on vctrl, since the pump's cascodes make a few mV of offset cost under 2 ps
+xmp2 ndiode_n inn tail_p vdda sky130_fd_pr__pfet_01v8_lvt w=10 l=1.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * PMOS SUMMING MIRRORS
 * left carries the inp half of the NMOS pair and the inn half of the PMOS pair, right the other two,

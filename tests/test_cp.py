@@ -42,7 +42,8 @@ def test_case_offset_of_a_known_charge(tmp_path, net):
     assert measured_down == pytest.approx(down, rel=3e-2)
     assert equal == pytest.approx(net, rel=3e-2)
     assert abs(drift) < 1e-3 * abs(net)
-    assert ontimes["all"] == pytest.approx((400 * PS, 400 * PS), abs=15 * PS)
+    assert set(ontimes) == {"3"}
+    assert ontimes["3"] == pytest.approx((400 * PS, 400 * PS), abs=15 * PS)
     assert offset == pytest.approx(net / ((up + down) / 2), rel=5e-2)
 
 
@@ -82,11 +83,11 @@ def write_checked_run(path, net, up, down, gate_width):
     write_run(path, net, up, down)
     lines = path.read_text().splitlines()
     edges = cp.reference_edges()
-    rows = [lines[0] + " v(xcp.upb_i) v(xcp.dn_i)"]
+    rows = [lines[0] + " " + " ".join(cp.gate_probes())]
     for line in lines[1:]:
         time = float(line.split()[0])
         on = any(edge <= time < edge + gate_width for edge in edges)
-        rows.append(f"{line} {0.0 if on else 1.8:.3f} {1.8 if on else 0.0:.3f}")
+        rows.append(line + f" {0.0 if on else 1.8:.3f} {1.8 if on else 0.0:.3f}" * len(cp.GATES))
     path.write_text("\n".join(rows) + "\n")
     return path
 
@@ -106,12 +107,37 @@ def test_a_pump_that_does_not_pump_fails(tmp_path, current, gate_width):
 
 
 def test_ontimes_report_the_largest_difference(capsys):
-    cp.report_ontimes({"all": [(400 * PS, 390 * PS), (380 * PS, 410 * PS), (400 * PS, 400 * PS)]})
+    even = {segment: [(400 * PS, 400 * PS)] for segment in cp.GATES}
+    cp.report_ontimes(even | {"3": [(400 * PS, 390 * PS), (380 * PS, 410 * PS), (400 * PS, 400 * PS)]})
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["ontime_up_all_ps"]) == pytest.approx(380)
-    assert float(printed["ontime_dn_all_ps"]) == pytest.approx(410)
+    assert float(printed["ontime_up_3_ps"]) == pytest.approx(380)
+    assert float(printed["ontime_dn_3_ps"]) == pytest.approx(410)
     assert float(printed["ontime_diff_ps"]) == pytest.approx(30)
     with pytest.raises(MeasureError):
-        cp.report_ontimes({"all": []})
+        cp.report_ontimes(even | {"3": []})
     with pytest.raises(MeasureError):
         cp.report_ontimes({"other": [(400 * PS, 400 * PS)]})
+
+
+def test_static_errors_read_the_largest_departure(tmp_path):
+    volts = np.arange(0.5, 1.2001, 0.05)
+    for code, shift in zip(cp.CODES, (1e-3, -3e-3)):
+        rows = ["v(vctrl) v(xcp.rep) v(xcp.dump)"] + [f"{v:.4f} {v + shift:.6f} {v - shift / 2:.6f}" for v in volts]
+        (tmp_path / f"static_code{code}.txt").write_text("\n".join(rows) + "\n")
+    replica, dump = cp.static_errors(tmp_path)
+    assert replica == pytest.approx(3e-3, rel=1e-3)
+    assert dump == pytest.approx(1.5e-3, rel=1e-3)
+    (tmp_path / "static_code63.txt").write_text("v(vctrl) v(xcp.rep)\n0.5 0.5\n1.2 1.2\n")
+    with pytest.raises(MeasureError):
+        cp.static_errors(tmp_path)
+
+
+def test_dump_sweep_shifts_the_amplifier_before_its_transient():
+    import spo_dump
+    deck = "title\n.control\nsave v(qmeter)\nalter vcode0 dc=1.8\ntran 2p 1u\nwrdata c63_850mv.txt v(qmeter)\n.endc\n.end\n"
+    text = spo_dump.shifted(deck, 3e-3, "dump_plus")
+    lines = text.splitlines()
+    shifts = [number for number, line in enumerate(lines) if "[delvto]=0.003" in line]
+    assert len(shifts) == len(spo_dump.DEVICES)
+    assert max(shifts) < lines.index("alter vcode0 dc=1.8") < lines.index("tran 2p 1u")
+    assert "wrdata dump_plus.txt v(qmeter)" in lines and "c63_850mv.txt" not in text
