@@ -15,7 +15,7 @@ setup:
 # copies build/) and with its own share of the cores. Verdicts, the pending list and the CPU tables are
 # printed whatever the verdicts are.
 CORES := $(shell nproc)
-PUMP_CORES := $(shell n=$$(nproc); echo $$(( n / 4 > 0 ? n / 4 : 1 )))
+PUMP_CORES := $(shell n=$$(nproc); echo $$(( n * 3 / 8 > 0 ? n * 3 / 8 : 1 )))
 REPORTS := reports
 test: pytest
 	@rm -rf $(REPORTS); mkdir -p $(REPORTS)

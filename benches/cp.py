@@ -18,8 +18,9 @@ WIDTHS = {"tt": 400e-12, "ss": 540e-12, "ff": 310e-12}
 # bench prints the drift over the averaged cycles, so a pump that has not settled shows.
 SETTLE_CYCLES = 12
 # After the settling cycles: AVERAGE equal cycles, whose mean is the net charge, then up leading, equal
-# pulses, dn leading. The leading cycles give the pump current at the pulse edges.
-AVERAGE = 6
+# pulses, dn leading. The leading cycles give the pump current at the pulse edges. The charge meter needs
+# no averaging, and two cycles still show the drift.
+AVERAGE = 2
 LEADS = (0.0, 1e-9, 0.0, -1e-9)
 WINDOW_LEAD = 2e-9  # each charge window opens this long before its reference edge, on a breakpoint
 MAX_STEP = 1e-9

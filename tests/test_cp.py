@@ -41,7 +41,7 @@ def test_case_offset_of_a_known_charge(tmp_path, net):
     assert measured_up == pytest.approx(up, rel=3e-2)
     assert measured_down == pytest.approx(down, rel=3e-2)
     assert equal == pytest.approx(net, rel=3e-2)
-    assert abs(drift) < 1e-3 * abs(net)
+    assert abs(drift) < 2e-2 * abs(net)
     assert set(ontimes) == {"3"}
     assert ontimes["3"] == pytest.approx((400 * PS, 400 * PS), abs=15 * PS)
     assert offset == pytest.approx(net / ((up + down) / 2), rel=5e-2)

@@ -339,3 +339,22 @@ Hand runs without mismatch, schematic (`python3 benches/spo.py --corner C --dir 
 - The switch gates of cp's first averaged cycle (segment "all", xcp.upb_i low and xcp.dn_i high, the case with the largest difference) are on for 416.9 and 376.3 ps at tt, 548.6 and 527.9 ps at ss and 323.3 and 270.0 ps at ff, so ontime_diff_ps reads 40.6, 20.7 and 53.3.
 - The cpen bench at tt reads 0.741% in the second cycle after pump_en rises (32.6 CPU-s), and the spur bench at tt −39.73 dBc with the same offsets as spo (52.1 CPU-s).
 - The spo bench's CPU time doubles with 15 cycles a transient instead of 7. The bench at commit 2b2167c (4 settling cycles, trapezoid) and the mended bench, started together at tt, took 54.5 and 102.2 CPU-s and read 13.093 and 11.195 ps (worst case, code 63, 1.2 V). The cp bench, at 21 cycles a transient instead of 18, took 58.6 to 62.2 CPU-s.
+
+## First unit, closed
+
+The first unit switched each source off between pulses and parked its source node through hold switches. Its sources rebuilt their channel and their inner nodes every cycle, so each unit delivered part of its charge as a weak-inversion tail whose size moved with threshold and temperature, and one weak driver device set the order of its edges. Five attempts on gate lines, parking taps and drivers left the offset at 41, 173 and 63 ps at tt, ss and ff under mismatch (CI run at commit 7020cd9), and 11.2, −117.7 and 42.5 ps without mismatch on the mended spo bench (above). The fix is a different unit: every source stays on and its current is steered, so no source node is rebuilt. The hold switches, parking taps and gate-line capacitor banks are gone with it.
+
+## Steering unit
+
+Each enabled unit's source and sink stay on, and two switches in the sources of two cascodes steer the current into vctrl or into a dump node, which a second copy of bsc_cp_amp holds at vctrl. Each segment has its own phase generator for up and one for dn, the same circuit driven by (up, upb) or (dn, dnb): a NAND of the phase and the enable, a NOR of the complement and the enable's complement, and two cross-coupled NANDs, so the switch that closes is on before the other one opens. Three inverter stages drive the PMOS gates and two the NMOS gates, each at a taper of at most 4. The scratch decks below are the pump alone with vctrl held and the detector's output stage in front (as in cp), with the charge read between breakpoints. All runs are schematic and without mismatch.
+
+- **Cascodes of the first unit (2/0.5 µm PMOS, 1/0.5 µm NMOS).** With steering alone the offset read +81 and +76 ps at tt, codes 8 and 63, 0.85 V. A cascode's source node drains through it in weak inversion while its switch is open (0.33 V on the vctrl side between pulses, 0.2 to 0.3 V on the dump side during one), and the switch that closes takes its recharge out of the other path during the overlap. The charge is the node's capacitance times that swing, and the PMOS and NMOS nodes differ. Minimum cascodes (0.84/0.15 and 0.42/0.15 µm) took the figure to −2 and −9 ps at tt.
+- **Cascode bias.** The first unit's bias diodes left the PMOS cascode in triode at ss and 1.2 V (0.055 V across it against 0.24 V of saturation voltage), and the offset read −151 ps there. Each bias diode is now six minimum-length devices in series, whose threshold tracks the minimum-length cascodes, and the source and the sink keep 0.15 to 0.29 V at every corner and control voltage.
+- **Dual generators.** A NOR-based generator for the PMOS switches and its NAND-based dual for the NMOS switches gave on-times 53, 27 and 2 ps apart (up longer) at ss, tt and ff, and offsets of +68, +20 and −15 ps. The same circuit for both sides, with one more inverter on the PMOS side, brought the on-times within 3 ps at every corner for segment 3, and the offsets within about ±27 ps.
+- **Break before make, and low-threshold PMOS switches.** Swapping the cross-coupled NANDs for NORs made the opening edges set the charge, but left +50 ps at ss. Low-threshold PMOS switches (0.84/0.35 µm) made it worse, +70 to +106 ps. Both were dropped.
+- **NMOS cascode width.** With ideal amplifiers in the scratch deck, a 0.84 µm NMOS cascode moved ss at code 8 from +33 to −9 ps and ff from −16 to −24 ps. The unit keeps 0.63 µm.
+- **Dump and replica errors.** In the scratch deck a 15 mV error of the dump node moved the offset by 3.5 ps and one of the replica by 8.4 ps (tt, 0.85 V), so the amplifiers' input pairs were cut to 8/1 and 10/1.5 µm, about 45 and 85 fF on vctrl each, against the 64 and 120 µm² that held their own offset to 1.3 mV. With a fixed share of two units under the dump buffer's master the idle dump node stays within 0.7 to 1.1 mV of vctrl.
+- **On-time trims.** The longest segments' last stages first tapered by 3 to 4, and segment 5 read up 28 ps shorter than dn at ss and 2 ps longer at ff. Narrowing the last NMOS-side pull-ups trimmed ss and moved ff the other way (20 ps). Larger last stages (a taper near 2) brought segments 2 to 5 within 5 ps at ss, and segments 0 and 1 were trimmed on their NMOS-side pull-ups.
+- **Centring by the replica.** A replica sink 1.5% narrower than a unit (dn 1.5% stronger) moved the spo figures by about +8 ps and took the idle dump error to 3.7 mV and the replica error to 5.1 mV at ff, so it was dropped.
+
+The spo bench, with the detector and the filter, spreads by ±10 to ±15 ps between variants that the cp bench reads within a few ps of each other, so the last steps were judged on both benches.
