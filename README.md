@@ -21,7 +21,7 @@ A ring's gain spreads several times over process, supply and temperature, and N 
 |---|---|---|
 | Bias | `spice/bsc_bias.spice` | 8/15 of vdda forced across res_high_po units of the filter's type, so that I_cp·R2 holds over resistor corners. Cascoded PMOS outputs for the pump, amplifier, oscillator, prescaler, divide-by-two and outputs. Preset ladder of equal units for 0.55, 0.70, 0.85 and 1.15 V |
 | Detector | `spice/bsc_pfd.spice` | Two dynamic edge-triggered stages of long, wide devices cleared from one reset node, so that mismatch moves the up and dn widths by only a few ps. The reset loop sets an overlap of 399, 537 and 313 ps at tt, ss and ff (pfd bench in the CI run, schematic). Matched up/upb and dn/dnb drivers, far flags sampled by kit flip-flops 2.3 ns after each edge (a 1.5 ns threshold) |
-| Pump | `spice/bsc_cp.spice`, `spice/bsc_cp_amp.spice`, `layout/bsc_cp.tcl` | Six binary segments of 2.5 µA source-switched units with cascodes, half-size dummies on the inverted phases, hold switches that park each source node. The replica branch of 16 units is held to vctrl by a two-input-pair amplifier. pump_en gates only the code switches, so the bias stays up, and pd turns off every bias leg. Drawn with its amplifier by one Magic script (below) |
+| Pump | `spice/bsc_cp.spice`, `spice/bsc_cp_amp.spice` | Six binary segments of 2.5 µA units whose sources stay on while their code bit is set. Two switches in the sources of two minimum cascodes steer each unit into vctrl or into a dump node, with half-size dummies on the inverted phase. Each segment has its own phase generator for up and one for dn, the same circuit, make-before-break by cross-coupled NANDs, tapers of at most 4. A replica of 16 units is held to vctrl and the dump node is held at vctrl, each by a rail-to-rail transconductor (bsc_cp_amp) trimming the current of a mirror. pump_en gates only the phases, so sources and bias stay up, and pd turns off every bias leg. Not drawn yet |
 | Filter | `spice/bsc_lf.spice` | R2 12 kΩ and C2 45 pF, C1 1.0 pF, R3 6 kΩ and C3 0.6 pF (totals) of res_high_po and cap_mim_m3_1. The preset drives vctrl and C2's node from the selected ladder tap |
 | Oscillator | `spice/bsc_vco.spice` | Three pseudo-differential starved stages with 15 thermometer band capacitors a node at equal frequency ratios and a CML buffer. The fixed part of the ring current comes through a filter of about 5 kHz, which the settle switch shorts from analog_pd falling to the end of BIAS. A follower and a degenerated V-to-I supply the tuned part |
 | Prescaler | `spice/bsc_presc.spice` | Synchronous CML 4/5 with CML-to-CMOS output |
@@ -32,7 +32,7 @@ A ring's gain spreads several times over process, supply and temperature, and N 
 | Logic | `rtl/*.sv` | Sequencer, band search, gain calibration, lock detector and registers on ref_clk, with the feedback counter and the reference watchdog in the fb_clk domain (`bsc_logic`, below) |
 | Model | `model/*.sv` | Real-number models of every analog block, fitted at each corner by the model bench (`model/README.md`) |
 
-The pump is drawn and signs off on DRC and LVS as a block of its own (`signoff/bsc_cp.toml`). Its extraction does not yet pass its phase pulses (see the pump layout below), so the benches of the whole IP still simulate the pump's schematic, which has no wire loads since it is the reference of LVS. Every other block is a schematic with estimated wire loads.
+The pump has a configuration of its own (`signoff/bsc_cp.toml`) with its locked row, pump_offset, and project rows for its replica, its dump node and its phase generators. The steering unit is not drawn yet, so that configuration and the benches of the whole IP simulate its schematic, which has no wire loads. `layout/bsc_cp.tcl` still draws the first, source-switched unit (see the pump layout below). Every other block is a schematic with estimated wire loads.
 
 Design notes of what failed on the way, with cause and fix, are in `doc/failures/`. The findings of the design reviews, with the test or run that covers each one, are in `doc/design_review.rst`.
 
@@ -204,7 +204,7 @@ The iq bench (CI run, 10 mismatch samples a corner) prints the signed I/Q error 
 
 ### Pump layout
 
-`layout/bsc_cp.tcl` draws the pump from the kit's device generators in Magic (`make layout`, about 10 s) in three parts. The array holds 64 unit columns in a one-dimensional common-centroid order of the six segments (a spare dummy at the centre, segment 0 half a pitch off centre, the others centred), with the replica, master and reference legs split to both sides and dummy columns at the ends. Each column stacks the PMOS code switch, phase switch, dummy, hold, source and cascode above vctrl and the NMOS ones below, with the segments' nets on metal2 buses in the channels between the rows. The periphery holds the phase drivers and code gates behind a vssa shield, two bias rows (parking taps, cascode bias, power-down, gate lines and the amplifier in its own ring) and a field of MOS capacitors under the MIM capacitors of the same nets. A channel of metal3 tracks joins the parts, with vssa between the switching and the bias tracks.
+The layout below is that of the first, source-switched unit, which the steering unit replaced. It is kept as the starting point of the steering unit's drawing, and no sign-off run uses it now. `layout/bsc_cp.tcl` draws the first unit from the kit's device generators in Magic (`make layout`, about 10 s) in three parts. The array holds 64 unit columns in a one-dimensional common-centroid order of the six segments (a spare dummy at the centre, segment 0 half a pitch off centre, the others centred), with the replica, master and reference legs split to both sides and dummy columns at the ends. Each column stacks the PMOS code switch, phase switch, dummy, hold, source and cascode above vctrl and the NMOS ones below, with the segments' nets on metal2 buses in the channels between the rows. The periphery holds the phase drivers and code gates behind a vssa shield, two bias rows (parking taps, cascode bias, power-down, gate lines and the amplifier in its own ring) and a field of MOS capacitors under the MIM capacitors of the same nets. A channel of metal3 tracks joins the parts, with vssa between the switching and the bias tracks.
 
 ![pump layout](doc/img/bsc_cp_layout.png)
 
@@ -255,13 +255,13 @@ The tuning curves of the 16 bands at tt (`make tuning`, schematic):
 
 ## Set-up and commands
 
-The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, make and Python 3 with the packages of `requirements.txt`. It is judged by `signoff run signoff/bsc_cp.toml` (the drawn pump) and `signoff run signoff/bigstrobeclock.toml` (the whole IP), whose last lines are the verdicts. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
+The project needs the sign-off command `signoff`, ngspice, Icarus Verilog, Yosys, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, make and Python 3 with the packages of `requirements.txt`. It is judged by `signoff run signoff/bsc_cp.toml` (the pump) and `signoff run signoff/bigstrobeclock.toml` (the whole IP), whose last lines are the verdicts. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which the test command prints.
 
 On a fresh machine (`.ci/run` does the same in a virtual environment):
 
 ```
 make setup loop     # the loop bench at tt, and doc/img/lock_transient_tt.png; lists the loop rows still open
-make setup test     # pytest, the pump's layout and extraction, both sign-off runs at once, the pending list and the CPU tables
+make setup test     # pytest, both sign-off runs at once, the pending list and the CPU tables
 ```
 
 | Command | What it runs |
@@ -269,9 +269,8 @@ make setup test     # pytest, the pump's layout and extraction, both sign-off ru
 | `make test` | both sign-off configurations at the same time, each with its own share of the cores and its report folder under `reports/`; exits non-zero if either run fails |
 | `make vco`, `make pfd` | one bench at tt |
 | `make tuning` | the vco bench at tt and `doc/img/tuning_tt.png` |
-| `make layout` | the pump's layout from `layout/bsc_cp.tcl` into `build/gds/bsc_cp.gds` (Magic, about 10 s) |
-| `make extracted` | the sign-off tool's extraction of the pump, with its parallel devices merged by `bsc/netlist.py`, which the benches simulate |
-| `make cp` | the pump alone (cp bench) at tt on its extraction |
+| `make layout` | the first pump unit's layout from `layout/bsc_cp.tcl` into `build/gds/bsc_cp.gds` (Magic, about 10 s) |
+| `make cp` | the pump alone (cp bench) at tt on its schematic |
 | `make layout-plot` | `doc/img/bsc_cp_layout.png` from the GDS (`layout/plot_layout.py`, KLayout's Python module of `$PYTHON_EXE`) |
 | `make loop-full CORNER=ss` | the whole 40-cycle transistor loop at one corner, outside sign-off, and its plot |
 | `python3 benches/loop.py --stage model --corner tt --dir FOLDER` | the model bench by hand: block fits, then the logic around the model at every N |

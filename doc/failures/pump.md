@@ -358,3 +358,9 @@ Each enabled unit's source and sink stay on, and two switches in the sources of 
 - **Centring by the replica.** A replica sink 1.5% narrower than a unit (dn 1.5% stronger) moved the spo figures by about +8 ps and took the idle dump error to 3.7 mV and the replica error to 5.1 mV at ff, so it was dropped.
 
 The spo bench, with the detector and the filter, spreads by ±10 to ±15 ps between variants that the cp bench reads within a few ps of each other, so the last steps were judged on both benches.
+
+## Dump loop unstable, replica loop ringing
+
+- The loop bench at tt with the steering pump read a phase error of 295 ps over cycles 31 to 40 (limit 100), swinging by ±200 to ±300 ps every 20 cycles with a growing amplitude, while the model's replay settled to 3 ps (`signoff sim signoff/bigstrobeclock.toml loop --corner tt`, schematic). The spo and cp benches had not shown it, because their vctrl hardly moves.
+- A 10 mV step of a held vctrl (pump alone, tt, code 24) set the dump node swinging by ±0.4 V and growing, and the replica took 300 ns with an overshoot. The amplifier's mirrors were long (16/8, 8/8 and 2/16 µm) for its DC offset, and their poles of a few MHz sat below the dump loop's crossover (two units under the master, 7.2 pF) and near the replica loop's.
+- The mirrors are now a quarter of that length and width (4/2, 2/2 and 1/4 µm, cascodes 4/0.5 µm), the dump buffer's master has four units and its node 12.8 pF. After the same step the replica settles in about 150 ns without overshoot and the dump node in about 300 ns with one overshoot of 9 to 13 mV, at tt, ss and ff (codes 8, 24 and 63).
