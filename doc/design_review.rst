@@ -465,17 +465,22 @@ the pump and the specification's last parts, and the last column says which.
        nodes, so its charge arrives as a tail whose size moves with the corner
        (static_phase_offset 41.0, 172.8 and 63.3 ps at tt, ss and ff).
      - serious
-     - A steering unit whose sources stay on, with a dump node held at vctrl.
-       Not built yet: it is the next work on the pump.
-     - ``spo`` bench at three corners; ``static_phase_offset`` in
-       ``signoff/pending``.
+     - A steering unit whose sources stay on, with two switches in the sources
+       of two minimum cascodes and a dump node held at vctrl by a second
+       amplifier. The hold switches, parking taps and gate-line banks are gone
+       (``doc/failures/pump.md``).
+     - ``spo`` bench at three corners without mismatch and with 10 samples
+       (``static_phase_offset``, ``offset_spread_*``, ``offset_sigma_*``);
+       ``spo_dump`` bench for the dump node's error; ``cp`` bench's
+       ``replica_error`` and ``dump_error``.
    * - D21
      - The edge order of the pump's phases rests on one weak device, and its
        drivers taper by 10 to 12.
      - serious
-     - A phase generator a segment, make-before-break by logic. Not built yet,
-       with D20.
-     - ``cp`` bench on-times; ``bsc_cp:spec:pump_offset`` in ``signoff/pending``.
+     - A phase generator a segment for up and one for dn, the same circuit,
+       make-before-break by cross-coupled NANDs, tapers of at most 4.
+     - ``cp`` bench's on-time of every segment and ``ontime_difference`` (at
+       most 5 ps at ss), on the schematic until the pump is drawn.
    * - D22
      - The pump's drawing is 0.2 mm², with 24.2 pF of wiring and segment buses of
        91 to 485 fF.
@@ -488,10 +493,13 @@ the pump and the specification's last parts, and the last column says which.
      - The pump benches integrate charge across trapezoidal steps and settle for
        four cycles.
      - serious
-     - Breakpoints at every window edge and at least 12 settling cycles. Not done
-       yet: it comes with the steering unit's benches.
-     - ``static_phase_offset`` and ``bsc_cp:spec:pump_offset`` in
-       ``signoff/pending``.
+     - A breakpoint at every window edge, and the charge read from a meter that
+       integrates with the circuit's own steps, since a trapezoid over the
+       sampled current is off after every breakpoint. Twelve settling cycles,
+       checked once against 30. cp and cpen drive the pump from a copy of the
+       detector's output stage (``bsc_pfd_drive``).
+     - ``tests/test_measure.py`` on a trapezoidal waveform that alternates in
+       sign; the 12-against-30 check in ``doc/failures/pump.md``.
    * - D24
      - CI took 106 to 119 minutes against its 120-minute limit, with the two
        configurations one after the other and the loop bench queued behind the
@@ -571,6 +579,8 @@ the pump and the specification's last parts, and the last column says which.
      - The pump's mismatch spread (σ 24 ps at code 63 at tt on a second draw)
        leaves no margin.
      - serious
-     - The steering unit's sources and the replica amplifier sized from the
-       offset budget, with D20. Not built yet.
-     - ``static_phase_offset`` in ``signoff/pending``.
+     - The steering unit keeps the first unit's source and sink areas (7.8 and
+       3.9 µm²), and the amplifiers' input pairs were cut to 8 and 15 µm²
+       because the cascodes make a few mV of their offset cost under 2 ps.
+     - ``offset_sigma_c8`` and ``offset_sigma_c63`` (at most 15 ps) and the
+       3σ rows of the spo bench, 10 samples at three corners.

@@ -363,4 +363,4 @@ The spo bench, with the detector and the filter, spreads by ±10 to ±15 ps betw
 
 - The loop bench at tt with the steering pump read a phase error of 295 ps over cycles 31 to 40 (limit 100), swinging by ±200 to ±300 ps every 20 cycles with a growing amplitude, while the model's replay settled to 3 ps (`signoff sim signoff/bigstrobeclock.toml loop --corner tt`, schematic). The spo and cp benches had not shown it, because their vctrl hardly moves.
 - A 10 mV step of a held vctrl (pump alone, tt, code 24) set the dump node swinging by ±0.4 V and growing, and the replica took 300 ns with an overshoot. The amplifier's mirrors were long (16/8, 8/8 and 2/16 µm) for its DC offset, and their poles of a few MHz sat below the dump loop's crossover (two units under the master, 7.2 pF) and near the replica loop's.
-- The mirrors are now a quarter of that length and width (4/2, 2/2 and 1/4 µm, cascodes 4/0.5 µm), the dump buffer's master has four units and its node 12.8 pF. After the same step the replica settles in about 150 ns without overshoot and the dump node in about 300 ns with one overshoot of 9 to 13 mV, at tt, ss and ff (codes 8, 24 and 63).
+- The mirrors are now a quarter of that length and width (4/2, 2/2 and 1/4 µm, cascodes 4/0.5 µm), the dump buffer's master has three units and its node 12.8 pF. After the same step the replica settles in about 150 ns without overshoot and the dump node in about 300 ns with one overshoot of 9 to 13 mV, at tt, ss and ff (codes 8, 24 and 63).
