@@ -20,7 +20,7 @@ def shifted(deck, shift, name):
     probe = ["op", f"print v(xcp.dump)-v(vctrl)"]
     control = deck.index(".control\n") + len(".control\n")
     body = deck[control:].replace(f"{spo.case_name(CODE, VOLTS)}.txt", f"{name}.txt")
-    lines = body.split("\n")
+    lines = [line + " v(xcp.dump) v(vctrl)" if line.startswith("save ") else line for line in body.split("\n")]
     first_alter = next(number for number, line in enumerate(lines) if line.startswith("alter vcode"))
     lines[first_alter:first_alter] = alters + probe
     return deck[:control] + "\n".join(lines)

@@ -141,3 +141,4 @@ def test_dump_sweep_shifts_the_amplifier_before_its_transient():
     assert len(shifts) == len(spo_dump.DEVICES)
     assert max(shifts) < lines.index("alter vcode0 dc=1.8") < lines.index("tran 2p 1u")
     assert "wrdata dump_plus.txt v(qmeter)" in lines and "c63_850mv.txt" not in text
+    assert "save v(qmeter) v(xcp.dump) v(vctrl)" in lines

@@ -364,3 +364,10 @@ The spo bench, with the detector and the filter, spreads by ±10 to ±15 ps betw
 - The loop bench at tt with the steering pump read a phase error of 295 ps over cycles 31 to 40 (limit 100), swinging by ±200 to ±300 ps every 20 cycles with a growing amplitude, while the model's replay settled to 3 ps (`signoff sim signoff/bigstrobeclock.toml loop --corner tt`, schematic). The spo and cp benches had not shown it, because their vctrl hardly moves.
 - A 10 mV step of a held vctrl (pump alone, tt, code 24) set the dump node swinging by ±0.4 V and growing, and the replica took 300 ns with an overshoot. The amplifier's mirrors were long (16/8, 8/8 and 2/16 µm) for its DC offset, and their poles of a few MHz sat below the dump loop's crossover (two units under the master, 7.2 pF) and near the replica loop's.
 - The mirrors are now a quarter of that length and width (4/2, 2/2 and 1/4 µm, cascodes 4/0.5 µm), the dump buffer's master has three units and its node 12.8 pF. After the same step the replica settles in about 150 ns without overshoot and the dump node in about 300 ns with one overshoot of 9 to 13 mV, at tt, ss and ff (codes 8, 24 and 63).
+
+## Mismatch spread of the steering unit
+
+- A partial `signoff sim signoff/bigstrobeclock.toml spo --corner tt --samples 10` (nine samples finished before it was stopped for a design change) read −91.7 to +54.1 ps at code 8 and −69.9 to +43.3 ps at code 63, where the unit without mismatch reads −25 and −35 ps at its worst. The spo bench's terms put 7 to 8% between the up and dn currents of the ±200 ps cycles in the worst samples.
+- Two samples of the cp bench at tt (`signoff sim signoff/bsc_cp.toml cp --corner tt --samples 2`) put each segment's up and dn switch-gate on-times 7 to 50 ps apart, and the up and dn currents of the leading cycles 6.4% apart at code 8 (20.9 and 22.3 µA).
+- The generators took their complement from the detector's second output (upb, dnb), so that output's own mismatch moved every on-time. With a local complement of up and dn the same samples read −75 ps in place of −100 ps at code 8, 0.5 V, and with every generator device four times as wide −61 ps, with on-times 21 and 7 ps apart. Without mismatch that version read +47 ps at ss on the cp bench against +19 ps, and it could not be checked in the loop in this attempt, so the pump keeps the generators above.
+- The units keep the first unit's sizes (5.6/1.4 µm PMOS, 2.8/1.4 µm NMOS). The NMOS sink runs at about 0.1 V of overdrive, so its gm/I of about 20 per volt turns a few mV of threshold mismatch into some 6% of current a unit, 2% for the eight units of code 8. Units of four times the area need a master and replica loop that stays stable with four times the gate capacitance on vbn, which was not designed in this attempt.
