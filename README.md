@@ -76,20 +76,20 @@ analog_pd waits for out_en to have been low for four whole reference cycles, so 
 
 ## Results
 
-Every figure below comes from the schematic: the pump is drawn, but the benches of the whole IP still simulate its schematic (see the pump layout below). The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit 7020cd9 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). For the `iq_spread_*` rows it gives the bound of mean ± 3σ over the samples that lies further from zero. Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
+Every figure below comes from the schematic: the steering pump is not drawn yet, and every other block is a schematic with estimated wire loads. The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit 801ac46 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). For the `iq_spread_*` rows it gives the bound of mean ± 3σ over the samples that lies further from zero. Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | ss temp=-40 | Netlist |
 |---|---|---|---|---|---|---|
-| power | at most 25 mW | 18.28 |  |  |  | schematic |
-| lock_transistors_tt | at most 100 ps | 5.725 |  |  |  | schematic |
-| lock_transistors | at most 100 ps | 5.725 | 47.71 | 20.18 |  | schematic |
-| model_agreement | at most 20 % | 6.327 | 8.353 | 10.28 |  | schematic |
-| bandwidth_n12 | 1.5 to 3 MHz | 2.027 | 2.047 | 2.164 |  | schematic |
-| bandwidth_n24 | 1.5 to 3 MHz | 2.095 | 2.124 | 2.403 |  | schematic |
-| phase_margin_n12 | at least 45 deg | 57.3 | 53.8 | 58.1 |  | schematic |
-| phase_margin_n24 | at least 45 deg | 56.76 | 52.95 | 56.79 |  | schematic |
-| lock_time | at most 20 us | 9.52 | 9.76 | 9.34 |  | schematic |
-| lock_time_stretch | at most 10 us | 9.52 | 9.76 | 9.34 |  | schematic |
+| power | at most 25 mW | 16.42 |  |  |  | schematic |
+| lock_transistors_tt | at most 100 ps | 6.202 |  |  |  | schematic |
+| lock_transistors | at most 100 ps | 6.202 | 31.54 | 9.918 |  | schematic |
+| model_agreement | at most 20 % | 3.818 | 8.482 | 2.83 |  | schematic |
+| bandwidth_n12 | 1.5 to 3 MHz | 2.14 | 2.291 | 2.246 |  | schematic |
+| bandwidth_n24 | 1.5 to 3 MHz | 2.212 | 2.375 | 2.494 |  | schematic |
+| phase_margin_n12 | at least 45 deg | 56.37 | 51.07 | 57.61 |  | schematic |
+| phase_margin_n24 | at least 45 deg | 55.78 | 50.1 | 56.17 |  | schematic |
+| lock_time | at most 20 us | 9.52 | 9.72 | 9.32 |  | schematic |
+| lock_time_stretch | at most 10 us | 9.52 | 9.72 | 9.32 |  | schematic |
 | jitter | at most 12 ps |  |  |  |  | no figure |
 | jitter_stretch | at most 9 ps |  |  |  |  | no figure |
 | logic_bench | at most 0 | 0 |  |  |  | configured |
@@ -100,16 +100,16 @@ Every figure below comes from the schematic: the pump is drawn, but the benches 
 | band_cover_low | at most 600 MHz | 363.3 | 256 | 523.8 |  | schematic |
 | band_cover_high | at least 1200 MHz | 1738 | 1351 | 2245 |  | schematic |
 | band_overlap | at least 10 % | 67.73 | 67.27 | 68.13 |  | schematic |
-| static_phase_offset | at most 60 ps | 40.96 | 172.8 | 63.3 |  | schematic |
-| reference_spur | at most -35 dBc | -38.13 | -37.85 | -37.78 |  | schematic |
+| static_phase_offset | at most 60 ps | 91.71 | 110.3 | 53.02 |  | schematic |
+| reference_spur | at most -35 dBc | -44.31 | -45.85 | -45.29 |  | schematic |
 | iq_phase_error | at most 2 deg | 1.132 | 1.433 | 1.062 |  | schematic |
-| loop_correction | at least 100 ps | 223.3 | 190.3 | 231.6 |  | schematic |
-| loop_vctrl_rise | at least 0.5 mV | 18.74 | 23.97 | 16.46 |  | schematic |
-| ten_correction | at least 100 ps | 229.7 | 205.1 | 240.7 |  | schematic |
-| ten_vctrl_rise | at least 0.5 mV | 19.44 | 23.94 | 15.42 |  | schematic |
+| loop_correction | at least 100 ps | 250.1 | 232.4 | 264.9 |  | schematic |
+| loop_vctrl_rise | at least 0.5 mV | 14.94 | 18.81 | 12.67 |  | schematic |
+| ten_correction | at least 100 ps | 237.3 | 265.1 | 250.6 |  | schematic |
+| ten_vctrl_rise | at least 0.5 mV | 13.62 | 18.53 | 11.71 |  | schematic |
 | ten_count | at most 0 | 0 | 0 | 0 |  | schematic |
 | model_first_late | at most 0 | 0 | 0 | 0 |  | schematic |
-| model_agreement_ten | at most 20 % | 5.814 | 17.37 | 6.507 |  | schematic |
+| model_agreement_ten | at most 20 % | 4.582 | 15.69 | 2.992 |  | schematic |
 | far_up_lag5 | at least 1 | 1 | 1 | 1 |  | schematic |
 | far_dn_lag5 | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_up_lead5 | at most 0 | 0 | 0 | 0 |  | schematic |
@@ -121,12 +121,17 @@ Every figure below comes from the schematic: the pump is drawn, but the benches 
 | far_up_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_dn_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | pfd_reset_width | 200 to 800 ps | 398.5 | 536.5 | 312.6 |  | schematic |
-| bandwidth_low_all_n | at least 1.5 MHz | 2.027 | 1.789 | 2.043 |  | schematic |
-| bandwidth_high_all_n | at most 3 MHz | 2.457 | 2.279 | 2.403 |  | schematic |
-| phase_margin_all_n | at least 45 deg | 53.7 | 51.2 | 56.79 |  | schematic |
+| bandwidth_low_all_n | at least 1.5 MHz | 2.14 | 2.006 | 2.121 |  | schematic |
+| bandwidth_high_all_n | at most 3 MHz | 2.554 | 2.544 | 2.494 |  | schematic |
+| phase_margin_all_n | at least 45 deg | 52.81 | 48.15 | 56.17 |  | schematic |
 | gain_repeats | at most 0 | 0 | 0 | 0 |  | schematic |
-| pump_enable_settling | at most 2 % | 1.103 | 0.397 | 0.924 |  | schematic |
-| pump_power_down | at most 1 uA | 0.0495 | 0.4459 | 0.0119 |  | schematic |
+| pump_enable_settling | at most 2 % | 0.141 | 0.045 | 0.258 |  | schematic |
+| pump_power_down | at most 1 uA | 0.0323 | 0.2423 | 0.0068 |  | schematic |
+| offset_spread_c8 | -60 to 60 ps | -192.7 | -219.4 | -121.2 |  | schematic |
+| offset_spread_c63 | -60 to 60 ps | -140.4 | -138.4 | -92.02 |  | schematic |
+| offset_sigma_c8 | at most 15 ps | 56.22 | 62.62 | 37.6 |  | schematic |
+| offset_sigma_c63 | at most 15 ps | 39.72 | 42.12 | 28.22 |  | schematic |
+| dump_error_cost | at most 5 ps | 1.472 | 1.468 | 0.989 |  | schematic |
 | iq_spread_rise_1200 | -2 to 2 deg | 1.547 | 1.877 | -1.124 |  | schematic |
 | iq_spread_fall_1200 | -2 to 2 deg | 1.626 | 2.058 | 1.508 |  | schematic |
 | iq_spread_riseb_1200 | -2 to 2 deg | -1.751 | -2.26 | -1.465 |  | schematic |
@@ -143,7 +148,7 @@ Every figure below comes from the schematic: the pump is drawn, but the benches 
 | bypass_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
 | reset_sequence_runts | at most 0 | 0 | 0 | 0 |  | schematic |
 | reset_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
-| pd_current | at most 10 uA | 0.3345 | 6.989 | 0.0526 |  | schematic |
+| pd_current | at most 10 uA | 0.3211 | 6.776 | 0.04729 |  | schematic |
 | vco_chord_ratio_slow_cold_min | at least 0.79 |  |  |  | 0.8439 | schematic |
 | vco_chord_ratio_slow_cold_max | at most 1.42 |  |  |  | 1.138 | schematic |
 | vco_foot_margin_slow_cold | at least 50 mV |  |  |  | 145.6 | schematic |
@@ -188,15 +193,15 @@ The whole 40-cycle transistor run (`python3 benches/loop.py --stage full`, the c
 
 ### Static offset and spur
 
-The spo and spur benches (CI run, 10 mismatch samples a corner) put detector, pump, filter and bias on transistors, at codes 8 and 63, with the zero-charge phase interpolated from points at 0 and ±200 ps.
+The spo and spur benches (CI run, 10 mismatch samples a corner) put detector, pump, filter and bias on transistors, at codes 8 and 63, with the zero-charge phase interpolated from points at 0 and ±200 ps and the charge read from a meter between breakpoints after 12 settling cycles.
 
-| Corner | Offset, code 8 (ps) | Offset, code 63 (ps) | Spur, code 8 (dBc) | Spur, code 63 (dBc) |
-|---|---|---|---|---|
-| tt | 37.1 | 41.0 | −57.5 | −38.1 |
-| ss | 79.6 | 172.8 | −61.2 | −37.9 |
-| ff | 57.3 | 63.3 | −55.9 | −37.8 |
+| Corner | Offset, code 8 (ps) | Offset, code 63 (ps) | σ code 8 / 63 (ps) | Spur, code 8 (dBc) | Spur, code 63 (dBc) |
+|---|---|---|---|---|---|
+| tt | −91.7 | −69.9 | 56.2 / 39.7 | −61.4 | −44.3 |
+| ss | −110.3 | −71.9 | 62.6 / 42.1 | −63.1 | −45.9 |
+| ff | −53.0 | −43.9 | 37.6 / 28.2 | −62.3 | −45.3 |
 
-Each figure is the worst over the ten samples, and the offset is the largest |offset| at 0.5, 0.85 and 1.2 V. The spur meets −35 dBc at every corner. The offset meets the 60 ps limit at tt in every sample and misses it at ss and ff, with the same figures as before KLU. The detector's skew term lies between −11.4 and +18.1 ps over the 30 samples, so the pump's own share decides the row. The spo bench prints the charge of its quiet window as the pump's tail (`tail_ps`, `tail_ua`), since the window catches the end of the pump's own charge and not leakage. The first pump unit turns its sources off every cycle and rebuilds its inner nodes, so its charge arrives as a tail whose size moves with the corner; five attempts on it are recorded in `doc/failures/pump.md`, and a steering unit whose sources stay on replaces it next.
+Each offset is the sample of largest |offset| over 0.5, 0.85 and 1.2 V, and σ is over the ten samples. Without mismatch the steering unit reads 34.8, 24.0 and 20.6 ps at tt, ss and ff (hand runs of the spo bench at commit 801ac46), and the spur improved by about 6 dB on the first unit (−38 dBc). Under mismatch the offset spreads by σ of 28 to 63 ps against the 15 ps of the offset budget, so static_phase_offset and the four `offset_*` rows stand in `signoff/pending`. The detector's skew term lies between −12.0 and +17.8 ps, so the spread is the pump's: each segment's up and dn switch-gate on-times and the up and dn currents of a code move apart by tens of ps and a few percent under mismatch (`doc/failures/pump.md`). The spo_dump bench moves the dump amplifier's offset by about 3 mV each way and reads a change of 1.5, 1.5 and 1.0 ps at tt, ss and ff.
 
 ### I/Q error
 
@@ -218,40 +223,46 @@ The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of
 | LVS | Netgen match, 225 devices after merging parallel devices | same run |
 | Layout fault | replica_gate_crossed caught by LVS | same run |
 
-The extraction has 1,424 devices and 2,445 coupling capacitors. For simulation, `bsc/netlist.py` merges parallel devices of equal size into one instance of that multiplicity (225 instances) and ties coupling capacitors under 1 fF to vssa from both nets (1% of the wiring capacitance). In a hand run of 10 cycles of the cp deck at tt this took 95 CPU-seconds with every coupling capacitor, 33 with the small ones tied to vssa, and 20 on the schematic.
+The first unit's extraction had 1,424 devices and 2,445 coupling capacitors, and it did not pump: its up switch gates pulsed for 157 ps of a 400 ps pulse (CI run at commit 7020cd9), because the segments' source and cascode nodes were buses across the array and the phase drivers tapered by 10 to 12 (`doc/failures/layout.md`).
 
-The cp bench (`benches/cp.py`) drives the pump alone from kit inverters with equal up and dn pulses of the detector's overlap at the corner (400, 540 and 310 ps), vctrl held at 0.5, 0.85 and 1.2 V, codes 8 and 63, and reads the net charge per cycle over the pump current after 14 cycles. It stops if a switch gate pulses for less than half the pulse or the current is under half its nominal value, and its first case (code 8, 0.5 V) runs alone, so a pump that fails there costs one transient. On the schematic without mismatch it reads 32.7, 19.2 and 59.6 ps at tt, ss and ff (hand runs). On the extraction it stops at tt in every sample of the CI run: the up switch gates pulse for 157 ps of 400 ps, and the 1 ns leading cycles give 5.0 µA up and 4.1 µA dn at code 8 against about 20 µA. The segments' source and cascode nodes are buses of 91 to 485 fF across the array, and the phase drivers taper by about 10 and 12 a stage, which the schematic passes only without wire (`doc/failures/layout.md`). The units need their own inner nodes and the drivers a taper of 3 to 4, so pump_offset stands in `signoff/pending` and the benches of the whole IP keep the pump's schematic.
+### Pump alone
+
+The cp bench (`benches/cp.py`) drives the pump from a copy of the detector's output stage with equal up and dn pulses of the detector's overlap at the corner (400, 540 and 310 ps), holds vctrl at 0.5, 0.85 and 1.2 V, and reads the net charge per cycle at codes 8 and 63 from a charge meter after 12 settling cycles. Before the transients it sweeps the held vctrl with the pump idle and prints the largest replica and dump-node errors, and it prints each segment's up and dn switch-gate on-times at half supply.
+
+| Figure (schematic, cp bench) | tt | ss | ff |
+|---|---|---|---|
+| Offset without mismatch, largest of six cases | 24.2 ps | 19.4 ps | 14.2 ps |
+| Offset, 10 mismatch samples (pump_offset, at most 60 ps) | 31.9 to 99.8 ps | | |
+| Replica − vctrl, largest (at most 5 mV) | 3.6 mV | 4.3 mV | 2.8 mV |
+| Dump node − vctrl, largest (at most 2 mV) | 1.4 mV | 1.7 mV | 1.1 mV |
+| Up − dn on-time, largest segment (at most 5 ps at ss) | 4.0 ps | 4.2 ps | 7.8 ps |
+| Pump supply, idle at 0.85 V, codes 8 / 24 / 63 | 0.21 / 0.25 / 0.35 mA | 0.17 / 0.20 / 0.28 mA | 0.26 / 0.31 / 0.44 mA |
+
+The cp figures are from the sign-off of `signoff/bsc_cp.toml` in the CI run at commit 801ac46, which takes pump_offset's samples at tt only. The supply current is the pump's own, from an operating point with bsc_bias's currents supplied apart (hand run). The tool judges an analog block's rows after extraction, so until the steering unit is drawn the rows of `signoff/bsc_cp.toml` stand in `signoff/pending`, met or not. Under mismatch the up and dn on-times of a segment and the up and dn currents of a code spread far more than without it (`doc/failures/pump.md`), so pump_offset misses its 60 ps in five of the ten samples.
 
 ### CPU time of the last CI run
 
-`make test` prints these tables from the logs of its two sign-off runs (`benches/cpu_table.py`). The figures are CPU-minutes of the CI run of 2026-12-21 at commit 7020cd9 (`.ci/run` in a clean clone with an empty HOME, 8 cores), summed over mismatch samples.
+CPU-minutes by bench and corner in the CI run at commit 801ac46, from the bench logs (`benches/cpu_table.py`):
 
-| bench | ff | ss | ss_temp_-40 | tt | total |
+| bench (signoff/bigstrobeclock.toml) | tt | ss | ff | ss at −40 °C | total |
 |---|---|---|---|---|---|
-| cpen | 0.6 | 0.4 |  | 0.5 | 1.5 |
-| iq | 14.1 | 10.9 |  | 10.5 | 35.5 |
-| loop | 23.9 | 17.4 |  | 20.0 | 61.3 |
-| model | 6.0 | 5.1 |  | 5.2 | 16.3 |
-| sequences | 2.9 | 1.8 |  | 1.9 | 6.6 |
-| spo | 39.6 | 16.5 |  | 18.8 | 75.0 |
-| spur | 12.5 | 10.3 |  | 16.4 | 39.2 |
-| vco | 4.0 | 3.0 | 3.3 | 3.3 | 13.5 |
+| loop | 17.2 | 15.8 | 19.4 | | 52.4 |
+| model | 3.8 | 3.9 | 4.3 | | 11.9 |
+| spo | 48.9 | 40.1 | 45.6 | | 134.6 |
+| spo_dump | 1.9 | 1.8 | 2.4 | | 6.1 |
+| spur | 17.3 | 16.6 | 17.4 | | 51.2 |
+| iq | 4.2 | 4.4 | 5.1 | | 13.6 |
+| vco | 2.3 | 2.0 | 2.6 | 2.2 | 9.1 |
+| sequences | 0.9 | 0.9 | 1.4 | | 3.1 |
+| cpen | 0.8 | 0.8 | 0.9 | | 2.5 |
 
-| bench (signoff/bsc_cp.toml) | tt | total |
-|---|---|---|
-| cp | 2.0 | 2.0 |
+| bench (signoff/bsc_cp.toml) | tt | ss | ff | total |
+|---|---|---|---|---|
+| cp | 31.5 | 2.7 | 3.1 | 37.2 |
 
-The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 2. The whole `.ci/run` took 47 minutes of wall time: set-up, pytest, the pump's layout and extraction about a minute, the pump's configuration 4 minutes with its DRC, LVS, extraction and fault, and the whole IP's 46 minutes, 34 of them in its rows and 12 in its three fault runs. The loop bench took 16.5 to 22.5 minutes of wall time a corner and the model bench 5.3 to 6.0 minutes on the loaded machine; the model bench's fault run took about 6 minutes and 7 CPU-minutes a corner. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs. The benches of the whole IP took about 249 CPU-minutes, against 490 in the CI run at commit dd3d3a9 (spo 151 to 75, spur 106 to 39, iq 64 to 36, loop 90 to 61, model 35 to 16, vco 35 to 14), within the plan's 400 CPU-minutes and 60 minutes. The same benches took 204 CPU-minutes in the CI run at commit 238f4a2 a little earlier, before the ring buffer's resize; the spo bench at ff alone read 21.2 there and 39.6 here for the same circuit, so the CPU time of a bench moves with the machine's load by up to a factor of two. Benches still above their own line of the plan have a `plan_*_cpu` row in `signoff/pending`.
+The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 50 minutes of wall time: the pump's configuration 20 minutes and the whole IP's 47, with 42 minutes in its rows and 6 in its three fault runs, all three caught. The benches took about 324 CPU-minutes in the whole IP and 37 in the pump's configuration, within the plan's 400 CPU-minutes and 60 minutes. The spo bench doubled (75 CPU-minutes in the CI run at commit 7020cd9), because its transients now settle for 12 cycles and the steering pump is slower to simulate, and the spur bench grew from 39 to 51 CPU-minutes on the same decks. The iq, vco and model benches took less than in the last run on the same circuits, so the machine's load moves a bench's CPU time by up to a factor of two. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs.
 
-That CI run ended SIGNOFF OPEN for both configurations: every row it failed is listed in `signoff/pending` (static_phase_offset, four `iq_spread_*` rows at ss and one at tt, jitter and the three flow rows of the whole IP, pump_offset of the pump), the three faults of the whole IP and the pump's layout fault were caught, and `.ci/run` exited 0.
-
-The whole loop on transistors at tt, N = 24, with the divide ratio stepped to 25 in feedback cycle 1 and to 23 in cycle 4 (the loop bench of the CI run at commit 7020cd9, drawn by `benches/plot_lock.py`, which `make loop` runs; schematic):
-
-![lock transient](doc/img/lock_transient_tt.png)
-
-The tuning curves of the 16 bands at tt (`make tuning`, schematic):
-
-![tuning curves](doc/img/tuning_tt.png)
+Both configurations ended SIGNOFF OPEN: every row they failed is listed in `signoff/pending` (static_phase_offset, the four `offset_*` rows, four `iq_spread_*` rows at ss and one at tt, jitter and the three flow rows of the whole IP, and the pump configuration's spec check, whose rows the tool judges after extraction only), and `.ci/run` exited 0.
 
 ## Set-up and commands
 
