@@ -371,3 +371,9 @@ The spo bench, with the detector and the filter, spreads by ±10 to ±15 ps betw
 - Two samples of the cp bench at tt (`signoff sim signoff/bsc_cp.toml cp --corner tt --samples 2`) put each segment's up and dn switch-gate on-times 7 to 50 ps apart, and the up and dn currents of the leading cycles 6.4% apart at code 8 (20.9 and 22.3 µA).
 - The generators took their complement from the detector's second output (upb, dnb), so that output's own mismatch moved every on-time. With a local complement of up and dn the same samples read −75 ps in place of −100 ps at code 8, 0.5 V, and with every generator device four times as wide −61 ps, with on-times 21 and 7 ps apart. Without mismatch that version read +47 ps at ss on the cp bench against +19 ps, and it could not be checked in the loop in this attempt, so the pump keeps the generators above.
 - The units keep the first unit's sizes (5.6/1.4 µm PMOS, 2.8/1.4 µm NMOS). The NMOS sink runs at about 0.1 V of overdrive, so its gm/I of about 20 per volt turns a few mV of threshold mismatch into some 6% of current a unit, 2% for the eight units of code 8. Units of four times the area need a master and replica loop that stays stable with four times the gate capacitance on vbn, which was not designed in this attempt.
+
+## Steering unit, attempts on the offset
+
+- First attempt (no mismatch): minimum cascodes, six-device bias diodes and the same generator circuit for up and dn took the pump-alone offset from +81 ps to within about ±27 ps at tt, ss and ff.
+- Second attempt (no mismatch): larger last stages and trims of the smallest segments brought every segment's on-times within 4.2 ps at ss, and the faster amplifier mirrors made the replica and dump loops settle, so the loop locks at every corner (6.2, 31.5 and 9.9 ps in the CI run at commit 801ac46). The spo bench still reads 34.8, 24.0 and 20.6 ps against the 20 ps it was to meet first.
+- Third attempt (mismatch): the CI run at commit 801ac46 read σ of 56, 63 and 38 ps at code 8 and 40, 42 and 28 ps at code 63. A local complement in the generators and four times their widths cut the spread of the on-times in two cp samples, but moved the ss offset without mismatch to +47 ps and was not kept. The units' current spread (about 6% a sink at 0.1 V of overdrive) and the generators' timing spread are both left, and static_phase_offset stays in `signoff/pending`.
