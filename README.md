@@ -187,7 +187,7 @@ The loop bench (CI run) fits the blocks at the corner, runs the settling run at 
 | ss | 15 | 33 | 0.794 | 393 | 31.5 | 232 / 265 | 8.5 / 15.7 | 12.98 |
 | ff | 8 | 20 | 0.810 | 428 | 9.9 | 265 / 251 | 2.8 / 3.0 | 21.80 |
 
-Every feedback period of the ten cycles held the ratio in force at every corner. With the steering pump the settling run's error fell from 5.7, 47.7 and 20.2 ps (CI run at commit 7020cd9) and the power from 18.28, 14.75 and 23.80 mW, because the pump no longer rebuilds its nodes every cycle and no longer holds parking taps and gate-line banks. Against the CI run at commit dd3d3a9 the figures moved with the resized divide-by-two, converters and ring buffer, which slowed the ring by 2% and moved the lock point at tt to band 12 (3.4, 49.3 and 21.5 ps, 19.20, 14.58 and 23.79 mW before); running the two parts in two processes left every figure equal to the last digit at tt and to the table's digits at ss and ff (`signoff sim` of the loop bench before the resize). The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does (`doc/failures/loop.md`). The settling run's phase error is mostly the pump's own static offset (see below).
+Every feedback period of the ten cycles held the ratio in force at every corner. With the steering pump the settling run's error fell from 5.7, 47.7 and 20.2 ps (CI run at commit 7020cd9) and the power from 18.28, 14.75 and 23.80 mW. The pump no longer has the first unit's parking-tap divider and followers; the power was not broken down by block in this run. Against the CI run at commit dd3d3a9 the figures moved with the resized divide-by-two, converters and ring buffer, which slowed the ring by 2% and moved the lock point at tt to band 12 (3.4, 49.3 and 21.5 ps, 19.20, 14.58 and 23.79 mW before); running the two parts in two processes left every figure equal to the last digit at tt and to the table's digits at ss and ff (`signoff sim` of the loop bench before the resize). The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does (`doc/failures/loop.md`). The settling run's phase error is mostly the pump's own static offset (see below).
 
 The whole 40-cycle transistor run (`python3 benches/loop.py --stage full`, the command behind `make loop-full`, by hand, outside CI) read 4.4, 46.0 and 58.5 ps at tt, ss and ff over cycles 31 to 40, with corrections of 218, 198 and 220 ps and no count error. These runs were made before the detector's redesign (ss) and before the divide-by-two's resize (all three), and were not repeated. `doc/failures/loop.md` has this table and the runs on earlier blocks.
 
