@@ -238,7 +238,7 @@ The cp bench (`benches/cp.py`) drives the pump from a copy of the detector's out
 | Up − dn on-time, largest segment (at most 5 ps at ss) | 4.0 ps | 4.2 ps | 7.8 ps |
 | Pump supply, idle at 0.85 V, codes 8 / 24 / 63 | 0.21 / 0.25 / 0.35 mA | 0.17 / 0.20 / 0.28 mA | 0.26 / 0.31 / 0.44 mA |
 
-The cp figures are from the sign-off of `signoff/bsc_cp.toml` in the CI run at commit 801ac46, which takes pump_offset's samples at tt only. The supply current is the pump's own, from an operating point with bsc_bias's currents supplied apart (hand run). The tool judges an analog block's rows after extraction, so until the steering unit is drawn the rows of `signoff/bsc_cp.toml` stand in `signoff/pending`, met or not. Under mismatch the up and dn on-times of a segment and the up and dn currents of a code spread far more than without it (`doc/failures/pump.md`), so pump_offset misses its 60 ps in five of the ten samples.
+The cp figures are from the sign-off of `signoff/bsc_cp.toml` in the CI run at commit 801ac46, which takes pump_offset's samples at tt only. The supply current is the pump's own, from an operating point of the schematic with bsc_bias's currents supplied apart (a hand run of a scratch deck, not committed). The tool judges an analog block's rows after extraction, so until the steering unit is drawn the rows of `signoff/bsc_cp.toml` stand in `signoff/pending`, met or not. Under mismatch the up and dn on-times of a segment and the up and dn currents of a code spread far more than without it (`doc/failures/pump.md`), so pump_offset misses its 60 ps in five of the ten samples.
 
 ### CPU time of the last CI run
 

@@ -346,7 +346,7 @@ The first unit switched each source off between pulses and parked its source nod
 
 ## Steering unit
 
-Each enabled unit's source and sink stay on, and two switches in the sources of two cascodes steer the current into vctrl or into a dump node, which a second copy of bsc_cp_amp holds at vctrl. Each segment has its own phase generator for up and one for dn, the same circuit driven by (up, upb) or (dn, dnb): a NAND of the phase and the enable, a NOR of the complement and the enable's complement, and two cross-coupled NANDs, so the switch that closes is on before the other one opens. Three inverter stages drive the PMOS gates and two the NMOS gates, each at a taper of at most 4. The scratch decks below are the pump alone with vctrl held and the detector's output stage in front (as in cp), with the charge read between breakpoints. All runs are schematic and without mismatch.
+Each enabled unit's source and sink stay on, and two switches in the sources of two cascodes steer the current into vctrl or into a dump node, which a second copy of bsc_cp_amp holds at vctrl. Each segment has its own phase generator for up and one for dn, the same circuit driven by (up, upb) or (dn, dnb): a NAND of the phase and the enable, a NOR of the complement and the enable's complement, and two cross-coupled NANDs, so the switch that closes is on before the other one opens. Three inverter stages drive the PMOS gates and two the NMOS gates, each at a taper of at most 4. The figures below come from hand runs of scratch decks that were not committed: the pump alone with vctrl held and the detector's output stage in front (as in cp), with the charge read between breakpoints, later on the cp and spo benches themselves (`python3 benches/cp.py --corner C --dir D`, the same for spo.py). All runs are schematic and without mismatch.
 
 - **Cascodes of the first unit (2/0.5 µm PMOS, 1/0.5 µm NMOS).** With steering alone the offset read +81 and +76 ps at tt, codes 8 and 63, 0.85 V. A cascode's source node drains through it in weak inversion while its switch is open (0.33 V on the vctrl side between pulses, 0.2 to 0.3 V on the dump side during one), and the switch that closes takes its recharge out of the other path during the overlap. The charge is the node's capacitance times that swing, and the PMOS and NMOS nodes differ. Minimum cascodes (0.84/0.15 and 0.42/0.15 µm) took the figure to −2 and −9 ps at tt.
 - **Cascode bias.** The first unit's bias diodes left the PMOS cascode in triode at ss and 1.2 V (0.055 V across it against 0.24 V of saturation voltage), and the offset read −151 ps there. Each bias diode is now six minimum-length devices in series, whose threshold tracks the minimum-length cascodes, and the source and the sink keep 0.15 to 0.29 V at every corner and control voltage.
@@ -362,7 +362,7 @@ The spo bench, with the detector and the filter, spreads by ±10 to ±15 ps betw
 ## Dump loop unstable, replica loop ringing
 
 - The loop bench at tt with the steering pump read a phase error of 295 ps over cycles 31 to 40 (limit 100), swinging by ±200 to ±300 ps every 20 cycles with a growing amplitude, while the model's replay settled to 3 ps (`signoff sim signoff/bigstrobeclock.toml loop --corner tt`, schematic). The spo and cp benches had not shown it, because their vctrl hardly moves.
-- A 10 mV step of a held vctrl (pump alone, tt, code 24) set the dump node swinging by ±0.4 V and growing, and the replica took 300 ns with an overshoot. The amplifier's mirrors were long (16/8, 8/8 and 2/16 µm) for its DC offset, and their poles of a few MHz sat below the dump loop's crossover (two units under the master, 7.2 pF) and near the replica loop's.
+- A 10 mV step of a held vctrl (a scratch deck of the pump alone, not committed, schematic, tt, code 24) set the dump node swinging by ±0.4 V and growing, and the replica took 300 ns with an overshoot. The amplifier's mirrors were long (16/8, 8/8 and 2/16 µm) for its DC offset, and their poles of a few MHz sat below the dump loop's crossover (two units under the master, 7.2 pF) and near the replica loop's.
 - The mirrors are now a quarter of that length and width (4/2, 2/2 and 1/4 µm, cascodes 4/0.5 µm), the dump buffer's master has three units and its node 12.8 pF. After the same step the replica settles in about 150 ns without overshoot and the dump node in about 300 ns with one overshoot of 9 to 13 mV, at tt, ss and ff (codes 8, 24 and 63).
 
 ## Mismatch spread of the steering unit
