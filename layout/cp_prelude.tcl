@@ -44,8 +44,13 @@ proc cp::pin {net layer x1 y1 x2 y2} {
 }
 
 # CELLS
+# After the kit's generator has run, load alone no longer moves the edit cell, so the cell is also
+# selected and edited.
 proc cp::begin {cell} {
     load $cell -silent
+    select top cell
+    edit
+    select clear
     box values 0 0 0 0
 }
 

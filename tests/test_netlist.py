@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bsc.netlist import NetlistError, merge_parallel  # noqa: E402
+from bsc.netlist import NetlistError, merge_parallel, merge_units  # noqa: E402
 
 CASE = """* extracted
 .subckt cell a b c vss
@@ -63,3 +63,45 @@ def test_small_coupling_goes_to_ground_from_both_nets():
     values = {tuple(sorted(words[1:3])): float(words[3]) for words in lines}
     assert values == pytest.approx({("a", "b"): 1.5e-15, ("a", "vss"): 0.5e-15, ("b", "vss"): 0.5e-15})
     assert len({words[0] for words in lines}) == len(lines)
+
+
+UNITS = """* extracted
+.subckt pump vdda vssa vbp g vctrl
+X0 xpu5_0_d vbp vdda vdda sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=5.6 l=1.4
+X1 vctrl g xpu5_0_d vdda sky130_fd_pr__pfet_01v8 ad=0.2 pd=2 as=0.4 ps=2 w=0.84 l=0.15
+X2 xpu5_1_d vbp vdda vdda sky130_fd_pr__pfet_01v8 ad=3 pd=8 as=3 ps=8 w=5.6 l=1.4
+X3 xpu5_1_d g vctrl vdda sky130_fd_pr__pfet_01v8 ad=0.4 pd=2 as=0.2 ps=2 w=0.84 l=0.15
+X4 vctrl g vssa vssa sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.15
+C0 xpu5_0_d vssa 2f
+C1 xpu5_1_d vssa 4f
+C2 xpu5_0_d vctrl 1f
+C3 xpu5_0_d xpu5_1_d 0.5f
+C4 vctrl vssa 10f
+.ends
+"""
+
+
+def test_alike_units_become_one_instance_of_their_count():
+    merged = merge_units(UNITS)
+    lines = merged.splitlines()
+    assert "xpu5 g vbp vctrl vdda vssa xpu5_units m=2" in lines
+    body = lines[lines.index(".subckt xpu5_units g vbp vctrl vdda vssa") + 1:]
+    body = body[:body.index(".ends")]
+    devices = [line.split() for line in body if line.startswith("X")]
+    assert len(devices) == 2 and all("mult=2" in words for words in devices)
+    source = next(words for words in devices if "w=5.6" in words)
+    assert source[1:5] == ["i_d", "vbp", "vdda", "vdda"] and "ad=2" in source and "pd=6" in source
+    capacitors = {tuple(words[1:3]): float(words[3]) for words in (line.split() for line in body if line.startswith("C"))}
+    # 2 and 4 fF to vssa, the 0.5 fF between the units to vssa from each, and 1 fF to vctrl in one unit
+    assert capacitors == pytest.approx({("i_d", "vssa"): 3.5e-15, ("i_d", "vctrl"): 0.5e-15})
+    assert "X4 vctrl g vssa vssa sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.15" in lines
+    assert "C4 vctrl vssa 10f" in lines
+    assert lines.index(".ends", lines.index(".subckt xpu5_units g vbp vctrl vdda vssa")) < lines.index(".subckt pump vdda vssa vbp g vctrl")
+
+
+def test_units_drawn_unlike_are_refused():
+    with pytest.raises(NetlistError):
+        merge_units(UNITS.replace("X3 xpu5_1_d g vctrl vdda sky130_fd_pr__pfet_01v8 ad=0.4 pd=2 as=0.2 ps=2 w=0.84",
+                                  "X3 xpu5_1_d g vctrl vdda sky130_fd_pr__pfet_01v8 ad=0.4 pd=2 as=0.2 ps=2 w=1.68"))
+    with pytest.raises(NetlistError):
+        merge_units(UNITS.replace("X4 vctrl g vssa", "X4 xpu5_0_d xpu5_1_d vssa"))
