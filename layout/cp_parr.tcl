@@ -1,0 +1,427 @@
+# PMOS ARRAY
+# Every unit is 6.1 um wide and 7.05 um tall with its vdda rail and n-well tap along its bottom edge. The
+# column nets run as vertical metal2 trunks at fixed slots over the units, and each unit drops its via1
+# onto the slots of its own nets.
+namespace eval cp {
+    variable parr_width 6.1
+    variable parr_height 7.05
+    variable parr_slot [dict create codeb 0.25 x1 0.75 vbp 1.25 x2 1.75 vssa 2.25 x3 2.75 \
+        pg_out 3.25 pg_dump 4.25 dump 4.75 vbpc 5.25 vctrl 5.75]
+}
+
+# Strip centres and gate pad of a placed device, in the parent's coordinates
+proc cp::parr_pins {geo x y} {
+    set strips [lsort -real -index 0 [dict get $geo pdiffc]]
+    lassign [lindex $strips 0] l1 l2 l3 l4
+    lassign [lindex $strips end] r1 r2 r3 r4
+    lassign [lindex [dict get $geo polycont] 0] p1 p2 p3 p4
+    return [dict create \
+        left [expr {$x + ($l1 + $l3) / 2.0}] right [expr {$x + ($r1 + $r3) / 2.0}] \
+        bottom [expr {$y + $l2}] top [expr {$y + $l4}] \
+        padx [expr {$x + ($p1 + $p3) / 2.0}] pady [expr {$y + ($p2 + $p4) / 2.0}]]
+}
+
+proc cp::parr_devices {} {
+    set common {l 0.15 viasrc 0 viadrn 0}
+    return [dict create \
+        source [device parr_source pfet_01v8 w 5.6 l 1.4 topc 1 botc 0 viasrc 0 viadrn 0] \
+        code [device parr_code pfet_01v8 w 1 topc 1 botc 0 {*}$common] \
+        swup [device parr_swup pfet_01v8 w 0.84 topc 1 botc 0 {*}$common] \
+        swdown [device parr_swdown pfet_01v8 w 0.84 topc 0 botc 1 {*}$common] \
+        dmup [device parr_dmup pfet_01v8 w 0.42 topc 1 botc 0 {*}$common] \
+        dmdown [device parr_dmdown pfet_01v8 w 0.42 topc 0 botc 1 {*}$common]]
+}
+
+# UNIT
+# kind is punit (segment unit), psource (always-on unit, out on slot $out) or dummy (every terminal on vdda).
+# A psource keeps the segment unit's dump branch as drawn devices with source and drain on its node d.
+proc cp::parr_unit {name kind {out ""}} {
+    variable parr_width
+    variable parr_slot
+    set devs [parr_devices]
+    set w $parr_width
+    parr_begin $name
+
+    # Devices: source, code switch below the small rows, steering rows facing each other
+    set place {
+        source source 1.19 3.78
+        code code 3.75 1.38
+        dump swup 3.25 2.98
+        dummyb dmup 4.25 3.19
+        cascd swup 5.25 2.98
+        out swdown 3.25 5.0
+        dummya dmdown 4.25 4.79
+        casc swdown 5.25 5.0
+    }
+    set pin [dict create]
+    foreach {inst dev x y} $place {
+        place parr_$dev $x $y
+        dict set pin $inst [parr_pins [dict get $devs $dev] $x $y]
+    }
+    foreach inst {source code dump dummyb cascd out dummya casc} {
+        foreach k {left right bottom top padx pady} {set P($inst,$k) [dict get $pin $inst $k]}
+        if {$inst ne "source"} {
+            rect metal1 [expr {$P($inst,padx) - 0.145}] [expr {$P($inst,pady) - 0.145}] [expr {$P($inst,padx) + 0.145}] [expr {$P($inst,pady) + 0.145}]
+        }
+    }
+
+    # Rail and n-well tap
+    rect nwell -0.2 -0.2 [expr {$w + 0.2}] 7.25
+    rect nsubdiff 0 0 $w 0.34
+    rect locali 0 0 $w 0.34
+    rect metal1 0 0 $w 0.34
+    for {set x 0.4} {$x < $w - 0.3} {set x [expr {$x + 0.8}]} {
+        rect nsubdiffcont $x 0.085 [expr {$x + 0.17}] 0.255
+        rect mcon $x 0.085 [expr {$x + 0.17}] 0.255
+    }
+
+    # Code switch: vdda strip to the rail, r across to the source
+    rect locali [expr {$P(code,right) - 0.085}] 0.2 [expr {$P(code,right) + 0.085}] $P(code,top)
+    via mcon $P(code,left) 1.25
+    via mcon $P(source,left) 1.25
+    rect metal1 [expr {$P(source,left) - 0.145}] 1.18 [expr {$P(code,left) + 0.145}] 1.32
+
+    # Node d: source drain to both rows
+    foreach y {2.8 5.18} {
+        rect locali [expr {$P(source,right) - 0.085}] [expr {$y - 0.085}] [expr {$P(out,left) + 0.085}] [expr {$y + 0.085}]
+    }
+
+    # Nodes a and b, each through its half-size device
+    foreach y {4.97 3.01} {
+        rect locali [expr {$P(out,right) - 0.085}] [expr {$y - 0.085}] [expr {$P(casc,left) + 0.085}] [expr {$y + 0.085}]
+    }
+
+    # Phase gates cross between the rows: pg_out in locali, pg_dump in metal1
+    set ym 3.99
+    set xa $P(out,padx); set xb $P(dummya,padx)
+    rect locali [expr {$xa - 0.085}] [expr {$ym - 0.085}] [expr {$xa + 0.085}] $P(out,pady)
+    rect locali [expr {$xa - 0.085}] [expr {$ym - 0.085}] [expr {$xb + 0.085}] [expr {$ym + 0.085}]
+    rect locali [expr {$xb - 0.085}] $P(dummyb,pady) [expr {$xb + 0.085}] [expr {$ym + 0.085}]
+    rect metal1 [expr {$xb - 0.07}] [expr {$ym - 0.07}] [expr {$xb + 0.07}] $P(dummya,pady)
+    rect metal1 [expr {$xa - 0.07}] [expr {$ym - 0.07}] [expr {$xb + 0.07}] [expr {$ym + 0.07}]
+    rect metal1 [expr {$xa - 0.07}] $P(dump,pady) [expr {$xa + 0.07}] [expr {$ym + 0.07}]
+
+    # Cascode gates joined between the rows
+    set xc $P(casc,padx)
+    rect locali [expr {$xc - 0.085}] $P(cascd,pady) [expr {$xc + 0.085}] $P(casc,pady)
+
+    # Bias gates
+    via 1 [dict get $parr_slot vbp] $P(source,pady)
+    via 1 [dict get $parr_slot vbpc] $P(casc,pady)
+
+    switch $kind {
+        punit {
+            set yc $P(code,pady)
+            rect metal1 [dict get $parr_slot codeb] [expr {$yc - 0.07}] $P(code,padx) [expr {$yc + 0.07}]
+            via 1 [dict get $parr_slot codeb] $yc
+            via 1 [dict get $parr_slot pg_out] $P(out,pady)
+            via 1 [dict get $parr_slot pg_dump] $P(dummya,pady)
+            parr_drain $P(casc,right) 5.18 [dict get $parr_slot vctrl]
+            parr_drain $P(cascd,right) 2.8 [dict get $parr_slot dump]
+        }
+        psource {
+            set yc $P(code,pady)
+            set xv [dict get $parr_slot vssa]
+            rect metal1 $xv [expr {$yc - 0.07}] $P(code,padx) [expr {$yc + 0.07}]
+            via 1 $xv $yc
+            rect metal1 $xv [expr {$P(out,pady) - 0.07}] $P(out,padx) [expr {$P(out,pady) + 0.07}]
+            via 1 $xv $P(out,pady)
+            parr_drain $P(casc,right) 5.18 [dict get $parr_slot $out]
+            parr_tie_dump_branch P
+        }
+        dummy {
+            parr_tie_dump_branch P
+            # Every node on vdda through the code switch's strip
+            set yr 6.1
+            rect locali [expr {$P(source,left) - 0.085}] [expr {$yr - 0.085}] [expr {$P(source,right) + 0.085}] [expr {$yr + 0.085}]
+            rect locali [expr {$P(code,left) - 0.085}] 1.165 [expr {$P(code,right) + 0.085}] 1.335
+            foreach {a b} [list $P(out,left) $P(out,right) $P(casc,right) $P(casc,left)] {
+                rect locali [expr {min($a, $b) - 0.085}] 5.095 [expr {max($a, $b) + 0.085}] 5.265
+            }
+            # Gates: source pad to its drain strip, code pad to its vdda strip, rows' gates to d and a
+            rect locali [expr {$P(source,right) - 0.085}] 6.3 [expr {$P(source,right) + 0.085}] [expr {$P(source,pady) + 0.085}]
+            rect locali [expr {$P(source,padx)}] [expr {$P(source,pady) - 0.085}] [expr {$P(source,right) + 0.085}] [expr {$P(source,pady) + 0.085}]
+            rect locali [expr {$P(code,right) - 0.085}] 1.55 [expr {$P(code,right) + 0.085}] [expr {$P(code,pady) + 0.085}]
+            rect locali [expr {$P(code,padx)}] [expr {$P(code,pady) - 0.085}] [expr {$P(code,right) + 0.085}] [expr {$P(code,pady) + 0.085}]
+            rect locali [expr {$P(out,left) - 0.085}] [expr {$P(out,pady) - 0.085}] [expr {$P(out,left) + 0.085}] [expr {$P(out,bottom) + 0.1}]
+            rect locali [expr {$P(casc,left) - 0.085}] [expr {$P(casc,pady) - 0.085}] [expr {$P(casc,left) + 0.085}] [expr {$P(casc,bottom) + 0.1}]
+        }
+    }
+    save $name
+}
+
+# A cascode drain onto the trunk at slot x, along the row's centre line
+proc cp::parr_drain {x y slot} {
+    via mcon $x $y
+    rect metal1 [expr {min($x, $slot) - 0.07}] [expr {$y - 0.07}] [expr {max($x, $slot) + 0.07}] [expr {$y + 0.07}]
+    via 1 $slot $y
+}
+
+# Dump branch of a unit without one: b and the drain of the dump cascode on d, pg_dump gates on d
+proc cp::parr_tie_dump_branch {pname} {
+    upvar $pname P
+    rect locali [expr {$P(dump,left) - 0.085}] 2.715 [expr {$P(dump,right) + 0.085}] 2.885
+    rect locali [expr {$P(cascd,left) - 0.085}] 2.925 [expr {$P(cascd,right) + 0.085}] 3.095
+    rect locali [expr {$P(dump,left) - 0.085}] [expr {$P(dump,top) - 0.1}] [expr {$P(dump,left) + 0.085}] [expr {$P(dump,pady) + 0.085}]
+    rect locali [expr {$P(dump,left) - 0.085}] [expr {$P(dump,pady) - 0.085}] $P(dump,padx) [expr {$P(dump,pady) + 0.085}]
+}
+
+# ARRANGEMENT
+# Active units on a 12 x 10 grid (column, row) inside the dummy ring. Segments sit in column pairs
+# symmetric about the centre, centred on the middle rows; the replica and master units fill the middle
+# columns and the push and reference units the ends of the segment columns.
+proc cp::parr_plan {} {
+    set plan [dict create]
+    foreach {k cols rows} {
+        5 {0 2 9 11} {1 2 3 4 5 6 7 8}
+        4 {1 10} {1 2 3 4 5 6 7 8}
+        3 {3 8} {3 4 5 6}
+        2 {4 7} {4 5}
+        1 {5} {4 5}
+        0 {6} {4}
+    } {
+        foreach c $cols {foreach r $rows {dict set plan $c,$r [list punit $k]}}
+    }
+    foreach c {4 7} {foreach r {0 1 2 3 6 7 8 9} {dict set plan $c,$r {psource rep x1}}}
+    foreach {kind net slot cells} {
+        master vbn x1 {5,0 6,9 5,9 6,0 5,3 6,6 5,6 6,3}
+        dib ib_dump x2 {5,1 6,8 5,8 6,1}
+        dmaster vbd x3 {5,2 6,7 6,5}
+        ref vbp vbp {3,1 8,8 3,8 8,1}
+        push dump dump {3,0 3,2 3,7 3,9 8,0 8,2 8,7 8,9 0,0 0,9 2,0 2,9 9,0 9,9 11,0 11,9}
+    } {
+        foreach cell $cells {dict set plan $cell [list psource $net $slot]}
+    }
+    return $plan
+}
+
+# TOP CELL
+proc cp::parr {} {
+    variable parr_width
+    variable parr_height
+    variable parr_slot
+    set w $parr_width
+    set h $parr_height
+
+    parr_unit bsc_cp_parr_unit punit
+    parr_unit bsc_cp_parr_dummy dummy
+    foreach slot {x1 x2 x3 vbp dump} {parr_unit bsc_cp_parr_src_$slot psource $slot}
+
+    # Floor plan
+    set width 90.0
+    set x0 2.3
+    set y0 7.2
+    set ncol 14; set nrow 12
+    set xu [expr {$x0 + $ncol * $w}]
+    set yu [expr {$y0 + $nrow * $h}]
+    set bus0 1.4
+    set level0 [expr {$yu + 2.1}]
+    set pitch 0.5
+
+    parr_begin bsc_cp_parr
+
+    # Units, and the via heights that each trunk must reach
+    set plan [parr_plan]
+    set need [dict create]
+    set via_y [dict create codeb 2.02 vbp 6.72 vbpc 4.44 pg_out 4.44 pg_dump 4.44 vctrl 5.18 dump 2.8 vssa 4.44]
+    for {set c 0} {$c < $ncol} {incr c} {
+        for {set r 0} {$r < $nrow} {incr r} {
+            set x [expr {$x0 + $c * $w}]
+            set y [expr {$y0 + $r * $h}]
+            set key [expr {$c - 1}],[expr {$r - 1}]
+            if {![dict exists $plan $key]} {
+                place bsc_cp_parr_dummy $x $y
+                continue
+            }
+            lassign [dict get $plan $key] kind a b
+            if {$kind eq "punit"} {
+                place bsc_cp_parr_unit $x $y
+                set nets [list codeb codeb$a 2.02 pg_out pg_out$a 4.44 pg_dump pg_dump$a 4.44 vbp vbp 6.72 \
+                    vbpc vbpc 4.44 vctrl vctrl 5.18 dump dump 2.8]
+            } else {
+                place bsc_cp_parr_src_$b $x $y
+                set nets [list vssa vssa 2.02 vssa vssa 4.44 vbp vbp 6.72 vbpc vbpc 4.44 $b $a 5.18]
+            }
+            foreach {slot net dy} $nets {
+                set yv [expr {$y + $dy}]
+                set id $c,$slot
+                if {[dict exists $need $id]} {
+                    lassign [dict get $need $id] old lo hi
+                    if {$old ne $net} {error "slot $id holds $old and $net"}
+                    dict set need $id [list $net [expr {min($lo, $yv)}] [expr {max($hi, $yv)}]]
+                } else {
+                    dict set need $id [list $net $yv $yv]
+                }
+            }
+        }
+    }
+
+    # Guard rings: n-well taps on vdda, substrate taps on vssa
+    set nring [list [expr {$x0 - 0.7}] [expr {$y0 - 0.7}] [expr {$xu + 0.7}] [expr {$yu + 0.7}]]
+    rect nwell [expr {$x0 - 0.95}] [expr {$y0 - 0.95}] [expr {$xu + 0.95}] [expr {$yu + 0.95}]
+    parr_ring nsubdiff nsubdiffcont {*}$nring 0.4
+    set pring [list 0.05 [expr {$y0 - 1.75}] [expr {$width - 0.05}] [expr {$yu + 1.75}]]
+    parr_ring psubdiff psubdiffcont {*}$pring 0.4
+    set yvssa [expr {$y0 - 1.55}]
+
+    # Unit rails onto the n-well ring
+    for {set r 0} {$r < $nrow} {incr r} {
+        set y [expr {$y0 + $r * $h}]
+        foreach {a b} [list [expr {$x0 - 0.4}] $x0 $xu [expr {$xu + 0.4}]] {
+            rect locali $a $y $b [expr {$y + 0.34}]
+            rect metal1 $a $y $b [expr {$y + 0.34}]
+        }
+    }
+
+    # Top channel: one level a net, segment by segment, with a vdda line between segments. The order of
+    # the segments keeps every trunk clear of the other segments' pin risers.
+    set levels [dict create]
+    set y $level0
+    foreach k {5 4 2 3 1 0} {
+        foreach net [list pg_dump$k pg_out$k codeb$k] {
+            dict set levels $net $y
+            set y [expr {$y + $pitch}]
+        }
+        if {$k != 0} {
+            dict set levels shield$k $y
+            set y [expr {$y + $pitch}]
+        }
+    }
+    set ytop [expr {$y + 1.2}]
+    set pinx [dict create]
+    for {set k 0} {$k < 6} {incr k} {
+        dict set pinx pg_out$k [expr {15 * $k + 5.0}]
+        dict set pinx pg_dump$k [expr {15 * $k + 7.5}]
+        dict set pinx codeb$k [expr {15 * $k + 10.0}]
+    }
+
+    # Bottom channel: one level a net
+    set bottom [list vbp vbpc rep vbn vbd ib_dump dump vctrl]
+    set y $bus0
+    foreach net $bottom {
+        dict set levels $net $y
+        set y [expr {$y + $pitch}]
+    }
+
+    # Trunks
+    set span [dict create]
+    set trunks [dict create]
+    dict for {id v} $need {
+        lassign [split $id ,] c slot
+        lassign $v net lo hi
+        set x [expr {$x0 + $c * $w + [dict get $parr_slot $slot]}]
+        dict lappend trunks $net $x
+        if {$net eq "vssa"} {
+            rect metal2 [expr {$x - 0.07}] $yvssa [expr {$x + 0.07}] $hi
+            via 1 $x $yvssa
+        } elseif {[dict exists $pinx $net]} {
+            set yl [dict get $levels $net]
+            rect metal2 [expr {$x - 0.07}] $lo [expr {$x + 0.07}] $yl
+            via 1 $x $yl
+        } else {
+            set yl [dict get $levels $net]
+            rect metal2 [expr {$x - 0.07}] $yl [expr {$x + 0.07}] $hi
+            via 1 $x $yl
+        }
+    }
+
+    # Top pins, each from its level straight up
+    dict for {net px} $pinx {
+        set yl [dict get $levels $net]
+        set xs [concat [dict get $trunks $net] $px]
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$yl - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$yl + 0.1}]
+        via 1 $px $yl
+        foreach x [dict get $trunks $net] {
+            if {abs($x - $px) < 0.6} {
+                rect metal1 [expr {min($x, $px) - 0.16}] [expr {$yl - 0.16}] [expr {max($x, $px) + 0.16}] [expr {$yl + 0.16}]
+                rect metal2 [expr {min($x, $px) - 0.16}] [expr {$yl - 0.16}] [expr {max($x, $px) + 0.16}] [expr {$yl + 0.16}]
+            }
+        }
+        rect metal2 [expr {$px - 0.07}] $yl [expr {$px + 0.07}] $ytop
+        pin $net metal2 [expr {$px - 0.2}] [expr {$ytop - 1.0}] [expr {$px + 0.2}] $ytop
+        foreach {n2 xl} [parr_conflicts $trunks $levels $net $px $yl] {puts "CONFLICT $net pin $px with $n2 trunk $xl"}
+    }
+
+    # vdda: riser on the left from the n-well ring to both edges, shield lines across the top channel
+    set xd [expr {$x0 - 0.5}]
+    via 1 $xd [expr {$y0 - 0.5}]
+    via 1 $xd [expr {$yu + 0.5}]
+    rect metal2 [expr {$xd - 0.07}] 0 [expr {$xd + 0.07}] [expr {$y0 - 0.5}]
+    rect metal2 [expr {$xd - 0.07}] [expr {$yu + 0.5}] [expr {$xd + 0.07}] $ytop
+    pin vdda metal2 [expr {$xd - 0.2}] 0 [expr {$xd + 0.2}] 1.0
+    pin vdda metal2 [expr {$xd - 0.2}] [expr {$ytop - 1.0}] [expr {$xd + 0.2}] $ytop
+    foreach k {1 2 3 4 5} {
+        set yl [dict get $levels shield$k]
+        rect metal1 [expr {$xd - 0.16}] [expr {$yl - 0.1}] [expr {$xu - 0.3}] [expr {$yl + 0.1}]
+        via 1 $xd $yl
+    }
+
+    # vssa: riser on the left from the substrate ring to the bottom edge
+    set xs 0.25
+    via 1 $xs $yvssa
+    rect metal2 [expr {$xs - 0.07}] 0 [expr {$xs + 0.07}] $yvssa
+    pin vssa metal2 0.05 0 0.45 1.0
+
+    # Bottom nets: buses, and a pin below the trunk nearest the middle
+    set taken {}
+    set xmid [expr {$width / 2.0}]
+    foreach net $bottom {
+        set yl [dict get $levels $net]
+        set xs [lsort -real [dict get $trunks $net]]
+        rect metal1 [expr {[lindex $xs 0] - 0.16}] [expr {$yl - 0.1}] [expr {[lindex $xs end] + 0.16}] [expr {$yl + 0.1}]
+        set best ""
+        foreach x [lsort -real -command [list parr_nearer $xmid] $xs] {
+            set ok 1
+            foreach t $taken {if {abs($t - $x) < 0.7} {set ok 0}}
+            if {$ok} {set best $x; break}
+        }
+        lappend taken $best
+        rect metal2 [expr {$best - 0.07}] 0 [expr {$best + 0.07}] $yl
+        pin $net metal2 [expr {$best - 0.2}] 0 [expr {$best + 0.2}] 1.0
+    }
+
+    save bsc_cp_parr
+}
+
+proc cp::parr_nearer {xm a b} {
+    return [expr {abs($a - $xm) < abs($b - $xm) ? -1 : (abs($a - $xm) > abs($b - $xm) ? 1 : 0)}]
+}
+
+# Trunks of other nets that reach above a pin's level within a spacing of its riser
+proc cp::parr_conflicts {trunks levels net px yl} {
+    set hits {}
+    dict for {n2 xs} $trunks {
+        if {$n2 eq $net || ![dict exists $levels $n2]} continue
+        if {[dict get $levels $n2] <= $yl || ![string match {*[0-9]} $n2]} continue
+        foreach x $xs {if {abs($x - $px) < 0.45} {lappend hits $n2 $x}}
+    }
+    return $hits
+}
+
+# A tap ring of width t with its contacts, locali and metal1
+proc cp::parr_ring {diff cont x1 y1 x2 y2 t} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $t}] $x1 [expr {$y2 - $t}] $x2 $y2 \
+            $x1 $y1 [expr {$x1 + $t}] $y2 [expr {$x2 - $t}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect locali $a $b $c $d
+        rect metal1 $a $b $c $d
+        set horizontal [expr {$c - $a > $d - $b}]
+        set len [expr {$horizontal ? $c - $a : $d - $b - 2 * $t}]
+        set n [expr {int(($len - 0.6) / 0.5)}]
+        for {set i 0} {$i <= $n} {incr i} {
+            if {$horizontal} {
+                set cx [expr {$a + 0.3 + $i * 0.5}]; set cy [expr {($b + $d) / 2.0}]
+            } else {
+                set cx [expr {($a + $c) / 2.0}]; set cy [expr {$b + $t + 0.3 + $i * 0.5}]
+            }
+            rect $cont [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+            rect mcon [expr {$cx - 0.085}] [expr {$cy - 0.085}] [expr {$cx + 0.085}] [expr {$cy + 0.085}]
+        }
+    }
+}
+
+# A fresh cell: a copy left on disk by an earlier run would otherwise be loaded and painted over
+proc cp::parr_begin {cell} {
+    file delete -force $cell.mag
+    begin $cell
+}
