@@ -33,8 +33,9 @@ proc cp::parr_devices {} {
 }
 
 # UNIT
-# kind is punit (segment unit), psource (always-on unit, out on slot $out) or dummy (every terminal on vdda).
-# A psource keeps the segment unit's dump branch as drawn devices with source and drain on its node d.
+# kind is punit (segment unit), psource (always-on unit, out on slot $out) or dummy. Netgen keeps a
+# transistor whose terminals are all on one net, so a dummy unit and the missing dump branch of a psource
+# are drawn as bare gate poly at the places of the devices.
 proc cp::parr_unit {name kind {out ""}} {
     variable parr_width
     variable parr_slot
@@ -53,15 +54,23 @@ proc cp::parr_unit {name kind {out ""}} {
         dummya dmdown 4.25 4.79
         casc swdown 5.25 5.0
     }
-    set pin [dict create]
-    foreach {inst dev x y} $place {
-        place parr_$dev $x $y
-        dict set pin $inst [parr_pins [dict get $devs $dev] $x $y]
+    switch $kind {
+        punit {set drawn {source code dump dummyb cascd out dummya casc}}
+        psource {set drawn {source code out casc}}
+        dummy {set drawn {}}
     }
-    foreach inst {source code dump dummyb cascd out dummya casc} {
-        foreach k {left right bottom top padx pady} {set P($inst,$k) [dict get $pin $inst $k]}
-        if {$inst ne "source"} {
-            rect metal1 [expr {$P($inst,padx) - 0.145}] [expr {$P($inst,pady) - 0.145}] [expr {$P($inst,padx) + 0.145}] [expr {$P($inst,pady) + 0.145}]
+    foreach {inst dev x y} $place {
+        set geo [dict get $devs $dev]
+        if {$inst in $drawn} {
+            place parr_$dev $x $y
+            set pins [parr_pins $geo $x $y]
+            foreach k {left right bottom top padx pady} {set P($inst,$k) [dict get $pins $k]}
+            if {$inst ne "source"} {
+                rect metal1 [expr {$P($inst,padx) - 0.145}] [expr {$P($inst,pady) - 0.145}] [expr {$P($inst,padx) + 0.145}] [expr {$P($inst,pady) + 0.145}]
+            }
+        } else {
+            lassign [lindex [dict get $geo pmos] 0] g1 g2 g3 g4
+            rect poly [expr {$x + $g1}] [expr {$y + $g2 - 0.13}] [expr {$x + $g3}] [expr {$y + $g4 + 0.13}]
         }
     }
 
@@ -74,6 +83,10 @@ proc cp::parr_unit {name kind {out ""}} {
         rect nsubdiffcont $x 0.085 [expr {$x + 0.17}] 0.255
         rect mcon $x 0.085 [expr {$x + 0.17}] 0.255
     }
+    if {$kind eq "dummy"} {
+        save $name
+        return
+    }
 
     # Code switch: vdda strip to the rail, r across to the source
     rect locali [expr {$P(code,right) - 0.085}] 0.2 [expr {$P(code,right) + 0.085}] $P(code,top)
@@ -81,15 +94,31 @@ proc cp::parr_unit {name kind {out ""}} {
     via mcon $P(source,left) 1.25
     rect metal1 [expr {$P(source,left) - 0.145}] 1.18 [expr {$P(code,left) + 0.145}] 1.32
 
-    # Node d: source drain to both rows
-    foreach y {2.8 5.18} {
+    # Node d from the source drain, node a from the switch to the cascode
+    set rows [expr {$kind eq "punit" ? {5.18 2.8} : {5.18}}]
+    foreach y $rows {
         rect locali [expr {$P(source,right) - 0.085}] [expr {$y - 0.085}] [expr {$P(out,left) + 0.085}] [expr {$y + 0.085}]
     }
+    rect locali [expr {$P(out,right) - 0.085}] 4.885 [expr {$P(casc,left) + 0.085}] 5.055
 
-    # Nodes a and b, each through its half-size device
-    foreach y {4.97 3.01} {
-        rect locali [expr {$P(out,right) - 0.085}] [expr {$y - 0.085}] [expr {$P(casc,left) + 0.085}] [expr {$y + 0.085}]
+    # Bias gates
+    via 1 [dict get $parr_slot vbp] $P(source,pady)
+    via 1 [dict get $parr_slot vbpc] $P(casc,pady)
+
+    if {$kind eq "psource"} {
+        set yc $P(code,pady)
+        set xv [dict get $parr_slot vssa]
+        rect metal1 $xv [expr {$yc - 0.07}] $P(code,padx) [expr {$yc + 0.07}]
+        via 1 $xv $yc
+        rect metal1 $xv [expr {$P(out,pady) - 0.07}] $P(out,padx) [expr {$P(out,pady) + 0.07}]
+        via 1 $xv $P(out,pady)
+        parr_drain $P(casc,right) 5.18 [dict get $parr_slot $out]
+        save $name
+        return
     }
+
+    # Node b, through its half-size device like a
+    rect locali [expr {$P(dump,right) - 0.085}] 2.925 [expr {$P(cascd,left) + 0.085}] 3.095
 
     # Phase gates cross between the rows: pg_out in locali, pg_dump in metal1
     set ym 3.99
@@ -105,48 +134,14 @@ proc cp::parr_unit {name kind {out ""}} {
     set xc $P(casc,padx)
     rect locali [expr {$xc - 0.085}] $P(cascd,pady) [expr {$xc + 0.085}] $P(casc,pady)
 
-    # Bias gates
-    via 1 [dict get $parr_slot vbp] $P(source,pady)
-    via 1 [dict get $parr_slot vbpc] $P(casc,pady)
-
-    switch $kind {
-        punit {
-            set yc $P(code,pady)
-            rect metal1 [dict get $parr_slot codeb] [expr {$yc - 0.07}] $P(code,padx) [expr {$yc + 0.07}]
-            via 1 [dict get $parr_slot codeb] $yc
-            via 1 [dict get $parr_slot pg_out] $P(out,pady)
-            via 1 [dict get $parr_slot pg_dump] $P(dummya,pady)
-            parr_drain $P(casc,right) 5.18 [dict get $parr_slot vctrl]
-            parr_drain $P(cascd,right) 2.8 [dict get $parr_slot dump]
-        }
-        psource {
-            set yc $P(code,pady)
-            set xv [dict get $parr_slot vssa]
-            rect metal1 $xv [expr {$yc - 0.07}] $P(code,padx) [expr {$yc + 0.07}]
-            via 1 $xv $yc
-            rect metal1 $xv [expr {$P(out,pady) - 0.07}] $P(out,padx) [expr {$P(out,pady) + 0.07}]
-            via 1 $xv $P(out,pady)
-            parr_drain $P(casc,right) 5.18 [dict get $parr_slot $out]
-            parr_tie_dump_branch P
-        }
-        dummy {
-            parr_tie_dump_branch P
-            # Every node on vdda through the code switch's strip
-            set yr 6.1
-            rect locali [expr {$P(source,left) - 0.085}] [expr {$yr - 0.085}] [expr {$P(source,right) + 0.085}] [expr {$yr + 0.085}]
-            rect locali [expr {$P(code,left) - 0.085}] 1.165 [expr {$P(code,right) + 0.085}] 1.335
-            foreach {a b} [list $P(out,left) $P(out,right) $P(casc,right) $P(casc,left)] {
-                rect locali [expr {min($a, $b) - 0.085}] 5.095 [expr {max($a, $b) + 0.085}] 5.265
-            }
-            # Gates: source pad to its drain strip, code pad to its vdda strip, rows' gates to d and a
-            rect locali [expr {$P(source,right) - 0.085}] 6.3 [expr {$P(source,right) + 0.085}] [expr {$P(source,pady) + 0.085}]
-            rect locali [expr {$P(source,padx)}] [expr {$P(source,pady) - 0.085}] [expr {$P(source,right) + 0.085}] [expr {$P(source,pady) + 0.085}]
-            rect locali [expr {$P(code,right) - 0.085}] 1.55 [expr {$P(code,right) + 0.085}] [expr {$P(code,pady) + 0.085}]
-            rect locali [expr {$P(code,padx)}] [expr {$P(code,pady) - 0.085}] [expr {$P(code,right) + 0.085}] [expr {$P(code,pady) + 0.085}]
-            rect locali [expr {$P(out,left) - 0.085}] [expr {$P(out,pady) - 0.085}] [expr {$P(out,left) + 0.085}] [expr {$P(out,bottom) + 0.1}]
-            rect locali [expr {$P(casc,left) - 0.085}] [expr {$P(casc,pady) - 0.085}] [expr {$P(casc,left) + 0.085}] [expr {$P(casc,bottom) + 0.1}]
-        }
-    }
+    # Segment nets and outputs
+    set yc $P(code,pady)
+    rect metal1 [dict get $parr_slot codeb] [expr {$yc - 0.07}] $P(code,padx) [expr {$yc + 0.07}]
+    via 1 [dict get $parr_slot codeb] $yc
+    via 1 [dict get $parr_slot pg_out] $P(out,pady)
+    via 1 [dict get $parr_slot pg_dump] $P(dummya,pady)
+    parr_drain $P(casc,right) 5.18 [dict get $parr_slot vctrl]
+    parr_drain $P(cascd,right) 2.8 [dict get $parr_slot dump]
     save $name
 }
 
@@ -155,15 +150,6 @@ proc cp::parr_drain {x y slot} {
     via mcon $x $y
     rect metal1 [expr {min($x, $slot) - 0.07}] [expr {$y - 0.07}] [expr {max($x, $slot) + 0.07}] [expr {$y + 0.07}]
     via 1 $slot $y
-}
-
-# Dump branch of a unit without one: b and the drain of the dump cascode on d, pg_dump gates on d
-proc cp::parr_tie_dump_branch {pname} {
-    upvar $pname P
-    rect locali [expr {$P(dump,left) - 0.085}] 2.715 [expr {$P(dump,right) + 0.085}] 2.885
-    rect locali [expr {$P(cascd,left) - 0.085}] 2.925 [expr {$P(cascd,right) + 0.085}] 3.095
-    rect locali [expr {$P(dump,left) - 0.085}] [expr {$P(dump,top) - 0.1}] [expr {$P(dump,left) + 0.085}] [expr {$P(dump,pady) + 0.085}]
-    rect locali [expr {$P(dump,left) - 0.085}] [expr {$P(dump,pady) - 0.085}] $P(dump,padx) [expr {$P(dump,pady) + 0.085}]
 }
 
 # ARRANGEMENT
