@@ -1,12 +1,17 @@
 # PMOS ARRAY
-# Every unit is 6.1 um wide and 7.05 um tall with its vdda rail and n-well tap along its bottom edge. The
-# column nets run as vertical metal2 trunks at fixed slots over the units, and each unit drops its via1
-# onto the slots of its own nets.
+# Every unit is 6.1 um wide and 7.05 um tall, with its vdda rail and n-well tap along its bottom edge and
+# the vbpc and vbp lines along its top, which run through the whole row. The column nets run as vertical
+# metal2 trunks at fixed slots over the units, and each unit drops its via1 onto the slots of its own
+# nets. Every second column is mirrored, so that two columns share one vctrl trunk on their common
+# edge. The slots next to vctrl and dump stay empty, and the slots beside the phase lines carry only
+# the outputs of the units in the two middle columns.
 namespace eval cp {
     variable parr_width 6.1
     variable parr_height 7.05
-    variable parr_slot [dict create codeb 0.25 x1 0.75 vbp 1.25 x2 1.75 vssa 2.25 x3 2.75 \
-        pg_out 3.25 pg_dump 4.25 dump 4.75 vbpc 5.25 vctrl 5.75]
+    variable parr_slot [dict create x1 1.25 vssa 1.75 codeb 2.25 x3 2.75 pg_out 3.25 x2 3.75 \
+        pg_dump 4.25 vbp 4.75 dump 5.25 vctrl 6.1]
+    variable parr_vbpc 6.2
+    variable parr_vbp 6.72
 }
 
 # Strip centres and gate pad of a placed device, in the parent's coordinates
@@ -39,20 +44,27 @@ proc cp::parr_devices {} {
 proc cp::parr_unit {name kind {out ""}} {
     variable parr_width
     variable parr_slot
+    variable parr_vbpc
+    variable parr_vbp
     set devs [parr_devices]
     set w $parr_width
     parr_begin $name
 
-    # Devices: source, code switch below the small rows, steering rows facing each other
+    # Devices: source, code switch below the small rows, steering rows facing each other with each
+    # phase's gates in one column
     set place {
         source source 1.19 3.78
         code code 3.75 1.38
-        dump swup 3.25 2.98
-        dummyb dmup 4.25 3.19
+        dummyb dmup 3.25 3.19
+        dump swup 4.25 2.98
         cascd swup 5.25 2.98
         out swdown 3.25 5.0
         dummya dmdown 4.25 4.79
         casc swdown 5.25 5.0
+    }
+    # An always-on unit's cascode has its gate contact on top, next to the vbpc line
+    if {$kind eq "psource"} {
+        set place [string map {"casc swdown 5.25 5.0" "casc swup 5.25 5.36"} $place]
     }
     switch $kind {
         punit {set drawn {source code dump dummyb cascd out dummya casc}}
@@ -83,6 +95,8 @@ proc cp::parr_unit {name kind {out ""}} {
         rect nsubdiffcont $x 0.085 [expr {$x + 0.17}] 0.255
         rect mcon $x 0.085 [expr {$x + 0.17}] 0.255
     }
+    rect metal1 0 [expr {$parr_vbpc - 0.07}] $w [expr {$parr_vbpc + 0.07}]
+    rect metal1 0 [expr {$parr_vbp - 0.07}] $w [expr {$parr_vbp + 0.07}]
     if {$kind eq "dummy"} {
         save $name
         return
@@ -95,15 +109,17 @@ proc cp::parr_unit {name kind {out ""}} {
     rect metal1 [expr {$P(source,left) - 0.145}] 1.18 [expr {$P(code,left) + 0.145}] 1.32
 
     # Node d from the source drain, node a from the switch to the cascode
-    set rows [expr {$kind eq "punit" ? {5.18 2.8} : {5.18}}]
-    foreach y $rows {
-        rect locali [expr {$P(source,right) - 0.085}] [expr {$y - 0.085}] [expr {$P(out,left) + 0.085}] [expr {$y + 0.085}]
-    }
+    rect locali [expr {$P(source,right) - 0.085}] 5.095 [expr {$P(out,left) + 0.085}] 5.265
     rect locali [expr {$P(out,right) - 0.085}] 4.885 [expr {$P(casc,left) + 0.085}] 5.055
 
-    # Bias gates
-    via 1 [dict get $parr_slot vbp] $P(source,pady)
-    via 1 [dict get $parr_slot vbpc] $P(casc,pady)
+    # Cascode gate up to the vbpc line, in a segment unit left of the drain
+    if {$kind eq "punit"} {
+        set xg [expr {$P(casc,padx) - 0.15}]
+        rect metal1 [expr {$xg - 0.07}] [expr {$P(casc,pady) - 0.07}] [expr {$P(casc,padx) + 0.07}] [expr {$P(casc,pady) + 0.07}]
+        rect metal1 [expr {$xg - 0.07}] [expr {$P(casc,pady) - 0.07}] [expr {$xg + 0.07}] [expr {$parr_vbpc + 0.07}]
+    } else {
+        rect metal1 [expr {$P(casc,padx) - 0.145}] $P(casc,pady) [expr {$P(casc,padx) + 0.145}] [expr {$parr_vbpc + 0.07}]
+    }
 
     if {$kind eq "psource"} {
         set yc $P(code,pady)
@@ -112,23 +128,36 @@ proc cp::parr_unit {name kind {out ""}} {
         via 1 $xv $yc
         rect metal1 $xv [expr {$P(out,pady) - 0.07}] $P(out,padx) [expr {$P(out,pady) + 0.07}]
         via 1 $xv $P(out,pady)
-        parr_drain $P(casc,right) 5.18 [dict get $parr_slot $out]
+        if {$out eq "vbp"} {
+            # The reference diode's drain reaches the vbp line through a short metal2 jumper
+            set xj [dict get $parr_slot vbp]
+            parr_drain $P(casc,right) 5.18 $xj
+            rect metal2 [expr {$xj - 0.07}] 5.18 [expr {$xj + 0.07}] $parr_vbp
+            via 1 $xj $parr_vbp
+        } else {
+            parr_drain $P(casc,right) 5.18 [dict get $parr_slot $out]
+        }
         save $name
         return
     }
 
-    # Node b, through its half-size device like a
-    rect locali [expr {$P(dump,right) - 0.085}] 2.925 [expr {$P(cascd,left) + 0.085}] 3.095
+    # Node d to the dump switch, over the half-size device in metal1
+    via mcon $P(source,right) 2.6
+    via mcon $P(dump,left) 2.6
+    rect metal1 $P(source,right) 2.53 $P(dump,left) 2.67
 
-    # Phase gates cross between the rows: pg_out in locali, pg_dump in metal1
-    set ym 3.99
-    set xa $P(out,padx); set xb $P(dummya,padx)
-    rect locali [expr {$xa - 0.085}] [expr {$ym - 0.085}] [expr {$xa + 0.085}] $P(out,pady)
-    rect locali [expr {$xa - 0.085}] [expr {$ym - 0.085}] [expr {$xb + 0.085}] [expr {$ym + 0.085}]
-    rect locali [expr {$xb - 0.085}] $P(dummyb,pady) [expr {$xb + 0.085}] [expr {$ym + 0.085}]
-    rect metal1 [expr {$xb - 0.07}] [expr {$ym - 0.07}] [expr {$xb + 0.07}] $P(dummya,pady)
-    rect metal1 [expr {$xa - 0.07}] [expr {$ym - 0.07}] [expr {$xb + 0.07}] [expr {$ym + 0.07}]
-    rect metal1 [expr {$xa - 0.07}] $P(dump,pady) [expr {$xa + 0.07}] [expr {$ym + 0.07}]
+    # Node b: the half-size device's strips joined in locali and carried over the dump switch in metal1
+    rect locali [expr {$P(dummyb,left) - 0.085}] 2.925 [expr {$P(dummyb,right) + 0.085}] 3.095
+    rect locali [expr {$P(dump,right) - 0.085}] 2.925 [expr {$P(cascd,left) + 0.085}] 3.095
+    via mcon $P(dummyb,right) 3.05
+    via mcon $P(dump,right) 3.05
+    rect metal1 $P(dummyb,right) 2.98 $P(dump,right) 3.12
+
+    # Phase gates, each in one column between the rows
+    foreach {top bottom} {out dummyb dummya dump} {
+        set x $P($top,padx)
+        rect locali [expr {$x - 0.085}] $P($bottom,pady) [expr {$x + 0.085}] $P($top,pady)
+    }
 
     # Cascode gates joined between the rows
     set xc $P(casc,padx)
@@ -141,7 +170,7 @@ proc cp::parr_unit {name kind {out ""}} {
     via 1 [dict get $parr_slot pg_out] $P(out,pady)
     via 1 [dict get $parr_slot pg_dump] $P(dummya,pady)
     parr_drain $P(casc,right) 5.18 [dict get $parr_slot vctrl]
-    parr_drain $P(cascd,right) 2.8 [dict get $parr_slot dump]
+    parr_drain $P(cascd,right) 2.6 [dict get $parr_slot dump]
     save $name
 }
 
@@ -186,6 +215,8 @@ proc cp::parr {} {
     variable parr_width
     variable parr_height
     variable parr_slot
+    variable parr_vbpc
+    variable parr_vbp
     set w $parr_width
     set h $parr_height
 
@@ -196,7 +227,7 @@ proc cp::parr {} {
     # Floor plan
     set width 90.0
     set x0 2.3
-    set y0 7.2
+    set y0 7.6
     set ncol 14; set nrow 12
     set xu [expr {$x0 + $ncol * $w}]
     set yu [expr {$y0 + $nrow * $h}]
@@ -209,7 +240,6 @@ proc cp::parr {} {
     # Units, and the via heights that each trunk must reach
     set plan [parr_plan]
     set need [dict create]
-    set via_y [dict create codeb 2.02 vbp 6.72 vbpc 4.44 pg_out 4.44 pg_dump 4.44 vctrl 5.18 dump 2.8 vssa 4.44]
     for {set c 0} {$c < $ncol} {incr c} {
         for {set r 0} {$r < $nrow} {incr r} {
             set x [expr {$x0 + $c * $w}]
@@ -220,13 +250,17 @@ proc cp::parr {} {
                 continue
             }
             lassign [dict get $plan $key] kind a b
+            set mirrored [parr_mirrored $c $ncol]
+            set xp [expr {$mirrored ? $x + $w : $x}]
+            set orient [expr {$mirrored ? "h" : "0"}]
             if {$kind eq "punit"} {
-                place bsc_cp_parr_unit $x $y
-                set nets [list codeb codeb$a 2.02 pg_out pg_out$a 4.44 pg_dump pg_dump$a 4.44 vbp vbp 6.72 \
-                    vbpc vbpc 4.44 vctrl vctrl 5.18 dump dump 2.8]
+                place bsc_cp_parr_unit $xp $y $orient
+                set nets [list codeb codeb$a 2.02 pg_out pg_out$a 4.44 pg_dump pg_dump$a 4.44 \
+                    vctrl vctrl 5.18 dump dump 2.6]
             } else {
-                place bsc_cp_parr_src_$b $x $y
-                set nets [list vssa vssa 2.02 vssa vssa 4.44 vbp vbp 6.72 vbpc vbpc 4.44 $b $a 5.18]
+                place bsc_cp_parr_src_$b $xp $y $orient
+                set nets [list vssa vssa 2.02 vssa vssa 4.44]
+                if {$b ne "vbp"} {lappend nets $b $a 5.18}
             }
             foreach {slot net dy} $nets {
                 set yv [expr {$y + $dy}]
@@ -260,33 +294,68 @@ proc cp::parr {} {
     }
 
     # Top channel: one level a net, segment by segment, with a vdda line between segments. The order of
-    # the segments keeps every trunk clear of the other segments' pin risers.
-    set levels [dict create]
-    set y $level0
-    foreach k {5 4 2 3 1 0} {
-        foreach net [list pg_dump$k pg_out$k codeb$k] {
-            dict set levels $net $y
-            set y [expr {$y + $pitch}]
-        }
-        if {$k != 0} {
-            dict set levels shield$k $y
-            set y [expr {$y + $pitch}]
-        }
-    }
-    set ytop [expr {$y + 1.2}]
+    # the segments is the first that leaves the fewest pin risers beside another net's trunk, and those
+    # risers are moved aside and brought back to the pin above the last level.
     set pinx [dict create]
     for {set k 0} {$k < 6} {incr k} {
         dict set pinx pg_out$k [expr {15 * $k + 5.0}]
         dict set pinx pg_dump$k [expr {15 * $k + 7.5}]
         dict set pinx codeb$k [expr {15 * $k + 10.0}]
     }
+    set xs_top [dict create]
+    dict for {id v} $need {
+        lassign [split $id ,] c slot
+        set net [lindex $v 0]
+        if {[dict exists $pinx $net]} {
+            dict lappend xs_top $net [parr_x $c $slot $x0 $ncol]
+        }
+    }
+    set levels ""
+    set fewest 1e9
+    foreach order [parr_orders {5 4 3 2 1 0}] {
+        set trial [dict create]
+        set y $level0
+        foreach k $order {
+            foreach net [list pg_dump$k pg_out$k codeb$k] {
+                dict set trial $net $y
+                set y [expr {$y + $pitch}]
+            }
+            if {$k != [lindex $order end]} {
+                dict set trial shield$k $y
+                set y [expr {$y + $pitch}]
+            }
+        }
+        set hits 0
+        dict for {net px} $pinx {
+            if {[llength [parr_conflicts $xs_top $trial $net $px [dict get $trial $net]]]} {incr hits}
+        }
+        if {$hits < $fewest} {
+            set fewest $hits
+            set levels $trial
+            set shields [lrange $order 0 end-1]
+            set ylast [expr {$y - $pitch}]
+        }
+    }
+    set ytop [expr {$ylast + 1.7}]
+    set riser [dict create]
+    dict for {net px} $pinx {
+        set yl [dict get $levels $net]
+        set found ""
+        foreach d {0 -0.5 0.5 -1.0 1.0 -0.25 0.25 -0.75 0.75} {
+            set xr [expr {$px + $d}]
+            if {[llength [parr_conflicts $xs_top $levels $net $xr $yl]]} continue
+            set near 0
+            dict for {n2 p2} $pinx {if {$n2 ne $net && abs($p2 - $xr) < 0.7} {set near 1}}
+            if {!$near} {set found $xr; break}
+        }
+        if {$found eq ""} {error "no clear riser for $net"}
+        dict set riser $net $found
+    }
 
     # Bottom channel: one level a net
-    set bottom [list vbp vbpc rep vbn vbd ib_dump dump vctrl]
-    set y $bus0
-    foreach net $bottom {
+    set bottom [list vctrl vbp vbpc rep vbn vbd ib_dump dump]
+    foreach net $bottom y {1.4 2.1 2.6 3.1 3.6 4.1 4.6 5.3} {
         dict set levels $net $y
-        set y [expr {$y + $pitch}]
     }
 
     # Trunks
@@ -295,7 +364,7 @@ proc cp::parr {} {
     dict for {id v} $need {
         lassign [split $id ,] c slot
         lassign $v net lo hi
-        set x [expr {$x0 + $c * $w + [dict get $parr_slot $slot]}]
+        set x [parr_x $c $slot $x0 $ncol]
         dict lappend trunks $net $x
         if {$net eq "vssa"} {
             rect metal2 [expr {$x - 0.07}] $yvssa [expr {$x + 0.07}] $hi
@@ -311,21 +380,36 @@ proc cp::parr {} {
         }
     }
 
-    # Top pins, each from its level straight up
+    # vbp and vbpc: risers in the dummy columns at both ends, on every row's line
+    foreach {net slot yline} [list vbp 2.25 $parr_vbp vbpc 3.25 $parr_vbpc] {
+        set yl [dict get $levels $net]
+        foreach c [list 0 [expr {$ncol - 1}]] {
+            set x [expr {$x0 + $c * $w + $slot}]
+            dict lappend trunks $net $x
+            rect metal2 [expr {$x - 0.07}] $yl [expr {$x + 0.07}] [expr {$y0 + ($nrow - 1) * $h + $yline}]
+            via 1 $x $yl
+            for {set r 0} {$r < $nrow} {incr r} {via 1 $x [expr {$y0 + $r * $h + $yline}]}
+        }
+    }
+
+    # Top pins, each from its level up, with a jog back to the pin where the riser was moved aside
     dict for {net px} $pinx {
         set yl [dict get $levels $net]
-        set xs [concat [dict get $trunks $net] $px]
+        set xr [dict get $riser $net]
+        set xs [concat [dict get $trunks $net] $xr]
         rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$yl - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$yl + 0.1}]
-        via 1 $px $yl
+        via 1 $xr $yl
         foreach x [dict get $trunks $net] {
-            if {abs($x - $px) < 0.6} {
-                rect metal1 [expr {min($x, $px) - 0.16}] [expr {$yl - 0.16}] [expr {max($x, $px) + 0.16}] [expr {$yl + 0.16}]
-                rect metal2 [expr {min($x, $px) - 0.16}] [expr {$yl - 0.16}] [expr {max($x, $px) + 0.16}] [expr {$yl + 0.16}]
+            if {abs($x - $xr) < 0.6} {
+                rect metal1 [expr {min($x, $xr) - 0.16}] [expr {$yl - 0.16}] [expr {max($x, $xr) + 0.16}] [expr {$yl + 0.16}]
+                rect metal2 [expr {min($x, $xr) - 0.16}] [expr {$yl - 0.16}] [expr {max($x, $xr) + 0.16}] [expr {$yl + 0.16}]
             }
         }
-        rect metal2 [expr {$px - 0.07}] $yl [expr {$px + 0.07}] $ytop
+        set yj [expr {$ylast + 0.4}]
+        rect metal2 [expr {$xr - 0.07}] $yl [expr {$xr + 0.07}] [expr {$yj + 0.3}]
+        rect metal2 [expr {min($xr, $px) - 0.07}] $yj [expr {max($xr, $px) + 0.07}] [expr {$yj + 0.3}]
+        rect metal2 [expr {$px - 0.07}] $yj [expr {$px + 0.07}] $ytop
         pin $net metal2 [expr {$px - 0.2}] [expr {$ytop - 1.0}] [expr {$px + 0.2}] $ytop
-        foreach {n2 xl} [parr_conflicts $trunks $levels $net $px $yl] {puts "CONFLICT $net pin $px with $n2 trunk $xl"}
     }
 
     # vdda: riser on the left from the n-well ring to both edges, shield lines across the top channel
@@ -336,7 +420,7 @@ proc cp::parr {} {
     rect metal2 [expr {$xd - 0.07}] [expr {$yu + 0.5}] [expr {$xd + 0.07}] $ytop
     pin vdda metal2 [expr {$xd - 0.2}] 0 [expr {$xd + 0.2}] 1.0
     pin vdda metal2 [expr {$xd - 0.2}] [expr {$ytop - 1.0}] [expr {$xd + 0.2}] $ytop
-    foreach k {1 2 3 4 5} {
+    foreach k $shields {
         set yl [dict get $levels shield$k]
         rect metal1 [expr {$xd - 0.16}] [expr {$yl - 0.1}] [expr {$xu - 0.3}] [expr {$yl + 0.1}]
         via 1 $xd $yl
@@ -410,4 +494,29 @@ proc cp::parr_ring {diff cont x1 y1 x2 y2 t} {
 proc cp::parr_begin {cell} {
     file delete -force $cell.mag
     begin $cell
+}
+
+# Every order of a list, the given order first
+proc cp::parr_orders {items} {
+    if {[llength $items] <= 1} {return [list $items]}
+    set out {}
+    foreach item $items {
+        set rest [lsearch -all -inline -not -exact $items $item]
+        foreach tail [parr_orders $rest] {lappend out [concat [list $item] $tail]}
+    }
+    return $out
+}
+
+# Columns 2, 4 .. 12 are mirrored; the dummy columns at the ends are not
+proc cp::parr_mirrored {c ncol} {
+    return [expr {$c > 0 && $c < $ncol - 1 && $c % 2 == 0}]
+}
+
+# x of a column's trunk slot
+proc cp::parr_x {c slot x0 ncol} {
+    variable parr_width
+    variable parr_slot
+    set s [dict get $parr_slot $slot]
+    if {[parr_mirrored $c $ncol]} {set s [expr {$parr_width - $s}]}
+    return [expr {$x0 + $c * $parr_width + $s}]
 }
