@@ -1,10 +1,7 @@
 # PMOS ARRAY
-# Every unit is 6.1 um wide and 7.05 um tall, with its vdda rail and n-well tap along its bottom edge and
-# the vbpc and vbp lines along its top, which run through the whole row. The column nets run as vertical
-# metal2 trunks at fixed slots over the units, and each unit drops its via1 onto the slots of its own
-# nets. Every second column is mirrored, so that two columns share one vctrl trunk on their common
-# edge. The slots next to vctrl and dump stay empty, and the slots beside the phase lines carry only
-# the outputs of the units in the two middle columns.
+# Each unit drops its via1 onto the metal2 trunk slots of its own nets. Every second column is mirrored,
+# so that two columns share one vctrl trunk on their common edge, and the slots beside vctrl, dump and
+# the phase lines stay empty outside the two middle columns.
 namespace eval cp {
     variable parr_width 6.1
     variable parr_height 7.05
@@ -231,7 +228,6 @@ proc cp::parr {} {
     set ncol 14; set nrow 12
     set xu [expr {$x0 + $ncol * $w}]
     set yu [expr {$y0 + $nrow * $h}]
-    set bus0 1.4
     set level0 [expr {$yu + 2.1}]
     set pitch 0.5
 
@@ -352,14 +348,13 @@ proc cp::parr {} {
         dict set riser $net $found
     }
 
-    # Bottom channel: one level a net
+    # Bottom channel: one level a net, vctrl lowest and dump highest, away from each other
     set bottom [list vctrl vbp vbpc rep vbn vbd ib_dump dump]
     foreach net $bottom y {1.4 2.1 2.6 3.1 3.6 4.1 4.6 5.3} {
         dict set levels $net $y
     }
 
     # Trunks
-    set span [dict create]
     set trunks [dict create]
     dict for {id v} $need {
         lassign [split $id ,] c slot
