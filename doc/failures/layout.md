@@ -13,7 +13,7 @@
 - cp::begin loads a saved cell of the same name, so a second run in the same folder painted the new cell over the old one and gave metal2 spacing errors on trunks that were no longer drawn. The part removes its .mag files before it starts a cell.
 - A pin riser 0.35 um beside another segment's trunk joined codeb1 and codeb2 (432 nets against 433). The segments' levels in the top channel are now ordered so that few risers pass a trunk, and a riser that would still pass one is moved aside and brought back to its pin above the last level.
 - The first extraction gave 139 fF on vctrl, 161 fF on dump and 70 to 76 fF on the phase nets of segment 5, mostly from trunks at 0.36 um spacing (vbpc beside vctrl and dump, pg_dump beside dump) and from the two phase gates crossing on top of each other in every unit. vbp and vbpc now run along the rows, each phase's two gates sit in one column, every second column is mirrored so that two columns share a vctrl trunk, and the slots beside vctrl, dump and the phase lines are left empty. That gives 76 fF on vctrl, 125 fF on dump and 65 fF on pg_out5 and pg_dump5. The targets (about 20 fF of vctrl and 25 fF a phase net inside the array) are out of reach with full-height column trunks: a 0.14 um metal2 line over the well has about 0.05 fF/um to ground and about 0.04 fF/um to a line 1 um away, and the 32 units of segment 5 need four trunks of about 80 um.
-- Mirroring put the codeb trunks of segments 4 and 5 3.5 um apart with nothing between them (2.2 fF). The vssa trunk now runs between codeb and the column edge, which leaves 0.5 fF.
+- Mirroring put the codeb trunks of segments 4 and 5 3.5 um apart across a column edge with nothing between them (2.2 fF). codeb now takes the slot farther from the edge, with the vssa slot between, which leaves 0.5 fF.
 
 ## Periphery
 
