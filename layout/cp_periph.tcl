@@ -1,7 +1,3 @@
-# Rows of transistors from the kit's generator face routing channels. Every terminal drops a metal2
-# stub into its channel, each net runs on a metal3 track there, and a net found in more than one
-# channel joins its tracks with a metal4 column. Wells and taps follow the rows, and a p-tap ring
-# closes each block.
 namespace eval cp {
     variable track_pitch 0.7
     variable ring_width 0.53
@@ -37,7 +33,6 @@ proc cp::mos_shape {model w l nf s} {
     set pads {}
     foreach r [dict get $geo metal1] {
         lassign $r a b c d
-        set xc [expr {($a + $c) / 2.0}]
         set yc [expr {($b + $d) / 2.0}]
         if {($s > 0 && $yc > $dy2) || ($s < 0 && $yc < $dy1)} {
             lappend pads $r
@@ -170,19 +165,20 @@ proc cp::assign_tracks {spans above below} {
 }
 
 # BLOCK
-# rows top to bottom; ports {net side channel}, side left or right
-proc cp::block {cell rows ports} {
-    variable track_pitch
+# Rows of devices face routing channels. Every terminal drops a metal2 stub into its channel, each
+# net runs on a metal3 track there, and a net found in more than one channel joins its tracks with a
+# metal4 column. Rows are listed top to bottom; a port is {net side channel}.
+proc cp::route {cell rows ports offsets} {
     variable ring_width
     set x0 [expr {$ring_width + 0.9}]
 
     # plan rows
     set plans {}
     set inner 0
-    foreach row $rows {
-        set plan [plan_row $row $x0]
+    foreach row $rows offset $offsets {
+        set plan [plan_row $row [expr {$x0 + $offset}]]
         lappend plans $plan
-        set inner [expr {max($inner, [dict get $plan width])}]
+        set inner [expr {max($inner, [dict get $plan width] + $offset)}]
     }
     set x_end [expr {$x0 + $inner}]
     set width [expr {$x_end + 0.9 + $ring_width}]
@@ -266,8 +262,30 @@ proc cp::block {cell rows ports} {
             }
         }
         lappend channel_spans $spans
-        lappend channel_tracks [assign_tracks $spans $above $below]
+        if {[catch {assign_tracks $spans $above $below} tracks]} {
+            return -code error -errorcode [list CHANNEL $c] $tracks
+        }
+        lappend channel_tracks $tracks
     }
+    return [dict create plans $plans x0 $x0 x_end $x_end width $width nrows $nrows \
+        channel_terms $channel_terms columns $columns channel_tracks $channel_tracks \
+        channel_spans $channel_spans]
+}
+
+# A vertical-constraint cycle is broken by sliding the lower row of its channel to the right.
+proc cp::block {cell rows ports} {
+    variable track_pitch
+    variable ring_width
+    set offsets [lrepeat [llength $rows] 0.0]
+    for {set attempt 0} {$attempt < 40} {incr attempt} {
+        if {![catch {route $cell $rows $ports $offsets} plan opts]} break
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "CHANNEL"} {return -options $opts $plan}
+        set row [expr {[lindex $code 1] + 1}]
+        lset offsets $row [expr {[lindex $offsets $row] + 0.3}]
+    }
+    if {$attempt == 40} {error "no channel order found for $cell: $plan"}
+    dict with plan {}
 
     # vertical stack, bottom up
     set near_y [lrepeat $nrows 0]
@@ -352,12 +370,11 @@ proc cp::block {cell rows ports} {
         # close the gap between neighbouring pads of one net
         dict for {net xs} $pads {
             set ty [dict get $track_of $net]
-            set xs [lsort -real -index 0 $xs]
-            foreach pa [lrange $xs 0 end-1] pb [lrange $xs 1 end] {
-                lassign $pa a la; lassign $pb b lb
-                if {$b - $a < 0.9} {
-                    set layers [expr {$la eq $lb ? "metal2 metal3" : "metal3"}]
-                    foreach layer $layers {
+            set stubs [lsort -real [lmap p $xs {if {[lindex $p 1] ne "metal2"} continue; lindex $p 0}]]
+            set all [lsort -real [lmap p $xs {lindex $p 0}]]
+            foreach layer {metal2 metal3} list [list $stubs $all] {
+                foreach a [lrange $list 0 end-1] b [lrange $list 1 end] {
+                    if {$b - $a < 0.9} {
                         rect $layer [expr {$a - 0.19}] [expr {$ty - 0.19}] [expr {$b + 0.19}] [expr {$ty + 0.19}]
                     }
                 }
@@ -485,7 +502,9 @@ proc cp::label_port {net x y} {
 }
 
 # AMPLIFIER
-# The input pairs sit at the left end of the two middle rows, next to the ports of inp and inn.
+# Both input pairs face the bottom channel, so that the two amplifiers, one of them flipped, meet
+# vctrl close to their common edge. The pairs sit side by side at the left end of their rows,
+# which keeps the inputs' wire shorter than a common-centroid pair would.
 proc cp::amp {} {
     set pl pfet_01v8_lvt
     set nl nfet_01v8_lvt
@@ -495,24 +514,10 @@ proc cp::amp {} {
             {tail_p pfet_01v8 4 2 1 tail_p pbias vdda} \
             {casp_diode pfet_01v8 1 2 1 casp casp vdda} \
             {casn_push pfet_01v8 1 2 1 casn pbias vdda} \
-            [list source $pl 4 2 2 source_mid left vdda] \
-            [list source_cascode $pl 4 0.5 2 out casp source_mid]]] \
-        [list p down [list {tap} \
-            [list p2 $pl 5 1.5 2 ndiode_n inn tail_p] \
-            [list p1 $pl 5 1.5 2 ndiode_p inp tail_p] \
-            [list left $pl 4 2 1 left_mid left vdda] \
             [list left_cascode $pl 4 0.5 1 left casp left_mid] \
-            [list right $pl 4 2 1 right_mid right vdda] \
+            [list source_cascode $pl 4 0.5 2 out casp source_mid] \
             [list right_cascode $pl 4 0.5 1 right casp right_mid] \
-            [list turn $pl 4 2 1 turn_mid right vdda] \
             [list turn_cascode $pl 4 0.5 1 sink casp turn_mid]]] \
-        [list n up [list {tap} \
-            [list n2 $nl 4 1 2 right inn tail_n] \
-            [list n1 $nl 4 1 2 left inp tail_n] \
-            [list ndiode_p $nl 1 4 1 ndiode_p ndiode_p vssa] \
-            [list cross_p $nl 1 4 1 right ndiode_p vssa] \
-            [list cross_n $nl 1 4 1 left ndiode_n vssa] \
-            [list ndiode_n $nl 1 4 1 ndiode_n ndiode_n vssa]]] \
         [list n up [list {tap} \
             {bias nfet_01v8 5 2 2 ib ib vssa} \
             {tail_n nfet_01v8 4 2 1 tail_n ib vssa} \
@@ -520,10 +525,24 @@ proc cp::amp {} {
             {casp_pull nfet_01v8 1 2 1 casp ib vssa} \
             {casn_diode nfet_01v8 0.42 4 1 casn casn vssa} \
             [list sink_diode $nl 2 2 1 sink_mid sink vssa] \
-            [list sink_diode_cascode $nl 4 0.5 1 sink casn sink_mid] \
             [list sink $nl 4 2 1 sink_low sink vssa] \
-            [list sink_cascode $nl 4 0.5 2 out casn sink_low]]]]
-    set ports {{vdda left 0} {inn left 1} {inp left 1} {out left 1} {ib left 2} {vssa left 2}}
+            [list sink_diode_cascode $nl 4 0.5 1 sink casn sink_mid] \
+            [list sink_cascode $nl 4 0.5 2 out casn sink_low]]] \
+        [list p down [list {tap} \
+            [list p2 $pl 5 1.5 2 ndiode_n inn tail_p] \
+            [list p1 $pl 5 1.5 2 ndiode_p inp tail_p] \
+            [list source $pl 4 2 2 source_mid left vdda] \
+            [list left $pl 4 2 1 left_mid left vdda] \
+            [list right $pl 4 2 1 right_mid right vdda] \
+            [list turn $pl 4 2 1 turn_mid right vdda]]] \
+        [list n up [list {tap} \
+            [list n2 $nl 4 1 2 right inn tail_n] \
+            [list n1 $nl 4 1 2 left inp tail_n] \
+            [list ndiode_p $nl 1 4 1 ndiode_p ndiode_p vssa] \
+            [list cross_p $nl 1 4 1 right ndiode_p vssa] \
+            [list cross_n $nl 1 4 1 left ndiode_n vssa] \
+            [list ndiode_n $nl 1 4 1 ndiode_n ndiode_n vssa]]]]
+    set ports {{vdda left 0} {vssa left 0} {out left 0} {ib left 0} {inn left 2} {inp left 2}}
     return [block bsc_cp_amp $rows $ports]
 }
 
@@ -576,8 +595,8 @@ proc cp::periph {} {
     set mim [read cp_mim20]
     edit_cell bsc_cp_periph
 
-    set trunks {vctrl 1.4 vbn 2.2 vbd 3.0 vdda 3.8 vssa 4.6}
-    set xb 5.3
+    set trunks {vbn 1.4 vbd 2.2 vdda 3.0 vssa 3.8 vctrl 5.0}
+    set xb 5.7
     set gap 0.4
     set bias_w [dict get $bias width]
     set bias_h [dict get $bias height]
@@ -615,7 +634,7 @@ proc cp::periph {} {
     set region [expr {max($bias_y + $bias_h, $up_c + $m3y2) + $gap}]
     set dump_y $region
     set rep_y [expr {$dump_y + $amp_h + $gap}]
-    place bsc_cp_amp $xb $dump_y
+    place bsc_cp_amp $xb [expr {$dump_y + $amp_h}] v
     place bsc_cp_amp $xb $rep_y
 
     # capacitor terminals
@@ -643,14 +662,16 @@ proc cp::periph {} {
 
     # left ports, pins and trunks
     set ports {}
-    foreach {geo y0 map} [list \
-            $amp_geo $rep_y {inp rep inn vctrl out vbn ib ib_amp vdda vdda vssa vssa} \
-            $amp_geo $dump_y {inp dump inn vctrl out vbd ib ib_dump vdda vdda vssa vssa} \
-            $bias_geo $bias_y {vbnc vbnc vbp vbp vbpc vbpc pd pd ib_cp ib_cp vbn vbn vbd vbd vdda vdda vssa vssa}] {
+    foreach {geo y0 flip map} [list \
+            $amp_geo $rep_y 0 {inp rep inn vctrl out vbn ib ib_amp vdda vdda vssa vssa} \
+            $amp_geo $dump_y $amp_h {inp dump inn vctrl out vbd ib ib_dump vdda vdda vssa vssa} \
+            $bias_geo $bias_y 0 {vbnc vbnc vbp vbp vbpc vbpc pd pd ib_cp ib_cp vbn vbn vbd vbd vdda vdda vssa vssa}] {
         foreach {port net} $map {
             foreach r [dict get $geo label:$port] {
                 if {[lindex $r 0] > 0.01} continue
-                lappend ports [list $net [expr {$y0 + ([lindex $r 1] + [lindex $r 3]) / 2.0}]]
+                set y [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}]
+                if {$flip > 0} {set y [expr {$flip - $y}]}
+                lappend ports [list $net [expr {$y0 + $y}]]
             }
         }
     }
