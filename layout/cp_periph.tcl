@@ -512,8 +512,8 @@ proc cp::amp {} {
         [list p down [list {tap} \
             {pdiode pfet_01v8 2 2 1 pbias pbias vdda} \
             {tail_p pfet_01v8 4 2 1 tail_p pbias vdda} \
-            {casp_diode pfet_01v8 1 2 1 casp casp vdda} \
             {casn_push pfet_01v8 1 2 1 casn pbias vdda} \
+            {casp_diode pfet_01v8 1 2 1 casp casp vdda} \
             [list left_cascode $pl 4 0.5 1 left casp left_mid] \
             [list source_cascode $pl 4 0.5 2 out casp source_mid] \
             [list right_cascode $pl 4 0.5 1 right casp right_mid] \
@@ -595,8 +595,8 @@ proc cp::periph {} {
     set mim [read cp_mim20]
     edit_cell bsc_cp_periph
 
-    set trunks {vbn 1.4 vbd 2.2 vdda 3.0 vssa 3.8 vctrl 5.0}
-    set xb 5.7
+    set trunks {vdda 1.4 vbn 2.2 vbd 3.0 vctrl 4.2}
+    set xb 4.9
     set gap 0.4
     set bias_w [dict get $bias width]
     set bias_h [dict get $bias height]
@@ -660,6 +660,11 @@ proc cp::periph {} {
     via 2 $xr $y
     rect metal3 [expr {$xr - 0.2}] [expr {$y - 0.15}] [expr {$plate_left + 0.5}] [expr {$y + 0.15}]
 
+    # rings joined across the gaps, so that vssa needs no trunk
+    set amp_w [dict get $amp width]
+    rect metal1 $xb [expr {$dump_y + $amp_h - 0.3}] [expr {$xb + $amp_w}] [expr {$rep_y + 0.3}]
+    rect metal1 $xb [expr {$bias_y + $bias_h - 0.3}] [expr {$xb + 2.0}] [expr {$dump_y + 0.3}]
+
     # left ports, pins and trunks
     set ports {}
     foreach {geo y0 flip map} [list \
@@ -693,6 +698,7 @@ proc cp::periph {} {
             if {$x_end > 0.5} {set x_end $xt}
             dict lappend trunk_ys $net $y
         }
+        if {$x_end == $xb} continue
         rect metal3 $x_end [expr {$y - 0.15}] $xb [expr {$y + 0.15}]
     }
     dict for {net ys} $trunk_ys {
