@@ -17,7 +17,7 @@ proc cp::edit_cell {cell} {
 # contacts face up (the channel above) and -1 when they face down.
 proc cp::mos_shape {model w l nf s} {
     set tag [string map {. p} "${model}_w${w}_l${l}_nf${nf}_[expr {$s > 0 ? "u" : "d"}]"]
-    set geo [device cpd_$tag $model w $w l $l nf $nf topc [expr {$s > 0}] botc [expr {$s < 0}]]
+    set geo [device periph_$tag $model w $w l $l nf $nf topc [expr {$s > 0}] botc [expr {$s < 0}]]
     set kind [string index $model 0]
     lassign [bbox [dict get $geo ${kind}diff]] dx1 dy1 dx2 dy2
     # a column may be stored as several rectangles
@@ -63,7 +63,7 @@ proc cp::mos_shape {model w l nf s} {
         set near [expr {min($ey1, [lindex $gate_bar 1])}]
         set far [expr {max($ey2, $my2 + 0.49)}]
     }
-    return [dict create cell cpd_$tag s $s diff [list $dx1 $dy1 $dx2 $dy2] centres $centres \
+    return [dict create cell periph_$tag s $s diff [list $dx1 $dy1 $dx2 $dy2] centres $centres \
         column_metal [list $my1 $my2] gate_bar $gate_bar gate_via $gate_via far_bar $far_bar \
         near $near far $far left [expr {$dx1 - 0.68}] right [expr {max($dx2, $ex2) + 0.07}]]
 }
@@ -589,10 +589,10 @@ proc cp::bias {} {
 proc cp::periph {} {
     set amp [amp]
     set bias [bias]
-    device cp_mim20 cap_mim_m3_1 w 20 l 20
+    device periph_mim20 cap_mim_m3_1 w 20 l 20
     set amp_geo [read bsc_cp_amp]
     set bias_geo [read bsc_cp_pbias]
-    set mim [read cp_mim20]
+    set mim [read periph_mim20]
     edit_cell bsc_cp_periph
 
     set trunks {vdda 1.4 vbn 2.2 vbd 3.0 vctrl 4.2}
@@ -629,8 +629,8 @@ proc cp::periph {} {
 
     # blocks
     place bsc_cp_pbias $xb $bias_y
-    place cp_mim20 $mim_x $low_c
-    place cp_mim20 $mim_x $up_c
+    place periph_mim20 $mim_x $low_c
+    place periph_mim20 $mim_x $up_c
     set region [expr {max($bias_y + $bias_h, $up_c + $m3y2) + $gap}]
     set dump_y $region
     set rep_y [expr {$dump_y + $amp_h + $gap}]
@@ -709,5 +709,7 @@ proc cp::periph {} {
     select top cell
     set b [lmap v [box values] {expr {$v / 200.0}}]
     select clear
+    lassign $b x1 y1 x2 y2
+    if {$x2 - $x1 > 45.0 || $y2 - $y1 > 170.0} {error "bsc_cp_periph is [expr {$x2 - $x1}] x [expr {$y2 - $y1}] um"}
     return $b
 }
