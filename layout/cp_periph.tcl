@@ -15,9 +15,13 @@ proc cp::edit_cell {cell} {
 # DEVICE GEOMETRY
 # Terminal positions of one generated transistor, relative to its origin. s is +1 when its gate
 # contacts face up (the channel above) and -1 when they face down.
-proc cp::mos_shape {model w l nf s} {
+proc cp::mos_shape {model w l nf s {lean 0}} {
     set tag [string map {. p} "${model}_w${w}_l${l}_nf${nf}_[expr {$s > 0 ? "u" : "d"}]"]
     set geo [device periph_$tag $model w $w l $l nf $nf topc [expr {$s > 0}] botc [expr {$s < 0}]]
+    if {$lean} {
+        set geo [lean_strip periph_$tag periph_${tag}_lean $geo]
+        append tag _lean
+    }
     set kind [string index $model 0]
     lassign [bbox [dict get $geo ${kind}diff]] dx1 dy1 dx2 dy2
     # a column may be stored as several rectangles
@@ -40,6 +44,9 @@ proc cp::mos_shape {model w l nf s} {
             lappend column_metal $r
         }
     }
+    if {$column_metal eq {}} {
+        set column_metal [lmap span [lean_li $geo $centres] {list 0 [lindex $span 0] 0 [lindex $span 1]}]
+    }
     lassign [bbox $column_metal] mx1 my1 mx2 my2
     lassign [bbox $pads] px1 py1 px2 py2
 
@@ -50,6 +57,13 @@ proc cp::mos_shape {model w l nf s} {
     lassign [bbox $all] ex1 ey1 ex2 ey2
 
     set c0 [lindex $centres 0]
+    set drain_y [expr {($dy1 + $dy2) / 2.0}]
+    if {$lean} {
+        # drain pads, then the source bar, beyond the diffusion's far edge
+        set edge [expr {$s > 0 ? $dy1 : $dy2}]
+        set drain_y [expr {$edge - $s * 0.4}]
+        set bar [expr {$drain_y - $s * 0.62}]
+    }
     if {$s > 0} {
         set gate_bar [list [expr {$c0 - 0.16}] $py1 $px2 [expr {max($py2, $py1 + 0.32)}]]
         set gate_via [list $c0 [expr {$py1 + 0.16}]]
@@ -63,9 +77,61 @@ proc cp::mos_shape {model w l nf s} {
         set near [expr {min($ey1, [lindex $gate_bar 1])}]
         set far [expr {max($ey2, $my2 + 0.49)}]
     }
+    if {$lean} {
+        set far_bar [list [expr {$bar - 0.16}] [expr {$bar + 0.16}]]
+        set far [expr {$s > 0 ? min($ey1, $bar - 0.16) : max($ey2, $bar + 0.16)}]
+    }
     return [dict create cell periph_$tag s $s diff [list $dx1 $dy1 $dx2 $dy2] centres $centres \
         column_metal [list $my1 $my2] gate_bar $gate_bar gate_via $gate_via far_bar $far_bar \
-        near $near far $far left [expr {$dx1 - 0.68}] right [expr {max($dx2, $ex2) + 0.07}]]
+        near $near far $far left [expr {$dx1 - 0.68}] right [expr {max($dx2, $ex2) + 0.07}] \
+        lean $lean drain_y $drain_y li [lean_li $geo $centres]]
+}
+
+# Local interconnect extent of each contact column
+proc cp::lean_li {geo centres} {
+    set spans {}
+    foreach c $centres {
+        set y1 1e9; set y2 -1e9
+        foreach layer {locali viali} {
+            if {![dict exists $geo $layer]} continue
+            foreach r [dict get $geo $layer] {
+                lassign $r a b e f
+                if {abs(($a + $e) / 2.0 - $c) < 0.02} {
+                    set y1 [expr {min($y1, $b)}]; set y2 [expr {max($y2, $f)}]
+                }
+            }
+        }
+        lappend spans [list $y1 $y2]
+    }
+    return $spans
+}
+
+# A flat copy of a generated device without metal1 on its contact columns. The columns' metal1 and its fringe onto
+# the gates add about 45% to a gate's wire capacitance, so the input pairs join their columns on
+# local interconnect beyond the diffusion instead.
+proc cp::lean_strip {source name geo} {
+    variable lean_done
+    if {[info exists lean_done($name)]} {return $lean_done($name)}
+    set kind [expr {[dict exists $geo ndiffc] ? "n" : "p"}]
+    set centres {}
+    foreach r [dict get $geo ${kind}diffc] {
+        set xc [expr {round(100 * ([lindex $r 0] + [lindex $r 2]) / 2.0) / 100.0}]
+        if {$xc ni $centres} {lappend centres $xc}
+    }
+    set spans [lean_li $geo $centres]
+    edit_cell $source
+    flatten $name
+    edit_cell $name
+    foreach c $centres span $spans {
+        lassign $span y1 y2
+        box [u [expr {$c - 0.2}]] [u $y1] [u [expr {$c + 0.2}]] [u $y2]
+        erase metal1
+        erase viali
+        rect locali [expr {$c - 0.085}] $y1 [expr {$c + 0.085}] $y2
+    }
+    save $name
+    set lean_done($name) [read $name]
+    return $lean_done($name)
 }
 
 # ROW PLANNING
@@ -84,8 +150,8 @@ proc cp::plan_row {row x0} {
             set x [expr {$x + 1.0}]
             continue
         }
-        lassign $d name model w l nf drain gate source
-        set shape [mos_shape $model $w $l $nf $s]
+        lassign $d name model w l nf drain gate source lean
+        set shape [mos_shape $model $w $l $nf $s [expr {$lean eq "lean"}]]
         set ox [expr {$x - [dict get $shape left]}]
         set oy [expr {-[dict get $shape near]}]
         set depth [expr {max($depth, abs([dict get $shape far] - [dict get $shape near]))}]
@@ -114,7 +180,7 @@ proc cp::row_terminals {plan} {
         lassign [dict get $d diff] dx1 dy1 dx2 dy2
         lassign [dict get $d gate_via] gx gy
         lappend terms [list $gate [expr {$ox + $gx}] [expr {$oy + $gy}]]
-        lappend terms [list $drain [expr {$ox + [lindex $centres 1]}] [expr {$oy + ($dy1 + $dy2) / 2.0}]]
+        lappend terms [list $drain [expr {$ox + [lindex $centres 1]}] [expr {$oy + [dict get $d drain_y]}]]
         if {![dict get $d rail]} {
             lassign [dict get $d far_bar] b1 b2
             lappend terms [list $source [expr {$ox + $dx1 - 0.45}] [expr {$oy + ($b1 + $b2) / 2.0}]]
@@ -426,8 +492,22 @@ proc cp::draw_mos {d ox oy strip_y} {
     lassign [dict get $d gate_via] gx gy
     via 1 [expr {$ox + $gx}] [expr {$oy + $gy}]
 
+    # lean devices reach their columns on local interconnect
+    if {[dict get $d lean]} {
+        set ya [expr {$oy + [dict get $d drain_y]}]
+        lassign [dict get $d far_bar] b1 b2
+        set yb [expr {$oy + ($b1 + $b2) / 2.0}]
+        foreach c $centres span [dict get $d li] k [lsearch -all $centres *] {
+            set x [expr {$ox + $c}]
+            set y [expr {$k % 2 ? $ya : $yb}]
+            set end [expr {$oy + ($s > 0 ? [lindex $span 0] : [lindex $span 1])}]
+            rect locali [expr {$x - 0.085}] $y [expr {$x + 0.085}] $end
+            via mcon $x $y
+        }
+    }
+
     # drain columns
-    set ym [expr {$oy + ($dy1 + $dy2) / 2.0}]
+    set ym [expr {$oy + [dict get $d drain_y]}]
     set odd [lmap {even odd} $centres {if {$odd eq ""} continue; expr {$ox + $odd}}]
     foreach x $odd {via 1 $x $ym}
     if {[llength $odd] > 1} {
@@ -442,6 +522,7 @@ proc cp::draw_mos {d ox oy strip_y} {
     set b1 [expr {$oy + $b1}]; set b2 [expr {$oy + $b2}]
     set even [lmap {even odd} $centres {expr {$ox + $even}}]
     foreach x $even {
+        if {[dict get $d lean]} break
         if {$s > 0} {
             rect metal1 [expr {$x - 0.085}] $b1 [expr {$x + 0.085}] [expr {$oy + $my1 + 0.05}]
         } else {
@@ -529,15 +610,15 @@ proc cp::amp {} {
             [list sink_diode_cascode $nl 4 0.5 1 sink casn sink_mid] \
             [list sink_cascode $nl 4 0.5 2 out casn sink_low]]] \
         [list p down [list {tap} \
-            [list p2 $pl 5 1.5 2 ndiode_n inn tail_p] \
-            [list p1 $pl 5 1.5 2 ndiode_p inp tail_p] \
+            [list p2 $pl 5 1.5 2 ndiode_n inn tail_p lean] \
+            [list p1 $pl 5 1.5 2 ndiode_p inp tail_p lean] \
             [list source $pl 4 2 2 source_mid left vdda] \
             [list left $pl 4 2 1 left_mid left vdda] \
             [list right $pl 4 2 1 right_mid right vdda] \
             [list turn $pl 4 2 1 turn_mid right vdda]]] \
         [list n up [list {tap} \
-            [list n2 $nl 4 1 2 right inn tail_n] \
-            [list n1 $nl 4 1 2 left inp tail_n] \
+            [list n2 $nl 4 1 2 right inn tail_n lean] \
+            [list n1 $nl 4 1 2 left inp tail_n lean] \
             [list ndiode_p $nl 1 4 1 ndiode_p ndiode_p vssa] \
             [list cross_p $nl 1 4 1 right ndiode_p vssa] \
             [list cross_n $nl 1 4 1 left ndiode_n vssa] \
