@@ -106,9 +106,9 @@ proc cp::lean_li {geo centres} {
     return $spans
 }
 
-# A flat copy of a generated device without metal1 on its contact columns. The columns' metal1 and its fringe onto
-# the gates add about 45% to a gate's wire capacitance, so the input pairs join their columns on
-# local interconnect beyond the diffusion instead.
+# A flat copy of a generated device without metal1 on its contact columns. The columns' metal1
+# fringes onto the gates, so the input pairs join their columns on local interconnect beyond the
+# diffusion instead, which takes about 1 fF off each input.
 proc cp::lean_strip {source name geo} {
     variable lean_done
     if {[info exists lean_done($name)]} {return $lean_done($name)}

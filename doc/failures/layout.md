@@ -18,6 +18,14 @@
 - LVS of the part found vdda and vssa merged (69 nets against 70) with Magic's DRC clean. The vdda rail on the left, which feeds the PMOS capacitor plates and the bias rows, took its height from every vdda track starting at x = 3.2 um, and the switching rows start there too, so the rail ran up through the drivers' risers. The rows that use the rail now register themselves.
 - The first extraction of the pump with the new part had 120 fF between pd or pd_b and the bias nets (ib_cp, vbp, gate_p, hold_p), because both logic lines ran the length of the two bias rows to a trunk on the right. Every device that pd or pd_b drives now stands at the left end of the bias row, next to the pd pin, which leaves 12 fF.
 
+## Periphery with the amplifier cell
+
+- The kit's generator leaves the last generated device as Magic's edit cell, and `load` alone does not change it back. The first build of bsc_cp_periph therefore painted the amplifier's wiring into one transistor's cell, and Magic refused to save the amplifier under its own name. A part's cell is now opened with `select top cell` and `edit` after `load`.
+- A contact column that Magic stores as several rectangles was read as several columns, so a drain via and a source bar landed on one column and DRC flagged the metal2 and metal3 beside them (met2.2, met3.2). Columns are now merged by their x centre.
+- Magic's DRC knows no nets, so two via pads of one net 0.1 um apart on a track were flagged as spacing errors. Pads of one net closer than 0.9 um are now joined.
+- With both input pairs in one channel and the two rows aligned, a stub from above and a stub from below met at the same x on different nets, each of which had to lie above the other. The router now slides the lower row by 0.3 um until the channel can be ordered.
+- The first build put 20.9 fF of wire on vctrl (Magic extraction of the part, cthresh 0, flattened). Its input pairs sat in the amplifier's middle channel, so the metal4 trunk between the two amplifiers ran 40 um, next to the vbn trunk. Common-centroid pairs came to 21.7 fF, because they spread each input over 12 um of track. With both pairs side by side in the bottom channel, the second amplifier flipped and the trunk next to one that ends below it, the figure fell to 16.7 fF. About 4 fF of each amplifier's share was coupling of the pair gates to their own sources and drains, through the fringe of the contact columns' metal1 and local interconnect. The pair devices now join their columns on local interconnect beyond the diffusion, with no metal1 on the columns, which leaves 14.9 fF. That is still over the part's 8 fF share.
+
 ## Top cell
 
 - A via painted as a Magic contact of the same size as the metal squares around it fails Magic's full rules (via2.4a, met3.4, via3.5, met4.3): a contact area carries no metal beyond its own edge. Every via in the channel has 0.1 um of metal around it on both layers.
