@@ -653,13 +653,15 @@ proc cp::bias {} {
             [list bpc_pull $n 2.8 1.4 1 vbpc ib_cp bpc_s] \
             [list bpc_sw $n 0.84 0.15 1 bpc_s vdda vssa] \
             [list off_vbn $n 1 0.15 1 vbn pd vssa] \
-            [list off_vbd $n 1 0.15 1 vbd pd vssa] \
+            [list off_vbd $n 1 0.15 1 vbd pd vssa]]] \
+        [list n up [list {tap} \
             [list off_vbnc $n 1 0.15 1 vbnc pd vssa] \
-            [list off_ibcp $n 1 0.15 1 ib_cp pd vssa]]] \
-        [list n up [list {tap} {*}$diodes_n [list pdb_n $n 0.42 0.15 1 pd_b pd vssa]]]]
+            [list off_ibcp $n 1 0.15 1 ib_cp pd vssa] \
+            [list pdb_n $n 0.42 0.15 1 pd_b pd vssa]]] \
+        [list n up [list {tap} {*}$diodes_n]]]
     set ports {
         {vbnc left 0} {vbp left 1} {vbpc left 1} {pd left 1} {ib_cp left 1} {vbn left 1} {vbd left 1}
-        {vdda left 2} {vssa left 2} {vbnc right 0} {vdda right 2} {vbpc right 2}
+        {vdda left 3} {vssa left 3} {vbnc right 0} {vdda right 3} {vbpc right 3}
     }
     return [block bsc_cp_pbias $rows $ports]
 }
