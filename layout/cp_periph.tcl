@@ -135,8 +135,8 @@ proc cp::lean_strip {source name geo} {
 }
 
 # ROW PLANNING
-# A row is {kind facing devices}; a device is {name model w l nf drain gate source} or {tap}. The
-# row's near line (gate side) is y = 0 and its tap strip lies on the far side.
+# A row is {kind facing devices}; a device is {name model w l nf drain gate source ?lean?} or {tap}.
+# The row's near line (gate side) is y = 0 and its tap strip lies on the far side.
 proc cp::plan_row {row x0} {
     lassign $row kind facing devices
     set s [expr {$facing eq "up" ? 1 : -1}]
