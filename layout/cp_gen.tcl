@@ -1,0 +1,575 @@
+# PHASE GENERATORS
+# Both cells are built from rows in the manner of a standard-cell row: a vssa rail with substrate
+# taps at the bottom, NMOS, a routing gap, PMOS in a shared n-well and a vdda rail with well taps on
+# top. Each logic gate is one or two columns of a PMOS above an NMOS with a common gate. Metal2
+# tracks in the gap join the gates; metal1 carries the diffusion strips to the rails and across the
+# gap. A band between two rows (and one at the array edge) makes the jogs in metal1.
+namespace eval cp {
+    variable slot 15.0
+    variable pitch 0.56             ;# metal2 track pitch in the gap, also left-edge pin pitch
+    variable jog 0.5                ;# metal1 track pitch in a band
+}
+
+# DEVICE GEOMETRY
+# A finger cell of the kit's generator without metal on its gate contacts, and where its diffusion
+# strips and gate contacts lie
+proc cp::fet {type wf nf} {
+    set name [format "gen_%s_%s_x%d" $type [string map {. p} [format %g $wf]] $nf]
+    set geo [device $name ${type}fet_01v8 w $wf l 0.15 nf $nf viagate 0]
+    set strips {}
+    foreach r [dict get $geo viali] {
+        lassign $r x1 y1 x2 y2
+        if {$y1 < 0 && $y2 > 0} {lappend strips [expr {round(($x1 + $x2) * 100.0) / 200.0}]}
+    }
+    set strips [lsort -real -unique $strips]
+    set top {}; set bottom {}
+    foreach r [dict get $geo polycont] {
+        lassign $r x1 y1 x2 y2
+        set c [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+        if {$y1 > 0} {lappend top $c} else {lappend bottom $c}
+    }
+    return [dict create name $name w $wf strips $strips top $top bottom $bottom]
+}
+
+# Gate pads of a list joined by one locali bar
+proc cp::padbar {pads x0 y0} {
+    set xs [lmap p $pads {lindex $p 0}]
+    set ya [lindex $pads 0 1]; set yb [lindex $pads 0 2]
+    rect locali [expr {$x0 + [tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$y0 + $ya}] \
+        [expr {$x0 + [tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$y0 + $yb}]
+}
+
+# ROW GATES
+# A column of PMOS p over NMOS n, centred on x, both of the same finger count. Draws the gate
+# connection and its access strip (metal1 in the gap at xa) and returns the strip positions.
+proc cp::column {R p n x xa draw} {
+    set strips [lmap s [dict get $p strips] {expr {$x + $s}}]
+    if {!$draw} {return $strips}
+    set yN [dict get $R yN]; set yP [dict get $R yP]
+    place [dict get $p name] $x $yP
+    place [dict get $n name] $x $yN
+    set ntop [dict get $n top]; set pbot [dict get $p bottom]
+    set lo [expr {$yN + [lindex $ntop 0 1]}]
+    set hi [expr {$yP + [lindex $pbot 0 2]}]
+    set right [expr {$x + [tcl::mathfunc::max {*}[lmap c [concat $ntop $pbot] {lindex $c 0}]] + 0.165}]
+    if {[llength [dict get $p strips]] > 2} {
+        # Fingers carry their contacts on alternate ends: bars on both ends and a side connector
+        set xc [expr {[lindex $strips end] + 0.34}]
+        foreach {d y0} [list $p $yP $n $yN] {
+            padbar [dict get $d top] $x $y0
+            padbar [dict get $d bottom] $x $y0
+            rect locali [expr {$x - 0.1}] [expr {$y0 + [lindex [dict get $d top] 0 1]}] [expr {$xc + 0.085}] [expr {$y0 + [lindex [dict get $d top] 0 2]}]
+            rect locali [expr {$x - 0.1}] [expr {$y0 + [lindex [dict get $d bottom] 0 1]}] [expr {$xc + 0.085}] [expr {$y0 + [lindex [dict get $d bottom] 0 2]}]
+        }
+        rect locali [expr {$xc - 0.085}] [expr {$yN + [lindex [dict get $n bottom] 0 1]}] [expr {$xc + 0.085}] [expr {$yP + [lindex [dict get $p top] 0 2]}]
+        set right [expr {$xc + 0.085}]
+    }
+    set left [expr {min($xa - 0.085, $x - 0.165)}]
+    set right [expr {max($right, $xa + 0.085)}]
+    rect locali $left $lo $right $hi
+    via mcon $xa [expr {([dict get $R yb] + [dict get $R yt]) / 2.0}]
+    rect metal1 [expr {$xa - 0.115}] [expr {[dict get $R yb] - 0.17}] [expr {$xa + 0.115}] [expr {[dict get $R yt] + 0.17}]
+    return $strips
+}
+
+# Metal1 of strip s from the device of width w (centred on y) to the rail above or below
+proc cp::torail {R s y w side} {
+    if {$side eq "up"} {
+        rect metal1 [expr {$s - 0.115}] [expr {$y + $w / 2.0 - 0.1}] [expr {$s + 0.115}] [expr {[dict get $R vdd] + 0.1}]
+    } else {
+        rect metal1 [expr {$s - 0.115}] [expr {[dict get $R vss] - 0.1}] [expr {$s + 0.115}] [expr {$y - $w / 2.0 + 0.1}]
+    }
+}
+
+# Metal1 of strip s across the gap, from the NMOS to the PMOS
+proc cp::across {R s wn wp} {
+    rect metal1 [expr {$s - 0.115}] [expr {[dict get $R yN] + $wn / 2.0 - 0.1}] [expr {$s + 0.115}] [expr {[dict get $R yP] - $wp / 2.0 + 0.1}]
+}
+
+# An inverter of nf fingers; returns its width and its pins {net x}
+proc cp::inv {R x in out wp wn nfmax draw} {
+    set nf [expr {max(1, int(ceil($wn / $nfmax - 1e-6)))}]
+    set p [fet p [expr {$wp / $nf}] $nf]
+    set n [fet n [expr {$wn / $nf}] $nf]
+    set s0 [lindex [dict get $p strips] 0]
+    set xc [expr {$x - $s0 + 0.28}]
+    set xa [expr {$xc + $s0 - 0.06}]
+    set strips [column $R $p $n $xc $xa $draw]
+    set pins [list [list $in $xa]]
+    set i 0
+    foreach s $strips {
+        if {$i % 2 == 0} {
+            if {$draw} {
+                torail $R $s [dict get $R yP] [dict get $p w] up
+                torail $R $s [dict get $R yN] [dict get $n w] down
+            }
+        } else {
+            if {$draw} {across $R $s [dict get $n w] [dict get $p w]}
+            lappend pins [list $out $s]
+        }
+        incr i
+    }
+    if {$nf == 1} {set right [expr {[lindex $strips end] + 0.2}]} else {set right [expr {[lindex $strips end] + 0.43}]}
+    return [list [expr {$right - $x}] $pins]
+}
+
+# Two-input NAND (a on the output side of the NMOS stack) or NOR (a on the output side of the
+# PMOS stack). Returns its width and pins.
+proc cp::gate2 {R kind x a b out wp wn draw} {
+    set p [fet p $wp 1]
+    set n [fet n $wn 1]
+    set s0 [lindex [dict get $p strips] 0]
+    set x1 [expr {$x - $s0 + 0.28}]
+    set x2 [expr {$x1 + 1.0}]
+    set xa1 [expr {$x1 + $s0 - 0.06}]
+    set xa2 [expr {$x2 - $s0 + 0.06}]
+    lassign [column $R $p $n $x1 $xa1 $draw] s0 s1
+    lassign [column $R $p $n $x2 $xa2 $draw] s2 s3
+    if {$draw} {
+        set yP [dict get $R yP]; set yN [dict get $R yN]
+        set hp [expr {$wp / 2.0}]; set hn [expr {$wn / 2.0}]
+        across $R $s1 $wn $wp
+        if {$kind eq "nand"} {
+            torail $R $s0 $yP $wp up
+            torail $R $s3 $yP $wp up
+            torail $R $s3 $yN $wn down
+            rect metal1 $s1 [expr {$yP - 0.1}] $s2 [expr {$yP + 0.1}]
+            # stack node below the NMOS
+            set yb [expr {$yN - $hn - 0.32}]
+            rect metal1 [expr {$s0 - 0.115}] $yb [expr {$s2 + 0.115}] [expr {$yb + 0.16}]
+            foreach s [list $s0 $s2] {rect metal1 [expr {$s - 0.115}] $yb [expr {$s + 0.115}] [expr {$yN - $hn + 0.1}]}
+        } else {
+            torail $R $s0 $yN $wn down
+            torail $R $s3 $yN $wn down
+            torail $R $s3 $yP $wp up
+            rect metal1 $s1 [expr {$yN - 0.1}] $s2 [expr {$yN + 0.1}]
+            # stack node above the PMOS
+            set yb [expr {$yP + $hp + 0.16}]
+            rect metal1 [expr {$s0 - 0.115}] $yb [expr {$s2 + 0.115}] [expr {$yb + 0.16}]
+            foreach s [list $s0 $s2] {rect metal1 [expr {$s - 0.115}] [expr {$yP + $hp - 0.1}] [expr {$s + 0.115}] [expr {$yb + 0.16}]}
+        }
+    }
+    return [list [expr {$xa2 + 0.2 - $x}] [list [list $a $xa1] [list $b $xa2] [list $out $s1]]]
+}
+
+# ROWS
+# A row is a list of gates {kind x args...}. Pass one finds the pins and the metal2 tracks; pass two
+# draws at the row's height. Each net of the row is joined by one track; a net that leaves the row
+# up or down gets a via on one of its strips at the top or bottom level of the gap.
+proc cp::rowgates {R gates draw} {
+    set pins {}
+    foreach g $gates {
+        set args [lassign $g kind x]
+        switch $kind {
+            inv {lassign [inv $R $x {*}$args $draw] w p}
+            nand - nor {lassign [gate2 $R $kind $x {*}$args $draw] w p}
+        }
+        lappend pins {*}$p
+    }
+    return $pins
+}
+
+# Width of a gate as placed
+proc cp::gatewidth {g} {
+    set args [lassign $g kind]
+    set R [dict create]
+    switch $kind {
+        inv {return [lindex [inv $R 0 {*}$args 0] 0]}
+        default {return [lindex [gate2 $R $kind 0 {*}$args 0] 0]}
+    }
+}
+
+# Left-edge track assignment of intervals {net lo hi}; returns net -> track
+proc cp::tracks {intervals {space 0.6}} {
+    set ends {}
+    set out [dict create]
+    foreach iv [lsort -real -index 1 $intervals] {
+        lassign $iv net lo hi
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + $space > $lo} {incr t}
+        if {$t == [llength $ends]} {lappend ends $hi} else {lset ends $t $hi}
+        dict set out $net $t
+    }
+    return $out
+}
+
+# Build a row with its bottom at y0. wide: finger limits {wp wn}. left: nets that end on the left
+# edge. up/down: net -> x wanted for the vertical. Returns the row's geometry and the x of each
+# vertical.
+proc cp::row {y0 x1 x2 gates wp wn left up down draw} {
+    variable pitch
+    set pins [rowgates [dict create] $gates 0]
+    set bynet [dict create]
+    foreach p $pins {dict lappend bynet [lindex $p 0] [lindex $p 1]}
+    foreach net $left {dict lappend bynet $net -1}
+
+    # Track intervals
+    set ivs {}
+    dict for {net xs} $bynet {
+        if {[llength $xs] < 2} continue
+        set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
+        if {$lo < 0} {set lo 0}
+        lappend ivs [list $net $lo $hi]
+    }
+    set track [tracks $ivs]
+    set T [expr {[llength $ivs] ? [tcl::mathfunc::max {*}[dict values $track]] + 1 : 0}]
+
+    # Heights
+    set yN [expr {$y0 + 1.15 + $wn / 2.0}]
+    set yb [expr {$yN + $wn / 2.0 + 0.35}]
+    set yt [expr {$yb + $pitch * ($T + 1)}]
+    set yP [expr {$yt + 0.35 + $wp / 2.0}]
+    set vdd [expr {$yP + $wp / 2.0 + 0.55}]
+    set R [dict create y0 $y0 vss [expr {$y0 + 0.6}] yN $yN yb $yb yt $yt yP $yP vdd $vdd top [expr {$vdd + 0.7}]]
+
+    # Verticals: the pin nearest the wanted x
+    set vert [dict create up {} down {}]
+    foreach {side req} [list up $up down $down] {
+        dict for {net want} $req {
+            set best {}
+            foreach xp [dict get $bynet $net] {
+                if {$xp < 0} continue
+                if {$best eq "" || abs($xp - $want) < abs($best - $want)} {set best $xp}
+            }
+            dict set vert $side $net $best
+        }
+    }
+    if {!$draw} {return [list $R $vert]}
+
+    # Rails, taps and well
+    rect metal1 $x1 $y0 $x2 [dict get $R vss]
+    rect psubdiff [expr {$x1 + 0.2}] [expr {$y0 + 0.12}] [expr {$x2 - 0.2}] [expr {$y0 + 0.48}]
+    rect psubdiffcont [expr {$x1 + 0.4}] [expr {$y0 + 0.215}] [expr {$x2 - 0.4}] [expr {$y0 + 0.385}]
+    rect locali [expr {$x1 + 0.3}] [expr {$y0 + 0.13}] [expr {$x2 - 0.3}] [expr {$y0 + 0.47}]
+    rect mcon [expr {$x1 + 0.4}] [expr {$y0 + 0.215}] [expr {$x2 - 0.4}] [expr {$y0 + 0.385}]
+    rect metal1 $x1 $vdd $x2 [expr {$vdd + 0.6}]
+    rect nsubdiff [expr {$x1 + 0.2}] [expr {$vdd + 0.12}] [expr {$x2 - 0.2}] [expr {$vdd + 0.48}]
+    rect nsubdiffcont [expr {$x1 + 0.4}] [expr {$vdd + 0.215}] [expr {$x2 - 0.4}] [expr {$vdd + 0.385}]
+    rect locali [expr {$x1 + 0.3}] [expr {$vdd + 0.13}] [expr {$x2 - 0.3}] [expr {$vdd + 0.47}]
+    rect mcon [expr {$x1 + 0.4}] [expr {$vdd + 0.215}] [expr {$x2 - 0.4}] [expr {$vdd + 0.385}]
+    rect nwell $x1 [expr {$yt - 0.2}] $x2 [expr {$vdd + 0.7}]
+
+    rowgates $R $gates 1
+
+    # Tracks and their vias
+    dict for {net t} $track {
+        set y [expr {$yb + $pitch * ($t + 1)}]
+        set xs [dict get $bynet $net]
+        set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
+        if {$lo < 0} {
+            set lo 0
+            pin $net metal2 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
+        }
+        rect metal2 $lo [expr {$y - 0.07}] $hi [expr {$y + 0.07}]
+        foreach xp $xs {if {$xp >= 0} {via 1 $xp $y}}
+    }
+    dict for {net xp} [dict get $vert up] {via 1 $xp $yt}
+    dict for {net xp} [dict get $vert down] {via 1 $xp $yb}
+    return [list $R $vert]
+}
+
+# BANDS
+# Jogs between an upper and a lower vertical of one net, in metal1 tracks. A net whose upper
+# vertical stands over another's lower vertical takes the higher track.
+proc cp::bandtracks {reqs} {
+    variable jog
+    set nets [dict keys $reqs]
+    set above [dict create]
+    foreach a $nets {
+        dict set above $a {}
+        foreach b $nets {
+            if {$a eq $b} continue
+            if {abs([lindex [dict get $reqs $b] 0] - [lindex [dict get $reqs $a] 1]) < 0.5} {dict lappend above $a $b}
+        }
+    }
+
+    # Order from the top, then pack each net on the highest track below everything it must be under
+    set order {}
+    set left $nets
+    while {[llength $left]} {
+        set picked ""
+        foreach a $left {
+            set ok 1
+            foreach b [dict get $above $a] {if {$b in $left} {set ok 0}}
+            if {$ok} {set picked $a; break}
+        }
+        if {$picked eq ""} {error "band: cyclic jogs among $left"}
+        lappend order $picked
+        set left [lsearch -all -inline -not -exact $left $picked]
+    }
+    set track [dict create]
+    set used {}
+    foreach a $order {
+        lassign [dict get $reqs $a] xu xd
+        set lo [expr {min($xu, $xd)}]; set hi [expr {max($xu, $xd)}]
+        set t 0
+        foreach b [dict get $above $a] {set t [expr {max($t, [dict get $track $b] + 1)}]}
+        while 1 {
+            set free 1
+            foreach u $used {
+                lassign $u tu ulo uhi
+                if {$tu == $t && $lo < $uhi + 0.5 && $hi > $ulo - 0.5} {set free 0}
+            }
+            if {$free} break
+            incr t
+        }
+        dict set track $a $t
+        lappend used [list $t $lo $hi]
+    }
+    return $track
+}
+
+# Height of a band's tracks
+proc cp::bandheight {reqs} {
+    variable jog
+    if {![dict size $reqs]} {return 0.6}
+    set track [bandtracks $reqs]
+    return [expr {$jog * ([tcl::mathfunc::max {*}[dict values $track]] + 2)}]
+}
+
+# Draw a band from y0 to y1: reqs net -> {xu xd}, with the upper verticals reaching yu and the lower
+# ones yd
+proc cp::band {reqs y1 yu yd} {
+    variable jog
+    if {![dict size $reqs]} return
+    set track [bandtracks $reqs]
+    dict for {net t} $track {
+        lassign [dict get $reqs $net] xu xd
+        set y [expr {$y1 - $jog * ($t + 1)}]
+        rect metal2 [expr {$xu - 0.07}] $y [expr {$xu + 0.07}] $yu
+        rect metal2 [expr {$xd - 0.07}] $yd [expr {$xd + 0.07}] $y
+        if {abs($xu - $xd) < 0.5} {
+            rect metal2 [expr {min($xu, $xd) - 0.07}] [expr {$y - 0.07}] [expr {max($xu, $xd) + 0.07}] [expr {$y + 0.07}]
+        } else {
+            rect metal1 [expr {min($xu, $xd)}] [expr {$y - 0.07}] [expr {max($xu, $xd)}] [expr {$y + 0.07}]
+            via 1 $xu $y
+            via 1 $xd $y
+        }
+    }
+}
+
+# GENERATORS
+# Widths of the pump's devices, read from its netlist
+proc cp::widths {} {
+    variable widths
+    if {[info exists widths]} {return $widths}
+    variable netlist
+    set widths [dict create]
+    set fh [open $netlist]
+    while {[gets $fh line] >= 0} {
+        if {[regexp {^(xm\S+) .* w=([0-9.]+) } $line -> name w]} {dict set widths $name $w}
+    }
+    close $fh
+    return $widths
+}
+
+proc cp::w {name} {
+    return [dict get [widths] $name]
+}
+
+# One segment's generator as two rows of gates from x: the chains (row A) and the logic (row B).
+# side p makes the up generator with its enable and code inverter, side q the dn generator.
+proc cp::generator {side k x} {
+    set in [expr {$side eq "p" ? "up_i" : "dn_i"}]
+    set inb [expr {$side eq "p" ? "upb_i" : "dnb_i"}]
+    set logic {}
+    if {$side eq "p"} {
+        lappend logic [list nand code$k en eb$k [w xmen${k}pa] [w xmen${k}na]]
+        lappend logic [list inv eb$k e$k [w xmei${k}p] [w xmei${k}n] 1.0]
+        lappend logic [list inv code$k codeb$k [w xmcb${k}p] [w xmcb${k}n] 1.0]
+    }
+    lappend logic [list nand $in e$k ${side}p$k [w xm${side}p${k}p1] [w xm${side}p${k}n1]]
+    lappend logic [list nor eb$k $inb ${side}q$k [w xm${side}q${k}p2] [w xm${side}q${k}n2]]
+    lappend logic [list nand ${side}p$k ${side}y$k ${side}x$k [w xm${side}x${k}p1] [w xm${side}x${k}n1]]
+    lappend logic [list nand ${side}q$k ${side}x$k ${side}y$k [w xm${side}y${k}p1] [w xm${side}y${k}n1]]
+
+    set chains {}
+    set stages [expr {$side eq "p" ? 3 : 2}]
+    set outs [expr {$side eq "p" ? {pg_out pg_dump} : {ng_out ng_dump}}]
+    foreach c {x y} out $outs {
+        set net ${side}$c$k
+        for {set d 1} {$d <= $stages} {incr d} {
+            set next [expr {$d == $stages ? "$out$k" : "${side}${c}_d$d$k"}]
+            set dev xm${side}$c${k}d$d
+            lappend chains [list inv $net $next [w ${dev}p] [w ${dev}n] 2.0]
+            set net $next
+        }
+    }
+    return [list [pack $chains $x] [pack $logic $x]]
+}
+
+# Gates placed left to right from x with a fixed space
+proc cp::pack {gates x} {
+    set out {}
+    foreach g $gates {
+        set args [lassign $g kind]
+        lappend out [list $kind $x {*}$args]
+        set x [expr {$x + [gatewidth $g] + 0.3}]
+    }
+    return $out
+}
+
+proc cp::rightmost {gates} {
+    set x 0
+    foreach g $gates {
+        set args [lassign $g kind gx]
+        set x [expr {max($x, $gx + [gatewidth [list $kind {*}$args]])}]
+    }
+    return $x
+}
+
+# Input buffers of net a and its complement as two inverters each
+proc cp::buffers {a x} {
+    set gates {}
+    foreach net [list $a ${a}b] {
+        lappend gates [list inv $net ${net}_a [w xmin1${net}p] [w xmin1${net}n] 1.0]
+        lappend gates [list inv ${net}_a ${net}_i [w xmin2${net}p] [w xmin2${net}n] 1.0]
+    }
+    return [pack $gates $x]
+}
+
+# A vertical strap of a rail net over every rail of that net, with the pin on the edge at y
+proc cp::strap {net x y1 y2 rails edge} {
+    rect metal2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2
+    foreach r $rails {via 1 $x [expr {$r + 0.3}]}
+    if {$edge eq "bottom"} {
+        pin $net metal2 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$y1 + 1.0}]
+    } else {
+        pin $net metal2 [expr {$x - 0.2}] [expr {$y2 - 1.0}] [expr {$x + 0.2}] $y2
+    }
+}
+
+# Build either cell. The chain row faces the array, so gtop stacks edge band, chains, band, logic,
+# and gbot stacks logic, band, chains, edge band.
+proc cp::build {cell side} {
+    variable slot
+    set chains {}; set logic {}
+    for {set k 0} {$k < 6} {incr k} {
+        lassign [generator $side $k [expr {$slot * $k + 0.3}]] a b
+        if {[rightmost $a] > $slot * ($k + 1) - 1.2 || [rightmost $b] > $slot * ($k + 1) - 0.3} {
+            error "segment $k does not fit its slot"
+        }
+        lappend chains {*}$a; lappend logic {*}$b
+    }
+    set inputs [buffers [expr {$side eq "p" ? "up" : "dn"}] [expr {$slot * 6 + 0.3}]]
+    lappend logic {*}$inputs
+    set width [expr {[rightmost $inputs] + 1.8}]
+    set xvdd [expr {$width - 1.1}]; set xvss [expr {$width - 0.5}]
+    set in [expr {$side eq "p" ? "up" : "dn"}]
+    set outs [expr {$side eq "p" ? {pg_out pg_dump} : {ng_out ng_dump}}]
+
+    # Wanted verticals
+    set aup [dict create]; set adown [dict create]; set bup [dict create]; set bdown [dict create]
+    set left {}
+    for {set k 0} {$k < 6} {incr k} {
+        set x0 [expr {$slot * $k}]
+        lappend left e$k eb$k
+        if {$side eq "p"} {lappend left code$k}
+        foreach c {x y} {
+            dict set [expr {$side eq "p" ? "bdown" : "bup"}] $side$c$k $x0
+            dict set [expr {$side eq "p" ? "aup" : "adown"}] $side$c$k $x0
+        }
+        dict set [expr {$side eq "p" ? "adown" : "aup"}] [lindex $outs 0]$k [expr {$x0 + 5.0}]
+        dict set [expr {$side eq "p" ? "adown" : "aup"}] [lindex $outs 1]$k [expr {$x0 + 7.5}]
+        if {$side eq "p"} {dict set bdown codeb$k [expr {$x0 + $slot}]}
+    }
+    if {$side eq "p"} {
+        lappend left en
+        dict set bup $in 1e9; dict set bup ${in}b 1e9
+    } else {
+        dict set bdown $in 1e9; dict set bdown ${in}b 1e9
+    }
+
+    # Pass one: pins of the verticals, then the bands
+    lassign [row 0 0 $width $chains 4.8 2.0 {} $aup $adown 0] RA va
+    lassign [row 0 0 $width $logic 2.4 1.0 $left $bup $bdown 0] RB vb
+    set mid [dict create]; set edge [dict create]
+    for {set k 0} {$k < 6} {incr k} {
+        set x0 [expr {$slot * $k}]
+        foreach c {x y} {
+            set net $side$c$k
+            if {$side eq "p"} {
+                dict set mid $net [list [dict get $vb down $net] [dict get $va up $net]]
+            } else {
+                dict set mid $net [list [dict get $va down $net] [dict get $vb up $net]]
+            }
+        }
+        foreach out $outs pinx [list [expr {$x0 + 5.0}] [expr {$x0 + 7.5}]] {
+            if {$side eq "p"} {
+                dict set edge $out$k [list [dict get $va down $out$k] $pinx]
+            } else {
+                dict set edge $out$k [list $pinx [dict get $va up $out$k]]
+            }
+        }
+        if {$side eq "p"} {
+            set pass [expr {$x0 + $slot - 0.7}]
+            dict set mid codeb$k [list [dict get $vb down codeb$k] $pass]
+            dict set edge codeb$k [list $pass [expr {$x0 + 10.0}]]
+        }
+    }
+    set hmid [bandheight $mid]
+    set hedge [expr {[bandheight $edge] + 1.0}]
+    set ha [expr {[dict get $RA top] - [dict get $RA y0]}]
+    set hb [expr {[dict get $RB top] - [dict get $RB y0]}]
+
+    # Pass two, on an empty cell even if an older one was loaded from disk
+    begin $cell
+    box values -1000000 -1000000 1000000 1000000
+    select area
+    delete
+    select clear
+    if {$side eq "p"} {
+        set ya $hedge; set yb [expr {$ya + $ha + $hmid}]
+    } else {
+        set yb 0; set ya [expr {$hb + $hmid}]
+    }
+    lassign [row $ya 0 $width $chains 4.8 2.0 {} $aup $adown 1] RA va
+    lassign [row $yb 0 $width $logic 2.4 1.0 $left $bup $bdown 1] RB vb
+    set height [expr {$side eq "p" ? [dict get $RB top] : [dict get $RA top] + $hedge}]
+    if {$side eq "p"} {
+        band $mid [dict get $RB y0] [dict get $RB yb] [dict get $RA yt]
+        band $edge [dict get $RA y0] [dict get $RA yb] 0
+        dict for {net x} [dict get $vb up] {
+            rect metal2 [expr {$x - 0.07}] [dict get $RB yt] [expr {$x + 0.07}] $height
+            pin $net metal2 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
+        }
+        for {set k 0} {$k < 6} {incr k} {
+            set pass [lindex [dict get $mid codeb$k] 1]
+            rect metal2 [expr {$pass - 0.07}] [expr {[dict get $RA y0] - 0.5}] [expr {$pass + 0.07}] [expr {[dict get $RA top] + 0.5}]
+        }
+        dict for {net req} $edge {
+            set x [lindex $req 1]
+            pin $net metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+        }
+    } else {
+        band $mid [dict get $RA y0] [dict get $RA yb] [dict get $RB yt]
+        band $edge [expr {$height - 1.0}] $height [dict get $RA yt]
+        dict for {net x} [dict get $vb down] {
+            rect metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] [dict get $RB yb]
+            pin $net metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
+        }
+        dict for {net req} $edge {
+            set x [lindex $req 0]
+            pin $net metal2 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
+        }
+    }
+
+    # Rail straps on the right
+    set vdds [list [dict get $RA vdd] [dict get $RB vdd]]
+    set vsss [list [dict get $RA y0] [dict get $RB y0]]
+    set edge [expr {$side eq "p" ? "bottom" : "top"}]
+    strap vdda $xvdd 0 $height $vdds $edge
+    strap vssa $xvss 0 $height $vsss $edge
+    save $cell
+    return [list $width $height]
+}
+
+proc cp::gtop {} {
+    return [build bsc_cp_gtop p]
+}
+
+proc cp::gbot {} {
+    return [build bsc_cp_gbot q]
+}
+
+set cp::netlist [file join [file dirname [file normalize [info script]]] .. spice bsc_cp.spice]
