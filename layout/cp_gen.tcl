@@ -193,23 +193,17 @@ proc cp::tracks {intervals {space 0.6}} {
     return $out
 }
 
-# Build a row with its bottom at y0. wide: finger limits {wp wn}. left: nets that end on the left
-# edge. up/down: net -> x wanted for the vertical. Returns the row's geometry and the x of each
-# vertical.
-proc cp::row {y0 x1 x2 gates wp wn left up down draw} {
+# Build a row with its bottom at y0. wp, wn: the widest fingers. up/down: net -> x wanted for the
+# vertical. Returns the row's geometry and the x of each vertical.
+proc cp::row {y0 x1 x2 gates wp wn up down draw} {
     variable pitch
     set pins [rowgates [dict create] $gates 0]
     set bynet [dict create]
     foreach p $pins {dict lappend bynet [lindex $p 0] [lindex $p 1]}
-    foreach net $left {dict lappend bynet $net -1}
-
-    # Track intervals
     set ivs {}
     dict for {net xs} $bynet {
         if {[llength $xs] < 2} continue
-        set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
-        if {$lo < 0} {set lo 0}
-        lappend ivs [list $net $lo $hi]
+        lappend ivs [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set track [tracks $ivs]
     set T [expr {[llength $ivs] ? [tcl::mathfunc::max {*}[dict values $track]] + 1 : 0}]
@@ -228,7 +222,6 @@ proc cp::row {y0 x1 x2 gates wp wn left up down draw} {
         dict for {net want} $req {
             set best {}
             foreach xp [dict get $bynet $net] {
-                if {$xp < 0} continue
                 if {$best eq "" || abs($xp - $want) < abs($best - $want)} {set best $xp}
             }
             dict set vert $side $net $best
@@ -255,13 +248,8 @@ proc cp::row {y0 x1 x2 gates wp wn left up down draw} {
     dict for {net t} $track {
         set y [expr {$yb + $pitch * ($t + 1)}]
         set xs [dict get $bynet $net]
-        set lo [tcl::mathfunc::min {*}$xs]; set hi [tcl::mathfunc::max {*}$xs]
-        if {$lo < 0} {
-            set lo 0
-            pin $net metal2 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
-        }
-        rect metal2 $lo [expr {$y - 0.07}] $hi [expr {$y + 0.07}]
-        foreach xp $xs {if {$xp >= 0} {via 1 $xp $y}}
+        rect metal2 [tcl::mathfunc::min {*}$xs] [expr {$y - 0.07}] [tcl::mathfunc::max {*}$xs] [expr {$y + 0.07}]
+        foreach xp $xs {via 1 $xp $y}
     }
     dict for {net xp} [dict get $vert up] {via 1 $xp $yt}
     dict for {net xp} [dict get $vert down] {via 1 $xp $yb}
@@ -348,6 +336,35 @@ proc cp::band {reqs y1 yu yd} {
     }
 }
 
+# The control bus: metal1 lines from the left edge pins to their drops, a line a net, with a
+# shield tied to the rail between the segments' groups. Lines are counted from the row (at y0) in
+# direction dir (1 up, -1 down); rail: y of the rail the shields are tied to. Returns the far edge.
+proc cp::bus {lines drops y0 dir yrow rail} {
+    variable pitch
+    set i 0
+    foreach line $lines {
+        set y [expr {$y0 + $dir * (0.5 + $pitch * $i)}]
+        incr i
+        lassign $line net xend
+        if {$net in {vdda vssa}} {
+            rect metal1 0.3 [expr {$y - 0.07}] $xend [expr {$y + 0.07}]
+            via 1 $xend $y
+            via 1 $xend $rail
+            rect metal2 [expr {$xend - 0.07}] [expr {min($y, $rail)}] [expr {$xend + 0.07}] [expr {max($y, $rail)}]
+            continue
+        }
+        set xs [dict get $drops $net]
+        rect metal1 0.5 [expr {$y - 0.07}] [tcl::mathfunc::max {*}$xs] [expr {$y + 0.07}]
+        via 1 0.5 $y
+        pin $net metal2 0 [expr {$y - 0.2}] 1.0 [expr {$y + 0.2}]
+        foreach x $xs {
+            via 1 $x $y
+            rect metal2 [expr {$x - 0.07}] [expr {min($y, $yrow)}] [expr {$x + 0.07}] [expr {max($y, $yrow)}]
+        }
+    }
+    return [expr {$y0 + $dir * ($pitch * $i + 0.5)}]
+}
+
 # GENERATORS
 # Widths of the pump's devices, read from its netlist
 proc cp::widths {} {
@@ -374,7 +391,7 @@ proc cp::generator {side k x} {
     set inb [expr {$side eq "p" ? "upb_i" : "dnb_i"}]
     set logic {}
     if {$side eq "p"} {
-        lappend logic [list nand code$k en eb$k [w xmen${k}pa] [w xmen${k}na]]
+        lappend logic [list nand code$k en@$k eb$k [w xmen${k}pa] [w xmen${k}na]]
         lappend logic [list inv eb$k e$k [w xmei${k}p] [w xmei${k}n] 1.0]
         lappend logic [list inv code$k codeb$k [w xmcb${k}p] [w xmcb${k}n] 1.0]
     }
@@ -383,17 +400,21 @@ proc cp::generator {side k x} {
     lappend logic [list nand ${side}p$k ${side}y$k ${side}x$k [w xm${side}x${k}p1] [w xm${side}x${k}n1]]
     lappend logic [list nand ${side}q$k ${side}x$k ${side}y$k [w xm${side}y${k}p1] [w xm${side}y${k}n1]]
 
+    # The two last stages side by side, next to their pins
     set chains {}
     set stages [expr {$side eq "p" ? 3 : 2}]
     set outs [expr {$side eq "p" ? {pg_out pg_dump} : {ng_out ng_dump}}]
     foreach c {x y} out $outs {
         set net ${side}$c$k
+        set chain {}
         for {set d 1} {$d <= $stages} {incr d} {
             set next [expr {$d == $stages ? "$out$k" : "${side}${c}_d$d$k"}]
             set dev xm${side}$c${k}d$d
-            lappend chains [list inv $net $next [w ${dev}p] [w ${dev}n] 2.0]
+            lappend chain [list inv $net $next [w ${dev}p] [w ${dev}n] 2.0]
             set net $next
         }
+        if {$c eq "y"} {set chain [lreverse $chain]}
+        lappend chains {*}$chain
     }
     return [list [pack $chains $x] [pack $logic $x]]
 }
@@ -404,7 +425,7 @@ proc cp::pack {gates x} {
     foreach g $gates {
         set args [lassign $g kind]
         lappend out [list $kind $x {*}$args]
-        set x [expr {$x + [gatewidth $g] + 0.3}]
+        set x [expr {$x + [gatewidth $g] + 0.2}]
     }
     return $out
 }
@@ -439,76 +460,93 @@ proc cp::strap {net x y1 y2 rails edge} {
     }
 }
 
-# Build either cell. The chain row faces the array, so gtop stacks edge band, chains, band, logic,
-# and gbot stacks logic, band, chains, edge band.
+# Build either cell. The chain row faces the array and the bus faces away from it, so gtop stacks
+# edge band, chains, band, logic and bus from the bottom, and gbot the same from the top.
 proc cp::build {cell side} {
     variable slot
     set chains {}; set logic {}
     for {set k 0} {$k < 6} {incr k} {
         lassign [generator $side $k [expr {$slot * $k + 0.3}]] a b
-        if {[rightmost $a] > $slot * ($k + 1) - 1.2 || [rightmost $b] > $slot * ($k + 1) - 0.3} {
+        if {[rightmost $a] > $slot * ($k + 1) - 1.2 || [rightmost $b] > $slot * ($k + 1) - 1.2} {
             error "segment $k does not fit its slot"
         }
         lappend chains {*}$a; lappend logic {*}$b
     }
-    set inputs [buffers [expr {$side eq "p" ? "up" : "dn"}] [expr {$slot * 6 + 0.3}]]
+    set in [expr {$side eq "p" ? "up" : "dn"}]
+    set inputs [buffers $in [expr {$slot * 6 + 0.3}]]
     lappend logic {*}$inputs
     set width [expr {[rightmost $inputs] + 1.8}]
-    set xvdd [expr {$width - 1.1}]; set xvss [expr {$width - 0.5}]
-    set in [expr {$side eq "p" ? "up" : "dn"}]
     set outs [expr {$side eq "p" ? {pg_out pg_dump} : {ng_out ng_dump}}]
+    set top [expr {$side eq "p"}]
 
-    # Wanted verticals
+    # Verticals wanted: chain inputs between the rows, outputs to the array edge, controls to the bus
     set aup [dict create]; set adown [dict create]; set bup [dict create]; set bdown [dict create]
-    set left {}
+    set toarray [expr {$top ? "adown" : "aup"}]
+    set fromlogic [expr {$top ? "bdown" : "bup"}]
+    set tochains [expr {$top ? "aup" : "adown"}]
+    set tobus [expr {$top ? "bup" : "bdown"}]
+    set lines {}
+    set controls [expr {$top ? {e eb code} : {e eb}}]
     for {set k 0} {$k < 6} {incr k} {
         set x0 [expr {$slot * $k}]
-        lappend left e$k eb$k
-        if {$side eq "p"} {lappend left code$k}
         foreach c {x y} {
-            dict set [expr {$side eq "p" ? "bdown" : "bup"}] $side$c$k $x0
-            dict set [expr {$side eq "p" ? "aup" : "adown"}] $side$c$k $x0
+            dict set $fromlogic $side$c$k $x0
+            dict set $tochains $side$c$k $x0
         }
-        dict set [expr {$side eq "p" ? "adown" : "aup"}] [lindex $outs 0]$k [expr {$x0 + 5.0}]
-        dict set [expr {$side eq "p" ? "adown" : "aup"}] [lindex $outs 1]$k [expr {$x0 + 7.5}]
-        if {$side eq "p"} {dict set bdown codeb$k [expr {$x0 + $slot}]}
+        dict set $toarray [lindex $outs 0]$k [expr {$x0 + 5.0}]
+        dict set $toarray [lindex $outs 1]$k [expr {$x0 + 7.5}]
+        if {$top} {
+            dict set bdown codeb$k [expr {$x0 + $slot}]
+            dict set bup en@$k $x0
+        }
+        if {$k > 0} {lappend lines [list [expr {$top ? "vdda" : "vssa"}] [expr {$x0 - 0.7}]]}
+        foreach c $controls {
+            dict set $tobus $c$k [expr {$x0 + 7.5}]
+            lappend lines [list $c$k]
+        }
     }
-    if {$side eq "p"} {
-        lappend left en
+    if {$top} {
+        set lines [linsert $lines 0 en]
         dict set bup $in 1e9; dict set bup ${in}b 1e9
     } else {
         dict set bdown $in 1e9; dict set bdown ${in}b 1e9
     }
 
     # Pass one: pins of the verticals, then the bands
-    lassign [row 0 0 $width $chains 4.8 2.0 {} $aup $adown 0] RA va
-    lassign [row 0 0 $width $logic 2.4 1.0 $left $bup $bdown 0] RB vb
+    lassign [row 0 0 $width $chains 4.8 2.0 $aup $adown 0] RA va
+    lassign [row 0 0 $width $logic 2.4 1.0 $bup $bdown 0] RB vb
     set mid [dict create]; set edge [dict create]
     for {set k 0} {$k < 6} {incr k} {
         set x0 [expr {$slot * $k}]
         foreach c {x y} {
             set net $side$c$k
-            if {$side eq "p"} {
+            if {$top} {
                 dict set mid $net [list [dict get $vb down $net] [dict get $va up $net]]
             } else {
                 dict set mid $net [list [dict get $va down $net] [dict get $vb up $net]]
             }
         }
         foreach out $outs pinx [list [expr {$x0 + 5.0}] [expr {$x0 + 7.5}]] {
-            if {$side eq "p"} {
+            if {$top} {
                 dict set edge $out$k [list [dict get $va down $out$k] $pinx]
             } else {
                 dict set edge $out$k [list $pinx [dict get $va up $out$k]]
             }
         }
-        if {$side eq "p"} {
+        if {$top} {
             set pass [expr {$x0 + $slot - 0.7}]
             dict set mid codeb$k [list [dict get $vb down codeb$k] $pass]
             dict set edge codeb$k [list $pass [expr {$x0 + 10.0}]]
         }
     }
+    set drops [dict create]
+    dict for {net x} [dict get $vb [expr {$top ? "up" : "down"}]] {
+        if {$net in [list $in ${in}b]} continue
+        dict lappend drops [lindex [split $net @] 0] $x
+    }
     set hmid [bandheight $mid]
     set hedge [expr {[bandheight $edge] + 1.0}]
+    set hbus [expr {[llength $lines] * 0.56 + 1.0}]
     set ha [expr {[dict get $RA top] - [dict get $RA y0]}]
     set hb [expr {[dict get $RB top] - [dict get $RB y0]}]
 
@@ -518,18 +556,19 @@ proc cp::build {cell side} {
     select area
     delete
     select clear
-    if {$side eq "p"} {
+    if {$top} {
         set ya $hedge; set yb [expr {$ya + $ha + $hmid}]
     } else {
-        set yb 0; set ya [expr {$hb + $hmid}]
+        set yb $hbus; set ya [expr {$yb + $hb + $hmid}]
     }
-    lassign [row $ya 0 $width $chains 4.8 2.0 {} $aup $adown 1] RA va
-    lassign [row $yb 0 $width $logic 2.4 1.0 $left $bup $bdown 1] RB vb
-    set height [expr {$side eq "p" ? [dict get $RB top] : [dict get $RA top] + $hedge}]
-    if {$side eq "p"} {
+    lassign [row $ya 0 $width $chains 4.8 2.0 $aup $adown 1] RA va
+    lassign [row $yb 0 $width $logic 2.4 1.0 $bup $bdown 1] RB vb
+    if {$top} {
+        set height [bus $lines $drops [dict get $RB top] 1 [dict get $RB yt] [expr {[dict get $RB vdd] + 0.3}]]
         band $mid [dict get $RB y0] [dict get $RB yb] [dict get $RA yt]
         band $edge [dict get $RA y0] [dict get $RA yb] 0
-        dict for {net x} [dict get $vb up] {
+        foreach net [list $in ${in}b] {
+            set x [dict get $vb up $net]
             rect metal2 [expr {$x - 0.07}] [dict get $RB yt] [expr {$x + 0.07}] $height
             pin $net metal2 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
         }
@@ -542,9 +581,12 @@ proc cp::build {cell side} {
             pin $net metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
         }
     } else {
+        set height [expr {[dict get $RA top] + $hedge}]
+        bus $lines $drops [dict get $RB y0] -1 [dict get $RB yb] [expr {[dict get $RB y0] + 0.3}]
         band $mid [dict get $RA y0] [dict get $RA yb] [dict get $RB yt]
         band $edge [expr {$height - 1.0}] $height [dict get $RA yt]
-        dict for {net x} [dict get $vb down] {
+        foreach net [list $in ${in}b] {
+            set x [dict get $vb down $net]
             rect metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] [dict get $RB yb]
             pin $net metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
         }
@@ -555,11 +597,11 @@ proc cp::build {cell side} {
     }
 
     # Rail straps on the right
-    set vdds [list [dict get $RA vdd] [dict get $RB vdd]]
-    set vsss [list [dict get $RA y0] [dict get $RB y0]]
-    set edge [expr {$side eq "p" ? "bottom" : "top"}]
-    strap vdda $xvdd 0 $height $vdds $edge
-    strap vssa $xvss 0 $height $vsss $edge
+    set rails [list [dict get $RA vdd] [dict get $RB vdd]]
+    set grounds [list [dict get $RA y0] [dict get $RB y0]]
+    set edge [expr {$top ? "bottom" : "top"}]
+    strap vdda [expr {$width - 1.1}] 0 $height $rails $edge
+    strap vssa [expr {$width - 0.5}] 0 $height $grounds $edge
     save $cell
     return [list $width $height]
 }
