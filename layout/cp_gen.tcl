@@ -12,12 +12,12 @@ namespace eval cp {
 
 # DEVICE GEOMETRY
 # A finger cell of the kit's generator without metal on its gate contacts, and where its diffusion
-# strips and gate contacts lie
-proc cp::fet {type wf nf} {
-    set name [format "gen_%s_%s_x%d" $type [string map {. p} [format %g $wf]] $nf]
-    set geo [device $name ${type}fet_01v8 w $wf l 0.15 nf $nf viagate 0]
+# strips and gate contacts lie. bare: no metal1 on the drain strips either (strips 0, 2, ...).
+proc cp::fet {type wf nf {bare 0}} {
+    set name [format "gen_%s_%s_x%d%s" $type [string map {. p} [format %g $wf]] $nf [expr {$bare ? "_b" : ""}]]
+    set geo [device $name ${type}fet_01v8 w $wf l 0.15 nf $nf viagate 0 viadrn [expr {$bare ? 0 : 100}]]
     set strips {}
-    foreach r [dict get $geo viali] {
+    foreach r [dict get $geo ${type}diffc] {
         lassign $r x1 y1 x2 y2
         if {$y1 < 0 && $y2 > 0} {lappend strips [expr {round(($x1 + $x2) * 100.0) / 200.0}]}
     }
@@ -31,42 +31,34 @@ proc cp::fet {type wf nf} {
     return [dict create name $name w $wf strips $strips top $top bottom $bottom]
 }
 
-# Gate pads of a list joined by one locali bar
-proc cp::padbar {pads x0 y0} {
-    set xs [lmap p $pads {lindex $p 0}]
-    set ya [lindex $pads 0 1]; set yb [lindex $pads 0 2]
-    rect locali [expr {$x0 + [tcl::mathfunc::min {*}$xs] - 0.165}] [expr {$y0 + $ya}] \
-        [expr {$x0 + [tcl::mathfunc::max {*}$xs] + 0.165}] [expr {$y0 + $yb}]
-}
-
 # ROW GATES
-# A column of PMOS p over NMOS n, centred on x, both of the same finger count. Draws the gate
-# connection and its access strip (metal1 in the gap at xa) and returns the strip positions.
+# A column of PMOS p over NMOS n, centred on x, both of the same finger count. The gate contacts
+# of each end are joined by a locali bar, the bars in the gap by a locali strip under the access
+# strip (metal1 at xa), and for fingers with alternate contacts the outer bars by a connector on
+# the right. The locali stays off the output strips to keep the Miller load low.
 proc cp::column {R p n x xa draw} {
     set strips [lmap s [dict get $p strips] {expr {$x + $s}}]
     if {!$draw} {return $strips}
     set yN [dict get $R yN]; set yP [dict get $R yP]
     place [dict get $p name] $x $yP
     place [dict get $n name] $x $yN
-    set ntop [dict get $n top]; set pbot [dict get $p bottom]
-    set lo [expr {$yN + [lindex $ntop 0 1]}]
-    set hi [expr {$yP + [lindex $pbot 0 2]}]
-    set right [expr {$x + [tcl::mathfunc::max {*}[lmap c [concat $ntop $pbot] {lindex $c 0}]] + 0.165}]
-    if {[llength [dict get $p strips]] > 2} {
-        # Fingers carry their contacts on alternate ends: bars on both ends and a side connector
-        set xc [expr {[lindex $strips end] + 0.34}]
-        foreach {d y0} [list $p $yP $n $yN] {
-            padbar [dict get $d top] $x $y0
-            padbar [dict get $d bottom] $x $y0
-            rect locali [expr {$x - 0.1}] [expr {$y0 + [lindex [dict get $d top] 0 1]}] [expr {$xc + 0.085}] [expr {$y0 + [lindex [dict get $d top] 0 2]}]
-            rect locali [expr {$x - 0.1}] [expr {$y0 + [lindex [dict get $d bottom] 0 1]}] [expr {$xc + 0.085}] [expr {$y0 + [lindex [dict get $d bottom] 0 2]}]
-        }
-        rect locali [expr {$xc - 0.085}] [expr {$yN + [lindex [dict get $n bottom] 0 1]}] [expr {$xc + 0.085}] [expr {$yP + [lindex [dict get $p top] 0 2]}]
+    set xs [lmap c [concat [dict get $p top] [dict get $p bottom]] {expr {$x + [lindex $c 0]}}]
+    set left [expr {min($xa, [lindex $strips 0]) - 0.085}]
+    set right [expr {max($xa + 0.085, [tcl::mathfunc::max {*}$xs] + 0.165)}]
+    if {[llength $strips] > 2} {
+        set xc [expr {[lindex $strips end] + 0.4}]
         set right [expr {$xc + 0.085}]
+        rect locali [expr {$xc - 0.085}] [expr {$yN + [lindex [dict get $n bottom] 0 1]}] $right [expr {$yP + [lindex [dict get $p top] 0 2]}]
     }
-    set left [expr {min($xa - 0.085, $x - 0.165)}]
-    set right [expr {max($right, $xa + 0.085)}]
-    rect locali $left $lo $right $hi
+    foreach {d y0} [list $p $yP $n $yN] {
+        foreach end {top bottom} {
+            set c [lindex [dict get $d $end] 0]
+            rect locali $left [expr {$y0 + [lindex $c 1]}] $right [expr {$y0 + [lindex $c 2]}]
+        }
+    }
+    set lo [expr {$yN + [lindex [dict get $n top] 0 1]}]
+    set hi [expr {$yP + [lindex [dict get $p bottom] 0 2]}]
+    rect locali [expr {$xa - 0.085}] $lo [expr {$xa + 0.085}] $hi
     via mcon $xa [expr {([dict get $R yb] + [dict get $R yt]) / 2.0}]
     rect metal1 [expr {$xa - 0.115}] [expr {[dict get $R yb] - 0.17}] [expr {$xa + 0.115}] [expr {[dict get $R yt] + 0.17}]
     return $strips
@@ -89,8 +81,8 @@ proc cp::across {R s wn wp} {
 # An inverter of nf fingers; returns its width and its pins {net x}
 proc cp::inv {R x in out wp wn nfmax draw} {
     set nf [expr {max(1, int(ceil($wn / $nfmax - 1e-6)))}]
-    set p [fet p [expr {$wp / $nf}] $nf]
-    set n [fet n [expr {$wn / $nf}] $nf]
+    set p [fet p [expr {$wp / $nf}] $nf 1]
+    set n [fet n [expr {$wn / $nf}] $nf 1]
     set s0 [lindex [dict get $p strips] 0]
     set xc [expr {$x - $s0 + 0.28}]
     set xa [expr {$xc + $s0 - 0.06}]
@@ -100,8 +92,13 @@ proc cp::inv {R x in out wp wn nfmax draw} {
     foreach s $strips {
         if {$i % 2 == 0} {
             if {$draw} {
-                torail $R $s [dict get $R yP] [dict get $p w] up
-                torail $R $s [dict get $R yN] [dict get $n w] down
+                # rail strips reach metal1 only at their rail end
+                set yP [dict get $R yP]; set yN [dict get $R yN]
+                set hp [expr {[dict get $p w] / 2.0}]; set hn [expr {[dict get $n w] / 2.0}]
+                via mcon $s [expr {$yP + $hp - 0.16}]
+                via mcon $s [expr {$yN - $hn + 0.16}]
+                torail $R $s $yP [dict get $p w] up
+                torail $R $s $yN [dict get $n w] down
             }
         } else {
             if {$draw} {across $R $s [dict get $n w] [dict get $p w]}
@@ -109,7 +106,7 @@ proc cp::inv {R x in out wp wn nfmax draw} {
         }
         incr i
     }
-    if {$nf == 1} {set right [expr {[lindex $strips end] + 0.2}]} else {set right [expr {[lindex $strips end] + 0.43}]}
+    if {$nf == 1} {set right [expr {[lindex $strips end] + 0.2}]} else {set right [expr {[lindex $strips end] + 0.5}]}
     return [list [expr {$right - $x}] $pins]
 }
 
