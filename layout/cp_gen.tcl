@@ -461,13 +461,14 @@ proc cp::strap {net x y1 y2 rails edge} {
 # edge band, chains, band, logic and bus from the bottom, and gbot the same from the top.
 proc cp::build {cell side} {
     variable slot
-    set chains {}; set logic {}
+    set chains {}; set logic {}; set ends {}
     for {set k 0} {$k < 6} {incr k} {
         lassign [generator $side $k [expr {$slot * $k + 0.3}]] a b
         if {[rightmost $a] > $slot * ($k + 1) - 1.2 || [rightmost $b] > $slot * ($k + 1) - 1.2} {
             error "segment $k does not fit its slot"
         }
         lappend chains {*}$a; lappend logic {*}$b
+        lappend ends [rightmost $a]
     }
     set in [expr {$side eq "p" ? "up" : "dn"}]
     set inputs [buffers $in [expr {$slot * 6 + 0.3}]]
@@ -531,7 +532,8 @@ proc cp::build {cell side} {
             }
         }
         if {$top} {
-            set pass [expr {$x0 + $slot - 0.7}]
+            # codeb passes the chain row clear of its gates, over its pin where it can
+            set pass [expr {max($x0 + 10.0, [lindex $ends $k] + 0.5)}]
             dict set mid codeb$k [list [dict get $vb down codeb$k] $pass]
             dict set edge codeb$k [list $pass [expr {$x0 + 10.0}]]
         }
