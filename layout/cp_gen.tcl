@@ -4,16 +4,17 @@
 # top. Each logic gate is one or two columns of a PMOS above an NMOS with a common gate. Metal2
 # tracks in the gap join the gates; metal1 carries the diffusion strips to the rails and across the
 # gap. A band between two rows (and one at the array edge) makes the jogs in metal1.
-namespace eval cp {
+namespace eval cp::gen {
+    namespace path ::cp
     variable slot 15.0
-    variable pitch 0.56             ;# metal2 track pitch in the gap, also left-edge pin pitch
+    variable pitch 0.56             ;# metal2 track pitch in a gap and line pitch of the bus
     variable jog 0.5                ;# metal1 track pitch in a band
 }
 
 # DEVICE GEOMETRY
 # A finger cell of the kit's generator without metal on its gate contacts, and where its diffusion
 # strips and gate contacts lie. bare: no metal1 on the drain strips either (strips 0, 2, ...).
-proc cp::fet {type wf nf {bare 0}} {
+proc cp::gen::fet {type wf nf {bare 0}} {
     set name [format "gen_%s_%s_x%d%s" $type [string map {. p} [format %g $wf]] $nf [expr {$bare ? "_b" : ""}]]
     set geo [device $name ${type}fet_01v8 w $wf l 0.15 nf $nf viagate 0 viadrn [expr {$bare ? 0 : 100}]]
     set strips {}
@@ -36,7 +37,7 @@ proc cp::fet {type wf nf {bare 0}} {
 # of each end are joined by a locali bar, the bars in the gap by a locali strip under the access
 # strip (metal1 at xa), and for fingers with alternate contacts the outer bars by a connector on
 # the right. The locali stays off the output strips to keep the Miller load low.
-proc cp::column {R p n x xa draw} {
+proc cp::gen::column {R p n x xa draw} {
     set strips [lmap s [dict get $p strips] {expr {$x + $s}}]
     if {!$draw} {return $strips}
     set yN [dict get $R yN]; set yP [dict get $R yP]
@@ -65,7 +66,7 @@ proc cp::column {R p n x xa draw} {
 }
 
 # Metal1 of strip s from the device of width w (centred on y) to the rail above or below
-proc cp::torail {R s y w side} {
+proc cp::gen::torail {R s y w side} {
     if {$side eq "up"} {
         rect metal1 [expr {$s - 0.115}] [expr {$y + $w / 2.0 - 0.1}] [expr {$s + 0.115}] [expr {[dict get $R vdd] + 0.1}]
     } else {
@@ -74,12 +75,12 @@ proc cp::torail {R s y w side} {
 }
 
 # Metal1 of strip s across the gap, from the NMOS to the PMOS
-proc cp::across {R s wn wp} {
+proc cp::gen::across {R s wn wp} {
     rect metal1 [expr {$s - 0.115}] [expr {[dict get $R yN] + $wn / 2.0 - 0.1}] [expr {$s + 0.115}] [expr {[dict get $R yP] - $wp / 2.0 + 0.1}]
 }
 
 # An inverter of nf fingers; returns its width and its pins {net x}
-proc cp::inv {R x in out wp wn nfmax draw} {
+proc cp::gen::inv {R x in out wp wn nfmax draw} {
     set nf [expr {max(1, int(ceil($wn / $nfmax - 1e-6)))}]
     set p [fet p [expr {$wp / $nf}] $nf 1]
     set n [fet n [expr {$wn / $nf}] $nf 1]
@@ -112,7 +113,7 @@ proc cp::inv {R x in out wp wn nfmax draw} {
 
 # Two-input NAND (a on the output side of the NMOS stack) or NOR (a on the output side of the
 # PMOS stack). Returns its width and pins.
-proc cp::gate2 {R kind x a b out wp wn draw} {
+proc cp::gen::gate2 {R kind x a b out wp wn draw} {
     set p [fet p $wp 1]
     set n [fet n $wn 1]
     set s0 [lindex [dict get $p strips] 0]
@@ -153,7 +154,7 @@ proc cp::gate2 {R kind x a b out wp wn draw} {
 # A row is a list of gates {kind x args...}. Pass one finds the pins and the metal2 tracks; pass two
 # draws at the row's height. Each net of the row is joined by one track; a net that leaves the row
 # up or down gets a via on one of its strips at the top or bottom level of the gap.
-proc cp::rowgates {R gates draw} {
+proc cp::gen::rowgates {R gates draw} {
     set pins {}
     foreach g $gates {
         set args [lassign $g kind x]
@@ -167,7 +168,7 @@ proc cp::rowgates {R gates draw} {
 }
 
 # Width of a gate as placed
-proc cp::gatewidth {g} {
+proc cp::gen::gatewidth {g} {
     set args [lassign $g kind]
     set R [dict create]
     switch $kind {
@@ -177,7 +178,7 @@ proc cp::gatewidth {g} {
 }
 
 # Left-edge track assignment of intervals {net lo hi}; returns net -> track
-proc cp::tracks {intervals {space 0.6}} {
+proc cp::gen::tracks {intervals {space 0.6}} {
     set ends {}
     set out [dict create]
     foreach iv [lsort -real -index 1 $intervals] {
@@ -192,7 +193,7 @@ proc cp::tracks {intervals {space 0.6}} {
 
 # Build a row with its bottom at y0. wp, wn: the widest fingers. up/down: net -> x wanted for the
 # vertical. Returns the row's geometry and the x of each vertical.
-proc cp::row {y0 x1 x2 gates wp wn up down draw} {
+proc cp::gen::row {y0 x1 x2 gates wp wn up down draw} {
     variable pitch
     set pins [rowgates [dict create] $gates 0]
     set bynet [dict create]
@@ -256,7 +257,7 @@ proc cp::row {y0 x1 x2 gates wp wn up down draw} {
 # BANDS
 # Jogs between an upper and a lower vertical of one net, in metal1 tracks. A net whose upper
 # vertical stands over another's lower vertical takes the higher track.
-proc cp::bandtracks {reqs} {
+proc cp::gen::bandtracks {reqs} {
     variable jog
     set nets [dict keys $reqs]
     set above [dict create]
@@ -305,7 +306,7 @@ proc cp::bandtracks {reqs} {
 }
 
 # Height of a band's tracks
-proc cp::bandheight {reqs} {
+proc cp::gen::bandheight {reqs} {
     variable jog
     if {![dict size $reqs]} {return 0.6}
     set track [bandtracks $reqs]
@@ -314,7 +315,7 @@ proc cp::bandheight {reqs} {
 
 # Draw a band from y0 to y1: reqs net -> {xu xd}, with the upper verticals reaching yu and the lower
 # ones yd
-proc cp::band {reqs y1 yu yd} {
+proc cp::gen::band {reqs y1 yu yd} {
     variable jog
     if {![dict size $reqs]} return
     set track [bandtracks $reqs]
@@ -336,7 +337,7 @@ proc cp::band {reqs y1 yu yd} {
 # The control bus: metal1 lines from the left edge pins to their drops, a line a net, with a
 # shield tied to the rail between the segments' groups. Lines are counted from the row (at y0) in
 # direction dir (1 up, -1 down); rail: y of the rail the shields are tied to. Returns the far edge.
-proc cp::bus {lines drops y0 dir yrow rail} {
+proc cp::gen::bus {lines drops y0 dir yrow rail} {
     variable pitch
     set i 0
     foreach line $lines {
@@ -364,7 +365,7 @@ proc cp::bus {lines drops y0 dir yrow rail} {
 
 # GENERATORS
 # Widths of the pump's devices, read from its netlist
-proc cp::widths {} {
+proc cp::gen::widths {} {
     variable widths
     if {[info exists widths]} {return $widths}
     variable netlist
@@ -377,25 +378,25 @@ proc cp::widths {} {
     return $widths
 }
 
-proc cp::w {name} {
+proc cp::gen::devicewidth {name} {
     return [dict get [widths] $name]
 }
 
 # One segment's generator as two rows of gates from x: the chains (row A) and the logic (row B).
 # side p makes the up generator with its enable and code inverter, side q the dn generator.
-proc cp::generator {side k x} {
+proc cp::gen::generator {side k x} {
     set in [expr {$side eq "p" ? "up_i" : "dn_i"}]
     set inb [expr {$side eq "p" ? "upb_i" : "dnb_i"}]
     set logic {}
     if {$side eq "p"} {
-        lappend logic [list nand code$k en@$k eb$k [w xmen${k}pa] [w xmen${k}na]]
-        lappend logic [list inv eb$k e$k [w xmei${k}p] [w xmei${k}n] 1.0]
-        lappend logic [list inv code$k codeb$k [w xmcb${k}p] [w xmcb${k}n] 1.0]
+        lappend logic [list nand code$k en@$k eb$k [devicewidth xmen${k}pa] [devicewidth xmen${k}na]]
+        lappend logic [list inv eb$k e$k [devicewidth xmei${k}p] [devicewidth xmei${k}n] 1.0]
+        lappend logic [list inv code$k codeb$k [devicewidth xmcb${k}p] [devicewidth xmcb${k}n] 1.0]
     }
-    lappend logic [list nand $in e$k ${side}p$k [w xm${side}p${k}p1] [w xm${side}p${k}n1]]
-    lappend logic [list nor eb$k $inb ${side}q$k [w xm${side}q${k}p2] [w xm${side}q${k}n2]]
-    lappend logic [list nand ${side}p$k ${side}y$k ${side}x$k [w xm${side}x${k}p1] [w xm${side}x${k}n1]]
-    lappend logic [list nand ${side}q$k ${side}x$k ${side}y$k [w xm${side}y${k}p1] [w xm${side}y${k}n1]]
+    lappend logic [list nand $in e$k ${side}p$k [devicewidth xm${side}p${k}p1] [devicewidth xm${side}p${k}n1]]
+    lappend logic [list nor eb$k $inb ${side}q$k [devicewidth xm${side}q${k}p2] [devicewidth xm${side}q${k}n2]]
+    lappend logic [list nand ${side}p$k ${side}y$k ${side}x$k [devicewidth xm${side}x${k}p1] [devicewidth xm${side}x${k}n1]]
+    lappend logic [list nand ${side}q$k ${side}x$k ${side}y$k [devicewidth xm${side}y${k}p1] [devicewidth xm${side}y${k}n1]]
 
     # The two last stages side by side, next to their pins
     set chains {}
@@ -407,7 +408,7 @@ proc cp::generator {side k x} {
         for {set d 1} {$d <= $stages} {incr d} {
             set next [expr {$d == $stages ? "$out$k" : "${side}${c}_d$d$k"}]
             set dev xm${side}$c${k}d$d
-            lappend chain [list inv $net $next [w ${dev}p] [w ${dev}n] 2.0]
+            lappend chain [list inv $net $next [devicewidth ${dev}p] [devicewidth ${dev}n] 2.0]
             set net $next
         }
         if {$c eq "y"} {set chain [lreverse $chain]}
@@ -417,7 +418,7 @@ proc cp::generator {side k x} {
 }
 
 # Gates placed left to right from x with a fixed space
-proc cp::pack {gates x} {
+proc cp::gen::pack {gates x} {
     set out {}
     foreach g $gates {
         set args [lassign $g kind]
@@ -427,7 +428,7 @@ proc cp::pack {gates x} {
     return $out
 }
 
-proc cp::rightmost {gates} {
+proc cp::gen::rightmost {gates} {
     set x 0
     foreach g $gates {
         set args [lassign $g kind gx]
@@ -437,17 +438,17 @@ proc cp::rightmost {gates} {
 }
 
 # Input buffers of net a and its complement as two inverters each
-proc cp::buffers {a x} {
+proc cp::gen::buffers {a x} {
     set gates {}
     foreach net [list $a ${a}b] {
-        lappend gates [list inv $net ${net}_a [w xmin1${net}p] [w xmin1${net}n] 1.0]
-        lappend gates [list inv ${net}_a ${net}_i [w xmin2${net}p] [w xmin2${net}n] 1.0]
+        lappend gates [list inv $net ${net}_a [devicewidth xmin1${net}p] [devicewidth xmin1${net}n] 1.0]
+        lappend gates [list inv ${net}_a ${net}_i [devicewidth xmin2${net}p] [devicewidth xmin2${net}n] 1.0]
     }
     return [pack $gates $x]
 }
 
 # A vertical strap of a rail net over every rail of that net, with the pin on the edge at y
-proc cp::strap {net x y1 y2 rails edge} {
+proc cp::gen::strap {net x y1 y2 rails edge} {
     rect metal2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2
     foreach r $rails {via 1 $x [expr {$r + 0.3}]}
     if {$edge eq "bottom"} {
@@ -459,8 +460,9 @@ proc cp::strap {net x y1 y2 rails edge} {
 
 # Build either cell. The chain row faces the array and the bus faces away from it, so gtop stacks
 # edge band, chains, band, logic and bus from the bottom, and gbot the same from the top.
-proc cp::build {cell side} {
+proc cp::gen::build {cell side} {
     variable slot
+    variable pitch
     set chains {}; set logic {}; set ends {}
     for {set k 0} {$k < 6} {incr k} {
         lassign [generator $side $k [expr {$slot * $k + 0.3}]] a b
@@ -545,7 +547,7 @@ proc cp::build {cell side} {
     }
     set hmid [bandheight $mid]
     set hedge [expr {[bandheight $edge] + 1.0}]
-    set hbus [expr {[llength $lines] * 0.56 + 1.0}]
+    set hbus [expr {[llength $lines] * $pitch + 1.0}]
     set ha [expr {[dict get $RA top] - [dict get $RA y0]}]
     set hb [expr {[dict get $RB top] - [dict get $RB y0]}]
 
@@ -606,11 +608,11 @@ proc cp::build {cell side} {
 }
 
 proc cp::gtop {} {
-    return [build bsc_cp_gtop p]
+    return [gen::build bsc_cp_gtop p]
 }
 
 proc cp::gbot {} {
-    return [build bsc_cp_gbot q]
+    return [gen::build bsc_cp_gbot q]
 }
 
-set cp::netlist [file join [file dirname [file normalize [info script]]] .. spice bsc_cp.spice]
+set cp::gen::netlist [file join [file dirname [file normalize [info script]]] .. spice bsc_cp.spice]
