@@ -1,9 +1,4 @@
 # PHASE GENERATORS
-# Both cells are built from rows in the manner of a standard-cell row: a vssa rail with substrate
-# taps at the bottom, NMOS, a routing gap, PMOS in a shared n-well and a vdda rail with well taps on
-# top. Each logic gate is one or two columns of a PMOS above an NMOS with a common gate. Metal2
-# tracks in the gap join the gates; metal1 carries the diffusion strips to the rails and across the
-# gap. A band between two rows (and one at the array edge) makes the jogs in metal1.
 namespace eval cp::gen {
     namespace path ::cp
     variable slot 15.0
@@ -11,9 +6,9 @@ namespace eval cp::gen {
     variable jog 0.5                ;# metal1 track pitch in a band
 }
 
-# DEVICE GEOMETRY
-# A finger cell of the kit's generator without metal on its gate contacts, and where its diffusion
-# strips and gate contacts lie. bare: no metal1 on the drain strips either (strips 0, 2, ...).
+# DEVICES
+# A device cell without metal on its gate contacts, with the x of its diffusion strips and its gate
+# contacts by end. A bare cell has no metal1 on its drain strips (0, 2, ...) either.
 proc cp::gen::fet {type wf nf {bare 0}} {
     set name [format "gen_%s_%s_x%d%s" $type [string map {. p} [format %g $wf]] $nf [expr {$bare ? "_b" : ""}]]
     set geo [device $name ${type}fet_01v8 w $wf l 0.15 nf $nf viagate 0 viadrn [expr {$bare ? 0 : 100}]]
@@ -32,11 +27,10 @@ proc cp::gen::fet {type wf nf {bare 0}} {
     return [dict create name $name w $wf strips $strips top $top bottom $bottom]
 }
 
-# ROW GATES
-# A column of PMOS p over NMOS n, centred on x, both of the same finger count. The gate contacts
-# of each end are joined by a locali bar, the bars in the gap by a locali strip under the access
-# strip (metal1 at xa), and for fingers with alternate contacts the outer bars by a connector on
-# the right. The locali stays off the output strips to keep the Miller load low.
+# GATES
+# A column is a PMOS over an NMOS with one gate, reached from the gap by a metal1 strip at xa.
+# Fingers carry their gate contacts on alternate ends, so the bars at the outer ends meet on a
+# connector at the right. Gate locali stays off the output strips, which keeps the Miller load low.
 proc cp::gen::column {R p n x xa draw} {
     set strips [lmap s [dict get $p strips] {expr {$x + $s}}]
     if {!$draw} {return $strips}
@@ -65,7 +59,7 @@ proc cp::gen::column {R p n x xa draw} {
     return $strips
 }
 
-# Metal1 of strip s from the device of width w (centred on y) to the rail above or below
+# Strip to its rail
 proc cp::gen::torail {R s y w side} {
     if {$side eq "up"} {
         rect metal1 [expr {$s - 0.115}] [expr {$y + $w / 2.0 - 0.1}] [expr {$s + 0.115}] [expr {[dict get $R vdd] + 0.1}]
@@ -74,12 +68,12 @@ proc cp::gen::torail {R s y w side} {
     }
 }
 
-# Metal1 of strip s across the gap, from the NMOS to the PMOS
+# Output strip across the gap
 proc cp::gen::across {R s wn wp} {
     rect metal1 [expr {$s - 0.115}] [expr {[dict get $R yN] + $wn / 2.0 - 0.1}] [expr {$s + 0.115}] [expr {[dict get $R yP] - $wp / 2.0 + 0.1}]
 }
 
-# An inverter of nf fingers; returns its width and its pins {net x}
+# Inverter; returns its width and pins {net x}
 proc cp::gen::inv {R x in out wp wn nfmax draw} {
     set nf [expr {max(1, int(ceil($wn / $nfmax - 1e-6)))}]
     set p [fet p [expr {$wp / $nf}] $nf 1]
@@ -93,7 +87,7 @@ proc cp::gen::inv {R x in out wp wn nfmax draw} {
     foreach s $strips {
         if {$i % 2 == 0} {
             if {$draw} {
-                # rail strips reach metal1 only at their rail end
+                # Rail strips get metal1 at the rail end only, away from the output strips
                 set yP [dict get $R yP]; set yN [dict get $R yN]
                 set hp [expr {[dict get $p w] / 2.0}]; set hn [expr {[dict get $n w] / 2.0}]
                 via mcon $s [expr {$yP + $hp - 0.16}]
@@ -111,8 +105,7 @@ proc cp::gen::inv {R x in out wp wn nfmax draw} {
     return [list [expr {$right - $x}] $pins]
 }
 
-# Two-input NAND (a on the output side of the NMOS stack) or NOR (a on the output side of the
-# PMOS stack). Returns its width and pins.
+# NAND or NOR of two columns, input a next to the output in the stack
 proc cp::gen::gate2 {R kind x a b out wp wn draw} {
     set p [fet p $wp 1]
     set n [fet n $wn 1]
@@ -132,7 +125,7 @@ proc cp::gen::gate2 {R kind x a b out wp wn draw} {
             torail $R $s3 $yP $wp up
             torail $R $s3 $yN $wn down
             rect metal1 $s1 [expr {$yP - 0.1}] $s2 [expr {$yP + 0.1}]
-            # stack node below the NMOS
+            # stack node
             set yb [expr {$yN - $hn - 0.32}]
             rect metal1 [expr {$s0 - 0.115}] $yb [expr {$s2 + 0.115}] [expr {$yb + 0.16}]
             foreach s [list $s0 $s2] {rect metal1 [expr {$s - 0.115}] $yb [expr {$s + 0.115}] [expr {$yN - $hn + 0.1}]}
@@ -141,7 +134,7 @@ proc cp::gen::gate2 {R kind x a b out wp wn draw} {
             torail $R $s3 $yN $wn down
             torail $R $s3 $yP $wp up
             rect metal1 $s1 [expr {$yN - 0.1}] $s2 [expr {$yN + 0.1}]
-            # stack node above the PMOS
+            # stack node
             set yb [expr {$yP + $hp + 0.16}]
             rect metal1 [expr {$s0 - 0.115}] $yb [expr {$s2 + 0.115}] [expr {$yb + 0.16}]
             foreach s [list $s0 $s2] {rect metal1 [expr {$s - 0.115}] [expr {$yP + $hp - 0.1}] [expr {$s + 0.115}] [expr {$yb + 0.16}]}
@@ -151,9 +144,10 @@ proc cp::gen::gate2 {R kind x a b out wp wn draw} {
 }
 
 # ROWS
-# A row is a list of gates {kind x args...}. Pass one finds the pins and the metal2 tracks; pass two
-# draws at the row's height. Each net of the row is joined by one track; a net that leaves the row
-# up or down gets a via on one of its strips at the top or bottom level of the gap.
+# A row is built like a standard-cell row: the vssa rail over substrate taps, the NMOS, a routing
+# gap, the PMOS in one n-well and the vdda rail over well taps. Each net of the row has one metal2
+# track in the gap. A net that leaves the row gets a via at the top or bottom level of the gap,
+# beyond every track, so its metal2 vertical crosses none.
 proc cp::gen::rowgates {R gates draw} {
     set pins {}
     foreach g $gates {
@@ -167,7 +161,7 @@ proc cp::gen::rowgates {R gates draw} {
     return $pins
 }
 
-# Width of a gate as placed
+# Gate width
 proc cp::gen::gatewidth {g} {
     set args [lassign $g kind]
     set R [dict create]
@@ -177,7 +171,7 @@ proc cp::gen::gatewidth {g} {
     }
 }
 
-# Left-edge track assignment of intervals {net lo hi}; returns net -> track
+# Left-edge track assignment
 proc cp::gen::tracks {intervals {space 0.6}} {
     set ends {}
     set out [dict create]
@@ -191,8 +185,8 @@ proc cp::gen::tracks {intervals {space 0.6}} {
     return $out
 }
 
-# Build a row with its bottom at y0. wp, wn: the widest fingers. up/down: net -> x wanted for the
-# vertical. Returns the row's geometry and the x of each vertical.
+# Row with its bottom at y0; up and down map a leaving net to the x wanted for its vertical.
+# Without draw only the heights and the verticals' x are found.
 proc cp::gen::row {y0 x1 x2 gates wp wn up down draw} {
     variable pitch
     set pins [rowgates [dict create] $gates 0]
@@ -214,7 +208,7 @@ proc cp::gen::row {y0 x1 x2 gates wp wn up down draw} {
     set vdd [expr {$yP + $wp / 2.0 + 0.55}]
     set R [dict create y0 $y0 vss [expr {$y0 + 0.6}] yN $yN yb $yb yt $yt yP $yP vdd $vdd top [expr {$vdd + 0.7}]]
 
-    # Verticals: the pin nearest the wanted x
+    # Verticals at the pins nearest the wanted x
     set vert [dict create up {} down {}]
     foreach {side req} [list up $up down $down] {
         dict for {net want} $req {
@@ -242,7 +236,7 @@ proc cp::gen::row {y0 x1 x2 gates wp wn up down draw} {
 
     rowgates $R $gates 1
 
-    # Tracks and their vias
+    # Tracks
     dict for {net t} $track {
         set y [expr {$yb + $pitch * ($t + 1)}]
         set xs [dict get $bynet $net]
@@ -255,8 +249,8 @@ proc cp::gen::row {y0 x1 x2 gates wp wn up down draw} {
 }
 
 # BANDS
-# Jogs between an upper and a lower vertical of one net, in metal1 tracks. A net whose upper
-# vertical stands over another's lower vertical takes the higher track.
+# A band joins each net's vertical from above (xu) to its vertical from below (xd) on a metal1 track.
+# A net whose upper vertical stands over another's lower vertical needs the higher track.
 proc cp::gen::bandtracks {reqs} {
     variable jog
     set nets [dict keys $reqs]
@@ -269,7 +263,7 @@ proc cp::gen::bandtracks {reqs} {
         }
     }
 
-    # Order from the top, then pack each net on the highest track below everything it must be under
+    # Order from the top, then pack
     set order {}
     set left $nets
     while {[llength $left]} {
@@ -305,7 +299,7 @@ proc cp::gen::bandtracks {reqs} {
     return $track
 }
 
-# Height of a band's tracks
+# Band height
 proc cp::gen::bandheight {reqs} {
     variable jog
     if {![dict size $reqs]} {return 0.6}
@@ -313,8 +307,7 @@ proc cp::gen::bandheight {reqs} {
     return [expr {$jog * ([tcl::mathfunc::max {*}[dict values $track]] + 2)}]
 }
 
-# Draw a band from y0 to y1: reqs net -> {xu xd}, with the upper verticals reaching yu and the lower
-# ones yd
+# Band with its tracks below y1, the upper verticals reaching yu and the lower ones yd
 proc cp::gen::band {reqs y1 yu yd} {
     variable jog
     if {![dict size $reqs]} return
@@ -334,9 +327,10 @@ proc cp::gen::band {reqs y1 yu yd} {
     }
 }
 
-# The control bus: metal1 lines from the left edge pins to their drops, a line a net, with a
-# shield tied to the rail between the segments' groups. Lines are counted from the row (at y0) in
-# direction dir (1 up, -1 down); rail: y of the rail the shields are tied to. Returns the far edge.
+# BUS
+# The control nets run from their left-edge pins on metal1 lines beside the logic row, never over
+# another segment's gates, and drop to the row in metal2. A shield line tied to the rail separates
+# the segments' groups. Lines are counted from y0 away from the row (dir 1 up, -1 down).
 proc cp::gen::bus {lines drops y0 dir yrow rail} {
     variable pitch
     set i 0
@@ -364,7 +358,7 @@ proc cp::gen::bus {lines drops y0 dir yrow rail} {
 }
 
 # GENERATORS
-# Widths of the pump's devices, read from its netlist
+# Device widths from the pump's netlist
 proc cp::gen::widths {} {
     variable widths
     if {[info exists widths]} {return $widths}
@@ -382,8 +376,8 @@ proc cp::gen::devicewidth {name} {
     return [dict get [widths] $name]
 }
 
-# One segment's generator as two rows of gates from x: the chains (row A) and the logic (row B).
-# side p makes the up generator with its enable and code inverter, side q the dn generator.
+# Segment k's generator from x as chain row (A) and logic row (B) gates. Side p is the up generator,
+# with the segment's enable and code inverter, side q the dn generator.
 proc cp::gen::generator {side k x} {
     set in [expr {$side eq "p" ? "up_i" : "dn_i"}]
     set inb [expr {$side eq "p" ? "upb_i" : "dnb_i"}]
@@ -398,7 +392,7 @@ proc cp::gen::generator {side k x} {
     lappend logic [list nand ${side}p$k ${side}y$k ${side}x$k [devicewidth xm${side}x${k}p1] [devicewidth xm${side}x${k}n1]]
     lappend logic [list nand ${side}q$k ${side}x$k ${side}y$k [devicewidth xm${side}y${k}p1] [devicewidth xm${side}y${k}n1]]
 
-    # The two last stages side by side, next to their pins
+    # Last stages side by side, near their pins
     set chains {}
     set stages [expr {$side eq "p" ? 3 : 2}]
     set outs [expr {$side eq "p" ? {pg_out pg_dump} : {ng_out ng_dump}}]
@@ -417,7 +411,7 @@ proc cp::gen::generator {side k x} {
     return [list [pack $chains $x] [pack $logic $x]]
 }
 
-# Gates placed left to right from x with a fixed space
+# Placement from x
 proc cp::gen::pack {gates x} {
     set out {}
     foreach g $gates {
@@ -437,7 +431,7 @@ proc cp::gen::rightmost {gates} {
     return $x
 }
 
-# Input buffers of net a and its complement as two inverters each
+# Input buffers of a and ab
 proc cp::gen::buffers {a x} {
     set gates {}
     foreach net [list $a ${a}b] {
@@ -447,7 +441,7 @@ proc cp::gen::buffers {a x} {
     return [pack $gates $x]
 }
 
-# A vertical strap of a rail net over every rail of that net, with the pin on the edge at y
+# Rail strap with its edge pin
 proc cp::gen::strap {net x y1 y2 rails edge} {
     rect metal2 [expr {$x - 0.07}] $y1 [expr {$x + 0.07}] $y2
     foreach r $rails {via 1 $x [expr {$r + 0.3}]}
@@ -458,8 +452,9 @@ proc cp::gen::strap {net x y1 y2 rails edge} {
     }
 }
 
-# Build either cell. The chain row faces the array and the bus faces away from it, so gtop stacks
-# edge band, chains, band, logic and bus from the bottom, and gbot the same from the top.
+# CELLS
+# The chain row faces the array, so gtop stacks edge band, chains, band, logic and bus from the
+# bottom and gbot the same from the top.
 proc cp::gen::build {cell side} {
     variable slot
     variable pitch
@@ -479,7 +474,7 @@ proc cp::gen::build {cell side} {
     set outs [expr {$side eq "p" ? {pg_out pg_dump} : {ng_out ng_dump}}]
     set top [expr {$side eq "p"}]
 
-    # Verticals wanted: chain inputs between the rows, outputs to the array edge, controls to the bus
+    # Verticals wanted
     set aup [dict create]; set adown [dict create]; set bup [dict create]; set bdown [dict create]
     set toarray [expr {$top ? "adown" : "aup"}]
     set fromlogic [expr {$top ? "bdown" : "bup"}]
@@ -512,7 +507,7 @@ proc cp::gen::build {cell side} {
         dict set bdown $in 1e9; dict set bdown ${in}b 1e9
     }
 
-    # Pass one: pins of the verticals, then the bands
+    # Pins of the verticals, then the bands
     lassign [row 0 0 $width $chains 4.8 2.0 $aup $adown 0] RA va
     lassign [row 0 0 $width $logic 2.4 1.0 $bup $bdown 0] RB vb
     set mid [dict create]; set edge [dict create]
@@ -534,7 +529,7 @@ proc cp::gen::build {cell side} {
             }
         }
         if {$top} {
-            # codeb passes the chain row clear of its gates, over its pin where it can
+            # codeb crosses the chain row beside its gates, over its pin where there is room
             set pass [expr {max($x0 + 10.0, [lindex $ends $k] + 0.5)}]
             dict set mid codeb$k [list [dict get $vb down codeb$k] $pass]
             dict set edge codeb$k [list $pass [expr {$x0 + 10.0}]]
@@ -551,7 +546,7 @@ proc cp::gen::build {cell side} {
     set ha [expr {[dict get $RA top] - [dict get $RA y0]}]
     set hb [expr {[dict get $RB top] - [dict get $RB y0]}]
 
-    # Pass two, on an empty cell even if an older one was loaded from disk
+    # Drawing, on an empty cell even if an older one was loaded from disk
     begin $cell
     box values -1000000 -1000000 1000000 1000000
     select area
@@ -597,7 +592,7 @@ proc cp::gen::build {cell side} {
         }
     }
 
-    # Rail straps on the right
+    # Rail straps
     set rails [list [dict get $RA vdd] [dict get $RB vdd]]
     set grounds [list [dict get $RA y0] [dict get $RB y0]]
     set edge [expr {$top ? "bottom" : "top"}]
