@@ -557,8 +557,8 @@ proc cp::gen::build {cell side} {
     } else {
         set yb $hbus; set ya [expr {$yb + $hb + $hmid}]
     }
-    lassign [row $ya 0 $width $chains 4.8 2.0 $aup $adown 1] RA va
-    lassign [row $yb 0 $width $logic 2.4 1.0 $bup $bdown 1] RB vb
+    lassign [row $ya 0.4 $width $chains 4.8 2.0 $aup $adown 1] RA va
+    lassign [row $yb 0.4 $width $logic 2.4 1.0 $bup $bdown 1] RB vb
     if {$top} {
         set height [bus $lines $drops [dict get $RB top] 1 [dict get $RB yt] [expr {[dict get $RB vdd] + 0.3}]]
         band $mid [dict get $RB y0] [dict get $RB yb] [dict get $RA yt]
