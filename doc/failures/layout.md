@@ -18,6 +18,13 @@
 - LVS of the part found vdda and vssa merged (69 nets against 70) with Magic's DRC clean. The vdda rail on the left, which feeds the PMOS capacitor plates and the bias rows, took its height from every vdda track starting at x = 3.2 um, and the switching rows start there too, so the rail ran up through the drivers' risers. The rows that use the rail now register themselves.
 - The first extraction of the pump with the new part had 120 fF between pd or pd_b and the bias nets (ib_cp, vbp, gate_p, hold_p), because both logic lines ran the length of the two bias rows to a trunk on the right. Every device that pd or pd_b drives now stands at the left end of the bias row, next to the pd pin, which leaves 12 fF.
 
+## Phase generators
+
+- The first build ran the control nets (code, e and eb of each segment) on metal2 tracks in the logic row's gap, from the left edge to their segment. Neighbouring tracks of two segments coupled by up to 4.8 fF (code5 and e4), and up to 7.6 fF between two segments in all. The control nets now run on metal1 lines beside the logic row, with a shield line on the rail between the segments' groups, and drop to the row in metal2 only within their own slot.
+- In the first build of that bus the drop of code0 came down through the column of left-pin vias at x = 0.5 um and joined en, code0, e0 and eb0 (LVS: 120 nets against 123, with Magic's DRC clean). Each control net now drops at its pin nearest the middle of its slot.
+- Segment 5's last stages carried 6.2 to 6.9 fF of wire inside the cells, of which about 3 fF was the generator's metal1 on the rail strips next to the output strips and 1.2 fF the gate's locali under the outputs. The inverters now use devices without metal1 on the rail strips, which get an mcon at the rail end only, and the gate locali stays under the access strip, which leaves 4.5 to 5.2 fF.
+- cp::begin loads a cell that already exists on disk, so a second build in the same folder drew over the old cell ("Can't place a cell on an exact copy of itself"). The build now clears the cell before drawing.
+
 ## Top cell
 
 - A via painted as a Magic contact of the same size as the metal squares around it fails Magic's full rules (via2.4a, met3.4, via3.5, met4.3): a contact area carries no metal beyond its own edge. Every via in the channel has 0.1 um of metal around it on both layers.
