@@ -453,6 +453,15 @@ proc cp::gen::strap {net x y1 y2 rails edge} {
 }
 
 # CELLS
+# An empty cell, also when cp::begin has loaded an older one from disk
+proc cp::gen::fresh {cell} {
+    begin $cell
+    box values -1000000 -1000000 1000000 1000000
+    select area
+    delete
+    select clear
+}
+
 # The chain row faces the array, so gtop stacks edge band, chains, band, logic and bus from the
 # bottom and gbot the same from the top.
 proc cp::gen::build {cell side} {
@@ -476,9 +485,7 @@ proc cp::gen::build {cell side} {
 
     # Verticals wanted
     set aup [dict create]; set adown [dict create]; set bup [dict create]; set bdown [dict create]
-    set toarray [expr {$top ? "adown" : "aup"}]
     set fromlogic [expr {$top ? "bdown" : "bup"}]
-    set tochains [expr {$top ? "aup" : "adown"}]
     set tobus [expr {$top ? "bup" : "bdown"}]
     set lines {}
     set controls [expr {$top ? {e eb code} : {e eb}}]
@@ -486,10 +493,10 @@ proc cp::gen::build {cell side} {
         set x0 [expr {$slot * $k}]
         foreach c {x y} {
             dict set $fromlogic $side$c$k $x0
-            dict set $tochains $side$c$k $x0
+            dict set aup $side$c$k $x0
         }
-        dict set $toarray [lindex $outs 0]$k [expr {$x0 + 5.0}]
-        dict set $toarray [lindex $outs 1]$k [expr {$x0 + 7.5}]
+        dict set adown [lindex $outs 0]$k [expr {$x0 + 5.0}]
+        dict set adown [lindex $outs 1]$k [expr {$x0 + 7.5}]
         if {$top} {
             dict set bdown codeb$k [expr {$x0 + $slot}]
             dict set bup en@$k $x0
@@ -518,14 +525,14 @@ proc cp::gen::build {cell side} {
             if {$top} {
                 dict set mid $net [list [dict get $vb down $net] [dict get $va up $net]]
             } else {
-                dict set mid $net [list [dict get $va down $net] [dict get $vb up $net]]
+                dict set mid $net [list [dict get $va up $net] [dict get $vb up $net]]
             }
         }
         foreach out $outs pinx [list [expr {$x0 + 5.0}] [expr {$x0 + 7.5}]] {
             if {$top} {
                 dict set edge $out$k [list [dict get $va down $out$k] $pinx]
             } else {
-                dict set edge $out$k [list $pinx [dict get $va up $out$k]]
+                dict set edge $out$k [list $pinx [dict get $va down $out$k]]
             }
         }
         if {$top} {
@@ -546,23 +553,31 @@ proc cp::gen::build {cell side} {
     set ha [expr {[dict get $RA top] - [dict get $RA y0]}]
     set hb [expr {[dict get $RB top] - [dict get $RB y0]}]
 
-    # Drawing, on an empty cell even if an older one was loaded from disk
-    begin $cell
-    box values -1000000 -1000000 1000000 1000000
-    select area
-    delete
-    select clear
+    # Drawing. In gbot the chain row is a cell of its own placed upside down, so that its outputs
+    # leave through the NMOS side, the shorter one, towards the array.
     if {$top} {
         set ya $hedge; set yb [expr {$ya + $ha + $hmid}]
     } else {
         set yb $hbus; set ya [expr {$yb + $hb + $hmid}]
+        fresh ${cell}_chains
+        lassign [row 0 0.4 $width $chains 4.8 2.0 $aup $adown 1] RA va
+        save ${cell}_chains
     }
-    lassign [row $ya 0.4 $width $chains 4.8 2.0 $aup $adown 1] RA va
+    fresh $cell
+    if {$top} {
+        lassign [row $ya 0.4 $width $chains 4.8 2.0 $aup $adown 1] RA va
+        foreach key {yt yb vdd y0} {set A($key) [dict get $RA $key]}
+    } else {
+        place ${cell}_chains 0 [expr {$ya + $ha}] v
+        foreach key {yt yb vdd y0} {set A($key) [expr {$ya + $ha - [dict get $RA $key]}]}
+        set A(vdd) [expr {$A(vdd) - 0.6}]
+        set A(y0) [expr {$A(y0) - 0.6}]
+    }
     lassign [row $yb 0.4 $width $logic 2.4 1.0 $bup $bdown 1] RB vb
     if {$top} {
         set height [bus $lines $drops [dict get $RB top] 1 [dict get $RB yt] [expr {[dict get $RB vdd] + 0.3}]]
-        band $mid [dict get $RB y0] [dict get $RB yb] [dict get $RA yt]
-        band $edge [dict get $RA y0] [dict get $RA yb] 0
+        band $mid [dict get $RB y0] [dict get $RB yb] $A(yt)
+        band $edge $ya $A(yb) 0
         foreach net [list $in ${in}b] {
             set x [dict get $vb up $net]
             rect metal2 [expr {$x - 0.07}] [dict get $RB yt] [expr {$x + 0.07}] $height
@@ -570,17 +585,19 @@ proc cp::gen::build {cell side} {
         }
         for {set k 0} {$k < 6} {incr k} {
             set pass [lindex [dict get $mid codeb$k] 1]
-            rect metal2 [expr {$pass - 0.07}] [expr {[dict get $RA y0] - 0.5}] [expr {$pass + 0.07}] [expr {[dict get $RA top] + 0.5}]
+            rect metal2 [expr {$pass - 0.07}] [expr {$ya - 0.5}] [expr {$pass + 0.07}] [expr {$ya + $ha + 0.5}]
         }
         dict for {net req} $edge {
             set x [lindex $req 1]
             pin $net metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
         }
     } else {
-        set height [expr {[dict get $RA top] + $hedge}]
+        set height [expr {$ya + $ha + $hedge}]
         bus $lines $drops [dict get $RB y0] -1 [dict get $RB yb] [expr {[dict get $RB y0] + 0.3}]
-        band $mid [dict get $RA y0] [dict get $RA yb] [dict get $RB yt]
-        band $edge [expr {$height - 1.0}] $height [dict get $RA yt]
+        band $mid $ya $A(yt) [dict get $RB yt]
+        band $edge [expr {$height - 1.0}] $height $A(yb)
+        # one well over the band, where the two rows' wells face each other
+        rect nwell 0.4 [dict get $RB top] $width $ya
         foreach net [list $in ${in}b] {
             set x [dict get $vb down $net]
             rect metal2 [expr {$x - 0.07}] 0 [expr {$x + 0.07}] [dict get $RB yb]
@@ -593,11 +610,9 @@ proc cp::gen::build {cell side} {
     }
 
     # Rail straps
-    set rails [list [dict get $RA vdd] [dict get $RB vdd]]
-    set grounds [list [dict get $RA y0] [dict get $RB y0]]
     set edge [expr {$top ? "bottom" : "top"}]
-    strap vdda [expr {$width - 1.1}] 0 $height $rails $edge
-    strap vssa [expr {$width - 0.5}] 0 $height $grounds $edge
+    strap vdda [expr {$width - 1.1}] 0 $height [list $A(vdd) [dict get $RB vdd]] $edge
+    strap vssa [expr {$width - 0.5}] 0 $height [list $A(y0) [dict get $RB y0]] $edge
     save $cell
     return [list $width $height]
 }

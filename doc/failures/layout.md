@@ -22,7 +22,7 @@
 
 - The first build ran the control nets (code, e and eb of each segment) on metal2 tracks in the logic row's gap, from the left edge to their segment. Neighbouring tracks of two segments coupled by up to 4.8 fF (code5 and e4), and up to 7.6 fF between two segments in all. The control nets now run on metal1 lines beside the logic row, with a shield line on the rail between the segments' groups, and drop to the row in metal2 only within their own slot.
 - In the first build of that bus the drop of code0 came down through the column of left-pin vias at x = 0.5 um and joined en, code0, e0 and eb0 (LVS: 120 nets against 123, with Magic's DRC clean). Each control net now drops at its pin nearest the middle of its slot.
-- Segment 5's last stages carried 6.2 to 6.9 fF of wire inside the cells, of which about 3 fF was the generator's metal1 on the rail strips next to the output strips and 1.2 fF the gate's locali under the outputs. The inverters now use devices without metal1 on the rail strips, which get an mcon at the rail end only, and the gate locali stays under the access strip, which leaves 4.5 to 5.2 fF.
+- Segment 5's last stages carried 6.2 to 6.9 fF of wire inside the cells, of which about 3 fF was the generator's metal1 on the rail strips next to the output strips and 1.2 fF the gate's locali under the outputs. The inverters now use devices without metal1 on the rail strips, which get an mcon at the rail end only, and the gate locali stays under the access strip, which left 4.5 to 5.2 fF. The chain row of gbot is now placed upside down, so that its outputs leave through the NMOS side towards the array, and segment 5's dn outputs carry 4.9 and 5.0 fF.
 - cp::begin loads a cell that already exists on disk, so a second build in the same folder drew over the old cell ("Can't place a cell on an exact copy of itself"). The build now clears the cell before drawing.
 
 ## Top cell
