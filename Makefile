@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning layout layout-plot cp
+.PHONY: setup test pytest signoff pending loop loop-full vco pfd cpu clean tuning layout layout-plot cp extracted
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -17,7 +17,7 @@ setup:
 CORES := $(shell nproc)
 PUMP_CORES := $(shell n=$$(nproc); echo $$(( n * 3 / 8 > 0 ? n * 3 / 8 : 1 )))
 REPORTS := reports
-test: pytest
+test: pytest extracted
 	@rm -rf $(REPORTS); mkdir -p $(REPORTS)
 	@status=0; jobs=""; \
 	for name in bsc_cp bigstrobeclock; do \
@@ -72,19 +72,25 @@ tuning:
 	signoff sim $(CONFIG) vco --corner tt
 	$(PYTHON) benches/plot_tuning.py build/signoff/bigstrobeclock.sim.vco doc/img/tuning_tt.png
 
-# the first pump unit's layout from its Magic script (the steering unit is not drawn yet); the script
-# stops Magic with an error status on any failure
+# the pump's layout from its Magic script; the script stops Magic with an error status on any failure
 layout: build/gds/bsc_cp.gds
 
-build/gds/bsc_cp.gds: layout/bsc_cp.tcl
+build/gds/bsc_cp.gds: $(wildcard layout/*.tcl) spice/bsc_cp.spice
 	@rm -rf build/layout; mkdir -p build/layout build/gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bsc_cp.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/bsc_cp.gds || { echo "layout: Magic wrote no GDS; see build/layout/magic.log"; exit 1; }
 	cp build/layout/bsc_cp.gds $@
 
+# Magic's extraction of the pump through the sign-off tool, reduced for simulation by bsc/netlist.py
+extracted: build/extracted/bsc_cp_merged.spice
+
+build/extracted/bsc_cp_merged.spice: build/gds/bsc_cp.gds bsc/netlist.py
+	signoff extract $(PUMP_CONFIG) bsc_cp -D pump_netlist=
+	$(PYTHON) bsc/netlist.py build/extracted/bsc_cp.spice $@
+
 layout-plot: build/gds/bsc_cp.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/bsc_cp.gds doc/img/bsc_cp_layout.png
 
-# the pump alone at tt, on its schematic
-cp:
+# the pump alone at tt, on its extraction
+cp: build/extracted/bsc_cp_merged.spice
 	signoff sim $(PUMP_CONFIG) cp --corner tt

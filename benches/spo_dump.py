@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 from pathlib import Path
 
@@ -11,12 +12,36 @@ CODE = 63
 VOLTS = 0.85
 SHIFT = 3e-3
 # The dump amplifier's offset is moved by the same threshold shift on the inp device of each of its pairs.
-DEVICES = ("xcp.xdumpamp.xmn1.msky130_fd_pr__nfet_01v8_lvt", "xcp.xdumpamp.xmp1.msky130_fd_pr__pfet_01v8_lvt")
+SCHEMATIC_DEVICES = ("xcp.xdumpamp.xmn1.msky130_fd_pr__nfet_01v8_lvt", "xcp.xdumpamp.xmp1.msky130_fd_pr__pfet_01v8_lvt")
+# In the extraction the same devices are found by their nets: gate on the dump node, source on a tail
+PAIRS = (("sky130_fd_pr__nfet_01v8_lvt", "xdumpamp_tail_n"), ("sky130_fd_pr__pfet_01v8_lvt", "xdumpamp_tail_p"))
 
 
-def shifted(deck, shift, name):
+def netlist_text(path):
+    text = Path(path).read_text()
+    for included in re.findall(r"^\.include\s+(\S+)", text, flags=re.M):
+        text += "\n" + netlist_text(included)
+    return text
+
+
+def pair_devices(netlist):
+    """The dump amplifier's two inp devices: by name in the schematic, by their nets in an extraction."""
+    text = netlist_text(netlist)
+    if re.search(r"^xdumpamp\s", text, flags=re.M | re.I):
+        return SCHEMATIC_DEVICES
+    devices = []
+    for model, tail in PAIRS:
+        names = [words[0].lower() for words in (line.split() for line in text.splitlines())
+                 if len(words) > 5 and words[5] == model and words[2] == "dump" and tail in (words[1], words[3])]
+        if len(names) != 1:
+            raise measure.MeasureError(f"{len(names)} {model} devices with their gate on dump and a side on {tail}")
+        devices.append(f"xcp.{names[0]}.m{model}")
+    return tuple(devices)
+
+
+def shifted(deck, shift, name, devices):
     """The spo deck with the dump amplifier shifted before its transient, and the dump node's error printed."""
-    alters = [f"alter @m.{device}[delvto]={shift:g}" for device in DEVICES]
+    alters = [f"alter @m.{device}[delvto]={shift:g}" for device in devices]
     probe = ["op", f"print v(xcp.dump)-v(vctrl)"]
     control = deck.index(".control\n") + len(".control\n")
     body = deck[control:].replace(f"{spo.case_name(CODE, VOLTS)}.txt", f"{name}.txt")
@@ -30,9 +55,10 @@ def main():
     setting = spice.setting(spo.BLOCKS, description="static phase offset against the dump node's error")
     base = spo.deck(setting, "bsc_pfd, bsc_cp and bsc_lf: zero-charge phase with the dump node moved", spo.SETTLE_CYCLES,
                     spo.PHASES, [(CODE, VOLTS)], probes=("v(up)", "v(dn)"))
+    devices = pair_devices(setting.netlist)
     offsets, errors = {}, {}
     for name, shift in (("dump_zero", 0.0), ("dump_plus", SHIFT), ("dump_minus", -SHIFT)):
-        log = spice.run(shifted(base, shift, name), setting.folder, name, minutes=20)
+        log = spice.run(shifted(base, shift, name, devices), setting.folder, name, minutes=20)
         errors[name] = spice.measures(log, ["v(xcp.dump)-v(vctrl)"])["v(xcp.dump)-v(vctrl)"]
         (setting.folder / f"{spo.case_name(CODE, VOLTS)}.txt").write_bytes((setting.folder / f"{name}.txt").read_bytes())
         offsets[name] = spo.case_figures(setting, CODE, VOLTS)[0]

@@ -15,7 +15,15 @@ namespace eval cp {
     variable channel_order {vdda vbp vbpc ib_dump vbd rep vssa vctrl dump vbn vbnc ib_cp pd ib_amp}
     variable straps {vdda 0.3 vssa 1.6}
     variable placed [dict create]
+    variable sizes [dict create]
     variable pins [dict create]
+}
+
+# A via2 or via3 whose metal3 and metal4 pads meet the minimum area
+proc cp::land {kind x y} {
+    via $kind $x $y
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    if {$kind == 3} {rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]}
 }
 
 # Places a part with its bounding box's lower-left corner at (x, y), and records its pins in the top
@@ -23,7 +31,8 @@ namespace eval cp {
 proc cp::put {part x y} {
     variable placed
     variable pins
-    lassign [size $part] x1 y1 x2 y2
+    variable sizes
+    lassign [dict get $sizes $part] x1 y1 x2 y2
     place $part [expr {$x - $x1}] [expr {$y - $y1}]
     set box [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
     dict set placed $part $box
@@ -105,7 +114,7 @@ proc cp::join_gap {upper lower rails_var} {
 # CHANNEL
 # One metal3 track a net between the arrays, reached from the arrays' pins by metal2 and from the
 # periphery by a metal4 riser in a column of its own.
-proc cp::channel {y0 periph_x column_x0} {
+proc cp::channel_tracks {y0} {
     variable channel_order
     variable pitch
     set nets {}
@@ -121,27 +130,89 @@ proc cp::channel {y0 periph_x column_x0} {
         dict set tracks $net [dict create y $y xs {}]
         set y [expr {$y + $pitch}]
     }
+    return $tracks
+}
 
+proc cp::crossing {stubs net x ya yb} {
+    foreach s $stubs {
+        lassign $s snet sx sa sb
+        if {$snet ne $net && abs($sx - $x) < 0.6 && $sa < $yb + 0.5 && $sb > $ya - 0.5} {return 1}
+    }
+    return 0
+}
+
+proc cp::channel {tracks column_x0} {
+    variable pitch
+    set nets [dict keys $tracks]
+    set stubs {}
+    set jogs 0
     foreach p [concat [edge_pins bsc_cp_parr bottom] [edge_pins bsc_cp_narr top]] {
         lassign $p net edge x1 y1 x2 y2
         set ty [dict get $tracks $net y]
         set edge_y [expr {$edge eq "bottom" ? $y1 : $y2}]
         set xc [expr {($x1 + $x2) / 2.0}]
-        rect metal2 $x1 [expr {min($edge_y, $ty)}] $x2 [expr {max($edge_y, $ty)}]
-        via 2 $xc $ty
+        set ya [expr {min($edge_y, $ty)}]
+        set yb [expr {max($edge_y, $ty)}]
+        if {[crossing $stubs $net $xc $ya $yb]} {
+            # A stub that would run into another net's is moved sideways on metal1 next to its edge
+            set step [expr {$edge eq "bottom" ? -1 : 1}]
+            set jog [expr {$edge_y + $step * (0.6 + 0.5 * $jogs)}]
+            incr jogs
+            set moved ""
+            foreach offset {0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2 4.0 -4.0} {
+                set xn [expr {$xc + $offset}]
+                set na [expr {min($jog, $ty)}]
+                set nb [expr {max($jog, $ty)}]
+                if {![crossing $stubs $net $xn $na $nb]} {set moved $xn; break}
+            }
+            if {$moved eq ""} {error "no room for the channel stub of $net at x = $xc"}
+            rect metal2 $x1 [expr {min($edge_y, $jog)}] $x2 [expr {max($edge_y, $jog)}]
+            via 1 $xc $jog
+            rect metal1 [expr {min($xc, $moved) - 0.15}] [expr {$jog - 0.15}] [expr {max($xc, $moved) + 0.15}] [expr {$jog + 0.15}]
+            via 1 $moved $jog
+            lappend stubs [list $net $xc [expr {min($edge_y, $jog)}] [expr {max($edge_y, $jog)}]]
+            set xc $moved
+            set ya [expr {min($jog, $ty)}]
+            set yb [expr {max($jog, $ty)}]
+            set x1 [expr {$xc - 0.2}]
+            set x2 [expr {$xc + 0.2}]
+        }
+        lappend stubs [list $net $xc $ya $yb]
+        rect metal2 $x1 $ya $x2 $yb
+        land 2 $xc $ty
         dict with tracks $net {lappend xs $xc}
     }
 
-    set column $column_x0
+    # A pin level with the tracks drops to its track on metal2 in the leftmost columns, which no
+    # other pin's stub reaches; the others rise on metal4.
+    set ys [lmap t [dict values $tracks] {dict get $t y}]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.8}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.8}]
+    set level {}
+    set rising {}
     foreach p [edge_pins bsc_cp_periph left] {
         lassign $p net edge x1 y1 x2 y2
         if {$net ni $nets} continue
+        if {$y2 > $low && $y1 < $high} {lappend level $p} else {lappend rising $p}
+    }
+    set column $column_x0
+    foreach p $level {
+        lassign $p net edge x1 y1 x2 y2
+        set ty [dict get $tracks $net y]
+        rect metal2 $column $y1 $x1 $y2
+        rect metal2 [expr {$column - 0.2}] [expr {min($y1, $ty)}] [expr {$column + 0.2}] [expr {max($y2, $ty)}]
+        land 2 $column $ty
+        dict with tracks $net {lappend xs $column}
+        set column [expr {$column + $pitch}]
+    }
+    foreach p $rising {
+        lassign $p net edge x1 y1 x2 y2
         set ty [dict get $tracks $net y]
         set yc [expr {($y1 + $y2) / 2.0}]
         rect metal2 $column $y1 $x1 $y2
-        via 2 $column $yc
-        via 3 $column $yc
-        via 3 $column $ty
+        land 2 $column $yc
+        land 3 $column $yc
+        land 3 $column $ty
         rect metal4 [expr {$column - 0.2}] [expr {min($yc, $ty)}] [expr {$column + 0.2}] [expr {max($yc, $ty)}]
         dict with tracks $net {lappend xs $column}
         set column [expr {$column + $pitch}]
@@ -162,18 +233,18 @@ proc cp::draw_tracks {tracks} {
 # channel on metal4 to their tracks.
 proc cp::mim {name net x y_edge toward tracks_var} {
     upvar $tracks_var tracks
-    set geo [device $name cap_mim_m3_1 w 80 l 80 wmax 80 lmax 80]
+    set geo [dict get $cp::devices cp_mim80]
     lassign [bbox [dict get $geo metal3]] mx1 my1 mx2 my2
-    set oy [expr {$toward eq "down" ? $y_edge - $my1 : $y_edge - $my2}]
+    set oy [expr {$toward eq "up" ? $y_edge - $my1 : $y_edge - $my2}]
     set ox [expr {$x - $mx1}]
-    place $name $ox $oy
+    place cp_mim80 $ox $oy
     lassign [bbox [dict get $geo mimcapcontact]] tx1 ty1 tx2 ty2
     lassign [bbox [dict get $geo via3]] vx1 vy1 vx2 vy2
-    foreach {plate_net px py} [list $net [expr {$ox + ($tx1 + $tx2) / 2.0}] [expr {$oy + ($toward eq "down" ? $ty1 : $ty2)}] \
-                                   vssa [expr {$ox + ($vx1 + $vx2) / 2.0}] [expr {$oy + ($toward eq "down" ? $vy1 : $vy2)}]] {
+    foreach {plate_net px py} [list $net [expr {$ox + ($tx1 + $tx2) / 2.0}] [expr {$oy + ($toward eq "up" ? $ty1 : $ty2)}] \
+                                   vssa [expr {$ox + ($vx1 + $vx2) / 2.0}] [expr {$oy + ($toward eq "up" ? $vy1 : $vy2)}]] {
         set ty [dict get $tracks $plate_net y]
         rect metal4 [expr {$px - 0.4}] [expr {min($py, $ty)}] [expr {$px + 0.4}] [expr {max($py, $ty)}]
-        via 3 $px $ty
+        land 3 $px $ty
         dict with tracks $plate_net {lappend xs $px}
     }
 }
@@ -185,11 +256,16 @@ proc cp::top {} {
     variable pitch
     variable straps
 
-    parr
-    narr
-    gtop
-    gbot
-    periph
+    # Every cell is made before the top cell is opened, because Magic's load stops moving the edit
+    # cell once the kit's generators have run.
+    variable sizes
+    foreach part {parr narr gtop gbot periph} {
+        $part
+        select top cell
+        dict set sizes bsc_cp_$part [lmap v [box values] {expr {$v / 200.0}}]
+        select clear
+    }
+    device cp_mim80 cap_mim_m3_1 w 80 l 80 wmax 80 lmax 80
     begin bsc_cp
 
     set n_channel 16
@@ -201,9 +277,11 @@ proc cp::top {} {
     lassign [put bsc_cp_gtop $bus_x [expr {$y + $gap}]] - - - top_y
     set column_x0 [expr {$array_x2 + 1.0}]
     set periph_x [expr {$column_x0 + 16 * $pitch + 1.0}]
-    put bsc_cp_periph $periph_x [expr {max(0, $channel_y - 60)}]
-
-    set tracks [channel $channel_y $periph_x $column_x0]
+    set tracks [channel_tracks $channel_y]
+    set periph_vctrl [lindex [dict get [read bsc_cp_periph] label:vctrl] 0]
+    lassign [dict get $sizes bsc_cp_periph] - periph_y0
+    put bsc_cp_periph $periph_x [expr {[dict get $tracks vctrl y] - ([lindex $periph_vctrl 1] + [lindex $periph_vctrl 3]) / 2.0 + $periph_y0}]
+    set tracks [channel $tracks $column_x0]
     mim cp_crep rep [expr {$bus_x + 4.0}] [expr {$parr_y + 0.5}] up tracks
     mim cp_cdump dump [expr {$bus_x + 4.0}] [expr {$channel_y - 0.5}] down tracks
 
@@ -212,7 +290,7 @@ proc cp::top {} {
     join_gap bsc_cp_narr bsc_cp_gbot rails
 
     # CODE AND ENABLE BUS
-    # A metal2 line a net left of the parts, met by metal3 from the generators' left pins
+    # A metal2 line a net left of the parts, met by metal1 from the generators' left pins
     set bus_nets {}
     foreach part {bsc_cp_gtop bsc_cp_gbot} {
         foreach p [edge_pins $part left] {lappend bus_nets [lindex $p 0]}
@@ -230,9 +308,10 @@ proc cp::top {} {
             lassign $p net edge x1 y1 x2 y2
             set yc [expr {($y1 + $y2) / 2.0}]
             set lx [dict get $lines $net x]
-            via 2 [expr {$x1 + 0.3}] $yc
-            rect metal3 $lx [expr {$yc - 0.15}] [expr {$x1 + 0.3}] [expr {$yc + 0.15}]
-            via 2 $lx $yc
+            rect metal2 [expr {$x1 - 0.6}] [expr {$yc - 0.2}] [expr {$x1 + 0.2}] [expr {$yc + 0.2}]
+            via 1 [expr {$x1 - 0.4}] $yc
+            rect metal1 $lx [expr {$yc - 0.1}] [expr {$x1 - 0.4}] [expr {$yc + 0.1}]
+            via 1 $lx $yc
             dict with lines $net {lappend ys $yc}
         }
     }
@@ -248,8 +327,8 @@ proc cp::top {} {
                 set sx [expr {[dict get $straps $net] + 0.4}]
                 rect metal1 $sx [expr {$level - 0.15}] $xb [expr {$level + 0.15}]
                 via 1 $sx $level
-                via 2 $sx $level
-                via 3 $sx $level
+                land 2 $sx $level
+                land 3 $sx $level
             } else {
                 error "gap rail of $net has nowhere to go"
             }
@@ -268,8 +347,8 @@ proc cp::top {} {
     dict for {net sx} $straps {
         set ty [dict get $tracks $net y]
         dict with tracks $net {lappend xs [expr {$sx + 0.4}]}
-        via 3 [expr {$sx + 0.4}] $ty
-        via 2 [expr {$sx + 0.4}] $ty
+        land 3 [expr {$sx + 0.4}] $ty
+        land 2 [expr {$sx + 0.4}] $ty
         rect metal4 $sx 0 [expr {$sx + 0.8}] $top_y
         pin $net metal4 $sx 0 [expr {$sx + 0.8}] 2
     }

@@ -113,7 +113,7 @@ proc cp::device {name gen args} {
     load $name -silent
     save $name
     dict set devices $name [read $name]
-    load $parent -silent
+    begin $parent
     return [dict get $devices $name]
 }
 
@@ -124,6 +124,6 @@ proc cp::size {cell} {
     select top cell
     set b [lmap v [box values] {expr {$v / 200.0}}]
     select clear
-    load $parent -silent
+    begin $parent
     return $b
 }

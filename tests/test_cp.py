@@ -135,10 +135,30 @@ def test_static_errors_read_the_largest_departure(tmp_path):
 def test_dump_sweep_shifts_the_amplifier_before_its_transient():
     import spo_dump
     deck = "title\n.control\nsave v(qmeter)\nalter vcode0 dc=1.8\ntran 2p 1u\nwrdata c63_850mv.txt v(qmeter)\n.endc\n.end\n"
-    text = spo_dump.shifted(deck, 3e-3, "dump_plus")
+    text = spo_dump.shifted(deck, 3e-3, "dump_plus", spo_dump.SCHEMATIC_DEVICES)
     lines = text.splitlines()
     shifts = [number for number, line in enumerate(lines) if "[delvto]=0.003" in line]
-    assert len(shifts) == len(spo_dump.DEVICES)
+    assert len(shifts) == len(spo_dump.SCHEMATIC_DEVICES)
     assert max(shifts) < lines.index("alter vcode0 dc=1.8") < lines.index("tran 2p 1u")
     assert "wrdata dump_plus.txt v(qmeter)" in lines and "c63_850mv.txt" not in text
     assert "save v(qmeter) v(xcp.dump) v(vctrl)" in lines
+
+
+EXTRACTED_AMP = """.subckt bsc_cp vdda vssa vctrl
+X7 xdumpamp_left dump xdumpamp_tail_n vssa sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=8 l=1 mult=2 m=2
+X8 xdumpamp_right vctrl xdumpamp_tail_n vssa sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=8 l=1
+X9 xdumpamp_tail_p dump xdumpamp_ndiode_p vdda sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=10 l=1.5
+X10 xamp_left rep xamp_tail_n vssa sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=8 l=1
+.ends
+"""
+
+
+def test_dump_pair_is_found_by_its_nets_in_an_extraction(tmp_path):
+    import spo_dump
+    (tmp_path / "pump.spice").write_text(EXTRACTED_AMP)
+    (tmp_path / "cells.spice").write_text(f".include {tmp_path / 'pump.spice'}\n")
+    assert spo_dump.pair_devices(tmp_path / "cells.spice") == (
+        "xcp.x7.msky130_fd_pr__nfet_01v8_lvt", "xcp.x9.msky130_fd_pr__pfet_01v8_lvt")
+    (tmp_path / "pump.spice").write_text(EXTRACTED_AMP.replace("X9 xdumpamp_tail_p dump", "X9 xdumpamp_tail_p rep"))
+    with pytest.raises(MeasureError):
+        spo_dump.pair_devices(tmp_path / "cells.spice")
