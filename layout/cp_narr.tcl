@@ -12,16 +12,17 @@ namespace eval cp {
     variable narr_gate_edge 2.06 ;# row centre to the first gate track
     variable narr_island 6.1     ;# substrate tap in each gate channel, between two gate stubs
 
-    # Slot, width, length, gate centre from the unit's left edge
+    # Slot, width, length, gate centre from the unit's left edge and from the row centre toward the
+    # drains. The vctrl cascode sits at the drain edge of the row to keep its stub short.
     variable narr_slots {
-        casc   0.63 0.15 0.665
-        dummya 0.42 0.15 1.665
-        out    0.84 0.15 2.665
-        dump   0.84 0.15 3.665
-        dummyb 0.42 0.15 4.665
-        cascd  0.63 0.15 5.665
-        sink   2.8  1.4  7.29
-        code   1.0  0.15 8.915
+        casc   0.63 0.15 0.665 0.95
+        dummya 0.42 0.15 1.665 0
+        out    0.84 0.15 2.665 0
+        dump   0.84 0.15 3.665 0
+        dummyb 0.42 0.15 4.665 0
+        cascd  0.63 0.15 5.665 0
+        sink   2.8  1.4  7.29  0
+        code   1.0  0.15 8.915 0
     }
 
     # Top edge pins, x from the left edge
@@ -33,13 +34,14 @@ namespace eval cp {
 # PLACEMENT
 # Rows a0..a17 and columns c0..c6 inside the dummy ring. Opposite slots about the centre, (r, c) and
 # (17 - r, 6 - c), hold the same kind, except the single unit of segment 0 and one dump master,
-# which face spare dummies. Digits are segments; R rep, M master, S dump sink, D dump master,
-# F reference, P pull, X dummy.
+# which face a master. The segment units fill a4..a13 in row pairs that share drain channels, so few
+# vctrl tracks are needed, with replicas and masters in the middle rows and on both sides. Digits are
+# segments; R rep, M master, S dump sink, D dump master, F reference, P pull, X dummy.
 proc cp::narr_plan {} {
     set lower {
-        {X S P D P S X}
-        {X S F D F S X}
-        {S S R X M S S}
+        {X X X D X X X}
+        {S F S P S F S}
+        {S S R D P S S}
         {R R M R M R R}
         {5 5 5 5 5 5 5}
         {5 5 5 5 5 5 5}
@@ -51,8 +53,8 @@ proc cp::narr_plan {} {
     for {set r 8} {$r >= 0} {incr r -1} {
         lappend rows [lreverse [lindex $lower $r]]
     }
-    lset rows 9 3 X
-    lset rows 17 3 X
+    lset rows 9 3 M
+    lset rows 15 3 M
     return $rows
 }
 
@@ -96,7 +98,7 @@ proc cp::narr_devices {} {
     variable narr_slots
     variable narr_dev
     set narr_dev [dict create]
-    foreach {slot w l x} $narr_slots {
+    foreach {slot w l x dy} $narr_slots {
         foreach dir {1 -1} {
             set name [format "bsc_cp_n%03d_%03d_%s" [expr {round($w * 100)}] [expr {round($l * 100)}] \
                 [expr {$dir > 0 ? "u" : "d"}]]
@@ -121,9 +123,9 @@ proc cp::narr_term {term dir} {
     variable narr_dev
     variable narr_slots
     regexp {^(.*)([LRG])$} $term -> slot side
-    foreach {s w l x} $narr_slots {if {$s eq $slot} break}
+    foreach {s w l x dy} $narr_slots {if {$s eq $slot} break}
     lassign [dict get $narr_dev $slot,$dir $side] tx ty
-    return [list [expr {$x + $tx}] $ty]
+    return [list [expr {$x + $tx}] [expr {$ty + $dir * $dy}]]
 }
 
 # CHANNELS
@@ -188,7 +190,19 @@ proc cp::narr_order {lo hi always} {
         lappend shielded $t
         set last $k
     }
-    return $shielded
+
+    # vctrl kept one pitch clear of its neighbours
+    set spaced {}
+    foreach t $shielded {
+        if {[lindex $t 0] eq "vctrl"} {
+            if {[llength $spaced]} {lappend spaced {"" gap}}
+            lappend spaced $t {"" gap}
+        } else {
+            lappend spaced $t
+        }
+    }
+    if {[lindex $spaced end 1] eq "gap"} {set spaced [lrange $spaced 0 end-1]}
+    return $spaced
 }
 
 # Nets of one side: segments in groups, split by the static nets
@@ -312,9 +326,10 @@ proc cp::narr {} {
         for {set c 0} {$c < $narr_columns} {incr c} {
             set ux [expr {$x0 + $c * $pitch}]
             set k [narr_kind [lindex $kinds $i $c]]
-            foreach {slot w l x} $cp::narr_slots {
+            foreach {slot w l x dy} $cp::narr_slots {
                 set d [dict get $narr_dev $slot,$dir]
-                place [dict get $d name] [expr {$ux + $x + [dict get $d dx]}] [expr {$yc + [dict get $d dy]}]
+                place [dict get $d name] [expr {$ux + $x + [dict get $d dx]}] \
+                    [expr {$yc + $dir * $dy + [dict get $d dy]}]
             }
             set yb1 [expr {$yc + $dir * 0.70}]
             set yb2 [expr {$yc + $dir * 0.87}]
@@ -357,7 +372,7 @@ proc cp::narr {} {
         set index [dict create]
         for {set t 0} {$t < [llength $tracks]} {incr t} {
             lassign [lindex $tracks $t] net side
-            if {$side eq "shield"} continue
+            if {$side in {shield gap}} continue
             if {$side in {lo both} && ![dict exists $index lo,$net]} {dict set index lo,$net $t}
             if {$side in {hi both}} {dict set index hi,$net $t}
         }
@@ -386,6 +401,7 @@ proc cp::narr {} {
         for {set t 0} {$t < [llength $tracks]} {incr t} {
             set net [lindex $tracks $t 0]
             set yt [lindex $ys $t]
+            if {$net eq ""} continue
             if {$net eq "vssa"} {
                 rect metal1 0.3 [expr {$yt - 0.115}] [expr {$narr_width - 0.3}] [expr {$yt + 0.115}]
                 continue
@@ -403,11 +419,12 @@ proc cp::narr {} {
     # TRUNKS AND PINS
     dict for {net ys} $spans {
         set x [narr_trunk $net]
+        # narrower than the pins, since a trunk's edges carry most of its capacitance
         if {[dict exists $narr_top $net]} {
-            rect metal2 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$x + 0.2}] $height
+            rect metal2 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$x + 0.1}] $height
             pin $net metal2 [expr {$x - 0.2}] [expr {$height - 1.0}] [expr {$x + 0.2}] $height
         } else {
-            rect metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+            rect metal2 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
             pin $net metal2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
         }
     }
