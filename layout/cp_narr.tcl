@@ -194,15 +194,17 @@ proc cp::narr_order {lo hi always} {
     # vctrl kept one pitch clear of its neighbours
     set spaced {}
     foreach t $shielded {
-        if {[lindex $t 0] eq "vctrl"} {
-            if {[llength $spaced]} {lappend spaced {"" gap}}
-            lappend spaced $t {"" gap}
-        } else {
-            lappend spaced $t
+        set prev [lindex $spaced end 0]
+        if {[llength $spaced] && ([narr_quiet $prev] || [narr_quiet [lindex $t 0]])} {
+            lappend spaced {"" gap}
         }
+        lappend spaced $t
     }
-    if {[lindex $spaced end 1] eq "gap"} {set spaced [lrange $spaced 0 end-1]}
     return $spaced
+}
+
+proc cp::narr_quiet {net} {
+    return [expr {$net eq "vctrl"}]
 }
 
 # Nets of one side: segments in groups, split by the static nets
@@ -237,6 +239,59 @@ proc cp::narr_tap {x1 y1 x2 y2} {
     set cy1 [expr {$y1 + 0.12}]; set cy2 [expr {$y2 - 0.12}]
     rect psubdiffcont $cx1 $cy1 $cx2 $cy2
     rect locali $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
+}
+
+# One cell a kind of unit and row direction, with its origin on the left edge of the row centre line:
+# the devices and the unit's own nodes
+proc cp::narr_unit {kind dir} {
+    variable narr_dev
+    variable narr_slots
+    set class [switch -regexp -- $kind {
+        {^[0-5]$} {format unit}
+        {^[RMSD]$} {format sink}
+        {^[FP]$} {format bare}
+        default {format dummy}
+    }]
+    set cell bsc_cp_narr_${class}_[expr {$dir > 0 ? "u" : "d"}]
+    if {$cell in [cellname list allcells]} {return $cell}
+    begin $cell
+    set k [narr_kind $kind]
+    foreach {slot w l x dy} $narr_slots {
+        set d [dict get $narr_dev $slot,$dir]
+        place [dict get $d name] [expr {$x + [dict get $d dx]}] [expr {$dir * $dy + [dict get $d dy]}]
+    }
+
+    # bridges above the small devices
+    set yb1 [expr {$dir * 0.70}]
+    set yb2 [expr {$dir * 0.87}]
+    foreach bridge [dict get $k bridges] {
+        set xs {}
+        foreach term $bridge {
+            lassign [narr_term $term $dir] tx ty
+            lappend xs $tx
+            rect locali [expr {$tx - 0.085}] $ty [expr {$tx + 0.085}] $yb2
+        }
+        rect locali [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] $yb1 [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] $yb2
+    }
+
+    # a dummy's drain and source joined to its gate over the channel
+    foreach slot [dict get $k ties] {
+        lassign [narr_term ${slot}L $dir] lx ly
+        lassign [narr_term ${slot}R $dir] rx ry
+        lassign [narr_term ${slot}G $dir] gx gy
+        rect locali [expr {$lx - 0.085}] $ly [expr {$rx + 0.085}] $gy
+    }
+
+    # d: the out switch's source to the sink's drain in metal1
+    lassign [narr_term outR $dir] ox oy
+    lassign [narr_term sinkL $dir] sx sy
+    set ym [expr {$dir * 1.115}]
+    rect locali [expr {$ox - 0.085}] $oy [expr {$ox + 0.085}] [expr {$ym + $dir * 0.085}]
+    narr_mcon $ox $ym
+    rect metal1 [expr {$ox - 0.145}] [expr {$ym - 0.115}] [expr {$sx + 0.115}] [expr {$ym + 0.115}]
+    save $cell
+    load bsc_cp_narr -silent
+    return $cell
 }
 
 proc cp::narr {} {
@@ -318,49 +373,11 @@ proc cp::narr {} {
     }
     set height [expr {[lindex $tracky end end] + 1.2}]
 
-    # DEVICES AND BRIDGES
-    set terms {casc dummya out dump dummyb cascd sink code}
+    # UNITS
     for {set i 0} {$i < $narr_rows} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
-        set yc [lindex $centres $i]
         for {set c 0} {$c < $narr_columns} {incr c} {
-            set ux [expr {$x0 + $c * $pitch}]
-            set k [narr_kind [lindex $kinds $i $c]]
-            foreach {slot w l x dy} $cp::narr_slots {
-                set d [dict get $narr_dev $slot,$dir]
-                place [dict get $d name] [expr {$ux + $x + [dict get $d dx]}] \
-                    [expr {$yc + $dir * $dy + [dict get $d dy]}]
-            }
-            set yb1 [expr {$yc + $dir * 0.70}]
-            set yb2 [expr {$yc + $dir * 0.87}]
-            foreach bridge [dict get $k bridges] {
-                set xs {}
-                foreach term $bridge {
-                    lassign [narr_term $term $dir] tx ty
-                    set tx [expr {$ux + $tx}]
-                    lappend xs $tx
-                    rect locali [expr {$tx - 0.085}] [expr {$yc + $ty}] [expr {$tx + 0.085}] $yb2
-                }
-                rect locali [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] $yb1 \
-                    [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] $yb2
-            }
-
-            # a dummy's drain and source joined to its gate over the channel
-            foreach slot [dict get $k ties] {
-                lassign [narr_term ${slot}L $dir] lx ly
-                lassign [narr_term ${slot}R $dir] rx ry
-                lassign [narr_term ${slot}G $dir] gx gy
-                rect locali [expr {$ux + $lx - 0.085}] [expr {$yc + $ly}] [expr {$ux + $rx + 0.085}] [expr {$yc + $gy}]
-            }
-
-            # d: the out switch's source to the sink's drain in metal1
-            lassign [narr_term outR $dir] ox oy
-            lassign [narr_term sinkL $dir] sx sy
-            set ox [expr {$ux + $ox}]
-            set ym [expr {$yc + $dir * 1.115}]
-            rect locali [expr {$ox - 0.085}] [expr {$yc + $oy}] [expr {$ox + 0.085}] [expr {$ym + $dir * 0.085}]
-            narr_mcon $ox $ym
-            rect metal1 [expr {$ox - 0.145}] [expr {$ym - 0.115}] [expr {$ux + $sx + 0.115}] [expr {$ym + 0.115}]
+            place [narr_unit [lindex $kinds $i $c] $dir] [expr {$x0 + $c * $pitch}] [lindex $centres $i]
         }
     }
 
