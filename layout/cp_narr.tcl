@@ -34,7 +34,7 @@ namespace eval cp {
 # PLACEMENT
 # Rows a0..a17 and columns c0..c6 inside the dummy ring. Opposite slots about the centre, (r, c) and
 # (17 - r, 6 - c), hold the same kind, except the single unit of segment 0 and one dump master,
-# which face a master. The segment units fill a4..a13 in row pairs that share drain channels, so few
+# which face a master. Segment 5 keeps to three gate channels. The segment units fill a4..a13 in row pairs that share drain channels, so few
 # vctrl tracks are needed, with replicas and masters in the middle rows and on both sides. Digits are
 # segments; R rep, M master, S dump sink, D dump master, F reference, P pull, X dummy.
 proc cp::narr_plan {} {
@@ -42,12 +42,12 @@ proc cp::narr_plan {} {
         {X X X D X X X}
         {S F S P S F S}
         {S S R D P S S}
-        {R R M R M R R}
+        {R R R R M R R}
         {5 5 5 5 5 5 5}
         {5 5 5 5 5 5 5}
-        {4 4 3 5 3 4 4}
-        {4 3 4 5 4 3 4}
-        {R 2 M 0 1 2 R}
+        {4 4 3 R 3 4 4}
+        {4 3 4 M 4 3 4}
+        {5 2 M 0 1 2 5}
     }
     set rows $lower
     for {set r 8} {$r >= 0} {incr r -1} {
