@@ -1,13 +1,9 @@
 # NMOS ARRAY
-# Every unit is one row of eight devices. Its inner nodes are joined in locali and metal1 inside the row,
-# so the channels between rows carry only shared nets: metal1 tracks, reached by vertical locali stubs
-# from the device terminals. Rows alternate, so each channel holds either the drains of two rows or the
-# gates of two rows. Metal2 trunks join the tracks to the edge pins.
 namespace eval cp {
     variable narr_width 90.0
     variable narr_columns 9
     variable narr_rows 20
-    variable narr_track 0.42     ;# track pitch, metal1 0.23 wide
+    variable narr_track 0.42     ;# track pitch; metal1 0.14 wide, 0.23 at the contacts
     variable narr_sd_edge 1.72   ;# row centre to the first drain track
     variable narr_gate_edge 2.06 ;# row centre to the first gate track
     variable narr_island 6.1     ;# substrate tap in each gate channel, between two gate stubs
@@ -34,9 +30,10 @@ namespace eval cp {
 # PLACEMENT
 # Rows a0..a17 and columns c0..c6 inside the dummy ring. Opposite slots about the centre, (r, c) and
 # (17 - r, 6 - c), hold the same kind, except the single unit of segment 0 and one dump master,
-# which face a master. Segment 5 keeps to three gate channels. The segment units fill a4..a13 in row pairs that share drain channels, so few
-# vctrl tracks are needed, with replicas and masters in the middle rows and on both sides. Digits are
-# segments; R rep, M master, S dump sink, D dump master, F reference, P pull, X dummy.
+# which face a master. The segment units fill a4..a13 in row pairs that share drain channels, so few
+# vctrl tracks are needed, with replicas and masters in the middle rows and on both sides, and
+# segment 5 keeps to three gate channels. Digits are segments; R rep, M master, S dump sink,
+# D dump master, F reference, P pull, X dummy.
 proc cp::narr_plan {} {
     set lower {
         {X X X D X X X}
@@ -274,7 +271,7 @@ proc cp::narr_unit {kind dir} {
         rect locali [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] $yb1 [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] $yb2
     }
 
-    # a dummy's drain and source joined to its gate over the channel
+    # a dummy's drain and source joined to its gate across the device
     foreach slot [dict get $k ties] {
         lassign [narr_term ${slot}L $dir] lx ly
         lassign [narr_term ${slot}R $dir] rx ry
@@ -294,6 +291,9 @@ proc cp::narr_unit {kind dir} {
     return $cell
 }
 
+# Each unit's inner nodes stay inside its row, so the channels between rows carry shared nets only:
+# metal1 tracks, reached by locali stubs. Rows alternate, and a channel holds the drains or the gates
+# of the two rows beside it. Metal2 trunks join the tracks to the edge pins.
 proc cp::narr {} {
     variable narr_width
     variable narr_columns
@@ -303,7 +303,6 @@ proc cp::narr {} {
     variable narr_gate_edge
     variable narr_island
     variable narr_top
-    variable narr_dev
 
     narr_devices
     begin bsc_cp_narr
@@ -420,14 +419,14 @@ proc cp::narr {} {
             set yt [lindex $ys $t]
             if {$net eq ""} continue
             if {$net eq "vssa"} {
-                rect metal1 0.3 [expr {$yt - 0.115}] [expr {$narr_width - 0.3}] [expr {$yt + 0.115}]
+                rect metal1 0.3 [expr {$yt - 0.07}] [expr {$narr_width - 0.3}] [expr {$yt + 0.07}]
                 continue
             }
             set txs {}
             if {[dict exists $xs $t]} {set txs [dict get $xs $t]}
             lappend txs [narr_trunk $net]
-            rect metal1 [expr {[tcl::mathfunc::min {*}$txs] - 0.2}] [expr {$yt - 0.115}] \
-                [expr {[tcl::mathfunc::max {*}$txs] + 0.2}] [expr {$yt + 0.115}]
+            rect metal1 [expr {[tcl::mathfunc::min {*}$txs] - 0.2}] [expr {$yt - 0.07}] \
+                [expr {[tcl::mathfunc::max {*}$txs] + 0.2}] [expr {$yt + 0.07}]
             via 1 [narr_trunk $net] $yt
             dict lappend spans $net $yt
         }
