@@ -162,7 +162,7 @@ proc cp::narr_order {lo hi always} {
                 expr {$blocked ? [continue] : $n}
             }]
             if {![llength $free]} break
-            set n [lindex $free 0]
+            set n [lindex [lsort -command cp::narr_rank $free] 0]
             lappend order $n
             set left [lsearch -all -inline -not -exact $left $n]
         }
@@ -198,6 +198,16 @@ proc cp::narr_order {lo hi always} {
         lappend spaced $t
     }
     return $spaced
+}
+
+# Free nets of a channel go out from ng_out to ng_dump, so that each phase line lies at one edge
+proc cp::narr_rank {a b} {
+    set rank {}
+    foreach n [list $a $b] {
+        lappend rank [expr {[string match ng_out* $n] ? 0 : [string match code* $n] ? 1 : [string match ng_dump* $n] ? 3 : 2}]
+    }
+    if {[lindex $rank 0] != [lindex $rank 1]} {return [expr {[lindex $rank 0] - [lindex $rank 1]}]}
+    return [string compare $a $b]
 }
 
 proc cp::narr_quiet {net} {
