@@ -11,7 +11,7 @@
 
 - Netgen keeps a transistor whose drain and source are one net, so the first LVS of the part read 746 devices after merging against 700. The part's LVS drops such devices from both netlists before netgen, as the pump's LVS does. The unused slots of the always-on units had been tied to their unit's own node a, which is not a rail; they are now tied to vssa with their gates.
 - After `getcell`, Magic's `cellname list self` names the cell just placed rather than the cell being edited. The unit cells, drawn with it as the return point, were saved inside one another and the array cell was written empty (a 122-byte GDS). The unit procedure now loads the array cell by name.
-- The extracted wire capacitance is far above the pump's targets: 80 fF on vctrl, 75 to 79 fF on the phase nets of segment 5 and 54 to 55 fF on those of segment 4 (Magic, `ext2spice cthresh 0`). A unit here is one row of eight generator devices, 9.7 by 6.6 um with its share of the channels, so vctrl needs six tracks of about 60 um and every phase net of the large segments three tracks across the array. Magic puts 80 to 100 aF/um between metal1 tracks 0.2 to 0.3 um apart, about as much as to the substrate. Narrower tracks (0.14 um, with pads at the contacts) and the phase lines at the channel edges took about 10% off. A wider pitch for the phase tracks cut segment 5 by another 10% but made the array 15% taller, so it was not kept. The targets need units of about a third of this area, with shared diffusion and the gate lines kept inside the unit.
+- The extracted wire capacitance is far above the pump's targets: 80 fF on vctrl, 75 to 79 fF on the phase nets of segment 5 and 54 to 55 fF on those of segment 4 (Magic, `ext2spice cthresh 0`). A unit here is one row of eight generator devices, 9.7 by 6.6 um with its share of the channels, so vctrl needs six tracks of about 60 um and every phase net of segments 3 to 5 two or three tracks across the array. Magic puts 80 to 100 aF/um between metal1 tracks 0.2 to 0.3 um apart, about as much as to the substrate. Narrower tracks (0.14 um, with pads at the contacts) and the phase lines at the channel edges took about 10% off. A wider pitch for the phase tracks cut segment 5 by another 10% but made the array 15% taller, so it was not kept. The targets need units of about a third of this area, with shared diffusion and the gate lines kept inside the unit.
 
 ## Periphery
 
