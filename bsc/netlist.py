@@ -110,112 +110,183 @@ def merge_parallel(text, ground_below=0.0, ground="vssa"):
 
 
 # UNITS
-# Inner nets of the pump's units, as the extraction names them after the schematic (xpu5_3/d becomes
-# xpu5_3_d); the group is the instance name without its unit index.
-UNIT_NET = re.compile(r"^(x(?:pu\d_|nu\d_|pmaster|prep|pdib|pdmaster|ppush|pref|nmaster|nrep|ndmaster|nsink|nref|nppull)\d+)_([a-z])$")
+# The extraction names a net after the schematic only where the match is unique, so the units of a
+# segment keep Magic's names (net_...) for their inner nets, and only a segment's single unit gets
+# the schematic's (xpu0_0/d becomes xpu0_0_d). Units are found by their inner nets instead.
+INNER_NET = re.compile(r"^(?:net_\S+|x(?:pu|nu)\d_\d+_[a-z]|x(?:pmaster|prep|pdib|pdmaster|ppush|pref|nmaster|nrep|ndmaster|nsink|nref|nppull)\d+_[a-z])$")
 
 
-def unit_group(unit):
-    return re.sub(r"_?\d+$", "", unit)
+def mos_key(model, drain, gate, source, bulk, values):
+    if source < drain:
+        drain, source = source, drain
+    return (model, drain, gate, source, bulk, values["w"], values["l"])
 
 
 def merge_units(text, ground="vssa"):
-    """The units of a group (every unit of a segment, of the replica, ...) become one instance of a
-    subcircuit of m = their count, holding one unit's devices with mult = the count, so that mismatch
-    keeps the spread of the group's sum, and the group's mean junctions and inner capacitance.
-    Units must be drawn alike; a capacitor between two units' inner nets goes to ground from each."""
+    """Devices joined by inner nets form a unit; units drawn alike on the same outer nets become one
+    instance of a subcircuit of m = their count, holding one unit's devices with mult = the count, so
+    that mismatch keeps the spread of the group's sum, and the group's mean junctions and inner
+    capacitance. A capacitor between two units' inner nets goes to ground from each."""
     lines = joined_lines(text)
-    units = {}
-    kept = []
+    devices, capacitors, kept = [], [], []
     for number, line in enumerate(lines, start=1):
         words = line.split()
-        if not words or words[0][0].upper() not in "XC" or words[0].startswith("*"):
-            kept.append(line)
-            continue
-        kind = words[0][0].upper()
-        nets = words[1:5] if kind == "X" else words[1:3]
-        owners = set()
-        for net in nets:
-            match = UNIT_NET.match(net)
-            if match:
-                owners.add(match[1])
-        if not owners:
-            kept.append(line)
-            continue
-        if kind == "X" and len(owners) > 1:
-            raise NetlistError(f"line {number}: a device joins units {sorted(owners)}")
-        if kind == "C" and len(owners) > 1:
-            value = words[3]
-            for net in nets:
-                owner = UNIT_NET.match(net)
-                units.setdefault(owner[1], []).append(("C", [net, ground], value, number))
-            continue
-        owner = owners.pop()
-        if kind == "X":
-            if len(words) < 6 or not MOS.match(words[5]):
-                raise NetlistError(f"line {number}: a unit holds a device that is not a MOS")
-            units.setdefault(owner, []).append(("X", words[1:6], parameters(words[6:], number), number))
+        kind = words[0][0].upper() if words and not words[0].startswith("*") else ""
+        if kind == "X" and len(words) > 5 and MOS.match(words[5]) and any(INNER_NET.match(net) for net in words[1:5]):
+            values = parameters(words[6:], number)
+            if "m" in values or "mult" in values:
+                raise NetlistError(f"line {number}: a unit's device already has a multiplier")
+            devices.append((words[1:6], values, number))
+        elif kind == "C" and len(words) == 4 and any(INNER_NET.match(net) for net in words[1:3]):
+            capacitors.append((words[1], words[2], number_of(words[3], number)))
         else:
-            units.setdefault(owner, []).append(("C", nets, words[3], number))
+            kept.append(line)
+
+    # units: devices joined through inner nets
+    parent = list(range(len(devices)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    first_on = {}
+    for index, (nets, _, _) in enumerate(devices):
+        for net in nets[:4]:
+            if INNER_NET.match(net):
+                if net in first_on:
+                    parent[root(index)] = root(first_on[net])
+                else:
+                    first_on[net] = index
+    units = {}
+    for index in range(len(devices)):
+        units.setdefault(root(index), []).append(index)
+    owner = {net: root(index) for net, index in first_on.items()}
+
+    # inner nets named by what touches them, so that alike units compare equal
+    shapes = {}
+    for unit, members in units.items():
+        profiles = {}
+        for index in members:
+            nets, values, _ = devices[index]
+            for position, net in enumerate(nets[:4]):
+                if INNER_NET.match(net):
+                    role = "g" if position == 1 else "b" if position == 3 else "sd"
+                    others = tuple(sorted("*" if INNER_NET.match(other) else other for other in nets[:4]))
+                    profiles.setdefault(net, []).append((nets[4], values["w"], values["l"], role, others))
+        ordered = sorted(profiles, key=lambda net: sorted(profiles[net]))
+        keys = [tuple(sorted(profiles[net])) for net in ordered]
+        if len(set(keys)) != len(keys):
+            shapes[unit] = None
+            continue
+        local = {net: f"i{position}" for position, net in enumerate(ordered)}
+        body = []
+        for index in members:
+            nets, values, _ = devices[index]
+            named = [local.get(net, net) for net in nets[:4]]
+            body.append(mos_key(nets[4], *named, values))
+        shapes[unit] = (tuple(sorted(body)), local)
 
     groups = {}
-    for unit in sorted(units, key=lambda u: [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", u)]):
-        groups.setdefault(unit_group(unit), []).append(unit)
+    for unit in sorted(units):
+        if shapes[unit] is not None:
+            groups.setdefault(shapes[unit][0], []).append(unit)
+    merged = {unit for members in groups.values() if len(members) > 1 for unit in members}
+
+    # capacitors of merged units, by unit and local net pair
+    unit_caps = {}
+    for first, second, value in capacitors:
+        ends = [owner.get(net) if INNER_NET.match(net) else None for net in (first, second)]
+        if ends[0] is not None and ends[1] is not None and ends[0] != ends[1]:
+            pairs = [((first, ground), ends[0]), ((second, ground), ends[1])]
+        else:
+            pairs = [((first, second), ends[0] if ends[0] is not None else ends[1])]
+        for (a, b), unit in pairs:
+            if unit in merged:
+                local = shapes[unit][1]
+                pair = tuple(sorted(local.get(net, net) for net in (a, b)))
+                unit_caps.setdefault(unit, {})
+                unit_caps[unit][pair] = unit_caps[unit].get(pair, 0.0) + value
+            else:
+                kept.insert(len(kept) - 1 if kept and kept[-1].lower().startswith(".ends") else len(kept),
+                            f"Cu{len(kept)} {a} {b} {value:.6g}")
 
     subcircuits, instances = [], []
-    for group, members in groups.items():
-        shapes, ports = [], set()
-        for unit in members:
-            devices, capacitors = {}, {}
-            for kind, nets, values, number in units[unit]:
-                local = [f"i_{UNIT_NET.match(net)[2]}" if UNIT_NET.match(net) else net for net in nets]
-                if kind == "X":
-                    drain, gate, source, bulk, model = local
-                    if "m" in values or "mult" in values:
-                        raise NetlistError(f"line {number}: a unit's device already has a multiplier")
-                    junctions = {name: number_of(values[name], number) for name in JUNCTIONS}
-                    if source < drain:
-                        drain, source = source, drain
-                        junctions["ad"], junctions["as"] = junctions["as"], junctions["ad"]
-                        junctions["pd"], junctions["ps"] = junctions["ps"], junctions["pd"]
-                    key = (model, drain, gate, source, bulk, values["w"], values["l"])
-                    devices.setdefault(key, []).append(junctions)
-                    ports.update(net for net in (drain, gate, source, bulk) if not net.startswith("i_"))
-                else:
-                    pair = tuple(sorted(local))
-                    capacitors[pair] = capacitors.get(pair, 0.0) + number_of(values, number)
-                    ports.update(net for net in pair if not net.startswith("i_"))
-            shapes.append((devices, capacitors))
-        first = {key: len(found) for key, found in shapes[0][0].items()}
-        for unit, (devices, _) in zip(members, shapes):
-            if {key: len(found) for key, found in devices.items()} != first:
-                raise NetlistError(f"unit {unit} is not drawn like {members[0]}")
+    for number, (shape, members) in enumerate(sorted((s, m) for s, m in groups.items() if len(m) > 1)):
         count = len(members)
-        ports = sorted(ports)
-        body = [f".subckt {group}_units {' '.join(ports)}"]
-        for index, key in enumerate(sorted(first)):
+        ports = sorted({net for key in shape for net in key[1:5] if not re.fullmatch(r"i\d+", net)}
+                       | {net for unit in members for pair in unit_caps.get(unit, {}) for net in pair
+                          if not re.fullmatch(r"i\d+", net)})
+        name = f"bsc_cp_units{number}"
+        body = [f".subckt {name} {' '.join(ports)}"]
+        for position, key in enumerate(shape):
             model, drain, gate, source, bulk, width, length = key
-            for copy in range(first[key]):
-                mean = {name: sum(shape[0][key][copy][name] for shape in shapes) / count for name in JUNCTIONS}
-                junctions = " ".join(f"{name}={mean[name]:.6g}" for name in JUNCTIONS)
-                body.append(f"X{index}_{copy} {drain} {gate} {source} {bulk} {model} {junctions} w={width} l={length} mult={count}")
-        pairs = sorted({pair for shape in shapes for pair in shape[1]})
-        for index, pair in enumerate(pairs):
-            value = sum(shape[1].get(pair, 0.0) for shape in shapes) / count
+            sums = {junction: 0.0 for junction in JUNCTIONS}
+            for unit in members:
+                local = shapes[unit][1]
+                for index in units[unit]:
+                    nets, values, line = devices[index]
+                    named = [local.get(net, net) for net in nets[:4]]
+                    if mos_key(nets[4], *named, values) == key:
+                        swapped = named[2] < named[0]
+                        for junction in JUNCTIONS:
+                            source_side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[junction] if swapped else junction
+                            sums[junction] += number_of(values[source_side], line)
+                        break
+            copies = sum(1 for k in shape if k == key)
+            junctions = " ".join(f"{j}={sums[j] / count:.6g}" for j in JUNCTIONS)
+            body.append(f"X{position} {drain} {gate} {source} {bulk} {model} {junctions} w={width} l={length} mult={count}")
+            if copies > 1:
+                raise NetlistError(f"a unit of {name} holds two alike devices on the same nets")
+        pairs = sorted({pair for unit in members for pair in unit_caps.get(unit, {})})
+        for position, pair in enumerate(pairs):
+            value = sum(unit_caps.get(unit, {}).get(pair, 0.0) for unit in members) / count
             if value > 0:
-                body.append(f"C{index} {pair[0]} {pair[1]} {value:.6g}")
+                body.append(f"C{position} {pair[0]} {pair[1]} {value:.6g}")
         body.append(".ends")
         subcircuits.append("\n".join(body))
-        instances.append(f"{group} {' '.join(ports)} {group}_units m={count}")
+        instances.append(f"xunits{number} {' '.join(ports)} {name} m={count}")
 
+    flat = [index for unit, members in units.items() if unit not in merged for index in members]
     out = []
     for line in kept:
-        if line.split() and line.split()[0].lower() == ".subckt":
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
             out.extend(subcircuits)
             out.append(line)
             out.extend(instances)
+            for index in sorted(flat):
+                nets, values, _ = devices[index]
+                params = " ".join(f"{key}={value}" for key, value in values.items())
+                out.append(f"Xf{index} {' '.join(nets)} {params}")
         else:
             out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def ground_floating(text, ground="vssa"):
+    """Nets that reach no device or port (dummy poly, a metal fill) are tied to ground through their
+    capacitors, so that the netlist has a DC path at every node."""
+    lines = joined_lines(text)
+    connected = set()
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            connected.update(words[2:])
+        elif words[0][0].upper() == "X":
+            connected.update(word for word in words[1:] if "=" not in word)
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].upper() == "C" and len(words) == 4:
+            ends = [net if net in connected else ground for net in words[1:3]]
+            if ends[0] == ends[1]:
+                continue
+            line = f"{words[0]} {ends[0]} {ends[1]} {words[3]}"
+        out.append(line)
     return "\n".join(out) + "\n"
 
 
@@ -226,10 +297,10 @@ GROUND_BELOW = 1e-15
 
 def main(source, target):
     text = Path(source).read_text()
-    merged = merge_units(merge_parallel(text, GROUND_BELOW))
+    merged = ground_floating(merge_units(merge_parallel(text, GROUND_BELOW)))
     Path(target).write_text(f"* written by bsc/netlist.py from {Path(source).name}: parallel devices merged, "
-                            f"coupling under {GROUND_BELOW * 1e15:g} fF to vssa, each group of units one "
-                            f"instance\n" + merged)
+                            f"coupling under {GROUND_BELOW * 1e15:g} fF to vssa, each group of alike units one "
+                            f"instance, floating nets to vssa\n" + merged)
 
 
 if __name__ == "__main__":

@@ -220,11 +220,12 @@ proc cp::channel {tracks column_x0} {
     return $tracks
 }
 
+# Tracks are as wide as the landing pads, so that pads side by side leave no notch
 proc cp::draw_tracks {tracks} {
     dict for {net t} $tracks {
         set xs [lsort -real [dict get $t xs]]
         set y [dict get $t y]
-        rect metal3 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.15}]
+        rect metal3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.25}]
     }
 }
 
@@ -352,6 +353,7 @@ proc cp::top {} {
         rect metal4 $sx 0 [expr {$sx + 0.8}] $top_y
         pin $net metal4 $sx 0 [expr {$sx + 0.8}] 2
     }
+    dict with tracks vctrl {lappend xs [expr {$bus_x + 2.0}]}
     draw_tracks $tracks
 
     # PORTS
@@ -362,7 +364,7 @@ proc cp::top {} {
         }
     }
     set ty [dict get $tracks vctrl y]
-    pin vctrl metal3 [expr {$bus_x + 1}] [expr {$ty - 0.15}] [expr {$bus_x + 3}] [expr {$ty + 0.15}]
+    pin vctrl metal3 [expr {$bus_x + 1.75}] [expr {$ty - 0.25}] [expr {$bus_x + 3.0}] [expr {$ty + 0.25}]
 
     save bsc_cp
     gds write bsc_cp

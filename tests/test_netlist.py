@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bsc.netlist import NetlistError, merge_parallel, merge_units  # noqa: E402
+from bsc.netlist import NetlistError, ground_floating, merge_parallel, merge_units  # noqa: E402
 
 CASE = """* extracted
 .subckt cell a b c vss
@@ -82,26 +82,32 @@ C4 vctrl vssa 10f
 
 
 def test_alike_units_become_one_instance_of_their_count():
-    merged = merge_units(UNITS)
+    merged = merge_units(UNITS.replace("xpu5_0_d", "net_1_0").replace("xpu5_1_d", "net_2_0"))
     lines = merged.splitlines()
-    assert "xpu5 g vbp vctrl vdda vssa xpu5_units m=2" in lines
-    body = lines[lines.index(".subckt xpu5_units g vbp vctrl vdda vssa") + 1:]
+    assert "xunits0 g vbp vctrl vdda vssa bsc_cp_units0 m=2" in lines
+    body = lines[lines.index(".subckt bsc_cp_units0 g vbp vctrl vdda vssa") + 1:]
     body = body[:body.index(".ends")]
     devices = [line.split() for line in body if line.startswith("X")]
     assert len(devices) == 2 and all("mult=2" in words for words in devices)
     source = next(words for words in devices if "w=5.6" in words)
-    assert source[1:5] == ["i_d", "vbp", "vdda", "vdda"] and "ad=2" in source and "pd=6" in source
+    assert source[1:5] == ["i0", "vbp", "vdda", "vdda"] and "ad=2" in source and "pd=6" in source
     capacitors = {tuple(words[1:3]): float(words[3]) for words in (line.split() for line in body if line.startswith("C"))}
     # 2 and 4 fF to vssa, the 0.5 fF between the units to vssa from each, and 1 fF to vctrl in one unit
-    assert capacitors == pytest.approx({("i_d", "vssa"): 3.5e-15, ("i_d", "vctrl"): 0.5e-15})
+    assert capacitors == pytest.approx({("i0", "vssa"): 3.5e-15, ("i0", "vctrl"): 0.5e-15})
     assert "X4 vctrl g vssa vssa sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=0.15" in lines
     assert "C4 vctrl vssa 10f" in lines
-    assert lines.index(".ends", lines.index(".subckt xpu5_units g vbp vctrl vdda vssa")) < lines.index(".subckt pump vdda vssa vbp g vctrl")
+    assert lines.index(".ends") < lines.index(".subckt pump vdda vssa vbp g vctrl")
 
 
-def test_units_drawn_unlike_are_refused():
-    with pytest.raises(NetlistError):
-        merge_units(UNITS.replace("X3 xpu5_1_d g vctrl vdda sky130_fd_pr__pfet_01v8 ad=0.4 pd=2 as=0.2 ps=2 w=0.84",
-                                  "X3 xpu5_1_d g vctrl vdda sky130_fd_pr__pfet_01v8 ad=0.4 pd=2 as=0.2 ps=2 w=1.68"))
-    with pytest.raises(NetlistError):
-        merge_units(UNITS.replace("X4 vctrl g vssa", "X4 xpu5_0_d xpu5_1_d vssa"))
+def test_units_drawn_unlike_stay_flat():
+    text = UNITS.replace("X3 xpu5_1_d g vctrl vdda sky130_fd_pr__pfet_01v8 ad=0.4 pd=2 as=0.2 ps=2 w=0.84",
+                         "X3 xpu5_1_d g vctrl vdda sky130_fd_pr__pfet_01v8 ad=0.4 pd=2 as=0.2 ps=2 w=1.68")
+    lines = merge_units(text).splitlines()
+    assert not any(line.startswith("xunits") for line in lines)
+    assert sum(line.startswith("Xf") for line in lines) == 4
+
+
+def test_nets_without_devices_go_to_ground():
+    text = ".subckt a x vssa\nX0 x x vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1\nC0 x net_9 1f\nC1 net_9 vssa 2f\n.ends\n"
+    lines = ground_floating(text).splitlines()
+    assert "C0 x vssa 1f" in lines and not any(line.startswith("C1") for line in lines)

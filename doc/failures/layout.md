@@ -15,6 +15,12 @@
 - The first extraction gave 139 fF on vctrl, 161 fF on dump and 70 to 76 fF on the phase nets of segment 5, mostly from trunks at 0.36 um spacing (vbpc beside vctrl and dump, pg_dump beside dump) and from the two phase gates crossing on top of each other in every unit. vbp and vbpc now run along the rows, each phase's two gates sit in one column, every second column is mirrored so that two columns share a vctrl trunk, and the slots beside vctrl, dump and the phase lines are left empty. That gives 76 fF on vctrl, 125 fF on dump and 65 fF on pg_out5 and pg_dump5. The targets (about 20 fF of vctrl and 25 fF a phase net inside the array) are out of reach with full-height column trunks: a 0.14 um metal2 line over the well has about 0.05 fF/um to ground and about 0.04 fF/um to a line 1 um away, and the 32 units of segment 5 need four trunks of about 80 um.
 - Mirroring put the codeb trunks of segments 4 and 5 3.5 um apart across a column edge with nothing between them (2.2 fF). codeb now takes the slot farther from the edge, with the vssa slot between, which leaves 0.5 fF.
 
+## NMOS array
+
+- Netgen keeps a transistor whose drain and source are one net, so the first LVS of the part read 746 devices after merging against 700. The part's LVS drops such devices from both netlists before netgen, as the pump's LVS does. The unused slots of the always-on units had been tied to their unit's own node a, which is not a rail; they are now tied to vssa with their gates.
+- After `getcell`, Magic's `cellname list self` names the cell just placed rather than the cell being edited. The unit cells, drawn with it as the return point, were saved inside one another and the array cell was written empty (a 122-byte GDS). The unit procedure now loads the array cell by name.
+- The extracted wire capacitance is far above the pump's targets: 80 fF on vctrl, 75 to 79 fF on the phase nets of segment 5 and 54 to 55 fF on those of segment 4 (Magic, `ext2spice cthresh 0`). A unit here is one row of eight generator devices, 9.7 by 6.6 um with its share of the channels, so vctrl needs six tracks of about 60 um and every phase net of segments 3 to 5 two or three tracks across the array. Magic puts 80 to 100 aF/um between metal1 tracks 0.2 to 0.3 um apart, about as much as to the substrate. Narrower tracks (0.14 um, with pads at the contacts) and the phase lines at the channel edges took about 10% off. A wider pitch for the phase tracks cut segment 5 by another 10% but made the array 15% taller, so it was not kept. The targets need units of about a third of this area, with shared diffusion and the gate lines kept inside the unit.
+
 ## Periphery
 
 - A Tcl variable reused between rows stacked each row of devices onto the metal4 band of the row below, which shorted nearly every net to a supply. Magic's DRC did not flag it, since the overlapping shapes were of one net each time; LVS of the part found it. The band's top is now kept apart from the last riser's track, and the script stops with an error when two risers of a row come closer than 0.45 um.
