@@ -8,8 +8,8 @@ foreach part {cp_prelude cp_parr cp_narr cp_gen cp_periph} {
 # The arrays and their generators stand in one column right of the code and enable bus, with the
 # channel between the arrays; the periphery stands right of the channel.
 namespace eval cp {
-    variable bus_x 17.0
-    variable bus_pitch 0.7
+    variable bus_x 16.5
+    variable bus_pitch 0.5
     variable gap 9.0
     variable pitch 0.8
     variable channel_order {vdda vbp vbpc ib_dump vbd rep vssa vctrl dump vbn vbnc ib_cp pd ib_amp}
@@ -17,6 +17,13 @@ namespace eval cp {
     variable placed [dict create]
     variable sizes [dict create]
     variable pins [dict create]
+}
+
+# Bus lines by segment, the segment's code first, and en before them all
+proc cp::bus_order {a b} {
+    set ka [list [regexp -inline {\d$} $a] [lsearch {code e eb} [regsub {\d$} $a ""]]]
+    set kb [list [regexp -inline {\d$} $b] [lsearch {code e eb} [regsub {\d$} $b ""]]]
+    return [string compare $ka $kb]
 }
 
 # A via2 or via3 whose metal3 and metal4 pads meet the minimum area
@@ -297,9 +304,19 @@ proc cp::top {} {
         foreach p [edge_pins $part left] {lappend bus_nets [lindex $p 0]}
     }
     set bus_nets [lsort -unique $bus_nets]
+
+    # A segment's lines stand together, with a vssa shield line between segments
     set x 3.0
     set lines [dict create]
-    foreach net $bus_nets {
+    set shields {}
+    set previous ""
+    foreach net [lsort -command bus_order $bus_nets] {
+        set group [regexp -inline {\d$} $net]
+        if {$previous ne "" && $group ne $previous} {
+            lappend shields $x
+            set x [expr {$x + $cp::bus_pitch}]
+        }
+        set previous $group
         dict set lines $net [dict create x $x ys {}]
         set x [expr {$x + $cp::bus_pitch}]
     }
@@ -335,6 +352,16 @@ proc cp::top {} {
             }
         }
     }
+    set bus_top [lindex [dict get $cp::placed bsc_cp_gtop] 3]
+    set sx [expr {[dict get $straps vssa] + 0.4}]
+    foreach x $shields {
+        rect metal2 [expr {$x - 0.15}] 0.1 [expr {$x + 0.15}] $bus_top
+        via 1 $x 0.3
+    }
+    rect metal1 $sx 0.15 [lindex $shields end] 0.45
+    via 1 $sx 0.3
+    land 2 $sx 0.3
+    land 3 $sx 0.3
     dict for {net line} $lines {
         set ys [lsort -real [dict get $line ys]]
         set lx [dict get $line x]
@@ -370,5 +397,8 @@ proc cp::top {} {
     gds write bsc_cp
 }
 
-cp::top
+if {[catch cp::top message]} {
+    puts stderr $::errorInfo
+    exit 1
+}
 quit -noprompt

@@ -10,6 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bsc.netlist import NetlistError, joined_lines, number_of  # noqa: E402
 
 SEGMENT_NET = re.compile(r"^(?:(?:pp|pq|px|py|qp|qq|qx|qy)(?:_s|_d1|_d2)?|e|eb|en_x|codeb|code|pg_out|pg_dump|ng_out|ng_dump)(\d)$")
+# Code and enable lines hold still while the pump runs, so their coupling is counted apart
+STATIC_NET = re.compile(r"^(?:e|eb|en_x|codeb|code)\d$")
 UNIT_NET = re.compile(r"^x[pn]u(\d)_\d+_[a-z]$")
 INNER_NET = re.compile(r"^x(?:[pn]u\d_\d+|pmaster|prep|pdib|pdmaster|ppush|pref|nmaster|nrep|ndmaster|nsink|nref|nppull)\d*_[a-z]$")
 PHASES = ("pg_out", "pg_dump", "ng_out", "ng_dump")
@@ -37,6 +39,7 @@ def capacitors(text):
 def figures(text):
     wire = defaultdict(float)
     between = defaultdict(float)
+    between_static = defaultdict(float)
     total = 0.0
     for first, second, value in capacitors(text):
         total += value
@@ -44,7 +47,10 @@ def figures(text):
         wire[second] += value
         a, b = segment(first), segment(second)
         if a is not None and b is not None and a != b:
-            between[(first, second)] += value
+            if STATIC_NET.match(first) or STATIC_NET.match(second):
+                between_static[tuple(sorted((first, second)))] += value
+            else:
+                between[tuple(sorted((first, second)))] += value
     result = {"wiring_fF": total * 1e15, "vctrl_fF": wire["vctrl"] * 1e15, "dump_fF": wire["dump"] * 1e15}
     for phase in PHASES:
         for k in range(6):
@@ -55,6 +61,7 @@ def figures(text):
         raise NetlistError("the extraction names no unit's inner net")
     result["inner_fF"] = max(inner) * 1e15
     result["between_segments_fF"] = max(between.values(), default=0.0) * 1e15
+    result["between_segments_static_fF"] = max(between_static.values(), default=0.0) * 1e15
     return result
 
 

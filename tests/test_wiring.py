@@ -17,6 +17,7 @@ C3 pg_out5 pg_dump4 0.5f
 C4 pg_out5 px_d25 2f
 C5 xpu5_0_a vssa 1.5f
 C6 ng_dump0 vssa 31f
+C7 code4 code5 3f
 .ends
 """
 
@@ -27,9 +28,10 @@ def test_wire_of_each_net_adds_ground_and_coupling():
     assert result["pg_out5_fF"] == pytest.approx(14.5)
     assert result["phase_fF"] == pytest.approx(31)
     assert result["inner_fF"] == pytest.approx(1.5)
-    assert result["wiring_fF"] == pytest.approx(72)
+    assert result["wiring_fF"] == pytest.approx(75)
     # px_d25 belongs to segment 5 like pg_out5, so only the 0.5 fF to pg_dump4 lies between segments
     assert result["between_segments_fF"] == pytest.approx(0.5)
+    assert result["between_segments_static_fF"] == pytest.approx(3)
 
 
 def test_an_extraction_without_capacitors_or_units_is_refused():
