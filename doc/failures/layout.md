@@ -1,27 +1,15 @@
 # Layout failures
 
-## Array
+The sections marked first unit belong to the drawing of the source-switched unit, which the steering unit replaced; they are kept for their causes.
+
+## First unit: array
 
 - With well taps on the guard rings only, Magic's full rules reported 925 p-diffusions and 607 n-diffusions farther than 15 um from a tap (LU.3, LU.2) in the first build of the array, because the columns are about 150 um tall on the PMOS side. We put li tap strips under the tracks of every channel and drew each 75 um code switch as three 25 um devices in parallel, with a tap row strapped on metal2 between the parts. The next build still had 167 LU.3 errors in the top part of the code switch, which a tap strip in the code-gate channel removed.
 - The same first build had 1116 metal1 spacing errors where a gate contact below its device met a via to the channel below. The gate line was sent towards the channel by comparing the contact with the channel's top edge, and a bottom contact lies inside the channel, so the line went the wrong way. It is now sent by the channel's middle.
 - The clamps' gates came out as 12 floating nets in LVS (95 nets against 83), because the metal3 lines from the far code tracks had no via2 at the gate end. Adding it made the netlists match.
 - A dummy transistor with every terminal on vdda is not dropped by netgen here (checked with two one-device netlists), so it would fail LVS. The dummy columns at the ends, the spare unit column and the empty PMOS half of the reference and master columns are poly stripes without diffusion.
 
-## PMOS array, one unit a cell
-
-- The first build put both bias gates of every unit on a via1, the dummy units included. In a dummy the gates sit on vdda, so the vbp trunk passing over the bottom dummy row joined vdda to vbp. LVS of the part found it (vdda missing from the net list, 913 devices on one bulk net) with Magic's DRC clean. Only units with devices now drop vias.
-- cp::begin loads a saved cell of the same name, so a second run in the same folder painted the new cell over the old one and gave metal2 spacing errors on trunks that were no longer drawn. The part removes its .mag files before it starts a cell.
-- A pin riser 0.35 um beside another segment's trunk joined codeb1 and codeb2 (432 nets against 433). The segments' levels in the top channel are now ordered so that few risers pass a trunk, and a riser that would still pass one is moved aside and brought back to its pin above the last level.
-- The first extraction gave 139 fF on vctrl, 161 fF on dump and 70 to 76 fF on the phase nets of segment 5, mostly from trunks at 0.36 um spacing (vbpc beside vctrl and dump, pg_dump beside dump) and from the two phase gates crossing on top of each other in every unit. vbp and vbpc now run along the rows, each phase's two gates sit in one column, every second column is mirrored so that two columns share a vctrl trunk, and the slots beside vctrl, dump and the phase lines are left empty. That gives 76 fF on vctrl, 125 fF on dump and 65 fF on pg_out5 and pg_dump5. The targets (about 20 fF of vctrl and 25 fF a phase net inside the array) are out of reach with full-height column trunks: a 0.14 um metal2 line over the well has about 0.05 fF/um to ground and about 0.04 fF/um to a line 1 um away, and the 32 units of segment 5 need four trunks of about 80 um.
-- Mirroring put the codeb trunks of segments 4 and 5 3.5 um apart across a column edge with nothing between them (2.2 fF). codeb now takes the slot farther from the edge, with the vssa slot between, which leaves 0.5 fF.
-
-## NMOS array
-
-- Netgen keeps a transistor whose drain and source are one net, so the first LVS of the part read 746 devices after merging against 700. The part's LVS drops such devices from both netlists before netgen, as the pump's LVS does. The unused slots of the always-on units had been tied to their unit's own node a, which is not a rail; they are now tied to vssa with their gates.
-- After `getcell`, Magic's `cellname list self` names the cell just placed rather than the cell being edited. The unit cells, drawn with it as the return point, were saved inside one another and the array cell was written empty (a 122-byte GDS). The unit procedure now loads the array cell by name.
-- The extracted wire capacitance is far above the pump's targets: 80 fF on vctrl, 75 to 79 fF on the phase nets of segment 5 and 54 to 55 fF on those of segment 4 (Magic, `ext2spice cthresh 0`). A unit here is one row of eight generator devices, 9.7 by 6.6 um with its share of the channels, so vctrl needs six tracks of about 60 um and every phase net of segments 3 to 5 two or three tracks across the array. Magic puts 80 to 100 aF/um between metal1 tracks 0.2 to 0.3 um apart, about as much as to the substrate. Narrower tracks (0.14 um, with pads at the contacts) and the phase lines at the channel edges took about 10% off. A wider pitch for the phase tracks cut segment 5 by another 10% but made the array 15% taller, so it was not kept. The targets need units of about a third of this area, with shared diffusion and the gate lines kept inside the unit.
-
-## Periphery
+## First unit: periphery
 
 - A Tcl variable reused between rows stacked each row of devices onto the metal4 band of the row below, which shorted nearly every net to a supply. Magic's DRC did not flag it, since the overlapping shapes were of one net each time; LVS of the part found it. The band's top is now kept apart from the last riser's track, and the script stops with an error when two risers of a row come closer than 0.45 um.
 - MOS capacitors drawn with 80 um fingers broke the 15 um tap distance of Magic's full rules (LU.2, LU.3). They are now several instances with fingers of 20 to 24 um, at the same total width.
@@ -32,7 +20,34 @@
 - LVS of the part found vdda and vssa merged (69 nets against 70) with Magic's DRC clean. The vdda rail on the left, which feeds the PMOS capacitor plates and the bias rows, took its height from every vdda track starting at x = 3.2 um, and the switching rows start there too, so the rail ran up through the drivers' risers. The rows that use the rail now register themselves.
 - The first extraction of the pump with the new part had 120 fF between pd or pd_b and the bias nets (ib_cp, vbp, gate_p, hold_p), because both logic lines ran the length of the two bias rows to a trunk on the right. Every device that pd or pd_b drives now stands at the left end of the bias row, next to the pd pin, which leaves 12 fF.
 
-## Periphery with the amplifier cell
+## First unit: top cell
+
+- A via painted as a Magic contact of the same size as the metal squares around it fails Magic's full rules (via2.4a, met3.4, via3.5, met4.3): a contact area carries no metal beyond its own edge. Every via in the channel has 0.1 um of metal around it on both layers.
+- A Tcl error in a script given to Magic on its command line leaves Magic at exit status 0. The top script runs inside a catch and exits with status 1 on any error, so make stops instead of copying an old GDS.
+
+## First unit: the extracted pump in simulation
+
+The cp bench on the extraction (`signoff sim signoff/bsc_cp.toml cp --corner tt --samples 0`, kit inv_2 drivers, 400 ps pulses) stops with "the switch gates pulse for 111 ps (up) and 379 ps (dn) of 400 ps" at code 8, and with no pulse at all on one switch gate at code 63. Its currents from the 1 ns leading cycles were 3.3 to 4.8 µA up and 0.3 to 5.3 µA dn at code 8, against about 20 µA on the schematic. Two faults of the drawn pump add up here, and neither is mended yet.
+
+- The segments' inner nets are buses. The schematic draws each segment as parallel devices that share their source and cascode nodes (up_s, up_d, dn_d, dn_s of each segment), so the array joins every unit of a segment with a metal2 bus across the array. The extraction puts 91 to 171 fF on these nets in segment 3 and 145 to 485 fF in segment 5, where the schematic has a few fF a unit. A unit's source-to-cascode node swings by some 0.6 V in each pulse (doc/failures/pump.md, fourth attempt), so the bus takes the pulse's charge. With the capacitance on these four nets cut to a tenth in a copy of the extracted netlist, the same deck read 17.9 to 18.7 µA up and 17.4 to 19.8 µA dn at code 8, and 122 and 152 µA at code 63. The fix is a unit with its own inner nodes, in the schematic (one subcircuit a unit) and in the array (no bus on those nets); only the code-switch nodes up_r and dn_r, which stand still, may stay shared.
+- The phase drivers lose the pulse. Each phase is three inverters that taper by about 10 and 12 a stage, and the layout adds 26 fF on each first-stage output and 43 to 58 fF on each second-stage output. In a probe run of the first periphery the second stages peaked at 0.5 to 1.0 V. With the second floorplan the dn switches pulse for 379 of 400 ps, but the up switches, behind the weakened upb taper of the fifth attempt, pulse for 111 ps. The drivers need a taper of 3 to 4 a stage and an edge order set by logic rather than by a weak device.
+- In the first periphery the input ports carried 22 to 50 fF of wire, which slowed the kit inverters of the bench to 300 ps edges. The second floorplan puts each phase's first stage beside its pin, which leaves 8 to 15 fF.
+
+## Steering unit: PMOS array, one unit a cell
+
+- The first build put both bias gates of every unit on a via1, the dummy units included. In a dummy the gates sit on vdda, so the vbp trunk passing over the bottom dummy row joined vdda to vbp. LVS of the part found it (vdda missing from the net list, 913 devices on one bulk net) with Magic's DRC clean. Only units with devices now drop vias.
+- cp::begin loads a saved cell of the same name, so a second run in the same folder painted the new cell over the old one and gave metal2 spacing errors on trunks that were no longer drawn. The part removes its .mag files before it starts a cell.
+- A pin riser 0.35 um beside another segment's trunk joined codeb1 and codeb2 (432 nets against 433). The segments' levels in the top channel are now ordered so that few risers pass a trunk, and a riser that would still pass one is moved aside and brought back to its pin above the last level.
+- The first extraction gave 139 fF on vctrl, 161 fF on dump and 70 to 76 fF on the phase nets of segment 5, mostly from trunks at 0.36 um spacing (vbpc beside vctrl and dump, pg_dump beside dump) and from the two phase gates crossing on top of each other in every unit. vbp and vbpc now run along the rows, each phase's two gates sit in one column, every second column is mirrored so that two columns share a vctrl trunk, and the slots beside vctrl, dump and the phase lines are left empty. That gives 76 fF on vctrl, 125 fF on dump and 65 fF on pg_out5 and pg_dump5. The targets (about 20 fF of vctrl and 25 fF a phase net inside the array) are out of reach with full-height column trunks: a 0.14 um metal2 line over the well has about 0.05 fF/um to ground and about 0.04 fF/um to a line 1 um away, and the 32 units of segment 5 need four trunks of about 80 um.
+- Mirroring put the codeb trunks of segments 4 and 5 3.5 um apart across a column edge with nothing between them (2.2 fF). codeb now takes the slot farther from the edge, with the vssa slot between, which leaves 0.5 fF.
+
+## Steering unit: NMOS array
+
+- Netgen keeps a transistor whose drain and source are one net, so the first LVS of the part read 746 devices after merging against 700. The part's LVS drops such devices from both netlists before netgen, as the pump's LVS does. The unused slots of the always-on units had been tied to their unit's own node a, which is not a rail; they are now tied to vssa with their gates.
+- After `getcell`, Magic's `cellname list self` names the cell just placed rather than the cell being edited. The unit cells, drawn with it as the return point, were saved inside one another and the array cell was written empty (a 122-byte GDS). The unit procedure now loads the array cell by name.
+- The extracted wire capacitance is far above the pump's targets: 80 fF on vctrl, 75 to 79 fF on the phase nets of segment 5 and 54 to 55 fF on those of segment 4 (Magic, `ext2spice cthresh 0`). A unit here is one row of eight generator devices, 9.7 by 6.6 um with its share of the channels, so vctrl needs six tracks of about 60 um and every phase net of segments 3 to 5 two or three tracks across the array. Magic puts 80 to 100 aF/um between metal1 tracks 0.2 to 0.3 um apart, about as much as to the substrate. Narrower tracks (0.14 um, with pads at the contacts) and the phase lines at the channel edges took about 10% off. A wider pitch for the phase tracks cut segment 5 by another 10% but made the array 15% taller, so it was not kept. The targets need units of about a third of this area, with shared diffusion and the gate lines kept inside the unit.
+
+## Steering unit: periphery with the amplifier cell
 
 - The kit's generator leaves the last generated device as Magic's edit cell, and `load` alone does not change it back. The first build of bsc_cp_periph therefore painted the amplifier's wiring into one transistor's cell, and Magic refused to save the amplifier under its own name. A part's cell is now opened with `select top cell` and `edit` after `load`.
 - A contact column that Magic stores as several rectangles was read as several columns, so a drain via and a source bar landed on one column and DRC flagged the metal2 and metal3 beside them (met2.2, met3.2). Columns are now merged by their x centre.
@@ -40,22 +55,26 @@
 - With both input pairs in one channel and the two rows aligned, a stub from above and a stub from below met at the same x on different nets, each of which had to lie above the other. The router now slides the lower row by 0.3 um until the channel can be ordered.
 - The first build put 20.9 fF of wire on vctrl (Magic extraction of the part, cthresh 0, flattened). Its input pairs sat in the amplifier's middle channel, so the metal4 trunk between the two amplifiers ran 40 um, next to the vbn trunk. Common-centroid pairs came to 21.7 fF, because they spread each input over 12 um of track. With both pairs side by side in the bottom channel, the second amplifier flipped and the trunk next to one that ends below it, the figure fell to 16.7 fF. About 4 fF of each amplifier's share was coupling of the pair gates to their own sources and drains, through the fringe of the contact columns' metal1 and local interconnect. The pair devices now join their columns on local interconnect beyond the diffusion, with no metal1 on the columns, which leaves 14.9 fF. That is still over the part's 8 fF share.
 
-## Phase generators
+## Steering unit: phase generators
 
 - The first build ran the control nets (code, e and eb of each segment) on metal2 tracks in the logic row's gap, from the left edge to their segment. Neighbouring tracks of two segments coupled by up to 4.8 fF (code5 and e4), and up to 7.6 fF between two segments in all. The control nets now run on metal1 lines beside the logic row, with a shield line on the rail between the segments' groups, and drop to the row in metal2 only within their own slot.
 - In the first build of that bus the drop of code0 came down through the column of left-pin vias at x = 0.5 um and joined en, code0, e0 and eb0 (LVS: 120 nets against 123, with Magic's DRC clean). Each control net now drops at its pin nearest the middle of its slot.
 - Segment 5's last stages carried 6.2 to 6.9 fF of wire inside the cells, of which about 3 fF was the generator's metal1 on the rail strips next to the output strips and 1.2 fF the gate's locali under the outputs. The inverters now use devices without metal1 on the rail strips, which get an mcon at the rail end only, and the gate locali stays under the access strip, which left 4.5 to 5.2 fF. The chain row of gbot is now placed upside down, so that its outputs leave through the NMOS side towards the array, and segment 5's dn outputs carry 4.9 and 5.0 fF.
 - cp::begin loads a cell that already exists on disk, so a second build in the same folder drew over the old cell ("Can't place a cell on an exact copy of itself"). The build now clears the cell before drawing.
 
-## Top cell
+## Steering unit: top cell
 
-- A via painted as a Magic contact of the same size as the metal squares around it fails Magic's full rules (via2.4a, met3.4, via3.5, met4.3): a contact area carries no metal beyond its own edge. Every via in the channel has 0.1 um of metal around it on both layers.
-- A Tcl error in a script given to Magic on its command line leaves Magic at exit status 0. The top script runs inside a catch and exits with status 1 on any error, so make stops instead of copying an old GDS.
+- After the kit's generators have run, Magic's `load` moves neither the edit cell nor the window's root cell, so the first build drew the whole top cell into bsc_cp_gtop, and the GDS's top cell was bsc_cp_gtop. Every part and the MIM device are now made before the top cell is opened, and each part's size is taken right after it is built.
+- The two 80 um MIM capacitors first grew from the channel's edge into the channel, because the sign that chooses up or down was inverted; DRC found capm beside the channel's via2 and via3 (capm.8, via3.4).
+- Pins of the two arrays at nearly the same x sent their stubs across each other's track in the channel. The script now moves such a stub sideways on metal1 next to its array's edge, and stops if no place is free.
+- Pins of the periphery level with the channel dropped their via3 landings onto other nets' tracks (523 metal3 spacing errors). Those pins now reach their track on metal2 in the columns nearest the arrays, which no other stub crosses, and the others rise on metal4.
+- Two landing pads of one track 0.3 um apart left notches in the 0.3 um track (met3.2). Tracks are now 0.5 um, as wide as the pads.
+- Metal3 stubs at the generators' 0.56 um pin pitch broke the metal3 spacing. The bus is now met by metal1 from a short metal2 extension of each pin outside the part, clear of the generators' shield lines.
+- The vctrl port label stood on its own piece of metal3, so LVS found the vctrl port without the pump's 126 cascode drains. The label now lies on the track.
+- The code and enable lines ran side by side for 270 um in one metal2 bus, with 24 to 27 fF between neighbouring segments' lines. The lines now stand in groups by segment with a vssa shield between groups, which leaves 4.6 fF (code4 to code5, in the rails between the NMOS array and its generators). These lines are static while the pump runs, so the wiring figures count them apart from the switching nets.
 
-## The extracted pump in simulation
+## Steering unit: the extraction in simulation
 
-The cp bench on the extraction (`signoff sim signoff/bsc_cp.toml cp --corner tt --samples 0`, kit inv_2 drivers, 400 ps pulses) stops with "the switch gates pulse for 111 ps (up) and 379 ps (dn) of 400 ps" at code 8, and with no pulse at all on one switch gate at code 63. Its currents from the 1 ns leading cycles were 3.3 to 4.8 µA up and 0.3 to 5.3 µA dn at code 8, against about 20 µA on the schematic. Two faults of the drawn pump add up here, and neither is mended yet.
-
-- The segments' inner nets are buses. The schematic draws each segment as parallel devices that share their source and cascode nodes (up_s, up_d, dn_d, dn_s of each segment), so the array joins every unit of a segment with a metal2 bus across the array. The extraction puts 91 to 171 fF on these nets in segment 3 and 145 to 485 fF in segment 5, where the schematic has a few fF a unit. A unit's source-to-cascode node swings by some 0.6 V in each pulse (doc/failures/pump.md, fourth attempt), so the bus takes the pulse's charge. With the capacitance on these four nets cut to a tenth in a copy of the extracted netlist, the same deck read 17.9 to 18.7 µA up and 17.4 to 19.8 µA dn at code 8, and 122 and 152 µA at code 63. The fix is a unit with its own inner nodes, in the schematic (one subcircuit a unit) and in the array (no bus on those nets); only the code-switch nodes up_r and dn_r, which stand still, may stay shared.
-- The phase drivers lose the pulse. Each phase is three inverters that taper by about 10 and 12 a stage, and the layout adds 26 fF on each first-stage output and 43 to 58 fF on each second-stage output. In a probe run of the first periphery the second stages peaked at 0.5 to 1.0 V. With the second floorplan the dn switches pulse for 379 of 400 ps, but the up switches, behind the weakened upb taper of the fifth attempt, pulse for 111 ps. The drivers need a taper of 3 to 4 a stage and an edge order set by logic rather than by a weak device.
-- In the first periphery the input ports carried 22 to 50 fF of wire, which slowed the kit inverters of the bench to 300 ps edges. The second floorplan puts each phase's first stage beside its pin, which leaves 8 to 15 fF.
+- The tool names an extracted net after the schematic only where the match is unique, so the units of a segment keep Magic's names for their inner nets. `bsc/netlist.py` finds units by their inner nets instead.
+- With a subcircuit a unit, the schematic took four times the CPU of the shared-node schematic in the cp deck (87 against 18 s for one transient at ff, without mismatch). The extraction is reduced by merging each group of alike units into one instance of m = their count, with mult = the count on its devices so that mismatch keeps the spread of the group's sum. On the per-unit schematic the merged and the unit-by-unit netlists gave the same charge to 6e-4 (hand runs, ff, without mismatch), and the merged extraction runs at the shared-node schematic's speed.
+- Dummy poly without diffusion extracts as floating nets with capacitors only; they are tied to vssa.
