@@ -1,323 +1,438 @@
 # PMOS ARRAY
-# Each unit drops its via1 onto the metal2 trunk slots of its own nets. Every second column is mirrored,
-# so that two columns share one vctrl trunk on their common edge, and the slots beside vctrl, dump and
-# the phase lines stay empty outside the two middle columns.
+# A unit is two diffusion strips side by side. The source strip holds the code switch and the source,
+# folded into two fingers of 2.8 um about its node d; the steering strip holds casc | a | dummya | a |
+# out | d | dump | b | dummyb | b | cascd. Every gate is a vertical poly stripe. The source gates run
+# through the whole column (vbp); the steering and code gates end in pads on three levels above the
+# steering strip, whose locali bars reach the column's metal1 tracks over the source strip. Metal2
+# carries the drains down the steering side. Columns are mirrored in pairs, so that two columns share
+# a vctrl trunk on their common edge and the dump trunks stay 3 um away from it.
 namespace eval cp {
-    variable parr_width 6.1
-    variable parr_height 7.05
-    variable parr_slot [dict create x1 1.25 vssa 1.75 codeb 2.25 x3 2.75 pg_out 3.25 x2 3.75 \
-        pg_dump 4.25 vbp 4.75 dump 5.25 vctrl 6.1]
-    variable parr_vbpc 6.2
-    variable parr_vbp 6.72
+    variable parr_w 7.79
+    variable parr_h 3.08
+    variable parr_levels {pd 1.58 po 2.08 vb 2.58}
+    # Gate stripes (left edge) of the steering strip, from the dump end to the vctrl end
+    variable parr_gates {g1 4.86 g2 5.34 g3 5.82 g4 6.25 g5 6.73 g6 7.21}
+    variable parr_tracks {0.78 1.24 1.70 2.16 2.62 3.08 3.54 4.00}
+    variable parr_slots {dump 4.715 s1 7.05 s2 6.565 s3 6.11 s4 5.655 s5 5.175}
+    variable parr_vctrl 7.505
+    variable parr_dump 4.715
+    variable parr_strip 0.615
 }
 
-# Strip centres and gate pad of a placed device, in the parent's coordinates
-proc cp::parr_pins {geo x y} {
-    set strips [lsort -real -index 0 [dict get $geo pdiffc]]
-    lassign [lindex $strips 0] l1 l2 l3 l4
-    lassign [lindex $strips end] r1 r2 r3 r4
-    lassign [lindex [dict get $geo polycont] 0] p1 p2 p3 p4
-    return [dict create \
-        left [expr {$x + ($l1 + $l3) / 2.0}] right [expr {$x + ($r1 + $r3) / 2.0}] \
-        bottom [expr {$y + $l2}] top [expr {$y + $l4}] \
-        padx [expr {$x + ($p1 + $p3) / 2.0}] pady [expr {$y + ($p2 + $p4) / 2.0}]]
+proc cp::parr_erase {layer x1 y1 x2 y2} {
+    box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    erase $layer
 }
 
-proc cp::parr_devices {} {
-    set common {l 0.15 viasrc 0 viadrn 0}
-    return [dict create \
-        source [device parr_source pfet_01v8 w 5.6 l 1.4 topc 1 botc 0 viasrc 0 viadrn 0] \
-        code [device parr_code pfet_01v8 w 1 topc 1 botc 0 {*}$common] \
-        swup [device parr_swup pfet_01v8 w 0.84 topc 1 botc 0 {*}$common] \
-        swdown [device parr_swdown pfet_01v8 w 0.84 topc 0 botc 1 {*}$common] \
-        dmup [device parr_dmup pfet_01v8 w 0.42 topc 1 botc 0 {*}$common] \
-        dmdown [device parr_dmdown pfet_01v8 w 0.42 topc 0 botc 1 {*}$common]]
+# A diffusion contact of 0.17 um centred on (x, y) with its locali
+proc cp::parr_dc {x y {type pdiffc}} {
+    rect $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+}
+
+# A gate pad on the stripe with left edge x, centred at height y
+proc cp::parr_pad {x y} {
+    set c [expr {$x + 0.075}]
+    rect poly [expr {$c - 0.135}] [expr {$y - 0.165}] [expr {$c + 0.135}] [expr {$y + 0.165}]
+    rect polycont [expr {$c - 0.085}] [expr {$y - 0.085}] [expr {$c + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$c - 0.165}] [expr {$y - 0.085}] [expr {$c + 0.165}] [expr {$y + 0.085}]
+}
+
+proc cp::parr_gx {g} {
+    variable parr_gates
+    return [expr {[dict get $parr_gates $g] + 0.075}]
 }
 
 # UNIT
-# kind is punit (segment unit), psource (always-on unit, out on slot $out) or dummy. Netgen keeps a
-# transistor whose terminals are all on one net, so a dummy unit and the missing dump branch of a psource
-# are drawn as bare gate poly at the places of the devices.
-proc cp::parr_unit {name kind {out ""}} {
-    variable parr_width
-    variable parr_slot
-    variable parr_vbpc
-    variable parr_vbp
-    set devs [parr_devices]
-    set w $parr_width
+# kind: punit, psource (output on slot $slot), dummy (every terminal on vbp through the source gates),
+# side (source strip only, every terminal on vdda). The always-on unit has no dump branch; its dummya
+# gate is tied to node a, so that netgen and the sign-off drop it.
+proc cp::parr_unit {name kind {slot ""}} {
+    variable parr_w
+    variable parr_h
+    variable parr_levels
+    variable parr_gates
+    variable parr_slots
+    variable parr_vctrl
+    variable parr_dump
+    variable parr_strip
     parr_begin $name
+    set w $parr_w
+    set h $parr_h
+    if {$kind eq "side"} {set w 4.435}
+    set ys $parr_strip
+    dict with parr_levels {}
 
-    # Devices: source, code switch below the small rows, steering rows facing each other with each
-    # phase's gates in one column
-    set place {
-        source source 1.19 3.78
-        code code 3.75 1.38
-        dummyb dmup 3.25 3.19
-        dump swup 4.25 2.98
-        cascd swup 5.25 2.98
-        out swdown 3.25 5.0
-        dummya dmdown 4.25 4.79
-        casc swdown 5.25 5.0
-    }
-    # An always-on unit's cascode has its gate contact on top, next to the vbpc line
-    if {$kind eq "psource"} {
-        set place [string map {"casc swdown 5.25 5.0" "casc swup 5.25 5.36"} $place]
-    }
-    switch $kind {
-        punit {set drawn {source code dump dummyb cascd out dummya casc}}
-        psource {set drawn {source code out casc}}
-        dummy {set drawn {}}
-    }
-    foreach {inst dev x y} $place {
-        set geo [dict get $devs $dev]
-        if {$inst in $drawn} {
-            place parr_$dev $x $y
-            set pins [parr_pins $geo $x $y]
-            foreach k {left right bottom top padx pady} {set P($inst,$k) [dict get $pins $k]}
-            if {$inst ne "source"} {
-                rect metal1 [expr {$P($inst,padx) - 0.145}] [expr {$P($inst,pady) - 0.145}] [expr {$P($inst,padx) + 0.145}] [expr {$P($inst,pady) + 0.145}]
-            }
-        } else {
-            lassign [lindex [dict get $geo pmos] 0] g1 g2 g3 g4
-            rect poly [expr {$x + $g1}] [expr {$y + $g2 - 0.13}] [expr {$x + $g3}] [expr {$y + $g4 + 0.13}]
-        }
-    }
+    # Well, vdda track and n-well tap above the code switch
+    rect nwell -0.2 -0.2 [expr {$w + 0.2}] [expr {$h + 0.2}]
+    rect metal1 0.2 0 0.4 $h
+    rect nsubdiff 0.15 1.5 0.365 1.95
+    rect nsubdiffcont 0.1825 1.64 0.3525 1.81
+    rect locali 0.1825 1.56 0.3525 1.89
+    via mcon 0.2675 1.725
 
-    # Rail and n-well tap
-    rect nwell -0.2 -0.2 [expr {$w + 0.2}] 7.25
-    rect nsubdiff 0 0 $w 0.34
-    rect locali 0 0 $w 0.34
-    rect metal1 0 0 $w 0.34
-    for {set x 0.4} {$x < $w - 0.3} {set x [expr {$x + 0.8}]} {
-        rect nsubdiffcont $x 0.085 [expr {$x + 0.17}] 0.255
-        rect mcon $x 0.085 [expr {$x + 0.17}] 0.255
+    # Source strip: vdda | code | r | source | d | source | r', the code switch 1 um wide. A spare
+    # place inside the ring keeps only the source gates, which are vbp.
+    if {$kind ne "spare"} {
+        rect pdiff 0.15 0.2 0.665 1.2
+        rect pdiff 0.665 0.2 4.30 3.0
     }
-    rect metal1 0 [expr {$parr_vbpc - 0.07}] $w [expr {$parr_vbpc + 0.07}]
-    rect metal1 0 [expr {$parr_vbp - 0.07}] $w [expr {$parr_vbp + 0.07}]
-    if {$kind eq "dummy"} {
-        save $name
-        return
-    }
-
-    # Code switch: vdda strip to the rail, r across to the source
-    rect locali [expr {$P(code,right) - 0.085}] 0.2 [expr {$P(code,right) + 0.085}] $P(code,top)
-    via mcon $P(code,left) 1.25
-    via mcon $P(source,left) 1.25
-    rect metal1 [expr {$P(source,left) - 0.145}] 1.18 [expr {$P(code,left) + 0.145}] 1.32
-
-    # Node d from the source drain, node a from the switch to the cascode
-    rect locali [expr {$P(source,right) - 0.085}] 5.095 [expr {$P(out,left) + 0.085}] 5.265
-    rect locali [expr {$P(out,right) - 0.085}] 4.885 [expr {$P(casc,left) + 0.085}] 5.055
-
-    # Cascode gate up to the vbpc line, in a segment unit left of the drain
-    if {$kind eq "punit"} {
-        set xg [expr {$P(casc,padx) - 0.15}]
-        rect metal1 [expr {$xg - 0.07}] [expr {$P(casc,pady) - 0.07}] [expr {$P(casc,padx) + 0.07}] [expr {$P(casc,pady) + 0.07}]
-        rect metal1 [expr {$xg - 0.07}] [expr {$P(casc,pady) - 0.07}] [expr {$xg + 0.07}] [expr {$parr_vbpc + 0.07}]
+    if {$kind eq "side"} {
+        rect poly 0.44 0 0.59 $h
     } else {
-        rect metal1 [expr {$P(casc,padx) - 0.145}] $P(casc,pady) [expr {$P(casc,padx) + 0.145}] [expr {$parr_vbpc + 0.07}]
+        rect poly 0.44 0.07 0.59 2.745
+        rect poly 0.21 [expr {$vb - 0.165}] 0.59 [expr {$vb + 0.165}]
+        rect polycont 0.26 [expr {$vb - 0.085}] 0.43 [expr {$vb + 0.085}]
+        rect locali 0.18 [expr {$vb - 0.085}] 0.51 [expr {$vb + 0.085}]
+    }
+    rect poly 0.93 0 2.33 $h
+    rect poly 2.61 0 4.01 $h
+    if {$kind ne "spare"} {
+        foreach y {0.45 0.9} {parr_dc 0.295 $y}
+        rect locali 0.21 0.285 0.38 1.065
+        parr_dc 0.785 0.885
+        parr_dc 2.47 0.385
+        parr_dc 4.155 0.885
+        rect locali 0.62 0.8 4.32 0.97
+    }
+    if {$kind eq "side"} {
+        rect locali 0.21 0.8 0.62 0.97
+        rect locali 2.385 0.385 2.555 0.97
+        via mcon 0.2675 0.885
+        save $name
+        return
+    }
+    if {$kind in {punit psource}} {via mcon 0.2675 0.6}
+
+    # Steering strip, the half-size devices on its lower half
+    rect pdiff 4.57 0.4 7.65 1.24
+    set drawn {g1 g2 g3 g4 g5 g6}
+    if {$kind eq "psource"} {
+        set drawn {g4 g5 g6}
+        parr_erase pdiff 4.57 0.4 5.97 1.24
+    }
+    foreach g $drawn {
+        set x [dict get $parr_gates $g]
+        rect poly $x 0.27 [expr {$x + 0.15}] 1.4
+        if {$g in {g2 g5}} {parr_erase pdiff [expr {$x - 0.075}] 0.82 [expr {$x + 0.225}] 1.24}
+    }
+    set contacts {vctrl 7.505 a1 7.045 a2 6.565 d 6.11}
+    if {$kind ne "psource"} {lappend contacts b2 5.655 b1 5.175 dump 4.715}
+    foreach {node x} $contacts {parr_dc $x $ys}
+
+    # Pads: pg_dump on g3 and g5, pg_out on g2 and g4, vbpc on g1 and g6
+    set pads {g1 vb g2 po g3 pd g4 po g5 pd g6 vb}
+    foreach {g level} $pads {
+        if {$g ni $drawn} continue
+        set x [dict get $parr_gates $g]
+        rect poly $x 1.3 [expr {$x + 0.15}] [dict get $parr_levels $level]
+        parr_pad $x [dict get $parr_levels $level]
     }
 
+    # Node d from the source strip under the steering strip, nodes a and b across their dummies
+    if {$kind ne "spare"} {
+        rect locali 2.385 0.05 2.555 0.47
+        rect locali 2.385 0.05 6.195 0.22
+        rect locali 6.025 0.05 6.195 0.78
+    }
+    rect locali 6.48 0.53 7.13 0.70
+    if {$kind ne "psource"} {rect locali 5.09 0.53 5.74 0.70}
     if {$kind eq "psource"} {
-        set yc $P(code,pady)
-        set xv [dict get $parr_slot vssa]
-        rect metal1 $xv [expr {$yc - 0.07}] $P(code,padx) [expr {$yc + 0.07}]
-        via 1 $xv $yc
-        rect metal1 $xv [expr {$P(out,pady) - 0.07}] $P(out,padx) [expr {$P(out,pady) + 0.07}]
-        via 1 $xv $P(out,pady)
-        if {$out eq "vbp"} {
-            # The reference diode's drain reaches the vbp line through a short metal2 jumper
-            set xj [dict get $parr_slot vbp]
-            parr_drain $P(casc,right) 5.18 $xj
-            rect metal2 [expr {$xj - 0.07}] 5.18 [expr {$xj + 0.07}] $parr_vbp
-            via 1 $xj $parr_vbp
-        } else {
-            parr_drain $P(casc,right) 5.18 [dict get $parr_slot $out]
+        # dummya's gate on node a
+        rect locali 6.48 0.45 7.13 0.78
+        set x [parr_gx g5]
+        rect locali [expr {$x - 0.085}] 0.53 [expr {$x + 0.085}] $pd
+    }
+
+    if {$kind in {dummy spare}} {
+        # Every diffusion and gate on one net, which the source gates make vbp, or vdda in a spare place
+        rect locali 4.57 0.53 7.65 0.70
+        rect locali [expr {$kind eq "dummy" ? 0 : 0.18}] [expr {$vb - 0.085}] [expr {$kind eq "dummy" ? $w : 7.37}] [expr {$vb + 0.085}]
+        rect locali 1.155 [expr {$po - 0.085}] [expr {[parr_gx g4] + 0.165}] [expr {$po + 0.085}]
+        rect locali 1.155 [expr {$pd - 0.085}] [expr {[parr_gx g5] + 0.165}] [expr {$pd + 0.085}]
+        if {$kind eq "spare"} {
+            # Joined in locali, since the column's metal1 tracks pass over a spare place
+            rect locali 6.025 0.45 6.195 $pd
+            rect locali 0.98 [expr {$pd - 0.085}] 1.155 [expr {$vb + 0.085}]
+            via mcon 0.3 $vb
+            save $name
+            return
         }
+        rect locali 2.385 0.385 2.555 0.97
+        rect locali 0.21 0.8 0.62 0.97
+        foreach y [list 0.885 $pd $po $vb] {via mcon 1.24 $y}
+        rect metal1 1.17 0.885 1.31 $vb
+        foreach x {1.63 3.31} {
+            rect polycont [expr {$x - 0.085}] 3.24 [expr {$x + 0.085}] 3.41
+        }
+        rect poly 0.93 $h 4.01 3.49
+        rect locali 1.155 3.24 3.475 3.41
+        via mcon 1.24 3.325
+        rect metal1 1.17 $vb 1.31 3.325
         save $name
         return
     }
 
-    # Node d to the dump switch, over the half-size device in metal1
-    via mcon $P(source,right) 2.6
-    via mcon $P(dump,left) 2.6
-    rect metal1 $P(source,right) 2.53 $P(dump,left) 2.67
-
-    # Node b: the half-size device's strips joined in locali and carried over the dump switch in metal1
-    rect locali [expr {$P(dummyb,left) - 0.085}] 2.925 [expr {$P(dummyb,right) + 0.085}] 3.095
-    rect locali [expr {$P(dump,right) - 0.085}] 2.925 [expr {$P(cascd,left) + 0.085}] 3.095
-    via mcon $P(dummyb,right) 3.05
-    via mcon $P(dump,right) 3.05
-    rect metal1 $P(dummyb,right) 2.98 $P(dump,right) 3.12
-
-    # Phase gates, each in one column between the rows
-    foreach {top bottom} {out dummyb dummya dump} {
-        set x $P($top,padx)
-        rect locali [expr {$x - 0.085}] $P($bottom,pady) [expr {$x + 0.085}] $P($top,pady)
+    # Drains: dump straight up to its trunk, vctrl to the trunk on the cell edge, an always-on unit's
+    # output along the strip to its slot
+    if {$kind eq "punit"} {
+        via mcon $parr_dump $ys
+        via 1 $parr_dump $ys
+        # The via sits 0.5 um above the strip, clear of a neighbouring always-on unit's drain pad
+        set yv [expr {$ys + 0.5}]
+        via mcon $parr_vctrl $ys
+        rect metal1 [expr {$parr_vctrl - 0.07}] $ys [expr {$parr_vctrl + 0.07}] $yv
+        rect metal1 [expr {$parr_vctrl - 0.07}] [expr {$yv - 0.16}] $w [expr {$yv + 0.16}]
+        via 1 $w $yv
+    } else {
+        set xs [dict get $parr_slots $slot]
+        via mcon $parr_vctrl $ys
+        rect metal1 $xs [expr {$ys - 0.07}] $parr_vctrl [expr {$ys + 0.07}]
+        via 1 $xs $ys
     }
-
-    # Cascode gates joined between the rows
-    set xc $P(casc,padx)
-    rect locali [expr {$xc - 0.085}] $P(cascd,pady) [expr {$xc + 0.085}] $P(casc,pady)
-
-    # Segment nets and outputs
-    set yc $P(code,pady)
-    rect metal1 [dict get $parr_slot codeb] [expr {$yc - 0.07}] $P(code,padx) [expr {$yc + 0.07}]
-    via 1 [dict get $parr_slot codeb] $yc
-    via 1 [dict get $parr_slot pg_out] $P(out,pady)
-    via 1 [dict get $parr_slot pg_dump] $P(dummya,pady)
-    parr_drain $P(casc,right) 5.18 [dict get $parr_slot vctrl]
-    parr_drain $P(cascd,right) 2.6 [dict get $parr_slot dump]
     save $name
 }
 
-# A cascode drain onto the trunk at slot x, along the row's centre line
-proc cp::parr_drain {x y slot} {
-    via mcon $x $y
-    rect metal1 [expr {min($x, $slot) - 0.07}] [expr {$y - 0.07}] [expr {max($x, $slot) + 0.07}] [expr {$y + 0.07}]
-    via 1 $slot $y
-}
-
 # ARRANGEMENT
-# Active units on a 12 x 10 grid (column, row) inside the dummy ring. Segments sit in column pairs
-# symmetric about the centre, centred on the middle rows; the replica and master units fill the middle
-# columns and the push and reference units the ends of the segment columns.
+# Active units on a 10 x 12 grid (column, row) inside the dummy ring, columns mirrored in pairs. The
+# segments take whole column runs about the array centre; the always-on units fill the rows above and
+# below and the middle columns.
 proc cp::parr_plan {} {
     set plan [dict create]
     foreach {k cols rows} {
-        5 {0 2 9 11} {1 2 3 4 5 6 7 8}
-        4 {1 10} {1 2 3 4 5 6 7 8}
-        3 {3 8} {3 4 5 6}
-        2 {4 7} {4 5}
-        1 {5} {4 5}
-        0 {6} {4}
+        5 {0 2 7 9} {2 3 4 5 6 7 8 9}
+        4 {1 8} {2 3 4 5 6 7 8 9}
+        3 {3 6} {4 5 6 7}
+        2 {4 5} {5 6}
+        1 {4} {4}
+        0 {3} {3}
     } {
         foreach c $cols {foreach r $rows {dict set plan $c,$r [list punit $k]}}
     }
-    foreach c {4 7} {foreach r {0 1 2 3 6 7 8 9} {dict set plan $c,$r {psource rep x1}}}
-    foreach {kind net slot cells} {
-        master vbn x1 {5,0 6,9 5,9 6,0 5,3 6,6 5,6 6,3}
-        dib ib_dump x2 {5,1 6,8 5,8 6,1}
-        dmaster vbd x3 {5,2 6,7 6,5}
-        ref vbp vbp {3,1 8,8 3,8 8,1}
-        push dump dump {3,0 3,2 3,7 3,9 8,0 8,2 8,7 8,9 0,0 0,9 2,0 2,9 9,0 9,9 11,0 11,9}
+    dict set plan 5,7 {punit 1}
+    foreach {net slot cells} {
+        rep s1 {4,0 4,1 4,2 4,3 4,8 4,9 4,10 4,11 5,0 5,1 5,2 5,3 5,8 5,9 5,10 5,11}
+        vbn s1 {3,0 3,1 3,10 3,11 6,0 6,1 6,10 6,11}
+        ib_dump s2 {3,2 6,9 3,9 6,2}
+        vbd s3 {4,7 5,4 6,3}
+        vbp s1 {1,1 8,10 1,10 8,1}
+        dump dump {0,0 0,1 0,10 0,11 2,0 2,1 2,10 2,11 7,0 7,1 7,10 7,11 9,0 9,1 9,10 9,11}
     } {
         foreach cell $cells {dict set plan $cell [list psource $net $slot]}
     }
     return $plan
 }
 
+# Metal1 tracks of a column, A frame: vssa and vbpc at the ends, the runs' codeb, pg_out and pg_dump
+# between, a static line between the two runs' phase tracks
+proc cp::parr_track_plan {runs} {
+    set t [dict create vssa 0 vbpc 7]
+    if {[llength $runs] == 1} {
+        set k [lindex $runs 0]
+        dict set t codeb$k 1
+        dict set t pg_out$k 3
+        dict set t pg_dump$k 5
+    } else {
+        lassign $runs k1 k2
+        dict set t codeb$k1 1
+        dict set t pg_out$k1 2
+        dict set t pg_dump$k1 3
+        dict set t codeb$k2 4
+        dict set t pg_out$k2 5
+        dict set t pg_dump$k2 6
+    }
+    return $t
+}
+
 # TOP CELL
 proc cp::parr {} {
-    variable parr_width
-    variable parr_height
-    variable parr_slot
-    variable parr_vbpc
-    variable parr_vbp
-    set w $parr_width
-    set h $parr_height
+    variable parr_w
+    variable parr_h
+    variable parr_levels
+    variable parr_tracks
+    variable parr_slots
+    variable parr_strip
+    set w $parr_w
+    set h $parr_h
+    dict with parr_levels {}
 
     parr_unit bsc_cp_parr_unit punit
     parr_unit bsc_cp_parr_dummy dummy
-    foreach slot {x1 x2 x3 vbp dump} {parr_unit bsc_cp_parr_src_$slot psource $slot}
+    parr_unit bsc_cp_parr_side side
+    parr_unit bsc_cp_parr_spare spare
+    foreach slot {s1 s2 s3 dump} {parr_unit bsc_cp_parr_src_$slot psource $slot}
 
-    # Floor plan
+    # Floor plan: bottom channel, rings, bottom dummy row, 12 rows, top dummy row, rings, top channel
     set width 90.0
-    set x0 2.3
-    set y0 7.6
-    set ncol 14; set nrow 12
-    set xu [expr {$x0 + $ncol * $w}]
-    set yu [expr {$y0 + $nrow * $h}]
-    set level0 [expr {$yu + 2.1}]
-    set pitch 0.5
+    set ncol 10; set nrow 12
+    set ws 4.435
+    set x0 [expr {($width - $ncol * $w - 2 * $ws) / 2.0}]
+    set xa [expr {$x0 + $ws}]
+    set yb 6.1
+    set yd0 [expr {$yb + 0.45}]
+    set ya [expr {$yd0 + $h + 0.1}]
+    set yt [expr {$ya + $nrow * $h}]
+    set yu [expr {$yt + $h + 0.45}]
+    set xu [expr {$xa + $ncol * $w + $ws}]
 
     parr_begin bsc_cp_parr
 
-    # Units, and the via heights that each trunk must reach
+    # Units
     set plan [parr_plan]
-    set need [dict create]
+    set runs [dict create]
+    set units [dict create]
     for {set c 0} {$c < $ncol} {incr c} {
+        set mirrored [expr {$c % 2}]
+        set xc [expr {$xa + $c * $w}]
+        set xp [expr {$mirrored ? $xc + $w : $xc}]
+        set orient [expr {$mirrored ? "h" : "0"}]
+        place bsc_cp_parr_dummy $xp [expr {$yd0 + $h}] [expr {$mirrored ? "180" : "v"}]
+        place bsc_cp_parr_dummy $xp $yt $orient
+        foreach xl {0.93 2.61} {
+            set a [parr_mx $xc $mirrored $xl]
+            set b [parr_mx $xc $mirrored [expr {$xl + 1.4}]]
+            rect poly $a [expr {$ya - 0.2}] $b [expr {$ya + 0.1}]
+        }
         for {set r 0} {$r < $nrow} {incr r} {
-            set x [expr {$x0 + $c * $w}]
-            set y [expr {$y0 + $r * $h}]
-            set key [expr {$c - 1}],[expr {$r - 1}]
-            if {![dict exists $plan $key]} {
-                place bsc_cp_parr_dummy $x $y
+            set y [expr {$ya + $r * $h}]
+            if {![dict exists $plan $c,$r]} {
+                place bsc_cp_parr_spare $xp $y $orient
                 continue
             }
-            lassign [dict get $plan $key] kind a b
-            set mirrored [parr_mirrored $c $ncol]
-            set xp [expr {$mirrored ? $x + $w : $x}]
-            set orient [expr {$mirrored ? "h" : "0"}]
-            if {$kind eq "punit"} {
+            set what [dict get $plan $c,$r]
+            dict set units $c,$r $what
+            if {[lindex $what 0] eq "punit"} {
                 place bsc_cp_parr_unit $xp $y $orient
-                set nets [list codeb codeb$a 2.02 pg_out pg_out$a 4.44 pg_dump pg_dump$a 4.44 \
-                    vctrl vctrl 5.18 dump dump 2.6]
+                set k [lindex $what 1]
+                if {![dict exists $runs $c] || $k ni [dict get $runs $c]} {dict lappend runs $c $k}
             } else {
-                place bsc_cp_parr_src_$b $xp $y $orient
-                set nets [list vssa vssa 2.02 vssa vssa 4.44]
-                if {$b ne "vbp"} {lappend nets $b $a 5.18}
+                place bsc_cp_parr_src_[lindex $what 2] $xp $y $orient
             }
-            foreach {slot net dy} $nets {
-                set yv [expr {$y + $dy}]
-                set id $c,$slot
-                if {[dict exists $need $id]} {
-                    lassign [dict get $need $id] old lo hi
-                    if {$old ne $net} {error "slot $id holds $old and $net"}
-                    dict set need $id [list $net [expr {min($lo, $yv)}] [expr {max($hi, $yv)}]]
+        }
+    }
+    # Side dummy columns, each a mirror of its neighbour's source strip
+    for {set r -1} {$r <= $nrow} {incr r} {
+        set y [expr {$ya + $r * $h}]
+        place bsc_cp_parr_side $xa $y h
+        place bsc_cp_parr_side [expr {$xa + $ncol * $w}] $y 0
+    }
+    # Source gates of the side columns: pads at both ends, on the vdda track
+    foreach {xs mir} [list $xa 1 [expr {$xa + $ncol * $w}] 0] {
+        foreach yp [list [expr {$yd0 - 0.25}] [expr {$yu - 0.2}]] {
+            foreach xl {0.44 0.93 2.61} wl {0.15 1.4 1.4} {
+                set a [expr {$mir ? $xs - $xl - $wl : $xs + $xl}]
+                set b [expr {$a + $wl}]
+                if {$yp < $yd0} {
+                    rect poly $a [expr {$yp - 0.17}] $b [expr {$ya - $h}]
                 } else {
-                    dict set need $id [list $net $yv $yv]
+                    rect poly $a [expr {$yu - 0.45}] $b [expr {$yp + 0.17}]
                 }
             }
+            set a [expr {$mir ? $xs - 4.01 : $xs + 0.44}]
+            set b [expr {$mir ? $xs - 0.44 : $xs + 4.01}]
+            rect poly $a [expr {$yp - 0.17}] $b [expr {$yp + 0.17}]
+            set cx [expr {$mir ? $xs - 1.63 : $xs + 1.63}]
+            rect polycont [expr {$cx - 0.085}] [expr {$yp - 0.085}] [expr {$cx + 0.085}] [expr {$yp + 0.085}]
+            set vx [expr {$mir ? $xs - 0.3 : $xs + 0.3}]
+            rect locali [expr {min($vx, $cx) - 0.165}] [expr {$yp - 0.085}] [expr {max($vx, $cx) + 0.165}] [expr {$yp + 0.085}]
+            via mcon $vx $yp
+            rect metal1 [expr {$vx - 0.1}] [expr {min($yp, $ya - $h)}] [expr {$vx + 0.1}] [expr {max($yp, $yu - 0.45)}]
         }
     }
 
-    # Guard rings: n-well taps on vdda, substrate taps on vssa
-    set nring [list [expr {$x0 - 0.7}] [expr {$y0 - 0.7}] [expr {$xu + 0.7}] [expr {$yu + 0.7}]]
-    rect nwell [expr {$x0 - 0.95}] [expr {$y0 - 0.95}] [expr {$xu + 0.95}] [expr {$yu + 0.95}]
+    # Column tracks: locali bars from the pads, metal1 over the source strips, metal2 beyond the block
+    set level0 [expr {$yu + 2.05}]
+    set xs_top [dict create]
+    set need [dict create]
+    dict for {key what} $units {
+        lassign [split $key ,] c r
+        set mirrored [expr {$c % 2}]
+        set tp [parr_track_plan [dict get $runs $c]]
+        set xc [expr {$xa + $c * $w}]
+        set y [expr {$ya + $r * $h}]
+        lassign $what kind a b
+        if {$kind eq "punit"} {
+            set bars [list codeb$a vb left pg_dump$a pd g5 pg_out$a po g4 vbpc vb g6]
+        } else {
+            set bars [list vssa vb left vssa po g4 vbpc vb g6]
+        }
+        foreach {net level from} $bars {
+            set xt [lindex $cp::parr_tracks [dict get $tp $net]]
+            set yl [expr {$y + [dict get $parr_levels $level]}]
+            set xf [expr {$from eq "left" ? 0.18 : [parr_gx $from] + 0.165}]
+            set p [parr_mx $xc $mirrored $xf]
+            set q [parr_mx $xc $mirrored $xt]
+            rect locali [expr {min($p, $q) - 0.0}] [expr {$yl - 0.085}] [expr {max($p, $q)}] [expr {$yl + 0.085}]
+            via mcon $q $yl
+            parr_need need $q $net $yl
+        }
+    }
+
+    # Rings: n-well taps on vdda, substrate taps on vssa
+    set nring [list [expr {$x0 - 0.7}] [expr {$yb - 0.7}] [expr {$xu + 0.7}] [expr {$yu + 0.7}]]
+    rect nwell [expr {$x0 - 0.95}] [expr {$yb - 0.95}] [expr {$xu + 0.95}] [expr {$yu + 0.95}]
     parr_ring nsubdiff nsubdiffcont {*}$nring 0.4
-    set pring [list 0.05 [expr {$y0 - 1.75}] [expr {$width - 0.05}] [expr {$yu + 1.75}]]
+    set pring [list 0.05 [expr {$yb - 1.75}] [expr {$width - 0.05}] [expr {$yu + 1.75}]]
     parr_ring psubdiff psubdiffcont {*}$pring 0.4
-    set yvssa [expr {$y0 - 1.55}]
+    set yvssa [expr {$yb - 1.55}]
 
-    # Unit rails onto the n-well ring
-    for {set r 0} {$r < $nrow} {incr r} {
-        set y [expr {$y0 + $r * $h}]
-        foreach {a b} [list [expr {$x0 - 0.4}] $x0 $xu [expr {$xu + 0.4}]] {
-            rect locali $a $y $b [expr {$y + 0.34}]
-            rect metal1 $a $y $b [expr {$y + 0.34}]
-        }
+    # vdda tracks of the unit columns on to both n-well ring sides
+    for {set c 0} {$c < $ncol} {incr c} {
+        set vx [parr_mx [expr {$xa + $c * $w}] [expr {$c % 2}] 0.3]
+        rect metal1 [expr {$vx - 0.1}] [expr {$yb - 0.4}] [expr {$vx + 0.1}] $ya
+        rect metal1 [expr {$vx - 0.1}] $yt [expr {$vx + 0.1}] [expr {$yu + 0.4}]
+    }
+    foreach vx [list [expr {$xa - 0.3}] [expr {$xa + $ncol * $w + 0.3}]] {
+        rect metal1 [expr {$vx - 0.1}] [expr {$yb - 0.4}] [expr {$vx + 0.1}] [expr {$yd0 - 0.25}]
+        rect metal1 [expr {$vx - 0.1}] [expr {$yu - 0.2}] [expr {$vx + 0.1}] [expr {$yu + 0.4}]
     }
 
-    # Top channel: one level a net, segment by segment, with a vdda line between segments. The order of
-    # the segments is the first that leaves the fewest pin risers beside another net's trunk, and those
-    # risers are moved aside and brought back to the pin above the last level.
+    # Trunks of the drains, from each column's lowest unit of a net down to the bottom channel
+    dict for {key what} $units {
+        lassign [split $key ,] c r
+        set mirrored [expr {$c % 2}]
+        set xc [expr {$xa + $c * $w}]
+        set y [expr {$ya + $r * $h + $parr_strip}]
+        lassign $what kind a b
+        if {$kind eq "punit"} {
+            parr_need need [parr_mx $xc $mirrored $cp::parr_dump] dump $y
+            parr_need need [expr {$mirrored ? $xc : $xc + $w}] vctrl [expr {$y + 0.5}]
+        } else {
+            parr_need need [parr_mx $xc $mirrored [dict get $parr_slots $b]] $a $y
+        }
+    }
+    # The top and bottom dummy rows are vbp through the source gates; vbp's trunks reach them
+    dict for {x v} $need {
+        lassign $v net lo hi
+        if {$net ne "vbp"} continue
+        set y [expr {$yd0 + $h - $vb}]
+        via mcon $x $y
+        via 1 $x $y
+        parr_need need $x vbp $y
+    }
+
+    # Pin slots of the top edge
     set pinx [dict create]
     for {set k 0} {$k < 6} {incr k} {
         dict set pinx pg_out$k [expr {15 * $k + 5.0}]
         dict set pinx pg_dump$k [expr {15 * $k + 7.5}]
         dict set pinx codeb$k [expr {15 * $k + 10.0}]
     }
-    set xs_top [dict create]
-    dict for {id v} $need {
-        lassign [split $id ,] c slot
-        set net [lindex $v 0]
-        if {[dict exists $pinx $net]} {
-            dict lappend xs_top $net [parr_x $c $slot $x0 $ncol]
-        }
+    dict for {x v} $need {
+        lassign $v net lo hi
+        if {[dict exists $pinx $net]} {dict lappend xs_top $net $x}
     }
+
+    # Top channel: one level a net, each segment's codeb between its phases and the next segment's
+    set pitch 0.37
     set levels ""
     set fewest 1e9
     foreach order [parr_orders {5 4 3 2 1 0}] {
         set trial [dict create]
         set y $level0
         foreach k $order {
-            foreach net [list pg_dump$k pg_out$k codeb$k] {
+            foreach net [list pg_dump$k codeb$k pg_out$k] {
                 dict set trial $net $y
-                set y [expr {$y + $pitch}]
-            }
-            if {$k != [lindex $order end]} {
-                dict set trial shield$k $y
                 set y [expr {$y + $pitch}]
             }
         }
@@ -328,16 +443,15 @@ proc cp::parr {} {
         if {$hits < $fewest} {
             set fewest $hits
             set levels $trial
-            set shields [lrange $order 0 end-1]
             set ylast [expr {$y - $pitch}]
         }
     }
-    set ytop [expr {$ylast + 1.7}]
+    set ytop [expr {$ylast + 1.3}]
     set riser [dict create]
     dict for {net px} $pinx {
         set yl [dict get $levels $net]
         set found ""
-        foreach d {0 -0.5 0.5 -1.0 1.0 -0.25 0.25 -0.75 0.75} {
+        foreach d {0 -0.5 0.5 -1.0 1.0 -0.25 0.25 -0.75 0.75 -1.5 1.5} {
             set xr [expr {$px + $d}]
             if {[llength [parr_conflicts $xs_top $levels $net $xr $yl]]} continue
             set near 0
@@ -350,23 +464,32 @@ proc cp::parr {} {
 
     # Bottom channel: one level a net, vctrl lowest and dump highest, away from each other
     set bottom [list vctrl vbp vbpc rep vbn vbd ib_dump dump]
-    foreach net $bottom y {1.4 2.1 2.6 3.1 3.6 4.1 4.6 5.3} {
+    foreach net $bottom y {1.1 1.52 1.94 2.36 2.78 3.2 3.62 4.04} {
         dict set levels $net $y
     }
 
-    # Trunks
+    # Trunks and column tracks: metal1 inside the block, metal2 outside it
     set trunks [dict create]
-    dict for {id v} $need {
-        lassign [split $id ,] c slot
+    dict for {x v} $need {
         lassign $v net lo hi
-        set x [parr_x $c $slot $x0 $ncol]
         dict lappend trunks $net $x
         if {$net eq "vssa"} {
-            rect metal2 [expr {$x - 0.07}] $yvssa [expr {$x + 0.07}] $hi
+            rect metal1 [expr {$x - 0.07}] [expr {$ya + 0.2}] [expr {$x + 0.07}] $hi
+            via 1 $x [expr {$ya + 0.2}]
+            rect metal2 [expr {$x - 0.07}] $yvssa [expr {$x + 0.07}] [expr {$ya + 0.2}]
             via 1 $x $yvssa
+        } elseif {$net eq "vbpc"} {
+            set yl [dict get $levels $net]
+            rect metal1 [expr {$x - 0.07}] [expr {$ya + 0.2}] [expr {$x + 0.07}] $hi
+            via 1 $x [expr {$ya + 0.2}]
+            rect metal2 [expr {$x - 0.07}] $yl [expr {$x + 0.07}] [expr {$ya + 0.2}]
+            via 1 $x $yl
         } elseif {[dict exists $pinx $net]} {
             set yl [dict get $levels $net]
-            rect metal2 [expr {$x - 0.07}] $lo [expr {$x + 0.07}] $yl
+            set ye [expr {$yt - 0.2}]
+            rect metal1 [expr {$x - 0.07}] $lo [expr {$x + 0.07}] $ye
+            via 1 $x $ye
+            rect metal2 [expr {$x - 0.07}] $ye [expr {$x + 0.07}] $yl
             via 1 $x $yl
         } else {
             set yl [dict get $levels $net]
@@ -375,24 +498,12 @@ proc cp::parr {} {
         }
     }
 
-    # vbp and vbpc: risers in the dummy columns at both ends, on every row's line
-    foreach {net slot yline} [list vbp 2.25 $parr_vbp vbpc 3.25 $parr_vbpc] {
-        set yl [dict get $levels $net]
-        foreach c [list 0 [expr {$ncol - 1}]] {
-            set x [expr {$x0 + $c * $w + $slot}]
-            dict lappend trunks $net $x
-            rect metal2 [expr {$x - 0.07}] $yl [expr {$x + 0.07}] [expr {$y0 + ($nrow - 1) * $h + $yline}]
-            via 1 $x $yl
-            for {set r 0} {$r < $nrow} {incr r} {via 1 $x [expr {$y0 + $r * $h + $yline}]}
-        }
-    }
-
     # Top pins, each from its level up, with a jog back to the pin where the riser was moved aside
     dict for {net px} $pinx {
         set yl [dict get $levels $net]
         set xr [dict get $riser $net]
         set xs [concat [dict get $trunks $net] $xr]
-        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$yl - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$yl + 0.1}]
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {$yl - 0.07}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] [expr {$yl + 0.07}]
         via 1 $xr $yl
         foreach x [dict get $trunks $net] {
             if {abs($x - $xr) < 0.6} {
@@ -407,19 +518,14 @@ proc cp::parr {} {
         pin $net metal2 [expr {$px - 0.2}] [expr {$ytop - 1.0}] [expr {$px + 0.2}] $ytop
     }
 
-    # vdda: riser on the left from the n-well ring to both edges, shield lines across the top channel
+    # vdda: riser on the left from the n-well ring to both edges
     set xd [expr {$x0 - 0.5}]
-    via 1 $xd [expr {$y0 - 0.5}]
+    via 1 $xd [expr {$yb - 0.5}]
     via 1 $xd [expr {$yu + 0.5}]
-    rect metal2 [expr {$xd - 0.07}] 0 [expr {$xd + 0.07}] [expr {$y0 - 0.5}]
+    rect metal2 [expr {$xd - 0.07}] 0 [expr {$xd + 0.07}] [expr {$yb - 0.5}]
     rect metal2 [expr {$xd - 0.07}] [expr {$yu + 0.5}] [expr {$xd + 0.07}] $ytop
     pin vdda metal2 [expr {$xd - 0.2}] 0 [expr {$xd + 0.2}] 1.0
     pin vdda metal2 [expr {$xd - 0.2}] [expr {$ytop - 1.0}] [expr {$xd + 0.2}] $ytop
-    foreach k $shields {
-        set yl [dict get $levels shield$k]
-        rect metal1 [expr {$xd - 0.16}] [expr {$yl - 0.1}] [expr {$xu - 0.3}] [expr {$yl + 0.1}]
-        via 1 $xd $yl
-    }
 
     # vssa: riser on the left from the substrate ring to the bottom edge
     set xs 0.25
@@ -448,17 +554,36 @@ proc cp::parr {} {
     save bsc_cp_parr
 }
 
+# x of a unit's own coordinate in a column starting at xc, mirrored or not
+proc cp::parr_mx {xc mirrored x} {
+    variable parr_w
+    return [expr {$mirrored ? $xc + $parr_w - $x : $xc + $x}]
+}
+
+# Records that a vertical line at x carries net and must reach height y
+proc cp::parr_need {var x net y} {
+    upvar $var need
+    set id [format %.3f $x]
+    if {[dict exists $need $id]} {
+        lassign [dict get $need $id] old lo hi
+        if {$old ne $net} {error "track at x = $id holds $old and $net"}
+        dict set need $id [list $net [expr {min($lo, $y)}] [expr {max($hi, $y)}]]
+    } else {
+        dict set need $id [list $net $y $y]
+    }
+}
+
 proc cp::parr_nearer {xm a b} {
     return [expr {abs($a - $xm) < abs($b - $xm) ? -1 : (abs($a - $xm) > abs($b - $xm) ? 1 : 0)}]
 }
 
-# Trunks of other nets that reach above a pin's level within a spacing of its riser
+# Risers of other nets that reach above a pin's level within a spacing of its riser
 proc cp::parr_conflicts {trunks levels net px yl} {
     set hits {}
     dict for {n2 xs} $trunks {
         if {$n2 eq $net || ![dict exists $levels $n2]} continue
         if {[dict get $levels $n2] <= $yl || ![string match {*[0-9]} $n2]} continue
-        foreach x $xs {if {abs($x - $px) < 0.45} {lappend hits $n2 $x}}
+        foreach x $xs {if {abs($x - $px) < 0.6} {lappend hits $n2 $x}}
     }
     return $hits
 }
@@ -500,18 +625,4 @@ proc cp::parr_orders {items} {
         foreach tail [parr_orders $rest] {lappend out [concat [list $item] $tail]}
     }
     return $out
-}
-
-# Columns 2, 4 .. 12 are mirrored; the dummy columns at the ends are not
-proc cp::parr_mirrored {c ncol} {
-    return [expr {$c > 0 && $c < $ncol - 1 && $c % 2 == 0}]
-}
-
-# x of a column's trunk slot
-proc cp::parr_x {c slot x0 ncol} {
-    variable parr_width
-    variable parr_slot
-    set s [dict get $parr_slot $slot]
-    if {[parr_mirrored $c $ncol]} {set s [expr {$parr_width - $s}]}
-    return [expr {$x0 + $c * $parr_width + $s}]
 }
