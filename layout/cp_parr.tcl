@@ -311,10 +311,19 @@ proc cp::parr {} {
         }
     }
     # Side dummy columns, each a mirror of its neighbour's source strip
-    for {set r -1} {$r <= $nrow} {incr r} {
+    for {set r 0} {$r <= $nrow} {incr r} {
         set y [expr {$ya + $r * $h}]
         place bsc_cp_parr_side $xa $y h
         place bsc_cp_parr_side [expr {$xa + $ncol * $w}] $y 0
+    }
+    # The bottom corners are turned over like the dummy row beside them, so that their taps line up
+    place bsc_cp_parr_side $xa [expr {$ya - 0.1}] 180
+    place bsc_cp_parr_side [expr {$xa + $ncol * $w}] [expr {$ya - 0.1}] v
+    foreach {xs mir} [list $xa 1 [expr {$xa + $ncol * $w}] 0] {
+        foreach xl {0.44 0.93 2.61 0.2} wl {0.15 1.4 1.4 0.2} layer {poly poly poly metal1} {
+            set a [expr {$mir ? $xs - $xl - $wl : $xs + $xl}]
+            rect $layer $a [expr {$ya - 0.2}] [expr {$a + $wl}] [expr {$ya + 0.1}]
+        }
     }
     # Source gates of the side columns: pads at both ends, on the vdda track
     foreach {xs mir} [list $xa 1 [expr {$xa + $ncol * $w}] 0] {
