@@ -12,8 +12,8 @@ namespace eval cp {
     variable parr_levels {pd 1.58 po 2.08 vb 2.58}
     # Gate stripes (left edge) of the steering strip, from the dump end to the vctrl end
     variable parr_gates {g1 4.86 g2 5.34 g3 5.82 g4 6.25 g5 6.73 g6 7.21}
-    variable parr_tracks {0.78 1.24 1.70 2.16 2.62 3.08 3.54 4.00}
-    variable parr_slots {dump 4.715 s1 7.05 s2 6.565 s3 6.11 s4 5.655 s5 5.175}
+    # Metal2 slots of the always-on units' outputs, over the source strip or on the dump trunk
+    variable parr_slots {dump 4.715 p2 1.70 p3 2.16 p4 2.62 p5 3.08 p6 3.54}
     variable parr_vctrl 7.505
     variable parr_dump 4.715
     variable parr_strip 0.615
@@ -108,13 +108,13 @@ proc cp::parr_unit {name kind {slot ""}} {
     rect pdiff 4.57 0.4 7.65 1.24
     set drawn {g1 g2 g3 g4 g5 g6}
     if {$kind eq "psource"} {
-        set drawn {g4 g5 g6}
+        set drawn {g4 g6}
         parr_erase pdiff 4.57 0.4 5.97 1.24
     }
     foreach g $drawn {
         set x [dict get $parr_gates $g]
         rect poly $x 0.27 [expr {$x + 0.15}] 1.4
-        if {$g in {g2 g5}} {parr_erase pdiff [expr {$x - 0.075}] 0.82 [expr {$x + 0.225}] 1.24}
+        if {$g in {g2 g5} && $kind ne "psource"} {parr_erase pdiff [expr {$x - 0.075}] 0.82 [expr {$x + 0.225}] 1.24}
     }
     set contacts {vctrl 7.505 a1 7.045 a2 6.565 d 6.11}
     if {$kind ne "psource"} {lappend contacts b2 5.655 b1 5.175 dump 4.715}
@@ -138,10 +138,14 @@ proc cp::parr_unit {name kind {slot ""}} {
     rect locali 6.48 0.53 7.13 0.70
     if {$kind ne "psource"} {rect locali 5.09 0.53 5.74 0.70}
     if {$kind eq "psource"} {
-        # dummya's gate on node a
+        # Node a in one piece, since the always-on unit has no dummya; the output rises in locali to
+        # the free pad level and runs over to its slot
         rect locali 6.48 0.45 7.13 0.78
-        set x [parr_gx g5]
-        rect locali [expr {$x - 0.085}] 0.53 [expr {$x + 0.085}] $pd
+        set xs [dict get $parr_slots $slot]
+        rect locali 7.42 0.45 7.59 [expr {$pd + 0.085}]
+        rect locali [expr {$xs - 0.145}] [expr {$pd - 0.085}] 7.59 [expr {$pd + 0.085}]
+        via mcon $xs $pd
+        via 1 $xs $pd
     }
 
     if {$kind in {dummy spare}} {
@@ -184,11 +188,6 @@ proc cp::parr_unit {name kind {slot ""}} {
         rect metal1 [expr {$parr_vctrl - 0.07}] $ys [expr {$parr_vctrl + 0.07}] $yv
         rect metal1 [expr {$parr_vctrl - 0.07}] [expr {$yv - 0.16}] $w [expr {$yv + 0.16}]
         via 1 $w $yv
-    } else {
-        set xs [dict get $parr_slots $slot]
-        via mcon $parr_vctrl $ys
-        rect metal1 $xs [expr {$ys - 0.07}] $parr_vctrl [expr {$ys + 0.07}]
-        via 1 $xs $ys
     }
     save $name
 }
@@ -211,11 +210,12 @@ proc cp::parr_plan {} {
     }
     dict set plan 5,7 {punit 1}
     foreach {net slot cells} {
-        rep s1 {4,0 4,1 4,2 4,3 4,8 4,9 4,10 4,11 5,0 5,1 5,2 5,3 5,8 5,9 5,10 5,11}
-        vbn s1 {3,0 3,1 3,10 3,11 6,0 6,1 6,10 6,11}
-        ib_dump s2 {3,2 6,9 3,9 6,2}
-        vbd s3 {4,7 5,4 6,3}
-        vbp s1 {1,1 8,10 1,10 8,1}
+        rep p5 {4,0 4,1 4,2 4,3 4,8 4,9 4,10 4,11 5,0 5,1 5,2 5,3 5,8 5,9 5,10 5,11}
+        vbn p5 {3,0 3,1 3,10 3,11 6,0 6,1 6,10 6,11}
+        ib_dump p6 {3,2 3,9}
+        ib_dump p4 {6,9 6,2}
+        vbd p6 {4,7 5,4 6,3}
+        vbp p5 {1,1 8,10 1,10 8,1}
         dump dump {0,0 0,1 0,10 0,11 2,0 2,1 2,10 2,11 7,0 7,1 7,10 7,11 9,0 9,1 9,10 9,11}
     } {
         foreach cell $cells {dict set plan $cell [list psource $net $slot]}
@@ -223,23 +223,17 @@ proc cp::parr_plan {} {
     return $plan
 }
 
-# Metal1 tracks of a column, A frame: vssa and vbpc at the ends, the runs' codeb, pg_out and pg_dump
-# between, a static line between the two runs' phase tracks
+# Metal1 tracks of a column (x in the A frame). The phase tracks of the top run lie over its own gates;
+# a lower run's pass the upper run over the source strips. The free places over the source strips
+# are the always-on units' metal2 slots.
 proc cp::parr_track_plan {runs} {
-    set t [dict create vssa 0 vbpc 7]
-    if {[llength $runs] == 1} {
+    set k [lindex $runs end]
+    set t [dict create vssa 0.78 codeb$k 1.24 vbpc 4.00 pg_out$k 5.415 pg_dump$k 6.805]
+    if {[llength $runs] == 2} {
         set k [lindex $runs 0]
-        dict set t codeb$k 1
-        dict set t pg_out$k 3
-        dict set t pg_dump$k 5
-    } else {
-        lassign $runs k1 k2
-        dict set t codeb$k1 1
-        dict set t pg_out$k1 2
-        dict set t pg_dump$k1 3
-        dict set t codeb$k2 4
-        dict set t pg_out$k2 5
-        dict set t pg_dump$k2 6
+        dict set t codeb$k 1.70
+        dict set t pg_out$k 2.16
+        dict set t pg_dump$k 2.62
     }
     return $t
 }
@@ -249,7 +243,6 @@ proc cp::parr {} {
     variable parr_w
     variable parr_h
     variable parr_levels
-    variable parr_tracks
     variable parr_slots
     variable parr_strip
     set w $parr_w
@@ -260,7 +253,7 @@ proc cp::parr {} {
     parr_unit bsc_cp_parr_dummy dummy
     parr_unit bsc_cp_parr_side side
     parr_unit bsc_cp_parr_spare spare
-    foreach slot {s1 s2 s3 dump} {parr_unit bsc_cp_parr_src_$slot psource $slot}
+    foreach slot [dict keys $parr_slots] {parr_unit bsc_cp_parr_src_$slot psource $slot}
 
     # Floor plan: bottom channel, rings, bottom dummy row, 12 rows, top dummy row, rings, top channel
     set width 90.0
@@ -360,18 +353,20 @@ proc cp::parr {} {
         set xc [expr {$xa + $c * $w}]
         set y [expr {$ya + $r * $h}]
         lassign $what kind a b
+        # Each bar spans its pads (A frame) and its track
         if {$kind eq "punit"} {
-            set bars [list codeb$a vb left pg_dump$a pd g5 pg_out$a po g4 vbpc vb g6]
+            set bars [list codeb$a vb {0.18 0.51} pg_dump$a pd {5.73 6.97} pg_out$a po {5.25 6.49} vbpc vb {4.77 7.45}]
         } else {
-            set bars [list vssa vb left vssa po g4 vbpc vb g6]
+            set bars [list vssa vb {0.18 0.51} vssa po {6.16 6.49} vbpc vb {7.12 7.45}]
         }
-        foreach {net level from} $bars {
-            set xt [lindex $cp::parr_tracks [dict get $tp $net]]
+        foreach {net level span} $bars {
+            set xt [dict get $tp $net]
             set yl [expr {$y + [dict get $parr_levels $level]}]
-            set xf [expr {$from eq "left" ? 0.18 : [parr_gx $from] + 0.165}]
-            set p [parr_mx $xc $mirrored $xf]
+            lassign $span s1 s2
+            set p [parr_mx $xc $mirrored [expr {min($s1, $xt - 0.145)}]]
+            set q [parr_mx $xc $mirrored [expr {max($s2, $xt + 0.145)}]]
+            rect locali [expr {min($p, $q)}] [expr {$yl - 0.085}] [expr {max($p, $q)}] [expr {$yl + 0.085}]
             set q [parr_mx $xc $mirrored $xt]
-            rect locali [expr {min($p, $q) - 0.0}] [expr {$yl - 0.085}] [expr {max($p, $q)}] [expr {$yl + 0.085}]
             via mcon $q $yl
             parr_need need $q $net $yl
         }
@@ -407,7 +402,7 @@ proc cp::parr {} {
             parr_need need [parr_mx $xc $mirrored $cp::parr_dump] dump $y
             parr_need need [expr {$mirrored ? $xc : $xc + $w}] vctrl [expr {$y + 0.5}]
         } else {
-            parr_need need [parr_mx $xc $mirrored [dict get $parr_slots $b]] $a $y
+            parr_need need [parr_mx $xc $mirrored [dict get $parr_slots $b]] $a [expr {$y - $parr_strip + $pd}]
         }
     }
     # The top and bottom dummy rows are vbp through the source gates; vbp's trunks reach them
@@ -473,7 +468,7 @@ proc cp::parr {} {
 
     # Bottom channel: one level a net, vctrl lowest and dump highest, away from each other
     set bottom [list vctrl vbp vbpc rep vbn vbd ib_dump dump]
-    foreach net $bottom y {1.1 1.52 1.94 2.36 2.78 3.2 3.62 4.04} {
+    foreach net $bottom y {1.1 1.75 2.12 2.49 2.86 3.23 3.6 3.97} {
         dict set levels $net $y
     }
 
@@ -548,7 +543,7 @@ proc cp::parr {} {
     foreach net $bottom {
         set yl [dict get $levels $net]
         set xs [lsort -real [dict get $trunks $net]]
-        rect metal1 [expr {[lindex $xs 0] - 0.16}] [expr {$yl - 0.1}] [expr {[lindex $xs end] + 0.16}] [expr {$yl + 0.1}]
+        rect metal1 [expr {[lindex $xs 0] - 0.16}] [expr {$yl - 0.07}] [expr {[lindex $xs end] + 0.16}] [expr {$yl + 0.07}]
         set best ""
         foreach x [lsort -real -command [list parr_nearer $xmid] $xs] {
             set ok 1
