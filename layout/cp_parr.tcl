@@ -166,6 +166,11 @@ proc cp::parr_unit {name kind {slot ""}} {
         rect locali 0.21 0.8 0.62 0.97
         foreach y [list 0.885 $pd $po $vb] {via mcon 1.24 $y}
         rect metal1 1.17 0.885 1.31 $vb
+        # The bottom row's source gates are joined through the column to the top row's pads
+        if {$name eq "bsc_cp_parr_dummyb"} {
+            save $name
+            return
+        }
         foreach x {1.63 3.31} {
             rect polycont [expr {$x - 0.085}] 3.24 [expr {$x + 0.085}] 3.41
         }
@@ -230,6 +235,9 @@ proc cp::parr_track_plan {runs} {
     set k [lindex $runs end]
     set t [dict create vssa 0.78 codeb$k 1.24 vbpc 4.00 pg_out$k 5.415 pg_dump$k 6.805]
     if {[llength $runs] == 2} {
+        # vssa between the two codeb tracks
+        dict set t codeb$k 0.78
+        dict set t vssa 1.24
         set k [lindex $runs 0]
         dict set t codeb$k 1.70
         dict set t pg_out$k 2.16
@@ -251,6 +259,7 @@ proc cp::parr {} {
 
     parr_unit bsc_cp_parr_unit punit
     parr_unit bsc_cp_parr_dummy dummy
+    parr_unit bsc_cp_parr_dummyb dummy
     parr_unit bsc_cp_parr_side side
     parr_unit bsc_cp_parr_spare spare
     foreach slot [dict keys $parr_slots] {parr_unit bsc_cp_parr_src_$slot psource $slot}
@@ -262,7 +271,7 @@ proc cp::parr {} {
     set x0 [expr {($width - $ncol * $w - 2 * $ws) / 2.0}]
     set xa [expr {$x0 + $ws}]
     set yb 6.1
-    set yd0 [expr {$yb + 0.45}]
+    set yd0 [expr {$yb + 0.05}]
     set ya [expr {$yd0 + $h + 0.1}]
     set yt [expr {$ya + $nrow * $h}]
     set yu [expr {$yt + $h + 0.45}]
@@ -279,7 +288,7 @@ proc cp::parr {} {
         set xc [expr {$xa + $c * $w}]
         set xp [expr {$mirrored ? $xc + $w : $xc}]
         set orient [expr {$mirrored ? "h" : "0"}]
-        place bsc_cp_parr_dummy $xp [expr {$yd0 + $h}] [expr {$mirrored ? "180" : "v"}]
+        place bsc_cp_parr_dummyb $xp [expr {$yd0 + $h}] [expr {$mirrored ? "180" : "v"}]
         place bsc_cp_parr_dummy $xp $yt $orient
         foreach xl {0.93 2.61} {
             set a [parr_mx $xc $mirrored $xl]
@@ -309,6 +318,19 @@ proc cp::parr {} {
         place bsc_cp_parr_side $xa $y h
         place bsc_cp_parr_side [expr {$xa + $ncol * $w}] $y 0
     }
+    # The source gates of the bottom row end 0.13 um past its diffusion
+    for {set c -1} {$c <= $ncol} {incr c} {
+        foreach xl {0.93 2.61} {
+            if {$c < 0} {
+                set a [expr {$xa - $xl - 1.4}]
+            } elseif {$c == $ncol} {
+                set a [expr {$xa + $ncol * $w + $xl}]
+            } else {
+                set a [expr {min([parr_mx [expr {$xa + $c * $w}] [expr {$c % 2}] $xl], [parr_mx [expr {$xa + $c * $w}] [expr {$c % 2}] [expr {$xl + 1.4}]])}]
+            }
+            rect poly $a [expr {$yd0 - 0.06}] [expr {$a + 1.4}] [expr {$yd0 + 0.1}]
+        }
+    }
     # The bottom corners are turned over like the dummy row beside them, so that their taps line up
     place bsc_cp_parr_side $xa [expr {$ya - 0.1}] 180
     place bsc_cp_parr_side [expr {$xa + $ncol * $w}] [expr {$ya - 0.1}] v
@@ -320,7 +342,7 @@ proc cp::parr {} {
     }
     # Source gates of the side columns: pads at both ends, on the vdda track
     foreach {xs mir} [list $xa 1 [expr {$xa + $ncol * $w}] 0] {
-        foreach yp [list [expr {$yd0 - 0.25}] [expr {$yu - 0.2}]] {
+        foreach yp [list [expr {$yu - 0.2}]] {
             foreach xl {0.44 0.93 2.61} wl {0.15 1.4 1.4} {
                 set a [expr {$mir ? $xs - $xl - $wl : $xs + $xl}]
                 set b [expr {$a + $wl}]
@@ -387,7 +409,7 @@ proc cp::parr {} {
         rect metal1 [expr {$vx - 0.1}] $yt [expr {$vx + 0.1}] [expr {$yu + 0.4}]
     }
     foreach vx [list [expr {$xa - 0.3}] [expr {$xa + $ncol * $w + 0.3}]] {
-        rect metal1 [expr {$vx - 0.1}] [expr {$yb - 0.4}] [expr {$vx + 0.1}] [expr {$yd0 - 0.25}]
+        rect metal1 [expr {$vx - 0.1}] [expr {$yb - 0.4}] [expr {$vx + 0.1}] [expr {$ya - $h}]
         rect metal1 [expr {$vx - 0.1}] [expr {$yu - 0.2}] [expr {$vx + 0.1}] [expr {$yu + 0.4}]
     }
 
@@ -409,10 +431,11 @@ proc cp::parr {} {
     dict for {x v} $need {
         lassign $v net lo hi
         if {$net ne "vbp"} continue
-        set y [expr {$yd0 + $h - $vb}]
-        via mcon $x $y
-        via 1 $x $y
-        parr_need need $x vbp $y
+        foreach y [list [expr {$yd0 + $h - $vb}] [expr {$yt + $vb}]] {
+            via mcon $x $y
+            via 1 $x $y
+            parr_need need $x vbp $y
+        }
     }
 
     # Pin slots of the top edge
