@@ -270,7 +270,7 @@ proc cp::parr {} {
     set ws 4.435
     set x0 [expr {($width - $ncol * $w - 2 * $ws) / 2.0}]
     set xa [expr {$x0 + $ws}]
-    set yb 6.1
+    set yb 5.8
     set yd0 [expr {$yb + 0.05}]
     set ya [expr {$yd0 + $h + 0.1}]
     set yt [expr {$ya + $nrow * $h}]
@@ -365,7 +365,7 @@ proc cp::parr {} {
     }
 
     # Column tracks: locali bars from the pads, metal1 over the source strips, metal2 beyond the block
-    set level0 [expr {$yu + 2.05}]
+    set level0 [expr {$yu + 1.75}]
     set xs_top [dict create]
     set need [dict create]
     dict for {key what} $units {
@@ -396,11 +396,11 @@ proc cp::parr {} {
 
     # Rings: n-well taps on vdda, substrate taps on vssa
     set nring [list [expr {$x0 - 0.7}] [expr {$yb - 0.7}] [expr {$xu + 0.7}] [expr {$yu + 0.7}]]
-    rect nwell [expr {$x0 - 0.95}] [expr {$yb - 0.95}] [expr {$xu + 0.95}] [expr {$yu + 0.95}]
+    rect nwell [expr {$x0 - 0.95}] [expr {$yb - 0.9}] [expr {$xu + 0.95}] [expr {$yu + 0.9}]
     parr_ring nsubdiff nsubdiffcont {*}$nring 0.4
-    set pring [list 0.05 [expr {$yb - 1.75}] [expr {$width - 0.05}] [expr {$yu + 1.75}]]
+    set pring [list 0.05 [expr {$yb - 1.45}] [expr {$width - 0.05}] [expr {$yu + 1.45}]]
     parr_ring psubdiff psubdiffcont {*}$pring 0.4
-    set yvssa [expr {$yb - 1.55}]
+    set yvssa [expr {$yb - 1.25}]
 
     # vdda tracks of the unit columns on to both n-well ring sides
     for {set c 0} {$c < $ncol} {incr c} {
@@ -450,26 +450,46 @@ proc cp::parr {} {
         if {[dict exists $pinx $net]} {dict lappend xs_top $net $x}
     }
 
-    # Top channel: one level a net, each segment's codeb between its phases and the next segment's
+    # Top channel: one level a net, each segment's codeb between its phases. A vdda line separates two
+    # segments whose facing lines would run side by side for more than 10 um. Of the segment orders,
+    # the one with the fewest such lines, then the fewest pin risers beside a higher line, is taken.
     set pitch 0.37
+    set extent [dict create]
+    dict for {net px} $pinx {
+        set xs [concat [dict get $xs_top $net] $px]
+        dict set extent $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
     set levels ""
     set fewest 1e9
     foreach order [parr_orders {5 4 3 2 1 0}] {
         set trial [dict create]
         set y $level0
+        set shields {}
+        set last ""
         foreach k $order {
+            if {$last ne ""} {
+                lassign [dict get $extent pg_out$last] a1 a2
+                lassign [dict get $extent pg_dump$k] b1 b2
+                if {min($a2, $b2) - max($a1, $b1) > 10.0} {
+                    lappend shields $y [expr {max($a2, $b2)}]
+                    set y [expr {$y + $pitch}]
+                }
+            }
             foreach net [list pg_dump$k codeb$k pg_out$k] {
                 dict set trial $net $y
                 set y [expr {$y + $pitch}]
             }
+            set last $k
         }
         set hits 0
         dict for {net px} $pinx {
             if {[llength [parr_conflicts $xs_top $trial $net $px [dict get $trial $net]]]} {incr hits}
         }
-        if {$hits < $fewest} {
-            set fewest $hits
+        set score [expr {100 * [llength $shields] / 2 + $hits}]
+        if {$score < $fewest} {
+            set fewest $score
             set levels $trial
+            set shield_lines $shields
             set ylast [expr {$y - $pitch}]
         }
     }
@@ -553,6 +573,10 @@ proc cp::parr {} {
     rect metal2 [expr {$xd - 0.07}] [expr {$yu + 0.5}] [expr {$xd + 0.07}] $ytop
     pin vdda metal2 [expr {$xd - 0.2}] 0 [expr {$xd + 0.2}] 1.0
     pin vdda metal2 [expr {$xd - 0.2}] [expr {$ytop - 1.0}] [expr {$xd + 0.2}] $ytop
+    foreach {yl xe} $shield_lines {
+        rect metal1 [expr {$xd - 0.16}] [expr {$yl - 0.07}] [expr {$xe + 0.16}] [expr {$yl + 0.07}]
+        via 1 $xd $yl
+    }
 
     # vssa: riser on the left from the substrate ring to the bottom edge
     set xs 0.25
