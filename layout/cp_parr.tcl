@@ -79,7 +79,7 @@ proc cp::parr_unit {name kind {slot ""}} {
     }
     if {$kind eq "side"} {
         rect poly 0.44 0 0.59 $h
-    } else {
+    } elseif {$kind ne "spare"} {
         rect poly 0.44 0.07 0.59 2.745
         rect poly 0.21 [expr {$vb - 0.165}] 0.59 [expr {$vb + 0.165}]
         rect polycont 0.26 [expr {$vb - 0.085}] 0.43 [expr {$vb + 0.085}]
@@ -104,7 +104,17 @@ proc cp::parr_unit {name kind {slot ""}} {
     }
     if {$kind in {punit psource}} {via mcon 0.2675 0.6}
 
-    # Steering strip, the half-size devices on its lower half
+    # Steering strip, the half-size devices on its lower half. The cascode gates run through the
+    # column as one vbpc line, which the array contacts in its first and last row only.
+    foreach g {g1 g6} {
+        if {$kind eq "dummy"} continue
+        set x [dict get $parr_gates $g]
+        rect poly $x 0 [expr {$x + 0.15}] $h
+    }
+    if {$kind eq "spare"} {
+        save $name
+        return
+    }
     rect pdiff 4.57 0.4 7.65 1.24
     set drawn {g1 g2 g3 g4 g5 g6}
     if {$kind eq "psource"} {
@@ -123,18 +133,16 @@ proc cp::parr_unit {name kind {slot ""}} {
     # Pads: pg_dump on g3 and g5, pg_out on g2 and g4, vbpc on g1 and g6
     set pads {g1 vb g2 po g3 pd g4 po g5 pd g6 vb}
     foreach {g level} $pads {
-        if {$g ni $drawn} continue
+        if {$g ni $drawn || ($g in {g1 g6} && $kind ne "dummy")} continue
         set x [dict get $parr_gates $g]
         rect poly $x 1.3 [expr {$x + 0.15}] [dict get $parr_levels $level]
         parr_pad $x [dict get $parr_levels $level]
     }
 
     # Node d from the source strip under the steering strip, nodes a and b across their dummies
-    if {$kind ne "spare"} {
-        rect locali 2.385 0.05 2.555 0.47
-        rect locali 2.385 0.05 6.195 0.22
-        rect locali 6.025 0.05 6.195 0.78
-    }
+    rect locali 2.385 0.05 2.555 0.47
+    rect locali 2.385 0.05 6.195 0.22
+    rect locali 6.025 0.05 6.195 0.78
     rect locali 6.48 0.53 7.13 0.70
     if {$kind ne "psource"} {rect locali 5.09 0.53 5.74 0.70}
     if {$kind eq "psource"} {
@@ -148,20 +156,12 @@ proc cp::parr_unit {name kind {slot ""}} {
         via 1 $xs $pd
     }
 
-    if {$kind in {dummy spare}} {
-        # Every diffusion and gate on one net, which the source gates make vbp, or vdda in a spare place
+    if {$kind eq "dummy"} {
+        # Every diffusion and gate on one net, which the source gates make vbp
         rect locali 4.57 0.53 7.65 0.70
-        rect locali [expr {$kind eq "dummy" ? 0 : 0.18}] [expr {$vb - 0.085}] [expr {$kind eq "dummy" ? $w : 7.37}] [expr {$vb + 0.085}]
+        rect locali 0 [expr {$vb - 0.085}] $w [expr {$vb + 0.085}]
         rect locali 1.155 [expr {$po - 0.085}] [expr {[parr_gx g4] + 0.165}] [expr {$po + 0.085}]
         rect locali 1.155 [expr {$pd - 0.085}] [expr {[parr_gx g5] + 0.165}] [expr {$pd + 0.085}]
-        if {$kind eq "spare"} {
-            # Joined in locali, since the column's metal1 tracks pass over a spare place
-            rect locali 6.025 0.45 6.195 $pd
-            rect locali 0.98 [expr {$pd - 0.085}] 1.155 [expr {$vb + 0.085}]
-            via mcon 0.3 $vb
-            save $name
-            return
-        }
         rect locali 2.385 0.385 2.555 0.97
         rect locali 0.21 0.8 0.62 0.97
         foreach y [list 0.885 $pd $po $vb] {via mcon 1.24 $y}
@@ -377,9 +377,9 @@ proc cp::parr {} {
         lassign $what kind a b
         # Each bar spans its pads (A frame) and its track
         if {$kind eq "punit"} {
-            set bars [list codeb$a vb {0.18 0.51} pg_dump$a pd {5.73 6.97} pg_out$a po {5.25 6.49} vbpc vb {4.77 7.45}]
+            set bars [list codeb$a vb {0.18 0.51} pg_dump$a pd {5.73 6.97} pg_out$a po {5.25 6.49}]
         } else {
-            set bars [list vssa vb {0.18 0.51} vssa po {6.16 6.49} vbpc vb {7.12 7.45}]
+            set bars [list vssa vb {0.18 0.51} vssa po {6.16 6.49}]
         }
         foreach {net level span} $bars {
             set xt [dict get $tp $net]
@@ -391,6 +391,26 @@ proc cp::parr {} {
             set q [parr_mx $xc $mirrored $xt]
             via mcon $q $yl
             parr_need need $q $net $yl
+        }
+    }
+
+    # vbpc lines: pads on both cascode lines in the first and the last row, a bar to the vbpc track
+    for {set c 0} {$c < $ncol} {incr c} {
+        set xc [expr {$xa + $c * $w}]
+        set m [expr {$c % 2}]
+        foreach r [list 0 [expr {$nrow - 1}]] {
+            set yl [expr {$ya + $r * $h + $vb}]
+            foreach g {g1 g6} {
+                set cx [parr_mx $xc $m [parr_gx $g]]
+                rect poly [expr {$cx - 0.135}] [expr {$yl - 0.165}] [expr {$cx + 0.135}] [expr {$yl + 0.165}]
+                rect polycont [expr {$cx - 0.085}] [expr {$yl - 0.085}] [expr {$cx + 0.085}] [expr {$yl + 0.085}]
+            }
+            set p [parr_mx $xc $m 3.855]
+            set q [parr_mx $xc $m 7.45]
+            rect locali [expr {min($p, $q)}] [expr {$yl - 0.085}] [expr {max($p, $q)}] [expr {$yl + 0.085}]
+            set xt [parr_mx $xc $m 4.00]
+            via mcon $xt $yl
+            parr_need need $xt vbpc $yl
         }
     }
 
