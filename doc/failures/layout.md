@@ -7,13 +7,24 @@
 - The clamps' gates came out as 12 floating nets in LVS (95 nets against 83), because the metal3 lines from the far code tracks had no via2 at the gate end. Adding it made the netlists match.
 - A dummy transistor with every terminal on vdda is not dropped by netgen here (checked with two one-device netlists), so it would fail LVS. The dummy columns at the ends, the spare unit column and the empty PMOS half of the reference and master columns are poly stripes without diffusion.
 
-## PMOS array, one unit a cell
+## PMOS array
 
-- The first build put both bias gates of every unit on a via1, the dummy units included. In a dummy the gates sit on vdda, so the vbp trunk passing over the bottom dummy row joined vdda to vbp. LVS of the part found it (vdda missing from the net list, 913 devices on one bulk net) with Magic's DRC clean. Only units with devices now drop vias.
+The first version drew every device with the kit's generator, one unit a 6.1 x 7.05 um cell, and came to 89.9 x 107 um. These failures were met in it:
+
+- The first build put both bias gates of every unit on a via1, the dummy units included. In a dummy the gates sat on vdda, so the vbp trunk passing over the bottom dummy row joined vdda to vbp. LVS of the part found it (vdda missing from the net list, 913 devices on one bulk net) with Magic's DRC clean.
 - cp::begin loads a saved cell of the same name, so a second run in the same folder painted the new cell over the old one and gave metal2 spacing errors on trunks that were no longer drawn. The part removes its .mag files before it starts a cell.
-- A pin riser 0.35 um beside another segment's trunk joined codeb1 and codeb2 (432 nets against 433). The segments' levels in the top channel are now ordered so that few risers pass a trunk, and a riser that would still pass one is moved aside and brought back to its pin above the last level.
-- The first extraction gave 139 fF on vctrl, 161 fF on dump and 70 to 76 fF on the phase nets of segment 5, mostly from trunks at 0.36 um spacing (vbpc beside vctrl and dump, pg_dump beside dump) and from the two phase gates crossing on top of each other in every unit. vbp and vbpc now run along the rows, each phase's two gates sit in one column, every second column is mirrored so that two columns share a vctrl trunk, and the slots beside vctrl, dump and the phase lines are left empty. That gives 76 fF on vctrl, 125 fF on dump and 65 fF on pg_out5 and pg_dump5. The targets (about 20 fF of vctrl and 25 fF a phase net inside the array) are out of reach with full-height column trunks: a 0.14 um metal2 line over the well has about 0.05 fF/um to ground and about 0.04 fF/um to a line 1 um away, and the 32 units of segment 5 need four trunks of about 80 um.
-- Mirroring put the codeb trunks of segments 4 and 5 3.5 um apart across a column edge with nothing between them (2.2 fF). codeb now takes the slot farther from the edge, with the vssa slot between, which leaves 0.5 fF.
+- A pin riser 0.35 um beside another segment's trunk joined codeb1 and codeb2 (432 nets against 433). The segments' levels in the top channel are ordered so that few risers pass a trunk, and a riser that would still pass one is moved aside and brought back to its pin above the last level.
+- The first extraction gave 139 fF on vctrl and 70 to 76 fF on the phase nets of segment 5, mostly from trunks at 0.36 um spacing and from the two phase gates crossing on top of each other in every unit. Shared vctrl trunks and empty slots beside them brought this to 76 fF on vctrl and 65 fF on pg_out5, still far from the targets, because every unit's gates and drains ran on full-height column trunks.
+
+The array was then redrawn by hand with a unit of two diffusion strips, 7.79 x 3.08 um. The source strip holds the code switch and the source (two fingers of 2.8 um about node d), so node r needs no metal. The steering strip holds casc, dummya, out, dump, dummyb and cascd, with a and b joined by locali across their dummies. The array is 89.9 x 59.6 um.
+
+- The strip narrows to 0.42 um under the two dummies. Magic's poly.7 wants 0.25 um of full-width diffusion beyond each neighbouring gate, so the a and b regions are 0.33 um long instead of the 0.28 um that the contacts need.
+- The first build of the compact array shorted vctrl to vbd and ib_dump (70 drains on vbd in LVS of the part) with Magic's DRC clean. The vctrl via on the column edge reached 0.02 um into the drain pad of an always-on unit in the mirrored column beside it. The via now sits 0.5 um above the strip.
+- Spare places inside the ring joined their gates and diffusions on metal1 at x = 1.24 um, which is a codeb track in every column, so codeb0, codeb3 and codeb4 went to vdda. A spare place now keeps only the gate lines that pass through the column.
+- The sign-off's LVS drops a device whose drain, gate and source are one net, but netgen does not, so the part's own LVS drops such devices from the extraction first. The top and bottom dummy rows sit on vbp, since their gates are the columns' source gates. When the bottom row lost its gate pads to save 0.4 um, the source gates of all columns formed a net of 115 gates apart from vbp, until the vbp trunks also dropped a via on the top row.
+- The bottom dummy row is turned upside down, and with the side columns left upright their taps met the row's p-diffusion at the two corners. The KLayout deck reported 13 implant markers there (nsdm.2, psdm.1, psdm.2), which Magic's rules do not check. The corner cells are now turned over too.
+- With no line between segments in the top channel, pg_out5 and pg_dump4 shared 5.7 fF. A vdda line now separates two segments whose facing lines run side by side for more than 10 um (two lines), and the largest coupling between two segments in the part is 1.5 fF.
+- Wire capacitance of the part alone (Magic, `ext2spice cthresh 0`): vctrl 31 fF, dump 64 fF, pg_out5 52 fF, pg_dump5 48 fF, pg_out4 31 fF. With the phase tracks over the source strip, reached by locali bars of about 4 um from the gate pads, pg_out5 was 73 fF. The tracks now lie on metal1 right over the steering gates, which gave 53 fF. A column of four units alone has 1.0 fF of pg_out a unit (0.34 fF to the well, 0.29 fF to pg_dump, 0.26 fF to vbpc), and continuous poly gate lines without pads measured 0.8 fF a unit, so the 32 units of segment 5 alone exceed the 25 fF target. The top channel and the risers add about 15 fF. Of the 31 fF on vctrl, 7 fF are to the well under its five trunks of about 39 um, 5 fF to dump and 4.6 fF to vssa.
 
 ## NMOS array
 
