@@ -119,7 +119,7 @@ INNER_NET = re.compile(r"^(?:net_\S+|x(?:pu|nu)\d_\d+_[a-z]|x(?:pmaster|prep|pdi
 def mos_key(model, drain, gate, source, bulk, values):
     if source < drain:
         drain, source = source, drain
-    return (model, drain, gate, source, bulk, values["w"], values["l"])
+    return (model, drain, gate, source, bulk, values["w"], values["l"], values.get("m", "1"))
 
 
 def merge_units(text, ground="vssa"):
@@ -134,8 +134,8 @@ def merge_units(text, ground="vssa"):
         kind = words[0][0].upper() if words and not words[0].startswith("*") else ""
         if kind == "X" and len(words) > 5 and MOS.match(words[5]) and any(INNER_NET.match(net) for net in words[1:5]):
             values = parameters(words[6:], number)
-            if "m" in values or "mult" in values:
-                raise NetlistError(f"line {number}: a unit's device already has a multiplier")
+            if values.get("m", "1") != values.get("mult", values.get("m", "1")):
+                raise NetlistError(f"line {number}: m and mult differ")
             devices.append((words[1:6], values, number))
         elif kind == "C" and len(words) == 4 and any(INNER_NET.match(net) for net in words[1:3]):
             capacitors.append((words[1], words[2], number_of(words[3], number)))
@@ -221,7 +221,7 @@ def merge_units(text, ground="vssa"):
         name = f"bsc_cp_units{number}"
         body = [f".subckt {name} {' '.join(ports)}"]
         for position, key in enumerate(shape):
-            model, drain, gate, source, bulk, width, length = key
+            model, drain, gate, source, bulk, width, length, fingers = key
             sums = {junction: 0.0 for junction in JUNCTIONS}
             for unit in members:
                 local = shapes[unit][1]
@@ -236,7 +236,8 @@ def merge_units(text, ground="vssa"):
                         break
             copies = sum(1 for k in shape if k == key)
             junctions = " ".join(f"{j}={sums[j] / count:.6g}" for j in JUNCTIONS)
-            body.append(f"X{position} {drain} {gate} {source} {bulk} {model} {junctions} w={width} l={length} mult={count}")
+            multiplier = f"m={fingers} mult={int(fingers) * count}" if fingers != "1" else f"mult={count}"
+            body.append(f"X{position} {drain} {gate} {source} {bulk} {model} {junctions} w={width} l={length} {multiplier}")
             if copies > 1:
                 raise NetlistError(f"a unit of {name} holds two alike devices on the same nets")
         pairs = sorted({pair for unit in members for pair in unit_caps.get(unit, {})})
