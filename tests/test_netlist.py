@@ -111,3 +111,13 @@ def test_nets_without_devices_go_to_ground():
     text = ".subckt a x vssa\nX0 x x vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1\nC0 x net_9 1f\nC1 net_9 vssa 2f\n.ends\n"
     lines = ground_floating(text).splitlines()
     assert "C0 x vssa 1f" in lines and not any(line.startswith("C1") for line in lines)
+
+
+def test_a_unit_device_keeps_its_own_fingers():
+    text = UNITS.replace("xpu5_0_d", "net_1_0").replace("xpu5_1_d", "net_2_0")
+    text = text.replace("w=5.6 l=1.4\n", "w=2.8 l=1.4 mult=2 m=2\n")
+    lines = merge_units(text).splitlines()
+    source = next(line.split() for line in lines if line.startswith("X") and "w=2.8" in line)
+    assert "m=2" in source and "mult=4" in source
+    with pytest.raises(NetlistError):
+        merge_units(text.replace("mult=2 m=2", "mult=1 m=2", 1))
