@@ -177,7 +177,10 @@ def case_figures(setting, code, volts, settle=SETTLE_CYCLES, phases=PHASES):
 
     reference, _ = edge_times(settle, phases)
     charges = measure.window_charges(time, charge, reference[settle] - LEAD, PERIOD, len(phases))
-    offset = measure.zero_charge_phase(phases, charges)
+    offset = measure.zero_charge_phase(phases, charges, extrapolate=True)
+    if not min(phases) <= offset <= max(phases):
+        print(f"spo: {case_name(code, volts)}: zero charge lies beyond the phase points, at {offset * 1e12:.1f} ps "
+              f"from the two outer points on its side", flush=True)
     zero = reference[settle + list(phases).index(0.0)]
     tail = measure.window_charges(time, charge, zero + QUIET[0], QUIET[1] - QUIET[0], 1)[0] / (QUIET[1] - QUIET[0])
     widths = [measure.pulse_width(time, wave, half, zero - LEAD, zero + PERIOD / 2) for wave in (up, down)]

@@ -463,8 +463,9 @@ def chord_ratios(points, chord, pairs):
 
 # PUMP BENCH FIGURES
 
-def zero_charge_phase(phases, charges):
-    """Feedback phase at which the net charge per cycle is zero, linear between the two points that bracket it."""
+def zero_charge_phase(phases, charges, extrapolate=False):
+    """Feedback phase at which the net charge per cycle is zero, linear between the two points that bracket it,
+    or with extrapolate beyond the outer two points on the side where it lies."""
     phases, charges = np.asarray(phases, float), np.asarray(charges, float)
     if phases.shape != charges.shape or phases.size < 3:
         raise MeasureError("need three or more phase points, each with its charge")
@@ -479,7 +480,11 @@ def zero_charge_phase(phases, charges):
     try:
         return interpolate_zero(phases, charges)
     except MeasureError:
-        raise MeasureError(f"the phase points {phases[0]:.3g} to {phases[-1]:.3g} s do not bracket zero charge") from None
+        if not extrapolate:
+            raise MeasureError(f"the phase points {phases[0]:.3g} to {phases[-1]:.3g} s do not bracket zero charge") from None
+    pair = slice(0, 2) if charges[0] > 0 else slice(-2, None)
+    (x0, x1), (y0, y1) = phases[pair], charges[pair]
+    return float(x0 - y0 * (x1 - x0) / (y1 - y0))
 
 
 def side_currents(phases, charges):

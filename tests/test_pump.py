@@ -42,6 +42,12 @@ def test_zero_charge_phase_refuses_points_that_do_not_bracket():
         measure.zero_charge_phase(phases, charges_of(150 * PS, phases=phases))
 
 
+@pytest.mark.parametrize("offset", [150 * PS, -130 * PS])
+def test_zero_charge_phase_extrapolates_on_request(offset):
+    phases = (0.0, 100 * PS, -100 * PS)
+    assert measure.zero_charge_phase(phases, charges_of(offset, phases=phases), extrapolate=True) == pytest.approx(offset, abs=1e-15)
+
+
 @pytest.mark.parametrize("offset", [-150 * PS, 170 * PS, -102 * PS])
 def test_bench_phase_points_reach_an_offset_beyond_100_ps(offset):
     charges = charges_of(offset, phases=spo.PHASES)
