@@ -1,130 +1,79 @@
 # NMOS ARRAY
 namespace eval cp {
     variable narr_width 90.0
-    variable narr_columns 9
-    variable narr_rows 20
+    variable narr_columns 26
+    variable narr_rows 7
+    variable narr_pitch 3.32     ;# unit width: the steering strip and the diffusion space
     variable narr_track 0.42     ;# track pitch; metal1 0.14 wide, 0.23 at the contacts
-    variable narr_sd_edge 1.72   ;# row centre to the first drain track
-    variable narr_gate_edge 2.06 ;# row centre to the first gate track
-    variable narr_island 6.1     ;# substrate tap in each gate channel, between two gate stubs
+    variable narr_edge_steer 1.25 ;# row origin to the first track on the steering side
+    variable narr_edge_sink 4.70  ;# and on the sink side
+    variable narr_clear_steer 2.95 ;# least distance of two rows whose steering sides face
 
-    # Slot, width, length, gate centre from the unit's left edge and from the row centre toward the
-    # drains. The vctrl cascode sits at the drain edge of the row to keep its stub short.
-    variable narr_slots {
-        casc   0.63 0.15 0.665 0.95
-        dummya 0.42 0.15 1.665 0
-        out    0.84 0.15 2.665 0
-        dump   0.84 0.15 3.665 0
-        dummyb 0.42 0.15 4.665 0
-        cascd  0.63 0.15 5.665 0
-        sink   2.8  1.4  7.29  0
-        code   1.0  0.15 8.915 0
-    }
+    # Steering strip, left to right: contact C0, casc, C1, dummya, C2, out, C3, dump, C4, dummyb,
+    # C5, cascd, C6. Gate centres and widths; contacts lie halfway between.
+    # A contact region where the width steps is 0.325 um long, for the 0.25 um overhang beyond the
+    # wider gate and the 0.075 um poly space from the narrower one.
+    variable narr_gates {0.495 0.63 0.97 0.42 1.445 0.84 1.875 0.84 2.35 0.42 2.825 0.63}
+    variable narr_contacts {0.28 0.73 1.21 1.66 2.11 2.59 3.04}
+    variable narr_strip {0.135 3.185}
+    variable narr_vbnc_x {1.2 88.8} ;# vbnc poly lines end in contacts beside the ring
 
     # Top edge pins, x from the left edge
     variable narr_top {
-        vbnc 30.0 vdda 31.5 vbn 42.0 rep 43.5 vctrl 45.0 dump 46.5 ib_cp 58.5 vbd 60.0 vbp 61.5 vssa 88.8
+        vdda 30.0 vbn 42.0 rep 43.5 vctrl 45.0 ib_cp 58.5 vbd 60.0 vbp 61.5 dump 73.0 vssa 88.0
     }
 }
 
 # PLACEMENT
-# Rows a0..a17 and columns c0..c6 inside the dummy ring. Opposite slots about the centre, (r, c) and
-# (17 - r, 6 - c), hold the same kind, except the single unit of segment 0 and one dump master,
-# which face a master. The segment units fill a4..a13 in row pairs that share drain channels, so few
-# vctrl tracks are needed, with replicas and masters in the middle rows and on both sides, and
-# segment 5 keeps to three gate channels. Digits are segments; R rep, M master, S dump sink,
-# D dump master, F reference, P pull, X dummy.
+# Rows r1..r5 and columns c1..c24 inside the dummy ring. Opposite slots about the centre, (r, c) and
+# (6 - r, 25 - c), hold the same kind, except the single unit of segment 0, which faces a dump
+# master. Digits are segments; R rep, M master, S dump sink, D dump master, F reference, P pull,
+# X dummy.
 proc cp::narr_plan {} {
-    set lower {
-        {X X X D X X X}
-        {S F S P S F S}
-        {S S R D P S S}
-        {R R R R M R R}
-        {5 5 5 5 5 5 5}
-        {5 5 5 5 5 5 5}
-        {4 4 3 R 3 4 4}
-        {4 3 4 M 4 3 4}
-        {5 2 M 0 1 2 5}
-    }
-    set rows $lower
-    for {set r 8} {$r >= 0} {incr r -1} {
-        lappend rows [lreverse [lindex $lower $r]]
-    }
-    lset rows 9 3 M
-    lset rows 15 3 M
-    return $rows
+    set r1 {S R M S R F S P R S M R R M S R P S F R S M R S}
+    set r2 {4 5 3 4 X 4 2 5 3 4 1 X 5 4 D 3 4 2 5 X 4 3 5 4}
+    set r3 [concat [lrepeat 11 5] 0 D [lrepeat 11 5]]
+    return [list $r1 $r2 $r3 [lreverse $r2] [lreverse $r1]]
 }
 
-# Nets of one unit: drain stubs into the channel, the eight gates, the locali bridges inside the row
-# (each a list of terminals), and the slots drawn only for matching, tied to their gate
+# Nets of one unit: stubs on the steering side and the sink side (terminal, net), and the class,
+# which sets the locali bridges. Unused switch slots of the always-on units are shorted across
+# (drain and source on one net), and their gates join the vbnc line, so LVS drops them.
 proc cp::narr_kind {kind} {
-    set vssa_b {dumpL dumpR dummybL dummybR cascdL cascdR}
     switch -regexp -- $kind {
         {^[0-5]$} {
-            return [dict create sd [list cascL vctrl cascdR dump codeR vssa] \
-                gates [list vbnc ng_dump$kind ng_out$kind ng_dump$kind ng_out$kind vbnc vbn code$kind] \
-                bridges [list {cascR dummyaL dummyaR outL} {outR dumpL} {dumpR dummybL dummybR cascdL} {sinkR codeL}] \
-                ties {}]
+            return [dict create class unit \
+                steer [list C0 vctrl G1 ng_dump$kind G2 ng_out$kind G3 ng_dump$kind G4 ng_out$kind C6 dump] \
+                sink [list GS vbn GK code$kind VS vssa]]
         }
         {^[RMSD]$} {
             set gate [dict get {R vbn M vbn S vbd D vbd} $kind]
             set out [dict get {R rep M vbn S dump D vbd} $kind]
-            return [dict create sd [list cascL $out cascdR vssa codeR vssa] \
-                gates [list vbnc vssa vdda vssa vssa vssa $gate vdda] \
-                bridges [list {cascR outL} $vssa_b {sinkR codeL}] ties {dummya}]
+            return [dict create class sink steer [list C0 $out G2 vdda] sink [list GS $gate GK vdda VS vssa]]
         }
         {^[FP]$} {
             set out [dict get {F ib_cp P vbp} $kind]
-            return [dict create sd [list outL $out cascdR vssa codeR vssa] \
-                gates [list vssa vssa vdda vssa vssa vssa ib_cp vdda] \
-                bridges [list $vssa_b {sinkR codeL}] ties {casc dummya}]
+            return [dict create class bare steer [list C0 $out G2 vdda] sink [list GS ib_cp GK vdda VS vssa]]
         }
         default {
-            return [dict create sd [list cascL vssa cascdR vssa codeR vssa] \
-                gates [lrepeat 8 vssa] \
-                bridges [list {cascL cascR dummyaL dummyaR outL outR dumpL dumpR dummybL dummybR cascdL cascdR} \
-                    {sinkR codeL codeR}] ties {}]
+            return [dict create class dummy steer {} sink [list VS vssa]]
         }
     }
 }
 
-# DEVICES
-# Two cells a size: gate contact below (drains up) and above (drains down). Offsets are from the gate
-# centre, so that every device of a row shares one centre line.
-proc cp::narr_devices {} {
-    variable narr_slots
-    variable narr_dev
-    set narr_dev [dict create]
-    foreach {slot w l x dy} $narr_slots {
-        foreach dir {1 -1} {
-            set name [format "bsc_cp_n%03d_%03d_%s" [expr {round($w * 100)}] [expr {round($l * 100)}] \
-                [expr {$dir > 0 ? "u" : "d"}]]
-            set geo [device $name nfet_01v8 w $w l $l viagate 0 topc [expr {$dir < 0}] botc [expr {$dir > 0}]]
-            lassign [lindex [dict get $geo nmos] 0] gx1 gy1 gx2 gy2
-            set gx [expr {($gx1 + $gx2) / 2.0}]
-            set gy [expr {($gy1 + $gy2) / 2.0}]
-            set contacts [lsort -real -index 0 [dict get $geo ndiffc]]
-            lassign [bbox [lrange $contacts 0 0]] ax1 ay1 ax2 ay2
-            lassign [bbox [lrange $contacts end end]] bx1 by1 bx2 by2
-            lassign [bbox [dict get $geo polycont]] px1 py1 px2 py2
-            dict set narr_dev $slot,$dir [dict create name $name dx [expr {-$gx}] dy [expr {-$gy}] \
-                L [list [expr {($ax1 + $ax2) / 2.0 - $gx}] [expr {($ay1 + $ay2) / 2.0 - $gy}]] \
-                R [list [expr {($bx1 + $bx2) / 2.0 - $gx}] [expr {($by1 + $by2) / 2.0 - $gy}]] \
-                G [list [expr {($px1 + $px2) / 2.0 - $gx}] [expr {($py1 + $py2) / 2.0 - $gy}]]]
-        }
+# Terminal -> x in the unit (left aligned) and y from the row origin, steering side up
+proc cp::narr_term {term} {
+    variable narr_gates
+    switch -regexp -- $term {
+        {^C[06]$} {return [list [lindex $cp::narr_contacts [string index $term 1]] -0.31]}
+        {^G[13]$} {return [list [lindex $narr_gates [expr {2 * [string index $term 1]}]] 0.74]}
+        {^G[24]$} {return [list [lindex $narr_gates [expr {2 * [string index $term 1]}]] 0.19]}
+        GS {return {1.315 -4.30}}
+        GK {return {2.45 -4.30}}
+        VS {return {2.855 -1.37}}
     }
+    error "unknown terminal $term"
 }
-
-# Terminal name (casc, L) -> x offset in the unit and y offset from the row centre
-proc cp::narr_term {term dir} {
-    variable narr_dev
-    variable narr_slots
-    regexp {^(.*)([LRG])$} $term -> slot side
-    foreach {s w l x dy} $narr_slots {if {$s eq $slot} break}
-    lassign [dict get $narr_dev $slot,$dir $side] tx ty
-    return [list [expr {$x + $tx}] [expr {$ty + $dir * $dy}]]
-}
-
 # CHANNELS
 proc cp::narr_segment {net} {
     if {[regexp {^(?:ng_out|ng_dump|code)(\d)$} $net -> k]} {return $k}
@@ -248,80 +197,145 @@ proc cp::narr_tap {x1 y1 x2 y2} {
     rect locali $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
 }
 
-# One cell a kind of unit and row direction, with its origin on the left edge of the row centre line:
-# the devices and the unit's own nodes
-proc cp::narr_unit {kind dir} {
-    variable narr_dev
-    variable narr_slots
-    set class [switch -regexp -- $kind {
-        {^[0-5]$} {format unit}
-        {^[RMSD]$} {format sink}
-        {^[FP]$} {format bare}
-        default {format dummy}
-    }]
-    set cell bsc_cp_narr_${class}_[expr {$dir > 0 ? "u" : "d"}]
-    if {$cell in [cellname list allcells]} {return $cell}
-    begin $cell
-    set k [narr_kind $kind]
-    foreach {slot w l x dy} $narr_slots {
-        set d [dict get $narr_dev $slot,$dir]
-        place [dict get $d name] [expr {$x + [dict get $d dx]}] [expr {$dir * $dy + [dict get $d dy]}]
+# A rectangle in unit coordinates: x from the unit's left edge (mirrored units count from the right),
+# y from the row origin with the steering side up
+proc cp::nr {layer x1 y1 x2 y2} {
+    variable narr_at
+    lassign $narr_at ux uy dir mirror
+    variable narr_pitch
+    if {$mirror} {
+        set x1 [expr {$narr_pitch - $x1}]
+        set x2 [expr {$narr_pitch - $x2}]
     }
-
-    # bridges above the small devices
-    set yb1 [expr {$dir * 0.70}]
-    set yb2 [expr {$dir * 0.87}]
-    foreach bridge [dict get $k bridges] {
-        set xs {}
-        foreach term $bridge {
-            lassign [narr_term $term $dir] tx ty
-            lappend xs $tx
-            rect locali [expr {$tx - 0.085}] $ty [expr {$tx + 0.085}] $yb2
-        }
-        rect locali [expr {[tcl::mathfunc::min {*}$xs] - 0.085}] $yb1 [expr {[tcl::mathfunc::max {*}$xs] + 0.085}] $yb2
-    }
-
-    # a dummy's drain and source joined to its gate across the device
-    foreach slot [dict get $k ties] {
-        lassign [narr_term ${slot}L $dir] lx ly
-        lassign [narr_term ${slot}R $dir] rx ry
-        lassign [narr_term ${slot}G $dir] gx gy
-        rect locali [expr {$lx - 0.085}] $ly [expr {$rx + 0.085}] $gy
-    }
-
-    # d: the out switch's source to the sink's drain in metal1
-    lassign [narr_term outR $dir] ox oy
-    lassign [narr_term sinkL $dir] sx sy
-    set ym [expr {$dir * 1.115}]
-    rect locali [expr {$ox - 0.085}] $oy [expr {$ox + 0.085}] [expr {$ym + $dir * 0.085}]
-    narr_mcon $ox $ym
-    rect metal1 [expr {$ox - 0.145}] [expr {$ym - 0.115}] [expr {$sx + 0.115}] [expr {$ym + 0.115}]
-    save $cell
-    load bsc_cp_narr -silent
-    return $cell
+    rect $layer [expr {$ux + $x1}] [expr {$uy + $dir * $y1}] [expr {$ux + $x2}] [expr {$uy + $dir * $y2}]
 }
 
-# Each unit's inner nodes stay inside its row, so the channels between rows carry shared nets only:
-# metal1 tracks, reached by locali stubs. Rows alternate, and a channel holds the drains or the gates
-# of the two rows beside it. Metal2 trunks join the tracks to the edge pins.
+# Hand-drawn unit, all devices in two strips of shared diffusion: the steering strip along the row and,
+# under it, the sink with its code switch, joined at node r without a contact. Node d reaches the
+# sink's drain by locali round the strip's end.
+proc cp::narr_unit {kind ux uy dir mirror} {
+    variable narr_at [list $ux $uy $dir $mirror]
+    variable narr_gates
+    variable narr_contacts
+    variable narr_pitch
+    variable narr_strip
+    lassign $narr_strip sx0 sx1
+    set class [dict get [narr_kind $kind] class]
+
+    # steering strip: channels, then the contact regions, stepped where the width changes
+    set gx {}; set gw {}
+    foreach {x w} $narr_gates {lappend gx $x; lappend gw $w}
+    for {set i 0} {$i < 6} {incr i} {
+        set x [lindex $gx $i]
+        nr ndiff [expr {$x - 0.075}] [expr {-[lindex $gw $i]}] [expr {$x + 0.075}] 0
+    }
+    for {set j 0} {$j <= 6} {incr j} {
+        set cl [expr {$j == 0 ? $sx0 : [lindex $gx $j-1] + 0.075}]
+        set cr [expr {$j == 6 ? $sx1 : [lindex $gx $j] - 0.075}]
+        set wl [expr {$j == 0 ? 0 : [lindex $gw $j-1]}]
+        set wr [expr {$j == 6 ? 0 : [lindex $gw $j]}]
+        if {$j == 0} {set wl $wr}
+        if {$j == 6} {set wr $wl}
+        set lo [expr {min($wl, $wr)}]
+        nr ndiff $cl [expr {-$lo}] $cr 0
+        if {$wl > $wr} {nr ndiff $cl [expr {-$wl}] [expr {$cr - 0.075}] [expr {-$lo}]}
+        if {$wr > $wl} {nr ndiff [expr {$cl + 0.075}] [expr {-$wr}] $cr [expr {-$lo}]}
+    }
+
+    # Gates: pads with stubs for the live gates (O, D rows), pads tied down to the bridge below for the
+    # slots drawn only for matching (lower case), or a poly run up into the vbnc line (V). LVS drops
+    # a device only when its gate, drain and source are one net.
+    set pads [dict get {unit {V D O D O V} sink {V d O d o d} bare {o d O d o d} dummy {o d o d o d}} $class]
+    for {set i 0} {$i < 6} {incr i} {
+        set x [lindex $gx $i]
+        set bottom [expr {-[lindex $gw $i] - 0.13}]
+        set pad [lindex $pads $i]
+        if {$pad eq "V"} {
+            nr poly [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] 1.37
+            continue
+        }
+        set yc [expr {[string toupper $pad] eq "O" ? 0.275 : 0.825}]
+        nr poly [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] $yc
+        nr poly [expr {$x - 0.135}] [expr {$yc - 0.165}] [expr {$x + 0.135}] [expr {$yc + 0.165}]
+        nr polycont [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+        nr locali [expr {$x - 0.165}] [expr {$yc - 0.085}] [expr {$x + 0.165}] [expr {$yc + 0.085}]
+        if {$pad in {o d}} {
+            # in a bare unit the cascode's tie runs beside the C0 stub of the same net, so they merge
+            set left [expr {$class eq "bare" && $i == 0 ? 0.195 : $x - 0.085}]
+            nr locali $left 0.02 [expr {$x + 0.085}] $yc
+        }
+    }
+    nr poly 0 1.20 $narr_pitch 1.37
+
+    # strip contacts and bridges
+    foreach c $narr_contacts {
+        nr ndiffc [expr {$c - 0.085}] -0.23 [expr {$c + 0.085}] -0.06
+    }
+    set bridges [switch $class {
+        unit {list {1 2} {4 5}}
+        sink {list {1 2} {3 6}}
+        bare {list {0 2} {3 6}}
+        default {list {0 6}}
+    }]
+    foreach b $bridges {
+        lassign $b a z
+        nr locali [expr {[lindex $narr_contacts $a] - 0.085}] -0.31 [expr {[lindex $narr_contacts $z] + 0.085}] 0.02
+    }
+
+    # node d round to the sink's drain
+    nr locali 1.575 -1.10 1.745 0.02
+    nr locali 0.39 -1.10 1.745 -0.93
+    nr locali 0.39 -2.48 0.56 -0.93
+
+    # sink strip: drain, sink, r, code switch, source
+    nr ndiff 0.33 -4.11 2.30 -1.31
+    nr ndiff 2.30 -2.31 2.81 -1.31
+    nr poly 0.615 -4.55 2.015 -1.18
+    nr poly 2.375 -4.22 2.525 -1.18
+    nr poly 2.315 -4.55 2.585 -4.22
+    foreach y {-1.37 -1.80 -2.23} {nr ndiffc 0.39 [expr {$y - 0.17}] 0.56 $y}
+    foreach y {-1.37 -1.80} {nr ndiffc 2.58 [expr {$y - 0.17}] 2.75 $y}
+    nr locali 2.50 -1.97 2.94 -1.37
+    nr polycont 1.23 -4.47 1.40 -4.30
+    nr polycont 2.365 -4.47 2.535 -4.30
+    nr locali 1.23 -4.55 1.40 -4.22
+    nr locali 2.365 -4.55 2.535 -4.22
+
+    # substrate tap under the source stub; it meets the mirrored neighbour's
+    nr psubdiff 2.60 -3.05 $narr_pitch -2.64
+    nr psubdiffcont 2.77 -2.93 2.94 -2.76
+    nr locali 2.77 -3.01 2.94 -2.68
+
+    # a dummy has every node on vssa
+    if {$class eq "dummy"} {
+        nr ndiffc 2.11 -1.54 2.28 -1.37
+        nr locali 0.39 -1.54 2.94 -1.37
+        nr locali 1.23 -4.47 2.94 -4.30
+    }
+}
+# ARRAY
+# Each unit's inner nodes stay inside it, so the channels between rows carry shared nets only:
+# metal1 tracks, reached by locali stubs. Rows alternate, and a channel holds the steering sides or
+# the sink sides of the two rows beside it. Metal2 trunks join the tracks to the edge pins.
 proc cp::narr {} {
     variable narr_width
     variable narr_columns
     variable narr_rows
+    variable narr_pitch
     variable narr_track
-    variable narr_sd_edge
-    variable narr_gate_edge
-    variable narr_island
+    variable narr_edge_steer
+    variable narr_edge_sink
+    variable narr_clear_steer
     variable narr_top
+    variable narr_vbnc_x
 
-    narr_devices
     begin bsc_cp_narr
     set plan [narr_plan]
-    set pitch [expr {($narr_width - 2.7) / $narr_columns}]
-    set x0 [expr {($narr_width - $pitch * $narr_columns) / 2.0}]
+    set x0 [expr {($narr_width - $narr_pitch * $narr_columns) / 2.0}]
 
     # UNITS AND STUBS
-    # Row i has its drains up when i is even; channel j lies below row j.
+    # Row i has its steering side up when i is even; channel j lies below row j. Odd columns are
+    # mirrored, so that neighbours turn the same ends to each other.
     set kinds {}
     for {set i 0} {$i < $narr_rows} {incr i} {
         set row {}
@@ -338,20 +352,18 @@ proc cp::narr {} {
     for {set j 0} {$j <= $narr_rows} {incr j} {dict set stubs $j lo {}; dict set stubs $j hi {}}
     for {set i 0} {$i < $narr_rows} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
-        set sd [expr {$dir > 0 ? $i + 1 : $i}]
-        set gc [expr {$dir > 0 ? $i : $i + 1}]
-        set sdside [expr {$dir > 0 ? "lo" : "hi"}]
-        set gside [expr {$dir > 0 ? "hi" : "lo"}]
         for {set c 0} {$c < $narr_columns} {incr c} {
-            set ux [expr {$x0 + $c * $pitch}]
+            set ux [expr {$x0 + $c * $narr_pitch}]
             set k [narr_kind [lindex $kinds $i $c]]
-            foreach {term net} [dict get $k sd] {
-                lassign [narr_term $term $dir] tx ty
-                dict with stubs $sd {lappend $sdside [list [expr {$ux + $tx}] $net $i $ty]}
-            }
-            foreach slot {casc dummya out dump dummyb cascd sink code} net [dict get $k gates] {
-                lassign [narr_term ${slot}G $dir] tx ty
-                dict with stubs $gc {lappend $gside [list [expr {$ux + $tx}] $net $i $ty]}
+            foreach {side list} [list steer [dict get $k steer] sink [dict get $k sink]] {
+                set up [expr {($side eq "steer") == ($dir > 0)}]
+                set j [expr {$up ? $i + 1 : $i}]
+                set where [expr {$up ? "lo" : "hi"}]
+                foreach {term net} $list {
+                    lassign [narr_term $term] tx ty
+                    if {$c % 2} {set tx [expr {$narr_pitch - $tx}]}
+                    dict with stubs $j {lappend $where [list [expr {$ux + $tx}] $net $i [expr {$dir * $ty}]]}
+                }
             }
         }
     }
@@ -359,8 +371,7 @@ proc cp::narr {} {
     # TRACKS
     set channels {}
     for {set j 0} {$j <= $narr_rows} {incr j} {
-        set always [expr {$j % 2 == 0 ? {vssa} : {}}]
-        lappend channels [narr_order [dict get $stubs $j lo] [dict get $stubs $j hi] $always]
+        lappend channels [narr_order [dict get $stubs $j lo] [dict get $stubs $j hi] {}]
     }
 
     # Y PLAN
@@ -373,24 +384,53 @@ proc cp::narr {} {
         for {set t 0} {$t < $n} {incr t} {lappend ys [expr {$y + $t * $narr_track}]}
         lappend tracky $ys
         if {$j == $narr_rows} break
-        set top [expr {$y + ($n - 1) * $narr_track}]
-        set edge [expr {$j % 2 == 0 ? $narr_gate_edge : $narr_sd_edge}]
-        set next [expr {$j % 2 == 0 ? $narr_sd_edge : $narr_gate_edge}]
-        set yc [expr {$top + $edge}]
+        set dir [expr {$j % 2 ? -1 : 1}]
+        set below [expr {$dir > 0 ? $narr_edge_sink : $narr_edge_steer}]
+        set above [expr {$dir > 0 ? $narr_edge_steer : $narr_edge_sink}]
+        set yc [expr {$y + max($n - 1, 0) * $narr_track + $below}]
+        if {$j > 0 && $dir < 0} {
+            set yc [expr {max($yc, [lindex $centres end] + $narr_clear_steer)}]
+        }
         lappend centres $yc
-        set y [expr {$yc + $next}]
+        set y [expr {$yc + $above}]
     }
-    set height [expr {[lindex $tracky end end] + 1.2}]
+    if {[llength [lindex $tracky end]]} {
+        set height [expr {[lindex $tracky end end] + 1.2}]
+    } else {
+        set height [expr {[lindex $centres end] + 1.37 + 1.0}]
+    }
 
     # UNITS
     for {set i 0} {$i < $narr_rows} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
         for {set c 0} {$c < $narr_columns} {incr c} {
-            place [narr_unit [lindex $kinds $i $c] $dir] [expr {$x0 + $c * $pitch}] [lindex $centres $i]
+            narr_unit [lindex $kinds $i $c] [expr {$x0 + $c * $narr_pitch}] [lindex $centres $i] $dir [expr {$c % 2}]
         }
     }
 
-    # STUBS, TRACKS AND ISLANDS
+    # VBNC LINES
+    # The poly line of each row ends in a contact at both sides, on metal2 trunks to the top edge.
+    set x_end [expr {$x0 + $narr_columns * $narr_pitch}]
+    set vbnc_low $height
+    for {set i 0} {$i < $narr_rows} {incr i} {
+        set dir [expr {$i % 2 ? -1 : 1}]
+        set yc [expr {[lindex $centres $i] + $dir * 1.285}]
+        set vbnc_low [expr {min($vbnc_low, $yc)}]
+        foreach xc $narr_vbnc_x edge [list $x0 $x_end] {
+            rect poly [expr {min($xc, $edge)}] [expr {$yc - 0.085}] [expr {max($xc, $edge)}] [expr {$yc + 0.085}]
+            rect poly [expr {$xc - 0.135}] [expr {$yc - 0.165}] [expr {$xc + 0.135}] [expr {$yc + 0.165}]
+            rect polycont [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
+            rect locali [expr {$xc - 0.085}] [expr {$yc - 0.165}] [expr {$xc + 0.085}] [expr {$yc + 0.165}]
+            narr_mcon $xc $yc
+            via 1 $xc $yc
+        }
+    }
+    foreach xc $narr_vbnc_x {
+        rect metal2 [expr {$xc - 0.1}] [expr {$vbnc_low - 0.16}] [expr {$xc + 0.1}] $height
+        pin vbnc metal2 [expr {$xc - 0.2}] [expr {$height - 1.0}] [expr {$xc + 0.2}] $height
+    }
+
+    # STUBS AND TRACKS
     set spans [dict create]
     for {set j 0} {$j <= $narr_rows} {incr j} {
         set tracks [lindex $channels $j]
@@ -413,15 +453,6 @@ proc cp::narr {} {
                     [expr {max($ty0, $yt + 0.085)}]
                 narr_mcon $x $yt
                 dict lappend xs $t $x
-            }
-        }
-        if {$j % 2 == 0} {
-            set t [lsearch -index 0 $tracks vssa]
-            set yt [lindex $ys $t]
-            for {set c 0} {$c < $narr_columns} {incr c} {
-                set x [expr {$x0 + $c * $pitch + $narr_island}]
-                narr_tap [expr {$x - 0.205}] [expr {$yt - 0.205}] [expr {$x + 0.205}] [expr {$yt + 0.205}]
-                narr_mcon $x $yt
             }
         }
         for {set t 0} {$t < [llength $tracks]} {incr t} {
