@@ -6,7 +6,8 @@ namespace eval cp {
     variable narr_pitch 3.32     ;# unit width: the steering strip and the diffusion space
     variable narr_track 0.42     ;# track pitch; metal1 0.14 wide, 0.23 at the contacts
     variable narr_edge_steer 1.25 ;# row origin to the first track on the steering side
-    variable narr_edge_sink 4.70  ;# and on the sink side
+    variable narr_edge_sink 4.85  ;# and on the sink side
+    variable narr_lines {O {0.275 {G2 G4} steer} D {0.825 {G1 G3} steer} K {-4.385 GK sink}}
     variable narr_clear_steer 2.95 ;# least distance of two rows whose steering sides face
 
     # Steering strip, left to right: contact C0, casc, C1, dummya, C2, out, C3, dump, C4, dummyb,
@@ -28,35 +29,42 @@ namespace eval cp {
 # Rows r1..r5 and columns c1..c24 inside the dummy ring. Opposite slots about the centre, (r, c) and
 # (6 - r, 25 - c), hold the same kind, except the single unit of segment 0, which faces a dump
 # master. Digits are segments; R rep, M master, S dump sink, D dump master, F reference, P pull,
-# X dummy.
+# X dummy. A segment's gate lines run along its row and meet the segment's trunk where they cross
+# it, so each segment keeps to the columns under its pins or leaves a free run of other units
+# (which have no gate lines) between its units and its pins: segment 5 in two rows with the dump
+# sinks beside it, segments 3 and 4 in the middle row, segments 0 to 2 under their own pins.
 proc cp::narr_plan {} {
-    set r1 {S R M S R F S P R S M R R M S R P S F R S M R S}
-    set r2 {4 5 3 4 X 4 2 5 3 4 1 X 5 4 D 3 4 2 5 X 4 3 5 4}
-    set r3 [concat [lrepeat 11 5] 0 D [lrepeat 11 5]]
-    return [list $r1 $r2 $r3 [lreverse $r2] [lreverse $r1]]
+    set others {R M R F R X P R M D R X R M F R P X R M}
+    set r1 [concat 0 [lrange $others 0 2] 1 [lrange $others 3 5] 2 2 [lrange $others 6 end]]
+    set r2 [concat [lrepeat 8 S] [lrepeat 16 5]]
+    set r3 [concat [lrepeat 8 4] [lrepeat 8 3] [lrepeat 8 4]]
+    set r5 [lreverse $r1]
+    lset r5 end D
+    return [list $r1 $r2 $r3 [lreverse $r2] $r5]
 }
 
-# Nets of one unit: stubs on the steering side and the sink side (terminal, net), and the class,
-# which sets the locali bridges. Unused switch slots of the always-on units are shorted across
+# Nets of one unit: stubs on the steering side and the sink side (terminal, net), gate lines, and
+# the class, which sets the locali bridges. Unused switch slots of the always-on units are shorted across
 # (drain and source on one net), and their gates join the vbnc line, so LVS drops them.
 proc cp::narr_kind {kind} {
     switch -regexp -- $kind {
         {^[0-5]$} {
-            return [dict create class unit \
-                steer [list C0 vctrl G1 ng_dump$kind G2 ng_out$kind G3 ng_dump$kind G4 ng_out$kind C6 dump] \
-                sink [list GS vbn GK code$kind VS vssa]]
+            return [dict create class unit steer {C0 vctrl C6 dump} sink {GS vbn VS vssa} \
+                lines [list O ng_out$kind D ng_dump$kind K code$kind]]
         }
         {^[RMSD]$} {
             set gate [dict get {R vbn M vbn S vbd D vbd} $kind]
             set out [dict get {R rep M vbn S dump D vbd} $kind]
-            return [dict create class sink steer [list C0 $out G2 vdda] sink [list GS $gate GK vdda VS vssa]]
+            return [dict create class sink steer [list C0 $out G2 vdda] sink [list GS $gate GK vdda VS vssa] \
+                lines {}]
         }
         {^[FP]$} {
             set out [dict get {F ib_cp P vbp} $kind]
-            return [dict create class bare steer [list C0 $out G2 vdda] sink [list GS ib_cp GK vdda VS vssa]]
+            return [dict create class bare steer [list C0 $out G2 vdda] sink [list GS ib_cp GK vdda VS vssa] \
+                lines {}]
         }
         default {
-            return [dict create class dummy steer {} sink [list VS vssa]]
+            return [dict create class dummy steer {} sink [list VS vssa] lines {}]
         }
     }
 }
@@ -328,6 +336,7 @@ proc cp::narr {} {
     variable narr_clear_steer
     variable narr_top
     variable narr_vbnc_x
+    variable narr_lines
 
     begin bsc_cp_narr
     set plan [narr_plan]
@@ -349,6 +358,7 @@ proc cp::narr {} {
         lappend kinds $row
     }
     set stubs [dict create]
+    set pads [dict create]
     for {set j 0} {$j <= $narr_rows} {incr j} {dict set stubs $j lo {}; dict set stubs $j hi {}}
     for {set i 0} {$i < $narr_rows} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
@@ -365,6 +375,59 @@ proc cp::narr {} {
                     dict with stubs $j {lappend $where [list [expr {$ux + $tx}] $net $i [expr {$dir * $ty}]]}
                 }
             }
+            foreach {line net} [dict get $k lines] {
+                lassign [dict get $narr_lines $line] yl terms
+                foreach term $terms {
+                    lassign [narr_term $term] tx ty
+                    if {$c % 2} {set tx [expr {$narr_pitch - $tx}]}
+                    dict lappend pads $i,$line [list [expr {$ux + $tx}] $net $ty]
+                }
+            }
+        }
+    }
+
+    # GATE LINES
+    # Pads of one line in a row, grouped into pieces of one net. A piece runs on to its trunk when
+    # no other piece lies between; otherwise its pad nearest the trunk takes a stub to a channel.
+    set x_end [expr {$x0 + $narr_columns * $narr_pitch}]
+    set pieces {}
+    dict for {key list} $pads {
+        lassign [split $key ,] i line
+        set dir [expr {$i % 2 ? -1 : 1}]
+        lassign [dict get $narr_lines $line] yl terms side
+        set up [expr {($side eq "steer") == ($dir > 0)}]
+        set j [expr {$up ? $i + 1 : $i}]
+        set where [expr {$up ? "lo" : "hi"}]
+        set list [lsort -real -index 0 $list]
+        set groups {}
+        foreach p $list {
+            lassign $p x net ty
+            if {[llength $groups] && [lindex $groups end 0] eq $net} {
+                lset groups end 2 $x
+                set g [lindex $groups end]
+                lset groups end 3 [concat [lindex $g 3] [list [list $x $ty]]]
+            } else {
+                lappend groups [list $net $x $x [list [list $x $ty]]]
+            }
+        }
+        set limit [expr {$x0 + 0.3}]
+        for {set g 0} {$g < [llength $groups]} {incr g} {
+            lassign [lindex $groups $g] net xa xb list
+            set next [expr {$g + 1 < [llength $groups] ? [lindex $groups $g+1 1] - 0.6 : $x_end - 0.3}]
+            set t [narr_trunk $net]
+            set a [expr {min($xa - 0.3, $t - 0.2)}]
+            set b [expr {max($xb + 0.3, $t + 0.2)}]
+            if {$a >= $limit && $b <= $next} {
+                lappend pieces [list $i $line $net $a $b [lmap p $list {lindex $p 0}] $t]
+            } else {
+                set a [expr {$xa - 0.3}]
+                set b [expr {$xb + 0.3}]
+                lappend pieces [list $i $line $net $a $b [lmap p $list {lindex $p 0}] ""]
+                set near [lindex [lsort -real -index 0 [lmap p $list {list [expr {abs([lindex $p 0] - $t)}] {*}$p}]] 0]
+                lassign $near - x ty
+                dict with stubs $j {lappend $where [list $x $net $i [expr {$dir * $ty}]]}
+            }
+            set limit [expr {$b + 0.4}]
         }
     }
 
@@ -408,9 +471,27 @@ proc cp::narr {} {
         }
     }
 
+    set spans [dict create]
+    foreach p $pieces {
+        lassign $p i line net a b xs t
+        set dir [expr {$i % 2 ? -1 : 1}]
+        set y [expr {[lindex $centres $i] + $dir * [lindex [dict get $narr_lines $line] 0]}]
+        rect metal1 $a [expr {$y - 0.07}] $b [expr {$y + 0.07}]
+        foreach x $xs {narr_mcon $x $y}
+        if {$t ne ""} {
+            via 1 $t $y
+            dict lappend spans $net $y
+            foreach x $xs {
+                if {abs($x - $t) < 0.6} {
+                    rect metal1 [expr {min($x - 0.145, $t - 0.16)}] [expr {$y - 0.16}] \
+                        [expr {max($x + 0.145, $t + 0.16)}] [expr {$y + 0.16}]
+                }
+            }
+        }
+    }
+
     # VBNC LINES
     # The poly line of each row ends in a contact at both sides, on metal2 trunks to the top edge.
-    set x_end [expr {$x0 + $narr_columns * $narr_pitch}]
     set vbnc_low $height
     for {set i 0} {$i < $narr_rows} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
@@ -431,7 +512,6 @@ proc cp::narr {} {
     }
 
     # STUBS AND TRACKS
-    set spans [dict create]
     for {set j 0} {$j <= $narr_rows} {incr j} {
         set tracks [lindex $channels $j]
         set ys [lindex $tracky $j]
@@ -476,6 +556,14 @@ proc cp::narr {} {
     # TRUNKS AND PINS
     dict for {net ys} $spans {
         set x [narr_trunk $net]
+        # vias of one trunk closer than their pads allow are joined
+        set ys [lsort -real $ys]
+        foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
+            if {$yb - $ya < 0.6} {
+                rect metal1 [expr {$x - 0.16}] [expr {$ya - 0.16}] [expr {$x + 0.16}] [expr {$yb + 0.16}]
+                rect metal2 [expr {$x - 0.16}] [expr {$ya - 0.16}] [expr {$x + 0.16}] [expr {$yb + 0.16}]
+            }
+        }
         # narrower than the pins, since a trunk's edges carry most of its capacitance
         if {[dict exists $narr_top $net]} {
             rect metal2 [expr {$x - 0.1}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$x + 0.1}] $height
