@@ -220,8 +220,9 @@ proc cp::nr {layer x1 y1 x2 y2} {
 
 # Hand-drawn unit, all devices in two strips of shared diffusion: the steering strip along the row and,
 # under it, the sink with its code switch, joined at node r without a contact. Node d reaches the
-# sink's drain by locali round the strip's end.
-proc cp::narr_unit {kind ux uy dir mirror} {
+# sink's drain by locali round the strip's end. The ring rows draw only the strip that faces the
+# array (part steer or sink).
+proc cp::narr_unit {kind ux uy dir mirror {part both}} {
     variable narr_at [list $ux $uy $dir $mirror]
     variable narr_gates
     variable narr_contacts
@@ -230,95 +231,102 @@ proc cp::narr_unit {kind ux uy dir mirror} {
     lassign $narr_strip sx0 sx1
     set class [dict get [narr_kind $kind] class]
 
-    # steering strip: channels, then the contact regions, stepped where the width changes
-    set gx {}; set gw {}
-    foreach {x w} $narr_gates {lappend gx $x; lappend gw $w}
-    for {set i 0} {$i < 6} {incr i} {
-        set x [lindex $gx $i]
-        nr ndiff [expr {$x - 0.075}] [expr {-[lindex $gw $i]}] [expr {$x + 0.075}] 0
-    }
-    for {set j 0} {$j <= 6} {incr j} {
-        set cl [expr {$j == 0 ? $sx0 : [lindex $gx $j-1] + 0.075}]
-        set cr [expr {$j == 6 ? $sx1 : [lindex $gx $j] - 0.075}]
-        set wl [expr {$j == 0 ? 0 : [lindex $gw $j-1]}]
-        set wr [expr {$j == 6 ? 0 : [lindex $gw $j]}]
-        if {$j == 0} {set wl $wr}
-        if {$j == 6} {set wr $wl}
-        set lo [expr {min($wl, $wr)}]
-        nr ndiff $cl [expr {-$lo}] $cr 0
-        if {$wl > $wr} {nr ndiff $cl [expr {-$wl}] [expr {$cr - 0.075}] [expr {-$lo}]}
-        if {$wr > $wl} {nr ndiff [expr {$cl + 0.075}] [expr {-$wr}] $cr [expr {-$lo}]}
-    }
-
-    # Gates: pads with stubs for the live gates (O, D rows), pads tied down to the bridge below for the
-    # slots drawn only for matching (lower case), or a poly run up into the vbnc line (V). LVS drops
-    # a device only when its gate, drain and source are one net.
-    set pads [dict get {unit {V D O D O V} sink {V d O d o d} bare {o d O d o d} dummy {o d o d o d}} $class]
-    for {set i 0} {$i < 6} {incr i} {
-        set x [lindex $gx $i]
-        set bottom [expr {-[lindex $gw $i] - 0.13}]
-        set pad [lindex $pads $i]
-        if {$pad eq "V"} {
-            nr poly [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] 1.37
-            continue
+    if {$part ne "sink"} {
+        # steering strip: channels, then the contact regions, stepped where the width changes
+        set gx {}; set gw {}
+        foreach {x w} $narr_gates {lappend gx $x; lappend gw $w}
+        for {set i 0} {$i < 6} {incr i} {
+            set x [lindex $gx $i]
+            nr ndiff [expr {$x - 0.075}] [expr {-[lindex $gw $i]}] [expr {$x + 0.075}] 0
         }
-        set yc [expr {[string toupper $pad] eq "O" ? 0.275 : 0.825}]
-        nr poly [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] $yc
-        nr poly [expr {$x - 0.135}] [expr {$yc - 0.165}] [expr {$x + 0.135}] [expr {$yc + 0.165}]
-        nr polycont [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
-        nr locali [expr {$x - 0.165}] [expr {$yc - 0.085}] [expr {$x + 0.165}] [expr {$yc + 0.085}]
-        if {$pad in {o d}} {
-            # in a bare unit the cascode's tie runs beside the C0 stub of the same net, so they merge
-            set left [expr {$class eq "bare" && $i == 0 ? 0.195 : $x - 0.085}]
-            nr locali $left 0.02 [expr {$x + 0.085}] $yc
+        for {set j 0} {$j <= 6} {incr j} {
+            set cl [expr {$j == 0 ? $sx0 : [lindex $gx $j-1] + 0.075}]
+            set cr [expr {$j == 6 ? $sx1 : [lindex $gx $j] - 0.075}]
+            set wl [expr {$j == 0 ? 0 : [lindex $gw $j-1]}]
+            set wr [expr {$j == 6 ? 0 : [lindex $gw $j]}]
+            if {$j == 0} {set wl $wr}
+            if {$j == 6} {set wr $wl}
+            set lo [expr {min($wl, $wr)}]
+            nr ndiff $cl [expr {-$lo}] $cr 0
+            if {$wl > $wr} {nr ndiff $cl [expr {-$wl}] [expr {$cr - 0.075}] [expr {-$lo}]}
+            if {$wr > $wl} {nr ndiff [expr {$cl + 0.075}] [expr {-$wr}] $cr [expr {-$lo}]}
+        }
+
+        # Gates: pads with stubs for the live gates (O, D rows), pads tied down to the bridge below for the
+        # slots drawn only for matching (lower case), or a poly run up into the vbnc line (V). LVS drops
+        # a device only when its gate, drain and source are one net.
+        set pads [dict get {unit {V D O D O V} sink {V d O d o d} bare {o d O d o d} dummy {o d o d o d}} $class]
+        for {set i 0} {$i < 6} {incr i} {
+            set x [lindex $gx $i]
+            set bottom [expr {-[lindex $gw $i] - 0.13}]
+            set pad [lindex $pads $i]
+            if {$pad eq "V"} {
+                nr poly [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] 1.37
+                continue
+            }
+            set yc [expr {[string toupper $pad] eq "O" ? 0.275 : 0.825}]
+            nr poly [expr {$x - 0.075}] $bottom [expr {$x + 0.075}] $yc
+            nr poly [expr {$x - 0.135}] [expr {$yc - 0.165}] [expr {$x + 0.135}] [expr {$yc + 0.165}]
+            nr polycont [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+            nr locali [expr {$x - 0.165}] [expr {$yc - 0.085}] [expr {$x + 0.165}] [expr {$yc + 0.085}]
+            if {$pad in {o d}} {
+                # the cascode's tie runs beside a C0 stub of the same net, so they merge
+                set left [expr {$class in {bare dummy} && $i == 0 ? 0.195 : $x - 0.085}]
+                nr locali $left 0.02 [expr {$x + 0.085}] $yc
+            }
+        }
+        nr poly 0 1.20 $narr_pitch 1.37
+
+        # strip contacts and bridges
+        foreach c $narr_contacts {
+            nr ndiffc [expr {$c - 0.085}] -0.23 [expr {$c + 0.085}] -0.06
+        }
+        set bridges [switch $class {
+            unit {list {1 2} {4 5}}
+            sink {list {1 2} {3 6}}
+            bare {list {0 2} {3 6}}
+            default {list {0 6}}
+        }]
+        foreach b $bridges {
+            lassign $b a z
+            nr locali [expr {[lindex $narr_contacts $a] - 0.085}] -0.31 [expr {[lindex $narr_contacts $z] + 0.085}] 0.02
         }
     }
-    nr poly 0 1.20 $narr_pitch 1.37
 
-    # strip contacts and bridges
-    foreach c $narr_contacts {
-        nr ndiffc [expr {$c - 0.085}] -0.23 [expr {$c + 0.085}] -0.06
-    }
-    set bridges [switch $class {
-        unit {list {1 2} {4 5}}
-        sink {list {1 2} {3 6}}
-        bare {list {0 2} {3 6}}
-        default {list {0 6}}
-    }]
-    foreach b $bridges {
-        lassign $b a z
-        nr locali [expr {[lindex $narr_contacts $a] - 0.085}] -0.31 [expr {[lindex $narr_contacts $z] + 0.085}] 0.02
+    if {$part eq "both"} {
+        # node d round to the sink's drain
+        nr locali 1.575 -1.10 1.745 0.02
+        nr locali 0.39 -1.10 1.745 -0.93
+        nr locali 0.39 -1.29 0.56 -0.93
     }
 
-    # node d round to the sink's drain
-    nr locali 1.575 -1.10 1.745 0.02
-    nr locali 0.39 -1.10 1.745 -0.93
-    nr locali 0.39 -2.48 0.56 -0.93
+    if {$part ne "steer"} {
+        # sink strip: drain, sink, r, code switch, source
+        nr ndiff 0.33 -4.11 2.30 -1.31
+        nr ndiff 2.30 -2.31 2.81 -1.31
+        nr poly 0.615 -4.55 2.015 -1.18
+        nr poly 2.375 -4.22 2.525 -1.18
+        nr poly 2.315 -4.55 2.585 -4.22
+        foreach y {-1.37 -1.80 -2.23} {nr ndiffc 0.39 [expr {$y - 0.17}] 0.56 $y}
+        nr locali 0.39 -2.48 0.56 -1.29
+        foreach y {-1.37 -1.80} {nr ndiffc 2.58 [expr {$y - 0.17}] 2.75 $y}
+        nr locali 2.50 -1.97 2.94 -1.37
+        nr polycont 1.23 -4.47 1.40 -4.30
+        nr polycont 2.365 -4.47 2.535 -4.30
+        nr locali 1.23 -4.55 1.40 -4.22
+        nr locali 2.365 -4.55 2.535 -4.22
 
-    # sink strip: drain, sink, r, code switch, source
-    nr ndiff 0.33 -4.11 2.30 -1.31
-    nr ndiff 2.30 -2.31 2.81 -1.31
-    nr poly 0.615 -4.55 2.015 -1.18
-    nr poly 2.375 -4.22 2.525 -1.18
-    nr poly 2.315 -4.55 2.585 -4.22
-    foreach y {-1.37 -1.80 -2.23} {nr ndiffc 0.39 [expr {$y - 0.17}] 0.56 $y}
-    foreach y {-1.37 -1.80} {nr ndiffc 2.58 [expr {$y - 0.17}] 2.75 $y}
-    nr locali 2.50 -1.97 2.94 -1.37
-    nr polycont 1.23 -4.47 1.40 -4.30
-    nr polycont 2.365 -4.47 2.535 -4.30
-    nr locali 1.23 -4.55 1.40 -4.22
-    nr locali 2.365 -4.55 2.535 -4.22
+        # substrate tap under the source stub; it meets the mirrored neighbour's
+        nr psubdiff 2.60 -3.05 $narr_pitch -2.64
+        nr psubdiffcont 2.77 -2.93 2.94 -2.76
+        nr locali 2.77 -3.01 2.94 -2.68
 
-    # substrate tap under the source stub; it meets the mirrored neighbour's
-    nr psubdiff 2.60 -3.05 $narr_pitch -2.64
-    nr psubdiffcont 2.77 -2.93 2.94 -2.76
-    nr locali 2.77 -3.01 2.94 -2.68
-
-    # a dummy has every node on vssa
-    if {$class eq "dummy"} {
-        nr ndiffc 2.11 -1.54 2.28 -1.37
-        nr locali 0.39 -1.54 2.94 -1.37
-        nr locali 1.23 -4.47 2.94 -4.30
+        # a dummy has every node on vssa
+        if {$class eq "dummy"} {
+            nr ndiffc 2.11 -1.54 2.28 -1.37
+            nr locali 0.39 -1.54 2.94 -1.37
+            nr locali 1.23 -4.47 2.94 -4.30
+        }
     }
 }
 # ARRAY
@@ -365,6 +373,7 @@ proc cp::narr {} {
         for {set c 0} {$c < $narr_columns} {incr c} {
             set ux [expr {$x0 + $c * $narr_pitch}]
             set k [narr_kind [lindex $kinds $i $c]]
+            if {$i == 0} {set k [dict create class dummy steer {C0 vssa} sink {} lines {}]}
             foreach {side list} [list steer [dict get $k steer] sink [dict get $k sink]] {
                 set up [expr {($side eq "steer") == ($dir > 0)}]
                 set j [expr {$up ? $i + 1 : $i}]
@@ -438,6 +447,7 @@ proc cp::narr {} {
     }
 
     # Y PLAN
+    # The bottom ring row has only its steering strip, and the top ring row only its sink strip.
     set y 1.2
     set centres {}
     set tracky {}
@@ -451,23 +461,21 @@ proc cp::narr {} {
         set below [expr {$dir > 0 ? $narr_edge_sink : $narr_edge_steer}]
         set above [expr {$dir > 0 ? $narr_edge_steer : $narr_edge_sink}]
         set yc [expr {$y + max($n - 1, 0) * $narr_track + $below}]
+        if {$j == 0} {set yc 2.1}
         if {$j > 0 && $dir < 0} {
             set yc [expr {max($yc, [lindex $centres end] + $narr_clear_steer)}]
         }
         lappend centres $yc
         set y [expr {$yc + $above}]
     }
-    if {[llength [lindex $tracky end]]} {
-        set height [expr {[lindex $tracky end end] + 1.2}]
-    } else {
-        set height [expr {[lindex $centres end] + 1.37 + 1.0}]
-    }
+    set height [expr {[lindex $centres end] - 1.18 + 1.1}]
 
     # UNITS
     for {set i 0} {$i < $narr_rows} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
         for {set c 0} {$c < $narr_columns} {incr c} {
-            narr_unit [lindex $kinds $i $c] [expr {$x0 + $c * $narr_pitch}] [lindex $centres $i] $dir [expr {$c % 2}]
+            set part [expr {$i == 0 ? "steer" : $i == $narr_rows - 1 ? "sink" : "both"}]
+            narr_unit [lindex $kinds $i $c] [expr {$x0 + $c * $narr_pitch}] [lindex $centres $i] $dir [expr {$c % 2}] $part
         }
     }
 
@@ -493,7 +501,7 @@ proc cp::narr {} {
     # VBNC LINES
     # The poly line of each row ends in a contact at both sides, on metal2 trunks to the top edge.
     set vbnc_low $height
-    for {set i 0} {$i < $narr_rows} {incr i} {
+    for {set i 0} {$i < $narr_rows - 1} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
         set yc [expr {[lindex $centres $i] + $dir * 1.285}]
         set vbnc_low [expr {min($vbnc_low, $yc)}]
@@ -540,7 +548,8 @@ proc cp::narr {} {
             set yt [lindex $ys $t]
             if {$net eq ""} continue
             if {$net eq "vssa"} {
-                rect metal1 0.3 [expr {$yt - 0.07}] [expr {$narr_width - 0.3}] [expr {$yt + 0.07}]
+                # clear of the vbnc contacts beside the ring
+                rect metal1 [expr {$x0 - 0.3}] [expr {$yt - 0.07}] [expr {$x_end + 0.3}] [expr {$yt + 0.07}]
                 continue
             }
             set txs {}
