@@ -499,9 +499,10 @@ proc cp::narr {} {
     }
 
     # VBNC LINES
-    # The poly line of each row ends in a contact at both sides, on metal2 trunks to the top edge.
+    # The poly line of each inner row ends in a contact at both sides, on metal2 trunks to the top
+    # edge. The bottom ring row's line carries no gate and stays open, clear of its vssa track.
     set vbnc_low $height
-    for {set i 0} {$i < $narr_rows - 1} {incr i} {
+    for {set i 1} {$i < $narr_rows - 1} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
         set yc [expr {[lindex $centres $i] + $dir * 1.285}]
         set vbnc_low [expr {min($vbnc_low, $yc)}]
@@ -548,8 +549,7 @@ proc cp::narr {} {
             set yt [lindex $ys $t]
             if {$net eq ""} continue
             if {$net eq "vssa"} {
-                # clear of the vbnc contacts beside the ring
-                rect metal1 [expr {$x0 - 0.3}] [expr {$yt - 0.07}] [expr {$x_end + 0.3}] [expr {$yt + 0.07}]
+                rect metal1 0.3 [expr {$yt - 0.07}] [expr {$narr_width - 0.3}] [expr {$yt + 0.07}]
                 continue
             }
             set txs {}
