@@ -7,8 +7,11 @@ namespace eval cp {
     variable narr_track 0.42     ;# track pitch; metal1 0.14 wide, 0.23 at the contacts
     variable narr_edge_steer 1.25 ;# row origin to the first track on the steering side
     variable narr_edge_sink 4.85  ;# and on the sink side
-    variable narr_lines {O {0.275 {G2 G4} steer} D {0.825 {G1 G3} steer} K {-4.385 GK sink}}
+    variable narr_lines {
+        O {0.275 {G2 G4} steer} D {0.825 {G1 G3} steer} K {-4.385 GK sink} L {-0.145 C0 steer}
+    }
     variable narr_clear_steer 2.95 ;# least distance of two rows whose steering sides face
+    variable narr_margin 4.2      ;# keeps the pump's periphery pins above the rails under the array
 
     # Steering strip, left to right: contact C0, casc, C1, dummya, C2, out, C3, dump, C4, dummyb,
     # C5, cascd, C6. Gate centres and widths; contacts lie halfway between.
@@ -19,9 +22,11 @@ namespace eval cp {
     variable narr_strip {0.135 3.185}
     variable narr_vbnc_x {1.2 88.8} ;# vbnc poly lines end in contacts beside the ring
 
-    # Top edge pins, x from the left edge
+    # Top edge pins and their trunks, x from the left edge. The bias nets have a trunk over each run
+    # of their units in the outer rows, clear of the segments' trunks.
     variable narr_top {
-        vdda 30.0 vbn 42.0 rep 43.5 vctrl 45.0 ib_cp 58.5 vbd 60.0 vbp 61.5 dump 73.0 vssa 88.0
+        vdda 30.0 vbn {13.5 76.5} rep 43.5 vctrl 45.0 ib_cp {8.8 81.2} vbd {16.8 73.2 83.7}
+        vbp {12.0 78.0} dump 58.5 vssa 88.0
     }
 }
 
@@ -34,8 +39,7 @@ namespace eval cp {
 # (which have no gate lines) between its units and its pins: segment 5 in two rows with the dump
 # sinks beside it, segments 3 and 4 in the middle row, segments 0 to 2 under their own pins.
 proc cp::narr_plan {} {
-    set others {R M R F R X P R M D R X R M F R P X R M}
-    set r1 [concat 0 [lrange $others 0 2] 1 [lrange $others 3 5] 2 2 [lrange $others 6 end]]
+    set r1 [concat 0 X P P 1 D X X 2 2 [lrepeat 8 R] [lrepeat 4 M] F F]
     set r2 [concat [lrepeat 8 S] [lrepeat 16 5]]
     set r3 [concat [lrepeat 8 4] [lrepeat 8 3] [lrepeat 8 4]]
     set r5 [lreverse $r1]
@@ -55,13 +59,17 @@ proc cp::narr_kind {kind} {
         {^[RMSD]$} {
             set gate [dict get {R vbn M vbn S vbd D vbd} $kind]
             set out [dict get {R rep M vbn S dump D vbd} $kind]
-            return [dict create class sink steer [list C0 $out G2 vdda] sink [list GS $gate GK vdda VS vssa] \
-                lines {}]
+            if {$out eq "dump"} {
+                return [dict create class sink steer {C0 dump G2 vdda} sink [list GS $gate GK vdda VS vssa] \
+                    lines {}]
+            }
+            return [dict create class sink steer {G2 vdda} sink [list GS $gate GK vdda VS vssa] \
+                lines [list L $out]]
         }
         {^[FP]$} {
             set out [dict get {F ib_cp P vbp} $kind]
-            return [dict create class bare steer [list C0 $out G2 vdda] sink [list GS ib_cp GK vdda VS vssa] \
-                lines {}]
+            return [dict create class bare steer {G2 vdda} sink [list GS ib_cp GK vdda VS vssa] \
+                lines [list L $out]]
         }
         default {
             return [dict create class dummy steer {} sink [list VS vssa] lines {}]
@@ -287,6 +295,10 @@ proc cp::narr_unit {kind ux uy dir mirror {part both}} {
             bare {list {0 2} {3 6}}
             default {list {0 6}}
         }]
+        if {$class eq "sink"} {
+            set c [lindex $narr_contacts 0]
+            nr locali [expr {$c - 0.085}] -0.31 [expr {$c + 0.085}] 0.02
+        }
         foreach b $bridges {
             lassign $b a z
             nr locali [expr {[lindex $narr_contacts $a] - 0.085}] -0.31 [expr {[lindex $narr_contacts $z] + 0.085}] 0.02
@@ -345,6 +357,7 @@ proc cp::narr {} {
     variable narr_top
     variable narr_vbnc_x
     variable narr_lines
+    variable narr_margin
 
     begin bsc_cp_narr
     set plan [narr_plan]
@@ -423,15 +436,19 @@ proc cp::narr {} {
         for {set g 0} {$g < [llength $groups]} {incr g} {
             lassign [lindex $groups $g] net xa xb list
             set next [expr {$g + 1 < [llength $groups] ? [lindex $groups $g+1 1] - 0.6 : $x_end - 0.3}]
-            set t [narr_trunk $net]
-            set a [expr {min($xa - 0.3, $t - 0.2)}]
-            set b [expr {max($xb + 0.3, $t + 0.2)}]
-            if {$a >= $limit && $b <= $next} {
+            set t ""
+            foreach x [lsort -real -command [list cp::narr_nearer [expr {($xa + $xb) / 2.0}]] [narr_trunk $net]] {
+                set a [expr {min($xa - 0.3, $x - 0.2)}]
+                set b [expr {max($xb + 0.3, $x + 0.2)}]
+                if {$a >= $limit && $b <= $next} {set t $x; break}
+            }
+            if {$t ne ""} {
                 lappend pieces [list $i $line $net $a $b [lmap p $list {lindex $p 0}] $t]
             } else {
                 set a [expr {$xa - 0.3}]
                 set b [expr {$xb + 0.3}]
                 lappend pieces [list $i $line $net $a $b [lmap p $list {lindex $p 0}] ""]
+                set t [lindex [lsort -real -command [list cp::narr_nearer [expr {($xa + $xb) / 2.0}]] [narr_trunk $net]] 0]
                 set near [lindex [lsort -real -index 0 [lmap p $list {list [expr {abs([lindex $p 0] - $t)}] {*}$p}]] 0]
                 lassign $near - x ty
                 dict with stubs $j {lappend $where [list $x $net $i [expr {$dir * $ty}]]}
@@ -468,7 +485,7 @@ proc cp::narr {} {
         lappend centres $yc
         set y [expr {$yc + $above}]
     }
-    set height [expr {[lindex $centres end] - 1.18 + 1.1}]
+    set height [expr {[lindex $centres end] - 1.18 + 1.1 + $narr_margin}]
 
     # UNITS
     for {set i 0} {$i < $narr_rows} {incr i} {
@@ -488,7 +505,7 @@ proc cp::narr {} {
         foreach x $xs {narr_mcon $x $y}
         if {$t ne ""} {
             via 1 $t $y
-            dict lappend spans $net $y
+            dict lappend spans $net,$t $y
             foreach x $xs {
                 if {abs($x - $t) < 0.6} {
                     rect metal1 [expr {min($x - 0.145, $t - 0.16)}] [expr {$y - 0.16}] \
@@ -554,17 +571,37 @@ proc cp::narr {} {
             }
             set txs {}
             if {[dict exists $xs $t]} {set txs [dict get $xs $t]}
-            lappend txs [narr_trunk $net]
+            set mean [expr {[tcl::mathfunc::min {*}$txs] / 2.0 + [tcl::mathfunc::max {*}$txs] / 2.0}]
+            # the nearest trunk whose via stays clear of the stub pads on the tracks beside
+            set candidates [lsort -real -command [list cp::narr_nearer $mean] [narr_trunk $net]]
+            set tx [lindex $candidates 0]
+            foreach x $candidates {
+                set clear 1
+                foreach u [list [expr {$t - 1}] [expr {$t + 1}]] {
+                    if {![dict exists $xs $u]} continue
+                    foreach sx [dict get $xs $u] {
+                        if {abs($sx - $x) < 0.45} {set clear 0}
+                    }
+                }
+                if {$clear} {set tx $x; break}
+            }
+            lappend txs $tx
             rect metal1 [expr {[tcl::mathfunc::min {*}$txs] - 0.2}] [expr {$yt - 0.07}] \
                 [expr {[tcl::mathfunc::max {*}$txs] + 0.2}] [expr {$yt + 0.07}]
-            via 1 [narr_trunk $net] $yt
-            dict lappend spans $net $yt
+            via 1 $tx $yt
+            dict lappend spans $net,$tx $yt
+            foreach sx $txs {
+                if {abs($sx - $tx) < 0.6} {
+                    rect metal1 [expr {min($sx - 0.145, $tx - 0.16)}] [expr {$yt - 0.16}] \
+                        [expr {max($sx + 0.145, $tx + 0.16)}] [expr {$yt + 0.16}]
+                }
+            }
         }
     }
 
     # TRUNKS AND PINS
-    dict for {net ys} $spans {
-        set x [narr_trunk $net]
+    dict for {key ys} $spans {
+        lassign [split $key ,] net x
         # vias of one trunk closer than their pads allow are joined
         set ys [lsort -real $ys]
         foreach ya [lrange $ys 0 end-1] yb [lrange $ys 1 end] {
@@ -601,7 +638,12 @@ proc cp::narr {} {
     save bsc_cp_narr
 }
 
-# Trunk x of a net: top edge nets from the table, segment nets under their bottom pins
+# Trunk x of a net (a list for some top edge nets): top edge nets from the table, segment nets
+# under their bottom pins
+proc cp::narr_nearer {x a b} {
+    return [expr {abs($a - $x) < abs($b - $x) ? -1 : abs($a - $x) > abs($b - $x) ? 1 : 0}]
+}
+
 proc cp::narr_trunk {net} {
     variable narr_top
     if {[dict exists $narr_top $net]} {return [dict get $narr_top $net]}
