@@ -5,13 +5,15 @@ namespace eval cp {
     variable narr_rows 7
     variable narr_pitch 3.32     ;# unit width: the steering strip and the diffusion space
     variable narr_track 0.42     ;# track pitch; metal1 0.14 wide, 0.23 at the contacts
-    variable narr_edge_steer 1.25 ;# row origin to the first track on the steering side
+    variable narr_edge_steer 1.65 ;# row origin to the first track on the steering side
     variable narr_edge_sink 4.85  ;# and on the sink side
     variable narr_lines {
-        O {0.275 {G2 G4} steer} D {0.825 {G1 G3} steer} K {-4.385 GK sink} L {-0.145 C0 steer}
+        O {0.275 {G2 G4} steer} D {1.2 {G1 G3} steer} K {-4.385 GK sink} L {-0.145 C0 steer}
     }
     variable narr_clear_steer 2.95 ;# least distance of two rows whose steering sides face
-    variable narr_margin 4.2      ;# keeps the pump's periphery pins above the rails under the array
+    # The pump's periphery is placed from the channel above this array; with a shorter array its left
+    # pins come down to the rails in the gap under the array and short them.
+    variable narr_least_height 55.45
 
     # Steering strip, left to right: contact C0, casc, C1, dummya, C2, out, C3, dump, C4, dummyb,
     # C5, cascd, C6. Gate centres and widths; contacts lie halfway between.
@@ -277,7 +279,11 @@ proc cp::narr_unit {kind ux uy dir mirror {part both}} {
             nr poly [expr {$x - 0.135}] [expr {$yc - 0.165}] [expr {$x + 0.135}] [expr {$yc + 0.165}]
             nr polycont [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
             nr locali [expr {$x - 0.165}] [expr {$yc - 0.085}] [expr {$x + 0.165}] [expr {$yc + 0.085}]
-            if {$pad in {o d}} {
+            # the dump phase line runs over the vbnc line, farther from the out phase line
+        if {$pad eq "D"} {
+            nr locali [expr {$x - 0.085}] $yc [expr {$x + 0.085}] 1.2
+        }
+        if {$pad in {o d}} {
                 # the cascode's tie runs beside a C0 stub of the same net, so they merge
                 set left [expr {$class in {bare dummy} && $i == 0 ? 0.195 : $x - 0.085}]
                 nr locali $left 0.02 [expr {$x + 0.085}] $yc
@@ -357,7 +363,7 @@ proc cp::narr {} {
     variable narr_top
     variable narr_vbnc_x
     variable narr_lines
-    variable narr_margin
+    variable narr_least_height
 
     begin bsc_cp_narr
     set plan [narr_plan]
@@ -458,9 +464,17 @@ proc cp::narr {} {
     }
 
     # TRACKS
+    # A steering channel keeps a free track between a row's gate lines and any net that is not a
+    # static bias.
     set channels {}
+    set static {vssa vdda vbn vbp vbd rep ib_cp}
     for {set j 0} {$j <= $narr_rows} {incr j} {
-        lappend channels [narr_order [dict get $stubs $j lo] [dict get $stubs $j hi] {}]
+        set tracks [narr_order [dict get $stubs $j lo] [dict get $stubs $j hi] {}]
+        if {$j % 2 && [llength $tracks]} {
+            if {[lindex $tracks 0 0] ni $static} {set tracks [linsert $tracks 0 {"" gap}]}
+            if {[lindex $tracks end 0] ni $static} {lappend tracks {"" gap}}
+        }
+        lappend channels $tracks
     }
 
     # Y PLAN
@@ -485,7 +499,7 @@ proc cp::narr {} {
         lappend centres $yc
         set y [expr {$yc + $above}]
     }
-    set height [expr {[lindex $centres end] - 1.18 + 1.1 + $narr_margin}]
+    set height [expr {max([lindex $centres end] - 1.18 + 1.1, $narr_least_height)}]
 
     # UNITS
     for {set i 0} {$i < $narr_rows} {incr i} {
