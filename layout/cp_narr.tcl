@@ -414,6 +414,30 @@ proc cp::narr {} {
         }
     }
 
+    # Neighbours turn their C0 or C6 ends to each other; where both ends are vctrl or both dump, one
+    # stub between them serves the pair, joined to both contacts by locali.
+    set joins {}
+    for {set j 0} {$j <= $narr_rows} {incr j} {
+        foreach side {lo hi} {
+            set kept {}
+            set list [lsort -real -index 0 [dict get $stubs $j $side]]
+            for {set n 0} {$n < [llength $list]} {incr n} {
+                lassign [lindex $list $n] x net i ty
+                set next [lindex $list [expr {$n + 1}]]
+                if {$net in {vctrl dump} && [llength $next] && [lindex $next 1] eq $net && [lindex $next 2] == $i
+                        && abs([lindex $next 0] - $x - 0.56) < 0.01} {
+                    set xm [expr {$x + 0.28}]
+                    lappend kept [list $xm $net $i $ty]
+                    lappend joins [list $i $xm]
+                    incr n
+                    continue
+                }
+                lappend kept [lindex $list $n]
+            }
+            dict set stubs $j $side $kept
+        }
+    }
+
     # GATE LINES
     # Pads of one line in a row, grouped into pieces of one net. A piece runs on to its trunk when
     # no other piece lies between; otherwise its pad nearest the trunk takes a stub to a channel.
@@ -529,6 +553,13 @@ proc cp::narr {} {
         }
     }
 
+    foreach jn $joins {
+        lassign $jn i xm
+        set dir [expr {$i % 2 ? -1 : 1}]
+        set yc [lindex $centres $i]
+        rect locali [expr {$xm - 0.365}] [expr {$yc - $dir * 0.31}] [expr {$xm + 0.365}] [expr {$yc + $dir * 0.02}]
+    }
+
     # VBNC LINES
     # The poly line of each inner row ends in a contact at both sides, on metal2 trunks to the top
     # edge. The bottom ring row's line carries no gate and stays open, clear of its vssa track.
@@ -571,7 +602,21 @@ proc cp::narr {} {
                 set yt [lindex $ys $t]
                 rect locali [expr {$x - 0.085}] [expr {min($ty0, $yt - 0.085)}] [expr {$x + 0.085}] \
                     [expr {max($ty0, $yt + 0.085)}]
-                narr_mcon $x $yt
+                # stubs from both rows that meet a track side by side share one contact
+                set shared ""
+                if {[dict exists $xs $t]} {
+                    foreach ox [dict get $xs $t] {
+                        if {abs($ox - $x) < 0.45} {set shared $ox}
+                    }
+                }
+                if {$shared ne ""} {
+                    rect locali [expr {min($x, $shared) - 0.085}] [expr {$yt - 0.085}] \
+                        [expr {max($x, $shared) + 0.085}] [expr {$yt + 0.085}]
+                    rect metal1 [expr {min($x, $shared) - 0.145}] [expr {$yt - 0.115}] \
+                        [expr {max($x, $shared) + 0.145}] [expr {$yt + 0.115}]
+                } else {
+                    narr_mcon $x $yt
+                }
                 dict lappend xs $t $x
             }
         }
