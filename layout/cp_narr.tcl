@@ -488,15 +488,24 @@ proc cp::narr {} {
     }
 
     # TRACKS
-    # A steering channel keeps a free track between a row's gate lines and any net that is not a
-    # static bias.
+    # A segment's track at the edge of a channel gets a ground track between it and the rows' gate
+    # lines, and a steering channel keeps a free track between the gate lines and vctrl or dump.
     set channels {}
     set static {vssa vdda vbn vbp vbd rep ib_cp}
     for {set j 0} {$j <= $narr_rows} {incr j} {
         set tracks [narr_order [dict get $stubs $j lo] [dict get $stubs $j hi] {}]
-        if {$j % 2 && [llength $tracks]} {
-            if {[lindex $tracks 0 0] ni $static} {set tracks [linsert $tracks 0 {"" gap}]}
-            if {[lindex $tracks end 0] ni $static} {lappend tracks {"" gap}}
+        if {[llength $tracks]} {
+            foreach end {0 end} {
+                set net [lindex $tracks $end 0]
+                set pad ""
+                if {[narr_segment $net] ne ""} {
+                    set pad {vssa shield}
+                } elseif {$j % 2 && $net ni $static} {
+                    set pad {"" gap}
+                }
+                if {$pad eq ""} continue
+                if {$end eq "0"} {set tracks [linsert $tracks 0 $pad]} else {lappend tracks $pad}
+            }
         }
         lappend channels $tracks
     }
@@ -566,10 +575,13 @@ proc cp::narr {} {
     set vbnc_low $height
     for {set i 1} {$i < $narr_rows - 1} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
-        set yc [expr {[lindex $centres $i] + $dir * 1.285}]
+        set yc [expr {[lindex $centres $i] + $dir * 1.235}]
         set vbnc_low [expr {min($vbnc_low, $yc)}]
         foreach xc $narr_vbnc_x edge [list $x0 $x_end] {
-            rect poly [expr {min($xc, $edge)}] [expr {$yc - 0.085}] [expr {max($xc, $edge)}] [expr {$yc + 0.085}]
+            # a little below the line's centre, clear of a ground track above the row
+            set yl [expr {[lindex $centres $i] + $dir * 1.37}]
+            rect poly [expr {min($xc, $edge)}] [expr {min($yc - 0.085, $yl)}] [expr {max($xc, $edge)}] \
+                [expr {max($yc + 0.085, $yl)}]
             rect poly [expr {$xc - 0.135}] [expr {$yc - 0.165}] [expr {$xc + 0.135}] [expr {$yc + 0.165}]
             rect polycont [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]
             rect locali [expr {$xc - 0.085}] [expr {$yc - 0.165}] [expr {$xc + 0.085}] [expr {$yc + 0.165}]
