@@ -289,7 +289,9 @@ proc cp::narr_unit {kind ux uy dir mirror {part both}} {
                 nr locali $left 0.02 [expr {$x + 0.085}] $yc
             }
         }
-        nr poly 0 1.20 $narr_pitch 1.37
+        if {$part eq "both"} {
+            nr poly 0 1.20 $narr_pitch 1.37
+        }
 
         # strip contacts and bridges
         foreach c $narr_contacts {
@@ -571,7 +573,7 @@ proc cp::narr {} {
 
     # VBNC LINES
     # The poly line of each inner row ends in a contact at both sides, on metal2 trunks to the top
-    # edge. The bottom ring row's line carries no gate and stays open, clear of its vssa track.
+    # edge. The bottom ring row has no line, so its vssa track runs on to the guard ring.
     set vbnc_low $height
     for {set i 1} {$i < $narr_rows - 1} {incr i} {
         set dir [expr {$i % 2 ? -1 : 1}]
