@@ -20,6 +20,12 @@
 - Netgen keeps a transistor whose drain and source are one net, so the first LVS of the part read 746 devices after merging against 700. The part's LVS drops such devices from both netlists before netgen, as the pump's LVS does. The unused slots of the always-on units had been tied to their unit's own node a, which is not a rail; they are now tied to vssa with their gates.
 - After `getcell`, Magic's `cellname list self` names the cell just placed rather than the cell being edited. The unit cells, drawn with it as the return point, were saved inside one another and the array cell was written empty (a 122-byte GDS). The unit procedure now loads the array cell by name.
 - The extracted wire capacitance is far above the pump's targets: 80 fF on vctrl, 75 to 79 fF on the phase nets of segment 5 and 54 to 55 fF on those of segment 4 (Magic, `ext2spice cthresh 0`). A unit here is one row of eight generator devices, 9.7 by 6.6 um with its share of the channels, so vctrl needs six tracks of about 60 um and every phase net of segments 3 to 5 two or three tracks across the array. Magic puts 80 to 100 aF/um between metal1 tracks 0.2 to 0.3 um apart, about as much as to the substrate. Narrower tracks (0.14 um, with pads at the contacts) and the phase lines at the channel edges took about 10% off. A wider pitch for the phase tracks cut segment 5 by another 10% but made the array 15% taller, so it was not kept. The targets need units of about a third of this area, with shared diffusion and the gate lines kept inside the unit.
+- In the redrawn array a unit is two hand-drawn strips of shared diffusion (the six steering devices in one, the sink and the code switch in the other, joined at r without a contact). Where the strip's width steps, Magic's full rules flagged 2268 poly.7 errors, because a 0.28 um contact region leaves less than 0.25 um of diffusion beyond the wider gate once the step keeps 0.075 um from the narrower gate's poly. Those regions are now 0.325 um long, so a unit is 3.32 um wide and a row holds 26 units.
+- The first pump LVS of the new units had 97 devices too many. The unused slots of the always-on units had drain and source on one node but their gates on the vbnc line, and the pump's LVS drops a device only when its gate, drain and source are one net. Each such slot's gate is now tied to the node it shorts.
+- With the ring rows cut to the one strip that faces the array, the bottom ring's vssa track had been shortened to clear the vbnc contacts beside the ring, which left that row's dummies floating (LVS still matched, since all their devices are dropped). The bottom ring row now has no vbnc line, and its track runs on to the guard ring.
+- At 51.2 um tall the array gave a pump in which LVS found vbnc merged into vssa, while the part alone was clean. The periphery is placed from the channel above the array, so it moved down with it, and the jumper of its vbnc pin met the via of the vssa rail in the gap under the array (x = 114.5 um, y = 42.6 um in the pump). Every array height tried below 55.4 um failed the same way. The array keeps at least 55.45 um (narr_least_height) until the top cell keeps the periphery's jumpers clear of the gap rails.
+- Vias of one net placed side by side (a gate line's via and a track's via on one trunk, a track's via beside a stub's contact) left notches under the spacing rules (met1.2, met2.2); they are joined with a full-width patch. A gate line of one pad was under the metal1 minimum area until its ends were taken 0.3 um past the pad.
+- Extracted wire capacitance of the redrawn part alone (Magic, `ext2spice cthresh 0`): 43.7 fF on vctrl, 33.3 fF on ng_out5, 40.1 fF on ng_dump5, 21 to 27 fF on the phase nets of segment 4, at most 0.13 fF between nets of different segments and at most 1.3 fF on a unit's inner node. Segment 5 fills the middle row and the rows beside it, so its gate lines meet their trunks with no channel track. What remains on vctrl is mostly its tracks and stubs over the substrate (14.6 fF) and the dump track beside it in each steering channel (10.2 fF); on ng_dump5 it is the substrate (10.9 fF), the out phase line of the same rows 0.9 um away (9.4 fF) and the dump track (6.7 fF).
 
 ## Periphery
 
