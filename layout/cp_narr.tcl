@@ -5,7 +5,9 @@ namespace eval cp {
     variable narr_rows 7
     variable narr_pitch 3.32     ;# unit width: the steering strip and the diffusion space
     variable narr_track 0.42     ;# track pitch; metal1 0.14 wide, 0.23 at the contacts
-    variable narr_edge_steer 1.65 ;# row origin to the first track on the steering side
+    # Row origin to the first track on the steering side. A ground track any nearer would meet the
+    # vbnc contacts beside the ring, which Magic's DRC passes as one shape.
+    variable narr_edge_steer 1.65
     variable narr_edge_sink 4.85  ;# and on the sink side
     variable narr_lines {
         O {0.275 {G2 G4} steer} D {1.2 {G1 G3} steer} K {-4.385 GK sink} L {-0.145 C0 steer}
