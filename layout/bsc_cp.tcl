@@ -263,6 +263,7 @@ proc cp::top {} {
     variable gap
     variable pitch
     variable straps
+    variable placed
 
     # Every cell is made before the top cell is opened, because Magic's load stops moving the edit
     # cell once the kit's generators have run.
@@ -283,7 +284,9 @@ proc cp::top {} {
     set y [expr {$y + 2.0 + $n_channel * $pitch}]
     lassign [put bsc_cp_parr $bus_x $y] - parr_y - y
     lassign [put bsc_cp_gtop $bus_x [expr {$y + $gap}]] - - - top_y
-    set column_x0 [expr {$array_x2 + 1.0}]
+    # The periphery's columns stand clear of every stacked part, the generators' supply pins included
+    set right [lmap part {gbot narr parr gtop} {lindex [dict get $placed bsc_cp_$part] 2}]
+    set column_x0 [expr {[tcl::mathfunc::max {*}$right] + 1.0}]
     set periph_x [expr {$column_x0 + 16 * $pitch + 1.0}]
     set tracks [channel_tracks $channel_y]
     set periph_vctrl [lindex [dict get [read bsc_cp_periph] label:vctrl] 0]
