@@ -369,8 +369,9 @@ Cases of the pump layout
 ------------------------
 
 The layout's own cases, found while drawing and extracting the pump, with the run
-that covers each one. Where a case still stands in ``signoff/pending``, the last
-column says so.
+that covers each one. L1 to L7 were found on the first, source-switched unit and are
+now judged on the steering unit's drawing. Where a case still stands in
+``signoff/pending``, the last column says so.
 
 .. list-table::
    :header-rows: 1
@@ -383,65 +384,76 @@ column says so.
      - Test or run
    * - L1
      - The segments' current sources must match in their ratios, and a gradient
-       across the array would move the larger segments against the smaller.
+       across an array would move the larger segments against the smaller.
      - serious
-     - One-dimensional common centroid of the six segments over 64 columns, the
-       replica, master and reference legs split to both sides, dummy columns at the
-       ends, every source and sink one finger of its schematic size in one
-       orientation.
-     - LVS in ``signoff/bsc_cp.toml``. Mismatch samples of the cp bench cover the
-       devices' random mismatch only; a gradient is not simulated.
+     - Two-dimensional common centroid of the six segments in each array, the
+       replica, master and dump-buffer units among them, one ring of dummy units,
+       every unit drawn alike in one orientation or its mirror.
+     - LVS in ``signoff/bsc_cp.toml``. Mismatch samples of the cp and spo benches
+       cover the devices' random mismatch only; a gradient is not simulated.
    * - L2
-     - Switching lines beside the gate lines and the parking nets kick the bias
-       that every unit shares.
+     - Switching lines beside the bias lines kick the bias that every unit shares.
      - serious
-     - The periphery keeps switching and bias rows apart behind a vssa rail, the
-       channel puts vssa between the two groups of tracks, and the script stops on a
-       switching trunk beside a bias trunk. The extraction leaves 140 fF from
-       switching nets into bias nets, all of it inside the array (hold_p to up_i
-       54 fF, hold_n to dnb_i 54 fF).
-     - The cp bench on the extraction, once the pump pumps there
-       (``bsc_cp:spec:pump_offset`` in ``signoff/pending``).
+     - The cascode gate lines run between the phase lines in the arrays, so they
+       are held by the 20 um MIM capacitors of the periphery. The extraction
+       leaves 58 fF from switching nets into bias nets (vbpc 19 fF, vbnc 15 fF,
+       the largest single pair 5.9 fF from pg_out5 to vbpc).
+     - The cp and spo benches on the extraction.
    * - L3
-     - The gate lines, cascode bias and parking taps need their capacitors at the
-       schematic's values, and the MOS capacitors break the tap distance rule when
-       drawn as long fingers.
+     - The cascode bias needs its capacitors at the schematic's values.
      - moderate
-     - MOS capacitors as parallel devices of 20 to 24 um fingers at the exact total
-       width, MIM capacitors above the MOS capacitors of the same net.
+     - Two 20 um MIM capacitors in the periphery, the two 80 um ones over the
+       arrays with their vssa plates as shields.
      - LVS (sizes within 1% after merging parallel devices), DRC in Magic's full
-       rules.
+       rules and the kit's KLayout deck.
    * - L4
-     - The segments' source and cascode nodes are shared by the schematic, so the
-       array joins them with buses of 91 to 485 fF, and a unit cannot swing its node
-       within a pulse.
+     - Shared inner nodes make buses across the array (91 to 485 fF in the first
+       drawing), and a unit cannot swing its node within a pulse.
      - critical
-     - A unit with its own inner nodes in schematic and array. Not done yet.
-     - cp bench on the extraction (stops on its current check);
-       ``bsc_cp:spec:pump_offset`` and ``layout_in_loop`` in ``signoff/pending``.
+     - One subcircuit a unit in the schematic, and a unit with its own inner
+       nodes in the layout; the largest inner node carries 0.78 fF of wire.
+     - LVS of the whole pump; ``layout/wiring.py`` on the extraction; the cp
+       bench's current check on the extraction.
    * - L5
-     - The phase drivers taper by about 10 and 12 a stage, and the layout's 26 to
-       58 fF on their inner nets shortens the up switch pulse to 111 ps of 400 ps.
+     - The phase generators must pass the pulse through the extracted wire of
+       their nets.
      - critical
-     - Drivers of a taper of 3 to 4 with the switch and hold edges ordered by logic.
-       Not done yet.
-     - cp bench on the extraction (its switch-pulse check);
-       ``bsc_cp:spec:pump_offset`` in ``signoff/pending``.
+     - Tapers of at most 4 a stage, generators in slots at the arrays' edges.
+       Every switch gate pulses for longer than the input pulse on the
+       extraction (the make-before-break overlap adds about 250 ps at ss).
+     - The cp bench's on-times on the extraction.
    * - L6
      - A pump that does not pump still reads a small offset, since its net charge
        is small too.
      - serious
      - The cp bench stops unless both switch gates pulse for half the pulse and
        both currents reach half their nominal value.
-     - ``tests/test_cp.py``; the cp bench's stop on the extraction at tt.
+     - ``tests/test_cp.py``.
    * - L7
-     - The extraction of 1,424 devices and 2,445 coupling capacitors took five times
-       the schematic's CPU in the cp deck.
-     - moderate
-     - Parallel devices merged and coupling under 1 fF tied to vssa
-       (``bsc/netlist.py``), 1.6 times the schematic's CPU.
+     - A netlist of one subcircuit a unit took four times the shared-node
+       schematic's CPU.
+     - serious
+     - ``bsc/netlist.py`` merges each group of alike units into one instance of m
+       = their count with mult = the count on its devices; on the per-unit
+       schematic the two netlists gave the same charge to 6e-4 (hand run, ff).
      - ``tests/test_netlist.py``; the pex check of ``signoff/bsc_cp.toml``, which
-       holds the merged netlist to the schematic and to Magic's capacitance.
+       holds the reduced netlist to the schematic and to Magic's capacitance.
+   * - L8
+     - The extraction raises the pump's systematic offset at ss.
+     - serious
+     - Not found yet. Without mismatch at ss, code 8 and 0.85 V, the cp bench read
+       49.5 ps on the extraction of the first steering drawing against 19.7 ps on
+       the schematic; generators of twice the width in a copy of the netlist left
+       48.5 ps, so their speed is not the cause.
+     - The cp and spo benches on the extraction; ``bsc_cp:spec:pump_offset`` and
+       ``static_phase_offset`` in ``signoff/pending``.
+   * - L9
+     - The wire targets of the floorplan: 50 fF on vctrl, 30 fF a phase net, 3 pF
+       of signal wiring.
+     - moderate
+     - Shared-diffusion units and mirrored columns took vctrl from 238 to 145 fF
+       and the phase nets from 92 to 68 fF at most; the targets are still missed.
+     - ``layout/wiring.py``; ``pump_layout_targets`` in ``signoff/pending``.
 
 Review of the corners, the model and the pump layout
 ----------------------------------------------------

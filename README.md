@@ -21,7 +21,7 @@ A ring's gain spreads several times over process, supply and temperature, and N 
 |---|---|---|
 | Bias | `spice/bsc_bias.spice` | 8/15 of vdda forced across res_high_po units of the filter's type, so that I_cp·R2 holds over resistor corners. Cascoded PMOS outputs for the pump, amplifier, oscillator, prescaler, divide-by-two and outputs. Preset ladder of equal units for 0.55, 0.70, 0.85 and 1.15 V |
 | Detector | `spice/bsc_pfd.spice` | Two dynamic edge-triggered stages of long, wide devices cleared from one reset node, so that mismatch moves the up and dn widths by only a few ps. The reset loop sets an overlap of 399, 537 and 313 ps at tt, ss and ff (pfd bench in the CI run, schematic). Matched up/upb and dn/dnb drivers, far flags sampled by kit flip-flops 2.3 ns after each edge (a 1.5 ns threshold) |
-| Pump | `spice/bsc_cp.spice`, `spice/bsc_cp_amp.spice` | Six binary segments of 2.5 µA units whose sources stay on while their code bit is set. Two switches in the sources of two minimum cascodes steer each unit into vctrl or into a dump node, with half-size dummies on the inverted phase. Each segment has its own phase generator for up and one for dn, the same circuit, make-before-break by cross-coupled NANDs, tapers of at most 4. A replica of 16 units is held to vctrl and the dump node is held at vctrl, each by a rail-to-rail transconductor (bsc_cp_amp) trimming the current of a mirror. pump_en gates only the phases, so sources and bias stay up, and pd turns off every bias leg. Not drawn yet |
+| Pump | `spice/bsc_cp.spice`, `spice/bsc_cp_amp.spice` | Six binary segments of 2.5 µA units whose sources stay on while their code bit is set. Two switches in the sources of two minimum cascodes steer each unit into vctrl or into a dump node, with half-size dummies on the inverted phase. Each segment has its own phase generator for up and one for dn, the same circuit, make-before-break by cross-coupled NANDs, tapers of at most 4. A replica of 16 units is held to vctrl and the dump node is held at vctrl, each by a rail-to-rail transconductor (bsc_cp_amp) trimming the current of a mirror. pump_en gates only the phases, so sources and bias stay up, and pd turns off every bias leg. Drawn in `layout/` (below) |
 | Filter | `spice/bsc_lf.spice` | R2 12 kΩ and C2 45 pF, C1 1.0 pF, R3 6 kΩ and C3 0.6 pF (totals) of res_high_po and cap_mim_m3_1. The preset drives vctrl and C2's node from the selected ladder tap |
 | Oscillator | `spice/bsc_vco.spice` | Three pseudo-differential starved stages with 15 thermometer band capacitors a node at equal frequency ratios and a CML buffer. The fixed part of the ring current comes through a filter of about 5 kHz, which the settle switch shorts from analog_pd falling to the end of BIAS. A follower and a degenerated V-to-I supply the tuned part |
 | Prescaler | `spice/bsc_presc.spice` | Synchronous CML 4/5 with CML-to-CMOS output |
@@ -32,7 +32,7 @@ A ring's gain spreads several times over process, supply and temperature, and N 
 | Logic | `rtl/*.sv` | Sequencer, band search, gain calibration, lock detector and registers on ref_clk, with the feedback counter and the reference watchdog in the fb_clk domain (`bsc_logic`, below) |
 | Model | `model/*.sv` | Real-number models of every analog block, fitted at each corner by the model bench (`model/README.md`) |
 
-The pump has a configuration of its own (`signoff/bsc_cp.toml`) with its locked row, pump_offset, and project rows for its replica, its dump node and its phase generators. The steering unit is not drawn yet, so that configuration and the benches of the whole IP simulate its schematic, which has no wire loads. `layout/bsc_cp.tcl` still draws the first, source-switched unit (see the pump layout below). Every other block is a schematic with estimated wire loads.
+The pump is drawn and has a configuration of its own (`signoff/bsc_cp.toml`) with its locked row, pump_offset, and project rows for its replica, its dump node and its phase generators. That configuration and every bench of the whole IP that holds the pump simulate its extraction (see the pump layout below). Every other block is a schematic with estimated wire loads.
 
 Design notes of what failed on the way, with cause and fix, are in `doc/failures/`. The findings of the design reviews, with the test or run that covers each one, are in `doc/design_review.rst`.
 
@@ -209,21 +209,34 @@ The iq bench (CI run, 10 mismatch samples a corner) prints the signed I/Q error 
 
 ### Pump layout
 
-The layout below is that of the first, source-switched unit, which the steering unit replaced. It is kept as the starting point of the steering unit's drawing, and no sign-off run uses it now. `layout/bsc_cp.tcl` draws the first unit from the kit's device generators in Magic (`make layout`, about 10 s) in three parts. The array holds 64 unit columns in a one-dimensional common-centroid order of the six segments (a spare dummy at the centre, segment 0 half a pitch off centre, the others centred), with the replica, master and reference legs split to both sides and dummy columns at the ends. Each column stacks the PMOS code switch, phase switch, dummy, hold, source and cascode above vctrl and the NMOS ones below, with the segments' nets on metal2 buses in the channels between the rows. The periphery holds the phase drivers and code gates behind a vssa shield, two bias rows (parking taps, cascode bias, power-down, gate lines and the amplifier in its own ring) and a field of MOS capacitors under the MIM capacitors of the same nets. A channel of metal3 tracks joins the parts, with vssa between the switching and the bias tracks.
+The pump is drawn by Magic Tcl from the kit's device generators and from kit layers (`make layout`, about 10 s): `layout/bsc_cp.tcl` places and joins five parts, each drawn by a file of its own with the drawing procedures of `layout/cp_prelude.tcl`.
+
+| Part | File | Contents |
+|---|---|---|
+| PMOS array | `cp_parr.tcl` | 114 PMOS units of 7.8 × 3.1 µm on a 10 × 12 grid inside a ring of dummies, in two-dimensional common centroid with the replica, master and dump-buffer units among the segments. Each unit is two strips of shared diffusion (code switch and folded source; cascode, dummy, out switch, dump switch, dummy, cascode), with its own inner nodes. Mirrored column pairs share a vctrl trunk |
+| NMOS array | `cp_narr.tcl` | 114 NMOS units of 3.3 µm pitch in 5 rows of 24, point-symmetric, inside a ring of dummies, the same two strips a unit. A segment's phase and code lines run along its rows |
+| Up and dn generators | `cp_gen.tcl` | One phase generator a segment in a 15 µm slot at the array's edge, above the PMOS array for up and below the NMOS array for dn, in rows of shared wells and rails, with the input buffers at the right end. Code and enable lines arrive from the left in groups shielded by rail lines |
+| Periphery | `cp_periph.tcl` | Both amplifiers as two placements of one cell with their input pairs side by side, the cascode bias, the power-down devices and the two 20 µm MIM capacitors |
+| Top cell | `bsc_cp.tcl` | The 80 µm MIM capacitors of the replica and the dump node over the arrays, with their vssa plates as shields; a channel of metal3 tracks between the arrays; metal4 risers to the periphery; the code and enable bus with vssa shields between segments; metal4 supply straps |
 
 ![pump layout](doc/img/bsc_cp_layout.png)
 
-The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of `make layout`.
+The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of `make layout`. `make extracted` runs the tool's extraction and reduces it for simulation with `bsc/netlist.py`: parallel devices are merged, coupling under 1 fF goes to vssa from both nets, and each group of alike units becomes one instance of m = their count, with mult = the count on its devices so that mismatch keeps the spread of the group's sum. In a hand run of one cp transient at ff this ran in 18 s, where the netlist of one subcircuit a unit took 87 s, with the same charge to 6e-4.
 
-| Figure | Value | Run |
-|---|---|---|
-| Size | 730.8 × 272.2 µm, 198,926 µm² (bsc_cp.area_um2) | sign-off of `signoff/bsc_cp.toml` in the CI run at commit 7020cd9 |
-| Wiring capacitance | 24,218 fF (bsc_cp.wiring_fF) | same run |
-| DRC | no error in the kit's KLayout deck or in Magic's full rules | same run |
-| LVS | Netgen match, 225 devices after merging parallel devices | same run |
-| Layout fault | replica_gate_crossed caught by LVS | same run |
+The architecture's targets, read from the extraction with `layout/wiring.py` (wire is ground plus coupling capacitance of a net, without device capacitance):
 
-The first unit's extraction had 1,424 devices and 2,445 coupling capacitors, and it did not pump: its up switch gates pulsed for 157 ps of a 400 ps pulse (CI run at commit 7020cd9), because the segments' source and cascode nodes were buses across the array and the phase drivers tapered by 10 to 12 (`doc/failures/layout.md`).
+| Figure | Target | Drawn | Run |
+|---|---|---|---|
+| Area (bsc_cp.area_um2) | at most 40,000 µm² | PUMP_AREA | CI run |
+| Signal wiring (bsc_cp.wiring_fF) | at most 3,000 fF | 6,271 fF, missed | hand run of `layout/wiring.py` at commit LAYOUT_COMMIT |
+| Wire on vctrl | at most 50 fF | 144.7 fF, missed (68 to vssa, 22 to dump, 14 to vdda) | same |
+| Wire on a phase net | at most 30 fF | 19 to 68 fF, missed by segments 3 to 5 (pg_out5 68, ng_dump5 56) | same |
+| Inner node of a unit | at most 5 fF | 0.78 fF | same |
+| Between switching nets of two segments | under 1 fF | 1.46 fF (pg_dump4 to pg_dump5), missed | same |
+| Between static code and enable lines of two segments | | 4.5 fF (code4 to code5) | same |
+| Script | a few hundred lines | 2,960 lines in six files, missed | |
+
+The switching-net and vctrl targets are missed by two to three times. A unit's gate stubs and pads alone put about 1 fF on each phase net (segment 5: 32 units), the trunks of the larger segments cross the arrays, and the MIM capacitors' vssa plates over the arrays add to every trunk under them (`doc/failures/layout.md`). The first drawing had 249 fF on vctrl, 264 to 363 fF on a phase net and 24.2 pF of wiring on 0.2 mm².
 
 ### Pump alone
 
