@@ -228,7 +228,7 @@ The architecture's targets, read from the extraction with `layout/wiring.py` (wi
 | Figure | Target | Drawn | Run |
 |---|---|---|---|
 | Area (bsc_cp.area_um2) | at most 40,000 µm² | PUMP_AREA | CI run |
-| Signal wiring (bsc_cp.wiring_fF) | at most 3,000 fF | 6,271 fF, missed | hand run of `layout/wiring.py` at commit LAYOUT_COMMIT |
+| Signal wiring (bsc_cp.wiring_fF) | at most 3,000 fF | 6,271 fF, missed | hand run of `layout/wiring.py` at commit 82354cc |
 | Wire on vctrl | at most 50 fF | 144.7 fF, missed (68 to vssa, 22 to dump, 14 to vdda) | same |
 | Wire on a phase net | at most 30 fF | 19 to 68 fF, missed by segments 3 to 5 (pg_out5 68, ng_dump5 56) | same |
 | Inner node of a unit | at most 5 fF | 0.78 fF | same |
