@@ -10,7 +10,7 @@ foreach part {cp_prelude cp_parr cp_narr cp_gen cp_periph} {
 namespace eval cp {
     variable bus_x 16.5
     variable bus_pitch 0.5
-    variable gap 9.0
+    variable gap 8.0
     variable pitch 0.8
     variable channel_order {vdda vbp vbpc ib_dump vbd rep vssa vctrl dump vbn vbnc ib_cp pd ib_amp}
     variable straps {vdda 0.3 vssa 1.6}
@@ -60,6 +60,23 @@ proc cp::put {part x y} {
         }
     }
     return $box
+}
+
+# Labels on one edge of a part not yet placed, from its saved cell
+proc cp::read_edge {part edge} {
+    variable sizes
+    lassign [dict get $sizes $part] x1 y1 x2 y2
+    set found {}
+    dict for {key rects} [read $part] {
+        if {![string match label:* $key]} continue
+        foreach r $rects {
+            lassign $r a b c d
+            if {($edge eq "bottom" && abs($b - $y1) < 0.01) || ($edge eq "top" && abs($d - $y2) < 0.01)} {
+                lappend found [list [string range $key 6 end] $edge {*}$r]
+            }
+        }
+    }
+    return $found
 }
 
 proc cp::edge_pins {part edge} {
@@ -277,7 +294,7 @@ proc cp::top {} {
     device cp_mim80 cap_mim_m3_1 w 80 l 80 wmax 80 lmax 80
     begin bsc_cp
 
-    set n_channel 16
+    set n_channel [llength [lsort -unique [lmap p [concat [read_edge bsc_cp_parr bottom] [read_edge bsc_cp_narr top]] {lindex $p 0}]]]
     lassign [put bsc_cp_gbot $bus_x 0] - - - y
     lassign [put bsc_cp_narr $bus_x [expr {$y + $gap}]] - - array_x2 y
     set channel_y $y
