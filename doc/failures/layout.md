@@ -95,3 +95,6 @@ The array was then redrawn by hand with a unit of two diffusion strips, 7.79 x 3
 - The tool names an extracted net after the schematic only where the match is unique, so the units of a segment keep Magic's names for their inner nets. `bsc/netlist.py` finds units by their inner nets instead.
 - With a subcircuit a unit, the schematic took four times the CPU of the shared-node schematic in the cp deck (87 against 18 s for one transient at ff, without mismatch). The extraction is reduced by merging each group of alike units into one instance of m = their count, with mult = the count on its devices so that mismatch keeps the spread of the group's sum. On the per-unit schematic the merged and the unit-by-unit netlists gave the same charge to 6e-4 (hand runs, ff, without mismatch), and the merged extraction runs at the shared-node schematic's speed.
 - Dummy poly without diffusion extracts as floating nets with capacitors only; they are tied to vssa.
+- An m on a subcircuit call multiplied its devices only where some device line elsewhere in the deck carried an m of its own (a one-device subcircuit called with m=16 gave one device's current in a small deck, and sixteen times that once a device with m=2 was added). The reduced pump always holds such lines, and its static currents at code 63 agreed with the flat extraction within 1% (128.3 and -126.8 uA against 128.0 and -128.0 uA, hand run at ss). The multiplier cannot move onto the devices instead: the tool's pex check then refuses the netlist as an extraction of the pump.
+- The extraction put the replica and dump-node errors at 5.6 and 4.5 mV at tt without mismatch (cp bench, CI run at commit 3b73540), where the schematic reads 3.6 and 1.4 mV. The periphery draws each amplifier's tails and output sink as one device of twice the schematic's width, which LVS accepts as the same total width, and the wider device's narrow-width effect moves its current against the mirrors that set the amplifier's zero output at balance. With those three devices drawn in the schematic's own width the errors came back to 3.66 and 1.39 mV (hand run at tt), but the generator's two-finger device then put its drain column within 0.28 um of the joined source bar (met1.3b, m1.3ab), so that drawing was not kept, and replica_error and dump_error stand in signoff/pending.
+

@@ -377,3 +377,8 @@ The spo bench, with the detector and the filter, spreads by ±10 to ±15 ps betw
 - First attempt (no mismatch): minimum cascodes, six-device bias diodes and the same generator circuit for up and dn took the pump-alone offset from +81 ps to within about ±27 ps at tt, ss and ff.
 - Second attempt (no mismatch): larger last stages and trims of the smallest segments brought every segment's on-times within 4.2 ps at ss, and the faster amplifier mirrors made the replica and dump loops settle, so the loop locks at every corner (6.2, 31.5 and 9.9 ps in the CI run at commit 801ac46). The spo bench still reads 34.8, 24.0 and 20.6 ps against the 20 ps it was to meet first.
 - Third attempt (mismatch): the CI run at commit 801ac46 read σ of 56, 63 and 38 ps at code 8 and 40, 42 and 28 ps at code 63. A local complement in the generators and four times their widths cut the spread of the on-times in two cp samples, but moved the ss offset without mismatch to +47 ps and was not kept. The units' current spread (about 6% a sink at 0.1 V of overdrive) and the generators' timing spread are both left, and static_phase_offset stays in `signoff/pending`.
+
+## Phase generators on the drawn phase nets
+
+The extraction gave segment 1's dn switch gates an on-time 131 ps shorter than its up gates at tt (194 ps at ff, 50 ps at ss; cp bench, CI run at commit 3b73540), where the schematic had them within 5 ps. Segments 0 and 1 had last stages of 0.5/1.2 um, with the dn side's pull-ups trimmed to 0.96 and 0.84 um to match the up side without wire, and their drawn phase nets carry 19 to 26 fF of wire against a few fF of gate. With segment 2's last stages (1/2.4 um) on both, the largest difference is 16.8, 16.9 and 19.3 ps at tt, ss and ff (hand runs on the extraction without mismatch), still over the row's 5 ps at ss.
+
