@@ -76,20 +76,20 @@ analog_pd waits for out_en to have been low for four whole reference cycles, so 
 
 ## Results
 
-Every figure below comes from the schematic: the steering pump is not drawn yet, and every other block is a schematic with estimated wire loads. The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-21 at commit 801ac46 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). For the `iq_spread_*` rows it gives the bound of mean ± 3σ over the samples that lies further from zero. Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
+The pump's figures come from its extraction, in every bench that holds it; every other block is a schematic with estimated wire loads, so the tool's Netlist column reads schematic wherever a schematic takes part. The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-22 at commit 4f78f8f (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). For the `iq_spread_*` and `offset_*` rows it gives the bound of mean ± 3σ over the samples that lies further from zero. Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | ss temp=-40 | Netlist |
 |---|---|---|---|---|---|---|
-| power | at most 25 mW | 16.42 |  |  |  | schematic |
-| lock_transistors_tt | at most 100 ps | 6.202 |  |  |  | schematic |
-| lock_transistors | at most 100 ps | 6.202 | 31.54 | 9.918 |  | schematic |
-| model_agreement | at most 20 % | 3.818 | 8.482 | 2.83 |  | schematic |
-| bandwidth_n12 | 1.5 to 3 MHz | 2.14 | 2.291 | 2.246 |  | schematic |
-| bandwidth_n24 | 1.5 to 3 MHz | 2.212 | 2.375 | 2.494 |  | schematic |
-| phase_margin_n12 | at least 45 deg | 56.37 | 51.07 | 57.61 |  | schematic |
-| phase_margin_n24 | at least 45 deg | 55.78 | 50.1 | 56.17 |  | schematic |
-| lock_time | at most 20 us | 9.52 | 9.72 | 9.32 |  | schematic |
-| lock_time_stretch | at most 10 us | 9.52 | 9.72 | 9.32 |  | schematic |
+| power | at most 25 mW | 16.5 |  |  |  | schematic |
+| lock_transistors_tt | at most 100 ps | 26.72 |  |  |  | schematic |
+| lock_transistors | at most 100 ps | 26.72 | 33.17 | 8.008 |  | schematic |
+| model_agreement | at most 20 % | 5.266 | 10.76 | 2.682 |  | schematic |
+| bandwidth_n12 | 1.5 to 3 MHz | 2.127 | 2.27 | 2.234 |  | schematic |
+| bandwidth_n24 | 1.5 to 3 MHz | 2.197 | 2.353 | 2.479 |  | schematic |
+| phase_margin_n12 | at least 45 deg | 55.56 | 50.22 | 56.84 |  | schematic |
+| phase_margin_n24 | at least 45 deg | 54.96 | 49.25 | 55.34 |  | schematic |
+| lock_time | at most 20 us | 9.54 | 9.72 | 9.32 |  | schematic |
+| lock_time_stretch | at most 10 us | 9.54 | 9.72 | 9.32 |  | schematic |
 | jitter | at most 12 ps |  |  |  |  | no figure |
 | jitter_stretch | at most 9 ps |  |  |  |  | no figure |
 | logic_bench | at most 0 | 0 |  |  |  | configured |
@@ -100,16 +100,16 @@ Every figure below comes from the schematic: the steering pump is not drawn yet,
 | band_cover_low | at most 600 MHz | 363.3 | 256 | 523.8 |  | schematic |
 | band_cover_high | at least 1200 MHz | 1738 | 1351 | 2245 |  | schematic |
 | band_overlap | at least 10 % | 67.73 | 67.27 | 68.13 |  | schematic |
-| static_phase_offset | at most 60 ps | 91.71 | 110.3 | 53.02 |  | schematic |
-| reference_spur | at most -35 dBc | -44.31 | -45.85 | -45.29 |  | schematic |
+| static_phase_offset | at most 60 ps | 157.6 | 176.6 | 110.5 |  | schematic |
+| reference_spur | at most -35 dBc | -42.88 | -44.76 | -43.61 |  | schematic |
 | iq_phase_error | at most 2 deg | 1.132 | 1.433 | 1.062 |  | schematic |
-| loop_correction | at least 100 ps | 250.1 | 232.4 | 264.9 |  | schematic |
-| loop_vctrl_rise | at least 0.5 mV | 14.94 | 18.81 | 12.67 |  | schematic |
-| ten_correction | at least 100 ps | 237.3 | 265.1 | 250.6 |  | schematic |
-| ten_vctrl_rise | at least 0.5 mV | 13.62 | 18.53 | 11.71 |  | schematic |
+| loop_correction | at least 100 ps | 250.4 | 224.4 | 256 |  | schematic |
+| loop_vctrl_rise | at least 0.5 mV | 16.15 | 19.84 | 13.89 |  | schematic |
+| ten_correction | at least 100 ps | 233.6 | 265.1 | 246.8 |  | schematic |
+| ten_vctrl_rise | at least 0.5 mV | 14.98 | 19.4 | 13.3 |  | schematic |
 | ten_count | at most 0 | 0 | 0 | 0 |  | schematic |
 | model_first_late | at most 0 | 0 | 0 | 0 |  | schematic |
-| model_agreement_ten | at most 20 % | 4.582 | 15.69 | 2.992 |  | schematic |
+| model_agreement_ten | at most 20 % | 4.079 | 21.98 | 2.32 |  | schematic |
 | far_up_lag5 | at least 1 | 1 | 1 | 1 |  | schematic |
 | far_dn_lag5 | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_up_lead5 | at most 0 | 0 | 0 | 0 |  | schematic |
@@ -121,17 +121,17 @@ Every figure below comes from the schematic: the steering pump is not drawn yet,
 | far_up_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | far_dn_zero | at most 0 | 0 | 0 | 0 |  | schematic |
 | pfd_reset_width | 200 to 800 ps | 398.5 | 536.5 | 312.6 |  | schematic |
-| bandwidth_low_all_n | at least 1.5 MHz | 2.14 | 2.006 | 2.121 |  | schematic |
-| bandwidth_high_all_n | at most 3 MHz | 2.554 | 2.544 | 2.494 |  | schematic |
-| phase_margin_all_n | at least 45 deg | 52.81 | 48.15 | 56.17 |  | schematic |
+| bandwidth_low_all_n | at least 1.5 MHz | 2.127 | 1.99 | 2.11 |  | schematic |
+| bandwidth_high_all_n | at most 3 MHz | 2.535 | 2.519 | 2.479 |  | schematic |
+| phase_margin_all_n | at least 45 deg | 51.92 | 47.28 | 55.34 |  | schematic |
 | gain_repeats | at most 0 | 0 | 0 | 0 |  | schematic |
-| pump_enable_settling | at most 2 % | 0.141 | 0.045 | 0.258 |  | schematic |
-| pump_power_down | at most 1 uA | 0.0323 | 0.2423 | 0.0068 |  | schematic |
-| offset_spread_c8 | -60 to 60 ps | -192.7 | -219.4 | -121.2 |  | schematic |
-| offset_spread_c63 | -60 to 60 ps | -140.4 | -138.4 | -92.02 |  | schematic |
-| offset_sigma_c8 | at most 15 ps | 56.22 | 62.62 | 37.6 |  | schematic |
-| offset_sigma_c63 | at most 15 ps | 39.72 | 42.12 | 28.22 |  | schematic |
-| dump_error_cost | at most 5 ps | 1.472 | 1.468 | 0.989 |  | schematic |
+| pump_enable_settling | at most 2 % | 0.115 | 0.395 | 0.299 |  | schematic |
+| pump_power_down | at most 1 uA | 0.033 | 0.2541 | 0.0067 |  | schematic |
+| offset_spread_c8 | -60 to 60 ps | -311.1 | -373.6 | -217.1 |  | schematic |
+| offset_spread_c63 | -60 to 60 ps | -170.9 | -213.9 | -124.8 |  | schematic |
+| offset_sigma_c8 | at most 15 ps | 87.93 | 110.9 | 62.24 |  | schematic |
+| offset_sigma_c63 | at most 15 ps | 31.49 | 52.42 | 22.47 |  | schematic |
+| dump_error_cost | at most 5 ps | 1.528 | 1.55 | 1.444 |  | schematic |
 | iq_spread_rise_1200 | -2 to 2 deg | 1.547 | 1.877 | -1.124 |  | schematic |
 | iq_spread_fall_1200 | -2 to 2 deg | 1.626 | 2.058 | 1.508 |  | schematic |
 | iq_spread_riseb_1200 | -2 to 2 deg | -1.751 | -2.26 | -1.465 |  | schematic |
@@ -148,7 +148,7 @@ Every figure below comes from the schematic: the steering pump is not drawn yet,
 | bypass_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
 | reset_sequence_runts | at most 0 | 0 | 0 | 0 |  | schematic |
 | reset_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
-| pd_current | at most 10 uA | 0.3211 | 6.776 | 0.04729 |  | schematic |
+| pd_current | at most 10 uA | 0.3218 | 6.789 | 0.04725 |  | schematic |
 | vco_chord_ratio_slow_cold_min | at least 0.79 |  |  |  | 0.8439 | schematic |
 | vco_chord_ratio_slow_cold_max | at most 1.42 |  |  |  | 1.138 | schematic |
 | vco_foot_margin_slow_cold | at least 50 mV |  |  |  | 145.6 | schematic |
@@ -161,21 +161,21 @@ The model bench fits every block at the corner, then runs the logic around the m
 
 | N | tt: band, code, vlock (V), BW (MHz), PM (deg) | ss: band, code, vlock (V), BW (MHz), PM (deg) | ff: band, code, vlock (V), BW (MHz), PM (deg) |
 |---|---|---|---|
-| 12 | 4, 25, 0.797, 2.03, 57.3 | 8, 25, 0.661, 2.05, 53.8 | 0, 25, 0.831, 2.16, 58.1 |
-| 13 | 5, 29, 0.773, 2.36, 54.5 | 8, 27, 0.859, 1.80, 56.4 | 1, 27, 0.797, 2.34, 57.1 |
-| 14 | 6, 25, 0.726, 2.09, 56.8 | 9, 25, 0.794, 1.83, 56.1 | 2, 25, 0.753, 2.20, 57.9 |
-| 15 | 7, 27, 0.665, 2.46, 53.7 | 10, 27, 0.733, 2.00, 54.3 | 3, 25, 0.708, 2.24, 57.7 |
-| 16 | 7, 27, 0.828, 2.14, 56.4 | 11, 25, 0.665, 2.01, 54.2 | 3, 27, 0.882, 2.09, 58.5 |
-| 17 | 8, 25, 0.756, 2.03, 57.2 | 11, 29, 0.814, 2.06, 53.6 | 4, 27, 0.799, 2.31, 57.3 |
-| 18 | 9, 27, 0.671, 2.42, 54.0 | 12, 27, 0.717, 1.93, 55.0 | 5, 25, 0.728, 2.21, 57.9 |
-| 19 | 9, 29, 0.809, 2.28, 55.2 | 12, 29, 0.862, 1.79, 56.6 | 5, 27, 0.874, 2.09, 58.4 |
-| 20 | 10, 29, 0.720, 2.34, 54.7 | 13, 29, 0.765, 1.99, 54.5 | 6, 27, 0.778, 2.33, 57.2 |
-| 21 | 10, 29, 0.850, 2.24, 55.6 | 14, 29, 0.658, 2.15, 52.6 | 6, 27, 0.916, 2.04, 58.7 |
-| 22 | 11, 27, 0.747, 2.16, 56.2 | 14, 31, 0.783, 2.02, 54.1 | 7, 27, 0.800, 2.28, 57.5 |
-| 23 | 11, 29, 0.868, 2.05, 57.1 | 15, 31, 0.680, 2.28, 51.2 | 8, 27, 0.702, 2.34, 57.2 |
-| 24 | 12, 27, 0.747, 2.09, 56.8 | 15, 34, 0.799, 2.12, 52.9 | 8, 29, 0.817, 2.40, 56.8 |
+| 12 | 4, 25, 0.797, 2.13, 55.6 | 8, 25, 0.661, 2.27, 50.2 | 0, 25, 0.831, 2.23, 56.8 |
+| 13 | 5, 29, 0.773, 2.48, 52.5 | 8, 27, 0.859, 2.01, 53.3 | 1, 27, 0.797, 2.42, 55.7 |
+| 14 | 6, 25, 0.726, 2.19, 55.0 | 9, 25, 0.794, 2.04, 52.9 | 2, 25, 0.753, 2.27, 56.6 |
+| 15 | 7, 25, 0.665, 2.40, 53.2 | 10, 27, 0.733, 2.22, 50.8 | 3, 25, 0.708, 2.31, 56.4 |
+| 16 | 7, 27, 0.828, 2.24, 54.6 | 11, 25, 0.665, 2.23, 50.7 | 3, 27, 0.882, 2.16, 57.3 |
+| 17 | 8, 25, 0.756, 2.13, 55.5 | 11, 29, 0.814, 2.29, 50.0 | 4, 25, 0.799, 2.22, 56.9 |
+| 18 | 9, 27, 0.671, 2.53, 51.9 | 12, 27, 0.717, 2.15, 51.6 | 5, 25, 0.728, 2.28, 56.6 |
+| 19 | 9, 29, 0.809, 2.39, 53.3 | 12, 29, 0.862, 1.99, 53.4 | 5, 27, 0.874, 2.16, 57.2 |
+| 20 | 10, 29, 0.720, 2.45, 52.7 | 13, 29, 0.765, 2.20, 51.0 | 6, 27, 0.778, 2.40, 55.8 |
+| 21 | 10, 29, 0.850, 2.35, 53.6 | 14, 27, 0.658, 2.24, 50.5 | 6, 27, 0.916, 2.11, 57.5 |
+| 22 | 11, 27, 0.747, 2.26, 54.4 | 14, 31, 0.783, 2.24, 50.6 | 7, 27, 0.800, 2.35, 56.2 |
+| 23 | 11, 29, 0.868, 2.15, 55.4 | 15, 31, 0.680, 2.52, 47.3 | 8, 25, 0.702, 2.25, 56.8 |
+| 24 | 12, 27, 0.747, 2.20, 55.0 | 15, 34, 0.799, 2.35, 49.2 | 8, 29, 0.817, 2.48, 55.3 |
 
-Lock from enable took 8.84 to 9.52 µs at tt, 9.00 to 9.76 µs at ss and 8.84 to 9.34 µs at ff over N = 12 to 24 (same run), with the BAND window of 28 cycles and the GAIN window of 64 cycles. Before the shorter windows the worst over every N was 17.54, 18.00 and 17.46 µs (hand runs of the logic around the parameters fitted at each corner). With the old windows the CI run at commit dd3d3a9 read 1.774 to 2.103 MHz and at least 56.7° at tt, 1.668 to 1.914 MHz and 55.3° at ss, and 1.880 to 2.256 MHz and 57.6° at ff; the shorter GAIN window moves the code by about 7% a count, and CALK was raised from 169 to 186 so that every count the windows allow keeps the bandwidth within 1.67 to 2.62 MHz and the margin above 50.8° (`doc/failures/model.md`).
+Lock from enable took 8.86 to 9.54 µs at tt, 9.00 to 9.72 µs at ss and 8.84 to 9.32 µs at ff over N = 12 to 24 (same run), with the BAND window of 28 cycles and the GAIN window of 64 cycles. Before the shorter windows the worst over every N was 17.54, 18.00 and 17.46 µs (hand runs of the logic around the parameters fitted at each corner). With the old windows the CI run at commit dd3d3a9 read 1.774 to 2.103 MHz and at least 56.7° at tt, 1.668 to 1.914 MHz and 55.3° at ss, and 1.880 to 2.256 MHz and 57.6° at ff; the shorter GAIN window moves the code by about 7% a count, and CALK was raised from 169 to 186 so that every count the windows allow keeps the bandwidth within 1.67 to 2.62 MHz and the margin above 50.8° (`doc/failures/model.md`).
 
 ### Loop on transistors
 
@@ -183,11 +183,11 @@ The loop bench (CI run) fits the blocks at the corner, runs the settling run at 
 
 | Corner | Band | Code | vlock (V) | K_vco (MHz/V) | Cycles 31 to 40 (ps) | Correction, settling / ten cycles (ps) | Model error, settling / ten cycles (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12 | 24 | 0.747 | 442 | 6.2 | 250 / 237 | 3.8 / 4.6 | 16.42 |
-| ss | 15 | 33 | 0.794 | 393 | 31.5 | 232 / 265 | 8.5 / 15.7 | 12.98 |
-| ff | 8 | 20 | 0.810 | 428 | 9.9 | 265 / 251 | 2.8 / 3.0 | 21.80 |
+| tt | 12 | 24 | 0.747 | 442 | 26.7 | 250 / 234 | 5.3 / 4.1 | 16.50 |
+| ss | 15 | 33 | 0.794 | 398 | 33.2 | 224 / 265 | 10.8 / 22.0 | 13.06 |
+| ff | 8 | 20 | 0.810 | 424 | 8.0 | 256 / 247 | 2.7 / 2.3 | 21.88 |
 
-Every feedback period of the ten cycles held the ratio in force at every corner. With the steering pump the settling run's error fell from 5.7, 47.7 and 20.2 ps (CI run at commit 7020cd9) and the power from 18.28, 14.75 and 23.80 mW. The pump no longer has the first unit's parking-tap divider and followers; the power was not broken down by block in this run. Against the CI run at commit dd3d3a9 the figures moved with the resized divide-by-two, converters and ring buffer, which slowed the ring by 2% and moved the lock point at tt to band 12 (3.4, 49.3 and 21.5 ps, 19.20, 14.58 and 23.79 mW before); running the two parts in two processes left every figure equal to the last digit at tt and to the table's digits at ss and ff (`signoff sim` of the loop bench before the resize). The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does (`doc/failures/loop.md`). The settling run's phase error is mostly the pump's own static offset (see below).
+Every feedback period of the ten cycles held the ratio in force at every corner. With the extracted pump in place of its schematic (CI run at commit 801ac46: 6.2, 31.5 and 9.9 ps, model error 3.8 / 4.6, 8.5 / 15.7 and 2.8 / 3.0%, 16.42, 12.98 and 21.80 mW) the settling run's error rose to 26.7 ps at tt and 33.2 ps at ss and fell to 8.0 ps at ff, mostly with the pump's own larger offset on the extraction (see the pump alone, below). Over the ten cycles at ss the transistors swing further than the model's replay after the kick (−610 to −315 ps against −527 to −182 ps in cycles 5 to 9), so model_agreement_ten reads 22.0% against its 20% and stands in `signoff/pending`; the model's pump takes the fitted unit currents and does not hold the extracted pump's response to long pulses yet. The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does (`doc/failures/loop.md`).
 
 The whole 40-cycle transistor run (`python3 benches/loop.py --stage full`, the command behind `make loop-full`, by hand, outside CI) read 4.4, 46.0 and 58.5 ps at tt, ss and ff over cycles 31 to 40, with corrections of 218, 198 and 220 ps and no count error. These runs were made before the detector's redesign (ss) and before the divide-by-two's resize (all three), and were not repeated. `doc/failures/loop.md` has this table and the runs on earlier blocks.
 
@@ -197,11 +197,11 @@ The spo and spur benches (CI run, 10 mismatch samples a corner) put detector, pu
 
 | Corner | Offset, code 8 (ps) | Offset, code 63 (ps) | σ code 8 / 63 (ps) | Spur, code 8 (dBc) | Spur, code 63 (dBc) |
 |---|---|---|---|---|---|
-| tt | −91.7 | −69.9 | 56.2 / 39.7 | −61.4 | −44.3 |
-| ss | −110.3 | −71.9 | 62.6 / 42.1 | −63.1 | −45.9 |
-| ff | −53.0 | −43.9 | 37.6 / 28.2 | −62.3 | −45.3 |
+| tt | −157.6 | −119.6 | 87.9 / 31.5 | −58.5 | −42.9 |
+| ss | −176.6 | −122.6 | 110.9 / 52.4 | −60.5 | −44.8 |
+| ff | −110.5 | −87.2 | 62.2 / 22.5 | −58.8 | −43.6 |
 
-Each offset is the sample of largest |offset| over 0.5, 0.85 and 1.2 V, and σ is over the ten samples. Without mismatch the steering unit reads 34.8, 24.0 and 20.6 ps at tt, ss and ff (hand runs of the spo bench at commit 801ac46), and the spur improved by about 6 dB on the first unit (−38 dBc). Under mismatch the offset spreads by σ of 28 to 63 ps against the 15 ps of the offset budget, so static_phase_offset and the four `offset_*` rows stand in `signoff/pending`. The detector's skew term lies between −12.0 and +17.8 ps, so the spread is the pump's: each segment's up and dn switch-gate on-times and the up and dn currents of a code move apart by tens of ps and a few percent under mismatch (`doc/failures/pump.md`). The spo_dump bench moves the dump amplifier's offset by about 3 mV each way and reads a change of 1.5, 1.5 and 1.0 ps at tt, ss and ff.
+Each offset is the sample of largest |offset| over 0.5, 0.85 and 1.2 V, and σ is over the ten samples; a zero-charge phase beyond the ±200 ps points is extrapolated from the two outer points on its side, and the bench says so. On the pump's schematic the CI run at commit 801ac46 read −91.7, −110.3 and −53.0 ps at code 8, −69.9, −71.9 and −43.9 ps at code 63, σ of 56.2 / 39.7, 62.6 / 42.1 and 37.6 / 28.2 ps, and −44.3, −45.9 and −45.3 dBc. On the extraction the spread at code 8 rose by 40 to 75%, with the pump's own offset without mismatch about twice the schematic's, and the spur lost about 1.5 dB and stays within its −35 dBc. static_phase_offset and the four `offset_*` rows stand in `signoff/pending`. The spo_dump bench, which finds the dump amplifier's input pair in the extraction by its nets, moves its offset by about 3 mV each way and reads a change of 1.44 to 1.55 ps.
 
 ### I/Q error
 
@@ -221,16 +221,16 @@ The pump is drawn by Magic Tcl from the kit's device generators and from kit lay
 
 ![pump layout](doc/img/bsc_cp_layout.png)
 
-The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of `make layout`. `make extracted` runs the tool's extraction and reduces it for simulation with `bsc/netlist.py`: parallel devices are merged, coupling under 1 fF goes to vssa from both nets, and each group of alike units becomes one instance of m = their count, with mult = the count on its devices so that mismatch keeps the spread of the group's sum. In a hand run of one cp transient at ff this ran in 18 s, where the netlist of one subcircuit a unit took 87 s, with the same charge to 6e-4.
+The plot is made by `make layout-plot` (`layout/plot_layout.py`) from the GDS of `make layout`. `make extracted` runs the tool's extraction and reduces it for simulation with `bsc/netlist.py`: parallel devices are merged, coupling under 1 fF goes to vssa from both nets, and each group of alike units becomes one instance of m = their count, with mult = the count on its devices so that mismatch keeps the spread of the group's sum. In hand runs of one cp transient at ff on the schematic, the merged netlist ran in 18 s and the netlist of one subcircuit a unit in 87 s, with the same charge to 6e-4.
 
 The architecture's targets, read from the extraction with `layout/wiring.py` (wire is ground plus coupling capacitance of a net, without device capacitance):
 
 | Figure | Target | Drawn | Run |
 |---|---|---|---|
-| Area (bsc_cp.area_um2) | at most 40,000 µm² | PUMP_AREA | CI run |
-| Signal wiring (bsc_cp.wiring_fF) | at most 3,000 fF | 6,271 fF, missed | hand run of `layout/wiring.py` at commit 82354cc |
-| Wire on vctrl | at most 50 fF | 144.7 fF, missed (68 to vssa, 22 to dump, 14 to vdda) | same |
-| Wire on a phase net | at most 30 fF | 19 to 68 fF, missed by segments 3 to 5 (pg_out5 68, ng_dump5 56) | same |
+| Area (bsc_cp.area_um2) | at most 40,000 µm² | 37,349 µm² (170.4 × 219.2 µm) | CI run at commit 4f78f8f |
+| Signal wiring (bsc_cp.wiring_fF) | at most 3,000 fF | 6,874 fF, missed | same run |
+| Wire on vctrl | at most 50 fF | 144.6 fF, missed (68 to vssa, 22 to dump, 14 to vdda) | `layout/wiring.py` on the extraction at commit 4f78f8f |
+| Wire on a phase net | at most 30 fF | 7 to 68 fF, missed by segments 3 to 5 (pg_out5 68, ng_dump5 56) | same |
 | Inner node of a unit | at most 5 fF | 0.78 fF | same |
 | Between switching nets of two segments | under 1 fF | 1.46 fF (pg_dump4 to pg_dump5), missed | same |
 | Between static code and enable lines of two segments | | 4.5 fF (code4 to code5) | same |
@@ -242,40 +242,46 @@ The switching-net and vctrl targets are missed by two to three times. A unit's g
 
 The cp bench (`benches/cp.py`) drives the pump from a copy of the detector's output stage with equal up and dn pulses of the detector's overlap at the corner (400, 540 and 310 ps), holds vctrl at 0.5, 0.85 and 1.2 V, and reads the net charge per cycle at codes 8 and 63 from a charge meter after 12 settling cycles. Before the transients it sweeps the held vctrl with the pump idle and prints the largest replica and dump-node errors, and it prints each segment's up and dn switch-gate on-times at half supply.
 
-| Figure (schematic, cp bench) | tt | ss | ff |
-|---|---|---|---|
-| Offset without mismatch, largest of six cases | 24.2 ps | 19.4 ps | 14.2 ps |
-| Offset, 10 mismatch samples (pump_offset, at most 60 ps) | 31.9 to 99.8 ps | | |
-| Replica − vctrl, largest (at most 5 mV) | 3.6 mV | 4.3 mV | 2.8 mV |
-| Dump node − vctrl, largest (at most 2 mV) | 1.4 mV | 1.7 mV | 1.1 mV |
-| Up − dn on-time, largest segment (at most 5 ps at ss) | 4.0 ps | 4.2 ps | 7.8 ps |
-| Pump supply, idle at 0.85 V, codes 8 / 24 / 63 | 0.21 / 0.25 / 0.35 mA | 0.17 / 0.20 / 0.28 mA | 0.26 / 0.31 / 0.44 mA |
+| Figure (cp bench) | Netlist | tt | ss | ff |
+|---|---|---|---|---|
+| Offset without mismatch, largest of six cases | extraction | 45.4 ps | 37.3 ps | 33.3 ps |
+| | schematic | 24.2 ps | 19.4 ps | 14.2 ps |
+| Offset, 10 mismatch samples (pump_offset, at most 60 ps) | extraction | 38.2 to 110.0 ps | | |
+| | schematic | 31.9 to 99.8 ps | | |
+| Replica − vctrl, largest (at most 5 mV) | extraction | 5.6 mV | 4.8 mV | 6.3 mV |
+| | schematic | 3.6 mV | 4.3 mV | 2.8 mV |
+| Dump node − vctrl, largest (at most 2 mV) | extraction | 4.5 mV | 4.0 mV | 4.9 mV |
+| | schematic | 1.4 mV | 1.7 mV | 1.1 mV |
+| Up − dn on-time, largest segment (at most 5 ps at ss) | extraction | 16.5 ps | 16.6 ps | 18.7 ps |
+| | schematic | 4.0 ps | 4.2 ps | 7.8 ps |
+| Shortest switch-gate pulse, of 400, 540 and 310 ps | extraction | 569 ps | 772 ps | 420 ps |
+| Pump supply, idle at 0.85 V, codes 8 / 24 / 63 | schematic | 0.21 / 0.25 / 0.35 mA | 0.17 / 0.20 / 0.28 mA | 0.26 / 0.31 / 0.44 mA |
 
-The cp figures are from the sign-off of `signoff/bsc_cp.toml` in the CI run at commit 801ac46, which takes pump_offset's samples at tt only. The supply current is the pump's own, from an operating point of the schematic with bsc_bias's currents supplied apart (a hand run of a scratch deck, not committed). The tool judges an analog block's rows after extraction, so until the steering unit is drawn the rows of `signoff/bsc_cp.toml` stand in `signoff/pending`, met or not. Under mismatch the up and dn on-times of a segment and the up and dn currents of a code spread far more than without it (`doc/failures/pump.md`), so pump_offset misses its 60 ps in five of the ten samples.
+The extraction's figures are from the sign-off of `signoff/bsc_cp.toml` in the CI run at commit 4f78f8f, the schematic's from the CI run at commit 801ac46; the tool takes pump_offset's samples at tt only. The supply current is the pump's own, from an operating point of the schematic with bsc_bias's currents supplied apart (a hand run of a scratch deck, not committed). Every switch gate pulses for longer than its input pulse, because the make-before-break overlap of the generators adds about 170 ps at tt and 250 ps at ss on the drawn nets. Without mismatch the extraction reads about twice the schematic's offset, for a reason not found yet: generators of twice the width in a copy of the extracted netlist left the offset at ss as it was (`doc/design_review.rst`, L8). The replica and dump-node errors rose because the periphery draws the amplifiers' tails and output sink as one device of twice the schematic's width, whose narrow-width effect moves the amplifiers' balance (`doc/failures/layout.md`). The on-time difference fell from 131 ps to 16.5 ps at tt when segments 0 and 1 got segment 2's last stages for their drawn nets (`doc/failures/pump.md`). Each of these rows stands in `signoff/pending` with its figures.
 
 ### CPU time of the last CI run
 
-CPU-minutes by bench and corner in the CI run at commit 801ac46, from the bench logs (`benches/cpu_table.py`):
+CPU-minutes by bench and corner in the CI run at commit 4f78f8f, from the bench logs (`benches/cpu_table.py`):
 
 | bench (signoff/bigstrobeclock.toml) | tt | ss | ff | ss at −40 °C | total |
 |---|---|---|---|---|---|
-| loop | 17.2 | 15.8 | 19.4 | | 52.4 |
-| model | 3.8 | 3.9 | 4.3 | | 11.9 |
-| spo | 48.9 | 40.1 | 45.6 | | 134.6 |
-| spo_dump | 1.9 | 1.8 | 2.4 | | 6.1 |
-| spur | 17.3 | 16.6 | 17.4 | | 51.2 |
-| iq | 4.2 | 4.4 | 5.1 | | 13.6 |
-| vco | 2.3 | 2.0 | 2.6 | 2.2 | 9.1 |
-| sequences | 0.9 | 0.9 | 1.4 | | 3.1 |
-| cpen | 0.8 | 0.8 | 0.9 | | 2.5 |
+| loop | 16.9 | 15.3 | 18.7 | | 50.9 |
+| model | 3.8 | 3.9 | 4.5 | | 12.2 |
+| spo | 46.8 | 40.9 | 44.5 | | 132.2 |
+| spo_dump | 2.3 | 2.1 | 2.5 | | 6.9 |
+| spur | 15.5 | 12.8 | 17.9 | | 46.2 |
+| iq | 4.3 | 4.2 | 4.7 | | 13.2 |
+| vco | 2.5 | 2.1 | 2.5 | 2.0 | 9.0 |
+| sequences | 1.0 | 0.9 | 1.4 | | 3.3 |
+| cpen | 1.1 | 1.0 | 1.2 | | 3.3 |
 
 | bench (signoff/bsc_cp.toml) | tt | ss | ff | total |
 |---|---|---|---|---|
-| cp | 31.5 | 2.7 | 3.1 | 37.2 |
+| cp | 33.0 | 2.7 | 3.2 | 38.9 |
 
-The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 50 minutes of wall time: the pump's configuration 20 minutes and the whole IP's 47, with 42 minutes in its rows and 6 in its three fault runs, all three caught. The benches took about 324 CPU-minutes in the whole IP and 37 in the pump's configuration, within the plan's 400 CPU-minutes and 60 minutes. The spo bench doubled (75 CPU-minutes in the CI run at commit 7020cd9), because its transients now settle for 12 cycles and the steering pump is slower to simulate, and the spur bench grew from 39 to 51 CPU-minutes on the same decks. The iq, vco and model benches took less than in the last run on the same circuits, so the machine's load moves a bench's CPU time by up to a factor of two. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs.
+The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 47 minutes of wall time: the pump's configuration 22 minutes (its drawing, extraction, DRC, LVS and pex checks about a minute, its layout fault 19 s) and the whole IP's 46. The benches took about 277 CPU-minutes in the whole IP and 39 in the pump's configuration, within the plan's 400 CPU-minutes and 60 minutes. The pump's benches run on its extraction at about the schematic's CPU, because `make extracted` merges each group of alike units into one instance; a netlist of one subcircuit a unit took four times as long. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs.
 
-Both configurations ended SIGNOFF OPEN: every row they failed is listed in `signoff/pending` (static_phase_offset, the four `offset_*` rows, four `iq_spread_*` rows at ss and one at tt, jitter and the three flow rows of the whole IP, and the pump configuration's spec check, whose rows the tool judges after extraction only), and `.ci/run` exited 0.
+Both configurations ended SIGNOFF OPEN: every row they failed is listed in `signoff/pending` (static_phase_offset, the four `offset_*` rows, model_agreement_ten at ss, four `iq_spread_*` rows at ss and one at tt, jitter and the three flow rows of the whole IP, and the pump's pump_offset, replica_error, dump_error and ontime_difference on its extraction), the pump's layout fault (crep_on_dump, caught by LVS) and the three faults of the whole IP were caught, and `.ci/run` exited 0.
 
 ## Set-up and commands
 
@@ -293,8 +299,10 @@ make setup test     # pytest, both sign-off runs at once, the pending list and t
 | `make test` | both sign-off configurations at the same time, each with its own share of the cores and its report folder under `reports/`; exits non-zero if either run fails |
 | `make vco`, `make pfd` | one bench at tt |
 | `make tuning` | the vco bench at tt and `doc/img/tuning_tt.png` |
-| `make layout` | the first pump unit's layout from `layout/bsc_cp.tcl` into `build/gds/bsc_cp.gds` (Magic, about 10 s) |
-| `make cp` | the pump alone (cp bench) at tt on its schematic |
+| `make layout` | the pump's layout from `layout/bsc_cp.tcl` into `build/gds/bsc_cp.gds` (Magic, about 10 s) |
+| `make extracted` | the tool's extraction of the pump and its reduction for simulation into `build/extracted/bsc_cp_merged.spice`; `make test` runs it first |
+| `python3 layout/wiring.py build/extracted/bsc_cp.spice` | the wire capacitance of vctrl, of each phase net and between segments, against the floorplan's targets |
+| `make cp` | the pump alone (cp bench) at tt on its extraction |
 | `make layout-plot` | `doc/img/bsc_cp_layout.png` from the GDS (`layout/plot_layout.py`, KLayout's Python module of `$PYTHON_EXE`) |
 | `make loop-full CORNER=ss` | the whole 40-cycle transistor loop at one corner, outside sign-off, and its plot |
 | `python3 benches/loop.py --stage model --corner tt --dir FOLDER` | the model bench by hand: block fits, then the logic around the model at every N |
