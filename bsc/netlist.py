@@ -195,7 +195,7 @@ def merge_units(text, ground="vssa"):
     merged = {unit for members in groups.values() if len(members) > 1 for unit in members}
 
     # capacitors of merged units, by unit and local net pair
-    unit_caps = {}
+    unit_caps, loose = {}, []
     for first, second, value in capacitors:
         ends = [owner.get(net) if INNER_NET.match(net) else None for net in (first, second)]
         if ends[0] is not None and ends[1] is not None and ends[0] != ends[1]:
@@ -209,8 +209,7 @@ def merge_units(text, ground="vssa"):
                 unit_caps.setdefault(unit, {})
                 unit_caps[unit][pair] = unit_caps[unit].get(pair, 0.0) + value
             else:
-                kept.insert(len(kept) - 1 if kept and kept[-1].lower().startswith(".ends") else len(kept),
-                            f"Cu{len(kept)} {a} {b} {value:.6g}")
+                loose.append(f"Cu{len(loose)} {a} {b} {value:.6g}")
 
     subcircuits, instances = [], []
     for number, (shape, members) in enumerate(sorted((s, m) for s, m in groups.items() if len(m) > 1)):
@@ -234,12 +233,11 @@ def merge_units(text, ground="vssa"):
                             source_side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[junction] if swapped else junction
                             sums[junction] += number_of(values[source_side], line)
                         break
-            copies = sum(1 for k in shape if k == key)
+            if shape.count(key) > 1:
+                raise NetlistError(f"a unit of {name} holds two alike devices on the same nets")
             junctions = " ".join(f"{j}={sums[j] / count:.6g}" for j in JUNCTIONS)
             multiplier = f"m={fingers} mult={int(fingers) * count}" if fingers != "1" else f"mult={count}"
             body.append(f"X{position} {drain} {gate} {source} {bulk} {model} {junctions} w={width} l={length} {multiplier}")
-            if copies > 1:
-                raise NetlistError(f"a unit of {name} holds two alike devices on the same nets")
         pairs = sorted({pair for unit in members for pair in unit_caps.get(unit, {})})
         for position, pair in enumerate(pairs):
             value = sum(unit_caps.get(unit, {}).get(pair, 0.0) for unit in members) / count
@@ -261,6 +259,7 @@ def merge_units(text, ground="vssa"):
                 nets, values, _ = devices[index]
                 params = " ".join(f"{key}={value}" for key, value in values.items())
                 out.append(f"Xf{index} {' '.join(nets)} {params}")
+            out.extend(loose)
         else:
             out.append(line)
     return "\n".join(out) + "\n"

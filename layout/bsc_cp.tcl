@@ -33,37 +33,8 @@ proc cp::land {kind x y} {
     if {$kind == 3} {rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]}
 }
 
-# Places a part with its bounding box's lower-left corner at (x, y), and records its pins in the top
-# cell's coordinates with the edge each one touches.
-proc cp::put {part x y} {
-    variable placed
-    variable pins
-    variable sizes
-    lassign [dict get $sizes $part] x1 y1 x2 y2
-    place $part [expr {$x - $x1}] [expr {$y - $y1}]
-    set box [list $x $y [expr {$x + $x2 - $x1}] [expr {$y + $y2 - $y1}]]
-    dict set placed $part $box
-    lassign $box bx1 by1 bx2 by2
-    dict for {key rects} [read $part] {
-        if {![string match label:* $key]} continue
-        set net [string range $key 6 end]
-        foreach r $rects {
-            lassign $r a b c d
-            set r [list [expr {$a - $x1 + $x}] [expr {$b - $y1 + $y}] [expr {$c - $x1 + $x}] [expr {$d - $y1 + $y}]]
-            lassign $r a b c d
-            set edge inner
-            if {abs($b - $by1) < 0.01} {set edge bottom}
-            if {abs($d - $by2) < 0.01} {set edge top}
-            if {abs($a - $bx1) < 0.01} {set edge left}
-            if {abs($c - $bx2) < 0.01} {set edge right}
-            dict lappend pins $part [list $net $edge {*}$r]
-        }
-    }
-    return $box
-}
-
-# Labels on one edge of a part not yet placed, from its saved cell
-proc cp::read_edge {part edge} {
+# A part's labels in its own coordinates, each with the edge of its bounding box that it touches
+proc cp::labels {part} {
     variable sizes
     lassign [dict get $sizes $part] x1 y1 x2 y2
     set found {}
@@ -71,12 +42,34 @@ proc cp::read_edge {part edge} {
         if {![string match label:* $key]} continue
         foreach r $rects {
             lassign $r a b c d
-            if {($edge eq "bottom" && abs($b - $y1) < 0.01) || ($edge eq "top" && abs($d - $y2) < 0.01)} {
-                lappend found [list [string range $key 6 end] $edge {*}$r]
-            }
+            set edge inner
+            if {abs($b - $y1) < 0.01} {set edge bottom}
+            if {abs($d - $y2) < 0.01} {set edge top}
+            if {abs($a - $x1) < 0.01} {set edge left}
+            if {abs($c - $x2) < 0.01} {set edge right}
+            lappend found [list [string range $key 6 end] $edge {*}$r]
         }
     }
     return $found
+}
+
+# Places a part with its bounding box's lower-left corner at (x, y), and records its pins in the top
+# cell's coordinates.
+proc cp::put {part x y} {
+    variable placed
+    variable pins
+    variable sizes
+    lassign [dict get $sizes $part] x1 y1 x2 y2
+    place $part [expr {$x - $x1}] [expr {$y - $y1}]
+    set dx [expr {$x - $x1}]
+    set dy [expr {$y - $y1}]
+    foreach p [labels $part] {
+        lassign $p net edge a b c d
+        dict lappend pins $part [list $net $edge [expr {$a + $dx}] [expr {$b + $dy}] [expr {$c + $dx}] [expr {$d + $dy}]]
+    }
+    set box [list $x $y [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    dict set placed $part $box
+    return $box
 }
 
 proc cp::edge_pins {part edge} {
@@ -294,7 +287,8 @@ proc cp::top {} {
     device cp_mim80 cap_mim_m3_1 w 80 l 80 wmax 80 lmax 80
     begin bsc_cp
 
-    set n_channel [llength [lsort -unique [lmap p [concat [read_edge bsc_cp_parr bottom] [read_edge bsc_cp_narr top]] {lindex $p 0}]]]
+    set facing [concat [lsearch -all -inline -index 1 [labels bsc_cp_parr] bottom] [lsearch -all -inline -index 1 [labels bsc_cp_narr] top]]
+    set n_channel [llength [lsort -unique [lmap p $facing {lindex $p 0}]]]
     lassign [put bsc_cp_gbot $bus_x 0] - - - y
     lassign [put bsc_cp_narr $bus_x [expr {$y + $gap}]] - - array_x2 y
     set channel_y $y

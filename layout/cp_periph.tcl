@@ -3,15 +3,6 @@ namespace eval cp {
     variable ring_width 0.53
 }
 
-# After the kit's generator has run, load alone leaves the last generated device as the edit
-# cell, so the new cell is made the edit cell by selecting it.
-proc cp::edit_cell {cell} {
-    begin $cell
-    select top cell
-    edit
-    select clear
-}
-
 # DEVICE GEOMETRY
 # Terminal positions of one generated transistor, relative to its origin. s is +1 when its gate
 # contacts face up (the channel above) and -1 when they face down.
@@ -119,9 +110,9 @@ proc cp::lean_strip {source name geo} {
         if {$xc ni $centres} {lappend centres $xc}
     }
     set spans [lean_li $geo $centres]
-    edit_cell $source
+    begin $source
     flatten $name
-    edit_cell $name
+    begin $name
     foreach c $centres span $spans {
         lassign $span y1 y2
         box [u [expr {$c - 0.2}]] [u $y1] [u [expr {$c + 0.2}]] [u $y2]
@@ -379,7 +370,7 @@ proc cp::block {cell rows ports} {
     set height [expr {$y + 0.6 + $ring_width}]
 
     # DRAWING
-    edit_cell $cell
+    begin $cell
 
     # devices and their own wiring
     for {set i 0} {$i < $nrows} {incr i} {
@@ -676,7 +667,7 @@ proc cp::periph {} {
     set amp_geo [read bsc_cp_amp]
     set bias_geo [read bsc_cp_pbias]
     set mim [read periph_mim20]
-    edit_cell bsc_cp_periph
+    begin bsc_cp_periph
 
     set trunks {vdda 1.4 vbn 2.2 vbd 3.0 vctrl 4.2}
     set xb 4.9
