@@ -411,7 +411,7 @@ now judged on the steering unit's drawing. Where a case still stands in
        drawing), and a unit cannot swing its node within a pulse.
      - critical
      - One subcircuit a unit in the schematic, and a unit with its own inner
-       nodes in the layout; the largest inner node carries 0.78 fF of wire.
+       nodes in the layout; the largest inner node carries 1.43 fF of wire.
      - LVS of the whole pump; ``layout/wiring.py`` on the extraction; the cp
        bench's current check on the extraction.
    * - L5

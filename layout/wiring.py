@@ -7,20 +7,42 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bsc.netlist import NetlistError, joined_lines, number_of  # noqa: E402
+from bsc.netlist import INNER_NET, NetlistError, joined_lines, number_of  # noqa: E402
 
 SEGMENT_NET = re.compile(r"^(?:(?:pp|pq|px|py|qp|qq|qx|qy)(?:_s|_d1|_d2)?|e|eb|en_x|codeb|code|pg_out|pg_dump|ng_out|ng_dump)(\d)$")
 # Code and enable lines hold still while the pump runs, so their coupling is counted apart
 STATIC_NET = re.compile(r"^(?:e|eb|en_x|codeb|code)\d$")
-UNIT_NET = re.compile(r"^x[pn]u(\d)_\d+_[a-z]$")
-INNER_NET = re.compile(r"^x(?:[pn]u\d_\d+|pmaster|prep|pdib|pdmaster|ppush|pref|nmaster|nrep|ndmaster|nsink|nref|nppull)\d*_[a-z]$")
 PHASES = ("pg_out", "pg_dump", "ng_out", "ng_dump")
 TARGETS = {"vctrl_fF": 50, "phase_fF": 30, "inner_fF": 5, "between_segments_fF": 1, "wiring_fF": 3000}
 
 
-def segment(net):
-    match = SEGMENT_NET.match(net) or UNIT_NET.match(net)
-    return int(match[1]) if match else None
+def unit_nets(text):
+    """Inner nets of the units that devices reach (dummy poly has none), each with its segment, or None
+    for a unit outside the segments. A unit's inner nets mostly keep Magic's names, so a unit takes its
+    segment from the segment nets on its devices' gates."""
+    devices = [words[1:5] for words in (line.split() for line in joined_lines(text))
+               if words and words[0][0].upper() == "X" and len(words) > 5]
+    parent = {}
+
+    def root(net):
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for nets in devices:
+        inner = [net for net in nets if INNER_NET.match(net)]
+        for net in inner:
+            parent.setdefault(net, net)
+        for net in inner[1:]:
+            parent[root(net)] = root(inner[0])
+    segments = defaultdict(set)
+    for nets in devices:
+        inner = [net for net in nets if INNER_NET.match(net)]
+        match = SEGMENT_NET.match(nets[1])
+        if inner and match:
+            segments[root(inner[0])].add(int(match[1]))
+    return {net: (min(segments[root(net)]) if len(segments[root(net)]) == 1 else None) for net in parent}
 
 
 def capacitors(text):
@@ -37,6 +59,12 @@ def capacitors(text):
 
 
 def figures(text):
+    units = unit_nets(text)
+
+    def segment(net):
+        match = SEGMENT_NET.match(net)
+        return int(match[1]) if match else units.get(net)
+
     wire = defaultdict(float)
     between = defaultdict(float)
     between_static = defaultdict(float)
@@ -56,9 +84,9 @@ def figures(text):
         for k in range(6):
             result[f"{phase}{k}_fF"] = wire[f"{phase}{k}"] * 1e15
     result["phase_fF"] = max(result[f"{phase}{k}_fF"] for phase in PHASES for k in range(6))
-    inner = [value for net, value in wire.items() if INNER_NET.match(net)]
+    inner = [wire[net] for net in units]
     if not inner:
-        raise NetlistError("the extraction names no unit's inner net")
+        raise NetlistError("the extraction holds no unit's inner net")
     result["inner_fF"] = max(inner) * 1e15
     result["between_segments_fF"] = max(between.values(), default=0.0) * 1e15
     result["between_segments_static_fF"] = max(between_static.values(), default=0.0) * 1e15

@@ -39,3 +39,11 @@ def test_an_extraction_without_capacitors_or_units_is_refused():
         wiring.figures(".subckt a b\n.ends\n")
     with pytest.raises(NetlistError):
         wiring.figures(CASE.replace("xpu5_0_a", "vdda"))
+
+
+def test_an_inner_net_with_magic_s_name_takes_its_unit_s_segment():
+    text = CASE.replace("C6 ng_dump0 vssa 31f", "C6 ng_dump0 vssa 31f\nX1 net_4_2 pg_out3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
+                        "C8 net_4_2 vssa 3f\nC9 net_4_2 pg_out5 0.8f\nC10 net_7_7 vssa 9f")
+    result = wiring.figures(text)
+    assert result["inner_fF"] == pytest.approx(3.8)
+    assert result["between_segments_fF"] == pytest.approx(0.8)

@@ -231,7 +231,7 @@ The architecture's targets, read from the extraction with `layout/wiring.py` (wi
 | Signal wiring (bsc_cp.wiring_fF) | at most 3,000 fF | 6,874 fF, missed | same run |
 | Wire on vctrl | at most 50 fF | 144.6 fF, missed (68 to vssa, 22 to dump, 14 to vdda) | `layout/wiring.py` on the extraction at commit 4f78f8f |
 | Wire on a phase net | at most 30 fF | 7 to 68 fF, missed by segments 3 to 5 (pg_out5 68, ng_dump5 56) | same |
-| Inner node of a unit | at most 5 fF | 0.78 fF | same |
+| Inner node of a unit | at most 5 fF | 1.43 fF | `layout/wiring.py` at commit 2d2522b, on the same extraction |
 | Between switching nets of two segments | under 1 fF | 1.46 fF (pg_dump4 to pg_dump5), missed | same |
 | Between static code and enable lines of two segments | | 4.5 fF (code4 to code5) | same |
 | Script | a few hundred lines | 2,960 lines in six files, missed | |

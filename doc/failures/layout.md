@@ -97,4 +97,5 @@ The array was then redrawn by hand with a unit of two diffusion strips, 7.79 x 3
 - Dummy poly without diffusion extracts as floating nets with capacitors only; they are tied to vssa.
 - An m on a subcircuit call multiplied its devices only where some device line elsewhere in the deck carried an m of its own (a one-device subcircuit called with m=16 gave one device's current in a small deck, and sixteen times that once a device with m=2 was added). The reduced pump always holds such lines, and its static currents at code 63 agreed with the flat extraction within 1% (128.3 and -126.8 uA against 128.0 and -128.0 uA, hand run at ss). The multiplier cannot move onto the devices instead: the tool's pex check then refuses the netlist as an extraction of the pump.
 - The extraction put the replica and dump-node errors at 5.6 and 4.5 mV at tt without mismatch (cp bench, CI run at commit 3b73540), where the schematic reads 3.6 and 1.4 mV. The periphery draws each amplifier's tails and output sink as one device of twice the schematic's width, which LVS accepts as the same total width, and the wider device's narrow-width effect moves its current against the mirrors that set the amplifier's zero output at balance. With those three devices drawn in the schematic's own width the errors came back to 3.66 and 1.39 mV (hand run at tt), but the generator's two-finger device then put its drain column within 0.28 um of the joined source bar (met1.3b, m1.3ab), so that drawing was not kept, and replica_error and dump_error stand in signoff/pending.
+- The first layout/wiring.py counted only inner nets that keep the schematic's names, which the tool gives to segment 0's units alone, and read 0.78 fF as the largest inner node. It now finds every unit's inner nets through the devices they join and takes a unit's segment from its devices' gates; the largest inner node is 1.43 fF, and the largest coupling between two segments' switching nets stays 1.46 fF.
 
