@@ -261,25 +261,25 @@ The extraction's figures are from the sign-off of `signoff/bsc_cp.toml` in the C
 
 ### CPU time of the last CI run
 
-CPU-minutes by bench and corner in the CI run at commit 4f78f8f, from the bench logs (`benches/cpu_table.py`):
+CPU-minutes by bench and corner in the CI run at commit 4088982, from the bench logs (`benches/cpu_table.py`):
 
 | bench (signoff/bigstrobeclock.toml) | tt | ss | ff | ss at −40 °C | total |
 |---|---|---|---|---|---|
-| loop | 16.9 | 15.3 | 18.7 | | 50.9 |
-| model | 3.8 | 3.9 | 4.5 | | 12.2 |
-| spo | 46.8 | 40.9 | 44.5 | | 132.2 |
-| spo_dump | 2.3 | 2.1 | 2.5 | | 6.9 |
-| spur | 15.5 | 12.8 | 17.9 | | 46.2 |
-| iq | 4.3 | 4.2 | 4.7 | | 13.2 |
-| vco | 2.5 | 2.1 | 2.5 | 2.0 | 9.0 |
-| sequences | 1.0 | 0.9 | 1.4 | | 3.3 |
-| cpen | 1.1 | 1.0 | 1.2 | | 3.3 |
+| loop | 17.5 | 16.1 | 19.2 | | 52.8 |
+| model | 3.4 | 3.4 | 3.9 | | 10.8 |
+| spo | 49.6 | 37.0 | 43.4 | | 130.0 |
+| spo_dump | 2.2 | 2.0 | 2.5 | | 6.7 |
+| spur | 14.8 | 13.2 | 17.2 | | 45.1 |
+| iq | 3.9 | 3.8 | 4.6 | | 12.3 |
+| vco | 2.2 | 1.8 | 2.6 | 2.0 | 8.6 |
+| sequences | 0.9 | 0.9 | 1.3 | | 3.1 |
+| cpen | 1.0 | 0.9 | 1.1 | | 3.0 |
 
 | bench (signoff/bsc_cp.toml) | tt | ss | ff | total |
 |---|---|---|---|---|
-| cp | 33.0 | 2.7 | 3.2 | 38.9 |
+| cp | 33.5 | 2.5 | 3.0 | 38.9 |
 
-The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 47 minutes of wall time: the pump's configuration 22 minutes (its drawing, extraction, DRC, LVS and pex checks about a minute, its layout fault 19 s) and the whole IP's 46. The benches took about 277 CPU-minutes in the whole IP and 39 in the pump's configuration, within the plan's 400 CPU-minutes and 60 minutes. The pump's benches run on its extraction at about the schematic's CPU, because `make extracted` merges each group of alike units into one instance; a netlist of one subcircuit a unit took four times as long. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs.
+The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 47 minutes of wall time: the pump's configuration 21 minutes (its drawing, extraction, DRC, LVS and pex checks about a minute, its layout fault 15 s) and the whole IP's 45. The benches took about 272 CPU-minutes in the whole IP and 39 in the pump's configuration, within the plan's 400 CPU-minutes and 60 minutes. The pump's benches run on its extraction at about the schematic's CPU, because `make extracted` merges each group of alike units into one instance; a netlist of one subcircuit a unit took four times as long. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs. Every row figure of this run equals that of the CI run at commit 4f78f8f, from which the tables above are made; the commits between them change no circuit, drawing or bench.
 
 Both configurations ended SIGNOFF OPEN: every row they failed is listed in `signoff/pending` (static_phase_offset, the four `offset_*` rows, model_agreement_ten at ss, four `iq_spread_*` rows at ss and one at tt, jitter and the three flow rows of the whole IP, and the pump's pump_offset, replica_error, dump_error and ontime_difference on its extraction), the pump's layout fault (crep_on_dump, caught by LVS) and the three faults of the whole IP were caught, and `.ci/run` exited 0.
 
