@@ -279,7 +279,7 @@ CPU-minutes by bench and corner in the CI run at commit 4088982, from the bench 
 |---|---|---|---|---|
 | cp | 33.5 | 2.5 | 3.0 | 38.9 |
 
-The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 47 minutes of wall time: the pump's configuration 21 minutes (its drawing, extraction, DRC, LVS and pex checks about a minute, its layout fault 15 s) and the whole IP's 45. The benches took about 272 CPU-minutes in the whole IP and 39 in the pump's configuration, within the plan's 400 CPU-minutes and 60 minutes. The pump's benches run on its extraction at about the schematic's CPU, because `make extracted` merges each group of alike units into one instance; a netlist of one subcircuit a unit took four times as long. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs. Every row figure of this run equals that of the CI run at commit 4f78f8f, from which the tables above are made; the commits between them change no circuit, drawing or bench.
+The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 47 minutes of wall time: the pump's configuration 21 minutes (its drawing, extraction, DRC, LVS and pex checks about a minute, its layout fault 15 s) and the whole IP's 45. The benches took about 272 CPU-minutes in the whole IP and 39 in the pump's configuration, within the plan's 400 CPU-minutes and 60 minutes. The pump's benches run on its extraction at about the schematic's CPU, because `make extracted` merges each group of alike units into one instance; a netlist of one subcircuit a unit took four times as long. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs. Every row figure of this run equals that of the CI run at commit 4f78f8f, from which the tables above are made; the commits between them change no circuit or bench, and leave the GDS and the reduced netlist as they were (compared by hand).
 
 Both configurations ended SIGNOFF OPEN: every row they failed is listed in `signoff/pending` (static_phase_offset, the four `offset_*` rows, model_agreement_ten at ss, four `iq_spread_*` rows at ss and one at tt, jitter and the three flow rows of the whole IP, and the pump's pump_offset, replica_error, dump_error and ontime_difference on its extraction), the pump's layout fault (crep_on_dump, caught by LVS) and the three faults of the whole IP were caught, and `.ci/run` exited 0.
 
