@@ -60,8 +60,8 @@ def sweep(top_mhz):
 def runs(frequencies):
     """Name, ring frequency, the three ratios in turn and stop time of each run of the clocked deck."""
     period = 1e-6 / RING_MHZ
-    yield "n12", RING_MHZ, (12, 12, 12), FIRST_EDGE_LATEST + 2 * 12 * period + 0.5e-9
-    yield "n18", RING_MHZ, (18, 18, 18), FIRST_EDGE_LATEST + 2 * 18 * period + 0.5e-9
+    yield "n12", RING_MHZ, (12, 12, 12), FIRST_EDGE_LATEST + 3 * 12 * period + 0.5e-9
+    yield "n18", RING_MHZ, (18, 18, 18), FIRST_EDGE_LATEST + 3 * 18 * period + 0.5e-9
     yield "step", RING_MHZ, (24, 25, 23), FIRST_EDGE_LATEST + (24 + 25 + 23) * period + 0.5e-9
     for mhz in frequencies:
         ratio = FMAX_RATIO
@@ -226,7 +226,7 @@ def main():
 
     static_right = True
     for ratio in (12, 18):
-        counts = cycle_counts(waves(setting, f"n{ratio}"), 2)
+        counts = steady_counts(waves(setting, f"n{ratio}"))
         figures[f"n{ratio}_count"] = measure.worst_count(counts, ratio)
         static_right &= bool(np.all(counts == ratio))
 

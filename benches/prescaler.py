@@ -16,6 +16,10 @@ SEARCH_STOP = 24e-9
 SEARCH_FROM = 8e-9  # the ring's frequency is read from here to the end of a search run
 RESET_RELEASE = 8e-9
 WHOLE_FRAMES = 2  # judged after the first frame, which the release cuts at an arbitrary phase
+# The first feedback edge comes up to a prescaler cycle and the divider's delay (about 1 ns at ss)
+# after the release.
+FIRST_EDGE_CYCLES = 8
+FIRST_EDGE_DELAY = 1.5e-9
 STEPS_PER_CYCLE = 50
 TOP_STEP = 6e-12
 TOP_GUESS_HZ = 1.2e9  # below the slowest ring top of any corner, for the top run's length
@@ -93,7 +97,7 @@ def simulate(setting, name, band, tune, ratio, stop, step):
 
 
 def frame_stop(hertz, ratio):
-    return RESET_RELEASE + (WHOLE_FRAMES + 1.3) * ratio / hertz
+    return RESET_RELEASE + FIRST_EDGE_DELAY + ((WHOLE_FRAMES + 1) * ratio + FIRST_EDGE_CYCLES) / hertz
 
 
 def count_run(setting, name, band, tune, ratio, hertz, step=None):

@@ -116,12 +116,12 @@ simulation that shows each one where the part exists.
        ideal divider hides it.
      - serious
      - The prescaler and counters are designed for well above 1200 MHz. Behind
-       the ring at its top (band 15, vtune at the supply: 1967, 1497 and
-       2554 MHz at tt, ss and ff) they count 13 in every frame, and a sweep
-       counts right to 3651, 2899 and 4968 MHz, the end of each sweep. The
+       the ring at its top (band 15, vtune at the supply: 1900, 1448 and
+       2471 MHz at tt, ss and ff) they count 13 in every frame, and a sweep
+       counts right to 3651, 2684 and 4600 MHz, the end of each sweep. The
        model's divider miscounts above its fitted div_fmax_hz.
      - ``benches/divider.py`` at tt, ss and ff (design bench, by hand, results in
-       ``doc/failures/divider.md``), the model bench's divider fit, and
+       the README), the presc bench's top run, the model bench's divider fit, and
        ``tests/test_model.py``.
    * - C2
      - Power-down can stop the clock that the glitch-free gate and bypass mux
@@ -193,6 +193,12 @@ Findings while building
      - The ladder's units went to 120 ohm, and the 0.85 V tap is 1.08 kohm at tt
        and 1.27 kohm at ss.
      - ``benches/preset.py`` at tt, ss and ff (by hand).
+   * - B5
+     - At ff, 1.71 V and 105 °C the prescaler divided by 2 or 3 below about
+       700 MHz, so N = 12 could not lock.
+     - serious
+     - A second clock buffer stage squares the latch clocks.
+     - ``presc_counts_fast_hot`` (presc bench), and the bench at every crossing.
 
 Review of the first loop
 ------------------------

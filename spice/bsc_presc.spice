@@ -5,14 +5,26 @@
 xmbias ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5 for mirror output resistance
 
 * INPUT CLOCK BUFFER
-* Isolates the oscillator from the 12 latch clock gates. 400 uA and 1.25 kohm keep a 0.5 V swing
-* with a 40 ps time constant on the clock lines.
+* Two stages of 400 uA and 1.25 kohm, each with a 0.5 V swing. At low frequency the ring's buffer
+* sags toward each crossing, and latch clocks that follow it open the slaves before the masters
+* close, so the data races round the loop. The second stage's gain holds the latch clocks at full
+* swing up to the crossing.
 xmbuf_tail buf_s ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 400 uA
-xmbuf_p ckbn ckp buf_s vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.3 fF small-signal on each input at tt
-xmbuf_n ckbp ckn buf_s vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xrbuf_p ck_cm ckbp vssa sky130_fd_pr__res_high_po w=0.69 l=1.55 $ 1.25 kohm
-xrbuf_n ck_cm ckbn vssa sky130_fd_pr__res_high_po w=0.69 l=1.55
-xrbuf_cm vdda ck_cm vssa sky130_fd_pr__res_high_po w=1.41 l=2.05 $ 750 ohm, clock levels 0.3 V below vdda
+xmbuf_p ck1n ckp buf_s vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 3.3 fF small-signal on each input at tt
+xmbuf_n ck1p ckn buf_s vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrbuf_p ck1_cm ck1p vssa sky130_fd_pr__res_high_po w=0.69 l=1.55 $ 1.25 kohm
+xrbuf_n ck1_cm ck1n vssa sky130_fd_pr__res_high_po w=0.69 l=1.55
+xrbuf_cm vdda ck1_cm vssa sky130_fd_pr__res_high_po w=1.41 l=2.05 $ 750 ohm, clock levels 0.3 V below vdda
+cw_ck1p ck1p vssa 2f
+cw_ck1n ck1n vssa 2f
+
+* second stage
+xmlim_tail lim_s ib vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 400 uA
+xmlim_p ckbn ck1p lim_s vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the first stage's load of six 3 um clock gates a side
+xmlim_n ckbp ck1n lim_s vssa sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrlim_p ck_cm ckbp vssa sky130_fd_pr__res_high_po w=0.69 l=1.55 $ 1.25 kohm
+xrlim_n ck_cm ckbn vssa sky130_fd_pr__res_high_po w=0.69 l=1.55
+xrlim_cm vdda ck_cm vssa sky130_fd_pr__res_high_po w=1.41 l=2.05 $ 750 ohm
 cw_ckbp ckbp vssa 5f
 cw_ckbn ckbn vssa 5f
 

@@ -24,7 +24,7 @@ A ring's gain spreads several times over process, supply and temperature, and N 
 | Pump | `spice/bsc_cp.spice`, `spice/bsc_cp_amp.spice` | Six binary segments of 2.5 µA units whose sources stay on while their code bit is set. Two switches in the sources of two minimum cascodes steer each unit into vctrl or into a dump node, with half-size dummies on the inverted phase. Each segment has its own phase generator for up and one for dn, the same circuit, make-before-break by cross-coupled NANDs, tapers of at most 4. A replica of 16 units is held to vctrl and the dump node is held at vctrl, each by a rail-to-rail transconductor (bsc_cp_amp) trimming the current of a mirror. pump_en gates only the phases, so sources and bias stay up, and pd turns off every bias leg. Drawn in `layout/` (below) |
 | Filter | `spice/bsc_lf.spice` | R2 12 kΩ and C2 45 pF, C1 1.0 pF, R3 6 kΩ and C3 0.6 pF (totals) of res_high_po and cap_mim_m3_1. The preset drives vctrl and C2's node from the selected ladder tap |
 | Oscillator | `spice/bsc_vco.spice` | Three pseudo-differential starved stages with 15 thermometer band capacitors a node at equal frequency ratios and a CML buffer. The fixed part of the ring current comes through a filter of about 5 kHz, which the settle switch shorts from analog_pd falling to the end of BIAS. A follower and a degenerated V-to-I supply the tuned part |
-| Prescaler | `spice/bsc_presc.spice` | Synchronous CML 4/5 with CML-to-CMOS output |
+| Prescaler | `spice/bsc_presc.spice` | Synchronous CML 4/5 with CML-to-CMOS output. Its clock buffer has two stages, and the second holds the latch clocks at full swing up to each crossing, where the ring's buffer sags at low frequency |
 | Counters | `spice/bsc_swallow.spice` | M and S swallow counters of kit flip-flops on the falling edge, N = 4·M + S |
 | Divide-by-two | `spice/bsc_div2.spice` | CML master-slave latches giving I and Q, driven by the oscillator's buffer. Clock switches of 16 µm, tails of 88/1, input pairs of 27 µm and loads of 4/8.4 are sized for the I/Q error's mismatch |
 | Outputs | `spice/bsc_outbuf.spice` | CML-to-CMOS converters biased from their own outputs, with inverters of 17/0.5 and 11/0.42 sized for mismatch and a centred duty cycle, glitch-free lock gate ahead of a glitch-free bypass mux, cleared asynchronously by analog_pd |
@@ -206,6 +206,33 @@ Each offset is the sample of largest |offset| over 0.5, 0.85 and 1.2 V, and σ i
 ### I/Q error
 
 The iq bench (CI run, 10 mismatch samples a corner) prints the signed I/Q error of each output pair's rising and falling edges at 600 and 1200 MHz, and eight project rows hold mean ± 3σ of each within ±2°. Two attempts resized the divide-by-two and the converters' first stages, then the ring buffer's input pair (12/0.3 in place of 6/0.15, which slows the ring by 2%). The spread at 1200 MHz is 0.49 to 0.69° at tt, 0.60 to 0.86° at ss and 0.37 to 0.57° at ff, and at 600 MHz 0.27 to 0.61°, so five of the 24 rows and corners still miss (the falling edge of clk_ib and clk_qb at tt and ss, three more at ss) and they stand in `signoff/pending`. Every row at ff is met. The worst |error| of a sample is 1.13, 1.43 and 1.06° against 1.37, 1.44 and 1.22° in the CI run at commit dd3d3a9, and the shortest output phase rose from 0.813, 0.808 and 0.815 ns to 0.822, 0.823 and 0.826 ns. On a second draw of samples (`--seed 2`), kept out of the design, the worst sample at ss reads 2.22° after both attempts, against 2.32° after the first and 2.54° before (`signoff sim` of the iq bench, schematic). At ss the converters' second stages are now the largest single group of the spread, and their size trades it against the shortest phase (`doc/failures/outputs.md`). Near 1200 MHz at tt the divide-by-two draws 0.93 mA and the converters' first stages 0.92 mA (CI run, sample 1); without mismatch the divide-by-two drew 0.95 mA against 1.04 mA before (hand runs).
+
+### Feedback divider
+
+The presc bench drives bsc_presc and bsc_swallow from the ring's own buffer, with bsc_div2 beside them and bsc_bias for every bias line, as the core wires them. It repeats the band search at N = 12 on the 0.70 V preset, then counts two whole frames at the lowest band that the search tries, at the kept band's 0.55 V (GAIN's lower preset) and 0.70 V presets at N = 12 and 13, and at the ring's top (band 15, vtune at the supply) at N = 13. CI runs it at ff, 1.71 V and 105 °C (`presc_counts_fast_hot`), where the prescaler follows a slow ring least well. At every crossing of 1.71 to 1.89 V and −40 to 105 °C every frame counted right (`signoff sim signoff/bigstrobeclock.toml presc --corner tt,ss,ff --at temp=-40,105 --at vdd=1.71,1.89`, schematic, by hand):
+
+| Devices | Supply | Temperature | Band kept | Lowest band tried (MHz) | Kept band, 0.55 V (MHz) | Kept band, 0.70 V (MHz) | Ring top (MHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.71 V | −40 °C | 4 | 589 | 553 | 589 | 1934 |
+| tt | 1.71 V | 105 °C | 5 | 502 | 511 | 549 | 1606 |
+| tt | 1.89 V | −40 °C | 3 | 543 | 558 | 596 | 2145 |
+| tt | 1.89 V | 105 °C | 4 | 553 | 515 | 553 | 1776 |
+| ss | 1.71 V | −40 °C | 6 | 466 | 536 | 569 | 1682 |
+| ss | 1.71 V | 105 °C | 7 | 408 | 509 | 546 | 1442 |
+| ss | 1.89 V | −40 °C | 5 | 519 | 539 | 573 | 1875 |
+| ss | 1.89 V | 105 °C | 6 | 450 | 509 | 546 | 1596 |
+| ff | 1.71 V | −40 °C | 1 | 574 | 536 | 573 | 2225 |
+| ff | 1.71 V | 105 °C | 3 | 529 | 535 | 575 | 1785 |
+| ff | 1.89 V | −40 °C | 0 | 637 | 544 | 582 | 2456 |
+| ff | 1.89 V | 105 °C | 2 | 582 | 541 | 582 | 1975 |
+
+The divider bench (`benches/divider.py`, by hand at each corner) drives the prescaler from 40 ps pulses at the ring's swing. N = 12 and 18 and the step 24, 25, 23 count right at 1200 MHz, with the step in the first frame after the write, and N = 13 counts right from 1450 MHz to the end of each sweep, twice the ring's top:
+
+| Corner | Ring top | Counts right up to | Prescaler and counters | Ring edge to fb_clk |
+|---|---|---|---|---|
+| tt | 1900 MHz | 3651 MHz | 2.50 mA | 786 ps |
+| ss | 1448 MHz | 2684 MHz | 2.01 mA | 1049 ps |
+| ff | 2471 MHz | 4600 MHz | 3.16 mA | 618 ps |
 
 ### Pump layout
 
