@@ -559,7 +559,8 @@ the pump and the specification's last parts, and the last column says which.
      - Beyond the specification's table. The datasheet will state the drift that
        the loop tracks; a temperature-compensated fixed ring current follows the
        specification's last parts.
-     - Not covered yet.
+     - README, Calibration: band and code are held after lock, and a temperature
+       change of that order loses lock and needs a new calibration.
    * - D28
      - Lock time rested on a 256-cycle GAIN, and only N = 12 and 24 were counted.
      - moderate

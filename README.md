@@ -42,7 +42,7 @@ The sequencer runs BIAS (32 reference cycles, with the oscillator's fixed-curren
 
     code = round(CALK · 2 / (c_hi − c_lo)),  clamped to 8..63
 
-with CALK in its register (reset value 186), so that I_cp·K_vco/N stays near 1200 A·Hz/V for a 2.5 µA unit. The factor 2 is the GAIN window over 32, so the code is still CALK · 8 over the difference that a 256-cycle window would count. A difference of zero or less sets cal_fail and code 22. ACQUIRE then closes the loop and the lock detector watches the far flags.
+with CALK in its register (reset value 186), so that I_cp·K_vco/N stays near 1200 A·Hz/V for a 2.5 µA unit. The factor 2 is the GAIN window over 32, so the code is still CALK · 8 over the difference that a 256-cycle window would count. A difference of zero or less sets cal_fail and code 22. ACQUIRE then closes the loop and the lock detector watches the far flags. Band and code are held once the loop locks. At a fixed control voltage band 12 runs 19% slower at 105 °C than at −40 °C, more than the control range tracks, so a temperature change of that order after calibration loses lock. Lock and out_en then fall, and the sequencer calibrates again with relock_auto set or waits in HALT without it. Where the die temperature can move far from that of the last calibration, calibrate again (run cleared and set) before the clocks are needed.
 
 Every count may be one edge off. The band search keeps a band while its count is at most 28, so it may keep a band up to 1/28 fast, and every band rises at least 6.1% from 0.55 to 0.70 V, so the lock point still lies above GAIN's lower preset. With a difference of 12 to 15 counts, one count moves the code by about 7%. CALK is set so that the bandwidth and phase margin rows hold at tt, ss and ff for every count that the windows allow, not only for the counts that the model bench happens to read.
 
