@@ -76,84 +76,85 @@ analog_pd waits for out_en to have been low for four whole reference cycles, so 
 
 ## Results
 
-The pump's figures come from its extraction, in every bench that holds it; every other block is a schematic with estimated wire loads, so the tool's Netlist column reads schematic wherever a schematic takes part. The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-22 at commit 4f78f8f (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, and the slow-cold crossing, ss at −40 °C). For the `iq_spread_*` and `offset_*` rows it gives the bound of mean ± 3σ over the samples that lies further from zero. Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
+The pump's figures come from its extraction, in every bench that holds it; every other block is a schematic with estimated wire loads, so the tool's Netlist column reads schematic wherever a schematic takes part. The table is made by `benches/results_table.py` from the sign-off run in the CI run of 2026-12-23 at commit 89f9184 (`.ci/run` in a clean clone with an empty HOME), and gives the worst value at each corner over its mismatch samples (tt at 27 °C and 1.8 V, ss at 105 °C and 1.71 V, ff at −40 °C and 1.89 V, fast and hot at low supply, ff at 105 °C and 1.71 V, and the slow-cold crossing, ss at −40 °C). For the `iq_spread_*` and `offset_*` rows it gives the bound of mean ± 3σ over the samples that lies further from zero. Rows of the model bench come from the real-number model with blocks fitted at that corner. An empty cell is a corner that the row does not name, or a row with no figure, which stands in `signoff/pending` with its reason.
 
-| Row | Limit | tt | ss | ff | ss temp=-40 | Netlist |
-|---|---|---|---|---|---|---|
-| power | at most 25 mW | 16.5 |  |  |  | schematic |
-| lock_transistors_tt | at most 100 ps | 26.72 |  |  |  | schematic |
-| lock_transistors | at most 100 ps | 26.72 | 33.17 | 8.008 |  | schematic |
-| model_agreement | at most 20 % | 5.266 | 10.76 | 2.682 |  | schematic |
-| bandwidth_n12 | 1.5 to 3 MHz | 2.127 | 2.27 | 2.234 |  | schematic |
-| bandwidth_n24 | 1.5 to 3 MHz | 2.197 | 2.353 | 2.479 |  | schematic |
-| phase_margin_n12 | at least 45 deg | 55.56 | 50.22 | 56.84 |  | schematic |
-| phase_margin_n24 | at least 45 deg | 54.96 | 49.25 | 55.34 |  | schematic |
-| lock_time | at most 20 us | 9.54 | 9.72 | 9.32 |  | schematic |
-| lock_time_stretch | at most 10 us | 9.54 | 9.72 | 9.32 |  | schematic |
-| jitter | at most 12 ps |  |  |  |  | no figure |
-| jitter_stretch | at most 9 ps |  |  |  |  | no figure |
-| logic_bench | at most 0 | 0 |  |  |  | configured |
-| logic_reset | at most 0 | 0 |  |  |  | configured |
-| flow_setup_slack | at least 0 ns |  |  |  |  | no figure |
-| flow_hold_slack | at least 0 ns |  |  |  |  | no figure |
-| flow_route_violations | at most 0 |  |  |  |  | no figure |
-| band_cover_low | at most 600 MHz | 363.3 | 256 | 523.8 |  | schematic |
-| band_cover_high | at least 1200 MHz | 1738 | 1351 | 2245 |  | schematic |
-| band_overlap | at least 10 % | 67.73 | 67.27 | 68.13 |  | schematic |
-| static_phase_offset | at most 60 ps | 157.6 | 176.6 | 110.5 |  | schematic |
-| reference_spur | at most -35 dBc | -42.88 | -44.76 | -43.61 |  | schematic |
-| iq_phase_error | at most 2 deg | 1.132 | 1.433 | 1.062 |  | schematic |
-| loop_correction | at least 100 ps | 250.4 | 224.4 | 256 |  | schematic |
-| loop_vctrl_rise | at least 0.5 mV | 16.15 | 19.84 | 13.89 |  | schematic |
-| ten_correction | at least 100 ps | 233.6 | 265.1 | 246.8 |  | schematic |
-| ten_vctrl_rise | at least 0.5 mV | 14.98 | 19.4 | 13.3 |  | schematic |
-| ten_count | at most 0 | 0 | 0 | 0 |  | schematic |
-| model_first_late | at most 0 | 0 | 0 | 0 |  | schematic |
-| model_agreement_ten | at most 20 % | 4.079 | 21.98 | 2.32 |  | schematic |
-| far_up_lag5 | at least 1 | 1 | 1 | 1 |  | schematic |
-| far_dn_lag5 | at most 0 | 0 | 0 | 0 |  | schematic |
-| far_up_lead5 | at most 0 | 0 | 0 | 0 |  | schematic |
-| far_dn_lead5 | at least 1 | 1 | 1 | 1 |  | schematic |
-| far_up_lag15 | at least 1 | 1 | 1 | 1 |  | schematic |
-| far_dn_lag15 | at most 0 | 0 | 0 | 0 |  | schematic |
-| far_up_lead15 | at most 0 | 0 | 0 | 0 |  | schematic |
-| far_dn_lead15 | at least 1 | 1 | 1 | 1 |  | schematic |
-| far_up_zero | at most 0 | 0 | 0 | 0 |  | schematic |
-| far_dn_zero | at most 0 | 0 | 0 | 0 |  | schematic |
-| pfd_reset_width | 200 to 800 ps | 398.5 | 536.5 | 312.6 |  | schematic |
-| bandwidth_low_all_n | at least 1.5 MHz | 2.127 | 1.99 | 2.11 |  | schematic |
-| bandwidth_high_all_n | at most 3 MHz | 2.535 | 2.519 | 2.479 |  | schematic |
-| phase_margin_all_n | at least 45 deg | 51.92 | 47.28 | 55.34 |  | schematic |
-| gain_repeats | at most 0 | 0 | 0 | 0 |  | schematic |
-| pump_enable_settling | at most 2 % | 0.115 | 0.395 | 0.299 |  | schematic |
-| pump_power_down | at most 1 uA | 0.033 | 0.2541 | 0.0067 |  | schematic |
-| offset_spread_c8 | -60 to 60 ps | -311.1 | -373.6 | -217.1 |  | schematic |
-| offset_spread_c63 | -60 to 60 ps | -170.9 | -213.9 | -124.8 |  | schematic |
-| offset_sigma_c8 | at most 15 ps | 87.93 | 110.9 | 62.24 |  | schematic |
-| offset_sigma_c63 | at most 15 ps | 31.49 | 52.42 | 22.47 |  | schematic |
-| dump_error_cost | at most 5 ps | 1.528 | 1.55 | 1.444 |  | schematic |
-| iq_spread_rise_1200 | -2 to 2 deg | 1.547 | 1.877 | -1.124 |  | schematic |
-| iq_spread_fall_1200 | -2 to 2 deg | 1.626 | 2.058 | 1.508 |  | schematic |
-| iq_spread_riseb_1200 | -2 to 2 deg | -1.751 | -2.26 | -1.465 |  | schematic |
-| iq_spread_fallb_1200 | -2 to 2 deg | -2.422 | -3.052 | -1.916 |  | schematic |
-| iq_spread_rise_600 | -2 to 2 deg | -0.949 | -1.293 | -0.8192 |  | schematic |
-| iq_spread_fall_600 | -2 to 2 deg | 1.179 | 1.478 | -1.042 |  | schematic |
-| iq_spread_riseb_600 | -2 to 2 deg | -1.181 | -1.201 | -1.124 |  | schematic |
-| iq_spread_fallb_600 | -2 to 2 deg | -1.725 | -2.084 | -1.324 |  | schematic |
-| output_pulse_width | at least 0.8 ns | 0.8224 | 0.8234 | 0.8262 |  | schematic |
-| pd_sequence_runts | at most 0 | 0 | 0 | 0 |  | schematic |
-| pd_sequence_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
-| bypass_edges | at most 0 | 0 | 0 | 0 |  | schematic |
-| bypass_runts | at most 0 | 0 | 0 | 0 |  | schematic |
-| bypass_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
-| reset_sequence_runts | at most 0 | 0 | 0 | 0 |  | schematic |
-| reset_outputs_low | at most 0 | 0 | 0 | 0 |  | schematic |
-| pd_current | at most 10 uA | 0.3218 | 6.789 | 0.04725 |  | schematic |
-| vco_chord_ratio_slow_cold_min | at least 0.79 |  |  |  | 0.8439 | schematic |
-| vco_chord_ratio_slow_cold_max | at most 1.42 |  |  |  | 1.138 | schematic |
-| vco_foot_margin_slow_cold | at least 50 mV |  |  |  | 145.6 | schematic |
-| vco_vtoi_noise | at most -92 dBc/Hz | -94.63 | -93.68 | -95.8 |  | schematic |
-| vco_settle | at most 0.1 % | 0.05802 | 0.03582 | 0.05902 |  | schematic |
+| Row | Limit | tt | ss | ff | ff temp=105 vdd=1.71 | ss temp=-40 | Netlist |
+|---|---|---|---|---|---|---|---|
+| power | at most 25 mW | 17.2 |  |  |  |  | schematic |
+| lock_transistors_tt | at most 100 ps | 27.38 |  |  |  |  | schematic |
+| lock_transistors | at most 100 ps | 27.38 | 33.09 | 7.372 |  |  | schematic |
+| model_agreement | at most 20 % | 5.192 | 10.93 | 2.742 |  |  | schematic |
+| bandwidth_n12 | 1.5 to 3 MHz | 2.134 | 2.264 | 2.239 |  |  | schematic |
+| bandwidth_n24 | 1.5 to 3 MHz | 2.204 | 2.35 | 2.336 |  |  | schematic |
+| phase_margin_n12 | at least 45 deg | 55.5 | 50.3 | 56.81 |  |  | schematic |
+| phase_margin_n24 | at least 45 deg | 54.9 | 49.28 | 56.24 |  |  | schematic |
+| lock_time | at most 20 us | 9.52 | 9.72 | 9.32 |  |  | schematic |
+| lock_time_stretch | at most 10 us | 9.52 | 9.72 | 9.32 |  |  | schematic |
+| jitter | at most 12 ps |  |  |  |  |  | no figure |
+| jitter_stretch | at most 9 ps |  |  |  |  |  | no figure |
+| logic_bench | at most 0 | 0 |  |  |  |  | configured |
+| logic_reset | at most 0 | 0 |  |  |  |  | configured |
+| flow_setup_slack | at least 0 ns |  |  |  |  |  | no figure |
+| flow_hold_slack | at least 0 ns |  |  |  |  |  | no figure |
+| flow_route_violations | at most 0 |  |  |  |  |  | no figure |
+| band_cover_low | at most 600 MHz | 363.3 | 256 | 523.8 |  |  | schematic |
+| band_cover_high | at least 1200 MHz | 1738 | 1351 | 2245 |  |  | schematic |
+| band_overlap | at least 10 % | 67.73 | 67.27 | 68.13 |  |  | schematic |
+| static_phase_offset | at most 60 ps | 157.6 | 176.6 | 110.5 |  |  | schematic |
+| reference_spur | at most -35 dBc | -42.88 | -44.76 | -43.61 |  |  | schematic |
+| iq_phase_error | at most 2 deg | 1.132 | 1.433 | 1.062 |  |  | schematic |
+| loop_correction | at least 100 ps | 253.3 | 228.2 | 258.3 |  |  | schematic |
+| loop_vctrl_rise | at least 0.5 mV | 16.18 | 19.88 | 13.91 |  |  | schematic |
+| ten_correction | at least 100 ps | 236.7 | 265.6 | 251.4 |  |  | schematic |
+| ten_vctrl_rise | at least 0.5 mV | 15.01 | 19.43 | 13.2 |  |  | schematic |
+| ten_count | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| model_first_late | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| model_agreement_ten | at most 20 % | 4.315 | 22.29 | 2.064 |  |  | schematic |
+| far_up_lag5 | at least 1 | 1 | 1 | 1 |  |  | schematic |
+| far_dn_lag5 | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| far_up_lead5 | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| far_dn_lead5 | at least 1 | 1 | 1 | 1 |  |  | schematic |
+| far_up_lag15 | at least 1 | 1 | 1 | 1 |  |  | schematic |
+| far_dn_lag15 | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| far_up_lead15 | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| far_dn_lead15 | at least 1 | 1 | 1 | 1 |  |  | schematic |
+| far_up_zero | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| far_dn_zero | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| pfd_reset_width | 200 to 800 ps | 398.5 | 536.5 | 312.6 |  |  | schematic |
+| bandwidth_low_all_n | at least 1.5 MHz | 2.134 | 1.989 | 2.121 |  |  | schematic |
+| bandwidth_high_all_n | at most 3 MHz | 2.533 | 2.52 | 2.42 |  |  | schematic |
+| phase_margin_all_n | at least 45 deg | 51.93 | 47.26 | 55.73 |  |  | schematic |
+| gain_repeats | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| pump_enable_settling | at most 2 % | 0.115 | 0.395 | 0.299 |  |  | schematic |
+| pump_power_down | at most 1 uA | 0.033 | 0.2541 | 0.0067 |  |  | schematic |
+| offset_spread_c8 | -60 to 60 ps | -311.1 | -373.6 | -217.1 |  |  | schematic |
+| offset_spread_c63 | -60 to 60 ps | -170.9 | -213.9 | -124.8 |  |  | schematic |
+| offset_sigma_c8 | at most 15 ps | 87.93 | 110.9 | 62.24 |  |  | schematic |
+| offset_sigma_c63 | at most 15 ps | 31.49 | 52.42 | 22.47 |  |  | schematic |
+| dump_error_cost | at most 5 ps | 1.528 | 1.55 | 1.444 |  |  | schematic |
+| iq_spread_rise_1200 | -2 to 2 deg | 1.547 | 1.877 | -1.124 |  |  | schematic |
+| iq_spread_fall_1200 | -2 to 2 deg | 1.626 | 2.058 | 1.508 |  |  | schematic |
+| iq_spread_riseb_1200 | -2 to 2 deg | -1.751 | -2.26 | -1.465 |  |  | schematic |
+| iq_spread_fallb_1200 | -2 to 2 deg | -2.422 | -3.052 | -1.916 |  |  | schematic |
+| iq_spread_rise_600 | -2 to 2 deg | -0.949 | -1.293 | -0.8192 |  |  | schematic |
+| iq_spread_fall_600 | -2 to 2 deg | 1.179 | 1.478 | -1.042 |  |  | schematic |
+| iq_spread_riseb_600 | -2 to 2 deg | -1.181 | -1.201 | -1.124 |  |  | schematic |
+| iq_spread_fallb_600 | -2 to 2 deg | -1.725 | -2.084 | -1.324 |  |  | schematic |
+| output_pulse_width | at least 0.8 ns | 0.8224 | 0.8234 | 0.8262 |  |  | schematic |
+| pd_sequence_runts | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| pd_sequence_outputs_low | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| bypass_edges | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| bypass_runts | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| bypass_outputs_low | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| reset_sequence_runts | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| reset_outputs_low | at most 0 | 0 | 0 | 0 |  |  | schematic |
+| pd_current | at most 10 uA | 0.3223 | 6.795 | 0.04739 |  |  | schematic |
+| presc_counts_fast_hot | at most 0 |  |  |  | 0 |  | schematic |
+| vco_chord_ratio_slow_cold_min | at least 0.79 |  |  |  |  | 0.8439 | schematic |
+| vco_chord_ratio_slow_cold_max | at most 1.42 |  |  |  |  | 1.138 | schematic |
+| vco_foot_margin_slow_cold | at least 50 mV |  |  |  |  | 145.6 | schematic |
+| vco_vtoi_noise | at most -92 dBc/Hz | -94.63 | -93.68 | -95.8 |  |  | schematic |
+| vco_settle | at most 0.1 % | 0.05802 | 0.03582 | 0.05902 |  |  | schematic |
 
 ### Loop at every N (model)
 
@@ -161,21 +162,21 @@ The model bench fits every block at the corner, then runs the logic around the m
 
 | N | tt: band, code, vlock (V), BW (MHz), PM (deg) | ss: band, code, vlock (V), BW (MHz), PM (deg) | ff: band, code, vlock (V), BW (MHz), PM (deg) |
 |---|---|---|---|
-| 12 | 4, 25, 0.797, 2.13, 55.6 | 8, 25, 0.661, 2.27, 50.2 | 0, 25, 0.831, 2.23, 56.8 |
-| 13 | 5, 29, 0.773, 2.48, 52.5 | 8, 27, 0.859, 2.01, 53.3 | 1, 27, 0.797, 2.42, 55.7 |
-| 14 | 6, 25, 0.726, 2.19, 55.0 | 9, 25, 0.794, 2.04, 52.9 | 2, 25, 0.753, 2.27, 56.6 |
-| 15 | 7, 25, 0.665, 2.40, 53.2 | 10, 27, 0.733, 2.22, 50.8 | 3, 25, 0.708, 2.31, 56.4 |
-| 16 | 7, 27, 0.828, 2.24, 54.6 | 11, 25, 0.665, 2.23, 50.7 | 3, 27, 0.882, 2.16, 57.3 |
-| 17 | 8, 25, 0.756, 2.13, 55.5 | 11, 29, 0.814, 2.29, 50.0 | 4, 25, 0.799, 2.22, 56.9 |
-| 18 | 9, 27, 0.671, 2.53, 51.9 | 12, 27, 0.717, 2.15, 51.6 | 5, 25, 0.728, 2.28, 56.6 |
-| 19 | 9, 29, 0.809, 2.39, 53.3 | 12, 29, 0.862, 1.99, 53.4 | 5, 27, 0.874, 2.16, 57.2 |
-| 20 | 10, 29, 0.720, 2.45, 52.7 | 13, 29, 0.765, 2.20, 51.0 | 6, 27, 0.778, 2.40, 55.8 |
-| 21 | 10, 29, 0.850, 2.35, 53.6 | 14, 27, 0.658, 2.24, 50.5 | 6, 27, 0.916, 2.11, 57.5 |
-| 22 | 11, 27, 0.747, 2.26, 54.4 | 14, 31, 0.783, 2.24, 50.6 | 7, 27, 0.800, 2.35, 56.2 |
-| 23 | 11, 29, 0.868, 2.15, 55.4 | 15, 31, 0.680, 2.52, 47.3 | 8, 25, 0.702, 2.25, 56.8 |
-| 24 | 12, 27, 0.747, 2.20, 55.0 | 15, 34, 0.799, 2.35, 49.2 | 8, 29, 0.817, 2.48, 55.3 |
+| 12 | 4, 25, 0.797, 2.13, 55.5 | 8, 25, 0.661, 2.26, 50.3 | 0, 25, 0.830, 2.24, 56.8 |
+| 13 | 5, 29, 0.773, 2.47, 52.5 | 8, 27, 0.858, 2.00, 53.4 | 1, 27, 0.797, 2.42, 55.7 |
+| 14 | 6, 25, 0.726, 2.19, 55.0 | 9, 25, 0.794, 2.03, 53.0 | 2, 25, 0.753, 2.27, 56.6 |
+| 15 | 7, 25, 0.665, 2.41, 53.1 | 10, 27, 0.734, 2.23, 50.7 | 3, 25, 0.708, 2.30, 56.5 |
+| 16 | 7, 27, 0.828, 2.24, 54.5 | 11, 25, 0.664, 2.23, 50.7 | 3, 27, 0.882, 2.16, 57.2 |
+| 17 | 8, 25, 0.755, 2.14, 55.5 | 11, 29, 0.814, 2.28, 50.1 | 4, 25, 0.800, 2.20, 57.0 |
+| 18 | 9, 27, 0.671, 2.53, 51.9 | 12, 27, 0.717, 2.16, 51.6 | 5, 25, 0.728, 2.28, 56.6 |
+| 19 | 9, 29, 0.809, 2.39, 53.3 | 12, 29, 0.861, 1.99, 53.5 | 5, 27, 0.875, 2.17, 57.2 |
+| 20 | 10, 29, 0.720, 2.46, 52.6 | 13, 29, 0.765, 2.20, 51.0 | 6, 27, 0.778, 2.39, 55.9 |
+| 21 | 10, 29, 0.849, 2.36, 53.5 | 14, 27, 0.659, 2.24, 50.6 | 6, 27, 0.917, 2.12, 57.5 |
+| 22 | 11, 27, 0.747, 2.27, 54.3 | 14, 31, 0.783, 2.24, 50.5 | 7, 27, 0.800, 2.35, 56.2 |
+| 23 | 11, 29, 0.868, 2.15, 55.4 | 15, 31, 0.680, 2.52, 47.3 | 8, 25, 0.702, 2.26, 56.7 |
+| 24 | 12, 27, 0.747, 2.20, 54.9 | 15, 34, 0.800, 2.35, 49.3 | 8, 27, 0.817, 2.34, 56.2 |
 
-Lock from enable took 8.86 to 9.54 µs at tt, 9.00 to 9.72 µs at ss and 8.84 to 9.32 µs at ff over N = 12 to 24 (same run), with the BAND window of 28 cycles and the GAIN window of 64 cycles. Before the shorter windows the worst over every N was 17.54, 18.00 and 17.46 µs (hand runs of the logic around the parameters fitted at each corner). With the old windows the CI run at commit dd3d3a9 read 1.774 to 2.103 MHz and at least 56.7° at tt, 1.668 to 1.914 MHz and 55.3° at ss, and 1.880 to 2.256 MHz and 57.6° at ff; the shorter GAIN window moves the code by about 7% a count, and CALK was raised from 169 to 186 so that every count the windows allow keeps the bandwidth within 1.67 to 2.62 MHz and the margin above 50.8° (`doc/failures/model.md`).
+Lock from enable took 8.84 to 9.52 µs at tt, 9.00 to 9.72 µs at ss and 8.84 to 9.32 µs at ff over N = 12 to 24 (same run), with the BAND window of 28 cycles and the GAIN window of 64 cycles. Before the shorter windows the worst over every N was 17.54, 18.00 and 17.46 µs (hand runs of the logic around the parameters fitted at each corner). With the old windows the CI run at commit dd3d3a9 read 1.774 to 2.103 MHz and at least 56.7° at tt, 1.668 to 1.914 MHz and 55.3° at ss, and 1.880 to 2.256 MHz and 57.6° at ff; the shorter GAIN window moves the code by about 7% a count, and CALK was raised from 169 to 186 so that every count the windows allow keeps the bandwidth within 1.67 to 2.62 MHz and the margin above 50.8° (`doc/failures/model.md`).
 
 ### Loop on transistors
 
@@ -183,11 +184,11 @@ The loop bench (CI run) fits the blocks at the corner, runs the settling run at 
 
 | Corner | Band | Code | vlock (V) | K_vco (MHz/V) | Cycles 31 to 40 (ps) | Correction, settling / ten cycles (ps) | Model error, settling / ten cycles (%) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 12 | 24 | 0.747 | 442 | 26.7 | 250 / 234 | 5.3 / 4.1 | 16.50 |
-| ss | 15 | 33 | 0.794 | 398 | 33.2 | 224 / 265 | 10.8 / 22.0 | 13.06 |
-| ff | 8 | 20 | 0.810 | 424 | 8.0 | 256 / 247 | 2.7 / 2.3 | 21.88 |
+| tt | 12 | 24 | 0.747 | 442 | 27.4 | 253 / 237 | 5.2 / 4.3 | 17.20 |
+| ss | 15 | 33 | 0.794 | 398 | 33.1 | 228 / 266 | 10.9 / 22.3 | 13.59 |
+| ff | 8 | 20 | 0.810 | 424 | 7.4 | 258 / 251 | 2.7 / 2.1 | 22.82 |
 
-Every feedback period of the ten cycles held the ratio in force at every corner. With the extracted pump in place of its schematic (CI run at commit 801ac46: 6.2, 31.5 and 9.9 ps, model error 3.8 / 4.6, 8.5 / 15.7 and 2.8 / 3.0%, 16.42, 12.98 and 21.80 mW) the settling run's error rose to 26.7 ps at tt and 33.2 ps at ss and fell to 8.0 ps at ff, mostly with the pump's own larger offset on the extraction (see the pump alone, below). Over the ten cycles at ss the transistors swing further than the model's replay after the kick (−610 to −315 ps against −527 to −182 ps in cycles 5 to 9), so model_agreement_ten reads 22.0% against its 20% and stands in `signoff/pending`; the model's pump takes the fitted unit currents and does not hold the extracted pump's response to long pulses yet. The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does (`doc/failures/loop.md`).
+Every feedback period of the ten cycles held the ratio in force at every corner. With the extracted pump in place of its schematic (CI run at commit 801ac46: 6.2, 31.5 and 9.9 ps, model error 3.8 / 4.6, 8.5 / 15.7 and 2.8 / 3.0%, 16.42, 12.98 and 21.80 mW) the settling run's error rose to 27.4 ps at tt and 33.1 ps at ss and fell to 7.4 ps at ff, mostly with the pump's own larger offset on the extraction (see the pump alone, below). Over the ten cycles at ss the transistors swing further than the model's replay after the kick (−610 to −315 ps against −527 to −182 ps in cycles 5 to 9 of the CI run at commit 4f78f8f), so model_agreement_ten reads 22.3% against its 20% and stands in `signoff/pending`; the model's pump takes the fitted unit currents and does not hold the extracted pump's response to long pulses yet. The bench keeps pump_en low through its open-loop search and raises it with the filter's release, as the sequencer does (`doc/failures/loop.md`).
 
 The whole 40-cycle transistor run (`python3 benches/loop.py --stage full`, the command behind `make loop-full`, by hand, outside CI) read 4.4, 46.0 and 58.5 ps at tt, ss and ff over cycles 31 to 40, with corrections of 218, 198 and 220 ps and no count error. These runs were made before the detector's redesign (ss) and before the divide-by-two's resize (all three), and were not repeated. `doc/failures/loop.md` has this table and the runs on earlier blocks.
 
@@ -209,7 +210,7 @@ The iq bench (CI run, 10 mismatch samples a corner) prints the signed I/Q error 
 
 ### Feedback divider
 
-The presc bench drives bsc_presc and bsc_swallow from the ring's own buffer, with bsc_div2 beside them and bsc_bias for every bias line, as the core wires them. It repeats the band search at N = 12 on the 0.70 V preset, then counts two whole frames at the lowest band that the search tries, at the kept band's 0.55 V (GAIN's lower preset) and 0.70 V presets at N = 12 and 13, and at the ring's top (band 15, vtune at the supply) at N = 13. CI runs it at ff, 1.71 V and 105 °C (`presc_counts_fast_hot`), where the prescaler follows a slow ring least well. At every crossing of 1.71 to 1.89 V and −40 to 105 °C every frame counted right (`signoff sim signoff/bigstrobeclock.toml presc --corner tt,ss,ff --at temp=-40,105 --at vdd=1.71,1.89`, schematic, by hand):
+The presc bench drives bsc_presc and bsc_swallow from the ring's own buffer, with bsc_div2 beside them and bsc_bias for every bias line, as the core wires them. It repeats the band search at N = 12 on the 0.70 V preset, then counts two whole frames at the lowest band that the search tries, at the kept band's 0.55 V (GAIN's lower preset) and 0.70 V presets at N = 12 and 13, and at the ring's top (band 15, vtune at the supply) at N = 13. CI runs it at ff, 1.71 V and 105 °C (`presc_counts_fast_hot`), where the prescaler follows a slow ring least well, and the CI run at commit 89f9184 read no frame wrong there. Run by hand at every crossing of 1.71 to 1.89 V and −40 to 105 °C (`signoff sim signoff/bigstrobeclock.toml presc --corner tt,ss,ff --at temp=-40,105 --at vdd=1.71,1.89` at commit b001e37, schematic), it counted every frame right at these frequencies:
 
 | Devices | Supply | Temperature | Band kept | Lowest band tried (MHz) | Kept band, 0.55 V (MHz) | Kept band, 0.70 V (MHz) | Ring top (MHz) |
 |---|---|---|---|---|---|---|---|
@@ -226,7 +227,7 @@ The presc bench drives bsc_presc and bsc_swallow from the ring's own buffer, wit
 | ff | 1.89 V | −40 °C | 0 | 637 | 544 | 582 | 2456 |
 | ff | 1.89 V | 105 °C | 2 | 582 | 541 | 582 | 1975 |
 
-The divider bench (`benches/divider.py`, by hand at each corner) drives the prescaler from 40 ps pulses at the ring's swing. N = 12 and 18 and the step 24, 25, 23 count right at 1200 MHz, with the step in the first frame after the write, and N = 13 counts right from 1450 MHz to the end of each sweep, twice the ring's top:
+The divider bench (`benches/divider.py` at commit b001e37, by hand at each corner, schematic) drives the prescaler from 40 ps pulses at the ring's swing. N = 12 and 18 and the step 24, 25, 23 count right at 1200 MHz, with the step in the first frame after the write, and N = 13 counts right from 1450 MHz to the end of each sweep, twice the ring's top:
 
 | Corner | Ring top | Counts right up to | Prescaler and counters | Ring edge to fb_clk |
 |---|---|---|---|---|
@@ -284,29 +285,30 @@ The cp bench (`benches/cp.py`) drives the pump from a copy of the detector's out
 | Shortest switch-gate pulse, of 400, 540 and 310 ps | extraction | 569 ps | 772 ps | 420 ps |
 | Pump supply, idle at 0.85 V, codes 8 / 24 / 63 | schematic | 0.21 / 0.25 / 0.35 mA | 0.17 / 0.20 / 0.28 mA | 0.26 / 0.31 / 0.44 mA |
 
-The extraction's figures are from the sign-off of `signoff/bsc_cp.toml` in the CI run at commit 4f78f8f, the schematic's from the CI run at commit 801ac46; the tool takes pump_offset's samples at tt only. The supply current is the pump's own, from an operating point of the schematic with bsc_bias's currents supplied apart (a hand run of a scratch deck, not committed). Every switch gate pulses for longer than its input pulse, because the make-before-break overlap of the generators adds about 170 ps at tt and 250 ps at ss on the drawn nets. Without mismatch the extraction reads about twice the schematic's offset, for a reason not found yet: generators of twice the width in a copy of the extracted netlist left the offset at ss as it was (`doc/design_review.rst`, L8). The replica and dump-node errors rose because the periphery draws the amplifiers' tails and output sink as one device of twice the schematic's width, whose narrow-width effect moves the amplifiers' balance (`doc/failures/layout.md`). The on-time difference fell from 131 ps to 16.5 ps at tt when segments 0 and 1 got segment 2's last stages for their drawn nets (`doc/failures/pump.md`). Each of these rows stands in `signoff/pending` with its figures.
+The extraction's figures are from the sign-off of `signoff/bsc_cp.toml` in the CI run at commit 4f78f8f (the same in the CI run at commit 89f9184), the schematic's from the CI run at commit 801ac46; the tool takes pump_offset's samples at tt only. The supply current is the pump's own, from an operating point of the schematic with bsc_bias's currents supplied apart (a hand run of a scratch deck, not committed). Every switch gate pulses for longer than its input pulse, because the make-before-break overlap of the generators adds about 170 ps at tt and 250 ps at ss on the drawn nets. Without mismatch the extraction reads about twice the schematic's offset, for a reason not found yet: generators of twice the width in a copy of the extracted netlist left the offset at ss as it was (`doc/design_review.rst`, L8). The replica and dump-node errors rose because the periphery draws the amplifiers' tails and output sink as one device of twice the schematic's width, whose narrow-width effect moves the amplifiers' balance (`doc/failures/layout.md`). The on-time difference fell from 131 ps to 16.5 ps at tt when segments 0 and 1 got segment 2's last stages for their drawn nets (`doc/failures/pump.md`). Each of these rows stands in `signoff/pending` with its figures.
 
 ### CPU time of the last CI run
 
-CPU-minutes by bench and corner in the CI run at commit 4088982, from the bench logs (`benches/cpu_table.py`):
+CPU-minutes by bench and corner in the CI run at commit 89f9184, from the bench logs (`benches/cpu_table.py`):
 
-| bench (signoff/bigstrobeclock.toml) | tt | ss | ff | ss at −40 °C | total |
-|---|---|---|---|---|---|
-| loop | 17.5 | 16.1 | 19.2 | | 52.8 |
-| model | 3.4 | 3.4 | 3.9 | | 10.8 |
-| spo | 49.6 | 37.0 | 43.4 | | 130.0 |
-| spo_dump | 2.2 | 2.0 | 2.5 | | 6.7 |
-| spur | 14.8 | 13.2 | 17.2 | | 45.1 |
-| iq | 3.9 | 3.8 | 4.6 | | 12.3 |
-| vco | 2.2 | 1.8 | 2.6 | 2.0 | 8.6 |
-| sequences | 0.9 | 0.9 | 1.3 | | 3.1 |
-| cpen | 1.0 | 0.9 | 1.1 | | 3.0 |
+| bench (signoff/bigstrobeclock.toml) | tt | ss | ff | ss at −40 °C | ff at 105 °C, 1.71 V | total |
+|---|---|---|---|---|---|---|
+| loop | 23.4 | 21.2 | 26.3 | | | 71.0 |
+| model | 6.5 | 6.5 | 7.4 | | | 20.4 |
+| spo | 84.0 | 70.7 | 85.7 | | | 240.4 |
+| spo_dump | 3.3 | 3.0 | 3.4 | | | 9.6 |
+| spur | 24.3 | 19.9 | 26.3 | | | 70.6 |
+| iq | 7.1 | 6.5 | 7.4 | | | 21.1 |
+| vco | 3.5 | 3.3 | 4.2 | 2.0 | | 12.9 |
+| presc | | | | | 3.4 | 3.4 |
+| sequences | 1.4 | 1.3 | 1.7 | | | 4.3 |
+| cpen | 1.6 | 1.5 | 1.8 | | | 4.9 |
 
 | bench (signoff/bsc_cp.toml) | tt | ss | ff | total |
 |---|---|---|---|---|
-| cp | 33.5 | 2.5 | 3.0 | 38.9 |
+| cp | 59.0 | 5.3 | 5.5 | 69.9 |
 
-The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 47 minutes of wall time: the pump's configuration 21 minutes (its drawing, extraction, DRC, LVS and pex checks about a minute, its layout fault 15 s) and the whole IP's 45. The benches took about 272 CPU-minutes in the whole IP and 39 in the pump's configuration, within the plan's 400 CPU-minutes and 60 minutes. The pump's benches run on its extraction at about the schematic's CPU, because `make extracted` merges each group of alike units into one instance; a netlist of one subcircuit a unit took four times as long. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs. Every row figure of this run equals that of the CI run at commit 4f78f8f, from which the tables above are made; the commits between them change no circuit or bench, and leave the GDS and the reduced netlist as they were (compared by hand).
+The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 75 minutes of wall time: the pump's configuration 39 minutes (its drawing, extraction, DRC, LVS and pex checks about a minute, its layout fault 15 s) and the whole IP's 73. The benches took about 459 CPU-minutes in the whole IP and 70 in the pump's configuration, above the plan's 400 CPU-minutes and 60 minutes. Every bench took 1.4 to 1.9 times its CPU of the CI run at commit 4088982 (47 minutes of wall time), benches that hold no changed block as well, and the cpen bench alone at tt on the otherwise idle machine took 1.4 CPU-minutes against its 1.0 there, so the machine ran slower; the presc bench added 3.4 CPU-minutes. The CI time stands in `signoff/pending`. The pump's benches run on its extraction at about the schematic's CPU, because `make extracted` merges each group of alike units into one instance; a netlist of one subcircuit a unit took four times as long. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs.
 
 Both configurations ended SIGNOFF OPEN: every row they failed is listed in `signoff/pending` (static_phase_offset, the four `offset_*` rows, model_agreement_ten at ss, four `iq_spread_*` rows at ss and one at tt, jitter and the three flow rows of the whole IP, and the pump's pump_offset, replica_error, dump_error and ontime_difference on its extraction), the pump's layout fault (crep_on_dump, caught by LVS) and the three faults of the whole IP were caught, and `.ci/run` exited 0.
 
