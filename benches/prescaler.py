@@ -6,10 +6,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bsc import fits, measure, spice  # noqa: E402
+from divider import ratio_bits  # noqa: E402
 
 REF_HZ = 50e6
 SEARCH_RATIO = 12
-START_BAND = 8
 TOP_BAND = 15
 TOP_RATIO = 13  # M = 3, S = 1: both moduli in every frame
 SEARCH_STOP = 24e-9
@@ -52,11 +52,7 @@ def frame_errors(counts, ratio, frames=WHOLE_FRAMES):
 # DECK
 
 def ratio_lines(ratio, vdd):
-    m, s = divmod(ratio, 4)
-    if not 3 <= m <= 7 or s > m:
-        raise ValueError(f"N = {ratio} is not reachable with the 4/5 prescaler")
-    levels = {"m0": m & 1, "m1": m >> 1 & 1, "m2": m >> 2 & 1, "s0": s & 1, "s1": s >> 1 & 1}
-    return [line for name, level in levels.items() for line in fits.control_lines(name, [(0.0, level)], vdd)]
+    return [line for name, level in ratio_bits(ratio).items() for line in fits.control_lines(name, [(0.0, level)], vdd)]
 
 
 def deck(setting, band, tune, ratio, stop, step):
@@ -127,23 +123,18 @@ def main():
     # The lowest band that the search tries at 0.70 V, the kept band at GAIN's 0.55 V and at 0.70 V
     # (near 600 MHz), each at N = 12 and 13, then the ring's top at N = 13.
     guess_low = lowest_hz * 0.75  # band 0 at 0.55 V lies about 0.83 of band 1 at 0.70 V
-    runs = [("search_low", lowest_band, "vp070", 12, lowest_hz),
-            ("gain_low_n12", band, "vp055", 12, guess_low), ("gain_low_n13", band, "vp055", 13, guess_low),
-            ("preset_n12", band, "vp070", 12, guess_low), ("preset_n13", band, "vp070", 13, guess_low)]
+    runs = [("search_low", lowest_band, "vp070", 12, lowest_hz, None),
+            ("gain_low_n12", band, "vp055", 12, guess_low, None), ("gain_low_n13", band, "vp055", 13, guess_low, None),
+            ("preset_n12", band, "vp070", 12, guess_low, None), ("preset_n13", band, "vp070", 13, guess_low, None),
+            ("top", TOP_BAND, "vdda", TOP_RATIO, TOP_GUESS_HZ, TOP_STEP)]
     errors, frequencies = 0, []
-    for name, run_band, tune, ratio, guess in runs:
-        hertz, counts = count_run(setting, name, run_band, tune, ratio, guess)
+    for name, run_band, tune, ratio, guess, step in runs:
+        hertz, counts = count_run(setting, name, run_band, tune, ratio, guess, step)
         frequencies.append(hertz)
         errors += frame_errors(counts, ratio)
         figures[f"{name}_mhz"] = hertz / 1e6
         if counts.size > 1:
             figures[f"{name}_count"] = measure.worst_count(counts[1:1 + WHOLE_FRAMES], ratio)
-
-    hertz, counts = count_run(setting, "top", TOP_BAND, "vdda", TOP_RATIO, TOP_GUESS_HZ, TOP_STEP)
-    errors += frame_errors(counts, TOP_RATIO)
-    figures["top_mhz"] = hertz / 1e6
-    if counts.size > 1:
-        figures["top_count"] = measure.worst_count(counts[1:1 + WHOLE_FRAMES], TOP_RATIO)
 
     figures["lowest_mhz"] = min(frequencies) / 1e6
     figures["count_errors"] = errors

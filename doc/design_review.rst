@@ -118,7 +118,8 @@ simulation that shows each one where the part exists.
      - The prescaler and counters are designed for well above 1200 MHz. Behind
        the ring at its top (band 15, vtune at the supply: 1900, 1448 and
        2471 MHz at tt, ss and ff) they count 13 in every frame, and a sweep
-       counts right to 3651, 2684 and 4600 MHz, the end of each sweep. The
+       counts right to 3651, 2684 and 4600 MHz, the end of each sweep
+       (divider bench at commit b001e37, schematic). The
        model's divider miscounts above its fitted div_fmax_hz.
      - ``benches/divider.py`` at tt, ss and ff (design bench, by hand, results in
        the README), the presc bench's top run, the model bench's divider fit, and
@@ -194,8 +195,8 @@ Findings while building
        and 1.27 kohm at ss.
      - ``benches/preset.py`` at tt, ss and ff (by hand).
    * - B5
-     - At ff, 1.71 V and 105 °C the prescaler divided by 2 or 3 below about
-       700 MHz, so N = 12 could not lock.
+     - At ff, 1.71 V and 105 °C the prescaler divided by 2 or 3 behind the ring
+       at 529 to 575 MHz (presc bench, schematic), so N = 12 could not lock.
      - serious
      - A second clock buffer stage squares the latch clocks.
      - ``presc_counts_fast_hot`` (presc bench), and the bench at every crossing.

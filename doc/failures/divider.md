@@ -30,9 +30,9 @@
 ## Miscounts behind a slow ring when fast and hot at low supply
 
 - What failed: at ff, 1.71 V and 105 °C the prescaler divided by 2 or 3 in place of 4 behind the ring at every frequency that the calibration puts on it at N = 12. The presc bench read 6 and 7 ring cycles a frame from 529 to 575 MHz (band 2 tried by the band search at 0.70 V, band 3 kept, at the 0.55 and 0.70 V presets), and the ring could not have locked at 600 MHz. At the ss corner itself (1.71 V, 105 °C) band 4, which the search tries at 0.70 V, ran at 408 MHz and counted 9. The ring's top counted 13 at every crossing.
-- Why: at these frequencies the ring's buffer output sags from its peak toward each crossing (at 588 MHz from 0.48 to about 0.28 V over the last 0.5 ns of a half period), and the prescaler's one-stage clock buffer passed the sag to the latch clocks. The slaves' clock pairs began to conduct before the crossing, so q2 changed about 25 ps after the clock crossed, while the master of flip-flop 1 was still partly transparent, and that master followed it. The data went round the loop in one clock phase. Of the twelve crossings, only the two at 1.71 V and 105 °C miscounted.
+- Why: at these frequencies the ring's buffer output sags from its peak toward each crossing (at 588 MHz from 0.48 to about 0.28 V over the last 0.5 ns of a half period, in a scratch run of the ring, divide-by-two, prescaler and counters at band 3 and 0.70 V, schematic), and the prescaler's one-stage clock buffer passed the sag to the latch clocks. The slaves' clock pairs began to conduct before the crossing, so q2 changed about 25 ps after the clock crossed, while the master of flip-flop 1 was still partly transparent, and that master followed it. The data went round the loop in one clock phase. Of the twelve crossings, only the two at 1.71 V and 105 °C miscounted.
 - Fix: a second clock buffer stage of 400 µA and 1.25 kohm with a 16 µm input pair, the first stage's old load of six clock gates a side, drives the latch clocks. Its gain holds them at full swing up to the crossing. The first stage and its 3.3 fF on each ring line are as before, and no ring frequency of the runs below moved by more than 0.2 MHz. The second stage's tail is 20 bias units, 0.4 mA at tt.
-- Why no bench saw it: the divider bench drives the prescaler from pulse sources with 40 ps edges at 1200 MHz and above, the loop runs at N = 24, where the ring is at 1200 MHz, and the model's divider counts exactly. The presc bench now runs the ring's own waveform at the calibration's frequencies, with the row presc_counts_fast_hot at ff, 1.71 V and 105 °C.
+- Why no bench saw it: the divider bench drives the prescaler from pulse sources with 40 ps edges at 1200 MHz and above, the loop runs at N = 24, where the ring is at 1200 MHz, and the model's divider counts exactly. The presc bench now runs the ring's own waveform at the calibration's frequencies, with the row presc_counts_fast_hot at ff, 1.71 V and 105 °C. Its first version stopped each run 3.3 frames after the release, and at two crossings the first feedback edge came late enough that the last judged frame was missing, which the bench counts as an error; each run now lasts three frames, eight ring cycles and 1.5 ns after the release.
 - Runs: `signoff sim signoff/bigstrobeclock.toml presc --corner tt,ss,ff --at temp=-40,105 --at vdd=1.71,1.89`, schematic, with the bench of commit 7e5c80d before the fix and with the fix's own bench after it, which waits longer for the first feedback edge. Each crossing judges 12 frames, two in each of its six runs. Two crossings miscounted before the fix, and none after it:
 
 | Devices | Supply | Temperature | Band kept at N = 12 | Frames wrong before | Frames wrong after |
@@ -40,4 +40,4 @@
 | ss | 1.71 V | 105 °C | 7 | 2, at 408 MHz (band 4, 0.70 V) | 0 |
 | ff | 1.71 V | 105 °C | 3 | 10, every run from 529 to 575 MHz | 0 |
 
-  The other ten crossings counted right before and after. The README gives every crossing's frequencies. Scratch runs of 120 ns (one to three whole frames) with the ring at band 0 and vtune at 0.2 V, its lowest frequency, counted right after the fix at ff, 1.71 V and 105 °C (365 MHz, N = 12 and 13), tt, 1.71 V and 105 °C (277 MHz), ss, 1.71 V and 105 °C (222 MHz) and ss, 1.71 V and −40 °C (282 MHz), all at N = 12 unless named.
+  The other ten crossings counted right before and after. The README gives every crossing's frequencies. Scratch runs of 120 ns (one to three whole frames, schematic) with the ring at band 0 and vtune at 0.2 V, its lowest frequency, counted right after the fix at ff, 1.71 V and 105 °C (365 MHz, N = 12 and 13), tt, 1.71 V and 105 °C (277 MHz), ss, 1.71 V and 105 °C (222 MHz) and ss, 1.71 V and −40 °C (282 MHz), all at N = 12 unless named.
