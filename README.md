@@ -289,26 +289,26 @@ The extraction's figures are from the sign-off of `signoff/bsc_cp.toml` in the C
 
 ### CPU time of the last CI run
 
-CPU-minutes by bench and corner in the CI run at commit 89f9184, from the bench logs (`benches/cpu_table.py`):
+CPU-minutes by bench and corner in the CI run at commit 1198896, from the bench logs (`benches/cpu_table.py`):
 
 | bench (signoff/bigstrobeclock.toml) | tt | ss | ff | ss at −40 °C | ff at 105 °C, 1.71 V | total |
 |---|---|---|---|---|---|---|
-| loop | 23.4 | 21.2 | 26.3 | | | 71.0 |
-| model | 6.5 | 6.5 | 7.4 | | | 20.4 |
-| spo | 84.0 | 70.7 | 85.7 | | | 240.4 |
-| spo_dump | 3.3 | 3.0 | 3.4 | | | 9.6 |
-| spur | 24.3 | 19.9 | 26.3 | | | 70.6 |
-| iq | 7.1 | 6.5 | 7.4 | | | 21.1 |
-| vco | 3.5 | 3.3 | 4.2 | 2.0 | | 12.9 |
-| presc | | | | | 3.4 | 3.4 |
-| sequences | 1.4 | 1.3 | 1.7 | | | 4.3 |
-| cpen | 1.6 | 1.5 | 1.8 | | | 4.9 |
+| loop | 23.5 | 21.7 | 26.0 | | | 71.2 |
+| model | 7.2 | 7.0 | 8.2 | | | 22.4 |
+| spo | 79.9 | 69.0 | 93.4 | | | 242.4 |
+| spo_dump | 4.8 | 4.8 | 5.5 | | | 15.0 |
+| spur | 30.7 | 26.7 | 38.9 | | | 96.3 |
+| iq | 10.0 | 10.0 | 11.7 | | | 31.7 |
+| vco | 3.9 | 3.7 | 4.5 | 3.2 | | 15.3 |
+| presc | | | | | 6.4 | 6.4 |
+| sequences | 1.9 | 2.0 | 3.0 | | | 6.9 |
+| cpen | 2.0 | 2.3 | 2.6 | | | 6.9 |
 
 | bench (signoff/bsc_cp.toml) | tt | ss | ff | total |
 |---|---|---|---|---|
-| cp | 59.0 | 5.3 | 5.5 | 69.9 |
+| cp | 58.7 | 4.6 | 5.7 | 68.9 |
 
-The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 75 minutes of wall time: the pump's configuration 39 minutes (its drawing, extraction, DRC, LVS and pex checks about a minute, its layout fault 15 s) and the whole IP's 73. The benches took about 459 CPU-minutes in the whole IP and 70 in the pump's configuration, above the plan's 400 CPU-minutes and 60 minutes. Every bench took 1.4 to 1.9 times its CPU of the CI run at commit 4088982 (47 minutes of wall time), benches that hold no changed block as well, and the cpen bench alone at tt on the otherwise idle machine took 1.4 CPU-minutes against its 1.0 there, so the machine ran slower; the presc bench added 3.4 CPU-minutes. The CI time stands in `signoff/pending`. The pump's benches run on its extraction at about the schematic's CPU, because `make extracted` merges each group of alike units into one instance; a netlist of one subcircuit a unit took four times as long. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs.
+The two configurations ran at the same time, the whole IP on 8 sign-off slots and the pump on 3. The whole `.ci/run` took 85 minutes of wall time: the pump's configuration 38 minutes (its drawing, extraction, DRC, LVS and pex checks about a minute, its layout fault 16 s) and the whole IP's 84, with 7.5 minutes in its three fault runs. The benches took about 515 CPU-minutes in the whole IP and 69 in the pump's configuration, above the plan's 400 CPU-minutes and 60 minutes. Every bench took 1.3 to 2.6 times its CPU of the CI run at commit 4088982 (47 minutes of wall time), benches that hold no changed block as well (spo 1.9, spur 2.1, iq 2.6 and cp 1.8 times), and the cpen bench alone at tt on the otherwise idle machine took 1.4 CPU-minutes against its 1.0 there, so the machine ran slower; the CI run at commit 89f9184, with the same circuits, took 75 minutes. The presc bench took 6.4 CPU-minutes. The CI time stands in `signoff/pending`. The pump's benches run on its extraction at about the schematic's CPU, because `make extracted` merges each group of alike units into one instance; a netlist of one subcircuit a unit took four times as long. The tables leave out the pfd deck and the logic bench, which print no CPU time of their own, and the fault runs. Every row figure of this run equals that of the CI run at commit 89f9184, from which the tables above are made; the commit between them changes the presc bench's code but not its figures, and documents.
 
 Both configurations ended SIGNOFF OPEN: every row they failed is listed in `signoff/pending` (static_phase_offset, the four `offset_*` rows, model_agreement_ten at ss, four `iq_spread_*` rows at ss and one at tt, jitter and the three flow rows of the whole IP, and the pump's pump_offset, replica_error, dump_error and ontime_difference on its extraction), the pump's layout fault (crep_on_dump, caught by LVS) and the three faults of the whole IP were caught, and `.ci/run` exited 0.
 
